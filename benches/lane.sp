@@ -1,0 +1,108 @@
+lane: one DQ and the differential strobe through the interposer, PRBS7 in two bursts
+.include ../spice/lane_tx.spice
+.include ../spice/lane_rx.spice
+.include ../channel/interposer_4mm.spice
+
+* supplies, each measured on its own
+vdd_dq vdd_dq 0 {vdd}
+vdd_dqs vdd_dqs 0 {vdd}
+vdd_load vdd_load 0 {vdd}
+
+* source impedance of the controller PLL and the logic
+.param rclk=50 rlogic=200
+
+* transmit chains
+rdq_ck dq_ck_src dq_ck {rclk}
+rdq_ckb dq_ckb_src dq_ckb {rclk}
+rdq_rst dq_rst_n_src dq_rst_n {rlogic}
+rdq_de0 dq_de0_src dq_de0 {rlogic}
+rdq_de1 dq_de1_src dq_de1 {rlogic}
+rdq_de2 dq_de2_src dq_de2 {rlogic}
+rdq_de3 dq_de3_src dq_de3 {rlogic}
+rdq_do0 dq_do0_src dq_do0 {rlogic}
+rdq_do1 dq_do1_src dq_do1 {rlogic}
+rdq_do2 dq_do2_src dq_do2 {rlogic}
+rdq_do3 dq_do3_src dq_do3 {rlogic}
+xtx_dq dq_ck dq_ckb dq_rst_n dq_de0 dq_de1 dq_de2 dq_de3 dq_do0 dq_do1 dq_do2 dq_do3 vdd_dq dq_near vdd_dq 0 lane_tx
+
+rt_ck t_ck_src t_ck {rclk}
+rt_ckb t_ckb_src t_ckb {rclk}
+rt_rst t_rst_n_src t_rst_n {rlogic}
+rt_de t_de_src t_de {rlogic}
+rt_do t_do_src t_do {rlogic}
+xtx_t t_ck t_ckb t_rst_n t_de t_de t_de t_de t_do t_do t_do t_do vdd_dqs dqs_t_near vdd_dqs 0 lane_tx
+
+rc_ck c_ck_src c_ck {rclk}
+rc_ckb c_ckb_src c_ckb {rclk}
+rc_rst c_rst_n_src c_rst_n {rlogic}
+rc_de c_de_src c_de {rlogic}
+rc_do c_do_src c_do {rlogic}
+xtx_c c_ck c_ckb c_rst_n c_de c_de c_de c_de c_do c_do c_do c_do vdd_dqs dqs_c_near vdd_dqs 0 lane_tx
+
+* channel, DQ in the middle of its two aggressors
+ragg1 agg1_src agg1_near 48
+ragg3 agg3_src agg3_near 48
+xch_dq agg1_near dq_near agg3_near agg1_far dq_far agg3_far 0 interposer_4mm
+xpad_a1n agg1_near agg1_near_core vdd_load 0 pad
+xpad_a3n agg3_near agg3_near_core vdd_load 0 pad
+xpad_a1f agg1_far agg1_far_core vdd_load 0 pad
+xpad_a3f agg3_far agg3_far_core vdd_load 0 pad
+
+* strobe pair on its own section, third line quiet
+rquiet quiet_near 0 48
+xch_dqs dqs_t_near dqs_c_near quiet_near dqs_t_far dqs_c_far quiet_far 0 interposer_4mm
+xpad_qn quiet_near quiet_near_core vdd_load 0 pad
+xpad_qf quiet_far quiet_far_core vdd_load 0 pad
+
+* receive side
+rgate gate_src gate {rlogic}
+rcode1_0 code1_0_src code1_0 {rlogic}
+rcode1_1 code1_1_src code1_1 {rlogic}
+rcode1_2 code1_2_src code1_2 {rlogic}
+rcode1_3 code1_3_src code1_3 {rlogic}
+rcode1_4 code1_4_src code1_4 {rlogic}
+rcode2_0 code2_0_src code2_0 {rlogic}
+rcode2_1 code2_1_src code2_1 {rlogic}
+rcode2_2 code2_2_src code2_2 {rlogic}
+rcode2_3 code2_3_src code2_3 {rlogic}
+rcode2_4 code2_4_src code2_4 {rlogic}
+xrx dq_far dqs_t_far dqs_c_far gate
++ code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4
++ w0_0 w0_1 w0_2 w0_3 w90_0 w90_1 w90_2 w90_3 w180_0 w180_1 w180_2 w180_3 w270_0 w270_1 w270_2 w270_3
++ wck0 wck90 wck180 wck270 early vdd_dq vdd_dqs vdd_load 0 lane_rx
+
+* inputs of the 2:1 stage and their wires
+cl0_0 w0_0 0 8f
+cl0_1 w0_1 0 8f
+cl0_2 w0_2 0 8f
+cl0_3 w0_3 0 8f
+cl90_0 w90_0 0 8f
+cl90_1 w90_1 0 8f
+cl90_2 w90_2 0 8f
+cl90_3 w90_3 0 8f
+cl180_0 w180_0 0 8f
+cl180_1 w180_1 0 8f
+cl180_2 w180_2 0 8f
+cl180_3 w180_3 0 8f
+cl270_0 w270_0 0 8f
+cl270_1 w270_1 0 8f
+cl270_2 w270_2 0 8f
+cl270_3 w270_3 0 8f
+clwck0 wck0 0 20f
+clwck90 wck90 0 20f
+clwck180 wck180 0 20f
+clwck270 wck270 0 20f
+cl_early early 0 8f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran $&lane_step $&lane_stop 0 $&lane_max_step
+wrdata lane_pad.txt v(dq_far)
+wrdata lane_words.txt v(gate) v(wck0) v(wck90) v(wck180) v(wck270) v(w0_0) v(w0_1) v(w0_2) v(w0_3) v(w90_0) v(w90_1) v(w90_2) v(w90_3) v(w180_0) v(w180_1) v(w180_2) v(w180_3) v(w270_0) v(w270_1) v(w270_2) v(w270_3)
+wrdata lane_supply.txt i(vdd_dq) i(vdd_dqs) i(vdd_load)
+echo "lane_done = 1"
+.endc
+
+.end

@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Bench script of the DQ slice: `model` runs the block benches, `lane` adds the transistor lane."""
+
+import os
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import dll  # noqa: E402
+import measure  # noqa: E402
+import prbs  # noqa: E402
+import spice_run  # noqa: E402
+from spice_run import ROOT, SimulationError  # noqa: E402
+
+DRV_BENCH = ROOT / "benches" / "drv_impedance.sp"
+DLL_BENCH = ROOT / "benches" / "dll_curve.sp"
+LANE_BENCH = ROOT / "benches" / "lane.sp"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+DLL_TB = ROOT / "tb" / "dll_train_tb.sv"
+RX_TB = ROOT / "tb" / "lane_rx_tb.sv"
+
+T = 1.25e-9
+UI = T / 2
+STEP = 3 * UI / 8
+EDGE = 60e-12
+AGGRESSOR_EDGE = 80e-12
+AGGRESSOR_SEEDS = (0x15, 0x6A)
+# aggressor edges leave with the DQ pad edges: launch clock edge plus this chain delay
+AGGRESSOR_LAG = 0.45e-9
+
+FIRST_EDGE = 2.5e-9
+BURSTS = (2, 15)
+WORDS_PER_BURST = 10
+DATA_BITS = 64
+STRETCH_EDGE = 57
+GATE_LEAD = 3.75e-9
+GATE_LAG = 4.0e-9
+STOP = 137.5e-9
+HOLD = T
+PHASES = (0, 90, 180, 270)
+# the receive path (pads, receivers, phase buffers) is given up to this long
+RECEIVE_LATENCY = 2.5e-9
+EYE_LATENCY = 3.0e-9
+BURST_ENERGY_SPAN = (WORDS_PER_BURST + 1) * 4 * T
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def block_figures(header, netlist, run_dir):
+    figures = {}
+    deck = spice_run.write_wrapper(run_dir / "drv_impedance.sp", "drv_impedance at the corner",
+                                   header, netlist, DRV_BENCH)
+    output = spice_run.run_ngspice(deck, run_dir)
+    figures.update(spice_run.require(spice_run.parse_figures(output), ("drv_up_ohm", "drv_dn_ohm"),
+                                     "drv_impedance"))
+
+    deck = spice_run.write_wrapper(run_dir / "dll_curve.sp", "dll_curve at the corner",
+                                   header, netlist, DLL_BENCH)
+    spice_run.run_ngspice(deck, run_dir)
+    curve = dll.read_curve(run_dir)
+    figures.update(spice_run.require(dll.figures(curve),
+                                     ("dll_min_ps", "dll_max_ps", "dll_step_ps", "dll_nonmonotonic"),
+                                     "dll_curve"))
+    return figures, curve
+
+
+def train(curve, run_dir):
+    table = run_dir / "dll_curve_table.txt"
+    dll.write_table(curve, table)
+    output = spice_run.run_icarus([DLL_TB] + RTL, "dll_train_tb", run_dir, [f"+curve={table}"], "dll_train")
+    result = spice_run.require(spice_run.parse_figures(output), ("dll_code1", "dll_code2", "dll_locked"),
+                               "dll_train_tb")
+    if result["dll_locked"] != 1:
+        raise SimulationError("training did not lock on this corner's curve, no lane codes")
+    return int(result["dll_code1"]), int(result["dll_code2"])
+
+
+class Timeline:
+    """Clock edges, words and windows of the two bursts."""
+
+    def __init__(self):
+        self.edges = 4 * (BURSTS[-1] + WORDS_PER_BURST + 2)
+
+    def rise(self, k, stretched=False):
+        """Rising ck800 edge k (k = 1 is the first after reset)."""
+        shift = STEP if stretched and k >= STRETCH_EDGE else 0.0
+        return FIRST_EDGE + (k - 1) * T + shift
+
+    def fall(self, k, stretched=False):
+        if stretched and k == STRETCH_EDGE - 1:
+            return self.rise(k) + (T + STEP) / 2
+        return self.rise(k, stretched) + T / 2
+
+    def launch(self, word, stretched=False):
+        return self.rise(4 * word + 4, stretched)
+
+    def word_change(self, word, stretched=False):
+        return self.rise(4 * word + 2, stretched) + 0.3 * T
+
+    def reset_release(self):
+        return FIRST_EDGE - T / 4
+
+    def gates(self):
+        return [(self.launch(first) - GATE_LEAD, self.launch(first + WORDS_PER_BURST - 1) + 4 * T + GATE_LAG)
+                for first in BURSTS]
+
+    def data_bits(self):
+        """Launch time and value of every data bit on the DQ pad grid."""
+        starts, bits = [], []
+        for burst, first in enumerate(BURSTS):
+            values = prbs.burst_bits(burst, DATA_BITS)
+            for j, bit in enumerate(values):
+                starts.append(self.launch(first + 1 + j // 8, stretched=True) + (j % 8) * UI)
+                bits.append(bit)
+        return np.array(starts), np.array(bits)
+
+    def first_load(self, first):
+        """Where frame 0 of a burst may load: after the fourth strobe cycle, any phase."""
+        earliest = self.launch(first) + 3.5 * T
+        return earliest, earliest + 0.75 * T + RECEIVE_LATENCY
+
+    def energy_windows(self):
+        return [(self.launch(first), self.launch(first) + BURST_ENERGY_SPAN) for first in BURSTS]
+
+
+def pwl(events, initial, edge, name):
+    """PWL source text from (time, level) events, levels in units of vdd."""
+    points = [(0.0, initial)]
+    level = initial
+    for when, value in sorted(events):
+        if value == level:
+            continue
+        if when <= points[-1][0]:
+            raise ValueError(f"{name}: events closer than one edge at {when:.4g} s")
+        points += [(when, level), (when + edge, value)]
+        level = value
+    body = " ".join(f"{t * 1e12:.3f}p {{{v}*vdd}}" if v else f"{t * 1e12:.3f}p 0" for t, v in points)
+    return f"v{name} {name}_src 0 pwl({body})"
+
+
+def clock_pair(timeline, prefix, stretched):
+    events = []
+    for k in range(0, timeline.edges + 1):
+        events += [(timeline.rise(k, stretched), 1), (timeline.fall(k, stretched), 0)]
+    events = [(t - EDGE / 2, v) for t, v in events if t > EDGE]
+    inverse = [(t, 1 - v) for t, v in events]
+    return [pwl(events, 0, EDGE, f"{prefix}_ck"), pwl(inverse, 1, EDGE, f"{prefix}_ckb")]
+
+
+def dq_words(timeline):
+    """Per-input events of the DQ chain: data words and zeros elsewhere."""
+    inputs = {f"dq_{side}{i}": [] for side in ("de", "do") for i in range(4)}
+    for burst, first in enumerate(BURSTS):
+        values = prbs.burst_bits(burst, DATA_BITS)
+        for word in range(8):
+            bits = values[8 * word:8 * word + 8]
+            at = timeline.word_change(first + 1 + word, stretched=True)
+            for i in range(4):
+                inputs[f"dq_de{i}"].append((at, bits[2 * i]))
+                inputs[f"dq_do{i}"].append((at, bits[2 * i + 1]))
+        at = timeline.word_change(first + 9, stretched=True)
+        for name in inputs:
+            inputs[name].append((at, 0))
+    return inputs
+
+
+def strobe_words(timeline):
+    """DQS_t toggles (de 1, do 0) inside a burst and parks low; DQS_c is its complement."""
+    t_de, c_de = [], []
+    for first in BURSTS:
+        t_de += [(timeline.word_change(first), 1), (timeline.word_change(first + WORDS_PER_BURST), 0)]
+        c_de += [(timeline.word_change(first), 0), (timeline.word_change(first + WORDS_PER_BURST), 1)]
+    return {"t_de": (t_de, 0), "t_do": ([], 0), "c_de": (c_de, 1), "c_do": ([], 1)}
+
+
+def aggressor(timeline, seed, name):
+    slots = int((STOP - timeline.rise(1)) / UI) + 8
+    bits = prbs.prbs7(slots, seed)
+    events = []
+    for n, bit in enumerate(bits):
+        k = 1 + n // 2
+        start = (timeline.rise(k, True) if n % 2 == 0 else timeline.fall(k, True)) + AGGRESSOR_LAG
+        if start + AGGRESSOR_EDGE < STOP:
+            events.append((start, bit))
+    return pwl(events, 0, AGGRESSOR_EDGE, name)
+
+
+def write_stimulus(path, codes):
+    timeline = Timeline()
+    lines = [f".csparam lane_stop={STOP:.6e}", ".csparam lane_step=2e-12", ".csparam lane_max_step=10e-12"]
+    release = [(timeline.reset_release(), 1)]
+    for prefix, stretched in (("dq", True), ("t", False), ("c", False)):
+        lines += clock_pair(timeline, prefix, stretched)
+        lines.append(pwl(release, 0, EDGE, f"{prefix}_rst_n"))
+    for name, events in dq_words(timeline).items():
+        lines.append(pwl(events, 0, EDGE, name))
+    for name, (events, initial) in strobe_words(timeline).items():
+        lines.append(pwl(events, initial, EDGE, name))
+    gate = []
+    for opens, shuts in timeline.gates():
+        gate += [(opens, 1), (shuts, 0)]
+    lines.append(pwl(gate, 0, EDGE, "gate"))
+    for stage, code in enumerate(codes, start=1):
+        for bit in range(5):
+            level = (code >> bit) & 1
+            lines.append(f"vcode{stage}_{bit} code{stage}_{bit}_src 0 {'{vdd}' if level else '0'}")
+    lines.append(aggressor(timeline, AGGRESSOR_SEEDS[0], "agg1"))
+    lines.append(aggressor(timeline, AGGRESSOR_SEEDS[1], "agg3"))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return timeline
+
+
+def words_file(timeline, run_dir, vdd):
+    names = [f"v(wck{p})" for p in PHASES] + [f"v(w{p}_{i})" for p in PHASES for i in range(4)]
+    wave = measure.read_wrdata(run_dir / "lane_words.txt", names)
+    lines = ["# burst frame q0 q90 q180 q270"]
+    for burst, first in enumerate(BURSTS):
+        frames = []
+        for phase in PHASES:
+            words = [wave[f"v(w{phase}_{i})"] for i in range(4)]
+            held, loads = measure.extract_frames(wave["time"], wave[f"v(wck{phase})"], words, vdd / 2,
+                                                 timeline.first_load(first), WORDS_PER_BURST, 4 * T, HOLD)
+            if loads < WORDS_PER_BURST:
+                log(f"lane: burst {burst} deserialiser {phase} loaded {loads} frames, "
+                    f"its last frame is read as held")
+            frames.append(held)
+        for n in range(WORDS_PER_BURST):
+            fields = ["".join(str(bit) for bit in frames[p][n]) for p in range(4)]
+            lines.append(f"{burst} {n} " + " ".join(fields))
+    path = run_dir / "lane_words_in.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def lane_figures(header, netlist, run_dir, codes, vdd):
+    stimulus = run_dir / "lane_stimulus.spice"
+    timeline = write_stimulus(stimulus, codes)
+    deck = spice_run.write_wrapper(run_dir / "lane.sp", "lane at the corner", header, netlist, LANE_BENCH,
+                                   [stimulus])
+    started = clock.process_time()
+    wall = clock.time()
+    output = spice_run.run_ngspice(deck, run_dir)
+    spice_run.require(spice_run.parse_figures(output), ("lane_done",), "lane")
+    log(f"lane: ngspice {clock.time() - wall:.0f} s")
+
+    words = words_file(timeline, run_dir, vdd)
+    result = spice_run.run_icarus([RX_TB] + RTL, "lane_rx_tb", run_dir,
+                                  [f"+words={words}", f"+picks={run_dir / 'lane_picks.txt'}"], "lane_rx")
+    figures = spice_run.require(spice_run.parse_figures(result), ("errors", "bits"), "lane_rx_tb")
+    if figures["bits"] <= 0:
+        raise SimulationError("lane_rx_tb compared no bits")
+
+    pad = measure.read_wrdata(run_dir / "lane_pad.txt", ["v(dq_far)"])
+    starts, bits = timeline.data_bits()
+    height, width, phase = measure.eye(pad["time"], pad["v(dq_far)"], starts, bits, UI, vdd / 2, EYE_LATENCY)
+    log(f"lane: eye best phase {phase * 1e12:.1f} ps after launch")
+
+    supply = measure.read_wrdata(run_dir / "lane_supply.txt", ["i(vdd_dq)", "i(vdd_dqs)", "i(vdd_load)"])
+    windows = timeline.energy_windows()
+    energy = {name: measure.supply_energy(supply["time"], supply[f"i({name})"], vdd, windows)
+              for name in ("vdd_dq", "vdd_dqs", "vdd_load")}
+    log("lane: energy in burst windows " + ", ".join(f"{k} {v * 1e12:.1f} pJ" for k, v in energy.items()))
+    figures.update(eye_h_v=height, eye_w_ui=width,
+                   energy_pj=measure.energy_per_bit_pj(energy["vdd_dq"], energy["vdd_dqs"], bits.size))
+    return figures
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("model", "lane"):
+        log("usage: slice.py model|lane")
+        return 2
+    try:
+        header, netlist, run_dir = spice_run.environment()
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not vdd > 0:
+            raise SimulationError("SIGNOFF_VDD is not set")
+        figures, curve = block_figures(header, netlist, run_dir)
+        if argv[1] == "lane":
+            codes = train(curve, run_dir)
+            log(f"lane: dll codes {codes[0]} and {codes[1]}")
+            figures.update(lane_figures(header, netlist, run_dir, codes, vdd))
+    except (SimulationError, measure.MeasurementError, OSError, ValueError) as error:
+        log(f"slice.py {argv[1]}: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,50 @@
+.subckt lane_rx dq dqs_t dqs_c gate code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4
++ w0_0 w0_1 w0_2 w0_3 w90_0 w90_1 w90_2 w90_3 w180_0 w180_1 w180_2 w180_3 w270_0 w270_1 w270_2 w270_3
++ wck0 wck90 wck180 wck270 early vdd_dq vdd_dqs vdd_load vss
+
+* receive pads, each with its driver disabled
+xpad_dq dq dq_core vdd_dq vss pad
+xpre_dq vss vss dq_pu_b dq_pd vdd_dq vss tx_predrv
+xdrv_dq dq_pu_b dq_pd dq_core vdd_dq vss tx_drv
+
+xpad_t dqs_t t_core vdd_dqs vss pad
+xpre_t vss vss t_pu_b t_pd vdd_dqs vss tx_predrv
+xdrv_t t_pu_b t_pd t_core vdd_dqs vss tx_drv
+
+xpad_c dqs_c c_core vdd_dqs vss pad
+xpre_c vss vss c_pu_b c_pd vdd_dqs vss tx_predrv
+xdrv_c c_pu_b c_pd c_core vdd_dqs vss tx_drv
+
+* receivers against vref
+xvref vref vdd_dq vss vref_gen
+xrx_dq dq_core vref dq_o dq_ob vdd_dq vss rx_sbd
+xrx_t t_core vref ck0 ck0b vdd_dqs vss rx_sbd
+xrx_c c_core vref ck180 ck180b vdd_dqs vss rx_sbd
+
+* dll
+xstage1 ck0 ck180 code1_0 code1_1 code1_2 code1_3 code1_4 ph90 ph270 vdd_dqs vss dll_stage
+xstage2 ph90 ph270 code2_0 code2_1 code2_2 code2_3 code2_4 s2_t s2_c vdd_dqs vss dll_stage
+xpd s2_t s2_c ck180 early vdd_dqs vss dll_pd
+
+* samplers and deserialisers
+xsmp dq_o dq_ob ck0 ph90 ck180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd_dq vss sampler_bank
+xdes0 q0 ck0_o gate w0_0 w0_1 w0_2 w0_3 wck0 vdd_dq vss rx_deser4
+xdes90 q90 ck90_o gate w90_0 w90_1 w90_2 w90_3 wck90 vdd_dq vss rx_deser4
+xdes180 q180 ck180_o gate w180_0 w180_1 w180_2 w180_3 wck180 vdd_dq vss rx_deser4
+xdes270 q270 ck270_o gate w270_0 w270_1 w270_2 w270_3 wck270 vdd_dq vss rx_deser4
+
+* Every receiver output carries one phase buffer, one dll_stage input and one dll_pd
+* clock input, as ck180 does. The dummies run from vdd_load so that they stay out of
+* the slice's supplies.
+xdum_s2 s2_t s2_c code2_0 code2_1 code2_2 code2_3 code2_4 s3_t s3_c vdd_load vss dll_stage
+xdum_dq dq_o dq_ob code1_0 code1_1 code1_2 code1_3 code1_4 dd_t dd_c vdd_load vss dll_stage
+xdum_dqs ck0b ck180b code1_0 code1_1 code1_2 code1_3 code1_4 db_t db_c vdd_load vss dll_stage
+xdpd_dq_o vss vdd_load dq_o dpd1 vdd_load vss dll_pd
+xdpd_dq_ob vss vdd_load dq_ob dpd2 vdd_load vss dll_pd
+xdpd_ck0 vss vdd_load ck0 dpd3 vdd_load vss dll_pd
+xdpd_ck0b_1 vss vdd_load ck0b dpd4 vdd_load vss dll_pd
+xdpd_ck0b_2 vss vdd_load ck0b dpd5 vdd_load vss dll_pd
+xdpd_ck180b_1 vss vdd_load ck180b dpd6 vdd_load vss dll_pd
+xdpd_ck180b_2 vss vdd_load ck180b dpd7 vdd_load vss dll_pd
+
+.ends lane_rx

@@ -1,0 +1,97 @@
+.subckt sampler_bank d_p d_n ph0 ph90 ph180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss
+
+* phase buffers
+xbuf0 ph0 ck0_m ck0_o vdd vss sampler_bank_buf
+xbuf90 ph90 ck90_m ck90_o vdd vss sampler_bank_buf
+xbuf180 ph180 ck180_m ck180_o vdd vss sampler_bank_buf
+xbuf270 ph270 ck270_m ck270_o vdd vss sampler_bank_buf
+
+* replica buffers on the data
+xbufp d_p dp_m dp_b vdd vss sampler_bank_buf
+xbufn d_n dn_m dn_b vdd vss sampler_bank_buf
+
+* The data replica is slowed at its inner node by the strongarm aperture, because the
+* samplers decide some 40 ps after their clock crosses and a bare replica leaves that in.
+xtpn vss dp_m vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xtpp vdd dp_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xtnn vss dn_m vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xtnp vdd dn_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+
+* samplers
+xsa0 ck0_o dp_b dn_b q0 vdd vss sampler_bank_sa
+xsa90 ck90_o dp_b dn_b q90 vdd vss sampler_bank_sa
+xsa180 ck180_o dp_b dn_b q180 vdd vss sampler_bank_sa
+xsa270 ck270_o dp_b dn_b q270 vdd vss sampler_bank_sa
+
+* The clock nets carry the deserialiser outside the block and the data nets carry
+* four input pairs, so each side gets gate load that brings the two to the same value.
+xld0 vss ck0_o vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xld90 vss ck90_o vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xld180 vss ck180_o vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xld270 vss ck270_o vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+cwph0 ph0 vss 2f
+cwph90 ph90 vss 2f
+cwph180 ph180 vss 2f
+cwph270 ph270 vss 2f
+cwdp d_p vss 2f
+cwdn d_n vss 2f
+cwck0 ck0_o vss 6f
+cwck90 ck90_o vss 6f
+cwck180 ck180_o vss 6f
+cwck270 ck270_o vss 6f
+cwdpb dp_b vss 12f
+cwdnb dn_b vss 12f
+cwq0 q0 vss 3f
+cwq90 q90 vss 3f
+cwq180 q180 vss 3f
+cwq270 q270 vss 3f
+
+.ends sampler_bank
+
+.subckt sampler_bank_buf in mid out vdd vss
+* small first stage keeps the phase input light
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* fanout of four into about 50 fF
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cwmid mid vss 1f
+.ends sampler_bank_buf
+
+.subckt sampler_bank_sa ck inp inn q vdd vss
+
+* tail
+xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input pair, l=0.3 for matching
+xin1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin2 x2 inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cross-coupled pair, l=0.25 for matching
+xnl1 on op x1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnl2 op on x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpl1 on op vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpl2 op on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* precharge
+xpc1 on ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc2 op ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc3 x1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpc4 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* nand sr latch, q high when on falls
+xna1 q on qn_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna2 qn_mid qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa1 q on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb1 qb op qb_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb2 qb_mid q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb1 qb op vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+cwon on vss 1.5f
+cwop op vss 1.5f
+cwqb qb vss 1f
+.ends sampler_bank_sa
