@@ -28,7 +28,7 @@ cpd_c d_c 0 10f
 cdummy_t d_t 0 15f
 cdummy_c d_c 0 15f
 
-* each line reads: dll_curve code stage1_rise stage1_fall stage2_rise stage2_fall, delays in ps
+* each line reads: dll_curve code stage1_rise stage1_fall stage2_rise stage2_fall (ps, true path)
 .control
 set num_threads=1
 let index = 0
@@ -52,6 +52,7 @@ while index < 32
   let p2r = s2_rise*1e12
   let p2f = s2_fall*1e12
   echo dll_curve $&index $&p1r $&p1f $&p2r $&p2f
+  * clear the vectors so that a failed measure prints a short line instead of the previous code's value
   destroy all
   let index = index + 1
 end

@@ -98,6 +98,7 @@ cl_early early 0 8f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(dq_far) v(gate) v(wck0) v(wck90) v(wck180) v(wck270) v(w0_0) v(w0_1) v(w0_2) v(w0_3) v(w90_0) v(w90_1) v(w90_2) v(w90_3) v(w180_0) v(w180_1) v(w180_2) v(w180_3) v(w270_0) v(w270_1) v(w270_2) v(w270_3) i(vdd_dq) i(vdd_dqs) i(vdd_load)
 tran $&lane_step $&lane_stop 0 $&lane_max_step
 wrdata lane_pad.txt v(dq_far)
 wrdata lane_words.txt v(gate) v(wck0) v(wck90) v(wck180) v(wck270) v(w0_0) v(w0_1) v(w0_2) v(w0_3) v(w90_0) v(w90_1) v(w90_2) v(w90_3) v(w180_0) v(w180_1) v(w180_2) v(w180_3) v(w270_0) v(w270_1) v(w270_2) v(w270_3)

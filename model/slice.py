@@ -40,6 +40,7 @@ STRETCH_EDGE = 57
 GATE_LEAD = 3.75e-9
 GATE_LAG = 4.0e-9
 STOP = 137.5e-9
+MAX_STEP = 25e-12
 HOLD = T
 PHASES = (0, 90, 180, 270)
 # the receive path (pads, receivers, phase buffers) is given up to this long
@@ -62,8 +63,7 @@ def block_figures(header, netlist, run_dir):
 
     deck = spice_run.write_wrapper(run_dir / "dll_curve.sp", "dll_curve at the corner",
                                    header, netlist, DLL_BENCH)
-    spice_run.run_ngspice(deck, run_dir)
-    curve = dll.read_curve(run_dir)
+    curve = dll.read_curve(spice_run.run_ngspice(deck, run_dir))
     figures.update(spice_run.require(dll.figures(curve),
                                      ("dll_min_ps", "dll_max_ps", "dll_step_ps", "dll_nonmonotonic"),
                                      "dll_curve"))
@@ -193,7 +193,7 @@ def aggressor(timeline, seed, name):
 
 def write_stimulus(path, codes):
     timeline = Timeline()
-    lines = [f".csparam lane_stop={STOP:.6e}", ".csparam lane_step=2e-12", ".csparam lane_max_step=10e-12"]
+    lines = [f".csparam lane_stop={STOP:.6e}", ".csparam lane_step=2e-12", f".csparam lane_max_step={MAX_STEP:.3e}"]
     release = [(timeline.reset_release(), 1)]
     for prefix, stretched in (("dq", True), ("t", False), ("c", False)):
         lines += clock_pair(timeline, prefix, stretched)
@@ -285,7 +285,7 @@ def main(argv):
             codes = train(curve, run_dir)
             log(f"lane: dll codes {codes[0]} and {codes[1]}")
             figures.update(lane_figures(header, netlist, run_dir, codes, vdd))
-    except (SimulationError, measure.MeasurementError, OSError, ValueError) as error:
+    except (SimulationError, measure.MeasurementError, dll.CurveError, OSError, ValueError) as error:
         log(f"slice.py {argv[1]}: {error}")
         return 1
     for name, value in figures.items():

@@ -21,25 +21,22 @@ module phase_picker (
   // burst state
   logic [1:0] frame_q;
   logic       hold_b_q;
-  logic       distrust_b_q;
   logic [1:0] last_a_q;
 
   logic [1:0] frame_in;
   logic       hold_b_in;
-  logic       distrust_b_in;
 
-  assign frame_in      = first_word ? FRAME_NONE : frame_q;
-  assign hold_b_in     = first_word ? 1'b0 : hold_b_q;
-  assign distrust_b_in = first_word ? 1'b0 : distrust_b_q;
+  assign frame_in  = first_word ? FRAME_NONE : frame_q;
+  assign hold_b_in = first_word ? 1'b0 : hold_b_q;
 
   // a_ext[j] is A(j-2), so the previous word supplies A(-2) and A(-1)
   logic [17:0] a_ext;
 
   assign a_ext = {a, last_a_q};
 
-  // edges that end a single-bit run, and single-sample runs
+  // edges that end a single-bit run, and single-sample runs at B
   logic [15:0] late_edge, early_edge;
-  logic [15:0] b_single, a_single;
+  logic [15:0] b_single;
 
   for (genvar i = 0; i < 16; i++) begin : g_bit
     logic edge_here;
@@ -64,9 +61,10 @@ module phase_picker (
     assign late_edge[i]  = edge_usable && edge_here && single_before && b[i] == a_ext[i+1];
     assign early_edge[i] = edge_usable && edge_here && single_before && b[i] == a_ext[i+2];
 
-    // B(i-1) against A(i-1) and A(i), then A(i) against B(i-1) and B(i)
+    // B(i-1) against A(i-1) and A(i). B(15) is never tested because A(16) is
+    // not in the word, and B(-1) of a first word is skipped because A(-1) is not
+    // part of the burst.
     assign b_single[i] = edge_usable && b[i] != a_ext[i+1] && b[i] != a_ext[i+2];
-    assign a_single[i] = a[i] != b[i] && a[i] != b[i+1];
   end
 
   // framing and spread evidence for this word
@@ -82,72 +80,51 @@ module phase_picker (
   always_comb begin
     frame_conflict = 1'b0;
     frame_word     = frame_in;
-    if (frame_in == FRAME_LATE)
-      frame_conflict = seen_early;
-    else if (frame_in == FRAME_EARLY)
-      frame_conflict = seen_late;
-    else if (seen_late && seen_early)
-      frame_conflict = 1'b1;
-    else if (seen_late)
-      frame_word = FRAME_LATE;
-    else if (seen_early)
-      frame_word = FRAME_EARLY;
+    if (frame_in == FRAME_NONE) begin
+      if (seen_late && seen_early)
+        frame_conflict = 1'b1;
+      else if (seen_late)
+        frame_word = FRAME_LATE;
+      else if (seen_early)
+        frame_word = FRAME_EARLY;
+    end
 
     // a single-sample run at B comes from a lagging edge, so it implies late framing
     if (frame_word == FRAME_NONE && a_in_spread && !frame_conflict)
       frame_word = FRAME_LATE;
   end
 
-  // framed B sample of every bit
+  // data from A until A is shown in the spread, then from the framed B
   logic [15:0] framed_b;
-  logic        framed;
-  logic        disagree;
-  logic        b_in_spread;
   logic        take_b;
-
-  assign framed_b    = (frame_word == FRAME_EARLY) ? b[15:0] : b[16:1];
-  assign framed      = frame_word != FRAME_NONE;
-  assign disagree    = framed && (a != framed_b);
-  assign b_in_spread = distrust_b_in || frame_conflict || disagree || |a_single;
-  assign take_b      = framed && a_in_spread;
-
-  logic [1:0]  frame_code;
-  logic [1:0]  word_code;
   logic [15:0] word_data;
+  logic [1:0]  word_code;
 
-  assign frame_code = (frame_word == FRAME_EARLY) ? PICK_EARLY_B : PICK_LATE_B;
+  assign framed_b  = (frame_word == FRAME_EARLY) ? b[15:0] : b[16:1];
+  assign take_b    = frame_word != FRAME_NONE && a_in_spread;
+  assign word_data = take_b ? framed_b : a;
 
-  // where A and the framed B disagree the bit comes from A, because edges inside
-  // the timing budget never reach A while B sits on the crossings near step 0
-  always_comb begin
-    if (take_b) begin
-      word_data = framed_b;
-      word_code = frame_code;
-    end else begin
-      word_data = a;
-      word_code = (framed && !b_in_spread) ? frame_code : PICK_A;
-    end
-  end
+  // the code names the sample that decides, so it stays on A while B only agrees
+  assign word_code = !take_b                   ? PICK_A :
+                     frame_word == FRAME_EARLY ? PICK_EARLY_B : PICK_LATE_B;
 
   // output and state registers
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      out_valid    <= 1'b0;
-      data         <= '0;
-      pick         <= {16{PICK_A}};
-      frame_q      <= FRAME_NONE;
-      hold_b_q     <= 1'b0;
-      distrust_b_q <= 1'b0;
-      last_a_q     <= '0;
+      out_valid <= 1'b0;
+      data      <= '0;
+      pick      <= {16{PICK_A}};
+      frame_q   <= FRAME_NONE;
+      hold_b_q  <= 1'b0;
+      last_a_q  <= '0;
     end else begin
       out_valid <= word_valid;
       if (word_valid) begin
-        data         <= word_data;
-        pick         <= {16{word_code}};
-        frame_q      <= frame_word;
-        hold_b_q     <= a_in_spread;
-        distrust_b_q <= b_in_spread;
-        last_a_q     <= a[15:14];
+        data     <= word_data;
+        pick     <= {16{word_code}};
+        frame_q  <= frame_word;
+        hold_b_q <= a_in_spread;
+        last_a_q <= a[15:14];
       end
     end
   end

@@ -33,18 +33,34 @@ xdes90 q90 ck90_o gate w90_0 w90_1 w90_2 w90_3 wck90 vdd_dq vss rx_deser4
 xdes180 q180 ck180_o gate w180_0 w180_1 w180_2 w180_3 wck180 vdd_dq vss rx_deser4
 xdes270 q270 ck270_o gate w270_0 w270_1 w270_2 w270_3 wck270 vdd_dq vss rx_deser4
 
-* Every receiver output carries one phase buffer, one dll_stage input and one dll_pd
-* clock input, as ck180 does. The dummies run from vdd_load so that they stay out of
-* the slice's supplies.
-xdum_s2 s2_t s2_c code2_0 code2_1 code2_2 code2_3 code2_4 s3_t s3_c vdd_load vss dll_stage
-xdum_dq dq_o dq_ob code1_0 code1_1 code1_2 code1_3 code1_4 dd_t dd_c vdd_load vss dll_stage
-xdum_dqs ck0b ck180b code1_0 code1_1 code1_2 code1_3 code1_4 db_t db_c vdd_load vss dll_stage
-xdpd_dq_o vss vdd_load dq_o dpd1 vdd_load vss dll_pd
-xdpd_dq_ob vss vdd_load dq_ob dpd2 vdd_load vss dll_pd
-xdpd_ck0 vss vdd_load ck0 dpd3 vdd_load vss dll_pd
-xdpd_ck0b_1 vss vdd_load ck0b dpd4 vdd_load vss dll_pd
-xdpd_ck0b_2 vss vdd_load ck0b dpd5 vdd_load vss dll_pd
-xdpd_ck180b_1 vss vdd_load ck180b dpd6 vdd_load vss dll_pd
-xdpd_ck180b_2 vss vdd_load ck180b dpd7 vdd_load vss dll_pd
+* dummy loads
+* Every receiver output carries two phase buffer inputs and one dll_stage input, as ck180
+* does (sampler, detector, stage 1). Stage 2 gets the stage input that stage 1 sees.
+* The dummies run from vdd_load to keep them out of the slice's supplies.
+xld_dq_o1 dq_o vdd_load vss lane_rx_bufload
+xld_dq_o2 dq_o vdd_load vss lane_rx_stageload
+xld_dq_ob1 dq_ob vdd_load vss lane_rx_bufload
+xld_dq_ob2 dq_ob vdd_load vss lane_rx_stageload
+xld_ck0 ck0 vdd_load vss lane_rx_bufload
+xld_ck0b1 ck0b vdd_load vss lane_rx_bufload
+xld_ck0b2 ck0b vdd_load vss lane_rx_bufload
+xld_ck0b3 ck0b vdd_load vss lane_rx_stageload
+xld_ck180b1 ck180b vdd_load vss lane_rx_bufload
+xld_ck180b2 ck180b vdd_load vss lane_rx_bufload
+xld_ck180b3 ck180b vdd_load vss lane_rx_stageload
+xld_s2_t s2_t vdd_load vss lane_rx_stageload
+xld_s2_c s2_c vdd_load vss lane_rx_stageload
 
 .ends lane_rx
+
+.subckt lane_rx_bufload in vdd vss
+* first inverter of the sampler_bank and dll_pd phase buffers
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+.ends lane_rx_bufload
+
+.subckt lane_rx_stageload in vdd vss
+* input pair of a dll_stage path
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+.ends lane_rx_stageload

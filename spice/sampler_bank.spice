@@ -7,15 +7,14 @@ xbuf180 ph180 ck180_m ck180_o vdd vss sampler_bank_buf
 xbuf270 ph270 ck270_m ck270_o vdd vss sampler_bank_buf
 
 * replica buffers on the data
-xbufp d_p dp_m dp_b vdd vss sampler_bank_buf
-xbufn d_n dn_m dn_b vdd vss sampler_bank_buf
+xbufp d_p dp_m dp_b vdd vss sampler_bank_dbuf
+xbufn d_n dn_m dn_b vdd vss sampler_bank_dbuf
 
-* The data replica is slowed at its inner node by the strongarm aperture, because the
-* samplers decide some 40 ps after their clock crosses and a bare replica leaves that in.
-xtpn vss dp_m vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xtpp vdd dp_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xtnn vss dn_m vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xtnp vdd dn_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* The samplers decide some 40 ps after their clock crosses (tt), which a bare replica
+* leaves in. The data replica is slowed by that much with a mim load at its inner node,
+* because mim tracks the aperture over corners far better than gate load.
+xcp dp_m vss sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xcn dn_m vss sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 
 * samplers
 xsa0 ck0_o dp_b dn_b q0 vdd vss sampler_bank_sa
@@ -23,8 +22,7 @@ xsa90 ck90_o dp_b dn_b q90 vdd vss sampler_bank_sa
 xsa180 ck180_o dp_b dn_b q180 vdd vss sampler_bank_sa
 xsa270 ck270_o dp_b dn_b q270 vdd vss sampler_bank_sa
 
-* The clock nets carry the deserialiser outside the block and the data nets carry
-* four input pairs, so each side gets gate load that brings the two to the same value.
+* dummy gate load toward the data nets
 xld0 vss ck0_o vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld90 vss ck90_o vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld180 vss ck180_o vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -54,11 +52,21 @@ cwq270 q270 vss 3f
 * small first stage keeps the phase input light
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-* fanout of four into about 50 fF
+* about fanout 4 into the clock net
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwmid mid vss 1f
 .ends sampler_bank_buf
+
+.subckt sampler_bank_dbuf in mid out vdd vss
+* The first stage is at l=0.3 and wide because its trip-point mismatch is the
+* offset of the bank. Its trip point sits near 0.75 V at every corner.
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.3 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.3 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cwmid mid vss 1f
+.ends sampler_bank_dbuf
 
 .subckt sampler_bank_sa ck inp inn q vdd vss
 
@@ -82,12 +90,14 @@ xpc3 x1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.7
 xpc4 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * nand sr latch, q high when on falls
-xna1 q on qn_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xna2 qn_mid qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The strongarm nodes drive the bottom nfet of each nand. Its channel is then inverted
+* whatever the stored state, which keeps the last decision from loading one side.
+xna1 q qb qn_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna2 qn_mid on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpa1 q on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpa2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb1 qb op qb_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb2 qb_mid q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb1 qb q qb_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb2 qb_mid op vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb1 qb op vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -20,15 +20,25 @@ PICK_LATE_B = 2
 
 STEPS = [Fraction(n, 16) for n in range(-7, 8)]
 
-# spread at the sampler, slow corner
+# edge spread at the sampler, slow corner
 CROSSTALK_PS = 15.0
+PLACEMENT_PS = 10.0
+RANDOM_JITTER_PS = 5.0
+RECEIVER_OFFSET_PS = 3.0
 BUDGET_PS = 39.0
+SYMMETRIC_PS = CROSSTALK_PS + PLACEMENT_PS + RANDOM_JITTER_PS + RECEIVER_OFFSET_PS
+
+# earliest displacement of any edge, latest after a single bit and after a longer run
 SPREADS = {
-    "budget": {"lag": BUDGET_PS - CROSSTALK_PS, "crosstalk": CROSSTALK_PS},
-    "stacked": {"lag": BUDGET_PS, "crosstalk": CROSSTALK_PS},
+    "budget": {"early": SYMMETRIC_PS, "single": SYMMETRIC_PS, "run": BUDGET_PS},
+    "stacked": {"early": CROSSTALK_PS, "single": CROSSTALK_PS, "run": BUDGET_PS + CROSSTALK_PS},
 }
 PROFILES = ("early", "late", "wide", "inverted", "alternate")
+SIGNED_PROFILES = ("signed1", "signed2", "signed3")
 IDLE_LEVELS = (0, 1)
+
+# beyond +-7/16 UI, outside the steps row
+BAND_STEP = Fraction(15, 32)
 
 
 def bits_from(text):
@@ -76,14 +86,24 @@ def transitions(bits, idle_before, idle_after):
     return [k for k in range(len(bits) + 1) if extended[k] != extended[k + 1]]
 
 
-def extreme_shifts(bits, idle_before, idle_after, profile, lag, crosstalk):
-    """Edge displacement in ps for every boundary, at one corner of the spread."""
+def run_lag(spread, run):
+    """Lag of an edge after a run of `run` bits, reaching the spread's full lag for long runs."""
+    return (spread["run"] - spread["single"]) * (1.0 - 0.5 ** (min(run, 64) - 1))
+
+
+def extreme_shifts(bits, idle_before, idle_after, profile, spread, seed=""):
+    """Edge displacement in ps for every boundary, with each edge at an extreme of the spread.
+
+    The signed profiles give every edge its run's lag and then the symmetric
+    part of the spread with a sign drawn from a fixed seed.
+    """
     runs = run_lengths(bits, idle_before)
+    signs = random.Random(f"{profile}:{seed}")
     shifts = [0.0] * (len(bits) + 1)
     for order, k in enumerate(transitions(bits, idle_before, idle_after)):
         single = runs[k] == 1
-        earliest = -crosstalk
-        latest = crosstalk if single else lag + crosstalk
+        earliest = -spread["early"]
+        latest = spread["single"] if single else spread["run"]
         if profile == "early":
             shift = earliest
         elif profile == "late":
@@ -94,20 +114,22 @@ def extreme_shifts(bits, idle_before, idle_after, profile, lag, crosstalk):
             shift = latest if single else earliest
         elif profile == "alternate":
             shift = earliest if order % 2 == 0 else latest
+        elif profile in SIGNED_PROFILES:
+            sign = 1.0 if signs.random() < 0.5 else -1.0
+            shift = run_lag(spread, runs[k]) + sign * spread["early"]
         else:
             raise ValueError(f"unknown profile {profile!r}")
         shifts[k] = shift
     return shifts
 
 
-def random_shifts(bits, idle_before, idle_after, seed, lag=SPREADS["budget"]["lag"], crosstalk=CROSSTALK_PS):
-    """Edge displacement with a lag that grows with the run and random crosstalk."""
+def random_shifts(bits, idle_before, idle_after, seed, spread=SPREADS["budget"]):
+    """Edge displacement with a lag that grows with the run and a random symmetric part."""
     generator = random.Random(seed)
     runs = run_lengths(bits, idle_before)
     shifts = [0.0] * (len(bits) + 1)
     for k in transitions(bits, idle_before, idle_after):
-        run = min(runs[k], 64)
-        shifts[k] = lag * (1.0 - 0.5 ** (run - 1)) + generator.uniform(-crosstalk, crosstalk)
+        shifts[k] = run_lag(spread, runs[k]) + generator.uniform(-spread["early"], spread["single"])
     return shifts
 
 
@@ -156,17 +178,16 @@ class Picker:
     def __init__(self):
         self.frame = None
         self.hold_b = False
-        self.distrust_b = False
         self.last_a = [0, 0]
 
     def word(self, first_word, a_word, b_word):
         a = to_bits(a_word, WORD_BITS)
         b = to_bits(b_word, WORD_BITS + 1)
         if first_word:
-            self.frame, self.hold_b, self.distrust_b = None, False, False
+            self.frame, self.hold_b = None, False
         a_ext = self.last_a + a
 
-        seen_late = seen_early = b_single = a_single = False
+        seen_late = seen_early = b_single = False
         for i in range(WORD_BITS):
             usable = not (i == 0 and first_word)
             edge = a_ext[i + 1] != a_ext[i + 2]
@@ -178,35 +199,28 @@ class Picker:
                 seen_late |= b[i] == a_ext[i + 1]
                 seen_early |= b[i] == a_ext[i + 2]
             b_single |= usable and b[i] != a_ext[i + 1] and b[i] != a_ext[i + 2]
-            a_single |= a[i] != b[i] and a[i] != b[i + 1]
 
         a_in_spread = self.hold_b or b_single
         conflict = False
         frame = self.frame
-        if frame == "late":
-            conflict = seen_early
-        elif frame == "early":
-            conflict = seen_late
-        elif seen_late and seen_early:
-            conflict = True
-        elif seen_late:
-            frame = "late"
-        elif seen_early:
-            frame = "early"
+        if frame is None:
+            if seen_late and seen_early:
+                conflict = True
+            elif seen_late:
+                frame = "late"
+            elif seen_early:
+                frame = "early"
         if frame is None and a_in_spread and not conflict:
             frame = "late"
 
         framed_b = b[0:WORD_BITS] if frame == "early" else b[1:WORD_BITS + 1]
-        disagree = frame is not None and a != framed_b
-        b_in_spread = self.distrust_b or conflict or disagree or a_single
         code = PICK_EARLY_B if frame == "early" else PICK_LATE_B
         if frame is not None and a_in_spread:
             data, pick = framed_b, code
         else:
-            data = a
-            pick = code if frame is not None and not b_in_spread else PICK_A
+            data, pick = a, PICK_A
 
-        self.frame, self.hold_b, self.distrust_b = frame, a_in_spread, b_in_spread
+        self.frame, self.hold_b = frame, a_in_spread
         self.last_a = a[14:16]
         return data, [pick] * WORD_BITS
 
@@ -261,22 +275,42 @@ def step_label(step):
     return f"{sign}{abs(step.numerator)}/{step.denominator}"
 
 
+def primer_bits(level):
+    """One word that ends on `level`, read just before a burst to leave the other idle level behind."""
+    bits = bits_from("0001000000100001")
+    return bits if bits[-1] == level else [1 - bit for bit in bits]
+
+
+def follow(case, spread=SPREADS["budget"]):
+    """The same burst read after a one-word burst that ended on the other level."""
+    other = 1 - case["idle"]
+    bits = primer_bits(other)
+    shifts = extreme_shifts(bits, other, other, "late", spread)
+    a, b = sample_burst(bits, case["step"], shifts, other, other)
+    return {**case, "name": case["name"] + ":follow", "follow": True,
+            "bits": bits + list(case["bits"]), "words": frames(a, b) + case["words"]}
+
+
 def gate_cases():
     """The first bursts of the steps gate inside the budget, then again with lag stacked on crosstalk."""
     cases = []
     for spread, figures in SPREADS.items():
+        profiles = PROFILES + SIGNED_PROFILES if spread == "budget" else PROFILES
         for step in STEPS:
             for pattern, bits in PATTERNS.items():
                 for idle in IDLE_LEVELS:
-                    for profile in PROFILES:
-                        shifts = extreme_shifts(bits, idle, idle, profile, figures["lag"], figures["crosstalk"])
+                    for profile in profiles:
+                        seed = f"{step}:{pattern}:{idle}"
+                        shifts = extreme_shifts(bits, idle, idle, profile, figures, seed)
                         a, b = sample_burst(bits, step, shifts, idle, idle)
                         name = f"{spread}:{step_label(step)}:{pattern}:idle{idle}:{profile}"
-                        cases.append({"name": name, "spread": spread, "step": step, "pattern": pattern,
-                                      "idle": idle, "profile": profile, "bits": bits,
-                                      "words": frames(a, b)})
+                        case = {"name": name, "spread": spread, "step": step, "pattern": pattern,
+                                "idle": idle, "profile": profile, "bits": bits, "follow": False,
+                                "words": frames(a, b)}
+                        cases.append(case)
+                        if spread == "budget":
+                            cases.append(follow(case))
     return cases
-
 
 
 def sample_stream(words):
@@ -292,7 +326,7 @@ def sample_stream(words):
     return stream
 
 
-def explains(stream, bits, idle_before, idle_after, step, lag, crosstalk):
+def explains(stream, bits, idle_before, idle_after, step, spread):
     """True when `bits` at `step` can give exactly `stream` with every edge inside the spread."""
     half = UI_PS / 2
     last = len(stream) - 1
@@ -306,8 +340,8 @@ def explains(stream, bits, idle_before, idle_after, step, lag, crosstalk):
     slots = []
     for k in edges:
         nominal = (k + float(step)) * UI_PS
-        earliest = nominal - crosstalk
-        latest = nominal + (crosstalk if runs[k] == 1 else lag + crosstalk)
+        earliest = nominal - spread["early"]
+        latest = nominal + (spread["single"] if runs[k] == 1 else spread["run"])
         reach = set()
         for slot in range(0, last + 2):
             start = max(earliest, (slot - 1) * half)
@@ -330,13 +364,13 @@ def explains(stream, bits, idle_before, idle_after, step, lag, crosstalk):
     return False
 
 
-def explaining_steps(stream, bits, lag=SPREADS["budget"]["lag"], crosstalk=CROSSTALK_PS, steps=STEPS):
+def explaining_steps(stream, bits, spread=SPREADS["budget"], steps=STEPS):
     """Steps and idle levels at which `bits` give `stream` inside the spread."""
     found = []
     for step in steps:
         for idle_before in IDLE_LEVELS:
             for idle_after in IDLE_LEVELS:
-                if explains(stream, bits, idle_before, idle_after, step, lag, crosstalk):
+                if explains(stream, bits, idle_before, idle_after, step, spread):
                     found.append((step, idle_before, idle_after))
     return found
 
@@ -344,7 +378,8 @@ def explaining_steps(stream, bits, lag=SPREADS["budget"]["lag"], crosstalk=CROSS
 def burst_case(name, bits, step, shifts, idle_before, idle_after=None):
     idle_after = idle_before if idle_after is None else idle_after
     a, b = sample_burst(bits, step, shifts, idle_before, idle_after)
-    return {"name": name, "step": step, "bits": list(bits), "idle": idle_before, "words": frames(a, b)}
+    return {"name": name, "step": step, "bits": list(bits), "idle": idle_before, "follow": False,
+            "words": frames(a, b)}
 
 
 def set_shifts(bits, idle_before, idle_after, default, chosen):
@@ -363,10 +398,45 @@ R4_LAG_PS = 80.0
 R4_ANALOG_SHIFTS = set_shifts(R4_ANALOG_BITS, 0, 1, 5.0, {5: R4_LAG_PS})
 
 
+FIRST_EDGE_BITS = {
+    "0100": bits_from("0100000000000000"),
+    "0110": bits_from("0110000000000000"),
+}
+FIRST_EDGE_SHIFTS = {
+    "0100": {0: 10.0, 1: 10.0, 2: -10.0},
+    "0110": {0: 10.0, 1: 10.0, 3: -10.0},
+}
+OPPOSED_BITS = bits_from("010001 1111111111")
+OPPOSED_SHIFTS = set_shifts(OPPOSED_BITS, 0, 1, 5.0, {2: 15.0, 5: -13.0})
+
+# beyond 7/16 UI an edge inside the budget reaches A
+BAND_CASES = {
+    "band:+15/32:1100:idle0": (bits_from("1100000000000000"), BAND_STEP, 0, {0: 25.0}),
+    "band:-15/32:0111:idle0": (bits_from("0111111111111111"), -BAND_STEP, 0, {1: -SYMMETRIC_PS}),
+}
+
+
+def band_cases():
+    """First bursts at +-15/32 UI that no two-sample rule reads together with the steps row."""
+    cases = []
+    for name, (bits, step, idle, chosen) in BAND_CASES.items():
+        shifts = set_shifts(bits, idle, bits[-1], 0.0, chosen)
+        cases.append(burst_case(name, bits, step, shifts, idle, bits[-1]))
+    return cases
+
+
 def review_cases():
     """Named first bursts from the design review, with edges at the budget's extremes."""
-    late = SPREADS["budget"]["lag"]
-    cases = [burst_case("case1:crosstalk", CASE_ONE_BITS, Fraction(0), CASE_ONE_SHIFTS, 0, 1)]
+    budget = SPREADS["budget"]
+    cases = [
+        burst_case("case1:crosstalk", CASE_ONE_BITS, Fraction(0), CASE_ONE_SHIFTS, 0, 1),
+        burst_case("opposed:010001:idle0", OPPOSED_BITS, Fraction(0), OPPOSED_SHIFTS, 0, 1),
+        burst_case("opposed:101110:idle1", [1 - bit for bit in OPPOSED_BITS], Fraction(0), OPPOSED_SHIFTS, 1, 0),
+    ]
+    for label, bits in FIRST_EDGE_BITS.items():
+        shifts = set_shifts(bits, 1, 0, 0.0, FIRST_EDGE_SHIFTS[label])
+        cases.append(burst_case(f"first_edge:{label}:idle1", bits, Fraction(0), shifts, 1, 0))
+    cases += [follow(case) for case in cases]
     named = {
         "r4:00ff": (word_bits(0x00FF) * 2, Fraction(7, 16)),
         "r4:zero_word": (word_bits(0x0000) + word_bits(0xFFFF), Fraction(7, 16)),
@@ -378,10 +448,11 @@ def review_cases():
         steps = [step, -step] if label == "pairs" else [step]
         for signed in steps:
             for idle in IDLE_LEVELS:
-                for profile in ("late", "wide", "inverted"):
-                    shifts = extreme_shifts(bits, idle, idle, profile, late, CROSSTALK_PS)
+                for profile in ("late", "wide", "inverted") + SIGNED_PROFILES:
+                    shifts = extreme_shifts(bits, idle, idle, profile, budget, label)
                     name = f"{label}:{step_label(signed)}:idle{idle}:{profile}"
-                    cases.append(burst_case(name, bits, signed, shifts, idle))
+                    case = burst_case(name, bits, signed, shifts, idle)
+                    cases += [case, follow(case)]
     return cases
 
 

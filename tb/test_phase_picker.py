@@ -41,9 +41,19 @@ MISSES = {
                                            "step 0, and the first single-sample run at B only in word 2",
 }
 
+# beyond 7/16 UI an edge inside the budget reaches A, and the samples are those
+# of another word at a step inside the steps row
+BAND_MISSES = {
+    "band:+15/32:1100:idle0": "the edge out of idle lags 25 ps past A(0), same samples as 0100 at step 0",
+    "band:-15/32:0111:idle0": "the edge after bit 0 comes 33 ps early, before A(0), same samples as 1111 "
+                              "at step 0",
+}
+
 GATE = pc.gate_cases()
 REVIEW = pc.review_cases()
+BAND = pc.band_cases()
 LANE = pc.lane_bursts(0) + pc.lane_bursts(1)
+EVERY = GATE + REVIEW + BAND + LANE
 
 
 def encode(case):
@@ -163,7 +173,7 @@ def run_cocotb(work, testcase, extra_env=None):
 @pytest.fixture(scope="module")
 def rtl_words(tmp_path_factory):
     work = tmp_path_factory.mktemp("phase_picker")
-    bursts = GATE + REVIEW + LANE
+    bursts = EVERY
     (work / "cases.json").write_text(json.dumps([encode(case) for case in bursts]))
     run_cocotb(work, "read_case_list", {"PICKER_CASES": str(work / "cases.json"),
                                         "PICKER_RESULTS": str(work / "results.json")})
@@ -205,6 +215,18 @@ def test_review_case(rtl_words, case):
     assert errors(bits, case["bits"]) == 0
 
 
+def band_params():
+    return [pytest.param(case, id=case["name"],
+                         marks=[pytest.mark.xfail(reason=BAND_MISSES[case["name"]], strict=True)])
+            for case in BAND]
+
+
+@pytest.mark.parametrize("case", band_params())
+def test_band_beyond_seven_sixteenths(rtl_words, case):
+    bits, _ = rtl_burst(rtl_words, case["name"])
+    assert errors(bits, case["bits"]) == 0
+
+
 @pytest.mark.parametrize("idle", pc.IDLE_LEVELS)
 def test_lane_bursts(rtl_words, idle):
     first, second = pc.lane_bursts(idle)
@@ -213,19 +235,35 @@ def test_lane_bursts(rtl_words, idle):
     assert errors(bits_first + bits_second, first["bits"] + second["bits"]) == 0
     assert len(bits_first + bits_second) == 128
 
-    # after the +3/8 step every word settles on the late B sample
-    assert set(picks_second) == {pc.PICK_LATE_B}
+    # inside the budget no single-sample run at B appears, so A decides every bit
+    assert set(picks_first + picks_second) == {pc.PICK_A}
 
 
 def test_rtl_matches_reference(rtl_words):
-    for case in GATE + REVIEW + LANE:
+    for case in EVERY:
         expected = pc.read_burst(case["words"])
         assert rtl_burst(rtl_words, case["name"]) == expected, case["name"]
 
 
 def test_every_case_read(rtl_words):
-    assert len(rtl_words) == len(GATE) + len(REVIEW) + len(LANE)
-    assert all(len(rtl_words[case["name"]]) == len(case["words"]) for case in GATE + REVIEW + LANE)
+    assert len(rtl_words) == len(EVERY)
+    assert all(len(rtl_words[case["name"]]) == len(case["words"]) for case in EVERY)
+
+
+def test_pick_names_the_deciding_sample(rtl_words):
+    codes = {pc.PICK_EARLY_B: 0, pc.PICK_A: 0, pc.PICK_LATE_B: 0}
+    for case in EVERY:
+        for (_, a_word, b_word), (data, pick) in zip(case["words"], rtl_words[case["name"]]):
+            code = pick & 3
+            assert pick == code * 0x55555555, case["name"]
+            named = {pc.PICK_EARLY_B: b_word & 0xFFFF, pc.PICK_A: a_word, pc.PICK_LATE_B: b_word >> 1}
+            assert data == named[code], case["name"]
+            codes[code] += 1
+
+    # late B only after a single-sample run at B, which the budget never produces
+    assert codes[pc.PICK_LATE_B] > 0
+    budget = [case for case in GATE if case["spread"] == "budget"]
+    assert all(pick == 0x55555555 for case in budget for _, pick in rtl_words[case["name"]])
 
 
 def test_reset_and_latency(tmp_path):
@@ -245,9 +283,17 @@ def test_synthesises_with_yosys(tmp_path):
 # the model itself
 
 def test_budget_keeps_a_inside_the_eye():
-    # at +7/16 sample A sits 1/16 UI after the mean crossing
-    assert pc.UI_PS / 16 - (pc.SPREADS["budget"]["lag"] + pc.CROSSTALK_PS) == pytest.approx(0.0625)
-    assert pc.SPREADS["stacked"]["lag"] + pc.CROSSTALK_PS > pc.UI_PS / 16
+    budget = pc.SPREADS["budget"]
+    assert budget["early"] == pytest.approx(33.0)
+
+    # at +-7/16 sample A sits 1/16 UI from the mean crossing
+    assert pc.UI_PS / 16 - budget["run"] == pytest.approx(0.0625)
+    assert pc.UI_PS / 16 - budget["early"] == pytest.approx(6.0625)
+    assert pc.SPREADS["stacked"]["run"] > pc.UI_PS / 16
+
+    # at 15/32 the same spread reaches A from both sides
+    band = float(pc.BAND_STEP) * pc.UI_PS
+    assert pc.UI_PS / 2 - band < budget["early"] < budget["run"]
 
 
 def test_sampling_known_answers():
@@ -273,15 +319,49 @@ def test_sampling_rejects_bad_input():
     with pytest.raises(ValueError):
         pc.bits_from("0012")
     with pytest.raises(ValueError):
-        pc.extreme_shifts([0, 1], 0, 0, "sideways", 24.0, 15.0)
+        pc.extreme_shifts([0, 1], 0, 0, "sideways", pc.SPREADS["budget"])
 
 
 def test_extreme_profiles():
     bits = pc.bits_from("0010")
-    assert pc.extreme_shifts(bits, 0, 0, "late", 24.0, 15.0) == [0.0, 0.0, 39.0, 15.0, 0.0]
-    assert pc.extreme_shifts(bits, 0, 0, "early", 24.0, 15.0) == [0.0, 0.0, -15.0, -15.0, 0.0]
-    assert pc.extreme_shifts(bits, 0, 0, "wide", 24.0, 15.0) == [0.0, 0.0, 39.0, -15.0, 0.0]
-    assert pc.extreme_shifts(bits, 0, 0, "inverted", 24.0, 15.0) == [0.0, 0.0, -15.0, 15.0, 0.0]
+    spread = {"early": 20.0, "single": 30.0, "run": 50.0}
+    assert pc.extreme_shifts(bits, 0, 0, "late", spread) == [0.0, 0.0, 50.0, 30.0, 0.0]
+    assert pc.extreme_shifts(bits, 0, 0, "early", spread) == [0.0, 0.0, -20.0, -20.0, 0.0]
+    assert pc.extreme_shifts(bits, 0, 0, "wide", spread) == [0.0, 0.0, 50.0, -20.0, 0.0]
+    assert pc.extreme_shifts(bits, 0, 0, "inverted", spread) == [0.0, 0.0, -20.0, 30.0, 0.0]
+
+
+def test_signed_profiles():
+    # lag 20 * (1 - 2^(1-n)) after a run of n, then +-20 by a seeded sign
+    bits = pc.bits_from("1110100")
+    spread = {"early": 20.0, "single": 20.0, "run": 40.0}
+    seen = set()
+    for seed in range(8):
+        shifts = pc.extreme_shifts(bits, 0, 0, "signed1", spread, seed)
+        assert shifts == pc.extreme_shifts(bits, 0, 0, "signed1", spread, seed)
+        assert abs(shifts[0] - 20.0) == 20.0
+        assert abs(shifts[3] - 15.0) == 20.0
+        assert abs(shifts[4]) == abs(shifts[5]) == 20.0
+        assert shifts[1] == shifts[2] == shifts[6] == shifts[7] == 0.0
+        seen.add(tuple(shifts[k] > 15.0 for k in (0, 3, 4, 5)))
+    assert len(seen) > 2
+
+
+def test_random_shifts_stay_inside_the_budget():
+    bits = pc.burst_bits(0)
+    budget = pc.SPREADS["budget"]
+    shifts = pc.random_shifts(bits, 0, 0, 3)
+    runs = pc.run_lengths(bits, 0)
+    edges = pc.transitions(bits, 0, 0)
+    assert all(-budget["early"] <= shifts[k] <= budget["single" if runs[k] == 1 else "run"] for k in edges)
+    assert min(shifts[k] for k in edges) < -20.0 and max(shifts[k] for k in edges) > 20.0
+
+
+def test_follow_leaves_the_other_level():
+    case = next(case for case in GATE if case["follow"] and case["idle"] == 0)
+    assert case["words"][0][0] and case["words"][1][0]
+    assert (case["words"][0][1] >> 15) == 1
+    assert case["bits"][:16] == pc.primer_bits(1)
 
 
 def test_case_one_matches_lag_beyond_budget():
@@ -293,15 +373,14 @@ def test_case_one_matches_lag_beyond_budget():
 
 def test_pairs_alias_beyond_budget():
     pairs = pc.bits_from("0011" * 4)
-    stacked = pc.SPREADS["stacked"]
-    late = pc.extreme_shifts(pairs, 0, 0, "late", stacked["lag"], stacked["crosstalk"])
+    late = pc.extreme_shifts(pairs, 0, 0, "late", pc.SPREADS["stacked"])
     other = pc.bits_from("0001100110011001")
-    early = pc.extreme_shifts(other, 0, 1, "early", pc.SPREADS["budget"]["lag"], pc.CROSSTALK_PS)
+    early = pc.extreme_shifts(other, 0, 1, "early", pc.SPREADS["budget"])
     assert pc.sample_burst(pairs, Fraction(7, 16), late, 0, 0) == \
         pc.sample_burst(other, Fraction(-7, 16), early, 0, 1)
 
     # inside the budget the same pairs word is read
-    budget = pc.extreme_shifts(pairs, 0, 0, "late", pc.SPREADS["budget"]["lag"], pc.CROSSTALK_PS)
+    budget = pc.extreme_shifts(pairs, 0, 0, "late", pc.SPREADS["budget"])
     a, b = pc.sample_burst(pairs, Fraction(7, 16), budget, 0, 0)
     assert pc.read_burst(pc.frames(a, b))[0] == pairs
 
@@ -321,8 +400,8 @@ def test_plan_framing_misreads_pairs_at_minus_three_eighths():
 
 
 def test_misses_have_no_reading_inside_the_budget():
-    by_name = {case["name"]: case for case in GATE}
-    for name in MISSES:
+    by_name = {case["name"]: case for case in GATE + BAND}
+    for name in list(MISSES) + list(BAND_MISSES):
         case = by_name[name]
         stream = pc.sample_stream(case["words"])
         bits, _ = pc.read_burst(case["words"])
@@ -332,16 +411,39 @@ def test_misses_have_no_reading_inside_the_budget():
         assert pc.explaining_steps(stream[:2 * count + 1], bits[:count]), name
 
 
+def test_band_case_matches_step_zero():
+    band = BAND[0]
+    bits = pc.bits_from("0100000000000000")
+    shifts = pc.set_shifts(bits, 0, 0, 0.0, {1: -10.0, 2: 10.0})
+    a, b = pc.sample_burst(bits, Fraction(0), shifts, 0, 0)
+    assert pc.sample_stream(band["words"]) == pc.sample_stream(pc.frames(a, b))
+    assert pc.read_burst(pc.frames(a, b))[0] == bits
+    assert band["bits"][:2] == [1, 1]
+
+
+def test_first_word_ignores_b_before_bit_zero():
+    for label, wrong_bit in (("0100", 1), ("0110", 2)):
+        case = next(case for case in REVIEW if case["name"] == f"first_edge:{label}:idle1:follow")
+        a_primer, a_word = case["words"][0][1], case["words"][1][1]
+        b_word = case["words"][1][2]
+
+        # B(-1) differs from A(0) and from the last A of the burst before, a
+        # single-sample run if A(-1) were taken from that burst
+        assert a_primer >> 15 == 0 and a_word & 1 == 0 and b_word & 1 == 1
+
+        # late B from there on would take one bit from a crossing
+        assert (b_word >> (wrong_bit + 1)) & 1 != pc.FIRST_EDGE_BITS[label][wrong_bit]
+        assert pc.read_burst(case["words"])[0] == case["bits"]
+
+
 def test_explains_known_answer():
     case = GATE[0]
     stream = pc.sample_stream(case["words"])
     figures = pc.SPREADS[case["spread"]]
-    assert pc.explains(stream, case["bits"], case["idle"], case["idle"], case["step"],
-                       figures["lag"], figures["crosstalk"])
+    assert pc.explains(stream, case["bits"], case["idle"], case["idle"], case["step"], figures)
     flipped = list(case["bits"])
     flipped[20] ^= 1
-    assert not pc.explains(stream, flipped, case["idle"], case["idle"], case["step"],
-                           figures["lag"], figures["crosstalk"])
+    assert not pc.explains(stream, flipped, case["idle"], case["idle"], case["step"], figures)
 
 
 def test_random_bursts_inside_budget():

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed by reading it against the specification, and each fault was shown by a worked case.
+The plan was then changed. Findings R1 to R8 come from the first review of the plan, R9 to R12 from a
+second reading of the plan, and R13 to R18 from the review of the changes that R9 to R12 and the first
+lane brought (split DLL codes, the picker's rules, transmit and receive clocking). A row whose test
+belongs to a part that is not built yet says so, and the part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In a 64-bit burst the strobe stops before the last frame loads, so bits 48 to 63 never reach the
+       logic, and the last bit has no late B sample.
+     - blocks PRBS rows and steps
+     - Four-cycle toggling preamble and postamble inside the read gate. The word counter drops the
+       preamble frame, and the postamble carries the look-ahead sample B(15).
+     - lane bench (128 bits compared at tt); tb/test_rx_deserialise.py one-word and four-word bursts
+   * - R2
+     - The clocks reach the samplers through phase buffers and DQ does not, so sample A sits on the strobe
+       and not on the DQ eye. At ss a -7/16 UI step aliases to +0.27 UI.
+     - blocks steps
+     - Replica buffer with equal load on the data inside sampler_bank, replica buffers on both inputs of
+       dll_pd, equal receiver loads, the toggling preamble.
+     - benches/sampler_instant.sp at tt (ss and ff pending)
+   * - R3
+     - After a +7/16 UI step sample A sits 39 ps after the mean crossing. 0011 pairs with late edges give
+       the same samples as another word after -7/16 UI.
+     - blocks steps
+     - Timing budget rebuilt on the late side at the 7/16 step: far-pad closure near 0.05 UI, crosstalk
+       held to 0.12 V.
+     - channel crosstalk run (doc/channel.md); tb/test_phase_picker.py gate set; model sweep not built
+   * - R4
+     - Majority framing frames 14% of random first words one bit off at +7/16 UI, and 0000 11 at +3/8 UI
+       reads bit 4 as 0.
+     - blocks steps
+     - Framing only from edges that end a single-bit run, a rule per bit, B held once A is shown in the
+       spread (rules revised again by R9).
+     - tb/test_phase_picker.py (review cases)
+   * - R5
+     - With no output enable the slice's own driver holds the pad during a read, so a 1 from the memory
+       settles near VREF at ss, and the receive pad's capacitance was left out of the eye.
+     - blocks reads
+     - oe on tx_predrv, a turnaround gap in the logic, disabled drivers on the lane's receive pads.
+     - lane bench (disabled tx_predrv and tx_drv on every receive pad)
+   * - R6
+     - The detector also reports early between three and four half periods, so a loop started mid-scale
+       locks at three half periods at ss.
+     - blocks training at ss
+     - Training starts at code 0, where twice the stage delay is below the half period at every corner,
+       and searches upward to the first late decision.
+     - tb/test_dll_lock.py; dll_curve bench (2 x code 0 below 625 ps at every corner)
+   * - R7
+     - Binary-weighted current legs give steps of 28 to 41 ps at the top codes at ss.
+     - blocks dll_step_ss
+     - Binary-weighted kit MOS load capacitors on a fixed starved current, delay linear in the code.
+     - model bench rows dll_min_ss, dll_max_ff, dll_step_ss, dll_monotonic
+   * - R8
+     - A bang-bang loop holds either dither code, a full step, and the strobe path moves with supply.
+     - degrades margin
+     - Split codes (R12), MIM decoupling inside dll_stage.
+     - tb/test_dll_lock.py; model training with detector noise not built
+   * - R9
+     - Step 0, bits 1010001, the edge after 000 advanced 10 ps by crosstalk: the first picker rule 2
+       distrusts A after a run and reads the last 0 as 1.
+     - blocks steps
+     - A decides where the two samples disagree, and B is then taken to lie in the edge spread.
+       Inside the budget no edge reaches A at any step from -7/16 to +7/16 UI.
+     - tb/test_phase_picker.py (review cases and gate set)
+   * - R10
+     - clk200 can rise 0, 1.25, 2.5 or 3.75 ns after clk, depending on the ck800 cycle of reset release,
+       so written words can be torn.
+     - blocks writes
+     - Release tx_clkdiv and the 16:8 half-word select from a clk-aligned reset retimed on ck800, fix
+       the clk-to-clk200 phase and constrain it in the SDC, test release at all eight ck800 positions.
+     - not built (tx_serialise, SDC); listed in signoff/pending
+   * - R11
+     - A steps gate on one PRBS burst with nominal edges passes while 0011 pairs after -3/8 UI or
+       crosstalk-shifted edges at step 0 fail.
+     - blocks steps
+     - A step counts only if PRBS7, 0011 pairs, long runs and isolated bits, from both idle levels, with
+       edges at the spread's extremes, all read.
+     - tb/test_phase_picker.py gate set on the logic; model steps row not built
+   * - R12
+     - With a noise-free detector the early counts at the two dither codes are 100% and 0%, so the loop
+       can hold a code 9 ps off where 1 ps was possible.
+     - degrades margin
+     - dll_lock drives a code to each stage, sets the lower code on stage 1 and the upper on stage 2,
+       and holds the upper in both when the detector then says early, else the lower.
+     - tb/test_dll_lock.py (midpoint picks upper and lower)

@@ -1,0 +1,78 @@
+# sampler_bank
+
+The bank holds four StrongARM samplers, one for each strobe phase. Each is followed by a NAND SR latch, so its output qX is a static CMOS level. Each phase input passes through a two-inverter phase buffer whose output clocks sampler X and leaves the block as ckX_o, with the same polarity as phX. The data d_p and d_n reach all four samplers through a replica of that buffer, so the buffer delay cancels and each sampler decides close to the crossing of its phase at the block's ports.
+
+Sampler X decides at the rising edge of ckX_o, and qX is high when d_p is above d_n. The decision holds in the latch until the next rising edge. While ph180 and ph270 are parked high, their samplers stay in the evaluate phase with the last decision regenerated, draw no static current, and their latches hold.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| d_p, d_n | in | complementary CMOS data from the DQ rx_sbd |
+| ph0, ph90, ph180, ph270 | in | strobe phases (ph0 = ck0, ph180 = ck180, ph90 and ph270 from DLL stage 1) |
+| q0, q90, q180, q270 | out | sampler decisions, static, to the d input of each rx_deser4 |
+| ck0_o, ck90_o, ck180_o, ck270_o | out | buffered phases that clocked each sampler, to the ck input of each rx_deser4 |
+| vdd, vss | supply | vdd_dq in the lane |
+
+## Circuit
+
+The phase buffer is an inverter of 1.2/2.8 um followed by one of 3.5/8 um, all at l=0.15. Its clock net carries the sampler's tail and precharge gates, a 1 um by 1 um dummy gate, 6 fF of wire and the rx_deser4 outside the block.
+
+The data replica keeps the second stage of the phase buffer. Its first stage is 3.2/7.5 um at l=0.3, because the trip-point mismatch of that stage between d_p and d_n is the offset of the bank. Its inner node carries a kit MIM capacitor of 2.65 by 2.65 um. The samplers decide some 40 ps after their clock crosses mid-supply (the aperture), and a bare replica would leave that delay between the strobe crossing and the sampling instant. The MIM load delays the data by the aperture. Gate load was tried first and did not track the aperture over corners (see Design failures), while the MIM capacitor, which is high at ss and low at ff, does.
+
+Each sampler has a 4/0.15 um tail, a 4/0.3 um input pair, a cross-coupled pair of 2/0.25 um devices, and precharge on both outputs and both internal nodes. The StrongARM outputs drive the bottom nfet of each latch NAND, so the load on each output does not depend on the stored state.
+
+## Timing
+
+| Figure (tt, ss, ff) | tt | ss | ff |
+|---|---|---|---|
+| phX rising to ckX_o rising, ps | 91 | 114 | 73 |
+| ckX_o 10 to 90% rise, ps | 64 | 94 | 47 |
+| phX rising to qX settled at mid-supply, worst of five edges, ps | 289 | 383 | 220 |
+
+The last row is measured with the data well ahead of the strobe, with qX loaded by 5 fF. Every corner settles within the 500 ps (0.4 T) of the receive-side contract.
+
+## Sampling instant
+
+benches/sampler_instant.sp drives the four phases as an 800 MHz strobe with its quadrature phases, complementary ramps of 75 ps (60 ps from 10 to 90%) through 150 ohm. It places one DQ edge beside each phase crossing, a rising and a falling edge for every sampler, and bisects the DQ delay against each phase until the decision flips. Two bracket runs at -100 ps and +100 ps must give the old and the new bit, or every instant is printed as nan. Nine bisection steps follow, so the resolution is 0.4 ps. The DQ and phase crossings are measured at the block's ports. The instant of a sampler is the mean of its rising-edge and falling-edge flip points, and a positive value means the sampler samples after its strobe crossing.
+
+| Instant, ps | tt | ss | ff |
+|---|---|---|---|
+| instant_0 | -1.2 | +8.0 | -5.8 |
+| instant_90 | -2.0 | +5.3 | -5.8 |
+| instant_180 | -1.8 | +5.3 | -5.8 |
+| instant_270 | -1.2 | +8.4 | -5.6 |
+| worst magnitude (limit 10) | 2.0 | 8.4 | 5.8 |
+
+The rising-edge flip point comes earlier than the falling-edge one, by 1 to 4 ps at tt and ff and by up to 10.5 ps at ss (samplers 0 and 270). The split depends on the data pattern around the test edge, and is probably kickback from the sampler that resets at the same moment. At ss the falling-edge instant of sampler 0 alone is therefore near +13 ps. Only the mean is held to 10 ps, and the split is a pattern-dependent term that belongs in the lane's timing budget. Shrinking the internal-node precharge devices from 0.6 to 0.42 um did not reduce it.
+
+## Loads and capacitance
+
+| Item | Value |
+|---|---|
+| phase input capacitance, each phX (charge on a full edge over vdd) | 7.0 fF |
+| data input capacitance, d_p or d_n | 22.9 fF |
+| load assumed on each ckX_o (rx_deser4 clock input) | 10 fF, plus 6 fF of wire inside the block |
+| load assumed on each qX (rx_deser4 d input) | 5 fF, plus 3 fF of wire inside the block |
+
+The capacitances are the same within 0.1 fF at every corner. The DLL dummy load on stage 2 should equal the 7.0 fF of one phase input.
+
+## Energy
+
+The supply energy for one strobe period (four decisions) is 1.22 pJ at tt with the data held, 1.13 pJ at ss and 1.31 pJ at ff. With 3.5 DQ edges per period it is 2.46 pJ at tt. PRBS data at 1.6 Gb/s makes about one edge per period, which gives about 1.6 pJ per period or 0.8 pJ per data bit at tt. The bench prints energy_period_static_fj and energy_period_active_fj.
+
+## Offset
+
+Referred to d_p and d_n, the offset of every sampler is the trip-point mismatch of the two data replicas plus the StrongARM offset divided by the replica gain, which is about 600 at the trip point. A DC sweep of 32 replica pairs with the fixed-seed mismatch headers tt_mc1 and tt_mc2 gave a trip-point mismatch of 4.7 mV (sigma) and 11.5 mV at worst. From the kit's mismatch coefficients the input pair alone gives the StrongARM about 6 mV (sigma) at its gates. Divided by the replica gain this is under 0.1 mV at the ports. The estimated sigma of the bank is therefore near 5 mV, against the 12 mV design goal and the 40 mV limit. The four samplers share the replica mismatch, so their offsets are nearly equal. The offset bench has not been run on the bank itself.
+
+Note that the replica's trip point is near 0.75 V at every corner (0.750 V at tt, 0.753 V at ss, 0.757 V at ff), not mid-supply. An offset measurement must therefore hold the common mode of d_p and d_n at that trip point. At mid-supply both replicas are saturated and the decision is left to the StrongARM alone. For rail-to-rail data the trip point moves the d_p and d_n switching points by equal and opposite amounts, so the sampling instant is not affected.
+
+## Design failures
+
+The first bench run (benches/sampler_instant.sp at tt, ss and ff) used an unloaded replica. The instants were +42, +63 and +26 ps, because the StrongARM aperture was not cancelled by the replica. MOS gate capacitors on the replica's inner node centred tt but left ss at +15 ps and ff at -8 ps, because inverter delay into gate load varies much less across corners than the aperture does. A kit MIM capacitor in their place brought all three corners within 10 ps.
+
+The SR latch first used 1 um devices, and clock-to-q at tt was 324 ps with 103 ps in the latch alone. The NAND devices were raised to 2 um and the buffer first stage to 1.2/2.8 um, which brought ss to 383 ps.
+
+A replica first stage of minimum length had an estimated trip-point mismatch of 20 mV (sigma) between d_p and d_n, from the kit's coefficients for 1.2/0.15 and 2.8/0.15 um devices, which would have put the worst offset over 40 mV. The stage was rebuilt at 3.2/7.5 um and l=0.3, and the MIM load was resized for the slower stage.
+
+The StrongARM outputs first drove the top nfet of each NAND. The channel of that device is formed only when the stored bit makes its source low, so each output was loaded by the last decision and the samplers showed hysteresis, with a rising-minus-falling split of 6 ps at tt and 12 ps at ss. With the outputs on the bottom nfet the split fell to 4 ps at tt. The ss split at samplers 0 and 270 is still there and is recorded above.
