@@ -51,7 +51,7 @@ def stage_delays(curve):
 def write_table(curve, path):
     delays = stage_delays(curve)
     with open(path, "w") as table:
-        table.write("code stage1_ps stage2_ps\n")
+        table.write("# code stage1_ps stage2_ps\n")
         for code, (first, second) in enumerate(delays):
             table.write(f"{code} {first:.2f} {second:.2f}\n")
 

@@ -29,24 +29,25 @@ STEP = 3 * UI / 8
 EDGE = 60e-12
 AGGRESSOR_EDGE = 80e-12
 AGGRESSOR_SEEDS = (0x15, 0x6A)
-# aggressor edges leave with the DQ pad edges: launch clock edge plus this chain delay
-AGGRESSOR_LAG = 0.45e-9
+# aggressor edges cross with the DQ pad edges, launch edge plus the tt chain delay
+AGGRESSOR_LAG = 0.59e-9
 
 FIRST_EDGE = 2.5e-9
-BURSTS = (2, 15)
+BURSTS = (1, 13)
 WORDS_PER_BURST = 10
 DATA_BITS = 64
-STRETCH_EDGE = 57
-GATE_LEAD = 3.75e-9
+STRETCH_EDGE = 52
+GATE_LEAD = 3.0e-9
 GATE_LAG = 4.0e-9
-STOP = 137.5e-9
+STOP = 126.25e-9
 MAX_STEP = 25e-12
 HOLD = T
 PHASES = (0, 90, 180, 270)
 # the receive path (pads, receivers, phase buffers) is given up to this long
 RECEIVE_LATENCY = 2.5e-9
 EYE_LATENCY = 3.0e-9
-BURST_ENERGY_SPAN = (WORDS_PER_BURST + 1) * 4 * T
+# energy of a burst: from the ck800 edge that launches its preamble to 2.5 ns after the postamble
+BURST_ENERGY_SPAN = WORDS_PER_BURST * 4 * T + 2.5e-9
 
 
 def log(message):
@@ -243,7 +244,6 @@ def lane_figures(header, netlist, run_dir, codes, vdd):
     timeline = write_stimulus(stimulus, codes)
     deck = spice_run.write_wrapper(run_dir / "lane.sp", "lane at the corner", header, netlist, LANE_BENCH,
                                    [stimulus])
-    started = clock.process_time()
     wall = clock.time()
     output = spice_run.run_ngspice(deck, run_dir)
     spice_run.require(spice_run.parse_figures(output), ("lane_done",), "lane")

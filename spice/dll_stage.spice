@@ -47,11 +47,12 @@ cwout out vss 3f
 * unit 0.75x0.75 gate for about 8 ps a code at every corner
 * the nmos switch passes only up to vdd-vt, which trims the load at the slow corner and keeps the code slope nearly equal across corners
 * fingered switches share drains to cut the code-0 load
+* the upper bits repeat the two-finger switch with m because the kit models fail their parameter check at nf = 4 and above
 xsw0 node code0 g0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsw1 node code1 g1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-xsw2 node code2 g2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
-xsw3 node code3 g3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1
-xsw4 node code4 g4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78
+xsw2 node code2 g2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 m=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+xsw3 node code3 g3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 m=4 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+xsw4 node code4 g4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 m=8 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 xcap0 vss g0 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.75 m=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xcap1 vss g1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.75 m=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xcap2 vss g2 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.75 m=4 ad=0.2175 as=0.2175 pd=2.08 ps=2.08

@@ -1,11 +1,14 @@
 .subckt rx_deser4 d ck gate q0 q1 q2 q3 wck vdd vss
 
 * local clocks
-* about 8 fF on the bank's phase buffer
-xnck1 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpck1 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xnck2 ckd ckb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpck2 ckd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
+* ckd falls before ckb rises, so every master is shut before its keeper turns on.
+* The three stages also put the capture well after d settles.
+xnck1 ckb1 ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpck1 ckb1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xnck2 ckd ckb1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpck2 ckd ckb1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xnck3 ckb ckd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpck3 ckb ckd vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
 
 * reset while gate is low
 xnrst rst gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -25,6 +28,8 @@ xns2 s2b s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xps2 s2b s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * edge counter on ck rising, a <= !b and b <= a
+* The counter and the word clock are static because the strobe can stay parked
+* for a long time with gate open, and the count must still start from reset.
 xa bn a ckb ckd rst rstb vdd vss rx_deser4_dffr
 xb a b ckb ckd rst rstb vdd vss rx_deser4_dffr
 xnbn bn b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -59,14 +64,17 @@ xnwb2 wck wqb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xpwb2 wck wqb vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * static output register
+* Clocked every period, it reloads its own value while en is low. q3 takes d
+* directly at the edge where s0 captures it.
 xq0 s2b q0 en enb ckd ckb vdd vss rx_deser4_dffe
 xq1 s1b q1 en enb ckd ckb vdd vss rx_deser4_dffe
 xq2 s0b q2 en enb ckd ckb vdd vss rx_deser4_dffe
-xq3 d q3 en enb ckd ckb vdd vss rx_deser4_dffe
+xq3 d q3 en enb ckd ckb vdd vss rx_deser4_dffd
 
 * wire loads
 cwd d vss 2f
 cwck ck vss 3f
+cwckb1 ckb1 vss 1f
 cwgate gate vss 3f
 cwckd ckd vss 8f
 cwckb ckb vss 10f
@@ -99,7 +107,7 @@ cwwck wck vss 3f
 .ends rx_deser4
 
 * TSPC flop with z = !d on ck rising. Stage 2 precharges only when x is low, so z
-* does not dip at an edge where it stays high and the output register never sees a glitch.
+* does not dip at an edge where it stays high.
 .subckt rx_deser4_tspc d ck z vdd vss
 
 * input stage, open while ck is low
@@ -108,8 +116,9 @@ xp2 x ck p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * conditional precharge
-xp3 p3 x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp4 y ck p3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* wide, y must precharge in the setup time
+xp3 p3 x vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xp4 y ck p3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xn2 y x n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn3 n2 ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -159,6 +168,45 @@ cwm1 m1 vss 0.3f
 cwm2 m2 vss 0.5f
 cws1 s1 vss 0.5f
 .ends rx_deser4_dffe
+
+* Same flop with wide input gates for q3, whose d arrives only 125 ps before ck falls.
+.subckt rx_deser4_dffd dnew q en enb ckd ckb vdd vss
+
+* hold mux
+xnnew dnew en mx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpnew dnew enb mx vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnold q enb mx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpold q en mx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* master, open while ck is high
+xnm mx ckd m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpm mx ckb m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnm2 m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpm2 m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmk1 mk1 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmk2 m1 ckd mk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnmk2 m1 ckb mk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnmk1 mk2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave, open while ck is low
+xns m2 ckb s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xps m2 ckd s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xns2 s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xps2 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpsk1 sk1 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsk2 s1 ckb sk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnsk2 s1 ckd sk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnsk1 sk2 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output, 10 fF logic load
+xnq q s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpq q s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+
+cwmx mx vss 0.5f
+cwm1 m1 vss 0.3f
+cwm2 m2 vss 0.5f
+cws1 s1 vss 0.5f
+.ends rx_deser4_dffd
 
 * Static flop cleared to q = 0 while rst is high. The master is open while g is high,
 * so g = ckd gives a falling-edge flop and g = ckb a rising-edge one.

@@ -4,7 +4,8 @@
 xnrst rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprst rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* johnson pair, a <= !b and b <= a, both flops invert
+* johnson pair, a <= !b and b <= a
+* both flops invert, so the loop needs the one inverter on bn
 xffa b ck a rst rst_n vdd vss tx_clkdiv_ffclr
 xffb a ck bn rst rst_n vdd vss tx_clkdiv_ffset
 xnb b bn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -15,8 +16,8 @@ xnck200 ck200 bn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd
 xpck200 ck200 bn vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * next ld = a and b
-* ld is retimed in its own flop and not decoded after the pair, because the
-* loads clocked by ckb need it settled well inside half a period.
+* ld comes from its own flop and not from a decode of a and bn, because the
+* serialiser clocked by ckb needs it settled well inside half a period
 xnand1 ab_n a nand1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xnand2 nand1 b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xpnand1 ab_n a vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
@@ -24,7 +25,8 @@ xpnand2 ab_n b vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856
 xnab ab ab_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpab ab ab_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ld flop and driver, two tx_ser4 ld inputs
+* ld flop and driver
+* 1.5/3.0 for two tx_ser4 ld inputs and the route
 xffld ab ck ld_n rst rst_n vdd vss tx_clkdiv_ffset
 xnld ld ld_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpld ld ld_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -43,9 +45,9 @@ cwck200 ck200 vss 2f
 
 .ends tx_clkdiv
 
-* TSPC flop with z = !d, cleared to z = 0 while rst_n is low. Stage 2
-* precharges only when x is low, so z does not dip at a rising edge where
-* it stays high (the plain 9T cell does, and the dip would reach ld).
+* tspc flop with z = !d, cleared to z = 0 while rst_n is low
+* stage 2 precharges only while x is low, so z does not dip at a rising edge
+* where it stays high (with a plain precharge a and bn dip by about 0.8 V)
 .subckt tx_clkdiv_ffclr d ck z rst rst_n vdd vss
 
 * input stage, open while ck is low
@@ -54,8 +56,9 @@ xp2 x ck p1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * conditional precharge, ck device next to y
-* The reset device sits in the discharge stack and not in the input stage,
-* so x already follows d at release and the first edge after it counts.
+* the reset device sits in the discharge stack and not in the input stage,
+* so x already follows d at release and the first edge after it counts
+* 1.5 for the three-high stack
 xp3 p3 x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp4 y ck p3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn2 y x n2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -63,7 +66,7 @@ xn3 n2 ck n3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 
 xnr n3 rst_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpry y rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output stage
+* output stage, 2.0/1.2 to drive an inverter and a gate input
 xp5 z y vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn4 z y n4 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xn5 n4 ck vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -73,7 +76,7 @@ cwx x vss 0.5f
 cwy y vss 1f
 .ends tx_clkdiv_ffclr
 
-* same flop, set to z = 1 while rst is high
+* same flop, set to z = 1 while rst_n is low
 .subckt tx_clkdiv_ffset d ck z rst rst_n vdd vss
 
 * input stage, open while ck is low
@@ -88,7 +91,7 @@ xn2 y x n2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps
 xn3 n2 ck vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xnry y rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output stage
+* output stage, 2.0/1.2 to drive an inverter and a gate input
 xp5 z y vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn4 z y n4 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xn5 n4 ck vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98

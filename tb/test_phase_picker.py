@@ -393,6 +393,16 @@ def test_plan_rule_two_misreads_case_one():
     assert pc.read_burst(pc.review_cases()[0]["words"])[0] == pc.CASE_ONE_BITS
 
 
+def test_gate_set_catches_plan_rules():
+    missed = set()
+    for case in GATE:
+        if case["spread"] == "budget" and not case["follow"]:
+            stream = pc.sample_stream(case["words"])
+            if pc.plan_rules(stream[1::2], stream[0::2]) != case["bits"]:
+                missed.add((pc.step_label(case["step"]), case["profile"]))
+    assert {("0", "inverted"), ("0", "signed1")} <= missed
+
+
 def test_plan_framing_misreads_pairs_at_minus_three_eighths():
     bits = pc.bits_from("00110011")
     a, b = pc.sample_burst(bits, Fraction(-3, 8), [0.0] * 9, 0, 0)

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -85,9 +86,12 @@ def test_table_written(tmp_path):
     path = tmp_path / "dll.txt"
     dll.write_table(linear_curve(250.0, 8.0, 260.0, 8.5), path)
     lines = path.read_text().splitlines()
-    assert lines[0] == "code stage1_ps stage2_ps"
-    assert len(lines) == 33
-    assert lines[32].split() == ["31", "498.00", "523.50"]
+    data = [line for line in lines if not line.startswith("#")]
+    assert len(data) == 32
+    assert all(re.fullmatch(r"\d+ \d+\.\d\d \d+\.\d\d", line) for line in data)
+    assert [int(line.split()[0]) for line in data] == list(range(32))
+    assert data[0].split() == ["0", "250.00", "260.00"]
+    assert data[31].split() == ["31", "498.00", "523.50"]
 
 
 def test_missing_code_fails():

@@ -19,3 +19,11 @@ With 39 ps of lag on top of 15 ps of crosstalk, edges after runs land 14.9 ps pa
 ## Icarus and loops in always_comb
 
 Icarus 13 warned that constant selects inside a loop in always_comb are not fully supported and made the block sensitive to whole vectors. The per-bit logic was moved into a generate loop of continuous assignments, which both Icarus and Yosys take without a warning.
+
+## The pick code named a sample that did not decide
+
+The pick code reported the framed B wherever it agreed with A, while every disagreement was still given to A. On the lane's second burst at +3/8 UI every bit carried code 2 although A decided each one, and at +1/16 UI the same samples put late B 6 ps from an edge (test_pick_names_the_deciding_sample, test_lane_bursts). The code now names the sample that decides. It is 1 until a single-sample run at B has moved the burst onto the framed B, and the framed B's code from then on. The B spread flag that only fed the old code was removed.
+
+## First bursts beyond 7/16 UI are misread inside the budget
+
+With the early side of the spread at 33 ps, the band from 7/16 to 1/2 UI cannot be held. At +15/32 UI the burst 1100 from idle low with the edge out of idle 25 ps late gives the samples of 0100 at step 0, and at -15/32 UI the burst 0111 with the edge after bit 0 33 ps early gives the samples of 1111 at step 0 (band cases in tb/test_phase_picker.py). The step-0 words are inside the steps row and must be read, so there is no fix with two samples per bit. Both cases are kept as expected failures, and the band is recorded as a limit against the invariant of the specification.

@@ -1,0 +1,155 @@
+# DQ slice datasheet
+
+## Design
+
+The slice is the DQ read and write data path of one byte (eight DQ and DBI) of an HBM2-style memory controller on SKY130. Each pin runs at 1.6 Gb/s, single-ended and unterminated, and reads are clocked by a forwarded differential strobe (DQS_t, DQS_c) at 800 MHz. It works from a 1.8 V ±5% supply over -40 to 105 °C. The controller side takes a 16-bit word per pin at 100 MHz and returns the 16-bit read word with a picked-phase code for every bit. The receiver is semi-blind and takes two samples per bit, at the four strobe phases 0°, 90°, 180° and 270°. A burst-mode phase picker in the logic chooses which sample of each bit it keeps, from the first word of every burst, with no data preamble. The strobe sets the frequency and the word framing, and the picker absorbs DQ-to-strobe phase steps inside ±0.5 UI (see Phase picker for the range that is held). The write path is a TSPC serialiser, a half-rate mux, a pre-driver and a push-pull driver with kit poly series resistors.
+
+Every block is simulated at the three corners below.
+
+| Corner | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|
+| tt | 1.80 V | 27 °C | typical |
+| ss | 1.71 V | 105 °C | high |
+| ff | 1.89 V | -40 °C | low |
+
+One UI is 625 ps and one strobe period (T) is 1.25 ns.
+
+## Interfaces
+
+The logic that exists is per pin: phase_picker, rx_deserialise, dll_lock and prbs7 in rtl/. The top level (dq_slice), tx_serialise (the 16:8 transmit stage), the training sequencer with its time-outs, dbi and regs are not built yet. The ports below are therefore those of the built modules, and the slice's final ports (wdata, rdata, rdbi, pick and a register port) will be defined by dq_slice.
+
+### Toward the controller
+
+| Port | Module | Direction | Width | Description |
+|---|---|---|---|---|
+| clk | all | in | 1 | word clock, 100 MHz |
+| rst_n | all | in | 1 | asynchronous reset, active low |
+| data | phase_picker | out | 16 | read word, data[i] is bit i |
+| pick | phase_picker | out | 32 | pick[2i+1:2i] is the code of bit i (0 early B, 1 A, 2 late B) |
+| out_valid | phase_picker | out | 1 | data and pick hold a new word, one clk after the picker takes it |
+| overflow | rx_deserialise | out | 1 | a word arrived while the four-entry FIFO was full, held until reset |
+| enable | dll_lock | in | 1 | runs the lock search while high, clears it while low |
+| locked | dll_lock | out | 1 | both stage codes are held |
+| fail | dll_lock | out | 1 | calibration failed |
+| fail_reason | dll_lock | out | 2 | 1 for late at code 0, 2 for early at code 31 |
+| lock_clocks | dll_lock | out | 16 | clk cycles before the hold, saturating |
+| gen_advance | prbs7 | in | 1 | steps the generator by one word |
+| gen_data | prbs7 | out | 16 | next PRBS7 word (x^7 + x^6 + 1, seed 0x7F) |
+| check_valid | prbs7 | in | 1 | check_data holds a word to compare |
+| check_data | prbs7 | in | 16 | received word |
+| error_count, bit_count | prbs7 | out | 20 each | saturating counts of the checker |
+
+Between rx_deserialise and phase_picker the word passes as a[15:0] (a[i] = A(i)), b[16:0] (b[0] = B(-1), b[16] = B(15)), word_valid and first_word. rx_deserialise also gives last_word on the word that closes a burst.
+
+### Toward the analog side
+
+| Port | Module | Direction | Width | Connects to |
+|---|---|---|---|---|
+| code1 | dll_lock | out | 5 | code0 to code4 of dll_stage 1 |
+| code2 | dll_lock | out | 5 | code0 to code4 of dll_stage 2 |
+| pd_early | dll_lock | in | 1 | early of dll_pd, taken through a two-flop synchroniser |
+| gate | rx_deserialise | in | 1 | the read gate, shared with the gate input of the four rx_deser4 |
+| rx_ck200 | rx_deserialise | in | 1 | wck of the rx_deser4 on ck0_o |
+| q0, q90, q180, q270 | rx_deserialise | in | 4 each | q0 to q3 of the rx_deser4 on ck0_o, ck90_o, ck180_o and ck270_o |
+
+The read gate must come from a flop cleared by rst_n, so that the asynchronous clear of the rx_ck200 domain sees an edge at reset. It must rise only while the strobe is parked.
+
+The transmit words of each chain (de0 to de3 and do0 to do3 of the two tx_ser4), oe and the tx_clkdiv reset belong to tx_serialise and the top level. In the lane the words and the reset are bench sources behind 200 Ω, and oe is tied high.
+
+## Analog blocks
+
+Every block is a hand-written SPICE subcircuit in spice/, listed here with its ports in subcircuit order. The DQ chain, vref_gen, the DQ receiver, sampler_bank and the four rx_deser4 run on vdd_dq. The strobe chains, the strobe receivers, both dll_stage and dll_pd run on vdd_dqs. Every figure below comes from a schematic simulation in ngspice with junction areas and estimated wire loads, and none comes from an extracted layout.
+
+| Block | Function | Ports | Figure | tt | ss | ff | Source |
+|---|---|---|---|---|---|---|---|
+| tx_clkdiv | TSPC divide-by-4 of ck800, gives ld and ck200 | ck rst_n ld ck200 vdd vss | ck to ld rising (ps) | 144 | 177 | 121 | tx_ser4 design note, With tx_clkdiv, schematic transient |
+| tx_ser4 | 4:1 TSPC load-and-shift register, d0 first | d0 d1 d2 d3 ld ck q vdd vss | clock to q, rise and fall (ps) | 108, 133 | 142, 174 | 84, 105 | tx_ser4 design note, Results, schematic transient |
+| tx_mux2 | half-rate CMOS 2:1 mux, de while ck is high | de do ck ckb y vdd vss | ck to y, rising (ps) | 133.3 | 169.8 | 104.7 | tx_mux2 design note, Results, schematic transient |
+| tx_predrv | break-before-make gate drive with output enable | a oe pu_b pd vdd vss | non-overlap, a rising (ps) | 22.9 | 28.6 | 17.3 | tx_predrv design note, Results, schematic transient |
+| tx_drv | push-pull driver with kit poly series resistors | pu_b pd pad vdd vss | drv_up_ohm, drv_dn_ohm (Ω) | 47.7, 47.7 | 55.6, 60.4 | 40.6, 34.5 | benches/drv_impedance.sp, schematic (tx_drv design note, Output impedance) |
+| pad | pad capacitance and kit ESD diodes | pad core vdd vss | capacitance at vdd/2 (fF) | 200.7 | 227.5 | 172.7 | pad design note, Results, schematic ac run |
+| vref_gen | VDD/2 from matched kit poly strings, MIM decoupling | vref vdd vss | VREF mismatch sigma, 60 seeds (%) | 0.163 | 0.161 | 0.166 | vref_gen design note, Mismatch, schematic with mismatch |
+| rx_sbd | self-biased differential receiver against VREF | inp inn out outb vdd vss | delay, rising input (ps) | 261.7 | 330.6 | 209.5 | rx_sbd design note, Results, schematic transient |
+| dll_stage | current-starved delay with a 5-bit MOS load bank | in_t in_c code0 code1 code2 code3 code4 out_t out_c vdd vss | dll_min_ps, dll_max_ps, dll_step_ps | 198.4, 457.0, 9.0 | 258.5, 537.6, 10.7 | 153.8, 380.0, 8.2 | benches/dll_curve.sp, schematic (dll_stage design note, Results) |
+| dll_pd | StrongARM phase detector with SR latch, clocked by ck180 | d_t d_c ck early vdd vss | centring offset (ps) | -0.8 | -2.3 | -0.2 | dll_pd design note, Results, schematic testbench dll_pd_centre |
+| sampler_bank | four StrongARM samplers with SR latches, phase buffers and a data replica buffer | d_p d_n ph0 ph90 ph180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss | worst sampling instant against its strobe crossing (ps) | 2.0 | 8.4 | 5.8 | benches/sampler_instant.sp, schematic (sampler_bank design note, Sampling instant) |
+| rx_deser4 | 1:4 TSPC deserialiser with its own divide-by-4 and a static output register | d ck gate q0 q1 q2 q3 wck vdd vss | not characterised | | | | no design note |
+
+Only benches/drv_impedance.sp, benches/dll_curve.sp and benches/sampler_instant.sp are kept benches. The other figures come from testbenches that are not among the kept benches, so signoff does not rerun them. The two fixed-seed mismatch samples were run on tx_ser4, tx_drv, vref_gen, rx_sbd and dll_pd and on the sampler data replica, and not on the other blocks. The sampler offset bench has not been run on the bank itself. The sampler_bank design note estimates a sigma near 5 mV from a DC sweep of 32 replica pairs with the two mismatch headers. rx_deser4 has no design note and no block figures. sampler_bank has no layout yet, so its schematic is simulated everywhere.
+
+## Clocking and strobe rules
+
+| Clock | Rate | Source | Use |
+|---|---|---|---|
+| clk | 100 MHz | controller | word clock, picker, DLL lock, PRBS |
+| clk200 | 200 MHz | tx_clkdiv | 16:8 transmit stage |
+| ck800 (ck, ckb) | 800 MHz | controller PLL | tx_ser4 and tx_mux2 |
+| ck0, ck180 | 800 MHz | DQS_t and DQS_c through rx_sbd | samplers at 0° and 180°, DLL input |
+| ph90, ph270 | 800 MHz | dll_stage 1 | samplers at 90° and 270° |
+| rx_ck200 | 200 MHz | wck of the rx_deser4 on ck0_o | frame transfer and FIFO write, runs only in a read burst |
+
+### Transmit
+
+The strobe chains use the same blocks as DQ with constant data (DQS_t carries de = 1 and do = 0 in a burst, both 0 when parked, and DQS_c the complement). Strobe edges therefore leave aligned with DQ edges. After rst_n rises, ld is high for one ck period after every fourth rising edge of ck. The do register loads at ck rising edge 4m+4 and the de register at the falling edge before it, and each shifts d0 first. From edge 4m+4 the pad carries de.d0, do.d0, de.d1, do.d1, de.d2, do.d2, de.d3 and do.d3.
+
+### Read bursts
+
+1. Between bursts the strobe is parked (DQS_t low, DQS_c high) and the read gate is shut.
+2. The logic opens the gate while the strobe is still parked.
+3. The strobe toggles for four cycles of preamble, then for the data, a whole number of 16-bit words, then for four cycles of postamble.
+4. The strobe parks again, and the gate is shut after it has parked.
+
+DQ is edge-aligned to the strobe, so at step 0 ck0 rises at the start of even bit 2k. Each bit is sampled twice, 0.5 UI apart.
+
+| Phase | Sample | Position at step 0 |
+|---|---|---|
+| ph90 | A(2k) | centre of bit 2k |
+| ph180 | B(2k) | end of bit 2k |
+| ph270 | A(2k+1) | centre of bit 2k+1 |
+| next ph0 | B(2k+1) | end of bit 2k+1 |
+
+Each sampler decides at the rising edge of its buffered phase, and its output qX settles within 0.4 T (500 ps) and holds until the next decision. Each rx_deser4 holds its divide-by-4 in reset while the gate is low. The first rising edge of its clock after the gate rises starts the count, and d is captured on the falling edge that follows each counted rising edge. Because ph180 and ph270 are high while the strobe is parked, their first falling edge after the gate rises is not captured. Frame n holds the decisions of rising edges 4n to 4n+3, with q0 the earliest, so frame 0 is the preamble and the last frame is the postamble. The static output register loads each complete frame, holds it for at least 5 ns, and keeps it after the strobe parks and after the gate falls. wck must rise within 200 ps after q0 to q3 take a new frame, and it is high for the two strobe periods after each load.
+
+rx_deserialise takes the frames on the falling edge of rx_ck200, drops the preamble frame, joins two frames into a word and writes it into a four-entry FIFO that is read on clk. The last word of a burst takes its look-ahead sample B(15) from the postamble frame in the static register of the 0° deserialiser, once the gate has been low for three clk cycles.
+
+### DLL
+
+The DLL is a half-period loop. Two matched dll_stage instances in series delay (ck0, ck180), and dll_pd, clocked by ck180, reports early while the rising edge of stage 2 leads ck180. At lock each stage delays 312.5 ps (90°), so stage 1 gives ph90 and ph270. dll_lock starts both stages at code 0 and steps them up together until the majority of five synchronised detector samples (taken after four clk cycles of settling at each code) reports late. It then sets stage 1 one code lower than stage 2, and holds both on the upper code if the detector still reports early, or on the lower code otherwise. It reports a failure if the first decision at code 0 is late or if code 31 is still early. The codes are held between bursts, and the loop runs only while the strobe toggles continuously during training.
+
+### Differences from an HBM2 read strobe
+
+These are the slice's own strobe rules, met by the project's bench strobe source. No compliance with HBM2 is claimed. The HBM2 column states only general properties of that standard.
+
+| Item | This slice | HBM2 | Reason |
+|---|---|---|---|
+| Strobe pins | one differential pair per byte, bidirectional, with oe on every pad | separate read and write strobe pairs (RDQS, WDQS) | the transmit chain is reused for the strobe, and the logic leaves a turnaround gap |
+| Rate | 1.6 Gb/s, 800 MHz strobe | up to 2 Gb/s per pin | a 2 Gb/s mode is later work |
+| DQ to strobe | edge-aligned | edge-aligned | no difference |
+| Between bursts | driven and parked, DQS_t low and DQS_c high | no read strobe edges outside a read | a parked level defines the first rising edge that each divide-by-4 counts |
+| Preamble | four toggling cycles inside the read gate | defined by the standard, not assumed here | brings the strobe line to its steady pattern before the first data edge and fills frame 0 of every deserialiser |
+| Postamble | four toggling cycles inside the read gate | defined by the standard, not assumed here | completes the last frame of every deserialiser and carries B(15) of the last bit |
+| Read capture | four phases from a strobe-driven DLL, two samples per bit, picked per bit | left to the controller | DQ-to-strobe steps are absorbed without retraining |
+
+## Phase picker
+
+The phase picker (rtl/phase_picker.sv) decides each 16-bit word from its own samples A(0) to A(15) and B(-1) to B(14) plus the look-ahead sample B(15), so it needs no data preamble and adds one word of latency and one clk. The timing budget holds the late-side edge spread at the sampler to 39 ps (1/16 UI) at the slow corner. Inside it no data edge reaches sample A at any step from -7/16 to +7/16 UI, every bit is read from A, and every pick code is 1. Framing is set only by edges that end a single-bit run and never changes inside a burst. A single-sample run at a B position shows that A lies in the edge spread, and the rest of the burst is then read from the framed B (code 0 for early B, 2 for late B). first_word clears both the framing and that state.
+
+The specification asks for a correct first burst after any step strictly inside ±0.5 UI. The band from 7/16 to 1/2 UI is not held. At ±15/32 UI two first bursts give the same samples as a different word at step 0, which must be read, and they are kept in the tests as expected failures. A whole-UI step cannot be told from data and is out of scope. The rules, their derivation, the gate set of bursts and the results are given in the Phase picker document.
+
+## Changes from the published burst-mode form
+
+The picker follows the clock phase aligner of *Experimental Study of Burst-Mode Reception in a 1300 km Deployed Fiber Link* (B. J. Shastri et al.), Section II.C, with its phase-step and preamble results in Section III.
+
+| Item | Published form | This slice | Reason |
+|---|---|---|---|
+| Line rate | 1.25 Gb/s, sampled at 2.5 Gb/s | 1.6 Gb/s, four samples per strobe period | pin rate of the specification |
+| Link | optical burst-mode packets over a 1300 km deployed fibre loop | memory reads over a 4 mm interposer trace, single-ended and unterminated | HBM2-style memory interface |
+| Clock | recovered from the data by a commercial oversampling CDR | forwarded 800 MHz strobe, with 90° and 270° phases from a two-stage DLL trained to a half period | the strobe arrives with the data, so frequency needs no recovery |
+| Sampling | two samples per bit on alternate edges of the 2x clock, split into odd and even paths | A at 90° or 270° and B at 0° or 180°, from four StrongARM samplers | a half-rate strobe gives four phases per period |
+| Selection | a byte synchroniser on each path searches for the delimiter, and the path that finds it is kept | rules on the data edges inside each word, A by default and the framed B once A is shown in the edge spread | a read burst carries no delimiter |
+| Granularity | one path per packet | framing per burst and a pick code per bit | the controller sees which sample decided each bit |
+| Preamble | none with the aligner (49 bits needed for every step without it), but a 36-bit delimiter in every packet | no preamble or delimiter bits in the data | required by the specification |
+| Framing | byte synchronisation on the delimiter, end of packet on a comma pattern | word framing from the first strobe edge inside the read gate, end of burst from the postamble and the gate | the strobe carries the framing |
+| Step range | any step up to ±2π rad (±1 UI), worst case at ±π/2 rad | strictly inside ±0.5 UI, held from -7/16 to +7/16 UI | without a delimiter a whole-UI step cannot be told from data |
+| Look-ahead | the delimiter is found before the payload | one sample of the next word, from the postamble for the last word | each word is decided on its own samples |
+| Implementation | FPGA logic behind a commercial CDR and deserialiser | SKY130 transistors for the receive path, synthesisable SystemVerilog for the picker | on-die controller slice |

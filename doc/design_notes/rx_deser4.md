@@ -1,0 +1,89 @@
+# rx_deser4
+
+## Design
+
+One rx_deser4 follows each sampler of the sampler bank. It takes the sampler's static output (d = qX) on the falling edge of the buffered phase that clocked the sampler (ck = ckX_o), four decisions at a time, and presents them as a word on a static register with its own word clock. At 800 MHz the sampler output has settled 500 ps after the rising edge, so the falling edge 625 ps after it leaves at least 125 ps before the edge at every corner, and the local clock delay adds to that.
+
+The block contains four parts, all on vdd:
+
+- a shift path of three TSPC flops clocked on ck falling, each followed by an inverter so that the register inputs are static nodes,
+- a two-bit Johnson counter of static flops on ck rising, cleared while gate is low,
+- a load enable, decoded from count 2 and retimed on ck falling, so that it is stable for a whole period before the load edge,
+- a static output register of four master-slave flops and a static word-clock flop.
+
+The output register is clocked on every falling edge of ck and reloads its own value through a hold mux while the enable is low. At the load edge q0, q1 and q2 take the last three shift stages (the decisions of rising edges 4n, 4n+1 and 4n+2) and q3 takes d directly, which is the decision of rising edge 4n+3. The counter, the enable and the word clock are static flops because the strobe can stay parked for many nanoseconds with gate open, and the count must still start from its reset state.
+
+A local chain of three inverters gives ckd and then ckb. ckd falls before ckb rises, so every master is shut before its keeper turns on, and the capture lands three inverter delays after the falling edge of ck. The TSPC flops run on ckb, and the static flops use both. The q3 flop has wider input gates than the other three because its d arrives last.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| d | input | sampler decision qX, valid 500 ps after the rising edge of ck |
+| ck | input | buffered sampler phase ckX_o |
+| gate | input | read gate from the logic, CMOS level, low holds the counter in reset |
+| q0..q3 | output | word, q0 the earliest decision |
+| wck | output | word clock, rx_ck200 when taken from the 0-degree instance |
+| vdd, vss | supply | vdd_dq in the lane |
+
+## Operation
+
+While gate is low the counter and the word clock are held at zero, wck is low and q0..q3 keep the last word. The first rising edge of ck after gate rises is edge 0. A falling edge that comes before edge 0 (ph180 and ph270 are high while the strobe is parked) shifts the TSPC path but is never loaded, because the enable is still low.
+
+Frame n contains the decisions of rising edges 4n to 4n+3. It is loaded at the falling edge that follows edge 4n+3 and stays on q0..q3 until the falling edge that follows edge 4n+7, which is 5 ns later. wck rises after each load, once q0..q3 have settled, stays high for two ck periods and low for two. Its falling edge therefore comes two periods after the load, when the other three instances (up to 0.75 period later) have loaded the same frame. wck is low out of reset, so its first rising edge marks frame 0 and never a stale word.
+
+| Event, counting rising edges k from 0 | Time |
+|---|---|
+| load of frame n, q0..q3 change | falling edge after k = 4n+3, plus the load-to-q delay |
+| wck rises | falling edge after k = 4n+3, plus the load-to-wck delay |
+| wck falls | falling edge after k = 4n+5 |
+| next load | falling edge after k = 4n+7 |
+
+gate must rise at least 1 ns before the first edge of ck, and it must not fall before the last falling edge of ck. The testbench closes it 3 ns after the last edge. Because the register itself has no reset, the word on q0..q3 is unchanged when gate falls.
+
+## End of a burst
+
+After the postamble the strobe parks and no further edge reaches the block. q0..q3 then hold the last loaded frame indefinitely, also after gate falls. Two cases follow from the park level of ck:
+
+- ck0 and ck90 park low, so their last rising edge (edge 39 of a 40-cycle burst) is followed by a falling edge. The postamble frame (frame 9) is loaded and valid at most 457 ps after that falling edge (ss). wck then stays high, because its two periods never elapse, and falls when gate falls (405 ps after gate at ss, 315 ps at tt, 255 ps at ff).
+- ck180 and ck270 park high, so their last rising edge is never followed by a falling edge. Frame 9 is not loaded and q0..q3 keep frame 8, the last data frame. Their wck falls two periods after the frame 8 load and then stays low.
+
+The logic must therefore take the postamble frame only from the 0-degree and 90-degree instances. The look-ahead sample B(63) of the last bit is the first decision of the 0-degree postamble frame, which is loaded.
+
+## Loads
+
+| Net | Value | Notes |
+|---|---|---|
+| d input | 4.7 fF (ss), 6.3 fF (tt), 8.4 fF (ff) | charge over one d transition, 2 fF wire included |
+| ck input | 6.7 fF (ss), 7.0 fF (tt), 7.4 fF (ff) | charge over one rising edge, 3 fF wire included |
+| gate input | 4.4 fF (ss), 4.6 fF (tt), 4.9 fF (ff) | 3 fF wire included |
+| q0..q3 load | 10 fF each | logic input and route, assumed |
+| wck load | 20 fF | logic clock input and route, assumed |
+
+The ck figure is below the gate-load dummy (nfet w = 1 um, l = 1 um) that the sampler bank places on each ckX_o.
+
+## Results
+
+The burst testbench drives two instances from one gate, one with ck parked low and one with ck parked high. ck comes through 100 Ω with 60 ps edges, d through 1 kΩ, and d changes 150 to 450 ps after each rising edge with seeded random data. Each instance sees two bursts of a 4-cycle preamble, 32 data cycles and a 4-cycle postamble. In the first burst gate opens 1.5 ns before the first edge, and in the second it opens 20 ns before. After the second burst the strobe stays parked with gate open for 20 ns and gate then closes. Every frame is compared on q0..q3 from 0.6 ns after its load edge to the next load (or to the end of the hold), wck is checked low from gate rise to the first load, high for 2 periods after every load and low after gate falls. The testbench runs from the working folder and is not kept in benches/.
+
+| Figure | ss | tt | ff |
+|---|---|---|---|
+| frames and hold checks failed | 0 | 0 | 0 |
+| load-to-q, from the ck falling crossing | 402 to 457 ps | 310 to 353 ps | 248 to 274 ps |
+| load-to-wck | 543 to 546 ps | 425 to 428 ps | 339 to 341 ps |
+| last q to wck, smallest | 87 ps | 73 ps | 66 ps |
+| energy per frame, ck parked low | 1.97 pJ | 2.15 pJ | 2.35 pJ |
+| energy per frame, ck parked high | 2.02 pJ | 2.21 pJ | 2.40 pJ |
+| supply power with gate low | 0.3 to 0.5 µW | 0.15 µW | 0.1 µW |
+
+Energy is taken from the block's own supply from gate rise to gate fall of the first burst and divided by its ten frames. At tt the four instances take about 1.1 pJ per data bit, against the 1.0 pJ that the energy estimate of the slice allots them.
+
+The setup margin on d was checked at ss by rerunning the testbench with d moving 500 to 520 ps and 600 to 620 ps after the rising edge, and every frame was read correctly in both runs. d can therefore settle at least 100 ps later than the sampler's 500 ps. The hold side was not swept, because d changes no earlier than 150 ps after the next rising edge, 775 ps after the falling edge that captured it.
+
+## Design notes
+
+The first divider decoded the load enable from the rising-edge counter through a NAND3 and an inverter, and the local clock had three inverter stages. In a tt probe the enable settled 530 ps after the rising edge, leaving under 100 ps before the load edge, and q moved 340 ps after the falling edge. The enable was moved to a flop output and the clock buffer was cut to two stages.
+
+With the enable taken from a rising-edge flop, the ss burst testbench never loaded q0..q3. The enable still arrived 550 ps after the rising edge because it drove eight mux gates, and the master of each output flop could not overwrite its keeper before ck fell. The fix decodes count 2 instead and retimes it on ck falling, so the enable is stable for a full period before the load edge. The word clock was moved to the same falling-edge timing (wck takes the enable or its one-period-delayed copy).
+
+With the two-stage clock ckb rose ahead of ckd. A setup sweep at ss with d moving 500 to 520 ps after the rising edge then lost rising bits in every position. Two causes were found. The TSPC stage 2 could not precharge in time through its conditional pull-up, and in the output flops the master keeper turned on while the master gate was still open. The clock went back to three stages with ckd ahead of ckb, and the precharge devices were widened from 0.84 um to 1.26 um. The same sweep with d at 560 to 580 ps then failed only q3, whose d passes two minimum gates on its way into the master, so the q3 flop got gates twice as wide at its input.
