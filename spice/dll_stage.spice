@@ -47,7 +47,7 @@ cwout out vss 3f
 * unit 0.75x0.75 gate for about 8 ps a code at every corner
 * the nmos switch passes only up to vdd-vt, which trims the load at the slow corner and keeps the code slope nearly equal across corners
 * fingered switches share drains to cut the code-0 load
-* the upper bits repeat the two-finger switch with m because the kit models fail their parameter check at nf = 4 and above
+* upper bits repeat the two-finger switch with m because nf = 4 and above fails the kit model parameter check at some corners
 xsw0 node code0 g0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsw1 node code1 g1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 xsw2 node code2 g2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 m=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84

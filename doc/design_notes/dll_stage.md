@@ -6,9 +6,9 @@ Each stage holds two identical single-ended paths, in_t to out_t and in_c to out
 
 A path is two current-starved inverters (nodes a and b) followed by a two-inverter output buffer, so it is non-inverting. Each starved inverter has a stacked input pair and rail-tied starve devices three times as wide, which set the current. Both a and b carry the same 5-bit binary load bank. An input edge of either polarity therefore passes one rising and one falling loaded node, and both edges of the path are starved alike.
 
-The load bank is binary-weighted MOS gate capacitance (nfet_01v8, 0.75 um by 0.75 um a unit, 1 to 16 units) switched on the gate side by an NMOS switch whose gate is the code bit. The switch passes the node only up to about vdd - Vt. At the slow corner the higher threshold hides more of the load, and the gate capacitance inverts later, so the delay added per code is nearly the same at every corner (ss/ff ratio near 1.3 against 2.7 for a MIM bank). This keeps the top of the slow curve short enough for both loaded nodes to swing fully within a half period. The delay is linear in the code, with a slope from 7.4 ps a code at ff to 9.4 ps at ss.
+The load bank is binary-weighted MOS gate capacitance (nfet_01v8, 0.75 um by 0.75 um a unit, 1 to 16 units) switched on the gate side by an NMOS switch whose gate is the code bit. The switch passes the node only up to about vdd - Vt. At the slow corner the higher threshold hides more of the load, and the gate capacitance inverts later, so the delay added per code is nearly the same at every corner (ss/ff ratio near 1.3 against 2.7 for a MIM bank). This keeps the top of the slow curve short enough for both loaded nodes to swing fully within a half period. The delay is linear in the code, with a slope from 7.7 ps a code at ff to 9.4 ps at ss.
 
-The switches are drawn with one finger per unit and shared drains, and the input pairs with two fingers. The off-state drain junctions of the bank set most of the code-0 delay, so the shared drains are what bring code 0 under 290 ps at ss.
+The switches are built from 0.42 um fingers with shared drains. xsw0 is a single finger, and xsw1 to xsw4 are 1, 2, 4 and 8 copies (m) of a two-finger device, so there is one drain for every two units. The input pairs have two fingers. The off-state drain junctions of the bank set most of the code-0 delay, so the shared drains are what bring code 0 under 290 ps at ss.
 
 A 30 um by 30 um kit MIM capacitor (about 1.8 pF) decouples vdd to vss in every stage. The stage delay moves about 1.1% for 1% of supply (tt, code 15, stage 1, 1.8 V against 1.818 V).
 
@@ -37,7 +37,8 @@ A 30 um by 30 um kit MIM capacitor (about 1.8 pF) decouples vdd to vss in every 
 | xastn, xbstn | nfet_01v8 | w = 6, l = 0.15 | n starve device, gate at vdd |
 | xmidp, xmidn | pfet_01v8, nfet_01v8 | w = 2 and 1 | light load on node b, p/n 2:1 |
 | xoutp, xoutn | pfet_01v8, nfet_01v8 | w = 6 and 3 | drives the sampler phase input |
-| xsw0 .. xsw4 | nfet_01v8 | w = 0.42 per unit, nf = units | gate-side load switch |
+| xsw0 | nfet_01v8 | w = 0.42 | gate-side load switch |
+| xsw1 .. xsw4 | nfet_01v8 | w = 0.84, nf = 2, m = 1, 2, 4, 8 | gate-side load switch, shared drain |
 | xcap0 .. xcap4 | nfet_01v8 | w = l = 0.75, m = 1 .. 16 | load unit, source, drain and body at vss |
 | xdecap | cap_mim_m3_1 | w = l = 30 | supply decoupling |
 
@@ -45,22 +46,23 @@ Estimated wire loads are 2 fF on a and b, 1 fF on the buffer midpoint and 3 fF o
 
 ## Results
 
-The figures come from benches/dll_curve.sp on the schematic. Two stages run in series as in the lane, with the same code on both. The inputs are an 800 MHz complementary clock with 60 ps edges through 100 ohm. Stage 1 drives stage 2 and an estimated 15 fF per sampler_bank phase input. Stage 2 drives an estimated 10 fF per dll_pd input plus a 15 fF dummy per output. Delays are taken at vdd/2 on the true path, and a stage delay is the mean of its rising and falling delays. model/dll.py reads the bench output and gives the figures.
+The figures come from benches/dll_curve.sp on the schematic. Two stages run in series as in the lane, with the same code on both. The inputs are an 800 MHz complementary clock with 60 ps edges through 100 ohm. Stage 1 drives stage 2 and an estimated 15 fF per sampler_bank phase input. Stage 2 drives an estimated 10 fF per dll_pd input plus a 15 fF dummy per output. Delays are taken at vdd/2 on the true path, and a stage delay is the mean of its rising and falling delays. model/dll.py reads the bench output, gives the figures and writes the two stage delays per code as a table (one `#` comment line, then 32 lines of code, stage 1 and stage 2 in ps), which tb/dll_train_tb.sv reads.
 
 | Figure | ss | tt | ff | Limit |
 |---|---|---|---|---|
 | stage 1 code 0 (ps) | 246.0 | 191.7 | 151.3 | |
-| stage 2 code 0 (ps) | 258.5 | 198.4 | 153.8 | |
-| dll_min_ps | 258.5 | 198.4 | 153.8 | ≤ 290 at ss, twice below 625 at every corner |
-| stage 1 code 31 (ps) | 537.6 | 457.0 | 380.0 | |
-| stage 2 code 31 (ps) | 552.6 | 465.4 | 384.0 | |
-| dll_max_ps | 537.6 | 457.0 | 380.0 | ≥ 340 at ff |
-| dll_step_ps | 10.7 | 9.0 | 8.2 | ≤ 25 at ss |
+| stage 2 code 0 (ps) | 258.5 | 198.5 | 153.8 | |
+| dll_min_ps | 258.5 | 198.5 | 153.8 | ≤ 290 at ss, twice below 625 at every corner |
+| stage 1 code 31 (ps) | 534.9 | 461.0 | 388.1 | |
+| stage 2 code 31 (ps) | 550.0 | 469.5 | 392.0 | |
+| dll_max_ps | 534.9 | 461.0 | 388.1 | ≥ 340 at ff |
+| dll_step_ps | 10.4 | 9.0 | 8.2 | ≤ 25 at ss |
 | dll_nonmonotonic | 0 | 0 | 0 | 0 |
-| lock code (first code with both stages ≥ 625 ps) | 7 | 15 | 22 | |
-| step at the lock code (ps) | 9.3 | 9.0 | 7.6 | |
+| lock code (first code with both stages ≥ 625 ps) | 7 | 14 | 22 | |
+| step at the lock code (ps) | 9.3 | 9.0 | 7.7 | |
+| code held by rtl/dll_lock.sv in tb/dll_train_tb.sv | 7 | 14 | 21 | |
 
-Every rising and every falling delay also rises with the code on its own (smallest edge step 5.5 ps, at ff). The rising delay is shorter than the falling delay by up to 19 ps (ff), and by 0 to 19 ps at the lock codes. At code 31 the two stages add to 1090 ps at ss, below the three-half-period region that starts at 1250 ps, so the search from code 0 cannot meet a false lock at any corner.
+Every rising and every falling delay also rises with the code on its own (smallest edge step 5.8 ps, at ss). The rising and falling delays of a stage differ by at most 20 ps at any code and corner. At ff and tt the rising delay is the shorter, while at ss the falling delay of stage 2 is shorter by up to 19 ps at the top codes. At the lock codes the rising delay is shorter by 0 to 20 ps. At code 31 the two stages add to 1085 ps at ss, below the three-half-period region that starts at 1250 ps, so the search from code 0 cannot meet a false lock at any corner.
 
 Stage 2 is 3 to 15 ps slower than stage 1 at the same code. Its input edges come from stage 1 instead of the 100 ohm source, and it drives 25 fF of estimated load.
 
@@ -69,7 +71,7 @@ Stage 2 is 3 to 15 ps slower than stage 1 at the same code. Its input edges come
 | stage 1 out_t rise / fall | 52 / 44 | 43 / 34 | 35 / 28 |
 | stage 2 out_t rise / fall | 56 / 48 | 46 / 37 | 38 / 30 |
 
-The two stages draw 0.51 mA together at tt and code 0. One corner of the bench takes about 95 s on one thread.
+The edge times above and the supply current (0.51 mA for both stages at tt and code 0) were measured before the switches were redrawn and were not rerun. Only the switches changed, and their drain area on a and b is the same. One corner of the bench takes about 95 s on one thread.
 
 ## Not covered
 
@@ -88,3 +90,5 @@ The first dll_curve runs gave stage 2 a code-0 delay of 297 ps at ss, above the 
 A 3:1 first output inverter was tried to balance rising and falling delays at ff. It moved the trip point on the slow node b and opened a rise-to-fall difference of 63 ps at ss code 31, so the 2:1 inverter was kept.
 
 The first bench measured stage 2 from a trigger placed exactly on the stage 1 crossing, and ngspice took the crossing one period later, which gave delays near -1000 ps. Every crossing is now found on its own with a `when` measure and the delays are their differences.
+
+The switches xsw2, xsw3 and xsw4 were first drawn as single devices with 4, 8 and 16 fingers of 0.42 um. In a single-device operating point with the corner headers, ngspice started without the project's start-up settings (`ngbehavior=hsa`, `ng_nomodcheck`) stopped on the kit model's BSIM4 parameter check (for example "Pclm = -0.0652477 is not positive" for w = 1.68, nf = 4 at ss). The 16-finger switch failed at every corner and the 4- and 8-finger switches failed at ss. With those settings the same devices ran without a message, which is how the earlier curve was obtained. The upper switches were redrawn as copies of the two-finger xsw1 device (m = 2, 4 and 8), which keeps the drain area of the old layout. Every device of the block then passed a single-device operating point at tt, ss and ff both with and without those settings. The dll_curve bench was rerun at the three corners, and the figures above are from that run. The top code moved by 3 to 8 ps, code 0 did not move, and the tt lock code went from 15 to 14.
