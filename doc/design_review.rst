@@ -95,3 +95,48 @@ belongs to a part that is not built yet says so, and the part stands in signoff/
      - dll_lock drives a code to each stage, sets the lower code on stage 1 and the upper on stage 2,
        and holds the upper in both when the detector then says early, else the lower.
      - tb/test_dll_lock.py (midpoint picks upper and lower)
+   * - R13
+     - Rule 3 at the word's edges needs A(-1) and A(16). At step 0 from idle high with A(-1) taken as 0,
+       B(-1) = 1 and A(0) = 0 would fire rule 3 and read the word from B, which sits on the crossings.
+     - blocks steps, if so
+     - None needed. Rule 3 is tested at k = 0 to 14, and at k = -1 only with the previous word's A(15),
+       never in a first word and never at B(15). The case and a sharper one (0110 after a burst that
+       ended low) are read.
+     - tb/test_phase_picker.py (review cases)
+   * - R14
+     - The early side of the spread is about 33 ps (crosstalk, phase placement, jitter, offset), not 15,
+       so A keeps 6 ps at -7/16 UI. Beyond 7/16 UI, a step of +15/32 UI with the edge out of idle 25 ps
+       late gives the samples of another word at step 0, so bit 0 is misread.
+     - unmet invariant between 7/16 and 1/2 UI; degrades margin
+     - The gate set uses 33 ps early and 39 ps late. The band from 7/16 to 1/2 UI is not held by any
+       two-sample rule and is written down in doc/picker.md and the datasheet.
+     - tb/test_phase_picker.py (gate set; the +-15/32 UI cases stay as listed expected failures)
+   * - R15
+     - The pick code reported late B at +3/8 UI while a disagreement would be given to A, so the code
+       named a sample that did not decide, and the stretch margin would be read at the wrong sample.
+     - misstates a figure
+     - The pick code names the sample that decides a disagreement: 1 until rule 3 fires, then the
+       framed B.
+     - tb/test_phase_picker.py; lane picks file
+   * - R16
+     - With ck200 rising after ck800 edge 4m+2, data launched by the 16:8 stage reaches the even
+       register's load at 4m+3.5 with only 1.875 ns less the launch delay (1 to 1.7 ns at ss).
+     - degrades margin (writes)
+     - Open: move ck200 to rise after edge 4m+1 when the 16:8 stage is built, and constrain its
+       output delay in the SDC.
+     - not built (logic_tx_serialise in signoff/pending)
+   * - R17
+     - A free-running divide-by-4 makes rx_ck200 fall before the first frame is complete, so a stale
+       frame from the previous burst passes as bits 0 to 7.
+     - blocks PRBS rows
+     - rx_deser4 holds wck low while the gate is shut, raises it at each load of its output register
+       and lowers it two periods later, so its falling edge always finds all four frames loaded.
+     - lane bench (frames checked on the 4 T grid); tb/test_rx_deserialise.py
+   * - R18
+     - The gate set moved all edges of a burst together, so a picker that fails when edges move on
+       their own (0 1 0 0 0 1 at step 0, the edge after the single 1 15 ps late and the edge after
+       000 13 ps early) could pass.
+     - blocks steps, if so
+     - Per-edge displacements with seeded signs, both opposed arrangements, and bursts that follow one
+       ending on the other level.
+     - tb/test_phase_picker.py (gate set and review cases)
