@@ -20,7 +20,36 @@ absorbed by the picker.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from ngspice on the schematic (no block is drawn yet), with junction areas and
+estimated wire loads, from `signoff sim signoff/dq_slice.toml BENCH --corner C` with the bench named in the
+table, one corner a run. The lane carries 128 bits of PRBS7 in two 64-bit bursts through the pads and the
+channel, with a 3/8 UI DQ-late step between them, and compares every bit. 128 bits prove no error rate.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, 128 bits compared | 0 | 0 | 0 | 0 | lane |
+| far-pad eye height (V) | ≥ 0.9 at ss | 1.80 | 1.71 | 1.89 | lane |
+| far-pad eye width (UI) | ≥ 0.75 at ss | 0.986 | 0.990 | 0.978 | lane |
+| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 5.96 | 5.46 | 6.50 | lane |
+| driver pull-up / pull-down at mid-swing (Ω) | 30 to 70 | 47.7 / 47.6 | 55.6 / 60.3 | 40.5 / 34.7 | model |
+| DLL stage, code 0 (ps) | ≤ 290 at ss | 198.5 | 258.5 | 153.8 | model |
+| DLL stage, code 31 (ps) | ≥ 340 at ff | 461.0 | 534.9 | 388.1 | model |
+| DLL largest step (ps) | ≤ 25 at ss | 9.0 | 10.4 | 8.2 | model |
+| DLL steps that do not rise | 0 | 0 | 0 | 0 | model |
+| sampling instant against its strobe crossing, worst of four (ps) | ≤ 10 (own row) | 2.0 | 8.2 | 5.8 | instant |
+
+The DLL codes found by the lock logic on each corner's curve were 14 (tt), 7 (ss) and 21 (ff). The picker read
+both bursts with pick code 1 (sample A) on every bit, since no edge reaches A inside the timing budget. The
+sampling instant is the mean of a rising and a falling DQ edge. At ss the falling-edge instant of the 0° and
+270° samplers alone reaches about 13 ps (sampler_bank design note).
+
+Not yet met or not yet built: the model and its rows (training, steps, agreement with the transistors), the
+sampler offset bench, the logic's bench and reset test, the OpenROAD flow, the sampler bank's layout and the
+four planted faults. signoff/pending lists each with its reason. The specification's invariant is held for
+steps from -7/16 to +7/16 UI inside the timing budget, and not in the band from 7/16 to 1/2 UI (doc/picker.md).
+
+The far-pad eyes at tt and ss are in doc/plots/eye_tt.png and doc/plots/eye_ss.png (lane runs above), and the
+channel's loss and crosstalk in doc/plots/channel_loss.png (channel model).
 
 ## Use
 

@@ -66,16 +66,16 @@ Every block is a hand-written SPICE subcircuit in spice/, listed here with its p
 | tx_ser4 | 4:1 TSPC load-and-shift register, d0 first | d0 d1 d2 d3 ld ck q vdd vss | clock to q, rise and fall (ps) | 108, 133 | 142, 174 | 84, 105 | tx_ser4 design note, Results, schematic transient |
 | tx_mux2 | half-rate CMOS 2:1 mux, de while ck is high | de do ck ckb y vdd vss | ck to y, rising (ps) | 133.3 | 169.8 | 104.7 | tx_mux2 design note, Results, schematic transient |
 | tx_predrv | break-before-make gate drive with output enable | a oe pu_b pd vdd vss | non-overlap, a rising (ps) | 22.9 | 28.6 | 17.3 | tx_predrv design note, Results, schematic transient |
-| tx_drv | push-pull driver with kit poly series resistors | pu_b pd pad vdd vss | drv_up_ohm, drv_dn_ohm (Ω) | 47.7, 47.7 | 55.6, 60.4 | 40.6, 34.5 | benches/drv_impedance.sp, schematic (tx_drv design note, Output impedance) |
+| tx_drv | push-pull driver with kit poly series resistors | pu_b pd pad vdd vss | drv_up_ohm, drv_dn_ohm (Ω) | 47.7, 47.6 | 55.6, 60.3 | 40.5, 34.7 | benches/drv_impedance.sp through the model bench (signoff sim), schematic |
 | pad | pad capacitance and kit ESD diodes | pad core vdd vss | capacitance at vdd/2 (fF) | 200.7 | 227.5 | 172.7 | pad design note, Results, schematic ac run |
 | vref_gen | VDD/2 from matched kit poly strings, MIM decoupling | vref vdd vss | VREF mismatch sigma, 60 seeds (%) | 0.163 | 0.161 | 0.166 | vref_gen design note, Mismatch, schematic with mismatch |
 | rx_sbd | self-biased differential receiver against VREF | inp inn out outb vdd vss | delay, rising input (ps) | 261.7 | 330.6 | 209.5 | rx_sbd design note, Results, schematic transient |
-| dll_stage | current-starved delay with a 5-bit MOS load bank | in_t in_c code0 code1 code2 code3 code4 out_t out_c vdd vss | dll_min_ps, dll_max_ps, dll_step_ps | 198.4, 457.0, 9.0 | 258.5, 537.6, 10.7 | 153.8, 380.0, 8.2 | benches/dll_curve.sp, schematic (dll_stage design note, Results) |
+| dll_stage | current-starved delay with a 5-bit MOS load bank | in_t in_c code0 code1 code2 code3 code4 out_t out_c vdd vss | dll_min_ps, dll_max_ps, dll_step_ps | 198.5, 461.0, 9.0 | 258.5, 534.9, 10.4 | 153.8, 388.1, 8.2 | benches/dll_curve.sp through the model bench (signoff sim), schematic |
 | dll_pd | StrongARM phase detector with SR latch, clocked by ck180 | d_t d_c ck early vdd vss | centring offset (ps) | -0.8 | -2.3 | -0.2 | dll_pd design note, Results, schematic testbench dll_pd_centre |
-| sampler_bank | four StrongARM samplers with SR latches, phase buffers and a data replica buffer | d_p d_n ph0 ph90 ph180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss | worst sampling instant against its strobe crossing (ps) | 2.0 | 8.4 | 5.8 | benches/sampler_instant.sp, schematic (sampler_bank design note, Sampling instant) |
-| rx_deser4 | 1:4 TSPC deserialiser with its own divide-by-4 and a static output register | d ck gate q0 q1 q2 q3 wck vdd vss | not characterised | | | | no design note |
+| sampler_bank | four StrongARM samplers with SR latches, phase buffers and a data replica buffer | d_p d_n ph0 ph90 ph180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss | worst sampling instant against its strobe crossing (ps) | 2.0 | 8.2 | 5.8 | benches/sampler_instant.sp through the instant bench (signoff sim), schematic |
+| rx_deser4 | 1:4 TSPC deserialiser with its own divide-by-4 and a static output register | d ck gate q0 q1 q2 q3 wck vdd vss | ck falling edge to q0..q3 (ps) | 310 to 353 | 402 to 457 | 248 to 274 | rx_deser4 design note, schematic transient |
 
-Only benches/drv_impedance.sp, benches/dll_curve.sp and benches/sampler_instant.sp are kept benches. The other figures come from testbenches that are not among the kept benches, so signoff does not rerun them. The two fixed-seed mismatch samples were run on tx_ser4, tx_drv, vref_gen, rx_sbd and dll_pd and on the sampler data replica, and not on the other blocks. The sampler offset bench has not been run on the bank itself. The sampler_bank design note estimates a sigma near 5 mV from a DC sweep of 32 replica pairs with the two mismatch headers. rx_deser4 has no design note and no block figures. sampler_bank has no layout yet, so its schematic is simulated everywhere.
+Only benches/drv_impedance.sp, benches/dll_curve.sp and benches/sampler_instant.sp are kept benches, and their rows above come from signoff sim runs at each corner. The other figures come from the design notes' own testbenches, which are not kept, so signoff does not rerun them. The two fixed-seed mismatch samples were run on tx_ser4, tx_drv, vref_gen, rx_sbd and dll_pd and on the sampler data replica, and not on the other blocks. The sampler offset bench has not been run on the bank itself. The sampler_bank design note estimates a sigma near 5 mV from a DC sweep of 32 replica pairs with the two mismatch headers. rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need. sampler_bank has no layout yet, so its schematic is simulated everywhere.
 
 ## Clocking and strobe rules
 

@@ -6,12 +6,12 @@ The strobe parks with DQS_c high, so ck180 and ph270 end a burst on a rising edg
 
 ## Pad block stops the transient
 
-The lane at tt stopped at 3.69 ns with "Timestep too small" on vdd_load, as the first aggressor edge reached a far-end pad. The same stop is seen with one pad block driven to 2.2 V through 48 Ω and no channel. The kit ESD diode to vdd (sky130_fd_pr__diode_pd2nw_05v5, area 100 um²) fails to converge once it is forward biased. The fix belongs to the pad block, and the lane cannot run at any corner until it is made.
+The lane at tt stopped at 3.69 ns with "Timestep too small" on vdd_load, as the first aggressor edge reached a far-end pad. The same stop is seen with one pad block driven to 2.2 V through 48 Ω and no channel. The kit ESD diode to vdd (sky130_fd_pr__diode_pd2nw_05v5, area 100 um²) fails to converge once it is forward biased. The cause was in the pad block: the diodes' series resistance was scaled for an area in m² and came out near 1e-11 Ω, and the lower diode's sidewall charge steps above its knee. The pad now gives the upper diode the kit's own rs_int and uses grounded-gate ESD transistors for the lower clamp (see the pad note), and the lane runs at every corner.
 
 ## dll_stage parameter check
 
-The lane at tt aborts before the transient because the BSIM4 parameter check of the 16-finger code switch in the last dll_stage_bank instance (xsw4, w=6.72 nf=16) finds a negative mobility. A deck holding one dll_stage shows the same abort. The dll_curve bench runs with the same cells, so the cause was not found. The fix belongs to dll_stage.
+The lane at tt aborts before the transient because the BSIM4 parameter check of the 16-finger code switch in the last dll_stage_bank instance (xsw4, w=6.72 nf=16) finds a negative mobility. A deck holding one dll_stage shows the same abort. The dll_curve bench ran because signoff's start-up settings skip the model check. The switches are now two-finger devices in parallel copies, which pass the check at every corner (see the dll_stage note).
 
 ## Run time
 
-The netlist of the whole lane holds about 2100 transistors, of which the four rx_deser4 hold 1008. At tt ngspice took 84 s to expand the subcircuits (the time grows with the square of the device count) and 671 s for the 126.25 ns transient, 5.3 s for each ns, with the pad block and dll_stage not yet in the netlist. A 10 minute budget allows about 4 s for each ns. The DQ chain's clock-to-pad delay in that run was about 0.6 ns, which sets the aggressor launch offset.
+The netlist of the whole lane holds about 2100 transistors, of which the four rx_deser4 hold 1008. At tt ngspice took 84 s to expand the subcircuits (the time grows with the square of the device count) and 671 s for the 126.25 ns transient, 5.3 s for each ns, with the pad block and dll_stage not yet in the netlist. With every block as transistors, ngspice took 1132 s at tt, 966 s at ss and 1563 s at ff (signoff sim lane, one corner a run), over the 10 minute goal of the plan's CI budget. The DQ chain's clock-to-pad delay in that run was about 0.6 ns, which sets the aggressor launch offset.
