@@ -42,18 +42,11 @@ def test_stage_delay_is_mean_of_edges():
     assert delays[31] == pytest.approx([455.0, 455.0])
 
 
-def test_worst_stage_one():
-    curve = linear_curve(270.0, 9.0, 250.0, 8.0)
-    curve[20:, 0:2] += 12.0
-    found = dll.figures(curve)
-    assert found["dll_min_ps"] == pytest.approx(270.0)
-    assert found["dll_max_ps"] == pytest.approx(498.0)
-    assert found["dll_step_ps"] == pytest.approx(21.0)
-
-
-def test_worst_stage_two():
-    curve = linear_curve(250.0, 8.0, 270.0, 9.0)
-    curve[20:, 2:4] += 12.0
+@pytest.mark.parametrize("worse", [0, 1])
+def test_worst_stage_in_either_order(worse):
+    slow, fast = (270.0, 9.0), (250.0, 8.0)
+    curve = linear_curve(*(slow + fast) if worse == 0 else (fast + slow))
+    curve[20:, 2 * worse:2 * worse + 2] += 12.0
     found = dll.figures(curve)
     assert found["dll_min_ps"] == pytest.approx(270.0)
     assert found["dll_max_ps"] == pytest.approx(498.0)
