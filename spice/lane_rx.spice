@@ -34,13 +34,11 @@ xdes180 q180 ck180_o gate w180_0 w180_1 w180_2 w180_3 wck180 vdd_dq vss rx_deser
 xdes270 q270 ck270_o gate w270_0 w270_1 w270_2 w270_3 wck270 vdd_dq vss rx_deser4
 
 * dummy loads
-* Every receiver output carries two phase buffer inputs and one dll_stage input, as ck180
-* does (sampler, detector, stage 1). Stage 2 gets the stage input that stage 1 sees.
+* Every receiver output carries about 22 fF, as dq_o does with the bank's data replica
+* (22.9 fF): ck180 has a phase buffer, the detector's buffer and a stage input, so ck0 gets
+* one buffer load and the unused ck0b and ck180b two buffer loads and a stage load.
+* Stage 2 gets the stage input that stage 1 sees.
 * The dummies run from vdd_load to keep them out of the slice's supplies.
-xld_dq_o1 dq_o vdd_load vss lane_rx_bufload
-xld_dq_o2 dq_o vdd_load vss lane_rx_stageload
-xld_dq_ob1 dq_ob vdd_load vss lane_rx_bufload
-xld_dq_ob2 dq_ob vdd_load vss lane_rx_stageload
 xld_ck0 ck0 vdd_load vss lane_rx_bufload
 xld_ck0b1 ck0b vdd_load vss lane_rx_bufload
 xld_ck0b2 ck0b vdd_load vss lane_rx_bufload

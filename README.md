@@ -29,8 +29,8 @@ channel, with a 3/8 UI DQ-late step between them, and compares every bit. 128 bi
 |---|---|---|---|---|---|
 | PRBS7 bit errors, 128 bits compared | 0 | 0 | 0 | 0 | lane |
 | far-pad eye height (V) | ≥ 0.9 at ss | 1.80 | 1.71 | 1.89 | lane |
-| far-pad eye width (UI) | ≥ 0.75 at ss | 0.986 | 0.990 | 0.978 | lane |
-| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 5.96 | 5.46 | 6.50 | lane |
+| far-pad eye width (UI) | ≥ 0.75 at ss | 0.986 | 0.990 | 0.977 | lane |
+| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 5.95 | 5.44 | 6.50 | lane |
 | driver pull-up / pull-down at mid-swing (Ω) | 30 to 70 | 47.7 / 47.6 | 55.6 / 60.3 | 40.5 / 34.7 | model |
 | DLL stage, code 0 (ps) | ≤ 290 at ss | 198.5 | 258.5 | 153.8 | model |
 | DLL stage, code 31 (ps) | ≥ 340 at ff | 461.0 | 534.9 | 388.1 | model |

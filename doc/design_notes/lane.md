@@ -14,4 +14,8 @@ The lane at tt aborts before the transient because the BSIM4 parameter check of 
 
 ## Run time
 
-The netlist of the whole lane holds about 2100 transistors, of which the four rx_deser4 hold 1008. At tt ngspice took 84 s to expand the subcircuits (the time grows with the square of the device count) and 671 s for the 126.25 ns transient, 5.3 s for each ns, with the pad block and dll_stage not yet in the netlist. With every block as transistors, ngspice took 1132 s at tt, 966 s at ss and 1563 s at ff (signoff sim lane, one corner a run), over the 10 minute goal of the plan's CI budget. The DQ chain's clock-to-pad delay in that run was about 0.6 ns, which sets the aggressor launch offset.
+The netlist of the whole lane holds about 2100 transistors, of which the four rx_deser4 hold 1008. At tt ngspice took 84 s to expand the subcircuits (the time grows with the square of the device count) and 671 s for the 126.25 ns transient, 5.3 s for each ns, with the pad block and dll_stage not yet in the netlist. With every block as transistors, ngspice took 1170 s at tt, 1161 s at ss and 1710 s at ff (signoff sim lane, the three corners run side by side), over the 10 minute goal of the plan's CI budget. The DQ chain's clock-to-pad delay in that run was about 0.6 ns, which sets the aggressor launch offset.
+
+## Receiver loads
+
+The first dummy loads gave the DQ receiver a phase-buffer load and a stage load on top of the sampler bank's data replica, which alone takes 22.9 fF on each of d_p and d_n. dq_o then carried about 16 fF more than ck0 and ck180 (about 22 fF each), so the DQ path was slower than the strobe paths it is meant to match. The DQ dummies were removed, and every receiver output now carries about 22 fF. The lane still reads 128 bits with no error at tt, ss and ff, and its energy at tt fell from 5.96 to 5.95 pJ per bit.
