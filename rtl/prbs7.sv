@@ -1,8 +1,10 @@
 module prbs7 #(
-  parameter int WIDTH = 16
+  parameter int         WIDTH = 16,
+  parameter logic [6:0] SEED  = 7'h7f
 ) (
   input  logic             clk,
   input  logic             rst_n,
+  input  logic             restart,
 
   input  logic             gen_advance,
   output logic [WIDTH-1:0] gen_data,
@@ -13,7 +15,6 @@ module prbs7 #(
   output logic [19:0]      bit_count
 );
 
-  localparam logic [6:0]  SEED      = 7'h7f;
   localparam logic [19:0] COUNT_MAX = '1;
 
   // next WIDTH bits of x^7 + x^6 + 1 and the state after them
@@ -52,6 +53,8 @@ module prbs7 #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       gen_state <= SEED;
+    else if (restart)
+      gen_state <= SEED;
     else if (gen_advance)
       gen_state <= gen_next[6:0];
 
@@ -65,6 +68,10 @@ module prbs7 #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
+      check_state <= SEED;
+      error_count <= '0;
+      bit_count   <= '0;
+    end else if (restart) begin
       check_state <= SEED;
       error_count <= '0;
       bit_count   <= '0;

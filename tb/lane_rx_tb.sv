@@ -57,6 +57,7 @@ module lane_rx_tb;
 
   prbs7 #(.WIDTH(16)) prbs_checker (
     .clk, .rst_n,
+    .restart     (1'b0),
     .gen_advance (1'b0),
     .gen_data    (unused_gen),
     .check_valid (out_valid),

@@ -10,6 +10,7 @@ FIRST_20 = "00000010000011000010"
 
 async def reset(dut):
     cocotb.start_soon(Clock(dut.clk, 10, unit="ns").start())
+    dut.restart.value = 0
     dut.gen_advance.value = 0
     dut.check_valid.value = 0
     dut.check_data.value = 0
