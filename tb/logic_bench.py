@@ -21,17 +21,17 @@ def prbs7_bits(count, start=0):
     return bits
 
 
-def step_samples(bits, step_ui=0):
+def step_samples(bits, step_ui=0, idle=0):
     """Sample functions A(i) and B(i) for DQ delayed by step_ui against the strobe.
 
     A(i) is taken at i + 1/2 UI and B(i) at i + 1 UI. A sample that lands exactly on
-    an edge reads the later bit. Outside the burst DQ is low.
+    an edge reads the later bit. Outside the burst DQ sits at the idle level.
     """
     step = Fraction(step_ui)
 
     def value(time):
         index = math.floor(time - step)
-        return bits[index] if 0 <= index < len(bits) else 0
+        return bits[index] if 0 <= index < len(bits) else idle
 
     def sample_a(i):
         return value(Fraction(2 * i + 1, 2))
@@ -107,11 +107,12 @@ LANE_RX_SOURCES = [TB / "lane_rx_tb.sv", RTL / "rx_deserialise.sv", RTL / "phase
 DLL_TRAIN_SOURCES = [TB / "dll_train_tb.sv", RTL / "dll_lock.sv"]
 
 
-def compile_harness(sources, output):
+def compile_harness(sources, output, top=None):
     """Compile a harness with Icarus and return the path of the vvp image."""
     import subprocess
 
-    command = ["iverilog", "-g2012", "-o", str(output)] + [str(source) for source in sources]
+    command = ["iverilog", "-g2012", "-o", str(output)] + (["-s", top] if top else [])
+    command += [str(source) for source in sources]
     subprocess.run(command, check=True, capture_output=True, text=True)
     return output
 
@@ -128,3 +129,323 @@ def run_harness(image, *plusargs):
         if equals and name.isidentifier():
             figures[name] = int(value)
     return result.returncode, figures, result.stdout + result.stderr
+
+
+# the logic bench
+
+HALF_PERIOD_PS = 625.0
+TRAINING_LIMIT = 2000
+TRAINING_TIMEOUT = 1000
+STATUS = {"busy": 0, "locked": 1, "no strobe": 2, "late at code 0": 3, "early at code 31": 4,
+          "no settle": 5, "time-out": 6}
+TRAIN_FIGURES = ("train_clocks", "train_locked", "train_status", "dll_code1", "dll_code2")
+CURVES = REPO / "tests" / "cases"
+TRAIN_SOURCES = [TB / "train_tb.sv"] + sorted(RTL.glob("*.sv"))
+RESET_SOURCES = [TB / "reset_tb.sv", TB / "tx_clkdiv_model.sv"] + sorted(RTL.glob("*.sv"))
+SLICE_SOURCES = [TB / "slice_harness.sv", TB / "tx_clkdiv_model.sv"] + sorted(RTL.glob("*.sv"))
+DBI_PINS = 8
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def read_curve_table(path):
+    """Stage delays {code: (stage1_ps, stage2_ps)} of a curve table, all 32 codes."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing curve table {path}")
+    curve = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        body = line.split("#", 1)[0].split()
+        if not body:
+            continue
+        try:
+            if len(body) != 3:
+                raise ValueError
+            code, first, second = int(body[0]), float(body[1]), float(body[2])
+        except ValueError:
+            raise BenchError(f"{path} line {number}: expected 'code stage1_ps stage2_ps'") from None
+        if not 0 <= code < 32 or code in curve:
+            raise BenchError(f"{path} line {number}: code {code} out of range or repeated")
+        if not (math.isfinite(first) and math.isfinite(second) and first > 0 and second > 0):
+            raise BenchError(f"{path} line {number}: delays must be positive")
+        curve[code] = (first, second)
+    if len(curve) != 32:
+        raise BenchError(f"{path} has {len(curve)} codes, not 32")
+    return curve
+
+
+def write_curve_table(curve, path, note):
+    lines = [f"# {note}", "# code stage1_ps stage2_ps"]
+    lines += [f"{code} {curve[code][0]:.2f} {curve[code][1]:.2f}" for code in range(32)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def expected_training(curve):
+    """Status and held code of a noise-free training run on a curve."""
+    def early(code1, code2):
+        return curve[code1][0] + curve[code2][1] < HALF_PERIOD_PS
+
+    late = next((code for code in range(32) if not early(code, code)), None)
+    if late is None:
+        return "early at code 31", 31
+    if late == 0:
+        return "late at code 0", 0
+    held = late if early(late - 1, late) else late - 1
+    low, high = max(held - 2, 0), min(held + 2, 31)
+    if not early(low, low) or early(high, high):
+        return "no settle", held
+    return "locked", held
+
+
+def parse_train(output):
+    """The train_tb figures, all of which must be there as whole numbers."""
+    figures = {}
+    for line in output.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name in TRAIN_FIGURES:
+            try:
+                figures[name] = int(value)
+            except ValueError:
+                raise BenchError(f"train_tb printed a garbled figure: {line!r}") from None
+    missing = [name for name in TRAIN_FIGURES if name not in figures]
+    if missing:
+        raise BenchError("train_tb printed no " + ", ".join(missing))
+    return figures
+
+
+def run_train(image, curve_path, *plusargs):
+    import subprocess
+
+    result = subprocess.run(["vvp", "-n", str(image), f"+curve={curve_path}"] + list(plusargs),
+                            capture_output=True, text=True, timeout=120)
+    if result.returncode != 0:
+        raise BenchError(f"train_tb exited with {result.returncode}: {result.stdout[-400:]}{result.stderr[-400:]}")
+    return parse_train(result.stdout)
+
+
+def check_locked(figures, curve, tolerance=0):
+    status, held = expected_training(curve)
+    problems = []
+    if status != "locked":
+        problems.append(f"the curve itself gives '{status}'")
+    if figures["train_status"] != STATUS["locked"] or figures["train_locked"] != 1:
+        problems.append(f"status {figures['train_status']}, locked {figures['train_locked']}")
+    for name in ("dll_code1", "dll_code2"):
+        if abs(figures[name] - held) > tolerance:
+            problems.append(f"{name} {figures[name]}, expected {held}")
+    if not 0 < figures["train_clocks"] <= TRAINING_LIMIT:
+        problems.append(f"{figures['train_clocks']} clocks, limit {TRAINING_LIMIT}")
+    return problems
+
+
+def check_failed(figures, allowed):
+    problems = []
+    if figures["train_locked"] != 0 or figures["train_status"] == STATUS["locked"]:
+        problems.append("reported lock")
+    if figures["train_status"] not in [STATUS[name] for name in allowed]:
+        problems.append(f"status {figures['train_status']}, expected {' or '.join(allowed)}")
+    if not 0 < figures["train_clocks"] <= TRAINING_TIMEOUT:
+        problems.append(f"ended after {figures['train_clocks']} clocks, bound {TRAINING_TIMEOUT}")
+    return problems
+
+
+def training_cases(image, work):
+    """Training on the three corners' curves, and runs where calibration cannot succeed."""
+    results = {}
+    curves = {corner: CURVES / f"dll_curve_{corner}.txt" for corner in ("tt", "ss", "ff")}
+
+    def record(name, check):
+        try:
+            problems = check()
+        except BenchError as error:
+            problems = [str(error)]
+        results[name] = problems
+
+    for corner, path in curves.items():
+        record(f"training {corner}", lambda path=path: check_locked(run_train(image, path), read_curve_table(path)))
+    record("training ss, detector offset and noise",
+           lambda: check_locked(run_train(image, curves["ss"], "+pd_offset_ps=3", "+pd_sigma_ps=3", "+seed=11"),
+                                read_curve_table(curves["ss"]), tolerance=1))
+
+    # top code still early: the tt curve at 60% of its delay
+    def short_curve():
+        curve = {code: (first * 0.6, second * 0.6) for code, (first, second) in read_curve_table(curves["tt"]).items()}
+        path = Path(work) / "dll_curve_short.txt"
+        write_curve_table(curve, path, "tt curve at 60% of its delay")
+        if expected_training(curve)[0] != "early at code 31":
+            raise BenchError("the shortened curve reaches the half period")
+        return check_failed(run_train(image, path), ["early at code 31"])
+
+    record("failed calibration, top code early", short_curve)
+    record("failed calibration, detector stuck early",
+           lambda: check_failed(run_train(image, curves["tt"], "+stuck=early"), ["early at code 31", "time-out"]))
+    record("failed calibration, detector stuck late",
+           lambda: check_failed(run_train(image, curves["tt"], "+stuck=late"), ["late at code 0", "time-out"]))
+    record("failed calibration, no strobe",
+           lambda: check_failed(run_train(image, curves["tt"], "+strobe=off"), ["no strobe", "time-out"]))
+    return results
+
+
+def parse_unknown(output):
+    """unknown_outputs from reset_tb, which must print it as a whole number."""
+    values = []
+    for line in output.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name == "unknown_outputs":
+            try:
+                values.append(int(value))
+            except ValueError:
+                raise BenchError(f"reset_tb printed a garbled figure: {line!r}") from None
+    if len(values) != 1 or values[0] < 0:
+        raise BenchError("reset_tb printed no single unknown_outputs")
+    return values[0]
+
+
+def reset_test(image):
+    """Unknown output bits, with the inputs undriven and then held at zero."""
+    import subprocess
+
+    total = 0
+    for inputs in ("z", "zero"):
+        result = subprocess.run(["vvp", "-n", str(image), f"+inputs={inputs}"],
+                                capture_output=True, text=True, timeout=120)
+        if result.returncode != 0:
+            raise BenchError(f"reset_tb exited with {result.returncode}: {result.stdout[-400:]}{result.stderr[-400:]}")
+        count = parse_unknown(result.stdout)
+        for line in result.stdout.splitlines():
+            if line.startswith("unknown:"):
+                log(f"reset test, inputs {inputs}: {line}")
+        total += count
+    return total
+
+
+# DBI-AC reference for one byte of eight lanes
+
+def dbi_encode(bit_times, previous=0, pins=DBI_PINS):
+    """Sent bit times and DBI flags: a bit time is inverted when more than half its lanes would toggle."""
+    mask = (1 << pins) - 1
+    sent, flags = [], []
+    for value in bit_times:
+        if not 0 <= value <= mask:
+            raise ValueError(f"bit time {value!r} does not fit {pins} lanes")
+        invert = bin(value ^ previous).count("1") > pins // 2
+        previous = value ^ mask if invert else value
+        sent.append(previous)
+        flags.append(int(invert))
+    return sent, flags
+
+
+def toggles(sent, previous=0):
+    counts = []
+    for value in sent:
+        counts.append(bin(value ^ previous).count("1"))
+        previous = value
+    return counts
+
+
+def words_to_bit_times(words, pins=DBI_PINS):
+    """Bit times of wdata words, where pin p holds bits 16p to 16p + 15, bit 0 first."""
+    times = []
+    for word in words:
+        for i in range(16):
+            times.append(sum(((word >> (16 * p + i)) & 1) << p for p in range(pins)))
+    return times
+
+
+def bit_times_to_words(times, pins=DBI_PINS):
+    if len(times) % 16:
+        raise ValueError("bit times must fill whole words")
+    words = []
+    for start in range(0, len(times), 16):
+        word = 0
+        for i, value in enumerate(times[start:start + 16]):
+            for p in range(pins):
+                word |= ((value >> p) & 1) << (16 * p + i)
+        words.append(word)
+    return words
+
+
+def log(message):
+    import sys
+
+    print(message, file=sys.stderr, flush=True)
+
+
+SLICE_CASES = (
+    ["slice training"]
+    + [f"step {n:+d}/16 UI" if n else "step 0" for n in range(-7, 8)]
+    + ["idle exit, DQ low", "idle exit, DQ high", "dbi write and read", "prbs7 through dbi",
+       "prbs7 planted error", "registers"]
+)
+
+
+def slice_cases(work):
+    """The cases on the whole dq_slice, through cocotb on Icarus."""
+    import json
+    import os
+    import subprocess
+    import sys
+
+    results_path = Path(work) / "slice_results.json"
+    if results_path.exists():
+        results_path.unlink()
+    script = (
+        "import sys; sys.path.insert(0, {tb!r});"
+        "from cocotb_tools.runner import get_runner;"
+        "runner = get_runner('icarus');"
+        "runner.build(sources={sources!r}, hdl_toplevel='slice_harness', build_dir={build!r},"
+        " build_args=['-g2012'], timescale=('1ps', '1ps'), always=True);"
+        "runner.test(test_module='slice_cases', hdl_toplevel='slice_harness', build_dir={build!r},"
+        " test_dir={build!r}, timescale=('1ps', '1ps'))"
+    ).format(tb=str(TB), sources=[str(source) for source in SLICE_SOURCES], build=str(Path(work) / "slice"))
+    environment = {**os.environ, "SLICE_RESULTS": str(results_path),
+                   "SLICE_CURVE": str(CURVES / "dll_curve_tt.txt"), "PYTHONPATH": str(TB)}
+    with open(Path(work) / "slice_cases.log", "w") as output:
+        run = subprocess.run([sys.executable, "-c", script], cwd=work, env=environment,
+                             stdout=output, stderr=subprocess.STDOUT, timeout=900)
+    if not results_path.is_file():
+        raise BenchError(f"the dq_slice cases wrote no results (exit {run.returncode}, see {work}/slice_cases.log)")
+    recorded = json.loads(results_path.read_text())
+    results = {}
+    for name in SLICE_CASES:
+        results[name] = recorded.get(name, ["no result"])
+    for name in recorded:
+        if name not in results:
+            results[name] = ["not a listed case"] + list(recorded[name])
+    return results
+
+
+def main():
+    import os
+    import subprocess
+    import sys
+    import time
+
+    started = time.time()
+    work = Path(os.environ.get("SIGNOFF_DIR") or REPO / "build" / "logic_bench").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        train_image = compile_harness(TRAIN_SOURCES, work / "train_tb.vvp", "train_tb")
+        reset_image = compile_harness(RESET_SOURCES, work / "reset_tb.vvp", "reset_tb")
+        results = training_cases(train_image, work)
+        unknown = reset_test(reset_image)
+        results.update(slice_cases(work))
+    except (BenchError, OSError, subprocess.SubprocessError) as error:
+        log(f"logic bench cannot run: {error}")
+        return 1
+
+    failures = 0
+    for name, problems in results.items():
+        log(("pass  " if not problems else "FAIL  ") + name + ("" if not problems else ": " + "; ".join(problems)))
+        failures += bool(problems)
+    log(f"logic bench took {time.time() - started:.0f} s")
+    print(f"failures = {failures}")
+    print(f"cases = {len(results)}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,156 @@
+import random
+
+import cocotb
+from cocotb.triggers import ClockCycles, Edge, ReadOnly, RisingEdge, Timer
+
+from logic_bench import RTL, TB, run_cocotb
+
+PINS = 9
+CK800_PS = 1250
+HALF_PS = 4 * CK800_PS
+# from the clk edge that launches a word to the do load of its first half
+LATENCY_PS = 12 * CK800_PS
+CLKDIV_DELAY_PS = 150
+
+
+def now():
+    return round(cocotb.utils.get_sim_time(unit="ps"))
+
+
+def half_bits(word, half):
+    """The eight bits of each pin in one half of a 144-bit word, earliest first."""
+    return [[(word >> (16 * pin + 8 * half + i)) & 1 for i in range(8)] for pin in range(PINS)]
+
+
+class Bench:
+    def __init__(self, dut):
+        self.dut = dut
+        self.loads = []
+        self.clk_rises = []
+        self.clk200_rises = []
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 1
+        dut.word_valid.value = 0
+        dut.words.value = 0
+        cocotb.start_soon(self.load_monitor())
+        cocotb.start_soon(self.edge_monitor(dut.clk, self.clk_rises))
+        cocotb.start_soon(self.edge_monitor(dut.clk200, self.clk200_rises))
+
+    async def load_monitor(self):
+        dut = self.dut
+        while True:
+            await Edge(dut.load_toggle)
+            await ReadOnly()
+            even, odd = int(dut.pad_even.value), int(dut.pad_odd.value)
+            pins = []
+            for pin in range(PINS):
+                de, do = (even >> (4 * pin)) & 0xF, (odd >> (4 * pin)) & 0xF
+                pins.append([bit for j in range(4) for bit in ((de >> j) & 1, (do >> j) & 1)])
+            strobe = [bit for j in range(4) for bit in ((int(dut.pad_dqs_even.value) >> j) & 1,
+                                                         (int(dut.pad_dqs_odd.value) >> j) & 1)]
+            self.loads.append({"time": now(), "pins": pins, "strobe": strobe,
+                               "oe_before": int(dut.half_oe.value)})
+
+    async def edge_monitor(self, signal, times):
+        while True:
+            await RisingEdge(signal)
+            times.append(now())
+
+    async def reset(self, position):
+        """Reset, then release rst_n `position` ck800 periods after a clk edge."""
+        dut = self.dut
+        await RisingEdge(dut.clk)
+        await Timer(2000, unit="ps")
+        dut.rst_n.value = 0
+        await ClockCycles(dut.clk, 3)
+        await Timer(position * CK800_PS + 100, unit="ps")
+        dut.rst_n.value = 1
+        self.loads = []
+        self.clk200_rises = []
+        await ClockCycles(dut.clk, 4)
+
+    async def send(self, plan):
+        """Drive words as a clk register would, one per clk; None leaves a gap. Returns launch times."""
+        dut = self.dut
+        launches = []
+        for word in plan:
+            await RisingEdge(dut.clk)
+            launches.append(now())
+            await Timer(100, unit="ps")
+            dut.word_valid.value = int(word is not None)
+            dut.words.value = word or 0
+        await RisingEdge(dut.clk)
+        await Timer(100, unit="ps")
+        dut.word_valid.value = 0
+        dut.words.value = 0
+        await ClockCycles(dut.clk, 8)
+        return launches
+
+
+def find_word(loads, word, after):
+    """Time of the load whose half and the next one carry `word`, first at or after `after`."""
+    for index in range(len(loads) - 1):
+        first, second = loads[index], loads[index + 1]
+        if first["time"] >= after and first["pins"] == half_bits(word, 0) and second["pins"] == half_bits(word, 1):
+            return first["time"]
+    return None
+
+
+@cocotb.test()
+async def every_release_position(dut):
+    bench = Bench(dut)
+    await bench.start()
+    generator = random.Random(5)
+    latencies = {}
+    for position in range(8):
+        await bench.reset(position)
+        words = [generator.getrandbits(16 * PINS) for _ in range(5)]
+        plan = words[:3] + [None] + words[3:]
+        launches = await bench.send(plan)
+
+        # in order, each word one clk after the one before, at one latency
+        times = [launch for launch, word in zip(launches, plan) if word is not None]
+        found = [find_word(bench.loads, word, launch) for word, launch in zip(words, times)]
+        assert None not in found, f"release at {position}: words missing at the pads"
+        latencies[position] = [load - launch for load, launch in zip(found, times)]
+
+        # clk200 rises one ck800 period after a clk edge, never elsewhere
+        for rise in bench.clk200_rises:
+            since = rise - max(edge for edge in bench.clk_rises if edge <= rise)
+            assert since in (CK800_PS + CLKDIV_DELAY_PS, 5 * CK800_PS + CLKDIV_DELAY_PS), \
+                f"release at {position}: clk200 rose {since} ps after clk"
+
+        # strobe and oe from the half before each burst to the half after it
+        bursts = [(times[0], times[2]), (times[3], times[4])]
+        for start, end in bursts:
+            first, last = start + LATENCY_PS - HALF_PS, end + LATENCY_PS + 2 * HALF_PS
+            for load, after in zip(bench.loads, bench.loads[1:]):
+                if first <= load["time"] <= last:
+                    assert load["strobe"] == [1, 0] * 4, f"release at {position}: strobe at {load['time']}"
+                    assert after["oe_before"], f"release at {position}: oe low in the half at {load['time']}"
+        quiet = [load for load in bench.loads if load["time"] >= times[-1] + LATENCY_PS + 5 * HALF_PS]
+        assert quiet and all(load["strobe"] == [0] * 8 and not any(map(any, load["pins"])) for load in quiet)
+        assert not quiet[-1]["oe_before"]
+
+    assert int(dut.divider.early_releases.value) == 0, "tx_clkdiv released while ck800 was high"
+    assert {value for values in latencies.values() for value in values} == {LATENCY_PS}, latencies
+
+
+@cocotb.test()
+async def outputs_parked_in_reset(dut):
+    dut.rst_n.value = 0
+    dut.word_valid.value = 0
+    await ClockCycles(dut.clk, 2)
+    await ReadOnly()
+    expected = {"div_rst_n": 0, "even": 0, "odd": 0, "dqs_t_even": 0, "dqs_t_odd": 0,
+                "dqs_c_even": 0xF, "dqs_c_odd": 0xF, "oe": 0}
+    for name, value in expected.items():
+        handle = getattr(dut, name)
+        assert handle.value.is_resolvable and int(handle.value) == value, f"{name} = {handle.value}"
+
+
+def test_tx_serialise(tmp_path):
+    run_cocotb("tx_harness", [TB / "tx_harness.sv", TB / "tx_clkdiv_model.sv", RTL / "tx_serialise.sv"],
+               "test_tx_serialise", tmp_path)

@@ -1,0 +1,179 @@
+`timescale 1ps / 1ps
+
+module train_tb #(
+  parameter int TIMEOUT = 1000
+);
+
+  localparam int  CLK_HALF    = 5000;
+  localparam int  WCK_HALF    = 2500;
+  localparam int  MAX_CLOCKS  = 4000;
+  localparam real HALF_PERIOD = 625.0;
+
+  real stage1_ps [32];
+  real stage2_ps [32];
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        start = 1'b0;
+  logic        pd_early = 1'b0;
+  logic        rx_ck200 = 1'b0;
+  logic        gate;
+  logic [4:0]  code1, code2;
+  logic        busy, locked;
+  logic [2:0]  status;
+  logic [15:0] clocks;
+
+  always #CLK_HALF clk = ~clk;
+
+  training #(.TIMEOUT(TIMEOUT)) trainer (
+    .clk, .rst_n, .start, .pd_early, .rx_ck200, .gate, .code1, .code2,
+    .busy, .locked, .status, .clocks
+  );
+
+  // detector model
+  real    offset_ps = 0.0;
+  real    sigma_ps = 0.0;
+  int     seed = 1;
+  string  stuck = "none";
+  string  strobe = "on";
+  int     sigma_centi;
+
+  always @(negedge clk) begin
+    real noise_ps;
+    noise_ps = 0.0;
+    if (sigma_centi > 0)
+      noise_ps = $dist_normal(seed, 0, sigma_centi) / 100.0;
+    if (stuck == "early")
+      pd_early <= 1'b1;
+    else if (stuck == "late")
+      pd_early <= 1'b0;
+    else
+      pd_early <= stage1_ps[code1] + stage2_ps[code2] + noise_ps < HALF_PERIOD + offset_ps;
+  end
+
+  // the deserialiser word clock runs while the gate is open and the strobe toggles
+  initial begin
+    #(CLK_HALF / 3);
+    forever begin
+      #WCK_HALF;
+      if (gate && strobe == "on")
+        rx_ck200 = ~rx_ck200;
+      else
+        rx_ck200 = 1'b0;
+    end
+  end
+
+  function automatic string strip_comment(input string text);
+    for (int i = 0; i < text.len(); i++)
+      if (text[i] == "#")
+        return text.substr(0, i - 1);
+    return text;
+  endfunction
+
+  function automatic bit is_blank(input string text);
+    for (int i = 0; i < text.len(); i++)
+      if (text[i] != " " && text[i] != "\t" && text[i] != "\n" && text[i] != "\r")
+        return 1'b0;
+    return 1'b1;
+  endfunction
+
+  task automatic read_curve(input string path);
+    int    fd, count, line_number, code;
+    real   delay1, delay2;
+    string line, body, extra;
+    bit    seen [32];
+
+    fd = $fopen(path, "r");
+    if (fd == 0)
+      $fatal(1, "cannot open curve file %s", path);
+
+    for (int i = 0; i < 32; i++)
+      seen[i] = 1'b0;
+    line_number = 0;
+    while (!$feof(fd)) begin
+      line = "";
+      if ($fgets(line, fd) == 0)
+        break;
+      line_number++;
+      body = strip_comment(line);
+      if (is_blank(body))
+        continue;
+
+      count = $sscanf(body, "%d %f %f %s", code, delay1, delay2, extra);
+      if (count != 3)
+        $fatal(1, "curve file line %0d: expected 'code stage1_ps stage2_ps'", line_number);
+      if (code < 0 || code > 31)
+        $fatal(1, "curve file line %0d: code %0d outside 0 to 31", line_number, code);
+      if (seen[code])
+        $fatal(1, "curve file line %0d: code %0d given twice", line_number, code);
+      if (!(delay1 > 0.0) || !(delay2 > 0.0))
+        $fatal(1, "curve file line %0d: delays must be positive", line_number);
+      seen[code]      = 1'b1;
+      stage1_ps[code] = delay1;
+      stage2_ps[code] = delay2;
+    end
+    $fclose(fd);
+
+    for (int i = 0; i < 32; i++)
+      if (!seen[i])
+        $fatal(1, "curve file %s has no line for code %0d", path, i);
+  endtask
+
+  function automatic string status_name(input logic [2:0] value);
+    case (value)
+      3'd0:    return "still busy";
+      3'd1:    return "locked";
+      3'd2:    return "no strobe";
+      3'd3:    return "late at code 0";
+      3'd4:    return "early at code 31";
+      3'd5:    return "no settle";
+      3'd6:    return "time-out";
+      default: return "unknown status";
+    endcase
+  endfunction
+
+  initial begin
+    string curve_path;
+    int    cycles;
+
+    if (!$value$plusargs("curve=%s", curve_path))
+      $fatal(1, "no curve file given (+curve=PATH)");
+    read_curve(curve_path);
+
+    void'($value$plusargs("pd_offset_ps=%f", offset_ps));
+    void'($value$plusargs("pd_sigma_ps=%f", sigma_ps));
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("stuck=%s", stuck));
+    void'($value$plusargs("strobe=%s", strobe));
+    if (stuck != "none" && stuck != "early" && stuck != "late")
+      $fatal(1, "+stuck must be none, early or late, not '%s'", stuck);
+    if (strobe != "on" && strobe != "off")
+      $fatal(1, "+strobe must be on or off, not '%s'", strobe);
+    if (sigma_ps < 0.0)
+      $fatal(1, "+pd_sigma_ps must not be negative");
+    sigma_centi = $rtoi(sigma_ps * 100.0 + 0.5);
+
+    #(CLK_HALF);
+    rst_n = 1'b0;
+    repeat (4) @(posedge clk);
+    #(CLK_HALF) rst_n = 1'b1;
+
+    cycles = 0;
+    do begin
+      @(posedge clk);
+      cycles++;
+    end while (busy && cycles < MAX_CLOCKS);
+    if (busy)
+      $fatal(1, "training still busy after %0d clocks", MAX_CLOCKS);
+    #1;
+
+    $display("training ended: %s", status_name(status));
+    $display("train_clocks = %0d", clocks);
+    $display("train_locked = %0d", locked);
+    $display("train_status = %0d", status);
+    $display("dll_code1 = %0d", code1);
+    $display("dll_code2 = %0d", code2);
+    $finish(0);
+  end
+
+endmodule
