@@ -56,7 +56,8 @@ belongs to a part that is not built yet says so, and the part stands in signoff/
      - blocks training at ss
      - Training starts at code 0, where twice the stage delay is below the half period at every corner,
        and searches upward to the first late decision.
-     - tb/test_dll_lock.py; dll_curve bench (2 x code 0 below 625 ps at every corner)
+     - tb/test_dll_lock.py; dll_curve bench (2 x code 0 below 625 ps at every corner); logic bench
+       training on the tt, ss and ff curves and failed-calibration cases
    * - R7
      - Binary-weighted current legs give steps of 28 to 41 ps at the top codes at ss.
      - blocks dll_step_ss
@@ -78,9 +79,12 @@ belongs to a part that is not built yet says so, and the part stands in signoff/
      - clk200 can rise 0, 1.25, 2.5 or 3.75 ns after clk, depending on the ck800 cycle of reset release,
        so written words can be torn.
      - blocks writes
-     - Release tx_clkdiv and the 16:8 half-word select from a clk-aligned reset retimed on ck800, fix
-       the clk-to-clk200 phase and constrain it in the SDC, test release at all eight ck800 positions.
-     - not built (tx_serialise, SDC); listed in signoff/pending
+     - tx_serialise releases tx_clkdiv and its own clk200 flops on the ck800 falling edge after a clk
+       edge, so clk200 rises one ck800 period after clk whatever the reset timing. The word is taken
+       only at the clk200 edge five ck800 periods after clk (a multicycle path in the SDC).
+     - tb/test_tx_serialise.py (rst_n released at all eight ck800 positions, one latency of 15 ns,
+       tx_clkdiv released with ck800 low); logic bench write cases. The SDC belongs to the OpenROAD
+       flow, not built (openroad_flow in signoff/pending)
    * - R11
      - A steps gate on one PRBS burst with nominal edges passes while 0011 pairs after -3/8 UI or
        crosstalk-shifted edges at step 0 fail.
@@ -122,9 +126,10 @@ belongs to a part that is not built yet says so, and the part stands in signoff/
      - With ck200 rising after ck800 edge 4m+2, data launched by the 16:8 stage reaches the even
        register's load at 4m+3.5 with only 1.875 ns less the launch delay (1 to 1.7 ns at ss).
      - degrades margin (writes)
-     - Open: move ck200 to rise after edge 4m+1 when the 16:8 stage is built, and constrain its
-       output delay in the SDC.
-     - not built (logic_tx_serialise in signoff/pending)
+     - tx_serialise is built for ck200 rising after edge 4m+1, which gives each half 3.125 ns to the
+       de register. tx_clkdiv still raises ck200 after edge 4m+2 and must move one edge earlier.
+     - tb/test_tx_serialise.py with the divider model at 4m+1; the tx_clkdiv change is open
+       (tx_clkdiv_phase in signoff/pending)
    * - R17
      - A free-running divide-by-4 makes rx_ck200 fall before the first frame is complete, so a stale
        frame from the previous burst passes as bits 0 to 7.

@@ -1,8 +1,10 @@
+import os
 import shutil
+import subprocess
 
 import pytest
 
-from logic_bench import (CURVES, RESET_SOURCES, RTL, SLICE_CASES, STATUS, TB, TRAINING_LIMIT, TRAINING_TIMEOUT,
+from logic_bench import (RESET_SOURCES, RTL, SLICE_CASES, STATUS, TB, TRAINING_LIMIT, TRAINING_TIMEOUT,
                          BenchError, check_failed, check_locked, compile_harness, parse_unknown, read_curve_table,
                          reset_test, slice_cases, write_curve_table)
 
@@ -94,8 +96,24 @@ def test_reset_test_counts_a_flop_left_unreset(tmp_path):
     assert reset_test(compile_harness(sources, tmp_path / "reset_tb.vvp", "reset_tb")) == 2
 
 
-@pytest.mark.skipif(not (CURVES / "dll_curve_tt.txt").is_file(), reason="tests/cases/dll_curve_tt.txt is missing")
 def test_slice_cases_pass(tmp_path):
     results = slice_cases(tmp_path)
     assert list(results) == list(SLICE_CASES)
     assert {name: problems for name, problems in results.items() if problems} == {}
+
+
+def test_rtl_lint_clean(tmp_path):
+    sources = [str(source) for source in sorted(RTL.glob("*.sv"))]
+    run = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(tmp_path / "slice.vvp")] + sources,
+                         capture_output=True, text=True)
+    assert run.returncode == 0 and run.stdout + run.stderr == "", run.stdout + run.stderr
+
+
+def test_slice_synthesises_with_yosys(tmp_path):
+    yosys = shutil.which("yosys")
+    assert yosys, "yosys not found"
+    sources = " ".join(str(source) for source in sorted(RTL.glob("*.sv")))
+    script = f"read_slang {sources} --top dq_slice; synth -top dq_slice; check -assert"
+    run = subprocess.run([yosys, "-q", "-p", script], cwd=tmp_path, capture_output=True, text=True,
+                         env={**os.environ, "TMPDIR": "/tmp"})
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]

@@ -16,45 +16,89 @@ One UI is 625 ps and one strobe period (T) is 1.25 ns.
 
 ## Interfaces
 
-The logic that exists is per pin: phase_picker, rx_deserialise, dll_lock and prbs7 in rtl/. The top level (dq_slice), tx_serialise (the 16:8 transmit stage), the training sequencer with its time-outs, dbi and regs are not built yet. The ports below are therefore those of the built modules, and the slice's final ports (wdata, rdata, rdbi, pick and a register port) will be defined by dq_slice.
+The logic is one top level, dq_slice (rtl/dq_slice.sv), for the eight DQ pins and DBI at full width. Pin p is DQ0 to DQ7 for p = 0 to 7, and DBI is pin 8. In every word bit 0 is the first on the pad. clk must rise on a rising edge of ck800, as the controller's divider gives it.
 
 ### Toward the controller
 
-| Port | Module | Direction | Width | Description |
+| Port | Direction | Width | Clock | Description |
 |---|---|---|---|---|
-| clk | all | in | 1 | word clock, 100 MHz |
-| rst_n | all | in | 1 | asynchronous reset, active low |
-| data | phase_picker | out | 16 | read word, data[i] is bit i |
-| pick | phase_picker | out | 32 | pick[2i+1:2i] is the code of bit i (0 early B, 1 A, 2 late B) |
-| out_valid | phase_picker | out | 1 | data and pick hold a new word, one clk after the picker takes it |
-| overflow | rx_deserialise | out | 1 | a word arrived while the four-entry FIFO was full, held until reset |
-| enable | dll_lock | in | 1 | runs the lock search while high, clears it while low |
-| locked | dll_lock | out | 1 | both stage codes are held |
-| fail | dll_lock | out | 1 | calibration failed |
-| fail_reason | dll_lock | out | 2 | 1 for late at code 0, 2 for early at code 31 |
-| lock_clocks | dll_lock | out | 16 | clk cycles before the hold, saturating |
-| gen_advance | prbs7 | in | 1 | steps the generator by one word |
-| gen_data | prbs7 | out | 16 | next PRBS7 word (x^7 + x^6 + 1, seed 0x7F) |
-| check_valid | prbs7 | in | 1 | check_data holds a word to compare |
-| check_data | prbs7 | in | 16 | received word |
-| error_count, bit_count | prbs7 | out | 20 each | saturating counts of the checker |
-
-Between rx_deserialise and phase_picker the word passes as a[15:0] (a[i] = A(i)), b[16:0] (b[0] = B(-1), b[16] = B(15)), word_valid and first_word. rx_deserialise also gives last_word on the word that closes a burst.
+| clk | in | 1 | | word clock, 100 MHz |
+| rst_n | in | 1 | none | reset, active low, asserted asynchronously and released through a two-flop synchroniser on clk |
+| wvalid | in | 1 | clk | wdata holds a word to write |
+| wdata | in | 128 | clk | write word, pin p in bits 16p to 16p+15 |
+| read_en | in | 1 | clk | opens the read gate one clk later, ignored while training runs |
+| rvalid | out | 1 | clk | rdata, rdbi and pick hold a new read word |
+| rdata | out | 128 | clk | read word, pin p in bits 16p to 16p+15, DBI-decoded while CONTROL.dbi_read is set |
+| rdbi | out | 16 | clk | read word of the DBI pin |
+| pick | out | 288 | clk | pick code of bit i of pin p in bits 32p+2i+1 to 32p+2i (0 early B, 1 A, 2 late B) |
+| psel, penable, pwrite | in | 1 each | clk | APB-style register port |
+| paddr | in | 8 | clk | byte address, bits 1 and 0 ignored |
+| pwdata | in | 32 | clk | write data |
+| prdata | out | 32 | clk | read data, registered in the setup phase |
+| pready | out | 1 | | always high, no wait states |
+| pslverr | out | 1 | clk | high in the access phase for an address that holds no register |
 
 ### Toward the analog side
 
-| Port | Module | Direction | Width | Connects to |
+| Port | Direction | Width | Clock | Connects to |
 |---|---|---|---|---|
-| code1 | dll_lock | out | 5 | code0 to code4 of dll_stage 1 |
-| code2 | dll_lock | out | 5 | code0 to code4 of dll_stage 2 |
-| pd_early | dll_lock | in | 1 | early of dll_pd, taken through a two-flop synchroniser |
-| gate | rx_deserialise | in | 1 | the read gate, shared with the gate input of the four rx_deser4 |
-| rx_ck200 | rx_deserialise | in | 1 | wck of the rx_deser4 on ck0_o |
-| q0, q90, q180, q270 | rx_deserialise | in | 4 each | q0 to q3 of the rx_deser4 on ck0_o, ck90_o, ck180_o and ck270_o |
+| ck800 | in | 1 | | ck800, used only to release tx_clkdiv |
+| clk200 | in | 1 | | ck200 of tx_clkdiv |
+| tx_div_rst_n | out | 1 | ck800 falling | rst_n of tx_clkdiv |
+| tx_even | out | 36 | clk200 | d0 to d3 of the de tx_ser4 of pin p in bits 4p to 4p+3 (d0 at 4p) |
+| tx_odd | out | 36 | clk200 | d0 to d3 of the do tx_ser4 of pin p, as tx_even |
+| dqs_t_even, dqs_t_odd | out | 4 each | clk200 | d0 to d3 of the de and do tx_ser4 of the DQS_t chain |
+| dqs_c_even, dqs_c_odd | out | 4 each | clk200 | the same for DQS_c |
+| oe | out | 1 | clk200 | oe of every tx_predrv of the byte and its strobe |
+| code1, code2 | out | 5 each | clk | code0 to code4 of dll_stage 1 and dll_stage 2 |
+| pd_early | in | 1 | none | early of dll_pd, taken through two-flop synchronisers |
+| gate | out | 1 | clk | the read gate of all 36 rx_deser4 |
+| rx_ck200 | in | 1 | | wck of the rx_deser4 on ck0_o of DQ0 |
+| rx_q0, rx_q90, rx_q180, rx_q270 | in | 36 each | rx_ck200 | q0 to q3 of the rx_deser4 on ck0_o, ck90_o, ck180_o and ck270_o of pin p in bits 4p to 4p+3 |
 
-The read gate must come from a flop cleared by rst_n, so that the asynchronous clear of the rx_ck200 domain sees an edge at reset. It must rise only while the strobe is parked.
+Every pin's rx_deserialise takes its frames on the one rx_ck200, so the nine pickers deliver the words of a burst on the same clk. The rx_deser4 of the other pins load their frames within the skew of the phase nets of that one, far inside the two strobe periods before rx_ck200 falls.
 
-The transmit words of each chain (de0 to de3 and do0 to do3 of the two tx_ser4), oe and the tx_clkdiv reset belong to tx_serialise and the top level. In the lane the words and the reset are bench sources behind 200 Ω, and oe is tied high.
+All outputs are driven from flops or from flops through the DBI decode, and each is known from the first clk edge of a reset, with every input other than the clocks and rst_n undriven (Reset test below).
+
+### Modules
+
+| Module | Function |
+|---|---|
+| dq_slice | top level, reset synchroniser, read gate, one rx_deserialise, phase_picker and prbs7 for each pin |
+| tx_serialise | release of tx_clkdiv, 16:8 on clk200, strobe words and oe |
+| dbi | DBI-AC encode on writes, decode on reads |
+| training | sequencer with the strobe check, dll_lock, the settle check and the time-out |
+| dll_lock | code search and split hold of the two DLL stages |
+| rx_deserialise | 2:1 on rx_ck200 and the four-entry FIFO into clk |
+| phase_picker | framing and a pick for every bit of a pin (Phase picker document) |
+| prbs7 | PRBS7 generator and checker (x^7 + x^6 + 1), with a seed per pin |
+| regs | register block |
+
+## Registers
+
+The registers sit on the APB-style port, at byte addresses. A read of COMMAND gives 0. Fields not listed read as 0, and writes to read-only registers are ignored.
+
+| Address | Name | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0x00 | CONTROL | read and write | 0 | 0 dbi_write (encode writes), 1 dbi_read (decode reads), 2 prbs_write (write data from the generators), 3 prbs_check (read data into the checkers) |
+| 0x04 | COMMAND | write | | 0 train (starts training again), 1 prbs_restart (returns every generator and checker to its seed and clears their counts) |
+| 0x08 | STATUS | read | 0 | 2:0 training status, 3 training busy, 4 locked, 5 FIFO overflow of any pin (held until reset), 31:16 training clocks |
+| 0x0c | DLL | read | 0 | 4:0 code1, 12:8 code2 |
+| 0x10 | BITS | read | 0 | bits compared by the DQ0 checker, 20 bits, saturating |
+| 0x20 + 4p | ERRORS0 to ERRORS8 | read | 0 | bit errors counted by the checker of pin p, 20 bits, saturating |
+| 0x60 + 4p | PICK0 to PICK8 | read | 0x55555555 | pick codes of the last read word of pin p, bit i in bits 2i+1 and 2i |
+
+| Training status | Meaning |
+|---|---|
+| 0 | busy |
+| 1 | locked |
+| 2 | no strobe: rx_ck200 did not run with the gate open |
+| 3 | late at code 0 |
+| 4 | early at code 31 |
+| 5 | no settle: the detector did not report early two codes below the held code and late two codes above it |
+| 6 | time-out |
+
+With prbs_write set, every written word carries the next word of each pin's generator, and the DBI pin carries its own generator's word while dbi_write is clear. With prbs_check set, each read word is compared with the checkers' sequences after the DBI decode. The DBI pin's checker runs only while dbi_read is clear. Pin p's generator starts from the seed 0x7f XOR (0x13 p mod 128), so the lanes do not move together.
 
 ## Analog blocks
 
@@ -81,9 +125,9 @@ Only benches/drv_impedance.sp, benches/dll_curve.sp and benches/sampler_instant.
 
 | Clock | Rate | Source | Use |
 |---|---|---|---|
-| clk | 100 MHz | controller | word clock, picker, DLL lock, PRBS |
+| clk | 100 MHz | controller, rising on a ck800 rising edge | word clock, picker, DBI, training, PRBS, registers |
 | clk200 | 200 MHz | tx_clkdiv | 16:8 transmit stage |
-| ck800 (ck, ckb) | 800 MHz | controller PLL | tx_ser4 and tx_mux2 |
+| ck800 (ck, ckb) | 800 MHz | controller PLL | tx_ser4 and tx_mux2, release of tx_clkdiv |
 | ck0, ck180 | 800 MHz | DQS_t and DQS_c through rx_sbd | samplers at 0° and 180°, DLL input |
 | ph90, ph270 | 800 MHz | dll_stage 1 | samplers at 90° and 270° |
 | rx_ck200 | 200 MHz | wck of the rx_deser4 on ck0_o | frame transfer and FIFO write, runs only in a read burst |
@@ -91,6 +135,21 @@ Only benches/drv_impedance.sp, benches/dll_curve.sp and benches/sampler_instant.
 ### Transmit
 
 The strobe chains use the same blocks as DQ with constant data (DQS_t carries de = 1 and do = 0 in a burst, both 0 when parked, and DQS_c the complement). Strobe edges therefore leave aligned with DQ edges. After rst_n rises, ld is high for one ck period after every fourth rising edge of ck. The do register loads at ck rising edge 4m+4 and the de register at the falling edge before it, and each shifts d0 first. From edge 4m+4 the pad carries de.d0, do.d0, de.d1, do.d1, de.d2, do.d2, de.d3 and do.d3.
+
+tx_serialise releases tx_clkdiv on the ck800 falling edge half a period after the first clk edge that follows the end of reset, so the first rising edge that tx_clkdiv counts is one ck800 period after a clk edge, whatever the timing of rst_n. With clk edges on ck800 rising edge 8n, the 16:8 stage needs clk200 to rise after edges 8n+1 and 8n+5, that is after edge 4m+1 of tx_clkdiv's count. The stage takes the clk word only at 8n+5, five ck800 periods after clk launched it, and sends its low half at 8n+9 and its high half at 8n+13. Each half then has 2.5 ck800 periods (3.125 ns) to reach the de register. The path from clk to the 16:8 register is a multicycle path of two clk200 periods, and the path from tx_div_rst_n to the clk200 flops is a recovery check against the first clk200 edge, 0.75 ck800 periods later.
+
+Note that tx_clkdiv as simulated raises ck200 after edge 4m+2 (tx_clkdiv design note). With that divider the words still leave in order, but each half reaches the de register 1.875 ns after clk200, less the clk200 and launch delays, so the 16:8 stage assumes ck200 after edge 4m+1.
+
+| Write timing | Value |
+|---|---|
+| clk edge that takes wdata to the ck800 edge where bit 0 of that word starts at the tx_ser4 output | 12 ck800 periods (15 ns), at every release position of rst_n |
+| strobe preamble and postamble | one half word (four strobe periods) before and after the data, toggling |
+| oe | high from three ck800 periods before the preamble to one ck800 period after the postamble |
+| DQ between writes | 0 |
+
+DBI-AC runs on the write word before the 16:8 stage, with one clk of latency. A bit time is inverted, and its DBI bit set, when more than four of the eight DQ lanes would toggle against the bit time sent before it. The first bit time of a burst is compared with 0, which the bus carries between writes, so after encoding no more than four DQ lanes toggle in any bit time. On reads, rdata is rdata of the picker XOR the DBI bit of its bit time while dbi_read is set.
+
+In the lane the transmit words and the tx_clkdiv reset are bench sources behind 200 Ω, and oe is tied high.
 
 ### Read bursts
 
@@ -110,11 +169,22 @@ DQ is edge-aligned to the strobe, so at step 0 ck0 rises at the start of even bi
 
 Each sampler decides at the rising edge of its buffered phase, and its output qX settles within 0.4 T (500 ps) and holds until the next decision. Each rx_deser4 holds its divide-by-4 in reset while the gate is low. The first rising edge of its clock after the gate rises starts the count, and d is captured on the falling edge that follows each counted rising edge. Because ph180 and ph270 are high while the strobe is parked, their first falling edge after the gate rises is not captured. Frame n holds the decisions of rising edges 4n to 4n+3, with q0 the earliest, so frame 0 is the preamble and the last frame is the postamble. The static output register loads each complete frame, holds it for at least 5 ns, and keeps it after the strobe parks and after the gate falls. wck must rise within 200 ps after q0 to q3 take a new frame, and it is high for the two strobe periods after each load.
 
-rx_deserialise takes the frames on the falling edge of rx_ck200, drops the preamble frame, joins two frames into a word and writes it into a four-entry FIFO that is read on clk. The last word of a burst takes its look-ahead sample B(15) from the postamble frame in the static register of the 0° deserialiser, once the gate has been low for three clk cycles.
+dq_slice drives the gate from a flop cleared by the reset, one clk after read_en, so the asynchronous clear of the rx_ck200 domain sees an edge at reset. read_en must rise while the strobe is parked. rx_deserialise takes the frames on the falling edge of rx_ck200, drops the preamble frame, joins two frames into a word and writes it into a four-entry FIFO that is read on clk. The last word of a burst takes its look-ahead sample B(15) from the postamble frame in the static register of the 0° deserialiser, once the gate has been low for three clk cycles.
 
 ### DLL
 
 The DLL is a half-period loop. Two matched dll_stage instances in series delay (ck0, ck180), and dll_pd, clocked by ck180, reports early while the rising edge of stage 2 leads ck180. At lock each stage delays 312.5 ps (90°), so stage 1 gives ph90 and ph270. dll_lock starts both stages at code 0 and steps them up together until the majority of five synchronised detector samples (taken after four clk cycles of settling at each code) reports late. It then sets stage 1 one code lower than stage 2, and holds both on the upper code if the detector still reports early, or on the lower code otherwise. It reports a failure if the first decision at code 0 is late or if code 31 is still early. The codes are held between bursts, and the loop runs only while the strobe toggles continuously during training.
+
+### Training
+
+training runs from the release of reset, and again on COMMAND.train, and ends in one of the statuses of the Registers section.
+
+1. It opens the read gate for a strobe check. A counter on rx_ck200 is synchronised to clk, and three changes of its third bit must arrive within 32 clocks, else the status is no strobe. The gate is then shut.
+2. It enables dll_lock, which searches from code 0 and holds a code, or fails late at code 0 or early at code 31.
+3. It checks the detector at the held code minus 2 (clamped at 0), which must give early, and at the held code plus 2 (clamped at 31), which must give late, each after four clocks of settling by the majority of five synchronised samples. Either check failing gives no settle. At the held code itself the decisions are within the detector's offset and prove nothing.
+4. It returns both stages to the held code and reports locked.
+
+A run that has not ended 1000 clocks after it started stops with time-out, with dll_lock disabled and both codes at 0. Every outcome is therefore reached within 1000 clocks, half the 2000 of the specification. STATUS holds the clocks that the last run took.
 
 ### Differences from an HBM2 read strobe
 
