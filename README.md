@@ -43,9 +43,14 @@ both bursts with pick code 1 (sample A) on every bit, since no edge reaches A in
 sampling instant is the mean of a rising and a falling DQ edge. At ss the falling-edge instant of the 0° and
 270° samplers alone reaches about 13 ps (sampler_bank design note).
 
+The logic bench (`signoff sim signoff/dq_slice.toml logic`, RTL in Icarus, no corner) gave failures = 0 over
+30 cases and unknown_outputs = 0 in the reset test. On the model bench's DLL curves the training sequencer
+locked in 173 (tt), 110 (ss) and 245 (ff) word clocks, and every case where calibration cannot succeed ended
+in its failure status within 1000 clocks (doc/datasheet.md, Logic bench).
+
 Not yet met or not yet built: the model and its rows (training, steps, agreement with the transistors), the
-sampler offset bench, the logic's bench and reset test, the OpenROAD flow, the sampler bank's layout and the
-four planted faults. signoff/pending lists each with its reason. The specification's invariant is held for
+sampler offset bench, the OpenROAD flow, the sampler bank's layout, three of the four planted faults, and the
+move of tx_clkdiv's ck200 to the edge that the 16:8 stage needs. signoff/pending lists each with its reason. The specification's invariant is held for
 steps from -7/16 to +7/16 UI inside the timing budget, and not in the band from 7/16 to 1/2 UI (doc/picker.md).
 
 The far-pad eyes at tt and ss are in doc/plots/eye_tt.png and doc/plots/eye_ss.png (lane runs above), and the

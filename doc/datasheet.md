@@ -206,6 +206,41 @@ The phase picker (rtl/phase_picker.sv) decides each 16-bit word from its own sam
 
 The specification asks for a correct first burst after any step strictly inside ±0.5 UI. The band from 7/16 to 1/2 UI is not held. At ±15/32 UI two first bursts give the same samples as a different word at step 0, which must be read, and they are kept in the tests as expected failures. A whole-UI step cannot be told from data and is out of scope. The rules, their derivation, the gate set of bursts and the results are given in the Phase picker document.
 
+## Logic bench
+
+The logic bench (tb/logic_bench.py, bench logic of signoff/dq_slice.toml) runs the RTL in Icarus and prints failures, cases and unknown_outputs. It runs no corner. Its DLL curves are the dll_curve runs of the model bench at tt, ss and ff (schematic), which tb/make_dll_curves.py copies into tests/cases/. The training cases run tb/train_tb.sv, the top level that the model also runs, and the other cases run the whole dq_slice under cocotb in tb/slice_harness.sv, with models of tx_clkdiv, the tx_ser4 loads, the rx_deser4 frames and the detector.
+
+| Case | Check |
+|---|---|
+| training tt, ss and ff | locks on the code that a noise-free search of the curve gives, within 2000 clocks |
+| training ss, detector offset and noise | 3 ps offset and 3 ps sigma (seed 11), locks within one code of that code |
+| failed calibration, top code early | the tt curve at 60% of its delay ends early at code 31 |
+| failed calibration, detector stuck early, stuck late, no strobe | ends early at code 31, late at code 0 and no strobe, or in time-out |
+| slice training | dq_slice trains from reset on the tt curve and holds the code of the curve |
+| step -7/16 to +7/16 UI, 15 cases | a 64-bit burst on every pin at step 0 and then one after the step, both read exactly, every pick code 1 |
+| idle exit, DQ low and DQ high | a 32-bit burst after 200 idle clocks, at +5/16 UI from idle low and at -5/16 UI from idle high |
+| dbi write and read | 48 bit times, among them four and five toggling lanes after kept and after inverted bit times, leave the pads as the DBI-AC rule gives with at most four lanes toggling, 15 ns after clk with the strobe and oe around them, and read back decoded |
+| prbs7 through dbi | each pin's PRBS7 through DBI to the pads and back at +3/16 UI, 0 errors in 64 bits a pin |
+| prbs7 planted error | one bit of DQ3 flipped on the way back counts as exactly one error, on DQ3 |
+| registers | every register against the logic, pslverr on unmapped addresses, training again from COMMAND |
+
+A failed calibration must also never report lock and must end within 1000 clocks. The read bursts are sampled by the nominal two-sample model of tb/logic_bench.py, with every edge at its place after the step. The edge displacements of the timing budget are covered by the picker's gate set (Phase picker document) and not by these cases.
+
+| Result, `signoff sim signoff/dq_slice.toml logic` (RTL) | Value |
+|---|---|
+| failures | 0 |
+| cases | 30 |
+| unknown_outputs | 0 |
+| training clocks and held code, tt curve | 173, code 14 |
+| training clocks and held code, ss curve | 110, code 7 |
+| training clocks and held code, ff curve | 245, code 21 |
+
+The run takes about 6 s. The planted fault tests/faults/dbi_inverts_at_four.patch makes the encoder invert at four toggling lanes, and the dbi case then fails.
+
+### Reset test
+
+tb/reset_tb.sv drives ck800 (and clk from it), rx_ck200 and rst_n, and clk200 comes from a model of tx_clkdiv. With every other input undriven, each output bit is sampled at eight clk falling edges with rst_n low and at the two after its release, while the synchroniser still holds the logic in reset. A second run holds the inputs at zero and samples for 400 clocks after the release. An output bit that is unknown (x or z) at any sample counts once in unknown_outputs. Outputs that follow an undriven input through a flop become unknown once the reset ends, so the undriven run stops there.
+
 ## Changes from the published burst-mode form
 
 The picker follows the clock phase aligner of *Experimental Study of Burst-Mode Reception in a 1300 km Deployed Fiber Link* (B. J. Shastri et al.), Section II.C, with its phase-step and preamble results in Section III.
