@@ -1,4 +1,4 @@
-"""PRBS7 reference and deserialiser frames for the receive-side benches."""
+"""PRBS7 reference, deserialiser frames and the logic bench."""
 
 import math
 from fractions import Fraction

@@ -1,4 +1,4 @@
-"""Cases on the whole dq_slice for the logic bench: training, steps, idle exit, DBI, PRBS7, registers."""
+"""The logic bench's cases on the whole dq_slice."""
 
 import json
 import os

@@ -58,7 +58,7 @@ The logic is one top level, dq_slice (rtl/dq_slice.sv), for the eight DQ pins an
 
 Every pin's rx_deserialise takes its frames on the one rx_ck200, so the nine pickers deliver the words of a burst on the same clk. The rx_deser4 of the other pins load their frames within the skew of the phase nets of that one, far inside the two strobe periods before rx_ck200 falls.
 
-All outputs are driven from flops or from flops through the DBI decode, and each is known from the first clk edge of a reset, with every input other than the clocks and rst_n undriven (Reset test below).
+Every output comes from a flop, through at most the code mux of training or the DBI decode, and is known from the first clk edge of a reset with every input other than the clocks and rst_n undriven (Reset test).
 
 ### Modules
 
@@ -82,7 +82,7 @@ The registers sit on the APB-style port, at byte addresses. A read of COMMAND gi
 |---|---|---|---|---|
 | 0x00 | CONTROL | read and write | 0 | 0 dbi_write (encode writes), 1 dbi_read (decode reads), 2 prbs_write (write data from the generators), 3 prbs_check (read data into the checkers) |
 | 0x04 | COMMAND | write | | 0 train (starts training again), 1 prbs_restart (returns every generator and checker to its seed and clears their counts) |
-| 0x08 | STATUS | read | 0 | 2:0 training status, 3 training busy, 4 locked, 5 FIFO overflow of any pin (held until reset), 31:16 training clocks |
+| 0x08 | STATUS | read | 0x8 | 2:0 training status, 3 training busy, 4 locked, 5 FIFO overflow of any pin (held until reset), 31:16 training clocks |
 | 0x0c | DLL | read | 0 | 4:0 code1, 12:8 code2 |
 | 0x10 | BITS | read | 0 | bits compared by the DQ0 checker, 20 bits, saturating |
 | 0x20 + 4p | ERRORS0 to ERRORS8 | read | 0 | bit errors counted by the checker of pin p, 20 bits, saturating |
@@ -239,7 +239,7 @@ The run takes about 6 s. The planted fault tests/faults/dbi_inverts_at_four.patc
 
 ### Reset test
 
-tb/reset_tb.sv drives ck800 (and clk from it), rx_ck200 and rst_n, and clk200 comes from a model of tx_clkdiv. With every other input undriven, each output bit is sampled at eight clk falling edges with rst_n low and at the two after its release, while the synchroniser still holds the logic in reset. A second run holds the inputs at zero and samples for 400 clocks after the release. An output bit that is unknown (x or z) at any sample counts once in unknown_outputs. Outputs that follow an undriven input through a flop become unknown once the reset ends, so the undriven run stops there.
+tb/reset_tb.sv drives ck800 (and clk from it), rx_ck200 and rst_n, and clk200 comes from a model of tx_clkdiv. With every other input undriven, each output bit is sampled at eight clk falling edges with rst_n low and at the two after its release, while the synchroniser still holds the logic in reset. A second run holds the inputs at zero and samples for 400 clocks after the release. An output bit that is unknown (x or z) at any sample counts once in unknown_outputs. Once the reset ends, the outputs that follow an undriven input through a flop become unknown (the DQ write words, the DQS_t and DQS_c even words and oe follow wvalid, 73 bits over 400 clocks), so the undriven run stops at the release.
 
 ## Changes from the published burst-mode form
 
