@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -117,3 +118,20 @@ def test_slice_synthesises_with_yosys(tmp_path):
     run = subprocess.run([yosys, "-q", "-p", script], cwd=tmp_path, capture_output=True, text=True,
                          env={**os.environ, "TMPDIR": "/tmp"})
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+
+
+def test_slice_cases_without_results_fail(tmp_path, monkeypatch):
+    import logic_bench
+
+    monkeypatch.setattr(logic_bench, "SLICE_SOURCES", logic_bench.SLICE_SOURCES + [tmp_path / "absent.sv"])
+    with pytest.raises(BenchError):
+        slice_cases(tmp_path)
+
+
+def test_bench_that_cannot_run_exits_non_zero(tmp_path):
+    # without Icarus on the path nothing can be compiled
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "PATH": "/nonexistent"}
+    run = subprocess.run([sys.executable, str(TB / "logic_bench.py")], env=environment, capture_output=True,
+                         text=True, timeout=120)
+    assert run.returncode != 0
+    assert "failures =" not in run.stdout and "cases =" not in run.stdout

@@ -1,3 +1,4 @@
+import os
 import random
 
 import cocotb
@@ -116,10 +117,12 @@ async def every_release_position(dut):
         assert None not in found, f"release at {position}: words missing at the pads"
         latencies[position] = [load - launch for load, launch in zip(found, times)]
 
-        # clk200 rises one ck800 period after a clk edge, never elsewhere
+        # clk200 rises on the same ck800 edges after every clk edge
+        clk200_edge = int(os.environ.get("CLK200_EDGE", "1"))
         for rise in bench.clk200_rises:
-            since = rise - max(edge for edge in bench.clk_rises if edge <= rise)
-            assert since in (CK800_PS + CLKDIV_DELAY_PS, 5 * CK800_PS + CLKDIV_DELAY_PS), \
+            since = rise - max(clk_rise for clk_rise in bench.clk_rises if clk_rise <= rise)
+            assert since in ((clk200_edge * CK800_PS + CLKDIV_DELAY_PS),
+                             (clk200_edge + 4) * CK800_PS + CLKDIV_DELAY_PS), \
                 f"release at {position}: clk200 rose {since} ps after clk"
 
         # strobe and oe from the half before each burst to the half after it
@@ -151,6 +154,14 @@ async def outputs_parked_in_reset(dut):
         assert handle.value.is_resolvable and int(handle.value) == value, f"{name} = {handle.value}"
 
 
+SOURCES = [TB / "tx_harness.sv", TB / "tx_clkdiv_model.sv", RTL / "tx_serialise.sv"]
+
+
 def test_tx_serialise(tmp_path):
-    run_cocotb("tx_harness", [TB / "tx_harness.sv", TB / "tx_clkdiv_model.sv", RTL / "tx_serialise.sv"],
-               "test_tx_serialise", tmp_path)
+    run_cocotb("tx_harness", SOURCES, "test_tx_serialise", tmp_path)
+
+
+def test_tx_serialise_with_clk200_after_edge_two(tmp_path, monkeypatch):
+    # tx_clkdiv as simulated: the order and latency hold, only the de register's margin shrinks
+    monkeypatch.setenv("CLK200_EDGE", "2")
+    run_cocotb("tx_harness", SOURCES, "test_tx_serialise", tmp_path, parameters={"CLK200_EDGE": 2})

@@ -1,6 +1,8 @@
 `timescale 1ps / 1ps
 
-module tx_harness;
+module tx_harness #(
+  parameter int CLK200_EDGE = 1
+);
 
   // clk is ck800 divided by eight, rising on a ck800 rising edge
   logic ck800 = 1'b0;
@@ -26,7 +28,7 @@ module tx_harness;
 
   tx_serialise #(.PINS(9)) serialiser (.*);
 
-  tx_clkdiv_model divider (.ck(ck800), .rst_n(div_rst_n), .ld, .ck200(clk200));
+  tx_clkdiv_model #(.RISE_AFTER(CLK200_EDGE)) divider (.ck(ck800), .rst_n(div_rst_n), .ld, .ck200(clk200));
 
   // the two tx_ser4 of each pin and of DQS_t
   logic [35:0] de_word = '0;
