@@ -128,7 +128,7 @@ belongs to a part that is not built yet says so, and the part stands in signoff/
      - degrades margin (writes)
      - tx_serialise is built for ck200 rising after edge 4m+1, which gives each half 3.125 ns to the
        de register. tx_clkdiv still raises ck200 after edge 4m+2 and must move one edge earlier.
-     - tb/test_tx_serialise.py with the divider model at 4m+1; the tx_clkdiv change is open
+     - tb/test_tx_serialise.py with the divider model at 4m+1 and at 4m+2; the tx_clkdiv change is open
        (tx_clkdiv_phase in signoff/pending)
    * - R17
      - A free-running divide-by-4 makes rx_ck200 fall before the first frame is complete, so a stale

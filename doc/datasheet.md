@@ -138,7 +138,7 @@ The strobe chains use the same blocks as DQ with constant data (DQS_t carries de
 
 tx_serialise releases tx_clkdiv on the ck800 falling edge half a period after the first clk edge that follows the end of reset, so the first rising edge that tx_clkdiv counts is one ck800 period after a clk edge, whatever the timing of rst_n. With clk edges on ck800 rising edge 8n, the 16:8 stage needs clk200 to rise after edges 8n+1 and 8n+5, that is after edge 4m+1 of tx_clkdiv's count. The stage takes the clk word only at 8n+5, five ck800 periods after clk launched it, and sends its low half at 8n+9 and its high half at 8n+13. Each half then has 2.5 ck800 periods (3.125 ns) to reach the de register. The path from clk to the 16:8 register is a multicycle path of two clk200 periods, and the path from tx_div_rst_n to the clk200 flops is a recovery check against the first clk200 edge, 0.75 ck800 periods later.
 
-Note that tx_clkdiv as simulated raises ck200 after edge 4m+2 (tx_clkdiv design note). With that divider the words still leave in order, but each half reaches the de register 1.875 ns after clk200, less the clk200 and launch delays, so the 16:8 stage assumes ck200 after edge 4m+1.
+Note that tx_clkdiv as simulated raises ck200 after edge 4m+2 (tx_clkdiv design note). With that divider the words still leave in order and at the same latency (tb/test_tx_serialise.py runs the divider model both ways), but each half reaches the de register 1.875 ns after clk200, less the clk200 and launch delays, so the 16:8 stage assumes ck200 after edge 4m+1.
 
 | Write timing | Value |
 |---|---|
@@ -234,6 +234,10 @@ A failed calibration must also never report lock and must end within 1000 clocks
 | training clocks and held code, tt curve | 173, code 14 |
 | training clocks and held code, ss curve | 110, code 7 |
 | training clocks and held code, ff curve | 245, code 21 |
+| top code early (tt curve at 60%) | early at code 31 after 299 clocks |
+| detector stuck early, tt curve | early at code 31 after 299 clocks |
+| detector stuck late, tt curve | late at code 0 after 20 clocks |
+| no strobe, tt curve | no strobe after 34 clocks |
 
 The run takes about 6 s. The planted fault tests/faults/dbi_inverts_at_four.patch makes the encoder invert at four toggling lanes, and the dbi case then fails.
 
