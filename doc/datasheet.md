@@ -179,7 +179,7 @@ The DLL is a half-period loop. Two matched dll_stage instances in series delay (
 
 training runs from the release of reset, and again on COMMAND.train, and ends in one of the statuses of the Registers section.
 
-1. It opens the read gate for a strobe check. A counter on rx_ck200 is synchronised to clk, and three changes of its third bit must arrive within 32 clocks, else the status is no strobe. The gate is then shut.
+1. It opens the read gate for a strobe check. A counter on rx_ck200 is synchronised to clk, and three changes of its third bit must arrive within 32 clocks, else the status is no strobe. The gate is then shut. The strobe toggles throughout training, so this opening does not keep the parked-strobe rule of read bursts, and the deserialisers' frames are not used (rx_deserialise sees only the gate of read_en).
 2. It enables dll_lock, which searches from code 0 and holds a code, or fails late at code 0 or early at code 31.
 3. It checks the detector at the held code minus 2 (clamped at 0), which must give early, and at the held code plus 2 (clamped at 31), which must give late, each after four clocks of settling by the majority of five synchronised samples. Either check failing gives no settle. At the held code itself the decisions are within the detector's offset and prove nothing.
 4. It returns both stages to the held code and reports locked.
