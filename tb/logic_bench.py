@@ -1,6 +1,11 @@
 """PRBS7 reference, deserialiser frames and the logic bench."""
 
+import json
 import math
+import os
+import subprocess
+import sys
+import time
 from fractions import Fraction
 from pathlib import Path
 
@@ -109,7 +114,6 @@ DLL_TRAIN_SOURCES = [TB / "dll_train_tb.sv", RTL / "dll_lock.sv"]
 
 def compile_harness(sources, output, top=None):
     """Compile a harness with Icarus and return the path of the vvp image."""
-    import subprocess
 
     command = ["iverilog", "-g2012", "-o", str(output)] + (["-s", top] if top else [])
     command += [str(source) for source in sources]
@@ -119,7 +123,6 @@ def compile_harness(sources, output, top=None):
 
 def run_harness(image, *plusargs):
     """Run a compiled harness and return (exit code, printed figures, whole output)."""
-    import subprocess
 
     result = subprocess.run(["vvp", "-n", str(image)] + list(plusargs),
                             capture_output=True, text=True, timeout=60)
@@ -216,7 +219,6 @@ def parse_train(output):
 
 
 def run_train(image, curve_path, *plusargs):
-    import subprocess
 
     result = subprocess.run(["vvp", "-n", str(image), f"+curve={curve_path}"] + list(plusargs),
                             capture_output=True, text=True, timeout=120)
@@ -305,7 +307,6 @@ def parse_unknown(output):
 
 def reset_test(image):
     """Unknown output bits, with the inputs undriven and then held at zero."""
-    import subprocess
 
     total = 0
     for inputs in ("z", "zero"):
@@ -368,8 +369,6 @@ def bit_times_to_words(times, pins=DBI_PINS):
 
 
 def log(message):
-    import sys
-
     print(message, file=sys.stderr, flush=True)
 
 
@@ -383,10 +382,6 @@ SLICE_CASES = (
 
 def slice_cases(work):
     """The cases on the whole dq_slice, through cocotb on Icarus."""
-    import json
-    import os
-    import subprocess
-    import sys
 
     results_path = Path(work) / "slice_results.json"
     if results_path.exists():
@@ -418,11 +413,6 @@ def slice_cases(work):
 
 
 def main():
-    import os
-    import subprocess
-    import sys
-    import time
-
     started = time.time()
     work = Path(os.environ.get("SIGNOFF_DIR") or REPO / "build" / "logic_bench").resolve()
     work.mkdir(parents=True, exist_ok=True)
