@@ -19,7 +19,6 @@ from prbs import prbs7  # noqa: E402
 
 PINS = 9
 DBI = 8
-CLK_PS = 10000
 CK800_PS = 1250
 WORD_BITS = 16
 # from the clk edge that takes a word to the do load of its first half
@@ -48,10 +47,6 @@ def prbs_seed(pin):
 
 def to_int(bits):
     return sum(bit << i for i, bit in enumerate(bits))
-
-
-def bits_of(value, count):
-    return [(value >> i) & 1 for i in range(count)]
 
 
 class Slice:
