@@ -4,8 +4,9 @@ Design review
 The plan was reviewed by reading it against the specification, and each fault was shown by a worked case.
 The plan was then changed. Findings R1 to R8 come from the first review of the plan, R9 to R12 from a
 second reading of the plan, and R13 to R18 from the review of the changes that R9 to R12 and the first
-lane brought (split DLL codes, the picker's rules, transmit and receive clocking). A row whose test
-belongs to a part that is not built yet says so, and the part stands in signoff/pending.
+lane brought (split DLL codes, the picker's rules, transmit and receive clocking). R19 to R28 come
+from the review of the first lane. A row whose test belongs to a part that is not built yet says so,
+and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -140,3 +141,23 @@ belongs to a part that is not built yet says so, and the part stands in signoff/
      - Per-edge displacements with seeded signs, both opposed arrangements, and bursts that follow one
        ending on the other level.
      - tb/test_phase_picker.py (gate set and review cases)
+   * - R22
+     - The lane runs both dies from one supply, with an ideal ck800, aggressors timed to the tt chain
+       delay and no supply bounce. VREF tracks the transmit swing exactly, while two dies at ±5% put it
+       up to 90 mV off the swing's midpoint.
+     - degrades margin, figures optimistic
+     - The transmitting die's chain on its own supply, crossed at ±5% in a short bench, and the bounce of
+       nine drivers through a stated package in another, each giving a term for the model's budget.
+       ck800's duty-cycle error and jitter and the aggressor timing belong to the lane.
+     - crossed bench, crossed_ps 21.2, 12.0 and 28.7 ps at tt, ss and ff; bounce bench, bounce_ps 5.8,
+       3.8 and 5.8 ps and bounce_mv 113, 81 and 154 mV (schematic). The budget terms, ck800 and the
+       aggressor timing are not covered by these benches.
+   * - R24
+     - Both strobe legs and VREF cross with the receiver's supply, so crossed die supplies move DQ
+       falling edges about 21 ps late against A.
+     - blocks steps at ±7/16
+     - VREF from the received strobe pair's common mode through two matched kit poly legs into
+       vref_gen's MIM filter, with a weak keeper for an undriven strobe. Open: the latest falling edge
+       moved from 24.9, 14.8 and 34.7 ps to 21.2, 12.0 and 28.7 ps at tt, ss and ff, and the early side
+       grew, because rx_sbd's rise-fall balance moves about 0.85 ps per mV of VREF against its own VDD/2.
+     - crossed and crossed_rails benches at tt, ss and ff, vref_settle bench (vref_gen design note)

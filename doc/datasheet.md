@@ -14,6 +14,32 @@ Every block is simulated at the three corners below.
 
 One UI is 625 ps and one strobe period (T) is 1.25 ns.
 
+## Operating conditions
+
+The memory die and the controller have separate supplies, each within 1.8 V ±5%. The transmit package below is the design's own assumption for a byte's share of the microbumps and the interposer's power grid up to the next decoupling. A package with less series resistance or less decoupling must be checked again with the bounce bench, because the push on the data edges grows quickly as the rails' ringing is less damped.
+
+| Condition | Value |
+|---|---|
+| supply of each die | 1.71 to 1.89 V, independent of the other die |
+| crossed supplies simulated | transmitter at 1.89 V with receiver at 1.71 V, and the reverse, at each corner's process and temperature |
+| transmit supply, series | 50 pH and 0.1 Ω |
+| transmit ground, series | 50 pH and 0.1 Ω |
+| decoupling between the transmit rails on the die, per byte | 360 pF |
+| simultaneous switching | eight DQ and DBI on the same pattern |
+| strobe between bursts | driven and parked, DQS_t low and DQS_c high |
+| strobe parked before training starts | at least 0.55 µs |
+
+These conditions give the following terms, from signoff sim runs of the schematic. A positive move is late.
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| latest DQ edge move against the strobe receivers, supplies crossed, crossed_ps (ps) | 21.2 | 12.0 | 28.7 | crossed |
+| earliest DQ edge move, supplies crossed, crossed_early_ps (ps) | -51.0 | -77.0 | -25.7 | crossed |
+| peak transmit rail bounce at the die, bounce_mv (mV) | 113.5 | 81.1 | 153.8 | bounce |
+| latest push of a far-pad DQ edge by bounce, bounce_ps (ps) | 5.8 | 3.8 | 5.8 | bounce |
+
+The crossed-supply moves are set by rx_sbd's rise-fall balance against its input common mode, and are described in the vref_gen design note.
+
 ## Interfaces
 
 The logic that exists is per pin: phase_picker, rx_deserialise, dll_lock and prbs7 in rtl/. The top level (dq_slice), tx_serialise (the 16:8 transmit stage), the training sequencer with its time-outs, dbi and regs are not built yet. The ports below are therefore those of the built modules, and the slice's final ports (wdata, rdata, rdbi, pick and a register port) will be defined by dq_slice.
@@ -68,14 +94,14 @@ Every block is a hand-written SPICE subcircuit in spice/, listed here with its p
 | tx_predrv | break-before-make gate drive with output enable | a oe pu_b pd vdd vss | non-overlap, a rising (ps) | 22.9 | 28.6 | 17.3 | tx_predrv design note, Results, schematic transient |
 | tx_drv | push-pull driver with kit poly series resistors | pu_b pd pad vdd vss | drv_up_ohm, drv_dn_ohm (Ω) | 47.7, 47.6 | 55.6, 60.3 | 40.5, 34.7 | benches/drv_impedance.sp through the model bench (signoff sim), schematic |
 | pad | pad capacitance and kit ESD diodes | pad core vdd vss | capacitance at vdd/2 (fF) | 200.7 | 227.5 | 172.7 | pad design note, Results, schematic ac run |
-| vref_gen | VDD/2 from matched kit poly strings, MIM decoupling | vref vdd vss | VREF mismatch sigma, 60 seeds (%) | 0.163 | 0.161 | 0.166 | vref_gen design note, Mismatch, schematic with mismatch |
+| vref_gen | common mode of the received strobe pair through matched kit poly legs, MIM filter, keeper | dqs_t dqs_c vref vdd vss | settling to 1 mV from power-up (ns) | 408 | 546 | 297 | benches/vref_settle.sp (signoff sim), schematic |
 | rx_sbd | self-biased differential receiver against VREF | inp inn out outb vdd vss | delay, rising input (ps) | 261.7 | 330.6 | 209.5 | rx_sbd design note, Results, schematic transient |
 | dll_stage | current-starved delay with a 5-bit MOS load bank | in_t in_c code0 code1 code2 code3 code4 out_t out_c vdd vss | dll_min_ps, dll_max_ps, dll_step_ps | 198.5, 461.0, 9.0 | 258.5, 534.9, 10.4 | 153.8, 388.1, 8.2 | benches/dll_curve.sp through the model bench (signoff sim), schematic |
 | dll_pd | StrongARM phase detector with SR latch, clocked by ck180 | d_t d_c ck early vdd vss | centring offset (ps) | -0.8 | -2.3 | -0.2 | dll_pd design note, Results, schematic testbench dll_pd_centre |
 | sampler_bank | four StrongARM samplers with SR latches, phase buffers and a data replica buffer | d_p d_n ph0 ph90 ph180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss | worst sampling instant against its strobe crossing (ps) | 2.0 | 8.2 | 5.8 | benches/sampler_instant.sp through the instant bench (signoff sim), schematic |
 | rx_deser4 | 1:4 TSPC deserialiser with its own divide-by-4 and a static output register | d ck gate q0 q1 q2 q3 wck vdd vss | ck falling edge to q0..q3 (ps) | 310 to 353 | 402 to 457 | 248 to 274 | rx_deser4 design note, schematic transient |
 
-Only benches/drv_impedance.sp, benches/dll_curve.sp and benches/sampler_instant.sp are kept benches, and their rows above come from signoff sim runs at each corner. The other figures come from the design notes' own testbenches, which are not kept, so signoff does not rerun them. The two fixed-seed mismatch samples were run on tx_ser4, tx_drv, vref_gen, rx_sbd and dll_pd and on the sampler data replica, and not on the other blocks. The sampler offset bench has not been run on the bank itself. The sampler_bank design note estimates a sigma near 5 mV from a DC sweep of 32 replica pairs with the two mismatch headers. rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need. sampler_bank has no layout yet, so its schematic is simulated everywhere.
+Only benches/drv_impedance.sp, benches/dll_curve.sp, benches/sampler_instant.sp and benches/vref_settle.sp are kept benches, and their rows above come from signoff sim runs at each corner. The other figures come from the design notes' own testbenches, which are not kept, so signoff does not rerun them. The two fixed-seed mismatch samples were run on tx_ser4, tx_drv, rx_sbd and dll_pd, on the sampler data replica and on the former VDD/2 divider of vref_gen, and not on the other blocks. The sampler offset bench has not been run on the bank itself. The sampler_bank design note estimates a sigma near 5 mV from a DC sweep of 32 replica pairs with the two mismatch headers. rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need. sampler_bank has no layout yet, so its schematic is simulated everywhere.
 
 ## Clocking and strobe rules
 

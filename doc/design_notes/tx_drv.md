@@ -101,3 +101,30 @@ Current density in the resistor strips and electromigration in the drain and pad
 The first impedance sweep at tt gave 234 Ω for the pull-up and 214 Ω for the pull-down. The series resistor had been written as one res_high_po_5p73 instance with m = 7, and ngspice ignores m on an instance that sits inside a subcircuit, so the resistor read 186 Ω instead of 26.6 Ω. The seven strips are now written out as separate instances, and the resistor alone reads 26.6 Ω in .op.
 
 The next sweep, with the resistor fixed and w = 30 um (nfet) and 75 um (pfet) taken from a first estimate of on-resistance, gave 92 Ω up and 72 Ω down at tt. With about 0.55 V across it at mid-swing the transistor sits near saturation and its resistance is far above the linear-region estimate. The widths were raised to 51.2 um and 196 um by sweeping them against the bench at all three corners.
+
+## Supply bounce
+
+benches/bounce.sp runs the byte's nine transmit chains (tx_mux2, tx_predrv, tx_drv and pad for DQ0 to DQ7 and DBI) from one transmit supply and ground through a package, into three sections of channel/interposer_4mm.spice with a pad at each far end. ck800 and the serialiser outputs are bench sources behind 50 Ω and 200 Ω. All nine pins carry 11001100 together. The victim is DQ4, in the middle of the second section. A quiet copy of that section (DQ3, DQ4 and DQ5 with the same pattern, on a supply with no package) runs in the same transient, so the far-end crosstalk is the same for the victim and its copy and the difference between them is the bounce alone.
+
+The package is the design's own assumption for the byte's share of the transmit microbumps and the interposer's power grid up to the next decoupling:
+
+| Item | Value |
+|---|---|
+| transmit supply, series inductance and resistance | 50 pH, 0.1 Ω |
+| transmit ground, series inductance and resistance | 50 pH, 0.1 Ω |
+| on-die decoupling between the transmit rails | 360 pF, MIM on m3 and m4 stacked over 300 × 300 um |
+
+model/supplies.py reads the rails at the die from 1 ns, before the first data edge, and reports the largest departure of either rail from its level there (bounce_mv). It takes the victim's far-pad crossings at half the corner's supply against those of the quiet copy, and bounce_ps is the latest push of any edge. These are signoff sim runs of the schematic (`signoff sim signoff/dq_slice.toml bounce --corner tt`):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| supply bounce at the die (mV) | 113.5 | 81.1 | 153.8 |
+| ground bounce at the die (mV) | 96.2 | 67.3 | 145.9 |
+| bounce_mv | 113.5 | 81.1 | 153.8 |
+| latest push, rising edges (ps) | 5.27 | 3.72 | 5.37 |
+| latest push, falling edges (ps) | 5.82 | 3.79 | 5.76 |
+| bounce_ps | 5.82 | 3.79 | 5.76 |
+
+The pattern was chosen at tt from runs of the same bench with other patterns (not kept). With the victim on the opposite pattern (00110011) the latest push was 3.47 ps, with 1010 toggling 2.70 ps, with 11110000 3.37 ps and with 111000 1.82 ps. In 11001100 the rising edges come 2.5 ns apart and meet the rails' ringing at the same phase each time, so the push grows for two periods and then holds. A burst of 12 bits gave 0.07 ps more on the falling edges and 0.25 ps more on the rising edges at tt, so the bench runs 8 bits to stay near half a minute.
+
+The result depends on the package's damping. An earlier form of the bench, which compared against a second run with the package removed, gave a push of 17.9 ps at tt with 30 mΩ a rail, where the rails kept ringing over 16 bits of 1100. A package with less series resistance than stated above must be checked again with this bench.

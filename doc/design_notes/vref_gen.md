@@ -2,80 +2,117 @@
 
 ## Design
 
-VREF is taken from a divider of two matched strings of kit poly resistors between vdd and vss. Each string is four segments of sky130_fd_pr__res_high_po_1p41 with l = 21.5 um, about 5.2 kΩ a segment at tt. Every segment has the same width, length and head orientation, so the head resistance is in the same proportion in both strings and the ratio is exactly one half at every corner without mismatch. In layout the eight segments are interleaved (upper and lower in an ABBA pattern) so that gradients cancel as well.
+VREF is the common mode of the received strobe pair. Two matched legs of kit poly resistors run from the core side of the DQS_t and DQS_c pads (t_core and c_core in the lane, after the pad block) into a MIM filter. While the strobe toggles, the legs average two complementary waveforms, and while it is parked (DQS_t low, DQS_c high) they halve the parked levels. In both cases VREF sits at the midpoint of the levels that the transmitting die drives onto the pads, so it follows that die's supply and not the receiving die's.
 
-The 1.41 um width was chosen for matching. The kit gives the body a mismatch of 2.06% divided by the square root of the area in um², and the head 6.3% divided by the square root of the width. A narrower 0p35 string of the same resistance would have four times the spread. xhigh_po was not used because its body mismatch coefficient is more than twice that of high_po, while a string of the same resistance has about a sixth of the area.
+Each leg is four segments of sky130_fd_pr__res_high_po_1p41 with l = 21.5 um, about 5.2 kΩ a segment and 20.9 kΩ a leg at tt. These are the segments of the former VDD/2 divider, and the eight are interleaved in layout (ABBA) in the same way, so the two legs match as its two strings did. Note that the legs must stay identical. The kit moves the head resistance by ±12.5% over the corners and the body by +13.8% and −14.8%, so legs with different segment counts would give a ratio error that changes with the corner.
 
-The decoupling is two kit MIM capacitors (sky130_fd_pr__cap_mim_m3_1, 40 um × 40 um, 3.2 pF each at tt), one from vref to vdd and one from vref to vss. The equal split gives the capacitive divider the same ratio as the resistive one, so VREF stays at VDD/2 at every frequency and not only below the RC corner. In the lane the far-end pad swings between the rails of vdd_dq, which is also the supply of vref_gen, so VREF follows the midpoint of the pad levels when the supply moves. For the kickback of the receivers both halves act in parallel, because vdd and vss are both AC ground.
+A keeper of two sky130_fd_pr__res_xhigh_po_0p35 strings (two segments of l = 36 um each, about 540 kΩ a side at tt) runs from vdd and to vss. It holds VREF near the receiving die's VDD/2 while no die drives the strobe, as at power-up and in a bus turnaround. While the strobe is driven it pulls VREF 1/27 of the way toward the receiving die's VDD/2, which is 3.3 mV when the two dies sit at opposite ends of their ±5% range.
 
-The static current is 43 µA at tt, which is about 48 fJ per bit at 1.6 Gb/s.
+The filter is two kit MIM capacitors (sky130_fd_pr__cap_mim_m3_1, 40 um × 40 um, 3.2 pF each at tt), both from vref to vss. The former divider split them between vdd and vss. Here no capacitance goes to vdd, because the receiving die's supply noise would reach VREF through it while the pad levels do not carry that noise. The source resistance of VREF is the two legs in parallel with the keeper, 10.1 kΩ at tt, which gives a time constant near 65 ns. VREF therefore follows the transmitting die's supply only below about 2.5 MHz, and supply bounce on the pad levels is seen by the receivers against the filtered level.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| vref | output | VDD/2 to the inn input of the three rx_sbd (DQ, DQS_t, DQS_c) |
-| vdd | supply | vdd_dq |
-| vss | supply | ground, and the substrate of the resistors |
+| dqs_t | input | core side of the DQS_t pad |
+| dqs_c | input | core side of the DQS_c pad |
+| vref | output | to the inn input of the three rx_sbd (DQ, DQS_t, DQS_c) |
+| vdd | supply | receiving die's supply (vdd_dq in the lane), feeds the keeper only |
+| vss | supply | ground, the filter's return and the substrate of the resistors |
 
 ## Devices
 
 | Instance | Device | Size (um) | Reason |
 |---|---|---|---|
-| xrtop1 to xrtop4 | res_high_po_1p41 | l = 21.5 | upper string, 20.9 kΩ at tt |
-| xrbot1 to xrbot4 | res_high_po_1p41 | l = 21.5 | lower string, identical to the upper |
-| xcdvdd | cap_mim_m3_1 | 40 × 40 | vref to vdd, half the decoupling |
-| xcdvss | cap_mim_m3_1 | 40 × 40 | vref to vss, the other half |
+| xrt1 to xrt4 | res_high_po_1p41 | l = 21.5 | DQS_t leg, 20.9 kΩ at tt |
+| xrc1 to xrc4 | res_high_po_1p41 | l = 21.5 | DQS_c leg, identical to the DQS_t leg |
+| xrkup1, xrkup2 | res_xhigh_po_0p35 | l = 36 | keeper from vdd |
+| xrkdn1, xrkdn2 | res_xhigh_po_0p35 | l = 36 | keeper to vss |
+| xcd1, xcd2 | cap_mim_m3_1 | 40 × 40 | filter, both to vss |
 
-The wire load cwvref (20 fF) is an estimate for about 200 um of route from the block to the three receivers.
+The wire loads are estimates: cwvref (20 fF) for about 200 um of route to the three receivers, and cwdqs_t and cwdqs_c (10 fF each) for about 100 um from each strobe pad.
 
-The MIM area is 3200 um². The resistor bodies cover 243 um², and the drawn footprint of the strings is not known because the block has no layout yet.
+## Load on the strobe
 
-## Load
+With the strobe parked, 43 µA flows through both legs from the high leg to the low one at tt. In the DC operating point of benches/crossed_supply.sp at tt it lowers the high level at the far pad by 3.0 mV and raises the low level by 2.9 mV, against 2 µV with the legs fed from the rails (schematic).
 
-Each rx_sbd loads vref with 10.6 to 12.5 fF, depending on its input level, so the three receivers add about 35 fF against 6.5 pF. DC current into the receiver gates is negligible.
+The legs, their parasitic capacitance and the route estimates load each strobe pad's core node. In the crossed bench with both dies at the corner's supply, the rising outputs of the two strobe receivers come later than in the same run with vref_gen fed from the receiving die's rails (signoff sim, benches crossed and crossed_rails, schematic):
 
-## Testbench
+| Corner | Strobe receiver outputs later by (ps) |
+|---|---|
+| tt | 0.65 to 0.86 |
+| ss | 0.93 to 1.18 |
+| ff | 0.03 to 0.60 |
 
-The figures come from schematic runs in ngspice with the corner headers (tt, ss, ff) and with mismatch headers at fixed seeds. The benches live in the block's run folder and are not yet among the project's kept benches in benches/.
+The DQ pad carries no such load, so DQ arrives that much earlier against the strobe. A dummy load of the same size on the DQ pad's core node would remove the difference. It is not in the lane.
 
-The DC and AC bench feeds vref_gen from its own {vdd} source so that its current is read alone, and attaches the three rx_sbd at inn. The output resistance is the magnitude of vref for a 1 A AC current into vref. The settling time constant is 1/(2π f), where f is the frequency at which that impedance has fallen by 3 dB. Supply tracking is the magnitude of vref for a 1 V AC signal on the supply of vref_gen.
+## Levels and ripple
 
-The ripple bench drives the inp of each of the three rx_sbd with an 800 MHz square wave through 50 Ω, with 200 fF at inp for the pad and 60 ps linear edges. The phases (275, 1165 and 129 ps) are drawn by a seeded generator (seed 1). A second run puts all three in phase, which is the largest case because each receiver moves vref by a step of one polarity when its input rises and of the other when it falls. Each output carries 10 fF. The run is 200 ns long from the DC operating point, and the ripple is the peak-to-peak of vref from 150 to 200 ns.
-
-## Results
+In the crossed bench (below) VREF starts from the parked strobe. With the transmitting die at 1.89 V and the receiving die at 1.71 V, the transmitted midpoint is 945 mV, and with the supplies the other way round it is 855 mV. The keeper and the strobe current pull VREF toward the receiving die's midpoint by the amounts below. The ripple is the peak-to-peak of VREF from 2.5 to 7 ns, while the strobe toggles, with both dies at the corner's supply. For comparison, the same run with vref_gen fed from the receiving die's rails gave 0.55, 0.45 and 0.64 mV.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| VREF error without mismatch (%) | below 1e-11 | below 1e-11 | below 1e-11 |
-| static current (µA) | 43.0 | 34.6 | 54.0 |
-| output resistance at 1 kHz (kΩ) | 10.46 | 12.34 | 8.75 |
-| impedance at 800 MHz (Ω) | 30.6 | 27.3 | 34.5 |
-| capacitance on vref (pF) | 6.51 | 7.29 | 5.77 |
-| settling time constant (ns) | 68 | 90 | 51 |
-| ripple, random phases (mV pk-pk) | 1.19 | 1.00 | 1.44 |
-| ripple, three in phase (mV pk-pk) | 1.28 | 1.08 | 1.56 |
-| step of mean vref when toggling starts (mV) | +0.51 | +0.42 | +0.62 |
-| mean vref error at 195 to 200 ns (µV) | +18 | +38 | +11 |
-| supply tracking, 1 kHz | 0.5000 | 0.5000 | 0.5000 |
-| supply tracking, 1 GHz | 0.4947 | 0.4952 | 0.4942 |
+| VREF less the transmitted midpoint, transmitter high (mV) | -3.5 | -3.5 | -3.5 |
+| VREF less the transmitted midpoint, transmitter low (mV) | +3.4 | +3.6 | +3.2 |
+| ripple while the strobe toggles, peak to peak (mV) | 0.87 | 0.67 | 2.07 |
 
-A single toggling receiver moves vref by 0.43 mV peak to peak at tt, and the in-phase figure is three times that. When the inputs start toggling from the DC state (all pads low), the mean gate charge at inn changes and the mean of vref steps up by about 0.5 mV, then returns with the settling time constant. The step is taken as the mean from 2.5 to 7.5 ns. In the lane DQS_t and DQS_c are complementary, so their steps cancel in part. Supply tracking falls by about 1% at high frequency because the receiver inputs, the wire and the resistor parasitic capacitance all hang on vss.
-
-## Mismatch
-
-The ratio is exact at a corner without mismatch, so all of the error comes from mismatch between the segments. Sixty seeds (1 to 60) were run at each corner with the kit's mismatch switch on. At tt the runs were repeated with only the body mismatch and with only the head mismatch. The error is given relative to VDD/2.
-
-| Source | sigma, model (%) | sigma, 60 seeds tt (%) | largest of 60, tt (%) |
-|---|---|---|---|
-| resistor body | 0.127 | 0.122 | 0.31 |
-| resistor heads | 0.079 | 0.081 | 0.18 |
-| both | 0.150 | 0.163 | 0.39 |
-
-With both sources on, the sigma is 0.161% at ss and 0.166% at ff, and the largest error of the 60 seeds is 0.38% and 0.39%. Three sigma (about 0.5%) is inside the 1% limit at every corner. The two project mismatch samples give +0.293% (tt_mc1) and +0.062% (tt_mc2). The model column follows from a segment of 5.0 kΩ of body and 0.22 kΩ of head at tt. Each string then has a spread of half that of one segment, and VREF has 1/√2 of the string spread.
-
-Note that the strings must stay identical. The kit moves the head resistance by ±12.5% over the corners and the body by +13.8% and −14.8%, so two strings with different segment counts would give a ratio error that changes with the corner.
+The ripple is larger than with the former divider because the strobe's common mode carries a short pulse at every edge where DQS_t and DQS_c do not cross exactly at their midpoint.
 
 ## Start-up
 
-The lane starts from the DC operating point, so start-up is not simulated. From a supply ramp, vref settles with the time constant above, to within 0.1% in about seven time constants (0.63 µs at ss).
+benches/vref_settle.sp ramps both dies' supplies from 0 to the corner's vdd in 100 ns. The transmitting die parks the strobe as soon as its supply is up, through tx_predrv, tx_drv, pad and the channel, and the three rx_sbd load VREF. The settling time is counted from the end of the ramp until VREF is within 1 mV of its value at 1.5 µs.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settling to 1 mV (ns) | 408 | 546 | 297 |
+| VREF at 1.5 µs less VDD/2 (mV) | -0.03 | 0.03 | -0.13 |
+
+Training must therefore start no earlier than 0.55 µs after the strobe is first parked.
+
+## Mismatch
+
+Sixty seeds (1 to 60) were run at each corner with the kit's mismatch switch on, on vref_gen alone with DQS_t held at 0 V and DQS_c at vdd through 50 Ω each (DC operating point, testbench not kept). The error is VREF less VDD/2, relative to VDD/2.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| sigma (%) | 0.166 | 0.163 | 0.168 |
+| largest of 60 (%) | 0.372 | 0.369 | 0.376 |
+
+Three sigma (0.5%, about 4.5 mV) is the part of the receive offset that comes from VREF. The keeper's mismatch enters with a weight of 1/27 and adds nothing visible.
+
+## Crossed supplies
+
+benches/crossed_supply.sp runs the transmitting die's tx_predrv, tx_drv and pad for DQ, DQS_t and DQS_c on one supply, through channel/interposer_4mm.spice, into the receiving die's pads (drivers disabled), rx_sbd for each and vref_gen on another supply. Each receiver output is loaded with a phase buffer's first inverter and a dll_stage input pair. DQ carries 0 0 0 1 0 0 1 1 0, edge-aligned with the strobe, which toggles after one parked cycle. The run starts from the DC operating point with the strobe parked, so VREF starts at its parked value, as for the first burst after idle.
+
+model/supplies.py runs it three times in one ngspice call: both dies at the corner's supply, the transmitter at 1.89 V with the receiver at 1.71 V (txhigh), and the reverse (txlow). For each DQ receiver crossing it takes the nearest rising crossing of the two strobe receivers, both at half the receiver's supply, and reports how far that distance moves against the run at the corner's supply. Positive is late. crossed_ps is the latest move of any edge, and crossed_early_ps the earliest.
+
+The bench was run with VREF from the strobe pair (bench crossed) and with vref_gen fed from the receiving die's rails (bench crossed_rails), which is the former divider. Both are signoff sim runs of the schematic, for example `signoff sim signoff/dq_slice.toml crossed --corner ss`.
+
+| Figure (ps) | strobe tt | strobe ss | strobe ff | rails tt | rails ss | rails ff |
+|---|---|---|---|---|---|---|
+| rising DQ, txhigh | 0.35 | 0.61 | -0.47 | 0.69 | 0.96 | -0.08 |
+| falling DQ, txhigh | -50.7 | -76.4 | -25.5 | 24.9 | 14.8 | 34.7 |
+| rising DQ, txlow | -0.50 | -0.09 | -0.86 | -0.49 | -0.34 | -0.56 |
+| falling DQ, txlow | 21.2 | 12.0 | 28.7 | -29.6 | -60.3 | -8.2 |
+| crossed_ps | 21.2 | 12.0 | 28.7 | 24.9 | 14.8 | 34.7 |
+| crossed_early_ps | -51.0 | -77.0 | -25.7 | -29.6 | -60.8 | -8.2 |
+
+Rising DQ edges move by less than 1 ps in every case, because the strobe receivers also switch on rising crossings against the same VREF. Every move is in the falling edges, and it is the change of rx_sbd's falling-input delay less its rising-input delay.
+
+## Design failures
+
+The strobe-derived VREF did not remove the crossed-supply shift. With the former divider the latest falling edge moved 24.9, 14.8 and 34.7 ps late at tt, ss and ff. With VREF from the strobe pair it moves 21.2, 12.0 and 28.7 ps late, now in the txlow case, and the early side grew from -29.6, -60.8 and -8.2 ps to -51.0, -77.0 and -25.7 ps.
+
+The cause is rx_sbd. VREF now sits at the midpoint of the transmitted levels, but that is up to 45 mV away from the receiving die's VDD/2, and the receiver's rise-fall balance depends strongly on where VREF sits against its own supply. A testbench of rx_sbd alone at tt (input through 50 Ω with 200 fF, 100 ps edges, 20 fF on each output, not kept) gave these delays:
+
+| Receiver supply (V) | Input swing (V) | VREF (V) | Rising input (ps) | Falling input (ps) | Falling less rising (ps) |
+|---|---|---|---|---|---|
+| 1.80 | 0 to 1.80 | 0.900 | 271.2 | 269.8 | -1.4 |
+| 1.71 | -0.09 to 1.80 | 0.855 | 292.9 | 309.9 | 17.0 |
+| 1.71 | 0.09 to 1.80 | 0.945 | 354.2 | 294.2 | -60.0 |
+| 1.71 | 0 to 1.89 | 0.945 | 350.1 | 293.6 | -56.5 |
+| 1.89 | 0 to 1.71 | 0.855 | 236.0 | 256.7 | 20.7 |
+
+The second and third rows have the same swing and differ only in VREF, so the 77 ps between them is the receiver's response to its input common mode, about 0.85 ps per mV. The swing itself barely matters (third and fourth rows). The receiver's supply alone moves the balance by 18 ps between 1.80 and 1.71 V (first and second rows).
+
+No change to vref_gen removes this. A VREF part way between the two midpoints would trade the two cases against each other at one corner only, because the receiver's slope differs between corners. The fix belongs to rx_sbd, whose falling-less-rising delay must stay flat for VREF within ±45 mV of its own VDD/2 and for its supply at ±5%. Until then the crossed-supply term in the timing budget is crossed_ps on the late side and crossed_early_ps on the early side.
