@@ -76,7 +76,7 @@ the specification that is not built yet, each with its reason.
 | Folder | Contents |
 |---|---|
 | spice/ | the twelve leaf blocks, one a file, and the lane's upper levels (lane_tx, lane_rx) |
-| benches/ | plain ngspice decks: driver impedance, DLL curve, sampling instant, the lane |
+| benches/ | plain ngspice decks: driver impedance, DLL curve, sampling instant, the lane, crossed supplies, supply bounce, VREF settling |
 | channel/ | the interposer channel subcircuit and the script that generates it |
 | model/ | the bench script of the model and lane benches, and its measurements |
 | rtl/, tb/ | SystemVerilog logic, its Icarus harnesses and cocotb tests |
