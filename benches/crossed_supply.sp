@@ -1,4 +1,4 @@
-crossed_supply: DQ and strobe from the transmitting die's supply into receivers on the controller's
+crossed_supply: DQ and strobe sent on the transmitting die's supply and received on the controller's
 .include ../channel/interposer_4mm.spice
 
 .param vtx={vdd} vrx={vdd}
@@ -62,7 +62,7 @@ xrx_dq dq_core vref dq_o dq_ob vdd_rx 0 rx_sbd
 xrx_t t_core vref ck0 ck0b vdd_rx 0 rx_sbd
 xrx_c c_core vref ck180 ck180b vdd_rx 0 rx_sbd
 
-* receiver loads, about 22 fF an output as in the lane
+* receiver loads
 xld_dq dq_o vdd_rx 0 crossed_load
 xld_dqb dq_ob vdd_rx 0 crossed_load
 xld_ck0 ck0 vdd_rx 0 crossed_load

@@ -42,7 +42,7 @@ save v(vref)
 tran 1n 1.5u 0 5n uic
 meas tran vref_end find v(vref) at=1.5u
 let target = vref_end - 1e-3
-meas tran settled when v(vref)=$&target rise=1
+meas tran settled when v(vref)=$&target rise=last
 let vref_settle_ns = (settled - 100e-9) * 1e9
 let vref_error_mv = (vref_end - vnominal / 2) * 1e3
 echo "vref_settle_ns = $&vref_settle_ns"
