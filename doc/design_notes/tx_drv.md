@@ -127,4 +127,4 @@ model/supplies.py reads the rails at the die from 1 ns, before the first data ed
 
 The pattern was chosen at tt from runs of the same bench with other patterns (not kept). With the victim on the opposite pattern (00110011) the latest push was 3.47 ps, with 1010 toggling 2.70 ps, with 11110000 3.37 ps and with 111000 1.82 ps. In 11001100 the rising edges come 2.5 ns apart and meet the rails' ringing at the same phase each time, so the push grows for two periods and then holds. A burst of 12 bits gave 0.07 ps more on the falling edges and 0.25 ps more on the rising edges at tt, so the bench runs 8 bits to stay near half a minute.
 
-The result depends on the package's damping. An earlier form of the bench, which compared against a second run with the package removed, gave a push of 17.9 ps at tt with 30 mΩ a rail, where the rails kept ringing over 16 bits of 1100. A package with less series resistance than stated above must be checked again with this bench.
+The result depends on the package. A first choice of 0.2 nH and 0.1 Ω a rail, closer to a bond wire than to a bump array, gave about 390 mV of bounce on each rail at tt in an earlier form of the bench, which compared against a second run with the package removed. That is far beyond the 0.10 V that the voltage budget gives to supply noise, so the bump values above replaced it. With 50 pH and 30 mΩ a rail the same earlier bench gave a push of 17.9 ps at tt, because the rails kept ringing over 16 bits of 1100. A package with less series resistance than stated above must be checked again with this bench.
