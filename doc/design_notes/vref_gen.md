@@ -115,4 +115,12 @@ The cause is rx_sbd. VREF now sits at the midpoint of the transmitted levels, bu
 
 The second and third rows have the same swing and differ only in VREF, so the 77 ps between them is the receiver's response to its input common mode, about 0.85 ps per mV. The swing itself barely matters (third and fourth rows). The receiver's supply alone moves the balance by 18 ps between 1.80 and 1.71 V (first and second rows).
 
-No change to vref_gen removes this. A VREF part way between the two midpoints would trade the two cases against each other at one corner only, because the receiver's slope differs between corners. The fix belongs to rx_sbd, whose falling-less-rising delay must stay flat for VREF within ±45 mV of its own VDD/2 and for its supply at ±5%. Until then the crossed-supply term in the timing budget is crossed_ps on the late side and crossed_early_ps on the early side.
+The same testbench at each corner's own supply, with VREF and the input swing moved together by ±45 mV from VDD/2, gave the falling-less-rising delay below. The slope is about 0.54, 1.02 and 0.31 ps per mV at tt, ss and ff.
+
+| VREF less VDD/2 (mV) | tt (ps) | ss (ps) | ff (ps) |
+|---|---|---|---|
+| -45 | 22.6 | 63.6 | -0.7 |
+| 0 | -1.4 | 15.2 | -13.7 |
+| +45 | -26.0 | -27.6 | -28.4 |
+
+No change to vref_gen removes this. A VREF part way between the two midpoints would trade the two cases against each other at one corner only, because the receiver's slope differs between corners. The fix belongs to rx_sbd, whose falling-less-rising delay must stay flat for VREF within ±45 mV of its own VDD/2 and for its supply at ±5%. A slope below 0.1 ps per mV would hold the crossed-supply term near 5 ps. Until then the crossed-supply term in the timing budget is crossed_ps on the late side and crossed_early_ps on the early side.
