@@ -123,4 +123,4 @@ The same testbench at each corner's own supply, with VREF and the input swing mo
 | 0 | -1.4 | 15.2 | -13.7 |
 | +45 | -26.0 | -27.6 | -28.4 |
 
-No change to vref_gen removes this. A VREF part way between the two midpoints would trade the two cases against each other at one corner only, because the receiver's slope differs between corners. The fix belongs to rx_sbd, whose falling-less-rising delay must stay flat for VREF within ±45 mV of its own VDD/2 and for its supply at ±5%. A slope below 0.1 ps per mV would hold the crossed-supply term near 5 ps. Until then the crossed-supply term in the timing budget is crossed_ps on the late side and crossed_early_ps on the early side.
+No change to vref_gen removes this. A VREF part way between the two midpoints would trade the two cases against each other at one corner only, because the receiver's slope differs between corners. The fix belongs to rx_sbd, whose falling-less-rising delay must stay flat for VREF within ±45 mV of its own VDD/2 and for its supply at ±5%. With a slope below 0.1 ps per mV the common-mode part of the crossed-supply term would stay under 5 ps. Until then the crossed-supply term in the timing budget is crossed_ps on the late side and crossed_early_ps on the early side.
