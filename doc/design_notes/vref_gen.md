@@ -48,7 +48,7 @@ The DQ pad carries no such load, so DQ arrives that much earlier against the str
 
 ## Levels and ripple
 
-In the crossed bench (below) VREF starts from the parked strobe. With the transmitting die at 1.89 V and the receiving die at 1.71 V, the transmitted midpoint is 945 mV, and with the supplies the other way round it is 855 mV. The keeper and the strobe current pull VREF toward the receiving die's midpoint by the amounts below. The ripple is the peak-to-peak of VREF from 2.5 to 7 ns, while the strobe toggles, with both dies at the corner's supply. For comparison, the same run with vref_gen fed from the receiving die's rails gave 0.55, 0.45 and 0.64 mV.
+In the crossed bench (below, run through model/supplies.py, schematic) VREF starts from the parked strobe. With the transmitting die at 1.89 V and the receiving die at 1.71 V, the transmitted midpoint is 945 mV, and with the supplies the other way round it is 855 mV. The keeper and the strobe current pull VREF toward the receiving die's midpoint by the amounts below. The ripple is the peak-to-peak of VREF from 2.5 to 7 ns, while the strobe toggles, with both dies at the corner's supply. For comparison, the same run with vref_gen fed from the receiving die's rails gave 0.55, 0.45 and 0.64 mV.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -78,7 +78,7 @@ Sixty seeds (1 to 60) were run at each corner with the kit's mismatch switch on,
 | sigma (%) | 0.166 | 0.163 | 0.168 |
 | largest of 60 (%) | 0.372 | 0.369 | 0.376 |
 
-Three sigma (0.5%, about 4.5 mV) is the part of the receive offset that comes from VREF. The keeper's mismatch enters with a weight of 1/27 and adds nothing visible.
+Three sigma (0.5%, about 4.5 mV) is the part of the receive offset that comes from VREF. The former divider, with the same segments and no keeper, gave 0.163, 0.161 and 0.166% over the same seeds, so the keeper adds nothing visible.
 
 ## Crossed supplies
 
@@ -113,7 +113,7 @@ The cause is rx_sbd. VREF now sits at the midpoint of the transmitted levels, bu
 | 1.71 | 0 to 1.89 | 0.945 | 350.1 | 293.6 | -56.5 |
 | 1.89 | 0 to 1.71 | 0.855 | 236.0 | 256.7 | 20.7 |
 
-The second and third rows have the same swing and differ only in VREF, so the 77 ps between them is the receiver's response to its input common mode, about 0.85 ps per mV. The swing itself barely matters (third and fourth rows). The receiver's supply alone moves the balance by 18 ps between 1.80 and 1.71 V (first and second rows).
+The third and fourth rows share VREF and their swings differ by 0.18 V, yet they differ by only 3.5 ps, so the swing barely matters. The second and third rows differ in VREF by 90 mV, and the 77 ps between them is the receiver's response to its input common mode, about 0.85 ps per mV. The receiver's supply alone moves the balance by 18 ps between 1.80 and 1.71 V (first and second rows).
 
 The same testbench at each corner's own supply, with VREF and the input swing moved together by ±45 mV from VDD/2, gave the falling-less-rising delay below. The slope is about 0.54, 1.02 and 0.31 ps per mV at tt, ss and ff.
 
