@@ -122,9 +122,11 @@ belongs to a part that is not built yet says so, and the part stands in signoff/
      - With ck200 rising after ck800 edge 4m+2, data launched by the 16:8 stage reaches the even
        register's load at 4m+3.5 with only 1.875 ns less the launch delay (1 to 1.7 ns at ss).
      - degrades margin (writes)
-     - Open: move ck200 to rise after edge 4m+1 when the 16:8 stage is built, and constrain its
-       output delay in the SDC.
-     - not built (logic_tx_serialise in signoff/pending)
+     - Fixed: tx_clkdiv takes ck200 from a, so it rises after edge 4m+1 and falls after 4m+3, with
+       ld unchanged (after 4m+3 and 4m+4). A half now has 3.125 ns less the launch delay. The output
+       delay of the 16:8 stage in the SDC belongs to the flow, which is not built yet.
+     - benches/tx_clkdiv.sp at tt, ss and ff (ck200 after 4m+1, ld after 4m+3, 2395 to 2447 ps from
+       ck200 rising to ld rising)
    * - R17
      - A free-running divide-by-4 makes rx_ck200 fall before the first frame is complete, so a stale
        frame from the previous burst passes as bits 0 to 7.

@@ -11,9 +11,16 @@ xffb a ck bn rst rst_n vdd vss tx_clkdiv_ffset
 xnb b bn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpb b bn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* ck200 follows a, which rises after edge 4m+1, so the 16:8 stage launches a
+* half a period earlier than from b and each half has 3.125 ns to the de load.
+* an costs one inverter of delay on ck200 and none on ld.
+* 0.42/0.84 loads a by about one gate input
+xnan an a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpan an a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * ck200 driver, 20 fF clock input plus wire
-xnck200 ck200 bn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpck200 ck200 bn vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnck200 ck200 an vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpck200 ck200 an vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * next ld = a and b
 * ld comes from its own flop and not from a decode of a and bn, because the
@@ -38,6 +45,7 @@ cwrst rst vss 2f
 cwa a vss 1.5f
 cwb b vss 1.5f
 cwbn bn vss 1.5f
+cwan an vss 0.5f
 cwab ab vss 0.5f
 cwld_n ld_n vss 1f
 cwld ld vss 5f
