@@ -4,7 +4,7 @@ BUILD := build
 
 export TMPDIR ?= /tmp
 
-.PHONY: all lane model check test rtl pending clean
+.PHONY: all lane model crossed check test rtl pending clean
 
 all: rtl
 
@@ -14,6 +14,10 @@ lane:
 
 model:
 	signoff sim signoff/dq_slice.toml model --corner tt
+
+# every block's short bench at the crossed corners, outside CI
+crossed:
+	$(PYTHON) model/crossed.py
 
 rtl: $(BUILD)/rtl/slice.vvp
 
