@@ -1,0 +1,120 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import crossed  # noqa: E402
+
+BY_NAME = {crossing.name: crossing for crossing in crossed.CROSSINGS}
+
+
+def fake_kit(tmp_path):
+    kit = tmp_path / "sky130A" / "libs.tech" / "combined"
+    names = [f"continuous/parameters_fet_{p}.spice" for p in ("ss", "ff")]
+    names += [f"continuous/parameters_{kind}_{level}.spice" for kind in ("res", "cap") for level in ("high", "low")]
+    names += [f"continuous/models_{m}.spice" for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    names += [f"corners/{p}.spice" for p in ("ss", "ff")] + [f"corners/{p}/specialized_cells.spice" for p in ("ss", "ff")]
+    names += [f"rescap/res_{level}__cap_{level}{lin}.spice" for level in ("high", "low") for lin in ("", "__lin")]
+    for name in names:
+        (kit / name).parent.mkdir(parents=True, exist_ok=True)
+        (kit / name).write_text("* model\n")
+    return kit
+
+
+def includes(text):
+    return [line.split()[1].split("combined/")[1] for line in text.splitlines() if line.startswith(".include")]
+
+
+def test_fast_transistors_with_high_passives(tmp_path):
+    text = crossed.header_text(BY_NAME["ff_rc_high"], fake_kit(tmp_path))
+    found = includes(text)
+    assert "continuous/parameters_fet_ff.spice" in found
+    assert "continuous/parameters_res_high.spice" in found
+    assert "continuous/parameters_cap_high.spice" in found
+    assert "rescap/res_high__cap_high__lin.spice" in found
+    assert not any("low" in name or "_ss" in name for name in found)
+    assert ".temp -40" in text and ".param vdd=1.89" in text
+
+
+def test_slow_transistors_with_low_passives(tmp_path):
+    text = crossed.header_text(BY_NAME["ss_rc_low"], fake_kit(tmp_path))
+    found = includes(text)
+    assert "corners/ss.spice" in found
+    assert "rescap/res_low__cap_low.spice" in found
+    assert not any("high" in name or "ff" in name for name in found)
+    assert ".temp 105" in text and ".param vdd=1.71" in text
+
+
+def test_cold_slow_and_hot_fast_supply_and_temperature(tmp_path):
+    kit = fake_kit(tmp_path)
+    cold = crossed.header_text(BY_NAME["ss_cold"], kit)
+    hot = crossed.header_text(BY_NAME["ff_hot"], kit)
+    assert ".temp -40" in cold and ".param vdd=1.71" in cold and "parameters_fet_ss" in cold
+    assert ".temp 105" in hot and ".param vdd=1.71" in hot and "parameters_fet_ff" in hot
+
+
+def test_missing_model_file_fails(tmp_path):
+    kit = fake_kit(tmp_path)
+    (kit / "rescap" / "res_high__cap_high__lin.spice").unlink()
+    with pytest.raises(crossed.SimulationError, match="missing model"):
+        crossed.header_text(BY_NAME["ff_rc_high"], kit)
+
+
+def bench(checks):
+    return crossed.Bench("block", "benches/none.sp", "criterion", checks, ("x",))
+
+
+@pytest.mark.parametrize("value, verdict", [(9.9, True), (10.1, False)])
+def test_at_most(value, verdict):
+    assert crossed.at_most("x", 10)({"x": value}) is verdict
+
+
+@pytest.mark.parametrize("value, verdict", [(-4.9, True), (4.9, True), (-5.1, False), (5.1, False)])
+def test_within_both_signs(value, verdict):
+    assert crossed.within("x", 5)({"x": value}) is verdict
+
+
+@pytest.mark.parametrize("value, verdict", [(340.0, True), (339.0, False)])
+def test_at_least(value, verdict):
+    assert crossed.at_least("x", 340)({"x": value}) is verdict
+
+
+def test_missing_bench_is_not_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "BUILD", tmp_path)
+    verdict, reason, figures = crossed.run_one(bench([crossed.equal("x", 0)]), BY_NAME["ss_cold"],
+                                               tmp_path, [])
+    assert verdict == "not run"
+    assert "benches/none.sp" in reason
+    assert figures == {}
+
+
+def test_deck_that_fails_is_not_a_pass(tmp_path, monkeypatch):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken\nvdd vdd 0 {vdd}\nxmissing vdd 0 no_such_cell\n.control\nop\n.endc\n.end\n")
+    monkeypatch.setattr(crossed, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(crossed, "header_text", lambda crossing, kit: ".param vdd=1.8\n")
+    broken = crossed.Bench("block", str(deck), "criterion", [crossed.equal("x", 0)], ("x",))
+    verdict, _, figures = crossed.run_one(broken, BY_NAME["ss_cold"], tmp_path, [])
+    assert verdict == "failed to run"
+    assert figures == {}
+
+
+def test_table_lists_every_row_that_is_not_met(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "OUTPUT", tmp_path / "crossed.md")
+    monkeypatch.setattr(crossed, "ROOT", tmp_path)
+    results = {}
+    for index, item in enumerate(crossed.BENCHES):
+        for crossing in crossed.CROSSINGS:
+            if index == 0:
+                results[(item.deck, crossing.name)] = ("meets", "", {name: 0.0 for name in item.figures})
+            else:
+                results[(item.deck, crossing.name)] = ("not run", f"{item.deck} is not in this tree", {})
+    unmet = crossed.write_table(results)
+    text = (tmp_path / "crossed.md").read_text()
+    assert text.startswith("Generated by `make crossed`")
+    assert len(unmet) == (len(crossed.BENCHES) - 1) * len(crossed.CROSSINGS)
+    assert "not run" in text
+    assert "Every block meets" not in text

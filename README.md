@@ -53,12 +53,13 @@ channel's loss and crosstalk in doc/plots/channel_loss.png (channel model).
 
 ## Use
 
-Two commands cover normal work:
+These commands cover normal work:
 
 | Command | What it does |
 |---|---|
 | `make lane` | runs the transistor lane at the typical corner (`signoff sim signoff/dq_slice.toml lane --corner tt`) |
 | `make check` | builds the logic, runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make crossed` | runs every block's short bench at the crossed corners outside CI and writes doc/crossed_corners.md |
 
 `make check` is also what `.ci/run` calls after installing the Python packages of requirements.txt.
 
@@ -76,9 +77,9 @@ the specification that is not built yet, each with its reason.
 | Folder | Contents |
 |---|---|
 | spice/ | the twelve leaf blocks, one a file, and the lane's upper levels (lane_tx, lane_rx) |
-| benches/ | plain ngspice decks: driver impedance, DLL curve, sampling instant, the lane |
+| benches/ | plain ngspice decks: driver impedance, DLL curve, sampling instant, divider, transmit chain, deserialiser, the lane |
 | channel/ | the interposer channel subcircuit and the script that generates it |
-| model/ | the bench script of the model and lane benches, and its measurements |
+| model/ | the bench script of the model and lane benches, the crossed-corner runs, and their measurements |
 | rtl/, tb/ | SystemVerilog logic, its Icarus harnesses and cocotb tests |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements and the channel; cases/, fixtures/, faults/ |
