@@ -8,7 +8,7 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -70,7 +70,8 @@ class Bench:
     figures: tuple
     post: str = ""
     reader: object = None
-    shown: tuple = field(default=())
+    # cause of a known miss, printed only while the bench misses its criterion somewhere
+    remark: str = ""
 
 
 def dll_reader(output):
@@ -120,7 +121,16 @@ BENCHES = (
     Bench("sampler_bank", "benches/sampler_instant.sp",
           "every sampling instant within 10 ps of its strobe crossing",
           [at_most("instant_worst_ps", 10)],
-          ("instant_worst_ps",)),
+          ("instant_worst_ps",),
+          remark="The data replica of sampler_bank is slowed by a MIM capacitor at its inner node, while the "
+                 "phase buffers it stands for are loaded by gates and the samplers' aperture follows the "
+                 "transistors. The balance holds at the locked corners, where the capacitors move with the "
+                 "transistors. A negative instant means that the data reaches the samplers late. High "
+                 "capacitors under fast transistors make the data late and low ones under slow transistors "
+                 "make it early, by about the same amount at all four samplers. At ss_cold, with the "
+                 "capacitors high as at ss, the data is late as well, so the replica does not follow the "
+                 "temperature of the clock path either. sampler_bank is not changed here, because its "
+                 "replica is redesigned together with the byte's phase distribution."),
 )
 
 
@@ -262,9 +272,10 @@ def write_table(results):
             lines.append(f"- {bench.blocks} at {crossing.name}: {verdict}" + (f" ({reason})" if reason else ""))
     else:
         lines.append("Every block meets its criterion at every crossing.")
-    notes = ROOT / "doc" / "crossed_corners_notes.md"
-    if notes.is_file():
-        lines += ["", notes.read_text().strip()]
+    for bench in BENCHES:
+        missed = any(results[(bench.deck, crossing.name)][0] == "misses" for crossing in CROSSINGS)
+        if bench.remark and missed:
+            lines += ["", bench.remark]
     OUTPUT.write_text("\n".join(lines) + "\n")
     return unmet
 

@@ -31,7 +31,7 @@ Each transmit chain contains two instances with the same ld from tx_clkdiv. The 
 - do must still see ld high just after edge 4m+4, so its hold time on ld must be below t_cd at every corner. The hold on a rising ld (edge 4m+3) is the larger of the two.
 - de must see each ld edge before the next rising edge of ckb, half a period later, so t_cd plus its setup time on ld must stay below T/2.
 
-The data words are stable from edge 4m+2 to 4m+6 and only need the setup and hold times below.
+The 16:8 stage of the logic changes the words a launch delay after ck200 rises, which is after edge 4m+1. With the launch delay of 1 to 1.7 ns at ss, a word is stable from about edge 4m+2.4 until just after edge 4m+5, so both loads fall inside it and the words only need the setup and hold times below.
 
 ## Devices
 
