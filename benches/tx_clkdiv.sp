@@ -15,7 +15,7 @@ vck_de ck_de_src 0 pulse({vdd} 0 1n {tedge} {tedge} {tper/2-tedge} {tper})
 rck_do ck_do_src ck_do 50
 rck_de ck_de_src ck_de 50
 
-* release in the middle of the ck low phase before edge 1 at 2.25 ns
+* release in the middle of the ck low phase before edge 1 at 2.28 ns
 vrst rst_src 0 pwl(0 0 1.92n 0 1.98n {vdd})
 rrst rst_src rst_n 200
 

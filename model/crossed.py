@@ -121,7 +121,7 @@ BENCHES = (
     Bench("sampler_bank", "benches/sampler_instant.sp",
           "every sampling instant within 10 ps of its strobe crossing",
           [at_most("instant_worst_ps", 10)],
-          ("instant_worst_ps",),
+          ("instant_worst_ps", "instant_0_ps", "instant_90_ps", "instant_180_ps", "instant_270_ps"),
           remark="The data replica of sampler_bank is slowed by a MIM capacitor at its inner node, while the "
                  "phase buffers it stands for are loaded by gates and the samplers' aperture follows the "
                  "transistors. The balance holds at the locked corners, where the capacitors move with the "
@@ -242,8 +242,9 @@ def write_table(results):
              "die at high supply, and move the resistors and capacitors with the transistors. The "
              "specification's ranges (1.8 V ±5%, -40 to 105 °C) also allow the crossings below. Each block's "
              "short bench is run once at each of them on the schematic, outside CI, with one ngspice thread a "
-             "run. The model header is the one signoff writes for a corner, with the process, passives, "
-             "supply and temperature of the crossing.", "",
+             "run. The model header is built in the form that signoff writes for a corner, with the process, "
+             "passives, supply and temperature of the crossing, because `signoff sim --at` sets the supply and "
+             "the temperature but not the resistor and capacitor corners.", "",
              "| Crossing | Transistors | vdd (V) | Temperature (°C) | Resistors and capacitors |",
              "|---|---|---|---|---|"]
     for crossing in CROSSINGS:

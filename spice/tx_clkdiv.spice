@@ -11,9 +11,9 @@ xffb a ck bn rst rst_n vdd vss tx_clkdiv_ffset
 xnb b bn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpb b bn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ck200 follows a, which rises after edge 4m+1, so the 16:8 stage launches a
-* half a period earlier than from b and each half has 3.125 ns to the de load.
-* an costs one inverter of delay on ck200 and none on ld.
+* ck200 follows a, which rises after edge 4m+1, so the 16:8 stage launches one
+* ck period earlier than from b and a half has 3.125 ns less its launch delay
+* to the de load. an adds one inverter delay to ck200 and none to ld.
 * 0.42/0.84 loads a by about one gate input
 xnan an a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpan an a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -19,3 +19,17 @@ The netlist of the whole lane holds about 2100 transistors, of which the four rx
 ## Receiver loads
 
 The first dummy loads gave the DQ receiver a phase-buffer load and a stage load on top of the sampler bank's data replica, which alone takes 22.9 fF on each of d_p and d_n. dq_o then carried about 16 fF more than ck0 and ck180 (about 22 fF each), so the DQ path was slower than the strobe paths it is meant to match. The DQ dummies were removed, and every receiver output now carries about 22 fF. The lane still reads 128 bits with no error at tt, ss and ff, and its energy at tt fell from 5.96 to 5.95 pJ per bit.
+
+## Transmit chain bench
+
+benches/tx_chain.sp is the short bench of the transmit blocks. One lane_tx (tx_clkdiv, two tx_ser4, tx_mux2, tx_predrv, tx_drv and pad) sends seven words of PRBS7 and a zero word through the interposer into a far pad with its own driver disabled, as in lane_rx, with both aggressors quiet behind 48 Ω and their pads. ck and ckb come through 50 Ω with 60 ps edges, and rst_n and the word inputs through 200 Ω. model/chain.py takes each word from the inputs at its load edge (4m+4), folds the far pad on every bit's launch and reads every bit at the phase of the largest vertical opening.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bits read, errors | 56, 0 | 56, 0 | 56, 0 |
+| far-pad eye height (V) | 1.80 | 1.71 | 1.89 |
+| far-pad eye width (UI) | 0.989 | 0.993 | 0.983 |
+| best phase after launch (ps) | 816 | 1082 | 776 |
+
+The figures are schematic runs of `signoff sim signoff/dq_slice.toml chain --corner C`. The crossed corners are in doc/crossed_corners.md.
+

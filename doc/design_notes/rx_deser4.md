@@ -80,6 +80,8 @@ Energy is taken from the block's own supply from gate rise to gate fall of the f
 
 The setup margin on d was checked at ss by rerunning the testbench with d moving 500 to 520 ps and 600 to 620 ps after the rising edge, and every frame was read correctly in both runs. d can therefore settle at least 100 ps later than the sampler's 500 ps. The hold side was not swept, because d changes no earlier than 150 ps after the next rising edge, 775 ps after the falling edge that captured it.
 
+benches/rx_deser4.sp is a short bench kept for signoff sim and the crossed corners. It drives one instance with ck through 100 Ω with 60 ps edges and d through 1 kΩ, where d carries 24 decisions of PRBS7, each moving 300 ps after its rising edge. gate opens 1.5 ns before edge 0, and q0..q3 and wck carry 10 fF and 20 fF of logic load. model/deser.py reads each frame two periods after its wck edge and compares it with d at the falling edge after each rising edge. All six frames were read correctly at tt, ss and ff (`signoff sim signoff/dq_slice.toml deser --corner C`, schematic), and at the four crossed corners (doc/crossed_corners.md).
+
 ## Design notes
 
 The first divider decoded the load enable from the rising-edge counter through a NAND3 and an inverter, and the local clock had three inverter stages. In a tt probe the enable settled 530 ps after the rising edge, leaving under 100 ps before the load edge, and q moved 340 ps after the falling edge. The enable was moved to a flop output and the clock buffer was cut to two stages.

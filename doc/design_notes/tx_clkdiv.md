@@ -62,7 +62,7 @@ The table gives schematic figures from `signoff sim signoff/dq_slice.toml clkdiv
 | tx_ser4 bits read, errors | 44, 0 | 44, 0 | 44, 0 |
 | energy from vdd per ck800 cycle (pJ) | 0.127 | 0.117 | 0.137 |
 
-ck200 is high for 49.1% of its period at tt, 48.9% at ss and 49.2% at ff. The first ck200 rising edge after the release comes up to 8 ps (ss) later than the rest, since a's flop starts from its reset state. Per data bit the divider costs 0.063 pJ at tt, without the ck input charge that the clock source supplies (about 0.064 pJ per cycle at tt).
+ck200 is high for 49.1% of its period at tt, 48.9% at ss and 49.2% at ff. The first ck200 rising edge after the release comes up to 8 ps (ss) later than the rest, since a's flop starts from its reset state. Per data bit the divider costs 0.063 pJ at tt, without the ck input charge that the clock source supplies (about 0.064 pJ per cycle at tt). The same bench keeps every edge in its place, with both words right, at the four crossed corners of doc/crossed_corners.md.
 
 The following figures and checks come from an earlier testbench that is not kept in benches/. It was run at tt, ss and ff, each at 800 MHz and 1 GHz, on the version before the ck200 change, whose ld path and flops are the ones netlisted now. Its ld delays agree with the bench above within 0.1 ps.
 
