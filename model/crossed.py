@@ -127,7 +127,7 @@ BENCHES = (
                  "transistors. The balance holds at the locked corners, where the capacitors move with the "
                  "transistors. A negative instant means that the data reaches the samplers late. High "
                  "capacitors under fast transistors make the data late and low ones under slow transistors "
-                 "make it early, by about the same amount at all four samplers. At ss_cold, with the "
+                 "make it early, by a similar amount at all four samplers. At ss_cold, with the "
                  "capacitors high as at ss, the data is late as well, so the replica does not follow the "
                  "temperature of the clock path either. sampler_bank is not changed here, because its "
                  "replica is redesigned together with the byte's phase distribution."),

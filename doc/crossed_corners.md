@@ -63,10 +63,10 @@ A block does its job at a crossing when its bench meets the criterion below. A b
 | vref_gen | ff_hot |  | not run: benches/vref_settle.sp is not in this tree |
 | vref_gen | ff_rc_high |  | not run: benches/vref_settle.sp is not in this tree |
 | vref_gen | ss_rc_low |  | not run: benches/vref_settle.sp is not in this tree |
-| sampler_bank | ss_cold | instant_worst_ps = 27.31 | misses |
-| sampler_bank | ff_hot | instant_worst_ps = 8.312 | meets |
-| sampler_bank | ff_rc_high | instant_worst_ps = 14.74 | misses |
-| sampler_bank | ss_rc_low | instant_worst_ps = 21.31 | misses |
+| sampler_bank | ss_cold | instant_worst_ps = 27.31, instant_0_ps = -20.47, instant_90_ps = -27.31, instant_180_ps = -26.37, instant_270_ps = -19.72 | misses |
+| sampler_bank | ff_hot | instant_worst_ps = 8.312, instant_0_ps = 7.532, instant_90_ps = 7.337, instant_180_ps = 6.944, instant_270_ps = 8.312 | meets |
+| sampler_bank | ff_rc_high | instant_worst_ps = 14.74, instant_0_ps = -14.74, instant_90_ps = -14.54, instant_180_ps = -14.35, instant_270_ps = -14.54 | misses |
+| sampler_bank | ss_rc_low | instant_worst_ps = 21.31, instant_0_ps = 20.92, instant_90_ps = 18.57, instant_180_ps = 17.79, instant_270_ps = 21.31 | misses |
 
 ## Unmet
 
@@ -88,4 +88,4 @@ These rows do not meet their criterion:
 - sampler_bank at ff_rc_high: misses
 - sampler_bank at ss_rc_low: misses
 
-The data replica of sampler_bank is slowed by a MIM capacitor at its inner node, while the phase buffers it stands for are loaded by gates and the samplers' aperture follows the transistors. The balance holds at the locked corners, where the capacitors move with the transistors. A negative instant means that the data reaches the samplers late. High capacitors under fast transistors make the data late and low ones under slow transistors make it early, by about the same amount at all four samplers. At ss_cold, with the capacitors high as at ss, the data is late as well, so the replica does not follow the temperature of the clock path either. sampler_bank is not changed here, because its replica is redesigned together with the byte's phase distribution.
+The data replica of sampler_bank is slowed by a MIM capacitor at its inner node, while the phase buffers it stands for are loaded by gates and the samplers' aperture follows the transistors. The balance holds at the locked corners, where the capacitors move with the transistors. A negative instant means that the data reaches the samplers late. High capacitors under fast transistors make the data late and low ones under slow transistors make it early, by a similar amount at all four samplers. At ss_cold, with the capacitors high as at ss, the data is late as well, so the replica does not follow the temperature of the clock path either. sampler_bank is not changed here, because its replica is redesigned together with the byte's phase distribution.
