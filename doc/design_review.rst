@@ -127,10 +127,11 @@ and the part stands in signoff/pending.
      - With ck200 rising after ck800 edge 4m+2, data launched by the 16:8 stage reaches the even
        register's load at 4m+3.5 with only 1.875 ns less the launch delay (1 to 1.7 ns at ss).
      - degrades margin (writes)
-     - tx_serialise is built for ck200 rising after edge 4m+1, which gives each half 3.125 ns to the
-       de register. tx_clkdiv still raises ck200 after edge 4m+2 and must move one edge earlier.
-     - tb/test_tx_serialise.py with the divider model at 4m+1 and at 4m+2; the tx_clkdiv change is open
-       (tx_clkdiv_phase in signoff/pending)
+     - Fixed: tx_clkdiv takes ck200 from a, so it rises after edge 4m+1 and falls after 4m+3, with
+       ld unchanged (after 4m+3 and 4m+4). A half now has 3.125 ns less the launch delay. The output
+       delay of the 16:8 stage in the SDC belongs to the flow, which is not built yet.
+     - benches/tx_clkdiv.sp at tt, ss and ff (ck200 after 4m+1, ld after 4m+3, 2395 to 2447 ps from
+       ck200 rising to ld rising)
    * - R17
      - A free-running divide-by-4 makes rx_ck200 fall before the first frame is complete, so a stale
        frame from the previous burst passes as bits 0 to 7.
