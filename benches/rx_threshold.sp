@@ -16,7 +16,18 @@ xpad pad inp vdd vss pad
 xpre vss vss pu_b pd vdd vss tx_predrv
 xdrv pu_b pd inp vdd vss tx_drv
 
-xvref vref vdd vss vref_gen
+* parked strobe, dqs_t low and dqs_c high, sets vref
+vdqs_t dqs_t_src 0 0
+vdqs_c dqs_c_src 0 {vdd}
+rdqs_t dqs_t_src dqs_t 50
+rdqs_c dqs_c_src dqs_c 50
+xpad_t dqs_t t_core vdd vss pad
+xpre_t vss vss t_pu_b t_pd vdd vss tx_predrv
+xdrv_t t_pu_b t_pd t_core vdd vss tx_drv
+xpad_c dqs_c c_core vdd vss pad
+xpre_c vss vss c_pu_b c_pd vdd vss tx_predrv
+xdrv_c c_pu_b c_pd c_core vdd vss tx_drv
+xvref t_core c_core vref vdd vss vref_gen
 xrx inp vref out outb vdd vss rx_sbd
 
 * sampler_bank data replica inputs
@@ -54,10 +65,16 @@ meas tran tdiff_f when v(out)=v(outb) fall=1 from=4.5n to=7n
 * trip points on the triangle
 meas tran tup when v(out)=half rise=1 from=$&tfirst to=$&tturn
 meas tran tdown when v(out)=half fall=1 from=$&tturn to=$&tlast
+meas tran tupb when v(outb)=half fall=1 from=$&tfirst to=$&tturn
+meas tran tdownb when v(outb)=half rise=1 from=$&tturn to=$&tlast
 meas tran vin_up find v(inp) at=tup
 meas tran vref_up find v(vref) at=tup
 meas tran vin_down find v(inp) at=tdown
 meas tran vref_down find v(vref) at=tdown
+meas tran vin_upb find v(inp) at=tupb
+meas tran vref_upb find v(vref) at=tupb
+meas tran vin_downb find v(inp) at=tdownb
+meas tran vref_downb find v(vref) at=tdownb
 
 let rise_ps = (tout_r - tin_r) * 1e12
 let fall_ps = (tout_f - tin_f) * 1e12
@@ -66,8 +83,20 @@ let fall_diff_ps = (tdiff_f - tin_f) * 1e12
 let skew_ps = fall_ps - rise_ps
 let trip_up_mv = (vin_up - vref_up) * 1000
 let trip_down_mv = (vin_down - vref_down) * 1000
-let hysteresis_mv = trip_up_mv - trip_down_mv
-let offset_mv = (trip_up_mv + trip_down_mv) / 2
+let trip_up_outb_mv = (vin_upb - vref_upb) * 1000
+let trip_down_outb_mv = (vin_downb - vref_downb) * 1000
+
+* out and outb trip apart on a slow input, and the samplers need both
+let last_up = trip_up_mv
+if trip_up_outb_mv > last_up
+  let last_up = trip_up_outb_mv
+end
+let last_down = trip_down_mv
+if trip_down_outb_mv < last_down
+  let last_down = trip_down_outb_mv
+end
+let hysteresis_mv = last_up - last_down
+let offset_mv = (last_up + last_down) / 2
 echo delay_rise_ps = $&rise_ps
 echo delay_fall_ps = $&fall_ps
 echo delay_rise_diff_ps = $&rise_diff_ps
@@ -75,6 +104,8 @@ echo delay_fall_diff_ps = $&fall_diff_ps
 echo fall_minus_rise_ps = $&skew_ps
 echo trip_up_mv = $&trip_up_mv
 echo trip_down_mv = $&trip_down_mv
+echo trip_up_outb_mv = $&trip_up_outb_mv
+echo trip_down_outb_mv = $&trip_down_outb_mv
 echo hysteresis_mv = $&hysteresis_mv
 echo systematic_offset_mv = $&offset_mv
 quit
