@@ -3,8 +3,8 @@
 * complementary input pair
 * the tails take their gate from the output common mode (cm) and so bias themselves.
 * unlike a tail fed from one drain, they stay on while inp sits at a rail.
-* lvt for headroom at 1.71 v. the pairs are long and wide because their mismatch is the
-* offset of the whole receive path referred to the pad.
+* lvt for headroom at 1.71 v. the pairs are long and wide because their mismatch is
+* the offset of the whole receive path, referred to the pad.
 xtailp tp cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtailn tn cm vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xpadp dn inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -18,10 +18,12 @@ xloadp dp cm vss sky130_fd_pr__res_high_po_0p35 l=8
 xloadn dn cm vss sky130_fd_pr__res_high_po_0p35 l=8
 
 * first inverters
+* the lvt nfet puts the trip point at the pair's balance level (about 0.72 v at tt),
+* so the two chains switch close together
 xinv1p_a1 a1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinv1n_a1 a1 dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv1n_a1 a1 dn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv1p_a2 a2 dp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinv1n_a2 a2 dp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv1n_a2 a2 dp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second inverters
 xinv2p_b1 b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -29,29 +31,22 @@ xinv2n_b1 b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 xinv2p_b2 b2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xinv2n_b2 b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* b1/b2 latch
-* dn follows inp directly and leads dp. The cross-coupled pair drives b1 and b2 to
-* opposite rails, so the chain that arrives first cannot flip its node alone and both
-* flip once the second chain joins. This aligns out and outb, and costs some hysteresis.
-xlatp_b1 b1 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlatn_b1 b1 b2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlatp_b2 b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlatn_b2 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* b1/b2 latch, half strength
+* the common mode of dn and dp moves with the input level, so the two chains do not trip
+* together. the cross-coupled pair drives b1 and b2 apart, so the chain that trips first
+* cannot flip its node alone and out and outb switch together. at full strength, with a
+* second pair on out and outb, the samplers saw 11 to 15 mv of hysteresis.
+xlatp_b1 b1 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlatn_b1 b1 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlatp_b2 b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlatn_b2 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * output drivers
-* 3/6 for the sampler_bank data replica (about 20 fF) plus 5 fF of wire
+* 3/6 for a sampler_bank data replica (about 20 fF) plus 5 fF of wire
 xinv3p_out out b1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xinv3n_out out b1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xinv3p_outb outb b2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xinv3n_outb outb b2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* output latch, half strength
-* holds out and outb opposite through the last few ps of their edges. Without it the
-* systematic offset grows to about -13 mV.
-xlatp_out out outb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlatn_out out outb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlatp_outb outb out vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlatn_outb outb out vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * wire loads
 cwinp inp vss 3f
