@@ -2,8 +2,8 @@ sampler_offset: thresholds of the four samplers referred to the DQ pad against V
 
 * dq pad profile, levels against vdd/2: fast to up_a, slow to up_b, fast to hi, hold,
 * fast to down_a, slow to down_b
-.param lo=-60m hi=60m fast=20e6 slow=4e6 tsettle=4n thold=5n
-.param up_a=-60m up_b=60m down_a=60m down_b=-60m
+.param lo=-80m hi=80m fast=20e6 slow=4e6 tsettle=4n thold=5n
+.param up_a=-80m up_b=80m down_a=80m down_b=-80m
 .param t1={tsettle}
 .param t2={t1+1p+(up_a-lo)/fast}
 .param t3={t2+1p+(up_b-up_a)/slow}
@@ -72,8 +72,8 @@ set num_threads=1
 set noaskquit
 
 let tper = 1.25e-9
-let lo = -60e-3
-let hi = 60e-3
+let lo = -80e-3
+let hi = 80e-3
 let fast = 20e6
 let tsettle = 4e-9
 let thold = 5e-9
