@@ -34,7 +34,7 @@ set num_threads=1
 set noaskquit
 
 * bias at the crossing of the first stage
-dc vdq 0.8 1.0 0.001
+dc vdq 0.8 1.0 0.002
 meas dc vcross when v(xrx.dn)=v(xrx.dp) cross=1
 set crossing = "$&vcross"
 alter vdq dc = $&vcross
@@ -52,6 +52,8 @@ noise v(xrx.dn,xrx.dp) vdq dec 20 1e6 20e9
 setplot noise1
 wrdata receive_noise_spectrum.txt onoise_spectrum
 
+* the transient starts from the pwl's first level, not from the crossing bias
+alter vdq dc = 0
 tran 2p 7n 0 20p
 let diff = v(xrx.dp) - v(xrx.dn)
 let rate = deriv(diff)
