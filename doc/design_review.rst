@@ -140,3 +140,27 @@ belongs to a part that is not built yet says so, and the part stands in signoff/
      - Per-edge displacements with seeded signs, both opposed arrangements, and bursts that follow one
        ending on the other level.
      - tb/test_phase_picker.py (gate set and review cases)
+   * - R20
+     - The samplers see rail-to-rail data from rx_sbd, so the offset that decides a bit is rx_sbd's,
+       referred to the DQ pad. Its pairs at 3/0.15 um (n) and 4/0.35 um (p) gave about 11 mV sigma
+       over 16 mismatch samples, -19.3 and +20.3 mV at worst.
+     - offset rows would judge the wrong circuit
+     - The sampler bench runs from the DQ pad through the pad block, rx_sbd against vref_gen and the
+       bank, in both directions. rx_sbd's pairs are widened to 6/0.3 um and 8/0.5 um.
+     - sampler bench (sampler_offset_corners at tt, ss, ff; sampler_offset_mismatch over 16 samples);
+       fault rx_sbd_reference_size
+   * - R21
+     - rx_sbd's two cross-coupled pairs regenerate, so a slow triangle showed 12 to 20 mV of
+       hysteresis, which adds to the offset in each switching direction.
+     - degrades margin
+     - First-inverter nfets at low Vt trip at the pair's balance level, the b1/b2 pair is at half
+       strength and the output pair is removed.
+     - rx_threshold bench at tt, ss, ff; sampler bench prints hysteresis_mv
+   * - R26
+     - rx_sbd's falling-input delay was 17.9 ps longer than its rising one at ss, while the budget
+       booked the receiver as 0.4 ps of offset.
+     - steps can pass in the model while the transistors fail
+     - rx_sbd rebalanced: at ss the out delays agree within 2.1 ps and the out−outb crossing within
+       10.7 ps. At tt and ff the rising edge stays 9 to 22 ps later, which is not removed.
+     - rx_threshold bench at tt, ss, ff (rx_sbd part only; the skew bench from the pads is not built
+       here)
