@@ -2,15 +2,13 @@
 
 ## Design
 
-The receiver compares the far pad (inp) with VREF (inn) and gives complementary rail-to-rail outputs. Out is high when inp is above inn. Three identical copies are placed, one for DQ and one each for DQS_t and DQS_c, all against the same VREF, so the three paths have the same delay.
+The receiver compares the far pad (inp) with VREF (inn) and gives complementary rail-to-rail outputs. Out is high when inp is above inn. Three identical copies are placed, one for DQ and one each for DQS_t and DQS_c, all against the same VREF, so the three paths have the same delay. The samplers of sampler_bank see rail-to-rail data from the DQ copy, so the offset that decides a bit is the offset of this block, referred to the DQ pad against VREF.
 
-The first stage is a complementary differential pair in the manner of Bazes. An NMOS pair and a PMOS pair share their drains (dn on the inp side, dp on the inn side), and each pair has its own tail. The tails are self-biased: their gates are driven from the common mode (cm) of dp and dn, taken at the midpoint of two kit poly resistors that also form the load. A tail fed from one drain, as in the original form, turns off while inp sits at a rail. Biasing from the common mode keeps both tails on for any input level, so every edge starts from the same state. The pair and tails are low-Vt devices because the standard devices have too little headroom at 1.71 V.
+The first stage is a complementary differential pair in the manner of Bazes. An NMOS pair and a PMOS pair share their drains (dn on the inp side, dp on the inn side), and each pair has its own tail. The tails are self-biased: their gates are driven from the common mode (cm) of dp and dn, taken at the midpoint of two kit poly resistors that also form the load. A tail fed from one drain, as in the original form, turns off while inp sits at a rail. Biasing from the common mode keeps both tails on for any input level, so every edge starts from the same state. The pair and tails are low-Vt devices because the standard devices have too little headroom at 1.71 V. The pair devices are long and wide (6/0.3 um n, 8/0.5 um p), because their mismatch is most of the receive path's offset.
 
-The stage swings dp and dn between about 0.3 V and 1.2 V. Each drain drives a chain of three inverters (dn to a1, b1 and out, dp to a2, b2 and outb). The first inverters have equal n and p widths, which puts their trip point near the balance level of the pair.
+Each drain drives a chain of three inverters (dn to a1, b1 and out, dp to a2, b2 and outb). The first inverters use a low-Vt nfet, which puts their trip point at the pair's balance level (about 0.72 V at tt), so the two chains trip within a few mV of each other on a slow input. The common mode of dn and dp moves with the input level, so on a fast edge one chain still trips before the other. A half-strength cross-coupled pair between b1 and b2 drives those nodes apart. The chain that trips first cannot flip its node alone, and out and outb switch together once the second chain joins. The pair also adds hysteresis, which is why it is held at half the strength of the second inverters and why there is no second pair on the outputs.
 
-Because dn is driven by inp directly and dp only through the tail nodes, dn leads dp by about 55 ps at tt. A cross-coupled inverter pair between b1 and b2, as strong as the second inverters, interpolates between the two chains, and a half-strength pair between out and outb removes most of what is left. Both levels are full-swing, which keeps the fight symmetric for rising and falling edges.
-
-All nodes of the first stage settle within one UI (the load resistor is about 9 kΩ at tt), and the later stages are static CMOS. The delay therefore does not depend on the preceding bits.
+All nodes of the first stage settle within one UI (the load resistor is about 9 kΩ at tt), and the later stages are static CMOS.
 
 ## Ports
 
@@ -28,64 +26,80 @@ All nodes of the first stage settle within one UI (the load resistor is about 9 
 | Instance | Device | Size (um) | Reason |
 |---|---|---|---|
 | xtailp | pfet_01v8_lvt | w = 4, l = 0.35 | p tail, headroom at 1.71 V |
-| xtailn | nfet_01v8_lvt | w = 5.2, l = 0.15 | n tail, balances rise and fall delay over the corners |
-| xpadp, xrefp | pfet_01v8_lvt | w = 4, l = 0.35 | p pair |
-| xpadn, xrefn | nfet_01v8_lvt | w = 3, l = 0.15 | n pair |
+| xtailn | nfet_01v8_lvt | w = 5.2, l = 0.15 | n tail |
+| xpadp, xrefp | pfet_01v8_lvt | w = 8, l = 0.5 | p pair, sized for matching |
+| xpadn, xrefn | nfet_01v8_lvt | w = 6, l = 0.3 | n pair, sized for matching |
 | xloadp, xloadn | res_high_po_0p35 | l = 8 | 8.9 kΩ at tt (10.3 kΩ at ss, 7.7 kΩ at ff) |
-| xinv1* | nfet/pfet_01v8 | 2 / 2 | trip point near the pair's balance level, w = 2 for matching |
-| xinv2*, xlat*_b1, xlat*_b2 | nfet/pfet_01v8 | 3 / 6 | equal-strength interpolator |
-| xinv3* | nfet/pfet_01v8 | 3 / 6 | drives 10 fF plus wire |
-| xlat*_out, xlat*_outb | nfet/pfet_01v8 | 1.5 / 3 | half-strength output deskew |
+| xinv1n_* | nfet_01v8_lvt | w = 2 | trip point at the pair's balance level |
+| xinv1p_* | pfet_01v8 | w = 2 | |
+| xinv2* | nfet/pfet_01v8 | 3 / 6 | |
+| xlat*_b1, xlat*_b2 | nfet/pfet_01v8 | 1.5 / 3 | half-strength b1/b2 pair |
+| xinv3* | nfet/pfet_01v8 | 3 / 6 | drives a sampler_bank data replica (about 20 fF) plus wire |
 
 The wire loads are estimates: 3 fF on inp for the route from the pad, 2 fF on inn, 1 fF on each of dp and dn, and 5 fF on each output for about 50 um of route towards the sampler bank or the DLL.
 
-## Testbench
+## Testbenches
 
-The figures are from schematic transient runs in ngspice with the corner headers (tt, ss, ff). A PWL source drives inp through 50 Ω, with 200 fF from inp to ground for the pad. Its edges are linear, 100 ps from rail to rail, and runs with 150 ps edges and 0.2 V of overshoot and ringing beyond the rails were also made. Inn is fed from vdd/2 through 1 kΩ with 10 pF to ground, which stands in for vref_gen. Each output is loaded with 10 fF, an estimate of the sampler bank's replica buffer or of the DLL input with its dummies.
+All figures are from schematic runs in ngspice with the corner headers that signoff writes (tt, ss, ff), with junction areas and estimated wire loads.
 
-The bit pattern at 1.6 Gb/s is 12 zeros, eight 10 pairs, 10 ones, 10 zeros, eight more 10 pairs (the 800 MHz strobe), 12 ones, four 01 pairs and four zeros. Delay is measured from the crossing of inp with inn to the crossing of out at vdd/2. The differential delay ends at the zero crossing of out minus outb. The duty cycle of out is taken over the second 1010 block. Pattern-dependent delay compares the mean delay of edges after a run of 8 or more bits with the mean delay of edges inside the 1010 blocks. Kickback is the peak-to-peak swing on inn after the first 3 ns. Input capacitance comes from an ac run at 100 MHz with ideal sources, and the large-signal figure from the charge drawn by a 0 to vdd ramp on inp.
+benches/rx_threshold.sp holds rx_sbd alone. A PWL source drives the DQ pad block (with its disabled tx_predrv and tx_drv) through 50 Ω. VREF comes from vref_gen, whose legs are fed by the parked strobe (DQS_t low and DQS_c high, each through 50 Ω and a pad block). Each output is loaded by the input stage of a sampler_bank data replica (3.2/7.5 um at l = 0.3). One rising and one falling edge of 200 ps from rail to rail (about 9 mV/ps at the pad) give the delays, from the crossing of inp with VREF to out at vdd/2 and to the crossing of out and outb. A triangle of ±40 mV about vdd/2 at 0.4 mV/ns then gives the trip points of out and of outb in each direction. Hysteresis is the span from the later of the two rising trip points to the earlier of the two falling ones, because a sampler needs both outputs to have switched. The bench is listed in signoff/dq_slice.toml as rx_threshold with no row, and runs with `signoff sim signoff/dq_slice.toml rx_threshold --corner C`.
 
-This testbench is not yet one of the project's kept benches in benches/.
+benches/sampler_offset.sp (bench sampler) is described under Offset at the samplers below, and benches/receive_noise.sp under Random jitter.
 
 ## Results
 
-| Figure | tt | ss | ff |
+The table gives the threshold bench (rx_threshold) for the design above and, for comparison, for the earlier sizing (n pair 3/0.15 um, p pair 4/0.35 um, first inverters 2/2 um standard-Vt, full-strength b1/b2 pair and a half-strength pair on out and outb), both with the parked-strobe VREF.
+
+| Figure | tt | ss | ff | tt earlier | ss earlier | ff earlier |
+|---|---|---|---|---|---|---|
+| delay, rising input, inp to out (ps) | 236.0 | 296.2 | 184.1 | 278.2 | 344.4 | 219.2 |
+| delay, falling input, inp to out (ps) | 221.0 | 298.3 | 162.1 | 270.5 | 359.8 | 204.4 |
+| falling minus rising, out (ps) | -15.1 | +2.1 | -22.0 | -7.7 | +15.4 | -14.8 |
+| delay, rising input, to out−outb crossing (ps) | 234.6 | 293.0 | 183.5 | 275.1 | 344.3 | 215.2 |
+| delay, falling input, to out−outb crossing (ps) | 225.9 | 303.7 | 166.2 | 275.8 | 365.3 | 209.0 |
+| falling minus rising, out−outb crossing (ps) | -8.7 | +10.7 | -17.3 | +0.7 | +21.0 | -6.2 |
+| hysteresis, both outputs (mV) | 5.5 | 8.4 | 8.7 | 6.9 | 7.0 | 12.6 |
+| systematic offset, mean of the two directions (mV) | -0.04 | +0.22 | -0.06 | +0.02 | +0.11 | +0.10 |
+
+Every delay is shorter than in the earlier sizing, by 35 to 62 ps. At ss the out delays now agree within 2.1 ps, while the out−outb crossing, which the DQ samplers see, still has its falling edge 10.7 ps late. At tt and ff the rising edge is the slower one, by 15 and 22 ps at out. This temperature-driven spread is not removed (see Design failures), and the skew bench from the pads to each sampler is the figure that the timing budget takes.
+
+The static supply current at tt, from a DC operating point with VREF held at vdd/2, is 88.6 µA with inp low and 64.8 µA with inp high (91.0 and 64.5 µA with the earlier sizing). The duty cycle, pattern-dependent delay, kickback and input capacitance of the earlier sizing's note were made with a testbench that is not kept, and they have not been rerun for this sizing.
+
+## Offset at the samplers
+
+benches/sampler_offset.sp (bench sampler) runs from the DQ pad through the pad block with its disabled driver, rx_sbd against vref_gen fed by the parked strobe pads, and sampler_bank. The bank is clocked at 800 MHz by four phases driven through 150 Ω with 75 ps edges, and each qX and ckX_o carries the input devices of an rx_deser4 (the clock inverter and the d stage of its first flop). The DQ pad is moved slowly up and then down through VREF. A coarse pass at 4 mV/ns from -80 to +80 mV places a window for each direction, and a fine pass at 0.36 mV/ns (0.45 mV per sampling clock) through each window gives the thresholds. A threshold is the pad voltage against VREF at the rising edge of ckX_o whose decision first flipped. The coarse pass reads late by the receiver's delay (about 10 mV at tt), so the fine window starts 20 mV below the coarse reading and ends 2 mV above it. Every fine flip must come at least one sampling clock inside its window, or the bench prints offset_mv as nan. A threshold beyond ±80 mV fails the coarse measure, which voids the run.
+
+The bench prints threshold_up_X_mv and threshold_down_X_mv for each sampler X, offset_mv (the largest magnitude of the eight) and hysteresis_mv (the largest rising-minus-falling span of one sampler). One run takes about 65 s of CPU time.
+
+| Figure (`signoff sim signoff/dq_slice.toml sampler --corner C -j 1 --samples 0`) | tt | ss | ff |
 |---|---|---|---|
-| delay, rising input, inp to out (ps) | 261.7 | 330.6 | 209.5 |
-| delay, falling input, inp to out (ps) | 262.3 | 347.3 | 198.0 |
-| delay, rising input, to out−outb crossing (ps) | 261.2 | 332.6 | 208.0 |
-| delay, falling input, to out−outb crossing (ps) | 265.1 | 350.5 | 200.7 |
-| duty cycle of out, 800 MHz strobe (%) | 50.04 | 51.32 | 49.06 |
-| duty cycle, 150 ps edges and 0.2 V ringing (%) | 50.21 | 51.31 | 49.51 |
-| pattern-dependent delay, rising (ps) | 0.04 | 0.10 | 0.01 |
-| pattern-dependent delay, falling (ps) | 0.13 | 0.60 | 0.03 |
-| largest spread over every edge, 150 ps edges and ringing (ps) | 0.21 | 0.84 | 0.05 |
-| out to outb crossing skew, largest (ps) | 6.2 | 5.4 | 6.0 |
-| static supply current, inp low / high (µA) | 91 / 90 | 63 / 63 | 130 / 129 |
-| supply current, 800 MHz toggling (µA) | 466 | 434 | 523 |
-| input capacitance at inp, inp = 0 to vdd (fF) | 17.1 to 10.6 | 16.9 to 10.4 | 17.3 to 10.7 |
-| effective capacitance at inp, full swing (fF) | 13.8 | 13.5 | 14.2 |
-| capacitance at inn, inp = 0 to vdd (fF) | 10.6 to 12.5 | 10.1 to 12.0 | 10.8 to 12.8 |
-| kickback on inn, peak to peak (mV) | 0.44 | 0.40 | 0.48 |
+| offset_mv, worst of four samplers and both directions | 3.18 | 4.95 | 4.85 |
+| hysteresis_mv | 6.34 | 9.45 | 9.46 |
 
-The duty cycle stays inside 48 to 52% at every corner. The pattern-dependent delay at ss is below 1 ps with every input tried.
+The same deck with the earlier sizing gave 4.50 mV and 8.85 mV of hysteresis at tt.
 
-At 1.6 Gb/s the DQ copy uses about 0.52 pJ per bit when every bit toggles and about 0.3 pJ per bit on random data at tt. Three copies load VREF with about 35 fF and, with the strobes toggling, move it by about 1.3 mV peak to peak if their kicks add.
-
-The DC trip point was found with a 9 mV/ns ramp at tt, corrected for the delay: out rises at about +3 mV and falls at about −9 mV against inn. The interpolating pairs cause this hysteresis. At a far-pad slope near 8 mV/ps it amounts to about 1 ps.
+The four samplers agree within 0.5 mV, the resolution of the fine pass, because their inputs are rail to rail. The rows sampler_offset_corners and sampler_offset_mismatch hold offset_mv to 40 mV.
 
 ## Mismatch
 
-Two fixed-seed mismatch samples exist, both at tt, so no mismatch figure at ss was made, and two samples do not bound the spread.
+Sixteen fixed-seed mismatch samples (seeds 1 to 16) of the threshold bench at tt put every trip point of out and outb within +10.5 and -9.6 mV. The centre of each sample's hysteresis band has a sigma of 3.5 mV. The earlier sizing gave +17.9 and -18.7 mV and a sigma of 8.0 mV in the same run.
 
-| Figure | nominal | sample 1 | sample 2 |
+The sampler bench over the 16 samples of the row sampler_offset_mismatch at tt (`signoff sim signoff/dq_slice.toml sampler --corner tt -j 1 --samples 16`) gave offset_mv from 2.75 to 10.89 mV, the worst at sample 11, against the row's 40 mV. The rising thresholds ranged from -3.0 to +10.9 mV and the falling ones from -10.0 to +5.8 mV (sigma 3.6 and 3.8 mV for each sampler), and hysteresis_mv ranged from 3.4 to 8.5 mV. No mismatch samples were run at ss or ff.
+
+## Random jitter
+
+model/receiver.py has receive_jitter(header, netlist, run_dir, vdd), which the model's budget calls at each corner. It runs benches/receive_noise.sp with the corner's header and cells. The deck holds the DQ pad with its disabled driver, the parked strobe pads and vref_gen, rx_sbd and sampler_bank as its load. A DC sweep finds the DQ level at which dn equals dp, which is the bias of a crossing. A .noise run there gives the density of v(dn) − v(dp) from 1 MHz to 20 GHz, and a transient with the 200 ps edges of the threshold bench gives the slope of dp − dn at its zero crossing for a rising and a falling edge. The function integrates the density from 1 MHz to 10 GHz and divides the rms voltage by the smaller of the two slopes. Noise below 1 MHz moves the threshold for many bursts at once and is carried as offset.
+
+The later stages cannot be linearised at this bias, because the b1/b2 pair holds them latched. Their share is divided by the first stage's gain (5 at ss, 6 at tt, 7 at ff), and it is left out. The deck sets the sparse solver, since KLU gives wrong .noise results in ngspice. The pad's ESD nfets (esd_nfet_g5v0d10v5) have their gates at vss and are off here, and a per-device summary at tt showed no negative contribution. The kit gives a fully-on device of that type negative thermal noise, so the function stops on any negative density rather than let it lower the total.
+
+| Figure (receive_jitter with the corner's header and the cells of spice/) | tt | ss | ff |
 |---|---|---|---|
-| DC offset (mV) | 0.5 | −8.5 | 10.5 |
-| delay, rising input (ps) | 261.7 | 259.8 | 256.4 |
-| delay, falling input (ps) | 262.3 | 263.5 | 263.0 |
-| duty cycle (%) | 50.04 | 50.28 | 50.52 |
+| rj_fs, random jitter (fs rms) | 154.7 | 183.5 | 129.6 |
+| first-stage gain, dp − dn per volt at the pad, 1 MHz | 5.97 | 4.98 | 7.24 |
+| slope of dp − dn at its crossing, rising / falling input (mV/ps) | 22.6 / 14.1 | 19.5 / 12.5 | 26.5 / 15.9 |
+| pad slope at the crossing, rising / falling (mV/ps) | 8.9 / 9.0 | 8.5 / 8.6 | 9.4 / 9.4 |
 
-The offset costs about 1.3 ps at the pad slope. A shift of the rising-edge delay of up to 5.3 ps appears between samples. Between the DQ and strobe copies it shows up as a DQ-to-strobe skew, and it must be carried in the timing budget together with the pattern-dependent delay.
+The falling edge has the smaller slope at dp − dn at every corner and sets the figure. The integrated noise at dp − dn is about 2.2 mV rms at tt, and a per-device summary put almost all of it in the two input pairs.
 
 ## Design failures
 
@@ -98,3 +112,9 @@ A 37 kΩ xhigh_po load gave dp and the tail nodes a tail that crept for several 
 The dn-to-dp lead left out and outb 55 ps apart. Cross-coupled pairs that included the first inverter outputs, which are driven by the partial swing of dp and dn, made the rising and falling delays differ by 57 ps (duty cycle 45%). The first inverters were given equal n and p widths, and the cross-coupled pairs were moved to the full-swing nodes b1/b2 and out/outb, which brought the skew to about 6 ps and the duty cycle to 50%. A full-strength pair at the outputs was also tried and raised the skew to 10.7 ps, so it was left at half strength.
 
 With 1 um first inverters, mismatch sample 2 shifted the rising-edge delay by 10 ps. Widening them to 2 um cut the shift to between 3 and 5 ps.
+
+The sampler offset rows moved the offset that decides a bit to this block. With the earlier sizing, 16 mismatch samples of the threshold bench at tt gave +16.8 and -16.2 mV at worst (sigma near 10 mV), and its rising and falling delays at ss differed by 15.4 ps at out and 21.0 ps at the out−outb crossing. Widening both pairs to four times their area (n 6/0.3 um, p 8/0.5 um) cut the sigma to 6.7 mV (16 samples, with the earlier vref_gen) and balanced ss within 5 ps, but made every rising delay about 20 ps longer. Its first sampler bench runs gave 5.95, 8.00 and 6.19 mV at tt, ss and ff with 11.4, 15.5 and 12.3 mV of hysteresis. On a slow ramp at tt out switched at +0.2 mV and outb only at +3.5 mV. The two chains alone tripped at -28 and +32 mV, because 2/2 um first inverters trip well above the pair's balance level of 0.72 V, and only the two cross-coupled pairs held them together.
+
+Several fixes of the chains were tried with the threshold bench. Stronger first-inverter nfets (4/1 um) aligned the chains within 2.5 mV but left the rising edge 63 ps behind the falling one at tt. A fourfold p tail raised the common mode to the trip point of 2/2 um inverters, and left the falling edge 18 ps late at ss and out and outb up to 90 ps apart at ff. Two-inverter chains, a second resistor-loaded stage, and a second stage of two mirrored self-biased amplifiers all kept or worsened the dn-to-dp lead. The self-biased amplifiers starved because the first stage swings about 1.2 V, which turns one of their tails off at rest (521 ps rising delay at tt). An NMOS pair with a mirrored tail and resistor loads to both rails gave nearly equal rest swings but 13 to 21 mV of hysteresis and 270 to 490 ps of delay. Low-Vt first-inverter nfets with the half-strength b1/b2 pair and no output pair, the design above, gave the figures in Results.
+
+The rise and fall balance still moves with temperature. With the widened pairs and the earlier inverters, the tt process gave -52, -30 and -8 ps (falling minus rising at out) at -40, 27 and 105 °C. The tails run close to the linear region at the balance point, and the rest state with inp low swings dp and dn further (1.3 V) than the one with inp high (0.8 V), so the rising edge has further to go when it is cold. A balance within 3 ps at every corner needs a first stage whose rest swings are equal in both states, and that is not done.
