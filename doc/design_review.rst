@@ -147,23 +147,27 @@ and the part stands in signoff/pending.
      - Per-edge displacements with seeded signs, both opposed arrangements, and bursts that follow one
        ending on the other level.
      - tb/test_phase_picker.py (gate set and review cases)
-   * - R22
-     - The lane runs both dies from one supply, with an ideal ck800, aggressors timed to the tt chain
-       delay and no supply bounce. VREF tracks the transmit swing exactly, while two dies at ±5% put it
-       up to 90 mV off the swing's midpoint.
-     - degrades margin, figures optimistic
-     - The transmitting die's chain on its own supply, crossed at ±5% in a short bench, and the bounce of
-       nine drivers through a stated package in another, each giving a term for the model's budget.
-       ck800's duty-cycle error and jitter and the aggressor timing belong to the lane.
-     - crossed bench, crossed_ps 21.2, 12.0 and 28.7 ps at tt, ss and ff; bounce bench, bounce_ps 5.8,
-       3.8 and 5.8 ps and bounce_mv 113, 81 and 154 mV (schematic). The budget terms, ck800 and the
-       aggressor timing are not covered by these benches.
-   * - R24
-     - Both strobe legs and VREF cross with the receiver's supply, so crossed die supplies move DQ
-       falling edges about 21 ps late against A.
-     - blocks steps at ±7/16
-     - VREF from the received strobe pair's common mode through two matched kit poly legs into
-       vref_gen's MIM filter, with a weak keeper for an undriven strobe. Open: the latest falling edge
-       moved from 24.9, 14.8 and 34.7 ps to 21.2, 12.0 and 28.7 ps at tt, ss and ff, and the early side
-       grew, because rx_sbd's rise-fall balance moves about 0.85 ps per mV of VREF against its own VDD/2.
-     - crossed and crossed_rails benches at tt, ss and ff, vref_settle bench (vref_gen design note)
+   * - R20
+     - The samplers see rail-to-rail data from rx_sbd, so the offset that decides a bit is rx_sbd's,
+       referred to the DQ pad. Its pairs at 3/0.15 um (n) and 4/0.35 um (p) gave about 11 mV sigma
+       over 16 mismatch samples, -19.3 and +20.3 mV at worst.
+     - offset rows would judge the wrong circuit
+     - The sampler bench runs from the DQ pad through the pad block, rx_sbd against vref_gen and the
+       bank, in both directions. rx_sbd's pairs are widened to 6/0.3 um and 8/0.5 um.
+     - sampler bench (sampler_offset_corners at tt, ss, ff; sampler_offset_mismatch over 16 samples);
+       fault rx_sbd_reference_size
+   * - R21
+     - rx_sbd's two cross-coupled pairs regenerate, so a slow triangle showed 12 to 20 mV of
+       hysteresis, which adds to the offset in each switching direction.
+     - degrades margin
+     - First-inverter nfets at low Vt trip at the pair's balance level, the b1/b2 pair is at half
+       strength and the output pair is removed.
+     - rx_threshold bench at tt, ss, ff; sampler bench prints hysteresis_mv
+   * - R26
+     - rx_sbd's falling-input delay was 17.9 ps longer than its rising one at ss, while the budget
+       booked the receiver as 0.4 ps of offset.
+     - steps can pass in the model while the transistors fail
+     - rx_sbd rebalanced: at ss the out delays agree within 2.1 ps and the out−outb crossing within
+       10.7 ps. At tt and ff the rising edge stays 9 to 22 ps later, which is not removed.
+     - rx_threshold bench at tt, ss, ff (rx_sbd part only; the skew bench from the pads is not built
+       here)
