@@ -21,7 +21,7 @@ FIGURES = THRESHOLDS + ("offset_mv", "hysteresis_mv")
 
 # the known offset goes in series with VREF at the receiver's reference input
 RECEIVER = "xrx dq_core vref dq_o dq_ob vdd vss rx_sbd"
-SHIFTED_RECEIVER = "voffset vref_rx vref dc {offset}\nxrx dq_core vref_rx dq_o dq_ob vdd vss rx_sbd"
+SHIFTED_RECEIVER = "voffset vref_rx vref dc {offset_mv:g}m\nxrx dq_core vref_rx dq_o dq_ob vdd vss rx_sbd"
 INSERTED_MV = 15.0
 
 # the deck's report, from the pick of the worst threshold to its end
@@ -38,8 +38,7 @@ def shifted_deck(folder, offset_mv):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck = spice_run.write_wrapper(folder / "sampler_offset.sp", "sampler_offset with a known offset at VREF",
                                    header, netlist, BENCH)
-    text = supplies.substitute(deck.read_text(), RECEIVER, SHIFTED_RECEIVER)
-    deck.write_text(text.replace("{offset}", f"{offset_mv:g}m"))
+    deck.write_text(supplies.substitute(deck.read_text(), RECEIVER, SHIFTED_RECEIVER.format(offset_mv=offset_mv)))
     return deck
 
 
@@ -69,14 +68,17 @@ def report_section(bench=BENCH):
     return "\n".join(lines[starts[0]:ends[0] + 1])
 
 
+def assignments(name, values_mv):
+    return "\n".join(f"let {name}[{k}] = {value * 1e-3:.9g}" for k, value in enumerate(values_mv))
+
+
 def run_report(tmp_path, up_mv, down_mv, valid=1, bench=BENCH):
     """The deck's own report on given thresholds, with no circuit behind them."""
-    values = lambda name, numbers: "\n".join(f"let {name}[{k}] = {v * 1e-3:.9g}" for k, v in enumerate(numbers))
     deck = tmp_path / "report.sp"
     deck.write_text("sampler_offset report on given thresholds\n"
                     "rdummy a 0 1k\nvdummy a 0 1\n.control\nset num_threads=1\n"
                     f"let up = vector(4)\nlet down = vector(4)\nlet valid = {valid}\n"
-                    f"{values('up', up_mv)}\n{values('down', down_mv)}\n"
+                    f"{assignments('up', up_mv)}\n{assignments('down', down_mv)}\n"
                     f"{report_section(bench)}\n.endc\n.end\n")
     return spice_run.run_ngspice(deck, tmp_path)
 

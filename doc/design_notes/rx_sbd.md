@@ -71,6 +71,8 @@ benches/sampler_offset.sp (bench sampler) runs from the DQ pad through the pad b
 
 The bench prints threshold_up_X_mv and threshold_down_X_mv for each sampler X, offset_mv (the largest magnitude of the eight) and hysteresis_mv (the largest rising-minus-falling span of one sampler). One run takes about 65 s of CPU time.
 
+tests/test_sampler_offset.py checks the search at tt. It runs two copies of the deck with a DC source of +15 mV and -15 mV in series between VREF and the receiver's inn, and requires every printed threshold to move by 15 mV within 1 mV, taken as half the span between the two runs. At tt the moves from the unshifted thresholds were 14.2 to 15.6 mV, because the receiver's hysteresis changes with its reference level (5.2, 6.3 and 7.0 mV at +15, 0 and -15 mV) and the fine pass reads in steps of 0.45 mV. The test also runs the deck's own report on given thresholds, so that offset_mv must pick the worst of unequal thresholds in either direction and either sampler order, and a flip outside its window, a missing figure or a garbled one must fail. It takes about 140 s of CPU time.
+
 | Figure (`signoff sim signoff/dq_slice.toml sampler --corner C -j 1 --samples 0`) | tt | ss | ff |
 |---|---|---|---|
 | offset_mv, worst of four samplers and both directions | 3.18 | 4.95 | 4.85 |
@@ -118,3 +120,63 @@ The sampler offset rows moved the offset that decides a bit to this block. With 
 Several fixes of the chains were tried with the threshold bench. Stronger first-inverter nfets (4/1 um) aligned the chains within 2.5 mV but left the rising edge 63 ps behind the falling one at tt. A fourfold p tail raised the common mode to the trip point of 2/2 um inverters, and left the falling edge 18 ps late at ss and out and outb up to 90 ps apart at ff. Two-inverter chains, a second resistor-loaded stage, and a second stage of two mirrored self-biased amplifiers all kept or worsened the dn-to-dp lead. The self-biased amplifiers starved because the first stage swings about 1.2 V, which turns one of their tails off at rest (521 ps rising delay at tt). An NMOS pair with a mirrored tail and resistor loads to both rails gave nearly equal rest swings but 13 to 21 mV of hysteresis and 270 to 490 ps of delay. Low-Vt first-inverter nfets with the half-strength b1/b2 pair and no output pair, the design above, gave the figures in Results.
 
 The rise and fall balance still moves with temperature. With the widened pairs and the earlier inverters, the tt process gave -52, -30 and -8 ps (falling minus rising at out) at -40, 27 and 105 °C. The tails run close to the linear region at the balance point, and the rest state with inp low swings dp and dn further (1.3 V) than the one with inp high (0.8 V), so the rising edge has further to go when it is cold. A balance within 3 ps at every corner needs a first stage whose rest swings are equal in both states, and that is not done.
+
+## Skew against VREF and supply
+
+With the dies' supplies crossed, VREF follows the transmitting die and sits up to 45 mV from this block's own vdd/2, and rx_sbd's falling-minus-rising delay moves with that difference. The table gives the present design's figures. The rx_threshold rows come from `signoff sim signoff/dq_slice.toml rx_threshold --corner C`. The sampler rows come from `signoff sim signoff/dq_slice.toml sampler --corner C -j 1 --samples 0`. crossed_ps and crossed_early_ps come from model/supplies.py's crossed_supply, called directly with a header from model/crossed.py's header_text at the locked corner's process, supply, temperature and passives. All are schematic runs.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| falling minus rising at the out−outb crossing, rx_threshold (ps) | -8.7 | +10.7 | -17.3 |
+| crossed_ps, latest DQ edge move (ps) | 22.5 | 20.6 | 19.0 |
+| crossed_early_ps, earliest DQ edge move (ps) | -43.4 | -47.8 | -35.4 |
+| offset_mv, sampler bench (mV) | 3.18 | 4.95 | 4.85 |
+
+The crossed figures differ from those in vref_gen.md (21.2, 12.0 and 28.7 ps), which were made with the earlier sizing.
+
+A copy of the rx_threshold deck at tt with a DC source in series with inn, so that the receiver's reference sits 45 mV below or above VREF, shows where the sensitivity lies (schematic, ngspice on the deck that signoff writes, copy not kept):
+
+| inn less VREF (mV) | -45 | 0 | +45 |
+|---|---|---|---|
+| falling minus rising at the dn−dp crossing (ps) | +15.4 | +12.4 | +9.6 |
+| falling minus rising at the out−outb crossing (ps) | +14.5 | -8.7 | -33.5 |
+| dn and dp at their crossing, rising / falling input (V) | 0.89 / 0.55 | 0.86 / 0.53 | 0.84 / 0.52 |
+| dp − dn at rest with inp high (V) | 0.88 | 0.78 | 0.68 |
+| dn − dp at rest with inp low (V) | 1.26 | 1.30 | 1.33 |
+
+The first stage moves by 0.065 ps per mV, which is inside the 0.1 ps per mV that the crossed term needs. The later stages add about 0.47 ps per mV. They compare dn and dp each with a fixed trip point, while the level at which dn and dp cross differs by 0.33 V between the two edges. The rest swing with inp high also shrinks as VREF rises, because the reference p device needs its Vsg above VREF and leaves the p tail about 0.12 V. A falling input therefore starts from a smaller swing and gains less overdrive after the crossing.
+
+### Attempt 1
+
+The three-inverter chains and the b1/b2 pair were replaced by two mirror-loaded PMOS pairs on dn and dp (pfet_01v8_lvt, 2/0.35 um), one for out and one for outb with its inputs swapped, so each output follows the sign of dp − dn. Each pair had a 4/0.5 um pfet tail mirrored from a diode-connected 2/0.5 um pfet with a res_high_po_0p35 (l = 24) to vss, 2/0.15 um nfet mirror loads, a 1/2 um inverter and the 3/6 um output inverter.
+
+### Attempt 2
+
+As attempt 1, with NMOS pairs (nfet_01v8_lvt, 2/0.15 um), 4/0.15 um pfet mirror loads and 4/0.5 um nfet tails mirrored from a diode-connected 2/0.5 um nfet fed through a res_high_po_0p35 (l = 16) from vdd, for a larger second-stage current and a lighter load on dn and dp.
+
+### Attempt 3
+
+The first stage was rebalanced and the chains kept. The p tail was made a standard-Vt pfet_01v8 of 32/0.35 um. Its higher threshold gives it less overdrive at the same gate level, so it leaves the linear region at a lower voltage across it. At tt the rest swings became 1.06 V (inp low) and 0.82 V (inp high), and the swing with inp high moved from 0.89 to 0.73 V across ±45 mV at inn.
+
+### Results of the attempts
+
+Delays and skews are at the out−outb crossing. crossed and sampler were run as for the present design, with the attempt's netlist in place of spice/rx_sbd.spice.
+
+| Figure | present | attempt 1 | attempt 2 | attempt 3 |
+|---|---|---|---|---|
+| delay, rising / falling input, tt (ps) | 234.6 / 225.9 | 371.8 / 390.7 | 314.6 / 274.3 | 291.3 / 221.7 |
+| falling minus rising, tt (ps) | -8.7 | +18.9 | -40.3 | -69.5 |
+| falling minus rising, ss (ps) | +10.7 | +32.5 | -21.0 | -27.1 |
+| falling minus rising, ff (ps) | -17.3 | +12.2 | -41.6 | -79.0 |
+| hysteresis, both outputs, tt (mV) | 5.5 | 10.4 | 6.0 | 2.4 |
+| falling minus rising at the out−outb crossing, inn at -45 / 0 / +45 mV, tt (ps) | +14.5 / -8.7 / -33.5 | +36.9 / +18.9 / -6.0 | -13.2 / -40.3 / -71.3 | -53.8 / -69.6 / -83.7 |
+| crossed_ps, tt / ss / ff (ps) | 22.5 / 20.6 / 19.0 | 30.4 / 24.0 / 19.9 | 27.4 / 41.2 / 18.6 | 63.8 / 53.4 / 50.2 |
+| crossed_early_ps, tt / ss / ff (ps) | -43.4 / -47.8 / -35.4 | -44.2 / -72.0 / -36.0 | -59.1 / -60.5 / -43.6 | -83.6 / -33.4 / -91.7 |
+| offset_mv, sampler bench, tt / ss / ff (mV) | 3.18 / 4.95 / 4.85 | 5.49 / 6.61 / 4.86 | 3.48 / 3.95 / 3.74 | 1.71 / 2.33 / 2.40 |
+| hysteresis_mv, sampler bench, tt / ss / ff (mV) | 6.34 / 9.45 / 9.46 | 10.67 / 12.90 / 9.72 | 6.76 / 7.88 / 7.46 | 3.40 / 4.40 / 4.58 |
+
+No attempt is better on the late side, so spice/rx_sbd.spice keeps the present design. Attempt 1 makes every falling edge late (+12 to +33 ps) and raises crossed_ps at every corner. Attempt 2 makes every falling edge early (-21 to -42 ps), which moves the skew onto the early side, and raises crossed_ps at tt and ss. Attempt 3 is worse in both. Both differential second stages kept the slope against VREF (0.48 and 0.65 ps per mV at the out−outb crossing). Their gates on dn and dp also raised the first stage's own slope in attempt 1 (0.18 ps per mV at the dn−dp crossing) and made every delay longer. In attempt 1 the time from the dn−dp crossing to the out−outb crossing on a rising input grew from 292 to 326 ps across ±45 mV at inn, while the swing before the edge changed little (1.26 to 1.33 V). The second stage responds to the overdrive after the crossing as well as to its instant, and that overdrive follows the rest swing with inp high, which is likely why it keeps the term. In attempt 3 the rising input, which needs the p side to pull dp up, became the slow one. The dn−dp crossing came 89 ps after the input crossing on a rising edge and 66 ps on a falling edge at tt, and the out−outb crossing was 70 and 79 ps later on rising edges at tt and ff. It lowered the offset and hysteresis at the samplers, the only rows it improved.
+
+Other changes were tried with the probe at tt only. Attempt 1 with a shorter bias resistor (l = 8), 8/0.5 um tails and 4/0.15 um mirrors gave 0.64 ps per mV. A self-biased inverter on cm (1, 2 or 4 um, equal n and p widths) brought the two crossing levels to within 0.16 V (1 um) and 0.06 V (4 um) of each other but left 0.41 to 0.42 ps per mV at the out−outb crossing and raised hysteresis to 21 mV at tt and 41 mV at ss (1 um). Anti-parallel lvt nfet clamps between dn and dp (0.5 to 2 um) did not limit the swing below 0.8 V and gave 0.68 to 0.76 ps per mV. Four other sizes of the present tails gave crossed_ps of 26 to 49 ps at tt.
+
+The late-side term needs a first stage whose rest swing with inp high does not depend on VREF, which means a p side that keeps its tail out of the linear region at 1.71 V, and a decision that does not depend on the level of the dn−dp crossing. Neither is done.
