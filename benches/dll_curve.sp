@@ -4,6 +4,7 @@
 
 * supplies and code, same code on both stages
 vdd vdd 0 {vdd}
+vdd_load vdd_load 0 {vdd}
 vcode0 code0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -20,13 +21,34 @@ rck_c src_c ck180 100
 xstage1 ck0 ck180 code0 code1 code2 code3 code4 ph90 ph270 vdd 0 dll_stage
 xstage2 ph90 ph270 code0 code1 code2 code3 code4 d_t d_c vdd 0 dll_stage
 
-* estimated loads: 15 fF per sampler_bank phase input, 10 fF per dll_pd input
-cbank90 ph90 0 15f
-cbank270 ph270 0 15f
-cpd_t d_t 0 10f
-cpd_c d_c 0 10f
-cdummy_t d_t 0 15f
-cdummy_c d_c 0 15f
+* stage 1 drives the phase_dist input of ph90 and ph270, a copy of a bank phase input
+xdist90 ph90 vdd_load 0 bank_phase_load
+xdist270 ph270 vdd_load 0 bank_phase_load
+
+* the detector's input buffers have the same first inverter
+xpd_t d_t vdd_load 0 bank_phase_load
+xpd_c d_c vdd_load 0 bank_phase_load
+xpd_ck ck180 vdd_load 0 bank_phase_load
+
+* stage 2 carries what stage 1 does: the detector input stands for the distribution input, and a stage input
+xld_t d_t vdd_load 0 stage_input_load
+xld_c d_c vdd_load 0 stage_input_load
+
+* the strobe receivers also drive the distribution of ck0 and ck180, shown by its input stage
+xld_ck0 ck0 vdd_load 0 bank_phase_load
+xld_ck180 ck180 vdd_load 0 bank_phase_load
+
+.subckt bank_phase_load in vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+cwin in vss 2f
+.ends bank_phase_load
+
+.subckt stage_input_load in vdd vss
+* input pair of a dll_stage path, same gate area in one finger
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends stage_input_load
 
 * each line reads: dll_curve code stage1_rise stage1_fall stage2_rise stage2_fall (ps, true path)
 .control

@@ -4,17 +4,21 @@ sampler_instant: sampling instant of each sampler against its strobe crossing
 .param tau0r=0 tau0f=0 tau90r=0 tau90f=0 tau180r=0 tau180f=0 tau270r=0 tau270f=0
 
 * dq edge crossings, ps offsets against the matching strobe crossing
+* edges are at least one ui apart, as at 1.6 gb/s. quarter-period pulses do not reach the
+* rails through the data replica at ss and put a pattern split of up to 28 ps on the instants.
 .param c1={t0+2.00*tper+tau0r*1e-12}
-.param c2={t0+2.25*tper+tau90f*1e-12}
-.param c3={t0+2.50*tper+tau180r*1e-12}
-.param c4={t0+2.75*tper+tau270f*1e-12}
-.param c5={t0+3.25*tper+tau90r*1e-12}
-.param c6={t0+3.50*tper+tau180f*1e-12}
-.param c7={t0+3.75*tper+tau270r*1e-12}
-.param c8={t0+4.00*tper+tau0f*1e-12}
+.param c2={t0+2.50*tper+tau180f*1e-12}
+.param c3={t0+3.25*tper+tau90r*1e-12}
+.param c4={t0+3.75*tper+tau270f*1e-12}
+.param c5={t0+4.50*tper+tau180r*1e-12}
+.param c6={t0+5.00*tper+tau0f*1e-12}
+.param c7={t0+5.75*tper+tau270r*1e-12}
+.param c8={t0+6.25*tper+tau90f*1e-12}
 .param h={tedge/2}
 
 vdd vdd 0 {vdd}
+* the distribution and the other banks' inputs draw from their own source, out of the bank's energy
+vdist vdd_dist 0 {vdd}
 vss vss 0 0
 vhalf vhalf 0 {vdd/2}
 
@@ -29,16 +33,63 @@ rph90 ph90_s ph90 150
 rph270 ph270_s ph270 150
 
 * dq, one edge beside each strobe crossing under test
-vdp dp_s 0 pwl(0 0 {c1-h} 0 {c1+h} {vdd} {c2-h} {vdd} {c2+h} 0 {c3-h} 0 {c3+h} {vdd}
+* a pulse one period ahead of the tests, because the first dq edge after the operating point
+* flipped 5 ps (tt) to 21 ps (ss) earlier than every later edge
+vdp dp_s 0 pwl(0 0 {t0+1.0*tper-h} 0 {t0+1.0*tper+h} {vdd} {t0+1.5*tper-h} {vdd} {t0+1.5*tper+h} 0 {c1-h} 0 {c1+h} {vdd} {c2-h} {vdd} {c2+h} 0 {c3-h} 0 {c3+h} {vdd}
 + {c4-h} {vdd} {c4+h} 0 {c5-h} 0 {c5+h} {vdd} {c6-h} {vdd} {c6+h} 0
 + {c7-h} 0 {c7+h} {vdd} {c8-h} {vdd} {c8+h} 0)
-vdn dn_s 0 pwl(0 {vdd} {c1-h} {vdd} {c1+h} 0 {c2-h} 0 {c2+h} {vdd} {c3-h} {vdd} {c3+h} 0
+vdn dn_s 0 pwl(0 {vdd} {t0+1.0*tper-h} {vdd} {t0+1.0*tper+h} 0 {t0+1.5*tper-h} 0 {t0+1.5*tper+h} {vdd} {c1-h} {vdd} {c1+h} 0 {c2-h} 0 {c2+h} {vdd} {c3-h} {vdd} {c3+h} 0
 + {c4-h} 0 {c4+h} {vdd} {c5-h} {vdd} {c5+h} 0 {c6-h} 0 {c6+h} {vdd}
 + {c7-h} {vdd} {c7+h} 0 {c8-h} 0 {c8+h} {vdd})
 rdp dp_s d_p 150
 rdn dn_s d_n 150
 
-xbank d_p d_n ph0 ph90 ph180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss sampler_bank
+* the byte's distribution, with the bank under test on the far tap of every phase
+xdist0 ph0 l0_0 l0_1 l0_2 l0_3 l0_4 l0_5 l0_6 l0_7 bph0 vdd_dist vss phase_dist
+xdist90 ph90 l90_0 l90_1 l90_2 l90_3 l90_4 l90_5 l90_6 l90_7 bph90 vdd_dist vss phase_dist
+xdist180 ph180 l180_0 l180_1 l180_2 l180_3 l180_4 l180_5 l180_6 l180_7 bph180 vdd_dist vss phase_dist
+xdist270 ph270 l270_0 l270_1 l270_2 l270_3 l270_4 l270_5 l270_6 l270_7 bph270 vdd_dist vss phase_dist
+
+xbank d_p d_n bph0 bph90 bph180 bph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss sampler_bank
+
+* phase inputs of the other eight banks
+.subckt bank_phase_load in vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+cwin in vss 2f
+.ends bank_phase_load
+xl0_0 l0_0 vdd_dist vss bank_phase_load
+xl0_1 l0_1 vdd_dist vss bank_phase_load
+xl0_2 l0_2 vdd_dist vss bank_phase_load
+xl0_3 l0_3 vdd_dist vss bank_phase_load
+xl0_4 l0_4 vdd_dist vss bank_phase_load
+xl0_5 l0_5 vdd_dist vss bank_phase_load
+xl0_6 l0_6 vdd_dist vss bank_phase_load
+xl0_7 l0_7 vdd_dist vss bank_phase_load
+xl90_0 l90_0 vdd_dist vss bank_phase_load
+xl90_1 l90_1 vdd_dist vss bank_phase_load
+xl90_2 l90_2 vdd_dist vss bank_phase_load
+xl90_3 l90_3 vdd_dist vss bank_phase_load
+xl90_4 l90_4 vdd_dist vss bank_phase_load
+xl90_5 l90_5 vdd_dist vss bank_phase_load
+xl90_6 l90_6 vdd_dist vss bank_phase_load
+xl90_7 l90_7 vdd_dist vss bank_phase_load
+xl180_0 l180_0 vdd_dist vss bank_phase_load
+xl180_1 l180_1 vdd_dist vss bank_phase_load
+xl180_2 l180_2 vdd_dist vss bank_phase_load
+xl180_3 l180_3 vdd_dist vss bank_phase_load
+xl180_4 l180_4 vdd_dist vss bank_phase_load
+xl180_5 l180_5 vdd_dist vss bank_phase_load
+xl180_6 l180_6 vdd_dist vss bank_phase_load
+xl180_7 l180_7 vdd_dist vss bank_phase_load
+xl270_0 l270_0 vdd_dist vss bank_phase_load
+xl270_1 l270_1 vdd_dist vss bank_phase_load
+xl270_2 l270_2 vdd_dist vss bank_phase_load
+xl270_3 l270_3 vdd_dist vss bank_phase_load
+xl270_4 l270_4 vdd_dist vss bank_phase_load
+xl270_5 l270_5 vdd_dist vss bank_phase_load
+xl270_6 l270_6 vdd_dist vss bank_phase_load
+xl270_7 l270_7 vdd_dist vss bank_phase_load
 
 * rx_deser4 estimates
 cck0 ck0_o 0 10f
@@ -58,13 +109,13 @@ set noaskquit
 * edges in the order of c1..c8
 let nominal = vector(8)
 let nominal[0] = 2.00
-let nominal[1] = 2.25
-let nominal[2] = 2.50
-let nominal[3] = 2.75
-let nominal[4] = 3.25
-let nominal[5] = 3.50
-let nominal[6] = 3.75
-let nominal[7] = 4.00
+let nominal[1] = 2.50
+let nominal[2] = 3.25
+let nominal[3] = 3.75
+let nominal[4] = 4.50
+let nominal[5] = 5.00
+let nominal[6] = 5.75
+let nominal[7] = 6.25
 let rising = vector(8)
 let rising[0] = 1
 let rising[1] = 0
@@ -110,15 +161,15 @@ while iteration < iterations
   let m6 = mid[6]
   let m7 = mid[7]
   alterparam tau0r = $&m0
-  alterparam tau90f = $&m1
-  alterparam tau180r = $&m2
+  alterparam tau180f = $&m1
+  alterparam tau90r = $&m2
   alterparam tau270f = $&m3
-  alterparam tau90r = $&m4
-  alterparam tau180f = $&m5
+  alterparam tau180r = $&m4
+  alterparam tau0f = $&m5
   alterparam tau270r = $&m6
-  alterparam tau0f = $&m7
+  alterparam tau90f = $&m7
   reset
-  tran 1p 6.35n 0 1p
+  tran 1p 9.2n 0 1p
 
   let k = 0
   while k < 8
@@ -178,16 +229,16 @@ while iteration < iterations
 
   * figures from the early bracket run, where every edge is far ahead of its strobe
   if iteration = 0
-    meas tran tph_a when v(ph0)=v(vhalf) rise=1 from=2.95n to=3.05n
-    meas tran tq_a when v(q0)=v(vhalf) rise=1 from=2.95n to=3.6n
-    meas tran tph_b when v(ph90)=v(vhalf) rise=1 from=4.5n to=4.6n
-    meas tran tq_b when v(q90)=v(vhalf) rise=1 from=4.5n to=5.1n
-    meas tran tph_c when v(ph180)=v(vhalf) rise=1 from=3.55n to=3.7n
-    meas tran tq_c when v(q180)=v(vhalf) rise=1 from=3.55n to=4.2n
-    meas tran tph_d when v(ph270)=v(vhalf) rise=1 from=5.1n to=5.25n
-    meas tran tq_d when v(q270)=v(vhalf) rise=1 from=5.1n to=5.8n
-    meas tran tph_e when v(ph180)=v(vhalf) rise=1 from=4.8n to=4.95n
-    meas tran tq_e when v(q180)=v(vhalf) fall=1 from=4.8n to=5.4n
+    meas tran tph_a when v(bph0)=v(vhalf) rise=1 from=2.95n to=3.25n
+    meas tran tq_a when v(q0)=v(vhalf) rise=1 from=2.95n to=3.85n
+    meas tran tph_b when v(bph90)=v(vhalf) rise=1 from=4.5n to=4.8n
+    meas tran tq_b when v(q90)=v(vhalf) rise=1 from=4.5n to=5.4n
+    meas tran tph_c when v(bph180)=v(vhalf) rise=1 from=6.05n to=6.35n
+    meas tran tq_c when v(q180)=v(vhalf) rise=1 from=6.05n to=6.95n
+    meas tran tph_d when v(bph270)=v(vhalf) rise=1 from=7.6n to=7.9n
+    meas tran tq_d when v(q270)=v(vhalf) rise=1 from=7.6n to=8.5n
+    meas tran tph_e when v(bph180)=v(vhalf) rise=1 from=3.55n to=3.85n
+    meas tran tq_e when v(q180)=v(vhalf) fall=1 from=3.55n to=4.45n
     let clk_to_q = tq_a - tph_a
     let cq = tq_b - tph_b
     if cq > clk_to_q
@@ -222,10 +273,10 @@ end
 
 * instants, mean of the rising and falling dq edge
 let flip = (lo + hi) / 2 + shift
-let instant_0 = (flip[0] + flip[7]) / 2
-let instant_90 = (flip[1] + flip[4]) / 2
-let instant_180 = (flip[2] + flip[5]) / 2
-let instant_270 = (flip[3] + flip[6]) / 2
+let instant_0 = (flip[0] + flip[5]) / 2
+let instant_90 = (flip[2] + flip[7]) / 2
+let instant_180 = (flip[4] + flip[1]) / 2
+let instant_270 = (flip[6] + flip[3]) / 2
 let worst = abs(instant_0)
 if abs(instant_90) > worst
   let worst = abs(instant_90)
@@ -236,9 +287,17 @@ end
 if abs(instant_270) > worst
   let worst = abs(instant_270)
 end
-let split_0 = flip[0] - flip[7]
-let split_90 = flip[4] - flip[1]
-let split_180 = flip[2] - flip[5]
+let edge_worst = 0
+let k = 0
+while k < 8
+  if abs(flip[k]) > edge_worst
+    let edge_worst = abs(flip[k])
+  end
+  let k = k + 1
+end
+let split_0 = flip[0] - flip[5]
+let split_90 = flip[2] - flip[7]
+let split_180 = flip[4] - flip[1]
 let split_270 = flip[6] - flip[3]
 let clk_to_q_ps = clk_to_q * 1e12
 let energy_static_fj = energy_static * 1e15
@@ -254,12 +313,14 @@ if bracket_ok = 0
   echo instant_180_ps = nan
   echo instant_270_ps = nan
   echo instant_worst_ps = nan
+  echo edge_worst_ps = nan
 else
   echo instant_0_ps = $&instant_0
   echo instant_90_ps = $&instant_90
   echo instant_180_ps = $&instant_180
   echo instant_270_ps = $&instant_270
   echo instant_worst_ps = $&worst
+  echo edge_worst_ps = $&edge_worst
 end
 echo rise_minus_fall_0_ps = $&split_0
 echo rise_minus_fall_90_ps = $&split_90

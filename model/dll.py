@@ -74,6 +74,17 @@ def lock_code(curve, half_period_ps=625.0):
     return int(late[0]) if late.size else None
 
 
+def held_code(curve, half_period_ps=625.0):
+    """Code that dll_lock holds: of the two codes about the half period, the nearer one (the upper on a tie)."""
+    late = lock_code(curve, half_period_ps)
+    if late is None or late == 0:
+        return late
+    total = stage_delays(curve).sum(axis=1)
+    if half_period_ps - total[late - 1] < total[late] - half_period_ps:
+        return late - 1
+    return late
+
+
 def main(argv):
     if len(argv) != 3:
         raise SystemExit("usage: dll.py BENCH_LOG TABLE")

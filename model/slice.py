@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import dll  # noqa: E402
 import measure  # noqa: E402
+import placement  # noqa: E402
 import prbs  # noqa: E402
 import spice_run  # noqa: E402
 from spice_run import ROOT, SimulationError  # noqa: E402
@@ -281,6 +282,11 @@ def main(argv):
         if not vdd > 0:
             raise SimulationError("SIGNOFF_VDD is not set")
         figures, curve = block_figures(header, netlist, run_dir)
+        if argv[1] == "model":
+            held = dll.held_code(curve)
+            if held is None:
+                raise SimulationError("the dll curve never reaches the half period, no held code")
+            figures.update(placement.loop_check(header, netlist, run_dir / "dll_loop", vdd, held))
         if argv[1] == "lane":
             codes = train(curve, run_dir)
             log(f"lane: dll codes {codes[0]} and {codes[1]}")

@@ -68,6 +68,16 @@ def write_wrapper(path, title, header, netlist, bench, extra_includes=()):
     return Path(path)
 
 
+def set_params(text, values, source):
+    """Replace a deck's own .param values by name; every name must be found exactly once."""
+    for name, value in values.items():
+        pattern = re.compile(rf"(^\.param\b.*?\s){name}=\S+", re.MULTILINE)
+        text, count = pattern.subn(rf"\g<1>{name}={value:.6g}", text)
+        if count != 1:
+            raise SimulationError(f"{source}: parameter {name} found {count} times")
+    return text
+
+
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():

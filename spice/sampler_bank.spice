@@ -6,9 +6,13 @@ xbuf90 ph90 ck90_m ck90_o vdd vss sampler_bank_buf
 xbuf180 ph180 ck180_m ck180_o vdd vss sampler_bank_buf
 xbuf270 ph270 ck270_m ck270_o vdd vss sampler_bank_buf
 
+* distribution replica on the data
+xrepp d_p dp_r vdd vss sampler_bank_drep
+xrepn d_n dn_r vdd vss sampler_bank_drep
+
 * replica buffers on the data
-xbufp d_p dp_m dp_b vdd vss sampler_bank_dbuf
-xbufn d_n dn_m dn_b vdd vss sampler_bank_dbuf
+xbufp dp_r dp_m dp_b vdd vss sampler_bank_dbuf
+xbufn dn_r dn_m dn_b vdd vss sampler_bank_dbuf
 
 * The samplers decide some 40 ps after their clock crosses (tt), which a bare replica
 * leaves in. The data replica is slowed by that much with a mim load at its inner node,
@@ -57,6 +61,22 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwmid mid vss 1f
 .ends sampler_bank_buf
+
+.subckt sampler_bank_drep in out vdd vss
+* copy of the phase_dist driver, so the data carries the distribution delay over every corner
+xna mid in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpa mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xnb out mid vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+xpb out mid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+cwmid mid vss 2f
+
+* trunk load
+* the data buffer's input stands for three phase inputs, this gate for the other six
+xldn ldo out vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=15.78 ps=15.78
+xldp ldo out vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=0.15 ad=4.872 as=4.872 pd=35.18 ps=35.18
+* the trunk's 60 fF lumped, with the 2 fF wire of each of six phase inputs
+cwout out vss 72f
+.ends sampler_bank_drep
 
 .subckt sampler_bank_dbuf in mid out vdd vss
 * The first stage is at l=0.3 and wide because its trip-point mismatch is the

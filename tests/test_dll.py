@@ -75,6 +75,18 @@ def test_lock_code():
     assert dll.lock_code(linear_curve(100.0, 1.0, 100.0, 1.0)) is None
 
 
+@pytest.mark.parametrize("first, expected", [(620.0, 15), (610.0, 16)])
+def test_held_code_nearer_half(first, expected):
+    # both stages add 9 ps a code and sum to first at code 15, so code 16 is the first late one
+    curve = linear_curve(first / 2 - 15 * 9.0, 9.0, first / 2 - 15 * 9.0, 9.0)
+    assert dll.lock_code(curve) == 16
+    assert dll.held_code(curve) == expected
+
+
+def test_held_code_none_without_lock():
+    assert dll.held_code(linear_curve(100.0, 1.0, 100.0, 1.0)) is None
+
+
 def test_table_written(tmp_path):
     path = tmp_path / "dll.txt"
     dll.write_table(linear_curve(250.0, 8.0, 260.0, 8.5), path)
