@@ -106,7 +106,7 @@ while iteration < 13
     meas tran tck when v(ck)=$&half rise=1 from=$&tfrom to=$&tto
     meas tran tdt when v(s2_t)=$&half rise=1 from=$&tfrom to=$&tto
     meas tran level find v(early) at=$&tread
-    if tck < 0 or tdt < 0 or level < 0
+    if tck < 0 or tdt < 0 or level < -0.5
       let measure_ok = 0
     end
     let shift[k] = (tdt - tck) * 1e12 - mid[k]

@@ -33,12 +33,12 @@ rph90 ph90_s ph90 150
 rph270 ph270_s ph270 150
 
 * dq, one edge beside each strobe crossing under test
-* a pulse one period ahead of the tests, because the first dq edge after the operating point
-* flipped 5 ps (tt) to 21 ps (ss) earlier than every later edge
-vdp dp_s 0 pwl(0 0 {t0+1.0*tper-h} 0 {t0+1.0*tper+h} {vdd} {t0+1.5*tper-h} {vdd} {t0+1.5*tper+h} 0 {c1-h} 0 {c1+h} {vdd} {c2-h} {vdd} {c2+h} 0 {c3-h} 0 {c3+h} {vdd}
+* a pulse ahead of the tests, between strobe crossings and before the static energy window,
+* because the first dq edge after the operating point flipped 5 ps (tt) to 21 ps (ss) earlier than every later edge
+vdp dp_s 0 pwl(0 0 {t0+0.375*tper-h} 0 {t0+0.375*tper+h} {vdd} {t0+0.875*tper-h} {vdd} {t0+0.875*tper+h} 0 {c1-h} 0 {c1+h} {vdd} {c2-h} {vdd} {c2+h} 0 {c3-h} 0 {c3+h} {vdd}
 + {c4-h} {vdd} {c4+h} 0 {c5-h} 0 {c5+h} {vdd} {c6-h} {vdd} {c6+h} 0
 + {c7-h} 0 {c7+h} {vdd} {c8-h} {vdd} {c8+h} 0)
-vdn dn_s 0 pwl(0 {vdd} {t0+1.0*tper-h} {vdd} {t0+1.0*tper+h} 0 {t0+1.5*tper-h} 0 {t0+1.5*tper+h} {vdd} {c1-h} {vdd} {c1+h} 0 {c2-h} 0 {c2+h} {vdd} {c3-h} {vdd} {c3+h} 0
+vdn dn_s 0 pwl(0 {vdd} {t0+0.375*tper-h} {vdd} {t0+0.375*tper+h} 0 {t0+0.875*tper-h} 0 {t0+0.875*tper+h} {vdd} {c1-h} {vdd} {c1+h} 0 {c2-h} 0 {c2+h} {vdd} {c3-h} {vdd} {c3+h} 0
 + {c4-h} 0 {c4+h} {vdd} {c5-h} {vdd} {c5+h} 0 {c6-h} 0 {c6+h} {vdd}
 + {c7-h} {vdd} {c7+h} 0 {c8-h} 0 {c8+h} {vdd})
 rdp dp_s d_p 150
@@ -231,14 +231,14 @@ while iteration < iterations
   if iteration = 0
     meas tran tph_a when v(bph0)=v(vhalf) rise=1 from=2.95n to=3.25n
     meas tran tq_a when v(q0)=v(vhalf) rise=1 from=2.95n to=3.85n
-    meas tran tph_b when v(bph90)=v(vhalf) rise=1 from=4.5n to=4.8n
-    meas tran tq_b when v(q90)=v(vhalf) rise=1 from=4.5n to=5.4n
-    meas tran tph_c when v(bph180)=v(vhalf) rise=1 from=6.05n to=6.35n
-    meas tran tq_c when v(q180)=v(vhalf) rise=1 from=6.05n to=6.95n
-    meas tran tph_d when v(bph270)=v(vhalf) rise=1 from=7.6n to=7.9n
-    meas tran tq_d when v(q270)=v(vhalf) rise=1 from=7.6n to=8.5n
-    meas tran tph_e when v(bph180)=v(vhalf) rise=1 from=3.55n to=3.85n
-    meas tran tq_e when v(q180)=v(vhalf) fall=1 from=3.55n to=4.45n
+    meas tran tph_b when v(bph90)=v(vhalf) rise=1 from=3.25n to=3.55n
+    meas tran tq_b when v(q90)=v(vhalf) rise=1 from=3.25n to=4.15n
+    meas tran tph_c when v(bph180)=v(vhalf) rise=1 from=4.8n to=5.15n
+    meas tran tq_c when v(q180)=v(vhalf) rise=1 from=4.8n to=5.7n
+    meas tran tph_d when v(bph270)=v(vhalf) rise=1 from=6.4n to=6.7n
+    meas tran tq_d when v(q270)=v(vhalf) rise=1 from=6.4n to=7.3n
+    meas tran tph_e when v(bph180)=v(vhalf) rise=1 from=7.3n to=7.6n
+    meas tran tq_e when v(q180)=v(vhalf) fall=1 from=7.3n to=8.2n
     let clk_to_q = tq_a - tph_a
     let cq = tq_b - tph_b
     if cq > clk_to_q
@@ -256,7 +256,7 @@ while iteration < iterations
     if cq > clk_to_q
       let clk_to_q = cq
     end
-    meas tran qs integ i(vdd) from=1.55n to=2.8n
+    meas tran qs integ i(vdd) from=1.6n to=2.85n
     meas tran qa integ i(vdd) from=2.8n to=5.3n
     meas tran qph integ i(vph0) from=2.94n to=3.25n
     meas tran qdp integ i(vdp) from=2.84n to=3.1n

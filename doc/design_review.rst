@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed by reading it against the specification, and each fault was shown by a worked case.
 The plan was then changed. Findings R1 to R8 come from the first review of the plan, R9 to R12 from a
-second reading of the plan, and R13 to R18 from the review of the changes that R9 to R12 and the first
-lane brought (split DLL codes, the picker's rules, transmit and receive clocking). A row whose test
+second reading of the plan, R13 to R18 from the review of the changes that R9 to R12 and the first
+lane brought (split DLL codes, the picker's rules, transmit and receive clocking), and R19 to R28 from
+the review of the first transistor lane. Only the rows of R19 to R28 whose repair is built are listed. A row whose test
 belongs to a part that is not built yet says so, and the part stands in signoff/pending.
 
 .. list-table::
@@ -140,3 +141,38 @@ belongs to a part that is not built yet says so, and the part stands in signoff/
      - Per-edge displacements with seeded signs, both opposed arrangements, and bursts that follow one
        ending on the other level.
      - tb/test_phase_picker.py (gate set and review cases)
+   * - R19
+     - The phase nets carry one sampler bank in the lane but serve nine across the byte. With eight
+       more bank phase inputs and 60 fF of route at code 14, ck0 arrives 41 ps later while the data
+       replica does not move, and DLL stage 1 grows by 93 ps while stage 2 does not.
+     - blocks steps (timing budget), flatters the lane
+     - phase_dist drives each phase into nine banks over a 300 um met3 trunk, and a copy of its driver
+       with the trunk's load sits on each data input of sampler_bank. Stage 1 and stage 2 each drive
+       one phase_dist-sized input and one stage input.
+     - benches/sampler_instant.sp with the byte's loads (row sampling_instant, tt, ss, ff);
+       benches/dist_residual.sp through model/placement.py; benches/dll_curve.sp with the real next
+       stages. The lane's dummies are not added yet.
+   * - R23
+     - dll_pd's centring figures come from a bench that is not in the project, and the lane reads
+       nothing from the detector, so a detector with the wrong sense or a large offset passes.
+     - unchecked block
+     - benches/dll_pd_centre.sp prints the offset in time at which the decision flips, with stage 2
+       driving the detector.
+     - benches/dll_pd_centre.sp through model/placement.py at tt, ss, ff. The model's training does
+       not read it yet, and the lane does not print the detector's decisions yet.
+   * - R26
+     - rx_sbd's rise and fall delays differ by 17.9 ps at ss, and the instant bench starts at the
+       bank's ports, so the receivers' skew is booked as 0.4 ps of offset.
+     - steps can pass in the model while the transistors fail
+     - benches/rx_skew.sp runs from the DQ, DQS_t and DQS_c pads through pad, rx_sbd, phase_dist, DLL
+       stage 1 at the held code and the bank, with both DQ edges, and model/skew.py adds 16 mismatch
+       samples.
+     - benches/rx_skew.sp through model/skew.py. The model does not take the figure yet.
+   * - R27
+     - At the held code twice the stage delay is within half a step of the half period, so the
+       detector's decision there cannot tell an inverted detector.
+     - the detector check is meaningless
+     - A loop bench with the strobe toggling through two rx_sbd must report early at the held code
+       minus 2 and late at plus 2.
+     - benches/dll_loop.sp in the model bench at every corner (model/placement.py loop_check);
+       tests/faults/dll_pd_swapped_inputs.patch

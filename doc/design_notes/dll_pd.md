@@ -44,28 +44,34 @@ The capacitance is the charge drawn from the source over one rising edge, divide
 
 ## Results
 
-The figures come from the transient testbench dll_pd_centre on the schematic. ck and d_t/d_c are 800 MHz clocks fed through 150 ohm, with 60 ps edges on ck and 40 ps edges on d_t and d_c (0 to 100%, or 36 ps and 24 ps from 20% to 80%). Each run carries five ck edges. Edges 1 and 3 force an early and a late decision (d_t 100 ps ahead and 100 ps behind), and edges 2 and 4 take the edge under test, so the flip point is found once after an early decision and once after a late one. Two bracket runs at ±100 ps and 11 bisection steps place each flip point within 0.1 ps. Offsets are taken between the vdd/2 crossings of d_t and ck at the block's ports, and a positive offset means that the detector still reports early while d_t rises that much after ck.
+benches/dll_pd_centre.sp gives the offset in time (pd_offset_ps), the skew of stage 2's rising edge against ck at which the decision flips. A positive offset means the detector still reports early while d_t rises that much after ck, so the loop holds twice the stage delay longer than T/2 by that much. d_t and d_c come from a dll_stage at code 0 whose inputs are fed through 100 ohm with 60 ps edges, and ck is an 800 MHz clock with 60 ps edges through 100 ohm. ck, d_t and d_c each also carry a stage input and a phase_dist input, as in the byte, and early drives a synchroniser input. A first run measures the stage delay, which is then taken out of the input timing. Each following run carries five ck edges. Edges 1 and 3 force an early and a late decision (d_t 150 ps ahead and behind), and edges 2 and 4 take the edge under test, so the flip point is found once after an early decision and once after a late one. Two bracket runs at ±100 ps and 11 halvings place each flip point within 0.1 ps, and skews are taken between the vdd/2 crossings at the block's ports. model/placement.py reads the bench as detector_offset(header, netlist, run_dir, vdd) and returns pd_offset_ps.
+
+| Figure (schematic, build/dev runs, one thread) | ss | tt | ff |
+|---|---|---|---|
+| pd_offset_ps | -19.3 | -16.0 | -14.5 |
+| after an early decision (ps) | -19.6 | -16.0 | -14.5 |
+| after a late decision (ps) | -19.1 | -16.0 | -14.5 |
+
+With stage 2's own edges on d_t and d_c, the loop holds twice the stage delay 14.5 to 19.3 ps short of T/2. The figures of the earlier bench (below) came from 40 ps source edges on d_t and d_c, which are faster than stage 2's, and the offset moves with the edge rates (about 0.13 ps per ps of edge difference at tt). The transmission gate has not been resized for the stage 2 edges. The offset is a term of the phase placement budget.
+
+benches/dll_loop.sp checks the sense of the detector in a loop with the strobe received through two rx_sbd (see dll_stage.md and the model bench).
+
+The earlier figures, from a bench with sources on all three inputs that is no longer kept, were as follows.
 
 | Figure | ss | tt | ff | Target |
 |---|---|---|---|---|
 | centring offset (ps) | -2.3 | -0.8 | -0.2 | within 5 |
-| after an early decision (ps) | -2.4 | -0.8 | -0.2 | |
-| after a late decision (ps) | -2.2 | -0.7 | -0.2 | |
 | ck to early, d_t 150 ps off (ps) | 455 | 346 | 267 | below 1250 |
 | ck to early, d_t 1 ps off the flip point (ps) | 787 | 604 | 444 | below 1250 |
 | energy per decision (fJ) | 648 | 700 | 753 | |
 
-The resolution times are the worse of the falling and the rising early edge, from the ck crossing at the port to early at vdd/2. The energy is drawn from vdd over four periods that hold four decisions and two toggles of early, divided by four. It does not include the energy that the sources spend on the input capacitance.
+The resolution times are the worse of the falling and the rising early edge, from the ck crossing at the port to early at vdd/2. The energy is drawn from vdd over four periods that hold four decisions and two toggles of early, divided by four. The two mismatch samples at tt gave -1.9 ps (tt_mc1) and -3.8 ps (tt_mc2) on that bench.
 
-The two mismatch samples at tt give offsets of -1.9 ps (tt_mc1) and -3.8 ps (tt_mc2).
-
-The offset depends on the edge rates of the two inputs. With 80 ps edges on ck and 30 ps edges on d_t and d_c, the tt offset is +5.7 ps instead of -0.8 ps (about 0.13 ps per ps of edge difference). Stage 2 gives edges of 30 to 56 ps from 20% to 80%, and the rx_sbd edge rate on ck180 must be compared with that in the lane.
-
-Each corner of the testbench takes about 30 s on one thread.
+Each corner of benches/dll_pd_centre.sp took about 130 to 160 s on one thread.
 
 ## Not covered
 
-The testbench is not among the kept benches, and no pytest covers its measurement, so signoff does not run it yet. The inputs came from bench sources, not from rx_sbd and dll_stage. The offset under mismatch was run on the two samples only. The synchroniser load on early is an estimate.
+The offset under mismatch was not run on the new bench. ck comes from a source and not from rx_sbd in the centring bench. The resolution times and energy were not rerun.
 
 ## Design history
 

@@ -46,36 +46,37 @@ Estimated wire loads are 2 fF on a and b, 1 fF on the buffer midpoint and 3 fF o
 
 ## Results
 
-The figures come from benches/dll_curve.sp on the schematic. Two stages run in series as in the lane, with the same code on both. The inputs are an 800 MHz complementary clock with 60 ps edges through 100 ohm. Stage 1 drives stage 2 and an estimated 15 fF per sampler_bank phase input. Stage 2 drives an estimated 10 fF per dll_pd input plus a 15 fF dummy per output. Delays are taken at vdd/2 on the true path, and a stage delay is the mean of its rising and falling delays. model/dll.py reads the bench output, gives the figures and writes the two stage delays per code as a table (one `#` comment line, then 32 lines of code, stage 1 and stage 2 in ps), which tb/dll_train_tb.sv reads.
+The figures come from benches/dll_curve.sp on the schematic (`build/dev` runs of the bench at tt, ss and ff, one thread each). Two stages run in series as in the lane, with the same code on both. The inputs are an 800 MHz complementary clock with 60 ps edges through 100 ohm. Each stage is loaded by the devices it drives in the byte. Stage 1 drives stage 2 and the input stage of a phase_dist on each output. Stage 2 drives the input inverter of a dll_pd phase buffer, which has the same devices as the phase_dist input, and a copy of a stage input, so both stages carry the same load. ck0 and ck180 also carry a phase_dist input, and ck180 carries the detector's clock buffer. Delays are taken at vdd/2 on the true path, and a stage delay is the mean of its rising and falling delays. model/dll.py reads the bench output, gives the figures and writes the two stage delays per code as a table (one `#` comment line, then 32 lines of code, stage 1 and stage 2 in ps), which tb/dll_train_tb.sv reads.
 
 | Figure | ss | tt | ff | Limit |
 |---|---|---|---|---|
-| stage 1 code 0 (ps) | 246.0 | 191.7 | 151.3 | |
-| stage 2 code 0 (ps) | 258.5 | 198.5 | 153.8 | |
-| dll_min_ps | 258.5 | 198.5 | 153.8 | ≤ 290 at ss, twice below 625 at every corner |
-| stage 1 code 31 (ps) | 534.9 | 461.0 | 388.1 | |
-| stage 2 code 31 (ps) | 550.0 | 469.5 | 392.0 | |
-| dll_max_ps | 534.9 | 461.0 | 388.1 | ≥ 340 at ff |
-| dll_step_ps | 10.4 | 9.0 | 8.2 | ≤ 25 at ss |
+| stage 1 code 0 (ps) | 236.0 | 183.8 | 144.9 | |
+| stage 2 code 0 (ps) | 240.9 | 184.6 | 143.0 | |
+| dll_min_ps | 240.9 | 184.6 | 144.9 | ≤ 290 at ss, twice below 625 at every corner |
+| stage 1 code 31 (ps) | 524.0 | 452.3 | 381.1 | |
+| stage 2 code 31 (ps) | 531.4 | 454.6 | 380.3 | |
+| dll_max_ps | 524.0 | 452.3 | 380.3 | ≥ 340 at ff |
+| dll_step_ps | 10.3 | 9.0 | 8.2 | ≤ 25 at ss |
 | dll_nonmonotonic | 0 | 0 | 0 | 0 |
-| lock code (first code with both stages ≥ 625 ps) | 7 | 14 | 22 | |
-| step at the lock code (ps) | 9.3 | 9.0 | 7.7 | |
-| code held by rtl/dll_lock.sv in tb/dll_train_tb.sv | 7 | 14 | 21 | |
+| first code with both stages ≥ 625 ps (model/dll.py lock_code) | 8 | 16 | 23 | |
+| code nearer the half period (model/dll.py held_code) | 8 | 15 | 22 | |
+| both stages at the held code (ps) | 626.5 | 623.2 | 619.2 | |
+| both stages at the held code minus 2 and plus 2 (ps) | 587.7, 665.6 | 587.6, 659.0 | 587.7, 650.8 | |
 
-Every rising and every falling delay also rises with the code on its own (smallest edge step 5.8 ps, at ss). The rising and falling delays of a stage differ by at most 20 ps at any code and corner. At ff and tt the rising delay is the shorter, while at ss the falling delay of stage 2 is shorter by up to 19 ps at the top codes. At the lock codes the rising delay is shorter by 0 to 20 ps. At code 31 the two stages add to 1085 ps at ss, below the three-half-period region that starts at 1250 ps, so the search from code 0 cannot meet a false lock at any corner.
+Every rising and every falling delay also rises with the code on its own (smallest edge step 5.9 ps, at ss). The rising and falling delays of a stage differ by at most 19.6 ps at any code and corner. At code 31 the two stages add to 1055 ps at ss, below the three-half-period region that starts at 1250 ps, so the search from code 0 cannot meet a false lock at any corner.
 
-Stage 2 is 3 to 15 ps slower than stage 1 at the same code. Its input edges come from stage 1 instead of the 100 ohm source, and it drives 25 fF of estimated load.
+The two stages now differ by 2 to 7 ps at the same code. Stage 2's input edges come from stage 1 instead of the 100 ohm source.
 
 | Output edge, 20% to 80% (ps) | ss | tt | ff |
 |---|---|---|---|
 | stage 1 out_t rise / fall | 52 / 44 | 43 / 34 | 35 / 28 |
 | stage 2 out_t rise / fall | 56 / 48 | 46 / 37 | 38 / 30 |
 
-The edge times above and the supply current (0.51 mA for both stages at tt and code 0) were measured before the switches were redrawn and were not rerun. Only the switches changed, and their drain area on a and b is the same. One corner of the bench takes about 95 s on one thread.
+The edge times above and the supply current (0.51 mA for both stages at tt and code 0) were measured with the earlier switches and the estimated capacitive loads, and were not rerun. One corner of the bench took 160 to 230 s on one thread on a shared machine.
 
 ## Not covered
 
-The mismatch samples (tt_mc1, tt_mc2) were not run on this block. The input edges of stage 1 are the bench source, not rx_sbd. The loads of sampler_bank and dll_pd are the estimates above and must be replaced when those blocks exist.
+The mismatch samples (tt_mc1, tt_mc2) were not run on this block. The input edges of stage 1 are the bench source, not rx_sbd (benches/dll_loop.sp and benches/rx_skew.sp drive the stages from rx_sbd).
 
 ## Design history
 
@@ -92,3 +93,5 @@ A 3:1 first output inverter was tried to balance rising and falling delays at ff
 The first bench measured stage 2 from a trigger placed exactly on the stage 1 crossing, and ngspice took the crossing one period later, which gave delays near -1000 ps. Every crossing is now found on its own with a `when` measure and the delays are their differences.
 
 The switches xsw2, xsw3 and xsw4 were first drawn as single devices with 4, 8 and 16 fingers of 0.42 um. In a single-device operating point with the corner headers, ngspice started without the project's start-up settings (`ngbehavior=hsa`, `ng_nomodcheck`) stopped on the kit model's BSIM4 parameter check (for example "Pclm = -0.0652477 is not positive" for w = 1.68, nf = 4 at ss). The 16-finger switch failed at every corner and the 4- and 8-finger switches failed at ss. With those settings the same devices ran without a message, which is how the earlier curve was obtained. The upper switches were redrawn as copies of the two-finger xsw1 device (m = 2, 4 and 8), which keeps the drain area of the old layout. Every device of the block then passed a single-device operating point at tt, ss and ff both with and without those settings. The dll_curve bench was rerun at the three corners, and the figures above are from that run. The top code moved by 3 to 8 ps, code 0 did not move, and the tt lock code went from 15 to 14.
+
+The byte's nine sampler banks were first hung on ph90 and ph270 directly (eight more bank phase inputs and 60 fF of route at code 14), which moved stage 1 from 296.3 to 389.2 ps while stage 2 stayed at 333.7 ps, about 28 ps off quadrature after lock. Each phase now goes through a phase_dist whose input is one bank phase input, and stage 2 carries the same devices as stage 1. The bench's 15 fF and 10 fF capacitors were replaced by those devices, and the curve above was rerun at the three corners. Stage 1 and stage 2 now agree within 7 ps at every code.

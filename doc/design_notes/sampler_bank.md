@@ -1,6 +1,6 @@
 # sampler_bank
 
-The bank holds four StrongARM samplers, one for each strobe phase. Each is followed by a NAND SR latch, so its output qX is a static CMOS level. Each phase input passes through a two-inverter phase buffer whose output clocks sampler X and leaves the block as ckX_o, with the same polarity as phX. The data d_p and d_n reach all four samplers through a replica of that buffer, so the buffer delay cancels and each sampler decides close to the crossing of its phase at the block's ports.
+The bank holds four StrongARM samplers, one for each strobe phase. Each is followed by a NAND SR latch, so its output qX is a static CMOS level. Each phase input passes through a two-inverter phase buffer whose output clocks sampler X and leaves the block as ckX_o, with the same polarity as phX. The phases reach the bank through phase_dist, which drives the nine banks of the byte. The data d_p and d_n reach all four samplers through a copy of the phase_dist driver with the trunk's load (sampler_bank_drep) and then a replica of the phase buffer, so both delays cancel and each sampler decides close to the crossing of its phase at the distribution's input.
 
 Sampler X decides at the rising edge of ckX_o, and qX is high when d_p is above d_n. The decision holds in the latch until the next rising edge. While ph180 and ph270 are parked high, their samplers stay in the evaluate phase with the last decision regenerated, draw no static current, and their latches hold.
 
@@ -17,6 +17,8 @@ Sampler X decides at the rising edge of ckX_o, and qX is high when d_p is above 
 ## Circuit
 
 The phase buffer is an inverter of 1.2/2.8 um followed by one of 3.5/8 um, all at l=0.15. Its clock net carries the sampler's tail and precharge gates, a 1 um by 1 um dummy gate, 6 fF of wire and the rx_deser4 outside the block.
+
+sampler_bank_drep is the phase_dist driver (1.2/2.8 um into 7/16 um, two fingers). Its output carries the data buffer's input, a gate of 7.2/16.8 um for six more phase inputs, and 72 fF for the trunk and their wire, so it sees what the distribution sees. d_p and d_n therefore each present one phase input (7.0 fF) to the DQ receiver.
 
 The data replica keeps the second stage of the phase buffer. Its first stage is 3.2/7.5 um at l=0.3, because the trip-point mismatch of that stage between d_p and d_n is the offset of the bank. Its inner node carries a kit MIM capacitor of 2.65 by 2.65 um. The samplers decide some 40 ps after their clock crosses mid-supply (the aperture), and a bare replica would leave that delay between the strobe crossing and the sampling instant. The MIM load delays the data by the aperture. Gate load was tried first and did not track the aperture over corners (see Design failures), while the MIM capacitor, which is high at ss and low at ff, does.
 
@@ -51,11 +53,11 @@ The rising-edge flip point comes earlier than the falling-edge one, by 1 to 4 ps
 | Item | Value |
 |---|---|
 | phase input capacitance, each phX (charge on a full edge over vdd) | 7.0 fF |
-| data input capacitance, d_p or d_n | 22.9 fF |
+| data input capacitance, d_p or d_n (the input of sampler_bank_drep) | 7.0 fF |
 | load assumed on each ckX_o (rx_deser4 clock input) | 10 fF, plus 6 fF of wire inside the block |
 | load assumed on each qX (rx_deser4 d input) | 5 fF, plus 3 fF of wire inside the block |
 
-The capacitances are the same within 0.1 fF at every corner. The DLL dummy load on stage 2 should equal the 7.0 fF of one phase input.
+The capacitances are the same within 0.1 fF at every corner. A phase_dist input and a dll_pd input have the devices of one phase input.
 
 ## Energy
 
@@ -76,3 +78,17 @@ The SR latch first used 1 um devices, and clock-to-q at tt was 324 ps with 103 p
 A replica first stage of minimum length had an estimated trip-point mismatch of 20 mV (sigma) between d_p and d_n, from the kit's coefficients for 1.2/0.15 and 2.8/0.15 um devices, which would have put the worst offset over 40 mV. The stage was rebuilt at 3.2/7.5 um and l=0.3, and the MIM load was resized for the slower stage.
 
 The StrongARM outputs first drove the top nfet of each NAND. The channel of that device is formed only when the stored bit makes its source low, so each output was loaded by the last decision and the samplers showed hysteresis, with a rising-minus-falling split of 6 ps at tt and 12 ps at ss. With the outputs on the bottom nfet the split fell to 4 ps at tt. The ss split at samplers 0 and 270 is still there and is recorded above.
+
+With the byte's distribution in front of the bank (phase_dist on every phase, eight more phase inputs on each trunk) and sampler_bank_drep on the data, the instant bench first kept its old pattern, in which DQ edges were a quarter period apart. Pulses of T/4 through the data replica do not settle at ss, and the rising-minus-falling split of sampler 0 reached -28.5 ps (instant_worst_ps 23.6 at ss, 9.2 at tt). Real data has no edges closer than one UI, so the DQ edges of the bench were moved at least one UI apart. The first DQ edge after the operating point still flipped 5 ps (tt) to 21 ps (ss) earlier than every later edge, and a DQ pulse one period ahead of the tests removed it. The cause of that first-edge shift was not found.
+
+With both changes the samplers agree within 1.6 ps of each other, but the instant moves with the corner: +17.2 ps at ss, -5.3 ps at tt and -14.1 ps at ff (builds of benches/sampler_instant.sp in build/dev, schematic). The old bank without the distribution, on the new pattern, gives +10.8 ps at ss and -5.8 ps at ff, so the pattern alone already takes ss over the limit, and the distribution adds about 12 ps more between ss and ff. The distribution and its replica agree within 1.4 ps (phase_dist.md), so the extra spread comes from the phase buffer, the data buffer and the samplers' aperture under the distribution's slower, corner-dependent edges. These attempts were made at ss and ff with the same bench (nine halvings, 1.6 ps resolution where noted):
+
+| Attempt | ss (ps) | ff (ps) |
+|---|---|---|
+| shipped: data buffer 3.2/7.5 um at l = 0.3 with a 2.65 um MIM | +17.2 | -14.1 |
+| data buffer first stage a copy of the phase buffer (trip point at mid-supply), 2.24 um MIM | +37.3 | -0.4 |
+| data buffer first stage 8/2.5 um at l = 0.3 (trip point 0.66 V), 2.65 um MIM | edge not bracketed | edge not bracketed |
+| copy of the phase buffer with a 0.85 um transmission gate in place of the MIM, as in dll_pd | -14.1 to -25.0 | -25.8 |
+| four-stage phase_dist and replica, tap edges 24 to 35 ps | +20.3 | -8.6 |
+
+With a symmetric data buffer the dp_b and dn_b crossing sits at mid-supply, where the StrongARM's input pair is weakest at ss, so the aperture at ss grows. The shipped asymmetric buffer crosses high and is the best of the attempts. No single MIM size brings both corners inside 10 ps: from the delay of the data path against the MIM area, the best centring is about ±15 ps. The row sampling_instant is therefore not met at ss and ff with the byte's loads. A data replica whose delay grows with the corner as steeply as the aperture (about 23 ps at ff, 38 ps at tt and 68 ps at ss) is needed, or a sampler whose aperture changes less.

@@ -1,0 +1,50 @@
+# phase_dist
+
+## Design
+
+Each strobe phase (ck0 and ck180 from the strobe receivers, ph90 and ph270 from DLL stage 1) clocks the sampler banks of all nine data pins of the byte (eight DQ and DBI). One phase_dist drives one phase net. Its input stage has the devices of a sampler_bank phase input, so a strobe receiver or DLL stage drives one bank's worth of load whatever the byte's width. The second inverter drives a met3 trunk with nine taps, one for each bank.
+
+The trunk runs from the driver at the middle of the byte 150 um each way, with four banks a side at 37.5 um pitch and the ninth at the driver. It is 0.8 um wide met3, estimated at 0.2 fF/um with neighbours on both sides and 0.059 ohm/um (47 mohm/sq). Each 37.5 um segment is drawn as 2.2 ohm with 7.5 fF split between its ends, 60 fF in all. The nine phase inputs add 63 fF.
+
+The delay of the distribution is carried on the data by sampler_bank_drep, a copy of the driver inside sampler_bank on each of d_p and d_n (see sampler_bank.md). The clock and the data therefore pass equal stages, and the sampling instant stays on the strobe crossing at the distribution's input.
+
+The resistors of the trunk are estimated wire parasitics in the same way as the cw capacitors. They will be replaced by the extraction when the byte is drawn.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| in | input | the phase from its strobe receiver or from DLL stage 1 |
+| tap0 | output | driver output, nearest bank |
+| tap1, tap3, tap5, tap7 | output | banks on one side, 37.5, 75, 112.5 and 150 um from the driver |
+| tap2, tap4, tap6, tap8 | output | banks on the other side, same distances |
+| vdd, vss | supply | vdd_dqs and ground |
+
+## Devices
+
+| Instance | Device | Size (um) | Reason |
+|---|---|---|---|
+| xna, xpa | nfet_01v8, pfet_01v8 | 1.2, 2.8 | same input as a bank phase input |
+| xnb, xpb | nfet_01v8, pfet_01v8 | 7, 16, nf = 2 | about fanout 4 into 123 fF |
+| cw0 .. cw8, rw1 .. rw8 | wire estimate | | 300 um of met3 trunk |
+
+## Results
+
+The figures come from benches/dist_residual.sp on the schematic. The phase and the data are 800 MHz with 75 ps edges through 150 ohm. Eight bank phase inputs hang on taps 0 to 7 and a full sampler_bank sits on tap 8. Delays are taken at vdd/2 from the distribution's input to the tap, and from d_p to the output of the bank's data replica.
+
+| Delay (ps, schematic, build/dev runs of benches/dist_residual.sp) | ss | tt | ff |
+|---|---|---|---|
+| nearest tap, rising / falling | 185.4 / 190.6 | 147.3 / 158.6 | 118.8 / 133.8 |
+| farthest tap, rising / falling | 185.7 / 190.9 | 147.6 / 158.9 | 119.1 / 134.1 |
+| data replica, rising / falling | 186.1 / 189.5 | 147.8 / 157.6 | 119.2 / 133.0 |
+| dist_residual_ps | 1.43 | 1.25 | 1.12 |
+
+The farthest bank is 0.3 ps behind the nearest, because the trunk's resistance is small against the driver's. Most of the residual is the falling edge, where the replica's lumped load is 1 to 1.4 ps faster than the trunk. Each corner of the bench takes about 7 s.
+
+The tap edges are 60, 73 and 90 ps from 20% to 80% at ff, tt and ss. A four-stage driver (1.2/2.8, 3/7, 8/18 and 2 x 10/23 um) gave 24 to 35 ps edges. It moved the bank's sampling instant by +3.1 ps at ss and +5.5 ps at ff, and the difference between the two corners stayed near 29 ps (see sampler_bank.md), so the two-stage driver was kept.
+
+model/placement.py reads the bench as distribution_residual(header, netlist, run_dir, vdd) and returns dist_residual_ps, the largest distance of the nearest or farthest tap's delay from the replica's for the same edge.
+
+## Not covered
+
+The trunk is an estimate and has not been extracted. The mismatch of the distribution driver against its copies in the banks has not been run.
