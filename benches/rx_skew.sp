@@ -38,7 +38,7 @@ vcode4 code4 0 {vdd*(floor(held/16)-2*floor(held/32))}
 * strobe and dq at the pads, full swing with far-pad edges through 50 ohm
 vdqs_t dqs_t_s 0 pulse(0 {vdd} {t0-h} {tedge} {tedge} {tper/2-tedge} {tper})
 vdqs_c dqs_c_s 0 pulse({vdd} 0 {t0-h} {tedge} {tedge} {tper/2-tedge} {tper})
-vdq dq_s 0 pwl(0 0 {t0+1.0*tper-h} 0 {t0+1.0*tper+h} {vdd} {t0+1.5*tper-h} {vdd} {t0+1.5*tper+h} 0 {c1-h} 0 {c1+h} {vdd} {c2-h} {vdd} {c2+h} 0 {c3-h} 0 {c3+h} {vdd}
+vdq dq_s 0 pwl(0 0 {c1-h} 0 {c1+h} {vdd} {c2-h} {vdd} {c2+h} 0 {c3-h} 0 {c3+h} {vdd}
 + {c4-h} {vdd} {c4+h} 0 {c5-h} 0 {c5+h} {vdd} {c6-h} {vdd} {c6+h} 0
 + {c7-h} 0 {c7+h} {vdd} {c8-h} {vdd} {c8+h} 0)
 rdqs_t dqs_t_s dqs_t 50

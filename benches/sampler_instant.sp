@@ -33,12 +33,10 @@ rph90 ph90_s ph90 150
 rph270 ph270_s ph270 150
 
 * dq, one edge beside each strobe crossing under test
-* a pulse ahead of the tests, between strobe crossings and before the static energy window,
-* because the first dq edge after the operating point flipped 5 ps (tt) to 21 ps (ss) earlier than every later edge
-vdp dp_s 0 pwl(0 0 {t0+0.375*tper-h} 0 {t0+0.375*tper+h} {vdd} {t0+0.875*tper-h} {vdd} {t0+0.875*tper+h} 0 {c1-h} 0 {c1+h} {vdd} {c2-h} {vdd} {c2+h} 0 {c3-h} 0 {c3+h} {vdd}
+vdp dp_s 0 pwl(0 0 {c1-h} 0 {c1+h} {vdd} {c2-h} {vdd} {c2+h} 0 {c3-h} 0 {c3+h} {vdd}
 + {c4-h} {vdd} {c4+h} 0 {c5-h} 0 {c5+h} {vdd} {c6-h} {vdd} {c6+h} 0
 + {c7-h} 0 {c7+h} {vdd} {c8-h} {vdd} {c8+h} 0)
-vdn dn_s 0 pwl(0 {vdd} {t0+0.375*tper-h} {vdd} {t0+0.375*tper+h} 0 {t0+0.875*tper-h} 0 {t0+0.875*tper+h} {vdd} {c1-h} {vdd} {c1+h} 0 {c2-h} 0 {c2+h} {vdd} {c3-h} {vdd} {c3+h} 0
+vdn dn_s 0 pwl(0 {vdd} {c1-h} {vdd} {c1+h} 0 {c2-h} 0 {c2+h} {vdd} {c3-h} {vdd} {c3+h} 0
 + {c4-h} 0 {c4+h} {vdd} {c5-h} {vdd} {c5+h} 0 {c6-h} 0 {c6+h} {vdd}
 + {c7-h} {vdd} {c7+h} 0 {c8-h} 0 {c8+h} {vdd})
 rdp dp_s d_p 150
@@ -256,7 +254,7 @@ while iteration < iterations
     if cq > clk_to_q
       let clk_to_q = cq
     end
-    meas tran qs integ i(vdd) from=1.6n to=2.85n
+    meas tran qs integ i(vdd) from=1.55n to=2.8n
     meas tran qa integ i(vdd) from=2.8n to=5.3n
     meas tran qph integ i(vph0) from=2.94n to=3.25n
     meas tran qdp integ i(vdp) from=2.84n to=3.1n

@@ -149,9 +149,10 @@ belongs to a part that is not built yet says so, and the part stands in signoff/
      - phase_dist drives each phase into nine banks over a 300 um met3 trunk, and a copy of its driver
        with the trunk's load sits on each data input of sampler_bank. Stage 1 and stage 2 each drive
        one phase_dist-sized input and one stage input.
-     - benches/sampler_instant.sp with the byte's loads (row sampling_instant, tt, ss, ff);
-       benches/dist_residual.sp through model/placement.py; benches/dll_curve.sp with the real next
-       stages. The lane's dummies are not added yet.
+     - benches/sampler_instant.sp with the byte's loads at tt, ss, ff (rows sampling_instant and
+       bank_instant, not met at ss and ff, see the sampler_bank note); benches/dist_residual.sp
+       through model/placement.py; benches/dll_curve.sp with the real next stages. The lane's
+       dummies are not added yet.
    * - R23
      - dll_pd's centring figures come from a bench that is not in the project, and the lane reads
        nothing from the detector, so a detector with the wrong sense or a large offset passes.
@@ -167,7 +168,9 @@ belongs to a part that is not built yet says so, and the part stands in signoff/
      - benches/rx_skew.sp runs from the DQ, DQS_t and DQS_c pads through pad, rx_sbd, phase_dist, DLL
        stage 1 at the held code and the bank, with both DQ edges, and model/skew.py adds 16 mismatch
        samples.
-     - benches/rx_skew.sp through model/skew.py. The model does not take the figure yet.
+     - benches/rx_skew.sp at tt, ss, ff; model/skew.py run at tt with two mismatch samples only,
+       because one sample takes about 4 to 8 minutes on one thread. The model does not take the
+       figure yet, and rx_sbd is not rebalanced in this branch.
    * - R27
      - At the held code twice the stage delay is within half a step of the half period, so the
        detector's decision there cannot tell an inverted detector.
@@ -175,4 +178,4 @@ belongs to a part that is not built yet says so, and the part stands in signoff/
      - A loop bench with the strobe toggling through two rx_sbd must report early at the held code
        minus 2 and late at plus 2.
      - benches/dll_loop.sp in the model bench at every corner (model/placement.py loop_check);
-       tests/faults/dll_pd_swapped_inputs.patch
+       tests/faults/dll_pd_swapped_inputs.patch (both decisions wrong at tt)

@@ -18,8 +18,8 @@ CENTRES = tuple(f"bisect_centre{k}" for k in range(8))
 
 # nominal: +-100 ps, two bracket runs and nine halvings (0.4 ps)
 NOMINAL_SEARCH = (100.0, 11)
-# a sample: +-12 ps about the nominal, two bracket runs and five halvings (0.75 ps)
-SAMPLE_SEARCH = (12.0, 7)
+# a sample: +-30 ps about the nominal, two bracket runs and six halvings (0.94 ps)
+SAMPLE_SEARCH = (30.0, 8)
 WORKERS = 2
 
 MISMATCH_SWITCH = re.compile(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)0\s*$", re.MULTILINE)

@@ -54,7 +54,18 @@ benches/dll_pd_centre.sp gives the offset in time (pd_offset_ps), the skew of st
 
 With stage 2's own edges on d_t and d_c, the loop holds twice the stage delay 14.5 to 19.3 ps short of T/2. The figures of the earlier bench (below) came from 40 ps source edges on d_t and d_c, which are faster than stage 2's, and the offset moves with the edge rates (about 0.13 ps per ps of edge difference at tt). The transmission gate has not been resized for the stage 2 edges. The offset is a term of the phase placement budget.
 
-benches/dll_loop.sp checks the sense of the detector in a loop with the strobe received through two rx_sbd (see dll_stage.md and the model bench).
+benches/dll_loop.sp checks the sense of the detector in the loop. DQS_t and DQS_c toggle at 800 MHz with 80 ps edges through 50 ohm into two rx_sbd against vref_gen, which drive the two stages and the detector as in the lane. Both stages are set to the held code minus 2 and then plus 2, and early is read just before six ck180 edges after the loop has settled. loop_early_minus2 is 1 when all six read early at minus 2, and loop_late_plus2 is 1 when all six read late at plus 2. The model bench runs it at every corner through model/placement.py loop_check, with the held code from model/dll.py on that corner's curve, and stops if either is not 1.
+
+| Loop (schematic, build/dev runs, one thread) | ss | tt | ff |
+|---|---|---|---|
+| held code | 8 | 15 | 22 |
+| loop_early_minus2 | 1 | 1 | 1 |
+| loop_late_plus2 | 1 | 1 | 1 |
+| stage 2 against ck180 at minus 2 (ps) | -27.9 | -39.2 | -50.8 |
+| stage 2 against ck180 at plus 2 (ps) | +53.2 | +33.6 | +12.7 |
+| run time (s) | 49 | 52 | 63 |
+
+At ff the late side keeps 12.7 ps against the detector's -14.5 ps offset, about 27 ps in all.
 
 The earlier figures, from a bench with sources on all three inputs that is no longer kept, were as follows.
 

@@ -36,17 +36,23 @@ The last row is measured with the data well ahead of the strobe, with qX loaded 
 
 ## Sampling instant
 
-benches/sampler_instant.sp drives the four phases as an 800 MHz strobe with its quadrature phases, complementary ramps of 75 ps (60 ps from 10 to 90%) through 150 ohm. It places one DQ edge beside each phase crossing, a rising and a falling edge for every sampler, and bisects the DQ delay against each phase until the decision flips. Two bracket runs at -100 ps and +100 ps must give the old and the new bit, or every instant is printed as nan. Nine bisection steps follow, so the resolution is 0.4 ps. The DQ and phase crossings are measured at the block's ports. The instant of a sampler is the mean of its rising-edge and falling-edge flip points, and a positive value means the sampler samples after its strobe crossing.
+benches/sampler_instant.sp drives the four phases as an 800 MHz strobe with its quadrature phases, complementary ramps of 75 ps (60 ps from 10 to 90%) through 150 ohm, into four phase_dist blocks. The bank under test sits on the far tap of every trunk, and the other eight taps carry the phase inputs of the other banks. d_p and d_n come from sources through 150 ohm with the same ramps. The bench places one DQ edge beside each phase crossing, a rising and a falling edge for every sampler, with consecutive edges at least one UI apart (at 2, 2.5, 3.25, 3.75, 4.5, 5, 5.75 and 6.25 periods), and bisects the DQ delay against each phase until the decision flips. Two bracket runs at -100 ps and +100 ps must give the old and the new bit, or every instant is printed as nan. Nine halvings follow, so the resolution is 0.4 ps. The DQ crossing is measured at the bank's data ports and the phase crossing at the distribution's input. The instant of a sampler is the mean of its rising-edge and falling-edge flip points, and a positive value means the sampler samples after its strobe crossing. edge_worst_ps is the largest distance of any single flip point.
 
-| Instant, ps | tt | ss | ff |
+| Figure (schematic, signoff run of signoff/sampler_bank.toml) | tt | ss | ff |
 |---|---|---|---|
-| instant_0 | -1.2 | +8.0 | -5.8 |
-| instant_90 | -2.0 | +5.3 | -5.8 |
-| instant_180 | -1.8 | +5.3 | -5.8 |
-| instant_270 | -1.2 | +8.4 | -5.6 |
-| worst magnitude (limit 10) | 2.0 | 8.4 | 5.8 |
+| instant_0 (ps) | -8.0 | +6.6 | -14.9 |
+| instant_90 (ps) | -5.5 | +17.6 | -14.1 |
+| instant_180 (ps) | -5.3 | +17.6 | -14.1 |
+| instant_270 (ps) | -5.5 | +17.6 | -14.1 |
+| instant_worst_ps (limit 10) | 8.0 | 17.6 | 14.9 |
+| edge_worst_ps (limit 10) | 10.8 | 18.1 | 15.8 |
+| rising minus falling, sampler 0 (ps) | -5.5 | -20.7 | -2.0 |
+| rising minus falling, samplers 90, 180, 270 (ps) | -0.4 to -0.8 | +1.2 | -0.4 |
+| bank phase port to qX, worst of five edges (ps) | 303 | 403 | 228 |
 
-The rising-edge flip point comes earlier than the falling-edge one, by 1 to 4 ps at tt and ff and by up to 10.5 ps at ss (samplers 0 and 270). The split depends on the data pattern around the test edge, and is probably kickback from the sampler that resets at the same moment. At ss the falling-edge instant of sampler 0 alone is therefore near +13 ps. Only the mean is held to 10 ps, and the split is a pattern-dependent term that belongs in the lane's timing budget. Shrinking the internal-node precharge devices from 0.6 to 0.42 um did not reduce it.
+Neither row is met at ss and ff (see Design failures). The run that made the table carried a DQ pulse at 0.375 to 0.875 periods, which was later removed from the bench. Runs without it (build/dev, same cells) gave the same instants and splits to the printed digit at all three corners, and the energy figures below come from those runs.
+
+Sampler 0's rising test edge follows a low run of more than one period, and sampler 0's previous decision was 0. Every other rising test edge follows a decision of 1. Sampler 0's rising flip point is 5.5 ps (tt) to 20.7 ps (ss) earlier than its falling one, while the other samplers split by at most 1.2 ps. When a DQ pulse put an edge on sampler 0's crossing one period before the test, which leaves its previous decision undetermined, the split fell to 1.6 ps at ss. This points to a dependence of the decision on the previous decision, a pattern term of the timing budget, but it was not traced further.
 
 ## Loads and capacitance
 
@@ -61,7 +67,7 @@ The capacitances are the same within 0.1 fF at every corner. A phase_dist input 
 
 ## Energy
 
-The supply energy for one strobe period (four decisions) is 1.22 pJ at tt with the data held, 1.13 pJ at ss and 1.31 pJ at ff. With 3.5 DQ edges per period it is 2.46 pJ at tt. PRBS data at 1.6 Gb/s makes about one edge per period, which gives about 1.6 pJ per period or 0.8 pJ per data bit at tt. The bench prints energy_period_static_fj and energy_period_active_fj.
+The supply energy for one strobe period (four decisions) is 1.21 pJ at tt with the data held, 1.12 pJ at ss and 1.30 pJ at ff (energy_period_static_fj). Over the two periods from 2.8 ns to 5.3 ns, which hold four DQ edges, it is 3.03 pJ a period at tt, 2.71 pJ at ss and 3.36 pJ at ff (energy_period_active_fj). These include the two data replicas of the distribution, and not the distribution itself, which the bench feeds from its own source.
 
 ## Offset
 
@@ -79,16 +85,16 @@ A replica first stage of minimum length had an estimated trip-point mismatch of 
 
 The StrongARM outputs first drove the top nfet of each NAND. The channel of that device is formed only when the stored bit makes its source low, so each output was loaded by the last decision and the samplers showed hysteresis, with a rising-minus-falling split of 6 ps at tt and 12 ps at ss. With the outputs on the bottom nfet the split fell to 4 ps at tt. The ss split at samplers 0 and 270 is still there and is recorded above.
 
-With the byte's distribution in front of the bank (phase_dist on every phase, eight more phase inputs on each trunk) and sampler_bank_drep on the data, the instant bench first kept its old pattern, in which DQ edges were a quarter period apart. Pulses of T/4 through the data replica do not settle at ss, and the rising-minus-falling split of sampler 0 reached -28.5 ps (instant_worst_ps 23.6 at ss, 9.2 at tt). Real data has no edges closer than one UI, so the DQ edges of the bench were moved at least one UI apart. The first DQ edge after the operating point still flipped 5 ps (tt) to 21 ps (ss) earlier than every later edge, and a DQ pulse one period ahead of the tests removed it. The cause of that first-edge shift was not found.
+With the byte's distribution in front of the bank (phase_dist on every phase, eight more phase inputs on each trunk) and sampler_bank_drep on the data, the instant bench first kept its old pattern, in which DQ edges were a quarter period apart. Pulses of T/4 through the data replica do not settle at ss, and the rising-minus-falling split of sampler 0 reached -28.5 ps (instant_worst_ps 23.6 at ss, 9.2 at tt). Real data has no edges closer than one UI, so the DQ edges of the bench were moved at least one UI apart.
 
-With both changes the samplers agree within 1.6 ps of each other, but the instant moves with the corner: +17.2 ps at ss, -5.3 ps at tt and -14.1 ps at ff (builds of benches/sampler_instant.sp in build/dev, schematic). The old bank without the distribution, on the new pattern, gives +10.8 ps at ss and -5.8 ps at ff, so the pattern alone already takes ss over the limit, and the distribution adds about 12 ps more between ss and ff. The distribution and its replica agree within 1.4 ps (phase_dist.md), so the extra spread comes from the phase buffer, the data buffer and the samplers' aperture under the distribution's slower, corner-dependent edges. These attempts were made at ss and ff with the same bench (nine halvings, 1.6 ps resolution where noted):
+Samplers 90, 180 and 270 then agree within 0.4 ps of each other, but the instant moves with the corner: +17.6 ps at ss, -5.5 ps at tt and -14.1 ps at ff (schematic). The old bank without the distribution, on the new pattern with a DQ pulse one period ahead of the tests, gives +10.8 ps at ss and -5.8 ps at ff, so the pattern alone already takes ss over the limit, and the distribution adds about 12 ps more between ss and ff. The distribution and its replica agree within 1.4 ps (phase_dist.md), so the extra spread comes from the phase buffer, the data buffer and the samplers' aperture under the distribution's slower, corner-dependent edges. These attempts were made at ss and ff with the same bench. The table gives samplers 90 to 270, at 0.4 ps resolution, or 1.6 ps (seven halvings) where marked.
 
 | Attempt | ss (ps) | ff (ps) |
 |---|---|---|
-| shipped: data buffer 3.2/7.5 um at l = 0.3 with a 2.65 um MIM | +17.2 | -14.1 |
+| shipped: data buffer 3.2/7.5 um at l = 0.3 with a 2.65 um MIM | +17.6 | -14.1 |
 | data buffer first stage a copy of the phase buffer (trip point at mid-supply), 2.24 um MIM | +37.3 | -0.4 |
 | data buffer first stage 8/2.5 um at l = 0.3 (trip point 0.66 V), 2.65 um MIM | edge not bracketed | edge not bracketed |
-| copy of the phase buffer with a 0.85 um transmission gate in place of the MIM, as in dll_pd | -14.1 to -25.0 | -25.8 |
-| four-stage phase_dist and replica, tap edges 24 to 35 ps | +20.3 | -8.6 |
+| copy of the phase buffer with a 0.85 um transmission gate in place of the MIM, as in dll_pd (1.6 ps) | -14.1 to -25.0 | -25.8 |
+| four-stage phase_dist and replica, tap edges 24 to 35 ps (1.6 ps) | +20.3 | -8.6 |
 
 With a symmetric data buffer the dp_b and dn_b crossing sits at mid-supply, where the StrongARM's input pair is weakest at ss, so the aperture at ss grows. The shipped asymmetric buffer crosses high and is the best of the attempts. No single MIM size brings both corners inside 10 ps: from the delay of the data path against the MIM area, the best centring is about ±15 ps. The row sampling_instant is therefore not met at ss and ff with the byte's loads. A data replica whose delay grows with the corner as steeply as the aperture (about 23 ps at ff, 38 ps at tt and 68 ps at ss) is needed, or a sampler whose aperture changes less.
