@@ -54,6 +54,25 @@ Neither row is met at ss and ff (see Design failures). The run that made the tab
 
 Sampler 0's rising test edge follows a low run of more than one period, and sampler 0's previous decision was 0. Every other rising test edge follows a decision of 1. Sampler 0's rising flip point is 5.5 ps (tt) to 20.7 ps (ss) earlier than its falling one, while the other samplers split by at most 1.2 ps. When a DQ pulse put an edge on sampler 0's crossing one period before the test, which leaves its previous decision undetermined, the split fell to 1.6 ps at ss. This points to a dependence of the decision on the previous decision, a pattern term of the timing budget, but it was not traced further.
 
+## Receive skew from the pads
+
+benches/rx_skew.sp runs from the pads. DQ, DQS_t and DQS_c are full-swing sources with 80 ps edges through 50 ohm into three pad blocks with their tx_predrv and tx_drv disabled, then three rx_sbd against vref_gen, DLL stage 1 at the held code, four phase_dist and the bank on the far taps. Every receiver output carries one phase input of its own path, one more phase input and one stage input, so that the three receivers see equal loads. The DQ pattern and the bisection are those of the instant bench. For sampler p and DQ edge e the bench prints skew_{p}_{e}_ps, the DQ pad crossing (at vdd/2) at which the decision flips, less the DQS_t and DQS_c pad crossing of that period plus p/360 of the period. A positive skew means the sampler samples the pad late.
+
+model/skew.py runs it as receive_skew(header, netlist, run_dir, vdd, samples=16, code=None). It takes the held code from the corner's dll_curve unless the code is given, runs the nominal search at ±100 ps, then each mismatch sample (the corner's header with MC_MM_SWITCH=1 and seeds 1 to 16) at ±30 ps about the nominal flip points, or at ±100 ps if that bracket fails. It returns the nominal skew_{p}_{e}_ps, their sample standard deviations skew_{p}_{e}_sigma_ps, skew_samples and skew_code. rx_sbd is the version of this branch.
+
+| Nominal skew (ps, schematic, build/dev runs) | ss | tt | ff |
+|---|---|---|---|
+| held code | 8 | 15 | 22 |
+| skew_0_rise / fall | +2.4 / -3.5 | -3.5 / -2.4 | -8.9 / +3.0 |
+| skew_90_rise / fall | +16.4 / -0.4 | -2.7 / -5.5 | -17.9 / -7.1 |
+| skew_180_rise / fall | +13.3 / -3.5 | +0.8 / -2.4 | -6.9 / +3.0 |
+| skew_270_rise / fall | +16.4 / -0.4 | -2.7 / -5.5 | -17.9 / -7.1 |
+| run time (s) | 546 | 490 | 633 |
+
+Sampler 0's rising edge is the one that follows a low run with a previous decision of 0, as in the instant bench. The 90° and 270° samplers carry DLL stage 1, whose held code leaves it up to half a step (4 to 5 ps) off T/4.
+
+receive_skew was run through once at tt with two mismatch samples, which took 1665 s on one thread. The first sample moved skew_90_fall by 13 ps and did not stay inside a ±12 ps bracket, so the sample bracket was widened to ±30 ps. With a nominal run of 9 to 11 minutes and 4 to 8 minutes a sample on one thread, the 16 samples at three corners are far beyond the model bench's few minutes, and have not been run.
+
 ## Loads and capacitance
 
 | Item | Value |
