@@ -79,8 +79,9 @@ cwout out vss 72f
 .ends sampler_bank_drep
 
 .subckt sampler_bank_dbuf in mid out vdd vss
-* The first stage is at l=0.3 and wide because its trip-point mismatch is the
-* offset of the bank. Its trip point sits near 0.75 V at every corner.
+* The first stage is at l=0.3 with its trip point near 0.75 V at every corner, so dp_b and dn_b
+* cross high, where the samplers resolve fastest at ss. A copy of the phase buffer's first stage
+* (trip point at mid-supply) put the ss instant 20 ps later.
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.3 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.3 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
