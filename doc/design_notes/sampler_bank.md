@@ -50,7 +50,7 @@ benches/sampler_instant.sp drives the four phases as an 800 MHz strobe with its 
 | rising minus falling, samplers 90, 180, 270 (ps) | -0.4 to -0.8 | +1.2 | -0.4 |
 | bank phase port to qX, worst of five edges (ps) | 303 | 403 | 228 |
 
-Neither row is met at ss and ff (see Design failures). The run that made the table carried a DQ pulse at 0.375 to 0.875 periods, which was later removed from the bench. Runs without it (build/dev, same cells) gave the same instants and splits to the printed digit at all three corners, and the energy figures below come from those runs.
+Neither row is met at ss and ff (see Design failures). The signoff run of signoff/sampler_bank.toml took 861 s for the three corners on one thread and ends SIGNOFF OPEN, with bank_instant and bank_instant/schematic open in signoff/pending.
 
 Sampler 0's rising test edge follows a low run of more than one period, and sampler 0's previous decision was 0. Every other rising test edge follows a decision of 1. Sampler 0's rising flip point is 5.5 ps (tt) to 20.7 ps (ss) earlier than its falling one, while the other samplers split by at most 1.2 ps. When a DQ pulse put an edge on sampler 0's crossing one period before the test, which leaves its previous decision undetermined, the split fell to 1.6 ps at ss. This points to a dependence of the decision on the previous decision, a pattern term of the timing budget, but it was not traced further.
 
