@@ -147,6 +147,18 @@ and the part stands in signoff/pending.
      - Per-edge displacements with seeded signs, both opposed arrangements, and bursts that follow one
        ending on the other level.
      - tb/test_phase_picker.py (gate set and review cases)
+   * - R19
+     - The phase nets carry one sampler bank in the lane but serve nine across the byte. With eight
+       more bank phase inputs and 60 fF of route at code 14, ck0 arrives 41 ps later while the data
+       replica does not move, and DLL stage 1 grows by 93 ps while stage 2 does not.
+     - blocks steps (timing budget), flatters the lane
+     - phase_dist drives each phase into nine banks over a 300 um met3 trunk, and a copy of its driver
+       with the trunk's load sits on each data input of sampler_bank. Stage 1 and stage 2 each drive
+       one phase_dist-sized input and one stage input.
+     - benches/sampler_instant.sp with the byte's loads at tt, ss, ff (rows sampling_instant and
+       bank_instant, not met at ss and ff, see the sampler_bank note); benches/dist_residual.sp
+       through model/placement.py; benches/dll_curve.sp with the real next stages. The lane's
+       dummies are not added yet.
    * - R20
      - The samplers see rail-to-rail data from rx_sbd, so the offset that decides a bit is rx_sbd's,
        referred to the DQ pad. Its pairs at 3/0.15 um (n) and 4/0.35 um (p) gave about 11 mV sigma
@@ -163,6 +175,34 @@ and the part stands in signoff/pending.
      - First-inverter nfets at low Vt trip at the pair's balance level, the b1/b2 pair is at half
        strength and the output pair is removed.
      - rx_threshold bench at tt, ss, ff; sampler bench prints hysteresis_mv
+   * - R22
+     - The lane runs both dies from one supply, with an ideal ck800, aggressors timed to the tt chain
+       delay and no supply bounce. VREF tracks the transmit swing exactly, while two dies at ±5% put it
+       up to 90 mV off the swing's midpoint.
+     - degrades margin, figures optimistic
+     - The transmitting die's chain on its own supply, crossed at ±5% in a short bench, and the bounce of
+       nine drivers through a stated package in another, each giving a term for the model's budget.
+       ck800's duty-cycle error and jitter and the aggressor timing belong to the lane.
+     - crossed bench, crossed_ps 21.2, 12.0 and 28.7 ps at tt, ss and ff; bounce bench, bounce_ps 5.8,
+       3.8 and 5.8 ps and bounce_mv 113, 81 and 154 mV (schematic). The budget terms, ck800 and the
+       aggressor timing are not covered by these benches.
+   * - R23
+     - dll_pd's centring figures come from a bench that is not in the project, and the lane reads
+       nothing from the detector, so a detector with the wrong sense or a large offset passes.
+     - unchecked block
+     - benches/dll_pd_centre.sp prints the offset in time at which the decision flips, with stage 2
+       driving the detector.
+     - benches/dll_pd_centre.sp through model/placement.py at tt, ss, ff. The model's training does
+       not read it yet, and the lane does not print the detector's decisions yet.
+   * - R24
+     - Both strobe legs and VREF cross with the receiver's supply, so crossed die supplies move DQ
+       falling edges about 21 ps late against A.
+     - blocks steps at ±7/16
+     - VREF from the received strobe pair's common mode through two matched kit poly legs into
+       vref_gen's MIM filter, with a weak keeper for an undriven strobe. Open: the latest falling edge
+       moved from 24.9, 14.8 and 34.7 ps to 21.2, 12.0 and 28.7 ps at tt, ss and ff, and the early side
+       grew, because rx_sbd's rise-fall balance moves about 0.85 ps per mV of VREF against its own VDD/2.
+     - crossed and crossed_rails benches at tt, ss and ff, vref_settle bench (vref_gen design note)
    * - R26
      - rx_sbd's falling-input delay was 17.9 ps longer than its rising one at ss, while the budget
        booked the receiver as 0.4 ps of offset.
@@ -171,3 +211,21 @@ and the part stands in signoff/pending.
        10.7 ps. At tt and ff the rising edge stays 9 to 22 ps later, which is not removed.
      - rx_threshold bench at tt, ss, ff (rx_sbd part only; the skew bench from the pads is not built
        here)
+   * - R26
+     - rx_sbd's rise and fall delays differ by 17.9 ps at ss, and the instant bench starts at the
+       bank's ports, so the receivers' skew is booked as 0.4 ps of offset.
+     - steps can pass in the model while the transistors fail
+     - benches/rx_skew.sp runs from the DQ, DQS_t and DQS_c pads through pad, rx_sbd, phase_dist, DLL
+       stage 1 at the held code and the bank, with both DQ edges, and model/skew.py adds 16 mismatch
+       samples.
+     - benches/rx_skew.sp at tt, ss, ff; model/skew.py run at tt with two mismatch samples only,
+       because one sample takes about 4 to 8 minutes on one thread. The model does not take the
+       figure yet, and rx_sbd is not rebalanced in this branch.
+   * - R27
+     - At the held code twice the stage delay is within half a step of the half period, so the
+       detector's decision there cannot tell an inverted detector.
+     - the detector check is meaningless
+     - A loop bench with the strobe toggling through two rx_sbd must report early at the held code
+       minus 2 and late at plus 2.
+     - benches/dll_loop.sp in the model bench at every corner (model/placement.py loop_check);
+       tests/faults/dll_pd_swapped_inputs.patch (both decisions wrong at tt)
