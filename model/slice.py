@@ -10,8 +10,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import analysis  # noqa: E402
 import dll  # noqa: E402
 import measure  # noqa: E402
+import pda  # noqa: E402
 import prbs  # noqa: E402
 import spice_run  # noqa: E402
 from spice_run import ROOT, SimulationError  # noqa: E402
@@ -20,7 +22,6 @@ DRV_BENCH = ROOT / "benches" / "drv_impedance.sp"
 DLL_BENCH = ROOT / "benches" / "dll_curve.sp"
 LANE_BENCH = ROOT / "benches" / "lane.sp"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
-DLL_TB = ROOT / "tb" / "dll_train_tb.sv"
 RX_TB = ROOT / "tb" / "lane_rx_tb.sv"
 
 T = 1.25e-9
@@ -69,17 +70,6 @@ def block_figures(header, netlist, run_dir):
                                      ("dll_min_ps", "dll_max_ps", "dll_step_ps", "dll_nonmonotonic"),
                                      "dll_curve"))
     return figures, curve
-
-
-def train(curve, run_dir):
-    table = run_dir / "dll_curve_table.txt"
-    dll.write_table(curve, table)
-    output = spice_run.run_icarus([DLL_TB] + RTL, "dll_train_tb", run_dir, [f"+curve={table}"], "dll_train")
-    result = spice_run.require(spice_run.parse_figures(output), ("dll_code1", "dll_code2", "dll_locked"),
-                               "dll_train_tb")
-    if result["dll_locked"] != 1:
-        raise SimulationError("training did not lock on this corner's curve, no lane codes")
-    return int(result["dll_code1"]), int(result["dll_code2"])
 
 
 class Timeline:
@@ -260,6 +250,7 @@ def lane_figures(header, netlist, run_dir, codes, vdd):
     starts, bits = timeline.data_bits()
     height, width, phase = measure.eye(pad["time"], pad["v(dq_far)"], starts, bits, UI, vdd / 2, EYE_LATENCY)
     log(f"lane: eye best phase {phase * 1e12:.1f} ps after launch")
+    figures.update(pda.lane_agreement(run_dir, pad["time"], pad["v(dq_far)"], starts, bits, UI, vdd, EYE_LATENCY))
 
     supply = measure.read_wrdata(run_dir / "lane_supply.txt", ["i(vdd_dq)", "i(vdd_dqs)", "i(vdd_load)"])
     windows = timeline.energy_windows()
@@ -281,8 +272,10 @@ def main(argv):
         if not vdd > 0:
             raise SimulationError("SIGNOFF_VDD is not set")
         figures, curve = block_figures(header, netlist, run_dir)
+        if argv[1] == "model":
+            figures.update(analysis.model_figures(header, netlist, run_dir, vdd, figures, curve, log))
         if argv[1] == "lane":
-            codes = train(curve, run_dir)
+            codes = analysis.lane_training(header, netlist, run_dir, vdd, figures, curve)
             log(f"lane: dll codes {codes[0]} and {codes[1]}")
             figures.update(lane_figures(header, netlist, run_dir, codes, vdd))
     except (SimulationError, measure.MeasurementError, dll.CurveError, OSError, ValueError) as error:

@@ -1,0 +1,133 @@
+"""The model's work at one corner: pulse responses, budget, training, steps and wake-up after drift."""
+
+import re
+from pathlib import Path
+
+import budget
+import pda
+import spice_run
+import steps
+import training
+from spice_run import ROOT, SimulationError
+
+UI = 625e-12
+DRV_BENCH = ROOT / "benches" / "drv_impedance.sp"
+HELD_BENCH = ROOT / "benches" / "dll_held.sp"
+DRIFT_C = 50.0
+TEMPERATURE_RANGE = (-40.0, 105.0)
+TEMP_LINE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def driver_ohm(figures):
+    return (figures["drv_up_ohm"] + figures["drv_dn_ohm"]) / 2
+
+
+def far_pad(header, netlist, run_dir, vdd, figures):
+    """Pulse responses, worst-case eye and crossing spread of the model at this corner."""
+    pulses, printed = pda.build(header, netlist, run_dir, driver_ohm(figures), UI, vdd)
+    height, width = pulses.eye()
+    spread = pulses.crossing_spread()
+    isi = {side: spread[side] * 1e12 for side in ("early", "single", "run")}
+    printed.update(model_eye_h_v=height, model_eye_w_ui=width, model_slope_mv_ps=spread["slope"] * 1e-9,
+                   model_isi_early_ps=isi["early"], model_isi_single_ps=isi["single"],
+                   model_isi_run_ps=isi["run"])
+    return isi, printed
+
+
+def trained(curve, run_dir, terms, name="train"):
+    """Training on the curve with the detector's offset and, as its noise, the receive path's jitter."""
+    result = training.train(curve, run_dir, terms["pd_offset_ps"], terms["rj_fs"] * 1e-3, name=name)
+    code1, code2 = result["dll_code1"], result["dll_code2"]
+    held = training.held_error_ps(curve, code1, code2, terms["pd_offset_ps"])
+    half = training.half_step_ps(curve, code1)
+    return result, held, half
+
+
+def lane_training(header, netlist, run_dir, vdd, figures, curve):
+    """What the lane repeats of the model's work: training and the pulse responses."""
+    terms = budget.measured_terms(header, netlist, run_dir, vdd, only=("detector_offset", "receive_jitter"))
+    result, _, _ = trained(curve, run_dir, terms)
+    far_pad(header, netlist, run_dir, vdd, figures)
+    return result["dll_code1"], result["dll_code2"]
+
+
+def drifted_header(header, run_dir):
+    """A copy of the corner's header 50 C away, toward the middle of the range."""
+    text = Path(header).read_text()
+    found = TEMP_LINE.findall(text)
+    if len(found) != 1:
+        raise SimulationError(f"{header}: expected one .temp line, found {len(found)}")
+    corner = float(found[0])
+    drifted = corner + DRIFT_C if corner + DRIFT_C <= TEMPERATURE_RANGE[1] else corner - DRIFT_C
+    if drifted < TEMPERATURE_RANGE[0]:
+        raise SimulationError(f"no temperature 50 C from {corner:g} C inside the range")
+    path = Path(run_dir) / "header_drift.spice"
+    path.write_text(TEMP_LINE.sub(f".temp {drifted:g}", text))
+    return path, corner, drifted
+
+
+def held_delays(header, netlist, run_dir, code1, code2):
+    codes = Path(run_dir) / "held_codes.spice"
+    codes.write_text(f".param held1={code1} held2={code2}\n")
+    deck = spice_run.write_wrapper(Path(run_dir) / "dll_held.sp", "dll_held after drift", header, netlist,
+                                   HELD_BENCH, [codes])
+    output = spice_run.run_ngspice(deck, run_dir)
+    figures = spice_run.require(spice_run.parse_figures(output), ("held_stage1_ps", "held_stage2_ps"), "dll_held")
+    if not all(value > 0 for value in figures.values()):
+        raise SimulationError("dll_held: delays must be positive")
+    return figures
+
+
+def wake_drift(header, netlist, run_dir, vdd, codes, terms, log):
+    """The codes held at the corner, with the DLL and the block figures 50 C away, through the gate set."""
+    drift_dir = Path(run_dir) / "drift"
+    drift_dir.mkdir(exist_ok=True)
+    drift_header, corner, drifted = drifted_header(header, drift_dir)
+    log(f"model: wake-up at {drifted:g} C with the codes trained at {corner:g} C")
+
+    deck = spice_run.write_wrapper(drift_dir / "drv_impedance.sp", "drv_impedance after drift", drift_header,
+                                   netlist, DRV_BENCH)
+    drive = spice_run.require(spice_run.parse_figures(spice_run.run_ngspice(deck, drift_dir)),
+                              ("drv_up_ohm", "drv_dn_ohm"), "drv_impedance")
+    isi, _ = far_pad(drift_header, netlist, drift_dir, vdd, drive)
+    held = held_delays(drift_header, netlist, drift_dir, *codes)
+    error = abs(held["held_stage1_ps"] - (training.HALF_PERIOD_PS + terms["pd_offset_ps"]) / 2)
+    late, early = budget.terms(isi, terms, 0.0, error)
+    spread = budget.gate_spread(late, early, isi)
+    good, misses = steps.steps_ok(spread, budget.DUTY_FACTOR * budget.CK800_DUTY_ERROR * 1e12, drift_dir)
+    for step, names in misses.items():
+        log(f"model: after drift, {len(names)} bursts misread at {step} UI, first {names[0]}")
+    figures = {"drift_temp_c": drifted, "drift_stage1_ps": held["held_stage1_ps"],
+               "drift_held_error_ps": error, "drift_late_spread_ps": budget.total(late),
+               "drift_early_spread_ps": budget.total(early), "drift_steps_ok": good,
+               "wake_drift_ok": int(good == len(steps.cases.STEPS))}
+    return figures
+
+
+def model_figures(header, netlist, run_dir, vdd, figures, curve, log):
+    """Every figure of the model bench beyond the block benches."""
+    isi, printed = far_pad(header, netlist, run_dir, vdd, figures)
+    log("model: far-pad eye {:.3f} V, {:.3f} UI, spread early {:.2f} ps, late {:.2f}/{:.2f} ps".format(
+        printed["model_eye_h_v"], printed["model_eye_w_ui"], isi["early"], isi["single"], isi["run"]))
+
+    terms = budget.measured_terms(header, netlist, run_dir, vdd)
+    printed.update(terms)
+    result, held, half = trained(curve, run_dir, terms)
+    printed.update(train_clocks=result["train_clocks"], train_code1=result["dll_code1"],
+                   train_code2=result["dll_code2"], train_held_error_ps=held, train_half_step_ps=half)
+
+    late, early = budget.terms(isi, terms, half, held)
+    printed.update(budget.table(late, early))
+    spread = budget.gate_spread(late, early, isi)
+    duty = budget.DUTY_FACTOR * budget.CK800_DUTY_ERROR * 1e12
+    log("model: gate spread early {early:.2f} ps, single {single:.2f} ps, run {run:.2f} ps".format(**spread))
+    good, misses = steps.steps_ok(spread, duty, run_dir, log)
+    for step, names in misses.items():
+        log(f"model: {len(names)} bursts misread at {step} UI, first {names[0]}")
+    printed.update(steps_ok=good, margin_ui=budget.margin_ui(late, early))
+    log("model: margin at 1e-12 with random jitter {:.0f} fs rms (7 sigma a side) and the detector "
+        "noise of training at the same rms".format(terms["rj_fs"]))
+
+    printed.update(wake_drift(header, netlist, run_dir, vdd, (result["dll_code1"], result["dll_code2"]),
+                              terms, log))
+    return printed

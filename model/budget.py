@@ -1,0 +1,151 @@
+"""Timing budget at the A sampler: every term from a figure measured at the corner."""
+
+import importlib
+import math
+
+from conditions import CK800_DUTY_ERROR
+
+UI_PS = 625.0
+# sample A sits this far from the mean crossing at a step of 7/16 UI
+STEP_ROOM_PS = UI_PS / 16
+# one side of 14 sigma peak to peak, for 1e-12
+RANDOM_SIGMA = 7.0
+# receive mismatch from 16 samples, taken at 3 sigma
+MISMATCH_SIGMA = 3.0
+DUTY_FACTOR = 1.5
+A_PHASES = (90, 270)
+PHASES = (0, 90, 180, 270)
+EDGES = ("rise", "fall")
+
+# terms measured by other benches: module, function, figures it must return
+SOURCES = {
+    "receive_jitter": ("receiver", "receive_jitter", ("rj_fs",)),
+    "receive_skew": ("skew", "receive_skew",
+                     tuple(f"skew_{p}_{e}_{kind}" for p in PHASES for e in EDGES for kind in ("ps", "sigma_ps"))),
+    "detector_offset": ("placement", "detector_offset", ("pd_offset_ps",)),
+    "distribution_residual": ("placement", "distribution_residual", ("dist_residual_ps",)),
+    "crossed_supply": ("supplies", "crossed_supply", ("crossed_ps",)),
+    "supply_bounce": ("supplies", "supply_bounce", ("bounce_mv", "bounce_ps")),
+}
+
+LATE_TERMS = ("isi_xtalk", "rx_skew", "rx_mismatch", "dll_residual", "detector", "distribution", "crossed",
+              "duty", "bounce", "random")
+
+
+class BudgetError(ValueError):
+    pass
+
+
+def finite(figures, names, source):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BudgetError(f"{source}: no value for {', '.join(missing)}")
+    bad = [name for name in names if not isinstance(figures[name], (int, float)) or not math.isfinite(figures[name])]
+    if bad:
+        raise BudgetError(f"{source}: non-finite value for {', '.join(bad)}")
+    return {name: float(figures[name]) for name in names}
+
+
+def measured_terms(header, netlist, run_dir, vdd, only=None):
+    """Figures of the other benches at this corner. A missing function or figure is an error."""
+    figures = {}
+    for name, (module_name, function_name, names) in SOURCES.items():
+        if only is not None and name not in only:
+            continue
+        try:
+            module = importlib.import_module(module_name)
+        except ImportError as error:
+            raise BudgetError(f"{name}: model/{module_name}.py cannot be imported ({error})") from None
+        function = getattr(module, function_name, None)
+        if function is None:
+            raise BudgetError(f"{name}: model/{module_name}.py has no {function_name}")
+        if function_name == "receive_skew":
+            result = function(header, netlist, run_dir, vdd, samples=16)
+        else:
+            result = function(header, netlist, run_dir, vdd)
+        if not isinstance(result, dict):
+            raise BudgetError(f"{name}: {function_name} returned no figures")
+        figures.update(finite(result, names, function_name))
+    return figures
+
+
+def receive_skew(figures):
+    """Worst systematic skew of the A samplers, late and early side, and 3 sigma of its mismatch.
+
+    A positive skew means the sampler samples the pad late, so the data looks early.
+    """
+    late, early, spread = -math.inf, -math.inf, 0.0
+    for phase in A_PHASES:
+        for edge in EDGES:
+            skew = figures[f"skew_{phase}_{edge}_ps"]
+            sigma = figures[f"skew_{phase}_{edge}_sigma_ps"]
+            if sigma < 0:
+                raise BudgetError(f"skew_{phase}_{edge}_sigma_ps is negative")
+            late = max(late, -skew)
+            early = max(early, skew)
+            spread = max(spread, MISMATCH_SIGMA * sigma)
+    return late, early, spread
+
+
+def terms(isi, figures, dll_half_step, dll_held_error, duty_error=CK800_DUTY_ERROR):
+    """Every term of both sides in ps.
+
+    isi holds the far-pad spread of the model (early, single, run in ps).
+    figures holds the other benches' figures. Returns (late, early), each a
+    dict of terms, where the late side carries the spread after a run.
+    """
+    for side in ("early", "single", "run"):
+        if side not in isi or not math.isfinite(isi[side]):
+            raise BudgetError(f"far-pad spread has no '{side}' value")
+    needed = sum((names for _, _, names in SOURCES.values()), ())
+    finite(figures, needed, "budget")
+    for value in (dll_half_step, dll_held_error, duty_error):
+        if not math.isfinite(value) or value < 0:
+            raise BudgetError("DLL residual and duty-cycle error must be finite and non-negative")
+    if figures["rj_fs"] < 0:
+        raise BudgetError("rj_fs is negative")
+
+    skew_late, skew_early, mismatch = receive_skew(figures)
+    common = {
+        "rx_mismatch": mismatch,
+        "dll_residual": max(dll_half_step, dll_held_error),
+        "detector": abs(figures["pd_offset_ps"]) / 2,
+        "distribution": abs(figures["dist_residual_ps"]),
+        "crossed": abs(figures["crossed_ps"]),
+        "duty": DUTY_FACTOR * duty_error * 1e12,
+        "bounce": abs(figures["bounce_ps"]),
+        "random": RANDOM_SIGMA * figures["rj_fs"] * 1e-3,
+    }
+    late = {"isi_xtalk": isi["run"], "rx_skew": skew_late, **common}
+    early = {"isi_xtalk": isi["early"], "rx_skew": skew_early, **common}
+    return late, early
+
+
+def total(side):
+    return sum(side[name] for name in LATE_TERMS)
+
+
+def gate_spread(late, early, isi):
+    """Spread of the gate set: early, late after a single bit, late after a run, without the duty term.
+
+    The duty term is carried on odd bits only, by the gate set itself.
+    """
+    run = total(late) - late["duty"]
+    single = run - isi["run"] + isi["single"]
+    return {"early": max(total(early) - early["duty"], 0.0), "single": max(single, 0.0), "run": max(run, single, 0.0)}
+
+
+def margin_ui(late, early):
+    """Distance of sample A from the nearest edge at a step of 7/16 UI, at the spread's extremes."""
+    return (STEP_ROOM_PS - max(total(late), total(early))) / UI_PS
+
+
+def table(late, early):
+    """Printed figures of the budget, in ps."""
+    rows = {}
+    for name in LATE_TERMS:
+        rows[f"late_{name}_ps"] = late[name]
+        rows[f"early_{name}_ps"] = early[name]
+    rows["late_spread_ps"] = total(late)
+    rows["early_spread_ps"] = total(early)
+    return rows

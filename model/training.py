@@ -1,0 +1,89 @@
+"""Training of the real RTL on the corner's DLL curve, with the detector's offset and seeded noise."""
+
+import math
+from pathlib import Path
+
+import dll
+import spice_run
+from spice_run import ROOT, SimulationError
+
+RTL = ROOT / "rtl"
+SEQUENCER_TB = ROOT / "tb" / "train_tb.sv"
+LOCK_TB = ROOT / "tb" / "dll_train_tb.sv"
+SEED = 11
+HALF_PERIOD_PS = 625.0
+
+
+class TrainingError(ValueError):
+    pass
+
+
+def parse(text):
+    """train_clocks, train_locked, dll_code1 and dll_code2 from either training testbench."""
+    figures = spice_run.parse_figures(text)
+    if "train_clocks" not in figures and "dll_clocks" in figures:
+        figures["train_clocks"] = figures["dll_clocks"]
+    if "train_locked" not in figures and "dll_locked" in figures:
+        figures["train_locked"] = figures["dll_locked"]
+    names = ("train_clocks", "train_locked", "dll_code1", "dll_code2")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise TrainingError("training printed no " + ", ".join(missing))
+    result = {name: figures[name] for name in names}
+    if "train_status" in figures:
+        result["train_status"] = figures["train_status"]
+    for name, value in result.items():
+        if not math.isfinite(value) or value != int(value) or value < 0:
+            raise TrainingError(f"training printed {name} = {value}, not a count")
+    if result["train_locked"] not in (0, 1):
+        raise TrainingError("train_locked must be 0 or 1")
+    for name in ("dll_code1", "dll_code2"):
+        if result[name] > dll.CODES - 1:
+            raise TrainingError(f"{name} = {result[name]:g} is not a 5-bit code")
+    return {name: int(value) for name, value in result.items()}
+
+
+def testbench():
+    """The sequencer's testbench once it is in the tree, the lock loop's until then."""
+    sequencer = [SEQUENCER_TB] + sorted(RTL.glob("*.sv"))
+    if SEQUENCER_TB.is_file() and (RTL / "training.sv").is_file():
+        return sequencer, "train_tb"
+    return [LOCK_TB] + sorted(RTL.glob("*.sv")), "dll_train_tb"
+
+
+def train(curve, run_dir, pd_offset_ps, pd_sigma_ps, seed=SEED, name="train"):
+    """Train from reset on the curve; returns the parsed figures."""
+    for value in (pd_offset_ps, pd_sigma_ps):
+        if not math.isfinite(value):
+            raise TrainingError("detector offset and noise must be finite")
+    if pd_sigma_ps < 0:
+        raise TrainingError("detector noise must not be negative")
+    table = Path(run_dir) / f"{name}_curve.txt"
+    dll.write_table(curve, table)
+    sources, top = testbench()
+    plusargs = [f"+curve={table}", f"+pd_offset_ps={pd_offset_ps:.3f}", f"+pd_sigma_ps={pd_sigma_ps:.3f}",
+                f"+seed={seed}"]
+    if top == "train_tb":
+        plusargs.append("+stuck=none")
+    result = parse(spice_run.run_icarus(sources, top, run_dir, plusargs, name))
+    if result["train_locked"] != 1:
+        raise SimulationError(f"training did not lock on this corner's curve (see {name}.log)")
+    return result
+
+
+def held_error_ps(curve, code1, code2, pd_offset_ps):
+    """Distance of stage 1 at the held codes from where a continuous loop would put it.
+
+    A detector that reports early up to pd_offset_ps late centres both stages on
+    (T/2 + offset) / 2, so only the quantisation and the noise are left here.
+    """
+    delays = dll.stage_delays(curve)
+    return abs(delays[code1, 0] - (HALF_PERIOD_PS + pd_offset_ps) / 2)
+
+
+def half_step_ps(curve, code):
+    """Half the larger step of stage 1 next to the held code."""
+    delays = dll.stage_delays(curve)[:, 0]
+    steps = [delays[code] - delays[code - 1] if code > 0 else 0.0,
+             delays[code + 1] - delays[code] if code < dll.CODES - 1 else 0.0]
+    return max(steps) / 2
