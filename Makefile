@@ -4,7 +4,7 @@ BUILD := build
 
 export TMPDIR ?= /tmp
 
-.PHONY: all lane model check test rtl pending clean
+.PHONY: all lane model sweep check test rtl pending clean
 
 all: rtl
 
@@ -14,6 +14,10 @@ lane:
 
 model:
 	signoff sim signoff/dq_slice.toml model --corner tt
+
+# 10^4 random first bursts per step and corner, not part of check; writes doc/sweep.md
+sweep:
+	$(PYTHON) model/sweep.py
 
 rtl: $(BUILD)/rtl/slice.vvp
 

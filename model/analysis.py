@@ -121,6 +121,8 @@ def model_figures(header, netlist, run_dir, vdd, figures, curve, log):
     spread = budget.gate_spread(late, early, isi)
     duty = budget.DUTY_FACTOR * budget.CK800_DUTY_ERROR * 1e12
     log("model: gate spread early {early:.2f} ps, single {single:.2f} ps, run {run:.2f} ps".format(**spread))
+    printed.update(gate_early_ps=spread["early"], gate_single_ps=spread["single"], gate_run_ps=spread["run"],
+                   gate_duty_ps=duty)
     good, misses = steps.steps_ok(spread, duty, run_dir, log)
     for step, names in misses.items():
         log(f"model: {len(names)} bursts misread at {step} UI, first {names[0]}")

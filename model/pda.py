@@ -37,6 +37,8 @@ EDGE_HIGH_AT = 2.4e-9
 LAUNCH = 1e-9
 # settled part of a step response, reused after a transition
 STEP_WIDTH = 20e-9
+# shunt on every port so that a line left open at both ends still has a DC solution
+GUARD_SIEMENS = 1e-9
 
 PAD_FIGURES = ("pad", "tx", "rx")
 
@@ -153,7 +155,7 @@ class Link:
             raise ModelError(f"no source at port {driven}")
         system = self.y.copy()
         for index, port in enumerate(PORTS):
-            system[:, index, index] += self.loads[port]
+            system[:, index, index] += self.loads[port] + GUARD_SIEMENS
             if port in self.sources:
                 system[:, index, index] += 1.0 / self.sources[port]
         current = np.zeros((self.f.size, len(PORTS)), dtype=complex)

@@ -1,0 +1,142 @@
+import math
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import budget  # noqa: E402
+
+ISI = {"early": 2.0, "single": 3.0, "run": 5.0}
+
+
+def figures(**changes):
+    values = {"rj_fs": 500.0, "pd_offset_ps": -2.0, "dist_residual_ps": -3.0, "crossed_ps": 4.0,
+              "bounce_mv": 30.0, "bounce_ps": 1.5}
+    for phase in budget.PHASES:
+        for edge in budget.EDGES:
+            values[f"skew_{phase}_{edge}_ps"] = 0.0
+            values[f"skew_{phase}_{edge}_sigma_ps"] = 0.5
+    values.update(changes)
+    return values
+
+
+def test_late_side_adds_every_term():
+    late, early = budget.terms(ISI, figures(skew_90_fall_ps=-6.0, skew_270_rise_ps=2.0), 4.0, 1.0, 5e-12)
+    assert late == pytest.approx({"isi_xtalk": 5.0, "rx_skew": 6.0, "rx_mismatch": 1.5, "dll_residual": 4.0,
+                                  "detector": 1.0, "distribution": 3.0, "crossed": 4.0, "duty": 7.5,
+                                  "bounce": 1.5, "random": 3.5})
+    assert budget.total(late) == pytest.approx(37.0)
+    assert early["isi_xtalk"] == 2.0 and early["rx_skew"] == 2.0
+    assert budget.total(early) == pytest.approx(30.0)
+
+
+def test_dll_residual_takes_the_larger_of_step_and_held_error():
+    assert budget.terms(ISI, figures(), 4.0, 6.5)[0]["dll_residual"] == 6.5
+    assert budget.terms(ISI, figures(), 6.5, 4.0)[0]["dll_residual"] == 6.5
+
+
+@pytest.mark.parametrize("first, second", [(-6.0, -1.0), (-1.0, -6.0)])
+def test_worst_skew_in_either_order(first, second):
+    late, _ = budget.terms(ISI, figures(skew_90_rise_ps=first, skew_270_fall_ps=second), 0.0, 0.0)
+    assert late["rx_skew"] == 6.0
+
+
+def test_skew_of_b_samplers_is_not_counted():
+    late, early = budget.terms(ISI, figures(skew_0_rise_ps=-20.0, skew_180_fall_ps=20.0,
+                                            skew_0_rise_sigma_ps=9.0), 0.0, 0.0)
+    assert late["rx_skew"] == 0.0 and early["rx_skew"] == 0.0 and late["rx_mismatch"] == 1.5
+
+
+def test_random_jitter_is_seven_sigma_a_side():
+    late, _ = budget.terms(ISI, figures(rj_fs=1000.0), 0.0, 0.0)
+    assert late["random"] == pytest.approx(7.0)
+
+
+def test_gate_spread_leaves_the_duty_term_to_odd_bits():
+    late, early = budget.terms(ISI, figures(), 4.0, 1.0, 5e-12)
+    spread = budget.gate_spread(late, early, ISI)
+    assert spread["run"] == pytest.approx(budget.total(late) - 7.5)
+    assert spread["run"] - spread["single"] == pytest.approx(2.0)
+    assert spread["early"] == pytest.approx(budget.total(early) - 7.5)
+
+
+def test_margin_against_the_sixteenth():
+    late, early = budget.terms(ISI, figures(), 4.0, 1.0, 5e-12)
+    assert budget.total(late) == pytest.approx(31.0)
+    assert budget.margin_ui(late, early) == pytest.approx((625 / 16 - 31.0) / 625)
+    wide = dict(early, isi_xtalk=40.0)
+    assert budget.margin_ui(late, wide) == pytest.approx((625 / 16 - budget.total(wide)) / 625)
+
+
+def test_table_prints_both_sides():
+    late, early = budget.terms(ISI, figures(), 4.0, 1.0, 5e-12)
+    rows = budget.table(late, early)
+    assert rows["late_spread_ps"] == pytest.approx(31.0)
+    assert rows["late_duty_ps"] == 7.5 and rows["early_isi_xtalk_ps"] == 2.0
+    assert len(rows) == 2 * len(budget.LATE_TERMS) + 2
+
+
+@pytest.mark.parametrize("name", ["rj_fs", "pd_offset_ps", "skew_270_fall_sigma_ps", "bounce_ps", "crossed_ps"])
+def test_missing_or_nan_term_fails(name):
+    values = figures()
+    del values[name]
+    with pytest.raises(budget.BudgetError):
+        budget.terms(ISI, values, 0.0, 0.0)
+    with pytest.raises(budget.BudgetError):
+        budget.terms(ISI, figures(**{name: math.nan}), 0.0, 0.0)
+
+
+def test_bad_spread_or_residual_fails():
+    with pytest.raises(budget.BudgetError):
+        budget.terms({"early": 1.0, "run": 2.0}, figures(), 0.0, 0.0)
+    with pytest.raises(budget.BudgetError):
+        budget.terms(ISI, figures(), -1.0, 0.0)
+    with pytest.raises(budget.BudgetError):
+        budget.terms(ISI, figures(rj_fs=-5.0), 0.0, 0.0)
+
+
+def install(monkeypatch, name, **functions):
+    module = types.ModuleType(name)
+    for key, value in functions.items():
+        setattr(module, key, value)
+    monkeypatch.setitem(sys.modules, name, module)
+
+
+def test_measured_terms_call_the_benches(monkeypatch):
+    install(monkeypatch, "receiver", receive_jitter=lambda *args: {"rj_fs": 300.0, "other": 1.0})
+    result = budget.measured_terms("h", "n", "d", 1.8, only=("receive_jitter",))
+    assert result == {"rj_fs": 300.0}
+
+
+def test_missing_module_function_or_figure_fails(monkeypatch):
+    monkeypatch.setitem(sys.modules, "supplies", None)
+    with pytest.raises(budget.BudgetError, match="supplies"):
+        budget.measured_terms("h", "n", "d", 1.8, only=("crossed_supply",))
+
+    install(monkeypatch, "supplies", supply_bounce=lambda *args: {"bounce_mv": 1.0, "bounce_ps": 0.1})
+    with pytest.raises(budget.BudgetError, match="crossed_supply"):
+        budget.measured_terms("h", "n", "d", 1.8, only=("crossed_supply",))
+
+    install(monkeypatch, "supplies", supply_bounce=lambda *args: {"bounce_mv": 1.0})
+    with pytest.raises(budget.BudgetError, match="bounce_ps"):
+        budget.measured_terms("h", "n", "d", 1.8, only=("supply_bounce",))
+
+    install(monkeypatch, "supplies", supply_bounce=lambda *args: None)
+    with pytest.raises(budget.BudgetError):
+        budget.measured_terms("h", "n", "d", 1.8, only=("supply_bounce",))
+
+
+def test_skew_is_asked_for_sixteen_samples(monkeypatch):
+    asked = {}
+
+    def receive_skew(header, netlist, run_dir, vdd, samples):
+        asked["samples"] = samples
+        return figures()
+
+    install(monkeypatch, "skew", receive_skew=receive_skew)
+    budget.measured_terms("h", "n", "d", 1.8, only=("receive_skew",))
+    assert asked["samples"] == 16

@@ -1,0 +1,84 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import training  # noqa: E402
+
+
+def linear_curve(base=250.0, step=5.0):
+    """Each stage base + step * code, equal rise and fall: 2D reaches 625 ps between codes 12 and 13."""
+    delay = base + step * np.arange(32)
+    return np.column_stack([delay, delay, delay, delay])
+
+
+LOCK_OUTPUT = "dll_code1 = 14\ndll_code2 = 13\ndll_locked = 1\ndll_clocks = 144\n"
+SEQUENCER_OUTPUT = ("train_clocks = 212\ntrain_locked = 1\ntrain_status = 0\n"
+                    "dll_code1 = 7\ndll_code2 = 7\n")
+
+
+def test_parse_lock_loop_output():
+    assert training.parse(LOCK_OUTPUT) == {"train_clocks": 144, "train_locked": 1, "dll_code1": 14,
+                                           "dll_code2": 13}
+
+
+def test_parse_sequencer_output():
+    assert training.parse(SEQUENCER_OUTPUT) == {"train_clocks": 212, "train_locked": 1, "train_status": 0,
+                                                "dll_code1": 7, "dll_code2": 7}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "dll_code1 = 14\ndll_code2 = 13\ndll_locked = 1\n",
+    LOCK_OUTPUT.replace("dll_clocks = 144", "dll_clocks = 14.5"),
+    LOCK_OUTPUT.replace("dll_code1 = 14", "dll_code1 = 32"),
+    LOCK_OUTPUT.replace("dll_locked = 1", "dll_locked = 2"),
+    LOCK_OUTPUT.replace("dll_clocks = 144", "dll_clocks = nan"),
+    LOCK_OUTPUT.replace("dll_clocks = 144", "dll_clocks = -3"),
+])
+def test_parse_rejects_missing_or_garbled_output(text):
+    with pytest.raises(training.TrainingError):
+        training.parse(text)
+
+
+def test_held_error_and_half_step():
+    curve = linear_curve()
+    # stage 1 at code 13 is 315 ps, the loop centres on (625 - 2) / 2
+    assert training.held_error_ps(curve, 13, 13, -2.0) == pytest.approx(3.5)
+    assert training.held_error_ps(curve, 12, 13, +4.0) == pytest.approx(4.5)
+    assert training.half_step_ps(curve, 13) == pytest.approx(2.5)
+    curve[14, :2] += 3.0
+    assert training.half_step_ps(curve, 13) == pytest.approx(4.0)
+    assert training.half_step_ps(curve, 14) == pytest.approx(4.0)
+    assert training.half_step_ps(curve, 31) == pytest.approx(2.5)
+
+
+def test_rtl_locks_where_the_curve_crosses(tmp_path):
+    result = training.train(linear_curve(), tmp_path, 0.0, 0.0)
+    assert {result["dll_code1"], result["dll_code2"]} <= {12, 13}
+    assert 0 < result["train_clocks"] <= 2000
+
+
+def test_detector_offset_moves_the_lock_the_right_way(tmp_path):
+    # early is reported up to 30 ps late, so the loop settles 30 ps longer: three codes up
+    late = training.train(linear_curve(), tmp_path, 30.0, 0.0, name="late")
+    early = training.train(linear_curve(), tmp_path, -30.0, 0.0, name="early")
+    assert late["dll_code1"] in (15, 16)
+    assert early["dll_code1"] in (9, 10)
+
+
+def test_noise_is_seeded(tmp_path):
+    first = training.train(linear_curve(), tmp_path, 0.0, 4.0, seed=3, name="first")
+    again = training.train(linear_curve(), tmp_path, 0.0, 4.0, seed=3, name="again")
+    assert first == again
+
+
+def test_bad_detector_figures_fail(tmp_path):
+    with pytest.raises(training.TrainingError):
+        training.train(linear_curve(), tmp_path, float("nan"), 0.0)
+    with pytest.raises(training.TrainingError):
+        training.train(linear_curve(), tmp_path, 0.0, -1.0)
