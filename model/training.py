@@ -8,8 +8,7 @@ import spice_run
 from spice_run import ROOT, SimulationError
 
 RTL = ROOT / "rtl"
-SEQUENCER_TB = ROOT / "tb" / "train_tb.sv"
-LOCK_TB = ROOT / "tb" / "dll_train_tb.sv"
+TESTBENCH = ROOT / "tb" / "train_tb.sv"
 SEED = 11
 HALF_PERIOD_PS = 625.0
 
@@ -19,19 +18,13 @@ class TrainingError(ValueError):
 
 
 def parse(text):
-    """train_clocks, train_locked, dll_code1 and dll_code2 from either training testbench."""
+    """Figures of the training testbench."""
     figures = spice_run.parse_figures(text)
-    if "train_clocks" not in figures and "dll_clocks" in figures:
-        figures["train_clocks"] = figures["dll_clocks"]
-    if "train_locked" not in figures and "dll_locked" in figures:
-        figures["train_locked"] = figures["dll_locked"]
-    names = ("train_clocks", "train_locked", "dll_code1", "dll_code2")
+    names = ("train_clocks", "train_locked", "train_status", "dll_code1", "dll_code2")
     missing = [name for name in names if name not in figures]
     if missing:
         raise TrainingError("training printed no " + ", ".join(missing))
     result = {name: figures[name] for name in names}
-    if "train_status" in figures:
-        result["train_status"] = figures["train_status"]
     for name, value in result.items():
         if not math.isfinite(value) or value != int(value) or value < 0:
             raise TrainingError(f"training printed {name} = {value}, not a count")
@@ -43,14 +36,6 @@ def parse(text):
     return {name: int(value) for name, value in result.items()}
 
 
-def testbench():
-    """The sequencer's testbench once it is in the tree, the lock loop's until then."""
-    sequencer = [SEQUENCER_TB] + sorted(RTL.glob("*.sv"))
-    if SEQUENCER_TB.is_file() and (RTL / "training.sv").is_file():
-        return sequencer, "train_tb"
-    return [LOCK_TB] + sorted(RTL.glob("*.sv")), "dll_train_tb"
-
-
 def train(curve, run_dir, pd_offset_ps, pd_sigma_ps, seed=SEED, name="train"):
     """Train from reset on the curve; returns the parsed figures."""
     for value in (pd_offset_ps, pd_sigma_ps):
@@ -60,14 +45,13 @@ def train(curve, run_dir, pd_offset_ps, pd_sigma_ps, seed=SEED, name="train"):
         raise TrainingError("detector noise must not be negative")
     table = Path(run_dir) / f"{name}_curve.txt"
     dll.write_table(curve, table)
-    sources, top = testbench()
     plusargs = [f"+curve={table}", f"+pd_offset_ps={pd_offset_ps:.3f}", f"+pd_sigma_ps={pd_sigma_ps:.3f}",
-                f"+seed={seed}"]
-    if top == "train_tb":
-        plusargs.append("+stuck=none")
-    result = parse(spice_run.run_icarus(sources, top, run_dir, plusargs, name))
+                f"+seed={seed}", "+stuck=none"]
+    output = spice_run.run_icarus([TESTBENCH] + sorted(RTL.glob("*.sv")), "train_tb", run_dir, plusargs, name)
+    result = parse(output)
     if result["train_locked"] != 1:
-        raise SimulationError(f"training did not lock on this corner's curve (see {name}.log)")
+        raise SimulationError(f"training did not lock on this corner's curve, status "
+                              f"{result['train_status']} (see {name}.log)")
     return result
 
 

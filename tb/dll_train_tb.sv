@@ -9,11 +9,6 @@ module dll_train_tb;
   real stage1_ps [32];
   real stage2_ps [32];
 
-  // detector offset and noise; early while d_t rises up to pd_offset_ps after ck
-  real pd_offset_ps = 0.0;
-  real pd_sigma_ps  = 0.0;
-  int  seed         = 1;
-
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        pd_early = 1'b0;
@@ -32,11 +27,8 @@ module dll_train_tb;
   );
 
   // detector, once per clk and away from the sampling edge
-  always @(negedge clk) begin
-    real noise_ps;
-    noise_ps = $dist_normal(seed, 0, 1000) / 1000.0 * pd_sigma_ps;
-    pd_early <= (stage1_ps[code1] + stage2_ps[code2] + noise_ps) < HALF_PERIOD + pd_offset_ps;
-  end
+  always @(negedge clk)
+    pd_early <= (stage1_ps[code1] + stage2_ps[code2]) < HALF_PERIOD;
 
   function automatic string strip_comment(input string text);
     for (int i = 0; i < text.len(); i++)
@@ -101,11 +93,6 @@ module dll_train_tb;
     if (!$value$plusargs("curve=%s", curve_path))
       $fatal(1, "no curve file given (+curve=PATH)");
     read_curve(curve_path);
-    void'($value$plusargs("pd_offset_ps=%f", pd_offset_ps));
-    void'($value$plusargs("pd_sigma_ps=%f", pd_sigma_ps));
-    void'($value$plusargs("seed=%d", seed));
-    if (pd_sigma_ps < 0.0)
-      $fatal(1, "pd_sigma_ps must not be negative");
 
     #(CLK_HALF);
     rst_n = 1'b0;

@@ -16,29 +16,23 @@ def linear_curve(base=250.0, step=5.0):
     return np.column_stack([delay, delay, delay, delay])
 
 
-LOCK_OUTPUT = "dll_code1 = 14\ndll_code2 = 13\ndll_locked = 1\ndll_clocks = 144\n"
-SEQUENCER_OUTPUT = ("train_clocks = 212\ntrain_locked = 1\ntrain_status = 0\n"
-                    "dll_code1 = 7\ndll_code2 = 7\n")
+OUTPUT = ("training ended: locked\ntrain_clocks = 212\ntrain_locked = 1\ntrain_status = 1\n"
+          "dll_code1 = 7\ndll_code2 = 6\n")
 
 
-def test_parse_lock_loop_output():
-    assert training.parse(LOCK_OUTPUT) == {"train_clocks": 144, "train_locked": 1, "dll_code1": 14,
-                                           "dll_code2": 13}
-
-
-def test_parse_sequencer_output():
-    assert training.parse(SEQUENCER_OUTPUT) == {"train_clocks": 212, "train_locked": 1, "train_status": 0,
-                                                "dll_code1": 7, "dll_code2": 7}
+def test_parse_output():
+    assert training.parse(OUTPUT) == {"train_clocks": 212, "train_locked": 1, "train_status": 1,
+                                      "dll_code1": 7, "dll_code2": 6}
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "dll_code1 = 14\ndll_code2 = 13\ndll_locked = 1\n",
-    LOCK_OUTPUT.replace("dll_clocks = 144", "dll_clocks = 14.5"),
-    LOCK_OUTPUT.replace("dll_code1 = 14", "dll_code1 = 32"),
-    LOCK_OUTPUT.replace("dll_locked = 1", "dll_locked = 2"),
-    LOCK_OUTPUT.replace("dll_clocks = 144", "dll_clocks = nan"),
-    LOCK_OUTPUT.replace("dll_clocks = 144", "dll_clocks = -3"),
+    OUTPUT.replace("train_clocks = 212\n", ""),
+    OUTPUT.replace("train_clocks = 212", "train_clocks = 21.5"),
+    OUTPUT.replace("dll_code1 = 7", "dll_code1 = 32"),
+    OUTPUT.replace("train_locked = 1", "train_locked = 2"),
+    OUTPUT.replace("train_clocks = 212", "train_clocks = nan"),
+    OUTPUT.replace("train_clocks = 212", "train_clocks = -3"),
 ])
 def test_parse_rejects_missing_or_garbled_output(text):
     with pytest.raises(training.TrainingError):
@@ -82,3 +76,9 @@ def test_bad_detector_figures_fail(tmp_path):
         training.train(linear_curve(), tmp_path, float("nan"), 0.0)
     with pytest.raises(training.TrainingError):
         training.train(linear_curve(), tmp_path, 0.0, -1.0)
+
+
+def test_failed_calibration_fails(tmp_path):
+    # twice the shortest code is already past the half period
+    with pytest.raises(training.SimulationError, match="did not lock"):
+        training.train(linear_curve(base=330.0), tmp_path, 0.0, 0.0)
