@@ -1,0 +1,97 @@
+# model
+
+## Design
+
+The model is a peak-distortion analysis of the DQ channel with a timing budget at the A sampler, and it drives the real RTL for training, the fifteen steps and wake-up after drift. It runs inside the model bench (model/slice.py model) at every corner, after the driver impedance and DLL curve benches, and takes every parameter from block benches run at that corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. All of its figures are from the model, built on schematic block benches.
+
+| File | Contents |
+|---|---|
+| model/pda.py | channel sweep, pad loads, driver edge, the terminated link, pulse responses, worst-case eye, crossing spread, the lane's eye through the model |
+| model/budget.py | timing terms of both sides, the gate set's spread, the margin |
+| model/training.py | the training testbench on the corner's DLL curve, held phase error |
+| model/steps.py | the gate set of first bursts at the corner's spread, read by lane_rx_tb |
+| model/analysis.py | the model bench's sequence, and wake-up after a 50 °C drift |
+| model/sweep.py | `make sweep`, random first bursts at every step and corner |
+
+## Far pad
+
+The channel is swept in ngspice from 25 MHz to 50 GHz in 25 MHz steps, one copy of interposer_4mm a driven port, and turned into a six-port S-matrix at 50 Ω with scikit-rf, then extrapolated to DC. Each port k carries a load admittance Y_k(f), and a driven port a source of emf E behind R_k, so the port voltages solve
+
+(Y_channel(f) + diag(Y_k(f) + 1/R_k)) V(f) = E / R_k at the driven port.
+
+| Port | Load | Source |
+|---|---|---|
+| a2 (DQ, near) | pad with a disabled tx_predrv and tx_drv | vdd behind R_drv = (drv_up_ohm + drv_dn_ohm) / 2, linear edge t_e |
+| b2 (DQ, far) | pad with a disabled driver and rx_sbd against vref_gen | |
+| a1, a3 (aggressors, near) | pad | vdd behind 48 Ω, 80 ps edges |
+| b1, b3 (aggressors, far) | pad | |
+
+The pad loads come from benches/pad_load.sp, an ac run of the three pad stacks at the corner, each biased at 30% and 70% of vdd and averaged. A shunt of 1 nS is added to every port so that a line with both ends open keeps a DC solution.
+
+The edge t_e (0 to 100%) is fitted so that the model gives, at the near pad of benches/drv_edge.sp, the mean of the rising and falling 20-80% times that the bench measures. That bench drives tx_predrv and tx_drv into the pad and the channel with its far end matched by 49 Ω, so the near pad sees no reflection.
+
+Pulse responses at b2 come from the inverse FFT of H(f)·W(f)·P(f), where P is the spectrum of a trapezoid one UI wide between its 50% points and W is flat to 25 GHz with a raised cosine to 50 GHz. p(t) is the victim's response, and x1(t), x3(t) are the responses to a one-UI pulse on each aggressor, whose 50% point at the near end coincides with the victim's.
+
+At an instant τ, with every other victim bit and every aggressor bit chosen for the worst case,
+
+one(τ) = p(τ) + Σ_{n≠0} min(0, p(τ + nUI)) + Σ_a Σ_n min(0, x_a(τ + nUI))
+
+zero(τ) = Σ_{n≠0} max(0, p(τ + nUI)) + Σ_a Σ_n max(0, x_a(τ + nUI))
+
+model_eye_h_v is the largest one(τ) − zero(τ), and model_eye_w_ui is the longest run of τ in which one(τ) > vdd/2 > zero(τ), found on a 0.5 ps grid, as model/measure.py eye does on waveforms.
+
+## Crossing spread
+
+A rising edge between bit −1 (a zero) and bit 0 crosses vdd/2 at t_c on the isolated step s(t), with slope m = s'(t_c). The other bits move the voltage at t_c by ΔV = Σ_{k≤−2} b_k p(t_c − kUI) + Σ_{k≥1} (b_k − 1) p(t_c − kUI), plus the aggressors' terms, and the crossing by −ΔV/m. The reference is the 1010 pattern of the strobe with quiet aggressors, because sample A is centred on the strobe crossing. The model bench prints three displacements against it:
+
+| Figure | Bits chosen |
+|---|---|
+| model_isi_early_ps | every bit and aggressor bit raising ΔV |
+| model_isi_single_ps | bit −2 a one (bit −1 a single zero), the rest lowering ΔV |
+| model_isi_run_ps | bit −2 a zero (a run before the edge), the rest lowering ΔV |
+
+Falling edges give the same figures because the link is linear. The strobe's own crosstalk from DQS_c is not in the reference.
+
+## Timing budget
+
+The budget is taken at the A sampler at a step of ±7/16 UI, where A sits 39.06 ps from the mean crossing. The late side is the spread by which an edge can arrive after its mean crossing, and the early side before it. Every term is measured at the corner.
+
+| Term | Late side | Early side | Source |
+|---|---|---|---|
+| isi_xtalk | model_isi_run_ps | model_isi_early_ps | pulse responses above |
+| rx_skew | largest −skew_{p}_{e}_ps over p = 90, 270 and both edges | largest +skew_{p}_{e}_ps | receive_skew, pads to sampler decision (model/skew.py) |
+| rx_mismatch | 3 × largest skew_{p}_{e}_sigma_ps, 16 samples | same | receive_skew |
+| dll_residual | larger of half the stage 1 step at the held code and the held phase error | same | DLL curve and training |
+| detector | abs(pd_offset_ps) / 2 | same | detector_offset (model/placement.py) |
+| distribution | abs(dist_residual_ps) | same | distribution_residual (model/placement.py) |
+| crossed | abs(crossed_ps) | same | crossed_supply (model/supplies.py) |
+| duty | 1.5 d, d = CK800_DUTY_ERROR | same | model/conditions.py |
+| bounce | abs(bounce_ps) | same | supply_bounce (model/supplies.py) |
+| random | 7 × rj_fs, one side of 14 σ at 1e-12 | same | receive_jitter, .noise of the receive path (model/receiver.py) |
+
+A positive skew means that the sampler samples the pad late. The held phase error is the distance of stage 1 at the codes that training holds from (T/2 + pd_offset_ps)/2, where a continuous loop with the detector's offset would put it, so the detector term and the held error do not count the same offset twice. The terms add linearly, and late_spread_ps and early_spread_ps are printed with every term. A term whose bench is missing or prints no finite value stops the model bench.
+
+The ck800 jitter of model/conditions.py is not in the budget. All transmit chains run from one ck800 waveform, so the DQ edge before A(i) and the strobe edge that places A(i) leave on the same ck800 edge and carry the same jitter.
+
+margin_ui is (39.06 ps − the larger of late_spread_ps and early_spread_ps) / 625 ps, the margin of A at ±7/16 UI, where the picked phase is worst. It assumes the random jitter above at 1e-12 and nothing else random, so the rate is an estimate.
+
+## Training, steps and drift
+
+Training runs tb/train_tb.sv on the RTL with the corner's DLL curve (code, stage 1 and stage 2 delays), the detector offset from detector_offset, and Gaussian detector noise of rj_fs rms from a fixed seed (11). It prints train_clocks and the held codes.
+
+The steps gate is the fixed gate set of tb/picker_cases.py (PRBS7, 0011 pairs, long runs, isolated bits, both idle levels, the eight edge profiles, and each burst again after a one-word burst on the other level), built with these displacements:
+
+| Gate spread | Value |
+|---|---|
+| gate_early_ps | early_spread_ps − duty |
+| gate_single_ps | late_spread_ps − duty − isi_run + isi_single |
+| gate_run_ps | late_spread_ps − duty |
+| gate_duty_ps | 1.5 d, added to a late edge into an odd bit and to an early edge out of one |
+
+Each burst is written as the four deserialisers' frames (with preamble and postamble frames at the idle level) and read by tb/lane_rx_tb.sv, which holds rx_deserialise, phase_picker and the PRBS7 checker. The bits of every burst are compared with those sent, and steps_ok counts the steps at which every burst is read.
+
+For wake_drift_ok the codes trained at the corner are held, and the DLL (benches/dll_held.sp at the held codes), the driver impedance, the driver edge and the pad loads are run again 50 °C away (+50 °C, or −50 °C from a corner above 55 °C). The receive skew, detector, distribution, supply and jitter terms are taken at the corner's own temperature. The gate set is read at all fifteen steps with the drifted spread, and wake_drift_ok is 1 only if every step passes.
+
+## Agreement with the transistor lane
+
+In the lane bench the model's far-pad wave is rebuilt for the lane's own stimulus: the victim's step response placed at every transition of the lane's bits, and the aggressor step responses placed at every ramp of the aggressor sources read from the lane's stimulus file. The model's launch delay is set so that its mean far-pad crossing equals the lane's, which is the only figure taken from the transistor wave. Both waves are measured by model/measure.py eye with the same bits, and the lane prints agree_h_pct and agree_w_pct as 100·|model − transistor|/transistor.
