@@ -22,16 +22,16 @@ def driver_ohm(figures):
     return (figures["drv_up_ohm"] + figures["drv_dn_ohm"]) / 2
 
 
-def far_pad(header, netlist, run_dir, vdd, figures):
+def far_pad(header, netlist, run_dir, vdd, figures, network=None):
     """Pulse responses, worst-case eye and crossing spread of the model at this corner."""
-    pulses, printed = pda.build(header, netlist, run_dir, driver_ohm(figures), UI, vdd)
+    pulses, printed, network = pda.build(header, netlist, run_dir, driver_ohm(figures), UI, vdd, network)
     height, width = pulses.eye()
     spread = pulses.crossing_spread()
     isi = {side: spread[side] * 1e12 for side in ("early", "single", "run")}
     printed.update(model_eye_h_v=height, model_eye_w_ui=width, model_slope_mv_ps=spread["slope"] * 1e-9,
                    model_isi_early_ps=isi["early"], model_isi_single_ps=isi["single"],
                    model_isi_run_ps=isi["run"])
-    return isi, printed
+    return isi, printed, network
 
 
 def trained(curve, run_dir, terms, name="train"):
@@ -78,7 +78,7 @@ def held_delays(header, netlist, run_dir, code1, code2):
     return figures
 
 
-def wake_drift(header, netlist, run_dir, vdd, codes, terms, log):
+def wake_drift(header, netlist, run_dir, vdd, codes, terms, network, log):
     """The codes held at the corner, with the DLL and the block figures 50 C away, through the gate set."""
     drift_dir = Path(run_dir) / "drift"
     drift_dir.mkdir(exist_ok=True)
@@ -89,7 +89,7 @@ def wake_drift(header, netlist, run_dir, vdd, codes, terms, log):
                                    netlist, DRV_BENCH)
     drive = spice_run.require(spice_run.parse_figures(spice_run.run_ngspice(deck, drift_dir)),
                               ("drv_up_ohm", "drv_dn_ohm"), "drv_impedance")
-    isi, _ = far_pad(drift_header, netlist, drift_dir, vdd, drive)
+    isi, _, _ = far_pad(drift_header, netlist, drift_dir, vdd, drive, network)
     held = held_delays(drift_header, netlist, drift_dir, *codes)
     error = abs(held["held_stage1_ps"] - (training.HALF_PERIOD_PS + terms["pd_offset_ps"]) / 2)
     late, early = budget.terms(isi, terms, 0.0, error)
@@ -106,7 +106,7 @@ def wake_drift(header, netlist, run_dir, vdd, codes, terms, log):
 
 def model_figures(header, netlist, run_dir, vdd, figures, curve, log):
     """Every figure of the model bench beyond the block benches."""
-    isi, printed = far_pad(header, netlist, run_dir, vdd, figures)
+    isi, printed, network = far_pad(header, netlist, run_dir, vdd, figures)
     log("model: far-pad eye {:.3f} V, {:.3f} UI, spread early {:.2f} ps, late {:.2f}/{:.2f} ps".format(
         printed["model_eye_h_v"], printed["model_eye_w_ui"], isi["early"], isi["single"], isi["run"]))
 
@@ -131,5 +131,5 @@ def model_figures(header, netlist, run_dir, vdd, figures, curve, log):
         "noise of training at the same rms".format(terms["rj_fs"]))
 
     printed.update(wake_drift(header, netlist, run_dir, vdd, (result["dll_code1"], result["dll_code2"]),
-                              terms, log))
+                              terms, network, log))
     return printed

@@ -323,11 +323,12 @@ class Pulses:
         return step
 
 
-def build(header, netlist, run_dir, driver_ohm, ui, vdd):
-    """Pulse responses at the corner, with the figures that they were built from."""
+def build(header, netlist, run_dir, driver_ohm, ui, vdd, network=None):
+    """Pulse responses at the corner, with the figures that they were built from, and the channel."""
     if not driver_ohm > 0:
         raise ModelError("the driver impedance must be positive")
-    network = channel_network(run_dir)
+    # the channel model has no corner, so one sweep serves a whole run
+    network = network if network is not None else channel_network(run_dir)
     loads = pad_loads(header, netlist, run_dir)
     edge = driver_edge(header, netlist, run_dir)
     target = (edge["drv_rise_ps"] + edge["drv_fall_ps"]) / 2 * 1e-12
@@ -348,7 +349,7 @@ def build(header, netlist, run_dir, driver_ohm, ui, vdd):
     np.savez(Path(run_dir) / "model_pulses.npz", time=time, victim=victim, a1=aggressors[0], a3=aggressors[1],
              step_victim=steps["victim"], step_a1=steps["a1"], step_a3=steps["a3"], ui=ui, vdd=vdd,
              rise=rise)
-    return Pulses(time, victim, aggressors, ui, vdd), figures
+    return Pulses(time, victim, aggressors, ui, vdd), figures, network
 
 
 # the lane's stimulus through the model
