@@ -1,4 +1,5 @@
-dll_stage delays at the held codes, for a temperature away from training
+dll_stage delays at the held codes, run at two temperatures for the drift
+.include ../spice/lane_rx.spice
 
 * codes come from the wrapper as held1 and held2
 vdd vdd 0 {vdd}
@@ -13,19 +14,19 @@ vc2_2 c2_2 0 {vdd*(floor(held2/4)-2*floor(held2/8))}
 vc2_3 c2_3 0 {vdd*(floor(held2/8)-2*floor(held2/16))}
 vc2_4 c2_4 0 {vdd*(floor(held2/16)-2*floor(held2/32))}
 
-* strobe pair and stage loads as in dll_curve
+* 800 mhz strobe pair, 60 ps edges through 100 ohm
 vck_t src_t 0 pulse(0 {vdd} 200p 60p 60p 565p 1.25n)
 vck_c src_c 0 pulse({vdd} 0 200p 60p 60p 565p 1.25n)
 rck_t src_t ck0 100
 rck_c src_c ck180 100
+
+* stage 1 drives stage 2 and a sampler bank phase buffer, stage 2 the detector
 xstage1 ck0 ck180 c1_0 c1_1 c1_2 c1_3 c1_4 ph90 ph270 vdd 0 dll_stage
 xstage2 ph90 ph270 c2_0 c2_1 c2_2 c2_3 c2_4 d_t d_c vdd 0 dll_stage
-cbank90 ph90 0 15f
-cbank270 ph270 0 15f
-cpd_t d_t 0 10f
-cpd_c d_c 0 10f
-cdummy_t d_t 0 15f
-cdummy_c d_c 0 15f
+xld90 ph90 vdd 0 lane_rx_bufload
+xld270 ph270 vdd 0 lane_rx_bufload
+xpd d_t d_c ck180 early vdd 0 dll_pd
+xld_early early vdd 0 lane_rx_bufload
 
 .control
 set num_threads=1

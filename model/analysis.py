@@ -69,7 +69,7 @@ def drifted_header(header, run_dir):
 def held_delays(header, netlist, run_dir, code1, code2):
     codes = Path(run_dir) / "held_codes.spice"
     codes.write_text(f".param held1={code1} held2={code2}\n")
-    deck = spice_run.write_wrapper(Path(run_dir) / "dll_held.sp", "dll_held after drift", header, netlist,
+    deck = spice_run.write_wrapper(Path(run_dir) / "dll_held.sp", "dll_held at the held codes", header, netlist,
                                    HELD_BENCH, [codes])
     output = spice_run.run_ngspice(deck, run_dir)
     figures = spice_run.require(spice_run.parse_figures(output), ("held_stage1_ps", "held_stage2_ps"), "dll_held")
@@ -78,7 +78,7 @@ def held_delays(header, netlist, run_dir, code1, code2):
     return figures
 
 
-def wake_drift(header, netlist, run_dir, vdd, codes, terms, network, log):
+def wake_drift(header, netlist, run_dir, vdd, codes, held_signed, terms, network, log):
     """The codes held at the corner, with the DLL and the block figures 50 C away, through the gate set."""
     drift_dir = Path(run_dir) / "drift"
     drift_dir.mkdir(exist_ok=True)
@@ -90,14 +90,17 @@ def wake_drift(header, netlist, run_dir, vdd, codes, terms, network, log):
     drive = spice_run.require(spice_run.parse_figures(spice_run.run_ngspice(deck, drift_dir)),
                               ("drv_up_ohm", "drv_dn_ohm"), "drv_impedance")
     isi, _, _ = far_pad(drift_header, netlist, drift_dir, vdd, drive, network)
-    held = held_delays(drift_header, netlist, drift_dir, *codes)
-    error = abs(held["held_stage1_ps"] - (training.HALF_PERIOD_PS + terms["pd_offset_ps"]) / 2)
+    # the drift of stage 1 at the held codes, added to the phase error held at the corner
+    before = held_delays(header, netlist, run_dir, *codes)
+    after = held_delays(drift_header, netlist, drift_dir, *codes)
+    drift = after["held_stage1_ps"] - before["held_stage1_ps"]
+    error = abs(held_signed + drift)
     late, early = budget.terms(isi, terms, 0.0, error)
     spread = budget.gate_spread(late, early, isi)
     good, misses = steps.steps_ok(spread, budget.DUTY_FACTOR * budget.CK800_DUTY_ERROR * 1e12, drift_dir)
     for step, names in misses.items():
         log(f"model: after drift, {len(names)} bursts misread at {step} UI, first {names[0]}")
-    figures = {"drift_temp_c": drifted, "drift_stage1_ps": held["held_stage1_ps"],
+    figures = {"drift_temp_c": drifted, "drift_stage1_ps": drift,
                "drift_held_error_ps": error, "drift_late_spread_ps": budget.total(late),
                "drift_early_spread_ps": budget.total(early), "drift_steps_ok": good,
                "wake_drift_ok": int(good == len(steps.cases.STEPS))}
@@ -130,6 +133,7 @@ def model_figures(header, netlist, run_dir, vdd, figures, curve, log):
     log("model: margin at 1e-12 with random jitter {:.0f} fs rms (7 sigma a side) and the detector "
         "noise of training at the same rms".format(terms["rj_fs"]))
 
-    printed.update(wake_drift(header, netlist, run_dir, vdd, (result["dll_code1"], result["dll_code2"]),
-                              terms, network, log))
+    codes = (result["dll_code1"], result["dll_code2"])
+    signed = training.held_error_ps(curve, *codes, terms["pd_offset_ps"], signed=True)
+    printed.update(wake_drift(header, netlist, run_dir, vdd, codes, signed, terms, network, log))
     return printed

@@ -55,14 +55,18 @@ def train(curve, run_dir, pd_offset_ps, pd_sigma_ps, seed=SEED, name="train"):
     return result
 
 
-def held_error_ps(curve, code1, code2, pd_offset_ps):
+def held_error_ps(curve, code1, code2, pd_offset_ps, signed=False):
     """Distance of stage 1 at the held codes from where a continuous loop would put it.
 
     A detector that reports early up to pd_offset_ps late centres both stages on
-    (T/2 + offset) / 2, so only the quantisation and the noise are left here.
+    (T/2 + offset) / 2, so only the quantisation, the noise and the stages'
+    mismatch are left here. code2 sets nothing of ph90, which stage 1 alone gives.
     """
     delays = dll.stage_delays(curve)
-    return abs(delays[code1, 0] - (HALF_PERIOD_PS + pd_offset_ps) / 2)
+    if not (0 <= code1 < dll.CODES and 0 <= code2 < dll.CODES):
+        raise TrainingError("held codes out of range")
+    error = delays[code1, 0] - (HALF_PERIOD_PS + pd_offset_ps) / 2
+    return error if signed else abs(error)
 
 
 def half_step_ps(curve, code):

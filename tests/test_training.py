@@ -82,3 +82,11 @@ def test_failed_calibration_fails(tmp_path):
     # twice the shortest code is already past the half period
     with pytest.raises(training.SimulationError, match="did not lock"):
         training.train(linear_curve(base=330.0), tmp_path, 0.0, 0.0)
+
+
+def test_held_error_keeps_its_sign_when_asked():
+    curve = linear_curve()
+    assert training.held_error_ps(curve, 12, 12, 0.0, signed=True) == pytest.approx(-2.5)
+    assert training.held_error_ps(curve, 13, 13, 0.0, signed=True) == pytest.approx(2.5)
+    with pytest.raises(training.TrainingError):
+        training.held_error_ps(curve, 32, 12, 0.0)

@@ -59,6 +59,7 @@ Two commands cover normal work:
 |---|---|
 | `make lane` | runs the transistor lane at the typical corner (`signoff sim signoff/dq_slice.toml lane --corner tt`) |
 | `make check` | builds the logic, runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make sweep` | runs the model bench at each corner and reads 10^4 random first bursts per step and corner through the phase picker's RTL, writing doc/sweep.md (not part of `make check`) |
 
 `make check` is also what `.ci/run` calls after installing the Python packages of requirements.txt.
 
@@ -78,7 +79,7 @@ the specification that is not built yet, each with its reason.
 | spice/ | the twelve leaf blocks, one a file, and the lane's upper levels (lane_tx, lane_rx) |
 | benches/ | plain ngspice decks: driver impedance, DLL curve, sampling instant, the lane |
 | channel/ | the interposer channel subcircuit and the script that generates it |
-| model/ | the bench script of the model and lane benches, and its measurements |
+| model/ | the bench script of the model and lane benches, its measurements, and the peak-distortion model with its timing budget (doc/design_notes/model.md) |
 | rtl/, tb/ | SystemVerilog logic, its Icarus harnesses and cocotb tests |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements and the channel; cases/, fixtures/, faults/ |
