@@ -2,7 +2,8 @@ pad stacks, small-signal admittance at 30% and 70% of the swing
 .include ../spice/lane_rx.spice
 
 vsupply vdd 0 {vdd}
-xvref vref vdd 0 vref_gen
+* vref from a parked strobe pair, one leg low and one high
+xvref 0 vdd vref vdd 0 vref_gen
 
 * bare pad, as on the aggressor lines
 vpad_lo pad_lo 0 dc {0.3*vdd} ac 1
