@@ -111,13 +111,16 @@ def terms(isi, figures, dll_half_step, dll_held_error, duty_error=CK800_DUTY_ERR
         "dll_residual": max(dll_half_step, dll_held_error),
         "detector": abs(figures["pd_offset_ps"]) / 2,
         "distribution": abs(figures["dist_residual_ps"]),
-        "crossed": abs(figures["crossed_ps"]),
         "duty": DUTY_FACTOR * duty_error * 1e12,
         "bounce": abs(figures["bounce_ps"]),
         "random": RANDOM_SIGMA * figures["rj_fs"] * 1e-3,
     }
-    late = {"isi_xtalk": isi["run"], "rx_skew": skew_late, **common}
-    early = {"isi_xtalk": isi["early"], "rx_skew": skew_early, **common}
+    # crossed_ps is the latest edge with the supplies crossed, crossed_early_ps the earliest where given
+    crossed_early = abs(figures.get("crossed_early_ps", figures["crossed_ps"]))
+    if not math.isfinite(crossed_early):
+        raise BudgetError("crossed_early_ps is not finite")
+    late = {"isi_xtalk": isi["run"], "rx_skew": skew_late, "crossed": abs(figures["crossed_ps"]), **common}
+    early = {"isi_xtalk": isi["early"], "rx_skew": skew_early, "crossed": crossed_early, **common}
     return late, early
 
 

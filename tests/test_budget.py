@@ -51,6 +51,15 @@ def test_skew_of_b_samplers_is_not_counted():
     assert late["rx_skew"] == 0.0 and early["rx_skew"] == 0.0 and late["rx_mismatch"] == 1.5
 
 
+def test_crossed_supply_takes_its_earliest_edge_on_the_early_side():
+    late, early = budget.terms(ISI, figures(crossed_ps=2.0, crossed_early_ps=-9.0), 0.0, 0.0)
+    assert late["crossed"] == 2.0 and early["crossed"] == 9.0
+    late, early = budget.terms(ISI, figures(crossed_ps=-3.0), 0.0, 0.0)
+    assert late["crossed"] == 3.0 and early["crossed"] == 3.0
+    with pytest.raises(budget.BudgetError):
+        budget.terms(ISI, figures(crossed_early_ps=math.nan), 0.0, 0.0)
+
+
 def test_random_jitter_is_seven_sigma_a_side():
     late, _ = budget.terms(ISI, figures(rj_fs=1000.0), 0.0, 0.0)
     assert late["random"] == pytest.approx(7.0)
