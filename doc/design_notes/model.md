@@ -64,7 +64,7 @@ The budget is taken at the A sampler at a step of ±7/16 UI, where A sits 39.06 
 | dll_residual | larger of half the stage 1 step at the held code and the held phase error | same | DLL curve and training |
 | detector | abs(pd_offset_ps) / 2 | same | detector_offset (model/placement.py) |
 | distribution | abs(dist_residual_ps) | same | distribution_residual (model/placement.py) |
-| crossed | abs(crossed_ps) | same | crossed_supply (model/supplies.py) |
+| crossed | abs(crossed_ps), the latest edge | abs(crossed_early_ps), the earliest edge | crossed_supply (model/supplies.py) |
 | duty | 1.5 d, d = CK800_DUTY_ERROR | same | model/conditions.py |
 | bounce | abs(bounce_ps) | same | supply_bounce (model/supplies.py) |
 | random | 7 × rj_fs, one side of 14 σ at 1e-12 | same | receive_jitter, .noise of the receive path (model/receiver.py) |
@@ -90,7 +90,7 @@ The steps gate is the fixed gate set of tb/picker_cases.py (PRBS7, 0011 pairs, l
 
 Each burst is written as the four deserialisers' frames (with preamble and postamble frames at the idle level) and read by tb/lane_rx_tb.sv, which holds rx_deserialise, phase_picker and the PRBS7 checker. The bits of every burst are compared with those sent, and steps_ok counts the steps at which every burst is read.
 
-For wake_drift_ok the codes trained at the corner are held, and the DLL (benches/dll_held.sp at the held codes), the driver impedance, the driver edge and the pad loads are run again 50 °C away (+50 °C, or −50 °C from a corner above 55 °C). The receive skew, detector, distribution, supply and jitter terms are taken at the corner's own temperature. The gate set is read at all fifteen steps with the drifted spread, and wake_drift_ok is 1 only if every step passes.
+For wake_drift_ok the codes trained at the corner are held, and the driver impedance, the driver edge and the pad loads are run again 50 °C away (+50 °C, or −50 °C from a corner above 55 °C). benches/dll_held.sp measures both stages at the held codes, loaded by a sampler bank phase buffer and dll_pd, at both temperatures, and the change of stage 1 is added to the signed phase error held at the corner. The receive skew, detector, distribution, supply and jitter terms are taken at the corner's own temperature. The gate set is read at all fifteen steps with the drifted spread, and wake_drift_ok is 1 only if every step passes.
 
 ## Agreement with the transistor lane
 
