@@ -35,8 +35,9 @@ EDGE_TERMINATION_OHM = 49.0
 EDGE_LOW_AT = -0.05e-9
 EDGE_HIGH_AT = 2.4e-9
 LAUNCH = 1e-9
-# settled part of a step response, reused after a transition
+# a step is a pulse this wide, and only its first STEP_KEEP after launch is kept
 STEP_WIDTH = 20e-9
+STEP_KEEP = 15e-9
 # shunt on every port so that a line left open at both ends still has a DC solution
 GUARD_SIEMENS = 1e-9
 
@@ -346,9 +347,10 @@ def build(header, netlist, run_dir, driver_ohm, ui, vdd, network=None):
     steps = {"victim": link.response("a2", "b2", STEP_WIDTH, rise, vdd)[1],
              "a1": link.response("a1", "b2", STEP_WIDTH, AGGRESSOR_EDGE, vdd)[1],
              "a3": link.response("a3", "b2", STEP_WIDTH, AGGRESSOR_EDGE, vdd)[1]}
+    keep = time <= LAUNCH + STEP_KEEP
     np.savez(Path(run_dir) / "model_pulses.npz", time=time, victim=victim, a1=aggressors[0], a3=aggressors[1],
-             step_victim=steps["victim"], step_a1=steps["a1"], step_a3=steps["a3"], ui=ui, vdd=vdd,
-             rise=rise)
+             step_time=time[keep], step_victim=steps["victim"][keep], step_a1=steps["a1"][keep],
+             step_a3=steps["a3"][keep], ui=ui, vdd=vdd, rise=rise)
     return Pulses(time, victim, aggressors, ui, vdd), figures, network
 
 
@@ -424,7 +426,10 @@ def bit_transitions(starts, bits, ui):
 
 
 def superpose(grid, step_time, step, events, delay=0.0):
-    """Sum of step responses (launched at LAUNCH) moved to each event (start, scale)."""
+    """Sum of step responses (launched at LAUNCH) moved to each event (start, scale).
+
+    After the end of step_time each response holds its last value.
+    """
     total = np.zeros_like(grid)
     settled = step[-1]
     span = step_time[-1] - LAUNCH
@@ -458,7 +463,7 @@ def lane_eye(run_dir, time, far_pad, starts, bits, ui, vdd, latency, stimulus="l
     model = np.load(saved)
     time = np.asarray(time, dtype=float)
     grid = np.arange(time[0], time[-1], 1e-12)
-    step_time = model["time"]
+    step_time = model["step_time"]
     if not math.isclose(float(model["ui"]), ui, rel_tol=1e-9):
         raise ModelError("the model was built for another UI")
 

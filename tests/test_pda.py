@@ -214,9 +214,9 @@ def test_garbled_pwl_fails(tmp_path, line):
 def lane_fixture(tmp_path, delay):
     """A model step response and a 'transistor' wave made from it, `delay` later."""
     step_time = np.arange(0, 12e-9, DT)
-    step = trapezoid(1.0, pda.LAUNCH, width=20e-9, time=step_time)
+    step = trapezoid(1.0, pda.LAUNCH, width=40e-9, time=step_time)
     crosstalk = 0.05 * (trapezoid(1.0, pda.LAUNCH, width=40e-12, rise=80e-12, time=step_time))
-    np.savez(tmp_path / "model_pulses.npz", time=step_time, step_victim=step, step_a1=crosstalk,
+    np.savez(tmp_path / "model_pulses.npz", step_time=step_time, step_victim=step, step_a1=crosstalk,
              step_a3=-crosstalk, ui=UI, vdd=1.0)
     (tmp_path / "lane_stimulus.spice").write_text(
         "vagg1 agg1_src 0 pwl(0.000p 0 3000.000p 0 3080.000p {1*vdd})\n"
@@ -259,3 +259,13 @@ def test_agreement_needs_a_transistor_figure():
         pda.agreement(1.0, 0.0)
     with pytest.raises(pda.ModelError):
         pda.agreement(float("nan"), 1.0)
+
+
+def test_superposed_steps_hold_their_last_value():
+    step_time = np.arange(0, pda.LAUNCH + 2e-9, DT)
+    step = trapezoid(1.0, pda.LAUNCH, width=10e-9, time=step_time)
+    grid = np.arange(0, 12e-9, DT)
+    wave = pda.superpose(grid, step_time, step, [(1e-9, 1.0), (3e-9, -0.5)])
+    assert wave[0] == 0.0
+    assert wave[np.searchsorted(grid, 2.5e-9)] == pytest.approx(1.0)
+    assert wave[-1] == pytest.approx(0.5)
