@@ -28,6 +28,9 @@ SOURCES = {
     "supply_bounce": ("supplies", "supply_bounce", ("bounce_mv", "bounce_ps")),
 }
 
+# figures kept where a bench gives them
+OPTIONAL = {"crossed_supply": ("crossed_early_ps",)}
+
 LATE_TERMS = ("isi_xtalk", "rx_skew", "rx_mismatch", "dll_residual", "detector", "distribution", "crossed",
               "duty", "bounce", "random")
 
@@ -66,6 +69,7 @@ def measured_terms(header, netlist, run_dir, vdd, only=None):
         if not isinstance(result, dict):
             raise BudgetError(f"{name}: {function_name} returned no figures")
         figures.update(finite(result, names, function_name))
+        figures.update(finite(result, [name for name in OPTIONAL.get(name, ()) if name in result], function_name))
     return figures
 
 

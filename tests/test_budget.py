@@ -121,6 +121,14 @@ def test_measured_terms_call_the_benches(monkeypatch):
     assert result == {"rj_fs": 300.0}
 
 
+def test_crossed_supply_keeps_its_earliest_edge(monkeypatch):
+    install(monkeypatch, "supplies", crossed_supply=lambda *args: {"crossed_ps": 2.0, "crossed_early_ps": -7.0})
+    assert budget.measured_terms("h", "n", "d", 1.8, only=("crossed_supply",)) == {"crossed_ps": 2.0,
+                                                                                  "crossed_early_ps": -7.0}
+    install(monkeypatch, "supplies", crossed_supply=lambda *args: {"crossed_ps": 2.0})
+    assert budget.measured_terms("h", "n", "d", 1.8, only=("crossed_supply",)) == {"crossed_ps": 2.0}
+
+
 def test_missing_module_function_or_figure_fails(monkeypatch):
     monkeypatch.setitem(sys.modules, "supplies", None)
     with pytest.raises(budget.BudgetError, match="supplies"):
