@@ -14,6 +14,7 @@ import analysis  # noqa: E402
 import dll  # noqa: E402
 import measure  # noqa: E402
 import pda  # noqa: E402
+import placement  # noqa: E402
 import prbs  # noqa: E402
 import spice_run  # noqa: E402
 from spice_run import ROOT, SimulationError  # noqa: E402
@@ -273,6 +274,10 @@ def main(argv):
             raise SimulationError("SIGNOFF_VDD is not set")
         figures, curve = block_figures(header, netlist, run_dir)
         if argv[1] == "model":
+            held = dll.held_code(curve)
+            if held is None:
+                raise SimulationError("the dll curve never reaches the half period, no held code")
+            figures.update(placement.loop_check(header, netlist, run_dir / "dll_loop", vdd, held))
             figures.update(analysis.model_figures(header, netlist, run_dir, vdd, figures, curve, log))
         if argv[1] == "lane":
             codes = analysis.lane_training(header, netlist, run_dir, vdd, figures, curve)
