@@ -15,6 +15,8 @@ DRV_BENCH = ROOT / "benches" / "drv_impedance.sp"
 HELD_BENCH = ROOT / "benches" / "dll_held.sp"
 DRIFT_C = 50.0
 TEMPERATURE_RANGE = (-40.0, 105.0)
+# training needs these two before the rest of the budget
+TRAINING_TERMS = ("detector_offset", "receive_jitter")
 TEMP_LINE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -45,7 +47,7 @@ def trained(curve, run_dir, terms, name="train"):
 
 def lane_training(header, netlist, run_dir, vdd, figures, curve):
     """What the lane repeats of the model's work: training and the pulse responses."""
-    terms = budget.measured_terms(header, netlist, run_dir, vdd, only=("detector_offset", "receive_jitter"))
+    terms = budget.measured_terms(header, netlist, run_dir, vdd, only=TRAINING_TERMS)
     result, _, _ = trained(curve, run_dir, terms)
     far_pad(header, netlist, run_dir, vdd, figures)
     return result["dll_code1"], result["dll_code2"]
@@ -113,9 +115,11 @@ def model_figures(header, netlist, run_dir, vdd, figures, curve, log):
     log("model: far-pad eye {:.3f} V, {:.3f} UI, spread early {:.2f} ps, late {:.2f}/{:.2f} ps".format(
         printed["model_eye_h_v"], printed["model_eye_w_ui"], isi["early"], isi["single"], isi["run"]))
 
-    terms = budget.measured_terms(header, netlist, run_dir, vdd)
-    printed.update(terms)
+    terms = budget.measured_terms(header, netlist, run_dir, vdd, only=TRAINING_TERMS)
     result, held, half = trained(curve, run_dir, terms)
+    rest = [name for name in budget.SOURCES if name not in TRAINING_TERMS]
+    terms.update(budget.measured_terms(header, netlist, run_dir, vdd, only=rest, skew_code=result["dll_code1"]))
+    printed.update(terms)
     printed.update(train_clocks=result["train_clocks"], train_code1=result["dll_code1"],
                    train_code2=result["dll_code2"], train_held_error_ps=held, train_half_step_ps=half)
 

@@ -2,6 +2,7 @@
 
 import importlib
 import math
+from pathlib import Path
 
 from conditions import CK800_DUTY_ERROR
 
@@ -49,8 +50,12 @@ def finite(figures, names, source):
     return {name: float(figures[name]) for name in names}
 
 
-def measured_terms(header, netlist, run_dir, vdd, only=None):
-    """Figures of the other benches at this corner. A missing function or figure is an error."""
+def measured_terms(header, netlist, run_dir, vdd, only=None, skew_code=None):
+    """Figures of the other benches at this corner, each run in a folder of its own.
+
+    A missing function or figure is an error. skew_code is the DLL code that the
+    receive skew bench holds, where training has already found it.
+    """
     figures = {}
     for name, (module_name, function_name, names) in SOURCES.items():
         if only is not None and name not in only:
@@ -62,10 +67,13 @@ def measured_terms(header, netlist, run_dir, vdd, only=None):
         function = getattr(module, function_name, None)
         if function is None:
             raise BudgetError(f"{name}: model/{module_name}.py has no {function_name}")
+        folder = Path(run_dir) / name
+        folder.mkdir(parents=True, exist_ok=True)
         if function_name == "receive_skew":
-            result = function(header, netlist, run_dir, vdd, samples=16)
+            extra = {} if skew_code is None else {"code": skew_code}
+            result = function(header, netlist, folder, vdd, samples=16, **extra)
         else:
-            result = function(header, netlist, run_dir, vdd)
+            result = function(header, netlist, folder, vdd)
         if not isinstance(result, dict):
             raise BudgetError(f"{name}: {function_name} returned no figures")
         figures.update(finite(result, names, function_name))

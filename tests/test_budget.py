@@ -115,45 +115,47 @@ def install(monkeypatch, name, **functions):
     monkeypatch.setitem(sys.modules, name, module)
 
 
-def test_measured_terms_call_the_benches(monkeypatch):
+def test_measured_terms_call_the_benches(monkeypatch, tmp_path):
     install(monkeypatch, "receiver", receive_jitter=lambda *args: {"rj_fs": 300.0, "other": 1.0})
-    result = budget.measured_terms("h", "n", "d", 1.8, only=("receive_jitter",))
+    result = budget.measured_terms("h", "n", tmp_path, 1.8, only=("receive_jitter",))
     assert result == {"rj_fs": 300.0}
 
 
-def test_crossed_supply_keeps_its_earliest_edge(monkeypatch):
+def test_crossed_supply_keeps_its_earliest_edge(monkeypatch, tmp_path):
     install(monkeypatch, "supplies", crossed_supply=lambda *args: {"crossed_ps": 2.0, "crossed_early_ps": -7.0})
-    assert budget.measured_terms("h", "n", "d", 1.8, only=("crossed_supply",)) == {"crossed_ps": 2.0,
+    assert budget.measured_terms("h", "n", tmp_path, 1.8, only=("crossed_supply",)) == {"crossed_ps": 2.0,
                                                                                   "crossed_early_ps": -7.0}
     install(monkeypatch, "supplies", crossed_supply=lambda *args: {"crossed_ps": 2.0})
-    assert budget.measured_terms("h", "n", "d", 1.8, only=("crossed_supply",)) == {"crossed_ps": 2.0}
+    assert budget.measured_terms("h", "n", tmp_path, 1.8, only=("crossed_supply",)) == {"crossed_ps": 2.0}
 
 
-def test_missing_module_function_or_figure_fails(monkeypatch):
+def test_missing_module_function_or_figure_fails(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "supplies", None)
     with pytest.raises(budget.BudgetError, match="supplies"):
-        budget.measured_terms("h", "n", "d", 1.8, only=("crossed_supply",))
+        budget.measured_terms("h", "n", tmp_path, 1.8, only=("crossed_supply",))
 
     install(monkeypatch, "supplies", supply_bounce=lambda *args: {"bounce_mv": 1.0, "bounce_ps": 0.1})
     with pytest.raises(budget.BudgetError, match="crossed_supply"):
-        budget.measured_terms("h", "n", "d", 1.8, only=("crossed_supply",))
+        budget.measured_terms("h", "n", tmp_path, 1.8, only=("crossed_supply",))
 
     install(monkeypatch, "supplies", supply_bounce=lambda *args: {"bounce_mv": 1.0})
     with pytest.raises(budget.BudgetError, match="bounce_ps"):
-        budget.measured_terms("h", "n", "d", 1.8, only=("supply_bounce",))
+        budget.measured_terms("h", "n", tmp_path, 1.8, only=("supply_bounce",))
 
     install(monkeypatch, "supplies", supply_bounce=lambda *args: None)
     with pytest.raises(budget.BudgetError):
-        budget.measured_terms("h", "n", "d", 1.8, only=("supply_bounce",))
+        budget.measured_terms("h", "n", tmp_path, 1.8, only=("supply_bounce",))
 
 
-def test_skew_is_asked_for_sixteen_samples(monkeypatch):
+def test_skew_is_asked_for_sixteen_samples_at_the_trained_code(monkeypatch, tmp_path):
     asked = {}
 
-    def receive_skew(header, netlist, run_dir, vdd, samples):
-        asked["samples"] = samples
+    def receive_skew(header, netlist, run_dir, vdd, samples, code=None):
+        asked.update(samples=samples, code=code, folder=run_dir)
         return figures()
 
     install(monkeypatch, "skew", receive_skew=receive_skew)
-    budget.measured_terms("h", "n", "d", 1.8, only=("receive_skew",))
-    assert asked["samples"] == 16
+    budget.measured_terms("h", "n", tmp_path, 1.8, only=("receive_skew",), skew_code=9)
+    assert asked == {"samples": 16, "code": 9, "folder": tmp_path / "receive_skew"}
+    budget.measured_terms("h", "n", tmp_path, 1.8, only=("receive_skew",))
+    assert asked["code"] is None
