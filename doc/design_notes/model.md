@@ -95,3 +95,9 @@ For wake_drift_ok the codes trained at the corner are held, and the driver imped
 ## Agreement with the transistor lane
 
 In the lane bench the model's far-pad wave is rebuilt for the lane's own stimulus: the victim's step response placed at every transition of the lane's bits, and the aggressor step responses placed at every ramp of the aggressor sources read from the lane's stimulus file. The model's launch delay is set so that its mean far-pad crossing equals the lane's, which is the only figure taken from the transistor wave. Both waves are measured by model/measure.py eye with the same bits, and the lane prints agree_h_pct and agree_w_pct as 100·|model − transistor|/transistor.
+
+## Design history
+
+The first comparison with the transistor lane at tt stopped with no far-pad crossing found for an edge 55.6 ns into the model's wave. The model's step responses were 20 ns pulses, so every transition fell back to zero 20 ns after it was placed. Only the first 15 ns after launch are now kept, and each response holds its last value after that. The same lane waveform then gave the agreement figures below.
+
+The first solution of the link was singular at DC. In the edge bench the aggressor lines have resistors at both ends only, but in a test with three series resistors left open at both ends a line floated. A 1 nS shunt on every port keeps the solution defined and moves no response by a visible amount.
