@@ -100,4 +100,4 @@ In the lane bench the model's far-pad wave is rebuilt for the lane's own stimulu
 
 The first comparison with the transistor lane at tt stopped with no far-pad crossing found for an edge 55.6 ns into the model's wave. The model's step responses were 20 ns pulses, so every transition fell back to zero 20 ns after it was placed. Only the first 15 ns after launch are now kept, and each response holds its last value after that. The same lane waveform then gave the agreement figures below.
 
-The first solution of the link was singular at DC. In the edge bench the aggressor lines have resistors at both ends only, but in a test with three series resistors left open at both ends a line floated. A 1 nS shunt on every port keeps the solution defined and moves no response by a visible amount.
+The link's equations were singular at DC in a unit test whose undriven lines were open at both ends. A 1 nS shunt on every port keeps them solvable. It is small against the pads' admittance, which is about 30 µS at the first sweep point.
