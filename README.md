@@ -43,8 +43,8 @@ both bursts with pick code 1 (sample A) on every bit, since no edge reaches A in
 sampling instant is the mean of a rising and a falling DQ edge. At ss the falling-edge instant of the 0° and
 270° samplers alone reaches about 13 ps (sampler_bank design note).
 
-Not yet met or not yet built: the model and its rows (training, steps, agreement with the transistors), the
-sampler offset bench, the logic's bench and reset test, the OpenROAD flow, the sampler bank's layout and the
+Not yet met or not yet built: the steps row, which the model shows out of reach at the slow corner
+(doc/design_notes/model.md), the sampler offset bench, the logic's bench and reset test, the OpenROAD flow, the sampler bank's layout and the
 four planted faults. signoff/pending lists each with its reason. The specification's invariant is held for
 steps from -7/16 to +7/16 UI inside the timing budget, and not in the band from 7/16 to 1/2 UI (doc/picker.md).
 

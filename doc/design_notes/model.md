@@ -96,6 +96,55 @@ For wake_drift_ok the codes trained at the corner are held, and the driver imped
 
 In the lane bench the model's far-pad wave is rebuilt for the lane's own stimulus: the victim's step response placed at every transition of the lane's bits, and the aggressor step responses placed at every ramp of the aggressor sources read from the lane's stimulus file. The model's launch delay is set so that its mean far-pad crossing equals the lane's, which is the only figure taken from the transistor wave. Both waves are measured by model/measure.py eye with the same bits, and the lane prints agree_h_pct and agree_w_pct as 100·|model − transistor|/transistor.
 
+## Results
+
+The figures below are from the model, on schematic block benches. The slow corner was run as the model bench's own sequence (`main` of model/slice.py with `model`) on signoff's ss header and netlist, with two changes that the run needed: the receive skew took 2 mismatch samples instead of 16 to fit the run in the time available, and three benches of the placement and skew measurements were run from corrected copies (dll_loop.sp and rx_skew.sp gave vref_gen its former three ports, and dll_pd_centre.sp read a low early level of −30 µV as a missing measure). The mismatch term therefore rests on 2 samples. The tt and ff corners of the whole model bench were not run.
+
+| Figure, ss | Value |
+|---|---|
+| model_eye_h_v | 1.708 V |
+| model_eye_w_ui | 0.986 UI |
+| fitted source edge (0 to 100%) | 78.2 ps |
+| far-pad slope | 15.2 mV/ps |
+| train_clocks | 110 (codes 7 and 7) |
+| held phase error, half step | 2.35 ps, 5.04 ps |
+| pd_offset_ps | −19.35 ps |
+| rj_fs | 184 fs |
+| steps_ok | 9 of 15 |
+| margin_ui | −0.155 UI |
+| wake_drift_ok | 0 (55 °C, 9 of 15 steps) |
+
+| Term, ss | Late side (ps) | Early side (ps) |
+|---|---|---|
+| isi_xtalk | 4.18 | 4.16 |
+| rx_skew | −11.49 | 22.98 |
+| rx_mismatch (3 σ of 2 samples) | 32.43 | 32.43 |
+| dll_residual | 5.04 | 5.04 |
+| detector | 9.67 | 9.67 |
+| distribution | 1.43 | 1.43 |
+| crossed | 20.55 | 47.68 |
+| duty | 7.50 | 7.50 |
+| bounce | 3.79 | 3.79 |
+| random | 1.28 | 1.28 |
+| total (A allows 39.06) | 74.38 | 135.97 |
+
+The gate set misread first bursts at −7/16, −3/8, −5/16, +5/16, +3/8 and +7/16 UI, so steps_ok is 9. The early side is led by the crossed supplies (falling DQ edges 47.7 ps early with the transmitter at 1.71 V and the receiver at 1.89 V), the receive skew and its mismatch.
+
+Without the transistor lane the agreement rows were checked once at tt: the lane deck at tt with DLL codes 14 and 14, run by lane_figures of model/slice.py before the VREF and channel changes, gave a far-pad eye of 1.798 V and 0.986 UI on 128 bits, and the model for the same bits and aggressor sources gave 1.796 V and 1.000 UI, so agree_h_pct was 0.11 and agree_w_pct 1.36. The worst-case eye of the model at tt was 1.799 V and 0.991 UI. The lane was not run at ss or ff.
+
+## Steps out of reach at the slow corner
+
+The late side at ss is 74.4 ps and the early side 136.0 ps, against the 39.06 ps that sample A allows at ±7/16 UI. Three changes that could bring the spread down were tried, each measured in the model at ss on the same run, one at a time. Only the changed terms were measured again.
+
+| Attempt | Change | Measured | Late side (ps) | Early side (ps) | steps_ok |
+|---|---|---|---|---|---|
+| as built | | | 74.38 | 135.97 | 9 |
+| 1 | training holds the stage 1 code nearest (T/2 + pd_offset_ps)/2, so the residual is the held error alone | code 7 is already nearest, held error 2.35 ps in place of the 5.04 ps half step | 71.69 | 133.28 | 9 |
+| 2 | tx_predrv's two output stages (xnuf, xpuf, xndf, xpdf) at twice the width, for a faster driver edge | drv_edge 61.7 and 66.7 ps (20-80%) in place of about 50 ps, because the stages before them were left as they are, and isi_xtalk 5.02 ps | 75.22 | 136.81 | 9 |
+| 3 | VREF from the receiving die's rails, the divider that vref_gen used before, in place of the strobe pair's common mode | crossed_supply with reference "rails": crossed_ps 5.83, crossed_early_ps −17.95 | 59.66 | 106.25 | 11 |
+
+The best figure is steps_ok = 11 with a late side of 59.7 ps (attempt 3). The row stays unmet: the receive skew's mismatch (32.4 ps from 2 samples), the crossed supplies and the detector's offset (−19.3 ps) each take a large part of the 39 ps alone, and the duty-cycle term adds 7.5 ps at every corner. The sweep of 10^4 random first bursts at this spread (doc/sweep.md) misread 4521 bursts at +7/16 UI and 4856 to 8665 at −5/16 to −7/16 UI, and none at the other steps.
+
 ## Design history
 
 The first comparison with the transistor lane at tt stopped with no far-pad crossing found for an edge 55.6 ns into the model's wave. The model's step responses were 20 ns pulses, so every transition fell back to zero 20 ns after it was placed. Only the first 15 ns after launch are now kept, and each response holds its last value after that. The same lane waveform then gave the agreement figures below.
