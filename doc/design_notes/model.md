@@ -130,7 +130,7 @@ The figures below are from the model, on schematic block benches. The slow corne
 
 The gate set misread first bursts at −7/16, −3/8, −5/16, +5/16, +3/8 and +7/16 UI, so steps_ok is 9. The early side is led by the crossed supplies (falling DQ edges 47.7 ps early with the transmitter at 1.71 V and the receiver at 1.89 V), the receive skew and its mismatch.
 
-The agreement rows were checked once, at tt. The lane deck at tt with DLL codes 14 and 14, run by lane_figures of model/slice.py before the VREF and channel changes, gave a far-pad eye of 1.798 V and 0.986 UI on 128 bits, and the model for the same bits and aggressor sources gave 1.796 V and 1.000 UI, so agree_h_pct was 0.11 and agree_w_pct 1.36. The worst-case eye of the model at tt was 1.799 V and 0.991 UI. The lane was not run at ss or ff.
+The agreement rows were checked once, at tt. The lane deck at tt with DLL codes 14 and 14, run by lane_figures of model/slice.py before the VREF change, gave a far-pad eye of 1.798 V and 0.986 UI on 128 bits, and the model for the same bits and aggressor sources gave 1.796 V and 1.000 UI, so agree_h_pct was 0.11 and agree_w_pct 1.36. The worst-case eye of the model at tt was 1.799 V and 0.991 UI. The lane was not run at ss or ff.
 
 ## Steps out of reach at the slow corner
 
