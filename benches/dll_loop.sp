@@ -20,7 +20,7 @@ rdqs_t dqs_t_s dqs_t 50
 rdqs_c dqs_c_s dqs_c 50
 
 * receivers against vref
-xvref vref vdd 0 vref_gen
+xvref dqs_t dqs_c vref vdd 0 vref_gen
 xrx_t dqs_t vref ck0 ck0b vdd 0 rx_sbd
 xrx_c dqs_c vref ck180 ck180b vdd 0 rx_sbd
 

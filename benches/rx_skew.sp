@@ -57,7 +57,7 @@ xpre_c 0 0 c_pu_b c_pd vdd 0 tx_predrv
 xdrv_c c_pu_b c_pd c_core vdd 0 tx_drv
 
 * receivers against vref
-xvref vref vdd 0 vref_gen
+xvref t_core c_core vref vdd 0 vref_gen
 xrx_dq dq_core vref dq_o dq_ob vdd 0 rx_sbd
 xrx_t t_core vref ck0 ck0b vdd 0 rx_sbd
 xrx_c c_core vref ck180 ck180b vdd 0 rx_sbd
