@@ -4,7 +4,7 @@ BUILD := build
 
 export TMPDIR ?= /tmp
 
-.PHONY: all lane model crossed sweep check test rtl pending clean
+.PHONY: all lane model crossed sweep skew check test rtl pending clean
 
 all: rtl
 
@@ -18,6 +18,10 @@ model:
 # every block's short bench at the crossed corners, outside CI
 crossed:
 	$(PYTHON) model/crossed.py
+
+# 16 mismatch samples of the receive skew at tt, ss and ff, outside CI; writes model/skew_mismatch.txt
+skew:
+	$(PYTHON) model/skew.py
 
 # 10^4 random first bursts per step and corner, outside CI; writes doc/sweep.md
 sweep:

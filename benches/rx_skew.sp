@@ -3,6 +3,8 @@ rx_skew: each sampler's decision point against the strobe crossing at the pads, 
 .param held=14
 .param tper=1.25n t0=0.5n tedge=80p
 .param span=100 steps=11
+.param tmax=2e-12
+.csparam tmax_step={tmax}
 .param centre0=0 centre1=0 centre2=0 centre3=0 centre4=0 centre5=0 centre6=0 centre7=0
 .param tau0r=0 tau0f=0 tau90r=0 tau90f=0 tau180r=0 tau180f=0 tau270r=0 tau270f=0
 .csparam span={span}
@@ -228,7 +230,7 @@ while iteration < steps
   alterparam tau270r = $&m6
   alterparam tau90f = $&m7
   reset
-  tran 1p 9.9n 0 2p
+  tran 1p 9.9n 0 $&tmax_step
   let half = v(vdd)[0] / 2
 
   let k = 0

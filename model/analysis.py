@@ -36,9 +36,11 @@ def far_pad(header, netlist, run_dir, vdd, figures, network=None):
     return isi, printed, network
 
 
-def trained(curve, run_dir, terms, name="train"):
-    """Training on the curve with the detector's offset and, as its noise, the receive path's jitter."""
-    result = training.train(curve, run_dir, terms["pd_offset_ps"], terms["rj_fs"] * 1e-3, name=name)
+def trained(curve, run_dir, terms, name="train", loop=None, must_lock=True):
+    """Training on the curve with the detector's offset and sense and, as its noise, the receive path's jitter."""
+    sense, stuck = training.detector_model(loop) if loop is not None else ("normal", "none")
+    result = training.train(curve, run_dir, terms["pd_offset_ps"], terms["rj_fs"] * 1e-3, name=name,
+                            sense=sense, stuck=stuck, must_lock=must_lock)
     code1, code2 = result["dll_code1"], result["dll_code2"]
     held = training.held_error_ps(curve, code1, code2, terms["pd_offset_ps"])
     half = training.half_step_ps(curve, code1)
@@ -109,14 +111,23 @@ def wake_drift(header, netlist, run_dir, vdd, codes, held_signed, terms, network
     return figures
 
 
-def model_figures(header, netlist, run_dir, vdd, figures, curve, log):
-    """Every figure of the model bench beyond the block benches."""
+def model_figures(header, netlist, run_dir, vdd, figures, curve, log, loop):
+    """Every figure of the model bench beyond the block benches.
+
+    Training that does not lock prints its status and no train_clocks, and the rest is not run.
+    """
     isi, printed, network = far_pad(header, netlist, run_dir, vdd, figures)
     log("model: far-pad eye {:.3f} V, {:.3f} UI, spread early {:.2f} ps, late {:.2f}/{:.2f} ps".format(
         printed["model_eye_h_v"], printed["model_eye_w_ui"], isi["early"], isi["single"], isi["run"]))
 
     terms = budget.measured_terms(header, netlist, run_dir, vdd, only=TRAINING_TERMS)
-    result, held, half = trained(curve, run_dir, terms)
+    result, held, half = trained(curve, run_dir, terms, loop=loop, must_lock=False)
+    if result["train_locked"] != 1:
+        log(f"model: training did not lock (status {result['train_status']:g}), so no train_clocks and "
+            "nothing after training is run")
+        printed.update(terms)
+        printed.update(train_locked=0, train_status=result["train_status"])
+        return printed
     rest = [name for name in budget.SOURCES if name not in TRAINING_TERMS]
     terms.update(budget.measured_terms(header, netlist, run_dir, vdd, only=rest, skew_code=result["dll_code1"]))
     printed.update(terms)

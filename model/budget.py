@@ -2,6 +2,7 @@
 
 import importlib
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from conditions import CK800_DUTY_ERROR
@@ -14,6 +15,8 @@ RANDOM_SIGMA = 7.0
 # receive mismatch from 16 samples, taken at 3 sigma
 MISMATCH_SIGMA = 3.0
 DUTY_FACTOR = 1.5
+# benches of the other terms run side by side
+WORKERS = 3
 A_PHASES = (90, 270)
 PHASES = (0, 90, 180, 270)
 EDGES = ("rise", "fall")
@@ -21,7 +24,7 @@ EDGES = ("rise", "fall")
 # terms measured by other benches: module, function, figures it must return
 SOURCES = {
     "receive_jitter": ("receiver", "receive_jitter", ("rj_fs",)),
-    "receive_skew": ("skew", "receive_skew",
+    "receive_skew": ("skew", "receive_skew_at_corner",
                      tuple(f"skew_{p}_{e}_{kind}" for p in PHASES for e in EDGES for kind in ("ps", "sigma_ps"))),
     "detector_offset": ("placement", "detector_offset", ("pd_offset_ps",)),
     "distribution_residual": ("placement", "distribution_residual", ("dist_residual_ps",)),
@@ -54,9 +57,10 @@ def measured_terms(header, netlist, run_dir, vdd, only=None, skew_code=None):
     """Figures of the other benches at this corner, each run in a folder of its own.
 
     A missing function or figure is an error. skew_code is the DLL code that the
-    receive skew bench holds, where training has already found it.
+    receive skew bench holds, where training has already found it. The benches run
+    side by side, WORKERS at a time.
     """
-    figures = {}
+    calls = []
     for name, (module_name, function_name, names) in SOURCES.items():
         if only is not None and name not in only:
             continue
@@ -69,15 +73,22 @@ def measured_terms(header, netlist, run_dir, vdd, only=None, skew_code=None):
             raise BudgetError(f"{name}: model/{module_name}.py has no {function_name}")
         folder = Path(run_dir) / name
         folder.mkdir(parents=True, exist_ok=True)
-        if function_name == "receive_skew":
-            extra = {} if skew_code is None else {"code": skew_code}
-            result = function(header, netlist, folder, vdd, samples=16, **extra)
-        else:
-            result = function(header, netlist, folder, vdd)
+        extra = {"code": skew_code} if name == "receive_skew" and skew_code is not None else {}
+        calls.append((name, function, function_name, names, folder, extra))
+
+    def run(call):
+        name, function, function_name, names, folder, extra = call
+        result = function(header, netlist, folder, vdd, **extra)
         if not isinstance(result, dict):
             raise BudgetError(f"{name}: {function_name} returned no figures")
-        figures.update(finite(result, names, function_name))
-        figures.update(finite(result, [name for name in OPTIONAL.get(name, ()) if name in result], function_name))
+        figures = finite(result, names, function_name)
+        figures.update(finite(result, [key for key in OPTIONAL.get(name, ()) if key in result], function_name))
+        return figures
+
+    figures = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for result in pool.map(run, calls):
+            figures.update(result)
     return figures
 
 

@@ -40,11 +40,11 @@ def offset(figures):
 
 
 def loop_verdict(figures):
-    """Both loop decisions must be right; anything else stops the model."""
+    """Both loop decisions, each 1 when right and 0 when wrong."""
     values = spice_run.require(figures, LOOP_FIGURES, "dll_loop")
-    wrong = [name for name in LOOP_FIGURES if values[name] != 1]
-    if wrong:
-        raise SimulationError("dll_loop: the detector gave the wrong decision for " + ", ".join(wrong))
+    odd = [name for name in LOOP_FIGURES if values[name] not in (0, 1)]
+    if odd:
+        raise SimulationError("dll_loop: a decision is neither 0 nor 1 for " + ", ".join(odd))
     return values
 
 

@@ -1,7 +1,10 @@
 """Receive skew of every sampler from the pads, nominal and over the kit's mismatch samples."""
 
+import math
+import os
 import re
 import statistics
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,6 +24,14 @@ NOMINAL_SEARCH = (100.0, 11)
 # a sample: +-30 ps about the nominal, two bracket runs and six halvings (0.94 ps)
 SAMPLE_SEARCH = (30.0, 8)
 WORKERS = 2
+# largest time step: the nominal run at 2 ps, the mismatch samples at 10 ps, which moved
+# the nominal flip points by at most 2 ps at tt and costs a third of the time
+NOMINAL_STEP = 2e-12
+SAMPLE_STEP = 10e-12
+SAMPLES = 16
+CORNERS = ("tt", "ss", "ff")
+RECORD = ROOT / "model" / "skew_mismatch.txt"
+RECORD_COMMAND = "make skew"
 
 MISMATCH_SWITCH = re.compile(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)0\s*$", re.MULTILINE)
 SEED = re.compile(r"^(\.option\s+seed\s*=\s*)\d+", re.MULTILINE)
@@ -53,13 +64,13 @@ def spread(nominal, samples):
     return result
 
 
-def _run(run_dir, header_text, netlist, code, search, centres):
+def _run(run_dir, header_text, netlist, code, search, centres, step=NOMINAL_STEP):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     header = run_dir / "header.spice"
     header.write_text(header_text)
     deck = spice_run.write_wrapper(run_dir / "rx_skew.sp", f"rx_skew at code {code}", header, netlist, SKEW_BENCH)
-    values = {"held": code, "span": search[0], "steps": search[1]}
+    values = {"held": code, "span": search[0], "steps": search[1], "tmax": step}
     values.update({f"centre{k}": centre for k, centre in enumerate(centres)})
     deck.write_text(set_params(deck.read_text(), values, "rx_skew"))
     output = spice_run.run_ngspice(deck, run_dir)
@@ -71,9 +82,10 @@ def _run(run_dir, header_text, netlist, code, search, centres):
 
 def _sample(run_dir, header_text, netlist, code, centres, seed):
     text = mismatch_header(header_text, seed)
-    figures = _run(run_dir / f"sample_{seed:02d}", text, netlist, code, SAMPLE_SEARCH, centres)
+    figures = _run(run_dir / f"sample_{seed:02d}", text, netlist, code, SAMPLE_SEARCH, centres, SAMPLE_STEP)
     if figures is None:
-        figures = _run(run_dir / f"sample_{seed:02d}_wide", text, netlist, code, NOMINAL_SEARCH, [0.0] * 8)
+        figures = _run(run_dir / f"sample_{seed:02d}_wide", text, netlist, code, NOMINAL_SEARCH, [0.0] * 8,
+                       SAMPLE_STEP)
     if figures is None:
         raise SimulationError(f"rx_skew: sample {seed} has an edge that was not bracketed by +-100 ps")
     return figures
@@ -101,6 +113,11 @@ def receive_skew(header, netlist, run_dir, vdd, samples=16, code=None):
         raise SimulationError("rx_skew: an edge was not bracketed by +-100 ps at the nominal sample")
     centres = [nominal[name] for name in CENTRES]
 
+    if samples == 0:
+        figures = {name: nominal[name] for name in NAMES}
+        figures["skew_samples"] = 0
+        figures["skew_code"] = code
+        return figures
     seeds = range(1, samples + 1)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda seed: _sample(run_dir, header_text, netlist, code, centres, seed), seeds))
@@ -108,3 +125,85 @@ def receive_skew(header, netlist, run_dir, vdd, samples=16, code=None):
     figures["skew_samples"] = len(results)
     figures["skew_code"] = code
     return figures
+
+
+def read_record(corner, path=RECORD):
+    """The mismatch spread of every skew at a corner, from the recorded 16-sample runs."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing recorded skew spread: {path} (run {RECORD_COMMAND})")
+    result = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 3:
+            raise SimulationError(f"{path.name} line {number}: expected 'corner name value'")
+        where, name, value = words
+        if where != corner:
+            continue
+        if name not in [n.replace("_ps", "_sigma_ps") for n in NAMES] + ["skew_samples"]:
+            raise SimulationError(f"{path.name} line {number}: unknown figure {name}")
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise SimulationError(f"{path.name} line {number}: {value!r} is not a number") from None
+        if not math.isfinite(number_value) or number_value < 0:
+            raise SimulationError(f"{path.name} line {number}: {name} must be finite and not negative")
+        result[name] = number_value
+    wanted = [n.replace("_ps", "_sigma_ps") for n in NAMES] + ["skew_samples"]
+    missing = [name for name in wanted if name not in result]
+    if missing:
+        raise SimulationError(f"{path.name} has no {', '.join(missing)} at {corner}")
+    if result["skew_samples"] < 2:
+        raise SimulationError(f"{path.name}: fewer than two samples at {corner}")
+    return result
+
+
+def receive_skew_at_corner(header, netlist, run_dir, vdd, code=None):
+    """Nominal skews run at the corner, with the mismatch spread of the recorded runs."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise SimulationError("SIGNOFF_CORNER is not set, so no recorded skew spread can be chosen")
+    record = read_record(corner)
+    figures = receive_skew(header, netlist, run_dir, vdd, samples=0, code=code)
+    figures.update(record)
+    return figures
+
+
+def record(corners=CORNERS, samples=SAMPLES, path=RECORD):
+    """Run the 16 mismatch samples at every corner and write the record the model reads."""
+    import crossed
+
+    locked = (crossed.Crossing("tt", "tt", 1.8, 27, "nom", "typical"),
+              crossed.Crossing("ss", "ss", 1.71, 105, "high", "slow"),
+              crossed.Crossing("ff", "ff", 1.89, -40, "low", "fast"))
+    kit = crossed.pdk()
+    cells = crossed.cells()
+    build = ROOT / "build" / "skew"
+    lines = [f"# generated by `{RECORD_COMMAND}` (python3 model/skew.py): receive skew of every sampler",
+             f"# over {samples} kit mismatch samples (seeds 1 to {samples}) at the held DLL code, schematic;",
+             "# corner figure value, sigma in ps"]
+    for corner in corners:
+        nominal = next(c for c in locked if c.name == corner)
+        run_dir = build / corner
+        run_dir.mkdir(parents=True, exist_ok=True)
+        header = run_dir / "header.spice"
+        header.write_text(crossed.header_text(nominal, kit))
+        netlist = run_dir / "cells.spice"
+        netlist.write_text("".join(path.read_text() + "\n" for path in cells))
+        figures = receive_skew(header, netlist, run_dir, nominal.vdd, samples=samples)
+        lines.append(f"{corner} skew_samples {figures['skew_samples']:.0f}")
+        lines += [f"{corner} {name.replace('_ps', '_sigma_ps')} {figures[name.replace('_ps', '_sigma_ps')]:.3f}"
+                  for name in NAMES]
+        print(f"{corner}: " + ", ".join(f"{name} {figures[name]:.2f}" for name in NAMES), flush=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    WORKERS = int(os.environ.get("SKEW_WORKERS", WORKERS))
+    chosen = tuple(sys.argv[1:]) or CORNERS
+    unknown = [corner for corner in chosen if corner not in CORNERS]
+    if unknown:
+        sys.exit(f"unknown corner: {', '.join(unknown)}")
+    record(chosen, path=RECORD if chosen == CORNERS else ROOT / "build" / "skew" / f"record_{'_'.join(chosen)}.txt")

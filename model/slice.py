@@ -277,8 +277,9 @@ def main(argv):
             held = dll.held_code(curve)
             if held is None:
                 raise SimulationError("the dll curve never reaches the half period, no held code")
-            figures.update(placement.loop_check(header, netlist, run_dir / "dll_loop", vdd, held))
-            figures.update(analysis.model_figures(header, netlist, run_dir, vdd, figures, curve, log))
+            loop = placement.loop_check(header, netlist, run_dir / "dll_loop", vdd, held)
+            figures.update(loop)
+            figures.update(analysis.model_figures(header, netlist, run_dir, vdd, figures, curve, log, loop))
         if argv[1] == "lane":
             codes = analysis.lane_training(header, netlist, run_dir, vdd, figures, curve)
             log(f"lane: dll codes {codes[0]} and {codes[1]}")

@@ -36,7 +36,18 @@ def parse(text):
     return {name: int(value) for name, value in result.items()}
 
 
-def train(curve, run_dir, pd_offset_ps, pd_sigma_ps, seed=SEED, name="train"):
+def detector_model(loop):
+    """The detector's sense in the loop, from its decisions at the held code minus 2 and plus 2."""
+    early, late = loop["loop_early_minus2"], loop["loop_late_plus2"]
+    if early == 1 and late == 1:
+        return "normal", "none"
+    if early == 0 and late == 0:
+        return "inverted", "none"
+    return "normal", "early" if early == 1 else "late"
+
+
+def train(curve, run_dir, pd_offset_ps, pd_sigma_ps, seed=SEED, name="train", sense="normal", stuck="none",
+          must_lock=True):
     """Train from reset on the curve; returns the parsed figures."""
     for value in (pd_offset_ps, pd_sigma_ps):
         if not math.isfinite(value):
@@ -46,10 +57,10 @@ def train(curve, run_dir, pd_offset_ps, pd_sigma_ps, seed=SEED, name="train"):
     table = Path(run_dir) / f"{name}_curve.txt"
     dll.write_table(curve, table)
     plusargs = [f"+curve={table}", f"+pd_offset_ps={pd_offset_ps:.3f}", f"+pd_sigma_ps={pd_sigma_ps:.3f}",
-                f"+seed={seed}", "+stuck=none"]
+                f"+seed={seed}", f"+stuck={stuck}", f"+sense={sense}"]
     output = spice_run.run_icarus([TESTBENCH] + sorted(RTL.glob("*.sv")), "train_tb", run_dir, plusargs, name)
     result = parse(output)
-    if result["train_locked"] != 1:
+    if must_lock and result["train_locked"] != 1:
         raise SimulationError(f"training did not lock on this corner's curve, status "
                               f"{result['train_status']} (see {name}.log)")
     return result

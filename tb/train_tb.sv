@@ -35,6 +35,7 @@ module train_tb #(
   real    sigma_ps = 0.0;
   int     seed = 1;
   string  stuck = "none";
+  string  sense = "normal";
   string  strobe = "on";
   int     sigma_centi;
 
@@ -48,7 +49,8 @@ module train_tb #(
     else if (stuck == "late")
       pd_early <= 1'b0;
     else
-      pd_early <= stage1_ps[code1] + stage2_ps[code2] + noise_ps < HALF_PERIOD + offset_ps;
+      pd_early <= (stage1_ps[code1] + stage2_ps[code2] + noise_ps < HALF_PERIOD + offset_ps)
+                  ^ (sense == "inverted");
   end
 
   // the deserialiser word clock runs while the gate is open and the strobe toggles
@@ -145,8 +147,11 @@ module train_tb #(
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("stuck=%s", stuck));
     void'($value$plusargs("strobe=%s", strobe));
+    void'($value$plusargs("sense=%s", sense));
     if (stuck != "none" && stuck != "early" && stuck != "late")
       $fatal(1, "+stuck must be none, early or late, not '%s'", stuck);
+    if (sense != "normal" && sense != "inverted")
+      $fatal(1, "+sense must be normal or inverted, not '%s'", sense);
     if (strobe != "on" && strobe != "off")
       $fatal(1, "+strobe must be on or off, not '%s'", strobe);
     if (sigma_ps < 0.0)

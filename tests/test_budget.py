@@ -147,15 +147,15 @@ def test_missing_module_function_or_figure_fails(monkeypatch, tmp_path):
         budget.measured_terms("h", "n", tmp_path, 1.8, only=("supply_bounce",))
 
 
-def test_skew_is_asked_for_sixteen_samples_at_the_trained_code(monkeypatch, tmp_path):
+def test_skew_is_asked_at_the_trained_code(monkeypatch, tmp_path):
     asked = {}
 
-    def receive_skew(header, netlist, run_dir, vdd, samples, code=None):
-        asked.update(samples=samples, code=code, folder=run_dir)
+    def receive_skew_at_corner(header, netlist, run_dir, vdd, code=None):
+        asked.update(code=code, folder=run_dir)
         return figures()
 
-    install(monkeypatch, "skew", receive_skew=receive_skew)
+    install(monkeypatch, "skew", receive_skew_at_corner=receive_skew_at_corner)
     budget.measured_terms("h", "n", tmp_path, 1.8, only=("receive_skew",), skew_code=9)
-    assert asked == {"samples": 16, "code": 9, "folder": tmp_path / "receive_skew"}
+    assert asked == {"code": 9, "folder": tmp_path / "receive_skew"}
     budget.measured_terms("h", "n", tmp_path, 1.8, only=("receive_skew",))
     assert asked["code"] is None

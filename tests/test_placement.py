@@ -101,11 +101,17 @@ def test_loop_verdict_right():
     assert placement.loop_verdict(figures) == {"loop_early_minus2": 1.0, "loop_late_plus2": 1.0}
 
 
-@pytest.mark.parametrize("text", ["loop_early_minus2 = 0\nloop_late_plus2 = 1\n",
-                                  "loop_early_minus2 = 1\nloop_late_plus2 = 0\n",
+def test_loop_verdict_keeps_wrong_decisions_in_both_orders():
+    first = placement.loop_verdict(parse_figures("loop_early_minus2 = 0\nloop_late_plus2 = 1\n"))
+    second = placement.loop_verdict(parse_figures("loop_early_minus2 = 1\nloop_late_plus2 = 0\n"))
+    assert first == {"loop_early_minus2": 0.0, "loop_late_plus2": 1.0}
+    assert second == {"loop_early_minus2": 1.0, "loop_late_plus2": 0.0}
+
+
+@pytest.mark.parametrize("text", ["loop_early_minus2 = 0.5\nloop_late_plus2 = 1\n",
                                   "loop_early_minus2 = 1\n",
                                   "dll_loop_error = a ck180 edge or the early level was not found\n"])
-def test_loop_verdict_wrong_or_missing_fails(text):
+def test_loop_verdict_garbled_or_missing_fails(text):
     with pytest.raises(SimulationError):
         placement.loop_verdict(parse_figures(text))
 

@@ -89,3 +89,39 @@ def test_spread_missing_figure_fails():
 def test_spread_needs_two_samples():
     with pytest.raises(SimulationError):
         skew.spread(figures(0.0), [figures(0.0)])
+
+
+def write_record(path, corners=("tt", "ss"), samples=16, skip=None, extra=""):
+    lines = ["# recorded spread"]
+    for index, corner in enumerate(corners):
+        lines.append(f"{corner} skew_samples {samples}")
+        for number, name in enumerate(skew.NAMES):
+            sigma = name.replace("_ps", "_sigma_ps")
+            if sigma != skip:
+                lines.append(f"{corner} {sigma} {1.0 + number + 10 * index}")
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_record_is_read_for_its_own_corner(tmp_path):
+    path = write_record(tmp_path / "record.txt")
+    tt = skew.read_record("tt", path)
+    ss = skew.read_record("ss", path)
+    assert tt["skew_0_rise_sigma_ps"] == 1.0 and ss["skew_0_rise_sigma_ps"] == 11.0
+    assert tt["skew_270_fall_sigma_ps"] == 8.0 and ss["skew_270_fall_sigma_ps"] == 18.0
+    assert tt["skew_samples"] == 16
+
+
+def test_record_fails_when_missing_or_garbled(tmp_path):
+    with pytest.raises(SimulationError):
+        skew.read_record("tt", tmp_path / "none.txt")
+    with pytest.raises(SimulationError):
+        skew.read_record("ff", write_record(tmp_path / "a.txt"))
+    with pytest.raises(SimulationError):
+        skew.read_record("tt", write_record(tmp_path / "b.txt", skip="skew_90_fall_sigma_ps"))
+    with pytest.raises(SimulationError):
+        skew.read_record("tt", write_record(tmp_path / "c.txt", extra="tt skew_0_rise_sigma_ps lots\n"))
+    with pytest.raises(SimulationError):
+        skew.read_record("tt", write_record(tmp_path / "d.txt", extra="tt skew_0_rise_sigma_ps -1\n"))
+    with pytest.raises(SimulationError):
+        skew.read_record("tt", write_record(tmp_path / "e.txt", samples=1))

@@ -90,3 +90,17 @@ def test_held_error_keeps_its_sign_when_asked():
     assert training.held_error_ps(curve, 13, 13, 0.0, signed=True) == pytest.approx(2.5)
     with pytest.raises(training.TrainingError):
         training.held_error_ps(curve, 32, 12, 0.0)
+
+
+@pytest.mark.parametrize("early, late, model", [(1, 1, ("normal", "none")), (0, 0, ("inverted", "none")),
+                                                (1, 0, ("normal", "early")), (0, 1, ("normal", "late"))])
+def test_detector_model_from_the_loop_decisions(early, late, model):
+    assert training.detector_model({"loop_early_minus2": early, "loop_late_plus2": late}) == model
+
+
+def test_inverted_or_stuck_detector_never_locks(tmp_path):
+    for sense, stuck in (("inverted", "none"), ("normal", "early"), ("normal", "late")):
+        result = training.train(linear_curve(), tmp_path, 0.0, 0.0, name=f"{sense}_{stuck}", sense=sense,
+                                stuck=stuck, must_lock=False)
+        assert result["train_locked"] == 0
+        assert result["train_clocks"] <= 2000
