@@ -120,7 +120,15 @@ def model_figures(header, netlist, run_dir, vdd, figures, curve, log, loop):
     log("model: far-pad eye {:.3f} V, {:.3f} UI, spread early {:.2f} ps, late {:.2f}/{:.2f} ps".format(
         printed["model_eye_h_v"], printed["model_eye_w_ui"], isi["early"], isi["single"], isi["run"]))
 
-    terms = budget.measured_terms(header, netlist, run_dir, vdd, only=TRAINING_TERMS)
+    if training.detector_model(loop) == ("normal", "none"):
+        terms = budget.measured_terms(header, netlist, run_dir, vdd, only=TRAINING_TERMS)
+    else:
+        # a detector that decides wrongly in the loop has no centre to measure, and its offset
+        # cannot change what training does with it
+        log("model: the loop bench shows the detector deciding wrongly, so training runs with its "
+            "measured sense and no offset")
+        terms = budget.measured_terms(header, netlist, run_dir, vdd, only=("receive_jitter",))
+        terms["pd_offset_ps"] = 0.0
     result, held, half = trained(curve, run_dir, terms, loop=loop, must_lock=False)
     if result["train_locked"] != 1:
         log(f"model: training did not lock (status {result['train_status']:g}), so no train_clocks and "
