@@ -120,7 +120,8 @@ def model_figures(header, netlist, run_dir, vdd, figures, curve, log, loop):
     log("model: far-pad eye {:.3f} V, {:.3f} UI, spread early {:.2f} ps, late {:.2f}/{:.2f} ps".format(
         printed["model_eye_h_v"], printed["model_eye_w_ui"], isi["early"], isi["single"], isi["run"]))
 
-    if training.detector_model(loop) == ("normal", "none"):
+    centred = training.detector_model(loop) == ("normal", "none")
+    if centred:
         terms = budget.measured_terms(header, netlist, run_dir, vdd, only=TRAINING_TERMS)
     else:
         # a detector that decides wrongly in the loop has no centre to measure, and its offset
@@ -133,7 +134,7 @@ def model_figures(header, netlist, run_dir, vdd, figures, curve, log, loop):
     if result["train_locked"] != 1:
         log(f"model: training did not lock (status {result['train_status']:g}), so no train_clocks and "
             "nothing after training is run")
-        printed.update(terms)
+        printed.update({name: value for name, value in terms.items() if name != "pd_offset_ps" or centred})
         printed.update(train_locked=0, train_status=result["train_status"])
         return printed
     rest = [name for name in budget.SOURCES if name not in TRAINING_TERMS]
