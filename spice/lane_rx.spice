@@ -26,19 +26,30 @@ xstage1 ck0 ck180 code1_0 code1_1 code1_2 code1_3 code1_4 ph90 ph270 vdd_dqs vss
 xstage2 ph90 ph270 code2_0 code2_1 code2_2 code2_3 code2_4 s2_t s2_c vdd_dqs vss dll_stage
 xpd s2_t s2_c ck180 early vdd_dqs vss dll_pd
 
+* phase distribution to the byte, this bank on the far tap
+xdist0 ck0 dl0_0 dl0_1 dl0_2 dl0_3 dl0_4 dl0_5 dl0_6 dl0_7 bph0 vdd_dqs vss phase_dist
+xdist90 ph90 dl90_0 dl90_1 dl90_2 dl90_3 dl90_4 dl90_5 dl90_6 dl90_7 bph90 vdd_dqs vss phase_dist
+xdist180 ck180 dl180_0 dl180_1 dl180_2 dl180_3 dl180_4 dl180_5 dl180_6 dl180_7 bph180 vdd_dqs vss phase_dist
+xdist270 ph270 dl270_0 dl270_1 dl270_2 dl270_3 dl270_4 dl270_5 dl270_6 dl270_7 bph270 vdd_dqs vss phase_dist
+
 * samplers and deserialisers
-xsmp dq_o dq_ob ck0 ph90 ck180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd_dq vss sampler_bank
+xsmp dq_o dq_ob bph0 bph90 bph180 bph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd_dq vss sampler_bank
 xdes0 q0 ck0_o gate w0_0 w0_1 w0_2 w0_3 wck0 vdd_dq vss rx_deser4
 xdes90 q90 ck90_o gate w90_0 w90_1 w90_2 w90_3 wck90 vdd_dq vss rx_deser4
 xdes180 q180 ck180_o gate w180_0 w180_1 w180_2 w180_3 wck180 vdd_dq vss rx_deser4
 xdes270 q270 ck270_o gate w270_0 w270_1 w270_2 w270_3 wck270 vdd_dq vss rx_deser4
 
 * dummy loads
-* Every receiver output carries about 22 fF, as dq_o does with the bank's data replica
-* (22.9 fF): ck180 has a phase buffer, the detector's buffer and a stage input, so ck0 gets
+* Every receiver output carries one phase_dist input or two (22 fF or so). dq_o and dq_ob each
+* see one distribution-driver copy in the bank (7.0 fF), so they get a buffer and a stage load.
+* ck0 and ck180 drive a distribution, ck180 also the detector's buffer and stage 1, so ck0 gets
 * one buffer load and the unused ck0b and ck180b two buffer loads and a stage load.
-* Stage 2 gets the stage input that stage 1 sees.
+* Stage 2 carries what stage 1 carries: a stage input and one distribution-sized input.
 * The dummies run from vdd_load to keep them out of the slice's supplies.
+xld_dq_o1 dq_o vdd_load vss lane_rx_bufload
+xld_dq_o2 dq_o vdd_load vss lane_rx_stageload
+xld_dq_ob1 dq_ob vdd_load vss lane_rx_bufload
+xld_dq_ob2 dq_ob vdd_load vss lane_rx_stageload
 xld_ck0 ck0 vdd_load vss lane_rx_bufload
 xld_ck0b1 ck0b vdd_load vss lane_rx_bufload
 xld_ck0b2 ck0b vdd_load vss lane_rx_bufload
@@ -48,6 +59,40 @@ xld_ck180b2 ck180b vdd_load vss lane_rx_bufload
 xld_ck180b3 ck180b vdd_load vss lane_rx_stageload
 xld_s2_t s2_t vdd_load vss lane_rx_stageload
 xld_s2_c s2_c vdd_load vss lane_rx_stageload
+
+* the other eight banks of the byte on each trunk
+xld_b0_0 dl0_0 vdd_load vss lane_rx_bankload
+xld_b0_1 dl0_1 vdd_load vss lane_rx_bankload
+xld_b0_2 dl0_2 vdd_load vss lane_rx_bankload
+xld_b0_3 dl0_3 vdd_load vss lane_rx_bankload
+xld_b0_4 dl0_4 vdd_load vss lane_rx_bankload
+xld_b0_5 dl0_5 vdd_load vss lane_rx_bankload
+xld_b0_6 dl0_6 vdd_load vss lane_rx_bankload
+xld_b0_7 dl0_7 vdd_load vss lane_rx_bankload
+xld_b90_0 dl90_0 vdd_load vss lane_rx_bankload
+xld_b90_1 dl90_1 vdd_load vss lane_rx_bankload
+xld_b90_2 dl90_2 vdd_load vss lane_rx_bankload
+xld_b90_3 dl90_3 vdd_load vss lane_rx_bankload
+xld_b90_4 dl90_4 vdd_load vss lane_rx_bankload
+xld_b90_5 dl90_5 vdd_load vss lane_rx_bankload
+xld_b90_6 dl90_6 vdd_load vss lane_rx_bankload
+xld_b90_7 dl90_7 vdd_load vss lane_rx_bankload
+xld_b180_0 dl180_0 vdd_load vss lane_rx_bankload
+xld_b180_1 dl180_1 vdd_load vss lane_rx_bankload
+xld_b180_2 dl180_2 vdd_load vss lane_rx_bankload
+xld_b180_3 dl180_3 vdd_load vss lane_rx_bankload
+xld_b180_4 dl180_4 vdd_load vss lane_rx_bankload
+xld_b180_5 dl180_5 vdd_load vss lane_rx_bankload
+xld_b180_6 dl180_6 vdd_load vss lane_rx_bankload
+xld_b180_7 dl180_7 vdd_load vss lane_rx_bankload
+xld_b270_0 dl270_0 vdd_load vss lane_rx_bankload
+xld_b270_1 dl270_1 vdd_load vss lane_rx_bankload
+xld_b270_2 dl270_2 vdd_load vss lane_rx_bankload
+xld_b270_3 dl270_3 vdd_load vss lane_rx_bankload
+xld_b270_4 dl270_4 vdd_load vss lane_rx_bankload
+xld_b270_5 dl270_5 vdd_load vss lane_rx_bankload
+xld_b270_6 dl270_6 vdd_load vss lane_rx_bankload
+xld_b270_7 dl270_7 vdd_load vss lane_rx_bankload
 
 .ends lane_rx
 
@@ -62,3 +107,10 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends lane_rx_stageload
+
+.subckt lane_rx_bankload in vdd vss
+* phase input of another sampler bank on the trunk
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+cwin in vss 2f
+.ends lane_rx_bankload
