@@ -16,7 +16,7 @@ xpre_c vss vss c_pu_b c_pd vdd_dqs vss tx_predrv
 xdrv_c c_pu_b c_pd c_core vdd_dqs vss tx_drv
 
 * receivers against vref
-xvref vref vdd_dq vss vref_gen
+xvref t_core c_core vref vdd_dq vss vref_gen
 xrx_dq dq_core vref dq_o dq_ob vdd_dq vss rx_sbd
 xrx_t t_core vref ck0 ck0b vdd_dqs vss rx_sbd
 xrx_c c_core vref ck180 ck180b vdd_dqs vss rx_sbd
