@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generate the coupled RLGC ladder of the 4 mm interposer trace (interposer_4mm)."""
+"""Generate the coupled model of the 4 mm interposer trace (interposer_4mm)."""
 
 import argparse
 import math
@@ -36,8 +36,11 @@ F_LOSS = 800e6
 LOSS_DB = 2.0
 THICKNESS_RANGE = (0.3e-6, 4.0e-6)
 
-# ladder
-SECTIONS = 10
+# lumped ends around a lossless line per conductor
+# the lumped series part keeps twice the neighbour mutual inductance, so its coupling stays at 0.5
+LUMPED_MUTUALS = 2.0
+# breakpoint control of the ngspice T element
+TLINE_REL = 10
 SKIN_POLES = (3e8, 2e9, 1.2e10, 7e10)
 DEBYE_POLES = (1e8, 1e9, 1e10, 1e11)
 SKIN_BAND = (1e6, 5e10)
@@ -248,22 +251,51 @@ def per_length(model, f):
     return series, shunt
 
 
-def ladder_abcd(model, f, sections=SECTIONS, length=LENGTH):
-    series, shunt = per_length(model, f)
-    z = series * length / sections
-    y = shunt * length / sections
-    eye = np.broadcast_to(np.eye(3), z.shape)
-    half = y / 2
-    section = np.block([[eye + z @ half, z], [half + half + half @ z @ half, eye + half @ z]])
-    total = np.broadcast_to(np.eye(6), section.shape).copy()
-    for _ in range(sections):
-        total = total @ section
-    return total
+def split(model):
+    """Lossless line per conductor (L, C per metre) and what stays lumped at its ends.
+
+    The line takes the self inductance less LUMPED_MUTUALS times the neighbour mutual, and
+    the ground capacitance at eps_inf. The lumped ends keep the rest: the skin impedance,
+    the coupled inductance, the mutual capacitances and every Debye branch.
+    """
+    inductance = model["inductance"]
+    line_l = np.diag(inductance) - LUMPED_MUTUALS * inductance[0, 1]
+    lumped_l = inductance - np.diag(line_l)
+    debye = model["debye"]
+    line_c = model["capacitance"].sum(axis=1) * debye["eps_inf"] / debye["eps_r"]
+    return line_l, line_c, lumped_l
 
 
-def ladder_sparams(model, f, sections=SECTIONS, length=LENGTH, z_ref=Z_REF):
-    """Six-port S matrix of the ladder, ports ordered a1 a2 a3 b1 b2 b3."""
-    abcd = ladder_abcd(model, f, sections, length)
+def tline(model, length=LENGTH):
+    line_l, line_c, _ = split(model)
+    return np.sqrt(line_l / line_c), length * np.sqrt(line_l * line_c)
+
+
+def channel_abcd(model, f, length=LENGTH):
+    """Shunt half, series half, lossless lines, series half, shunt half, as in the netlist."""
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    omega = 2 * np.pi * f
+    _, line_c, lumped_l = split(model)
+    z0, delay = tline(model, length)
+    z_int = skin_impedance(f, model["skin"])
+    series = (1j * omega[:, None, None] * lumped_l[None] + z_int[:, None, None] * np.eye(3)[None]) * length / 2
+    scale = permittivity(f, model["debye"]) / model["debye"]["eps_r"]
+    shunt = 1j * omega[:, None, None] * (model["capacitance"][None] * scale[:, None, None]
+                                         - np.diag(line_c)[None]) * length / 2
+    eye = np.broadcast_to(np.eye(3), series.shape)
+    zero = np.zeros_like(series)
+    theta = omega[:, None] * delay[None, :]
+    cos = np.eye(3)[None] * np.cos(theta)[:, None, :]
+    sin = np.eye(3)[None] * np.sin(theta)[:, None, :]
+    line = np.block([[cos, 1j * z0[None, None, :] * sin], [1j * sin / z0[None, None, :], cos]])
+    shunt_half = np.block([[eye, zero], [shunt, eye]])
+    series_half = np.block([[eye, series], [zero, eye]])
+    return shunt_half @ series_half @ line @ series_half @ shunt_half
+
+
+def channel_sparams(model, f, length=LENGTH, z_ref=Z_REF):
+    """Six-port S matrix of the channel, ports ordered a1 a2 a3 b1 b2 b3."""
+    abcd = channel_abcd(model, f, length)
     a, b = abcd[:, :3, :3], abcd[:, :3, 3:]
     c, d = abcd[:, 3:, :3], abcd[:, 3:, 3:]
     c_inv = np.linalg.inv(c)
@@ -273,7 +305,7 @@ def ladder_sparams(model, f, sections=SECTIONS, length=LENGTH, z_ref=Z_REF):
 
 
 def victim_loss_db(model, f=F_LOSS):
-    s = ladder_sparams(model, [f])
+    s = channel_sparams(model, [f])
     return -20 * math.log10(abs(s[0, 4, 1]))
 
 
@@ -289,63 +321,64 @@ def fmt(value):
     return f"{value:.5e}"
 
 
-def netlist(model, sections=SECTIONS, length=LENGTH):
-    step = length / sections
+def netlist(model, length=LENGTH):
+    half = length / 2
     skin = model["skin"]
     debye = model["debye"]
     cap = model["capacitance"]
-    ind = model["inductance"]
-    l_series = [(ind[i, i] + skin["l_inf"]) * step for i in range(3)]
-    branches = [(r * step, l * step) for r, l in zip(skin["branch_r"], skin["branch_l"]) if r > 0]
-
-    def node(line, k):
-        if k == 0:
-            return f"a{line}"
-        if k == sections:
-            return f"b{line}"
-        return f"n{line}_{k}"
+    _, _, lumped_l = split(model)
+    z0, delay = tline(model, length)
+    l_series = [(lumped_l[i, i] + skin["l_inf"]) * half for i in range(3)]
+    branches = [(r * half, l * half) for r, l in zip(skin["branch_r"], skin["branch_l"]) if r > 0]
 
     lines = [
         "* generated by channel/gen_channel.py, not edited by hand",
-        f"* 4 mm coupled interposer trace, {sections} pi sections, victim line 2",
+        "* 4 mm coupled interposer trace, victim line 2",
         f".subckt {SUBCKT} {' '.join(PORTS)}",
     ]
 
-    for k in range(1, sections + 1):
-        lines.append(f"* section {k}")
+    # series halves: a -> m at the near end, n -> b at the far end
+    for end, (start_name, stop_name) in (("a", ("a", "m")), ("b", ("n", "b"))):
+        lines.append(f"* series half, {'near' if end == 'a' else 'far'} end")
         for i in (1, 2, 3):
-            chain = [node(i, k - 1), f"s{i}_{k}_0", f"s{i}_{k}_1"]
-            chain += [f"s{i}_{k}_{m + 2}" for m in range(len(branches))]
-            chain[-1] = node(i, k)
-            lines.append(f"rdc{i}_{k} {chain[0]} {chain[1]} {fmt(skin['r_dc'] * step)}")
-            lines.append(f"l{i}_{k} {chain[1]} {chain[2]} {fmt(l_series[i - 1])}")
+            chain = [f"{start_name}{i}", f"s{i}{end}_0", f"s{i}{end}_1"]
+            chain += [f"s{i}{end}_{m + 2}" for m in range(len(branches))]
+            chain[-1] = f"{stop_name}{i}"
+            lines.append(f"rdc{i}{end} {chain[0]} {chain[1]} {fmt(skin['r_dc'] * half)}")
+            lines.append(f"l{i}{end} {chain[1]} {chain[2]} {fmt(l_series[i - 1])}")
             for m, (r, l) in enumerate(branches):
-                lines.append(f"rsk{i}_{k}_{m} {chain[m + 2]} {chain[m + 3]} {fmt(r)}")
-                lines.append(f"lsk{i}_{k}_{m} {chain[m + 2]} {chain[m + 3]} {fmt(l)}")
+                lines.append(f"rsk{i}{end}_{m} {chain[m + 2]} {chain[m + 3]} {fmt(r)}")
+                lines.append(f"lsk{i}{end}_{m} {chain[m + 2]} {chain[m + 3]} {fmt(l)}")
         for i, j in ((1, 2), (2, 3), (1, 3)):
-            coupling = ind[i - 1, j - 1] * step / math.sqrt(l_series[i - 1] * l_series[j - 1])
-            lines.append(f"k{i}{j}_{k} l{i}_{k} l{j}_{k} {fmt(coupling)}")
+            coupling = lumped_l[i - 1, j - 1] * half / math.sqrt(l_series[i - 1] * l_series[j - 1])
+            lines.append(f"k{i}{j}{end} l{i}{end} l{j}{end} {fmt(coupling)}")
 
-    for k in range(sections + 1):
-        share = 0.5 if k in (0, sections) else 1.0
+    lines.append("* lossless lines")
+    for i in (1, 2, 3):
+        lines.append(f"t{i} m{i} ref n{i} ref z0={fmt(z0[i - 1])} td={fmt(delay[i - 1])} rel={TLINE_REL}")
+
+    # shunt halves: mutual capacitances at eps_inf and every Debye branch
+    for end in ("a", "b"):
+        lines.append(f"* shunt half, {'near' if end == 'a' else 'far'} end")
         pairs = [(i, None) for i in (1, 2, 3)] + [(1, 2), (2, 3), (1, 3)]
         for i, j in pairs:
             if j is None:
                 value = cap[i - 1].sum()
-                plus, minus, name = node(i, k), "ref", f"{i}"
+                plus, minus, name = f"{end}{i}", "ref", f"{i}{end}"
             else:
                 value = -cap[i - 1, j - 1]
-                plus, minus, name = node(i, k), node(j, k), f"{i}{j}"
-            value *= step * share / debye["eps_r"]
-            lines.append(f"c{name}_{k} {plus} {minus} {fmt(value * debye['eps_inf'])}")
+                plus, minus, name = f"{end}{i}", f"{end}{j}", f"{i}{j}{end}"
+            value *= half / debye["eps_r"]
+            if j is not None:
+                lines.append(f"c{name} {plus} {minus} {fmt(value * debye['eps_inf'])}")
             for m, (delta, pole) in enumerate(zip(debye["delta"], debye["poles"])):
                 if delta <= 0:
                     continue
                 c_branch = value * delta
                 r_branch = 1 / (2 * math.pi * pole * c_branch)
-                inner = f"d{name}_{k}_{m}"
-                lines.append(f"cd{name}_{k}_{m} {plus} {inner} {fmt(c_branch)}")
-                lines.append(f"rd{name}_{k}_{m} {inner} {minus} {fmt(r_branch)}")
+                inner = f"d{name}_{m}"
+                lines.append(f"cd{name}_{m} {plus} {inner} {fmt(c_branch)}")
+                lines.append(f"rd{name}_{m} {inner} {minus} {fmt(r_branch)}")
 
     lines.append(f".ends {SUBCKT}")
     return "\n".join(lines) + "\n"
@@ -354,7 +387,8 @@ def netlist(model, sections=SECTIONS, length=LENGTH):
 def summary(model):
     f = np.array([1e6, F_LOSS, 5e9])
     series, shunt = per_length(model, f)
-    s = ladder_sparams(model, [F_LOSS])
+    s = channel_sparams(model, [F_LOSS])
+    z0, delay = tline(model)
     c_victim = model["capacitance"][1, 1]
     l_victim = model["inductance"][1, 1]
     rows = [
@@ -363,6 +397,8 @@ def summary(model):
         ("z0_victim_ohm", math.sqrt(l_victim / c_victim)),
         ("delay_ps", LENGTH * math.sqrt(l_victim * c_victim) * 1e12),
         ("r_dc_ohm", model["skin"]["r_dc"] * LENGTH),
+        ("tline_z0_ohm", z0[1]),
+        ("tline_delay_ps", delay[1] * 1e12),
     ]
     for label, index in (("1M", 0), ("800M", 1), ("5G", 2)):
         omega = 2 * math.pi * f[index]

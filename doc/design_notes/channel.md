@@ -11,3 +11,9 @@ The first series-impedance model gave the plane return a pure skin-effect impeda
 ## Pulse check limited by the sweep bandwidth
 
 With the ac sweep ending at 20 GHz and 50 ps edges on the pulse, the inverse FFT of S21 differed from the ngspice transient by 3.6% of the pulse peak, at the corners of the source pulse. The ladder passes those corners, so the cut-off spectrum showed as ripple. The sweep now runs to 80 GHz with 80 ps edges on the pulse, and the deviation is 0.23%.
+
+## Ladder sections hold the lane's time step
+
+The 10-section ladder gave every line a chain of LC sections of 2.4 ps each, and ngspice followed their ringing. A 20 ns deck of the two ladders, the nine pads and the lane's own sources (aggressors, a clock on DQ and the strobe clocks, each through 48 Ω), run at tt with the start-up file that signoff writes and KLU, took 2638 accepted and 571 rejected time points. Without the Debye branches it took 2697, and without the skin branches 3746, so the sections themselves set the step. The same deck with three ideal T lines (rel=10) took 1406. In the first lane deck at tt, the first 20 ns took 8784 Newton iterations with the ladders and 6109 with the ideal lines in their place.
+
+The channel is now a lossless T line per conductor between two lumped halves that hold the loss, the coupling and the dispersion. The 20 ns channel deck takes 2094 accepted and 478 rejected points. The loss at 800 MHz is unchanged at 2.00 dB, the far-end crosstalk peak went from 0.087 V to 0.086 V, and tests/test_channel.py passes.
