@@ -4,6 +4,9 @@ lane: one DQ and the differential strobe through the interposer, PRBS7 in two bu
 .include ../channel/interposer_4mm.spice
 
 * supplies, each measured on its own
+* the transmitters run from the memory die, the receive side from the controller
+vdd_mem_dq vdd_mem_dq 0 {vdd}
+vdd_mem_dqs vdd_mem_dqs 0 {vdd}
 vdd_dq vdd_dq 0 {vdd}
 vdd_dqs vdd_dqs 0 {vdd}
 vdd_load vdd_load 0 {vdd}
@@ -23,21 +26,21 @@ rdq_do0 dq_do0_src dq_do0 {rlogic}
 rdq_do1 dq_do1_src dq_do1 {rlogic}
 rdq_do2 dq_do2_src dq_do2 {rlogic}
 rdq_do3 dq_do3_src dq_do3 {rlogic}
-xtx_dq dq_ck dq_ckb dq_rst_n dq_de0 dq_de1 dq_de2 dq_de3 dq_do0 dq_do1 dq_do2 dq_do3 vdd_dq dq_near vdd_dq 0 lane_tx
+xtx_dq dq_ck dq_ckb dq_rst_n dq_de0 dq_de1 dq_de2 dq_de3 dq_do0 dq_do1 dq_do2 dq_do3 vdd_mem_dq dq_near vdd_mem_dq 0 lane_tx
 
 rt_ck t_ck_src t_ck {rclk}
 rt_ckb t_ckb_src t_ckb {rclk}
 rt_rst t_rst_n_src t_rst_n {rlogic}
 rt_de t_de_src t_de {rlogic}
 rt_do t_do_src t_do {rlogic}
-xtx_t t_ck t_ckb t_rst_n t_de t_de t_de t_de t_do t_do t_do t_do vdd_dqs dqs_t_near vdd_dqs 0 lane_tx
+xtx_t t_ck t_ckb t_rst_n t_de t_de t_de t_de t_do t_do t_do t_do vdd_mem_dqs dqs_t_near vdd_mem_dqs 0 lane_tx
 
 rc_ck c_ck_src c_ck {rclk}
 rc_ckb c_ckb_src c_ckb {rclk}
 rc_rst c_rst_n_src c_rst_n {rlogic}
 rc_de c_de_src c_de {rlogic}
 rc_do c_do_src c_do {rlogic}
-xtx_c c_ck c_ckb c_rst_n c_de c_de c_de c_de c_do c_do c_do c_do vdd_dqs dqs_c_near vdd_dqs 0 lane_tx
+xtx_c c_ck c_ckb c_rst_n c_de c_de c_de c_de c_do c_do c_do c_do vdd_mem_dqs dqs_c_near vdd_mem_dqs 0 lane_tx
 
 * channel, DQ in the middle of its two aggressors
 ragg1 agg1_src agg1_near 48
@@ -94,16 +97,19 @@ clwck180 wck180 0 20f
 clwck270 wck270 0 20f
 cl_early early 0 8f
 
+* KLU in place of the default sparse solver, several times faster on this matrix
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(dq_far) v(gate) v(wck0) v(wck90) v(wck180) v(wck270) v(w0_0) v(w0_1) v(w0_2) v(w0_3) v(w90_0) v(w90_1) v(w90_2) v(w90_3) v(w180_0) v(w180_1) v(w180_2) v(w180_3) v(w270_0) v(w270_1) v(w270_2) v(w270_3) i(vdd_dq) i(vdd_dqs) i(vdd_load)
+save v(dq_far) v(gate) v(wck0) v(wck90) v(wck180) v(wck270) v(w0_0) v(w0_1) v(w0_2) v(w0_3) v(w90_0) v(w90_1) v(w90_2) v(w90_3) v(w180_0) v(w180_1) v(w180_2) v(w180_3) v(w270_0) v(w270_1) v(w270_2) v(w270_3) i(vdd_mem_dq) i(vdd_mem_dqs) i(vdd_dq) i(vdd_dqs) i(vdd_load)
 tran $&lane_step $&lane_stop 0 $&lane_max_step
 wrdata lane_pad.txt v(dq_far)
 wrdata lane_words.txt v(gate) v(wck0) v(wck90) v(wck180) v(wck270) v(w0_0) v(w0_1) v(w0_2) v(w0_3) v(w90_0) v(w90_1) v(w90_2) v(w90_3) v(w180_0) v(w180_1) v(w180_2) v(w180_3) v(w270_0) v(w270_1) v(w270_2) v(w270_3)
-wrdata lane_supply.txt i(vdd_dq) i(vdd_dqs) i(vdd_load)
+wrdata lane_supply.txt i(vdd_mem_dq) i(vdd_mem_dqs) i(vdd_dq) i(vdd_dqs) i(vdd_load)
 echo "lane_done = 1"
+rusage all
 .endc
 
 .end

@@ -61,6 +61,38 @@ def rising_crossings(time, value, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def launch_delays(time, value, starts, bits, level, window):
+    """Mean delay from a bit's launch to its crossing of level, rising and falling bits apart.
+
+    A bit that repeats the one before it has no edge and is skipped. The crossing must come
+    within window after the launch, in the direction of the new bit.
+    """
+    time, value = _check_wave(time, value)
+    starts = np.asarray(starts, dtype=float)
+    labels = np.asarray(bits)
+    if starts.ndim != 1 or starts.shape != labels.shape or starts.size < 2:
+        raise MeasurementError("starts and bits must be 1-D of equal length, at least two")
+    if not set(np.unique(labels).tolist()) <= {0, 1}:
+        raise MeasurementError("bits must be 0 or 1")
+    if not window > 0:
+        raise MeasurementError("window must be positive")
+    rising = rising_crossings(time, value, level)
+    falling = rising_crossings(time, -value, -level)
+    delays = {0: [], 1: []}
+    for n in range(1, starts.size):
+        if labels[n] == labels[n - 1]:
+            continue
+        crossings = rising if labels[n] else falling
+        inside = crossings[(crossings > starts[n]) & (crossings <= starts[n] + window)]
+        if inside.size == 0:
+            raise MeasurementError(f"no {'rising' if labels[n] else 'falling'} crossing within "
+                                   f"{window:.4g} s of the launch at {starts[n]:.4g} s")
+        delays[int(labels[n])].append(inside[0] - starts[n])
+    if not delays[0] or not delays[1]:
+        raise MeasurementError("launch delays need both a rising and a falling bit")
+    return float(np.mean(delays[1])), float(np.mean(delays[0]))
+
+
 def extract_frames(time, wck, words, level, first_load, frames, spacing, hold):
     """Frames a deserialiser holds, read `hold` after each frame's load.
 

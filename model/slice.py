@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import conditions  # noqa: E402
 import dll  # noqa: E402
 import measure  # noqa: E402
 import prbs  # noqa: E402
@@ -19,27 +20,30 @@ from spice_run import ROOT, SimulationError  # noqa: E402
 DRV_BENCH = ROOT / "benches" / "drv_impedance.sp"
 DLL_BENCH = ROOT / "benches" / "dll_curve.sp"
 LANE_BENCH = ROOT / "benches" / "lane.sp"
+LAUNCH_BENCH = ROOT / "benches" / "lane_launch.sp"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 DLL_TB = ROOT / "tb" / "dll_train_tb.sv"
 RX_TB = ROOT / "tb" / "lane_rx_tb.sv"
 
 T = 1.25e-9
 UI = T / 2
-STEP = 3 * UI / 8
-EDGE = 60e-12
-AGGRESSOR_EDGE = 80e-12
+# every source corner before jitter sits on this grid, so that edges of different sources
+# share breakpoints or lie at least one grid step apart
+GRID = UI / 32
+STEP = 12 * GRID
+EDGE = 3 * GRID
+AGGRESSOR_EDGE = 4 * GRID
 AGGRESSOR_SEEDS = (0x15, 0x6A)
-# aggressor edges cross with the DQ pad edges, launch edge plus the tt chain delay
-AGGRESSOR_LAG = 0.59e-9
 
-FIRST_EDGE = 2.5e-9
-BURSTS = (1, 13)
+FIRST_EDGE = 64 * GRID
+BURSTS = (0, 11)
 WORDS_PER_BURST = 10
 DATA_BITS = 64
-STRETCH_EDGE = 52
-GATE_LEAD = 3.0e-9
-GATE_LAG = 4.0e-9
-STOP = 126.25e-9
+# gate edges, reset and word changes sit a quarter period away from the clock edges
+GATE_LEAD = 48 * GRID
+GATE_LAG = 144 * GRID
+# the run ends this long after the last launch of the second burst
+TAIL = 3.0e-9
 MAX_STEP = 25e-12
 HOLD = T
 PHASES = (0, 90, 180, 270)
@@ -48,6 +52,11 @@ RECEIVE_LATENCY = 2.5e-9
 EYE_LATENCY = 3.0e-9
 # energy of a burst: from the ck800 edge that launches its preamble to 2.5 ns after the postamble
 BURST_ENERGY_SPAN = WORDS_PER_BURST * 4 * T + 2.5e-9
+SUPPLIES = ("vdd_mem_dq", "vdd_mem_dqs", "vdd_dq", "vdd_dqs", "vdd_load")
+
+# launch run: DQ toggles every UI from the first load
+LAUNCH_WORDS = 1
+LAUNCH_TAIL = 1.5e-9
 
 
 def log(message):
@@ -83,36 +92,53 @@ def train(curve, run_dir):
 
 
 class Timeline:
-    """Clock edges, words and windows of the two bursts."""
+    """ck800 edges, words and windows of the two bursts."""
 
-    def __init__(self):
-        self.edges = 4 * (BURSTS[-1] + WORDS_PER_BURST + 2)
+    def __init__(self, aggressor_lag=0.0):
+        self.stretch_edge = 4 * BURSTS[1] + 2
+        self.stop = self.launch(BURSTS[-1] + WORDS_PER_BURST) + TAIL
+        self.edges = int((self.stop - FIRST_EDGE) / T) + 2
+        self.aggressor_lag = aggressor_lag
+        generator = np.random.default_rng(conditions.CK800_JITTER_SEED)
+        self.jitter = generator.normal(0.0, conditions.CK800_JITTER_RMS, (self.edges + 1, 2))
 
     def rise(self, k, stretched=False):
-        """Rising ck800 edge k (k = 1 is the first after reset)."""
-        shift = STEP if stretched and k >= STRETCH_EDGE else 0.0
+        """Nominal rising ck800 edge k (k = 1 is the first after reset), on the grid."""
+        shift = STEP if stretched and k >= self.stretch_edge else 0.0
         return FIRST_EDGE + (k - 1) * T + shift
 
     def fall(self, k, stretched=False):
-        if stretched and k == STRETCH_EDGE - 1:
+        if stretched and k == self.stretch_edge - 1:
             return self.rise(k) + (T + STEP) / 2
         return self.rise(k, stretched) + T / 2
+
+    def clock_edges(self, stretched):
+        """Every ck800 edge as (start, level), with the duty-cycle error and the jitter.
+
+        The high time is T/2 + CK800_DUTY_ERROR. The DQ chain's copy (stretched) carries
+        the same edges with the step added from the stretched period on.
+        """
+        events = []
+        for k in range(1, self.edges + 1):
+            events.append((self.rise(k, stretched) + self.jitter[k, 0], 1))
+            events.append((self.fall(k, stretched) + conditions.CK800_DUTY_ERROR + self.jitter[k, 1], 0))
+        return events
 
     def launch(self, word, stretched=False):
         return self.rise(4 * word + 4, stretched)
 
     def word_change(self, word, stretched=False):
-        return self.rise(4 * word + 2, stretched) + 0.3 * T
+        return self.rise(4 * word + 2, stretched) + 19 * GRID
 
     def reset_release(self):
-        return FIRST_EDGE - T / 4
+        return FIRST_EDGE - 16 * GRID
 
     def gates(self):
-        return [(self.launch(first) - GATE_LEAD, self.launch(first + WORDS_PER_BURST - 1) + 4 * T + GATE_LAG)
+        return [(self.launch(first) - GATE_LEAD, self.launch(first + WORDS_PER_BURST) + GATE_LAG)
                 for first in BURSTS]
 
     def data_bits(self):
-        """Launch time and value of every data bit on the DQ pad grid."""
+        """Nominal launch time and value of every data bit on the DQ pad grid."""
         starts, bits = [], []
         for burst, first in enumerate(BURSTS):
             values = prbs.burst_bits(burst, DATA_BITS)
@@ -129,6 +155,10 @@ class Timeline:
     def energy_windows(self):
         return [(self.launch(first), self.launch(first) + BURST_ENERGY_SPAN) for first in BURSTS]
 
+    def aggressor_windows(self):
+        """The aggressors switch from each burst's preamble to the end of its postamble."""
+        return [(self.launch(first), self.launch(first + WORDS_PER_BURST)) for first in BURSTS]
+
 
 def pwl(events, initial, edge, name):
     """PWL source text from (time, level) events, levels in units of vdd."""
@@ -141,15 +171,12 @@ def pwl(events, initial, edge, name):
             raise ValueError(f"{name}: events closer than one edge at {when:.4g} s")
         points += [(when, level), (when + edge, value)]
         level = value
-    body = " ".join(f"{t * 1e12:.3f}p {{{v}*vdd}}" if v else f"{t * 1e12:.3f}p 0" for t, v in points)
+    body = " ".join(f"{t * 1e12:.5f}p {{{v}*vdd}}" if v else f"{t * 1e12:.5f}p 0" for t, v in points)
     return f"v{name} {name}_src 0 pwl({body})"
 
 
 def clock_pair(timeline, prefix, stretched):
-    events = []
-    for k in range(0, timeline.edges + 1):
-        events += [(timeline.rise(k, stretched), 1), (timeline.fall(k, stretched), 0)]
-    events = [(t - EDGE / 2, v) for t, v in events if t > EDGE]
+    events = timeline.clock_edges(stretched)
     inverse = [(t, 1 - v) for t, v in events]
     return [pwl(events, 0, EDGE, f"{prefix}_ck"), pwl(inverse, 1, EDGE, f"{prefix}_ckb")]
 
@@ -181,20 +208,22 @@ def strobe_words(timeline):
 
 
 def aggressor(timeline, seed, name):
-    slots = int((STOP - timeline.rise(1)) / UI) + 8
-    bits = prbs.prbs7(slots, seed)
+    """PRBS7 on the DQ chain's own edges plus the launch lag, low outside the bursts."""
+    edges = timeline.clock_edges(stretched=True)
+    bits = prbs.prbs7(len(edges), seed)
+    windows = timeline.aggressor_windows()
     events = []
-    for n, bit in enumerate(bits):
-        k = 1 + n // 2
-        start = (timeline.rise(k, True) if n % 2 == 0 else timeline.fall(k, True)) + AGGRESSOR_LAG
-        if start + AGGRESSOR_EDGE < STOP:
-            events.append((start, bit))
+    for (when, _), bit in zip(edges, bits):
+        inside = any(opens <= when < shuts for opens, shuts in windows)
+        start = when + timeline.aggressor_lag
+        if start + AGGRESSOR_EDGE < timeline.stop:
+            events.append((start, bit if inside else 0))
     return pwl(events, 0, AGGRESSOR_EDGE, name)
 
 
-def write_stimulus(path, codes):
-    timeline = Timeline()
-    lines = [f".csparam lane_stop={STOP:.6e}", ".csparam lane_step=2e-12", f".csparam lane_max_step={MAX_STEP:.3e}"]
+def write_stimulus(path, codes, timeline):
+    lines = [f".csparam lane_stop={timeline.stop:.6e}", ".csparam lane_step=2e-12",
+             f".csparam lane_max_step={MAX_STEP:.3e}"]
     release = [(timeline.reset_release(), 1)]
     for prefix, stretched in (("dq", True), ("t", False), ("c", False)):
         lines += clock_pair(timeline, prefix, stretched)
@@ -214,7 +243,50 @@ def write_stimulus(path, codes):
     lines.append(aggressor(timeline, AGGRESSOR_SEEDS[0], "agg1"))
     lines.append(aggressor(timeline, AGGRESSOR_SEEDS[1], "agg3"))
     Path(path).write_text("\n".join(lines) + "\n")
-    return timeline
+
+
+def launch_stimulus(path, timeline):
+    """DQ chain words 1010 from the first load, and one aggressor edge on each ck800 edge."""
+    stop = timeline.launch(LAUNCH_WORDS) + LAUNCH_TAIL
+    edges = [(when, level) for when, level in timeline.clock_edges(stretched=False) if when < stop]
+    lines = [f".csparam launch_stop={stop:.6e}", ".csparam launch_step=2e-12",
+             f".csparam launch_max_step={MAX_STEP:.3e}"]
+    lines += clock_pair(timeline, "dq", False)
+    lines.append(pwl([(timeline.reset_release(), 1)], 0, EDGE, "dq_rst_n"))
+    ones = [(timeline.word_change(0), 1)]
+    for i in range(4):
+        lines.append(pwl(ones, 0, EDGE, f"dq_de{i}"))
+        lines.append(pwl([], 0, EDGE, f"dq_do{i}"))
+    lines.append(pwl(edges, 0, AGGRESSOR_EDGE, "agg"))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return stop, edges
+
+
+def launch_lag(header, netlist, run_dir, timeline, vdd):
+    """Aggressor lag that puts its near-pad crossing on the DQ near-pad crossing at this corner."""
+    stimulus = run_dir / "launch_stimulus.spice"
+    stop, edges = launch_stimulus(stimulus, timeline)
+    deck = spice_run.write_wrapper(run_dir / "lane_launch.sp", "lane launch at the corner", header, netlist,
+                                   LAUNCH_BENCH, [stimulus])
+    output = spice_run.run_ngspice(deck, run_dir)
+    spice_run.require(spice_run.parse_figures(output), ("launch_done",), "lane_launch")
+    wave = measure.read_wrdata(run_dir / "launch_pads.txt", ["v(dq_near)", "v(agg_near)"])
+
+    # from the first load the pad rises after every rising ck800 edge and falls after every falling one
+    first = timeline.launch(0)
+    edges = [(when, level) for when, level in edges if when + T < stop]
+    dq_edges = [(when, level) for when, level in edges if when >= first - UI / 4]
+    dq_starts = np.array([when for when, _ in dq_edges])
+    dq_bits = np.array([level for _, level in dq_edges])
+    dq_rise, dq_fall = measure.launch_delays(wave["time"], wave["v(dq_near)"], dq_starts, dq_bits, vdd / 2, T)
+    agg_starts = np.array([when for when, _ in edges])
+    agg_bits = np.array([level for _, level in edges])
+    agg_rise, agg_fall = measure.launch_delays(wave["time"], wave["v(agg_near)"], agg_starts, agg_bits,
+                                               vdd / 2, T)
+    lag = (dq_rise + dq_fall) / 2 - (agg_rise + agg_fall) / 2
+    log(f"lane: DQ launch {dq_rise * 1e12:.1f} ps rising, {dq_fall * 1e12:.1f} ps falling, "
+        f"aggressor {agg_rise * 1e12:.1f} and {agg_fall * 1e12:.1f} ps, lag {lag * 1e12:.1f} ps")
+    return lag
 
 
 def words_file(timeline, run_dir, vdd):
@@ -240,8 +312,14 @@ def words_file(timeline, run_dir, vdd):
 
 
 def lane_figures(header, netlist, run_dir, codes, vdd):
+    wall = clock.time()
+    lag = launch_lag(header, netlist, run_dir, Timeline(), vdd)
+    # on the grid, the aggressor corners keep their distance from the clock corners
+    timeline = Timeline(aggressor_lag=round(lag / GRID) * GRID)
+    log(f"lane: launch run {clock.time() - wall:.0f} s, aggressor lag {timeline.aggressor_lag * 1e12:.1f} ps")
+
     stimulus = run_dir / "lane_stimulus.spice"
-    timeline = write_stimulus(stimulus, codes)
+    write_stimulus(stimulus, codes, timeline)
     deck = spice_run.write_wrapper(run_dir / "lane.sp", "lane at the corner", header, netlist, LANE_BENCH,
                                    [stimulus])
     wall = clock.time()
@@ -261,13 +339,14 @@ def lane_figures(header, netlist, run_dir, codes, vdd):
     height, width, phase = measure.eye(pad["time"], pad["v(dq_far)"], starts, bits, UI, vdd / 2, EYE_LATENCY)
     log(f"lane: eye best phase {phase * 1e12:.1f} ps after launch")
 
-    supply = measure.read_wrdata(run_dir / "lane_supply.txt", ["i(vdd_dq)", "i(vdd_dqs)", "i(vdd_load)"])
+    supply = measure.read_wrdata(run_dir / "lane_supply.txt", [f"i({name})" for name in SUPPLIES])
     windows = timeline.energy_windows()
     energy = {name: measure.supply_energy(supply["time"], supply[f"i({name})"], vdd, windows)
-              for name in ("vdd_dq", "vdd_dqs", "vdd_load")}
+              for name in SUPPLIES}
     log("lane: energy in burst windows " + ", ".join(f"{k} {v * 1e12:.1f} pJ" for k, v in energy.items()))
-    figures.update(eye_h_v=height, eye_w_ui=width,
-                   energy_pj=measure.energy_per_bit_pj(energy["vdd_dq"], energy["vdd_dqs"], bits.size))
+    dq = energy["vdd_mem_dq"] + energy["vdd_dq"]
+    dqs = energy["vdd_mem_dqs"] + energy["vdd_dqs"]
+    figures.update(eye_h_v=height, eye_w_ui=width, energy_pj=measure.energy_per_bit_pj(dq, dqs, bits.size))
     return figures
 
 

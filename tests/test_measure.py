@@ -200,3 +200,52 @@ def test_wrdata_reader(tmp_path):
     short.write_text(" time v(a)\n 0.0 0.1\n")
     with pytest.raises(MeasurementError):
         measure.read_wrdata(short, ["v(a)"])
+
+
+ALTERNATE = [0, 1, 0, 1, 1, 0, 1, 0, 0, 1]
+
+
+def launches(bits, rise_delay, fall_delay):
+    """NRZ wave whose rising edges cross rise_delay and falling edges fall_delay after their launch."""
+    shifts = {}
+    for j in range(1, len(bits)):
+        if bits[j] != bits[j - 1]:
+            shifts[j] = (rise_delay if bits[j] else fall_delay) - 400e-12
+    time, value = nrz(bits, 400e-12, 60e-12, shifts=shifts)
+    return time, value, np.arange(len(bits)) * UI
+
+
+def test_launch_delays_keep_rising_and_falling_apart():
+    time, value, starts = launches(ALTERNATE, 410e-12, 380e-12)
+    rise, fall = measure.launch_delays(time, value, starts, ALTERNATE, VDD / 2, 2 * UI)
+    assert rise == pytest.approx(410e-12, abs=1e-12)
+    assert fall == pytest.approx(380e-12, abs=1e-12)
+    time, value, starts = launches(ALTERNATE, 380e-12, 410e-12)
+    rise, fall = measure.launch_delays(time, value, starts, ALTERNATE, VDD / 2, 2 * UI)
+    assert rise == pytest.approx(380e-12, abs=1e-12)
+    assert fall == pytest.approx(410e-12, abs=1e-12)
+
+
+def test_launch_delays_fail_without_an_edge_in_the_window():
+    time, value, starts = launches(ALTERNATE, 410e-12, 380e-12)
+    with pytest.raises(MeasurementError):
+        measure.launch_delays(time, value, starts, ALTERNATE, VDD / 2, 300e-12)
+    with pytest.raises(MeasurementError):
+        measure.launch_delays(time, np.zeros_like(value), starts, ALTERNATE, VDD / 2, 2 * UI)
+    flipped = [1 - bit for bit in ALTERNATE]
+    with pytest.raises(MeasurementError):
+        measure.launch_delays(time, value, starts + UI, flipped, VDD / 2, UI / 4)
+
+
+def test_launch_delays_reject_bad_input():
+    time, value, starts = launches(ALTERNATE, 410e-12, 380e-12)
+    with pytest.raises(MeasurementError):
+        measure.launch_delays(time, value, starts, [1] * len(ALTERNATE), VDD / 2, 2 * UI)
+    with pytest.raises(MeasurementError):
+        measure.launch_delays(time, value, starts[:-1], ALTERNATE, VDD / 2, 2 * UI)
+    with pytest.raises(MeasurementError):
+        measure.launch_delays(time, value, starts, [2] + ALTERNATE[1:], VDD / 2, 2 * UI)
+    broken = value.copy()
+    broken[50] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.launch_delays(time, broken, starts, ALTERNATE, VDD / 2, 2 * UI)
