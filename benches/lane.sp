@@ -99,6 +99,18 @@ cl_early early 0 8f
 
 * KLU in place of the default sparse solver, several times faster on this matrix
 .options klu
+* starting guess for VREF: without it KLU finds the keeper string of vref_gen singular
+* in the first operating-point iteration
+.nodeset v(xrx.vref)={vdd/2}
+
+* parked strobe at power-up, DQS_t low and DQS_c high
+* The serialisers are dynamic, so the operating point alone leaves both legs low and VREF
+* (from their common mode, 67 ns filter) near 0 V. These set the stored bits of both
+* tx_ser4 of each strobe chain until the first load.
+.ic v(xtx_c.xser_o.xbit0.z)=0 v(xtx_c.xser_o.xbit1.z)=0 v(xtx_c.xser_o.xbit2.z)=0 v(xtx_c.xser_o.xbit3.z)=0
++ v(xtx_c.xser_e.xbit0.y)={vdd} v(xtx_c.xser_e.xbit1.y)={vdd} v(xtx_c.xser_e.xbit2.y)={vdd} v(xtx_c.xser_e.xbit3.y)={vdd} v(xtx_c.xser_e.xbit3.x)=0
+.ic v(xtx_t.xser_o.xbit0.z)={vdd} v(xtx_t.xser_o.xbit1.z)={vdd} v(xtx_t.xser_o.xbit2.z)={vdd} v(xtx_t.xser_o.xbit3.z)={vdd}
++ v(xtx_t.xser_e.xbit0.y)=0 v(xtx_t.xser_e.xbit1.y)=0 v(xtx_t.xser_e.xbit2.y)=0 v(xtx_t.xser_e.xbit3.y)=0
 .control
 set num_threads=1
 set wr_singlescale
