@@ -42,8 +42,9 @@ DATA_BITS = 64
 # gate edges, reset and word changes sit a quarter period away from the clock edges
 GATE_LEAD = 48 * GRID
 GATE_LAG = 144 * GRID
-# the run ends this long after the last launch of the second burst
-TAIL = 3.0e-9
+# the run ends this long after the last launch, so that a last frame loaded as late as
+# the first-load window allows is still read
+TAIL = 4.5e-9
 MAX_STEP = 25e-12
 HOLD = T
 PHASES = (0, 90, 180, 270)
