@@ -99,9 +99,9 @@ cl_early early 0 8f
 
 * KLU in place of the default sparse solver, several times faster on this matrix
 .options klu
-* starting guess for VREF: without it KLU finds the keeper string of vref_gen singular
-* in the first operating-point iteration
-.nodeset v(xrx.vref)={vdd/2}
+* starting guess for VREF and its keeper string: without it KLU reports the keeper's
+* middle nodes singular in the operating-point search (km1 at tt, km2 at ff)
+.nodeset v(xrx.vref)={vdd/2} v(xrx.xvref.km1)={3*vdd/4} v(xrx.xvref.km2)={vdd/4}
 
 * parked strobe at power-up, DQS_t low and DQS_c high
 * The serialisers are dynamic, so the operating point alone leaves both legs low and VREF
