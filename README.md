@@ -23,14 +23,17 @@ absorbed by the picker.
 Every figure below comes from ngspice on the schematic (no block is drawn yet), with junction areas and
 estimated wire loads, from `signoff sim signoff/dq_slice.toml BENCH --corner C` with the bench named in the
 table, one corner a run. The lane carries 128 bits of PRBS7 in two 64-bit bursts through the pads and the
-channel, with a 3/8 UI DQ-late step between them, and compares every bit. 128 bits prove no error rate.
+channel, with a 3/8 UI DQ-late step between them, and compares every bit. 128 bits prove no error rate. All
+transmit chains run from one ck800 with a 5 ps duty-cycle error and 1 ps rms seeded jitter, the aggressors
+switch on the DQ edges at each corner's measured launch delay, and the transmitters and the receive side have
+supplies of their own.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, 128 bits compared | 0 | 0 | 0 | 0 | lane |
 | far-pad eye height (V) | ≥ 0.9 at ss | 1.80 | 1.71 | 1.89 | lane |
-| far-pad eye width (UI) | ≥ 0.75 at ss | 0.986 | 0.990 | 0.977 | lane |
-| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 5.95 | 5.44 | 6.50 | lane |
+| far-pad eye width (UI) | ≥ 0.75 at ss | 0.973 | 0.980 | 0.972 | lane |
+| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 5.89 | 5.40 | 6.47 | lane |
 | driver pull-up / pull-down at mid-swing (Ω) | 30 to 70 | 47.7 / 47.6 | 55.6 / 60.3 | 40.5 / 34.7 | model |
 | DLL stage, code 0 (ps) | ≤ 290 at ss | 198.5 | 258.5 | 153.8 | model |
 | DLL stage, code 31 (ps) | ≥ 340 at ff | 461.0 | 534.9 | 388.1 | model |

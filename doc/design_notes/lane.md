@@ -19,3 +19,95 @@ The netlist of the whole lane holds about 2100 transistors, of which the four rx
 ## Receiver loads
 
 The first dummy loads gave the DQ receiver a phase-buffer load and a stage load on top of the sampler bank's data replica, which alone takes 22.9 fF on each of d_p and d_n. dq_o then carried about 16 fF more than ck0 and ck180 (about 22 fF each), so the DQ path was slower than the strobe paths it is meant to match. The DQ dummies were removed, and every receiver output now carries about 22 fF. The lane still reads 128 bits with no error at tt, ss and ff, and its energy at tt fell from 5.96 to 5.95 pJ per bit.
+
+## Where the first deck spent its time
+
+The first deck was taken apart on its first 20 ns at tt, each run with the start-up file that signoff writes (ngbehavior=hsa among others). With the default sparse solver it took 8786 Newton iterations for 1947 accepted and 368 rejected time points, and 383 s, of which device load took 192 s, factorisation 92 s and solving 55 s. Under hsa, factorisation and solving took twice as long as in a plain ngspice run of the same deck, for the same iteration count.
+
+| Change to the first 20 ns | Iterations | Accepted points | Run time |
+|---|---|---|---|
+| none | 8786 | 1947 | 383 s |
+| KLU | 8784 | 1951 | 242 s |
+| KLU, method=gear | 8777 | 1965 | 245 s |
+| KLU, the four rx_deser4 replaced by their input capacitances | 8647 | 1942 | 158 s |
+| KLU, three ideal T lines (rel=10) in place of each channel | 6109 | 1336 | 188 s |
+
+Run times are wall times on a shared machine and are only a rough guide between rows. The solver and the channel ladder were the two causes that moved the count or the cost of an iteration. The channel is covered in the channel note. The four rx_deser4 carry about a third of the cost of every iteration but set none of the time steps. Gear integration changed nothing.
+
+The PWL sources held 947 corners in 126 ns. Every aggressor edge launched on a rising ck800 edge started 5 ps before a clock corner, so ngspice cut its step to a tenth twice in a row there. Over the first 20 ns, 662 of the 1944 time points fell within 40 ps after a source corner.
+
+## Changes for run time
+
+- KLU is selected in the deck (`.options klu`). It gives the same time points and iterations as the sparse solver (table above).
+- The channel is a lossless line per conductor between lumped lossy ends (channel note).
+- Every PWL corner before jitter lies on a grid of UI/32 (19.53 ps). Clock edges take 3 grid steps (58.6 ps), aggressor edges 4 (78.1 ps), and the step is 12 (3/8 UI). Word changes sit 19 grid steps after a rising edge, and reset and gate edges a quarter period away from the clock corners. The three clock pairs share their corners, and the aggressors switch only from the preamble launch to the end of the postamble of each burst. The 113 ns of the new stimulus hold 836 corners, none closer than 11.6 ps to another.
+- The first burst starts at the first load (word 0), the second burst follows after one idle word (word 11), and the step is taken in the middle of that word (edge 46). The gate opens 0.94 ns before the preamble launch and shuts 2.81 ns after the postamble launch, and the run ends 4.5 ns after the last launch, at 114.5 ns instead of 126.25 ns (3 ns and 113 ns in the side-by-side run below, see the note on the last frame at ss). Preamble, postamble and the 128 compared bits are kept.
+
+The rx_deser4 was left as it is. Its output register and word clock need static edge-triggered storage. A leaner version was counted on paper (a gated-clock output register and a word clock from the counter) at about 200 transistors against 254, which would save under a tenth of the lane's device load, and it was not built or simulated.
+
+## VREF from the strobe pads at power-up
+
+With vref_gen taking VREF from the DQS pads, the first lane run at tt (signoff sim lane) stopped on the message of the next section, and the waveforms it had written showed no word clock edge on any of the four rx_deser4. The strobe chains' tx_ser4 are dynamic, so the operating point had both DQS legs low. VREF started at 34 mV, and its filter (about 10.5 kΩ and 6.4 pF, 67 ns) could not follow the strobe in time, so neither strobe receiver switched. The deck now sets the stored bits of both tx_ser4 of each strobe chain for the operating point with `.ic` (DQS_t low, DQS_c high). VREF then starts at 0.900 V at tt, with DQS_t at 3 mV and DQS_c at 1.797 V. The `.ic` lines name the bit cells' x, y and z nodes, so they must follow any change inside tx_ser4.
+
+## Singular matrix at the operating point
+
+The same run reported "singular matrix: check node xrx.xvref.km1" before gmin stepping took over, and run_ngspice counts that message as a failure. The node lies between the two 270 kΩ segments of the keeper. A `.nodeset` of vdd/2 on VREF removes the message at tt, and the sparse solver does not report it. At ff the same message named km2 during source stepping, so the nodeset now also gives the two middle nodes of the keeper 3/4 and 1/4 of vdd. At ff the operating point is then found by ngspice's transient operating point, after gmin and source stepping fail, with no message that run_ngspice counts as a failure.
+
+## Stimulus conditions
+
+The three transmit chains run from one ck800 waveform. Its high time is T/2 + CK800_DUTY_ERROR (5 ps), and every rising and falling edge carries its own normal jitter of CK800_JITTER_RMS (1 ps), drawn from numpy's default generator seeded with CK800_JITTER_SEED (7), all from model/conditions.py. DQS_t and DQS_c take the waveform as it is. The DQ chain takes the same edges and adds the 3/8 UI step from the stretched period in the idle word.
+
+The transmitters run from the memory die's supplies and the receive side from the controller's, each split into a DQ and a strobe part. The energy per bit takes both DQ supplies and one eighth of both strobe supplies. In the lane all four sit at the corner's vdd, and the crossed supplies belong to another bench.
+
+| Source | Blocks |
+|---|---|
+| vdd_mem_dq | DQ transmit chain |
+| vdd_mem_dqs | DQS_t and DQS_c transmit chains |
+| vdd_dq | DQ receive pad and its disabled driver, vref_gen, DQ receiver, sampler_bank, four rx_deser4 |
+| vdd_dqs | strobe receive pads and their disabled drivers, strobe receivers, both dll_stage, dll_pd |
+| vdd_load | aggressor and quiet pads, receiver dummies |
+
+The aggressors switch on the DQ chain's own edges plus a lag measured at the corner. benches/lane_launch.sp runs the DQ chain into its channel section and receive pad, toggling every UI from the first load, next to one aggressor source on a section of its own, and slice.py takes the mean delay from the source's edge to the near-pad crossing of each. The lag is the DQ delay less the aggressor delay, rounded to the grid, so the aggressor crosses at its near pad with the DQ edge at every corner. The launch run takes about 15 s. The first deck's fixed 0.59 ns put the aggressor crossing about 280 ps after the DQ crossing at tt.
+
+## Last frame read after the end of the run at ss
+
+With the run ending 3 ns after the last launch, the lane at ss (signoff sim lane) stopped in the word file with "the last frame is read after the end of the waveform". The 270 degree deserialiser of the second burst, whose last frame is read as held, was due to be read at about 113.3 ns, after the 113 ns stop. A frame 0 loaded as late as the first-load window allows puts that read 4.06 ns after the last launch, so the run now ends 4.5 ns after it. The ngspice run itself had finished (938 s, 52545 iterations).
+
+## Run time after the changes
+
+The first deck (a copy of the lane as it stood before these changes, outside the repository) and the new deck were started together at tt, each with `signoff sim signoff/dq_slice.toml lane --corner tt` and timed with /usr/bin/time, on the shared 8-core machine (load 7 to 9). A third ngspice run of this work and other projects' runs shared the machine.
+
+| Figure, tt | First deck | New deck |
+|---|---|---|
+| whole bench, wall | stopped by signoff at 40:01 (the bench's limit), no figures | 23:18 |
+| whole bench, CPU | not recorded, its ngspice read 28.9 CPU minutes 6 minutes before the stop | 1235 s |
+| CPU per compared bit | more than 13.5 s | 9.6 s |
+| lane transient | 126.25 ns | 113 ns |
+| Newton iterations | 77,649 (the earlier plain run) | 59,929 |
+| accepted and rejected time points | 16,380 and 3,546 (the earlier plain run) | 11,817 and 2,781 |
+| circuit equations | 13,131 | 12,215 |
+
+The new deck takes at least 1.7 times less wall time than the first under signoff, and the four-fold goal is not met. From the iteration counts and the cost of an iteration measured side by side on the first 20 ns (43.6 ms with the sparse solver, 27.6 ms with KLU), the first deck would have needed about 2.0 times the new deck's time had it run to its end. The remaining cost is device load, 865 s of the new deck's 1227 s of analysis, of which the four rx_deser4 carry about a third. A leaner rx_deser4 and a looser truncation tolerance (trtol=10 took 9% fewer iterations on the first 20 ns) are the next steps, and neither was taken here.
+
+The KLU change was checked against two runs of the first 35 ns with the sparse solver at tt, one at the default tolerances and one at reltol=1e-4. Against the first, every one of the 80 samples that the four rx_deser4 loaded was the same, the far-pad crossings moved by at most 0.44 ps and the waveform by at most 11.6 mV, and the eye over the 35 bits in the window was 1.7996 V in both and 0.9875 against 0.9872 UI. Against reltol=1e-4 the crossings moved by at most 2.5 ps, the eye height was the same and the width 0.9883 UI, and one B sample (0 degree, frame 4, bit 2, which sits on a bit boundary by design) read 1 where the default tolerance reads 0. Both decks run at the default reltol.
+
+## Results at the three corners
+
+Each corner was run with `signoff sim signoff/dq_slice.toml lane --corner C` on the schematic, tt and ss together, timed with /usr/bin/time. The ff column comes from the run before the last two deck changes (3 ns tail, nodeset on VREF alone), which slice.py stopped on the singular-matrix message after the transient had finished. Its figures were taken from that run's waveforms with the same functions of slice.py, and a rerun of the final deck at ff had not finished when this note was written.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| errors, of 128 bits | 0 | 0 | 0 |
+| eye_h_v (V) | 1.7995 | 1.7089 | 1.8897 |
+| eye_w_ui (UI) | 0.9733 | 0.9797 | 0.9718 |
+| energy_pj | 5.893 | 5.403 | 6.466 |
+| DLL codes | 14, 14 | 7, 7 | 21, 21 |
+| DQ launch, rising and falling (ps) | 414.2, 411.2 | 529.8, 538.1 | 323.1, 313.0 |
+| aggressor lag, measured and on the grid (ps) | 340.7, 332.0 | 461.4, 468.8 | 246.7, 253.9 |
+| whole bench, wall | 20:41 | 18:21 | 30:43 |
+| whole bench, CPU | 1233 s | 1085 s | 1827 s |
+| CPU per compared bit | 9.6 s | 8.5 s | 14.3 s |
+| lane ngspice, wall | 1080 s | 913 s | 1659 s |
+| Newton iterations | 60,308 | 52,915 | 83,096 |
+
+The eye width fell from 0.986 to 0.973 UI at tt against the first deck, from the duty-cycle error, the jitter and the aggressors now crossing with the DQ edges. The eye height still equals vdd to three digits, because the crosstalk peaks sit at the DQ edges and not at the eye centre.
