@@ -22,7 +22,7 @@ The first dummy loads gave the DQ receiver a phase-buffer load and a stage load 
 
 ## Where the first deck spent its time
 
-The first deck was taken apart on its first 20 ns at tt, each run with the start-up file that signoff writes (ngbehavior=hsa among others). With the default sparse solver it took 8786 Newton iterations for 1947 accepted and 368 rejected time points, and 383 s, of which device load took 192 s, factorisation 92 s and solving 55 s. Under hsa, factorisation and solving took twice as long as in a plain ngspice run of the same deck, for the same iteration count.
+The first deck was taken apart on its first 20 ns at tt, each run with the start-up file that signoff writes (ngbehavior=hsa among others). With the default sparse solver it took 8786 Newton iterations for 1947 accepted and 368 rejected time points, and 383 s, of which device load took 192 s, factorisation 92 s and solving 55 s. Under hsa, factorisation and solving took two to three times as long as in a plain ngspice run of the same deck made beside it, for the same iteration count.
 
 | Change to the first 20 ns | Iterations | Accepted points | Run time |
 |---|---|---|---|
