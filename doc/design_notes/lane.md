@@ -93,7 +93,7 @@ The KLU change was checked against two runs of the first 35 ns with the sparse s
 
 ## Results at the three corners
 
-Each corner was run with `signoff sim signoff/dq_slice.toml lane --corner C` on the schematic, tt and ss together, timed with /usr/bin/time. The ff column comes from the run before the last two deck changes (3 ns tail, nodeset on VREF alone), which slice.py stopped on the singular-matrix message after the transient had finished. Its figures were taken from that run's waveforms with the same functions of slice.py, and a rerun of the final deck at ff had not finished when this note was written.
+Each corner was run with `signoff sim signoff/dq_slice.toml lane --corner C` on the schematic, timed with /usr/bin/time. tt and ss ran together, and ff after them on a less loaded machine.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -104,10 +104,10 @@ Each corner was run with `signoff sim signoff/dq_slice.toml lane --corner C` on 
 | DLL codes | 14, 14 | 7, 7 | 21, 21 |
 | DQ launch, rising and falling (ps) | 414.2, 411.2 | 529.8, 538.1 | 323.1, 313.0 |
 | aggressor lag, measured and on the grid (ps) | 340.7, 332.0 | 461.4, 468.8 | 246.7, 253.9 |
-| whole bench, wall | 20:41 | 18:21 | 30:43 |
-| whole bench, CPU | 1233 s | 1085 s | 1827 s |
-| CPU per compared bit | 9.6 s | 8.5 s | 14.3 s |
-| lane ngspice, wall | 1080 s | 913 s | 1659 s |
-| Newton iterations | 60,308 | 52,915 | 83,096 |
+| whole bench, wall | 20:41 | 18:21 | 30:16 |
+| whole bench, CPU | 1233 s | 1085 s | 1813 s |
+| CPU per compared bit | 9.6 s | 8.5 s | 14.2 s |
+| lane ngspice, wall | 1080 s | 913 s | 1684 s |
+| Newton iterations | 60,308 | 52,915 | 83,509 |
 
 The eye width fell from 0.986 to 0.973 UI at tt against the first deck, from the duty-cycle error, the jitter and the aggressors now crossing with the DQ edges. The eye height still equals vdd to three digits, because the crosstalk peaks sit at the DQ edges and not at the eye centre.
