@@ -11,6 +11,7 @@ from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "channel"))
 
+import conditions  # noqa: E402
 import decks  # noqa: E402
 import sparams  # noqa: E402
 import measure  # noqa: E402
@@ -28,7 +29,7 @@ POINTS = 2000
 OVERSAMPLE = 8
 
 AGGRESSOR_OHM = 48.0
-AGGRESSOR_EDGE = 80e-12
+AGGRESSOR_EDGE = conditions.AGGRESSOR_EDGE
 # far-end termination of the edge bench
 EDGE_TERMINATION_OHM = 49.0
 # levels and thresholds of the edge bench, seconds from the input edge

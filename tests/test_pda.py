@@ -219,8 +219,8 @@ def lane_fixture(tmp_path, delay):
     np.savez(tmp_path / "model_pulses.npz", step_time=step_time, step_victim=step, step_a1=crosstalk,
              step_a3=-crosstalk, ui=UI, vdd=1.0)
     (tmp_path / "lane_stimulus.spice").write_text(
-        "vagg1 agg1_src 0 pwl(0.000p 0 3000.000p 0 3080.000p {1*vdd})\n"
-        "vagg3 agg3_src 0 pwl(0.000p 0 3000.000p 0 3080.000p {1*vdd})\n")
+        "vagg1 agg1_src 0 pwl(0.000p 0 3000.000p 0 3078.125p {1*vdd})\n"
+        "vagg3 agg3_src 0 pwl(0.000p 0 3000.000p 0 3078.125p {1*vdd})\n")
     bits = np.array([0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0])
     starts = 2e-9 + UI * np.arange(bits.size)
     time = np.arange(0, 20e-9, DT)
