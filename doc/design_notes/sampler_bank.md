@@ -115,5 +115,27 @@ Samplers 90, 180 and 270 then agree within 0.4 ps of each other, but the instant
 | data buffer first stage 8/2.5 um at l = 0.3 (trip point 0.66 V), 2.65 um MIM | edge not bracketed | edge not bracketed |
 | copy of the phase buffer with a 0.85 um transmission gate in place of the MIM, as in dll_pd (1.6 ps) | -14.1 to -25.0 | -25.8 |
 | four-stage phase_dist and replica, tap edges 24 to 35 ps (1.6 ps) | +20.3 | -8.6 |
+| shipped, second stage of the phase and data buffers 7/16 um (1.6 ps) | +30.5 | -8.6 |
+| l = 0.3 first stage, 1 um transmission gate between the stages, no MIM (1.6 ps) | -30.5 | -38.3 |
+| l = 0.3 first stage, gate of a 3 um nfet and a 1.2 um pfet, no MIM (1.6 ps) | -18.8 | -28.9 |
+| the same, with a 2 um MIM on the inner node of each phase buffer (1.6 ps) | +27.3 | -11.7 |
 
 With a symmetric data buffer the dp_b and dn_b crossing sits at mid-supply, where the StrongARM's input pair is weakest at ss, so the aperture at ss grows. The shipped asymmetric buffer crosses high and is the best of the attempts. No single MIM size brings both corners inside 10 ps: from the delay of the data path against the MIM area, the best centring is about ±15 ps. The row sampling_instant is therefore not met at ss and ff with the byte's loads. A data replica whose delay grows with the corner as steeply as the aperture (about 23 ps at ff, 38 ps at tt and 68 ps at ss) is needed, or a sampler whose aperture changes less.
+
+The last four rows come from build/dev_inst runs of the bench with the corner's model files, run by ngspice directly. A transmission gate behind the l = 0.3 first stage cuts the difference between ss and ff from 31.7 ps to 7.8 ps (1 um gate) and 10.1 ps (3 um nfet with a 1.2 um pfet, which crosses higher at ss), but puts both corners 20 to 40 ps early. Taking the aperture (68 ps at ss, 23 ps at ff) as the instant of a bare replica, these gates add 98.5 and 86.8 ps at ss and 61.3 and 51.9 ps at ff. Centring needs 58 to 78 ps at ss and 13 to 33 ps at ff.
+
+A delay deck of the data path alone (d_p and d_n through sampler_bank_drep and the data buffer into four samplers, from the d_p and d_n crossing to the dp_b and dn_b crossing) shows the floor that a gate puts on ff. Every gate tried adds 30 ps or more at ff from its own resistance and capacitance, however wide it is made.
+
+| Data path delay (ps, schematic, delay deck) | ss | ff |
+|---|---|---|
+| bare, no MIM and no gate | 336.4 | 224.3 |
+| shipped, 2.65 um MIM | 382.2 | 245.3 |
+| 1 um gate | 417.3 | 264.4 |
+| 1.5 um gate | 400.5 | 256.1 |
+| 2 um gate | 395.5 | 254.1 |
+| 3 um nfet, 1.2 um pfet | 402.2 | 255.3 |
+| 6 um nfet, 0.8 to 1.6 um pfet | 410.9 to 416.9 | 259.7 to 260.1 |
+
+Moving the clock instead does not help. A MIM on the phase buffer's inner node slows the edge at ckX_o, which grows the aperture at ss, so it moves the instant by +46 ps at ss and only +17 ps at ff. Doubling the second stages of both buffers moves it by +12.9 ps at ss and +5.5 ps at ff.
+
+The shipped replica is still the best of the attempts and is kept, so sampling_instant and bank_instant stay unmet. A data delay that is small at ff and grows as steeply as the aperture at ss has not been found. In every attempt sampler 0's rising flip point at ss stays 12.5 to 21.9 ps earlier than its falling one, while at ff the split is within 1.6 ps.
