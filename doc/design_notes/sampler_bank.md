@@ -124,7 +124,7 @@ With a symmetric data buffer the dp_b and dn_b crossing sits at mid-supply, wher
 
 The last four rows come from build/dev_inst runs of the bench with the corner's model files, run by ngspice directly. A transmission gate behind the l = 0.3 first stage cuts the difference between ss and ff from 31.7 ps to 7.8 ps (1 um gate) and 10.1 ps (3 um nfet with a 1.2 um pfet, which crosses higher at ss), but puts both corners 20 to 40 ps early. Taking the aperture (68 ps at ss, 23 ps at ff) as the instant of a bare replica, these gates add 98.5 and 86.8 ps at ss and 61.3 and 51.9 ps at ff. Centring needs 58 to 78 ps at ss and 13 to 33 ps at ff.
 
-A delay deck of the data path alone (d_p and d_n through sampler_bank_drep and the data buffer into four samplers, from the d_p and d_n crossing to the dp_b and dn_b crossing) shows the floor that a gate puts on ff. Every gate tried adds 30 ps or more at ff from its own resistance and capacitance, however wide it is made.
+A delay deck in build/dev_inst of the data path alone (d_p and d_n through sampler_bank_drep and the data buffer into four samplers, from the d_p and d_n crossing to the dp_b and dn_b crossing) shows the floor that a gate puts on ff. Every gate tried adds 30 ps or more at ff from its own resistance and capacitance, however wide it is made.
 
 | Data path delay (ps, schematic, delay deck) | ss | ff |
 |---|---|---|
@@ -136,6 +136,18 @@ A delay deck of the data path alone (d_p and d_n through sampler_bank_drep and t
 | 3 um nfet, 1.2 um pfet | 402.2 | 255.3 |
 | 6 um nfet, 0.8 to 1.6 um pfet | 410.9 to 416.9 | 259.7 to 260.1 |
 
-Moving the clock instead does not help. A MIM on the phase buffer's inner node slows the edge at ckX_o, which grows the aperture at ss, so it moves the instant by +46 ps at ss and only +17 ps at ff. Doubling the second stages of both buffers moves it by +12.9 ps at ss and +5.5 ps at ff.
+Moving the clock instead does not help. A MIM on the phase buffer's inner node slows the edge at ckX_o, which grows the aperture at ss, so with the 3 um nfet gate it moves the instant by +46 ps at ss and only +17 ps at ff. Doubling the second stages of both buffers moves the shipped bank's instant by +12.9 ps at ss and +5.5 ps at ff.
 
-The shipped replica is still the best of the attempts and is kept, so sampling_instant and bank_instant stay unmet. A data delay that is small at ff and grows as steeply as the aperture at ss has not been found. In every attempt sampler 0's rising flip point at ss stays 12.5 to 21.9 ps earlier than its falling one, while at ff the split is within 1.6 ps.
+The shipped replica is still the best of the attempts and is kept, so sampling_instant and bank_instant stay unmet. A data delay that is small at ff and grows as steeply as the aperture at ss has not been found. In the last four attempts sampler 0's rising flip point at ss stays 12.5 to 21.9 ps earlier than its falling one, while at ff the split is within 1.6 ps.
+
+The shipped bank was also run at the crossed corners with the full bench (0.4 ps), from build/dev_inst with the corner's model files.
+
+| Crossed corner (ps, schematic) | ss, -40 °C, 1.71 V | ff, 105 °C, 1.71 V |
+|---|---|---|
+| instant_0 | -28.5 | -0.2 |
+| instant_90, instant_180, instant_270 | -18.5, -18.2, -18.5 | +1.7, +1.7, +1.7 |
+| instant_worst_ps | 28.5 | 1.7 |
+| edge_worst_ps | 38.1 | 2.2 |
+| rising minus falling, sampler 0 | -19.1 | -3.9 |
+
+Temperature moves the instant more than the process corner does. From -40 °C to 105 °C it moves by +36.1 ps at ss and +15.8 ps at ff. From ff to ss it moves by +15.9 ps at 105 °C and by -4.4 ps at -40 °C (where ff is at 1.89 V). The MIM replica follows the capacitor's process corner but hardly the temperature. To first order, a data delay about 9 ps longer than the shipped one at 105 °C and about 16 ps shorter at -40 °C, at both process corners, would put all five corners inside 10 ps. The kit's diffusion resistors change by only about 20% over that range (tc1 near 1.4e-3 per kelvin), so an RC element would need a delay of more than 100 ps to give that swing. The channel resistance of a MOS device, which follows the mobility, is the stronger candidate, but the gates above also carry the process spread and the floor at ff. The crossed corners have not been run on any of the other attempts.
