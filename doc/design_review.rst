@@ -154,11 +154,13 @@ and the part stands in signoff/pending.
      - blocks steps (timing budget), flatters the lane
      - phase_dist drives each phase into nine banks over a 300 um met3 trunk, and a copy of its driver
        with the trunk's load sits on each data input of sampler_bank. Stage 1 and stage 2 each drive
-       one phase_dist-sized input and one stage input.
-     - benches/sampler_instant.sp with the byte's loads at tt, ss, ff (rows sampling_instant and
-       bank_instant, not met at ss and ff, see the sampler_bank note); benches/dist_residual.sp
-       through model/placement.py; benches/dll_curve.sp with the real next stages. The lane's
-       dummies are not added yet.
+       one phase_dist-sized input and one stage input. The lane carries the four distributions and
+       the other eight banks' phase inputs. Open: with these loads the sampling instant moves with
+       the corner (-5.5, +17.6 and -14.1 ps at tt, ss and ff), and nine data replicas tried did not
+       follow the samplers' aperture over temperature (sampler_bank note).
+     - benches/sampler_instant.sp with the byte's loads (rows sampling_instant and bank_instant, not
+       met at ss and ff, listed in signoff/pending); benches/dist_residual.sp (1.1 to 1.4 ps);
+       benches/dll_curve.sp with the real next stages; the lane
    * - R20
      - The samplers see rail-to-rail data from rx_sbd, so the offset that decides a bit is rx_sbd's,
        referred to the DQ pad. Its pairs at 3/0.15 um (n) and 4/0.35 um (p) gave about 11 mV sigma
@@ -167,65 +169,73 @@ and the part stands in signoff/pending.
      - The sampler bench runs from the DQ pad through the pad block, rx_sbd against vref_gen and the
        bank, in both directions. rx_sbd's pairs are widened to 6/0.3 um and 8/0.5 um.
      - sampler bench (sampler_offset_corners at tt, ss, ff; sampler_offset_mismatch over 16 samples);
-       fault rx_sbd_reference_size
+       tests/test_sampler_offset.py; fault rx_sbd_reference_size
    * - R21
      - rx_sbd's two cross-coupled pairs regenerate, so a slow triangle showed 12 to 20 mV of
        hysteresis, which adds to the offset in each switching direction.
      - degrades margin
      - First-inverter nfets at low Vt trip at the pair's balance level, the b1/b2 pair is at half
-       strength and the output pair is removed.
+       strength and the output pair is removed. Hysteresis is 5.5 to 8.7 mV.
      - rx_threshold bench at tt, ss, ff; sampler bench prints hysteresis_mv
    * - R22
      - The lane runs both dies from one supply, with an ideal ck800, aggressors timed to the tt chain
        delay and no supply bounce. VREF tracks the transmit swing exactly, while two dies at ±5% put it
        up to 90 mV off the swing's midpoint.
      - degrades margin, figures optimistic
-     - The transmitting die's chain on its own supply, crossed at ±5% in a short bench, and the bounce of
-       nine drivers through a stated package in another, each giving a term for the model's budget.
-       ck800's duty-cycle error and jitter and the aggressor timing belong to the lane.
-     - crossed bench, crossed_ps 21.2, 12.0 and 28.7 ps at tt, ss and ff; bounce bench, bounce_ps 5.8,
-       3.8 and 5.8 ps and bounce_mv 113, 81 and 154 mV (schematic). The budget terms, ck800 and the
-       aggressor timing are not covered by these benches.
+     - The lane's transmitters run from the memory die's supplies, all chains from one ck800 with the
+       stated duty-cycle error and seeded jitter, and the aggressors from a lag measured at the corner
+       (benches/lane_launch.sp). The crossed supplies and the bounce of nine drivers through a stated
+       package have short benches whose figures enter the model's budget.
+     - lane at tt, ss, ff; crossed and bounce benches through model/supplies.py in the model bench
    * - R23
      - dll_pd's centring figures come from a bench that is not in the project, and the lane reads
        nothing from the detector, so a detector with the wrong sense or a large offset passes.
      - unchecked block
      - benches/dll_pd_centre.sp prints the offset in time at which the decision flips, with stage 2
-       driving the detector.
-     - benches/dll_pd_centre.sp through model/placement.py at tt, ss, ff. The model's training does
-       not read it yet, and the lane does not print the detector's decisions yet.
+       driving the detector (-16.0, -19.3 and -14.5 ps at tt, ss and ff). The model trains on that
+       offset and on the sense that the loop bench shows.
+     - model bench at tt, ss, ff (detector_offset, training); fault dll_pd_swapped_inputs
    * - R24
      - Both strobe legs and VREF cross with the receiver's supply, so crossed die supplies move DQ
        falling edges about 21 ps late against A.
      - blocks steps at ±7/16
      - VREF from the received strobe pair's common mode through two matched kit poly legs into
-       vref_gen's MIM filter, with a weak keeper for an undriven strobe. Open: the latest falling edge
-       moved from 24.9, 14.8 and 34.7 ps to 21.2, 12.0 and 28.7 ps at tt, ss and ff, and the early side
-       grew, because rx_sbd's rise-fall balance moves about 0.85 ps per mV of VREF against its own VDD/2.
-     - crossed and crossed_rails benches at tt, ss and ff, vref_settle bench (vref_gen design note)
-   * - R26
-     - rx_sbd's falling-input delay was 17.9 ps longer than its rising one at ss, while the budget
-       booked the receiver as 0.4 ps of offset.
-     - steps can pass in the model while the transistors fail
-     - rx_sbd rebalanced: at ss the out delays agree within 2.1 ps and the out−outb crossing within
-       10.7 ps. At tt and ff the rising edge stays 9 to 22 ps later, which is not removed.
-     - rx_threshold bench at tt, ss, ff (rx_sbd part only; the skew bench from the pads is not built
-       here)
+       vref_gen's MIM filter, with a weak keeper for an undriven strobe. Open: the shift comes from
+       rx_sbd's rise-fall balance moving with its input common mode against its own supply, and three
+       recorded receiver attempts did not bring it under the 0.1 ps/mV the budget needs (rx_sbd note).
+     - crossed and crossed_rails benches at tt, ss and ff; the model's crossed term
+   * - R25
+     - A duty-cycle error d of the forwarded clock costs 1.5 d at every odd bit's A sample through the
+       half-period DLL, and the lane's chains had separate ideal clocks.
+     - blocks steps above about 0.8%
+     - All transmit chains run from one ck800 waveform whose high time is T/2 + 5 ps, with 1 ps rms of
+       seeded jitter (model/conditions.py). The budget carries 1.5 d (7.5 ps) and the gate set adds it
+       to late edges into odd bits and early edges out of them.
+     - lane at tt, ss, ff; tests/test_lane_stimulus.py; the model's duty term and gate set
    * - R26
      - rx_sbd's rise and fall delays differ by 17.9 ps at ss, and the instant bench starts at the
        bank's ports, so the receivers' skew is booked as 0.4 ps of offset.
      - steps can pass in the model while the transistors fail
-     - benches/rx_skew.sp runs from the DQ, DQS_t and DQS_c pads through pad, rx_sbd, phase_dist, DLL
-       stage 1 at the held code and the bank, with both DQ edges, and model/skew.py adds 16 mismatch
-       samples.
-     - benches/rx_skew.sp at tt, ss, ff; model/skew.py run at tt with two mismatch samples only,
-       because one sample takes about 4 to 8 minutes on one thread. The model does not take the
-       figure yet, and rx_sbd is not rebalanced in this branch.
+     - rx_sbd rebalanced (fall minus rise at the out-outb crossing -8.7, +10.7 and -17.3 ps at tt, ss
+       and ff; not removed at tt and ff). benches/rx_skew.sp runs from the DQ, DQS_t and DQS_c pads
+       through pad, rx_sbd, phase_dist, DLL stage 1 at the held code and the bank, with both DQ edges.
+       The model takes its nominal skews at the corner and the spread of 16 mismatch samples per
+       corner from `make skew`, whose run takes too long for CI.
+     - rx_threshold bench; the model bench's rx_skew run at tt, ss, ff; model/skew_mismatch.txt
    * - R27
      - At the held code twice the stage delay is within half a step of the half period, so the
        detector's decision there cannot tell an inverted detector.
      - the detector check is meaningless
      - A loop bench with the strobe toggling through two rx_sbd must report early at the held code
-       minus 2 and late at plus 2.
-     - benches/dll_loop.sp in the model bench at every corner (model/placement.py loop_check);
-       tests/faults/dll_pd_swapped_inputs.patch (both decisions wrong at tt)
+       minus 2 and late at plus 2. Training in the model runs with the sense that it shows.
+     - benches/dll_loop.sp in the model bench at every corner; fault dll_pd_swapped_inputs, which
+       fails the training row
+   * - R28
+     - The lane alone took 1710 s at ff on one thread, over 70% of its time limit before the byte's
+       loads were added.
+     - CI past its aim, lane rows at risk of time-out
+     - The channel is a lossless line per conductor between lumped lossy ends, KLU is selected, every
+       source corner sits on a UI/32 grid, the idle time is trimmed, and the crossed-supply and bounce
+       runs have their own benches. Open: the lane is about two times faster than the first deck, not
+       four, because device evaluation takes 70% of its time.
+     - lane run times in doc/design_notes/lane.md; CI time in the README
