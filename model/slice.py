@@ -2,6 +2,7 @@
 """Bench script of the DQ slice: `model` runs the block benches, `lane` adds the transistor lane."""
 
 import os
+import resource
 import sys
 import time as clock
 from pathlib import Path
@@ -315,9 +316,12 @@ def lane_figures(header, netlist, run_dir, codes, vdd):
     deck = spice_run.write_wrapper(run_dir / "lane.sp", "lane at the corner", header, netlist, LANE_BENCH,
                                    [stimulus])
     wall = clock.time()
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     output = spice_run.run_ngspice(deck, run_dir)
     spice_run.require(spice_run.parse_figures(output), ("lane_done",), "lane")
-    log(f"lane: ngspice {clock.time() - wall:.0f} s")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
+    log(f"lane: ngspice {clock.time() - wall:.0f} s wall, {cpu:.0f} s CPU, "
+        f"{cpu / (2 * DATA_BITS):.1f} s CPU per compared bit")
 
     words = words_file(timeline, run_dir, vdd)
     result = spice_run.run_icarus([RX_TB] + RTL, "lane_rx_tb", run_dir,
