@@ -29,16 +29,56 @@ The memory die and the controller have separate supplies, each within 1.8 V ±5%
 | strobe between bursts | driven and parked, DQS_t low and DQS_c high |
 | strobe parked before training starts | at least 0.55 µs |
 
-These conditions give the following terms, from signoff sim runs of the schematic. A positive move is late.
+These conditions give the following terms on the schematic. A positive move is late.
 
-| Figure | tt | ss | ff | Bench |
+| Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| latest DQ edge move against the strobe receivers, supplies crossed, crossed_ps (ps) | 21.2 | 12.0 | 28.7 | crossed |
-| earliest DQ edge move, supplies crossed, crossed_early_ps (ps) | -51.0 | -77.0 | -25.7 | crossed |
-| peak transmit rail bounce at the die, bounce_mv (mV) | 113.5 | 81.1 | 153.8 | bounce |
-| latest push of a far-pad DQ edge by bounce, bounce_ps (ps) | 5.8 | 3.8 | 5.8 | bounce |
+| latest DQ edge move against the strobe receivers, supplies crossed, crossed_ps (ps) | 22.5 | 20.6 | 19.0 | benches/crossed_supply.sp through crossed_supply of model/supplies.py, called with a header from header_text of model/crossed.py at the corner's process, supply, temperature and passives |
+| earliest DQ edge move, supplies crossed, crossed_early_ps (ps) | -43.4 | -47.8 | -35.4 | the same run |
+| peak transmit rail bounce at the die, bounce_mv (mV) | 113.5 | 81.1 | 153.8 | benches/bounce.sp through supply_bounce of model/supplies.py (signoff sim bounce) |
+| latest push of a far-pad DQ edge by bounce, bounce_ps (ps) | 5.8 | 3.8 | 5.8 | the same run |
 
-The crossed-supply moves are set by rx_sbd's rise-fall balance against its input common mode, and are described in the vref_gen design note.
+The crossed-supply moves are all in the falling DQ edges, because the strobe receivers switch on rising crossings against the same VREF. With the supplies crossed, VREF follows the transmitting die and sits up to 45 mV from the receiving die's VDD/2, and rx_sbd's falling-minus-rising delay moves with that difference (rx_sbd design note, Skew against VREF and supply). The crossed figures above are those of the present rx_sbd sizing.
+
+## Timing budget
+
+The timing budget is taken at sample A after a step of ±7/16 UI, where A sits 39.06 ps from the mean DQ crossing. The late side is the spread by which an edge can arrive after its mean crossing, and the early side the spread before it. Sample A allows 39.06 ps on each side, and the picker reads every first burst only while both sides stay within it (Phase picker). The terms are measured at the corner and add linearly.
+
+| Term | Carries | Late side, ss (ps) | Early side, ss (ps) |
+|---|---|---|---|
+| isi_xtalk | crossing spread from ISI and both aggressors, by peak distortion on the far-pad pulse responses | 4.18 | 4.16 |
+| rx_skew | worst nominal skew of the 90° and 270° samplers against the pads (benches/rx_skew.sp) | −11.49 | 22.98 |
+| rx_mismatch | three sigma of that skew over mismatch samples | 32.43 | 32.43 |
+| dll_residual | larger of half the stage 1 step at the held code and the held phase error | 5.04 | 5.04 |
+| detector | half of dll_pd's pd_offset_ps | 9.67 | 9.67 |
+| distribution | dist_residual_ps of phase_dist | 1.43 | 1.43 |
+| crossed | crossed_ps on the late side, crossed_early_ps on the early side | 20.55 | 47.68 |
+| duty | 1.5 times the 5 ps duty-cycle error of ck800 | 7.50 | 7.50 |
+| bounce | bounce_ps | 3.79 | 3.79 |
+| random | 7 × rj_fs, one side of 14 σ at 1e-12 | 1.28 | 1.28 |
+| total | | 74.38 | 135.97 |
+
+The ck800 jitter is not carried, because the DQ edge before A(i) and the strobe edge that places A(i) leave on the same ck800 edge. margin_ui is 39.06 ps less the larger of the two sides, divided by 625 ps. It assumes the random jitter above at 1e-12 and nothing else random, so the rate is an estimate.
+
+These figures come from the model, built on schematic block benches at ss. The run was the model bench's own sequence (`main` of model/slice.py with `model`) on signoff's ss header and netlist, in which the receive skew took 2 mismatch samples instead of 16, and three benches ran from corrected copies (dll_loop.sp and rx_skew.sp with vref_gen's present three ports, and dll_pd_centre.sp no longer reading a low early level of −30 µV as a missing measure). rx_mismatch therefore rests on 2 samples. The whole model bench has not been run at tt or ff. The model bench reads the receive skew's 16-sample spread from model/skew_mismatch.txt, which `make skew` writes, and that record is not yet in the tree, so the model bench stops at the receive skew term until it is.
+
+| Result, model at ss | Value | Specification |
+|---|---|---|
+| train_clocks | 110 (codes 7 and 7) | at most 2000 |
+| steps_ok | 9 of 15 | 15 |
+| margin_ui | −0.155 UI | at least 0.05 UI (stretch) |
+| wake_drift_ok | 0 (at 55 °C, 9 of 15 steps) | 1 (stretch) |
+
+The steps row is out of reach on the model at ss. The late side is 74.4 ps and the early side 136.0 ps against the 39.06 ps that sample A allows at ±7/16 UI, and the gate set misreads first bursts at −7/16, −3/8, −5/16, +5/16, +3/8 and +7/16 UI. Three changes were measured in the model at ss, one at a time.
+
+| Attempt | Late side (ps) | Early side (ps) | steps_ok |
+|---|---|---|---|
+| as built | 74.38 | 135.97 | 9 |
+| training holds the stage 1 code nearest (T/2 + pd_offset_ps)/2 | 71.69 | 133.28 | 9 |
+| tx_predrv output stages at twice the width | 75.22 | 136.81 | 9 |
+| VREF from the receiving die's rails | 59.66 | 106.25 | 11 |
+
+The best figure is steps_ok = 11 with a late side of 59.7 ps, from VREF on the receiving die's rails, which the design does not use. The receive skew's mismatch, the crossed supplies and the detector's offset each take a large part of the 39.06 ps alone. The row stands in signoff/pending with that figure.
 
 ## Interfaces
 
@@ -128,24 +168,58 @@ With prbs_write set, every written word carries the next word of each pin's gene
 
 ## Analog blocks
 
-Every block is a hand-written SPICE subcircuit in spice/, listed here with its ports in subcircuit order. The DQ chain, vref_gen, the DQ receiver, sampler_bank and the four rx_deser4 run on vdd_dq. The strobe chains, the strobe receivers, both dll_stage and dll_pd run on vdd_dqs. Every figure below comes from a schematic simulation in ngspice with junction areas and estimated wire loads, and none comes from an extracted layout.
+Every block is a hand-written SPICE subcircuit in spice/, listed here with its ports in subcircuit order. The DQ chain, vref_gen, the DQ receiver, sampler_bank and the four rx_deser4 run on vdd_dq. The strobe chains, the strobe receivers, both dll_stage, dll_pd and the four phase_dist run on vdd_dqs. Every figure below comes from a schematic simulation in ngspice with junction areas and estimated wire loads, and none comes from an extracted layout.
 
 | Block | Function | Ports | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|---|
-| tx_clkdiv | TSPC divide-by-4 of ck800, gives ld and ck200 | ck rst_n ld ck200 vdd vss | ck to ld rising (ps) | 144 | 177 | 121 | tx_ser4 design note, With tx_clkdiv, schematic transient |
+| tx_clkdiv | TSPC divide-by-4 of ck800, gives ld and ck200 | ck rst_n ld ck200 vdd vss | ck200 rises, falls after ck800 edge | 4m+1, 4m+3 | 4m+1, 4m+3 | 4m+1, 4m+3 | benches/tx_clkdiv.sp (signoff sim clkdiv), tx_clkdiv design note, schematic |
+| | | | ck to ck200 rising (ps) | 215 | 281 | 172 | the same run |
+| | | | ck to ld rising (ps) | 142 | 175 | 119 | the same run |
 | tx_ser4 | 4:1 TSPC load-and-shift register, d0 first | d0 d1 d2 d3 ld ck q vdd vss | clock to q, rise and fall (ps) | 108, 133 | 142, 174 | 84, 105 | tx_ser4 design note, Results, schematic transient |
 | tx_mux2 | half-rate CMOS 2:1 mux, de while ck is high | de do ck ckb y vdd vss | ck to y, rising (ps) | 133.3 | 169.8 | 104.7 | tx_mux2 design note, Results, schematic transient |
 | tx_predrv | break-before-make gate drive with output enable | a oe pu_b pd vdd vss | non-overlap, a rising (ps) | 22.9 | 28.6 | 17.3 | tx_predrv design note, Results, schematic transient |
 | tx_drv | push-pull driver with kit poly series resistors | pu_b pd pad vdd vss | drv_up_ohm, drv_dn_ohm (Ω) | 47.7, 47.6 | 55.6, 60.3 | 40.5, 34.7 | benches/drv_impedance.sp through the model bench (signoff sim), schematic |
 | pad | pad capacitance and kit ESD diodes | pad core vdd vss | capacitance at vdd/2 (fF) | 200.7 | 227.5 | 172.7 | pad design note, Results, schematic ac run |
-| vref_gen | common mode of the received strobe pair through matched kit poly legs, MIM filter, keeper | dqs_t dqs_c vref vdd vss | settling to 1 mV from power-up (ns) | 408 | 546 | 297 | benches/vref_settle.sp (signoff sim), schematic |
-| rx_sbd | self-biased differential receiver against VREF | inp inn out outb vdd vss | delay, rising input (ps) | 261.7 | 330.6 | 209.5 | rx_sbd design note, Results, schematic transient |
-| dll_stage | current-starved delay with a 5-bit MOS load bank | in_t in_c code0 code1 code2 code3 code4 out_t out_c vdd vss | dll_min_ps, dll_max_ps, dll_step_ps | 198.5, 461.0, 9.0 | 258.5, 534.9, 10.4 | 153.8, 388.1, 8.2 | benches/dll_curve.sp through the model bench (signoff sim), schematic |
-| dll_pd | StrongARM phase detector with SR latch, clocked by ck180 | d_t d_c ck early vdd vss | centring offset (ps) | -0.8 | -2.3 | -0.2 | dll_pd design note, Results, schematic testbench dll_pd_centre |
-| sampler_bank | four StrongARM samplers with SR latches, phase buffers and a data replica buffer | d_p d_n ph0 ph90 ph180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss | worst sampling instant against its strobe crossing (ps) | 2.0 | 8.2 | 5.8 | benches/sampler_instant.sp through the instant bench (signoff sim), schematic |
-| rx_deser4 | 1:4 TSPC deserialiser with its own divide-by-4 and a static output register | d ck gate q0 q1 q2 q3 wck vdd vss | ck falling edge to q0..q3 (ps) | 310 to 353 | 402 to 457 | 248 to 274 | rx_deser4 design note, schematic transient |
+| vref_gen | common mode of the received strobe pair through two matched kit poly legs, MIM filter to vss, weak keeper | dqs_t dqs_c vref vdd vss | settling to 1 mV from power-up (ns) | 408 | 546 | 297 | benches/vref_settle.sp (signoff sim), schematic |
+| | | | VREF error, sigma of 60 mismatch seeds (%) | 0.166 | 0.163 | 0.168 | vref_gen design note, Mismatch, DC operating point, schematic |
+| rx_sbd | self-biased complementary differential receiver against VREF, low-Vt pairs (n 6/0.3 um, p 8/0.5 um) with tails biased from the load's common mode, three-inverter chains with a half-strength cross-coupled pair | inp inn out outb vdd vss | delay to the out−outb crossing, rising and falling input (ps) | 234.6, 225.9 | 293.0, 303.7 | 183.5, 166.2 | benches/rx_threshold.sp (`signoff sim signoff/dq_slice.toml rx_threshold --corner C`), schematic |
+| | | | falling minus rising at the out−outb crossing (ps) | -8.7 | +10.7 | -17.3 | the same run |
+| | | | hysteresis, both outputs (mV) | 5.5 | 8.4 | 8.7 | the same run |
+| | | | offset at the samplers, offset_mv (mV) | 3.18 | 4.95 | 4.85 | benches/sampler_offset.sp (`signoff sim signoff/dq_slice.toml sampler --corner C -j 1 --samples 0`), schematic |
+| | | | offset_mv, worst of 16 mismatch samples (mV) | 10.89 | not run | not run | benches/sampler_offset.sp (`signoff sim signoff/dq_slice.toml sampler --corner tt -j 1 --samples 16`), schematic |
+| dll_stage | current-starved delay with a 5-bit MOS load bank | in_t in_c code0 code1 code2 code3 code4 out_t out_c vdd vss | dll_min_ps, dll_max_ps, dll_step_ps | 184.6, 452.3, 9.0 | 240.9, 524.0, 10.3 | 144.9, 380.3, 8.2 | benches/dll_curve.sp (the model bench's curve) with the real next stages, build/dev runs (dll_stage design note), schematic |
+| dll_pd | StrongARM phase detector with SR latch, clocked by ck180 through a copy of the sampler phase buffer, transmission-gate trim on the stage 2 inputs | d_t d_c ck early vdd vss | pd_offset_ps, skew of stage 2's rising edge against ck at which early flips (ps) | -16.0 | -19.3 | -14.5 | benches/dll_pd_centre.sp, build/dev runs (dll_pd design note), schematic |
+| | | | loop_early_minus2, loop_late_plus2 | 1, 1 | 1, 1 | 1, 1 | benches/dll_loop.sp at the held code, build/dev runs (dll_pd design note), schematic |
+| phase_dist | two-inverter driver of one strobe phase onto a met3 trunk with a tap for each of the nine sampler banks | in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss | in to the farthest tap, rising and falling (ps) | 147.6, 158.9 | 185.7, 190.9 | 119.1, 134.1 | benches/dist_residual.sp, build/dev runs (phase_dist design note), schematic |
+| | | | dist_residual_ps, largest distance of a tap's delay from the data replica's (ps) | 1.25 | 1.43 | 1.12 | the same run |
+| sampler_bank | four StrongARM samplers with SR latches, phase buffers, and a data replica (a copy of the phase_dist driver with the trunk's load, then a MIM-loaded buffer) on d_p and d_n | d_p d_n ph0 ph90 ph180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss | sampling instant against the strobe crossing at the phase_dist input, worst of samplers 90, 180 and 270 (ps) | -5.5 | +17.6 | -14.1 | benches/sampler_instant.sp with the byte's loads (signoff run of signoff/sampler_bank.toml, sampler_bank design note), schematic |
+| | | | instant_worst_ps, worst of the four samplers (ps) | 8.0 | 17.6 | 14.9 | the same run |
+| | | | edge_worst_ps, worst single flip point (ps) | 10.8 | 18.1 | 15.8 | the same run |
+| | | | phase port to qX, worst of five edges (ps) | 303 | 403 | 228 | the same run |
+| rx_deser4 | 1:4 TSPC deserialiser with its own divide-by-4 and a static output register | d ck gate q0 q1 q2 q3 wck vdd vss | ck falling edge to q0..q3 (ps) | 310 to 353 | 402 to 457 | 248 to 274 | rx_deser4 design note, burst testbench, schematic transient |
 
-Only benches/drv_impedance.sp, benches/dll_curve.sp, benches/sampler_instant.sp and benches/vref_settle.sp are kept benches, and their rows above come from signoff sim runs at each corner. The other figures come from the design notes' own testbenches, which are not kept, so signoff does not rerun them. The two fixed-seed mismatch samples were run on tx_ser4, tx_drv, rx_sbd and dll_pd, on the sampler data replica and on the former VDD/2 divider of vref_gen, and not on the other blocks. The sampler offset bench has not been run on the bank itself. The sampler_bank design note estimates a sigma near 5 mV from a DC sweep of 32 replica pairs with the two mismatch headers. rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need. sampler_bank has no layout yet, so its schematic is simulated everywhere.
+rx_sbd's offset is given at the samplers, because the samplers see its rail-to-rail outputs and the offset that decides a bit is the receiver's, referred to the DQ pad against VREF. The four samplers agree within the 0.5 mV resolution of the search. The rows sampler_offset_corners and sampler_offset_mismatch hold offset_mv to 40 mV, and both are met.
+
+A negative pd_offset_ps means that the loop holds twice the stage delay that much short of T/2. loop_early_minus2 and loop_late_plus2 are 1 when dll_pd, driven through two rx_sbd and both stages by a toggling strobe, reports early at six edges at the held code minus 2 and late at six edges at plus 2.
+
+Each strobe phase (ck0, ph90, ck180 and ph270) has its own phase_dist, whose input has the devices of one sampler_bank phase input. The driver sits at the middle of the byte, and its trunk runs 150 um each way in 0.8 um met3. tap0 is the driver output, the odd taps lie at 37.5, 75, 112.5 and 150 um on one side and the even taps at the same distances on the other. Each 37.5 um segment is an estimate of 2.2 Ω with 7.5 fF split between its ends (60 fF in all), and the nine phase inputs add 63 fF. The farthest tap is 0.3 ps behind the nearest. The data replica in sampler_bank carries the same delay on d_p and d_n, so the instant is measured against the crossing at the distribution's input.
+
+The sampling instant is the mean of a sampler's rising-edge and falling-edge flip points, and a positive value means that the sampler samples after its strobe crossing. The row sampling_instant (instant_worst_ps, 10 ps) is not met at ss and ff, and the row bank_instant of signoff/sampler_bank.toml (edge_worst_ps, 10 ps) is not met on the schematic at any corner. With the byte's distribution the instant moves with the corner, because no data replica tried follows the samplers' aperture over process and temperature. The bank with the byte's loads gave an instant_worst_ps of 28.5 ps at ss, -40 °C and 1.71 V, and 1.7 ps at ff, 105 °C and 1.71 V (build/dev_inst runs of the same bench, sampler_bank design note, schematic), so temperature moves the instant more than the process corner does. The sampler_bank figures of doc/crossed_corners.md predate the distribution, and the other two crossings have not been run with it. Sampler 0's rising flip point, which follows a low run, is 5.5 ps (tt) to 20.7 ps (ss) earlier than its falling one. Both rows stand in signoff/pending.
+
+Every bench in benches/ is kept. At each corner the model bench runs drv_impedance, dll_curve, dll_loop, dll_pd_centre, dist_residual, pad_load, drv_edge, receive_noise, rx_skew, crossed_supply, bounce and dll_held, and the lane bench adds lane_launch and lane. rx_threshold, sampler_offset (bench sampler) and sampler_instant (bench instant) run as deck benches, and sampler_instant is also the bench of signoff/sampler_bank.toml. `make crossed` runs the short bench of each block at the crossed corners (doc/crossed_corners.md). The figures of tx_ser4, tx_mux2, tx_predrv and pad and the rx_deser4 delays come from the design notes' own testbenches, which are not kept, so signoff does not rerun them.
+
+| Mismatch run | Result |
+|---|---|
+| rx_sbd with sampler_bank, sampler bench, 16 samples at tt | offset_mv from 2.75 to 10.89 mV |
+| rx_sbd alone, threshold bench, 16 samples at tt | trip points within +10.5 and -9.6 mV, sigma 3.5 mV |
+| vref_gen alone, 60 seeds at each corner, DC | VREF error sigma 0.163 to 0.168%, largest 0.376% |
+| receive skew from the pads (benches/rx_skew.sp), 2 samples at tt | skew_90_fall moved by 13 ps in the first sample |
+| receive skew from the pads, 2 samples at ss in the model run | three sigma of 32.43 ps (Timing budget) |
+| sampler data replica, DC sweep of 32 pairs with tt_mc1 and tt_mc2 | trip-point mismatch sigma 4.7 mV |
+| dll_pd, tt_mc1 and tt_mc2 on the earlier centring bench | -1.9 and -3.8 ps |
+| tx_ser4, tx_drv, tx_clkdiv, tt_mc1 and tt_mc2 | as in each design note (tx_clkdiv before its ck200 change) |
+
+No mismatch run was made at ss or ff except on vref_gen and the receive skew at ss, and none on dll_stage, phase_dist, tx_mux2, tx_predrv, pad or rx_deser4. The receive skew's 16 samples at each corner, which the model's rx_mismatch term needs, have not been run. rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need. sampler_bank has no layout yet, so its schematic is simulated everywhere.
 
 ## Clocking and strobe rules
 
