@@ -42,12 +42,12 @@ The crossed-supply moves are all in the falling DQ edges, because the strobe rec
 
 ## Timing budget
 
-The timing budget is taken at sample A after a step of ±7/16 UI, where A sits 39.06 ps from the mean DQ crossing. The late side is the spread by which an edge can arrive after its mean crossing, and the early side the spread before it. Sample A allows 39.06 ps on each side, and the picker reads every first burst only while both sides stay within it (Phase picker). The terms are measured at the corner and add linearly.
+The timing budget is taken at sample A after a step of ±7/16 UI, where A sits 39.06 ps from the mean DQ crossing. The late side is the spread by which an edge can arrive after its mean crossing, and the early side the spread before it. Sample A allows 39.06 ps on each side, and the picker reads every first burst only while both sides stay within it (Phase picker). The terms are measured at the corner and add linearly. rx_skew is negative on the late side at ss because every A sampler samples the pad at least 11.49 ps late there.
 
 | Term | Carries | Late side, ss (ps) | Early side, ss (ps) |
 |---|---|---|---|
 | isi_xtalk | crossing spread from ISI and both aggressors, by peak distortion on the far-pad pulse responses | 4.18 | 4.16 |
-| rx_skew | worst nominal skew of the 90° and 270° samplers against the pads (benches/rx_skew.sp) | −11.49 | 22.98 |
+| rx_skew | worst nominal skew of the 90° and 270° samplers against the pads (benches/rx_skew.sp) | -11.49 | 22.98 |
 | rx_mismatch | three sigma of that skew over mismatch samples | 32.43 | 32.43 |
 | dll_residual | larger of half the stage 1 step at the held code and the held phase error | 5.04 | 5.04 |
 | detector | half of dll_pd's pd_offset_ps | 9.67 | 9.67 |
@@ -58,18 +58,18 @@ The timing budget is taken at sample A after a step of ±7/16 UI, where A sits 3
 | random | 7 × rj_fs, one side of 14 σ at 1e-12 | 1.28 | 1.28 |
 | total | | 74.38 | 135.97 |
 
-The ck800 jitter is not carried, because the DQ edge before A(i) and the strobe edge that places A(i) leave on the same ck800 edge. margin_ui is 39.06 ps less the larger of the two sides, divided by 625 ps. It assumes the random jitter above at 1e-12 and nothing else random, so the rate is an estimate.
+The ck800 jitter is not carried, because the DQ edge before A(i) and the strobe edge that places A(i) leave on the same ck800 edge. margin_ui is 39.06 ps less the larger of the two sides, divided by 625 ps. It assumes the random jitter above at 1e-12 and nothing else random, so any error rate read from it is an estimate.
 
-These figures come from the model, built on schematic block benches at ss. The run was the model bench's own sequence (`main` of model/slice.py with `model`) on signoff's ss header and netlist, in which the receive skew took 2 mismatch samples instead of 16, and three benches ran from corrected copies (dll_loop.sp and rx_skew.sp with vref_gen's present three ports, and dll_pd_centre.sp no longer reading a low early level of −30 µV as a missing measure). rx_mismatch therefore rests on 2 samples. The whole model bench has not been run at tt or ff. The model bench reads the receive skew's 16-sample spread from model/skew_mismatch.txt, which `make skew` writes, and that record is not yet in the tree, so the model bench stops at the receive skew term until it is.
+These figures come from the model, built on schematic block benches at ss. The run was the model bench's own sequence (`main` of model/slice.py with `model`) on signoff's ss header and netlist, in which the receive skew took 2 mismatch samples instead of 16, and three benches ran from corrected copies (dll_loop.sp and rx_skew.sp with vref_gen's present three ports, and dll_pd_centre.sp no longer reading a low early level of -30 µV as a missing measure). rx_mismatch therefore rests on 2 samples. The whole model bench has not been run at tt or ff. The model bench reads the receive skew's 16-sample spread from model/skew_mismatch.txt, which `make skew` writes, and that record is not yet in the tree, so the model bench stops at the receive skew term until it is.
 
 | Result, model at ss | Value | Specification |
 |---|---|---|
 | train_clocks | 110 (codes 7 and 7) | at most 2000 |
 | steps_ok | 9 of 15 | 15 |
-| margin_ui | −0.155 UI | at least 0.05 UI (stretch) |
+| margin_ui | -0.155 UI | at least 0.05 UI (stretch) |
 | wake_drift_ok | 0 (at 55 °C, 9 of 15 steps) | 1 (stretch) |
 
-The steps row is out of reach on the model at ss. The late side is 74.4 ps and the early side 136.0 ps against the 39.06 ps that sample A allows at ±7/16 UI, and the gate set misreads first bursts at −7/16, −3/8, −5/16, +5/16, +3/8 and +7/16 UI. Three changes were measured in the model at ss, one at a time.
+The steps row is out of reach on the model at ss. The late side is 74.4 ps and the early side 136.0 ps against the 39.06 ps that sample A allows at ±7/16 UI, and the gate set misreads first bursts at -7/16, -3/8, -5/16, +5/16, +3/8 and +7/16 UI. Three changes were measured in the model at ss, one at a time.
 
 | Attempt | Late side (ps) | Early side (ps) | steps_ok |
 |---|---|---|---|
@@ -193,12 +193,12 @@ Every block is a hand-written SPICE subcircuit in spice/, listed here with its p
 | phase_dist | two-inverter driver of one strobe phase onto a met3 trunk with a tap for each of the nine sampler banks | in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss | in to the farthest tap, rising and falling (ps) | 147.6, 158.9 | 185.7, 190.9 | 119.1, 134.1 | benches/dist_residual.sp, build/dev runs (phase_dist design note), schematic |
 | | | | dist_residual_ps, largest distance of a tap's delay from the data replica's (ps) | 1.25 | 1.43 | 1.12 | the same run |
 | sampler_bank | four StrongARM samplers with SR latches, phase buffers, and a data replica (a copy of the phase_dist driver with the trunk's load, then a MIM-loaded buffer) on d_p and d_n | d_p d_n ph0 ph90 ph180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss | sampling instant against the strobe crossing at the phase_dist input, worst of samplers 90, 180 and 270 (ps) | -5.5 | +17.6 | -14.1 | benches/sampler_instant.sp with the byte's loads (signoff run of signoff/sampler_bank.toml, sampler_bank design note), schematic |
-| | | | instant_worst_ps, worst of the four samplers (ps) | 8.0 | 17.6 | 14.9 | the same run |
+| | | | instant_worst_ps, worst of the four samplers, sampler 0 at tt and ff (ps) | 8.0 | 17.6 | 14.9 | the same run |
 | | | | edge_worst_ps, worst single flip point (ps) | 10.8 | 18.1 | 15.8 | the same run |
 | | | | phase port to qX, worst of five edges (ps) | 303 | 403 | 228 | the same run |
 | rx_deser4 | 1:4 TSPC deserialiser with its own divide-by-4 and a static output register | d ck gate q0 q1 q2 q3 wck vdd vss | ck falling edge to q0..q3 (ps) | 310 to 353 | 402 to 457 | 248 to 274 | rx_deser4 design note, burst testbench, schematic transient |
 
-rx_sbd's offset is given at the samplers, because the samplers see its rail-to-rail outputs and the offset that decides a bit is the receiver's, referred to the DQ pad against VREF. The four samplers agree within the 0.5 mV resolution of the search. The rows sampler_offset_corners and sampler_offset_mismatch hold offset_mv to 40 mV, and both are met.
+rx_sbd's offset is given at the samplers, because the samplers see its rail-to-rail outputs and the offset that decides a bit is the receiver's, referred to the DQ pad against VREF. The four samplers agree within the 0.5 mV resolution of the search. The rows sampler_offset_corners and sampler_offset_mismatch hold offset_mv to 40 mV, and the runs above meet both.
 
 A negative pd_offset_ps means that the loop holds twice the stage delay that much short of T/2. loop_early_minus2 and loop_late_plus2 are 1 when dll_pd, driven through two rx_sbd and both stages by a toggling strobe, reports early at six edges at the held code minus 2 and late at six edges at plus 2.
 
@@ -228,8 +228,8 @@ No mismatch run was made at ss or ff except on vref_gen and the receive skew at 
 | clk | 100 MHz | controller, rising on a ck800 rising edge | word clock, picker, DBI, training, PRBS, registers |
 | clk200 | 200 MHz | tx_clkdiv | 16:8 transmit stage |
 | ck800 (ck, ckb) | 800 MHz | controller PLL | tx_ser4 and tx_mux2, release of tx_clkdiv |
-| ck0, ck180 | 800 MHz | DQS_t and DQS_c through rx_sbd | samplers at 0° and 180°, DLL input |
-| ph90, ph270 | 800 MHz | dll_stage 1 | samplers at 90° and 270° |
+| ck0, ck180 | 800 MHz | DQS_t and DQS_c through rx_sbd, then a phase_dist each | samplers at 0° and 180° of the nine pins, DLL input |
+| ph90, ph270 | 800 MHz | dll_stage 1, then a phase_dist each | samplers at 90° and 270° of the nine pins |
 | rx_ck200 | 200 MHz | wck of the rx_deser4 on ck0_o | frame transfer and FIFO write, runs only in a read burst |
 
 ### Transmit
@@ -238,7 +238,7 @@ The strobe chains use the same blocks as DQ with constant data (DQS_t carries de
 
 tx_serialise releases tx_clkdiv on the ck800 falling edge half a period after the first clk edge that follows the end of reset, so the first rising edge that tx_clkdiv counts is one ck800 period after a clk edge, whatever the timing of rst_n. With clk edges on ck800 rising edge 8n, the 16:8 stage needs clk200 to rise after edges 8n+1 and 8n+5, that is after edge 4m+1 of tx_clkdiv's count. The stage takes the clk word only at 8n+5, five ck800 periods after clk launched it, and sends its low half at 8n+9 and its high half at 8n+13. Each half then has 2.5 ck800 periods (3.125 ns) to reach the de register. The path from clk to the 16:8 register is a multicycle path of two clk200 periods, and the path from tx_div_rst_n to the clk200 flops is a recovery check against the first clk200 edge, 0.75 ck800 periods later.
 
-Note that tx_clkdiv as simulated raises ck200 after edge 4m+2 (tx_clkdiv design note). With that divider the words still leave in order and at the same latency (tb/test_tx_serialise.py runs the divider model both ways), but each half reaches the de register 1.875 ns after clk200, less the clk200 and launch delays, so the 16:8 stage assumes ck200 after edge 4m+1.
+tx_clkdiv raises ck200 after edge 4m+1 and lowers it after 4m+3, 215 ps (tt) to 281 ps (ss) after the ck800 edge, so each half has 3.125 ns less that delay and the launch delay of the 16:8 stage.
 
 | Write timing | Value |
 |---|---|
@@ -273,7 +273,7 @@ dq_slice drives the gate from a flop cleared by the reset, one clk after read_en
 
 ### DLL
 
-The DLL is a half-period loop. Two matched dll_stage instances in series delay (ck0, ck180), and dll_pd, clocked by ck180, reports early while the rising edge of stage 2 leads ck180. At lock each stage delays 312.5 ps (90°), so stage 1 gives ph90 and ph270. dll_lock starts both stages at code 0 and steps them up together until the majority of five synchronised detector samples (taken after four clk cycles of settling at each code) reports late. It then sets stage 1 one code lower than stage 2, and holds both on the upper code if the detector still reports early, or on the lower code otherwise. It reports a failure if the first decision at code 0 is late or if code 31 is still early. The codes are held between bursts, and the loop runs only while the strobe toggles continuously during training.
+The DLL is a half-period loop. Two matched dll_stage instances in series delay (ck0, ck180), and dll_pd, clocked by ck180, reports early while the rising edge of stage 2 leads ck180. At lock each stage delays about 312.5 ps (90°), so stage 1 gives ph90 and ph270, each through a phase_dist. dll_pd's offset makes the loop hold twice the stage delay 14.5 ps (ff) to 19.3 ps (ss) short of T/2, and the timing budget carries half of it. dll_lock starts both stages at code 0 and steps them up together until the majority of five synchronised detector samples (taken after four clk cycles of settling at each code) reports late. It then sets stage 1 one code lower than stage 2, and holds both on the upper code if the detector still reports early, or on the lower code otherwise. It reports a failure if the first decision at code 0 is late or if code 31 is still early. The codes are held between bursts, and the loop runs only while the strobe toggles continuously during training.
 
 ### Training
 
@@ -302,13 +302,13 @@ These are the slice's own strobe rules, met by the project's bench strobe source
 
 ## Phase picker
 
-The phase picker (rtl/phase_picker.sv) decides each 16-bit word from its own samples A(0) to A(15) and B(-1) to B(14) plus the look-ahead sample B(15), so it needs no data preamble and adds one word of latency and one clk. The timing budget holds the late-side edge spread at the sampler to 39 ps (1/16 UI) at the slow corner. Inside it no data edge reaches sample A at any step from -7/16 to +7/16 UI, every bit is read from A, and every pick code is 1. Framing is set only by edges that end a single-bit run and never changes inside a burst. A single-sample run at a B position shows that A lies in the edge spread, and the rest of the burst is then read from the framed B (code 0 for early B, 2 for late B). first_word clears both the framing and that state.
+The phase picker (rtl/phase_picker.sv) decides each 16-bit word from its own samples A(0) to A(15) and B(-1) to B(14) plus the look-ahead sample B(15), so it needs no data preamble and adds one word of latency and one clk. While the edge spread at the sampler stays within 39.06 ps on each side, no data edge reaches sample A at any step from -7/16 to +7/16 UI, every bit is read from A, and every pick code is 1. The model's budget at ss is wider than that (Timing budget), so the steps row is not met. Framing is set only by edges that end a single-bit run and never changes inside a burst. A single-sample run at a B position shows that A lies in the edge spread, and the rest of the burst is then read from the framed B (code 0 for early B, 2 for late B). first_word clears both the framing and that state.
 
 The specification asks for a correct first burst after any step strictly inside ±0.5 UI. The band from 7/16 to 1/2 UI is not held. At ±15/32 UI two first bursts give the same samples as a different word at step 0, which must be read, and they are kept in the tests as expected failures. A whole-UI step cannot be told from data and is out of scope. The rules, their derivation, the gate set of bursts and the results are given in the Phase picker document.
 
 ## Logic bench
 
-The logic bench (tb/logic_bench.py, bench logic of signoff/dq_slice.toml) runs the RTL in Icarus and prints failures, cases and unknown_outputs. It runs no corner. Its DLL curves are the dll_curve runs of the model bench at tt, ss and ff (schematic), which tb/make_dll_curves.py copies into tests/cases/. The training cases run tb/train_tb.sv, the top level that the model also runs, and the other cases run the whole dq_slice under cocotb in tb/slice_harness.sv, with models of tx_clkdiv, the tx_ser4 loads, the rx_deser4 frames and the detector.
+The logic bench (tb/logic_bench.py, bench logic of signoff/dq_slice.toml) runs the RTL in Icarus and prints failures, cases and unknown_outputs. It runs no corner. Its DLL curves are the dll_curve runs of the model bench at tt, ss and ff (schematic), which tb/make_dll_curves.py copies into tests/cases/. The curves there were copied before dll_stage carried the byte's distribution loads (stage 2 at code 0 is 198.5 ps at tt in them, against 184.6 ps now), and the logic bench has not been run on the present curves. The training cases run tb/train_tb.sv, the top level that the model also runs, and the other cases run the whole dq_slice under cocotb in tb/slice_harness.sv, with models of tx_clkdiv, the tx_ser4 loads, the rx_deser4 frames and the detector.
 
 | Case | Check |
 |---|---|
