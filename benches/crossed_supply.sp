@@ -58,6 +58,8 @@ xrpre_c 0 0 rc_pu_b rc_pd vdd_rx 0 tx_predrv
 xrdrv_c rc_pu_b rc_pd c_core vdd_rx 0 tx_drv
 
 xvref t_core c_core vref vdd_rx 0 vref_gen
+* start vref's keeper string near its level, or the operating point reports a singular matrix
+.nodeset v(vref)={vdd/2} v(xvref.km1)={3*vdd/4} v(xvref.km2)={vdd/4}
 xrx_dq dq_core vref dq_o dq_ob vdd_rx 0 rx_sbd
 xrx_t t_core vref ck0 ck0b vdd_rx 0 rx_sbd
 xrx_c c_core vref ck180 ck180b vdd_rx 0 rx_sbd

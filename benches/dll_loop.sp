@@ -21,6 +21,8 @@ rdqs_c dqs_c_s dqs_c 50
 
 * receivers against vref
 xvref dqs_t dqs_c vref vdd 0 vref_gen
+* start vref's keeper string near its level, or the operating point reports a singular matrix
+.nodeset v(vref)={vdd/2} v(xvref.km1)={3*vdd/4} v(xvref.km2)={vdd/4}
 xrx_t dqs_t vref ck0 ck0b vdd 0 rx_sbd
 xrx_c dqs_c vref ck180 ck180b vdd 0 rx_sbd
 

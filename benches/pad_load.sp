@@ -4,6 +4,8 @@ pad stacks, small-signal admittance at 30% and 70% of the swing
 vsupply vdd 0 {vdd}
 * vref from a parked strobe pair, one leg low and one high
 xvref 0 vdd vref vdd 0 vref_gen
+* start vref's keeper string near its level, or the operating point reports a singular matrix
+.nodeset v(vref)={vdd/2} v(xvref.km1)={3*vdd/4} v(xvref.km2)={vdd/4}
 
 * bare pad, as on the aggressor lines
 vpad_lo pad_lo 0 dc {0.3*vdd} ac 1

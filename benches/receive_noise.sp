@@ -21,6 +21,8 @@ rdqs_c dqs_c_src dqs_c 50
 xpad_t dqs_t t_core vdd vss pad
 xpad_c dqs_c c_core vdd vss pad
 xvref t_core c_core vref vdd vss vref_gen
+* start vref's keeper string near its level, or the operating point reports a singular matrix
+.nodeset v(vref)={vdd/2} v(xvref.km1)={3*vdd/4} v(xvref.km2)={vdd/4}
 
 xrx dq_core vref dq_o dq_ob vdd vss rx_sbd
 

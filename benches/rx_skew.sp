@@ -60,6 +60,8 @@ xdrv_c c_pu_b c_pd c_core vdd 0 tx_drv
 
 * receivers against vref
 xvref t_core c_core vref vdd 0 vref_gen
+* start vref's keeper string near its level, or the operating point reports a singular matrix
+.nodeset v(vref)={vdd/2} v(xvref.km1)={3*vdd/4} v(xvref.km2)={vdd/4}
 xrx_dq dq_core vref dq_o dq_ob vdd 0 rx_sbd
 xrx_t t_core vref ck0 ck0b vdd 0 rx_sbd
 xrx_c c_core vref ck180 ck180b vdd 0 rx_sbd
