@@ -12,9 +12,11 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
                     re.IGNORECASE)
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\"?)([^\s\"]+)(\"?)(.*)$", re.IGNORECASE)
 
-# ngspice keeps going after many of these, so the log is searched as well as the exit code
+# ngspice keeps going after many of these, so the log is searched as well as the exit code.
+# A singular matrix met during gmin stepping is recovered by source stepping, and a run that
+# does not recover ends in one of these messages.
 SPICE_FAILURES = re.compile(
-    r"(^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|singular matrix|"
+    r"(^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|"
     r"could not find|unknown subckt|no such (?:vector|file)|measure .* failed|fatal)",
     re.IGNORECASE | re.MULTILINE)
 
