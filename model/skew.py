@@ -101,14 +101,14 @@ def held_code_at_corner(header, netlist, run_dir):
     return code
 
 
-def receive_skew(header, netlist, run_dir, vdd, samples=16, code=None):
+def receive_skew(header, netlist, run_dir, vdd, samples=16, code=None, nominal_step=NOMINAL_STEP):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     if code is None:
         code = held_code_at_corner(header, netlist, run_dir)
     header_text = Path(header).read_text()
 
-    nominal = _run(run_dir / "nominal", header_text, netlist, code, NOMINAL_SEARCH, [0.0] * 8)
+    nominal = _run(run_dir / "nominal", header_text, netlist, code, NOMINAL_SEARCH, [0.0] * 8, nominal_step)
     if nominal is None:
         raise SimulationError("rx_skew: an edge was not bracketed by +-100 ps at the nominal sample")
     centres = [nominal[name] for name in CENTRES]
@@ -198,7 +198,8 @@ def record(corners=CORNERS, samples=SAMPLES, path=RECORD):
         header.write_text(crossed.header_text(nominal, kit))
         netlist = run_dir / "cells.spice"
         netlist.write_text("".join(path.read_text() + "\n" for path in cells))
-        figures = receive_skew(header, netlist, run_dir, nominal.vdd, samples=samples)
+        # the nominal run only centres the samples' searches here, so it takes their step
+        figures = receive_skew(header, netlist, run_dir, nominal.vdd, samples=samples, nominal_step=SAMPLE_STEP)
         lines.append(f"{corner} skew_samples {figures['skew_samples']:.0f}")
         lines += [f"{corner} {name.replace('_ps', '_sigma_ps')} {figures[name.replace('_ps', '_sigma_ps')]:.3f}"
                   for name in NAMES]
