@@ -13,51 +13,86 @@ absorbed by the picker.
                      ck200, ld ◄─ tx_clkdiv ◄─ ck800                                       ║ channel/
                                                                                            ║ 4 mm coupled
  rdata ─ DBI ─ picker ─ FIFO ─ 2:1 @200M ◄─ rx_deser4 x4 ◄─ sampler_bank ◄─ rx_sbd ◄─ pad ◄╝ RLGC, two
- pick                                 ▲ gate        ▲ ph0 ph90 ph180 ph270   ▲ vref_gen       aggressors
- code1, code2 ────────────────► dll_stage ─► dll_stage ─► dll_pd ─► pd_early ─► dll_lock
+ pick                                 ▲ gate        ▲ ▲ phase_dist x4 (nine banks)  ▲ vref_gen  aggressors
+ code1, code2 ─ training ─────► dll_stage ─► dll_stage ─► dll_pd ─► pd_early ─► dll_lock
  DQS_t, DQS_c ─ pad ─ rx_sbd x2 ─ ck0, ck180 ─┘ (stage 1 gives ph90 and ph270)
 ```
 
 ## Results
 
 Every figure below comes from ngspice on the schematic (no block is drawn yet), with junction areas and
-estimated wire loads, from `signoff sim signoff/dq_slice.toml BENCH --corner C` with the bench named in the
-table, one corner a run. The lane carries 128 bits of PRBS7 in two 64-bit bursts through the pads and the
-channel, with a 3/8 UI DQ-late step between them, and compares every bit. 128 bits prove no error rate. All
-transmit chains run from one ck800 with a 5 ps duty-cycle error and 1 ps rms seeded jitter, the aggressors
-switch on the DQ edges at each corner's measured launch delay, and the transmitters and the receive side have
-supplies of their own.
+estimated wire loads, or from the model where the table says so. The lane carries 128 bits of PRBS7 in two
+64-bit bursts through the pads and the channel, with a 3/8 UI DQ-late step between them, and compares every
+bit. 128 bits prove no error rate. All transmit chains run from one ck800 with a 5 ps duty-cycle error and
+1 ps rms of seeded jitter, the aggressors switch on the DQ edges at each corner's measured launch delay, the
+transmitters and the receive side have supplies of their own, and each phase net carries the byte's nine
+sampler banks through phase_dist.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, 128 bits compared | 0 | 0 | 0 | 0 | lane |
-| far-pad eye height (V) | ≥ 0.9 at ss | 1.80 | 1.71 | 1.89 | lane |
-| far-pad eye width (UI) | ≥ 0.75 at ss | 0.973 | 0.980 | 0.972 | lane |
-| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 5.89 | 5.40 | 6.47 | lane |
+| PRBS7 bit errors, 128 bits compared | 0 | 0 | 0 ¹ | 0 ¹ | lane |
+| far-pad eye height (V) | ≥ 0.9 at ss | 1.799 | 1.709 ¹ | 1.890 ¹ | lane |
+| far-pad eye width (UI) | ≥ 0.75 at ss | 0.972 | 0.980 ¹ | 0.972 ¹ | lane |
+| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 6.25 | 5.40 ¹ | 6.47 ¹ | lane |
+| model against transistors, eye height / width (%) | ≤ 20 | 0.01 / 1.8 | | | lane |
 | driver pull-up / pull-down at mid-swing (Ω) | 30 to 70 | 47.7 / 47.6 | 55.6 / 60.3 | 40.5 / 34.7 | model |
-| DLL stage, code 0 (ps) | ≤ 290 at ss | 198.5 | 258.5 | 153.8 | model |
-| DLL stage, code 31 (ps) | ≥ 340 at ff | 461.0 | 534.9 | 388.1 | model |
-| DLL largest step (ps) | ≤ 25 at ss | 9.0 | 10.4 | 8.2 | model |
+| DLL stage, code 0 (ps) | ≤ 290 at ss | 184.6 | 240.9 | 144.9 | model |
+| DLL stage, code 31 (ps) | ≥ 340 at ff | 452.3 | 524.0 | 380.3 | model |
+| DLL largest step (ps) | ≤ 25 at ss | 9.0 | 10.3 | 8.2 | model |
 | DLL steps that do not rise | 0 | 0 | 0 | 0 | model |
-| sampling instant against its strobe crossing, worst of four (ps) | ≤ 10 (own row) | 2.0 | 8.2 | 5.8 | instant |
+| sampler offset at the DQ pad against VREF, either direction (mV) | ≤ 40 | 3.18 | 4.95 | 4.85 | sampler |
+| the same, worst of 16 fixed-seed mismatch samples (mV) | ≤ 40 | 10.89 | | | sampler |
+| word clocks from reset to trained (model, real RTL) | ≤ 2000 | 182 | 110 ² | | model |
+| steps read with no preamble, of 15 (model, real RTL) | 15 | 11 | 9 ² | | model |
+| timing budget at ±7/16 UI, late / early side (ps, model) | 39.06 | 75.5 / 93.6 | 74.4 / 136.0 ² | | model |
+| margin at the worst picked phase (UI, model, stretch) | ≥ 0.05 | -0.087 | -0.155 ² | | model |
+| wake-up after 50 °C with no retraining (model, stretch) | 1 | 0 | 0 ² | | model |
+| sampling instant against its strobe crossing, worst of four (ps) | ≤ 10 (own row) | 8.0 | 17.6 | 14.9 | instant |
+| logic bench failures / cases / unknown outputs after reset | 0 / ≥ 7 / 0 | 0 / 30 / 0 | | | logic |
 
-The DLL codes found by the lock logic on each corner's curve were 14 (tt), 7 (ss) and 21 (ff). The picker read
-both bursts with pick code 1 (sample A) on every bit, since no edge reaches A inside the timing budget. The
-sampling instant is the mean of a rising and a falling DQ edge. At ss the falling-edge instant of the 0° and
-270° samplers alone reaches about 13 ps (sampler_bank design note).
+The tt column comes from `signoff sim signoff/dq_slice.toml BENCH --corner tt` runs of this tree (lane,
+model, instant, logic), the sampler columns from the same command at each corner and with `--samples 16`, and
+the DLL and driver columns from the model bench at each corner. ¹ The lane at ss and ff was run before the
+byte's phase distribution was added to it (doc/design_notes/lane.md, Results at the three corners); CI runs
+it again on every landing. ² The model at ss comes from one run of the model bench's sequence on signoff's ss
+header with two mismatch samples of the receive skew in place of the recorded sixteen
+(doc/design_notes/model.md). Empty cells were not run outside CI.
 
-The logic bench (`signoff sim signoff/dq_slice.toml logic`, RTL in Icarus, no corner) gave failures = 0 over
-30 cases and unknown_outputs = 0 in the reset test. On the model bench's DLL curves the training sequencer
-locked in 173 (tt), 110 (ss) and 245 (ff) word clocks, and every case where calibration cannot succeed ended
-in its failure status within 1000 clocks (doc/datasheet.md, Logic bench).
+The DLL code held by training was 14 at tt. Sample A decides every bit that the lane reads (pick code 1).
+Three rows are not met and stand in signoff/pending with their reasons. The steps row is out of reach on the
+model: its timing budget takes about 75 ps on the late side against the 39.06 ps that sample A allows at
+±7/16 UI, mostly receive mismatch (18 ps at three sigma of 16 samples), the crossed supplies (22 ps), the
+detector's offset, the duty cycle and supply bounce. Three attempts are recorded in the model note and three
+more on the receiver in the rx_sbd note. The sampling-instant row was met before the byte's phase distribution
+(2.0, 8.2 and 5.8 ps) and is missed with it, because the samplers' aperture grows with temperature and the
+MIM-loaded data replica does not (sampler_bank note, nine replicas tried). The stretch rows margin and
+wake_drift are missed for the same budget. The OpenROAD flow and the sampler bank's layout are not built yet.
 
-Not yet met or not yet built: the model and its rows (training, steps, agreement with the transistors), the
-sampler offset bench, the OpenROAD flow, the sampler bank's layout, three of the four planted faults, and the
-move of tx_clkdiv's ck200 to the edge that the 16:8 stage needs. signoff/pending lists each with its reason. The specification's invariant is held for
-steps from -7/16 to +7/16 UI inside the timing budget, and not in the band from 7/16 to 1/2 UI (doc/picker.md).
+The crossed corners (slow and cold, fast and hot at 1.71 V, passives against the transistors) are run by
+`make crossed` outside CI and recorded in doc/crossed_corners.md. The transmit blocks, the DLL stage and the
+deserialiser meet their targets there. The sampler bank's instant, the detector's offset and VREF's settling
+miss the criteria written in model/crossed.py at some crossings.
 
-The far-pad eyes at tt and ss are in doc/plots/eye_tt.png and doc/plots/eye_ss.png (lane runs above), and the
-channel's loss and crosstalk in doc/plots/channel_loss.png (channel model).
+The far-pad eyes at tt and ss are in doc/plots/eye_tt.png and doc/plots/eye_ss.png (lane runs of the lane
+note), and the channel's loss and crosstalk in doc/plots/channel_loss.png (channel model).
+
+## Run time
+
+The lane's deck was made about two times faster than the first lane's, not the four times aimed at. The
+channel became a lossless line per conductor between lumped lossy ends, the solver is KLU, every source
+corner lies on a UI/32 grid, and the idle time is trimmed. Device evaluation now takes 70% of the time, and
+the four rx_deser4 a third of that. Run side by side at tt, the first deck had not finished when signoff
+stopped it at 40 minutes, and the new one took 23 minutes (doc/design_notes/lane.md).
+
+| Lane, whole bench | tt | ss | ff |
+|---|---|---|---|
+| ngspice transient, CPU seconds per compared bit | 9.6 | 8.5 | 14.2 |
+| whole bench, wall (min) | 20.7 | 18.4 | 30.3 |
+
+These figures come from the lane runs of the lane note, before the byte's distribution was added. With it,
+the lane at tt took 22.9 minutes of wall time and 1029 s in ngspice (8.0 s per compared bit) on this
+machine with other runs beside it. The lane bench's limit is 60 minutes. The model bench took 12.5 minutes
+at tt. CI runs the three corners of both side by side, so its wall time on 8 cores is set by the lane at ff.
 
 ## Use
 
@@ -68,6 +103,8 @@ These commands cover normal work:
 | `make lane` | runs the transistor lane at the typical corner (`signoff sim signoff/dq_slice.toml lane --corner tt`) |
 | `make check` | builds the logic, runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make crossed` | runs every block's short bench at the crossed corners outside CI and writes doc/crossed_corners.md |
+| `make skew` | runs 16 mismatch samples of the receive skew bench at tt, ss and ff outside CI and writes model/skew_mismatch.txt, which the model reads |
+| `make sweep` | reads 10^4 random first bursts per step through the model and the RTL outside CI and writes doc/sweep.md |
 
 `make check` is also what `.ci/run` calls after installing the Python packages of requirements.txt.
 
@@ -84,10 +121,10 @@ the specification that is not built yet, each with its reason.
 
 | Folder | Contents |
 |---|---|
-| spice/ | the twelve leaf blocks, one a file, and the lane's upper levels (lane_tx, lane_rx) |
-| benches/ | plain ngspice decks: driver impedance, DLL curve, sampling instant, divider, transmit chain, deserialiser, the lane, crossed supplies, supply bounce, VREF settling |
+| spice/ | the thirteen leaf blocks, one a file, and the lane's upper levels (lane_tx, lane_rx) |
+| benches/ | plain ngspice decks: the block benches, the sampler offset, receive skew, detector, loop, crossed-supply and bounce benches, and the lane |
 | channel/ | the interposer channel subcircuit and the script that generates it |
-| model/ | the bench script of the model and lane benches, the crossed-corner runs, and their measurements |
+| model/ | the model (peak distortion, timing budget, training, steps, drift, sweep), the bench script of the model and lane benches, the crossed-corner runs, and their measurements |
 | rtl/, tb/ | SystemVerilog logic, its Icarus harnesses and cocotb tests |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements and the channel; cases/, fixtures/, faults/ |
