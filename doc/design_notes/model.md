@@ -60,7 +60,7 @@ The budget is taken at the A sampler at a step of ±7/16 UI, where A sits 39.06 
 |---|---|---|---|
 | isi_xtalk | model_isi_run_ps | model_isi_early_ps | pulse responses above |
 | rx_skew | largest −skew_{p}_{e}_ps over p = 90, 270 and both edges | largest +skew_{p}_{e}_ps | receive_skew, pads to sampler decision (model/skew.py) |
-| rx_mismatch | 3 × largest skew_{p}_{e}_sigma_ps, 16 samples | same | receive_skew |
+| rx_mismatch | 3 × largest skew_{p}_{e}_sigma_ps, 16 samples | same | receive_skew (nominal at the corner, spread recorded by `make skew`) |
 | dll_residual | larger of half the stage 1 step at the held code and the held phase error | same | DLL curve and training |
 | detector | abs(pd_offset_ps) / 2 | same | detector_offset (model/placement.py) |
 | distribution | abs(dist_residual_ps) | same | distribution_residual (model/placement.py) |
@@ -150,3 +150,15 @@ The best figure is steps_ok = 11 with a late side of 59.7 ps (attempt 3). The ro
 The first comparison with the transistor lane at tt stopped with no far-pad crossing found for an edge 55.6 ns into the model's wave. The model's step responses were 20 ns pulses, so every transition fell back to zero 20 ns after it was placed. Only the first 15 ns after launch are now kept, and each response holds its last value after that. The same lane waveform then gave the agreement figures below.
 
 The link's equations were singular at DC in a unit test whose undriven lines were open at both ends. A 1 nS shunt on every port keeps them solvable. It is small against the pads' admittance, which is about 30 µS at the first sweep point.
+
+## Receive skew spread
+
+One mismatch sample of benches/rx_skew.sp takes three to eight minutes on one thread, so 16 samples at every corner would take about 40 minutes a corner in CI. The model bench therefore runs the nominal skew at the corner and the held code, and reads the standard deviation of each skew over 16 fixed-seed kit mismatch samples (seeds 1 to 16) from model/skew_mismatch.txt, which `make skew` writes. The samples run at a 10 ps largest time step, which moved the nominal flip points by at most 2 ps against the 2 ps step of the nominal run at tt. The recorded spread was run on the blocks as they stand after the byte's phase distribution was added, and must be run again after a change to rx_sbd, phase_dist, dll_stage or sampler_bank. A corner missing from the file stops the model bench.
+
+| Largest sigma of the eight skews (ps) | tt | ss | ff |
+|---|---|---|---|
+| `make skew`, schematic | 6.0 | 8.7 | 4.8 |
+
+The first `make skew` run at ff stopped on "singular matrix" at the operating point of a mismatch sample, inside the keeper string of vref_gen, although ngspice went on to find the operating point by source stepping. model/spice_run.py counted every singular-matrix message as a failed run. It now counts only runs that end in an error, an aborted analysis or a time step too small (tests/test_spice_run.py), and the benches that hold vref_gen start its keeper string near its level with .nodeset.
+
+The model bench at tt (`signoff sim signoff/dq_slice.toml model --corner tt`, schematic, with the recorded spread) took 12.5 minutes of wall time and gave train_clocks = 182 (codes 14 and 14), steps_ok = 11 (misreads at -7/16, -3/8, +3/8 and +7/16 UI), a late side of 75.5 ps and an early side of 93.6 ps, margin_ui = -0.087 and wake_drift_ok = 0.
