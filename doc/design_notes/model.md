@@ -157,7 +157,7 @@ One mismatch sample of benches/rx_skew.sp takes three to eight minutes on one th
 
 | Largest sigma of the eight skews (ps) | tt | ss | ff |
 |---|---|---|---|
-| `make skew`, schematic | 6.0 | 8.7 | 4.8 |
+| `make skew`, schematic | 6.0 | 8.7 | 5.5 |
 
 The first `make skew` run at ff stopped on "singular matrix" at the operating point of a mismatch sample, inside the keeper string of vref_gen, although ngspice went on to find the operating point by source stepping. model/spice_run.py counted every singular-matrix message as a failed run. It now counts only runs that end in an error, an aborted analysis or a time step too small (tests/test_spice_run.py), and the benches that hold vref_gen start its keeper string near its level with .nodeset.
 
