@@ -42,25 +42,24 @@ sampler banks through phase_dist.
 | DLL steps that do not rise | 0 | 0 | 0 | 0 | model |
 | sampler offset at the DQ pad against VREF, either direction (mV) | ≤ 40 | 3.18 | 4.95 | 4.85 | sampler |
 | the same, worst of 16 fixed-seed mismatch samples (mV) | ≤ 40 | 10.89 | | | sampler |
-| word clocks from reset to trained (model, real RTL) | ≤ 2000 | 182 | 110 ² | | model |
-| steps read with no preamble, of 15 (model, real RTL) | 15 | 11 | 9 ² | | model |
-| timing budget at ±7/16 UI, late / early side (ps, model) | 39.06 | 75.5 / 93.6 | 74.4 / 136.0 ² | | model |
-| margin at the worst picked phase (UI, model, stretch) | ≥ 0.05 | -0.087 | -0.155 ² | | model |
-| wake-up after 50 °C with no retraining (model, stretch) | 1 | 0 | 0 ² | | model |
+| word clocks from reset to trained (model, real RTL) | ≤ 2000 | 182 | 110 | 245 | model |
+| steps read with no preamble, of 15 (model, real RTL) | 15 | 11 | 9 | 12 | model |
+| timing budget at ±7/16 UI, late / early side (ps, model) | 39.06 | 75.5 / 93.6 | 68.5 / 129.9 | 85.1 / 71.5 | model |
+| margin at the worst picked phase (UI, model, stretch) | ≥ 0.05 | -0.087 | -0.145 | -0.074 | model |
+| wake-up after 50 °C with no retraining (model, stretch) | 1 | 0 | 0 | 0 | model |
 | sampling instant against its strobe crossing, worst of four (ps) | ≤ 10 (own row) | 8.0 | 17.6 | 14.9 | instant |
 | logic bench failures / cases / unknown outputs after reset | 0 / ≥ 7 / 0 | 0 / 30 / 0 | | | logic |
 
-The tt column comes from `signoff sim signoff/dq_slice.toml BENCH --corner tt` runs of this tree (lane,
-model, instant, logic), the sampler columns from the same command at each corner and with `--samples 16`, and
-the DLL and driver columns from the model bench at each corner. ¹ The lane at ss and ff was run before the
-byte's phase distribution was added to it (doc/design_notes/lane.md, Results at the three corners); CI runs
-it again on every landing. ² The model at ss comes from one run of the model bench's sequence on signoff's ss
-header with two mismatch samples of the receive skew in place of the recorded sixteen
-(doc/design_notes/model.md). Empty cells were not run outside CI.
+The model rows and the DLL and driver rows come from the model bench of one `.ci/run` on a fresh clone of
+this tree (commit b9f33b6), at each corner with the recorded spread of the receive skew. The lane's tt column
+comes from `signoff sim signoff/dq_slice.toml lane --corner tt`, and the sampler columns from `signoff sim
+signoff/dq_slice.toml sampler` at each corner and with `--samples 16`. ¹ The lane at ss and ff was run before
+the byte's phase distribution was added to it (doc/design_notes/lane.md, Results at the three corners); CI
+runs it again on every landing. Empty cells were not run outside CI.
 
-The DLL code held by training was 14 at tt. Sample A decides every bit that the lane reads (pick code 1).
+The DLL codes held by training were 14, 7 and 21 at tt, ss and ff. Sample A decides every bit that the lane reads (pick code 1).
 Three rows are not met and stand in signoff/pending with their reasons. The steps row is out of reach on the
-model: its timing budget takes about 75 ps on the late side against the 39.06 ps that sample A allows at
+model: its timing budget takes 68 to 85 ps on the late side against the 39.06 ps that sample A allows at
 ±7/16 UI, mostly receive mismatch (18 ps at three sigma of 16 samples), the crossed supplies (22 ps), the
 detector's offset, the duty cycle and supply bounce. Three attempts are recorded in the model note and three
 more on the receiver in the rx_sbd note. The sampling-instant row was met before the byte's phase distribution
