@@ -42,34 +42,34 @@ The crossed-supply moves are all in the falling DQ edges, because the strobe rec
 
 ## Timing budget
 
-The timing budget is taken at sample A after a step of ±7/16 UI, where A sits 39.06 ps from the mean DQ crossing. The late side is the spread by which an edge can arrive after its mean crossing, and the early side the spread before it. Sample A allows 39.06 ps on each side, and the picker reads every first burst only while both sides stay within it (Phase picker). The terms are measured at the corner and add linearly. rx_skew is negative on the late side at ss because every A sampler samples the pad at least 11.49 ps late there.
+The timing budget is taken at sample A after a step of ±7/16 UI, where A sits 39.06 ps from the mean DQ crossing. The late side is the spread by which an edge can arrive after its mean crossing, and the early side the spread before it. Sample A allows 39.06 ps on each side, and the picker reads every first burst only while both sides stay within it (Phase picker). The terms are measured at the corner and add linearly. A negative rx_skew on the late side means that every A sampler samples the pad late.
 
-| Term | Carries | Late side, ss (ps) | Early side, ss (ps) |
+| Term | Carries | Late side, tt / ss / ff (ps) | Early side, tt / ss / ff (ps) |
 |---|---|---|---|
-| isi_xtalk | crossing spread from ISI and both aggressors, by peak distortion on the far-pad pulse responses | 4.18 | 4.16 |
-| rx_skew | worst nominal skew of the 90° and 270° samplers against the pads (benches/rx_skew.sp) | -11.49 | 22.98 |
-| rx_mismatch | three sigma of that skew over mismatch samples | 32.43 | 32.43 |
-| dll_residual | larger of half the stage 1 step at the held code and the held phase error | 5.04 | 5.04 |
-| detector | half of dll_pd's pd_offset_ps | 9.67 | 9.67 |
-| distribution | dist_residual_ps of phase_dist | 1.43 | 1.43 |
-| crossed | crossed_ps on the late side, crossed_early_ps on the early side | 20.55 | 47.68 |
-| duty | 1.5 times the 5 ps duty-cycle error of ck800 | 7.50 | 7.50 |
-| bounce | bounce_ps | 3.79 | 3.79 |
-| random | 7 × rj_fs, one side of 14 σ at 1e-12 | 1.28 | 1.28 |
-| total | | 74.38 | 135.97 |
+| isi_xtalk | crossing spread from ISI and both aggressors, by peak distortion on the far-pad pulse responses | 2.57 / 4.36 / 1.58 | 2.55 / 4.34 / 1.58 |
+| rx_skew | worst nominal skew of the 90° and 270° samplers against the pads (benches/rx_skew.sp) | 4.32 / -11.49 / 21.84 | 1.69 / 22.98 / -9.29 |
+| rx_mismatch | three sigma of that skew over mismatch samples | 18.02 / 26.16 / 16.61 | 18.02 / 26.16 / 16.61 |
+| dll_residual | larger of half the stage 1 step at the held code and the held phase error | 4.45 / 5.04 / 4.08 | 4.45 / 5.04 / 4.08 |
+| detector | half of dll_pd's pd_offset_ps | 7.99 / 9.67 / 7.25 | 7.99 / 9.67 / 7.25 |
+| distribution | dist_residual_ps of phase_dist | 1.25 / 1.43 / 1.12 | 1.25 / 1.43 / 1.12 |
+| crossed | crossed_ps on the late side, crossed_early_ps on the early side | 22.03 / 20.36 / 18.02 | 42.77 / 47.32 / 35.53 |
+| duty | 1.5 times the 5 ps duty-cycle error of ck800 | 7.50 / 7.50 / 7.50 | 7.50 / 7.50 / 7.50 |
+| bounce | bounce_ps | 6.31 / 4.15 / 6.18 | 6.31 / 4.15 / 6.18 |
+| random | 7 × rj_fs, one side of 14 σ at 1e-12 | 1.08 / 1.28 / 0.91 | 1.08 / 1.28 / 0.91 |
+| total | | 75.52 / 68.46 / 85.09 | 93.61 / 129.88 / 71.48 |
 
 The ck800 jitter is not carried, because the DQ edge before A(i) and the strobe edge that places A(i) leave on the same ck800 edge. margin_ui is 39.06 ps less the larger of the two sides, divided by 625 ps. It assumes the random jitter above at 1e-12 and nothing else random, so any error rate read from it is an estimate.
 
-These figures come from the model, built on schematic block benches at ss. The run was the model bench's own sequence (`main` of model/slice.py with `model`) on signoff's ss header and netlist, in which the receive skew took 2 mismatch samples instead of 16, and three benches ran from corrected copies (dll_loop.sp and rx_skew.sp with vref_gen's present three ports, and dll_pd_centre.sp no longer reading a low early level of -30 µV as a missing measure). rx_mismatch therefore rests on 2 samples. The whole model bench has not been run at tt or ff. The model bench reads the receive skew's 16-sample spread from model/skew_mismatch.txt, which `make skew` writes, and that record is not yet in the tree, so the model bench stops at the receive skew term until it is.
+These figures come from the model, built on schematic block benches, in the model bench of one `.ci/run` on a fresh clone of this tree (commit b9f33b6) at each corner. rx_mismatch is three sigma of the receive skew over 16 fixed-seed mismatch samples per corner, recorded by `make skew` in model/skew_mismatch.txt because one sample takes minutes. The attempts in the last table below were run at ss only, in an earlier model run with two mismatch samples of the receive skew.
 
-| Result, model at ss | Value | Specification |
-|---|---|---|
-| train_clocks | 110 (codes 7 and 7) | at most 2000 |
-| steps_ok | 9 of 15 | 15 |
-| margin_ui | -0.155 UI | at least 0.05 UI (stretch) |
-| wake_drift_ok | 0 (at 55 °C, 9 of 15 steps) | 1 (stretch) |
+| Result, model | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| train_clocks | 182 (code 14) | 110 (code 7) | 245 (code 21) | at most 2000 |
+| steps_ok | 11 of 15 | 9 of 15 | 12 of 15 | 15 |
+| margin_ui | -0.087 UI | -0.145 UI | -0.074 UI | at least 0.05 UI (stretch) |
+| wake_drift_ok | 0 | 0 | 0 | 1 (stretch) |
 
-The steps row is out of reach on the model at ss. The late side is 74.4 ps and the early side 136.0 ps against the 39.06 ps that sample A allows at ±7/16 UI, and the gate set misreads first bursts at -7/16, -3/8, -5/16, +5/16, +3/8 and +7/16 UI. Three changes were measured in the model at ss, one at a time.
+The steps row is out of reach on the model. Both sides exceed the 39.06 ps that sample A allows at ±7/16 UI at every corner. Three changes were measured in the model at ss, one at a time, in the earlier run with two mismatch samples.
 
 | Attempt | Late side (ps) | Early side (ps) | steps_ok |
 |---|---|---|---|
@@ -78,7 +78,7 @@ The steps row is out of reach on the model at ss. The late side is 74.4 ps and t
 | tx_predrv output stages at twice the width | 75.22 | 136.81 | 9 |
 | VREF from the receiving die's rails | 59.66 | 106.25 | 11 |
 
-The best figure is steps_ok = 11 with a late side of 59.7 ps, from VREF on the receiving die's rails, which the design does not use. The receive skew's mismatch, the crossed supplies and the detector's offset each take a large part of the 39.06 ps alone. The row stands in signoff/pending with that figure.
+The best figure of the design as built is steps_ok = 12 at ff. At ss the best is 11 with a late side of 59.7 ps, from VREF on the receiving die's rails, which the design does not use. The receive skew's mismatch, the crossed supplies and the detector's offset each take a large part of the 39.06 ps alone. The row stands in signoff/pending with that figure.
 
 ## Interfaces
 
