@@ -30,11 +30,11 @@ sampler banks through phase_dist.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, 128 bits compared | 0 | 0 | 0 ¹ | 0 ¹ | lane |
-| far-pad eye height (V) | ≥ 0.9 at ss | 1.799 | 1.709 ¹ | 1.890 ¹ | lane |
-| far-pad eye width (UI) | ≥ 0.75 at ss | 0.972 | 0.980 ¹ | 0.972 ¹ | lane |
-| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 6.25 | 5.40 ¹ | 6.47 ¹ | lane |
-| model against transistors, eye height / width (%) | ≤ 20 | 0.01 / 1.8 | | | lane |
+| PRBS7 bit errors, 128 bits compared | 0 | 0 | 0 | 0 ¹ | lane |
+| far-pad eye height (V) | ≥ 0.9 at ss | 1.799 | 1.708 | 1.890 ¹ | lane |
+| far-pad eye width (UI) | ≥ 0.75 at ss | 0.972 | 0.980 | 0.972 ¹ | lane |
+| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 6.25 | 5.73 | 6.47 ¹ | lane |
+| model against transistors, eye height / width (%) | ≤ 20 | 0.01 / 1.8 | 0.03 / 1.2 | | lane |
 | driver pull-up / pull-down at mid-swing (Ω) | 30 to 70 | 47.7 / 47.6 | 55.6 / 60.3 | 40.5 / 34.7 | model |
 | DLL stage, code 0 (ps) | ≤ 290 at ss | 184.6 | 240.9 | 144.9 | model |
 | DLL stage, code 31 (ps) | ≥ 340 at ff | 452.3 | 524.0 | 380.3 | model |
@@ -50,12 +50,11 @@ sampler banks through phase_dist.
 | sampling instant against its strobe crossing, worst of four (ps) | ≤ 10 (own row) | 8.0 | 17.6 | 14.9 | instant |
 | logic bench failures / cases / unknown outputs after reset | 0 / ≥ 7 / 0 | 0 / 30 / 0 | | | logic |
 
-The model rows and the DLL and driver rows come from the model bench of one `.ci/run` on a fresh clone of
-this tree (commit b9f33b6), at each corner with the recorded spread of the receive skew. The lane's tt column
-comes from `signoff sim signoff/dq_slice.toml lane --corner tt`, and the sampler columns from `signoff sim
-signoff/dq_slice.toml sampler` at each corner and with `--samples 16`. ¹ The lane at ss and ff was run before
-the byte's phase distribution was added to it (doc/design_notes/lane.md, Results at the three corners); CI
-runs it again on every landing. Empty cells were not run outside CI.
+The model, lane, DLL and driver rows come from the model and lane benches of one `.ci/run` on a fresh clone
+of this tree (commit b9f33b6), the sampler columns from `signoff sim signoff/dq_slice.toml sampler` at each
+corner and with `--samples 16`, and the instant row from `signoff sim signoff/dq_slice.toml instant`.
+¹ The lane at ff is from a run before the byte's phase distribution was added to it
+(doc/design_notes/lane.md, Results at the three corners). Empty cells were not run.
 
 The DLL codes held by training were 14, 7 and 21 at tt, ss and ff. Sample A decides every bit that the lane reads (pick code 1).
 Three rows are not met and stand in signoff/pending with their reasons. The steps row is out of reach on the
@@ -83,15 +82,17 @@ corner lies on a UI/32 grid, and the idle time is trimmed. Device evaluation now
 the four rx_deser4 a third of that. Run side by side at tt, the first deck had not finished when signoff
 stopped it at 40 minutes, and the new one took 23 minutes (doc/design_notes/lane.md).
 
-| Lane, whole bench | tt | ss | ff |
+| Lane | tt | ss | ff |
 |---|---|---|---|
-| ngspice transient, CPU seconds per compared bit | 9.6 | 8.5 | 14.2 |
-| whole bench, wall (min) | 20.7 | 18.4 | 30.3 |
+| ngspice transient, CPU seconds per compared bit, with the byte's distribution | 8.1 | 7.6 | ² |
+| the same before the distribution was added | 9.6 | 8.5 | 14.2 |
+| whole bench before the distribution, wall (min) | 20.7 | 18.4 | 30.3 |
 
-These figures come from the lane runs of the lane note, before the byte's distribution was added. With it,
-the lane at tt took 22.9 minutes of wall time and 1029 s in ngspice (8.0 s per compared bit) on this
-machine with other runs beside it. The lane bench's limit is 60 minutes. The model bench took 12.5 minutes
-at tt. CI runs the three corners of both side by side, so its wall time on 8 cores is set by the lane at ff.
+The first row comes from the CI run named above, where the three corners of the lane and the model ran side
+by side on 8 cores with the sampler's mismatch samples, and the transient took 1071 s at tt and 996 s at ss.
+The other rows come from the lane note's runs. ² The ff lane had not finished when this page was written.
+The lane bench's limit is 60 minutes. The model bench took 12.5 minutes at tt. CI's wall time on 8 cores is
+set by the lane at ff.
 
 ## Use
 
