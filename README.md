@@ -30,11 +30,11 @@ sampler banks through phase_dist.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, 128 bits compared | 0 | 0 | 0 | 0 ¹ | lane |
-| far-pad eye height (V) | ≥ 0.9 at ss | 1.799 | 1.708 | 1.890 ¹ | lane |
-| far-pad eye width (UI) | ≥ 0.75 at ss | 0.972 | 0.980 | 0.972 ¹ | lane |
-| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 6.25 | 5.73 | 6.47 ¹ | lane |
-| model against transistors, eye height / width (%) | ≤ 20 | 0.01 / 1.8 | 0.03 / 1.2 | | lane |
+| PRBS7 bit errors, 128 bits compared | 0 | 0 | 0 | 0 | lane |
+| far-pad eye height (V) | ≥ 0.9 at ss | 1.799 | 1.708 | 1.890 | lane |
+| far-pad eye width (UI) | ≥ 0.75 at ss | 0.972 | 0.980 | 0.969 | lane |
+| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 6.25 | 5.73 | 6.85 | lane |
+| model against transistors, eye height / width (%) | ≤ 20 | 0.01 / 1.8 | 0.03 / 1.2 | 0.00 / 2.5 | lane |
 | driver pull-up / pull-down at mid-swing (Ω) | 30 to 70 | 47.7 / 47.6 | 55.6 / 60.3 | 40.5 / 34.7 | model |
 | DLL stage, code 0 (ps) | ≤ 290 at ss | 184.6 | 240.9 | 144.9 | model |
 | DLL stage, code 31 (ps) | ≥ 340 at ff | 452.3 | 524.0 | 380.3 | model |
@@ -53,8 +53,7 @@ sampler banks through phase_dist.
 The model, lane, DLL and driver rows come from the model and lane benches of one `.ci/run` on a fresh clone
 of this tree (commit b9f33b6), the sampler columns from `signoff sim signoff/dq_slice.toml sampler` at each
 corner and with `--samples 16`, and the instant row from `signoff sim signoff/dq_slice.toml instant`.
-¹ The lane at ff is from a run before the byte's phase distribution was added to it
-(doc/design_notes/lane.md, Results at the three corners). Empty cells were not run.
+Empty cells were not run.
 
 The DLL codes held by training were 14, 7 and 21 at tt, ss and ff. Sample A decides every bit that the lane reads (pick code 1).
 Three rows are not met and stand in signoff/pending with their reasons. The steps row is out of reach on the
@@ -84,13 +83,13 @@ stopped it at 40 minutes, and the new one took 23 minutes (doc/design_notes/lane
 
 | Lane | tt | ss | ff |
 |---|---|---|---|
-| ngspice transient, CPU seconds per compared bit, with the byte's distribution | 8.1 | 7.6 | ² |
+| ngspice transient, CPU seconds per compared bit, with the byte's distribution | 8.1 | 7.6 | 12.5 |
 | the same before the distribution was added | 9.6 | 8.5 | 14.2 |
 | whole bench before the distribution, wall (min) | 20.7 | 18.4 | 30.3 |
 
 The first row comes from the CI run named above, where the three corners of the lane and the model ran side
-by side on 8 cores with the sampler's mismatch samples, and the transient took 1071 s at tt and 996 s at ss.
-The other rows come from the lane note's runs. ² The ff lane had not finished when this page was written.
+by side on 8 cores with the sampler's mismatch samples, and the transient took 1071 s at tt, 996 s at ss and 1633 s at ff.
+The other rows come from the lane note's runs.
 The lane bench's limit is 60 minutes. The model bench took 12.5 minutes at tt. CI's wall time on 8 cores is
 set by the lane at ff.
 
