@@ -101,7 +101,7 @@ def wake_drift(header, netlist, run_dir, vdd, codes, held_signed, terms, network
     error = abs(held_signed + drift)
     late, early = budget.terms(isi, terms, 0.0, error)
     spread = budget.gate_spread(late, early, isi)
-    good, misses = steps.steps_ok(spread, budget.DUTY_FACTOR * budget.CK800_DUTY_ERROR * 1e12, drift_dir)
+    good, misses = steps.steps_ok(spread, late["duty"], drift_dir)
     for step, names in misses.items():
         log(f"model: after drift, {len(names)} bursts misread at {step} UI, first {names[0]}")
     figures = {"drift_temp_c": drifted, "drift_stage1_ps": drift,
@@ -146,7 +146,7 @@ def model_figures(header, netlist, run_dir, vdd, figures, curve, log, loop):
     late, early = budget.terms(isi, terms, half, held)
     printed.update(budget.table(late, early))
     spread = budget.gate_spread(late, early, isi)
-    duty = budget.DUTY_FACTOR * budget.CK800_DUTY_ERROR * 1e12
+    duty = late["duty"]
     log("model: gate spread early {early:.2f} ps, single {single:.2f} ps, run {run:.2f} ps".format(**spread))
     printed.update(gate_early_ps=spread["early"], gate_single_ps=spread["single"], gate_run_ps=spread["run"],
                    gate_duty_ps=duty)

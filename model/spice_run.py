@@ -124,7 +124,7 @@ def run_icarus(sources, top, run_dir, plusargs, name):
         raise SimulationError("missing source: " + ", ".join(missing))
     image = run_dir / f"{name}.vvp"
     log = run_dir / f"{name}.log"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image)]
+    compile_run = subprocess.run(["iverilog", "-g2012", "-grelative-include", "-s", top, "-o", str(image)]
                                  + [str(source) for source in sources],
                                  cwd=ROOT, capture_output=True, text=True)
     if compile_run.returncode != 0:

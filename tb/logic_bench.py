@@ -115,7 +115,7 @@ DLL_TRAIN_SOURCES = [TB / "dll_train_tb.sv", RTL / "dll_lock.sv"]
 def compile_harness(sources, output, top=None):
     """Compile a harness with Icarus and return the path of the vvp image."""
 
-    command = ["iverilog", "-g2012", "-o", str(output)] + (["-s", top] if top else [])
+    command = ["iverilog", "-g2012", "-grelative-include", "-o", str(output)] + (["-s", top] if top else [])
     command += [str(source) for source in sources]
     subprocess.run(command, check=True, capture_output=True, text=True)
     return output

@@ -19,7 +19,7 @@ def image(tmp_path_factory):
 @pytest.fixture(scope="module")
 def short_timeout_image(tmp_path_factory):
     output = tmp_path_factory.mktemp("train_timeout") / "train_tb.vvp"
-    command = ["iverilog", "-g2012", "-s", "train_tb", "-Ptrain_tb.TIMEOUT=100", "-o", str(output)]
+    command = ["iverilog", "-g2012", "-grelative-include", "-s", "train_tb", "-Ptrain_tb.TIMEOUT=100", "-o", str(output)]
     subprocess.run(command + [str(source) for source in TRAIN_SOURCES], check=True, capture_output=True)
     return output
 
