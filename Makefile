@@ -36,12 +36,21 @@ $(BUILD)/rtl/slice.vvp: $(wildcard rtl/*.sv)
 test: rtl
 	$(PYTHON) -m pytest -q tests tb
 
+# the configurations run side by side, and each one's output is printed whole when all have ended
 check: test
+	@rm -rf $(BUILD)/check && mkdir -p $(BUILD)/check
 	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > $(BUILD)/check/$$name.log 2>&1; echo $$? > $(BUILD)/check/$$name.status ) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
-	@$(MAKE) --no-print-directory pending
+	    cat $(BUILD)/check/$$name.log; \
+	    [ "$$(cat $(BUILD)/check/$$name.status 2>/dev/null)" = 0 ] || failed=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	[ $$failed = 0 ]
 
 pending:
 	@echo "signoff/pending (open items):"
