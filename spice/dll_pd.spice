@@ -39,11 +39,13 @@ cwmid mid vss 1f
 * phase buffer with a delay trim between its stages
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-* the stage 2 path is held back by about 45 ps at tt, because the strongarm decides that long
-* after its clock crosses. an always-on transmission gate sets the delay rather than a
-* capacitor, because its resistance follows the strongarm across corners where a load does not.
-xtn mid vdd gate2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp mid vss gate2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the stage 2 path is held back because the strongarm decides some 30 to 65 ps after its
+* clock crosses. an always-on transmission gate sets the delay rather than a capacitor,
+* because its resistance follows the strongarm across corners where a load does not.
+* 2.2 um centres stage 2's own edges at tt and ss; a wider gate adds its own load and
+* leaves ff about 7 ps short whatever its size.
+xtn mid vdd gate2 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtp mid vss gate2 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xn2 out gate2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xp2 out gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwmid mid vss 1f

@@ -32,7 +32,7 @@ The capacitance is the charge drawn from the source over one rising edge, divide
 | Instance | Device | Size (um) | Reason |
 |---|---|---|---|
 | dll_pd_buf xn1, xp1 / xn2, xp2 | nfet_01v8, pfet_01v8 | 1.2, 2.8 / 3.5, 8 | copy of the sampler_bank phase buffer |
-| dll_pd_dbuf xtn, xtp | nfet_01v8, pfet_01v8 | w = 1, l = 0.15 | delay trim on the stage 2 path |
+| dll_pd_dbuf xtn, xtp | nfet_01v8, pfet_01v8 | w = 2.2, l = 0.15 | delay trim on the stage 2 path |
 | xtail | nfet_01v8 | w = 4, l = 0.15 | tail, as in the sampler |
 | xin1, xin2 | nfet_01v8 | w = 4, l = 0.3 | input pair, as in the sampler |
 | xnl1, xnl2, xpl1, xpl2 | nfet_01v8, pfet_01v8 | w = 2, l = 0.25 | cross-coupled pair |
@@ -46,13 +46,13 @@ The capacitance is the charge drawn from the source over one rising edge, divide
 
 benches/dll_pd_centre.sp gives the offset in time (pd_offset_ps), the skew of stage 2's rising edge against ck at which the decision flips. A positive offset means the detector still reports early while d_t rises that much after ck, so the loop holds twice the stage delay longer than T/2 by that much. d_t and d_c come from a dll_stage at code 0 whose inputs are fed through 100 ohm with 60 ps edges, and ck is an 800 MHz clock with 60 ps edges through 100 ohm. ck, d_t and d_c each also carry a stage input and a phase_dist input, as in the byte, and early drives a synchroniser input. A first run measures the stage delay, which is then taken out of the input timing. Each following run carries five ck edges. Edges 1 and 3 force an early and a late decision (d_t 150 ps ahead and behind), and edges 2 and 4 take the edge under test, so the flip point is found once after an early decision and once after a late one. Two bracket runs at ±100 ps and 11 halvings place each flip point within 0.1 ps, and skews are taken between the vdd/2 crossings at the block's ports. model/placement.py reads the bench as detector_offset(header, netlist, run_dir, vdd) and returns pd_offset_ps.
 
-| Figure (schematic, build/dev runs, one thread) | ss | tt | ff |
+| Figure (schematic, build/dev_pd runs, one thread) | ss | tt | ff |
 |---|---|---|---|
-| pd_offset_ps | -19.3 | -16.0 | -14.5 |
-| after an early decision (ps) | -19.6 | -16.0 | -14.5 |
-| after a late decision (ps) | -19.1 | -16.0 | -14.5 |
+| pd_offset_ps | -4.9 | -6.8 | -10.4 |
+| after an early decision (ps) | -4.8 | -6.8 | -10.4 |
+| after a late decision (ps) | -5.0 | -6.8 | -10.4 |
 
-With stage 2's own edges on d_t and d_c, the loop holds twice the stage delay 14.5 to 19.3 ps short of T/2. The figures of the earlier bench (below) came from 40 ps source edges on d_t and d_c, which are faster than stage 2's, and the offset moves with the edge rates (about 0.13 ps per ps of edge difference at tt). The transmission gate has not been resized for the stage 2 edges. The offset is a term of the phase placement budget.
+With stage 2's own edges on d_t and d_c, the loop holds twice the stage delay 4.9 to 10.4 ps short of T/2. The runs used the corner's header and netlist of the CI model bench with this dll_pd in place. The figures of the earlier bench (below) came from 40 ps source edges on d_t and d_c, which are faster than stage 2's, and the offset moves with the edge rates (about 0.13 ps per ps of edge difference at tt). The offset is a term of the phase placement budget, and the model bench measures it again at each corner.
 
 benches/dll_loop.sp checks the sense of the detector in the loop. DQS_t and DQS_c toggle at 800 MHz with 80 ps edges through 50 ohm into two rx_sbd against vref_gen, which drive the two stages and the detector as in the lane. Both stages are set to the held code minus 2 and then plus 2, and early is read just before six ck180 edges after the loop has settled. loop_early_minus2 is 1 when all six read early at minus 2, and loop_late_plus2 is 1 when all six read late at plus 2. The model bench runs it at every corner through model/placement.py loop_check, with the held code from model/dll.py on that corner's curve, and stops if either is not 1.
 
@@ -89,3 +89,5 @@ The offset under mismatch was not run on the new bench. ck comes from a source a
 The first detector had equal buffers on both sides. In dll_pd_centre it reported early up to 47 ps after ck at tt, 31 ps at ff and more than 60 ps at ss, because the StrongARM decides that long after its clock crosses. A delay on the stage 2 path was needed.
 
 The delay was first a gate capacitor (nfet, w = 1, l = 5) on each stage 2 buffer midpoint. With the latch then driven directly from on and op, dll_pd_centre gave +9.8 ps at ss, +0.5 ps at tt and -6.9 ps at ff, with 10.6 ps between the flip points after an early and after a late decision at ss. The hysteresis came from the latch, whose input load on on and op depended on its state and which kicked them when it flipped. Two inverters between on, op and the latch brought it under 0.2 ps, and the offsets became +0.1 ps at ss, -6.5 ps at tt and -11.8 ps at ff. The capacitor's delay then changed too little across corners, because the decision time of the comparator changes by a factor of about two between ss and ff. The capacitor was replaced by the transmission gate described above, which gives -2.3, -0.8 and -0.2 ps.
+
+With stage 2's own edges the 1 um transmission gate held stage 2 back too long, and the offset was -19.3 ps at ss, -16.0 ps at tt and -14.5 ps at ff. The gate was widened to lower its resistance. With the 1 um junction areas left on wider gates, dll_pd_centre gave -16.0, -4.6, -2.1 and -4.3 ps at tt for 1, 1.6, 2.2 and 3.5 um, and at ff -7.3 ps for 2.2 um and -8.0 ps for 3 um nfet with 1.5 um pfet or the reverse, so ff does not go below about -7 ps whatever the gate. With junction areas scaled to the width, 2.2 um gives the figures of the table above.
