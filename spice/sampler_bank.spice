@@ -14,11 +14,11 @@ xrepn d_n dn_r vdd vss sampler_bank_drep
 xbufp dp_r dp_m dp_b vdd vss sampler_bank_dbuf
 xbufn dn_r dn_m dn_b vdd vss sampler_bank_dbuf
 
-* The samplers decide some 40 ps after their clock crosses (tt), which a bare replica
+* The samplers decide some 14 to 37 ps after their clock crosses, which a bare replica
 * leaves in. The data replica is slowed by that much with a mim load at its inner node,
 * because mim tracks the aperture over corners far better than gate load.
-xcp dp_m vss sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
-xcn dn_m vss sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xcp dp_m vss sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
+xcn dn_m vss sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
 
 * samplers
 xsa0 ck0_o dp_b dn_b q0 vdd vss sampler_bank_sa
@@ -71,19 +71,19 @@ xpb out mid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=
 cwmid mid vss 2f
 
 * trunk load
-* the data buffer's input stands for three phase inputs, this gate for the other six
-xldn ldo out vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=15.78 ps=15.78
-xldp ldo out vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=0.15 ad=4.872 as=4.872 pd=35.18 ps=35.18
+* this gate and the data buffer's input together match the nine phase inputs on the trunk
+xldn ldo out vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xldp ldo out vdd vdd sky130_fd_pr__pfet_01v8 w=21.7 l=0.15 ad=6.293 as=6.293 pd=43.98 ps=43.98
 * the trunk's 60 fF lumped, with the 2 fF wire of each of six phase inputs
 cwout out vss 72f
 .ends sampler_bank_drep
 
 .subckt sampler_bank_dbuf in mid out vdd vss
-* The first stage is at l=0.3 with its trip point near 0.75 V at every corner, so dp_b and dn_b
-* cross high, where the samplers resolve fastest at ss. A copy of the phase buffer's first stage
-* (trip point at mid-supply) put the ss instant 20 ps later.
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.3 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.3 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* The first stage has a weak pfet, so its trip point is low and dp_b and dn_b cross high,
+* where the samplers resolve fastest. It is five phase inputs wide, which keeps its mismatch
+* small beside that of the drep's first stage.
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=8.3 l=0.15 ad=2.407 as=2.407 pd=17.18 ps=17.18
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwmid mid vss 1f
@@ -92,23 +92,24 @@ cwmid mid vss 1f
 .subckt sampler_bank_sa ck inp inn q vdd vss
 
 * tail
-xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* input pair, l=0.3 for matching
-xin1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin2 x2 inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair at minimum length, its offset divides by the data path's gain
+xin1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin2 x2 inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* cross-coupled pair, l=0.25 for matching
-xnl1 on op x1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnl2 op on x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpl1 on op vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpl2 op on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cross-coupled pair
+* small pfets keep the output nodes light, they only restore the winning side
+xnl1 on op x1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnl2 op on x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpl1 on op vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpl2 op on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * precharge
-xpc1 on ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpc2 op ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpc3 x1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xpc4 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpc1 on ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpc2 op ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpc3 x1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpc4 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * nand sr latch, q high when on falls
 * The strongarm nodes drive the bottom nfet of each nand. Its channel is then inverted
