@@ -36,10 +36,10 @@ The figures come from benches/dist_residual.sp on the schematic. The phase and t
 |---|---|---|---|
 | nearest tap, rising / falling | 185.4 / 190.6 | 147.3 / 158.6 | 118.8 / 133.8 |
 | farthest tap, rising / falling | 185.7 / 190.9 | 147.6 / 158.9 | 119.1 / 134.1 |
-| data replica, rising / falling | 186.1 / 189.5 | 147.8 / 157.6 | 119.2 / 133.0 |
-| dist_residual_ps | 1.43 | 1.25 | 1.12 |
+| data replica, rising / falling | 185.7 / 189.7 | 147.6 / 158.0 | 119.2 / 133.6 |
+| dist_residual_ps | 1.24 | 0.86 | 0.54 |
 
-The farthest bank is 0.3 ps behind the nearest, because the trunk's resistance is small against the driver's. Most of the residual is the falling edge, where the replica's lumped load is 1 to 1.4 ps faster than the trunk. Each corner of the bench takes about 7 s.
+The farthest bank is 0.3 ps behind the nearest, because the trunk's resistance is small against the driver's. Most of the residual is the falling edge, where the replica's lumped load is 0.5 to 1.2 ps faster than the farthest tap. The replica figures are those of the bank with its present data buffer and drep gate (build/dev_inst2 runs). With the previous ones the residual was 1.43, 1.25 and 1.12 ps. Each corner of the bench takes about 7 s.
 
 The tap edges are 60, 73 and 90 ps from 20% to 80% at ff, tt and ss. A four-stage driver (1.2/2.8, 3/7, 8/18 and 2 x 10/23 um) gave 24 to 35 ps edges. It moved the bank's sampling instant by +3.1 ps at ss and +5.5 ps at ff, and the difference between the two corners stayed near 29 ps (see sampler_bank.md), so the two-stage driver was kept.
 

@@ -1,6 +1,6 @@
 # sampler_bank
 
-The bank holds four StrongARM samplers, one for each strobe phase. Each is followed by a NAND SR latch, so its output qX is a static CMOS level. Each phase input passes through a two-inverter phase buffer whose output clocks sampler X and leaves the block as ckX_o, with the same polarity as phX. The phases reach the bank through phase_dist, which drives the nine banks of the byte. The data d_p and d_n reach all four samplers through a copy of the phase_dist driver with the trunk's load (sampler_bank_drep) and then a replica of the phase buffer, so both delays cancel and each sampler decides close to the crossing of its phase at the distribution's input.
+The bank holds four StrongARM samplers, one for each strobe phase. Each is followed by a NAND SR latch, so its output qX is a static CMOS level. Each phase input passes through a two-inverter phase buffer whose output clocks sampler X and leaves the block as ckX_o, with the same polarity as phX. The phases reach the bank through phase_dist, which drives the nine banks of the byte. The data d_p and d_n reach all four samplers through a copy of the phase_dist driver with the trunk's load (sampler_bank_drep) and then a data buffer whose second stage is a copy of the phase buffer's, so both delays cancel. A MIM load inside the data buffer delays the data by the samplers' aperture, and each sampler decides close to the crossing of its phase at the distribution's input.
 
 Sampler X decides at the rising edge of ckX_o, and qX is high when d_p is above d_n. The decision holds in the latch until the next rising edge. While ph180 and ph270 are parked high, their samplers stay in the evaluate phase with the last decision regenerated, draw no static current, and their latches hold.
 
@@ -18,21 +18,33 @@ Sampler X decides at the rising edge of ckX_o, and qX is high when d_p is above 
 
 The phase buffer is an inverter of 1.2/2.8 um followed by one of 3.5/8 um, all at l=0.15. Its clock net carries the sampler's tail and precharge gates, a 1 um by 1 um dummy gate, 6 fF of wire and the rx_deser4 outside the block.
 
-sampler_bank_drep is the phase_dist driver (1.2/2.8 um into 7/16 um, two fingers). Its output carries the data buffer's input, a gate of 7.2/16.8 um for six more phase inputs, and 72 fF for the trunk and their wire, so it sees what the distribution sees. d_p and d_n therefore each present one phase input (7.0 fF) to the DQ receiver.
+sampler_bank_drep is the phase_dist driver (1.2/2.8 um into 7/16 um, two fingers). Its output carries the data buffer's input, a gate of 4.8/21.7 um and 72 fF for the trunk and the wire of six phase inputs. The gate is sized so that the replica's delay matches the distribution's taps within 1.3 ps at every corner (dist_residual_ps in phase_dist.md). d_p and d_n therefore each present one phase input (7.0 fF) to the DQ receiver.
 
-The data replica keeps the second stage of the phase buffer. Its first stage is 3.2/7.5 um at l=0.3, because the trip-point mismatch of that stage between d_p and d_n is the offset of the bank. Its inner node carries a kit MIM capacitor of 2.65 by 2.65 um. The samplers decide some 40 ps after their clock crosses mid-supply (the aperture), and a bare replica would leave that delay between the strobe crossing and the sampling instant. The MIM load delays the data by the aperture. Gate load was tried first and did not track the aperture over corners (see Design failures), while the MIM capacitor, which is high at ss and low at ff, does.
+The data buffer's second stage is a copy of the phase buffer's. Its first stage is 6/8.3 um at l=0.15, five phase inputs wide. The pfet is weak for its size, so the stage's output rises late and dp_b and dn_b cross high (1.34 V at ss, 1.43 V at tt, 1.58 V at ff), where the samplers' input pair has a large overdrive and resolves fastest. The inner node carries a kit MIM capacitor of 5.95 by 5.95 um. The samplers decide some 37 ps (ss), 25 ps (tt) and 14 ps (ff) after their clock crosses mid-supply (the aperture, taken at the sampler's pins), and the MIM load delays the data by that much. The MIM capacitor, which is high at ss and low at ff, follows the aperture over the corners, while gate load did not (see Design failures).
 
-Each sampler has a 4/0.15 um tail, a 4/0.3 um input pair, a cross-coupled pair of 2/0.25 um devices, and precharge on both outputs and both internal nodes. The StrongARM outputs drive the bottom nfet of each latch NAND, so the load on each output does not depend on the stored state.
+Each sampler has an 8/0.15 um tail, a 4/0.15 um input pair, a cross-coupled pair of 2/0.15 um nfets and 1/0.15 um pfets, and precharge of 0.6 um on both outputs and 0.42 um on both internal nodes. The input pair is at minimum length, because its offset is divided by the gain of the data path in front of it (see Offset). The StrongARM outputs drive the bottom nfet of each latch NAND, so the load on each output does not depend on the stored state.
+
+| Instance | Device | Size (um) | Reason |
+|---|---|---|---|
+| xtail | nfet_01v8 | 8/0.15 | tail current, short aperture |
+| xin1, xin2 | nfet_01v8 | 4/0.15 | input pair |
+| xnl1, xnl2 | nfet_01v8 | 2/0.15 | cross-coupled nfets |
+| xpl1, xpl2 | pfet_01v8 | 1/0.15 | cross-coupled pfets, light output nodes |
+| xpc1, xpc2 | pfet_01v8 | 0.6/0.15 | precharge of the outputs |
+| xpc3, xpc4 | pfet_01v8 | 0.42/0.15 | precharge of the internal nodes |
+| data buffer xn1, xp1 | nfet_01v8, pfet_01v8 | 6/0.15, 8.3/0.15 | low trip point, high crossing |
+| xcp, xcn | cap_mim_m3_1 | 5.95 by 5.95 | data delay equal to the aperture |
+| drep xldn, xldp | nfet_01v8, pfet_01v8 | 4.8/0.15, 21.7/0.15 | trunk load with the data buffer's input |
 
 ## Timing
 
-| Figure (tt, ss, ff) | tt | ss | ff |
+| Figure (ps, schematic, build/dev_inst2 runs of the instant bench's early bracket run) | tt | ss | ff |
 |---|---|---|---|
-| phX rising to ckX_o rising, ps | 91 | 114 | 73 |
-| ckX_o 10 to 90% rise, ps | 64 | 94 | 47 |
-| phX rising to qX settled at mid-supply, worst of five edges, ps | 289 | 383 | 220 |
+| bank phase port rising to ckX_o rising | 108 | 140 | 84 |
+| ckX_o 10 to 90% rise | 72 | 88 | 60 |
+| bank phase port rising to qX settled at mid-supply, worst of five edges | 258 | 339 | 196 |
 
-The last row is measured with the data well ahead of the strobe, with qX loaded by 5 fF. Every corner settles within the 500 ps (0.4 T) of the receive-side contract.
+The figures are taken behind the distribution, whose tap edges are 60 to 90 ps from 20% to 80%, with qX loaded by 5 fF and the data well ahead of the strobe. The last row is the bench's clk_to_q_ps. Every corner settles within the 500 ps (0.4 T) of the receive-side contract. The previous sampler took 303, 403 and 228 ps on the same bench, and its ckX_o rise was 65, 80 and 54 ps.
 
 ## Sampling instant
 
@@ -40,25 +52,27 @@ benches/sampler_instant.sp drives the four phases as an 800 MHz strobe with its 
 
 | Figure (schematic, signoff run of signoff/sampler_bank.toml) | tt | ss | ff |
 |---|---|---|---|
-| instant_0 (ps) | -8.0 | +6.6 | -14.9 |
-| instant_90 (ps) | -5.5 | +17.6 | -14.1 |
-| instant_180 (ps) | -5.3 | +17.6 | -14.1 |
-| instant_270 (ps) | -5.5 | +17.6 | -14.1 |
-| instant_worst_ps (limit 10) | 8.0 | 17.6 | 14.9 |
-| edge_worst_ps (limit 10) | 10.8 | 18.1 | 15.8 |
-| rising minus falling, sampler 0 (ps) | -5.5 | -20.7 | -2.0 |
-| rising minus falling, samplers 90, 180, 270 (ps) | -0.4 to -0.8 | +1.2 | -0.4 |
-| bank phase port to qX, worst of five edges (ps) | 303 | 403 | 228 |
+| instant_0 (ps) | -2.4 | +1.7 | -4.5 |
+| instant_90 (ps) | -2.0 | +3.5 | -4.1 |
+| instant_180 (ps) | -2.2 | +3.7 | -4.1 |
+| instant_270 (ps) | -2.0 | +3.5 | -4.1 |
+| instant_worst_ps (limit 10) | 2.4 | 3.7 | 4.5 |
+| edge_worst_ps (limit 10) | 2.6 | 3.7 | 4.9 |
+| rising minus falling, sampler 0 (ps) | -0.4 | -3.1 | -0.8 |
+| rising minus falling, samplers 90, 180, 270 (ps) | +0.4 to +0.8 | 0 to +0.4 | 0 |
+| bank phase port to qX, worst of five edges (ps) | 258 | 339 | 196 |
 
-Neither row is met at ss and ff (see Design failures). The signoff run of signoff/sampler_bank.toml took 861 s for the three corners on one thread and ends SIGNOFF OPEN, with bank_instant and bank_instant/schematic open in signoff/pending.
+Both rows are met at the three corners on the schematic. The run (`signoff sim signoff/sampler_bank.toml instant --corner tt,ss,ff -j 3`) took about 9 minutes with the three corners in parallel.
 
-Sampler 0's rising test edge follows a low run of more than one period, and sampler 0's previous decision was 0. Every other rising test edge follows a decision of 1. Sampler 0's rising flip point is 5.5 ps (tt) to 20.7 ps (ss) earlier than its falling one, while the other samplers split by at most 1.2 ps. When a DQ pulse put an edge on sampler 0's crossing one period before the test, which leaves its previous decision undetermined, the split fell to 1.6 ps at ss. This points to a dependence of the decision on the previous decision, a pattern term of the timing budget, but it was not traced further.
+Sampler 0's rising test edge follows a low run of more than one period, and sampler 0's previous decision was 0. Every other rising test edge follows a decision of 1. Sampler 0's rising flip point is up to 3.1 ps (ss) earlier than its falling one, while the other samplers split by at most 0.8 ps. With the previous sampler this split was 20.7 ps at ss. At the sampler's pins the data path delays both edges equally within 0.3 ps, so the split lies in the sampler, and it shrank with the aperture.
 
 ## Receive skew from the pads
 
 benches/rx_skew.sp runs from the pads. DQ, DQS_t and DQS_c are full-swing sources with 80 ps edges through 50 ohm into three pad blocks with their tx_predrv and tx_drv disabled, then three rx_sbd against vref_gen, DLL stage 1 at the held code, four phase_dist and the bank on the far taps. Every receiver output carries one phase input of its own path, one more phase input and one stage input, so that the three receivers see equal loads. The DQ pattern and the bisection are those of the instant bench. For sampler p and DQ edge e the bench prints skew_{p}_{e}_ps, the DQ pad crossing (at vdd/2) at which the decision flips, less the DQS_t and DQS_c pad crossing of that period plus p/360 of the period. A positive skew means the sampler samples the pad late.
 
 model/skew.py runs it as receive_skew(header, netlist, run_dir, vdd, samples=16, code=None). It takes the held code from the corner's dll_curve unless the code is given, runs the nominal search at ±100 ps, then each mismatch sample (the corner's header with MC_MM_SWITCH=1 and seeds 1 to 16) at ±30 ps about the nominal flip points, or at ±100 ps if that bracket fails. It returns the nominal skew_{p}_{e}_ps, their sample standard deviations skew_{p}_{e}_sigma_ps, skew_samples and skew_code. rx_sbd is the version of this branch.
+
+The skew figures below were taken with the previous sampler and data buffer and have not been rerun with the present ones.
 
 | Nominal skew (ps, schematic, build/dev runs) | ss | tt | ff |
 |---|---|---|---|
@@ -82,17 +96,26 @@ receive_skew was run through once at tt with two mismatch samples, which took 16
 | load assumed on each ckX_o (rx_deser4 clock input) | 10 fF, plus 6 fF of wire inside the block |
 | load assumed on each qX (rx_deser4 d input) | 5 fF, plus 3 fF of wire inside the block |
 
-The capacitances are the same within 0.1 fF at every corner. A phase_dist input and a dll_pd input have the devices of one phase input.
+The input capacitances come from the signoff run of the instant bench (cin_phase_ff and cin_data_ff, 6.94 to 7.01 fF over the three corners). A phase_dist input and a dll_pd input have the devices of one phase input.
 
 ## Energy
 
-The supply energy for one strobe period (four decisions) is 1.21 pJ at tt with the data held, 1.12 pJ at ss and 1.30 pJ at ff (energy_period_static_fj). Over the two periods from 2.8 ns to 5.3 ns, which hold four DQ edges, it is 3.03 pJ a period at tt, 2.71 pJ at ss and 3.36 pJ at ff (energy_period_active_fj). These include the two data replicas of the distribution, and not the distribution itself, which the bench feeds from its own source.
+The supply energy for one strobe period (four decisions) is 1.21 pJ at tt with the data held, 1.11 pJ at ss and 1.30 pJ at ff (energy_period_static_fj). Over the two periods from 2.8 ns to 5.3 ns, which hold four DQ edges, it is 3.31 pJ a period at tt, 2.96 pJ at ss and 3.66 pJ at ff (energy_period_active_fj), about 9% more than with the previous sampler and its smaller MIM. These include the two data replicas of the distribution, and not the distribution itself, which the bench feeds from its own source. The figures come from the signoff run of the instant bench.
 
 ## Offset
 
-Referred to d_p and d_n, the offset of every sampler is the trip-point mismatch of the two data replicas plus the StrongARM offset divided by the replica gain, which is about 600 at the trip point. A DC sweep of 32 replica pairs with the fixed-seed mismatch headers tt_mc1 and tt_mc2 gave a trip-point mismatch of 4.7 mV (sigma) and 11.5 mV at worst. From the kit's mismatch coefficients the input pair alone gives the StrongARM about 6 mV (sigma) at its gates. Divided by the replica gain this is under 0.1 mV at the ports. The estimated sigma of the bank is therefore near 5 mV, against the 12 mV design goal and the 40 mV limit. The four samplers share the replica mismatch, so their offsets are nearly equal. The offset bench has not been run on the bank itself.
+Referred to d_p and d_n, the offset of every sampler is the trip-point mismatch of the two data paths (sampler_bank_drep and the data buffer) plus the StrongARM offset divided by the gain of the data path. A DC sweep of the data path alone (build/dev_inst2, nominal models) puts its trip point at 0.870 V at tt and 0.867 V at ss, with a peak gain of about 4500, where the previous data buffer gave 0.869 V and 4500 at tt. The trip point is set mostly by the drep's first stage, a phase input of minimum size, and the data buffer's own mismatch is divided by the gain of the drep. The StrongARM's input pair at l = 0.15 is estimated at about 8.5 mV (sigma) at its gates, scaled by gate area from the 6 mV that the kit's coefficients give the previous 4/0.3 um pair, and divided by that gain it is far under 0.1 mV at the ports. The four samplers share the data path, so their offsets are nearly equal.
 
-Note that the replica's trip point is near 0.75 V at every corner (0.750 V at tt, 0.753 V at ss, 0.757 V at ff), not mid-supply. An offset measurement must therefore hold the common mode of d_p and d_n at that trip point. At mid-supply both replicas are saturated and the decision is left to the StrongARM alone. For rail-to-rail data the trip point moves the d_p and d_n switching points by equal and opposite amounts, so the sampling instant is not affected.
+| Offset at the DQ pad against VREF (mV, schematic, signoff runs of signoff/dq_slice.toml sampler) | tt | ss | ff |
+|---|---|---|---|
+| offset_mv, nominal (row sampler_offset_corners, limit 40) | 3.28 | 4.94 | 4.86 |
+| offset_mv, previous sampler, nominal | 3.18 | 4.95 | 4.85 |
+| offset_mv, worst of 16 mismatch samples (row sampler_offset_mismatch, limit 40) | 10.92 | not run | not run |
+| offset_mv, previous sampler, worst of 16 mismatch samples | 10.89 | not run | not run |
+
+The nominal row was run as `signoff sim signoff/dq_slice.toml sampler --corner tt,ss,ff --samples 0 -j 3` and the mismatch row as `signoff sim signoff/dq_slice.toml sampler --corner tt --samples 16 -j 3` (about 11 minutes), whose worst sample is sample 11. The previous figures are those of the README. The offset is the receiver's, so the new sampler leaves it where it was.
+
+For rail-to-rail data the data path's trip point moves the d_p and d_n switching points by equal and opposite amounts, so the sampling instant is not affected.
 
 ## Design failures
 
@@ -110,17 +133,17 @@ Samplers 90, 180 and 270 then agree within 0.4 ps of each other, but the instant
 
 | Attempt | ss (ps) | ff (ps) |
 |---|---|---|
-| shipped: data buffer 3.2/7.5 um at l = 0.3 with a 2.65 um MIM | +17.6 | -14.1 |
+| previous design: data buffer 3.2/7.5 um at l = 0.3 with a 2.65 um MIM | +17.6 | -14.1 |
 | data buffer first stage a copy of the phase buffer (trip point at mid-supply), 2.24 um MIM | +37.3 | -0.4 |
 | data buffer first stage 8/2.5 um at l = 0.3 (trip point 0.66 V), 2.65 um MIM | edge not bracketed | edge not bracketed |
 | copy of the phase buffer with a 0.85 um transmission gate in place of the MIM, as in dll_pd (1.6 ps) | -14.1 to -25.0 | -25.8 |
 | four-stage phase_dist and replica, tap edges 24 to 35 ps (1.6 ps) | +20.3 | -8.6 |
-| shipped, second stage of the phase and data buffers 7/16 um (1.6 ps) | +30.5 | -8.6 |
+| previous design, second stage of the phase and data buffers 7/16 um (1.6 ps) | +30.5 | -8.6 |
 | l = 0.3 first stage, 1 um transmission gate between the stages, no MIM (1.6 ps) | -30.5 | -38.3 |
 | l = 0.3 first stage, gate of a 3 um nfet and a 1.2 um pfet, no MIM (1.6 ps) | -18.8 | -28.9 |
 | the same, with a 2 um MIM on the inner node of each phase buffer (1.6 ps) | +27.3 | -11.7 |
 
-With a symmetric data buffer the dp_b and dn_b crossing sits at mid-supply, where the StrongARM's input pair is weakest at ss, so the aperture at ss grows. The shipped asymmetric buffer crosses high and is the best of the attempts. No single MIM size brings both corners inside 10 ps: from the delay of the data path against the MIM area, the best centring is about ±15 ps. The row sampling_instant is therefore not met at ss and ff with the byte's loads. A data replica whose delay grows with the corner as steeply as the aperture (about 23 ps at ff, 38 ps at tt and 68 ps at ss) is needed, or a sampler whose aperture changes less.
+With a symmetric data buffer the dp_b and dn_b crossing sits at mid-supply, where the StrongARM's input pair is weakest at ss, so the aperture at ss grows. The previous asymmetric buffer crosses high and is the best of the attempts. No single MIM size brings both corners inside 10 ps: from the delay of the data path against the MIM area, the best centring is about ±15 ps. The row sampling_instant is therefore not met at ss and ff with the byte's loads. A data replica whose delay grows with the corner as steeply as the aperture (about 23 ps at ff, 38 ps at tt and 68 ps at ss) is needed, or a sampler whose aperture changes less.
 
 The last four rows come from build/dev_inst runs of the bench with the corner's model files, run by ngspice directly. A transmission gate behind the l = 0.3 first stage cuts the difference between ss and ff from 31.7 ps to 7.8 ps (1 um gate) and 10.1 ps (3 um nfet with a 1.2 um pfet, which crosses higher at ss), but puts both corners 20 to 40 ps early. Taking the aperture (68 ps at ss, 23 ps at ff) as the instant of a bare replica, these gates add 98.5 and 86.8 ps at ss and 61.3 and 51.9 ps at ff. Centring needs 58 to 78 ps at ss and 13 to 33 ps at ff.
 
@@ -129,18 +152,18 @@ A delay deck in build/dev_inst of the data path alone (d_p and d_n through sampl
 | Data path delay (ps, schematic, delay deck) | ss | ff |
 |---|---|---|
 | bare, no MIM and no gate | 336.4 | 224.3 |
-| shipped, 2.65 um MIM | 382.2 | 245.3 |
+| previous design, 2.65 um MIM | 382.2 | 245.3 |
 | 1 um gate | 417.3 | 264.4 |
 | 1.5 um gate | 400.5 | 256.1 |
 | 2 um gate | 395.5 | 254.1 |
 | 3 um nfet, 1.2 um pfet | 402.2 | 255.3 |
 | 6 um nfet, 0.8 to 1.6 um pfet | 410.9 to 416.9 | 259.7 to 260.1 |
 
-Moving the clock instead does not help. A MIM on the phase buffer's inner node slows the edge at ckX_o, which grows the aperture at ss, so with the 3 um nfet gate it moves the instant by +46 ps at ss and only +17 ps at ff. Doubling the second stages of both buffers moves the shipped bank's instant by +12.9 ps at ss and +5.5 ps at ff.
+Moving the clock instead does not help. A MIM on the phase buffer's inner node slows the edge at ckX_o, which grows the aperture at ss, so with the 3 um nfet gate it moves the instant by +46 ps at ss and only +17 ps at ff. Doubling the second stages of both buffers moves the previous bank's instant by +12.9 ps at ss and +5.5 ps at ff.
 
-The shipped replica is still the best of the attempts and is kept, so sampling_instant and bank_instant stay unmet. A data delay that is small at ff and grows as steeply as the aperture at ss has not been found. In the last four attempts sampler 0's rising flip point at ss stays 12.5 to 21.9 ps earlier than its falling one, while at ff the split is within 1.6 ps.
+The previous replica stayed the best of these attempts, and both rows stayed unmet until the sampler was redesigned (below). A data delay that is small at ff and grows as steeply as the aperture at ss has not been found. In the last four attempts sampler 0's rising flip point at ss stays 12.5 to 21.9 ps earlier than its falling one, while at ff the split is within 1.6 ps.
 
-The shipped bank was also run at the crossed corners with the full bench (0.4 ps), from build/dev_inst with the corner's model files.
+The previous bank was also run at the crossed corners with the full bench (0.4 ps), from build/dev_inst with the corner's model files.
 
 | Crossed corner (ps, schematic) | ss, -40 °C, 1.71 V | ff, 105 °C, 1.71 V |
 |---|---|---|
@@ -150,4 +173,43 @@ The shipped bank was also run at the crossed corners with the full bench (0.4 ps
 | edge_worst_ps | 38.1 | 2.2 |
 | rising minus falling, sampler 0 | -19.1 | -3.9 |
 
-Temperature moves the instant more than the process corner does. From -40 °C to 105 °C it moves by +36.1 ps at ss and +15.8 ps at ff. From ff to ss it moves by +15.9 ps at 105 °C and by -4.4 ps at -40 °C (where ff is at 1.89 V). The MIM replica follows the capacitor's process corner but hardly the temperature. To first order, a data delay about 9 ps longer than the shipped one at 105 °C and about 16 ps shorter at -40 °C, at both process corners, would put all five corners inside 10 ps. The kit's diffusion resistors change by only about 20% over that range (tc1 near 1.4e-3 per kelvin), so an RC element would need a delay of more than 100 ps to give that swing. The channel resistance of a MOS device, which follows the mobility, is the stronger candidate, but the gates above also carry the process spread and the floor at ff. The crossed corners have not been run on any of the other attempts.
+Temperature moves the instant more than the process corner does. From -40 °C to 105 °C it moves by +36.1 ps at ss and +15.8 ps at ff. From ff to ss it moves by +15.9 ps at 105 °C and by -4.4 ps at -40 °C (where ff is at 1.89 V). The MIM replica follows the capacitor's process corner but hardly the temperature. To first order, a data delay about 9 ps longer than the previous one at 105 °C and about 16 ps shorter at -40 °C, at both process corners, would put all five corners inside 10 ps. The kit's diffusion resistors change by only about 20% over that range (tc1 near 1.4e-3 per kelvin), so an RC element would need a delay of more than 100 ps to give that swing. The channel resistance of a MOS device, which follows the mobility, is the stronger candidate, but the gates above also carry the process spread and the floor at ff. The crossed corners were not run on the other attempts of this table.
+
+### Sampler redesign
+
+The cause of the miss was the previous sampler's aperture. The instant bench's last bisection run, with the dp_b and dn_b crossing and the ckX_o crossing taken at the sampler's pins, put the data crossing 77.9 ps (ss) and 29.6 ps (ff) behind the clock at the flip point, while the data path (from the d_p and d_n crossing to the dp_b and dn_b crossing) was 59.2 ps (ss) and 43.4 ps (ff) slower than the clock path (from the phase at the distribution's input to ckX_o). Without its MIM the l = 0.3 data buffer was already 23 ps slower than the clock path at ff and 13 ps at ss (the delay deck above against the clock path of the bench), and the MIM adds about 2.2 times as much delay at ss as at ff. No MIM size could centre both corners.
+
+The attempts below were run in build/dev_inst2 with a copy of the instant bench that brackets at ±80 ps and halves seven times (1.25 ps), with the corner's model files and the signoff header, each corner on one thread. The figure is instant_90 (samplers 180 and 270 agree within 0.6 ps). The faster sampler of the first row (8/0.15 um tail, 4/0.15 um input pair, 2/0.15 um nfets and 1/0.15 um pfets in the cross-coupled pair, 0.6 and 0.42 um precharge) is used in every row.
+
+| Attempt (ps, schematic, build/dev_inst2 runs) | tt | ss | ff |
+|---|---|---|---|
+| faster sampler, previous data buffer, 2.65 um MIM | -16.9 | -6.9 | -21.3 |
+| data buffer first stage 3.6/8.4 um at l = 0.15 (three phase inputs) loaded by two dummy second stages, 4 um MIM | +5.6 | +20.6 | -4.4 |
+| the same without MIM | not run | +61.2 | not run |
+| first stage 3.6/5 um (trip point low), two dummy second stages, 4 um MIM | not run | -31.3 | -26.9 |
+| first stage 3.6/5 um without the dummy stages, 4 um MIM | not run | +15.0 | +0.6 |
+| the same, 3 um MIM | not run | +41.9 | not run |
+| the same, drep gate 7.2/25 um, 4.15 um MIM | -0.6 | +5.0 | -4.4 |
+| first stage 6/8.3 um, drep gate 4.8/21.7 um, 5.6 um MIM | +4.4 | +11.9 | -0.6 |
+| the same, 5.95 um MIM (the design) | -1.9 | +3.7 | -4.4 |
+| the same, two more 1.2/2.8 um inverters in each phase buffer | not run | +75.0 | not run |
+
+The faster sampler alone cut the aperture at the pins to 42.9 ps (ss), 26.8 ps (tt) and 14.3 ps (ff), and the distance between ss and ff from 31.6 to 14.4 ps, and it took the split of sampler 0 at ss from -21.3 to -5.0 ps. Every corner was left early, because the l = 0.3 buffer is still slow at ff.
+
+A data buffer at l = 0.15 matched the clock path without its MIM (8.3 ps faster than the clock at ss), but its symmetric first stage put the dp_b and dn_b crossing at 0.93 V at ss, where the aperture is 56.6 ps, so ss and ff stayed 25 ps apart. A weak pfet in that stage raised the crossing to 1.39 V (ss) and 1.59 V (ff) and cut the aperture at ss to 31.3 ps, and ss and ff then came within 4.4 ps of each other, both 27 to 31 ps early. The two dummy second stages, which made the first stage a scaled copy of the phase buffer's, were then removed, which took 40 ps off the data path at ss and 25 ps at ff. The MIM size and the first stage's skew both move ss about 2.2 times as far as ff, so once the dummy stages were gone only the MIM was trimmed.
+
+The drep gate was then resized with benches/dist_residual.sp (build/dev_inst2 runs), because the new first stage loads the replica less than the old l = 0.3 one. The first stage was widened from 3.6/5 to 6/8.3 um for trip-point matching, and the drep gate was cut by the same widths.
+
+Two more inverters of 1.2/2.8 um in each phase buffer were tried as a clock delay that scales like an inverter (about 1.6 times as much at ss as at ff), which would have let the MIM centre ss and ff more closely. They added 69 ps to the clock path at ss, where some 20 ps was wanted, and were not pursued.
+
+The design was also run at the crossed corners with the same 1.25 ps copy of the bench.
+
+| Crossed corner (ps, schematic, build/dev_inst2 runs) | ss, -40 °C, 1.71 V | ff, 105 °C, 1.71 V |
+|---|---|---|
+| instant_0 | -31.2 | +11.2 |
+| instant_90, instant_180, instant_270 | -27.5, -27.5, -27.5 | +11.9, +11.2, +11.9 |
+| instant_worst_ps | 31.2 | 11.9 |
+| edge_worst_ps | 34.4 | 11.9 |
+| rising minus falling, sampler 0 | -6.3 | -1.3 |
+
+Neither crossed corner is inside 10 ps, and ss at -40 °C is 9 ps further out than with the previous bank (the crossed corners carry no row of their own). At ss, from 105 °C to -40 °C the clock path gets 14.1 ps faster and the aperture 6.2 ps shorter, while the data path gets 10 ps slower, because the weak pfet of the data buffer is slow when cold. A data delay that grows with temperature is still what these corners need.
