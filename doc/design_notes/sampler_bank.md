@@ -62,7 +62,7 @@ benches/sampler_instant.sp drives the four phases as an 800 MHz strobe with its 
 | rising minus falling, samplers 90, 180, 270 (ps) | +0.4 to +0.8 | 0 to +0.4 | 0 |
 | bank phase port to qX, worst of five edges (ps) | 258 | 339 | 196 |
 
-Both rows are met at the three corners on the schematic. The run (`signoff sim signoff/sampler_bank.toml instant --corner tt,ss,ff -j 3`) took about 9 minutes with the three corners in parallel.
+Both rows are met at the three corners on the schematic. The run (`signoff sim signoff/sampler_bank.toml instant --corner tt,ss,ff -j 3`) took about 9 minutes with the three corners in parallel. The row sampling_instant of signoff/dq_slice.toml (`signoff sim signoff/dq_slice.toml instant --corner tt,ss,ff -j 3`) gave the same instant_worst_ps of 2.36, 3.70 and 4.51 ps.
 
 Sampler 0's rising test edge follows a low run of more than one period, and sampler 0's previous decision was 0. Every other rising test edge follows a decision of 1. Sampler 0's rising flip point is up to 3.1 ps (ss) earlier than its falling one, while the other samplers split by at most 0.8 ps. With the previous sampler this split was 20.7 ps at ss. At the sampler's pins the data path delays both edges equally within 0.3 ps, so the split lies in the sampler, and it shrank with the aperture.
 
