@@ -155,11 +155,14 @@ and the part stands in signoff/pending.
      - phase_dist drives each phase into nine banks over a 300 um met3 trunk, and a copy of its driver
        with the trunk's load sits on each data input of sampler_bank. Stage 1 and stage 2 each drive
        one phase_dist-sized input and one stage input. The lane carries the four distributions and
-       the other eight banks' phase inputs. Open: with these loads the sampling instant moves with
-       the corner (-5.5, +17.6 and -14.1 ps at tt, ss and ff), and nine data replicas tried did not
-       follow the samplers' aperture over temperature (sampler_bank note).
-     - benches/sampler_instant.sp with the byte's loads (rows sampling_instant and bank_instant, not
-       met at ss and ff, listed in signoff/pending); benches/dist_residual.sp (1.1 to 1.4 ps);
+       the other eight banks' phase inputs. With these loads the old samplers' aperture moved the
+       instant with the corner (-5.5, +17.6 and -14.1 ps at tt, ss and ff), so the samplers were
+       made faster (8/0.15 um tail, 4/0.15 um input pair, lighter output nodes), which shrinks the
+       aperture to 14 to 37 ps, and the data replica was resized to centre it (sampler_bank note).
+     - benches/sampler_instant.sp with the byte's loads (sampling_instant 2.4, 3.7 and 4.5 ps and
+       bank_instant 2.6, 3.7 and 4.9 ps on the schematic at tt, ss and ff, signoff sim runs of the
+       sampler_bank note; bank_instant waits for the drawn bank in signoff/pending);
+       benches/dist_residual.sp (0.5 to 1.2 ps);
        benches/dll_curve.sp with the real next stages; the lane
    * - R20
      - The samplers see rail-to-rail data from rx_sbd, so the offset that decides a bit is rx_sbd's,

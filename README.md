@@ -40,14 +40,14 @@ sampler banks through phase_dist.
 | DLL stage, code 31 (ps) | ≥ 340 at ff | 452.3 | 524.0 | 380.3 | model |
 | DLL largest step (ps) | ≤ 25 at ss | 9.0 | 10.3 | 8.2 | model |
 | DLL steps that do not rise | 0 | 0 | 0 | 0 | model |
-| sampler offset at the DQ pad against VREF, either direction (mV) | ≤ 40 | 3.18 | 4.95 | 4.85 | sampler |
-| the same, worst of 16 fixed-seed mismatch samples (mV) | ≤ 40 | 10.89 | | | sampler |
+| sampler offset at the DQ pad against VREF, either direction (mV) | ≤ 40 | 3.28 | 4.94 | 4.86 | sampler |
+| the same, worst of 16 fixed-seed mismatch samples (mV) | ≤ 40 | 10.92 | | | sampler |
 | word clocks from reset to trained (model, real RTL) | ≤ 2000 | 182 | 110 | 245 | model |
 | steps read with no preamble, of 15 (model, real RTL) | 15 | 11 | 9 | 12 | model |
 | timing budget at ±7/16 UI, late / early side (ps, model) | 39.06 | 75.5 / 93.6 | 68.5 / 129.9 | 85.1 / 71.5 | model |
 | margin at the worst picked phase (UI, model, stretch) | ≥ 0.05 | -0.087 | -0.145 | -0.074 | model |
 | wake-up after 50 °C with no retraining (model, stretch) | 1 | 0 | 0 | 0 | model |
-| sampling instant against its strobe crossing, worst of four (ps) | ≤ 10 (own row) | 8.0 | 17.6 | 14.9 | instant |
+| sampling instant against its strobe crossing, worst of four (ps) | ≤ 10 (own row) | 2.36 | 3.70 | 4.51 | instant |
 | logic bench failures / cases / unknown outputs after reset | 0 / ≥ 7 / 0 | 0 / 30 / 0 | | | logic |
 
 The model, lane, DLL and driver rows come from the model and lane benches of one `.ci/run` on a fresh clone
@@ -56,14 +56,14 @@ corner and with `--samples 16`, and the instant row from `signoff sim signoff/dq
 Empty cells were not run.
 
 The DLL codes held by training were 14, 7 and 21 at tt, ss and ff. Sample A decides every bit that the lane reads (pick code 1).
-Three rows are not met and stand in signoff/pending with their reasons. The steps row is out of reach on the
+The steps row is not met and stands in signoff/pending with its reason. It is out of reach on the
 model: its timing budget takes 68 to 85 ps on the late side against the 39.06 ps that sample A allows at
 ±7/16 UI, mostly receive mismatch (18 ps at three sigma of 16 samples), the crossed supplies (22 ps), the
 detector's offset, the duty cycle and supply bounce. Three attempts are recorded in the model note and three
-more on the receiver in the rx_sbd note. The sampling-instant row was met before the byte's phase distribution
-(2.0, 8.2 and 5.8 ps) and is missed with it, because the samplers' aperture grows with temperature and the
-MIM-loaded data replica does not (sampler_bank note, nine replicas tried). The stretch rows margin and
-wake_drift are missed for the same budget. The OpenROAD flow and the sampler bank's layout are not built yet.
+more on the receiver in the rx_sbd note. The sampling instant stays inside 10 ps with the byte's phase
+distribution since the samplers were made faster (a stronger tail, a minimum-length input pair and lighter
+output nodes), so their aperture moves less over corners and the MIM-loaded data replica can centre it
+(sampler_bank note). The stretch rows margin and wake_drift are missed for the same budget. The OpenROAD flow and the sampler bank's layout are not built yet.
 
 The crossed corners (slow and cold, fast and hot at 1.71 V, passives against the transistors) are run by
 `make crossed` outside CI and recorded in doc/crossed_corners.md. The transmit blocks, the DLL stage and the
