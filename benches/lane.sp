@@ -99,6 +99,8 @@ cl_early early 0 8f
 
 * KLU in place of the default sparse solver, several times faster on this matrix
 .options klu
+* looser truncation and charge tolerances: a third fewer iterations, the same samples
+.options trtol=20 chgtol=1e-13 abstol=1e-10
 * starting guess for VREF and its keeper string: without it KLU reports the keeper's
 * middle nodes singular in the operating-point search (km1 at tt, km2 at ff)
 .nodeset v(xrx.vref)={vdd/2} v(xrx.xvref.km1)={3*vdd/4} v(xrx.xvref.km2)={vdd/4}
