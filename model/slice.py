@@ -3,6 +3,7 @@
 
 import os
 import resource
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import time as clock
 from pathlib import Path
@@ -57,6 +58,7 @@ EYE_LATENCY = 3.0e-9
 # energy of a burst: from the ck800 edge that launches its preamble to 2.5 ns after the postamble
 BURST_ENERGY_SPAN = WORDS_PER_BURST * 4 * T + 2.5e-9
 SUPPLIES = ("vdd_mem_dq", "vdd_mem_dqs", "vdd_dq", "vdd_dqs", "vdd_load")
+WAVE_FILES = ("lane_pad.txt", "lane_words.txt", "lane_supply.txt")
 
 # launch run: DQ toggles every UI from the first load
 LAUNCH_WORDS = 1
@@ -85,15 +87,30 @@ def block_figures(header, netlist, run_dir):
 
 
 class Timeline:
-    """ck800 edges, words and windows of the two bursts."""
+    """ck800 edges, words and windows of the two bursts.
 
-    def __init__(self, aggressor_lag=0.0):
-        self.stretch_edge = 4 * BURSTS[1] + 2
-        self.stop = self.launch(BURSTS[-1] + WORDS_PER_BURST) + TAIL
+    part None is the whole run. Part 0 or 1 is one burst alone from the same parked start,
+    with the whole run's edges, jitter, data and aggressor bits, so that part 1 is the whole
+    run from edge 4 * BURSTS[1] on, moved earlier by `offset`.
+    """
+
+    def __init__(self, aggressor_lag=0.0, part=None):
+        if part is None:
+            self.bursts = tuple(enumerate(BURSTS))
+            self.skipped = 0
+        else:
+            self.bursts = ((part, 0),)
+            self.skipped = 4 * BURSTS[part]
+        self.offset = self.skipped * T
+        self.stretch_edge = 4 * BURSTS[1] + 2 - self.skipped
+        self.stop = self.launch(self.bursts[-1][1] + WORDS_PER_BURST) + TAIL
         self.edges = int((self.stop - FIRST_EDGE) / T) + 2
         self.aggressor_lag = aggressor_lag
+        # the whole run's draws, so that a part takes the jitter of its own edges
+        whole = int(((4 * (BURSTS[-1] + WORDS_PER_BURST) + 3) * T + TAIL) / T) + 2
         generator = np.random.default_rng(conditions.CK800_JITTER_SEED)
-        self.jitter = generator.normal(0.0, conditions.CK800_JITTER_RMS, (self.edges + 1, 2))
+        jitter = generator.normal(0.0, conditions.CK800_JITTER_RMS, (whole + 1, 2))
+        self.jitter = jitter[self.skipped:]
 
     def rise(self, k, stretched=False):
         """Nominal rising ck800 edge k (k = 1 is the first after reset), on the grid."""
@@ -128,12 +145,12 @@ class Timeline:
 
     def gates(self):
         return [(self.launch(first) - GATE_LEAD, self.launch(first + WORDS_PER_BURST) + GATE_LAG)
-                for first in BURSTS]
+                for _, first in self.bursts]
 
     def data_bits(self):
         """Nominal launch time and value of every data bit on the DQ pad grid."""
         starts, bits = [], []
-        for burst, first in enumerate(BURSTS):
+        for burst, first in self.bursts:
             values = prbs.burst_bits(burst, DATA_BITS)
             for j, bit in enumerate(values):
                 starts.append(self.launch(first + 1 + j // 8, stretched=True) + (j % 8) * UI)
@@ -146,11 +163,11 @@ class Timeline:
         return earliest, earliest + 0.75 * T + RECEIVE_LATENCY
 
     def energy_windows(self):
-        return [(self.launch(first), self.launch(first) + BURST_ENERGY_SPAN) for first in BURSTS]
+        return [(self.launch(first), self.launch(first) + BURST_ENERGY_SPAN) for _, first in self.bursts]
 
     def aggressor_windows(self):
         """The aggressors switch from each burst's preamble to the end of its postamble."""
-        return [(self.launch(first), self.launch(first + WORDS_PER_BURST)) for first in BURSTS]
+        return [(self.launch(first), self.launch(first + WORDS_PER_BURST)) for _, first in self.bursts]
 
 
 def pwl(events, initial, edge, name):
@@ -177,7 +194,7 @@ def clock_pair(timeline, prefix, stretched):
 def dq_words(timeline):
     """Per-input events of the DQ chain: data words and zeros elsewhere."""
     inputs = {f"dq_{side}{i}": [] for side in ("de", "do") for i in range(4)}
-    for burst, first in enumerate(BURSTS):
+    for burst, first in timeline.bursts:
         values = prbs.burst_bits(burst, DATA_BITS)
         for word in range(8):
             bits = values[8 * word:8 * word + 8]
@@ -194,7 +211,7 @@ def dq_words(timeline):
 def strobe_words(timeline):
     """DQS_t toggles (de 1, do 0) inside a burst and parks low; DQS_c is its complement."""
     t_de, c_de = [], []
-    for first in BURSTS:
+    for _, first in timeline.bursts:
         t_de += [(timeline.word_change(first), 1), (timeline.word_change(first + WORDS_PER_BURST), 0)]
         c_de += [(timeline.word_change(first), 0), (timeline.word_change(first + WORDS_PER_BURST), 1)]
     return {"t_de": (t_de, 0), "t_do": ([], 0), "c_de": (c_de, 1), "c_do": ([], 1)}
@@ -203,7 +220,8 @@ def strobe_words(timeline):
 def aggressor(timeline, seed, name):
     """PRBS7 on the DQ chain's own edges plus the launch lag, low outside the bursts."""
     edges = timeline.clock_edges(stretched=True)
-    bits = prbs.prbs7(len(edges), seed)
+    skipped = 2 * timeline.skipped
+    bits = prbs.prbs7(skipped + len(edges), seed)[skipped:]
     windows = timeline.aggressor_windows()
     events = []
     for (when, _), bit in zip(edges, bits):
@@ -286,7 +304,7 @@ def words_file(timeline, run_dir, vdd):
     names = [f"v(wck{p})" for p in PHASES] + [f"v(w{p}_{i})" for p in PHASES for i in range(4)]
     wave = measure.read_wrdata(run_dir / "lane_words.txt", names)
     lines = ["# burst frame q0 q90 q180 q270"]
-    for burst, first in enumerate(BURSTS):
+    for burst, first in timeline.bursts:
         frames = []
         for phase in PHASES:
             words = [wave[f"v(w{phase}_{i})"] for i in range(4)]
@@ -304,6 +322,61 @@ def words_file(timeline, run_dir, vdd):
     return path
 
 
+def run_parts(header, netlist, run_dir, codes, parts):
+    """Each burst's own ngspice run, side by side, in a folder of its own."""
+    decks = []
+    for part, timeline in enumerate(parts):
+        folder = run_dir / f"lane_burst{part}"
+        folder.mkdir(exist_ok=True)
+        stimulus = folder / "lane_stimulus.spice"
+        write_stimulus(stimulus, codes, timeline)
+        decks.append(spice_run.write_wrapper(folder / "lane.sp", f"lane burst {part} at the corner", header,
+                                             netlist, LANE_BENCH, [stimulus]))
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        outputs = list(pool.map(lambda deck: spice_run.run_ngspice(deck, deck.parent), decks))
+    for part, output in enumerate(outputs):
+        spice_run.require(spice_run.parse_figures(output), ("lane_done",), f"lane burst {part}")
+    return [deck.parent for deck in decks]
+
+
+def join_parts(folders, parts, out_dir, names=WAVE_FILES):
+    """Wave files on the whole run's time axis from the bursts' own runs.
+
+    Part 0 is kept up to its stop and part 1, moved by its offset, from there on. The seam
+    lies after burst 0's last frame read and before burst 1's energy window opens.
+    """
+    if len(folders) != 2 or len(parts) != 2:
+        raise SimulationError("the lane joins exactly two parts")
+    seam = parts[0].stop
+    starts, _ = parts[0].data_bits()
+    last_use = max(parts[0].first_load(0)[1] + (WORDS_PER_BURST - 1) * 4 * T + HOLD,
+                   starts[-1] + UI + EYE_LATENCY, parts[0].energy_windows()[0][1])
+    if not last_use < seam < parts[1].offset + parts[1].energy_windows()[0][0]:
+        raise SimulationError(f"the seam at {seam:.4g} s cuts a window of burst 0 or burst 1")
+    for name in names:
+        header, kept = None, []
+        for folder, timeline, first in zip(folders, parts, (True, False)):
+            path = Path(folder) / name
+            if not path.is_file():
+                raise measure.MeasurementError(f"missing waveform file: {path}")
+            with path.open() as handle:
+                names_here = handle.readline().split()
+            if header is not None and names_here != header:
+                raise measure.MeasurementError(f"{path}: columns differ from the other part")
+            header = names_here
+            columns = measure.read_wrdata(path, header[1:])
+            table = np.column_stack([columns["time"] + timeline.offset] + [columns[n] for n in header[1:]])
+            if first:
+                if table[-1, 0] < seam:
+                    raise measure.MeasurementError(f"{path}: ends before the seam at {seam:.4g} s")
+                kept.append(table[table[:, 0] < seam])
+            else:
+                if table[0, 0] > seam:
+                    raise measure.MeasurementError(f"{path}: starts after the seam at {seam:.4g} s")
+                kept.append(table[table[:, 0] >= seam])
+        np.savetxt(Path(out_dir) / name, np.vstack(kept), fmt="%.10e", header=" ".join(header), comments="")
+
+
 def lane_figures(header, netlist, run_dir, codes, vdd):
     wall = clock.time()
     lag = launch_lag(header, netlist, run_dir, Timeline(), vdd)
@@ -311,17 +384,17 @@ def lane_figures(header, netlist, run_dir, codes, vdd):
     timeline = Timeline(aggressor_lag=round(lag / GRID) * GRID)
     log(f"lane: launch run {clock.time() - wall:.0f} s, aggressor lag {timeline.aggressor_lag * 1e12:.1f} ps")
 
-    stimulus = run_dir / "lane_stimulus.spice"
-    write_stimulus(stimulus, codes, timeline)
-    deck = spice_run.write_wrapper(run_dir / "lane.sp", "lane at the corner", header, netlist, LANE_BENCH,
-                                   [stimulus])
+    # The whole run's stimulus is kept for the model's aggressors. Each burst runs on its own
+    # from the parked start, both at once, and their waves are joined on the whole run's time.
+    write_stimulus(run_dir / "lane_stimulus.spice", codes, timeline)
+    parts = [Timeline(aggressor_lag=timeline.aggressor_lag, part=part) for part in range(len(BURSTS))]
     wall = clock.time()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    output = spice_run.run_ngspice(deck, run_dir)
-    spice_run.require(spice_run.parse_figures(output), ("lane_done",), "lane")
+    folders = run_parts(header, netlist, run_dir, codes, parts)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
     log(f"lane: ngspice {clock.time() - wall:.0f} s wall, {cpu:.0f} s CPU, "
         f"{cpu / (2 * DATA_BITS):.1f} s CPU per compared bit")
+    join_parts(folders, parts, run_dir)
 
     words = words_file(timeline, run_dir, vdd)
     result = spice_run.run_icarus([RX_TB] + RTL, "lane_rx_tb", run_dir,

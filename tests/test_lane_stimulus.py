@@ -99,3 +99,118 @@ def test_aggressors_switch_on_dq_edges_inside_the_bursts(stimulus):
         assert np.min(np.abs(offsets[:, None] - edges[None, :]), axis=1).max() < 1e-16
         inside = np.array([any(opens <= t < shuts + lane.T for opens, shuts in windows) for t in offsets])
         assert inside.all()
+
+
+def part_sources(tmp_path, part):
+    timeline = lane.Timeline(aggressor_lag=LAG, part=part)
+    path = tmp_path / f"part{part}.spice"
+    lane.write_stimulus(path, (14, 14), timeline)
+    sources = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"v(\S+) \S+ 0 pwl\((.*)\)$", line)
+        if match:
+            fields = match.group(2).split()
+            sources[match.group(1)] = (np.array([float(word[:-1]) * 1e-12 for word in fields[0::2]]),
+                                       np.array([0 if word == "0" else 1 for word in fields[1::2]]))
+    return timeline, sources
+
+
+def corners_after(wave, start):
+    times, levels = wave
+    keep = times >= start
+    return times[keep], levels[keep]
+
+
+def test_part_zero_is_the_whole_run_up_to_its_stop(stimulus, tmp_path):
+    _, whole = stimulus
+    part, sources = part_sources(tmp_path, 0)
+    assert part.offset == 0
+    # up to the first word of burst 1, which part 0 leaves out
+    limit = min(part.stop, lane.Timeline().word_change(lane.BURSTS[1]) - lane.GRID)
+    for name, (times, levels) in sources.items():
+        inside = whole[name][0] < limit
+        assert np.allclose(times[times < limit], whole[name][0][inside], atol=1e-16), name
+        assert np.array_equal(levels[times < limit], whole[name][1][inside]), name
+
+
+def test_part_one_is_the_whole_run_moved_by_its_offset(stimulus, tmp_path):
+    _, whole = stimulus
+    part, sources = part_sources(tmp_path, 1)
+    assert part.offset == pytest.approx(4 * lane.BURSTS[1] * lane.T)
+    # from the opening of the gate on, every source matches
+    start = part.gates()[0][0] - lane.GRID
+    for name, wave in sources.items():
+        times, levels = corners_after(wave, start)
+        whole_times, whole_levels = corners_after(whole[name], start + part.offset)
+        assert times.size == whole_times.size, name
+        assert np.allclose(times + part.offset, whole_times, atol=1e-15), name
+        assert np.array_equal(levels, whole_levels), name
+
+
+def test_part_one_carries_the_step_from_its_start(tmp_path):
+    part, sources = part_sources(tmp_path, 1)
+    strobe = rising_starts(sources["t_ck"])
+    data = rising_starts(sources["dq_ck"])
+    assert np.allclose(data[1:] - strobe[1:], lane.STEP, atol=1e-16)
+    starts, bits = part.data_bits()
+    whole_starts, whole_bits = lane.Timeline().data_bits()
+    assert np.allclose(starts + part.offset, whole_starts[lane.DATA_BITS:], atol=1e-16)
+    assert np.array_equal(bits, whole_bits[lane.DATA_BITS:])
+
+
+def write_wave(path, names, time, columns):
+    np.savetxt(path, np.column_stack([time] + columns), header=" ".join(["time"] + names), comments="")
+
+
+def joined_parts(tmp_path):
+    parts = [lane.Timeline(part=0), lane.Timeline(part=1)]
+    folders = []
+    for number, part in enumerate(parts):
+        folder = tmp_path / f"burst{number}"
+        folder.mkdir(parents=True)
+        time = np.linspace(0.0, part.stop, 2001)
+        # a ramp of the whole run's time, so every sample shows where it was put
+        for name in lane.WAVE_FILES:
+            write_wave(folder / name, ["v(a)", "v(b)"], time, [time + part.offset, -(time + part.offset)])
+        folders.append(folder)
+    return parts, folders
+
+
+def test_join_puts_each_part_on_the_whole_run_time(tmp_path):
+    parts, folders = joined_parts(tmp_path)
+    lane.join_parts(folders, parts, tmp_path)
+    wave = lane.measure.read_wrdata(tmp_path / "lane_pad.txt", ["v(a)", "v(b)"])
+    assert np.all(np.diff(wave["time"]) > 0)
+    assert np.allclose(wave["v(a)"], wave["time"], rtol=0, atol=1e-18)
+    assert np.allclose(wave["v(b)"], -wave["time"], rtol=0, atol=1e-18)
+    assert wave["time"][0] == 0.0
+    assert wave["time"][-1] == pytest.approx(lane.Timeline().stop)
+    seam = parts[0].stop
+    step = parts[0].stop / 2000
+    assert seam - 1.01 * step < wave["time"][wave["time"] < seam][-1]
+    assert wave["time"][wave["time"] >= seam][0] < seam + step
+
+
+def test_join_fails_on_a_missing_or_garbled_part(tmp_path):
+    parts, folders = joined_parts(tmp_path)
+    (folders[1] / "lane_words.txt").unlink()
+    with pytest.raises(lane.measure.MeasurementError):
+        lane.join_parts(folders, parts, tmp_path)
+
+    parts, folders = joined_parts(tmp_path / "columns")
+    time = np.linspace(0.0, parts[1].stop, 11)
+    write_wave(folders[1] / "lane_supply.txt", ["v(a)", "v(c)"], time, [time, time])
+    with pytest.raises(lane.measure.MeasurementError):
+        lane.join_parts(folders, parts, tmp_path / "columns")
+
+    parts, folders = joined_parts(tmp_path / "short")
+    time = np.linspace(0.0, parts[0].stop / 2, 11)
+    write_wave(folders[0] / "lane_pad.txt", ["v(a)", "v(b)"], time, [time, time])
+    with pytest.raises(lane.measure.MeasurementError):
+        lane.join_parts(folders, parts, tmp_path / "short")
+
+
+def test_join_needs_both_parts(tmp_path):
+    parts, folders = joined_parts(tmp_path)
+    with pytest.raises(lane.SimulationError):
+        lane.join_parts(folders[:1], parts[:1], tmp_path)
