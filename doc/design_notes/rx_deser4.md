@@ -4,16 +4,18 @@
 
 One rx_deser4 follows each sampler of the sampler bank. It takes the sampler's static output (d = qX) on the falling edge of the buffered phase that clocked the sampler (ck = ckX_o), four decisions at a time, and presents them as a word on a static register with its own word clock. At 800 MHz the sampler output has settled 500 ps after the rising edge, so the falling edge 625 ps after it leaves at least 125 ps before the edge at every corner, and the local clock delay adds to that.
 
-The block contains four parts, all on vdd:
+The block contains four parts, all on vdd, in 206 transistors:
 
-- a shift path of three TSPC flops clocked on ck falling, each followed by an inverter so that the register inputs are static nodes,
+- a shift path of four TSPC flops clocked on ck falling, the first three followed by an inverter that feeds the next stage,
 - a two-bit Johnson counter of static flops on ck rising, cleared while gate is low,
-- a load enable, decoded from count 2 and retimed on ck falling, so that it is stable for a whole period before the load edge,
-- a static output register of four master-slave flops and a static word-clock flop.
+- an enable, decoded from count 2 and retimed on ck falling, and a static word-clock flop on ck falling,
+- a static output register of four latches, open during the low phase of ck that follows rising edge 4n+3.
 
-The output register is clocked on every falling edge of ck and reloads its own value through a hold mux while the enable is low. At the load edge q0, q1 and q2 take the last three shift stages (the decisions of rising edges 4n, 4n+1 and 4n+2) and q3 takes d directly, which is the decision of rising edge 4n+3. The counter, the enable and the word clock are static flops because the strobe can stay parked for many nanoseconds with gate open, and the count must still start from its reset state.
+After the falling edge that follows rising edge 4n+3 the TSPC outputs s3, s2, s1 and s0 hold the decisions of rising edges 4n to 4n+3, inverted. The latches take them during the following low phase of ck and invert them onto q0 to q3, and they are shut from the next rising edge of ck until the same point of the next frame. The shift path therefore does not move while the register is open. The counter, the enable and the word clock are static flops because the strobe can stay parked for many nanoseconds with gate open, and the count must still start from its reset state.
 
-A local chain of three inverters gives ckd and then ckb. ckd falls before ckb rises, so every master is shut before its keeper turns on, and the capture lands three inverter delays after the falling edge of ck. The TSPC flops run on ckb, and the static flops use both. The q3 flop has wider input gates than the other three because its d arrives last.
+The load window is ld = ckb AND count 0 AND (enq OR w). Count 0 is also the reset state, so enq OR w keeps the window shut from reset until the first load, and also across a falling edge that comes before edge 0. The word clock flop takes wd = enq OR (w AND NOT b), which raises w at the load edge and holds it through the next period, where b is still low. Four inverters from w to wck let q0 to q3 settle before wck rises.
+
+A local chain of three inverters gives ckd and then ckb. ckd falls before ckb rises, so every master is shut before its keeper turns on, and the capture lands three inverter delays after the falling edge of ck. The TSPC flops and the load window run on ckb, and the static flops use both.
 
 ## Ports
 
@@ -28,9 +30,9 @@ A local chain of three inverters gives ckd and then ckb. ckd falls before ckb ri
 
 ## Operation
 
-While gate is low the counter and the word clock are held at zero, wck is low and q0..q3 keep the last word. The first rising edge of ck after gate rises is edge 0. A falling edge that comes before edge 0 (ph180 and ph270 are high while the strobe is parked) shifts the TSPC path but is never loaded, because the enable is still low.
+While gate is low the counter and the word clock are held at zero, the load window is shut, wck is low and q0..q3 keep the last word. The first rising edge of ck after gate rises is edge 0. A falling edge that comes before edge 0 (ph180 and ph270 are high while the strobe is parked) shifts the TSPC path but is never loaded, because enq and w are still low.
 
-Frame n contains the decisions of rising edges 4n to 4n+3. It is loaded at the falling edge that follows edge 4n+3 and stays on q0..q3 until the falling edge that follows edge 4n+7, which is 5 ns later. wck rises after each load, once q0..q3 have settled, stays high for two ck periods and low for two. Its falling edge therefore comes two periods after the load, when the other three instances (up to 0.75 period later) have loaded the same frame. wck is low out of reset, so its first rising edge marks frame 0 and never a stale word.
+Frame n contains the decisions of rising edges 4n to 4n+3. It is loaded in the low phase of ck after the falling edge that follows edge 4n+3 and stays on q0..q3 until the same point of the next frame, which is 5 ns later. wck rises after each load, once q0..q3 have settled, stays high for two ck periods and low for two. Its falling edge therefore comes two periods after the load, when the other three instances (up to 0.75 period later) have loaded the same frame. wck is low out of reset, so its first rising edge marks frame 0 and never a stale word.
 
 | Event, counting rising edges k from 0 | Time |
 |---|---|
@@ -45,7 +47,7 @@ gate must rise at least 1 ns before the first edge of ck, and it must not fall b
 
 After the postamble the strobe parks and no further edge reaches the block. q0..q3 then hold the last loaded frame indefinitely, also after gate falls. Two cases follow from the park level of ck:
 
-- ck0 and ck90 park low, so their last rising edge (edge 39 of a 40-cycle burst) is followed by a falling edge. The postamble frame (frame 9) is loaded and valid at most 457 ps after that falling edge (ss). wck then stays high, because its two periods never elapse, and falls when gate falls (405 ps after gate at ss, 315 ps at tt, 255 ps at ff).
+- ck0 and ck90 park low, so their last rising edge (edge 39 of a 40-cycle burst) is followed by a falling edge. The postamble frame (frame 9) is loaded and valid at most 537 ps after that falling edge (ss). wck then stays high, because its two periods never elapse, and falls when gate falls. The register stays open on the shift path until gate falls, whose dynamic TSPC nodes hold the frame far longer than the 20 ns park of the burst testbench, and it shuts when the reset clears w.
 - ck180 and ck270 park high, so their last rising edge is never followed by a falling edge. Frame 9 is not loaded and q0..q3 keep frame 8, the last data frame. Their wck falls two periods after the frame 8 load and then stays low.
 
 The logic must therefore take the postamble frame only from the 0-degree and 90-degree instances. The look-ahead sample B(63) of the last bit is the first decision of the 0-degree postamble frame, which is loaded.
@@ -54,33 +56,33 @@ The logic must therefore take the postamble frame only from the 0-degree and 90-
 
 | Net | Value | Notes |
 |---|---|---|
-| d input | 4.7 fF (ss), 6.3 fF (tt), 8.4 fF (ff) | charge over one d transition, 2 fF wire included |
-| ck input | 6.7 fF (ss), 7.0 fF (tt), 7.4 fF (ff) | charge over one rising edge, 3 fF wire included |
-| gate input | 4.4 fF (ss), 4.6 fF (tt), 4.9 fF (ff) | 3 fF wire included |
+| d input | 3.7 fF (tt) | charge over one d transition, 2 fF wire included |
+| ck input | 7.0 fF (tt) | charge over one rising edge, 3 fF wire included |
+| gate input | 4.6 fF (tt) | 3 fF wire included |
 | q0..q3 load | 10 fF each | logic input and route, assumed |
 | wck load | 20 fF | logic clock input and route, assumed |
 
-The ck figure is below the gate-load dummy (nfet w = 1 um, l = 1 um) that the sampler bank places on each ckX_o.
+The ck figure is below the gate-load dummy (nfet w = 1 um, l = 1 um) that the sampler bank places on each ckX_o. The input loads were taken in the burst testbench at tt. Taken the same way, the register of the first design put 4.8 fF on d (its q3 flop took d directly), and ck and gate were the same as now.
 
 ## Results
 
-The burst testbench drives two instances from one gate, one with ck parked low and one with ck parked high. ck comes through 100 Ω with 60 ps edges, d through 1 kΩ, and d changes 150 to 450 ps after each rising edge with seeded random data. Each instance sees two bursts of a 4-cycle preamble, 32 data cycles and a 4-cycle postamble. In the first burst gate opens 1.5 ns before the first edge, and in the second it opens 20 ns before. After the second burst the strobe stays parked with gate open for 20 ns and gate then closes. Every frame is compared on q0..q3 from 0.6 ns after its load edge to the next load (or to the end of the hold), wck is checked low from gate rise to the first load, high for 2 periods after every load and low after gate falls. The testbench runs from the working folder and is not kept in benches/.
+The burst testbench drives two instances from one gate, one with ck parked low and one with ck parked high. ck comes through 100 Ω with 60 ps edges, d through 1 kΩ, and d changes 300 ps after each rising edge with seeded random data. Each instance sees two bursts of a 4-cycle preamble, 32 data cycles and a 4-cycle postamble. In the first burst gate opens 1.5 ns before the first edge, and in the second it opens 20 ns before. After the second burst the strobe stays parked with gate open for 20 ns and gate then closes. Every frame is compared on q0..q3 every 50 ps from 0.8 ns after its load edge to the next load, and the last frame up to 8 ns after gate falls. wck is checked low from gate rise to the first load, its rising edges are counted (ten a burst with ck parked low, nine with ck parked high), and it must be low at the end. The testbench runs from the working folder and is not kept in benches/. It found no wrong frame and no wck fault at ss, tt and ff, nor at ff with the temperature raised to 105 °C for leakage.
+
+The delays come from the waveforms of benches/rx_deser4.sp at each corner (`signoff sim signoff/dq_slice.toml deser --corner C`, schematic), over its six loads.
 
 | Figure | ss | tt | ff |
 |---|---|---|---|
-| frames and hold checks failed | 0 | 0 | 0 |
-| load-to-q, from the ck falling crossing | 402 to 457 ps | 310 to 353 ps | 248 to 274 ps |
-| load-to-wck | 543 to 546 ps | 425 to 428 ps | 339 to 341 ps |
-| last q to wck, smallest | 87 ps | 73 ps | 66 ps |
-| energy per frame, ck parked low | 1.97 pJ | 2.15 pJ | 2.35 pJ |
-| energy per frame, ck parked high | 2.02 pJ | 2.21 pJ | 2.40 pJ |
-| supply power with gate low | 0.3 to 0.5 µW | 0.15 µW | 0.1 µW |
+| frames and hold checks failed, burst testbench | 0 | 0 | 0 |
+| load-to-q, from the ck falling crossing | 496 to 537 ps | 385 to 414 ps | 306 to 323 ps |
+| load-to-wck | 653 ps | 504 ps | 399 ps |
+| last q to wck, smallest | 116 ps | 90 ps | 76 ps |
+| energy per frame, mean of the two instances | 1.96 pJ | 2.14 pJ | 2.31 pJ |
 
-Energy is taken from the block's own supply from gate rise to gate fall of the first burst and divided by its ten frames. At tt the four instances take about 1.1 pJ per data bit, against the 1.0 pJ that the energy estimate of the slice allots them.
+Energy is taken from the supply of both instances from gate rise of the first burst to gate rise of the second and divided by twenty frames. Taken the same way at tt, the first design used 2.20 pJ a frame. At tt the four instances take about 1.1 pJ per data bit, against the 1.0 pJ that the energy estimate of the slice allots them.
 
-The setup margin on d was checked at ss by rerunning the testbench with d moving 500 to 520 ps and 600 to 620 ps after the rising edge, and every frame was read correctly in both runs. d can therefore settle at least 100 ps later than the sampler's 500 ps. The hold side was not swept, because d changes no earlier than 150 ps after the next rising edge, 775 ps after the falling edge that captured it.
+The setup margin on d was checked at ss by rerunning the burst testbench with d moving 570 to 630 ps after the rising edge, and every frame was read correctly. The hold side was not swept, because d changes no earlier than 150 ps after the next rising edge, 775 ps after the falling edge that captured it.
 
-benches/rx_deser4.sp is a short bench kept for signoff sim and the crossed corners. It drives one instance with ck through 100 Ω with 60 ps edges and d through 1 kΩ, where d carries 24 decisions of PRBS7, each moving 300 ps after its rising edge. gate opens 1.5 ns before edge 0, and q0..q3 and wck carry 10 fF and 20 fF of logic load. model/deser.py reads each frame two periods after its wck edge and compares it with d at the falling edge after each rising edge. All six frames were read correctly at tt, ss and ff (`signoff sim signoff/dq_slice.toml deser --corner C`, schematic), and at the four crossed corners (doc/crossed_corners.md).
+benches/rx_deser4.sp is a short bench kept for signoff sim and the crossed corners. It drives one instance with ck through 100 Ω with 60 ps edges and d through 1 kΩ, where d carries 24 decisions of PRBS7, each moving 300 ps after its rising edge. gate opens 1.5 ns before edge 0, and q0..q3 and wck carry 10 fF and 20 fF of logic load. model/deser.py reads each frame two periods after its wck edge and compares it with d at the falling edge after each rising edge. All six frames were read correctly at tt, ss and ff (`signoff sim signoff/dq_slice.toml deser --corner C`, schematic), and at the four crossed corners (doc/crossed_corners.md, rerun on this design with the figures there unchanged).
 
 ## Design notes
 
@@ -89,3 +91,5 @@ The first divider decoded the load enable from the rising-edge counter through a
 With the enable taken from a rising-edge flop, the ss burst testbench never loaded q0..q3. The enable still arrived 550 ps after the rising edge because it drove eight mux gates, and the master of each output flop could not overwrite its keeper before ck fell. The fix decodes count 2 instead and retimes it on ck falling, so the enable is stable for a full period before the load edge. The word clock was moved to the same falling-edge timing (wck takes the enable or its one-period-delayed copy).
 
 With the two-stage clock ckb rose ahead of ckd. A setup sweep at ss with d moving 500 to 520 ps after the rising edge then lost rising bits in every position. Two causes were found. The TSPC stage 2 could not precharge in time through its conditional pull-up, and in the output flops the master keeper turned on while the master gate was still open. The clock went back to three stages with ckd ahead of ckb, and the precharge devices were widened from 0.84 um to 1.26 um. The same sweep with d at 560 to 580 ps then failed only q3, whose d passes two minimum gates on its way into the master, so the q3 flop got gates twice as wide at its input.
+
+The first design held a static master-slave register that was clocked on every falling edge of ck and reloaded its own value through a hold mux, with q3 taken from d at the load edge, and it used a second falling-edge flop to stretch the word clock to two periods. It had 254 transistors, and the four instances were about half of the lane's transistors. The register was replaced by latches on a fourth TSPC stage, and the word clock by the w flop with wd = enq OR (w AND NOT b), which leaves 206 transistors. The first version of the new design drove wck through two inverters, as before, and its smallest margin from the last q to wck was 33 ps at ss (deser bench), because the latch path ends on the TSPC output. Two inverters were added before the wck buffer, which gives the margins in the table.
