@@ -367,7 +367,8 @@ def join_parts(folders, parts, out_dir, names=WAVE_FILES):
             columns = measure.read_wrdata(path, header[1:])
             table = np.column_stack([columns["time"] + timeline.offset] + [columns[n] for n in header[1:]])
             if first:
-                if table[-1, 0] < seam:
+                # ngspice's last point can fall a rounding short of the stop
+                if table[-1, 0] < seam - GRID:
                     raise measure.MeasurementError(f"{path}: ends before the seam at {seam:.4g} s")
                 kept.append(table[table[:, 0] < seam])
             else:

@@ -214,3 +214,13 @@ def test_join_needs_both_parts(tmp_path):
     parts, folders = joined_parts(tmp_path)
     with pytest.raises(lane.SimulationError):
         lane.join_parts(folders[:1], parts[:1], tmp_path)
+
+
+def test_join_takes_a_part_that_stops_a_rounding_short(tmp_path):
+    parts, folders = joined_parts(tmp_path)
+    time = np.linspace(0.0, parts[0].stop * (1 - 1e-9), 2001)
+    for name in lane.WAVE_FILES:
+        write_wave(folders[0] / name, ["v(a)", "v(b)"], time, [time, -time])
+    lane.join_parts(folders, parts, tmp_path)
+    wave = lane.measure.read_wrdata(tmp_path / "lane_supply.txt", ["v(a)"])
+    assert np.allclose(wave["v(a)"], wave["time"], rtol=0, atol=1e-18)
