@@ -56,7 +56,7 @@ The PWL sources held 947 corners in 126 ns. Every aggressor edge launched on a r
 - Every PWL corner before jitter lies on a grid of UI/32 (19.53 ps). Clock edges take 3 grid steps (58.6 ps), aggressor edges 4 (78.1 ps), and the step is 12 (3/8 UI). Word changes sit 19 grid steps after a rising edge, and reset and gate edges a quarter period away from the clock corners. The three clock pairs share their corners, and the aggressors switch only from the preamble launch to the end of the postamble of each burst. The 113 ns of the new stimulus hold 836 corners, none closer than 11.6 ps to another.
 - The first burst starts at the first load (word 0), the second burst follows after one idle word (word 11), and the step is taken in the middle of that word (edge 46). The gate opens 0.94 ns before the preamble launch and shuts 2.81 ns after the postamble launch, and the run ends 4.5 ns after the last launch, at 114.5 ns instead of 126.25 ns (3 ns and 113 ns in the side-by-side run below, see the note on the last frame at ss). Preamble, postamble and the 128 compared bits are kept.
 
-The rx_deser4 was left as it is. Its output register and word clock need static edge-triggered storage. A leaner version was counted on paper (a gated-clock output register and a word clock from the counter) at about 200 transistors against 254, which would save under a tenth of the lane's device load, and it was not built or simulated.
+The rx_deser4 was left as it was in this step. It was made leaner later (see the section on transistors, tolerances and two runs).
 
 ## VREF from the strobe pads at power-up
 
@@ -100,7 +100,7 @@ The first deck (a copy of the lane as it stood before these changes, outside the
 | accepted and rejected time points | 16,380 and 3,546 (the earlier plain run) | 11,817 and 2,781 |
 | circuit equations | 13,131 | 12,215 |
 
-The new deck takes at least 1.7 times less wall time than the first under signoff, and the four-fold goal is not met. From the iteration counts and the cost of an iteration measured side by side on the first 20 ns (43.6 ms with the sparse solver, 27.6 ms with KLU), the first deck would have needed about 2.0 times the new deck's time had it run to its end. The remaining cost is device load, 865 s of the new deck's 1227 s of analysis, of which the four rx_deser4 carry about a third. A leaner rx_deser4 and a looser truncation tolerance (trtol=10 took 9% fewer iterations on the first 20 ns) are the next steps, and neither was taken here.
+The new deck takes at least 1.7 times less wall time than the first under signoff, and the four-fold goal is not met. From the iteration counts and the cost of an iteration measured side by side on the first 20 ns (43.6 ms with the sparse solver, 27.6 ms with KLU), the first deck would have needed about 2.0 times the new deck's time had it run to its end. The remaining cost is device load, 865 s of the new deck's 1227 s of analysis, of which the four rx_deser4 carry about a third. A leaner rx_deser4 and a looser truncation tolerance (trtol=10 took 9% fewer iterations on the first 20 ns) were taken next.
 
 The KLU change was checked against two runs of the first 35 ns with the sparse solver at tt, one at the default tolerances and one at reltol=1e-4. Against the first, every one of the 80 samples that the four rx_deser4 loaded was the same, the far-pad crossings moved by at most 0.44 ps and the waveform by at most 11.6 mV, and the eye over the 35 bits in the window was 1.7996 V in both and 0.9875 against 0.9872 UI. Against reltol=1e-4 the crossings moved by at most 2.5 ps, the eye height was the same and the width 0.9883 UI, and one B sample (0 degree, frame 4, bit 2, which sits on a bit boundary by design) read 1 where the default tolerance reads 0. Both decks run at the default reltol.
 
@@ -124,3 +124,52 @@ Each corner was run with `signoff sim signoff/dq_slice.toml lane --corner C` on 
 | Newton iterations | 60,308 | 52,915 | 83,509 |
 
 The eye width fell from 0.986 to 0.973 UI at tt against the first deck, from the duty-cycle error, the jitter and the aggressors now crossing with the DQ edges. The eye height still equals vdd to three digits, because the crosstalk peaks sit at the DQ edges and not at the eye centre.
+
+## Transistors, tolerances and two runs
+
+The lane's flattened netlist holds 2214 MOSFETs (the pads' grounded-gate ESD devices included), 880 capacitors, 236 resistors, 61 inductors and 12 diodes. Device load takes three quarters of the transient's time, so the MOSFETs set the cost of an iteration.
+
+| Block | Instances | MOSFETs each | MOSFETs, first deck | MOSFETs, now |
+|---|---|---|---|---|
+| transmit chain (tx_clkdiv 53, two tx_ser4 of 70, tx_mux2 8, tx_predrv 16, tx_drv 2, pad 2) | 3 | 221 | 663 | 663 |
+| aggressor and quiet pads | 6 | 2 | 12 | 12 |
+| receive pad with its disabled tx_predrv and tx_drv | 3 | 20 | 60 | 60 |
+| rx_sbd | 3 | 22 | 66 | 66 |
+| vref_gen | 1 | 0 | 0 | 0 |
+| dll_stage | 2 | 64 | 128 | 128 |
+| dll_pd | 1 | 47 | 47 | 47 |
+| phase_dist | 4 | 4 | 16 | 16 |
+| sampler_bank | 1 | 116 | 116 | 116 |
+| rx_deser4 | 4 | 254, now 206 | 1016 | 824 |
+| receiver and bank dummy loads | 45 | 2 | 90 | 90 |
+| total | | | 2214 | 2022 |
+
+The rx_deser4 now loads its frame into static latches from a fourth TSPC stage, and its word clock needs one flop fewer (rx_deser4 note). On the first 35 ns at tt it gave the same 80 loaded samples as before and moved the far-pad crossings by at most 0.8 ps. Its word clock rises about 80 ps later, from its own delay, and vdd_dq took 1.5% less energy.
+
+### Simulator options
+
+Each option was tried on the first 35 ns of the lane at tt, a plain `ngspice -b` run of the corner's deck and stimulus with signoff's start-up file, three runs at a time, against a run at the default options. An option was kept only if every one of the 80 samples that the four rx_deser4 load was the same, the far-pad crossings moved by at most 5 ps, the word-clock edges by at most 15 ps, the eye over the 35 bits in the window by at most 1 mV and 0.005 UI, and the energy of each supply by at most 0.5%.
+
+| Options, first 35 ns at tt | Iterations | Accepted points | Far-pad crossings, largest move | Word clock, largest move | Samples changed | Eye over 35 bits |
+|---|---|---|---|---|---|---|
+| defaults | 16,137 | 3,180 | | | | 1.7991 V, 0.9874 UI |
+| bypass=1 | 17,557 | 3,372 | pattern changed | 36 ps | 7 of 80 | not taken |
+| trtol=10 | 14,074 | 2,814 | 2.6 ps | 5.0 ps | 0 | 1.7991 V, 0.9861 UI |
+| trtol=20 | 12,167 | 2,439 | 2.8 ps | 8.0 ps | 0 | 1.7991 V, 0.9858 UI |
+| trtol=10, chgtol=1e-13, abstol=1e-10 | 11,758 | 2,330 | 4.0 ps | 6.9 ps | 0 | 1.7991 V, 0.9885 UI |
+| the same and vntol=1e-5 | 11,548 | 2,332 | 4.0 ps | 7.5 ps | 0 | 1.7991 V, 0.9885 UI |
+| trtol=10 and a 50 ps largest step | 14,162 | 2,656 | 3.6 ps | 11.3 ps | 0 | 1.7991 V, 0.9859 UI |
+| new rx_deser4, defaults | 16,058 | 3,168 | | | | 1.7991 V, 0.9875 UI |
+| new rx_deser4, trtol=20, chgtol=1e-13, abstol=1e-10 | 10,804 | 2,154 | 3.5 ps | 9.6 ps | 0 | 1.7989 V, 0.9874 UI |
+| new rx_deser4, trtol=40, chgtol=1e-13, abstol=1e-10 | 10,166 | 2,059 | 4.0 ps | 10.2 ps | 0 | 1.7987 V, 0.9874 UI |
+
+The last two rows are compared with the new rx_deser4 at the defaults. Device bypass, which ngspice leaves off by default, put a different pattern on the far pad (24 crossings in the window against 16) and changed seven samples, so it is not used. vntol and a longer largest step saved little. trtol=40 moved the eye's best phase by 97 ps for 6% fewer iterations than trtol=20, and was not taken. The deck now runs at trtol=20, chgtol=1e-13 and abstol=1e-10, at the default reltol. Of the options tried, only bypass skips the evaluation of idle devices.
+
+### The two bursts as two runs
+
+The two bursts now run as two ngspice processes side by side, each in its own folder (lane_burst0 and lane_burst1 in the run folder). Both start from the parked operating point with the same reset and lead-in. Part 0 is the whole run up to 4.5 ns after the postamble launch of burst 0. Part 1 is the whole run from ck800 edge 44 on, moved 55 ns earlier, with the edges, jitter draws, data and aggressor bits of those edges and the DQ chain's timing carrying the 3/8 UI step from its second edge. slice.py joins the three wave files of the two parts on the whole run's time, part 0 up to its stop and part 1 from there, and then reads the words, the eye over all 128 bits, the agreement with the model and the energy of both burst windows as before. The seam lies after burst 0's last frame is read and before burst 1's energy window opens, and slice.py refuses a seam that cuts any window. The CPU per compared bit is the CPU of both processes over 128 bits.
+
+This changes what burst 1 follows. In the single run it followed burst 0 after one idle word with the gate shut for about 2 ns, and now it follows the same parked start as burst 0. The channel's ringing and the receivers' state last far less than that idle word, VREF is fed by the strobe pads' common mode, which the parked strobe and a toggling one both hold near vdd/2, and the DLL runs at held codes from ideal supplies. Run both ways at tt with the same deck, both bursts read the same words, the eye (1.7987 V, 0.97216 UI) and the agreement with the model were the same to five digits, and the energy per bit rose by 0.07% (6.2123 against 6.2082 pJ).
+
+### Run time and figures
+
