@@ -196,7 +196,7 @@ Every block is a hand-written SPICE subcircuit in spice/, listed here with its p
 | | | | instant_worst_ps, worst of the four samplers, sampler 0 at tt and ff (ps) | 8.0 | 17.6 | 14.9 | the same run |
 | | | | edge_worst_ps, worst single flip point (ps) | 10.8 | 18.1 | 15.8 | the same run |
 | | | | phase port to qX, worst of five edges (ps) | 303 | 403 | 228 | the same run |
-| rx_deser4 | 1:4 TSPC deserialiser with its own divide-by-4 and a static output register | d ck gate q0 q1 q2 q3 wck vdd vss | ck falling edge to q0..q3 (ps) | 310 to 353 | 402 to 457 | 248 to 274 | rx_deser4 design note, burst testbench, schematic transient |
+| rx_deser4 | 1:4 TSPC deserialiser with its own divide-by-4 and a static latch register | d ck gate q0 q1 q2 q3 wck vdd vss | ck falling edge to q0..q3 (ps) | 385 to 414 | 496 to 537 | 306 to 323 | rx_deser4 design note, benches/rx_deser4.sp (signoff sim deser), schematic transient |
 
 rx_sbd's offset is given at the samplers, because the samplers see its rail-to-rail outputs and the offset that decides a bit is the receiver's, referred to the DQ pad against VREF. The four samplers agree within the 0.5 mV resolution of the search. The rows sampler_offset_corners and sampler_offset_mismatch hold offset_mv to 40 mV, and the runs above meet both.
 
@@ -206,7 +206,7 @@ Each strobe phase (ck0, ph90, ck180 and ph270) has its own phase_dist, whose inp
 
 The sampling instant is the mean of a sampler's rising-edge and falling-edge flip points, and a positive value means that the sampler samples after its strobe crossing. The row sampling_instant (instant_worst_ps, 10 ps) is not met at ss and ff, and the row bank_instant of signoff/sampler_bank.toml (edge_worst_ps, 10 ps) is not met on the schematic at any corner. With the byte's distribution the instant moves with the corner, because no data replica tried follows the samplers' aperture over process and temperature. The bank with the byte's loads gave an instant_worst_ps of 28.5 ps at ss, -40 °C and 1.71 V, and 1.7 ps at ff, 105 °C and 1.71 V (build/dev_inst runs of the same bench, sampler_bank design note, schematic), so temperature moves the instant more than the process corner does. The sampler_bank figures of doc/crossed_corners.md predate the distribution, and the other two crossings have not been run with it. Sampler 0's rising flip point, which follows a low run, is 5.5 ps (tt) to 20.7 ps (ss) earlier than its falling one. Both rows stand in signoff/pending.
 
-Every bench in benches/ is kept. At each corner the model bench runs drv_impedance, dll_curve, dll_loop, dll_pd_centre, dist_residual, pad_load, drv_edge, receive_noise, rx_skew, crossed_supply, bounce and dll_held, and the lane bench adds lane_launch and lane. rx_threshold, sampler_offset (bench sampler) and sampler_instant (bench instant) run as deck benches, and sampler_instant is also the bench of signoff/sampler_bank.toml. `make crossed` runs the short bench of each block at the crossed corners (doc/crossed_corners.md). The figures of tx_ser4, tx_mux2, tx_predrv and pad and the rx_deser4 delays come from the design notes' own testbenches, which are not kept, so signoff does not rerun them.
+Every bench in benches/ is kept. At each corner the model bench runs drv_impedance, dll_curve, dll_loop, dll_pd_centre, dist_residual, pad_load, drv_edge, receive_noise, rx_skew, crossed_supply, bounce and dll_held, and the lane bench adds lane_launch and lane. rx_threshold, sampler_offset (bench sampler) and sampler_instant (bench instant) run as deck benches, and sampler_instant is also the bench of signoff/sampler_bank.toml. `make crossed` runs the short bench of each block at the crossed corners (doc/crossed_corners.md). The figures of tx_ser4, tx_mux2, tx_predrv and pad come from the design notes' own testbenches, which are not kept, so signoff does not rerun them. The rx_deser4 delays were read from the waveforms of its kept bench, which does not print them.
 
 | Mismatch run | Result |
 |---|---|
