@@ -173,3 +173,22 @@ This changes what burst 1 follows. In the single run it followed burst 0 after o
 
 ### Run time and figures
 
+The deck as it stood before these changes and the deck with the leaner rx_deser4 and the new options in one run were started together at tt, each with `/usr/bin/time signoff sim signoff/dq_slice.toml lane --corner tt` (schematic), on the shared 8-core machine with other projects' runs. The two-run deck ran after them under the same command, with no other run of this work beside it.
+
+| Figure, tt | Before | Leaner rx_deser4 and options, one run | The same, two runs |
+|---|---|---|---|
+| whole bench, wall | 28:16 | 18:59 | 12:07 |
+| whole bench, CPU | 1686 s | 1126 s | 1044 s |
+| lane ngspice, wall | 1321 s | 758 s | 387 s |
+| lane ngspice, CPU | 1313 s | 750 s | 704 s |
+| CPU per compared bit | 10.3 s | 5.9 s | 5.5 s |
+| Newton iterations | 60,931 | 39,348 | 18,684 and 21,587 |
+| accepted and rejected time points | 11,888 and 2,736 | 7,685 and 578 | 3,685 and 247, 4,256 and 330 |
+| circuit equations | 12,770 | 11,738 | 11,738 in each |
+| errors of 128 bits | 0 | 0 | 0 |
+| eye_h_v, eye_w_ui | 1.7991 V, 0.9720 UI | 1.7987 V, 0.9722 UI | 1.7987 V, 0.9722 UI |
+| energy_pj | 6.248 | 6.208 | 6.212 |
+| agree_h_pct, agree_w_pct | 0.015, 1.78 | 0.035, 1.73 | 0.036, 1.73 |
+
+Side by side, the leaner rx_deser4 and the options take 1.75 times less CPU than before, and the two runs take 3.4 times less wall time for the transient. The same deck before these changes took 1036 s of CPU (8.1 s a bit) in the last CI run, so the machine was slower by about a quarter during these runs. The energy fell by 0.6%, nearly all of it in vdd_dq from the leaner rx_deser4.
+
