@@ -192,3 +192,25 @@ The deck as it stood before these changes and the deck with the leaner rx_deser4
 
 Side by side, the leaner rx_deser4 and the options take 1.75 times less CPU than before, and the two runs take 3.4 times less wall time for the transient. The same deck before these changes took 1036 s of CPU (8.1 s a bit) in the last CI run, so the machine was slower by about a quarter during these runs. The energy fell by 0.6%, nearly all of it in vdd_dq from the leaner rx_deser4.
 
+The final deck ran at tt, ss and ff one after another, each with `/usr/bin/time signoff sim signoff/dq_slice.toml lane --corner C` (schematic), with each corner's two ngspice runs side by side. The machine's load was 4 at tt and ss and 8 to 9 at ff. The last CI run's figures are given in parentheses.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| errors, of 128 bits | 0 (0) | 0 (0) | 0 (0) |
+| eye_h_v (V) | 1.7987 (1.7991) | 1.7062 (1.7081) | 1.8896 (1.8897) |
+| eye_w_ui (UI) | 0.9722 (0.9720) | 0.9803 (0.9795) | 0.9670 (0.9693) |
+| energy_pj | 6.212 (6.248) | 5.698 (5.729) | 6.856 (6.846) |
+| agree_h_pct, agree_w_pct | 0.036, 1.73 (0.015, 1.78) | 0.088, 1.13 (0.028, 1.23) | 0.001, 2.71 (0.002, 2.51) |
+| whole bench, wall | 12:07 | 15:54 | 23:03 |
+| whole bench, CPU | 1044 s | 1301 s | 2447 s |
+| lane ngspice, wall | 387 s (1071 s) | 510 s (996 s) | 961 s (1633 s) |
+| lane ngspice, CPU | 704 s (1036 s) | 878 s (970 s) | 1885 s (1606 s) |
+| CPU per compared bit | 5.5 s (8.1 s) | 6.9 s (7.6 s) | 14.7 s (12.5 s) |
+| Newton iterations, the two runs | 40,271 (60,931) | 36,145 (53,320) | 69,321 (77,620) |
+| accepted and rejected time points | 7,941 and 577 (11,888 and 2,736) | 7,867 and 294 (10,958 and 2,358) | 8,668 and 976 (14,245 and 3,655) |
+| iterations per time point | 4.7 (4.2) | 4.4 (4.0) | 7.2 (4.4) |
+
+Every figure the lane prints stays within 0.6% of the CI run, and agree_w_pct stays under its 5% limit. The transient's wall time fell to between a third and three fifths of the CI run's, and the ff corner, CI's slowest bench, took 23 minutes for the whole bench on a machine loaded to 8 or 9.
+
+The goal of about 3.4 CPU seconds per compared bit at tt is not met. Side by side at tt the CPU fell 1.75 times, which puts the deck at about 4.6 s a bit on the machine of the CI run. At ff the looser truncation tolerance cut the time points by 39%, but each point took 7.2 Newton iterations against 4.4, so the iterations fell by only 11%, and on the loaded machine the CPU per bit came out above the CI run's. The cost of an iteration is now set by the 2022 MOSFETs, of which the three transmit chains hold a third and the four rx_deser4 two fifths.
+
