@@ -210,7 +210,7 @@ The final deck ran at tt, ss and ff one after another, each with `/usr/bin/time 
 | accepted and rejected time points | 7,941 and 577 (11,888 and 2,736) | 7,867 and 294 (10,958 and 2,358) | 8,668 and 976 (14,245 and 3,655) |
 | iterations per time point | 4.7 (4.2) | 4.4 (4.0) | 7.2 (4.4) |
 
-Every figure the lane prints stays within 0.6% of the CI run, and agree_w_pct stays under its 5% limit. The transient's wall time fell to between a third and three fifths of the CI run's, and the ff corner, CI's slowest bench, took 23 minutes for the whole bench on a machine loaded to 8 or 9.
+No bit is wrong at any corner, the eye and the energy stay within 0.6% of the CI run, and agree_h_pct and agree_w_pct stay under their 5% limit. The transient's wall time fell to between a third and three fifths of the CI run's, and the ff corner, CI's slowest bench, took 23 minutes for the whole bench on a machine loaded to 8 or 9.
 
 The goal of about 3.4 CPU seconds per compared bit at tt is not met. Side by side at tt the CPU fell 1.75 times, which puts the deck at about 4.6 s a bit on the machine of the CI run. At ff the looser truncation tolerance cut the time points by 39%, but each point took 7.2 Newton iterations against 4.4, so the iterations fell by only 11%, and on the loaded machine the CPU per bit came out above the CI run's. The cost of an iteration is now set by the 2022 MOSFETs, of which the three transmit chains hold a third and the four rx_deser4 two fifths.
 
