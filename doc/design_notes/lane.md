@@ -214,5 +214,5 @@ No bit is wrong at any corner, the eye and the energy stay within 0.6% of the CI
 
 The goal of about 3.4 CPU seconds per compared bit at tt is not met. Side by side at tt the CPU fell 1.75 times, which puts the deck at about 4.6 s a bit on the machine of the CI run. At ff the looser truncation tolerance cut the time points by 39%, but each point took 7.2 Newton iterations against 4.4, so the iterations fell by only 11%, and on the loaded machine the CPU per bit came out above the CI run's. The cost of an iteration is now set by the 2022 MOSFETs, of which the three transmit chains hold a third and the four rx_deser4 two fifths.
 
-The same option trial was made afterwards on the first 35 ns at ff with the new rx_deser4 (plain `ngspice -b` runs of the ff deck, three at a time on a machine loaded to 9). At the defaults it took 21,627 iterations for 3,877 accepted and 1,025 rejected points, with trtol=10, chgtol=1e-13 and abstol=1e-10 it took 21,125 for 2,714 and 442, and with trtol=20 and the same tolerances 20,675 for 2,375 and 274. At ff the looser truncation trades time points for iterations and saves only 4%. Against the defaults, trtol=20 left every one of the 80 samples the same, moved the far-pad crossings by at most 4.4 ps and the energy of each supply by at most 0.23%, but moved one word-clock edge by 16.3 ps, just over the 15 ps set for the trials at tt. The deck keeps trtol=20 at every corner, and the final runs above were made with it. A lower trtol at ff would cost little and would keep the word clock inside the trial tolerance.
+The same option trial was made afterwards on the first 35 ns at ff with the new rx_deser4 (plain `ngspice -b` runs of the ff deck, three at a time on a machine loaded to 9). At the defaults it took 21,627 iterations for 3,877 accepted and 1,025 rejected points, with trtol=10, chgtol=1e-13 and abstol=1e-10 it took 21,125 for 2,714 and 442, and with trtol=20 and the same tolerances 20,675 for 2,375 and 274. At ff the looser truncation trades time points for iterations and saves only 4%. Against the defaults, trtol=20 left every one of the 80 samples the same, moved the far-pad crossings by at most 4.4 ps and the energy of each supply by at most 0.23%, but moved one word-clock edge by 16.3 ps, just over the 15 ps set for the trials at tt. trtol=10 moved the word clock by at most 14.6 ps but changed one of the 80 samples, which was not looked into. The deck keeps trtol=20 at every corner, and the final runs above were made with it. At ff the defaults would cost only about 4% more iterations.
 
