@@ -127,9 +127,9 @@ The eye width fell from 0.986 to 0.973 UI at tt against the first deck, from the
 
 ## Transistors, tolerances and two runs
 
-The lane's flattened netlist holds 2214 MOSFETs (the pads' grounded-gate ESD devices included), 880 capacitors, 236 resistors, 61 inductors and 12 diodes. Device load takes three quarters of the transient's time, so the MOSFETs set the cost of an iteration.
+Before these changes the lane's flattened netlist held 2214 MOSFETs (the pads' grounded-gate ESD devices included), 880 capacitors, 236 resistors, 61 inductors and 12 diodes. Device load took three quarters of the transient's time, so the MOSFETs set the cost of an iteration.
 
-| Block | Instances | MOSFETs each | MOSFETs, first deck | MOSFETs, now |
+| Block | Instances | MOSFETs each | MOSFETs, before | MOSFETs, now |
 |---|---|---|---|---|
 | transmit chain (tx_clkdiv 53, two tx_ser4 of 70, tx_mux2 8, tx_predrv 16, tx_drv 2, pad 2) | 3 | 221 | 663 | 663 |
 | aggressor and quiet pads | 6 | 2 | 12 | 12 |
