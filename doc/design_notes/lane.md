@@ -56,7 +56,7 @@ The PWL sources held 947 corners in 126 ns. Every aggressor edge launched on a r
 - Every PWL corner before jitter lies on a grid of UI/32 (19.53 ps). Clock edges take 3 grid steps (58.6 ps), aggressor edges 4 (78.1 ps), and the step is 12 (3/8 UI). Word changes sit 19 grid steps after a rising edge, and reset and gate edges a quarter period away from the clock corners. The three clock pairs share their corners, and the aggressors switch only from the preamble launch to the end of the postamble of each burst. The 113 ns of the new stimulus hold 836 corners, none closer than 11.6 ps to another.
 - The first burst starts at the first load (word 0), the second burst follows after one idle word (word 11), and the step is taken in the middle of that word (edge 46). The gate opens 0.94 ns before the preamble launch and shuts 2.81 ns after the postamble launch, and the run ends 4.5 ns after the last launch, at 114.5 ns instead of 126.25 ns (3 ns and 113 ns in the side-by-side run below, see the note on the last frame at ss). Preamble, postamble and the 128 compared bits are kept.
 
-The rx_deser4 was left as it is. Its output register and word clock need static edge-triggered storage. A leaner version was counted on paper (a gated-clock output register and a word clock from the counter) at about 200 transistors against 254, which would save under a tenth of the lane's device load, and it was not built or simulated.
+The rx_deser4 was left as it was in this step. It was made leaner later (see the section on transistors, tolerances and two runs).
 
 ## VREF from the strobe pads at power-up
 
@@ -100,7 +100,7 @@ The first deck (a copy of the lane as it stood before these changes, outside the
 | accepted and rejected time points | 16,380 and 3,546 (the earlier plain run) | 11,817 and 2,781 |
 | circuit equations | 13,131 | 12,215 |
 
-The new deck takes at least 1.7 times less wall time than the first under signoff, and the four-fold goal is not met. From the iteration counts and the cost of an iteration measured side by side on the first 20 ns (43.6 ms with the sparse solver, 27.6 ms with KLU), the first deck would have needed about 2.0 times the new deck's time had it run to its end. The remaining cost is device load, 865 s of the new deck's 1227 s of analysis, of which the four rx_deser4 carry about a third. A leaner rx_deser4 and a looser truncation tolerance (trtol=10 took 9% fewer iterations on the first 20 ns) are the next steps, and neither was taken here.
+The new deck takes at least 1.7 times less wall time than the first under signoff, and the four-fold goal is not met. From the iteration counts and the cost of an iteration measured side by side on the first 20 ns (43.6 ms with the sparse solver, 27.6 ms with KLU), the first deck would have needed about 2.0 times the new deck's time had it run to its end. The remaining cost is device load, 865 s of the new deck's 1227 s of analysis, of which the four rx_deser4 carry about a third. A leaner rx_deser4 and a looser truncation tolerance (trtol=10 took 9% fewer iterations on the first 20 ns) were taken next.
 
 The KLU change was checked against two runs of the first 35 ns with the sparse solver at tt, one at the default tolerances and one at reltol=1e-4. Against the first, every one of the 80 samples that the four rx_deser4 loaded was the same, the far-pad crossings moved by at most 0.44 ps and the waveform by at most 11.6 mV, and the eye over the 35 bits in the window was 1.7996 V in both and 0.9875 against 0.9872 UI. Against reltol=1e-4 the crossings moved by at most 2.5 ps, the eye height was the same and the width 0.9883 UI, and one B sample (0 degree, frame 4, bit 2, which sits on a bit boundary by design) read 1 where the default tolerance reads 0. Both decks run at the default reltol.
 
@@ -124,3 +124,95 @@ Each corner was run with `signoff sim signoff/dq_slice.toml lane --corner C` on 
 | Newton iterations | 60,308 | 52,915 | 83,509 |
 
 The eye width fell from 0.986 to 0.973 UI at tt against the first deck, from the duty-cycle error, the jitter and the aggressors now crossing with the DQ edges. The eye height still equals vdd to three digits, because the crosstalk peaks sit at the DQ edges and not at the eye centre.
+
+## Transistors, tolerances and two runs
+
+Before these changes the lane's flattened netlist held 2214 MOSFETs (the pads' grounded-gate ESD devices included), 880 capacitors, 236 resistors, 61 inductors and 12 diodes. Device load took three quarters of the transient's time, so the MOSFETs set the cost of an iteration.
+
+| Block | Instances | MOSFETs each | MOSFETs, before | MOSFETs, now |
+|---|---|---|---|---|
+| transmit chain (tx_clkdiv 53, two tx_ser4 of 70, tx_mux2 8, tx_predrv 16, tx_drv 2, pad 2) | 3 | 221 | 663 | 663 |
+| aggressor and quiet pads | 6 | 2 | 12 | 12 |
+| receive pad with its disabled tx_predrv and tx_drv | 3 | 20 | 60 | 60 |
+| rx_sbd | 3 | 22 | 66 | 66 |
+| vref_gen | 1 | 0 | 0 | 0 |
+| dll_stage | 2 | 64 | 128 | 128 |
+| dll_pd | 1 | 47 | 47 | 47 |
+| phase_dist | 4 | 4 | 16 | 16 |
+| sampler_bank | 1 | 116 | 116 | 116 |
+| rx_deser4 | 4 | 254, now 206 | 1016 | 824 |
+| receiver and bank dummy loads | 45 | 2 | 90 | 90 |
+| total | | | 2214 | 2022 |
+
+The rx_deser4 now loads its frame into static latches from a fourth TSPC stage, and its word clock needs one flop fewer (rx_deser4 note). On the first 35 ns at tt it gave the same 80 loaded samples as before and moved the far-pad crossings by at most 0.8 ps. Its word clock rises about 80 ps later, from its own delay, and vdd_dq took 1.5% less energy.
+
+### Simulator options
+
+Each option was tried on the first 35 ns of the lane at tt, a plain `ngspice -b` run of the corner's deck and stimulus with signoff's start-up file, three runs at a time, against a run at the default options. An option was kept only if every one of the 80 samples that the four rx_deser4 load was the same, the far-pad crossings moved by at most 5 ps, the word-clock edges by at most 15 ps, the eye over the 35 bits in the window by at most 1 mV and 0.005 UI, and the energy of each supply by at most 0.5%.
+
+| Options, first 35 ns at tt | Iterations | Accepted points | Far-pad crossings, largest move | Word clock, largest move | Samples changed | Eye over 35 bits |
+|---|---|---|---|---|---|---|
+| defaults | 16,137 | 3,180 | | | | 1.7991 V, 0.9874 UI |
+| bypass=1 | 17,557 | 3,372 | pattern changed | 36 ps | 7 of 80 | not taken |
+| trtol=10 | 14,074 | 2,814 | 2.6 ps | 5.0 ps | 0 | 1.7991 V, 0.9861 UI |
+| trtol=20 | 12,167 | 2,439 | 2.8 ps | 8.0 ps | 0 | 1.7991 V, 0.9858 UI |
+| trtol=10, chgtol=1e-13, abstol=1e-10 | 11,758 | 2,330 | 4.0 ps | 6.9 ps | 0 | 1.7991 V, 0.9885 UI |
+| the same and vntol=1e-5 | 11,548 | 2,332 | 4.0 ps | 7.5 ps | 0 | 1.7991 V, 0.9885 UI |
+| trtol=10 and a 50 ps largest step | 14,162 | 2,656 | 3.6 ps | 11.3 ps | 0 | 1.7991 V, 0.9859 UI |
+| new rx_deser4, defaults | 16,058 | 3,168 | | | | 1.7991 V, 0.9875 UI |
+| new rx_deser4, trtol=20, chgtol=1e-13, abstol=1e-10 | 10,804 | 2,154 | 3.5 ps | 9.6 ps | 0 | 1.7989 V, 0.9874 UI |
+| new rx_deser4, trtol=40, chgtol=1e-13, abstol=1e-10 | 10,166 | 2,059 | 4.0 ps | 10.2 ps | 0 | 1.7987 V, 0.9874 UI |
+
+The last two rows are compared with the new rx_deser4 at the defaults. Device bypass, which ngspice leaves off by default, put a different pattern on the far pad (24 crossings in the window against 16) and changed seven samples, so it is not used. vntol and a longer largest step saved little. trtol=40 moved the eye's best phase by 97 ps for 6% fewer iterations than trtol=20, and was not taken. The deck now runs at trtol=20, chgtol=1e-13 and abstol=1e-10, at the default reltol. Of the options tried, only bypass skips the evaluation of idle devices.
+
+### The two bursts as two runs
+
+The two bursts now run as two ngspice processes side by side, each in its own folder (lane_burst0 and lane_burst1 in the run folder). Both start from the parked operating point with the same reset and lead-in. Part 0 is the whole run up to 4.5 ns after the postamble launch of burst 0. Part 1 is the whole run from ck800 edge 44 on, moved 55 ns earlier, with the edges, jitter draws, data and aggressor bits of those edges and the DQ chain's timing carrying the 3/8 UI step from its second edge. slice.py joins the three wave files of the two parts on the whole run's time, part 0 up to its stop and part 1 from there, and then reads the words, the eye over all 128 bits, the agreement with the model and the energy of both burst windows as before. The seam lies after burst 0's last frame is read and before burst 1's energy window opens, and slice.py refuses a seam that cuts any window. The CPU per compared bit is the CPU of both processes over 128 bits.
+
+This changes what burst 1 follows. In the single run it followed burst 0 after one idle word with the gate shut for about 2 ns, and now it follows the same parked start as burst 0. The channel's ringing and the receivers' state last far less than that idle word, VREF is fed by the strobe pads' common mode, which the parked strobe and a toggling one both hold near vdd/2, and the DLL runs at held codes from ideal supplies. Run both ways at tt with the same deck, both bursts read the same words, the eye (1.7987 V, 0.97216 UI) and the agreement with the model were the same to five digits, and the energy per bit rose by 0.07% (6.2123 against 6.2082 pJ).
+
+### Run time and figures
+
+The deck as it stood before these changes and the deck with the leaner rx_deser4 and the new options in one run were started together at tt, each with `/usr/bin/time signoff sim signoff/dq_slice.toml lane --corner tt` (schematic), on the shared 8-core machine with other projects' runs. The two-run deck ran after them under the same command, with no other run of this work beside it.
+
+| Figure, tt | Before | Leaner rx_deser4 and options, one run | The same, two runs |
+|---|---|---|---|
+| whole bench, wall | 28:16 | 18:59 | 12:07 |
+| whole bench, CPU | 1686 s | 1126 s | 1044 s |
+| lane ngspice, wall | 1321 s | 758 s | 387 s |
+| lane ngspice, CPU | 1313 s | 750 s | 704 s |
+| CPU per compared bit | 10.3 s | 5.9 s | 5.5 s |
+| Newton iterations | 60,931 | 39,348 | 18,684 and 21,587 |
+| accepted and rejected time points | 11,888 and 2,736 | 7,685 and 578 | 3,685 and 247, 4,256 and 330 |
+| circuit equations | 12,770 | 11,738 | 11,738 in each |
+| errors of 128 bits | 0 | 0 | 0 |
+| eye_h_v, eye_w_ui | 1.7991 V, 0.9720 UI | 1.7987 V, 0.9722 UI | 1.7987 V, 0.9722 UI |
+| energy_pj | 6.248 | 6.208 | 6.212 |
+| agree_h_pct, agree_w_pct | 0.015, 1.78 | 0.035, 1.73 | 0.036, 1.73 |
+
+Side by side, the leaner rx_deser4 and the options take 1.75 times less CPU than before, and the two runs take 3.4 times less wall time for the transient. The same deck before these changes took 1036 s of CPU (8.1 s a bit) in the last CI run, so the machine was slower by about a quarter during these runs. The energy fell by 0.6%, nearly all of it in vdd_dq from the leaner rx_deser4.
+
+The final deck ran at tt, ss and ff one after another, each with `/usr/bin/time signoff sim signoff/dq_slice.toml lane --corner C` (schematic), with each corner's two ngspice runs side by side. The machine's load was 4 at tt and ss and 8 to 9 at ff. The last CI run's figures are given in parentheses.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| errors, of 128 bits | 0 (0) | 0 (0) | 0 (0) |
+| eye_h_v (V) | 1.7987 (1.7991) | 1.7062 (1.7081) | 1.8896 (1.8897) |
+| eye_w_ui (UI) | 0.9722 (0.9720) | 0.9803 (0.9795) | 0.9670 (0.9693) |
+| energy_pj | 6.212 (6.248) | 5.698 (5.729) | 6.856 (6.846) |
+| agree_h_pct, agree_w_pct | 0.036, 1.73 (0.015, 1.78) | 0.088, 1.13 (0.028, 1.23) | 0.001, 2.71 (0.002, 2.51) |
+| whole bench, wall | 12:07 | 15:54 | 23:03 |
+| whole bench, CPU | 1044 s | 1301 s | 2447 s |
+| lane ngspice, wall | 387 s (1071 s) | 510 s (996 s) | 961 s (1633 s) |
+| lane ngspice, CPU | 704 s (1036 s) | 878 s (970 s) | 1885 s (1606 s) |
+| CPU per compared bit | 5.5 s (8.1 s) | 6.9 s (7.6 s) | 14.7 s (12.5 s) |
+| Newton iterations, the two runs | 40,271 (60,931) | 36,145 (53,320) | 69,321 (77,620) |
+| accepted and rejected time points | 7,941 and 577 (11,888 and 2,736) | 7,867 and 294 (10,958 and 2,358) | 8,668 and 976 (14,245 and 3,655) |
+| iterations per time point | 4.7 (4.2) | 4.4 (4.0) | 7.2 (4.4) |
+
+No bit is wrong at any corner, the eye and the energy stay within 0.6% of the CI run, and agree_h_pct and agree_w_pct stay under their 5% limit. The transient's wall time fell to between a third and three fifths of the CI run's, and the ff corner, CI's slowest bench, took 23 minutes for the whole bench on a machine loaded to 8 or 9.
+
+The goal of about 3.4 CPU seconds per compared bit at tt is not met. Side by side at tt the CPU fell 1.75 times, which puts the deck at about 4.6 s a bit on the machine of the CI run. At ff the looser truncation tolerance cut the time points by 39%, but each point took 7.2 Newton iterations against 4.4, so the iterations fell by only 11%, and on the loaded machine the CPU per bit came out above the CI run's. The cost of an iteration is now set by the 2022 MOSFETs, of which the three transmit chains hold a third and the four rx_deser4 two fifths.
+
+The same option trial was made afterwards on the first 35 ns at ff with the new rx_deser4 (plain `ngspice -b` runs of the ff deck, three at a time on a machine loaded to 9). At the defaults it took 21,627 iterations for 3,877 accepted and 1,025 rejected points, with trtol=10, chgtol=1e-13 and abstol=1e-10 it took 21,125 for 2,714 and 442, and with trtol=20 and the same tolerances 20,675 for 2,375 and 274. At ff the looser truncation trades time points for iterations and saves only 4%. Against the defaults, trtol=20 left every one of the 80 samples the same, moved the far-pad crossings by at most 4.4 ps and the energy of each supply by at most 0.23%, but moved one word-clock edge by 16.3 ps, just over the 15 ps set for the trials at tt. trtol=10 moved the word clock by at most 14.6 ps but changed one of the 80 samples, which was not looked into. The deck keeps trtol=20 at every corner, and the final runs above were made with it. At ff the defaults would cost only about 4% more iterations.
+
