@@ -188,14 +188,14 @@ Every block is a hand-written SPICE subcircuit in spice/, listed here with its p
 | | | | offset at the samplers, offset_mv (mV) | 3.18 | 4.95 | 4.85 | benches/sampler_offset.sp (`signoff sim signoff/dq_slice.toml sampler --corner C -j 1 --samples 0`), schematic |
 | | | | offset_mv, worst of 16 mismatch samples (mV) | 10.89 | not run | not run | benches/sampler_offset.sp (`signoff sim signoff/dq_slice.toml sampler --corner tt -j 1 --samples 16`), schematic |
 | dll_stage | current-starved delay with a 5-bit MOS load bank | in_t in_c code0 code1 code2 code3 code4 out_t out_c vdd vss | dll_min_ps, dll_max_ps, dll_step_ps | 184.6, 452.3, 9.0 | 240.9, 524.0, 10.3 | 144.9, 380.3, 8.2 | benches/dll_curve.sp (the model bench's curve) with the real next stages, build/dev runs (dll_stage design note), schematic |
-| dll_pd | StrongARM phase detector with SR latch, clocked by ck180 through a copy of the sampler phase buffer, transmission-gate trim on the stage 2 inputs | d_t d_c ck early vdd vss | pd_offset_ps, skew of stage 2's rising edge against ck at which early flips (ps) | -16.0 | -19.3 | -14.5 | benches/dll_pd_centre.sp, build/dev runs (dll_pd design note), schematic |
+| dll_pd | StrongARM phase detector with SR latch, clocked by ck180 through a copy of the sampler phase buffer, transmission-gate trim on the stage 2 inputs | d_t d_c ck early vdd vss | pd_offset_ps, skew of stage 2's rising edge against ck at which early flips (ps) | -6.8 | -4.9 | -10.4 | benches/dll_pd_centre.sp, build/dev_pd runs (dll_pd design note), schematic |
 | | | | loop_early_minus2, loop_late_plus2 | 1, 1 | 1, 1 | 1, 1 | benches/dll_loop.sp at the held code, build/dev runs (dll_pd design note), schematic |
 | phase_dist | two-inverter driver of one strobe phase onto a met3 trunk with a tap for each of the nine sampler banks | in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss | in to the farthest tap, rising and falling (ps) | 147.6, 158.9 | 185.7, 190.9 | 119.1, 134.1 | benches/dist_residual.sp, build/dev runs (phase_dist design note), schematic |
-| | | | dist_residual_ps, largest distance of a tap's delay from the data replica's (ps) | 1.25 | 1.43 | 1.12 | the same run |
-| sampler_bank | four StrongARM samplers with SR latches, phase buffers, and a data replica (a copy of the phase_dist driver with the trunk's load, then a MIM-loaded buffer) on d_p and d_n | d_p d_n ph0 ph90 ph180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss | sampling instant against the strobe crossing at the phase_dist input, worst of samplers 90, 180 and 270 (ps) | -5.5 | +17.6 | -14.1 | benches/sampler_instant.sp with the byte's loads (signoff run of signoff/sampler_bank.toml, sampler_bank design note), schematic |
-| | | | instant_worst_ps, worst of the four samplers, sampler 0 at tt and ff (ps) | 8.0 | 17.6 | 14.9 | the same run |
-| | | | edge_worst_ps, worst single flip point (ps) | 10.8 | 18.1 | 15.8 | the same run |
-| | | | phase port to qX, worst of five edges (ps) | 303 | 403 | 228 | the same run |
+| | | | dist_residual_ps, largest distance of a tap's delay from the data replica's (ps) | 0.86 | 1.24 | 0.54 | the same run |
+| sampler_bank | four StrongARM samplers with SR latches, phase buffers, and a data replica (a copy of the phase_dist driver with the trunk's load, then a MIM-loaded buffer) on d_p and d_n | d_p d_n ph0 ph90 ph180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss | sampling instant against the strobe crossing at the phase_dist input, worst of samplers 90, 180 and 270 (ps) | -2.2 | +3.7 | -4.1 | benches/sampler_instant.sp with the byte's loads (signoff run of signoff/sampler_bank.toml, sampler_bank design note), schematic |
+| | | | instant_worst_ps, worst of the four samplers (ps) | 2.4 | 3.7 | 4.5 | the same run |
+| | | | edge_worst_ps, worst single flip point (ps) | 2.6 | 3.7 | 4.9 | the same run |
+| | | | phase port to qX, worst of five edges (ps) | 258 | 339 | 196 | the same run |
 | rx_deser4 | 1:4 TSPC deserialiser with its own divide-by-4 and a static latch register | d ck gate q0 q1 q2 q3 wck vdd vss | ck falling edge to q0..q3 (ps) | 385 to 414 | 496 to 537 | 306 to 323 | rx_deser4 design note, benches/rx_deser4.sp (signoff sim deser), schematic transient |
 
 rx_sbd's offset is given at the samplers, because the samplers see its rail-to-rail outputs and the offset that decides a bit is the receiver's, referred to the DQ pad against VREF. The four samplers agree within the 0.5 mV resolution of the search. The rows sampler_offset_corners and sampler_offset_mismatch hold offset_mv to 40 mV, and the runs above meet both.
@@ -204,7 +204,7 @@ A negative pd_offset_ps means that the loop holds twice the stage delay that muc
 
 Each strobe phase (ck0, ph90, ck180 and ph270) has its own phase_dist, whose input has the devices of one sampler_bank phase input. The driver sits at the middle of the byte, and its trunk runs 150 um each way in 0.8 um met3. tap0 is the driver output, the odd taps lie at 37.5, 75, 112.5 and 150 um on one side and the even taps at the same distances on the other. Each 37.5 um segment is an estimate of 2.2 Ω with 7.5 fF split between its ends (60 fF in all), and the nine phase inputs add 63 fF. The farthest tap is 0.3 ps behind the nearest. The data replica in sampler_bank carries the same delay on d_p and d_n, so the instant is measured against the crossing at the distribution's input.
 
-The sampling instant is the mean of a sampler's rising-edge and falling-edge flip points, and a positive value means that the sampler samples after its strobe crossing. The row sampling_instant (instant_worst_ps, 10 ps) is not met at ss and ff, and the row bank_instant of signoff/sampler_bank.toml (edge_worst_ps, 10 ps) is not met on the schematic at any corner. With the byte's distribution the instant moves with the corner, because no data replica tried follows the samplers' aperture over process and temperature. The bank with the byte's loads gave an instant_worst_ps of 28.5 ps at ss, -40 °C and 1.71 V, and 1.7 ps at ff, 105 °C and 1.71 V (build/dev_inst runs of the same bench, sampler_bank design note, schematic), so temperature moves the instant more than the process corner does. The sampler_bank figures of doc/crossed_corners.md predate the distribution, and the other two crossings have not been run with it. Sampler 0's rising flip point, which follows a low run, is 5.5 ps (tt) to 20.7 ps (ss) earlier than its falling one. Both rows stand in signoff/pending.
+The sampling instant is the mean of a sampler's rising-edge and falling-edge flip points, and a positive value means that the sampler samples after its strobe crossing. The rows sampling_instant (instant_worst_ps, 10 ps) and bank_instant of signoff/sampler_bank.toml (edge_worst_ps, 10 ps) are met on the schematic at tt, ss and ff. The samplers decide 37, 25 and 14 ps after their clock crosses at ss, tt and ff, and the MIM-loaded data replica carries that delay. At the crossed corners the instant is -27.5 ps at ss, -40 °C and 1.71 V and +11.9 ps at ff, 105 °C and 1.71 V (build/dev_inst2 runs at 1.25 ps resolution, sampler_bank design note, schematic), so temperature still moves the instant more than the process corner does. Sampler 0's rising flip point, which follows a low run, is at most 3.1 ps (ss) earlier than its falling one. bank_instant stands in signoff/pending until the bank is drawn.
 
 Every bench in benches/ is kept. At each corner the model bench runs drv_impedance, dll_curve, dll_loop, dll_pd_centre, dist_residual, pad_load, drv_edge, receive_noise, rx_skew, crossed_supply, bounce and dll_held, and the lane bench adds lane_launch and lane. rx_threshold, sampler_offset (bench sampler) and sampler_instant (bench instant) run as deck benches, and sampler_instant is also the bench of signoff/sampler_bank.toml. `make crossed` runs the short bench of each block at the crossed corners (doc/crossed_corners.md). The figures of tx_ser4, tx_mux2, tx_predrv and pad come from the design notes' own testbenches, which are not kept, so signoff does not rerun them. The rx_deser4 delays were read from the waveforms of its kept bench, which does not print them.
 
