@@ -195,8 +195,9 @@ and the part stands in signoff/pending.
        nothing from the detector, so a detector with the wrong sense or a large offset passes.
      - unchecked block
      - benches/dll_pd_centre.sp prints the offset in time at which the decision flips, with stage 2
-       driving the detector (-16.0, -19.3 and -14.5 ps at tt, ss and ff). The model trains on that
-       offset and on the sense that the loop bench shows.
+       driving the detector. It gave -16.0, -19.3 and -14.5 ps at tt, ss and ff, and a wider
+       transmission gate on the stage 2 side brought it to -6.8, -4.9 and -10.4 ps (dll_pd note).
+       The model trains on that offset and on the sense that the loop bench shows.
      - model bench at tt, ss, ff (detector_offset, training); fault dll_pd_swapped_inputs
    * - R24
      - Both strobe legs and VREF cross with the receiver's supply, so crossed die supplies move DQ

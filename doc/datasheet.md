@@ -273,7 +273,7 @@ dq_slice drives the gate from a flop cleared by the reset, one clk after read_en
 
 ### DLL
 
-The DLL is a half-period loop. Two matched dll_stage instances in series delay (ck0, ck180), and dll_pd, clocked by ck180, reports early while the rising edge of stage 2 leads ck180. At lock each stage delays about 312.5 ps (90°), so stage 1 gives ph90 and ph270, each through a phase_dist. dll_pd's offset makes the loop hold twice the stage delay 14.5 ps (ff) to 19.3 ps (ss) short of T/2, and the timing budget carries half of it. dll_lock starts both stages at code 0 and steps them up together until the majority of five synchronised detector samples (taken after four clk cycles of settling at each code) reports late. It then sets stage 1 one code lower than stage 2, and holds both on the upper code if the detector still reports early, or on the lower code otherwise. It reports a failure if the first decision at code 0 is late or if code 31 is still early. The codes are held between bursts, and the loop runs only while the strobe toggles continuously during training.
+The DLL is a half-period loop. Two matched dll_stage instances in series delay (ck0, ck180), and dll_pd, clocked by ck180, reports early while the rising edge of stage 2 leads ck180. At lock each stage delays about 312.5 ps (90°), so stage 1 gives ph90 and ph270, each through a phase_dist. dll_pd's offset makes the loop hold twice the stage delay 4.9 ps (ss) to 10.4 ps (ff) short of T/2, and the timing budget carries half of it. dll_lock starts both stages at code 0 and steps them up together until the majority of five synchronised detector samples (taken after four clk cycles of settling at each code) reports late. It then sets stage 1 one code lower than stage 2, and holds both on the upper code if the detector still reports early, or on the lower code otherwise. It reports a failure if the first decision at code 0 is late or if code 31 is still early. The codes are held between bursts, and the loop runs only while the strobe toggles continuously during training.
 
 ### Training
 
