@@ -22,6 +22,9 @@ OUTPUT = ROOT / "doc" / "crossed_corners.md"
 BUILD = ROOT / "build" / "crossed"
 COMMAND = "make crossed"
 WORKERS = 2
+# ngspice's start-up file as signoff writes it, so these runs see what the benches see there;
+# without ng_nomodcheck a negative pclm in one bin of the kit's nfet stops ngspice at ff
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 # the kit's names for the passives corners
 RESCAP = {"high": ("high", "high"), "low": ("low", "low"), "nom": ("nom", "typical")}
@@ -129,8 +132,9 @@ BENCHES = (
                  "capacitors under fast transistors make the data late and low ones under slow transistors "
                  "make it early, by a similar amount at all four samplers. At ss_cold, with the "
                  "capacitors high as at ss, the data is late as well, so the replica does not follow the "
-                 "temperature of the clock path either. sampler_bank is not changed here, because its "
-                 "replica is redesigned together with the byte's phase distribution."),
+                 "temperature of the clock path either. The faster samplers narrowed the aperture's "
+                 "spread over the locked corners, and these crossings still need a data delay that grows "
+                 "with temperature."),
 )
 
 
@@ -207,7 +211,7 @@ def run_one(bench, crossing, kit, cell_paths):
         header.write_text(header_text(crossing, kit))
         netlist = run_dir / "cells.spice"
         netlist.write_text("".join(f".include {path}\n" for path in cell_paths))
-        (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+        (run_dir / ".spiceinit").write_text(SPICE_INIT)
         deck = run_dir / "run.sp"
         deck.write_text(f"{deck_path.stem} at {crossing.name}\n.include {header}\n.include {netlist}\n"
                         + deck_without_cells(deck_path, cell_paths))

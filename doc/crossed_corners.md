@@ -47,10 +47,10 @@ A block does its job at a crossing when its bench meets the criterion below. A b
 | dll_stage | ff_hot | dll_min_ps = 194.4, dll_max_ps = 504.8, dll_step_ps = 11.63, dll_nonmonotonic = 0 | meets |
 | dll_stage | ff_rc_high | dll_min_ps = 155.2, dll_max_ps = 422.6, dll_step_ps = 9.694, dll_nonmonotonic = 0 | meets |
 | dll_stage | ss_rc_low | dll_min_ps = 241.3, dll_max_ps = 518.9, dll_step_ps = 9.877, dll_nonmonotonic = 0 | meets |
-| dll_pd | ss_cold | pd_offset_ps = -47.81 | misses |
-| dll_pd | ff_hot | pd_offset_ps = -12.4 | misses |
-| dll_pd | ff_rc_high | pd_offset_ps = -16.16 | misses |
-| dll_pd | ss_rc_low | pd_offset_ps = -19.4 | misses |
+| dll_pd | ss_cold | pd_offset_ps = -33.66 | misses |
+| dll_pd | ff_hot | pd_offset_ps = -3.467 | meets |
+| dll_pd | ff_rc_high | pd_offset_ps = -10.4 | misses |
+| dll_pd | ss_rc_low | pd_offset_ps = -4.942 | meets |
 | rx_deser4 | ss_cold | deser_frames = 6, deser_frame_errors = 0, deser_bit_errors = 0 | meets |
 | rx_deser4 | ff_hot | deser_frames = 6, deser_frame_errors = 0, deser_bit_errors = 0 | meets |
 | rx_deser4 | ff_rc_high | deser_frames = 6, deser_frame_errors = 0, deser_bit_errors = 0 | meets |
@@ -63,19 +63,17 @@ A block does its job at a crossing when its bench meets the criterion below. A b
 | vref_gen | ff_hot | vref_error_mv = -14.25, vref_settle_ns = 1396 | misses |
 | vref_gen | ff_rc_high | vref_error_mv = -14.57, vref_settle_ns = 1394 | misses |
 | vref_gen | ss_rc_low | vref_error_mv = -16.78, vref_settle_ns = 1397 | misses |
-| sampler_bank | ss_cold | instant_worst_ps = 30.07, instant_0_ps = -30.07, instant_90_ps = -20.3, instant_180_ps = -20.11, instant_270_ps = -20.3 | misses |
+| sampler_bank | ss_cold | instant_worst_ps = 32.61, instant_0_ps = -32.61, instant_90_ps = -28.89, instant_180_ps = -28.89, instant_270_ps = -28.89 | misses |
 | sampler_bank | ff_hot |  | failed to run: ngspice reported 'Fatal' on run.sp (see /work/main/build/crossed/ff_hot/sampler_instant/run.log) |
 | sampler_bank | ff_rc_high |  | failed to run: ngspice reported 'Fatal' on run.sp (see /work/main/build/crossed/ff_rc_high/sampler_instant/run.log) |
-| sampler_bank | ss_rc_low | instant_worst_ps = 28.89, instant_0_ps = 17.56, instant_90_ps = 28.89, instant_180_ps = 28.89, instant_270_ps = 28.89 | misses |
+| sampler_bank | ss_rc_low | instant_worst_ps = 20.3, instant_0_ps = 18.15, instant_90_ps = 20.3, instant_180_ps = 20.3, instant_270_ps = 20.3 | misses |
 
 ## Unmet
 
 These rows do not meet their criterion:
 
 - dll_pd at ss_cold: misses
-- dll_pd at ff_hot: misses
 - dll_pd at ff_rc_high: misses
-- dll_pd at ss_rc_low: misses
 - vref_gen at ss_cold: misses
 - vref_gen at ff_hot: misses
 - vref_gen at ff_rc_high: misses

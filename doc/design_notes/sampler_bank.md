@@ -72,7 +72,19 @@ benches/rx_skew.sp runs from the pads. DQ, DQS_t and DQS_c are full-swing source
 
 model/skew.py runs it as receive_skew(header, netlist, run_dir, vdd, samples=16, code=None). It takes the held code from the corner's dll_curve unless the code is given, runs the nominal search at ±100 ps, then each mismatch sample (the corner's header with MC_MM_SWITCH=1 and seeds 1 to 16) at ±30 ps about the nominal flip points, or at ±100 ps if that bracket fails. It returns the nominal skew_{p}_{e}_ps, their sample standard deviations skew_{p}_{e}_sigma_ps, skew_samples and skew_code. rx_sbd is the version of this branch.
 
-The skew figures below were taken with the previous sampler and data buffer and have not been rerun with the present ones.
+`make skew` was run again with the present sampler and data buffer (schematic, 16 samples a corner, each run at the samples' 10 ps largest step). Its nominal runs gave the skews below, and model/skew_mismatch.txt holds the new sigmas, which moved by at most 0.5 ps from the previous bank's.
+
+| Nominal skew (ps, schematic, `make skew`) | ss | tt | ff |
+|---|---|---|---|
+| skew_0_rise / fall | +22.7 / +10.8 | +13.0 / +19.4 | +6.7 / +19.4 |
+| skew_90_rise / fall | +28.1 / +15.8 | +10.9 / +15.8 | -2.3 / +9.5 |
+| skew_180_rise / fall | +23.4 / +11.3 | +13.3 / +19.4 | +7.2 / +19.3 |
+| skew_270_rise / fall | +28.1 / +15.8 | +11.1 / +15.8 | -2.2 / +9.5 |
+| largest sigma of the eight | 9.0 | 6.1 | 5.6 |
+
+From the pads the samplers now sample 10 to 28 ps late, although the instant at the bank's ports is centred within 5 ps. The instant bench drives d_p and d_n with 75 ps ramps, while rx_sbd's outputs are slower, and the data buffer's first stage now trips low, so the pad-referred skew carries the receiver's edges into the data path. This was not traced further. The model takes the nominal skew from its own run at each corner.
+
+The skew figures below were taken with the previous sampler and data buffer.
 
 | Nominal skew (ps, schematic, build/dev runs) | ss | tt | ff |
 |---|---|---|---|
