@@ -315,4 +315,5 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    WORKERS = int(os.environ.get("CROSSED_WORKERS", WORKERS))
     sys.exit(main(sys.argv))
