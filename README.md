@@ -31,10 +31,10 @@ sampler banks through phase_dist.
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, 128 bits compared | 0 | 0 | 0 | 0 | lane |
-| far-pad eye height (V) | ≥ 0.9 at ss | 1.799 | 1.708 | 1.890 | lane |
-| far-pad eye width (UI) | ≥ 0.75 at ss | 0.972 | 0.980 | 0.969 | lane |
-| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 6.25 | 5.73 | 6.85 | lane |
-| model against transistors, eye height / width (%) | ≤ 20 | 0.01 / 1.8 | 0.03 / 1.2 | 0.00 / 2.5 | lane |
+| far-pad eye height (V) | ≥ 0.9 at ss | 1.799 | 1.707 | 1.890 | lane |
+| far-pad eye width (UI) | ≥ 0.75 at ss | 0.972 | 0.980 | 0.966 | lane |
+| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 6.29 | 5.78 | 6.95 | lane |
+| model against transistors, eye height / width (%) | ≤ 20 | 0.04 / 1.7 | 0.06 / 1.1 | 0.00 / 2.8 | lane |
 | driver pull-up / pull-down at mid-swing (Ω) | 30 to 70 | 47.7 / 47.6 | 55.6 / 60.3 | 40.5 / 34.7 | model |
 | DLL stage, code 0 (ps) | ≤ 290 at ss | 184.6 | 240.9 | 144.9 | model |
 | DLL stage, code 31 (ps) | ≥ 340 at ff | 452.3 | 524.0 | 380.3 | model |
@@ -42,24 +42,23 @@ sampler banks through phase_dist.
 | DLL steps that do not rise | 0 | 0 | 0 | 0 | model |
 | sampler offset at the DQ pad against VREF, either direction (mV) | ≤ 40 | 3.28 | 4.94 | 4.86 | sampler |
 | the same, worst of 16 fixed-seed mismatch samples (mV) | ≤ 40 | 10.92 | | | sampler |
-| word clocks from reset to trained (model, real RTL) | ≤ 2000 | 182 | 110 | 245 | model |
-| steps read with no preamble, of 15 (model, real RTL) | 15 | 11 | 9 | 12 | model |
-| timing budget at ±7/16 UI, late / early side (ps, model) | 39.06 | 75.5 / 93.6 | 68.5 / 129.9 | 85.1 / 71.5 | model |
-| margin at the worst picked phase (UI, model, stretch) | ≥ 0.05 | -0.087 | -0.145 | -0.074 | model |
+| word clocks from reset to trained (model, real RTL) | ≤ 2000 | 182 | 119 | 245 | model |
+| steps read with no preamble, of 15 (model, real RTL) | 15 | 11 | 9 | 11 | model |
+| timing budget at ±7/16 UI, late / early side (ps, model) | 39.06 | 57.8 / 101.7 | 57.9 / 127.1 | 64.9 / 85.7 | model |
+| margin at the worst picked phase (UI, model, stretch) | ≥ 0.05 | -0.100 | -0.141 | -0.075 | model |
 | wake-up after 50 °C with no retraining (model, stretch) | 1 | 0 | 0 | 0 | model |
 | sampling instant against its strobe crossing, worst of four (ps) | ≤ 10 (own row) | 2.36 | 3.70 | 4.51 | instant |
 | logic bench failures / cases / unknown outputs after reset | 0 / ≥ 7 / 0 | 0 / 30 / 0 | | | logic |
 
-The model, lane, DLL and driver rows come from the model and lane benches of one `.ci/run` on a fresh clone
-of this tree (commit b9f33b6), the sampler columns from `signoff sim signoff/dq_slice.toml sampler` at each
-corner and with `--samples 16`, and the instant row from `signoff sim signoff/dq_slice.toml instant`.
-Empty cells were not run.
+Every row comes from one `.ci/run` on a fresh clone of this tree (commit 05e7f10) with an empty HOME: the
+model and lane benches at each corner, the sampler bench at each corner and its 16 mismatch samples at tt,
+the instant bench and the logic bench. Empty cells were not run.
 
-The DLL codes held by training were 14, 7 and 21 at tt, ss and ff. Sample A decides every bit that the lane reads (pick code 1).
+The DLL codes held by training were 15, 8 and 22 at tt, ss and ff. Sample A decides every bit that the lane reads (pick code 1).
 The steps row is not met and stands in signoff/pending with its reason. It is out of reach on the
-model: its timing budget takes 68 to 85 ps on the late side against the 39.06 ps that sample A allows at
-±7/16 UI, mostly receive mismatch (18 ps at three sigma of 16 samples), the crossed supplies (22 ps), the
-detector's offset, the duty cycle and supply bounce. Three attempts are recorded in the model note and three
+model: its timing budget takes 58 to 65 ps on the late side against the 39.06 ps that sample A allows at
+±7/16 UI, mostly receive mismatch (18 ps at three sigma of 16 samples at tt), the crossed supplies (18 to
+22 ps), the duty cycle and supply bounce. Three attempts are recorded in the model note and three
 more on the receiver in the rx_sbd note. The sampling instant stays inside 10 ps with the byte's phase
 distribution since the samplers were made faster (a stronger tail, a minimum-length input pair and lighter
 output nodes), so their aperture moves less over corners and the MIM-loaded data replica can centre it
@@ -75,23 +74,31 @@ note), and the channel's loss and crosstalk in doc/plots/channel_loss.png (chann
 
 ## Run time
 
-The lane's deck was made about two times faster than the first lane's, not the four times aimed at. The
-channel became a lossless line per conductor between lumped lossy ends, the solver is KLU, every source
-corner lies on a UI/32 grid, and the idle time is trimmed. Device evaluation now takes 70% of the time, and
-the four rx_deser4 a third of that. Run side by side at tt, the first deck had not finished when signoff
-stopped it at 40 minutes, and the new one took 23 minutes (doc/design_notes/lane.md).
+At tt the lane's deck takes 1.75 times less CPU than the previous deck, run side by side, and 6.3 CPU seconds
+a bit in CI against more than 13.5 for the first lane's deck, so it is more than two times faster than that
+deck but not the four times aimed at. The channel is a lossless line per conductor between
+lumped lossy ends, the solver is KLU, every source corner lies on a UI/32 grid and the idle time is trimmed.
+rx_deser4 now has 206 transistors instead of 254, the truncation and charge tolerances are looser (checked
+against a run at the defaults in the lane note), and the two bursts run as two ngspice processes side by side
+from the parked start, whose waveforms are joined on the whole run's time. The 2022 MOSFETs of the lane set
+the cost of an iteration, a third of them in the three transmit chains and two fifths in the four rx_deser4.
 
-| Lane | tt | ss | ff |
+| Lane, CI run of commit 05e7f10 | tt | ss | ff |
 |---|---|---|---|
-| ngspice transient, CPU seconds per compared bit, with the byte's distribution | 8.1 | 7.6 | 12.5 |
-| the same before the distribution was added | 9.6 | 8.5 | 14.2 |
-| whole bench before the distribution, wall (min) | 20.7 | 18.4 | 30.3 |
+| ngspice transient, CPU seconds per compared bit | 6.3 | 5.9 | 15.0 |
+| ngspice transient, wall (s), two runs side by side | 603 | 597 | 1162 |
+| whole lane bench, wall (min) | 20.6 | 19.6 | 30.3 |
+| the previous CI run (commit b9f33b6), CPU seconds per compared bit | 8.1 | 7.6 | 12.5 |
 
-The first row comes from the CI run named above, where the three corners of the lane and the model ran side
-by side on 8 cores with the sampler's mismatch samples, and the transient took 1071 s at tt, 996 s at ss and 1633 s at ff.
-The other rows come from the lane note's runs.
-The lane bench's limit is 60 minutes. The model bench took 12.5 minutes at tt. CI's wall time on 8 cores is
-set by the lane at ff.
+In that CI run the three corners of the lane and of the model, the sampler's mismatch samples and the
+sampler_bank configuration shared the 8 cores. At ff the looser truncation tolerance cut the time points by
+a third but raised the Newton iterations per point from 4.4 to 7.2, so its CPU per bit rose, and the lane
+note records that the defaults cost only about 4% more iterations there. The lane bench's limit is 60
+minutes, and the model bench took 23 to 25 minutes a corner in the same run.
+
+CI took 2487 s (41 minutes) on 8 cores in that run, against 3431 s for commit b9f33b6: 3 minutes of tests,
+30 minutes for the dq_slice rows, whose slowest bench is the lane at ff, and 8 minutes for the three faults.
+The sampler_bank configuration runs beside dq_slice. CI's aim of 30 minutes is not met.
 
 ## Use
 

@@ -145,6 +145,8 @@ The late side at ss is 74.4 ps and the early side 136.0 ps, against the 39.06 ps
 
 The best figure is steps_ok = 11 with a late side of 59.7 ps (attempt 3). The row stays unmet: the receive skew's mismatch (32.4 ps from 2 samples), the crossed supplies and the detector's offset (−19.3 ps) each take a large part of the 39 ps alone, and the duty-cycle term adds 7.5 ps at every corner. The sweep of 10^4 random first bursts at this spread (doc/sweep.md) misread 4521 bursts at +7/16 UI and 4856 to 8665 at −5/16 to −7/16 UI, and none at the other steps.
 
+Two later changes moved the budget without closing the row. The wider transmission gate of dll_pd (dll_pd note) brought the detector's offset from -16.0, -19.3 and -14.5 ps to -6.6, -4.6 and -9.2 ps, and a model run at ff with it and the previous samplers (`signoff sim signoff/dq_slice.toml model --corner ff`, schematic) read 13 steps. The faster samplers of sampler_bank then moved the receive skew late. In the CI run of commit 05e7f10 the late side is 57.8, 57.9 and 64.9 ps and the early side 101.7, 127.1 and 85.7 ps at tt, ss and ff, and steps_ok reads 11, 9 and 11. The largest terms are now the receive mismatch (18.3, 27.1 and 16.9 ps) and the crossed supplies (22.0, 20.4 and 18.0 ps).
+
 ## Design history
 
 The first comparison with the transistor lane at tt stopped with no far-pad crossing found for an edge 55.6 ns into the model's wave. The model's step responses were 20 ns pulses, so every transition fell back to zero 20 ns after it was placed. Only the first 15 ns after launch are now kept, and each response holds its last value after that. The same lane waveform then gave the agreement figures below.
