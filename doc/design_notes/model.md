@@ -143,7 +143,7 @@ The late side at ss is 74.4 ps and the early side 136.0 ps, against the 39.06 ps
 | 2 | tx_predrv's two output stages (xnuf, xpuf, xndf, xpdf) at twice the width, for a faster driver edge | drv_edge 61.7 and 66.7 ps (20-80%) in place of about 50 ps, because the stages before them were left as they are, and isi_xtalk 5.02 ps | 75.22 | 136.81 | 9 |
 | 3 | VREF from the receiving die's rails, the divider that vref_gen used before, in place of the strobe pair's common mode | crossed_supply with reference "rails": crossed_ps 5.83, crossed_early_ps −17.95 | 59.66 | 106.25 | 11 |
 
-The best figure is steps_ok = 11 with a late side of 59.7 ps (attempt 3). The row stays unmet: the receive skew's mismatch (32.4 ps from 2 samples), the crossed supplies and the detector's offset (−19.3 ps) each take a large part of the 39 ps alone, and the duty-cycle term adds 7.5 ps at every corner. The sweep of 10^4 random first bursts at this spread (doc/sweep.md) misread 4521 bursts at +7/16 UI and 4856 to 8665 at −5/16 to −7/16 UI, and none at the other steps.
+The best figure is steps_ok = 11 with a late side of 59.7 ps (attempt 3). The row stays unmet: the receive skew's mismatch (32.4 ps from 2 samples), the crossed supplies and the detector's offset (−19.3 ps) each take a large part of the 39 ps alone, and the duty-cycle term adds 7.5 ps at every corner. The sweep of 10^4 random first bursts at this spread (doc/sweep.md as generated at commit 245db40) misread 4521 bursts at +7/16 UI and 4856 to 8665 at −5/16 to −7/16 UI, and none at the other steps.
 
 Two later changes moved the budget without closing the row. The wider transmission gate of dll_pd (dll_pd note) brought the detector's offset from -16.0, -19.3 and -14.5 ps to -6.6, -4.6 and -9.2 ps, and a model run at ff with it and the previous samplers (`signoff sim signoff/dq_slice.toml model --corner ff`, schematic) read 13 steps. The faster samplers of sampler_bank then moved the receive skew late. In the CI run of commit 05e7f10 the late side is 57.8, 57.9 and 64.9 ps and the early side 101.7, 127.1 and 85.7 ps at tt, ss and ff, and steps_ok reads 11, 9 and 11. The largest terms are now the receive mismatch (18.3, 27.1 and 16.9 ps) and the crossed supplies (22.0, 20.4 and 18.0 ps).
 
