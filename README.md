@@ -66,8 +66,10 @@ output nodes), so their aperture moves less over corners and the MIM-loaded data
 
 The crossed corners (slow and cold, fast and hot at 1.71 V, passives against the transistors) are run by
 `make crossed` outside CI and recorded in doc/crossed_corners.md. The transmit blocks, the DLL stage and the
-deserialiser meet their targets there. The sampler bank's instant, the detector's offset and VREF's settling
-miss the criteria written in model/crossed.py at some crossings.
+deserialiser meet their targets there. The sampler bank's instant misses its 10 ps at every crossing (-31 ps
+at ss and -40 °C to +24 ps at ss with low passives), because the data replica does not follow temperature,
+the detector's offset misses 5 ps at ss and -40 °C and at ff with high passives, and VREF misses its 5 mV and
+1 µs criteria at every crossing.
 
 The far-pad eyes at tt and ss are in doc/plots/eye_tt.png and doc/plots/eye_ss.png (lane runs of the lane
 note), and the channel's loss and crosstalk in doc/plots/channel_loss.png (channel model).

@@ -31,42 +31,42 @@ A block does its job at a crossing when its bench meets the criterion below. A b
 
 | Block | Crossing | Figures | Verdict |
 |---|---|---|---|
-| tx_clkdiv | ss_cold | phase_errors = 0, ser_bit_errors = 0, ck_to_ck200_rise_ps = 278.8, ck_to_ld_rise_ps = 178, ck_to_ld_fall_ps = 168.8 | meets |
-| tx_clkdiv | ff_hot | phase_errors = 0, ser_bit_errors = 0, ck_to_ck200_rise_ps = 205.3, ck_to_ld_rise_ps = 141, ck_to_ld_fall_ps = 149.1 | meets |
-| tx_clkdiv | ff_rc_high | phase_errors = 0, ser_bit_errors = 0, ck_to_ck200_rise_ps = 172.6, ck_to_ld_rise_ps = 119.9, ck_to_ld_fall_ps = 115.4 | meets |
-| tx_clkdiv | ss_rc_low | phase_errors = 0, ser_bit_errors = 0, ck_to_ck200_rise_ps = 280.7, ck_to_ld_rise_ps = 175.4, ck_to_ld_fall_ps = 190.8 | meets |
-| tx_ser4, tx_mux2, tx_predrv, tx_drv, pad | ss_cold | chain_bits = 56, chain_errors = 0, far_eye_h_v = 1.71, far_eye_w_ui = 0.982, chain_latency_ps = 1074 | meets |
-| tx_ser4, tx_mux2, tx_predrv, tx_drv, pad | ff_hot | chain_bits = 56, chain_errors = 0, far_eye_h_v = 1.709, far_eye_w_ui = 0.985, chain_latency_ps = 830 | meets |
-| tx_ser4, tx_mux2, tx_predrv, tx_drv, pad | ff_rc_high | chain_bits = 56, chain_errors = 0, far_eye_h_v = 1.89, far_eye_w_ui = 0.984, chain_latency_ps = 785.7 | meets |
-| tx_ser4, tx_mux2, tx_predrv, tx_drv, pad | ss_rc_low | chain_bits = 56, chain_errors = 0, far_eye_h_v = 1.71, far_eye_w_ui = 0.995, chain_latency_ps = 1081 | meets |
-| tx_drv | ss_cold | drv_up_ohm = 56.05, drv_dn_ohm = 49.78 | meets |
-| tx_drv | ff_hot | drv_up_ohm = 44.68, drv_dn_ohm = 50.98 | meets |
-| tx_drv | ff_rc_high | drv_up_ohm = 46.84, drv_dn_ohm = 40.04 | meets |
-| tx_drv | ss_rc_low | drv_up_ohm = 49.17, drv_dn_ohm = 55.65 | meets |
-| dll_stage | ss_cold | dll_min_ps = 238.7, dll_max_ps = 511.8, dll_step_ps = 9.457, dll_nonmonotonic = 0 | meets |
-| dll_stage | ff_hot | dll_min_ps = 194.4, dll_max_ps = 504.8, dll_step_ps = 11.63, dll_nonmonotonic = 0 | meets |
-| dll_stage | ff_rc_high | dll_min_ps = 155.2, dll_max_ps = 422.6, dll_step_ps = 9.694, dll_nonmonotonic = 0 | meets |
-| dll_stage | ss_rc_low | dll_min_ps = 241.3, dll_max_ps = 518.9, dll_step_ps = 9.877, dll_nonmonotonic = 0 | meets |
-| dll_pd | ss_cold | pd_offset_ps = -33.66 | misses |
-| dll_pd | ff_hot | pd_offset_ps = -3.467 | meets |
-| dll_pd | ff_rc_high | pd_offset_ps = -10.4 | misses |
-| dll_pd | ss_rc_low | pd_offset_ps = -4.942 | meets |
+| tx_clkdiv | ss_cold | phase_errors = 0, ser_bit_errors = 0, ck_to_ck200_rise_ps = 278.7, ck_to_ld_rise_ps = 178, ck_to_ld_fall_ps = 168.8 | meets |
+| tx_clkdiv | ff_hot | phase_errors = 0, ser_bit_errors = 0, ck_to_ck200_rise_ps = 205, ck_to_ld_rise_ps = 140, ck_to_ld_fall_ps = 149 | meets |
+| tx_clkdiv | ff_rc_high | phase_errors = 0, ser_bit_errors = 0, ck_to_ck200_rise_ps = 172, ck_to_ld_rise_ps = 118.9, ck_to_ld_fall_ps = 115.1 | meets |
+| tx_clkdiv | ss_rc_low | phase_errors = 0, ser_bit_errors = 0, ck_to_ck200_rise_ps = 280.7, ck_to_ld_rise_ps = 175.5, ck_to_ld_fall_ps = 190.8 | meets |
+| tx_ser4, tx_mux2, tx_predrv, tx_drv, pad | ss_cold | chain_bits = 56, chain_errors = 0, far_eye_h_v = 1.71, far_eye_w_ui = 0.981, chain_latency_ps = 1075 | meets |
+| tx_ser4, tx_mux2, tx_predrv, tx_drv, pad | ff_hot | chain_bits = 56, chain_errors = 0, far_eye_h_v = 1.709, far_eye_w_ui = 0.99, chain_latency_ps = 821.6 | meets |
+| tx_ser4, tx_mux2, tx_predrv, tx_drv, pad | ff_rc_high | chain_bits = 56, chain_errors = 0, far_eye_h_v = 1.89, far_eye_w_ui = 0.982, chain_latency_ps = 782.6 | meets |
+| tx_ser4, tx_mux2, tx_predrv, tx_drv, pad | ss_rc_low | chain_bits = 56, chain_errors = 0, far_eye_h_v = 1.71, far_eye_w_ui = 0.994, chain_latency_ps = 1082 | meets |
+| tx_drv | ss_cold | drv_up_ohm = 56.06, drv_dn_ohm = 49.77 | meets |
+| tx_drv | ff_hot | drv_up_ohm = 44.67, drv_dn_ohm = 51.47 | meets |
+| tx_drv | ff_rc_high | drv_up_ohm = 46.82, drv_dn_ohm = 40.27 | meets |
+| tx_drv | ss_rc_low | drv_up_ohm = 49.18, drv_dn_ohm = 55.63 | meets |
+| dll_stage | ss_cold | dll_min_ps = 238.8, dll_max_ps = 516.4, dll_step_ps = 9.745, dll_nonmonotonic = 0 | meets |
+| dll_stage | ff_hot | dll_min_ps = 177.7, dll_max_ps = 442, dll_step_ps = 9.223, dll_nonmonotonic = 0 | meets |
+| dll_stage | ff_rc_high | dll_min_ps = 144.9, dll_max_ps = 380.3, dll_step_ps = 8.194, dll_nonmonotonic = 0 | meets |
+| dll_stage | ss_rc_low | dll_min_ps = 240.9, dll_max_ps = 524, dll_step_ps = 10.33, dll_nonmonotonic = 0 | meets |
+| dll_pd | ss_cold | pd_offset_ps = -33.37 | misses |
+| dll_pd | ff_hot | pd_offset_ps = -1.415 | meets |
+| dll_pd | ff_rc_high | pd_offset_ps = -9.179 | misses |
+| dll_pd | ss_rc_low | pd_offset_ps = -4.552 | meets |
 | rx_deser4 | ss_cold | deser_frames = 6, deser_frame_errors = 0, deser_bit_errors = 0 | meets |
 | rx_deser4 | ff_hot | deser_frames = 6, deser_frame_errors = 0, deser_bit_errors = 0 | meets |
 | rx_deser4 | ff_rc_high | deser_frames = 6, deser_frame_errors = 0, deser_bit_errors = 0 | meets |
 | rx_deser4 | ss_rc_low | deser_frames = 6, deser_frame_errors = 0, deser_bit_errors = 0 | meets |
-| rx_sbd | ss_cold | trip_up_mv = 11.76, trip_down_mv = -11.64, delay_rise_ps = 652, delay_fall_ps = 408.3 | meets |
-| rx_sbd | ff_hot | trip_up_mv = 3.81, trip_down_mv = -3.964, delay_rise_ps = 207.9, delay_fall_ps = 211.5 | meets |
-| rx_sbd | ff_rc_high | trip_up_mv = 3.508, trip_down_mv = -3.556, delay_rise_ps = 181.3, delay_fall_ps = 158.7 | meets |
-| rx_sbd | ss_rc_low | trip_up_mv = -3.961, trip_down_mv = -4.917, delay_rise_ps = 301.5, delay_fall_ps = 303.3 | meets |
-| vref_gen | ss_cold | vref_error_mv = -8.269, vref_settle_ns = 1390 | misses |
-| vref_gen | ff_hot | vref_error_mv = -14.25, vref_settle_ns = 1396 | misses |
-| vref_gen | ff_rc_high | vref_error_mv = -14.57, vref_settle_ns = 1394 | misses |
-| vref_gen | ss_rc_low | vref_error_mv = -16.78, vref_settle_ns = 1397 | misses |
-| sampler_bank | ss_cold | instant_worst_ps = 32.61, instant_0_ps = -32.61, instant_90_ps = -28.89, instant_180_ps = -28.89, instant_270_ps = -28.89 | misses |
-| sampler_bank | ff_hot |  | failed to run: ngspice reported 'Fatal' on run.sp (see /work/main/build/crossed/ff_hot/sampler_instant/run.log) |
-| sampler_bank | ff_rc_high |  | failed to run: ngspice reported 'Fatal' on run.sp (see /work/main/build/crossed/ff_rc_high/sampler_instant/run.log) |
-| sampler_bank | ss_rc_low | instant_worst_ps = 20.3, instant_0_ps = 18.15, instant_90_ps = 20.3, instant_180_ps = 20.3, instant_270_ps = 20.3 | misses |
+| rx_sbd | ss_cold | trip_up_mv = 11.75, trip_down_mv = -11.7, delay_rise_ps = 649.3, delay_fall_ps = 407.7 | meets |
+| rx_sbd | ff_hot | trip_up_mv = 3.81, trip_down_mv = -3.956, delay_rise_ps = 207.8, delay_fall_ps = 211.4 | meets |
+| rx_sbd | ff_rc_high | trip_up_mv = 3.517, trip_down_mv = -3.577, delay_rise_ps = 181.3, delay_fall_ps = 158.8 | meets |
+| rx_sbd | ss_rc_low | trip_up_mv = -3.906, trip_down_mv = -4.862, delay_rise_ps = 301, delay_fall_ps = 303 | meets |
+| vref_gen | ss_cold | vref_error_mv = -7.935, vref_settle_ns = 1244 | misses |
+| vref_gen | ff_hot | vref_error_mv = -19.2, vref_settle_ns = 1396 | misses |
+| vref_gen | ff_rc_high | vref_error_mv = -7.639, vref_settle_ns = 1383 | misses |
+| vref_gen | ss_rc_low | vref_error_mv = -14.24, vref_settle_ns = 1399 | misses |
+| sampler_bank | ss_cold | instant_worst_ps = 31.04, instant_0_ps = -31.04, instant_90_ps = -27.33, instant_180_ps = -27.33, instant_270_ps = -27.33 | misses |
+| sampler_bank | ff_hot | instant_worst_ps = 11.5, instant_0_ps = 11.11, instant_90_ps = 11.5, instant_180_ps = 11.5, instant_270_ps = 11.5 | misses |
+| sampler_bank | ff_rc_high | instant_worst_ps = 15.83, instant_0_ps = -15.83, instant_90_ps = -15.44, instant_180_ps = -15.64, instant_270_ps = -15.44 | misses |
+| sampler_bank | ss_rc_low | instant_worst_ps = 23.81, instant_0_ps = 21.27, instant_90_ps = 23.42, instant_180_ps = 23.81, instant_270_ps = 23.42 | misses |
 
 ## Unmet
 
@@ -79,8 +79,8 @@ These rows do not meet their criterion:
 - vref_gen at ff_rc_high: misses
 - vref_gen at ss_rc_low: misses
 - sampler_bank at ss_cold: misses
-- sampler_bank at ff_hot: failed to run (ngspice reported 'Fatal' on run.sp (see /work/main/build/crossed/ff_hot/sampler_instant/run.log))
-- sampler_bank at ff_rc_high: failed to run (ngspice reported 'Fatal' on run.sp (see /work/main/build/crossed/ff_rc_high/sampler_instant/run.log))
+- sampler_bank at ff_hot: misses
+- sampler_bank at ff_rc_high: misses
 - sampler_bank at ss_rc_low: misses
 
-The data replica of sampler_bank is slowed by a MIM capacitor at its inner node, while the phase buffers it stands for are loaded by gates and the samplers' aperture follows the transistors. The balance holds at the locked corners, where the capacitors move with the transistors. A negative instant means that the data reaches the samplers late. High capacitors under fast transistors make the data late and low ones under slow transistors make it early, by a similar amount at all four samplers. At ss_cold, with the capacitors high as at ss, the data is late as well, so the replica does not follow the temperature of the clock path either. sampler_bank is not changed here, because its replica is redesigned together with the byte's phase distribution.
+The data replica of sampler_bank is slowed by a MIM capacitor at its inner node, while the phase buffers it stands for are loaded by gates and the samplers' aperture follows the transistors. The balance holds at the locked corners, where the capacitors move with the transistors. A negative instant means that the data reaches the samplers late. High capacitors under fast transistors make the data late and low ones under slow transistors make it early, by a similar amount at all four samplers. At ss_cold, with the capacitors high as at ss, the data is late as well, so the replica does not follow the temperature of the clock path either. The faster samplers narrowed the aperture's spread over the locked corners, and these crossings still need a data delay that grows with temperature.

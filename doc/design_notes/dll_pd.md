@@ -92,4 +92,4 @@ The delay was first a gate capacitor (nfet, w = 1, l = 5) on each stage 2 buffer
 
 With stage 2's own edges the 1 um transmission gate held stage 2 back too long, and the offset was -19.3 ps at ss, -16.0 ps at tt and -14.5 ps at ff. The gate was widened to lower its resistance. With the 1 um junction areas left on wider gates, dll_pd_centre gave -16.0, -4.6, -2.1 and -4.3 ps at tt for 1, 1.6, 2.2 and 3.5 um, and at ff -7.3 ps for 2.2 um and -8.0 ps for 3 um nfet with 1.5 um pfet or the reverse, so ff does not go below about -7 ps whatever the gate. With junction areas scaled to the width, 2.2 um gives the figures of the table above.
 
-The widened gate was also run at the crossed corners (`python3 model/crossed.py --only dll_pd_centre`, schematic). The offset is -33.7 ps at ss and -40 °C, -3.5 ps at ff and 105 °C with 1.71 V, -10.4 ps at ff with high resistors and capacitors and -4.9 ps at ss with low ones, against -47.8, -12.4, -16.2 and -19.4 ps with the 1 um gate (doc/crossed_corners.md, which was generated before the change). The cold die still leaves stage 2 held back too long.
+The widened gate was also run at the crossed corners (`make crossed`, doc/crossed_corners.md, schematic). The offset is -33.4 ps at ss and -40 °C, -1.4 ps at ff and 105 °C with 1.71 V, -9.2 ps at ff with high resistors and capacitors and -4.6 ps at ss with low ones, against -47.8, -12.4, -16.2 and -19.4 ps with the 1 um gate in the previous run of `make crossed`. The cold die still leaves stage 2 held back too long.
