@@ -13,11 +13,8 @@ import slice as lane  # noqa: E402
 LAG = 17 * lane.GRID
 
 
-@pytest.fixture(scope="module")
-def stimulus(tmp_path_factory):
-    timeline = lane.Timeline(aggressor_lag=LAG)
-    path = tmp_path_factory.mktemp("stimulus") / "lane_stimulus.spice"
-    lane.write_stimulus(path, (14, 14), timeline)
+def read_sources(path):
+    """Every pwl source of a stimulus file as (corner times, logic levels)."""
     sources = {}
     for line in path.read_text().splitlines():
         match = re.match(r"v(\S+) \S+ 0 pwl\((.*)\)$", line)
@@ -26,7 +23,15 @@ def stimulus(tmp_path_factory):
             times = [float(word[:-1]) * 1e-12 for word in fields[0::2]]
             levels = [0 if word == "0" else 1 for word in fields[1::2]]
             sources[match.group(1)] = (np.array(times), np.array(levels))
-    return timeline, sources
+    return sources
+
+
+@pytest.fixture(scope="module")
+def stimulus(tmp_path_factory):
+    timeline = lane.Timeline(aggressor_lag=LAG)
+    path = tmp_path_factory.mktemp("stimulus") / "lane_stimulus.spice"
+    lane.write_stimulus(path, (14, 14), timeline)
+    return timeline, read_sources(path)
 
 
 def rising_starts(wave):
@@ -105,14 +110,7 @@ def part_sources(tmp_path, part):
     timeline = lane.Timeline(aggressor_lag=LAG, part=part)
     path = tmp_path / f"part{part}.spice"
     lane.write_stimulus(path, (14, 14), timeline)
-    sources = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"v(\S+) \S+ 0 pwl\((.*)\)$", line)
-        if match:
-            fields = match.group(2).split()
-            sources[match.group(1)] = (np.array([float(word[:-1]) * 1e-12 for word in fields[0::2]]),
-                                       np.array([0 if word == "0" else 1 for word in fields[1::2]]))
-    return timeline, sources
+    return timeline, read_sources(path)
 
 
 def corners_after(wave, start):
