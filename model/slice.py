@@ -106,10 +106,9 @@ class Timeline:
         self.stop = self.launch(self.bursts[-1][1] + WORDS_PER_BURST) + TAIL
         self.edges = int((self.stop - FIRST_EDGE) / T) + 2
         self.aggressor_lag = aggressor_lag
-        # the whole run's draws, so that a part takes the jitter of its own edges
-        whole = int(((4 * (BURSTS[-1] + WORDS_PER_BURST) + 3) * T + TAIL) / T) + 2
+        # the whole run's draws from its first edge, so that a part takes the jitter of its own edges
         generator = np.random.default_rng(conditions.CK800_JITTER_SEED)
-        jitter = generator.normal(0.0, conditions.CK800_JITTER_RMS, (whole + 1, 2))
+        jitter = generator.normal(0.0, conditions.CK800_JITTER_RMS, (self.skipped + self.edges + 1, 2))
         self.jitter = jitter[self.skipped:]
 
     def rise(self, k, stretched=False):
