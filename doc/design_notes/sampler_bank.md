@@ -224,4 +224,4 @@ The design was also run at the crossed corners with the same 1.25 ps copy of the
 | edge_worst_ps | 34.4 | 11.9 |
 | rising minus falling, sampler 0 | -6.3 | -1.3 |
 
-Neither crossed corner is inside 10 ps, and ss at -40 °C is 9 ps further out than with the previous bank (the crossed corners carry no row of their own). At ss, from 105 °C to -40 °C the clock path gets 14.1 ps faster and the aperture 6.2 ps shorter, while the data path gets 10 ps slower, because the weak pfet of the data buffer is slow when cold. A data delay that grows with temperature is still what these corners need. `make crossed` (doc/crossed_corners.md, 0.4 ps) gave instant_worst_ps 31.0 ps at ss and -40 °C, 11.5 ps at ff and 105 °C with 1.71 V, 15.8 ps at ff with high passives and 23.8 ps at ss with low passives, so the capacitor corner against the transistors moves the instant as much as temperature does.
+Neither crossed corner is inside 10 ps, and ss at -40 °C is 9 ps further out than with the previous bank (the crossed corners carry no row of their own). At ss, from 105 °C to -40 °C the clock path gets 14.1 ps faster and the aperture 6.2 ps shorter, while the data path gets 10 ps slower, because the weak pfet of the data buffer is slow when cold. A data delay that grows with temperature is still what these corners need. `make crossed` (doc/crossed_corners.md, 0.4 ps) gave instant_worst_ps 31.0 ps at ss and -40 °C, 11.5 ps at ff and 105 °C with 1.71 V, 15.8 ps at ff with high passives and 23.8 ps at ss with low passives, so the capacitor corner against the transistors moves the instant as much as temperature does. The first `make crossed` run with this bank stopped at both ff crossings with ngspice's 'Pclm is not positive' on one bin of the kit's nfet in sampler_bank_drep, because model/crossed.py started ngspice without ng_nomodcheck. It now writes the start-up file that signoff writes, and the figures above come from that run.

@@ -69,6 +69,8 @@ benches/vref_settle.sp ramps both dies' supplies from 0 to the corner's vdd in 1
 
 Training must therefore start no earlier than 0.55 µs after the strobe is first parked.
 
+These figures predate the present rx_sbd. With it, the same bench (`signoff sim signoff/dq_slice.toml vref_settle --corner tt`, schematic) gives vref_error_mv = -16.5 and vref_settle_ns = 1397. VREF is 0.884 V at 0.5 µs and 0.883 V at 1.0 and 1.5 µs, so it has settled to within about 1 mV long before the end, and the settling figure is set by that last millivolt. The strobe pads sit at 2.6 mV and 1.797 V, whose mean is 0.900 V. Without the three rx_sbd VREF still ends at 0.888 V, and vref_gen alone between ideal 0 V and 1.8 V sources gives 0.900 V in both an operating point and a transient. The cause of the offset has not been found, and the crossed-corner criterion on VREF (doc/crossed_corners.md) is missed at every crossing.
+
 ## Mismatch
 
 Sixty seeds (1 to 60) were run at each corner with the kit's mismatch switch on, on vref_gen alone with DQS_t held at 0 V and DQS_c at vdd through 50 Ω each (DC operating point, testbench not kept). The error is VREF less VDD/2, relative to VDD/2.
