@@ -57,7 +57,8 @@ let index = 0
 while index < 32
   alterparam code = $&index
   reset
-  tran 2p 5.6n
+  * a 5 ps largest step moved no delay by more than 0.26 ps at ff against a 2 ps step, at a third of the time
+  tran 2p 5.6n 0 5p
   let half = v(vdd)[0]/2
   meas tran t_in_rise when v(ck0)=$&half rise=1 td=3.0n
   meas tran t_in_fall when v(ck0)=$&half fall=1 td=3.0n

@@ -77,7 +77,9 @@ while side < 2
   let code = held - 2 + 4 * side
   alterparam code = $&code
   reset
-  tran 2p 11.5n
+  * a 5 ps largest step gave the same decisions at ff as a 2 ps step and moved the skews by 0.2 ps,
+  * at half the time
+  tran 2p 11.5n 0 5p
   let half = v(vdd)[0] / 2
 
   * read early just before each of the last ck180 edges

@@ -60,7 +60,8 @@ let t0 = 1.0e-9
 let half = 0
 
 * first run gives the stage delay, which base takes out so that skew is measured from ck
-tran 1p 6.5n
+* a 5 ps largest step moved the centre by 0.13 ps at ff against a 1 ps step, at a third of the time
+tran 1p 6.5n 0 5p
 let half = v(vdd)[0] / 2
 meas tran tck when v(ck)=$&half rise=2
 meas tran tin when v(in_t)=$&half rise=2
@@ -90,7 +91,7 @@ while iteration < 13
   alterparam skew2 = $&m0
   alterparam skew4 = $&m1
   reset
-  tran 1p 6.5n
+  tran 1p 6.5n 0 5p
   let half = v(vdd)[0] / 2
 
   * edges 2 and 4 are under test, edges 1 and 3 leave an early and a late decision before them

@@ -101,28 +101,43 @@ cl_early early 0 8f
 .options klu
 * looser truncation and charge tolerances: a third fewer iterations, the same samples
 .options trtol=20 chgtol=1e-13 abstol=1e-10
+* 10 Gohm from every node to ground: the serialisers' and deserialisers' dynamic nodes and the
+* parked phase buffers have no DC path of their own, and the operating point leaves them
+* undetermined. 0.19 nA at vdd moves a 2 fF dynamic node by 0.06 mV over half a ck800 period.
+.options rshunt=1e10
 * starting guess for VREF and its keeper string: without it KLU reports the keeper's
 * middle nodes singular in the operating-point search (km1 at tt, km2 at ff)
 .nodeset v(xrx.vref)={vdd/2} v(xrx.xvref.km1)={3*vdd/4} v(xrx.xvref.km2)={vdd/4}
 
-* parked strobe at power-up, DQS_t low and DQS_c high
+* parked strobe at power-up, DQS_t low and DQS_c high, and DQ low
 * The serialisers are dynamic, so the operating point alone leaves both legs low and VREF
 * (from their common mode, 67 ns filter) near 0 V. These set the stored bits of both
-* tx_ser4 of each strobe chain until the first load.
+* tx_ser4 of each strobe chain until the first load. The DQ chain's stored bits are set to
+* zero the same way, so that DQ stays low in the lead-in at every corner instead of shifting
+* out whatever its dynamic nodes held.
 .ic v(xtx_c.xser_o.xbit0.z)=0 v(xtx_c.xser_o.xbit1.z)=0 v(xtx_c.xser_o.xbit2.z)=0 v(xtx_c.xser_o.xbit3.z)=0
 + v(xtx_c.xser_e.xbit0.y)={vdd} v(xtx_c.xser_e.xbit1.y)={vdd} v(xtx_c.xser_e.xbit2.y)={vdd} v(xtx_c.xser_e.xbit3.y)={vdd} v(xtx_c.xser_e.xbit3.x)=0
 .ic v(xtx_t.xser_o.xbit0.z)={vdd} v(xtx_t.xser_o.xbit1.z)={vdd} v(xtx_t.xser_o.xbit2.z)={vdd} v(xtx_t.xser_o.xbit3.z)={vdd}
 + v(xtx_t.xser_e.xbit0.y)=0 v(xtx_t.xser_e.xbit1.y)=0 v(xtx_t.xser_e.xbit2.y)=0 v(xtx_t.xser_e.xbit3.y)=0
+.ic v(xtx_dq.xser_o.xbit0.z)={vdd} v(xtx_dq.xser_o.xbit1.z)={vdd} v(xtx_dq.xser_o.xbit2.z)={vdd} v(xtx_dq.xser_o.xbit3.z)={vdd}
++ v(xtx_dq.xser_e.xbit0.y)=0 v(xtx_dq.xser_e.xbit1.y)=0 v(xtx_dq.xser_e.xbit2.y)=0 v(xtx_dq.xser_e.xbit3.y)=0
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(dq_far) v(gate) v(wck0) v(wck90) v(wck180) v(wck270) v(w0_0) v(w0_1) v(w0_2) v(w0_3) v(w90_0) v(w90_1) v(w90_2) v(w90_3) v(w180_0) v(w180_1) v(w180_2) v(w180_3) v(w270_0) v(w270_1) v(w270_2) v(w270_3) i(vdd_mem_dq) i(vdd_mem_dqs) i(vdd_dq) i(vdd_dqs) i(vdd_load)
-tran $&lane_step $&lane_stop 0 $&lane_max_step
-wrdata lane_pad.txt v(dq_far)
-wrdata lane_words.txt v(gate) v(wck0) v(wck90) v(wck180) v(wck270) v(w0_0) v(w0_1) v(w0_2) v(w0_3) v(w90_0) v(w90_1) v(w90_2) v(w90_3) v(w180_0) v(w180_1) v(w180_2) v(w180_3) v(w270_0) v(w270_1) v(w270_2) v(w270_3)
-wrdata lane_supply.txt i(vdd_mem_dq) i(vdd_mem_dqs) i(vdd_dq) i(vdd_dqs) i(vdd_load)
-echo "lane_done = 1"
+if $&lane_parked
+* the parked operating point alone, written out as node voltages
+  tran 1p 2p
+  wrnodev lane_parked.ic
+  echo "lane_parked_done = 1"
+else
+  tran $&lane_step $&lane_stop 0 $&lane_max_step
+  wrdata lane_pad.txt v(dq_far)
+  wrdata lane_words.txt v(gate) v(wck0) v(wck90) v(wck180) v(wck270) v(w0_0) v(w0_1) v(w0_2) v(w0_3) v(w90_0) v(w90_1) v(w90_2) v(w90_3) v(w180_0) v(w180_1) v(w180_2) v(w180_3) v(w270_0) v(w270_1) v(w270_2) v(w270_3)
+  wrdata lane_supply.txt i(vdd_mem_dq) i(vdd_mem_dqs) i(vdd_dq) i(vdd_dqs) i(vdd_load)
+  echo "lane_done = 1"
+end
 rusage all
 .endc
 

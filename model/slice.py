@@ -2,7 +2,7 @@
 """Bench script of the DQ slice: `model` runs the block benches, `lane` adds the transistor lane."""
 
 import os
-import resource
+import re
 from concurrent.futures import ThreadPoolExecutor
 import sys
 import time as clock
@@ -38,6 +38,10 @@ STEP = 12 * GRID
 EDGE = 3 * GRID
 AGGRESSOR_EDGE = conditions.AGGRESSOR_EDGE
 AGGRESSOR_SEEDS = (0x15, 0x6A)
+# DLL codes of the parked-state run, the middle of the range: the codes are trained later
+PARKED_CODES = (16, 16)
+# one line of ngspice's wrnodev output
+WRNODEV = re.compile(r"^\s*\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 FIRST_EDGE = 64 * GRID
 BURSTS = (0, 11)
@@ -231,9 +235,10 @@ def aggressor(timeline, seed, name):
     return pwl(events, 0, AGGRESSOR_EDGE, name)
 
 
-def write_stimulus(path, codes, timeline):
-    lines = [f".csparam lane_stop={timeline.stop:.6e}", ".csparam lane_step=2e-12",
-             f".csparam lane_max_step={MAX_STEP:.3e}"]
+def write_stimulus(path, codes, timeline, parked=False):
+    """The lane's sources; `parked` makes the deck find its operating point and stop there."""
+    lines = [f".csparam lane_parked={int(parked)}", f".csparam lane_stop={timeline.stop:.6e}",
+             ".csparam lane_step=2e-12", f".csparam lane_max_step={MAX_STEP:.3e}"]
     release = [(timeline.reset_release(), 1)]
     for prefix, stretched in (("dq", True), ("t", False), ("c", False)):
         lines += clock_pair(timeline, prefix, stretched)
@@ -321,8 +326,60 @@ def words_file(timeline, run_dir, vdd):
     return path
 
 
-def run_parts(header, netlist, run_dir, codes, parts):
-    """Each burst's own ngspice run, side by side, in a folder of its own."""
+def nodeset_lines(text, source):
+    """.nodeset lines from ngspice's wrnodev output (`.ic v(node) = value`), nodes only.
+
+    Device-internal nodes (names with '#') are left to the solver. Any other line fails.
+    """
+    lines, count = [], 0
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        match = WRNODEV.match(line)
+        if not match:
+            raise SimulationError(f"{source}: line {number} is not a node voltage: {line.strip()[:60]}")
+        name, value = match.group(1), float(match.group(2))
+        if not np.isfinite(value):
+            raise SimulationError(f"{source}: node {name} is {value}")
+        if "#" not in name:
+            lines.append(f".nodeset v({name})={value:.6g}")
+            count += 1
+    if count == 0:
+        raise SimulationError(f"{source}: no node voltage")
+    return "\n".join(lines) + "\n"
+
+
+def parked_state(header, netlist, run_dir):
+    """The lane's parked operating point, found once and written as a starting guess.
+
+    Both bursts' runs start from the same parked sources. Started from zero, the operating
+    point search fails its direct Newton iteration and gmin stepping, and at ff source stepping
+    too, before the transient search finds it, minutes of each run. Here it is found once, with
+    any DLL codes (training has not ended yet), and each burst's run starts its own search at
+    this guess and converges in tens of iterations at its own codes. Returns the .nodeset file
+    and the CPU seconds of the run.
+    """
+    folder = run_dir / "lane_parked"
+    folder.mkdir(exist_ok=True)
+    stimulus = folder / "lane_stimulus.spice"
+    write_stimulus(stimulus, PARKED_CODES, Timeline(), parked=True)
+    deck = spice_run.write_wrapper(folder / "lane.sp", "lane parked state at the corner", header, netlist,
+                                   LANE_BENCH, [stimulus])
+    output, cpu = spice_run.run_ngspice_timed(deck, folder)
+    spice_run.require(spice_run.parse_figures(output), ("lane_parked_done",), "lane parked state")
+    voltages = folder / "lane_parked.ic"
+    if not voltages.is_file():
+        raise SimulationError(f"lane parked state: no {voltages}")
+    path = run_dir / "lane_parked.spice"
+    path.write_text(nodeset_lines(voltages.read_text(), voltages))
+    return path, cpu
+
+
+def run_parts(header, netlist, run_dir, codes, parts, parked):
+    """Each burst's own ngspice run, side by side, in a folder of its own, from the parked guess.
+
+    Returns the folders and the CPU seconds of the runs.
+    """
     decks = []
     for part, timeline in enumerate(parts):
         folder = run_dir / f"lane_burst{part}"
@@ -330,12 +387,12 @@ def run_parts(header, netlist, run_dir, codes, parts):
         stimulus = folder / "lane_stimulus.spice"
         write_stimulus(stimulus, codes, timeline)
         decks.append(spice_run.write_wrapper(folder / "lane.sp", f"lane burst {part} at the corner", header,
-                                             netlist, LANE_BENCH, [stimulus]))
+                                             netlist, LANE_BENCH, [stimulus, parked]))
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        outputs = list(pool.map(lambda deck: spice_run.run_ngspice(deck, deck.parent), decks))
-    for part, output in enumerate(outputs):
+        results = list(pool.map(lambda deck: spice_run.run_ngspice_timed(deck, deck.parent), decks))
+    for part, (output, _) in enumerate(results):
         spice_run.require(spice_run.parse_figures(output), ("lane_done",), f"lane burst {part}")
-    return [deck.parent for deck in decks]
+    return [deck.parent for deck in decks], sum(cpu for _, cpu in results)
 
 
 def join_parts(folders, parts, out_dir, names=WAVE_FILES):
@@ -377,7 +434,8 @@ def join_parts(folders, parts, out_dir, names=WAVE_FILES):
         np.savetxt(Path(out_dir) / name, np.vstack(kept), fmt="%.10e", header=" ".join(header), comments="")
 
 
-def lane_figures(header, netlist, run_dir, codes, vdd):
+def lane_figures(header, netlist, run_dir, codes, vdd, parked):
+    """The lane's figures; `parked` is the parked state's .nodeset file and its run's CPU seconds."""
     wall = clock.time()
     lag = launch_lag(header, netlist, run_dir, Timeline(), vdd)
     # on the grid, the aggressor corners keep their distance from the clock corners
@@ -389,11 +447,10 @@ def lane_figures(header, netlist, run_dir, codes, vdd):
     write_stimulus(run_dir / "lane_stimulus.spice", codes, timeline)
     parts = [Timeline(aggressor_lag=timeline.aggressor_lag, part=part) for part in range(len(BURSTS))]
     wall = clock.time()
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    folders = run_parts(header, netlist, run_dir, codes, parts)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
-    log(f"lane: ngspice {clock.time() - wall:.0f} s wall, {cpu:.0f} s CPU, "
-        f"{cpu / (2 * DATA_BITS):.1f} s CPU per compared bit")
+    nodeset, parked_cpu = parked
+    folders, cpu = run_parts(header, netlist, run_dir, codes, parts, nodeset)
+    log(f"lane: ngspice {clock.time() - wall:.0f} s wall, {cpu:.0f} s CPU, with the parked state's "
+        f"{parked_cpu:.0f} s {(cpu + parked_cpu) / (2 * DATA_BITS):.1f} s CPU per compared bit")
     join_parts(folders, parts, run_dir)
 
     words = words_file(timeline, run_dir, vdd)
@@ -429,7 +486,14 @@ def main(argv):
         vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not vdd > 0:
             raise SimulationError("SIGNOFF_VDD is not set")
-        figures, curve = block_figures(header, netlist, run_dir)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            # the lane's parked state needs no trained code, so it is found beside the block benches
+            parked = pool.submit(parked_state, header, netlist, run_dir) if argv[1] == "lane" else None
+            figures, curve = block_figures(header, netlist, run_dir)
+            if argv[1] == "lane":
+                codes = analysis.lane_training(header, netlist, run_dir, vdd, figures, curve)
+                log(f"lane: dll codes {codes[0]} and {codes[1]}")
+                figures.update(lane_figures(header, netlist, run_dir, codes, vdd, parked.result()))
         if argv[1] == "model":
             held = dll.held_code(curve)
             if held is None:
@@ -437,10 +501,6 @@ def main(argv):
             loop = placement.loop_check(header, netlist, run_dir / "dll_loop", vdd, held)
             figures.update(loop)
             figures.update(analysis.model_figures(header, netlist, run_dir, vdd, figures, curve, log, loop))
-        if argv[1] == "lane":
-            codes = analysis.lane_training(header, netlist, run_dir, vdd, figures, curve)
-            log(f"lane: dll codes {codes[0]} and {codes[1]}")
-            figures.update(lane_figures(header, netlist, run_dir, codes, vdd))
     except (SimulationError, measure.MeasurementError, dll.CurveError, OSError, ValueError) as error:
         log(f"slice.py {argv[1]}: {error}")
         return 1

@@ -101,18 +101,26 @@ def require(figures, names, source):
 
 def run_ngspice(deck, run_dir, log_name=None):
     """Run one deck in batch mode in run_dir and return its output."""
+    return run_ngspice_timed(deck, run_dir, log_name)[0]
+
+
+def run_ngspice_timed(deck, run_dir, log_name=None):
+    """run_ngspice, also returning the CPU seconds (user and system) of that ngspice process alone."""
     deck = Path(deck)
     log = Path(run_dir) / (log_name or deck.with_suffix(".log").name)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} on {deck.name} (see {log})")
+    with open(log, "w+") as stream:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=run_dir,
+                                   stdout=stream, stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        stream.seek(0)
+        output = stream.read()
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode} on {deck.name} (see {log})")
     failure = SPICE_FAILURES.search(output)
     if failure:
         raise SimulationError(f"ngspice reported '{failure.group(0).strip()}' on {deck.name} (see {log})")
-    return output
+    return output, usage.ru_utime + usage.ru_stime
 
 
 def run_icarus(sources, top, run_dir, plusargs, name):

@@ -222,3 +222,47 @@ def test_join_takes_a_part_that_stops_a_rounding_short(tmp_path):
     lane.join_parts(folders, parts, tmp_path)
     wave = lane.measure.read_wrdata(tmp_path / "lane_supply.txt", ["v(a)"])
     assert np.allclose(wave["v(a)"], wave["time"], rtol=0, atol=1e-18)
+
+
+def test_parked_run_and_both_parts_start_from_the_same_sources(tmp_path):
+    runs = {"parked": (lane.Timeline(), True), "part0": (lane.Timeline(LAG, part=0), False),
+            "part1": (lane.Timeline(LAG, part=1), False)}
+    starts, flags = {}, {}
+    for name, (timeline, parked) in runs.items():
+        path = tmp_path / f"{name}.spice"
+        lane.write_stimulus(path, lane.PARKED_CODES if parked else (14, 9), timeline, parked=parked)
+        text = path.read_text()
+        flags[name] = re.search(r"^\.csparam lane_parked=(\d)$", text, re.MULTILINE).group(1)
+        starts[name] = {source: levels[0] for source, (_, levels) in read_sources(path).items()}
+    assert flags == {"parked": "1", "part0": "0", "part1": "0"}
+    assert len(starts["parked"]) > 20
+    assert starts["part0"] == starts["parked"]
+    assert starts["part1"] == starts["parked"]
+
+
+WRNODEV_TEXT = """* Intermediate Transient Solution
+* Circuit: lane parked state at the corner
+* Recorded at simulation time: 2e-12
+.ic v(dq_far) = 1.86661
+.ic v(xrx.vref) = 0.942
+.ic v(xtx_dq.xm1#dbody) = 0.5
+.ic v(dqs_t_far) = -0.0212
+"""
+
+
+def test_nodeset_lines_carry_each_node_and_leave_internal_nodes_out():
+    assert lane.nodeset_lines(WRNODEV_TEXT, "t") == (".nodeset v(dq_far)=1.86661\n"
+                                                     ".nodeset v(xrx.vref)=0.942\n"
+                                                     ".nodeset v(dqs_t_far)=-0.0212\n")
+
+
+@pytest.mark.parametrize("text", [
+    WRNODEV_TEXT + "Warning: singular matrix\n",
+    WRNODEV_TEXT.replace("= 0.942", "= nan"),
+    WRNODEV_TEXT.replace("= 0.942", "="),
+    "* Intermediate Transient Solution\n",
+    "",
+])
+def test_nodeset_lines_fail_on_a_garbled_or_empty_state(text):
+    with pytest.raises(lane.SimulationError):
+        lane.nodeset_lines(text, "t")

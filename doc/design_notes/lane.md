@@ -216,3 +216,48 @@ The goal of about 3.4 CPU seconds per compared bit at tt is not met. Side by sid
 
 The same option trial was made afterwards on the first 35 ns at ff with the new rx_deser4 (plain `ngspice -b` runs of the ff deck, three at a time on a machine loaded to 9). At the defaults it took 21,627 iterations for 3,877 accepted and 1,025 rejected points, with trtol=10, chgtol=1e-13 and abstol=1e-10 it took 21,125 for 2,714 and 442, and with trtol=20 and the same tolerances 20,675 for 2,375 and 274. At ff the looser truncation trades time points for iterations and saves only 4%. Against the defaults, trtol=20 left every one of the 80 samples the same, moved the far-pad crossings by at most 4.4 ps and the energy of each supply by at most 0.23%, but moved one word-clock edge by 16.3 ps, just over the 15 ps set for the trials at tt. trtol=10 moved the word clock by at most 14.6 ps but changed one of the 80 samples, which was not looked into. The deck keeps trtol=20 at every corner, and the final runs above were made with it. At ff the defaults would cost only about 4% more iterations.
 
+
+## The operating point, found once
+
+In the CI run of commit f75cc0d each burst's ngspice run spent minutes before its first time step. From the runs' own `rusage` (total analysis time less transient analysis time), the operating point took 138 and 111 s at tt, 128 and 143 s at ss and 411 and 401 s at ff, a quarter of the analysis at tt and two fifths at ff, and both runs of a corner found the same point. The logs show why: the direct Newton iteration failed, then dynamic and true gmin stepping, at ss and ff source stepping as well, and at ff only the transient operating-point search found it. With `set ngdebug`, KLU reports a singular matrix at the first factorisation. The dynamic nodes of tx_ser4 and rx_deser4 and the inputs of the parked phase buffers have no DC path, so the operating point leaves them undetermined, and the solver wanders between their states.
+
+The trials ran the first 20 ps of burst 0's deck of that CI run (plain `ngspice -b` with signoff's start-up file, up to eight at a time on the 8-core machine) and compared the node voltages at time zero with the default search's.
+
+| Start of the search, first 20 ps | tt | ff |
+|---|---|---|
+| defaults | true gmin stepping, 1,885 iterations, 50 s | transient search after every stepping failed, 9,301 iterations, 219 s |
+| transient search only (`optran 0 0 0`, 100 ns, 10 ns, 1 ns or 100 ps steps) | | 963 to 5,169 iterations, 11 to 59 s, and a wrong point: the strobe pads at 0.1 to 0.8 V and VREF at -0.24 to 0.61 V, 750 to 780 nodes more than 10 mV away |
+| 1 Gohm from every node to ground (`rshunt`) | direct Newton, 121 iterations, 3.4 s | every stepping fails |
+| 10 Gohm | direct Newton, 113 iterations, 4.4 s | every stepping fails, source stepping completes |
+| 100 Gohm | dynamic gmin stepping, 500 iterations, 14 s | source stepping, 5,367 iterations, 207 s |
+| 1 Tohm | true gmin stepping, 1,960 iterations, 58 s | transient search |
+| `.nodeset` of every node from the default search's point, no shunt | | every stepping fails |
+| the same with 10 Gohm | | direct Newton, 59 iterations, 6.5 s, also with three bits of the DLL codes changed |
+| 10 Gohm and the nodeset of the transmit chains, the receive side or the rest, alone or two of them | | every stepping fails |
+| direct Newton with 400 iterations (`itl1=400`), with and without 10 Gohm | | fails |
+
+So the point is found once and handed to both runs as a starting guess. The deck puts 10 Gohm from every node to ground (0.19 nA at vdd, which moves a 2 fF dynamic node by 0.06 mV in half a ck800 period), and slice.py starts a parked-state run of the same deck beside the block benches, before training has chosen any code: the whole run's sources at time zero, DLL codes 16 and 16, a 2 ps transient and `wrnodev`. Its node voltages (device-internal nodes left out) become `.nodeset` lines that both bursts' runs include, and each run's own search then converges in tens of iterations at its trained codes. The two parts' sources at time zero are the parked run's (a test checks it), and a wrnodev file with a line that is not a node voltage, a value that is not a number or no node fails the bench.
+
+The 10 Gohm shunt also makes the lead-in's DQ level depend on leakage, because the DQ chain's tx_ser4 shifts out whatever its dynamic nodes held after reset: in a trial at tt DQ toggled seven times before the first preamble and the DQ supply's charge over the run rose 20%. The deck now sets the DQ chain's stored bits to zero with `.ic`, as it does for the strobe chains, so DQ stays low in the lead-in at every corner. The earlier deck parked DQ low at tt and ss and high at ff, as its operating-point search happened to leave it.
+
+Checked against the CI run of f75cc0d, whose stimulus is the same, with `signoff sim signoff/dq_slice.toml lane --corner C` (schematic) at ss and ff. At ff the CI run's DQ had shifted out stale bits in the lead-in: seven crossings between 1.6 and 5.6 ns in each part, which the DQ `.ic` removes.
+
+| Against the CI run of f75cc0d | ss | ff |
+|---|---|---|
+| errors of 128 bits | 0 | 0 |
+| words handed to the RTL | one B sample changed (0 degree, burst 0, frame 8, bit 0, on a bit boundary by design) | one sample changed (0 degree, burst 1, frame 0, the preamble frame, which held a lead-in bit in the CI run) |
+| far-pad crossings after the lead-in, largest move | 2.4 ps | 3.6 ps |
+| word-clock edges, largest move | 2.2 ps | 5.4 ps |
+| energy in the burst windows | 5.782 against 5.783 pJ | 6.862 against 6.948 pJ, the DQ supplies 1.5% lower without the lead-in toggles |
+| eye | 1.7068 V, 0.97904 UI (1.7067 V, 0.98016 UI) | 1.8896 V, 0.96800 UI (1.8897 V, 0.96608 UI) |
+| operating-point iterations of a part | 22 and 22 | 22 and 22 |
+| parked-state run, CPU | 11 s | 77 s |
+| lane ngspice, wall and CPU | 307 s, 584 s (CI: 529 s, 677 s) | 646 s, 1247 s (CI: 1049 s, 1745 s) |
+| CPU per compared bit, parked run included | 4.6 s (CI: 5.3 s) | 10.3 s (CI: 13.6 s) |
+| whole bench, wall and CPU | 9:31, 855 s | 15:23, 1691 s |
+
+ss and ff ran side by side on the 8-core machine, with up to six trial runs beside them. A plain run of both ff parts with the shunt and the nodeset taken from the CI run's operating point, and without the DQ `.ic` (DQ parked high as in CI), gave the same 152 word-clock samples in each part as CI, crossings within 13.3 ps (in the lead-in) and each supply's charge over the run within 1%.
+
+The transient itself is unchanged at ff: 43,225 and 46,083 iterations for 4,551 and 5,418 time points, 9.5 and 8.5 a point, against 4.8 at tt. On the first 15 ns of burst 0 (plain runs, shunt and nodeset), ff at -40 °C took 9,813 iterations for 1,109 points (8.8 a point), the ff models at 27 °C 5.0 a point and the tt models at -40 °C 4.8 a point; without the pads' ESD clamps 8.5, without their diodes 8.7, with gmin raised to 1e-10 8.9, and with gear integration 8.6. The extra iterations come from the fast models at -40 °C together, inside the core devices, and were not traced further.
+
+The block benches before training now take a 5 ps largest step where they took 1 or 2 ps: dll_curve moved no delay by more than 0.26 ps at ff, 0.18 ps at tt and 0.13 ps at ss in a third to a half of the time, and its largest step by at most 0.34 ps; the detector's centring moved the centre by 0.13 ps at ff in a third of the time; dll_loop gave the same decisions at ff and moved its skews by 0.2 ps in half the time (plain runs of the CI run's decks). rx_skew keeps its 2 ps step, which a 5 ps step moved by up to 0.8 ps at ff.
