@@ -240,6 +240,10 @@ and the part stands in signoff/pending.
      - CI past its aim, lane rows at risk of time-out
      - The channel is a lossless line per conductor between lumped lossy ends, KLU is selected, every
        source corner sits on a UI/32 grid, the idle time is trimmed, and the crossed-supply and bounce
-       runs have their own benches. Open: the lane is about two times faster than the first deck, not
-       four, because device evaluation takes 70% of its time.
+       runs have their own benches. rx_deser4 has 206 transistors instead of 254, the truncation and
+       charge tolerances are looser, the two bursts run as two processes side by side, the parked
+       operating point is found once beside the block benches and handed to both, and the block
+       benches before training take 5 ps steps. Open at ff: the lane's transient there takes 646 s
+       side by side against the aim of about 7 minutes, 10.3 CPU seconds a bit against 4.6 to 5.7 at
+       ss and tt, because the fast models at -40 °C need twice the Newton iterations per time point.
      - lane run times in doc/design_notes/lane.md; CI time in the README

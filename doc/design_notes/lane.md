@@ -240,24 +240,24 @@ So the point is found once and handed to both runs as a starting guess. The deck
 
 The 10 Gohm shunt also makes the lead-in's DQ level depend on leakage, because the DQ chain's tx_ser4 shifts out whatever its dynamic nodes held after reset: in a trial at tt DQ toggled seven times before the first preamble and the DQ supply's charge over the run rose 20%. The deck now sets the DQ chain's stored bits to zero with `.ic`, as it does for the strobe chains, so DQ stays low in the lead-in at every corner. The earlier deck parked DQ low at tt and ss and high at ff, as its operating-point search happened to leave it.
 
-Checked against the CI run of f75cc0d, whose stimulus is the same, with `signoff sim signoff/dq_slice.toml lane --corner C` (schematic) at ss and ff. At ff the CI run's DQ had shifted out stale bits in the lead-in: seven crossings between 1.6 and 5.6 ns in each part, which the DQ `.ic` removes.
+Checked against the CI run of f75cc0d, whose stimulus is the same, with `signoff sim signoff/dq_slice.toml lane --corner C` (schematic): ss and ff with the parked state alone, tt also with the 5 ps largest steps of the block benches below. At ff the CI run's DQ had shifted out stale bits in the lead-in: seven crossings between 1.6 and 5.6 ns in each part, which the DQ `.ic` removes.
 
-| Against the CI run of f75cc0d | ss | ff |
-|---|---|---|
-| errors of 128 bits | 0 | 0 |
-| words handed to the RTL | one B sample changed (0 degree, burst 0, frame 8, bit 0, on a bit boundary by design) | one sample changed (0 degree, burst 1, frame 0, the preamble frame, which held a lead-in bit in the CI run) |
-| far-pad crossings after the lead-in, largest move | 2.4 ps | 3.6 ps |
-| word-clock edges, largest move | 2.2 ps | 5.4 ps |
-| energy in the burst windows | 5.782 against 5.783 pJ | 6.862 against 6.948 pJ, the DQ supplies 1.5% lower without the lead-in toggles |
-| eye | 1.7068 V, 0.97904 UI (1.7067 V, 0.98016 UI) | 1.8896 V, 0.96800 UI (1.8897 V, 0.96608 UI) |
-| operating-point iterations of a part | 22 and 22 | 22 and 22 |
-| parked-state run, CPU | 11 s | 77 s |
-| lane ngspice, wall and CPU | 307 s, 584 s (CI: 529 s, 677 s) | 646 s, 1247 s (CI: 1049 s, 1745 s) |
-| CPU per compared bit, parked run included | 4.6 s (CI: 5.3 s) | 10.3 s (CI: 13.6 s) |
-| whole bench, wall and CPU | 9:31, 855 s | 15:23, 1691 s |
+| Against the CI run of f75cc0d | tt | ss | ff |
+|---|---|---|---|
+| errors of 128 bits | 0 | 0 | 0 |
+| words handed to the RTL | all the same | one B sample changed (0 degree, burst 0, frame 8, bit 0, on a bit boundary by design) | one sample changed (0 degree, burst 1, frame 0, the preamble frame, which held a lead-in bit in the CI run) |
+| far-pad crossings after the lead-in, largest move | 2.1 ps | 2.4 ps | 3.6 ps |
+| word-clock edges, largest move | 3.7 ps | 2.2 ps | 5.4 ps |
+| energy_pj | 6.2996 (6.2949) | 5.7824 (5.7830) | 6.8616 (6.9477), the DQ supplies 1.5% lower without the lead-in toggles |
+| eye | 1.7986 V, 0.97216 UI (the same) | 1.7068 V, 0.97904 UI (1.7067 V, 0.98016 UI) | 1.8896 V, 0.96800 UI (1.8897 V, 0.96608 UI) |
+| operating-point iterations of a part | 22 and 22 | 22 and 22 | 22 and 22 |
+| parked-state run, CPU | 26 s | 11 s | 77 s |
+| lane ngspice, wall and CPU (CI) | 387 s, 709 s (525 s, 721 s) | 307 s, 584 s (529 s, 677 s) | 646 s, 1247 s (1049 s, 1745 s) |
+| CPU per compared bit, parked run included (CI) | 5.7 s (5.6 s) | 4.6 s (5.3 s) | 10.3 s (13.6 s) |
+| whole bench, wall and CPU | 8:40, 870 s | 9:31, 855 s | 15:23, 1691 s |
 
-ss and ff ran side by side on the 8-core machine, with up to six trial runs beside them. A plain run of both ff parts with the shunt and the nodeset taken from the CI run's operating point, and without the DQ `.ic` (DQ parked high as in CI), gave the same 152 word-clock samples in each part as CI, crossings within 13.3 ps (in the lead-in) and each supply's charge over the run within 1%.
+The CI figures in parentheses. ss and ff ran side by side on the 8-core machine, with up to six trial runs beside them. A plain run of both ff parts with the shunt and the nodeset taken from the CI run's operating point, and without the DQ `.ic` (DQ parked high as in CI), gave the same 152 word-clock samples in each part as CI, crossings within 13.3 ps (in the lead-in) and each supply's charge over the run within 1%.
 
-The transient itself is unchanged at ff: 43,225 and 46,083 iterations for 4,551 and 5,418 time points, 9.5 and 8.5 a point, against 4.8 at tt. On the first 15 ns of burst 0 (plain runs, shunt and nodeset), ff at -40 °C took 9,813 iterations for 1,109 points (8.8 a point), the ff models at 27 °C 5.0 a point and the tt models at -40 °C 4.8 a point; without the pads' ESD clamps 8.5, without their diodes 8.7, with gmin raised to 1e-10 8.9, and with gear integration 8.6. The extra iterations come from the fast models at -40 °C together, inside the core devices, and were not traced further.
+The transient itself is unchanged at ff: 43,225 and 46,083 iterations for 4,551 and 5,418 time points, 9.5 and 8.5 a point, against 4.8 at tt. On the first 15 ns of burst 0 (plain runs, shunt and nodeset), ff at -40 °C took 9,813 iterations for 1,109 points (8.8 a point), the ff models at 27 °C 5.0 a point and the tt models at -40 °C 4.8 a point; without the pads' ESD clamps 8.5, without their diodes 8.7, with gmin raised to 1e-10 8.9, and with gear integration 8.6. The block benches at ff show no such difference between -40 and 27 °C: tx_chain 3.4 and 3.4 iterations a point, tx_clkdiv 3.2 and 3.2, rx_deser4 3.5 and 3.5, one dll_curve code 3.1 and 3.0, and the sampler offset bench (pad, rx_sbd and bank) took 118 and 111 s (plain runs of the benches' decks with `rusage`). The extra iterations come from the fast models at -40 °C in the whole lane only, and their source was not found.
 
 The block benches before training now take a 5 ps largest step where they took 1 or 2 ps: dll_curve moved no delay by more than 0.26 ps at ff, 0.18 ps at tt and 0.13 ps at ss in a third to a half of the time, and its largest step by at most 0.34 ps; the detector's centring moved the centre by 0.13 ps at ff in a third of the time; dll_loop gave the same decisions at ff and moved its skews by 0.2 ps in half the time (plain runs of the CI run's decks). rx_skew keeps its 2 ps step, which a 5 ps step moved by up to 0.8 ps at ff.
