@@ -36,7 +36,9 @@ set num_threads=1
 set noaskquit
 
 * bias at the crossing of the first stage
-dc vdq 0.8 1.0 0.002
+* 10 mV points: each needs gmin stepping with the bank's parked latches, and at ff the crossing
+* moved by 14 uV and the noise by 0.004% against 2 mV points, in a fifth of the time
+dc vdq 0.8 1.0 0.01
 meas dc vcross when v(xrx.dn)=v(xrx.dp) cross=1
 set crossing = "$&vcross"
 alter vdq dc = $&vcross

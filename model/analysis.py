@@ -47,9 +47,12 @@ def trained(curve, run_dir, terms, name="train", loop=None, must_lock=True):
     return result, held, half
 
 
-def lane_training(header, netlist, run_dir, vdd, figures, curve):
-    """What the lane repeats of the model's work: training and the pulse responses."""
-    terms = budget.measured_terms(header, netlist, run_dir, vdd, only=TRAINING_TERMS)
+def lane_training(header, netlist, run_dir, vdd, figures, curve, started=None):
+    """What the lane repeats of the model's work: training and the pulse responses.
+
+    started holds the training benches where budget.start_terms has already started them.
+    """
+    terms = budget.measured_terms(header, netlist, run_dir, vdd, only=TRAINING_TERMS, started=started)
     result, _, _ = trained(curve, run_dir, terms)
     far_pad(header, netlist, run_dir, vdd, figures)
     return result["dll_code1"], result["dll_code2"]
@@ -111,10 +114,12 @@ def wake_drift(header, netlist, run_dir, vdd, codes, held_signed, terms, network
     return figures
 
 
-def model_figures(header, netlist, run_dir, vdd, figures, curve, log, loop):
+def model_figures(header, netlist, run_dir, vdd, figures, curve, log, loop, early_skew=None):
     """Every figure of the model bench beyond the block benches.
 
     Training that does not lock prints its status and no train_clocks, and the rest is not run.
+    early_skew is (code, futures) where the receive skew bench was started at the curve's held
+    code before training; its figures are taken if training holds the same code.
     """
     isi, printed, network = far_pad(header, netlist, run_dir, vdd, figures)
     log("model: far-pad eye {:.3f} V, {:.3f} UI, spread early {:.2f} ps, late {:.2f}/{:.2f} ps".format(
@@ -138,7 +143,15 @@ def model_figures(header, netlist, run_dir, vdd, figures, curve, log, loop):
         printed.update(train_locked=0, train_status=result["train_status"])
         return printed
     rest = [name for name in budget.SOURCES if name not in TRAINING_TERMS]
-    terms.update(budget.measured_terms(header, netlist, run_dir, vdd, only=rest, skew_code=result["dll_code1"]))
+    started = {}
+    if early_skew is not None:
+        if early_skew[0] == result["dll_code1"]:
+            started = early_skew[1]
+        else:
+            log(f"model: training holds code {result['dll_code1']:g}, not the curve's {early_skew[0]}, so the "
+                "receive skew bench runs again")
+    terms.update(budget.measured_terms(header, netlist, run_dir, vdd, only=rest, skew_code=result["dll_code1"],
+                                       started=started))
     printed.update(terms)
     printed.update(train_clocks=result["train_clocks"], train_code1=result["dll_code1"],
                    train_code2=result["dll_code2"], train_held_error_ps=held, train_half_step_ps=half)

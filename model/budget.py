@@ -53,16 +53,10 @@ def finite(figures, names, source):
     return {name: float(figures[name]) for name in names}
 
 
-def measured_terms(header, netlist, run_dir, vdd, only=None, skew_code=None):
-    """Figures of the other benches at this corner, each run in a folder of its own.
-
-    A missing function or figure is an error. skew_code is the DLL code that the
-    receive skew bench holds, where training has already found it. The benches run
-    side by side, WORKERS at a time.
-    """
+def _calls(run_dir, only, skew_code, skip=()):
     calls = []
     for name, (module_name, function_name, names) in SOURCES.items():
-        if only is not None and name not in only:
+        if only is not None and name not in only or name in skip:
             continue
         try:
             module = importlib.import_module(module_name)
@@ -75,20 +69,44 @@ def measured_terms(header, netlist, run_dir, vdd, only=None, skew_code=None):
         folder.mkdir(parents=True, exist_ok=True)
         extra = {"code": skew_code} if name == "receive_skew" and skew_code is not None else {}
         calls.append((name, function, function_name, names, folder, extra))
+    return calls
 
-    def run(call):
-        name, function, function_name, names, folder, extra = call
-        result = function(header, netlist, folder, vdd, **extra)
-        if not isinstance(result, dict):
-            raise BudgetError(f"{name}: {function_name} returned no figures")
-        figures = finite(result, names, function_name)
-        figures.update(finite(result, [key for key in OPTIONAL.get(name, ()) if key in result], function_name))
-        return figures
 
+def _run(call, header, netlist, vdd):
+    name, function, function_name, names, folder, extra = call
+    result = function(header, netlist, folder, vdd, **extra)
+    if not isinstance(result, dict):
+        raise BudgetError(f"{name}: {function_name} returned no figures")
+    figures = finite(result, names, function_name)
+    figures.update(finite(result, [key for key in OPTIONAL.get(name, ()) if key in result], function_name))
+    return figures
+
+
+def start_terms(pool, header, netlist, run_dir, vdd, only, skew_code=None):
+    """The benches of measured_terms started on pool, before their figures are needed: name -> future."""
+    return {call[0]: pool.submit(_run, call, header, netlist, vdd) for call in _calls(run_dir, only, skew_code)}
+
+
+def measured_terms(header, netlist, run_dir, vdd, only=None, skew_code=None, started=None):
+    """Figures of the other benches at this corner, each run in a folder of its own.
+
+    A missing function or figure is an error. skew_code is the DLL code that the
+    receive skew bench holds, where training has already found it. The benches run
+    side by side, WORKERS at a time. started holds benches already started by start_terms
+    (name -> future), whose figures are taken instead of running them again.
+    """
+    started = started or {}
+    if only is not None:
+        extra = sorted(set(started) - set(only))
+        if extra:
+            raise BudgetError(f"started benches that were not asked for: {', '.join(extra)}")
+    calls = _calls(run_dir, only, skew_code, skip=started)
     figures = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for result in pool.map(run, calls):
+        for result in pool.map(lambda call: _run(call, header, netlist, vdd), calls):
             figures.update(result)
+    for future in started.values():
+        figures.update(future.result())
     return figures
 
 

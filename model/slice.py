@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import analysis  # noqa: E402
+import budget  # noqa: E402
 import conditions  # noqa: E402
 import dll  # noqa: E402
 import measure  # noqa: E402
@@ -20,6 +21,7 @@ import pda  # noqa: E402
 import placement  # noqa: E402
 import prbs  # noqa: E402
 import spice_run  # noqa: E402
+import training  # noqa: E402
 from spice_run import ROOT, SimulationError  # noqa: E402
 
 DRV_BENCH = ROOT / "benches" / "drv_impedance.sp"
@@ -486,21 +488,30 @@ def main(argv):
         vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not vdd > 0:
             raise SimulationError("SIGNOFF_VDD is not set")
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            # the lane's parked state needs no trained code, so it is found beside the block benches
-            parked = pool.submit(parked_state, header, netlist, run_dir) if argv[1] == "lane" else None
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            if argv[1] == "lane":
+                # the parked state and the training benches need no DLL curve, so they run beside it
+                parked = pool.submit(parked_state, header, netlist, run_dir)
+                started = budget.start_terms(pool, header, netlist, run_dir, vdd, analysis.TRAINING_TERMS)
             figures, curve = block_figures(header, netlist, run_dir)
             if argv[1] == "lane":
-                codes = analysis.lane_training(header, netlist, run_dir, vdd, figures, curve)
+                codes = analysis.lane_training(header, netlist, run_dir, vdd, figures, curve, started)
                 log(f"lane: dll codes {codes[0]} and {codes[1]}")
                 figures.update(lane_figures(header, netlist, run_dir, codes, vdd, parked.result()))
-        if argv[1] == "model":
-            held = dll.held_code(curve)
-            if held is None:
-                raise SimulationError("the dll curve never reaches the half period, no held code")
-            loop = placement.loop_check(header, netlist, run_dir / "dll_loop", vdd, held)
-            figures.update(loop)
-            figures.update(analysis.model_figures(header, netlist, run_dir, vdd, figures, curve, log, loop))
+            if argv[1] == "model":
+                held = dll.held_code(curve)
+                if held is None:
+                    raise SimulationError("the dll curve never reaches the half period, no held code")
+                loop = placement.loop_check(header, netlist, run_dir / "dll_loop", vdd, held)
+                figures.update(loop)
+                early_skew = None
+                if training.detector_model(loop) == ("normal", "none"):
+                    # training holds the curve's held code at every corner so far, so the receive skew
+                    # bench, the longest, starts there now; a detector that decides wrongly gets none
+                    early_skew = (held, budget.start_terms(pool, header, netlist, run_dir / "early", vdd, ("receive_skew",),
+                                                           skew_code=held))
+                figures.update(analysis.model_figures(header, netlist, run_dir, vdd, figures, curve, log, loop,
+                                                      early_skew))
     except (SimulationError, measure.MeasurementError, dll.CurveError, OSError, ValueError) as error:
         log(f"slice.py {argv[1]}: {error}")
         return 1

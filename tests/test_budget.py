@@ -159,3 +159,44 @@ def test_skew_is_asked_at_the_trained_code(monkeypatch, tmp_path):
     assert asked == {"code": 9, "folder": tmp_path / "receive_skew"}
     budget.measured_terms("h", "n", tmp_path, 1.8, only=("receive_skew",))
     assert asked["code"] is None
+
+
+def test_started_benches_are_taken_and_not_run_again(monkeypatch, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    calls = []
+
+    def receive_skew_at_corner(header, netlist, run_dir, vdd, code=None):
+        calls.append((code, run_dir))
+        return figures()
+
+    install(monkeypatch, "skew", receive_skew_at_corner=receive_skew_at_corner)
+    install(monkeypatch, "supplies", supply_bounce=lambda *args: {"bounce_mv": 1.0, "bounce_ps": 0.1})
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        started = budget.start_terms(pool, "h", "n", tmp_path / "early", 1.8, ("receive_skew",), skew_code=9)
+        result = budget.measured_terms("h", "n", tmp_path, 1.8, only=("receive_skew", "supply_bounce"),
+                                       skew_code=9, started=started)
+    assert calls == [(9, tmp_path / "early" / "receive_skew")]
+    assert result["bounce_ps"] == 0.1
+    assert result["skew_90_rise_ps"] == figures()["skew_90_rise_ps"]
+
+
+def test_a_started_bench_that_fails_or_was_not_asked_for_fails(monkeypatch, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    install(monkeypatch, "receiver", receive_jitter=lambda *args: {"other": 1.0})
+    install(monkeypatch, "supplies", supply_bounce=lambda *args: {"bounce_mv": 1.0, "bounce_ps": 0.1})
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        started = budget.start_terms(pool, "h", "n", tmp_path, 1.8, ("receive_jitter",))
+        with pytest.raises(budget.BudgetError, match="rj_fs"):
+            budget.measured_terms("h", "n", tmp_path, 1.8, only=("receive_jitter",), started=started)
+        with pytest.raises(budget.BudgetError, match="not asked for"):
+            budget.measured_terms("h", "n", tmp_path, 1.8, only=("supply_bounce",), started=started)
+
+
+def test_a_started_bench_gets_no_second_folder(monkeypatch, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    install(monkeypatch, "skew", receive_skew_at_corner=lambda *args, **kwargs: figures())
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        started = budget.start_terms(pool, "h", "n", tmp_path / "early", 1.8, ("receive_skew",), skew_code=3)
+        budget.measured_terms("h", "n", tmp_path, 1.8, only=("receive_skew",), skew_code=3, started=started)
+    assert (tmp_path / "early" / "receive_skew").is_dir()
+    assert not (tmp_path / "receive_skew").exists()

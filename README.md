@@ -32,25 +32,25 @@ sampler banks through phase_dist.
 |---|---|---|---|---|---|
 | PRBS7 bit errors, 128 bits compared | 0 | 0 | 0 | 0 | lane |
 | far-pad eye height (V) | ≥ 0.9 at ss | 1.799 | 1.707 | 1.890 | lane |
-| far-pad eye width (UI) | ≥ 0.75 at ss | 0.972 | 0.980 | 0.966 | lane |
-| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 6.29 | 5.78 | 6.95 | lane |
-| model against transistors, eye height / width (%) | ≤ 20 | 0.04 / 1.7 | 0.06 / 1.1 | 0.00 / 2.8 | lane |
+| far-pad eye width (UI) | ≥ 0.75 at ss | 0.972 | 0.979 | 0.968 | lane |
+| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 6.30 | 5.78 | 6.86 | lane |
+| model against transistors, eye height / width (%) | ≤ 20 | 0.04 / 1.7 | 0.05 / 1.3 | 0.00 / 2.6 | lane |
 | driver pull-up / pull-down at mid-swing (Ω) | 30 to 70 | 47.7 / 47.6 | 55.6 / 60.3 | 40.5 / 34.7 | model |
-| DLL stage, code 0 (ps) | ≤ 290 at ss | 184.6 | 240.9 | 144.9 | model |
-| DLL stage, code 31 (ps) | ≥ 340 at ff | 452.3 | 524.0 | 380.3 | model |
-| DLL largest step (ps) | ≤ 25 at ss | 9.0 | 10.3 | 8.2 | model |
+| DLL stage, code 0 (ps) | ≤ 290 at ss | 184.7 | 241.0 | 145.0 | model |
+| DLL stage, code 31 (ps) | ≥ 340 at ff | 452.3 | 524.0 | 380.4 | model |
+| DLL largest step (ps) | ≤ 25 at ss | 9.0 | 10.3 | 8.3 | model |
 | DLL steps that do not rise | 0 | 0 | 0 | 0 | model |
 | sampler offset at the DQ pad against VREF, either direction (mV) | ≤ 40 | 3.28 | 4.94 | 4.86 | sampler |
 | the same, worst of 16 fixed-seed mismatch samples (mV) | ≤ 40 | 10.92 | | | sampler |
 | word clocks from reset to trained (model, real RTL) | ≤ 2000 | 182 | 119 | 245 | model |
 | steps read with no preamble, of 15 (model, real RTL) | 15 | 11 | 9 | 11 | model |
-| timing budget at ±7/16 UI, late / early side (ps, model) | 39.06 | 57.8 / 101.7 | 57.9 / 127.1 | 64.9 / 85.7 | model |
-| margin at the worst picked phase (UI, model, stretch) | ≥ 0.05 | -0.100 | -0.141 | -0.075 | model |
+| timing budget at ±7/16 UI, late / early side (ps, model) | 39.06 | 57.8 / 101.7 | 57.9 / 127.1 | 64.8 / 85.6 | model |
+| margin at the worst picked phase (UI, model, stretch) | ≥ 0.05 | -0.100 | -0.141 | -0.074 | model |
 | wake-up after 50 °C with no retraining (model, stretch) | 1 | 0 | 0 | 0 | model |
 | sampling instant against its strobe crossing, worst of four (ps) | ≤ 10 (own row) | 2.36 | 3.70 | 4.51 | instant |
 | logic bench failures / cases / unknown outputs after reset | 0 / ≥ 7 / 0 | 0 / 30 / 0 | | | logic |
 
-Every row comes from one `.ci/run` on a fresh clone of this tree (commit 05e7f10) with an empty HOME: the
+Every row comes from one `.ci/run` on a fresh clone of this tree (commit db1871e) with an empty HOME: the
 model and lane benches at each corner, the sampler bench at each corner and its 16 mismatch samples at tt,
 the instant bench and the logic bench. Empty cells were not run.
 
@@ -76,31 +76,40 @@ note), and the channel's loss and crosstalk in doc/plots/channel_loss.png (chann
 
 ## Run time
 
-At tt the lane's deck takes 1.75 times less CPU than the previous deck, run side by side, and 6.3 CPU seconds
-a bit in CI against more than 13.5 for the first lane's deck, so it is more than two times faster than that
-deck but not the four times aimed at. The channel is a lossless line per conductor between
-lumped lossy ends, the solver is KLU, every source corner lies on a UI/32 grid and the idle time is trimmed.
-rx_deser4 now has 206 transistors instead of 254, the truncation and charge tolerances are looser (checked
-against a run at the defaults in the lane note), and the two bursts run as two ngspice processes side by side
-from the parked start, whose waveforms are joined on the whole run's time. The 2022 MOSFETs of the lane set
-the cost of an iteration, a third of them in the three transmit chains and two fifths in the four rx_deser4.
+The lane's two bursts run as two ngspice processes side by side, each from the parked operating point,
+which a third run of the same deck finds once beside the block benches (before training) and hands to both
+as a starting guess: without it each process spent 2 to 7 minutes in gmin, source and transient stepping
+before its first time step. Every node has 10 Gohm to ground so that the dynamic nodes of the serialisers
+and deserialisers have a DC path. The channel is a lossless line per conductor between lumped lossy ends,
+the solver is KLU, every source corner lies on a UI/32 grid, the idle time is trimmed, rx_deser4 has 206
+transistors, and the truncation and charge tolerances are looser (checked against runs at the defaults in
+the lane note). The DLL curve, the detector's centring and the DLL loop bench take 5 ps largest steps, and
+the receive jitter bench sweeps its bias in 10 mV points. In the lane the training benches run beside the
+DLL curve, and in the model the receive skew bench, the longest, starts at the curve's held code once the
+loop bench shows the detector deciding normally, and is taken if training holds that code.
 
-| Lane, CI run of commit 05e7f10 | tt | ss | ff |
+| Lane | tt | ss | ff |
 |---|---|---|---|
-| ngspice transient, CPU seconds per compared bit | 6.3 | 5.9 | 15.0 |
-| ngspice transient, wall (s), two runs side by side | 603 | 597 | 1162 |
-| whole lane bench, wall (min) | 20.6 | 19.6 | 30.3 |
-| the previous CI run (commit b9f33b6), CPU seconds per compared bit | 8.1 | 7.6 | 12.5 |
+| single-bench runs, CPU seconds per compared bit (parked run included) | 5.7 | 4.6 | 10.3 |
+| single-bench runs, transient wall, two runs side by side (s) | 387 | 307 | 646 |
+| single-bench runs, whole lane bench, wall (min) | 8.7 | 9.5 | 15.4 |
+| CI run of db1871e, CPU seconds per compared bit | 6.0 | 5.3 | 13.5 |
+| CI run of db1871e, transient wall (s) | 593 | 558 | 963 |
+| CI run of db1871e, whole lane bench, wall (min) | 14.5 | 13.3 | 25.3 |
+| CI run of 05e7f10, CPU seconds per compared bit | 6.3 | 5.9 | 15.0 |
 
-In that CI run the three corners of the lane and of the model, the sampler's mismatch samples and the
-sampler_bank configuration shared the 8 cores. At ff the looser truncation tolerance cut the time points by
-a third but raised the Newton iterations per point from 4.4 to 7.2, so its CPU per bit rose, and the lane
-note records that the defaults cost only about 4% more iterations there. The lane bench's limit is 60
-minutes, and the model bench took 23 to 25 minutes a corner in the same run.
+The single-bench runs are `signoff sim signoff/dq_slice.toml lane --corner C` on the schematic, listed with
+their conditions in the lane note. The first lane's deck took 1170, 1161 and 1710 s a corner on its own
+machine, and under signoff here it had not finished at tt after 40 minutes. At tt and ss the transient now
+takes 6.5 and 5.1 minutes side by side, inside the aim of about 7 minutes a corner, and at ff 10.8 minutes,
+outside it: there the fast models at -40 °C need twice the Newton iterations per time point of tt, which the
+block benches at ff do not show, and the cause was not found (lane note).
 
-CI took 2487 s (41 minutes) on 8 cores in that run, against 3431 s for commit b9f33b6: 3 minutes of tests,
-30 minutes for the dq_slice rows, whose slowest bench is the lane at ff, and 8 minutes for the three faults.
-The sampler_bank configuration runs beside dq_slice. CI's aim of 30 minutes is not met.
+CI took 2187 s (36 minutes) on 8 cores for commit db1871e, against 2303 s for f75cc0d: 3 minutes of tests,
+27 minutes for the dq_slice rows, whose slowest benches were the model at ff (27 minutes, of which the
+receive skew bench took 15) and the lane at ff (25 minutes), and 7 minutes for the three faults. That run
+was slower per bench than the one before (the instant bench took 360 to 378 s against 252 to 267 s). The
+sampler_bank configuration runs beside dq_slice. CI's aim of 30 minutes is not met.
 
 ## Use
 

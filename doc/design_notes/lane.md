@@ -261,3 +261,6 @@ The CI figures in parentheses. ss and ff ran side by side on the 8-core machine,
 The transient itself is unchanged at ff: 43,225 and 46,083 iterations for 4,551 and 5,418 time points, 9.5 and 8.5 a point, against 4.8 at tt. On the first 15 ns of burst 0 (plain runs, shunt and nodeset), ff at -40 °C took 9,813 iterations for 1,109 points (8.8 a point), the ff models at 27 °C 5.0 a point and the tt models at -40 °C 4.8 a point; without the pads' ESD clamps 8.5, without their diodes 8.7, with gmin raised to 1e-10 8.9, and with gear integration 8.6. The block benches at ff show no such difference between -40 and 27 °C: tx_chain 3.4 and 3.4 iterations a point, tx_clkdiv 3.2 and 3.2, rx_deser4 3.5 and 3.5, one dll_curve code 3.1 and 3.0, and the sampler offset bench (pad, rx_sbd and bank) took 118 and 111 s (plain runs of the benches' decks with `rusage`). The extra iterations come from the fast models at -40 °C in the whole lane only, and their source was not found.
 
 The block benches before training now take a 5 ps largest step where they took 1 or 2 ps: dll_curve moved no delay by more than 0.26 ps at ff, 0.18 ps at tt and 0.13 ps at ss in a third to a half of the time, and its largest step by at most 0.34 ps; the detector's centring moved the centre by 0.13 ps at ff in a third of the time; dll_loop gave the same decisions at ff and moved its skews by 0.2 ps in half the time (plain runs of the CI run's decks). rx_skew keeps its 2 ps step, which a 5 ps step moved by up to 0.8 ps at ff.
+
+The lane's training benches (the detector's centring and the receive jitter) need no DLL curve either, so they now start beside the curve and the parked-state run, and the bench has up to four ngspice runs at once before training and two after it. In the CI run of db1871e the lane at ff waited 336 s for the receive jitter bench after the curve, whose DC sweep of 2 mV points needed gmin stepping at each point; it now takes 10 mV points (rx_sbd note).
+Run at ff beside the model bench at ff (`signoff sim ... lane --corner ff` and `... model --corner ff`, schematic, both started together), the lane bench took 14:22 of wall time, of which 2.4 minutes before the two bursts' runs (9.2 minutes in the CI run of db1871e), with the same figures as before (0 errors, 1.8896 V, 0.968 UI, 6.8616 pJ). The bursts' runs took 715 s side by side and 11.7 CPU seconds a bit with the parked run's 129 s, which ran beside three other ngspice runs.

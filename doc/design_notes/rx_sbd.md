@@ -90,7 +90,7 @@ The sampler bench over the 16 samples of the row sampler_offset_mismatch at tt (
 
 ## Random jitter
 
-model/receiver.py has receive_jitter(header, netlist, run_dir, vdd), which the model's budget calls at each corner. It runs benches/receive_noise.sp with the corner's header and cells. The deck holds the DQ pad with its disabled driver, the parked strobe pads and vref_gen, rx_sbd and sampler_bank as its load. A DC sweep finds the DQ level at which dn equals dp, which is the bias of a crossing. A .noise run there gives the density of v(dn) − v(dp) from 1 MHz to 20 GHz, and a transient with the 200 ps edges of the threshold bench gives the slope of dp − dn at its zero crossing for a rising and a falling edge. The function integrates the density from 1 MHz to 10 GHz and divides the rms voltage by the smaller of the two slopes. Noise below 1 MHz moves the threshold for many bursts at once and is carried as offset.
+model/receiver.py has receive_jitter(header, netlist, run_dir, vdd), which the model's budget calls at each corner. It runs benches/receive_noise.sp with the corner's header and cells. The deck holds the DQ pad with its disabled driver, the parked strobe pads and vref_gen, rx_sbd and sampler_bank as its load. A DC sweep finds the DQ level at which dn equals dp, which is the bias of a crossing. The sweep takes 10 mV points from 0.8 to 1.0 V: every point needs gmin stepping with the bank's latches parked, and at ff 2 mV points took 169 s where 10 mV points take 32 s, with the crossing 14 uV and the noise density at most 0.004% away (plain runs of the CI run's ff deck). A .noise run there gives the density of v(dn) − v(dp) from 1 MHz to 20 GHz, and a transient with the 200 ps edges of the threshold bench gives the slope of dp − dn at its zero crossing for a rising and a falling edge. The function integrates the density from 1 MHz to 10 GHz and divides the rms voltage by the smaller of the two slopes. Noise below 1 MHz moves the threshold for many bursts at once and is carried as offset.
 
 The later stages cannot be linearised at this bias, because the b1/b2 pair holds them latched. Their share is divided by the first stage's gain (5 at ss, 6 at tt, 7 at ff), and it is left out. The deck sets the sparse solver, since KLU gives wrong .noise results in ngspice. The pad's ESD nfets (esd_nfet_g5v0d10v5) have their gates at vss and are off here, and a per-device summary at tt showed no negative contribution. The kit gives a fully-on device of that type negative thermal noise, so the function stops on any negative density rather than let it lower the total.
 
