@@ -245,5 +245,6 @@ and the part stands in signoff/pending.
        operating point is found once beside the block benches and handed to both, and the block
        benches before training take 5 ps steps. Open at ff: the lane's transient there takes 646 s
        side by side against the aim of about 7 minutes, 10.3 CPU seconds a bit against 4.6 to 5.7 at
-       ss and tt, because the fast models at -40 °C need twice the Newton iterations per time point.
+       ss and tt, because the fast models at -40 °C need twice the Newton iterations per time point,
+       a quarter of them on the unloaded outputs of the lane's dummy loads (lane note).
      - lane run times in doc/design_notes/lane.md; CI time in the README

@@ -264,3 +264,5 @@ The block benches before training now take a 5 ps largest step where they took 1
 
 The lane's training benches (the detector's centring and the receive jitter) need no DLL curve either, so they now start beside the curve and the parked-state run, and the bench has up to four ngspice runs at once before training and two after it. In the CI run of db1871e the lane at ff waited 336 s for the receive jitter bench after the curve, whose DC sweep of 2 mV points needed gmin stepping at each point; it now takes 10 mV points (rx_sbd note).
 Run at ff beside the model bench at ff (`signoff sim ... lane --corner ff` and `... model --corner ff`, schematic, both started together), the lane bench took 14:22 of wall time, of which 2.4 minutes before the two bursts' runs (9.2 minutes in the CI run of db1871e), with the same figures as before (0 errors, 1.8896 V, 0.968 UI, 6.8616 pJ). The bursts' runs took 715 s side by side and 11.7 CPU seconds a bit with the parked run's 129 s, which ran beside three other ngspice runs.
+
+Of the lane's nodes, 47 are touched only by transistor drains: the outputs of the 45 dummy loads of lane_rx (bufload, stageload and bankload, which stand for the input stage of a buffer, a DLL stage or another bank) and the output of the load gate in each of the sampler bank's two data replicas. With no load of their own they swing in a few picoseconds. On the first 15 ns of burst 0 at ff (plain runs with the shunt and the nodeset, beside CI), 5 fF on each dummy output took 7,121 iterations for 1,072 points, 6.6 a point against 8.8, and 5 fF more on the two replica outputs 6.5 a point. Giving every dummy the load of the stage it stands for, in the lane and in the block benches alike, is the next change for the lane's time at ff; it moves the phase nets' loading, so the DLL curve, the instant and the lane have to be run again with it, and it was not made here.

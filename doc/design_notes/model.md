@@ -157,7 +157,7 @@ The link's equations were singular at DC in a unit test whose undriven lines wer
 
 One mismatch sample of benches/rx_skew.sp takes three to eight minutes on one thread, so 16 samples at every corner would take about 40 minutes a corner in CI. The model bench therefore runs the nominal skew at the corner and the held code, and reads the standard deviation of each skew over 16 fixed-seed kit mismatch samples (seeds 1 to 16) from model/skew_mismatch.txt, which `make skew` writes. The samples run at a 10 ps largest time step, which moved the nominal flip points by at most 2 ps against the 2 ps step of the nominal run at tt. The recorded spread was run on the blocks as they stand after the byte's phase distribution was added, and must be run again after a change to rx_sbd, phase_dist, dll_stage or sampler_bank. A corner missing from the file stops the model bench.
 
-The nominal skew is the model bench's longest run (9 to 15 minutes at ff in CI). Training held the curve's held code at every corner so far (15, 8 and 22), so once the loop bench shows the detector deciding normally, the skew bench starts at that code in a folder of its own (early/receive_skew) while the far-pad and training benches run, and its figures are taken if training holds the same code; otherwise the bench runs again at the trained code, and the log says so. A detector that decides wrongly starts none. The model bench at ff with this (`signoff sim signoff/dq_slice.toml model --corner ff`, schematic, beside the lane bench at ff) took 12:25 of wall time against 26.8 minutes in the CI run of db1871e, with the same figures (train_clocks 245, steps_ok 11, late side 64.84 ps, rj_fs 129.56 fs).
+The nominal skew is the model bench's longest run (9 to 15 minutes at ff in CI). Training held the curve's held code at every corner so far (15, 8 and 22), so once the loop bench shows the detector deciding normally, the skew bench starts at that code in a folder of its own (early/receive_skew) while the far-pad and training benches run, and its figures are taken if training holds the same code; otherwise the bench runs again at the trained code, and the log says so. A detector that decides wrongly starts none. The model bench at ff with this (`signoff sim signoff/dq_slice.toml model --corner ff`, schematic, beside the lane bench at ff) took 12:25 of wall time against 26.8 minutes in the CI run of db1871e, with the same figures (train_clocks 245, steps_ok 11, late side 64.84 ps, rj_fs 129.56 fs). The skew bench now puts 10 Gohm from every node to ground, so that each run's operating point needs only dynamic gmin stepping: on the CI run's nominal ff deck it took 557 s against 624 s with the same eight skews to the last digit, and at tt 419 s in both with the same skews. The recorded mismatch spread was run without the shunt.
 
 | Largest sigma of the eight skews (ps) | tt | ss | ff |
 |---|---|---|---|
