@@ -50,7 +50,7 @@ sampler banks through phase_dist.
 | sampling instant against its strobe crossing, worst of four (ps) | ≤ 10 (own row) | 2.36 | 3.70 | 4.51 | instant |
 | logic bench failures / cases / unknown outputs after reset | 0 / ≥ 7 / 0 | 0 / 30 / 0 | | | logic |
 
-Every row comes from one `.ci/run` on a fresh clone of this tree (commit 3ce6723) with an empty HOME: the
+Every row comes from one `.ci/run` on a fresh clone of this tree (commit 44713ac) with an empty HOME: the
 model and lane benches at each corner, the sampler bench at each corner and its 16 mismatch samples at tt,
 the instant bench and the logic bench. Empty cells were not run.
 
@@ -93,9 +93,9 @@ loop bench shows the detector deciding normally, and is taken if training holds 
 | single-bench runs, CPU seconds per compared bit (parked run included) | 5.7 | 4.6 | 10.3 |
 | single-bench runs, transient wall, two runs side by side (s) | 387 | 307 | 646 |
 | single-bench runs, whole lane bench, wall (min) | 8.7 | 9.5 | 15.4 |
-| CI run of 3ce6723, CPU seconds per compared bit | 6.4 | 5.6 | 13.2 |
-| CI run of 3ce6723, transient wall (s) | 744 | 697 | 1044 |
-| CI run of 3ce6723, whole lane bench, wall (min) | 15.8 | 15.1 | 23.8 |
+| CI run of 44713ac, CPU seconds per compared bit | 6.2 | 5.4 | 12.7 |
+| CI run of 44713ac, transient wall (s) | 680 | 657 | 1015 |
+| CI run of 44713ac, whole lane bench, wall (min) | 14.6 | 14.1 | 22.2 |
 | CI run of 05e7f10, CPU seconds per compared bit | 6.3 | 5.9 | 15.0 |
 
 The single-bench runs are `signoff sim signoff/dq_slice.toml lane --corner C` on the schematic, listed with
@@ -106,10 +106,10 @@ outside it: there the fast models at -40 °C need twice the Newton iterations pe
 block benches at ff do not show. The outputs of the 45 dummy loads, which drive nothing and swing in a few
 picoseconds, take a quarter of the iterations there; the rest of the excess was not traced (lane note).
 
-CI took 1988 s (33 minutes) on 8 cores for commit 3ce6723, against 2303 s for f75cc0d: 3 minutes of tests,
-26 minutes for the dq_slice rows, whose slowest benches were the lane and the model at ff (24 and 23
-minutes; the model's receive skew bench alone took 16 to 18 minutes a corner beside the others), and 4.5
-minutes for the three faults. In CI up to 15 ngspice runs share the 8 cores before training, so each lane
+CI took 1859 s (31 minutes) on 8 cores for commit 44713ac, against 2303 s for f75cc0d: 2 minutes of tests,
+24 minutes for the dq_slice rows, whose slowest benches were the lane and the model at ff (22 and 20
+minutes; the model's receive skew bench alone took 15 to 16 minutes a corner beside the others), and 4.5
+minutes for the three faults. Every row's value was the same as in the CI run of 3ce6723 before it. In CI up to 15 ngspice runs share the 8 cores before training, so each lane
 transient there took longer than in the single-bench runs. The sampler_bank configuration runs beside
 dq_slice. CI's aim of 30 minutes is not met.
 
