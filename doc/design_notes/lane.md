@@ -227,10 +227,10 @@ The trials ran the first 20 ps of burst 0's deck of that CI run (plain `ngspice 
 |---|---|---|
 | defaults | true gmin stepping, 1,885 iterations, 50 s | transient search after every stepping failed, 9,301 iterations, 219 s |
 | transient search only (`optran 0 0 0`, 100 ns, 10 ns, 1 ns or 100 ps steps) | | 963 to 5,169 iterations, 11 to 59 s, and a wrong point: the strobe pads at 0.1 to 0.8 V and VREF at -0.24 to 0.61 V, 750 to 780 nodes more than 10 mV away |
-| 1 Gohm from every node to ground (`rshunt`) | direct Newton, 121 iterations, 3.4 s | every stepping fails |
-| 10 Gohm | direct Newton, 113 iterations, 4.4 s | every stepping fails, source stepping completes |
-| 100 Gohm | dynamic gmin stepping, 500 iterations, 14 s | source stepping, 5,367 iterations, 207 s |
-| 1 Tohm | true gmin stepping, 1,960 iterations, 58 s | transient search |
+| 1 Gohm from every node to ground (`rshunt`) | direct Newton, 121 iterations, 3.4 s | gmin stepping fails, source stepping completes, 5,305 iterations, 180 s |
+| 10 Gohm | direct Newton, 113 iterations, 4.4 s | gmin stepping fails, source stepping completes, 6,018 iterations, 231 s |
+| 100 Gohm | dynamic gmin stepping, 500 iterations, 14 s | gmin stepping fails, source stepping completes, 5,367 iterations, 207 s |
+| 1 Tohm | true gmin stepping, 1,960 iterations, 58 s | transient search after every stepping failed, 9,356 iterations, 297 s |
 | `.nodeset` of every node from the default search's point, no shunt | | every stepping fails |
 | the same with 10 Gohm | | direct Newton, 59 iterations, 6.5 s, also with three bits of the DLL codes changed |
 | 10 Gohm and the nodeset of the transmit chains, the receive side or the rest, alone or two of them | | every stepping fails |
