@@ -231,10 +231,10 @@ The trials ran the first 20 ps of burst 0's deck of that CI run (plain `ngspice 
 | 10 Gohm | direct Newton, 113 iterations, 4.4 s | gmin stepping fails, source stepping completes, 6,018 iterations, 231 s |
 | 100 Gohm | dynamic gmin stepping, 500 iterations, 14 s | gmin stepping fails, source stepping completes, 5,367 iterations, 207 s |
 | 1 Tohm | true gmin stepping, 1,960 iterations, 58 s | transient search after every stepping failed, 9,356 iterations, 297 s |
-| `.nodeset` of every node from the default search's point, no shunt | | every stepping fails |
+| `.nodeset` of every node from the default search's point, no shunt | | direct Newton fails (run stopped in gmin stepping) |
 | the same with 10 Gohm | | direct Newton, 59 iterations, 6.5 s, also with three bits of the DLL codes changed |
-| 10 Gohm and the nodeset of the transmit chains, the receive side or the rest, alone or two of them | | every stepping fails |
-| direct Newton with 400 iterations (`itl1=400`), with and without 10 Gohm | | fails |
+| 10 Gohm and the nodeset of the transmit chains, the receive side or the rest, alone or two of them | | direct Newton fails (runs stopped in gmin stepping) |
+| direct Newton with 400 iterations (`itl1=400`), with and without 10 Gohm | | direct Newton fails (runs stopped in gmin stepping) |
 
 So the point is found once and handed to both runs as a starting guess. The deck puts 10 Gohm from every node to ground (0.19 nA at vdd, which moves a 2 fF dynamic node by 0.06 mV in half a ck800 period), and slice.py starts a parked-state run of the same deck beside the block benches, before training has chosen any code: the whole run's sources at time zero, DLL codes 16 and 16, a 2 ps transient and `wrnodev`. Its node voltages (device-internal nodes left out) become `.nodeset` lines that both bursts' runs include, and each run's own search then converges in tens of iterations at its trained codes. The two parts' sources at time zero are the parked run's (a test checks it), and a wrnodev file with a line that is not a node voltage, a value that is not a number or no node fails the bench.
 
