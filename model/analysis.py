@@ -47,6 +47,11 @@ def trained(curve, run_dir, terms, name="train", loop=None, must_lock=True):
     return result, held, half
 
 
+def detector_centred(loop):
+    """The loop bench shows the detector deciding normally, so it has a centre to measure."""
+    return training.detector_model(loop) == ("normal", "none")
+
+
 def lane_training(header, netlist, run_dir, vdd, figures, curve, started=None):
     """What the lane repeats of the model's work: training and the pulse responses.
 
@@ -125,7 +130,7 @@ def model_figures(header, netlist, run_dir, vdd, figures, curve, log, loop, earl
     log("model: far-pad eye {:.3f} V, {:.3f} UI, spread early {:.2f} ps, late {:.2f}/{:.2f} ps".format(
         printed["model_eye_h_v"], printed["model_eye_w_ui"], isi["early"], isi["single"], isi["run"]))
 
-    centred = training.detector_model(loop) == ("normal", "none")
+    centred = detector_centred(loop)
     if centred:
         terms = budget.measured_terms(header, netlist, run_dir, vdd, only=TRAINING_TERMS)
     else:

@@ -21,7 +21,6 @@ import pda  # noqa: E402
 import placement  # noqa: E402
 import prbs  # noqa: E402
 import spice_run  # noqa: E402
-import training  # noqa: E402
 from spice_run import ROOT, SimulationError  # noqa: E402
 
 DRV_BENCH = ROOT / "benches" / "drv_impedance.sp"
@@ -505,11 +504,11 @@ def main(argv):
                 loop = placement.loop_check(header, netlist, run_dir / "dll_loop", vdd, held)
                 figures.update(loop)
                 early_skew = None
-                if training.detector_model(loop) == ("normal", "none"):
+                if analysis.detector_centred(loop):
                     # training holds the curve's held code at every corner so far, so the receive skew
                     # bench, the longest, starts there now; a detector that decides wrongly gets none
-                    early_skew = (held, budget.start_terms(pool, header, netlist, run_dir / "early", vdd, ("receive_skew",),
-                                                           skew_code=held))
+                    early_skew = (held, budget.start_terms(pool, header, netlist, run_dir / "early", vdd,
+                                                           ("receive_skew",), skew_code=held))
                 figures.update(analysis.model_figures(header, netlist, run_dir, vdd, figures, curve, log, loop,
                                                       early_skew))
     except (SimulationError, measure.MeasurementError, dll.CurveError, OSError, ValueError) as error:
