@@ -85,23 +85,23 @@ xsp sout in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(dq_o) v(ck0) v(ck180) v(vref)
+save v(dq_o) v(dq_ob) v(ck0) v(ck180) v(vref)
 tran 2p 7n 0 6p
-wrdata crossed_nominal.txt v(dq_o) v(ck0) v(ck180) v(vref)
+wrdata crossed_nominal.txt v(dq_o) v(dq_ob) v(ck0) v(ck180) v(vref)
 
 * transmitter high, receiver low
 alterparam vtx=$&vhigh
 alterparam vrx=$&vlow
 reset
 tran 2p 7n 0 6p
-wrdata crossed_txhigh.txt v(dq_o) v(ck0) v(ck180) v(vref)
+wrdata crossed_txhigh.txt v(dq_o) v(dq_ob) v(ck0) v(ck180) v(vref)
 
 * transmitter low, receiver high
 alterparam vtx=$&vlow
 alterparam vrx=$&vhigh
 reset
 tran 2p 7n 0 6p
-wrdata crossed_txlow.txt v(dq_o) v(ck0) v(ck180) v(vref)
+wrdata crossed_txlow.txt v(dq_o) v(dq_ob) v(ck0) v(ck180) v(vref)
 echo "crossed_done = 1"
 .endc
 

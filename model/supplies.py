@@ -26,6 +26,7 @@ CROSSED_LEVELS = ".csparam vhigh=1.89 vlow=1.71"
 STROBE_REFERENCE = "xvref t_core c_core vref vdd_rx 0 vref_gen"
 RAILS_REFERENCE = "xvref vdd_rx 0 vref vdd_rx 0 vref_gen"
 CROSSED_EDGES = {"rise": 2, "fall": 2}
+CROSSED_WAVES = ["v(dq_o)", "v(dq_ob)", "v(ck0)", "v(ck180)", "v(vref)"]
 
 # bounce bench: rails are read from 1 ns, before the first data edge, and the victim's edges
 BOUNCE_START = 1.0e-9
@@ -50,15 +51,15 @@ def crossings(time, value, level):
     return sorted(edges)
 
 
-def edge_skews(time, data, strobes, level, limit=UI / 2):
+def edge_skews(time, data, data_level, strobes, strobe_level, limit=UI / 2):
     """Each data crossing against the nearest rising crossing of any strobe receiver.
 
     Returns (direction, ps) pairs in time order, positive where the data edge comes late.
     """
-    references = np.sort(np.concatenate([measure.rising_crossings(time, wave, level) for wave in strobes]))
+    references = np.sort(np.concatenate([measure.rising_crossings(time, wave, strobe_level) for wave in strobes]))
     if references.size == 0:
         raise MeasurementError("no rising strobe crossing")
-    edges = crossings(time, data, level)
+    edges = crossings(time, data, data_level)
     if not edges:
         raise MeasurementError("no data crossing")
     skews = []
@@ -69,6 +70,19 @@ def edge_skews(time, data, strobes, level, limit=UI / 2):
                                    f"{limit * 1e12:.0f} ps")
         skews.append((direction, (when - nearest) * 1e12))
     return skews
+
+
+def vref_offset_mv(time, vref, data, level):
+    """Mean of VREF at the data crossings, less level, in mV."""
+    time = np.asarray(time, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+    if vref.shape != time.shape or not np.all(np.isfinite(vref)):
+        raise MeasurementError("VREF waveform must be finite and as long as its time")
+    edges = crossings(time, data, 0.0)
+    if not edges:
+        raise MeasurementError("no data crossing to read VREF at")
+    at = np.interp([when for when, _ in edges], time, vref)
+    return float(np.mean(at) - level) * 1e3
 
 
 def edge_shifts(reference, moved):
@@ -109,7 +123,8 @@ def crossed_cases(vdd):
 
 
 def crossed_supply(header, netlist, run_dir, vdd, reference="strobe"):
-    """Latest DQ edge shift against the strobe receivers with the dies' supplies crossed (ps).
+    """DQ edge shifts against the strobe receivers with the dies' supplies crossed (ps), and VREF
+    against the receiving die's vdd/2 at the DQ edges (mV).
 
     reference "rails" feeds vref_gen from the receiving die's rails in place of the strobe pair,
     which is the divider that VREF came from before.
@@ -129,16 +144,22 @@ def crossed_supply(header, netlist, run_dir, vdd, reference="strobe"):
     output = spice_run.run_ngspice(deck, folder)
     spice_run.require(spice_run.parse_figures(output), ("crossed_done",), "crossed_supply")
 
-    skews = {}
+    skews, offsets = {}, {}
     for case, (_, vrx) in cases.items():
-        wave = measure.read_wrdata(folder / f"crossed_{case}.txt", ["v(dq_o)", "v(ck0)", "v(ck180)"])
-        skews[case] = edge_skews(wave["time"], wave["v(dq_o)"], (wave["v(ck0)"], wave["v(ck180)"]), vrx / 2)
+        wave = measure.read_wrdata(folder / f"crossed_{case}.txt", CROSSED_WAVES)
+        # the samplers decide on the out-outb crossing of the DQ receiver, while each phase
+        # buffer sees one strobe receiver output alone
+        data = wave["v(dq_o)"] - wave["v(dq_ob)"]
+        skews[case] = edge_skews(wave["time"], data, 0.0, (wave["v(ck0)"], wave["v(ck180)"]), vrx / 2)
         for direction, count in CROSSED_EDGES.items():
             found = sum(1 for kind, _ in skews[case] if kind == direction)
             if found != count:
                 raise MeasurementError(f"crossed_supply {case}: {found} {direction} edges where {count} were sent")
+        offsets[f"vref_{case}_mv"] = vref_offset_mv(wave["time"], wave["v(vref)"], data, vrx / 2)
     nominal = skews.pop("nominal")
-    return latest({case: edge_shifts(nominal, moved) for case, moved in skews.items()})
+    figures = latest({case: edge_shifts(nominal, moved) for case, moved in skews.items()})
+    figures.update(offsets)
+    return figures
 
 
 def rail_bounce_mv(time, rail, start):

@@ -38,11 +38,16 @@ def strobe_pair(high, first=1.0e-9, cycles=5):
     return time, t_wave, c_wave
 
 
-def data(offsets, high, first=1.0e-9):
+def data(offsets, high, first=1.0e-9, start_high=False):
     """DQ receiver output: edges on UI boundaries 2, 3, 5, 7 moved by the given offsets (s)."""
     slots = (2, 3, 5, 7)
     edges = [first + slot * UI + offset for slot, offset in zip(slots, offsets)]
-    return wave(edges, high)[1]
+    return wave(edges, high, start_high)[1]
+
+
+def receiver_pair(offsets, high, lag=0.0):
+    """out and outb of the DQ receiver, outb's edges lag behind out's."""
+    return data(offsets, high), data([offset + lag for offset in offsets], high, start_high=True)
 
 
 # substitute
@@ -76,7 +81,7 @@ def test_crossings_in_time_order_with_direction():
 def test_skews_have_the_sign_of_a_late_data_edge():
     time, t_wave, c_wave = strobe_pair(1.8)
     dq = data([10e-12, -20e-12, 4e-12, 0.0], 1.8)
-    skews = supplies.edge_skews(time, dq, (t_wave, c_wave), 0.9)
+    skews = supplies.edge_skews(time, dq, 0.9, (t_wave, c_wave), 0.9)
     assert [direction for direction, _ in skews] == ["rise", "fall", "rise", "fall"]
     assert [value for _, value in skews] == pytest.approx([10.0, -20.0, 4.0, 0.0], abs=0.1)
 
@@ -85,27 +90,57 @@ def test_skews_use_the_receivers_level():
     # at 1.71 V a level of 0.9 V would move every crossing of a 30 ps edge by about 0.8 ps
     time, t_wave, c_wave = strobe_pair(1.71)
     dq = data([8e-12, 8e-12, 8e-12, 8e-12], 1.71)
-    skews = supplies.edge_skews(time, dq, (t_wave, c_wave), 1.71 / 2)
+    skews = supplies.edge_skews(time, dq, 1.71 / 2, (t_wave, c_wave), 1.71 / 2)
     assert [value for _, value in skews] == pytest.approx([8.0] * 4, abs=0.1)
+
+
+def test_skews_of_a_differential_pair_at_its_crossing():
+    time, t_wave, c_wave = strobe_pair(1.8)
+    out, outb = receiver_pair([0.0, 0.0, 0.0, 0.0], 1.8, lag=12e-12)
+    skews = supplies.edge_skews(time, out - outb, 0.0, (t_wave, c_wave), 0.9)
+    assert [value for _, value in skews] == pytest.approx([6.0] * 4, abs=0.1)
+
+
+@pytest.mark.parametrize("level, expected", [(0.855, 87.0), (0.945, -3.0)])
+def test_vref_offset_at_the_data_edges(level, expected):
+    time, _, _ = strobe_pair(1.71)
+    out, outb = receiver_pair([0.0, 0.0, 0.0, 0.0], 1.71)
+    vref = np.full_like(time, 0.942)
+    # a glitch away from every data edge is not read
+    vref[(time > 1.1e-9) & (time < 1.2e-9)] = 1.5
+    assert supplies.vref_offset_mv(time, vref, out - outb, level) == pytest.approx(expected, abs=0.01)
+
+
+def test_vref_offset_needs_a_finite_wave_and_an_edge():
+    time, _, _ = strobe_pair(1.71)
+    out, outb = receiver_pair([0.0, 0.0, 0.0, 0.0], 1.71)
+    vref = np.full_like(time, 0.942)
+    with pytest.raises(MeasurementError):
+        supplies.vref_offset_mv(time, vref, np.ones_like(time), 0.855)
+    vref[100] = np.nan
+    with pytest.raises(MeasurementError):
+        supplies.vref_offset_mv(time, vref, out - outb, 0.855)
+    with pytest.raises(MeasurementError):
+        supplies.vref_offset_mv(time, vref[:-1], out - outb, 0.855)
 
 
 def test_skews_need_a_strobe():
     time, t_wave, _ = strobe_pair(1.8)
     flat = np.zeros_like(time)
     with pytest.raises(MeasurementError):
-        supplies.edge_skews(time, data([0, 0, 0, 0], 1.8), (flat, flat), 0.9)
+        supplies.edge_skews(time, data([0, 0, 0, 0], 1.8), 0.9, (flat, flat), 0.9)
 
 
 def test_skews_need_a_data_edge():
     time, t_wave, c_wave = strobe_pair(1.8)
     with pytest.raises(MeasurementError):
-        supplies.edge_skews(time, np.zeros_like(time), (t_wave, c_wave), 0.9)
+        supplies.edge_skews(time, np.zeros_like(time), 0.9, (t_wave, c_wave), 0.9)
 
 
 def test_skews_refuse_an_edge_far_from_every_strobe_crossing():
     time, t_wave, c_wave = strobe_pair(1.8)
     with pytest.raises(MeasurementError):
-        supplies.edge_skews(time, data([100e-12, 0, 0, 0], 1.8), (t_wave, c_wave), 0.9, limit=50e-12)
+        supplies.edge_skews(time, data([100e-12, 0, 0, 0], 1.8), 0.9, (t_wave, c_wave), 0.9, limit=50e-12)
 
 
 # shifts and the worst
@@ -227,12 +262,19 @@ def wrdata(columns):
     return " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n"
 
 
-def crossed_files(fall_shift):
+def crossed_files(fall_shift, lag_shift=0.0, vref=None):
+    """Waves of the three runs: falling out edges moved by fall_shift, and outb's falling edges
+    (under rising DQ) lagging by lag_shift more in the crossed runs."""
     files = {}
-    for case, vrx, shift in (("nominal", 1.71, 0.0), ("txhigh", 1.71, fall_shift), ("txlow", 1.89, -fall_shift)):
+    for case, vrx, sign in (("nominal", 1.71, 0.0), ("txhigh", 1.71, 1.0), ("txlow", 1.89, -1.0)):
         time, t_wave, c_wave = strobe_pair(vrx)
-        dq = data([-3e-12, -3e-12 + shift, -3e-12, -3e-12 + shift], vrx)
-        files[f"crossed_{case}.txt"] = wrdata({"time": time, "v(dq_o)": dq, "v(ck0)": t_wave, "v(ck180)": c_wave})
+        shift = sign * fall_shift
+        out = data([-3e-12, -3e-12 + shift, -3e-12, -3e-12 + shift], vrx)
+        outb = data([-3e-12 + 2e-12 + sign * lag_shift, -3e-12 + shift + 2e-12, -3e-12 + 2e-12 + sign * lag_shift,
+                     -3e-12 + shift + 2e-12], vrx, start_high=True)
+        level = vrx / 2 if vref is None else vref[case]
+        files[f"crossed_{case}.txt"] = wrdata({"time": time, "v(dq_o)": out, "v(dq_ob)": outb, "v(ck0)": t_wave,
+                                               "v(ck180)": c_wave, "v(vref)": np.full_like(time, level)})
     return files
 
 
@@ -247,6 +289,23 @@ def test_crossed_supply_known_answer(tmp_path, monkeypatch):
     assert figures["crossed_early_ps"] == pytest.approx(-12.0, abs=0.2)
     deck = (tmp_path / "crossed_strobe" / "crossed_supply.sp").read_text()
     assert ".csparam vhigh=1.89 vlow=1.71" in deck
+
+
+def test_crossed_supply_scores_rising_dq_at_the_out_outb_crossing(tmp_path, monkeypatch):
+    # out does not move and outb's edge moves 16 ps, so the crossing moves 8 ps
+    vref = {"nominal": 0.855, "txhigh": 0.942, "txlow": 0.948}
+    monkeypatch.setattr(spice_run, "run_ngspice", fake_ngspice(crossed_files(0.0, 16e-12, vref),
+                                                               "crossed_done = 1\n"))
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    figures = supplies.crossed_supply(header, header, tmp_path, 1.71)
+    assert figures["rise_txhigh_ps"] == pytest.approx(8.0, abs=0.2)
+    assert figures["rise_txlow_ps"] == pytest.approx(-8.0, abs=0.2)
+    assert figures["crossed_ps"] == pytest.approx(8.0, abs=0.2)
+    assert figures["crossed_early_ps"] == pytest.approx(-8.0, abs=0.2)
+    assert figures["vref_nominal_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["vref_txhigh_mv"] == pytest.approx(87.0, abs=0.01)
+    assert figures["vref_txlow_mv"] == pytest.approx(3.0, abs=0.01)
 
 
 def test_crossed_supply_rails_reference_rewrites_vref(tmp_path, monkeypatch):
@@ -284,13 +343,27 @@ def test_crossed_supply_fails_on_a_garbled_waveform(tmp_path, monkeypatch):
         supplies.crossed_supply(header, header, tmp_path, 1.71)
 
 
+def test_crossed_supply_fails_without_outb(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    files = crossed_files(0.0)
+    time, t_wave, c_wave = strobe_pair(1.71)
+    files["crossed_txlow.txt"] = wrdata({"time": time, "v(dq_o)": data([0.0] * 4, 1.89), "v(ck0)": t_wave,
+                                         "v(ck180)": c_wave, "v(vref)": np.full_like(time, 0.945)})
+    monkeypatch.setattr(spice_run, "run_ngspice", fake_ngspice(files, "crossed_done = 1\n"))
+    with pytest.raises(MeasurementError):
+        supplies.crossed_supply(header, header, tmp_path, 1.71)
+
+
 def test_crossed_supply_fails_on_a_missing_edge(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     files = crossed_files(0.0)
     time, t_wave, c_wave = strobe_pair(1.71)
     short = wave([1e-9 + 2 * UI, 1e-9 + 3 * UI], 1.71)[1]
-    files["crossed_nominal.txt"] = wrdata({"time": time, "v(dq_o)": short, "v(ck0)": t_wave, "v(ck180)": c_wave})
+    files["crossed_nominal.txt"] = wrdata({"time": time, "v(dq_o)": short, "v(dq_ob)": 1.71 - short,
+                                           "v(ck0)": t_wave, "v(ck180)": c_wave,
+                                           "v(vref)": np.full_like(time, 0.855)})
     monkeypatch.setattr(spice_run, "run_ngspice", fake_ngspice(files, "crossed_done = 1\n"))
     with pytest.raises(MeasurementError):
         supplies.crossed_supply(header, header, tmp_path, 1.71)
