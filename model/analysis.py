@@ -102,14 +102,15 @@ def wake_drift(header, netlist, run_dir, vdd, codes, held_signed, terms, network
     drive = spice_run.require(spice_run.parse_figures(spice_run.run_ngspice(deck, drift_dir)),
                               ("drv_up_ohm", "drv_dn_ohm"), "drv_impedance")
     isi, _, _ = far_pad(drift_header, netlist, drift_dir, vdd, drive, network)
-    # the drift of stage 1 at the held codes, added to the phase error held at the corner
+    # the receive skew already holds the phase error at the corner, so only the drift of
+    # stage 1 at the held codes moves the A samplers
     before = held_delays(header, netlist, run_dir, *codes)
     after = held_delays(drift_header, netlist, drift_dir, *codes)
     drift = after["held_stage1_ps"] - before["held_stage1_ps"]
     error = abs(held_signed + drift)
-    late, early = budget.terms(isi, terms, 0.0, error)
+    late, early = budget.terms(isi, terms, stage1_shift=drift)
     spread = budget.gate_spread(late, early, isi)
-    good, misses = steps.steps_ok(spread, late["duty"], drift_dir)
+    good, misses = steps.steps_ok(spread, (late["duty"], early["duty"]), drift_dir)
     for step, names in misses.items():
         log(f"model: after drift, {len(names)} bursts misread at {step} UI, first {names[0]}")
     figures = {"drift_temp_c": drifted, "drift_stage1_ps": drift,
@@ -161,19 +162,20 @@ def model_figures(header, netlist, run_dir, vdd, figures, curve, log, loop, earl
     printed.update(train_clocks=result["train_clocks"], train_code1=result["dll_code1"],
                    train_code2=result["dll_code2"], train_held_error_ps=held, train_half_step_ps=half)
 
-    late, early = budget.terms(isi, terms, half, held)
+    late, early = budget.terms(isi, terms)
     printed.update(budget.table(late, early))
     spread = budget.gate_spread(late, early, isi)
-    duty = late["duty"]
+    duty = (late["duty"], early["duty"])
     log("model: gate spread early {early:.2f} ps, single {single:.2f} ps, run {run:.2f} ps".format(**spread))
     printed.update(gate_early_ps=spread["early"], gate_single_ps=spread["single"], gate_run_ps=spread["run"],
-                   gate_duty_ps=duty)
+                   gate_duty_late_ps=duty[0], gate_duty_early_ps=duty[1])
     good, misses = steps.steps_ok(spread, duty, run_dir, log)
     for step, names in misses.items():
         log(f"model: {len(names)} bursts misread at {step} UI, first {names[0]}")
     printed.update(steps_ok=good, margin_ui=budget.margin_ui(late, early))
-    log("model: margin at 1e-12 with random jitter {:.0f} fs rms (7 sigma a side) and the detector "
-        "noise of training at the same rms".format(terms["rj_fs"]))
+    log("model: margin at 1e-12 with random jitter of {:.0f} fs rms in the DQ receiver and as much in the "
+        "strobe receiver (7 sigma a side), and the detector noise of training at the DQ receiver's "
+        "rms".format(terms["rj_fs"]))
 
     codes = (result["dll_code1"], result["dll_code2"])
     signed = training.held_error_ps(curve, *codes, terms["pd_offset_ps"], signed=True)

@@ -5,7 +5,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from conditions import CK800_DUTY_ERROR
+from conditions import CK800_DUTY_ERROR, CK800_JITTER_RMS
 
 UI_PS = 625.0
 # sample A sits this far from the mean crossing at a step of 7/16 UI
@@ -14,7 +14,10 @@ STEP_ROOM_PS = UI_PS / 16
 RANDOM_SIGMA = 7.0
 # receive mismatch from 16 samples, taken at 3 sigma
 MISMATCH_SIGMA = 3.0
-DUTY_FACTOR = 1.5
+# shares of the ck800 duty-cycle error d that an odd bit carries, with the DLL locking twice
+# the stage at T/2 + d
+DUTY_LATE = 0.5
+DUTY_EARLY = 1.5
 # benches of the other terms run side by side
 WORKERS = 3
 A_PHASES = (90, 270)
@@ -27,7 +30,8 @@ SOURCES = {
     "receive_skew": ("skew", "receive_skew_at_corner",
                      tuple(f"skew_{p}_{e}_{kind}" for p in PHASES for e in EDGES for kind in ("ps", "sigma_ps"))),
     "detector_offset": ("placement", "detector_offset", ("pd_offset_ps",)),
-    "distribution_residual": ("placement", "distribution_residual", ("dist_residual_ps",)),
+    "distribution_residual": ("placement", "distribution_residual",
+                              ("dist_residual_ps", "dist_tap_late_ps", "dist_tap_early_ps")),
     "crossed_supply": ("supplies", "crossed_supply", ("crossed_ps",)),
     "supply_bounce": ("supplies", "supply_bounce", ("bounce_mv", "bounce_ps")),
 }
@@ -35,8 +39,8 @@ SOURCES = {
 # figures kept where a bench gives them
 OPTIONAL = {"crossed_supply": ("crossed_early_ps",)}
 
-LATE_TERMS = ("isi_xtalk", "rx_skew", "rx_mismatch", "dll_residual", "detector", "distribution", "crossed",
-              "duty", "bounce", "random")
+TERMS = ("isi_xtalk", "rx_skew", "rx_mismatch", "distribution", "crossed", "duty", "bounce", "random",
+         "period_jitter")
 
 
 class BudgetError(ValueError):
@@ -110,15 +114,16 @@ def measured_terms(header, netlist, run_dir, vdd, only=None, skew_code=None, sta
     return figures
 
 
-def receive_skew(figures):
+def receive_skew(figures, stage1_shift=0.0):
     """Worst systematic skew of the A samplers, late and early side, and 3 sigma of its mismatch.
 
     A positive skew means the sampler samples the pad late, so the data looks early.
+    stage1_shift moves both A phases, as a change of DLL stage 1 after training does.
     """
     late, early, spread = -math.inf, -math.inf, 0.0
     for phase in A_PHASES:
         for edge in EDGES:
-            skew = figures[f"skew_{phase}_{edge}_ps"]
+            skew = figures[f"skew_{phase}_{edge}_ps"] + stage1_shift
             sigma = figures[f"skew_{phase}_{edge}_sigma_ps"]
             if sigma < 0:
                 raise BudgetError(f"skew_{phase}_{edge}_sigma_ps is negative")
@@ -128,51 +133,63 @@ def receive_skew(figures):
     return late, early, spread
 
 
-def terms(isi, figures, dll_half_step, dll_held_error, duty_error=CK800_DUTY_ERROR):
+def terms(isi, figures, stage1_shift=0.0, duty_error=CK800_DUTY_ERROR, jitter_rms=CK800_JITTER_RMS):
     """Every term of both sides in ps.
 
     isi holds the far-pad spread of the model (early, single, run in ps).
     figures holds the other benches' figures. Returns (late, early), each a
     dict of terms, where the late side carries the spread after a run.
+
+    The receive skew bench holds stage 1 at the trained code and puts the bank under
+    test on the far tap, so the held phase error, half the detector offset and the far
+    tap against the data replica are inside rx_skew and are not added again.
     """
     for side in ("early", "single", "run"):
         if side not in isi or not math.isfinite(isi[side]):
             raise BudgetError(f"far-pad spread has no '{side}' value")
     needed = sum((names for _, _, names in SOURCES.values()), ())
     finite(figures, needed, "budget")
-    for value in (dll_half_step, dll_held_error, duty_error):
+    for value in (duty_error, jitter_rms):
         if not math.isfinite(value) or value < 0:
-            raise BudgetError("DLL residual and duty-cycle error must be finite and non-negative")
-    if figures["rj_fs"] < 0:
-        raise BudgetError("rj_fs is negative")
+            raise BudgetError("duty-cycle error and ck800 jitter must be finite and non-negative")
+    if not math.isfinite(stage1_shift):
+        raise BudgetError("stage 1 shift is not finite")
+    for name in ("rj_fs", "dist_tap_late_ps", "dist_tap_early_ps"):
+        if figures[name] < 0:
+            raise BudgetError(f"{name} is negative")
 
-    skew_late, skew_early, mismatch = receive_skew(figures)
+    skew_late, skew_early, mismatch = receive_skew(figures, stage1_shift)
+    # the strobe receivers are copies of the DQ receiver behind the same pads and edges, so the
+    # clock of each A sampler is taken to carry rj_fs of its own
+    strobe_rj = figures["rj_fs"]
+    random = RANDOM_SIGMA * math.hypot(figures["rj_fs"], strobe_rj) * 1e-3
     common = {
         "rx_mismatch": mismatch,
-        "dll_residual": max(dll_half_step, dll_held_error),
-        "detector": abs(figures["pd_offset_ps"]) / 2,
-        "distribution": abs(figures["dist_residual_ps"]),
-        "duty": DUTY_FACTOR * duty_error * 1e12,
         "bounce": abs(figures["bounce_ps"]),
-        "random": RANDOM_SIGMA * figures["rj_fs"] * 1e-3,
+        "random": random,
     }
     # crossed_ps is the latest edge with the supplies crossed, crossed_early_ps the earliest where given
     crossed_early = abs(figures.get("crossed_early_ps", figures["crossed_ps"]))
     if not math.isfinite(crossed_early):
         raise BudgetError("crossed_early_ps is not finite")
-    late = {"isi_xtalk": isi["run"], "rx_skew": skew_late, "crossed": abs(figures["crossed_ps"]), **common}
-    early = {"isi_xtalk": isi["early"], "rx_skew": skew_early, "crossed": crossed_early, **common}
+    late = {"isi_xtalk": isi["run"], "rx_skew": skew_late, "distribution": figures["dist_tap_late_ps"],
+            "crossed": abs(figures["crossed_ps"]), "duty": DUTY_LATE * duty_error * 1e12,
+            "period_jitter": 0.0, **common}
+    # the edge that ends bit i leaves one ck800 edge after the one that placed A(i)
+    early = {"isi_xtalk": isi["early"], "rx_skew": skew_early, "distribution": figures["dist_tap_early_ps"],
+             "crossed": crossed_early, "duty": DUTY_EARLY * duty_error * 1e12,
+             "period_jitter": RANDOM_SIGMA * math.sqrt(2) * jitter_rms * 1e12, **common}
     return late, early
 
 
 def total(side):
-    return sum(side[name] for name in LATE_TERMS)
+    return sum(side[name] for name in TERMS)
 
 
 def gate_spread(late, early, isi):
-    """Spread of the gate set: early, late after a single bit, late after a run, without the duty term.
+    """Spread of the gate set: early, late after a single bit, late after a run, without the duty terms.
 
-    The duty term is carried on odd bits only, by the gate set itself.
+    The duty terms are carried on odd bits only, by the gate set itself.
     """
     run = total(late) - late["duty"]
     single = run - isi["run"] + isi["single"]
@@ -187,7 +204,7 @@ def margin_ui(late, early):
 def table(late, early):
     """Printed figures of the budget, in ps."""
     rows = {}
-    for name in LATE_TERMS:
+    for name in TERMS:
         rows[f"late_{name}_ps"] = late[name]
         rows[f"early_{name}_ps"] = early[name]
     rows["late_spread_ps"] = total(late)

@@ -30,6 +30,22 @@ def residual(figures):
     return worst
 
 
+def tap_spread(figures):
+    """How far a bank on a nearer tap is clocked earlier (late side) or later (early side) than the far one.
+
+    An earlier clock samples the data late against it, so it loads the late side.
+    """
+    values = spice_run.require(figures, DIST_FIGURES, "dist_residual")
+    late, early = 0.0, 0.0
+    for edge in ("rise", "fall"):
+        near, far = values[f"dist_near_{edge}_ps"], values[f"dist_far_{edge}_ps"]
+        if near <= 0 or far <= 0:
+            raise SimulationError(f"dist_residual: tap delay not positive ({edge}: near {near}, far {far})")
+        late = max(late, far - near)
+        early = max(early, near - far)
+    return late, early
+
+
 def offset(figures):
     """Detector offset in time from the centring bench, checked against its two flip points."""
     values = spice_run.require(figures, PD_FIGURES, "dll_pd_centre")
@@ -60,7 +76,8 @@ def _run(bench, title, header, netlist, run_dir, params=None):
 
 def distribution_residual(header, netlist, run_dir, vdd):
     figures = _run(DIST_BENCH, f"dist_residual at {vdd} V", header, netlist, run_dir)
-    return {"dist_residual_ps": residual(figures)}
+    late, early = tap_spread(figures)
+    return {"dist_residual_ps": residual(figures), "dist_tap_late_ps": late, "dist_tap_early_ps": early}
 
 
 def detector_offset(header, netlist, run_dir, vdd):

@@ -31,13 +31,17 @@ def check_spread(spread):
 
 
 def add_duty(shifts, bits, duty):
-    """Carry the duty-cycle term on odd bits: a late edge into one and an early edge out of one."""
+    """Carry the duty-cycle terms on odd bits: duty (late, early) on a late edge into one and on an
+    early edge out of one."""
+    late, early = duty
+    if not (late >= 0 and early >= 0):
+        raise StepsError(f"duty-cycle terms must be non-negative, got {duty!r}")
     moved = list(shifts)
     for k in range(len(bits) + 1):
         if moved[k] > 0 and k < len(bits) and k % 2 == 1:
-            moved[k] += duty
+            moved[k] += late
         elif moved[k] < 0 and k >= 1 and (k - 1) % 2 == 1:
-            moved[k] -= duty
+            moved[k] -= early
     return moved
 
 

@@ -11,11 +11,12 @@ sys.path.insert(0, str(ROOT / "model"))
 import budget  # noqa: E402
 
 ISI = {"early": 2.0, "single": 3.0, "run": 5.0}
+SQRT2 = math.sqrt(2)
 
 
 def figures(**changes):
-    values = {"rj_fs": 500.0, "pd_offset_ps": -2.0, "dist_residual_ps": -3.0, "crossed_ps": 4.0,
-              "bounce_mv": 30.0, "bounce_ps": 1.5}
+    values = {"rj_fs": 500.0, "pd_offset_ps": -2.0, "dist_residual_ps": 3.0, "dist_tap_late_ps": 0.25,
+              "dist_tap_early_ps": 0.0, "crossed_ps": 4.0, "bounce_mv": 30.0, "bounce_ps": 1.5}
     for phase in budget.PHASES:
         for edge in budget.EDGES:
             values[f"skew_{phase}_{edge}_ps"] = 0.0
@@ -24,88 +25,151 @@ def figures(**changes):
     return values
 
 
-def test_late_side_adds_every_term():
-    late, early = budget.terms(ISI, figures(skew_90_fall_ps=-6.0, skew_270_rise_ps=2.0), 4.0, 1.0, 5e-12)
-    assert late == pytest.approx({"isi_xtalk": 5.0, "rx_skew": 6.0, "rx_mismatch": 1.5, "dll_residual": 4.0,
-                                  "detector": 1.0, "distribution": 3.0, "crossed": 4.0, "duty": 7.5,
-                                  "bounce": 1.5, "random": 3.5})
-    assert budget.total(late) == pytest.approx(37.0)
-    assert early["isi_xtalk"] == 2.0 and early["rx_skew"] == 2.0
-    assert budget.total(early) == pytest.approx(30.0)
+def a_skews(value, **changes):
+    """Every A sampler at one skew."""
+    return figures(**{f"skew_{phase}_{edge}_ps": value for phase in budget.A_PHASES for edge in budget.EDGES},
+                   **changes)
 
 
-def test_dll_residual_takes_the_larger_of_step_and_held_error():
-    assert budget.terms(ISI, figures(), 4.0, 6.5)[0]["dll_residual"] == 6.5
-    assert budget.terms(ISI, figures(), 6.5, 4.0)[0]["dll_residual"] == 6.5
+# each term once, on its own side
+
+def test_late_side_counts_every_term_once():
+    late, _ = budget.terms(ISI, figures(skew_90_fall_ps=-6.0, skew_270_rise_ps=2.0), duty_error=4e-12,
+                           jitter_rms=1e-12)
+    assert late == pytest.approx({"isi_xtalk": 5.0, "rx_skew": 6.0, "rx_mismatch": 1.5, "distribution": 0.25,
+                                  "crossed": 4.0, "duty": 2.0, "bounce": 1.5, "random": 3.5 * SQRT2,
+                                  "period_jitter": 0.0})
+    assert budget.total(late) == pytest.approx(20.25 + 3.5 * SQRT2)
+
+
+def test_early_side_counts_every_term_once():
+    _, early = budget.terms(ISI, figures(skew_90_fall_ps=-6.0, skew_270_rise_ps=2.0, crossed_early_ps=-9.0,
+                                         dist_tap_early_ps=0.125), duty_error=4e-12, jitter_rms=1e-12)
+    assert early == pytest.approx({"isi_xtalk": 2.0, "rx_skew": 2.0, "rx_mismatch": 1.5, "distribution": 0.125,
+                                   "crossed": 9.0, "duty": 6.0, "bounce": 1.5, "random": 3.5 * SQRT2,
+                                   "period_jitter": 7.0 * SQRT2})
+    assert budget.total(early) == pytest.approx(22.125 + 10.5 * SQRT2)
+
+
+def test_phase_error_detector_and_far_tap_are_inside_the_receive_skew():
+    # the skew bench holds stage 1 at the trained code with the bank on the far tap
+    late, early = budget.terms(ISI, figures())
+    for changed in (figures(pd_offset_ps=-20.0), figures(dist_residual_ps=15.0), figures(pd_offset_ps=12.0)):
+        other_late, other_early = budget.terms(ISI, changed)
+        assert budget.total(other_late) == pytest.approx(budget.total(late))
+        assert budget.total(other_early) == pytest.approx(budget.total(early))
+    assert set(budget.TERMS) == set(late) == set(early)
+
+
+def test_a_sampler_that_samples_late_loads_the_early_side():
+    late, early = budget.terms(ISI, a_skews(4.0))
+    assert late["rx_skew"] == pytest.approx(-4.0) and early["rx_skew"] == pytest.approx(4.0)
+    late, early = budget.terms(ISI, a_skews(-4.0))
+    assert late["rx_skew"] == pytest.approx(4.0) and early["rx_skew"] == pytest.approx(-4.0)
 
 
 @pytest.mark.parametrize("first, second", [(-6.0, -1.0), (-1.0, -6.0)])
 def test_worst_skew_in_either_order(first, second):
-    late, _ = budget.terms(ISI, figures(skew_90_rise_ps=first, skew_270_fall_ps=second), 0.0, 0.0)
+    late, _ = budget.terms(ISI, figures(skew_90_rise_ps=first, skew_270_fall_ps=second))
     assert late["rx_skew"] == 6.0
 
 
 def test_skew_of_b_samplers_is_not_counted():
     late, early = budget.terms(ISI, figures(skew_0_rise_ps=-20.0, skew_180_fall_ps=20.0,
-                                            skew_0_rise_sigma_ps=9.0), 0.0, 0.0)
+                                            skew_0_rise_sigma_ps=9.0))
     assert late["rx_skew"] == 0.0 and early["rx_skew"] == 0.0 and late["rx_mismatch"] == 1.5
 
 
+def test_stage1_drift_moves_both_a_samplers():
+    late, early = budget.terms(ISI, a_skews(1.0), stage1_shift=3.0)
+    assert late["rx_skew"] == pytest.approx(-4.0) and early["rx_skew"] == pytest.approx(4.0)
+    late, early = budget.terms(ISI, a_skews(1.0), stage1_shift=-3.0)
+    assert late["rx_skew"] == pytest.approx(2.0) and early["rx_skew"] == pytest.approx(-2.0)
+
+
+def test_duty_cycle_error_is_a_half_late_and_one_and_a_half_early():
+    late, early = budget.terms(ISI, figures(), duty_error=8e-12)
+    assert late["duty"] == pytest.approx(4.0) and early["duty"] == pytest.approx(12.0)
+
+
+def test_period_jitter_is_seven_sigma_of_two_edges_on_the_early_side():
+    late, early = budget.terms(ISI, figures(), jitter_rms=2e-12)
+    assert late["period_jitter"] == 0.0
+    assert early["period_jitter"] == pytest.approx(14.0 * SQRT2)
+    _, stated = budget.terms(ISI, figures())
+    assert stated["period_jitter"] == pytest.approx(7.0 * SQRT2 * budget.CK800_JITTER_RMS * 1e12)
+
+
+def test_receiver_jitter_adds_in_quadrature_with_the_strobe_receivers():
+    late, early = budget.terms(ISI, figures(rj_fs=1000.0))
+    assert late["random"] == pytest.approx(7.0 * SQRT2) and early["random"] == pytest.approx(7.0 * SQRT2)
+
+
+def test_distribution_is_the_tap_spread_on_its_own_side():
+    late, early = budget.terms(ISI, figures(dist_tap_late_ps=0.75, dist_tap_early_ps=0.0, dist_residual_ps=9.0))
+    assert late["distribution"] == 0.75 and early["distribution"] == 0.0
+    late, early = budget.terms(ISI, figures(dist_tap_late_ps=0.0, dist_tap_early_ps=0.5))
+    assert late["distribution"] == 0.0 and early["distribution"] == 0.5
+
+
 def test_crossed_supply_takes_its_earliest_edge_on_the_early_side():
-    late, early = budget.terms(ISI, figures(crossed_ps=2.0, crossed_early_ps=-9.0), 0.0, 0.0)
+    late, early = budget.terms(ISI, figures(crossed_ps=2.0, crossed_early_ps=-9.0))
     assert late["crossed"] == 2.0 and early["crossed"] == 9.0
-    late, early = budget.terms(ISI, figures(crossed_ps=-3.0), 0.0, 0.0)
+    late, early = budget.terms(ISI, figures(crossed_ps=-3.0))
     assert late["crossed"] == 3.0 and early["crossed"] == 3.0
     with pytest.raises(budget.BudgetError):
-        budget.terms(ISI, figures(crossed_early_ps=math.nan), 0.0, 0.0)
+        budget.terms(ISI, figures(crossed_early_ps=math.nan))
 
 
-def test_random_jitter_is_seven_sigma_a_side():
-    late, _ = budget.terms(ISI, figures(rj_fs=1000.0), 0.0, 0.0)
-    assert late["random"] == pytest.approx(7.0)
+# gate set and margin
 
-
-def test_gate_spread_leaves_the_duty_term_to_odd_bits():
-    late, early = budget.terms(ISI, figures(), 4.0, 1.0, 5e-12)
+def test_gate_spread_leaves_each_duty_term_to_odd_bits():
+    late, early = budget.terms(ISI, figures(), duty_error=4e-12)
     spread = budget.gate_spread(late, early, ISI)
-    assert spread["run"] == pytest.approx(budget.total(late) - 7.5)
+    assert spread["run"] == pytest.approx(budget.total(late) - 2.0)
     assert spread["run"] - spread["single"] == pytest.approx(2.0)
-    assert spread["early"] == pytest.approx(budget.total(early) - 7.5)
+    assert spread["early"] == pytest.approx(budget.total(early) - 6.0)
 
 
 def test_margin_against_the_sixteenth():
-    late, early = budget.terms(ISI, figures(), 4.0, 1.0, 5e-12)
-    assert budget.total(late) == pytest.approx(31.0)
-    assert budget.margin_ui(late, early) == pytest.approx((625 / 16 - 31.0) / 625)
-    wide = dict(early, isi_xtalk=40.0)
-    assert budget.margin_ui(late, wide) == pytest.approx((625 / 16 - budget.total(wide)) / 625)
+    late, early = budget.terms(ISI, figures(), duty_error=4e-12)
+    assert budget.total(early) > budget.total(late)
+    assert budget.margin_ui(late, early) == pytest.approx((625 / 16 - budget.total(early)) / 625)
+    wide = dict(late, isi_xtalk=40.0)
+    assert budget.margin_ui(wide, early) == pytest.approx((625 / 16 - budget.total(wide)) / 625)
 
 
 def test_table_prints_both_sides():
-    late, early = budget.terms(ISI, figures(), 4.0, 1.0, 5e-12)
+    late, early = budget.terms(ISI, figures(), duty_error=4e-12)
     rows = budget.table(late, early)
-    assert rows["late_spread_ps"] == pytest.approx(31.0)
-    assert rows["late_duty_ps"] == 7.5 and rows["early_isi_xtalk_ps"] == 2.0
-    assert len(rows) == 2 * len(budget.LATE_TERMS) + 2
+    assert rows["late_spread_ps"] == pytest.approx(budget.total(late))
+    assert rows["early_spread_ps"] == pytest.approx(budget.total(early))
+    assert rows["late_duty_ps"] == 2.0 and rows["early_duty_ps"] == 6.0 and rows["early_isi_xtalk_ps"] == 2.0
+    assert len(rows) == 2 * len(budget.TERMS) + 2
 
 
-@pytest.mark.parametrize("name", ["rj_fs", "pd_offset_ps", "skew_270_fall_sigma_ps", "bounce_ps", "crossed_ps"])
+# missing or garbled figures
+
+@pytest.mark.parametrize("name", ["rj_fs", "pd_offset_ps", "skew_270_fall_sigma_ps", "bounce_ps", "crossed_ps",
+                                  "dist_tap_late_ps", "dist_tap_early_ps"])
 def test_missing_or_nan_term_fails(name):
     values = figures()
     del values[name]
     with pytest.raises(budget.BudgetError):
-        budget.terms(ISI, values, 0.0, 0.0)
+        budget.terms(ISI, values)
     with pytest.raises(budget.BudgetError):
-        budget.terms(ISI, figures(**{name: math.nan}), 0.0, 0.0)
+        budget.terms(ISI, figures(**{name: math.nan}))
 
 
-def test_bad_spread_or_residual_fails():
+def test_bad_spread_or_conditions_fail():
     with pytest.raises(budget.BudgetError):
-        budget.terms({"early": 1.0, "run": 2.0}, figures(), 0.0, 0.0)
-    with pytest.raises(budget.BudgetError):
-        budget.terms(ISI, figures(), -1.0, 0.0)
-    with pytest.raises(budget.BudgetError):
-        budget.terms(ISI, figures(rj_fs=-5.0), 0.0, 0.0)
+        budget.terms({"early": 1.0, "run": 2.0}, figures())
+    for bad in (figures(rj_fs=-5.0), figures(dist_tap_late_ps=-0.5)):
+        with pytest.raises(budget.BudgetError):
+            budget.terms(ISI, bad)
+    for keywords in ({"duty_error": -1e-12}, {"jitter_rms": math.nan}, {"stage1_shift": math.inf}):
+        with pytest.raises(budget.BudgetError):
+            budget.terms(ISI, figures(), **keywords)
 
 
 def install(monkeypatch, name, **functions):

@@ -44,6 +44,23 @@ def test_residual_compares_same_edge():
     assert placement.residual(figures) == pytest.approx(0.0)
 
 
+@pytest.mark.parametrize("near, far, late, early", [((150.0, 160.0), (150.3, 160.7), 0.7, 0.0),
+                                                     ((150.3, 160.7), (150.0, 160.0), 0.0, 0.7),
+                                                     ((150.0, 160.5), (150.4, 160.0), 0.4, 0.5)])
+def test_tap_spread_sides(near, far, late, early):
+    # a nearer tap clocks its bank earlier than the far one, which loads the late side
+    spread = placement.tap_spread(parse_figures(dist_log(near=near, far=far, replica=(140.0, 170.0))))
+    assert spread == pytest.approx((late, early))
+
+
+def test_tap_spread_missing_or_negative_fails():
+    text = "\n".join(line for line in dist_log().splitlines() if "near_rise" not in line)
+    with pytest.raises(SimulationError):
+        placement.tap_spread(parse_figures(text))
+    with pytest.raises(SimulationError):
+        placement.tap_spread(parse_figures(dist_log(near=(-1.0, 160.0))))
+
+
 def test_residual_missing_figure_fails():
     text = "\n".join(line for line in dist_log().splitlines() if "far_fall" not in line)
     with pytest.raises(SimulationError):

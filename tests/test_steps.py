@@ -16,13 +16,19 @@ INSIDE = dict(cases.SPREADS["budget"])
 BEYOND = {"early": 33.0, "single": 33.0, "run": 46.0}
 
 
-def test_duty_term_on_odd_bits_only():
+def test_duty_terms_on_odd_bits_only():
     bits = cases.bits_from("0110")
     shifts = [0.0, 10.0, 0.0, -10.0, 0.0]
-    # edge k lies between bit k-1 and bit k
-    assert steps.add_duty(shifts, bits, 7.5) == [0.0, 17.5, 0.0, -10.0, 0.0]
-    assert steps.add_duty([0.0, -10.0, 20.0, 0.0, 0.0], bits, 7.5) == [0.0, -10.0, 20.0, 0.0, 0.0]
-    assert steps.add_duty([0.0, 0.0, -10.0, 0.0, -5.0], bits, 7.5) == [0.0, 0.0, -17.5, 0.0, -12.5]
+    # edge k lies between bit k-1 and bit k; late edges into odd bits take 2.5, early edges out of them 7.5
+    assert steps.add_duty(shifts, bits, (2.5, 7.5)) == [0.0, 12.5, 0.0, -10.0, 0.0]
+    assert steps.add_duty([0.0, -10.0, 20.0, 0.0, 0.0], bits, (2.5, 7.5)) == [0.0, -10.0, 20.0, 0.0, 0.0]
+    assert steps.add_duty([0.0, 0.0, -10.0, 0.0, -5.0], bits, (2.5, 7.5)) == [0.0, 0.0, -17.5, 0.0, -12.5]
+
+
+@pytest.mark.parametrize("duty", [(-1.0, 7.5), (2.5, float("nan")), 7.5])
+def test_bad_duty_terms_fail(duty):
+    with pytest.raises((steps.StepsError, TypeError)):
+        steps.add_duty([0.0, 10.0, 0.0], cases.bits_from("01"), duty)
 
 
 def test_frames_carry_the_samples():
@@ -38,7 +44,7 @@ def test_frames_carry_the_samples():
 
 
 def test_gate_set_size():
-    bursts = steps.gate_bursts(Fraction(7, 16), INSIDE, 7.5)
+    bursts = steps.gate_bursts(Fraction(7, 16), INSIDE, (2.5, 7.5))
     patterns = len(cases.PATTERNS) * len(cases.IDLE_LEVELS) * len(cases.PROFILES + cases.SIGNED_PROFILES)
     assert len(bursts) == 3 * patterns
     assert sum(name.endswith(":primer") for name, _, _ in bursts) == patterns
@@ -51,30 +57,39 @@ def image(tmp_path_factory):
 
 @pytest.mark.parametrize("step", [Fraction(7, 16), Fraction(-7, 16)])
 def test_inside_the_budget_every_burst_is_read(image, tmp_path, step):
-    missed, count = steps.read_step(step, INSIDE, 0.0, tmp_path, image)
+    missed, count = steps.read_step(step, INSIDE, (0.0, 0.0), tmp_path, image)
     assert count == 192
     assert missed == []
 
 
 def test_lag_past_a_is_misread_only_late(image, tmp_path):
-    late, _ = steps.read_step(Fraction(7, 16), BEYOND, 0.0, tmp_path, image)
-    early, _ = steps.read_step(Fraction(-7, 16), BEYOND, 0.0, tmp_path, image)
+    late, _ = steps.read_step(Fraction(7, 16), BEYOND, (0.0, 0.0), tmp_path, image)
+    early, _ = steps.read_step(Fraction(-7, 16), BEYOND, (0.0, 0.0), tmp_path, image)
     assert late and not early
     assert all(name.startswith("+7/16:") for name in late)
 
 
-def test_duty_term_alone_pushes_edges_past_a(image, tmp_path):
-    missed, _ = steps.read_step(Fraction(7, 16), INSIDE, 7.5, tmp_path, image)
-    assert missed
+def test_late_duty_term_alone_pushes_late_edges_past_a(image, tmp_path):
+    # 39 ps after a run plus 2.5 ps passes A at +7/16 UI, and the early side keeps 33 ps
+    late, _ = steps.read_step(Fraction(7, 16), INSIDE, (2.5, 0.0), tmp_path, image)
+    early, _ = steps.read_step(Fraction(-7, 16), INSIDE, (2.5, 0.0), tmp_path, image)
+    assert late and not early
+
+
+def test_early_duty_term_alone_pushes_early_edges_past_a(image, tmp_path):
+    # 33 ps early plus 7.5 ps passes A at -7/16 UI
+    early, _ = steps.read_step(Fraction(-7, 16), INSIDE, (0.0, 7.5), tmp_path, image)
+    late, _ = steps.read_step(Fraction(7, 16), INSIDE, (0.0, 7.5), tmp_path, image)
+    assert early and not late
 
 
 def test_bad_spread_fails():
     with pytest.raises(steps.StepsError):
-        steps.gate_bursts(Fraction(0), {"early": 10.0, "single": 12.0}, 0.0)
+        steps.gate_bursts(Fraction(0), {"early": 10.0, "single": 12.0}, (0.0, 0.0))
     with pytest.raises(steps.StepsError):
-        steps.gate_bursts(Fraction(0), {"early": 10.0, "single": 12.0, "run": 11.0}, 0.0)
+        steps.gate_bursts(Fraction(0), {"early": 10.0, "single": 12.0, "run": 11.0}, (0.0, 0.0))
     with pytest.raises(steps.StepsError):
-        steps.gate_bursts(Fraction(0), {"early": float("nan"), "single": 12.0, "run": 14.0}, 0.0)
+        steps.gate_bursts(Fraction(0), {"early": float("nan"), "single": 12.0, "run": 14.0}, (0.0, 0.0))
 
 
 @pytest.mark.parametrize("text", ["1 0 0 0 1\n1 1 0 1\n", "1 0 0 0 1\n1 2 0 1 1\n", "1 0 0 3 1\n",
