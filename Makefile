@@ -4,7 +4,7 @@ BUILD := build
 
 export TMPDIR ?= /tmp
 
-.PHONY: all lane model crossed sweep skew check test rtl pending clean
+.PHONY: all lane model crossed sweep skew extract check test rtl pending clean
 
 all: rtl
 
@@ -20,8 +20,15 @@ crossed:
 	$(PYTHON) model/crossed.py
 
 # 16 mismatch samples of the receive skew at tt, ss and ff, outside CI; writes model/skew_mismatch.txt
-skew:
+# on the extracted sampler bank once layout/sampler_bank.tcl draws it
+skew: $(if $(wildcard layout/sampler_bank.tcl),extract)
 	$(PYTHON) model/skew.py
+
+# the drawn sampler bank, flat in the schematic's port order, into build/extracted/sampler_bank.spice
+extract: layout
+	signoff extract signoff/sampler_bank.toml sampler_bank
+	@test -f $(BUILD)/extracted/sampler_bank.spice || \
+	    { echo "signoff extract wrote no $(BUILD)/extracted/sampler_bank.spice" >&2; exit 1; }
 
 # 10^4 random first bursts per step and corner, outside CI; writes doc/sweep.md
 sweep:

@@ -1,5 +1,6 @@
 """Receive skew of every sampler from the pads, nominal and over the kit's mismatch samples."""
 
+import hashlib
 import math
 import os
 import re
@@ -32,6 +33,11 @@ SAMPLES = 16
 CORNERS = ("tt", "ss", "ff")
 RECORD = ROOT / "model" / "skew_mismatch.txt"
 RECORD_COMMAND = "make skew"
+# a drawn cell is simulated from its extraction, and the record follows the layout's source
+DRAWN = {"sampler_bank": "layout/sampler_bank.tcl"}
+EXTRACTED = "build/extracted/{cell}.spice"
+EXTRACT_COMMAND = "make extract"
+DIGEST = re.compile(r"^[0-9a-f]{64}$")
 
 MISMATCH_SWITCH = re.compile(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)0\s*$", re.MULTILINE)
 SEED = re.compile(r"^(\.option\s+seed\s*=\s*)\d+", re.MULTILINE)
@@ -127,18 +133,102 @@ def receive_skew(header, netlist, run_dir, vdd, samples=16, code=None, nominal_s
     return figures
 
 
-def read_record(corner, path=RECORD):
-    """The mismatch spread of every skew at a corner, from the recorded 16-sample runs."""
+def instantiated(text):
+    """Subcircuit names of a netlist's x instances, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    names = set()
+    for line in joined.splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) >= 2 and words[0][0] in "xX":
+            names.add(words[-1].lower())
+    return names
+
+
+def bank_netlist(cell, root=ROOT):
+    """The netlist a cell is simulated from: its extraction once it is drawn, else its schematic."""
+    root = Path(root)
+    if cell in DRAWN and (root / DRAWN[cell]).is_file():
+        path = root / EXTRACTED.format(cell=cell)
+        if not path.is_file():
+            raise SimulationError(f"{DRAWN[cell]} is drawn but {EXTRACTED.format(cell=cell)} is missing "
+                                  f"(run {EXTRACT_COMMAND})")
+        return path
+    return root / "spice" / f"{cell}.spice"
+
+
+def record_sources(root=ROOT):
+    """Files the recorded spread depends on, relative to root: both decks, the netlists of the
+    cells they hold, and for a drawn cell its layout source in place of its schematic."""
+    root = Path(root)
+    decks = [SKEW_BENCH.relative_to(ROOT), DLL_BENCH.relative_to(ROOT)]
+    sources = set()
+    pending = []
+    for deck in decks:
+        path = root / deck
+        if not path.is_file():
+            raise SimulationError(f"missing bench: {deck}")
+        sources.add(deck.as_posix())
+        pending.append(path)
+    seen = set()
+    while pending:
+        for cell in sorted(instantiated(pending.pop().read_text()) - seen):
+            seen.add(cell)
+            if cell in DRAWN and (root / DRAWN[cell]).is_file():
+                sources.add(DRAWN[cell])
+            elif (root / "spice" / f"{cell}.spice").is_file():
+                sources.add(f"spice/{cell}.spice")
+                pending.append(root / "spice" / f"{cell}.spice")
+    return sorted(sources)
+
+
+def digests(root=ROOT):
+    """sha256 of every file the spread depends on, by path relative to root."""
+    root = Path(root)
+    return {name: hashlib.sha256((root / name).read_bytes()).hexdigest() for name in record_sources(root)}
+
+
+def check_digests(recorded, root=ROOT, path=RECORD):
+    """Stop unless the record was run on the files the tree holds now."""
+    name = Path(path).name
+    if not recorded:
+        raise SimulationError(f"{name} carries no digest of the files it was run on (rerun `{RECORD_COMMAND}`)")
+    present = digests(root)
+    changed = sorted(file for file in present if file in recorded and recorded[file] != present[file])
+    added = sorted(set(present) - set(recorded))
+    dropped = sorted(set(recorded) - set(present))
+    if changed or added or dropped:
+        parts = []
+        if changed:
+            parts.append("changed since: " + ", ".join(changed))
+        if added:
+            parts.append("not in the record: " + ", ".join(added))
+        if dropped:
+            parts.append("recorded but no longer used: " + ", ".join(dropped))
+        raise SimulationError(f"{name} was run on other files than the tree holds ({'; '.join(parts)}); "
+                              f"rerun `{RECORD_COMMAND}`")
+
+
+def read_record(corner, path=RECORD, root=ROOT):
+    """The mismatch spread of every skew at a corner, from the recorded 16-sample runs.
+
+    The record must carry the digest of the files that the tree holds now.
+    """
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"missing recorded skew spread: {path} (run {RECORD_COMMAND})")
-    result = {}
+    result, recorded = {}, {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split("#", 1)[0].split()
         if not words:
             continue
         if len(words) != 3:
-            raise SimulationError(f"{path.name} line {number}: expected 'corner name value'")
+            raise SimulationError(f"{path.name} line {number}: expected 'corner name value' or 'digest file sha256'")
+        if words[0] == "digest":
+            _, file, value = words
+            if not DIGEST.match(value) or file in recorded:
+                raise SimulationError(f"{path.name} line {number}: garbled or repeated digest of {file}")
+            recorded[file] = value
+            continue
         where, name, value = words
         if where != corner:
             continue
@@ -157,15 +247,20 @@ def read_record(corner, path=RECORD):
         raise SimulationError(f"{path.name} has no {', '.join(missing)} at {corner}")
     if result["skew_samples"] < 2:
         raise SimulationError(f"{path.name}: fewer than two samples at {corner}")
+    check_digests(recorded, root, path)
     return result
+
+
+def record_at_corner(path=None, root=ROOT):
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise SimulationError("SIGNOFF_CORNER is not set, so no recorded skew spread can be chosen")
+    return read_record(corner, path or RECORD, root)
 
 
 def receive_skew_at_corner(header, netlist, run_dir, vdd, code=None):
     """Nominal skews run at the corner, with the mismatch spread of the recorded runs."""
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise SimulationError("SIGNOFF_CORNER is not set, so no recorded skew spread can be chosen")
-    record = read_record(corner)
+    record = record_at_corner()
     figures = receive_skew(header, netlist, run_dir, vdd, samples=0, code=code)
     figures.update(record)
     return figures
@@ -179,15 +274,18 @@ def record(corners=CORNERS, samples=SAMPLES, path=RECORD):
               crossed.Crossing("ss", "ss", 1.71, 105, "high", "slow"),
               crossed.Crossing("ff", "ff", 1.89, -40, "low", "fast"))
     kit = crossed.pdk()
-    cells = crossed.cells()
+    cells = [bank_netlist(path.stem) if path.stem in DRAWN else path for path in crossed.cells()]
+    run_on = digests()
     build = ROOT / "build" / "skew"
     init = build / "spice"
     init.mkdir(parents=True, exist_ok=True)
     (init / ".spiceinit").write_text(crossed.SPICE_INIT)
     os.environ["SPICE_USERINIT_DIR"] = str(init)
+    drawn = [cell for cell in DRAWN if (ROOT / DRAWN[cell]).is_file()]
+    source = f"extracted {', '.join(drawn)}, schematic otherwise" if drawn else "schematic"
     lines = [f"# generated by `{RECORD_COMMAND}` (python3 model/skew.py): receive skew of every sampler",
-             f"# over {samples} kit mismatch samples (seeds 1 to {samples}) at the held DLL code, schematic;",
-             "# corner figure value, sigma in ps"]
+             f"# over {samples} kit mismatch samples (seeds 1 to {samples}) at the held DLL code, {source};",
+             "# corner figure value, sigma in ps, then the sha256 of every file the runs depend on"]
 
     def one_corner(corner):
         nominal = next(c for c in locked if c.name == corner)
@@ -210,6 +308,9 @@ def record(corners=CORNERS, samples=SAMPLES, path=RECORD):
         lines.append(f"{corner} skew_samples {figures['skew_samples']:.0f}")
         lines += [f"{corner} {name.replace('_ps', '_sigma_ps')} {figures[name.replace('_ps', '_sigma_ps')]:.3f}"
                   for name in NAMES]
+    if digests() != run_on:
+        raise SimulationError(f"a file the runs depend on changed while they ran; rerun `{RECORD_COMMAND}`")
+    lines += [f"digest {file} {value}" for file, value in sorted(run_on.items())]
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -20,6 +20,7 @@ import measure  # noqa: E402
 import pda  # noqa: E402
 import placement  # noqa: E402
 import prbs  # noqa: E402
+import skew  # noqa: E402
 import spice_run  # noqa: E402
 from spice_run import ROOT, SimulationError  # noqa: E402
 
@@ -487,6 +488,9 @@ def main(argv):
         vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not vdd > 0:
             raise SimulationError("SIGNOFF_VDD is not set")
+        if argv[1] == "model":
+            # a stale mismatch record stops the bench before its runs start
+            skew.record_at_corner()
         with ThreadPoolExecutor(max_workers=3) as pool:
             if argv[1] == "lane":
                 # the parked state and the training benches need no DLL curve, so they run beside it
