@@ -144,7 +144,7 @@ def instantiated(text):
     return names
 
 
-def bank_netlist(cell, root=ROOT):
+def cell_netlist(cell, root=ROOT):
     """The netlist a cell is simulated from: its extraction once it is drawn, else its schematic."""
     root = Path(root)
     if cell in DRAWN and (root / DRAWN[cell]).is_file():
@@ -274,7 +274,7 @@ def record(corners=CORNERS, samples=SAMPLES, path=RECORD):
               crossed.Crossing("ss", "ss", 1.71, 105, "high", "slow"),
               crossed.Crossing("ff", "ff", 1.89, -40, "low", "fast"))
     kit = crossed.pdk()
-    cells = [bank_netlist(path.stem) if path.stem in DRAWN else path for path in crossed.cells()]
+    cells = [cell_netlist(path.stem) if path.stem in DRAWN else path for path in crossed.cells()]
     run_on = digests()
     build = ROOT / "build" / "skew"
     init = build / "spice"

@@ -243,11 +243,11 @@ def test_a_repeated_digest_stops(tmp_path, root):
 def test_a_drawn_bank_needs_its_extraction(tmp_path):
     root = tree(tmp_path / "drawn", drawn=True)
     with pytest.raises(SimulationError, match="make extract"):
-        skew.bank_netlist("sampler_bank", root)
+        skew.cell_netlist("sampler_bank", root)
     (root / "build" / "extracted").mkdir(parents=True)
     (root / "build" / "extracted" / "sampler_bank.spice").write_text(".subckt sampler_bank d_p d_n\n.ends\n")
-    assert skew.bank_netlist("sampler_bank", root) == root / "build" / "extracted" / "sampler_bank.spice"
-    assert skew.bank_netlist("sampler_bank", tree(tmp_path / "schematic")) == \
+    assert skew.cell_netlist("sampler_bank", root) == root / "build" / "extracted" / "sampler_bank.spice"
+    assert skew.cell_netlist("sampler_bank", tree(tmp_path / "schematic")) == \
         tmp_path / "schematic" / "spice" / "sampler_bank.spice"
 
 
