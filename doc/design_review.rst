@@ -5,7 +5,8 @@ The plan was reviewed by reading it against the specification, and each fault wa
 The plan was then changed. Findings R1 to R8 come from the first review of the plan, R9 to R12 from a
 second reading of the plan, and R13 to R18 from the review of the changes that R9 to R12 and the first
 lane brought (split DLL codes, the picker's rules, transmit and receive clocking). R19 to R28 come
-from the review of the first lane. A row whose test belongs to a part that is not built yet says so,
+from the review of the first lane, and R30 to R32 from the review of the model's timing budget and the
+records it reads. A row whose test belongs to a part that is not built yet says so,
 and the part stands in signoff/pending.
 
 .. list-table::
@@ -248,3 +249,42 @@ and the part stands in signoff/pending.
        ss and tt, because the fast models at -40 °C need twice the Newton iterations per time point,
        a quarter of them on the unloaded outputs of the lane's dummy loads (lane note).
      - lane run times in doc/design_notes/lane.md; CI time in the README
+   * - R30
+     - benches/rx_skew.sp holds DLL stage 1 at the trained code, so its error against T/4 (the held
+       error and half the detector offset) is inside skew_90 and skew_270, and the budget added
+       dll_residual and detector again (7.8, 7.3 and 8.7 ps a side at tt, ss and ff). The far tap
+       against the data replica was inside rx_skew as well. dll_pd locks twice the stage at T/2 + d,
+       so an odd bit's late side carries 0.5 d, not 1.5 d, and the early side lacked the ck800 period
+       jitter (7 × √2 × 1 ps) and the strobe receivers' noise.
+     - misstates the budget, steps and margin
+     - Each term once. No dll_residual or detector term, the distribution term is the near-to-far tap
+       spread alone, the duty-cycle error costs 0.5 d late and 1.5 d early on odd bits (budget and
+       gate set), the early side carries 9.90 ps of period jitter, and the strobe receiver's rj_fs
+       adds in quadrature to the DQ receiver's.
+     - tests/test_budget.py (known terms, each counted once and with its sign); tests/test_steps.py
+       (each duty term on its own side); model bench at tt, budget before and after in the model note
+   * - R31
+     - Every corner's rx_mismatch (16.9 to 27.1 ps, the largest late term) is read from
+       model/skew_mismatch.txt, which `make skew` wrote before benches/rx_skew.sp changed, and the
+       datasheet said in one place that the 16 samples were run and in another that they were not.
+     - figures from a stale record
+     - The record ends with the sha256 of both decks and of the netlist of every cell they hold, with
+       layout/sampler_bank.tcl in place of the bank's schematic once the bank is drawn (the samples
+       then run on its extraction, made by `make extract`). The model bench recomputes the digest
+       before it runs anything and stops on a missing, garbled or differing one, naming the files and
+       `make skew`. The present record has no digest, so the model bench stops at every corner until
+       `make skew` is run again.
+     - tests/test_skew.py (matching digest, changed file, no digest, garbled digest, drawn bank, the
+       model bench stopping before any run)
+   * - R32
+     - With the transmitter at 1.89 V and the receiver at 1.71 V, VREF from the strobe pair sits
+       87 mV from the receiver's VDD/2, where the documents gave 45 mV. DQ's falling edge stays put
+       while ck0 moves from 3512 to 3554 ps. Scored at the out and outb crossing that the samplers see,
+       the tt figures are 25.4 and -44.9 ps, not 22.0 and -42.8.
+     - misstates a figure; blocks steps at ±7/16 with R24
+     - The crossed bench scores each DQ edge at rx_sbd's out−outb crossing and prints VREF less the
+       receiving die's VDD/2 at the DQ edges. The documents give the measured offset. The receiver
+       itself is not changed yet (R24 stays open).
+     - tests/test_supplies.py (out−outb crossing and VREF known answers, both crossings, a missing
+       outb fails); `signoff sim signoff/dq_slice.toml crossed --corner tt` (schematic: crossed_ps
+       25.4, crossed_early_ps -44.9, VREF +87.3 and -86.5 mV); ss and ff not run

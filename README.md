@@ -64,6 +64,8 @@ distribution since the samplers were made faster (a stronger tail, a minimum-len
 output nodes), so their aperture moves less over corners and the MIM-loaded data replica can centre it
 (sampler_bank note). The stretch rows margin and wake_drift are missed for the same budget. The OpenROAD flow and the sampler bank's layout are not built yet.
 
+The budget in the table above added the DLL residual and the detector's offset on top of the receive skew, which already holds them, and charged the duty-cycle error 1.5 d on both sides. It now counts each term once, with 0.5 d late, 1.5 d early and the ck800 period jitter (9.9 ps) on the early side. One model run at tt on the schematic (`signoff sim signoff/dq_slice.toml model --corner tt`, commit f0ba784) gave a late side of 48.4 ps and an early side of 105.6 ps, steps_ok 11 and margin_ui -0.106 (model note, Budget with each term once). ss and ff were not run. That run read the mismatch record with the present tree's digest added for the run only. The record itself was run on an earlier receive skew bench and carries no digest, so the model bench stops at every corner until `make skew` is run again.
+
 The crossed corners (slow and cold, fast and hot at 1.71 V, passives against the transistors) are run by
 `make crossed` outside CI and recorded in doc/crossed_corners.md. The transmit blocks, the DLL stage and the
 deserialiser meet their targets there. The sampler bank's instant misses its 10 ps at every crossing (-31 ps
@@ -122,7 +124,7 @@ These commands cover normal work:
 | `make lane` | runs the transistor lane at the typical corner (`signoff sim signoff/dq_slice.toml lane --corner tt`) |
 | `make check` | builds the logic, runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make crossed` | runs every block's short bench at the crossed corners outside CI and writes doc/crossed_corners.md |
-| `make skew` | runs 16 mismatch samples of the receive skew bench at tt, ss and ff outside CI and writes model/skew_mismatch.txt, which the model reads |
+| `make skew` | runs 16 mismatch samples of the receive skew bench at tt, ss and ff outside CI and writes model/skew_mismatch.txt with a sha256 of every file the runs depend on, which the model reads and checks (on the extracted sampler bank once layout/sampler_bank.tcl draws it, through `make extract`) |
 | `make sweep` | reads 10^4 random first bursts per step through the model and the RTL outside CI and writes doc/sweep.md (the present one from the model logs of the CI run of commit 05e7f10) |
 
 `make check` is also what `.ci/run` calls after installing the Python packages of requirements.txt.

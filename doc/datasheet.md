@@ -33,40 +33,42 @@ These conditions give the following terms on the schematic. A positive move is l
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| latest DQ edge move against the strobe receivers, supplies crossed, crossed_ps (ps) | 22.5 | 20.6 | 19.0 | benches/crossed_supply.sp through crossed_supply of model/supplies.py, called with a header from header_text of model/crossed.py at the corner's process, supply, temperature and passives |
-| earliest DQ edge move, supplies crossed, crossed_early_ps (ps) | -43.4 | -47.8 | -35.4 | the same run |
+| latest DQ edge move against the strobe receivers, supplies crossed, crossed_ps (ps) | 25.4 | not run | not run | benches/crossed_supply.sp through crossed_supply of model/supplies.py (`signoff sim signoff/dq_slice.toml crossed --corner tt`), DQ scored at the out−outb crossing of its receiver |
+| earliest DQ edge move, supplies crossed, crossed_early_ps (ps) | -44.9 | not run | not run | the same run |
+| VREF less the receiving die's VDD/2 at the DQ edges, transmitter high / low (mV) | +87.3 / -86.5 | not run | not run | the same run |
+| crossed_ps, DQ scored at its receiver's out alone (ps) | 22.5 | 20.6 | 19.0 | the same bench through crossed_supply, called with a header from header_text of model/crossed.py at the corner's process, supply, temperature and passives |
+| crossed_early_ps, DQ scored at out alone (ps) | -43.4 | -47.8 | -35.4 | the same run |
 | peak transmit rail bounce at the die, bounce_mv (mV) | 113.5 | 81.1 | 153.8 | benches/bounce.sp through supply_bounce of model/supplies.py (signoff sim bounce) |
 | latest push of a far-pad DQ edge by bounce, bounce_ps (ps) | 5.8 | 3.8 | 5.8 | the same run |
 
-The crossed-supply moves are all in the falling DQ edges, because the strobe receivers switch on rising crossings against the same VREF. With the supplies crossed, VREF follows the transmitting die and sits up to 45 mV from the receiving die's VDD/2, and rx_sbd's falling-minus-rising delay moves with that difference (rx_sbd design note, Skew against VREF and supply). The crossed figures above are those of the present rx_sbd sizing.
+The samplers decide on the out−outb crossing of the DQ receiver, so crossed_ps and crossed_early_ps are scored there, against the rising crossing of the strobe receiver's out that each phase buffer sees. The crossed-supply moves are all in the falling DQ edges, because the strobe receivers switch on rising crossings against the same VREF. With the supplies crossed, VREF follows the transmitting die and sits about 87 mV from the receiving die's VDD/2, and rx_sbd's falling-minus-rising delay moves with that difference (rx_sbd design note, Skew against VREF and supply). At tt with the transmitter at 1.89 V, the DQ receiver's falling edge stays within 3 ps while the strobe receivers' rising edges come about 42 ps later (ck0 at 3553.9 ps against 3512.2 ps). The crossed figures above are those of the present rx_sbd sizing, and ss and ff have not been run with the out−outb scoring.
 
 ## Timing budget
 
-The timing budget is taken at sample A after a step of ±7/16 UI, where A sits 39.06 ps from the mean DQ crossing. The late side is the spread by which an edge can arrive after its mean crossing, and the early side the spread before it. Sample A allows 39.06 ps on each side, and the picker reads every first burst only while both sides stay within it (Phase picker). The terms are measured at the corner and add linearly. A negative rx_skew on the late side means that every A sampler samples the pad late.
+The timing budget is taken at sample A after a step of ±7/16 UI, where A sits 39.06 ps from the mean DQ crossing. The late side is the spread by which an edge can arrive after its mean crossing, and the early side the spread before it. Sample A allows 39.06 ps on each side, and the picker reads every first burst only while both sides stay within it (Phase picker). The terms are measured at the corner, each is counted once, and they add linearly. A negative rx_skew on the late side means that every A sampler samples the pad late.
 
-| Term | Carries | Late side, tt / ss / ff (ps) | Early side, tt / ss / ff (ps) |
+| Term | Carries | Late side, tt (ps) | Early side, tt (ps) |
 |---|---|---|---|
-| isi_xtalk | crossing spread from ISI and both aggressors, by peak distortion on the far-pad pulse responses | 2.57 / 4.36 / 1.58 | 2.55 / 4.34 / 1.58 |
-| rx_skew | worst nominal skew of the 90° and 270° samplers against the pads (benches/rx_skew.sp) | -8.57 / -15.40 / 4.66 | 14.58 / 26.89 / 7.90 |
-| rx_mismatch | three sigma of that skew over mismatch samples | 18.31 / 27.06 / 16.85 | 18.31 / 27.06 / 16.85 |
-| dll_residual | larger of half the stage 1 step at the held code and the held phase error | 4.46 / 5.04 / 4.08 | 4.46 / 5.04 / 4.08 |
-| detector | half of dll_pd's pd_offset_ps | 3.30 / 2.28 / 4.59 | 3.30 / 2.28 / 4.59 |
-| distribution | dist_residual_ps of phase_dist | 0.86 / 1.24 / 0.54 | 0.86 / 1.24 / 0.54 |
-| crossed | crossed_ps on the late side, crossed_early_ps on the early side | 22.03 / 20.36 / 18.02 | 42.77 / 47.32 / 35.53 |
-| duty | 1.5 times the 5 ps duty-cycle error of ck800 | 7.50 / 7.50 / 7.50 | 7.50 / 7.50 / 7.50 |
-| bounce | bounce_ps | 6.31 / 4.15 / 6.18 | 6.31 / 4.15 / 6.18 |
-| random | 7 × rj_fs, one side of 14 σ at 1e-12 | 1.08 / 1.28 / 0.91 | 1.08 / 1.28 / 0.91 |
-| total | | 57.85 / 57.86 / 64.90 | 101.72 / 127.09 / 85.66 |
+| isi_xtalk | crossing spread from ISI and both aggressors, by peak distortion on the far-pad pulse responses | 2.57 | 2.55 |
+| rx_skew | worst nominal skew of the 90° and 270° samplers against the pads (benches/rx_skew.sp), with DLL stage 1 at the trained code and the bank on the far tap, so it holds the held phase error, half of pd_offset_ps and the far tap against the data replica | -8.57 | 14.58 |
+| rx_mismatch | three sigma of that skew over 16 mismatch samples | 18.31 | 18.31 |
+| distribution | how much a nearer phase_dist tap leads (late side) or lags (early side) the far tap | 0.30 | 0.00 |
+| crossed | crossed_ps on the late side, crossed_early_ps on the early side | 25.45 | 44.92 |
+| duty | 0.5 d on the late side and 1.5 d on the early side of an odd bit, with d the 5 ps duty-cycle error of ck800, because dll_pd locks twice the stage at T/2 + d | 2.50 | 7.50 |
+| bounce | bounce_ps | 6.31 | 6.31 |
+| random | 7 × √2 × rj_fs, one side of 14 σ at 1e-12 of the DQ receiver and one strobe receiver in quadrature | 1.53 | 1.53 |
+| period_jitter | 7 σ of the difference of two ck800 edges at 1 ps rms each, because the edge that ends bit i leaves one ck800 edge after the one that placed A(i) | 0.00 | 9.90 |
+| total | | 48.39 | 105.61 |
 
-The ck800 jitter is not carried, because the DQ edge before A(i) and the strobe edge that places A(i) leave on the same ck800 edge. margin_ui is 39.06 ps less the larger of the two sides, divided by 625 ps. It assumes the random jitter above at 1e-12 and nothing else random, so any error rate read from it is an estimate.
+The DQ edge that starts bit i and the strobe edge that places A(i) leave on the same ck800 edge, so the late side carries no ck800 jitter. The strobe receivers' noise is taken equal to the DQ receiver's rj_fs, because they are the same circuit behind the same pads, and receive_noise is run on the DQ receiver only. margin_ui is 39.06 ps less the larger of the two sides, divided by 625 ps. It assumes the random jitter above at 1e-12 and nothing else random, so any error rate read from it is an estimate.
 
-These figures come from the model, built on schematic block benches, in the model bench of one `.ci/run` on a fresh clone of this tree (commit 05e7f10) at each corner. rx_mismatch is three sigma of the receive skew over 16 fixed-seed mismatch samples per corner, recorded by `make skew` in model/skew_mismatch.txt because one sample takes minutes. The attempts in the last table below were run at ss only, in an earlier model run with two mismatch samples of the receive skew.
+These figures come from the model, built on schematic block benches, in one `signoff sim signoff/dq_slice.toml model --corner tt` run at commit f0ba784. Its rx_mismatch is the spread that `make skew` recorded at commit 05e7f10, on benches/rx_skew.sp and benches/dll_curve.sp as they stood before their last change, with the digest of the present tree given to the record for that run only. The model bench stops at every corner until `make skew` is run again (model design note, Receive skew spread). ss and ff have not been run with each term counted once, and their results below come from the CI run of commit 05e7f10, whose budget added the DLL residual and the detector's offset on top of the receive skew and took 1.5 d on both sides (late sides 57.86 and 64.90 ps, early sides 127.09 and 85.66 ps). The model design note lists every term of both budgets at tt.
 
-| Result, model | tt | ss | ff | Specification |
+| Result, model | tt, f0ba784 | ss, CI run of 05e7f10 | ff, CI run of 05e7f10 | Specification |
 |---|---|---|---|---|
 | train_clocks | 182 (code 15) | 119 (code 8) | 245 (code 22) | at most 2000 |
 | steps_ok | 11 of 15 | 9 of 15 | 11 of 15 | 15 |
-| margin_ui | -0.100 UI | -0.141 UI | -0.075 UI | at least 0.05 UI (stretch) |
+| margin_ui | -0.106 UI | -0.141 UI | -0.075 UI | at least 0.05 UI (stretch) |
 | wake_drift_ok | 0 | 0 | 0 | 1 (stretch) |
 
 The steps row is out of reach on the model. Both sides exceed the 39.06 ps that sample A allows at ±7/16 UI at every corner. Three changes were measured in the model at ss, one at a time, in the earlier run with two mismatch samples.
@@ -78,7 +80,7 @@ The steps row is out of reach on the model. Both sides exceed the 39.06 ps that 
 | tx_predrv output stages at twice the width | 75.22 | 136.81 | 9 |
 | VREF from the receiving die's rails | 59.66 | 106.25 | 11 |
 
-The design as built reads 11 steps at tt and ff. The best figure is steps_ok = 13 at ff, from a model run with the wider detector trim and the previous samplers (model note), and at ss 11 with a late side of 59.7 ps, from VREF on the receiving die's rails, which the design does not use. The receive skew's mismatch and the crossed supplies each take a large part of the 39.06 ps alone, and with the faster samplers the A samplers sample the pad late, which eases the late side and loads the early side. The row stands in signoff/pending with that figure.
+The design as built reads 11 steps at tt and ff. The best figure is steps_ok = 13 at ff, from a model run with the wider detector trim and the previous samplers (model note), and at ss 11 with a late side of 59.7 ps, from VREF on the receiving die's rails, which the design does not use. With each term counted once the late side at tt is 48.4 ps, 9.3 ps over, and the early side 105.6 ps, led by the crossed supplies (44.9 ps). The receive skew's mismatch and the crossed supplies each take a large part of the 39.06 ps alone, and with the faster samplers the A samplers sample the pad late, which eases the late side and loads the early side. The row stands in signoff/pending with that figure.
 
 ## Interfaces
 
@@ -215,11 +217,12 @@ Every bench in benches/ is kept. At each corner the model bench runs drv_impedan
 | vref_gen alone, 60 seeds at each corner, DC | VREF error sigma 0.163 to 0.168%, largest 0.376% |
 | receive skew from the pads (benches/rx_skew.sp), 2 samples at tt | skew_90_fall moved by 13 ps in the first sample |
 | receive skew from the pads, 2 samples at ss in the model run | three sigma of 32.43 ps (Timing budget) |
+| receive skew from the pads, 16 samples at tt, ss and ff (`make skew`, commit 05e7f10) | largest sigma of the A samplers 6.10, 9.02 and 5.62 ps |
 | sampler data replica, DC sweep of 32 pairs with tt_mc1 and tt_mc2 | trip-point mismatch sigma 4.7 mV |
 | dll_pd, tt_mc1 and tt_mc2 on the earlier centring bench | -1.9 and -3.8 ps |
 | tx_ser4, tx_drv, tx_clkdiv, tt_mc1 and tt_mc2 | as in each design note (tx_clkdiv before its ck200 change) |
 
-No mismatch run was made at ss or ff except on vref_gen and the receive skew at ss, and none on dll_stage, phase_dist, tx_mux2, tx_predrv, pad or rx_deser4. The receive skew's 16 samples at each corner, which the model's rx_mismatch term needs, have not been run. rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need. sampler_bank has no layout yet, so its schematic is simulated everywhere.
+No mismatch run was made at ss or ff except on vref_gen and the receive skew, and none on dll_stage, phase_dist, tx_mux2, tx_predrv, pad or rx_deser4 on their own. The receive skew's 16 samples at each corner were run by `make skew` at commit 05e7f10, before benches/rx_skew.sp and benches/dll_curve.sp last changed. That record carries no digest of the files it was run on, so the model bench stops at every corner until `make skew` is run again (model design note, Receive skew spread). rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need. sampler_bank has no layout yet, so its schematic is simulated everywhere.
 
 ## Clocking and strobe rules
 
@@ -273,7 +276,7 @@ dq_slice drives the gate from a flop cleared by the reset, one clk after read_en
 
 ### DLL
 
-The DLL is a half-period loop. Two matched dll_stage instances in series delay (ck0, ck180), and dll_pd, clocked by ck180, reports early while the rising edge of stage 2 leads ck180. At lock each stage delays about 312.5 ps (90°), so stage 1 gives ph90 and ph270, each through a phase_dist. dll_pd's offset makes the loop hold twice the stage delay 4.9 ps (ss) to 10.4 ps (ff) short of T/2, and the timing budget carries half of it. dll_lock starts both stages at code 0 and steps them up together until the majority of five synchronised detector samples (taken after four clk cycles of settling at each code) reports late. It then sets stage 1 one code lower than stage 2, and holds both on the upper code if the detector still reports early, or on the lower code otherwise. It reports a failure if the first decision at code 0 is late or if code 31 is still early. The codes are held between bursts, and the loop runs only while the strobe toggles continuously during training.
+The DLL is a half-period loop. Two matched dll_stage instances in series delay (ck0, ck180), and dll_pd, clocked by ck180, reports early while the rising edge of stage 2 leads ck180. At lock each stage delays about 312.5 ps (90°), so stage 1 gives ph90 and ph270, each through a phase_dist. dll_pd's offset makes the loop hold twice the stage delay 4.9 ps (ss) to 10.4 ps (ff) short of T/2, and half of it reaches the A samplers through stage 1, which the receive skew bench holds at the trained code. dll_lock starts both stages at code 0 and steps them up together until the majority of five synchronised detector samples (taken after four clk cycles of settling at each code) reports late. It then sets stage 1 one code lower than stage 2, and holds both on the upper code if the detector still reports early, or on the lower code otherwise. It reports a failure if the first decision at code 0 is late or if code 31 is still early. The codes are held between bursts, and the loop runs only while the strobe toggles continuously during training.
 
 ### Training
 

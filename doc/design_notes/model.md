@@ -61,17 +61,20 @@ The budget is taken at the A sampler at a step of ±7/16 UI, where A sits 39.06 
 | isi_xtalk | model_isi_run_ps | model_isi_early_ps | pulse responses above |
 | rx_skew | largest −skew_{p}_{e}_ps over p = 90, 270 and both edges | largest +skew_{p}_{e}_ps | receive_skew, pads to sampler decision (model/skew.py) |
 | rx_mismatch | 3 × largest skew_{p}_{e}_sigma_ps, 16 samples | same | receive_skew (nominal at the corner, spread recorded by `make skew`) |
-| dll_residual | larger of half the stage 1 step at the held code and the held phase error | same | DLL curve and training |
-| detector | abs(pd_offset_ps) / 2 | same | detector_offset (model/placement.py) |
-| distribution | abs(dist_residual_ps) | same | distribution_residual (model/placement.py) |
+| distribution | dist_tap_late_ps, the most that a nearer tap leads the far tap | dist_tap_early_ps, the most that it lags | distribution_residual (model/placement.py) |
 | crossed | abs(crossed_ps), the latest edge | abs(crossed_early_ps), the earliest edge | crossed_supply (model/supplies.py) |
-| duty | 1.5 d, d = CK800_DUTY_ERROR | same | model/conditions.py |
+| duty | 0.5 d, d = CK800_DUTY_ERROR | 1.5 d | model/conditions.py |
 | bounce | abs(bounce_ps) | same | supply_bounce (model/supplies.py) |
-| random | 7 × rj_fs, one side of 14 σ at 1e-12 | same | receive_jitter, .noise of the receive path (model/receiver.py) |
+| random | 7 × √2 × rj_fs, one side of 14 σ at 1e-12 | same | receive_jitter, .noise of the receive path (model/receiver.py) |
+| period_jitter | 0 | 7 × √2 × CK800_JITTER_RMS | model/conditions.py |
 
-A positive skew means that the sampler samples the pad late. The held phase error is the distance of stage 1 at the codes that training holds from (T/2 + pd_offset_ps)/2, where a continuous loop with the detector's offset would put it, so the detector term and the held error do not count the same offset twice. The terms add linearly, and late_spread_ps and early_spread_ps are printed with every term. A term whose bench is missing or prints no finite value stops the model bench.
+A positive skew means that the sampler samples the pad late. benches/rx_skew.sp holds DLL stage 1 at the code that training holds, with a strobe of exactly T/2 high time, and places the bank under test on the far tap of each phase_dist. The distance of stage 1 from T/4 (the held phase error and half of pd_offset_ps) and the far tap against the bank's data replica are therefore inside rx_skew and are not added again. The banks of the other pins sit on nearer taps, which are clocked earlier than the far one by up to the near-to-far spread of benches/dist_residual.sp, so only that spread is added.
 
-The ck800 jitter of model/conditions.py is not in the budget. All transmit chains run from one ck800 waveform, so the DQ edge before A(i) and the strobe edge that places A(i) leave on the same ck800 edge and carry the same jitter.
+The duty-cycle error d of ck800 is carried by odd bits. dll_pd locks twice the stage at T/2 + d, so an odd bit carries 0.5 d on its late side and 1.5 d on its early side. Even bits are not charged.
+
+All transmit chains run from one ck800 waveform. The DQ edge that starts bit i and the strobe edge that places A(i) leave on the same ck800 edge, so the late side carries no ck800 jitter. The edge that ends bit i leaves on the next ck800 edge, so the early side carries 7 σ of the difference of two edges, 7 × √2 × 1 ps = 9.90 ps.
+
+The strobe receivers are copies of the DQ receiver behind the same pads and channel, so the clock of each A sampler is taken to carry rj_fs of its own, and the two add in quadrature. receive_noise is run on the DQ receiver only. The terms add linearly, and late_spread_ps and early_spread_ps are printed with every term. A term whose bench is missing or prints no finite value stops the model bench.
 
 margin_ui is (39.06 ps − the larger of late_spread_ps and early_spread_ps) / 625 ps, the margin of A at ±7/16 UI, where the picked phase is worst. It assumes the random jitter above at 1e-12 and nothing else random, so the rate is an estimate.
 
@@ -83,14 +86,15 @@ The steps gate is the fixed gate set of tb/picker_cases.py (PRBS7, 0011 pairs, l
 
 | Gate spread | Value |
 |---|---|
-| gate_early_ps | early_spread_ps − duty |
-| gate_single_ps | late_spread_ps − duty − isi_run + isi_single |
-| gate_run_ps | late_spread_ps − duty |
-| gate_duty_ps | 1.5 d, added to a late edge into an odd bit and to an early edge out of one |
+| gate_early_ps | early_spread_ps − early duty |
+| gate_single_ps | late_spread_ps − late duty − isi_run + isi_single |
+| gate_run_ps | late_spread_ps − late duty |
+| gate_duty_late_ps | 0.5 d, added to a late edge into an odd bit |
+| gate_duty_early_ps | 1.5 d, added to an early edge out of an odd bit |
 
 Each burst is written as the four deserialisers' frames (with preamble and postamble frames at the idle level) and read by tb/lane_rx_tb.sv, which holds rx_deserialise, phase_picker and the PRBS7 checker. The bits of every burst are compared with those sent, and steps_ok counts the steps at which every burst is read.
 
-For wake_drift_ok the codes trained at the corner are held, and the driver impedance, the driver edge and the pad loads are run again 50 °C away (+50 °C, or −50 °C from a corner above 55 °C). benches/dll_held.sp measures both stages at the held codes, loaded by a sampler bank phase buffer and dll_pd, at both temperatures, and the change of stage 1 is added to the signed phase error held at the corner. The receive skew, detector, distribution, supply and jitter terms are taken at the corner's own temperature. The gate set is read at all fifteen steps with the drifted spread, and wake_drift_ok is 1 only if every step passes.
+For wake_drift_ok the codes trained at the corner are held, and the driver impedance, the driver edge and the pad loads are run again 50 °C away (+50 °C, or −50 °C from a corner above 55 °C). benches/dll_held.sp measures both stages at the held codes, loaded by a sampler bank phase buffer and dll_pd, at both temperatures, and the change of stage 1 is added to the skew of both A samplers, because the skew at the corner already holds the phase error there. The receive skew, distribution, supply and jitter terms are taken at the corner's own temperature. The gate set is read at all fifteen steps with the drifted spread, and wake_drift_ok is 1 only if every step passes.
 
 ## Agreement with the transistor lane
 
@@ -155,7 +159,9 @@ The link's equations were singular at DC in a unit test whose undriven lines wer
 
 ## Receive skew spread
 
-One mismatch sample of benches/rx_skew.sp takes three to eight minutes on one thread, so 16 samples at every corner would take about 40 minutes a corner in CI. The model bench therefore runs the nominal skew at the corner and the held code, and reads the standard deviation of each skew over 16 fixed-seed kit mismatch samples (seeds 1 to 16) from model/skew_mismatch.txt, which `make skew` writes. The samples run at a 10 ps largest time step, which moved the nominal flip points by at most 2 ps against the 2 ps step of the nominal run at tt. The recorded spread was run on the blocks as they stand after the byte's phase distribution was added, and must be run again after a change to rx_sbd, phase_dist, dll_stage or sampler_bank. A corner missing from the file stops the model bench.
+One mismatch sample of benches/rx_skew.sp takes three to eight minutes on one thread, so 16 samples at every corner would take about 40 minutes a corner in CI. The model bench therefore runs the nominal skew at the corner and the held code, and reads the standard deviation of each skew over 16 fixed-seed kit mismatch samples (seeds 1 to 16) from model/skew_mismatch.txt, which `make skew` writes. The samples run at a 10 ps largest time step, which moved the nominal flip points by at most 2 ps against the 2 ps step of the nominal run at tt. The record ends with a sha256 digest of every file that its runs depend on: benches/rx_skew.sp, benches/dll_curve.sp (which gives the held code), and the spice/ netlist of every cell that the two decks instantiate. Once layout/sampler_bank.tcl draws the sampler bank, `make skew` first runs `make extract`, which writes build/extracted/sampler_bank.spice with `signoff extract signoff/sampler_bank.toml`, and the samples run on that flat netlist. The digest then covers layout/sampler_bank.tcl in place of spice/sampler_bank.spice. A drawn bank with no extraction stops `make skew`. The model bench computes the same digest from the tree before it runs anything, and it stops with the files that changed, the files missing from the record and the command to rerun (`make skew`). A record with no digest or a garbled one, or a corner missing from it, also stops the model bench.
+
+The present record was written at commit 05e7f10. It carries no digest, and benches/rx_skew.sp (the 10 Gohm shunt of 44713ac) and benches/dll_curve.sp (the 5 ps largest step of b066670) have changed since it was run, so the model bench stops at every corner until `make skew` is run again.
 
 The nominal skew is the model bench's longest run (9 to 15 minutes at ff in CI). Training held the curve's held code at every corner so far (15, 8 and 22), so once the loop bench shows the detector deciding normally, the skew bench starts at that code in a folder of its own (early/receive_skew) while the far-pad and training benches run, and its figures are taken if training holds the same code; otherwise the bench runs again at the trained code, and the log says so. A detector that decides wrongly starts none. The model bench at ff with this (`signoff sim signoff/dq_slice.toml model --corner ff`, schematic, beside the lane bench at ff) took 12:25 of wall time against 26.8 minutes in the CI run of db1871e, with the same figures (train_clocks 245, steps_ok 11, late side 64.84 ps, rj_fs 129.56 fs). The skew bench now puts 10 Gohm from every node to ground, so that each run's operating point needs only dynamic gmin stepping: on the CI run's nominal ff deck it took 557 s against 624 s with the same eight skews to the last digit, and at tt 419 s in both with the same skews. The recorded mismatch spread was run without the shunt.
 
@@ -166,3 +172,33 @@ The nominal skew is the model bench's longest run (9 to 15 minutes at ff in CI).
 The first `make skew` run at ff stopped on "singular matrix" at the operating point of a mismatch sample, inside the keeper string of vref_gen, although ngspice went on to find the operating point by source stepping. model/spice_run.py counted every singular-matrix message as a failed run. It now counts only runs that end in an error, an aborted analysis or a time step too small (tests/test_spice_run.py), and the benches that hold vref_gen start its keeper string near its level with .nodeset.
 
 The model bench at tt (`signoff sim signoff/dq_slice.toml model --corner tt`, schematic, with the recorded spread) took 12.5 minutes of wall time and gave train_clocks = 182 (codes 14 and 14), steps_ok = 11 (misreads at -7/16, -3/8, +3/8 and +7/16 UI), a late side of 75.5 ps and an early side of 93.6 ps, margin_ui = -0.087 and wake_drift_ok = 0.
+
+## Budget with each term once
+
+The budget used to add dll_residual and detector on top of rx_skew, although benches/rx_skew.sp holds stage 1 at the trained code, and it took the whole of dist_residual_ps although the bank under test sits on the far tap. It also charged 1.5 d on the late side, where the DLL's lock at T/2 + d leaves 0.5 d, and it left out the ck800 period jitter on the early side and the strobe receivers' noise. The terms are now counted as in Timing budget above. In the same change the crossed bench scores each DQ edge at the out−outb crossing of its receiver (rx_sbd note), which moves the crossed term.
+
+The figures before are those of the CI run of commit 05e7f10 at tt, whose late and early sides, steps_ok and margin_ui are also those of the CI run of 44713ac in the README. The figures after come from `signoff sim signoff/dq_slice.toml model --corner tt` at commit f0ba784 (model on schematic block benches, 13 minutes of wall time). That run read model/skew_mismatch.txt with the digest of the present tree added for the run only, so its rx_mismatch is the spread recorded at 05e7f10 on the earlier benches/rx_skew.sp and benches/dll_curve.sp, and it will move when `make skew` is run again.
+
+| Term, tt (ps) | Late, before | Late, after | Early, before | Early, after |
+|---|---|---|---|---|
+| isi_xtalk | 2.57 | 2.57 | 2.55 | 2.55 |
+| rx_skew | −8.57 | −8.57 | 14.58 | 14.58 |
+| rx_mismatch | 18.31 | 18.31 | 18.31 | 18.31 |
+| dll_residual | 4.46 | | 4.46 | |
+| detector | 3.30 | | 3.30 | |
+| distribution | 0.86 | 0.30 | 0.86 | 0.00 |
+| crossed | 22.03 | 25.45 | 42.77 | 44.92 |
+| duty | 7.50 | 2.50 | 7.50 | 7.50 |
+| bounce | 6.31 | 6.31 | 6.31 | 6.31 |
+| random | 1.08 | 1.53 | 1.08 | 1.53 |
+| period_jitter | | 0.00 | | 9.90 |
+| total | 57.85 | 48.39 | 101.72 | 105.61 |
+
+| Result, tt | Before | After |
+|---|---|---|
+| train_clocks | 182 (code 15) | 182 (code 15) |
+| steps_ok | 11 | 11 (misreads at −7/16, −3/8, +3/8 and +7/16 UI) |
+| margin_ui | −0.100 UI | −0.106 UI |
+| wake_drift_ok | 0 | 0 (77 °C, stage 1 5.05 ps longer, 11 steps) |
+
+The late side fell by 9.5 ps and is now 9.3 ps over the 39.06 ps that sample A allows. The early side grew by 3.9 ps, because the period jitter (9.9 ps) and the new scoring of the crossed supplies outweigh the two terms that left it, so margin_ui is slightly worse. ss and ff were not run with this budget.

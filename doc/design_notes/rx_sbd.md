@@ -123,16 +123,18 @@ The rise and fall balance still moves with temperature. With the widened pairs a
 
 ## Skew against VREF and supply
 
-With the dies' supplies crossed, VREF follows the transmitting die and sits up to 45 mV from this block's own vdd/2, and rx_sbd's falling-minus-rising delay moves with that difference. The table gives the present design's figures. The rx_threshold rows come from `signoff sim signoff/dq_slice.toml rx_threshold --corner C`. The sampler rows come from `signoff sim signoff/dq_slice.toml sampler --corner C -j 1 --samples 0`. crossed_ps and crossed_early_ps come from model/supplies.py's crossed_supply, called directly with a header from model/crossed.py's header_text at the locked corner's process, supply, temperature and passives. All are schematic runs.
+With the dies' supplies crossed, VREF follows the transmitting die and sits about 87 mV from this block's own vdd/2 (vref_txhigh_mv = +87.3 mV and vref_txlow_mv = −86.5 mV in `signoff sim signoff/dq_slice.toml crossed --corner tt`, schematic), and rx_sbd's falling-minus-rising delay moves with that difference. The table gives the present design's figures. The rx_threshold rows come from `signoff sim signoff/dq_slice.toml rx_threshold --corner C`. The sampler rows come from `signoff sim signoff/dq_slice.toml sampler --corner C -j 1 --samples 0`. crossed_ps and crossed_early_ps scored at out alone come from model/supplies.py's crossed_supply, called directly with a header from model/crossed.py's header_text at the locked corner's process, supply, temperature and passives. The bench now scores each DQ edge at the out−outb crossing, where the samplers decide, and that scoring was run at tt only (`signoff sim signoff/dq_slice.toml crossed --corner tt`). All are schematic runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | falling minus rising at the out−outb crossing, rx_threshold (ps) | -8.7 | +10.7 | -17.3 |
-| crossed_ps, latest DQ edge move (ps) | 22.5 | 20.6 | 19.0 |
-| crossed_early_ps, earliest DQ edge move (ps) | -43.4 | -47.8 | -35.4 |
+| crossed_ps, latest DQ edge move, at the out−outb crossing (ps) | 25.4 | not run | not run |
+| crossed_early_ps, earliest DQ edge move, at the out−outb crossing (ps) | -44.9 | not run | not run |
+| crossed_ps, scored at out alone (ps) | 22.5 | 20.6 | 19.0 |
+| crossed_early_ps, scored at out alone (ps) | -43.4 | -47.8 | -35.4 |
 | offset_mv, sampler bench (mV) | 3.18 | 4.95 | 4.85 |
 
-The crossed figures differ from those in vref_gen.md (21.2, 12.0 and 28.7 ps), which were made with the earlier sizing.
+The crossed figures differ from those in vref_gen.md (21.2, 12.0 and 28.7 ps), which were made with the earlier sizing. In the tt run scored at the out−outb crossing, with the transmitter at 1.89 V and the receiver at 1.71 V, DQ's falling edge moves by less than 3 ps (3495.9 to 3493.1 ps) while ck0 rises at 3553.9 ps instead of 3512.2 ps, so the shift is carried by the strobe receivers' rising edges.
 
 A copy of the rx_threshold deck at tt with a DC source in series with inn, so that the receiver's reference sits 45 mV below or above VREF, shows where the sensitivity lies (schematic, ngspice on the deck that signoff writes, copy not kept):
 
@@ -160,7 +162,7 @@ The first stage was rebalanced and the chains kept. The p tail was made a standa
 
 ### Results of the attempts
 
-Delays and skews are at the out−outb crossing. crossed and sampler were run as for the present design, with the attempt's netlist in place of spice/rx_sbd.spice.
+Delays and skews are at the out−outb crossing, except crossed_ps and crossed_early_ps, which were scored at out alone. crossed and sampler were run as for the present design, with the attempt's netlist in place of spice/rx_sbd.spice.
 
 | Figure | present | attempt 1 | attempt 2 | attempt 3 |
 |---|---|---|---|---|

@@ -48,7 +48,7 @@ The DQ pad carries no such load, so DQ arrives that much earlier against the str
 
 ## Levels and ripple
 
-In the crossed bench (below, run through model/supplies.py, schematic) VREF starts from the parked strobe. With the transmitting die at 1.89 V and the receiving die at 1.71 V, the transmitted midpoint is 945 mV, and with the supplies the other way round it is 855 mV. The keeper and the strobe current pull VREF toward the receiving die's midpoint by the amounts below. The ripple is the peak-to-peak of VREF from 2.5 to 7 ns, while the strobe toggles, with both dies at the corner's supply. For comparison, the same run with vref_gen fed from the receiving die's rails gave 0.55, 0.45 and 0.64 mV.
+In the crossed bench (below, run through model/supplies.py, schematic) VREF starts from the parked strobe. With the transmitting die at 1.89 V and the receiving die at 1.71 V, the transmitted midpoint is 945 mV, and with the supplies the other way round it is 855 mV. The keeper and the strobe current pull VREF toward the receiving die's midpoint by the amounts below. Against the receiving die's own VDD/2, VREF therefore sits about 87 mV off in either crossing. The crossed bench at tt prints vref_txhigh_mv = +87.3 mV and vref_txlow_mv = −86.5 mV, the mean of VREF at the DQ receiver's out−outb crossings less half the receiving die's supply (`signoff sim signoff/dq_slice.toml crossed --corner tt`, schematic). ss and ff were not run with that figure. The ripple is the peak-to-peak of VREF from 2.5 to 7 ns, while the strobe toggles, with both dies at the corner's supply. For comparison, the same run with vref_gen fed from the receiving die's rails gave 0.55, 0.45 and 0.64 mV.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -86,9 +86,9 @@ Three sigma (0.5%, about 4.5 mV) is the part of the receive offset that comes fr
 
 benches/crossed_supply.sp runs the transmitting die's tx_predrv, tx_drv and pad for DQ, DQS_t and DQS_c on one supply, through channel/interposer_4mm.spice, into the receiving die's pads (drivers disabled), rx_sbd for each and vref_gen on another supply. Each receiver output is loaded with a phase buffer's first inverter and a dll_stage input pair. DQ carries 0 0 0 1 0 0 1 1 0, edge-aligned with the strobe, which toggles after one parked cycle. The run starts from the DC operating point with the strobe parked, so VREF starts at its parked value, as for the first burst after idle.
 
-model/supplies.py runs it three times in one ngspice call: both dies at the corner's supply, the transmitter at 1.89 V with the receiver at 1.71 V (txhigh), and the reverse (txlow). For each DQ receiver crossing it takes the nearest rising crossing of the two strobe receivers, both at half the receiver's supply, and reports how far that distance moves against the run at the corner's supply. Positive is late. crossed_ps is the latest move of any edge, and crossed_early_ps the earliest.
+model/supplies.py runs it three times in one ngspice call: both dies at the corner's supply, the transmitter at 1.89 V with the receiver at 1.71 V (txhigh), and the reverse (txlow). For each crossing of the DQ receiver's out and outb, where the samplers decide, it takes the nearest rising crossing of the two strobe receivers' out at half the receiver's supply, which is what each phase buffer sees, and reports how far that distance moves against the run at the corner's supply. Positive is late. crossed_ps is the latest move of any edge, and crossed_early_ps the earliest.
 
-The bench was run with VREF from the strobe pair (bench crossed) and with vref_gen fed from the receiving die's rails (bench crossed_rails), which is the former divider. Both are signoff sim runs of the schematic, for example `signoff sim signoff/dq_slice.toml crossed --corner ss`.
+The table below was scored at the DQ receiver's out alone, with an earlier rx_sbd. The bench was run with VREF from the strobe pair (bench crossed) and with vref_gen fed from the receiving die's rails (bench crossed_rails), which is the former divider. Both are signoff sim runs of the schematic, for example `signoff sim signoff/dq_slice.toml crossed --corner ss`.
 
 | Figure (ps) | strobe tt | strobe ss | strobe ff | rails tt | rails ss | rails ff |
 |---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ Rising DQ edges move by less than 1 ps in every case, because the strobe receive
 
 The strobe-derived VREF did not remove the crossed-supply shift. With the former divider the latest falling edge moved 24.9, 14.8 and 34.7 ps late at tt, ss and ff. With VREF from the strobe pair it moves 21.2, 12.0 and 28.7 ps late, now in the txlow case, and the early side grew from -29.6, -60.8 and -8.2 ps to -51.0, -77.0 and -25.7 ps.
 
-The cause is rx_sbd. VREF now sits at the midpoint of the transmitted levels, but that is up to 45 mV away from the receiving die's VDD/2, and the receiver's rise-fall balance depends strongly on where VREF sits against its own supply. A testbench of rx_sbd alone at tt (input through 50 Ω with 200 fF, 100 ps edges, 20 fF on each output, not kept) gave these delays:
+The cause is rx_sbd. VREF now sits near the midpoint of the transmitted levels, but that is about 87 mV away from the receiving die's VDD/2, and the receiver's rise-fall balance depends strongly on where VREF sits against its own supply. A testbench of rx_sbd alone at tt (input through 50 Ω with 200 fF, 100 ps edges, 20 fF on each output, not kept) gave these delays:
 
 | Receiver supply (V) | Input swing (V) | VREF (V) | Rising input (ps) | Falling input (ps) | Falling less rising (ps) |
 |---|---|---|---|---|---|
@@ -125,4 +125,4 @@ The same testbench at each corner's own supply, with VREF and the input swing mo
 | 0 | -1.4 | 15.2 | -13.7 |
 | +45 | -26.0 | -27.6 | -28.4 |
 
-No change to vref_gen removes this. A VREF part way between the two midpoints would trade the two cases against each other at one corner only, because the receiver's slope differs between corners. The fix belongs to rx_sbd, whose falling-less-rising delay must stay flat for VREF within ±45 mV of its own VDD/2 and for its supply at ±5%. With a slope below 0.1 ps per mV the common-mode part of the crossed-supply term would stay under 5 ps. Until then the crossed-supply term in the timing budget is crossed_ps on the late side and crossed_early_ps on the early side.
+No change to vref_gen removes this. A VREF part way between the two midpoints would trade the two cases against each other at one corner only, because the receiver's slope differs between corners. The fix belongs to rx_sbd, whose falling-less-rising delay must stay flat for VREF within ±90 mV of its own VDD/2 and for its supply at ±5%. The sweep above covers only half of that range. With a slope below 0.1 ps per mV the common-mode part of the crossed-supply term would stay under 9 ps at the 87 mV measured at tt. Until then the crossed-supply term in the timing budget is crossed_ps on the late side and crossed_early_ps on the early side.
