@@ -64,6 +64,10 @@ def equal(name, value):
     return lambda figures: figures[name] == value
 
 
+def apart_at_most(first, second, limit):
+    return lambda figures: abs(figures[first] - figures[second]) <= limit
+
+
 @dataclass
 class Bench:
     blocks: str
@@ -114,9 +118,14 @@ BENCHES = (
           ("deser_frames", "deser_frame_errors", "deser_bit_errors"),
           post="model/deser.py"),
     Bench("rx_sbd", "benches/rx_threshold.sp",
-          "both trip points within 40 mV of VREF",
-          [within("trip_up_mv", 40), within("trip_down_mv", 40)],
-          ("trip_up_mv", "trip_down_mv", "delay_rise_ps", "delay_fall_ps")),
+          "both trip points within 40 mV of VREF, and the rising and falling delays within 30 ps of each other",
+          [within("trip_up_mv", 40), within("trip_down_mv", 40),
+           apart_at_most("delay_rise_ps", "delay_fall_ps", 30)],
+          ("trip_up_mv", "trip_down_mv", "delay_rise_ps", "delay_fall_ps"),
+          remark="The strobe is received on its rising edges, so a split between rx_sbd's rising and falling "
+                 "delays moves every falling DQ edge against sample A by the same amount. The split grows "
+                 "as the die cools (rx_sbd note), and at ss_cold the falling edges arrive about 240 ps "
+                 "early, a third of a UI. The lane at that crossing is recorded in the lane note."),
     Bench("vref_gen", "benches/vref_settle.sp",
           "VREF within 5 mV of VDD/2 and settled to 1 mV within 1 µs of the supply ramp",
           [within("vref_error_mv", 5), at_most("vref_settle_ns", 1000)],

@@ -118,3 +118,23 @@ def test_table_lists_every_row_that_is_not_met(tmp_path, monkeypatch):
     assert len(unmet) == (len(crossed.BENCHES) - 1) * len(crossed.CROSSINGS)
     assert "not run" in text
     assert "Every block meets" not in text
+
+
+def receiver_meets(figures):
+    bench = next(item for item in crossed.BENCHES if item.deck == "benches/rx_threshold.sp")
+    return all(check(figures) for check in bench.checks)
+
+
+@pytest.mark.parametrize("rise, fall, verdict", [
+    (301.0, 303.0, True), (300.0, 329.5, True), (329.5, 300.0, True),
+    (300.0, 330.5, False), (330.5, 300.0, False),
+    (649.3, 407.7, False), (407.7, 649.3, False),
+])
+def test_receiver_rise_and_fall_split(rise, fall, verdict):
+    figures = {"trip_up_mv": 11.75, "trip_down_mv": -11.7, "delay_rise_ps": rise, "delay_fall_ps": fall}
+    assert receiver_meets(figures) is verdict
+
+
+def test_receiver_split_does_not_hide_a_trip_point():
+    figures = {"trip_up_mv": 41.0, "trip_down_mv": -3.0, "delay_rise_ps": 300.0, "delay_fall_ps": 300.0}
+    assert receiver_meets(figures) is False
