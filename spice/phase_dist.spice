@@ -14,23 +14,23 @@ xpb tap0 mid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd
 
 * trunk
 * the driver sits at the byte's middle with tap0, and met3 at 0.8 um runs 150 um each way to four
-* banks a side at 37.5 um pitch. 0.2 fF/um with both neighbours, 0.059 ohm/um at 47 mohm/sq.
-* each 37.5 um segment is 2.2 ohm and 7.5 fF, split half to each end.
+* banks a side at 37.5 um pitch. each 37.5 um segment is a kit met3 resistor and 7.5 fF
+* (0.2 fF/um with both neighbours), split half to each end.
 cw0 tap0 vss 7.5f
-rw1 tap0 tap1 2.2
+rw1 tap0 tap1 sky130_fd_pr__res_generic_m3 w=0.8 l=37.5
 cw1 tap1 vss 7.5f
-rw3 tap1 tap3 2.2
+rw3 tap1 tap3 sky130_fd_pr__res_generic_m3 w=0.8 l=37.5
 cw3 tap3 vss 7.5f
-rw5 tap3 tap5 2.2
+rw5 tap3 tap5 sky130_fd_pr__res_generic_m3 w=0.8 l=37.5
 cw5 tap5 vss 7.5f
-rw7 tap5 tap7 2.2
+rw7 tap5 tap7 sky130_fd_pr__res_generic_m3 w=0.8 l=37.5
 cw7 tap7 vss 3.75f
-rw2 tap0 tap2 2.2
+rw2 tap0 tap2 sky130_fd_pr__res_generic_m3 w=0.8 l=37.5
 cw2 tap2 vss 7.5f
-rw4 tap2 tap4 2.2
+rw4 tap2 tap4 sky130_fd_pr__res_generic_m3 w=0.8 l=37.5
 cw4 tap4 vss 7.5f
-rw6 tap4 tap6 2.2
+rw6 tap4 tap6 sky130_fd_pr__res_generic_m3 w=0.8 l=37.5
 cw6 tap6 vss 7.5f
-rw8 tap6 tap8 2.2
+rw8 tap6 tap8 sky130_fd_pr__res_generic_m3 w=0.8 l=37.5
 cw8 tap8 vss 3.75f
 .ends phase_dist
