@@ -121,6 +121,7 @@ cl_early early 0 8f
 + v(xtx_t.xser_e.xbit0.y)=0 v(xtx_t.xser_e.xbit1.y)=0 v(xtx_t.xser_e.xbit2.y)=0 v(xtx_t.xser_e.xbit3.y)=0
 .ic v(xtx_dq.xser_o.xbit0.z)={vdd} v(xtx_dq.xser_o.xbit1.z)={vdd} v(xtx_dq.xser_o.xbit2.z)={vdd} v(xtx_dq.xser_o.xbit3.z)={vdd}
 + v(xtx_dq.xser_e.xbit0.y)=0 v(xtx_dq.xser_e.xbit1.y)=0 v(xtx_dq.xser_e.xbit2.y)=0 v(xtx_dq.xser_e.xbit3.y)=0
+.csparam lane_half={vdd/2}
 .control
 set num_threads=1
 set wr_singlescale
@@ -132,7 +133,33 @@ if $&lane_parked
   wrnodev lane_parked.ic
   echo "lane_parked_done = 1"
 else
+* The run pauses once every deserialiser must have loaded its first frame, and goes on until the
+* latest of them has loaded the burst and its last frame has been read, so that the stop follows
+* the receive latency of the corner.
+  stop when time > $&lane_probe
   tran $&lane_step $&lane_stop 0 $&lane_max_step
+  meas tran lane_load0 when v(wck0)=$&lane_half rise=1 from=$&lane_gate_open
+  meas tran lane_load90 when v(wck90)=$&lane_half rise=1 from=$&lane_gate_open
+  meas tran lane_load180 when v(wck180)=$&lane_half rise=1 from=$&lane_gate_open
+  meas tran lane_load270 when v(wck270)=$&lane_half rise=1 from=$&lane_gate_open
+  let lane_latest = lane_load0
+  if lane_load90 > lane_latest
+    let lane_latest = lane_load90
+  end
+  if lane_load180 > lane_latest
+    let lane_latest = lane_load180
+  end
+  if lane_load270 > lane_latest
+    let lane_latest = lane_load270
+  end
+  let lane_end = lane_latest + $&lane_span
+  if lane_end < $&lane_floor
+    let lane_end = $&lane_floor
+  end
+  delete all
+  stop when time > $&lane_end
+  resume
+  echo "lane_end = $&lane_end"
   wrdata lane_pad.txt v(dq_far)
   wrdata lane_words.txt v(gate) v(wck0) v(wck90) v(wck180) v(wck270) v(w0_0) v(w0_1) v(w0_2) v(w0_3) v(w90_0) v(w90_1) v(w90_2) v(w90_3) v(w180_0) v(w180_1) v(w180_2) v(w180_3) v(w270_0) v(w270_1) v(w270_2) v(w270_3)
   wrdata lane_supply.txt i(vdd_mem_dq) i(vdd_mem_dqs) i(vdd_dq) i(vdd_dqs) i(vdd_load)

@@ -93,6 +93,18 @@ def launch_delays(time, value, starts, bits, level, window):
     return float(np.mean(delays[1])), float(np.mean(delays[0]))
 
 
+def first_edges(time, clocks, level, after):
+    """Time of each clock's first rise through level after `after`."""
+    found = []
+    for number, clock in enumerate(clocks):
+        edges = rising_crossings(time, clock, level)
+        edges = edges[edges > after]
+        if edges.size == 0:
+            raise MeasurementError(f"clock {number} never rises after {after:.4g} s")
+        found.append(float(edges[0]))
+    return found
+
+
 def extract_frames(time, wck, words, level, first_load, frames, spacing, hold):
     """Frames a deserialiser holds, read `hold` after each frame's load.
 

@@ -51,17 +51,18 @@ DATA_BITS = 64
 # gate edges, reset and word changes sit a quarter period away from the clock edges
 GATE_LEAD = 48 * GRID
 GATE_LAG = 144 * GRID
-# the run ends this long after the last launch, so that a last frame loaded as late as
-# the first-load window allows is still read
-TAIL = 4.5e-9
 MAX_STEP = 25e-12
 HOLD = T
+FRAME = 4 * T
 PHASES = (0, 90, 180, 270)
-# the receive path (pads, receivers, phase buffers) is given up to this long
-RECEIVE_LATENCY = 2.5e-9
+# the other deserialisers load their first frame up to three quarter periods after the earliest
+# by phase, and a quarter period more for the DLL's and the receivers' skews
+LOAD_SPREAD = T
 EYE_LATENCY = 3.0e-9
 # energy of a burst: from the ck800 edge that launches its preamble to 2.5 ns after the postamble
 BURST_ENERGY_SPAN = WORDS_PER_BURST * 4 * T + 2.5e-9
+# from a deserialiser's first load to the read of its last frame, with a grid step to spare
+FRAMES_SPAN = (WORDS_PER_BURST - 1) * FRAME + HOLD + GRID
 SUPPLIES = ("vdd_mem_dq", "vdd_mem_dqs", "vdd_dq", "vdd_dqs", "vdd_load")
 WAVE_FILES = ("lane_pad.txt", "lane_words.txt", "lane_supply.txt")
 
@@ -108,7 +109,8 @@ class Timeline:
             self.skipped = 4 * BURSTS[part]
         self.offset = self.skipped * T
         self.stretch_edge = 4 * BURSTS[1] + 2 - self.skipped
-        self.stop = self.launch(self.bursts[-1][1] + WORDS_PER_BURST) + TAIL
+        # the sources last until the latest stop the measured receive latency can ask for
+        self.stop = self.probe(self.bursts[-1][1]) + FRAMES_SPAN
         self.edges = int((self.stop - FIRST_EDGE) / T) + 2
         self.aggressor_lag = aggressor_lag
         # the whole run's draws from its first edge, so that a part takes the jitter of its own edges
@@ -161,10 +163,31 @@ class Timeline:
                 bits.append(bit)
         return np.array(starts), np.array(bits)
 
-    def first_load(self, first):
-        """Where frame 0 of a burst may load: after the fourth strobe cycle, any phase."""
-        earliest = self.launch(first) + 3.5 * T
-        return earliest, earliest + 0.75 * T + RECEIVE_LATENCY
+    def earliest_load(self, first):
+        """No frame of a burst can load before its fourth strobe cycle is received."""
+        return self.launch(first) + 3.5 * T
+
+    def probe(self, first):
+        """By this time every deserialiser must have loaded frame 0 of the burst."""
+        return self.earliest_load(first) + FRAME
+
+    def floor(self, first):
+        """The run goes on at least this long, for the burst's eye and energy windows."""
+        starts, _ = self.data_bits()
+        last_bit = starts[starts < self.launch(first + WORDS_PER_BURST)][-1]
+        return max(last_bit + UI + EYE_LATENCY, self.launch(first) + BURST_ENERGY_SPAN) + GRID
+
+    def first_load(self, first, loads):
+        """Where frame 0 of a burst loads, from the deserialisers' measured first loads."""
+        earliest, probe = self.earliest_load(first), self.probe(first)
+        start = min(loads)
+        if start < earliest:
+            raise measure.MeasurementError(f"a deserialiser loaded at {start:.4g} s, before the fourth strobe "
+                                           f"cycle of the burst at {earliest:.4g} s")
+        late = max(loads)
+        if late > probe:
+            raise measure.MeasurementError(f"a deserialiser first loaded at {late:.4g} s, after {probe:.4g} s")
+        return start, start + LOAD_SPREAD
 
     def energy_windows(self):
         return [(self.launch(first), self.launch(first) + BURST_ENERGY_SPAN) for _, first in self.bursts]
@@ -238,8 +261,12 @@ def aggressor(timeline, seed, name):
 
 def write_stimulus(path, codes, timeline, parked=False):
     """The lane's sources; `parked` makes the deck find its operating point and stop there."""
+    last = timeline.bursts[-1][1]
     lines = [f".csparam lane_parked={int(parked)}", f".csparam lane_stop={timeline.stop:.6e}",
-             ".csparam lane_step=2e-12", f".csparam lane_max_step={MAX_STEP:.3e}"]
+             ".csparam lane_step=2e-12", f".csparam lane_max_step={MAX_STEP:.3e}",
+             f".csparam lane_gate_open={timeline.gates()[-1][0]:.6e}",
+             f".csparam lane_probe={timeline.probe(last):.6e}",
+             f".csparam lane_span={FRAMES_SPAN:.6e}", f".csparam lane_floor={timeline.floor(last):.6e}"]
     release = [(timeline.reset_release(), 1)]
     for prefix, stretched in (("dq", True), ("t", False), ("c", False)):
         lines += clock_pair(timeline, prefix, stretched)
@@ -305,22 +332,40 @@ def launch_lag(header, netlist, run_dir, timeline, vdd):
     return lag
 
 
-def words_file(timeline, run_dir, vdd):
+def burst_frames(timeline, folder, vdd):
+    """Frames of each burst a part holds, read from the part's own run, keyed by burst."""
     names = [f"v(wck{p})" for p in PHASES] + [f"v(w{p}_{i})" for p in PHASES for i in range(4)]
-    wave = measure.read_wrdata(run_dir / "lane_words.txt", names)
-    lines = ["# burst frame q0 q90 q180 q270"]
-    for burst, first in timeline.bursts:
+    wave = measure.read_wrdata(Path(folder) / "lane_words.txt", names)
+    found = {}
+    for (burst, first), (opens, _) in zip(timeline.bursts, timeline.gates()):
+        clocks = [wave[f"v(wck{phase})"] for phase in PHASES]
+        loads = measure.first_edges(wave["time"], clocks, vdd / 2, opens)
+        window = timeline.first_load(first, loads)
+        log(f"lane: burst {burst} first loads " + ", ".join(f"{(load - window[0]) * 1e12:.0f}" for load in loads)
+            + f" ps after the earliest, receive latency {(window[0] - timeline.earliest_load(first)) * 1e12:.0f} ps")
         frames = []
         for phase in PHASES:
             words = [wave[f"v(w{phase}_{i})"] for i in range(4)]
-            held, loads = measure.extract_frames(wave["time"], wave[f"v(wck{phase})"], words, vdd / 2,
-                                                 timeline.first_load(first), WORDS_PER_BURST, 4 * T, HOLD)
-            if loads < WORDS_PER_BURST:
-                log(f"lane: burst {burst} deserialiser {phase} loaded {loads} frames, "
+            held, count = measure.extract_frames(wave["time"], wave[f"v(wck{phase})"], words, vdd / 2,
+                                                 window, WORDS_PER_BURST, FRAME, HOLD)
+            if count < WORDS_PER_BURST:
+                log(f"lane: burst {burst} deserialiser {phase} loaded {count} frames, "
                     f"its last frame is read as held")
             frames.append(held)
+        found[burst] = frames
+    return found
+
+
+def words_file(parts, folders, run_dir, vdd):
+    frames = {}
+    for timeline, folder in zip(parts, folders):
+        frames.update(burst_frames(timeline, folder, vdd))
+    if sorted(frames) != list(range(len(BURSTS))):
+        raise SimulationError(f"the lane's parts hold bursts {sorted(frames)}")
+    lines = ["# burst frame q0 q90 q180 q270"]
+    for burst in sorted(frames):
         for n in range(WORDS_PER_BURST):
-            fields = ["".join(str(bit) for bit in frames[p][n]) for p in range(4)]
+            fields = ["".join(str(bit) for bit in frames[burst][p][n]) for p in range(4)]
             lines.append(f"{burst} {n} " + " ".join(fields))
     path = run_dir / "lane_words_in.txt"
     path.write_text("\n".join(lines) + "\n")
@@ -379,7 +424,7 @@ def parked_state(header, netlist, run_dir):
 def run_parts(header, netlist, run_dir, codes, parts, parked):
     """Each burst's own ngspice run, side by side, in a folder of its own, from the parked guess.
 
-    Returns the folders and the CPU seconds of the runs.
+    Returns the folders, the CPU seconds of the runs and where each run stopped.
     """
     decks = []
     for part, timeline in enumerate(parts):
@@ -391,25 +436,28 @@ def run_parts(header, netlist, run_dir, codes, parts, parked):
                                              netlist, LANE_BENCH, [stimulus, parked]))
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         results = list(pool.map(lambda deck: spice_run.run_ngspice_timed(deck, deck.parent), decks))
+    ends = []
     for part, (output, _) in enumerate(results):
-        spice_run.require(spice_run.parse_figures(output), ("lane_done",), f"lane burst {part}")
-    return [deck.parent for deck in decks], sum(cpu for _, cpu in results)
+        figures = spice_run.require(spice_run.parse_figures(output), ("lane_done", "lane_end"), f"lane burst {part}")
+        ends.append(figures["lane_end"])
+    return [deck.parent for deck in decks], sum(cpu for _, cpu in results), ends
 
 
-def join_parts(folders, parts, out_dir, names=WAVE_FILES):
+def join_parts(folders, parts, out_dir, end, names=WAVE_FILES):
     """Wave files on the whole run's time axis from the bursts' own runs.
 
-    Part 0 is kept up to its stop and part 1, moved by its offset, from there on. The seam
-    lies after burst 0's last frame read and before burst 1's energy window opens.
+    Part 0 is kept up to its end or up to the opening of burst 1's energy window, whichever
+    comes first, and part 1, moved by its offset, from there on. The seam lies after burst 0's
+    eye and energy windows. Each part's frames are read from its own run.
     """
     if len(folders) != 2 or len(parts) != 2:
         raise SimulationError("the lane joins exactly two parts")
-    seam = parts[0].stop
+    opens = parts[1].offset + parts[1].energy_windows()[0][0]
+    seam = min(end, opens)
     starts, _ = parts[0].data_bits()
-    last_use = max(parts[0].first_load(0)[1] + (WORDS_PER_BURST - 1) * 4 * T + HOLD,
-                   starts[-1] + UI + EYE_LATENCY, parts[0].energy_windows()[0][1])
-    if not last_use < seam < parts[1].offset + parts[1].energy_windows()[0][0]:
-        raise SimulationError(f"the seam at {seam:.4g} s cuts a window of burst 0 or burst 1")
+    last_use = max(starts[-1] + UI + EYE_LATENCY, parts[0].energy_windows()[0][1])
+    if not last_use < seam:
+        raise SimulationError(f"the seam at {seam:.4g} s cuts a window of burst 0")
     for name in names:
         header, kept = None, []
         for folder, timeline, first in zip(folders, parts, (True, False)):
@@ -449,12 +497,13 @@ def lane_figures(header, netlist, run_dir, codes, vdd, parked):
     parts = [Timeline(aggressor_lag=timeline.aggressor_lag, part=part) for part in range(len(BURSTS))]
     wall = clock.time()
     nodeset, parked_cpu = parked
-    folders, cpu = run_parts(header, netlist, run_dir, codes, parts, nodeset)
+    folders, cpu, ends = run_parts(header, netlist, run_dir, codes, parts, nodeset)
     log(f"lane: ngspice {clock.time() - wall:.0f} s wall, {cpu:.0f} s CPU, with the parked state's "
-        f"{parked_cpu:.0f} s {(cpu + parked_cpu) / (2 * DATA_BITS):.1f} s CPU per compared bit")
-    join_parts(folders, parts, run_dir)
+        f"{parked_cpu:.0f} s {(cpu + parked_cpu) / (2 * DATA_BITS):.1f} s CPU per compared bit, runs stopped "
+        + " and ".join(f"{end * 1e9:.2f} ns" for end in ends))
+    join_parts(folders, parts, run_dir, ends[0])
 
-    words = words_file(timeline, run_dir, vdd)
+    words = words_file(parts, folders, run_dir, vdd)
     result = spice_run.run_icarus([RX_TB] + RTL, "lane_rx_tb", run_dir,
                                   [f"+words={words}", f"+picks={run_dir / 'lane_picks.txt'}"], "lane_rx")
     figures = spice_run.require(spice_run.parse_figures(result), ("errors", "bits"), "lane_rx_tb")

@@ -176,14 +176,16 @@ def joined_parts(tmp_path):
 
 def test_join_puts_each_part_on_the_whole_run_time(tmp_path):
     parts, folders = joined_parts(tmp_path)
-    lane.join_parts(folders, parts, tmp_path)
+    lane.join_parts(folders, parts, tmp_path, parts[0].stop)
     wave = lane.measure.read_wrdata(tmp_path / "lane_pad.txt", ["v(a)", "v(b)"])
     assert np.all(np.diff(wave["time"]) > 0)
     assert np.allclose(wave["v(a)"], wave["time"], rtol=0, atol=1e-18)
     assert np.allclose(wave["v(b)"], -wave["time"], rtol=0, atol=1e-18)
     assert wave["time"][0] == 0.0
     assert wave["time"][-1] == pytest.approx(lane.Timeline().stop)
-    seam = parts[0].stop
+    # part 0 runs past the opening of burst 1's energy window, which sets the seam
+    seam = parts[1].offset + parts[1].energy_windows()[0][0]
+    assert seam < parts[0].stop
     step = parts[0].stop / 2000
     assert seam - 1.01 * step < wave["time"][wave["time"] < seam][-1]
     assert wave["time"][wave["time"] >= seam][0] < seam + step
@@ -193,25 +195,32 @@ def test_join_fails_on_a_missing_or_garbled_part(tmp_path):
     parts, folders = joined_parts(tmp_path)
     (folders[1] / "lane_words.txt").unlink()
     with pytest.raises(lane.measure.MeasurementError):
-        lane.join_parts(folders, parts, tmp_path)
+        lane.join_parts(folders, parts, tmp_path, parts[0].stop)
 
     parts, folders = joined_parts(tmp_path / "columns")
     time = np.linspace(0.0, parts[1].stop, 11)
     write_wave(folders[1] / "lane_supply.txt", ["v(a)", "v(c)"], time, [time, time])
     with pytest.raises(lane.measure.MeasurementError):
-        lane.join_parts(folders, parts, tmp_path / "columns")
+        lane.join_parts(folders, parts, tmp_path / "columns", parts[0].stop)
 
     parts, folders = joined_parts(tmp_path / "short")
     time = np.linspace(0.0, parts[0].stop / 2, 11)
     write_wave(folders[0] / "lane_pad.txt", ["v(a)", "v(b)"], time, [time, time])
     with pytest.raises(lane.measure.MeasurementError):
-        lane.join_parts(folders, parts, tmp_path / "short")
+        lane.join_parts(folders, parts, tmp_path / "short", parts[0].stop)
 
 
 def test_join_needs_both_parts(tmp_path):
     parts, folders = joined_parts(tmp_path)
     with pytest.raises(lane.SimulationError):
-        lane.join_parts(folders[:1], parts[:1], tmp_path)
+        lane.join_parts(folders[:1], parts[:1], tmp_path, parts[0].stop)
+
+
+def test_join_refuses_a_part_that_ends_inside_burst_zero_windows(tmp_path):
+    parts, folders = joined_parts(tmp_path)
+    end = parts[0].energy_windows()[0][1] - lane.GRID
+    with pytest.raises(lane.SimulationError, match="seam"):
+        lane.join_parts(folders, parts, tmp_path, end)
 
 
 def test_join_takes_a_part_that_stops_a_rounding_short(tmp_path):
@@ -219,7 +228,7 @@ def test_join_takes_a_part_that_stops_a_rounding_short(tmp_path):
     time = np.linspace(0.0, parts[0].stop * (1 - 1e-9), 2001)
     for name in lane.WAVE_FILES:
         write_wave(folders[0] / name, ["v(a)", "v(b)"], time, [time, -time])
-    lane.join_parts(folders, parts, tmp_path)
+    lane.join_parts(folders, parts, tmp_path, parts[0].stop * (1 - 1e-9))
     wave = lane.measure.read_wrdata(tmp_path / "lane_supply.txt", ["v(a)"])
     assert np.allclose(wave["v(a)"], wave["time"], rtol=0, atol=1e-18)
 
