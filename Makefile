@@ -4,13 +4,17 @@ BUILD := build
 
 export TMPDIR ?= /tmp
 
-.PHONY: all lane model crossed sweep skew check test rtl pending clean
+.PHONY: all lane lane-cold model crossed sweep skew check test rtl pending clean
 
 all: rtl
 
 # lane at the typical corner
 lane:
 	signoff sim signoff/dq_slice.toml lane --corner tt
+
+# lane at ss, 1.71 V and -40 C, outside CI; writes doc/lane_cold.md whatever the outcome
+lane-cold:
+	$(PYTHON) model/lane_cold.py
 
 model:
 	signoff sim signoff/dq_slice.toml model --corner tt

@@ -1,0 +1,38 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import lane_cold  # noqa: E402
+
+LINE = ("lane ss temp=-40.0: errors=7, bits=128, eye_h_v=1.7068, eye_w_ui=0.97904, energy_pj=5.7824\n"
+        "Not a sign-off. Schematic of tx_clkdiv; runs in build/signoff/dq_slice.sim.lane/spec\n")
+
+
+def test_figures_are_read_from_the_signoff_line():
+    assert lane_cold.figures(LINE) == {"errors": 7, "bits": 128, "eye_h_v": 1.7068, "eye_w_ui": 0.97904,
+                                       "energy_pj": 5.7824}
+
+
+def test_no_figure_line_gives_no_figures():
+    assert lane_cold.figures("slice.py lane: lane_rx_tb compared no bits\n") == {}
+
+
+def test_record_names_errors(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane_cold, "OUTPUT", tmp_path / "cold.md")
+    monkeypatch.setattr(lane_cold, "RUNS", tmp_path)
+    lane_cold.record(0, 9.5, LINE, "abc1234")
+    text = (tmp_path / "cold.md").read_text()
+    assert "read 7 of 128 bits wrong" in text
+    assert "abc1234" in text and "--at temp=-40" in text
+
+
+def test_record_of_a_failed_run_keeps_its_reason(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane_cold, "OUTPUT", tmp_path / "cold.md")
+    monkeypatch.setattr(lane_cold, "RUNS", tmp_path)
+    lane_cold.record(1, 3.0, "slice.py lane: no word clock edge in 9.375e-09..1.281e-08 s\n", "abc1234")
+    text = (tmp_path / "cold.md").read_text()
+    assert "did not end with figures" in text
+    assert "no word clock edge" in text
+    assert "| exit status | 1 |" in text
