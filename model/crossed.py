@@ -147,6 +147,12 @@ BENCHES = (
 )
 
 
+def pending_key(bench, crossing):
+    """Key of a miss in signoff/pending, which signoff leaves to the project because it is no configuration."""
+    name = bench.blocks if "," not in bench.blocks else Path(bench.deck).stem
+    return f"crossed:{name}:{crossing}"
+
+
 def pdk():
     root = os.environ.get("PDK_ROOT")
     if not root:

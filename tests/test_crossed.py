@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -138,3 +139,50 @@ def test_receiver_rise_and_fall_split(rise, fall, verdict):
 def test_receiver_split_does_not_hide_a_trip_point():
     figures = {"trip_up_mv": 41.0, "trip_down_mv": -3.0, "delay_rise_ps": 300.0, "delay_fall_ps": 300.0}
     assert receiver_meets(figures) is False
+
+
+def unmet_in_table(text):
+    benches = {item.blocks: item for item in crossed.BENCHES}
+    section = text.split("## Unmet", 1)[1]
+    found = set()
+    for line in section.splitlines():
+        match = re.match(r"^- (.+) at (\w+): ", line)
+        if match:
+            assert match.group(1) in benches, line
+            found.add(crossed.pending_key(benches[match.group(1)], match.group(2)))
+    return found
+
+
+def crossed_rows(text):
+    rows = {}
+    for line in text.splitlines():
+        if line.startswith("crossed:"):
+            key, _, reason = line.partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+def test_pending_keys_are_no_configuration():
+    configurations = {path.stem for path in (ROOT / "signoff").glob("*.toml")}
+    for item in crossed.BENCHES:
+        key = crossed.pending_key(item, "ss_cold")
+        assert key.split(":")[0] not in configurations
+        assert " " not in key and "," not in key
+
+
+def test_every_crossed_miss_is_pending_and_every_crossed_row_is_a_miss():
+    table = (ROOT / "doc" / "crossed_corners.md").read_text()
+    rows = crossed_rows((ROOT / "signoff" / "pending").read_text())
+    unmet = unmet_in_table(table)
+    assert unmet, "the crossed table lists no miss to compare"
+    assert sorted(unmet - set(rows)) == [], "misses without a pending row"
+    assert sorted(set(rows) - unmet) == [], "pending rows without a miss"
+    assert all(rows.values()), "a pending row needs its reason"
+
+
+def test_unmet_list_is_read_in_both_directions(tmp_path):
+    text = ("## Unmet\n\nThese rows do not meet their criterion:\n\n- dll_pd at ss_cold: misses\n"
+            "- tx_ser4, tx_mux2, tx_predrv, tx_drv, pad at ff_hot: failed to run (no deck)\n")
+    assert unmet_in_table(text) == {"crossed:dll_pd:ss_cold", "crossed:tx_chain:ff_hot"}
+    assert crossed_rows("crossed:dll_pd:ss_cold   offset -33.4 ps\ndq_slice:spec:steps  x\n") == {
+        "crossed:dll_pd:ss_cold": "offset -33.4 ps"}

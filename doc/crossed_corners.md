@@ -23,7 +23,7 @@ A block does its job at a crossing when its bench meets the criterion below. A b
 | dll_stage | benches/dll_curve.sp | code 0 at most 290 ps and code 31 at least 340 ps a stage, steps at most 25 ps and rising |
 | dll_pd | benches/dll_pd_centre.sp | centring offset within 5 ps |
 | rx_deser4 | benches/rx_deser4.sp | six frames loaded with no wrong bit |
-| rx_sbd | benches/rx_threshold.sp | both trip points within 40 mV of VREF |
+| rx_sbd | benches/rx_threshold.sp | both trip points within 40 mV of VREF, and the rising and falling delays within 30 ps of each other |
 | vref_gen | benches/vref_settle.sp | VREF within 5 mV of VDD/2 and settled to 1 mV within 1 µs of the supply ramp |
 | sampler_bank | benches/sampler_instant.sp | every sampling instant within 10 ps of its strobe crossing |
 
@@ -43,19 +43,19 @@ A block does its job at a crossing when its bench meets the criterion below. A b
 | tx_drv | ff_hot | drv_up_ohm = 44.67, drv_dn_ohm = 51.47 | meets |
 | tx_drv | ff_rc_high | drv_up_ohm = 46.82, drv_dn_ohm = 40.27 | meets |
 | tx_drv | ss_rc_low | drv_up_ohm = 49.18, drv_dn_ohm = 55.63 | meets |
-| dll_stage | ss_cold | dll_min_ps = 238.8, dll_max_ps = 516.4, dll_step_ps = 9.745, dll_nonmonotonic = 0 | meets |
-| dll_stage | ff_hot | dll_min_ps = 177.7, dll_max_ps = 442, dll_step_ps = 9.223, dll_nonmonotonic = 0 | meets |
-| dll_stage | ff_rc_high | dll_min_ps = 144.9, dll_max_ps = 380.3, dll_step_ps = 8.194, dll_nonmonotonic = 0 | meets |
-| dll_stage | ss_rc_low | dll_min_ps = 240.9, dll_max_ps = 524, dll_step_ps = 10.33, dll_nonmonotonic = 0 | meets |
-| dll_pd | ss_cold | pd_offset_ps = -33.37 | misses |
-| dll_pd | ff_hot | pd_offset_ps = -1.415 | meets |
-| dll_pd | ff_rc_high | pd_offset_ps = -9.179 | misses |
-| dll_pd | ss_rc_low | pd_offset_ps = -4.552 | meets |
+| dll_stage | ss_cold | dll_min_ps = 238.9, dll_max_ps = 516.4, dll_step_ps = 9.75, dll_nonmonotonic = 0 | meets |
+| dll_stage | ff_hot | dll_min_ps = 177.9, dll_max_ps = 442, dll_step_ps = 9.222, dll_nonmonotonic = 0 | meets |
+| dll_stage | ff_rc_high | dll_min_ps = 145, dll_max_ps = 380.4, dll_step_ps = 8.253, dll_nonmonotonic = 0 | meets |
+| dll_stage | ss_rc_low | dll_min_ps = 241, dll_max_ps = 524, dll_step_ps = 10.34, dll_nonmonotonic = 0 | meets |
+| dll_pd | ss_cold | pd_offset_ps = -33.3 | misses |
+| dll_pd | ff_hot | pd_offset_ps = -1.293 | meets |
+| dll_pd | ff_rc_high | pd_offset_ps = -9.053 | misses |
+| dll_pd | ss_rc_low | pd_offset_ps = -4.54 | meets |
 | rx_deser4 | ss_cold | deser_frames = 6, deser_frame_errors = 0, deser_bit_errors = 0 | meets |
 | rx_deser4 | ff_hot | deser_frames = 6, deser_frame_errors = 0, deser_bit_errors = 0 | meets |
 | rx_deser4 | ff_rc_high | deser_frames = 6, deser_frame_errors = 0, deser_bit_errors = 0 | meets |
 | rx_deser4 | ss_rc_low | deser_frames = 6, deser_frame_errors = 0, deser_bit_errors = 0 | meets |
-| rx_sbd | ss_cold | trip_up_mv = 11.75, trip_down_mv = -11.7, delay_rise_ps = 649.3, delay_fall_ps = 407.7 | meets |
+| rx_sbd | ss_cold | trip_up_mv = 11.75, trip_down_mv = -11.7, delay_rise_ps = 649.3, delay_fall_ps = 407.7 | misses |
 | rx_sbd | ff_hot | trip_up_mv = 3.81, trip_down_mv = -3.956, delay_rise_ps = 207.8, delay_fall_ps = 211.4 | meets |
 | rx_sbd | ff_rc_high | trip_up_mv = 3.517, trip_down_mv = -3.577, delay_rise_ps = 181.3, delay_fall_ps = 158.8 | meets |
 | rx_sbd | ss_rc_low | trip_up_mv = -3.906, trip_down_mv = -4.862, delay_rise_ps = 301, delay_fall_ps = 303 | meets |
@@ -74,6 +74,7 @@ These rows do not meet their criterion:
 
 - dll_pd at ss_cold: misses
 - dll_pd at ff_rc_high: misses
+- rx_sbd at ss_cold: misses
 - vref_gen at ss_cold: misses
 - vref_gen at ff_hot: misses
 - vref_gen at ff_rc_high: misses
@@ -82,5 +83,7 @@ These rows do not meet their criterion:
 - sampler_bank at ff_hot: misses
 - sampler_bank at ff_rc_high: misses
 - sampler_bank at ss_rc_low: misses
+
+The strobe is received on its rising edges, so a split between rx_sbd's rising and falling delays moves every falling DQ edge against sample A by the same amount. The split grows as the die cools (rx_sbd note), and at ss_cold the falling edges arrive about 240 ps early, a third of a UI. The lane at that crossing is recorded in the lane note.
 
 The data replica of sampler_bank is slowed by a MIM capacitor at its inner node, while the phase buffers it stands for are loaded by gates and the samplers' aperture follows the transistors. The balance holds at the locked corners, where the capacitors move with the transistors. A negative instant means that the data reaches the samplers late. High capacitors under fast transistors make the data late and low ones under slow transistors make it early, by a similar amount at all four samplers. At ss_cold, with the capacitors high as at ss, the data is late as well, so the replica does not follow the temperature of the clock path either. The faster samplers narrowed the aperture's spread over the locked corners, and these crossings still need a data delay that grows with temperature.
