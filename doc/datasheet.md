@@ -202,7 +202,7 @@ rx_sbd's offset is given at the samplers, because the samplers see its rail-to-r
 
 A negative pd_offset_ps means that the loop holds twice the stage delay that much short of T/2. loop_early_minus2 and loop_late_plus2 are 1 when dll_pd, driven through two rx_sbd and both stages by a toggling strobe, reports early at six edges at the held code minus 2 and late at six edges at plus 2.
 
-Each strobe phase (ck0, ph90, ck180 and ph270) has its own phase_dist, whose input has the devices of one sampler_bank phase input. The driver sits at the middle of the byte, and its trunk runs 150 um each way in 0.8 um met3. tap0 is the driver output, the odd taps lie at 37.5, 75, 112.5 and 150 um on one side and the even taps at the same distances on the other. Each 37.5 um segment is an estimate of 2.2 Ω with 7.5 fF split between its ends (60 fF in all), and the nine phase inputs add 63 fF. The farthest tap is 0.3 ps behind the nearest. The data replica in sampler_bank carries the same delay on d_p and d_n, so the instant is measured against the crossing at the distribution's input.
+Each strobe phase (ck0, ph90, ck180 and ph270) has its own phase_dist, whose input has the devices of one sampler_bank phase input. The driver sits at the middle of the byte, and its trunk runs 150 um each way in 0.8 um met3. tap0 is the driver output, the odd taps lie at 37.5, 75, 112.5 and 150 um on one side and the even taps at the same distances on the other. Each 37.5 um segment is the kit's met3 resistor (sky130_fd_pr__res_generic_m3, 2.23 Ω at tt) with an estimated 7.5 fF split between its ends (60 fF in all), and the nine phase inputs add 63 fF. The farthest tap is 0.3 ps behind the nearest. The data replica in sampler_bank carries the same delay on d_p and d_n, so the instant is measured against the crossing at the distribution's input.
 
 The sampling instant is the mean of a sampler's rising-edge and falling-edge flip points, and a positive value means that the sampler samples after its strobe crossing. The rows sampling_instant (instant_worst_ps, 10 ps) and bank_instant of signoff/sampler_bank.toml (edge_worst_ps, 10 ps) are met on the schematic at tt, ss and ff. The samplers decide 37, 25 and 14 ps after their clock crosses at ss, tt and ff, and the MIM-loaded data replica carries that delay. At the crossed corners the instant is -27.5 ps at ss, -40 °C and 1.71 V and +11.9 ps at ff, 105 °C and 1.71 V (build/dev_inst2 runs at 1.25 ps resolution, sampler_bank design note, schematic), so temperature still moves the instant more than the process corner does. Sampler 0's rising flip point, which follows a low run, is at most 3.1 ps (ss) earlier than its falling one. bank_instant stands in signoff/pending until the bank is drawn.
 

@@ -266,3 +266,13 @@ The lane's training benches (the detector's centring and the receive jitter) nee
 Run at ff beside the model bench at ff (`signoff sim ... lane --corner ff` and `... model --corner ff`, schematic, both started together), the lane bench took 14:22 of wall time, of which 2.4 minutes before the two bursts' runs (9.2 minutes in the CI run of db1871e), with the same figures as before (0 errors, 1.8896 V, 0.968 UI, 6.8616 pJ). The bursts' runs took 715 s side by side and 11.7 CPU seconds a bit with the parked run's 129 s, which ran beside three other ngspice runs.
 
 Of the lane's nodes, 47 are touched only by transistor drains: the outputs of the 45 dummy loads of lane_rx (bufload, stageload and bankload, which stand for the input stage of a buffer, a DLL stage or another bank) and the output of the load gate in each of the sampler bank's two data replicas. With no load of their own they swing in a few picoseconds. On the first 15 ns of burst 0 at ff (plain runs with the shunt and the nodeset, beside CI), 5 fF on each dummy output took 7,121 iterations for 1,072 points, 6.6 a point against 8.8, and 5 fF more on the two replica outputs 6.5 a point. Giving every dummy the load of the stage it stands for, in the lane and in the block benches alike, is the next change for the lane's time at ff; it moves the phase nets' loading, so the DLL curve, the instant and the lane have to be run again with it, and it was not made here.
+
+## First-load window and stop from the measured receive latency
+
+Tried at ss, 1.71 V and -40 °C (`signoff sim signoff/dq_slice.toml lane --corner ss --at temp=-40`, schematic), the lane bench stopped before comparing a bit. The first-load window shut 0.75 T + 2.5 ns after the earliest time a frame can load (12.81 ns for burst 0), and the 180 and 270 degree deserialisers first loaded at 13.2 and 13.5 ns. With the window widened, their last frame was due to be read after the run's fixed stop, 4.5 ns after the last launch.
+
+The window and the stop now follow the receive latency that each burst's run measures. The rx_deser4 holds its word clock low while the gate is shut, so its first rise after the gate opens is the load of frame 0. slice.py finds the four first loads in each part's own waveforms and opens the window at the earliest of them for one period (T), which covers the other three phases (up to three quarter periods later) and the skews of the DLL and the receivers. A load earlier than 3.5 T after the preamble launch, before the fourth strobe cycle can have been received, fails the bench, as does a deserialiser whose first load falls outside the window or that never loads.
+
+Each part's ngspice run pauses one frame (4 T) after that earliest possible load, measures the four first loads with `meas`, and goes on until the read of the last frame of the latest deserialiser (nine frames, the hold and one grid step after its first load), or until the end of the burst's eye and energy windows where that is later. It prints the stop as lane_end. The sources of a part last until the latest stop this can ask for. The two parts are joined at part 0's stop or at the opening of burst 1's energy window, whichever comes first, and each part's frames are read from its own waveforms, so no frame is read across the seam.
+
+At tt, ss and ff the stimulus is the same as before up to the old stop, with one more ck800 cycle after it, and the same 128 bits are compared. Only the stop of each run moves. The lane was not rerun at tt, ss or ff after this change. The pause and the stop were checked on the control block of benches/lane.sp with ideal word clocks (tests/test_lane_latency.py).
