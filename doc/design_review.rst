@@ -6,7 +6,8 @@ The plan was then changed. Findings R1 to R8 come from the first review of the p
 second reading of the plan, and R13 to R18 from the review of the changes that R9 to R12 and the first
 lane brought (split DLL codes, the picker's rules, transmit and receive clocking). R19 to R28 come
 from the review of the first lane. A row whose test belongs to a part that is not built yet says so,
-and the part stands in signoff/pending.
+and the part stands in signoff/pending. R33 and R36 are mended by the receive timing rework, which is
+not built yet, so their rows give only their cover.
 
 .. list-table::
    :header-rows: 1
@@ -248,3 +249,49 @@ and the part stands in signoff/pending.
        ss and tt, because the fast models at -40 °C need twice the Newton iterations per time point,
        a quarter of them on the unloaded outputs of the lane's dummy loads (lane note).
      - lane run times in doc/design_notes/lane.md; CI time in the README
+   * - R33
+     -
+     -
+     -
+     - the receive timing rework (not built yet)
+   * - R34
+     - rx_sbd at ss, 1.71 V and -40 °C rises in 649.3 ps and falls in 407.7 ps. The strobe is received
+       on rising edges, so falling DQ edges reach sample A 241 ps early, about 70 ps from it at step
+       0, and every step beyond about 1/8 UI fails. The crossed-corner criterion judged only the trip
+       points and reported a pass. The lane could not be read there, because its first-load window
+       shut at 12.81 ns, before the 180 and 270 degree deserialisers first loaded at 13.2 and
+       13.5 ns, and its fixed stop came before their last frame was read.
+     - blocks steps at ss and -40 °C
+     - rx_sbd's crossed-corner criterion adds a split of at most 30 ps between its rising and
+       falling delays. The lane's first-load window opens at the deserialisers' first loads measured
+       in each burst's run, and each run stops a frame span after the latest of them. `make
+       lane-cold` runs the lane at ss, 1.71 V and -40 °C outside CI and writes doc/lane_cold.md
+       whatever the outcome. The receiver itself is not changed yet (crossed:rx_sbd:ss_cold in
+       signoff/pending).
+     - tests/test_crossed.py (the split in both orders); tests/test_lane_latency.py (window, the
+       deck's stop on ideal word clocks, missing and garbled input); `make crossed`
+       (doc/crossed_corners.md); `make lane-cold` (doc/lane_cold.md)
+   * - R35
+     - dll_pd's centring offset is -33.4 ps at ss and -40 °C and -9.2 ps at ff with high passives,
+       VREF misses its 5 mV by up to 19 mV and settles in 1.24 to 1.40 us at every crossing, and the
+       bank's instant misses its 10 ps by 11.5 to 31.0 ps. These misses stood only in
+       doc/crossed_corners.md, which CI does not print.
+     - unmet criteria out of sight
+     - Every row of the crossed table's unmet list stands in signoff/pending under a key
+       crossed:BLOCK:CROSSING (the bench's name for the transmit chain) with its figures and reason,
+       until it is mended. signoff leaves these keys to the project, and `make check` prints them.
+     - tests/test_crossed.py (every unmet row pending, and every crossed row in signoff/pending
+       unmet in doc/crossed_corners.md)
+   * - R36
+     -
+     -
+     -
+     - the receive timing rework (not built yet)
+   * - R37
+     - phase_dist's trunk segments rw1 to rw8 were plain 2.2 Ω resistors, which follow neither the
+       resistor corner nor the temperature.
+     - misstates a figure
+     - The kit's met3 resistor (sky130_fd_pr__res_generic_m3, w = 0.8 um, l = 37.5 um), 2.23 Ω at tt,
+       3.53 Ω at ss and 1.34 Ω at ff.
+     - benches/dist_residual.sp before and after at tt, ss, ff and the four crossings (0.49 to
+       1.32 ps, phase_dist note)

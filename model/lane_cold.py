@@ -49,7 +49,7 @@ def figures(text):
 
 
 def bench_lines(text):
-    logs = sorted(RUNS.glob("spec/lane/ss*/run.log"))
+    logs = sorted(RUNS.glob("spec/lane/ss*/command.log"))
     text = text + "".join(path.read_text(errors="replace") for path in logs)
     seen, kept = set(), []
     for line in BENCH_LINE.findall(text):
@@ -71,7 +71,9 @@ def record(status, minutes, text, revision):
              "The lane bench runs the transistor lane of the DQ slice with slow transistors at 1.71 V and -40 °C, "
              "with high resistors and capacitors, the ss_cold crossing of doc/crossed_corners.md. "
              "`signoff sim --at temp=-40` keeps the supply and the passives of the ss corner and sets the "
-             "temperature only. This corner is not run in CI. The run is on the schematic.", "",
+             "temperature only. This corner is not run in CI. The run is on the schematic. As at the locked "
+             "corners, the lane carries 128 bits of PRBS7 in two bursts, the second after a 3/8 UI DQ-late "
+             "step.", "",
              "| Item | Value |", "|---|---|",
              f"| command | `{' '.join(COMMAND)}` |",
              f"| commit | {revision} |",

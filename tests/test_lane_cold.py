@@ -36,3 +36,13 @@ def test_record_of_a_failed_run_keeps_its_reason(tmp_path, monkeypatch):
     assert "did not end with figures" in text
     assert "no word clock edge" in text
     assert "| exit status | 1 |" in text
+
+
+def test_bench_lines_come_from_the_run_folder(tmp_path, monkeypatch):
+    folder = tmp_path / "spec" / "lane" / "ss_temp_-40.0"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("lane: burst 0 first loads 0, 307 ps\nerrors = 0\n"
+                                        "lane: burst 0 first loads 0, 307 ps\n")
+    monkeypatch.setattr(lane_cold, "RUNS", tmp_path)
+    assert lane_cold.bench_lines("slice.py lane: stopped\n") == ["slice.py lane: stopped",
+                                                                 "lane: burst 0 first loads 0, 307 ps"]
