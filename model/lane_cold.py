@@ -18,7 +18,7 @@ OUTPUT = ROOT / "doc" / "lane_cold.md"
 FIGURES = re.compile(r"^lane ss\b[^:]*:\s*(.*)$", re.MULTILINE)
 PAIR = re.compile(r"([A-Za-z_]\w*)=([-+0-9.eE]+|nan|inf|-inf)")
 # lines of the bench script worth keeping in the record
-BENCH_LINE = re.compile(r"^(lane: |slice\.py lane: ).*$", re.MULTILINE)
+BENCH_LINE = re.compile(r"^(?:lane: |slice\.py lane: ).*$", re.MULTILINE)
 
 ABOUT = {
     "errors": "PRBS7 bits read wrong",
