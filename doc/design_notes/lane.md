@@ -276,3 +276,19 @@ The window and the stop now follow the receive latency that each burst's run mea
 Each part's ngspice run pauses one frame (4 T) after that earliest possible load, measures the four first loads with `meas`, and goes on until the read of the last frame of the latest deserialiser (nine frames, the hold and one grid step after its first load), or until the end of the burst's eye and energy windows where that is later. It prints the stop as lane_end. The sources of a part last until the latest stop this can ask for. The two parts are joined at part 0's stop or at the opening of burst 1's energy window, whichever comes first, and each part's frames are read from its own waveforms, so no frame is read across the seam.
 
 At tt, ss and ff the stimulus is the same as before up to the old stop, with one more ck800 cycle after it, and the same 128 bits are compared. Only the stop of each run moves. The lane was not rerun at tt, ss or ff after this change. The pause and the stop were checked on the control block of benches/lane.sp with ideal word clocks (tests/test_lane_latency.py).
+
+## The lane at ss and -40 °C
+
+`make lane-cold` runs the lane at ss, 1.71 V and -40 °C with high resistors and capacitors, the ss_cold crossing of doc/crossed_corners.md, and writes doc/lane_cold.md whatever the outcome. The corner is not run in CI. Run on the schematic after the change above (commit d9afdc7), the lane read all 128 bits right, with a far-pad eye of 1.708 V and 0.969 UI, 5.51 pJ a bit and DLL codes 7 and 7. The two bursts' runs took 267 s side by side and both stopped at 59.80 ns, and the whole bench took 5.7 minutes.
+
+| Figure, ss and -40 °C | Burst 0 | Burst 1 |
+|---|---|---|
+| receive latency, earliest first load less 3.5 T after the preamble launch (ps) | 3226 | 3228 |
+| first loads of the 90, 180 and 270 degree deserialisers after the 0 degree one (ps) | 307, 622, 928 | 305, 625, 930 |
+| frames loaded by each of the four deserialisers | 9 | 9 |
+
+The 270 degree deserialiser's first load of burst 0 (13.53 ns) lies 0.72 ns past where the old window shut.
+
+The lane shows no bit error from the receiver's split. rx_sbd rises in 649.3 ps and falls in 407.7 ps at this crossing, so every falling DQ edge reaches sample A 241 ps early, about 70 ps after the A sample of the bit it ends at step 0. Burst 0 is at step 0, and burst 1 follows a 3/8 UI DQ-late step, which moves the falling edges back toward their place. The steps that fail are DQ-early steps beyond about 1/8 UI, and the lane carries none. Every bit was read from A (pick code 1 in lane_picks.txt). The split is caught by the crossed-corner criterion of rx_sbd and stands in signoff/pending as crossed:rx_sbd:ss_cold.
+
+At this latency all four deserialisers lose the postamble frame, where at tt, ss and ff only the 180 and 270 degree ones do (first section of this note). The read gate falls at 57.85 ns, 2.85 ns after the postamble launch, while the 0 degree deserialiser's postamble load was due on its frame grid at 57.60 ns. rx_deser4 needs the gate open until the last edge of its clock (rx_deser4 note), and the lane's gate shuts a fixed time after the postamble launch. The picker therefore received frame 8 again in place of the postamble frame, which carries its look-ahead sample B(15) (design review R1). The 128 bits were still read right, all from A, but the bench accepts a missing last frame from any deserialiser and only logs it. The gate's closing edge does not yet follow the measured receive latency, and that is open.
