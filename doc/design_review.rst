@@ -270,7 +270,8 @@ not built yet, so their rows give only their cover.
        signoff/pending).
      - tests/test_crossed.py (the split in both orders); tests/test_lane_latency.py (window, the
        deck's stop on ideal word clocks, missing and garbled input); `make crossed`
-       (doc/crossed_corners.md); `make lane-cold` (doc/lane_cold.md)
+       (doc/crossed_corners.md); `make lane-cold` (doc/lane_cold.md, 0 of 128 bits wrong on the
+       schematic, with no DQ-early step in the lane)
    * - R35
      - dll_pd's centring offset is -33.4 ps at ss and -40 °C and -9.2 ps at ff with high passives,
        VREF misses its 5 mV by up to 19 mV and settles in 1.24 to 1.40 us at every crossing, and the

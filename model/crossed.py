@@ -125,7 +125,7 @@ BENCHES = (
           remark="The strobe is received on its rising edges, so a split between rx_sbd's rising and falling "
                  "delays moves every falling DQ edge against sample A by the same amount. The split grows "
                  "as the die cools (rx_sbd note), and at ss_cold the falling edges arrive about 240 ps "
-                 "early, a third of a UI. The lane at that crossing is recorded in the lane note."),
+                 "early (0.39 UI). The lane at that crossing is recorded in the lane note."),
     Bench("vref_gen", "benches/vref_settle.sp",
           "VREF within 5 mV of VDD/2 and settled to 1 mV within 1 µs of the supply ramp",
           [within("vref_error_mv", 5), at_most("vref_settle_ns", 1000)],

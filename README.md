@@ -69,7 +69,11 @@ The crossed corners (slow and cold, fast and hot at 1.71 V, passives against the
 deserialiser meet their targets there. The sampler bank's instant misses its 10 ps at every crossing (-31 ps
 at ss and -40 °C to +24 ps at ss with low passives), because the data replica does not follow temperature,
 the detector's offset misses 5 ps at ss and -40 °C and at ff with high passives, and VREF misses its 5 mV and
-1 µs criteria at every crossing.
+1 µs criteria at every crossing. At ss and -40 °C rx_sbd's rising and falling delays differ by
+241.6 ps against 30 ps. Every miss stands in signoff/pending under a crossed: key, which `make check` prints.
+`make lane-cold` runs the lane at ss, 1.71 V and -40 °C outside CI and records it in doc/lane_cold.md. There
+it read all 128 bits right, because its bursts carry no DQ-early step, and every deserialiser lost its
+postamble frame to the read gate's fixed closing time (lane note).
 
 The far-pad eyes at tt and ss are in doc/plots/eye_tt.png and doc/plots/eye_ss.png (lane runs of the lane
 note), and the channel's loss and crosstalk in doc/plots/channel_loss.png (channel model).

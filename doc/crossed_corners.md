@@ -84,6 +84,6 @@ These rows do not meet their criterion:
 - sampler_bank at ff_rc_high: misses
 - sampler_bank at ss_rc_low: misses
 
-The strobe is received on its rising edges, so a split between rx_sbd's rising and falling delays moves every falling DQ edge against sample A by the same amount. The split grows as the die cools (rx_sbd note), and at ss_cold the falling edges arrive about 240 ps early, a third of a UI. The lane at that crossing is recorded in the lane note.
+The strobe is received on its rising edges, so a split between rx_sbd's rising and falling delays moves every falling DQ edge against sample A by the same amount. The split grows as the die cools (rx_sbd note), and at ss_cold the falling edges arrive about 240 ps early (0.39 UI). The lane at that crossing is recorded in the lane note.
 
 The data replica of sampler_bank is slowed by a MIM capacitor at its inner node, while the phase buffers it stands for are loaded by gates and the samplers' aperture follows the transistors. The balance holds at the locked corners, where the capacitors move with the transistors. A negative instant means that the data reaches the samplers late. High capacitors under fast transistors make the data late and low ones under slow transistors make it early, by a similar amount at all four samplers. At ss_cold, with the capacitors high as at ss, the data is late as well, so the replica does not follow the temperature of the clock path either. The faster samplers narrowed the aperture's spread over the locked corners, and these crossings still need a data delay that grows with temperature.

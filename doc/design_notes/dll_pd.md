@@ -92,4 +92,4 @@ The delay was first a gate capacitor (nfet, w = 1, l = 5) on each stage 2 buffer
 
 With stage 2's own edges the 1 um transmission gate held stage 2 back too long, and the offset was -19.3 ps at ss, -16.0 ps at tt and -14.5 ps at ff. The gate was widened to lower its resistance. With the 1 um junction areas left on wider gates, dll_pd_centre gave -16.0, -4.6, -2.1 and -4.3 ps at tt for 1, 1.6, 2.2 and 3.5 um, and at ff -7.3 ps for 2.2 um and -8.0 ps for 3 um nfet with 1.5 um pfet or the reverse, so ff does not go below about -7 ps whatever the gate. With junction areas scaled to the width, 2.2 um gives the figures of the table above.
 
-The widened gate was also run at the crossed corners (`make crossed`, doc/crossed_corners.md, schematic). The offset is -33.4 ps at ss and -40 °C, -1.4 ps at ff and 105 °C with 1.71 V, -9.2 ps at ff with high resistors and capacitors and -4.6 ps at ss with low ones, against -47.8, -12.4, -16.2 and -19.4 ps with the 1 um gate in the previous run of `make crossed`. The cold die still leaves stage 2 held back too long.
+The widened gate was also run at the crossed corners (`make crossed`, doc/crossed_corners.md, schematic). The offset is -33.4 ps at ss and -40 °C, -1.4 ps at ff and 105 °C with 1.71 V, -9.2 ps at ff with high resistors and capacitors and -4.6 ps at ss with low ones, against -47.8, -12.4, -16.2 and -19.4 ps with the 1 um gate in the previous run of `make crossed`. The cold die still leaves stage 2 held back too long. With the kit's met3 resistors in phase_dist's trunk (phase_dist note) the same run gives -33.3, -1.3, -9.1 and -4.5 ps, and the misses at ss and -40 °C and at ff with high passives stand in signoff/pending as crossed:dll_pd:ss_cold and crossed:dll_pd:ff_rc_high.

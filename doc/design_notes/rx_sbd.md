@@ -180,3 +180,7 @@ No attempt is better on the late side, so spice/rx_sbd.spice keeps the present d
 Other changes were tried with the probe at tt only. Attempt 1 with a shorter bias resistor (l = 8), 8/0.5 um tails and 4/0.15 um mirrors gave 0.64 ps per mV. A self-biased inverter on cm (1, 2 or 4 um, equal n and p widths) brought the two crossing levels to within 0.16 V (1 um) and 0.06 V (4 um) of each other but left 0.41 to 0.42 ps per mV at the out−outb crossing and raised hysteresis to 21 mV at tt and 41 mV at ss (1 um). Anti-parallel lvt nfet clamps between dn and dp (0.5 to 2 um) did not limit the swing below 0.8 V and gave 0.68 to 0.76 ps per mV. Four other sizes of the present tails gave crossed_ps of 26 to 49 ps at tt.
 
 The late-side term needs a first stage whose rest swing with inp high does not depend on VREF, which means a p side that keeps its tail out of the linear region at 1.71 V, and a decision that does not depend on the level of the dn−dp crossing. Neither is done.
+
+## Split at ss and -40 °C
+
+At the crossed corners the receiver is judged on its trip points and on the split between its rising and falling delays, which must stay within 30 ps because the strobe is received on rising edges and the split moves every falling DQ edge against sample A. At ss, 1.71 V and -40 °C with high resistors and capacitors the threshold bench gives a rising delay of 649.3 ps and a falling delay of 407.7 ps, a split of 241.6 ps (`make crossed`, doc/crossed_corners.md, schematic). The trip points, at +11.8 and -11.7 mV, meet their 40 mV. The other three crossings split by 2 to 23 ps. The cause is the temperature dependence of the rise and fall balance described under Design failures. The receiver is not changed yet, and the miss stands in signoff/pending as crossed:rx_sbd:ss_cold. The lane at this crossing is recorded in the lane note.
