@@ -275,7 +275,7 @@ The window and the stop now follow the receive latency that each burst's run mea
 
 Each part's ngspice run pauses one frame (4 T) after that earliest possible load, measures the four first loads with `meas`, and goes on until the read of the last frame of the latest deserialiser (nine frames, the hold and one grid step after its first load), or until the end of the burst's eye and energy windows where that is later. It prints the stop as lane_end. The sources of a part last until the latest stop this can ask for. The two parts are joined at part 0's stop or at the opening of burst 1's energy window, whichever comes first, and each part's frames are read from its own waveforms, so no frame is read across the seam.
 
-At tt, ss and ff the stimulus is the same as before up to the old stop, with one more ck800 cycle after it, and the same 128 bits are compared. Only the stop of each run moves. The lane was not rerun at tt, ss or ff after this change. The pause and the stop were checked on the control block of benches/lane.sp with ideal word clocks (tests/test_lane_latency.py).
+At tt, ss and ff the stimulus is the same as before up to the old stop, with one more ck800 cycle after it, and the same 128 bits are compared. Only the stop of each run moves. Rerun at tt on the tree of commit 87ee159 (`signoff sim signoff/dq_slice.toml lane --corner tt`, schematic), the lane read all 128 bits right with the eye (1.7987 V, 0.97216 UI) and the energy (6.2996 pJ) of the check run at tt under The operating point, found once, and DLL codes 15 and 15. The receive latency was 1432 and 1436 ps, both runs stopped at 58.0 ns, 1.5 ns before the old stop, only the 180 and 270 degree deserialisers lost the postamble frame, and the whole bench took 5.8 minutes. ss and ff were not rerun. The pause and the stop were checked on the control block of benches/lane.sp with ideal word clocks (tests/test_lane_latency.py).
 
 ## The lane at ss and -40 °C
 
@@ -289,6 +289,6 @@ At tt, ss and ff the stimulus is the same as before up to the old stop, with one
 
 The 270 degree deserialiser's first load of burst 0 (13.53 ns) lies 0.72 ns past where the old window shut.
 
-The lane shows no bit error from the receiver's split. rx_sbd rises in 649.3 ps and falls in 407.7 ps at this crossing, so every falling DQ edge reaches sample A 241 ps early, about 70 ps after the A sample of the bit it ends at step 0. Burst 0 is at step 0, and burst 1 follows a 3/8 UI DQ-late step, which moves the falling edges back toward their place. The steps that fail are DQ-early steps beyond about 1/8 UI, and the lane carries none. Every bit was read from A (pick code 1 in lane_picks.txt). The split is caught by the crossed-corner criterion of rx_sbd and stands in signoff/pending as crossed:rx_sbd:ss_cold.
+The lane shows no bit error from the receiver's split. rx_sbd rises in 649.3 ps and falls in 407.7 ps at this crossing, so every falling DQ edge reaches sample A 241 ps early, about 70 ps after the A sample of the bit it ends at step 0. Burst 0 is at step 0, and burst 1 follows a 3/8 UI DQ-late step, which moves the falling edges back toward their place. The steps that fail are DQ-early steps beyond about 1/8 UI (design review R34), and the lane carries none. Every bit was read from A (pick code 1 in lane_picks.txt). The split is caught by the crossed-corner criterion of rx_sbd and stands in signoff/pending as crossed:rx_sbd:ss_cold.
 
-At this latency all four deserialisers lose the postamble frame, where at tt, ss and ff only the 180 and 270 degree ones do (first section of this note). The read gate falls at 57.85 ns, 2.85 ns after the postamble launch, while the 0 degree deserialiser's postamble load was due on its frame grid at 57.60 ns. rx_deser4 needs the gate open until the last edge of its clock (rx_deser4 note), and the lane's gate shuts a fixed time after the postamble launch. The picker therefore received frame 8 again in place of the postamble frame, which carries its look-ahead sample B(15) (design review R1). The 128 bits were still read right, all from A, but the bench accepts a missing last frame from any deserialiser and only logs it. The gate's closing edge does not yet follow the measured receive latency, and that is open.
+At this latency all four deserialisers lose the postamble frame, where at tt, ss and ff only the 180 and 270 degree ones do (first section of this note). The read gate falls at 57.85 ns, 2.85 ns after the postamble launch, while the 0 degree deserialiser's postamble load was due on its frame grid at 57.60 ns. rx_deser4 needs the gate open until the last falling edge of its clock (rx_deser4 note), and the lane's gate shuts a fixed time after the postamble launch, so at this latency it most likely falls before the last falling edges of ck0 and ph90 reach their deserialisers. The lane does not save the phase clocks, so this was not seen directly. The picker therefore received frame 8 again in place of the postamble frame, which carries its look-ahead sample B(15) (design review R1). The 128 bits were still read right, all from A, but the bench accepts a missing last frame from any deserialiser and only logs it. The gate's closing edge does not yet follow the measured receive latency, and that is open.
