@@ -29,7 +29,7 @@ skew: $(if $(wildcard layout/sampler_bank.tcl),extract)
 	$(PYTHON) model/skew.py
 
 # the drawn sampler bank, flat in the schematic's port order, into build/extracted/sampler_bank.spice
-extract: layout
+extract:
 	signoff extract signoff/sampler_bank.toml sampler_bank
 	@test -f $(BUILD)/extracted/sampler_bank.spice || \
 	    { echo "signoff extract wrote no $(BUILD)/extracted/sampler_bank.spice" >&2; exit 1; }
