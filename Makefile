@@ -4,7 +4,10 @@ BUILD := build
 
 export TMPDIR ?= /tmp
 
-.PHONY: all lane model crossed sweep skew check test rtl pending clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: all lane model crossed sweep skew check test rtl layout layout-plot pending clean
 
 all: rtl
 
@@ -33,11 +36,23 @@ $(BUILD)/rtl/slice.vvp: $(wildcard rtl/*.sv)
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# the sampler bank from its Magic script; the GDS stays under build/
+layout: $(BUILD)/layout/sampler_bank.gds
+
+$(BUILD)/layout/sampler_bank.gds: layout/sampler_bank.tcl
+	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler_bank.tcl < /dev/null > $(BUILD)/layout.log 2>&1
+	@grep "^sampler_bank:" $(BUILD)/layout.log
+	@test -s $@
+
+layout-plot: $(BUILD)/layout/sampler_bank.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/sampler_bank_layout.png
+
 test: rtl
 	$(PYTHON) -m pytest -q tests tb
 
 # the configurations run side by side, and each one's output is printed whole when all have ended
-check: test
+check: test layout
 	@rm -rf $(BUILD)/check && mkdir -p $(BUILD)/check
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

@@ -1,0 +1,441 @@
+units microns
+snap internal
+drc off
+
+file mkdir build/layout
+cd build/layout
+load sampler_bank -force
+select top cell
+erase
+
+# placement frame: local x maps to ox + sx * x
+set ox 0
+set sx 1
+set oy 0
+
+proc frame {x y mirror} {
+    global ox oy sx
+    set ox $x
+    set oy $y
+    set sx [expr {$mirror ? -1 : 1}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    global ox oy sx
+    set a [expr {$ox + $sx * $x1}]
+    set b [expr {$ox + $sx * $x2}]
+    if {$a > $b} { lassign [list $b $a] a b }
+    box $a [expr {$oy + $y1}] $b [expr {$oy + $y2}]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# vias with their landing pads
+proc via1 {x y} {
+    square via1 $x $y 0.13
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    square via2 $x $y 0.14
+    square metal2 $x $y 0.19
+    square metal3 $x $y 0.19
+}
+
+proc via3 {x y} {
+    square via3 $x $y 0.16
+    square metal3 $x $y 0.21
+    square metal4 $x $y 0.21
+}
+
+proc hwire {layer y x1 x2} {
+    rect $layer $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+proc vwire {layer x y1 y2} {
+    rect $layer [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+# kit devices, one cell per kind and size
+array set cells {}
+
+proc kitcell {key generator args} {
+    global cells
+    if {![info exists cells($key)]} {
+        box 0 -200 0 -200
+        magic::gencell $generator scratch {*}$args
+        set cells($key) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    return $cells($key)
+}
+
+proc place {cell x y} {
+    global ox oy sx
+    set orient [expr {$sx < 0 ? "h" : "0"}]
+    getcell $cell $orient child 0 0 parent [expr {$ox + $sx * $x}] [expr {$oy + $y}]
+}
+
+proc mosfet {type w l x bottom} {
+    set cell [kitcell $type/$w/$l sky130::sky130_fd_pr__${type}_01v8 \
+        w $w l $l nf 1 m 1 guard 0 viasrc 100 viadrn 100 viagate 100 topc 0 botc 1]
+    # the generator centres the device on its bounding box, gate contact included
+    set lift [expr {$type eq "nfet" ? 0.155 : 0.18}]
+    place $cell $x [expr {$bottom + $w / 2.0 - $lift}]
+}
+
+proc mim {w x y} {
+    set cell [kitcell mim/$w sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
+    place $cell $x $y
+}
+
+# one row pair of devices with three routing channels: nmos gates below the
+# nmos row, nmos sources and drains with pmos gates between the rows, and pmos
+# sources and drains above the pmos row
+set pitch 0.56
+
+proc block {width nmos pmos below middle above jumpers} {
+    global pitch track pins top
+
+    array unset track
+    array unset pins
+    set y 0.6
+    foreach net $below {
+        if {$net ne "-"} { set track(B,$net) $y }
+        set y [expr {$y + $pitch}]
+    }
+    set nbottom [expr {$y - $pitch + 0.9}]
+    set ntall 0
+    foreach device $nmos {
+        set ntall [expr {max($ntall, [lindex $device 1])}]
+    }
+    set ptap [expr {$nbottom + $ntall + 0.6}]
+    set y [expr {$ptap + 1.01}]
+    foreach net $middle {
+        set track(M,$net) $y
+        set y [expr {$y + $pitch}]
+    }
+    set pbottom [expr {$y - $pitch + 0.9}]
+    set ptall 0
+    foreach device $pmos {
+        set ptall [expr {max($ptall, [lindex $device 1])}]
+    }
+    set ntap [expr {$pbottom + $ptall + 0.6}]
+    set y [expr {$ntap + 1.01}]
+    foreach net $above {
+        set track(T,$net) $y
+        set y [expr {$y + $pitch}]
+    }
+    set top [expr {$y - $pitch + 0.6}]
+
+    # substrate and well ties
+    rect psubdiff 0 $ptap $width [expr {$ptap + 0.41}]
+    rect locali 0 [expr {$ptap + 0.04}] $width [expr {$ptap + 0.37}]
+    rect nwell 0 [expr {$pbottom - 0.6}] $width [expr {$ntap + 0.8}]
+    rect nsubdiff 0.25 $ntap [expr {$width - 0.25}] [expr {$ntap + 0.41}]
+    rect locali 0 [expr {$ntap + 0.04}] $width [expr {$ntap + 0.37}]
+    for {set x 0.4} {$x < $width - 0.3} {set x [expr {$x + 0.65}]} {
+        square psubdiffcont $x [expr {$ptap + 0.205}] 0.085
+        square nsubdiffcont $x [expr {$ntap + 0.205}] 0.085
+    }
+
+    foreach device $nmos {
+        lassign $device x w l gate left right
+        route nfet $x $w $l $gate $left $right $nbottom B M vss [expr {$ptap + 0.205}]
+    }
+    foreach device $pmos {
+        lassign $device x w l gate left right
+        route pfet $x $w $l $gate $left $right $pbottom M T vdd [expr {$ntap + 0.205}]
+    }
+
+    # vertical links between channels, some carried on past the block's top or bottom
+    foreach {net x extend} $jumpers {
+        set ys {}
+        foreach channel {B M T} {
+            if {[info exists track($channel,$net)]} {
+                lappend ys $track($channel,$net)
+                via2 $x $track($channel,$net)
+                lappend pins($channel,$net) $x
+            }
+        }
+        switch -- $extend {
+            top { lappend ys $top }
+            root { lappend ys [expr {$top + 0.5}] }
+            "" {}
+            default { lappend ys $extend }
+        }
+        vwire metal3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
+    }
+
+    # channel tracks
+    foreach key [array names track] {
+        lassign [split $key ,] channel net
+        if {$net in {vss vdd}} {
+            hwire metal2 $track($key) 0 $width
+        } elseif {[info exists pins($key)]} {
+            set low [expr {[tcl::mathfunc::min {*}$pins($key)] - 0.2}]
+            set high [expr {[tcl::mathfunc::max {*}$pins($key)] + 0.2}]
+            if {$net in {inp inn}} { set high $width }
+            hwire metal2 $track($key) $low $high
+        }
+    }
+}
+
+# a device with its gate stub to the channel below and its source and drain
+# stubs to the channel above
+proc route {type x w l gate left right bottom below above supply tie} {
+    global track pins
+    mosfet $type $w $l $x $bottom
+    if {$type eq "nfet"} {
+        set pad [expr {$bottom - 0.25}]
+    } else {
+        set pad [expr {$bottom - 0.3}]
+    }
+    set y $track($below,$gate)
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $pad
+    via1 $x $y
+    lappend pins($below,$gate) $x
+    set offset [expr {$l / 2.0 + 0.145}]
+    foreach net [list $left $right] side {-1 1} {
+        set xs [expr {$x + $side * $offset}]
+        set y $track($above,$net)
+        rect metal1 [expr {$xs - 0.13}] [expr {$bottom + $w - 0.1}] [expr {$xs + 0.13}] [expr {$y + 0.16}]
+        via1 $xs $y
+        lappend pins($above,$net) $xs
+        if {$net eq $supply} {
+            square mcon $xs $tie 0.085
+        }
+    }
+}
+
+proc column {kind k} {
+    if {$kind eq "n"} {
+        return [expr {0.8 + 1.3 * $k}]
+    }
+    return [expr {1.45 + 1.3 * $k}]
+}
+
+# sampler slice: phase buffer, strongarm sampler with its latch, dummy clock load
+set slice_width 19.6
+
+proc slice {} {
+    global slice_width track top
+    set nmos {}
+    set k 0
+    foreach {w gate left right} {
+        1.2 ph    ck_m   vss
+        3.5 ck_m  ck     vss
+        2   qb    q      qn_mid
+        2   on    qn_mid vss
+        2   op    on     x1
+        4   inp   x1     tail
+        4   ck    tail   vss
+        4   ck    vss    tail
+        4   inn   tail   x2
+        2   on    x2     op
+        2   op    vss    qb_mid
+        2   q     qb_mid qb
+    } {
+        lappend nmos [list [column n $k] $w 0.15 $gate $left $right]
+        incr k
+    }
+    lappend nmos [list 18.35 1 1 ck vss vss]
+    set pmos {}
+    set k 0
+    foreach {w gate left right} {
+        2.8  ph   ck_m vdd
+        4    ck_m ck   vdd
+        4    ck_m vdd  ck
+        2    on   q    vdd
+        2    qb   vdd  q
+        0.6  ck   on   vdd
+        1    op   vdd  on
+        0.42 ck   x1   vdd
+        0.42 ck   vdd  x2
+        1    on   op   vdd
+        0.6  ck   vdd  op
+        2    q    qb   vdd
+        2    op   vdd  qb
+    } {
+        lappend pmos [list [column p $k] $w 0.15 $gate $left $right]
+        incr k
+    }
+    block $slice_width $nmos $pmos \
+        {inp - inn ph ck_m ck on op q qb} \
+        {vss tail x1 x2 qn_mid qb_mid on op q qb ph ck_m ck} \
+        {vdd x1 x2 on op q qb ck_m ck} \
+        {ph 1.0 top ck_m 2.0 "" ck 3.0 top q 5.0 top on 7.0 "" x1 9.0 "" x2 11.0 "" op 13.0 "" qb 15.0 ""}
+}
+
+# data slice: replica of the phase_dist driver with its trunk load, then the data buffer
+set data_width 21.8
+
+proc data_path {} {
+    global data_width track top
+    set nmos {}
+    set k 0
+    foreach {w gate left right} {
+        3.5 m    b    vss
+        3   r    vss  m
+        3   r    m    vss
+        2.4 r    vss  ldo
+        2.4 r    ldo  vss
+        3.5 rmid vss  r
+        3.5 rmid r    vss
+        1.2 d    vss  rmid
+    } {
+        lappend nmos [list [column n $k] $w 0.15 $gate $left $right]
+        incr k
+    }
+    set pmos {}
+    set k 0
+    foreach {w gate left right} {
+        4    m    b    vdd
+        4    m    vdd  b
+        4.15 r    m    vdd
+        4.15 r    vdd  m
+        3.1  r    ldo  vdd
+        3.1  r    vdd  ldo
+        3.1  r    ldo  vdd
+        3.1  r    vdd  ldo
+        3.1  r    ldo  vdd
+        3.1  r    vdd  ldo
+        3.1  r    ldo  vdd
+        4    rmid vdd  r
+        4    rmid r    vdd
+        4    rmid vdd  r
+        4    rmid r    vdd
+        2.8  d    rmid vdd
+    } {
+        lappend pmos [list [column p $k] $w 0.15 $gate $left $right]
+        incr k
+    }
+    block $data_width $nmos $pmos \
+        {d rmid r m} \
+        {vss b m ldo r rmid d} \
+        {vdd b m ldo r rmid} \
+        {b 1.0 root m 3.0 -0.05 ldo 8.0 "" r 13.0 -0.05 rmid 17.0 "" d 20.2 ""}
+
+    # replica trunk load and data delay, top plates on r and m, bottom plates on vss
+    foreach {net x w} {m 3.0 5.95 r 13.0 5.84} {
+        set centre [expr {$x + 1.8}]
+        mim $w $centre -4.6
+        via3 $x -0.05
+        rect metal4 [expr {$x - 0.15}] -2.0 [expr {$x + 0.15}] 0.16
+        rect metal3 [expr {$centre - 0.5}] [expr {-9.0 + 0.21}] [expr {$centre + 0.5}] -7.0
+        via2 $centre -8.6
+    }
+}
+
+proc pin {name number layer x y class use} {
+    global ox oy sx
+    set px [expr {$ox + $sx * $x}]
+    set py [expr {$oy + $y}]
+    box $px $py $px $py
+    label $name c $layer
+    port make $number
+    port class $class
+    port use $use
+}
+
+# floorplan
+set W $slice_width
+set data_y 9.0
+set rail 0.4
+set strap_vss [expr {2 * $W + 0.8}]
+set strap_vdd [expr {2 * $W + 1.8}]
+
+# data paths, mirrored about the bank's centre line
+foreach {mirror name number} {1 d_p 1 0 d_n 2} {
+    frame 0 $data_y $mirror
+    data_path
+    pin $name $number metal3 20.2 $track(M,d) input signal
+}
+set data_vss [expr {$data_y + $track(M,vss)}]
+set data_vdd [expr {$data_y + $track(T,vdd)}]
+set root [expr {$data_y + $top + 0.5}]
+set trunk_p [expr {$root + 0.8}]
+set trunk_n [expr {$trunk_p + 0.8}]
+set bank_y [expr {$trunk_n + 0.6}]
+
+# samplers, one mirrored pair on each side of the centre line
+set number 3
+foreach {x mirror phase} [list [expr {-2 * $W}] 0 0 0 1 90 0 0 180 [expr {2 * $W}] 1 270] {
+    frame $x $bank_y $mirror
+    slice
+    pin ph$phase $number metal3 1.0 $top input signal
+    pin q$phase [expr {$number + 4}] metal3 5.0 $top output signal
+    pin ck${phase}_o [expr {$number + 8}] metal3 3.0 $top output signal
+    incr number
+}
+set input_p [expr {$bank_y + $track(B,inp)}]
+set input_n [expr {$bank_y + $track(B,inn)}]
+set bank_vss [expr {$bank_y + $track(M,vss)}]
+set bank_vdd [expr {$bank_y + $track(T,vdd)}]
+frame 0 0 0
+
+# dp_b tree: metal3 risers, metal2 trunk, tapped at the centre of each sampler pair
+rect metal3 -1.15 [expr {$root - 0.15}] 0.15 [expr {$root + 0.15}]
+vwire metal3 0 [expr {$root - 0.15}] [expr {$trunk_p + 0.19}]
+via2 0 $trunk_p
+hwire metal2 $trunk_p [expr {-$W - 0.2}] [expr {$W + 0.2}]
+foreach x [list [expr {-$W}] $W] {
+    via2 $x $trunk_p
+    vwire metal3 $x [expr {$trunk_p - 0.19}] [expr {$input_p + 0.19}]
+    via2 $x $input_p
+}
+
+# dn_b tree: the same shape on metal4, so it can cross the dp_b risers
+via3 1.0 $root
+rect metal4 -0.15 [expr {$root - 0.15}] 1.21 [expr {$root + 0.15}]
+vwire metal4 0 [expr {$root - 0.15}] [expr {$trunk_n + 0.15}]
+hwire metal4 $trunk_n [expr {-$W - 0.15}] [expr {$W + 0.15}]
+foreach x [list [expr {-$W}] $W] {
+    vwire metal4 $x [expr {$trunk_n - 0.15}] [expr {$input_n + 0.21}]
+    via3 $x $input_n
+    via2 $x $input_n
+    rect metal3 [expr {$x - 0.21}] [expr {$input_n - 0.21}] [expr {$x + 0.21}] [expr {$input_n + 0.4}]
+}
+
+# supplies: straps at both ends join the rail under the capacitors and both rows
+hwire metal2 $rail [expr {-$strap_vss - 0.2}] [expr {$strap_vss + 0.2}]
+foreach y [list $data_vss $bank_vss] {
+    hwire metal2 $y [expr {-$strap_vss - 0.2}] [expr {$strap_vss + 0.2}]
+}
+foreach y [list $data_vdd $bank_vdd] {
+    hwire metal2 $y [expr {-$strap_vdd - 0.2}] [expr {$strap_vdd + 0.2}]
+}
+foreach side {-1 1} {
+    set x [expr {$side * $strap_vss}]
+    vwire metal3 $x [expr {$rail - 0.19}] [expr {$bank_vss + 0.19}]
+    foreach y [list $rail $data_vss $bank_vss] { via2 $x $y }
+    set x [expr {$side * $strap_vdd}]
+    vwire metal3 $x [expr {$data_vdd - 0.19}] [expr {$bank_vdd + 0.19}]
+    foreach y [list $data_vdd $bank_vdd] { via2 $x $y }
+}
+pin vdd 15 metal3 $strap_vdd [expr {$bank_vdd - 1.0}] inout power
+pin vss 16 metal3 $strap_vss [expr {$bank_vss - 1.0}] inout ground
+
+select top cell
+puts "sampler_bank: [box size] um"
+
+drc on
+drc style drc(full)
+drc euclidean on
+drc check
+drc catchup
+set errors [drc list count total]
+puts "sampler_bank: $errors drc errors"
+if {$errors > 0} {
+    foreach {rule boxes} [drc listall why] {
+        puts "  $rule: [llength $boxes] [lrange $boxes 0 2]"
+    }
+}
+
+gds write sampler_bank
+quit -noprompt
