@@ -94,44 +94,43 @@ proc mim {w x y} {
     place $cell $x $y
 }
 
-# one row pair of devices with three routing channels: nmos gates below the
-# nmos row, nmos sources and drains with pmos gates between the rows, and pmos
-# sources and drains above the pmos row
+# one row pair of devices with four routing channels: nmos gates below the nmos
+# row, nmos sources and drains above it, pmos gates below the pmos row and pmos
+# sources and drains above it; a "-" in a channel list leaves a free track
 set pitch 0.56
 
-proc block {width nmos pmos below middle above jumpers} {
-    global pitch track pins top
+proc stack {channel nets start} {
+    global pitch track
+    set y $start
+    foreach net $nets {
+        if {$net ne "-"} { set track($channel,$net) $y }
+        set y [expr {$y + $pitch}]
+    }
+    return [expr {$y - $pitch}]
+}
+
+proc tallest {devices} {
+    set tall 0
+    foreach device $devices {
+        set tall [expr {max($tall, [lindex $device 1])}]
+    }
+    return $tall
+}
+
+proc block {width nmos pmos below lower upper above jumpers} {
+    global track pins top
 
     array unset track
     array unset pins
-    set y 0.6
-    foreach net $below {
-        if {$net ne "-"} { set track(B,$net) $y }
-        set y [expr {$y + $pitch}]
-    }
-    set nbottom [expr {$y - $pitch + 0.9}]
-    set ntall 0
-    foreach device $nmos {
-        set ntall [expr {max($ntall, [lindex $device 1])}]
-    }
-    set ptap [expr {$nbottom + $ntall + 0.6}]
-    set y [expr {$ptap + 1.01}]
-    foreach net $middle {
-        set track(M,$net) $y
-        set y [expr {$y + $pitch}]
-    }
-    set pbottom [expr {$y - $pitch + 0.9}]
-    set ptall 0
-    foreach device $pmos {
-        set ptall [expr {max($ptall, [lindex $device 1])}]
-    }
-    set ntap [expr {$pbottom + $ptall + 0.6}]
-    set y [expr {$ntap + 1.01}]
-    foreach net $above {
-        set track(T,$net) $y
-        set y [expr {$y + $pitch}]
-    }
-    set top [expr {$y - $pitch + 0.6}]
+    set y [stack B $below 0.6]
+    set nbottom [expr {$y + 0.9}]
+    set ptap [expr {$nbottom + [tallest $nmos] + 0.6}]
+    set y [stack L $lower [expr {$ptap + 1.01}]]
+    set y [stack H $upper [expr {$y + 1.0}]]
+    set pbottom [expr {$y + 0.9}]
+    set ntap [expr {$pbottom + [tallest $pmos] + 0.6}]
+    set y [stack T $above [expr {$ntap + 1.01}]]
+    set top [expr {$y + 0.6}]
 
     # substrate and well ties
     rect psubdiff 0 $ptap $width [expr {$ptap + 0.41}]
@@ -146,17 +145,17 @@ proc block {width nmos pmos below middle above jumpers} {
 
     foreach device $nmos {
         lassign $device x w l gate left right
-        route nfet $x $w $l $gate $left $right $nbottom B M vss [expr {$ptap + 0.205}]
+        route nfet $x $w $l $gate $left $right $nbottom B L vss [expr {$ptap + 0.205}]
     }
     foreach device $pmos {
         lassign $device x w l gate left right
-        route pfet $x $w $l $gate $left $right $pbottom M T vdd [expr {$ntap + 0.205}]
+        route pfet $x $w $l $gate $left $right $pbottom H T vdd [expr {$ntap + 0.205}]
     }
 
     # vertical links between channels, some carried on past the block's top or bottom
     foreach {net x extend} $jumpers {
         set ys {}
-        foreach channel {B M T} {
+        foreach channel {B L H T} {
             if {[info exists track($channel,$net)]} {
                 lappend ys $track($channel,$net)
                 via2 $x $track($channel,$net)
@@ -213,67 +212,78 @@ proc route {type x w l gate left right bottom below above supply tie} {
     }
 }
 
-proc column {kind k} {
-    if {$kind eq "n"} {
-        return [expr {0.8 + 1.3 * $k}]
-    }
-    return [expr {1.45 + 1.3 * $k}]
-}
-
-# sampler slice: phase buffer, strongarm sampler with its latch, dummy clock load
-set slice_width 19.6
+# sampler slice: phase buffer and dummy clock load on the outer side, then the
+# strongarm sampler with its latch, mirror-symmetric about its own axis
+set slice_width 18.2
+set axis 11.4
 
 proc slice {} {
-    global slice_width track top
-    set nmos {}
-    set k 0
+    global slice_width axis
+    set nmos [list \
+        {1.15 1 1 ck vss vss} \
+        {2.95 1.2 0.15 ph ck_m vss} \
+        {4.25 3.5 0.15 ck_m ck vss}]
+    set pmos [list \
+        {1.65 2.8 0.15 ph ck_m vdd} \
+        {2.95 4 0.15 ck_m ck vdd} \
+        {4.25 4 0.15 ck_m vdd ck}]
+    set j 4
     foreach {w gate left right} {
-        1.2 ph    ck_m   vss
-        3.5 ck_m  ck     vss
         2   qb    q      qn_mid
         2   on    qn_mid vss
         2   op    on     x1
         4   inp   x1     tail
         4   ck    tail   vss
+    } {
+        lappend nmos [list [expr {$axis - 0.65 - 1.3 * $j}] $w 0.15 $gate $left $right]
+        incr j -1
+    }
+    set j 0
+    foreach {w gate left right} {
         4   ck    vss    tail
         4   inn   tail   x2
         2   on    x2     op
         2   op    vss    qb_mid
         2   q     qb_mid qb
     } {
-        lappend nmos [list [column n $k] $w 0.15 $gate $left $right]
-        incr k
+        lappend nmos [list [expr {$axis + 0.65 + 1.3 * $j}] $w 0.15 $gate $left $right]
+        incr j
     }
-    lappend nmos [list 18.35 1 1 ck vss vss]
-    set pmos {}
-    set k 0
+    set j 4
     foreach {w gate left right} {
-        2.8  ph   ck_m vdd
-        4    ck_m ck   vdd
-        4    ck_m vdd  ck
         2    on   q    vdd
         2    qb   vdd  q
         0.6  ck   on   vdd
         1    op   vdd  on
         0.42 ck   x1   vdd
+    } {
+        lappend pmos [list [expr {$axis - 0.65 - 1.3 * $j}] $w 0.15 $gate $left $right]
+        incr j -1
+    }
+    set j 0
+    foreach {w gate left right} {
         0.42 ck   vdd  x2
         1    on   op   vdd
         0.6  ck   vdd  op
         2    q    qb   vdd
         2    op   vdd  qb
     } {
-        lappend pmos [list [column p $k] $w 0.15 $gate $left $right]
-        incr k
+        lappend pmos [list [expr {$axis + 0.65 + 1.3 * $j}] $w 0.15 $gate $left $right]
+        incr j
     }
+    set a $axis
     block $slice_width $nmos $pmos \
-        {inp - inn ph ck_m ck on op q qb} \
-        {vss tail x1 x2 qn_mid qb_mid on op q qb ph ck_m ck} \
-        {vdd x1 x2 on op q qb ck_m ck} \
-        {ph 1.0 top ck_m 2.0 "" ck 3.0 top q 5.0 top on 7.0 "" x1 9.0 "" x2 11.0 "" op 13.0 "" qb 15.0 ""}
+        {inp - inn ck ph ck_m - on - op - q qb} \
+        {ck_m ck tail vss q qn_mid - x1 - on - op - x2 qb_mid qb} \
+        {ph ck_m ck - on - op - q qb} \
+        {vdd ck_m ck - x1 - on - op - x2 - q qb} \
+        [list ph 2.3 top ck_m 3.5 "" ck $a top \
+            q [expr {$a - 4.8}] top on [expr {$a - 1.6}] "" x1 [expr {$a - 3.2}] "" \
+            x2 [expr {$a + 3.2}] "" op [expr {$a + 1.6}] "" qb [expr {$a + 4.8}] ""]
 }
 
 # data slice: replica of the phase_dist driver with its trunk load, then the data buffer
-set data_width 21.8
+set data_width 21.2
 
 proc data_path {} {
     global data_width track top
@@ -289,7 +299,7 @@ proc data_path {} {
         3.5 rmid r    vss
         1.2 d    vss  rmid
     } {
-        lappend nmos [list [column n $k] $w 0.15 $gate $left $right]
+        lappend nmos [list [expr {0.9 + 1.3 * $k}] $w 0.15 $gate $left $right]
         incr k
     }
     set pmos {}
@@ -312,14 +322,15 @@ proc data_path {} {
         4    rmid r    vdd
         2.8  d    rmid vdd
     } {
-        lappend pmos [list [column p $k] $w 0.15 $gate $left $right]
+        lappend pmos [list [expr {0.9 + 1.3 * $k}] $w 0.15 $gate $left $right]
         incr k
     }
     block $data_width $nmos $pmos \
         {d rmid r m} \
-        {vss b m ldo r rmid d} \
+        {vss b m ldo r rmid} \
+        {m r rmid d} \
         {vdd b m ldo r rmid} \
-        {b 1.0 root m 3.0 -0.05 ldo 8.0 "" r 13.0 -0.05 rmid 17.0 "" d 20.2 ""}
+        {b 1.0 root m 3.0 -0.05 ldo 8.0 "" r 13.0 -0.05 rmid 17.0 "" d 20.0 ""}
 
     # replica trunk load and data delay, top plates on r and m, bottom plates on vss
     foreach {net x w} {m 3.0 5.95 r 13.0 5.84} {
@@ -354,9 +365,9 @@ set strap_vdd [expr {2 * $W + 1.8}]
 foreach {mirror name number} {1 d_p 1 0 d_n 2} {
     frame 0 $data_y $mirror
     data_path
-    pin $name $number metal3 20.2 $track(M,d) input signal
+    pin $name $number metal3 20.0 $track(B,d) input signal
 }
-set data_vss [expr {$data_y + $track(M,vss)}]
+set data_vss [expr {$data_y + $track(L,vss)}]
 set data_vdd [expr {$data_y + $track(T,vdd)}]
 set root [expr {$data_y + $top + 0.5}]
 set trunk_p [expr {$root + 0.8}]
@@ -368,14 +379,14 @@ set number 3
 foreach {x mirror phase} [list [expr {-2 * $W}] 0 0 0 1 90 0 0 180 [expr {2 * $W}] 1 270] {
     frame $x $bank_y $mirror
     slice
-    pin ph$phase $number metal3 1.0 $top input signal
-    pin q$phase [expr {$number + 4}] metal3 5.0 $top output signal
-    pin ck${phase}_o [expr {$number + 8}] metal3 3.0 $top output signal
+    pin ph$phase $number metal3 2.3 $top input signal
+    pin q$phase [expr {$number + 4}] metal3 [expr {$axis - 4.8}] $top output signal
+    pin ck${phase}_o [expr {$number + 8}] metal3 $axis $top output signal
     incr number
 }
 set input_p [expr {$bank_y + $track(B,inp)}]
 set input_n [expr {$bank_y + $track(B,inn)}]
-set bank_vss [expr {$bank_y + $track(M,vss)}]
+set bank_vss [expr {$bank_y + $track(L,vss)}]
 set bank_vdd [expr {$bank_y + $track(T,vdd)}]
 frame 0 0 0
 
