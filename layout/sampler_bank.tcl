@@ -81,12 +81,19 @@ proc place {cell x y} {
     getcell $cell $orient child 0 0 parent [expr {$ox + $sx * $x}] [expr {$oy + $y}]
 }
 
+# nmos gates contact below the device and pmos gates above it, so that both rows
+# keep their sources and drains on the side of the channels between them
 proc mosfet {type w l x bottom} {
-    set cell [kitcell $type/$w/$l sky130::sky130_fd_pr__${type}_01v8 \
-        w $w l $l nf 1 m 1 guard 0 viasrc 100 viadrn 100 viagate 100 topc 0 botc 1]
-    # the generator centres the device on its bounding box, gate contact included
-    set lift [expr {$type eq "nfet" ? 0.155 : 0.18}]
-    place $cell $x [expr {$bottom + $w / 2.0 - $lift}]
+    if {$type eq "nfet"} {
+        set cell [kitcell $type/$w/$l sky130::sky130_fd_pr__nfet_01v8 \
+            w $w l $l nf 1 m 1 guard 0 viasrc 100 viadrn 100 viagate 100 topc 0 botc 1]
+        set y [expr {$bottom + $w / 2.0 - 0.155}]
+    } else {
+        set cell [kitcell $type/$w/$l sky130::sky130_fd_pr__pfet_01v8 \
+            w $w l $l nf 1 m 1 guard 0 viasrc 100 viadrn 100 viagate 100 topc 1 botc 0]
+        set y [expr {$bottom + $w / 2.0 + 0.18}]
+    }
+    place $cell $x $y
 }
 
 proc mim {w x y} {
@@ -94,16 +101,19 @@ proc mim {w x y} {
     place $cell $x $y
 }
 
-# one row pair of devices with four routing channels: nmos gates below the nmos
-# row, nmos sources and drains above it, pmos gates below the pmos row and pmos
-# sources and drains above it; a "-" in a channel list leaves a free track
+# one row pair of devices with its routing channels: nmos gates that stay below
+# the nmos row, then the nmos channel and the pmos channel between the rows; a
+# "-" in a channel list leaves a free track, and "a/b" puts two nets whose
+# tracks do not overlap on one row
 set pitch 0.56
 
 proc stack {channel nets start} {
     global pitch track
     set y $start
-    foreach net $nets {
-        if {$net ne "-"} { set track($channel,$net) $y }
+    foreach row $nets {
+        foreach net [split $row /] {
+            if {$net ne "-"} { set track($channel,$net) $y }
+        }
         set y [expr {$y + $pitch}]
     }
     return [expr {$y - $pitch}]
@@ -117,25 +127,26 @@ proc tallest {devices} {
     return $tall
 }
 
-proc block {width nmos pmos below lower upper above jumpers} {
+proc block {width nmos pmos below lower upper jumpers} {
     global track pins top
 
     array unset track
     array unset pins
-    set y [stack B $below 0.6]
-    set nbottom [expr {$y + 0.9}]
+    set nbottom 1.0
+    if {[llength $below] > 0} {
+        set nbottom [expr {[stack B $below 0.6] + 0.9}]
+    }
     set ptap [expr {$nbottom + [tallest $nmos] + 0.6}]
     set y [stack L $lower [expr {$ptap + 1.01}]]
     set y [stack H $upper [expr {$y + 1.0}]]
-    set pbottom [expr {$y + 0.9}]
-    set ntap [expr {$pbottom + [tallest $pmos] + 0.6}]
-    set y [stack T $above [expr {$ntap + 1.01}]]
-    set top [expr {$y + 0.6}]
+    set ntap [expr {$y + 0.6}]
+    set pbottom [expr {$ntap + 1.01}]
+    set top [expr {$pbottom + [tallest $pmos] + 0.9}]
 
     # substrate and well ties
     rect psubdiff 0 $ptap $width [expr {$ptap + 0.41}]
     rect locali 0 [expr {$ptap + 0.04}] $width [expr {$ptap + 0.37}]
-    rect nwell 0 [expr {$pbottom - 0.6}] $width [expr {$ntap + 0.8}]
+    rect nwell 0 [expr {$ntap - 0.4}] $width [expr {$top - 0.1}]
     rect nsubdiff 0.25 $ntap [expr {$width - 0.25}] [expr {$ntap + 0.41}]
     rect locali 0 [expr {$ntap + 0.04}] $width [expr {$ntap + 0.37}]
     for {set x 0.4} {$x < $width - 0.3} {set x [expr {$x + 0.65}]} {
@@ -143,19 +154,18 @@ proc block {width nmos pmos below lower upper above jumpers} {
         square nsubdiffcont $x [expr {$ntap + 0.205}] 0.085
     }
 
+    set ntop [expr {$nbottom + [tallest $nmos]}]
     foreach device $nmos {
-        lassign $device x w l gate left right
-        route nfet $x $w $l $gate $left $right $nbottom B L vss [expr {$ptap + 0.205}]
+        route nfet $device [expr {$ntop - [lindex $device 1]}] L vss [expr {$ptap + 0.205}]
     }
     foreach device $pmos {
-        lassign $device x w l gate left right
-        route pfet $x $w $l $gate $left $right $pbottom H T vdd [expr {$ntap + 0.205}]
+        route pfet $device $pbottom H vdd [expr {$ntap + 0.205}]
     }
 
     # vertical links between channels, some carried on past the block's top or bottom
     foreach {net x extend} $jumpers {
         set ys {}
-        foreach channel {B L H T} {
+        foreach channel {B L H} {
             if {[info exists track($channel,$net)]} {
                 lappend ys $track($channel,$net)
                 via2 $x $track($channel,$net)
@@ -185,27 +195,50 @@ proc block {width nmos pmos below lower upper above jumpers} {
     }
 }
 
-# a device with its gate stub to the channel below and its source and drain
-# stubs to the channel above
-proc route {type x w l gate left right bottom below above supply tie} {
+# a device with its source and drain stubs to its own channel, and its gate
+# taken round the device's right or left side to the same channel or, for an
+# nmos marked "below", straight down to the channel under the row
+proc route {type device bottom channel supply tie} {
     global track pins
+    lassign $device x w l gate left right where
     mosfet $type $w $l $x $bottom
+    set half [expr {max(0.145, $l / 2.0 - 0.02)}]
+    set side [expr {$where eq "left" ? -1 : 1}]
+    set riser [expr {$x + $side * ($l / 2.0 + 0.575)}]
     if {$type eq "nfet"} {
-        set pad [expr {$bottom - 0.25}]
+        set pad_low [expr {$bottom - 0.39}]
+        set pad_high [expr {$bottom - 0.16}]
     } else {
-        set pad [expr {$bottom - 0.3}]
+        set pad_low [expr {$bottom + $w + 0.205}]
+        set pad_high [expr {$bottom + $w + 0.435}]
     }
-    set y $track($below,$gate)
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $pad
-    via1 $x $y
-    lappend pins($below,$gate) $x
+    if {$where eq "below"} {
+        set y $track(B,$gate)
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $pad_high
+        via1 $x $y
+        lappend pins(B,$gate) $x
+    } else {
+        set y $track($channel,$gate)
+        rect metal1 [expr {$x - $side * $half}] $pad_low [expr {$riser + $side * 0.13}] $pad_high
+        if {$type eq "nfet"} {
+            rect metal1 [expr {$riser - 0.13}] $pad_low [expr {$riser + 0.13}] [expr {$y + 0.16}]
+        } else {
+            rect metal1 [expr {$riser - 0.13}] [expr {$y - 0.16}] [expr {$riser + 0.13}] $pad_high
+        }
+        via1 $riser $y
+        lappend pins($channel,$gate) $riser
+    }
     set offset [expr {$l / 2.0 + 0.145}]
     foreach net [list $left $right] side {-1 1} {
         set xs [expr {$x + $side * $offset}]
-        set y $track($above,$net)
-        rect metal1 [expr {$xs - 0.13}] [expr {$bottom + $w - 0.1}] [expr {$xs + 0.13}] [expr {$y + 0.16}]
+        set y $track($channel,$net)
+        if {$type eq "nfet"} {
+            rect metal1 [expr {$xs - 0.13}] [expr {$bottom + $w - 0.1}] [expr {$xs + 0.13}] [expr {$y + 0.16}]
+        } else {
+            rect metal1 [expr {$xs - 0.13}] [expr {$y - 0.16}] [expr {$xs + 0.13}] [expr {$bottom + 0.1}]
+        }
         via1 $xs $y
-        lappend pins($above,$net) $xs
+        lappend pins($channel,$net) $xs
         if {$net eq $supply} {
             square mcon $xs $tie 0.085
         }
@@ -214,70 +247,64 @@ proc route {type x w l gate left right bottom below above supply tie} {
 
 # sampler slice: phase buffer and dummy clock load on the outer side, then the
 # strongarm sampler with its latch, mirror-symmetric about its own axis
-set slice_width 18.2
-set axis 11.4
+set slice_width 19.6
+set axis 12.7
 
 proc slice {} {
     global slice_width axis
     set nmos [list \
-        {1.15 1 1 ck vss vss} \
-        {2.95 1.2 0.15 ph ck_m vss} \
-        {4.25 3.5 0.15 ck_m ck vss}]
+        {1.15 1 1 ck vss vss right} \
+        {2.95 1.2 0.15 ph ck_m vss right} \
+        {4.25 3.5 0.15 ck_m ck vss right}]
     set pmos [list \
-        {1.65 2.8 0.15 ph ck_m vdd} \
-        {2.95 4 0.15 ck_m ck vdd} \
-        {4.25 4 0.15 ck_m vdd ck}]
-    set j 4
-    foreach {w gate left right} {
-        2   qb    q      qn_mid
-        2   on    qn_mid vss
-        2   op    on     x1
-        4   inp   x1     tail
-        4   ck    tail   vss
+        {1.65 2.8 0.15 ph ck_m vdd right} \
+        {2.95 4 0.15 ck_m ck vdd right} \
+        {4.25 4 0.15 ck_m vdd ck right}]
+
+    # the cross-coupled pair sits on the axis, the latch at the ends
+    foreach {j w gate left right where} {
+        0 2 op  x1     on     left
+        1 4 ck  tail   vss    left
+        2 4 inp x1     tail   below
+        3 2 on  qn_mid vss    right
+        4 2 qb  q      qn_mid left
     } {
-        lappend nmos [list [expr {$axis - 0.65 - 1.3 * $j}] $w 0.15 $gate $left $right]
-        incr j -1
+        lappend nmos [list [expr {$axis - 0.65 - 1.3 * $j}] $w 0.15 $gate $left $right $where]
     }
-    set j 0
-    foreach {w gate left right} {
-        4   ck    vss    tail
-        4   inn   tail   x2
-        2   on    x2     op
-        2   op    vss    qb_mid
-        2   q     qb_mid qb
+    foreach {j w gate left right where} {
+        0 2 on  op     x2     right
+        1 4 ck  vss    tail   right
+        2 4 inn tail   x2     below
+        3 2 op  vss    qb_mid left
+        4 2 q   qb_mid qb     right
     } {
-        lappend nmos [list [expr {$axis + 0.65 + 1.3 * $j}] $w 0.15 $gate $left $right]
-        incr j
+        lappend nmos [list [expr {$axis + 0.65 + 1.3 * $j}] $w 0.15 $gate $left $right $where]
     }
-    set j 4
-    foreach {w gate left right} {
-        2    on   q    vdd
-        2    qb   vdd  q
-        0.6  ck   on   vdd
-        1    op   vdd  on
-        0.42 ck   x1   vdd
+    foreach {j w gate left right} {
+        0 1    op vdd on
+        1 0.6  ck vdd on
+        2 0.42 ck x1  vdd
+        3 2    on vdd q
+        4 2    qb q   vdd
     } {
-        lappend pmos [list [expr {$axis - 0.65 - 1.3 * $j}] $w 0.15 $gate $left $right]
-        incr j -1
+        lappend pmos [list [expr {$axis - 0.65 - 1.3 * $j}] $w 0.15 $gate $left $right left]
     }
-    set j 0
-    foreach {w gate left right} {
-        0.42 ck   vdd  x2
-        1    on   op   vdd
-        0.6  ck   vdd  op
-        2    q    qb   vdd
-        2    op   vdd  qb
+    foreach {j w gate left right} {
+        0 1    on op  vdd
+        1 0.6  ck op  vdd
+        2 0.42 ck vdd x2
+        3 2    op qb  vdd
+        4 2    q  vdd qb
     } {
-        lappend pmos [list [expr {$axis + 0.65 + 1.3 * $j}] $w 0.15 $gate $left $right]
-        incr j
+        lappend pmos [list [expr {$axis + 0.65 + 1.3 * $j}] $w 0.15 $gate $left $right right]
     }
+
     set a $axis
     block $slice_width $nmos $pmos \
-        {inp - inn ck ph ck_m - on - op - q qb} \
-        {ck_m ck tail vss q qn_mid - x1 - on - op - x2 qb_mid qb} \
-        {ph ck_m ck - on - op - q qb} \
-        {vdd ck_m ck - x1 - on - op - x2 - q qb} \
-        [list ph 2.3 top ck_m 3.5 "" ck $a top \
+        {inp - inn} \
+        {x1 on op x2 - tail vss qn_mid q/ck_m qb/ph qb_mid ck} \
+        {ck - q/ph qb/ck_m - vdd - x1 on op x2} \
+        [list ph 0.6 top ck_m 2.95 "" ck $a top \
             q [expr {$a - 4.8}] top on [expr {$a - 1.6}] "" x1 [expr {$a - 3.2}] "" \
             x2 [expr {$a + 3.2}] "" op [expr {$a + 1.6}] "" qb [expr {$a + 4.8}] ""]
 }
@@ -299,7 +326,7 @@ proc data_path {} {
         3.5 rmid r    vss
         1.2 d    vss  rmid
     } {
-        lappend nmos [list [expr {0.9 + 1.3 * $k}] $w 0.15 $gate $left $right]
+        lappend nmos [list [expr {0.9 + 1.3 * $k}] $w 0.15 $gate $left $right right]
         incr k
     }
     set pmos {}
@@ -322,24 +349,23 @@ proc data_path {} {
         4    rmid r    vdd
         2.8  d    rmid vdd
     } {
-        lappend pmos [list [expr {0.9 + 1.3 * $k}] $w 0.15 $gate $left $right]
+        lappend pmos [list [expr {0.9 + 1.3 * $k}] $w 0.15 $gate $left $right right]
         incr k
     }
-    block $data_width $nmos $pmos \
-        {d rmid r m} \
-        {vss b m ldo r rmid} \
-        {m r rmid d} \
-        {vdd b m ldo r rmid} \
+    block $data_width $nmos $pmos {} \
+        {vss b m ldo r rmid d} \
+        {d rmid r ldo m b vdd} \
         {b 1.0 root m 3.0 -0.05 ldo 8.0 "" r 13.0 -0.05 rmid 17.0 "" d 20.0 ""}
 
     # replica trunk load and data delay, top plates on r and m, bottom plates on vss
-    foreach {net x w} {m 3.0 5.95 r 13.0 5.84} {
-        set centre [expr {$x + 1.8}]
-        mim $w $centre -4.6
+    # the capacitors hang from a fixed top edge, 1.6 um below the nearest metal3
+    foreach {net x w} {m 3.0 5.25 r 13.0 3.5} {
+        set origin [expr {$x + 1.8}]
+        mim $w $origin [expr {-1.65 - $w / 2.0}]
         via3 $x -0.05
         rect metal4 [expr {$x - 0.15}] -2.0 [expr {$x + 0.15}] 0.16
-        rect metal3 [expr {$centre - 0.5}] [expr {-9.0 + 0.21}] [expr {$centre + 0.5}] -7.0
-        via2 $centre -8.6
+        rect metal3 [expr {$origin - 0.5}] -8.79 [expr {$origin + 0.5}] [expr {-1.75 - $w}]
+        via2 $origin -8.6
     }
 }
 
@@ -365,10 +391,10 @@ set strap_vdd [expr {2 * $W + 1.8}]
 foreach {mirror name number} {1 d_p 1 0 d_n 2} {
     frame 0 $data_y $mirror
     data_path
-    pin $name $number metal3 20.0 $track(B,d) input signal
+    pin $name $number metal3 20.0 $track(L,d) input signal
 }
 set data_vss [expr {$data_y + $track(L,vss)}]
-set data_vdd [expr {$data_y + $track(T,vdd)}]
+set data_vdd [expr {$data_y + $track(H,vdd)}]
 set root [expr {$data_y + $top + 0.5}]
 set trunk_p [expr {$root + 0.8}]
 set trunk_n [expr {$trunk_p + 0.8}]
@@ -379,7 +405,7 @@ set number 3
 foreach {x mirror phase} [list [expr {-2 * $W}] 0 0 0 1 90 0 0 180 [expr {2 * $W}] 1 270] {
     frame $x $bank_y $mirror
     slice
-    pin ph$phase $number metal3 2.3 $top input signal
+    pin ph$phase $number metal3 0.6 $top input signal
     pin q$phase [expr {$number + 4}] metal3 [expr {$axis - 4.8}] $top output signal
     pin ck${phase}_o [expr {$number + 8}] metal3 $axis $top output signal
     incr number
@@ -387,7 +413,7 @@ foreach {x mirror phase} [list [expr {-2 * $W}] 0 0 0 1 90 0 0 180 [expr {2 * $W
 set input_p [expr {$bank_y + $track(B,inp)}]
 set input_n [expr {$bank_y + $track(B,inn)}]
 set bank_vss [expr {$bank_y + $track(L,vss)}]
-set bank_vdd [expr {$bank_y + $track(T,vdd)}]
+set bank_vdd [expr {$bank_y + $track(H,vdd)}]
 frame 0 0 0
 
 # dp_b tree: metal3 risers, metal2 trunk, tapped at the centre of each sampler pair

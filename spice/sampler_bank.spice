@@ -17,8 +17,8 @@ xbufn dn_r dn_m dn_b vdd vss sampler_bank_dbuf
 * The samplers decide some 14 to 37 ps after their clock crosses, which a bare replica
 * leaves in. The data replica is slowed by that much with a mim load at its inner node,
 * because mim tracks the aperture over corners far better than gate load.
-xcp dp_m vss sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
-xcn dn_m vss sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
+xcp dp_m vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25
+xcn dn_m vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25
 
 * samplers
 xsa0 ck0_o dp_b dn_b q0 vdd vss sampler_bank_sa
@@ -56,7 +56,7 @@ xldn ldo out vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=1
 xldp ldo out vdd vdd sky130_fd_pr__pfet_01v8 w=21.7 l=0.15 ad=6.293 as=6.293 pd=43.98 ps=43.98
 * the trunk's 60 fF with the 2 fF wire of each of six phase inputs, as a mim so that it
 * survives extraction
-xcload out vss sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
+xcload out vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 .ends sampler_bank_drep
 
 .subckt sampler_bank_dbuf in mid out vdd vss
