@@ -359,7 +359,7 @@ proc data_path {} {
 
     # replica trunk load and data delay, top plates on r and m, bottom plates on vss
     # the capacitors hang from a fixed top edge, 1.6 um below the nearest metal3
-    foreach {net x w} {m 3.0 5.25 r 13.0 3.5} {
+    foreach {net x w} {m 3.0 5.4 r 13.0 3.5} {
         set origin [expr {$x + 1.8}]
         mim $w $origin [expr {-1.65 - $w / 2.0}]
         via3 $x -0.05
