@@ -36,7 +36,7 @@ $(BUILD)/rtl/slice.vvp: $(wildcard rtl/*.sv)
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-# the sampler bank from its Magic script; the GDS stays under build/
+# sampler bank layout, written under build/
 layout: $(BUILD)/layout/sampler_bank.gds
 
 $(BUILD)/layout/sampler_bank.gds: layout/sampler_bank.tcl

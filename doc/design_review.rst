@@ -5,7 +5,7 @@ The plan was reviewed by reading it against the specification, and each fault wa
 The plan was then changed. Findings R1 to R8 come from the first review of the plan, R9 to R12 from a
 second reading of the plan, and R13 to R18 from the review of the changes that R9 to R12 and the first
 lane brought (split DLL codes, the picker's rules, transmit and receive clocking). R19 to R28 come
-from the review of the first lane. A row whose test belongs to a part that is not built yet says so,
+from the review of the first lane, and R29 from the review of the drawn sampler bank. A row whose test belongs to a part that is not built yet says so,
 and the part stands in signoff/pending.
 
 .. list-table::
@@ -161,7 +161,7 @@ and the part stands in signoff/pending.
        aperture to 14 to 37 ps, and the data replica was resized to centre it (sampler_bank note).
      - benches/sampler_instant.sp with the byte's loads (sampling_instant 2.4, 3.7 and 4.5 ps and
        bank_instant 2.6, 3.7 and 4.9 ps on the schematic at tt, ss and ff, signoff sim runs of the
-       sampler_bank note; bank_instant waits for the drawn bank in signoff/pending);
+       sampler_bank note; on the extracted bank bank_instant is not met and stands in signoff/pending);
        benches/dist_residual.sp (0.5 to 1.2 ps);
        benches/dll_curve.sp with the real next stages; the lane
    * - R20
@@ -248,3 +248,14 @@ and the part stands in signoff/pending.
        ss and tt, because the fast models at -40 °C need twice the Newton iterations per time point,
        a quarter of them on the unloaded outputs of the lane's dummy loads (lane note).
      - lane run times in doc/design_notes/lane.md; CI time in the README
+   * - R29
+     - sampler_bank's data replica (sampler_bank_drep) drives cwout, 72 fF of estimated wire load that
+       stands for the phase trunk's 60 fF and 2 fF for each of six phase inputs. Extraction drops
+       estimated wire loads, and with that node at 6 fF the samplers sample about 35 ps later at tt.
+     - blocks sampling_instant and bank_instant
+     - The replica's load is a kit MIM capacitor (xcload, 3.5 by 3.5 um, top plate on the replica's
+       output) in the schematic and the layout, which with the drawn wiring of that node (43 fF) stands
+       for the 72 fF. Every cw capacitor is gone from spice/sampler_bank.spice, and the data buffer's
+       MIM capacitor is 5.4 um for the drawn wiring of its node.
+     - lvs of signoff/sampler_bank.toml and its fault sampler_bank_short_plate_drop;
+       benches/sampler_instant.sp on the extracted bank (instant_worst_ps 9.16 and 9.78 ps at tt and ff, no value at ss; bank_instant not met, signoff/pending)

@@ -8,7 +8,7 @@ load sampler_bank -force
 select top cell
 erase
 
-# placement frame: local x maps to ox + sx * x
+# placement frame
 set ox 0
 set sx 1
 set oy 0
@@ -22,10 +22,10 @@ proc frame {x y mirror} {
 
 proc rect {layer x1 y1 x2 y2} {
     global ox oy sx
-    set a [expr {$ox + $sx * $x1}]
-    set b [expr {$ox + $sx * $x2}]
-    if {$a > $b} { lassign [list $b $a] a b }
-    box $a [expr {$oy + $y1}] $b [expr {$oy + $y2}]
+    set left [expr {$ox + $sx * $x1}]
+    set right [expr {$ox + $sx * $x2}]
+    if {$left > $right} { lassign [list $right $left] left right }
+    box $left [expr {$oy + $y1}] $right [expr {$oy + $y2}]
     paint $layer
 }
 
@@ -101,10 +101,9 @@ proc mim {w x y} {
     place $cell $x $y
 }
 
-# one row pair of devices with its routing channels: nmos gates that stay below
-# the nmos row, then the nmos channel and the pmos channel between the rows; a
-# "-" in a channel list leaves a free track, and "a/b" puts two nets whose
-# tracks do not overlap on one row
+# row pair with its channels
+# A "-" in a channel list leaves a free track, and "a/b" puts two nets whose
+# tracks do not overlap on one row.
 set pitch 0.56
 
 proc stack {channel nets start} {
@@ -162,7 +161,7 @@ proc block {width nmos pmos below lower upper jumpers} {
         route pfet $device $pbottom H vdd [expr {$ntap + 0.205}]
     }
 
-    # vertical links between channels, some carried on past the block's top or bottom
+    # links between channels
     foreach {net x extend} $jumpers {
         set ys {}
         foreach channel {B L H} {
@@ -195,9 +194,9 @@ proc block {width nmos pmos below lower upper jumpers} {
     }
 }
 
-# a device with its source and drain stubs to its own channel, and its gate
-# taken round the device's right or left side to the same channel or, for an
-# nmos marked "below", straight down to the channel under the row
+# device, stubs and gate riser
+# The gate is taken round the device's left or right side to the same channel,
+# or straight down to the channel under the row for an nmos marked "below".
 proc route {type device bottom channel supply tie} {
     global track pins
     lassign $device x w l gate left right where
@@ -245,8 +244,7 @@ proc route {type device bottom channel supply tie} {
     }
 }
 
-# sampler slice: phase buffer and dummy clock load on the outer side, then the
-# strongarm sampler with its latch, mirror-symmetric about its own axis
+# sampler slice
 set slice_width 19.6
 set axis 12.7
 
@@ -299,17 +297,16 @@ proc slice {} {
         lappend pmos [list [expr {$axis + 0.65 + 1.3 * $j}] $w 0.15 $gate $left $right right]
     }
 
-    set a $axis
     block $slice_width $nmos $pmos \
         {inp - inn} \
         {x1 on op x2 - tail vss qn_mid q/ck_m qb/ph qb_mid ck} \
         {ck - q/ph qb/ck_m - vdd - x1 on op x2} \
-        [list ph 0.6 top ck_m 2.95 "" ck $a top \
-            q [expr {$a - 4.8}] top on [expr {$a - 1.6}] "" x1 [expr {$a - 3.2}] "" \
-            x2 [expr {$a + 3.2}] "" op [expr {$a + 1.6}] "" qb [expr {$a + 4.8}] ""]
+        [list ph 0.6 top ck_m 2.95 "" ck $axis top \
+            q [expr {$axis - 4.8}] top on [expr {$axis - 1.6}] "" x1 [expr {$axis - 3.2}] "" \
+            x2 [expr {$axis + 3.2}] "" op [expr {$axis + 1.6}] "" qb [expr {$axis + 4.8}] ""]
 }
 
-# data slice: replica of the phase_dist driver with its trunk load, then the data buffer
+# data path
 set data_width 21.2
 
 proc data_path {} {
@@ -357,8 +354,9 @@ proc data_path {} {
         {d rmid r ldo m b vdd} \
         {b 1.0 root m 3.0 -0.05 ldo 8.0 "" r 13.0 -0.05 rmid 17.0 "" d 20.0 ""}
 
-    # replica trunk load and data delay, top plates on r and m, bottom plates on vss
-    # the capacitors hang from a fixed top edge, 1.6 um below the nearest metal3
+    # replica load and data delay capacitors
+    # Each capacitor hangs 1.6 um below the lowest metal3 above it, clear of the
+    # 1.34 um that capm.11 asks of unrelated metal3.
     foreach {net x w} {m 3.0 5.4 r 13.0 3.5} {
         set origin [expr {$x + 1.8}]
         mim $w $origin [expr {-1.65 - $w / 2.0}]
@@ -381,11 +379,10 @@ proc pin {name number layer x y class use} {
 }
 
 # floorplan
-set W $slice_width
 set data_y 9.0
 set rail 0.4
-set strap_vss [expr {2 * $W + 0.8}]
-set strap_vdd [expr {2 * $W + 1.8}]
+set strap_vss [expr {2 * $slice_width + 0.8}]
+set strap_vdd [expr {2 * $slice_width + 1.8}]
 
 # data paths, mirrored about the bank's centre line
 foreach {mirror name number} {1 d_p 1 0 d_n 2} {
@@ -402,7 +399,7 @@ set bank_y [expr {$trunk_n + 0.6}]
 
 # samplers, one mirrored pair on each side of the centre line
 set number 3
-foreach {x mirror phase} [list [expr {-2 * $W}] 0 0 0 1 90 0 0 180 [expr {2 * $W}] 1 270] {
+foreach {x mirror phase} [list [expr {-2 * $slice_width}] 0 0 0 1 90 0 0 180 [expr {2 * $slice_width}] 1 270] {
     frame $x $bank_y $mirror
     slice
     pin ph$phase $number metal3 0.6 $top input signal
@@ -416,30 +413,30 @@ set bank_vss [expr {$bank_y + $track(L,vss)}]
 set bank_vdd [expr {$bank_y + $track(H,vdd)}]
 frame 0 0 0
 
-# dp_b tree: metal3 risers, metal2 trunk, tapped at the centre of each sampler pair
+# dp_b tree, fed at each pair's centre
 rect metal3 -1.15 [expr {$root - 0.15}] 0.15 [expr {$root + 0.15}]
 vwire metal3 0 [expr {$root - 0.15}] [expr {$trunk_p + 0.19}]
 via2 0 $trunk_p
-hwire metal2 $trunk_p [expr {-$W - 0.2}] [expr {$W + 0.2}]
-foreach x [list [expr {-$W}] $W] {
+hwire metal2 $trunk_p [expr {-$slice_width - 0.2}] [expr {$slice_width + 0.2}]
+foreach x [list [expr {-$slice_width}] $slice_width] {
     via2 $x $trunk_p
     vwire metal3 $x [expr {$trunk_p - 0.19}] [expr {$input_p + 0.19}]
     via2 $x $input_p
 }
 
-# dn_b tree: the same shape on metal4, so it can cross the dp_b risers
+# dn_b tree, on metal4 to cross the dp_b risers
 via3 1.0 $root
 rect metal4 -0.15 [expr {$root - 0.15}] 1.21 [expr {$root + 0.15}]
 vwire metal4 0 [expr {$root - 0.15}] [expr {$trunk_n + 0.15}]
-hwire metal4 $trunk_n [expr {-$W - 0.15}] [expr {$W + 0.15}]
-foreach x [list [expr {-$W}] $W] {
+hwire metal4 $trunk_n [expr {-$slice_width - 0.15}] [expr {$slice_width + 0.15}]
+foreach x [list [expr {-$slice_width}] $slice_width] {
     vwire metal4 $x [expr {$trunk_n - 0.15}] [expr {$input_n + 0.21}]
     via3 $x $input_n
     via2 $x $input_n
     rect metal3 [expr {$x - 0.21}] [expr {$input_n - 0.21}] [expr {$x + 0.21}] [expr {$input_n + 0.4}]
 }
 
-# supplies: straps at both ends join the rail under the capacitors and both rows
+# supply rail and end straps
 hwire metal2 $rail [expr {-$strap_vss - 0.2}] [expr {$strap_vss + 0.2}]
 foreach y [list $data_vss $bank_vss] {
     hwire metal2 $y [expr {-$strap_vss - 0.2}] [expr {$strap_vss + 0.2}]

@@ -20,7 +20,7 @@ absorbed by the picker.
 
 ## Results
 
-Every figure below comes from ngspice on the schematic (no block is drawn yet), with junction areas and
+Every figure below comes from ngspice on the schematic (commit 44713ac, before the sampler bank was drawn), with junction areas and
 estimated wire loads, or from the model where the table says so. The lane carries 128 bits of PRBS7 in two
 64-bit bursts through the pads and the channel, with a 3/8 UI DQ-late step between them, and compares every
 bit. 128 bits prove no error rate. All transmit chains run from one ck800 with a 5 ps duty-cycle error and
@@ -62,7 +62,12 @@ model: its timing budget takes 58 to 65 ps on the late side against the 39.06 ps
 more on the receiver in the rx_sbd note. The sampling instant stays inside 10 ps with the byte's phase
 distribution since the samplers were made faster (a stronger tail, a minimum-length input pair and lighter
 output nodes), so their aperture moves less over corners and the MIM-loaded data replica can centre it
-(sampler_bank note). The stretch rows margin and wake_drift are missed for the same budget. The OpenROAD flow and the sampler bank's layout are not built yet.
+(sampler_bank note). The stretch rows margin and wake_drift are missed for the same budget. The OpenROAD flow is not built yet.
+
+The sampler bank is drawn in Magic Tcl (layout/sampler_bank.tcl, doc/plots/sampler_bank_layout.png), and every dq_slice
+bench now simulates its extracted netlist. On the extracted bank the samplers keep part of their last decision,
+because the precharge devices do not recharge the drawn wiring of the StrongARM's output nodes within half a
+period. The bank's row bank_instant is not met, and at ss no sampler is bracketed within 100 ps (sampler_bank note).
 
 The crossed corners (slow and cold, fast and hot at 1.71 V, passives against the transistors) are run by
 `make crossed` outside CI and recorded in doc/crossed_corners.md. The transmit blocks, the DLL stage and the
@@ -120,7 +125,9 @@ These commands cover normal work:
 | Command | What it does |
 |---|---|
 | `make lane` | runs the transistor lane at the typical corner (`signoff sim signoff/dq_slice.toml lane --corner tt`) |
-| `make check` | builds the logic, runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make check` | builds the logic and the sampler bank's layout, runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make layout` | runs layout/sampler_bank.tcl in Magic and writes build/layout/sampler_bank.gds |
+| `make layout-plot` | draws doc/plots/sampler_bank_layout.png from that GDS with KLayout |
 | `make crossed` | runs every block's short bench at the crossed corners outside CI and writes doc/crossed_corners.md |
 | `make skew` | runs 16 mismatch samples of the receive skew bench at tt, ss and ff outside CI and writes model/skew_mismatch.txt, which the model reads |
 | `make sweep` | reads 10^4 random first bursts per step through the model and the RTL outside CI and writes doc/sweep.md (the present one from the model logs of the CI run of commit 05e7f10) |
@@ -130,7 +137,7 @@ These commands cover normal work:
 ## Tools
 
 The project needs ngspice 45, Icarus Verilog, Python 3 with numpy, scipy, scikit-rf, matplotlib, cocotb and
-pytest, the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff run`
+pytest, Magic, Netgen and KLayout with its Python module ($PYTHON_EXE), the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff run`
 judges every row of the specification in signoff/dq_slice.limits.toml against the project's benches at the
 typical, slow and fast corners, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending, which holds every unmet row and every part of
@@ -141,6 +148,7 @@ the specification that is not built yet, each with its reason.
 | Folder | Contents |
 |---|---|
 | spice/ | the thirteen leaf blocks, one a file, and the lane's upper levels (lane_tx, lane_rx) |
+| layout/ | the sampler bank's Magic script and its plot script |
 | benches/ | plain ngspice decks: the block benches, the sampler offset, receive skew, detector, loop, crossed-supply and bounce benches, and the lane |
 | channel/ | the interposer channel subcircuit and the script that generates it |
 | model/ | the model (peak distortion, timing budget, training, steps, drift, sweep), the bench script of the model and lane benches, the crossed-corner runs, and their measurements |

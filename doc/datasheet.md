@@ -204,7 +204,7 @@ A negative pd_offset_ps means that the loop holds twice the stage delay that muc
 
 Each strobe phase (ck0, ph90, ck180 and ph270) has its own phase_dist, whose input has the devices of one sampler_bank phase input. The driver sits at the middle of the byte, and its trunk runs 150 um each way in 0.8 um met3. tap0 is the driver output, the odd taps lie at 37.5, 75, 112.5 and 150 um on one side and the even taps at the same distances on the other. Each 37.5 um segment is an estimate of 2.2 Ω with 7.5 fF split between its ends (60 fF in all), and the nine phase inputs add 63 fF. The farthest tap is 0.3 ps behind the nearest. The data replica in sampler_bank carries the same delay on d_p and d_n, so the instant is measured against the crossing at the distribution's input.
 
-The sampling instant is the mean of a sampler's rising-edge and falling-edge flip points, and a positive value means that the sampler samples after its strobe crossing. The rows sampling_instant (instant_worst_ps, 10 ps) and bank_instant of signoff/sampler_bank.toml (edge_worst_ps, 10 ps) are met on the schematic at tt, ss and ff. The samplers decide 37, 25 and 14 ps after their clock crosses at ss, tt and ff, and the MIM-loaded data replica carries that delay. At the crossed corners the instant is -27.5 ps at ss, -40 °C and 1.71 V and +11.9 ps at ff, 105 °C and 1.71 V (build/dev_inst2 runs at 1.25 ps resolution, sampler_bank design note, schematic), so temperature still moves the instant more than the process corner does. Sampler 0's rising flip point, which follows a low run, is at most 3.1 ps (ss) earlier than its falling one. bank_instant stands in signoff/pending until the bank is drawn.
+The sampling instant is the mean of a sampler's rising-edge and falling-edge flip points, and a positive value means that the sampler samples after its strobe crossing. The rows sampling_instant (instant_worst_ps, 10 ps) and bank_instant of signoff/sampler_bank.toml (edge_worst_ps, 10 ps) are met on the schematic at tt, ss and ff. The samplers decide 37, 25 and 14 ps after their clock crosses at ss, tt and ff, and the MIM-loaded data replica carries that delay. At the crossed corners the instant is -27.5 ps at ss, -40 °C and 1.71 V and +11.9 ps at ff, 105 °C and 1.71 V (build/dev_inst2 runs at 1.25 ps resolution, sampler_bank design note, schematic), so temperature still moves the instant more than the process corner does. Sampler 0's rising flip point, which follows a low run, is at most 3.1 ps (ss) earlier than its falling one. On the extracted layout bank_instant is not met, and it stands in signoff/pending (sampler_bank design note, Layout).
 
 Every bench in benches/ is kept. At each corner the model bench runs drv_impedance, dll_curve, dll_loop, dll_pd_centre, dist_residual, pad_load, drv_edge, receive_noise, rx_skew, crossed_supply, bounce and dll_held, and the lane bench adds lane_launch and lane. rx_threshold, sampler_offset (bench sampler) and sampler_instant (bench instant) run as deck benches, and sampler_instant is also the bench of signoff/sampler_bank.toml. `make crossed` runs the short bench of each block at the crossed corners (doc/crossed_corners.md). The figures of tx_ser4, tx_mux2, tx_predrv and pad come from the design notes' own testbenches, which are not kept, so signoff does not rerun them. The rx_deser4 delays were read from the waveforms of its kept bench, which does not print them.
 
@@ -219,7 +219,7 @@ Every bench in benches/ is kept. At each corner the model bench runs drv_impedan
 | dll_pd, tt_mc1 and tt_mc2 on the earlier centring bench | -1.9 and -3.8 ps |
 | tx_ser4, tx_drv, tx_clkdiv, tt_mc1 and tt_mc2 | as in each design note (tx_clkdiv before its ck200 change) |
 
-No mismatch run was made at ss or ff except on vref_gen and the receive skew at ss, and none on dll_stage, phase_dist, tx_mux2, tx_predrv, pad or rx_deser4. The receive skew's 16 samples at each corner, which the model's rx_mismatch term needs, have not been run. rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need. sampler_bank has no layout yet, so its schematic is simulated everywhere.
+No mismatch run was made at ss or ff except on vref_gen and the receive skew at ss, and none on dll_stage, phase_dist, tx_mux2, tx_predrv, pad or rx_deser4. The receive skew's 16 samples at each corner, which the model's rx_mismatch term needs, have not been run. rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need. sampler_bank is drawn, and every dq_slice bench now simulates its extracted netlist. The figures of this datasheet were taken on its schematic before it was drawn.
 
 ## Clocking and strobe rules
 

@@ -16,11 +16,11 @@ Sampler X decides at the rising edge of ckX_o, and qX is high when d_p is above 
 
 ## Circuit
 
-The phase buffer is an inverter of 1.2/2.8 um followed by one of 3.5/8 um, all at l=0.15. Its clock net carries the sampler's tail and precharge gates, a 1 um by 1 um dummy gate, 6 fF of wire and the rx_deser4 outside the block.
+The phase buffer is an inverter of 1.2/2.8 um followed by one of 3.5/8 um, all at l=0.15. Its clock net carries the sampler's tail and precharge gates, a 1 um by 1 um dummy gate, the drawn wiring and the rx_deser4 outside the block.
 
-sampler_bank_drep is the phase_dist driver (1.2/2.8 um into 7/16 um, two fingers). Its output carries the data buffer's input, a gate of 4.8/21.7 um and 72 fF for the trunk and the wire of six phase inputs. The gate is sized so that the replica's delay matches the distribution's taps within 1.3 ps at every corner (dist_residual_ps in phase_dist.md). d_p and d_n therefore each present one phase input (7.0 fF) to the DQ receiver.
+sampler_bank_drep is the phase_dist driver (1.2/2.8 um into 7/16 um, two fingers). Its output carries the data buffer's input, a gate of 4.8/21.7 um and a kit MIM capacitor of 3.5 by 3.5 um (26.8 fF at tt). Together with the drawn wiring of the replica's output (43 fF, see Layout) the capacitor stands for the trunk's 60 fF and the 2 fF wire of six phase inputs. The gate is sized so that the replica's delay matches the distribution's taps within 1.3 ps at every corner (dist_residual_ps in phase_dist.md). d_p and d_n therefore each present one phase input (7.0 fF) to the DQ receiver.
 
-The data buffer's second stage is a copy of the phase buffer's. Its first stage is 6/8.3 um at l=0.15, five phase inputs wide. The pfet is weak for its size, so the stage's output rises late and dp_b and dn_b cross high (1.34 V at ss, 1.43 V at tt, 1.58 V at ff), where the samplers' input pair has a large overdrive and resolves fastest. The inner node carries a kit MIM capacitor of 5.95 by 5.95 um. The samplers decide some 37 ps (ss), 25 ps (tt) and 14 ps (ff) after their clock crosses mid-supply (the aperture, taken at the sampler's pins), and the MIM load delays the data by that much. The MIM capacitor, which is high at ss and low at ff, follows the aperture over the corners, while gate load did not (see Design failures).
+The data buffer's second stage is a copy of the phase buffer's. Its first stage is 6/8.3 um at l=0.15, five phase inputs wide. The pfet is weak for its size, so the stage's output rises late and dp_b and dn_b cross high (1.34 V at ss, 1.43 V at tt, 1.58 V at ff), where the samplers' input pair has a large overdrive and resolves fastest. The inner node carries a kit MIM capacitor of 5.4 by 5.4 um (61.9 fF at tt), which with the node's drawn wiring takes the place of the 5.95 um capacitor of the schematic design. The samplers decide some 37 ps (ss), 25 ps (tt) and 14 ps (ff) after their clock crosses mid-supply (the aperture, taken at the sampler's pins), and the MIM load delays the data by that much. The MIM capacitor, which is high at ss and low at ff, follows the aperture over the corners, while gate load did not (see Design failures).
 
 Each sampler has an 8/0.15 um tail, a 4/0.15 um input pair, a cross-coupled pair of 2/0.15 um nfets and 1/0.15 um pfets, and precharge of 0.6 um on both outputs and 0.42 um on both internal nodes. The input pair is at minimum length, because its offset is divided by the gain of the data path in front of it (see Offset). The StrongARM outputs drive the bottom nfet of each latch NAND, so the load on each output does not depend on the stored state.
 
@@ -33,7 +33,8 @@ Each sampler has an 8/0.15 um tail, a 4/0.15 um input pair, a cross-coupled pair
 | xpc1, xpc2 | pfet_01v8 | 0.6/0.15 | precharge of the outputs |
 | xpc3, xpc4 | pfet_01v8 | 0.42/0.15 | precharge of the internal nodes |
 | data buffer xn1, xp1 | nfet_01v8, pfet_01v8 | 6/0.15, 8.3/0.15 | low trip point, high crossing |
-| xcp, xcn | cap_mim_m3_1 | 5.95 by 5.95 | data delay equal to the aperture |
+| xcp, xcn | cap_mim_m3_1 | 5.4 by 5.4 | data delay equal to the aperture |
+| drep xcload | cap_mim_m3_1 | 3.5 by 3.5 | trunk load of the replica, with the drawn wiring |
 | drep xldn, xldp | nfet_01v8, pfet_01v8 | 4.8/0.15, 21.7/0.15 | trunk load with the data buffer's input |
 
 ## Timing
@@ -105,8 +106,8 @@ receive_skew was run through once at tt with two mismatch samples, which took 16
 |---|---|
 | phase input capacitance, each phX (charge on a full edge over vdd) | 7.0 fF |
 | data input capacitance, d_p or d_n (the input of sampler_bank_drep) | 7.0 fF |
-| load assumed on each ckX_o (rx_deser4 clock input) | 10 fF, plus 6 fF of wire inside the block |
-| load assumed on each qX (rx_deser4 d input) | 5 fF, plus 3 fF of wire inside the block |
+| load assumed on each ckX_o (rx_deser4 clock input) | 10 fF, plus the drawn wiring inside the block |
+| load assumed on each qX (rx_deser4 d input) | 5 fF, plus the drawn wiring inside the block |
 
 The input capacitances come from the signoff run of the instant bench (cin_phase_ff and cin_data_ff, 6.94 to 7.01 fF over the three corners). A phase_dist input and a dll_pd input have the devices of one phase input.
 
@@ -128,6 +129,60 @@ Referred to d_p and d_n, the offset of every sampler is the trip-point mismatch 
 The nominal row was run as `signoff sim signoff/dq_slice.toml sampler --corner tt,ss,ff --samples 0 -j 3` and the mismatch row as `signoff sim signoff/dq_slice.toml sampler --corner tt --samples 16 -j 3` (about 11 minutes), whose worst sample is sample 11. The previous figures are those of the README. The offset is the receiver's, so the new sampler leaves it where it was.
 
 For rail-to-rail data the data path's trip point moves the d_p and d_n switching points by equal and opposite amounts, so the sampling instant is not affected.
+
+## Layout
+
+The bank is drawn by layout/sampler_bank.tcl, which Magic runs in batch (`make layout`) to write build/layout/sampler_bank.gds. Every transistor and capacitor is a cell of the PDK's Magic device generators, and the script places them and draws the wiring as explicit rectangles and vias. The figures in Timing, Sampling instant, Energy and Offset above were taken on the schematic with its estimated wire loads (cw capacitors, 72 fF on the replica and a 5.95 um MIM), before the bank was drawn.
+
+![layout](../plots/sampler_bank_layout.png)
+
+### Floorplan
+
+Four sampler slices stand in a row along the top of the block, ph0, ph90, ph180 and ph270 from left to right. Each slice holds one phase buffer, the dummy clock load and one sampler with its latch. The two data paths (sampler_bank_drep and the data buffer) sit under the middle of the row, mirrored about the bank's centre line, with d_p on the left. The four MIM capacitors hang below them, and a vss rail runs under the capacitors. Supply straps in metal3 at both ends join the rail, the data paths' supply tracks and the samplers' supply tracks. The phase inputs, the buffered phases and the decisions leave each slice at its top edge on metal3, d_p and d_n are labelled on metal3 inside the data paths, and vdd and vss on the right-hand straps.
+
+Each slice and each data path is one nmos row and one pmos row. Every device is a single finger, and a wide device is split into parallel units of at most 4 um (the tails and the phase buffer's pfet into two units of 4 um, the drep's pfets into four units of 4 um and seven of 3.1 um, the data buffer's first stage into two units each). Sources and drains reach metal2 tracks through metal1 stubs, in two channels between the rows: the lower one serves the nmos row and the upper one the pmos row. Gates are taken round the side of their device to the same channels, except the input pair's, which go down to the dp_b and dn_b buses under the nmos row. Metal3 links join a net's tracks in the two channels. Substrate and well ties run the full width of every row, between each row and its channel.
+
+### Matching
+
+The slices are placed normal, mirrored, normal, mirrored, so the two slices of each pair are mirror images about the pair's centre and the two pairs are mirror images about the bank's centre. Each sampler is clocked by the phase buffer in its own slice, so every clock path has the same wiring. dp_b and dn_b each run from their data path to the bank's centre line, along a trunk under the samplers to the centre of each pair and into a bus that serves both slices of the pair, so every sampler sees the same length of data wiring. The dp_b tree is drawn in metal2 and metal3, and the dn_b tree in metal4 so that it can cross the dp_b risers. Inside a slice the sampler is mirror-symmetric about its own axis: the cross-coupled pair sits on the axis, the input pair and the tails beside it and the latch at the ends. The tracks of each pair of nets (on and op, x1 and x2, q and qb) are stacked as mirror images of each other and cover mirrored spans.
+
+### Replica load
+
+The replica's trunk load is a kit MIM capacitor of 3.5 by 3.5 um on each data path, with its top plate on dp_r or dn_r and its bottom plate on vss, and it appears in the schematic as xcload. The drawn wiring of dp_r already carries 43 fF, most of it on the gate risers of the 4.8/21.7 um load and its coupling to the load's own output, so the capacitor makes up the rest of the 72 fF that the schematic design gave the trunk and its six phase-input wires. The data delay capacitor on dp_m and dn_m was first cut from 5.95 to 5.25 um for the 17 fF of drawn wiring on that node, and then set to 5.4 um so that the instants of the extracted bank stay inside 10 ps at tt and ff (attempt 2 under Design failures).
+
+### Area and extracted capacitance
+
+The block is 82.4 by 59.7 um (sampler_bank.area_um2 = 4916.8 from the signoff run below), and the extraction holds 664.1 fF of wiring capacitance in all (sampler_bank.wiring_fF).
+
+| Net (fF, extracted layout, every capacitor on the net) | Value |
+|---|---|
+| ph0, ph270 | 6.82 |
+| ph90, ph180 | 7.15 |
+| ck0_o, ck90_o, ck180_o, ck270_o | 28.28, 28.26, 28.26, 28.28 |
+| d_p, d_n | 4.66 |
+| dp_r, dn_r (replica output, MIM not included) | 43.24 |
+| dp_m, dn_m (data buffer's inner node, MIM not included) | 17.55 |
+| dp_b, dn_b | 15.61, 14.23 |
+| q0 to q270 | 16.67 |
+| on, op of every sampler | 12.4 to 12.6 |
+
+The figures are summed from build/signoff/sampler_bank/netlists/sampler_bank.spice of the run `signoff run signoff/sampler_bank.toml -j 1 -v` at commit 6dd8a74, coupling capacitors included at their full value. The inner slices' phase inputs carry 0.33 fF more than the outer ones', because their ph links face each other across the centre line. dp_b carries 1.4 fF more than dn_b, because its trunk is in metal2 and dn_b's in metal4. The estimated loads of the schematic design were 2 fF on each phX, 6 fF on each ckX_o, 12 fF on dp_b and dn_b, 3 fF on each qX and 1.5 fF on on and op.
+
+### Sampling instant on the extracted layout
+
+| Figure (ps, extracted layout, `signoff run signoff/sampler_bank.toml -j 1 -v` at commit 6dd8a74) | tt | ss | ff |
+|---|---|---|---|
+| instant_0 | -5.1 | no value | -9.8 |
+| instant_90, instant_180, instant_270 | +9.2, +8.4, +9.0 | no value | -6.3, -6.3, -6.5 |
+| instant_worst_ps (dq_slice's sampling_instant, limit 10) | 9.16 | no value | 9.78 |
+| edge_worst_ps (bank_instant, limit 10) | 17.40 | no value | 13.49 |
+| rising minus falling, sampler 0 | -24.6 | -162.1 | -7.4 |
+| rising minus falling, samplers 90, 180, 270 | +3.5 to +5.5 | +37.5 to +69.9 | -0.4 to 0 |
+| bank phase port to qX, worst of five edges (clk_to_q_ps) | 458.2 | 620.2 | 353.1 |
+
+At ss an edge was not bracketed by +-100 ps, so the bench prints nan for every instant and neither row has a value there. bank_instant is missed at every corner and stands in signoff/pending (see Design failures). instant_worst_ps is inside 10 ps at tt and ff. `signoff sim signoff/dq_slice.toml instant --corner tt`, whose deck in build/signoff/dq_instant_tt includes the extracted sampler_bank, gave the same 9.16 ps for dq_slice's sampling_instant, and `signoff sim signoff/dq_slice.toml sampler --corner tt --samples 0` gave offset_mv 3.29 mV on the extracted bank (limit 40). The mismatch samples of the offset were not run. clk_to_q_ps is 458 ps at tt against 258 ps on the schematic, and 620 ps at ss, over the 500 ps of the receive-side contract. With the drawn wiring the bank's supply energy per period with the data held rises to 1.97 pJ at tt (1.21 pJ on the schematic), and d_p and d_n each present 11.1 fF (cin_data_ff) in place of 7.0 fF.
+
+The bench's deck holds kit devices of its own (the phase inputs of the other eight banks), and phase_dist reaches it as its schematic through the configuration's [spice] include, so signoff notes that the deck has kit devices in no layout. phase_dist is not listed as a cell there, because a listed cell without a layout leaves the row judged on the schematic.
 
 ## Design failures
 
@@ -225,3 +280,34 @@ The design was also run at the crossed corners with the same 1.25 ps copy of the
 | rising minus falling, sampler 0 | -6.3 | -1.3 |
 
 Neither crossed corner is inside 10 ps, and ss at -40 °C is 9 ps further out than with the previous bank (the crossed corners carry no row of their own). At ss, from 105 °C to -40 °C the clock path gets 14.1 ps faster and the aperture 6.2 ps shorter, while the data path gets 10 ps slower, because the weak pfet of the data buffer is slow when cold. A data delay that grows with temperature is still what these corners need. `make crossed` (doc/crossed_corners.md, 0.4 ps) gave instant_worst_ps 31.0 ps at ss and -40 °C, 11.5 ps at ff and 105 °C with 1.71 V, 15.8 ps at ff with high passives and 23.8 ps at ss with low passives, so the capacitor corner against the transistors moves the instant as much as temperature does. The first `make crossed` run with this bank stopped at both ff crossings with ngspice's 'Pclm is not positive' on one bin of the kit's nfet in sampler_bank_drep, because model/crossed.py started ngspice without ng_nomodcheck. It now writes the start-up file that signoff writes, and the figures above come from that run.
+
+### Extracted layout
+
+The first drawn bank (commit b9fdb6c) routed every gate to a channel of its own below its row, and kept the schematic's capacitors (5.84 um on the replica and 5.95 um on the data buffer). `signoff sim signoff/sampler_bank.toml instant --corner tt` on its extracted netlist gave edge_worst_ps 18.3 and instant_worst_ps 8.8, with sampler 0's rising flip point 25.8 ps earlier than its falling one and clk_to_q_ps 430.8 (258 on the schematic). The other samplers split by 1.6 to 2.0 ps, and all three sampled 8.6 to 8.8 ps late.
+
+Sampler 0's rising test edge is the only one that arrives while the sampler's last decision equals the old bit. A sampler that leans towards its last decision therefore moves that flip point early and moves both flip points of the other samplers late, by the same amount. The data path was ruled out: a probe of the same extracted netlist delays every one of the eight DQ edges by 354.1 to 354.6 ps from the d_p and d_n crossing to the dp_b and dn_b crossing. The remaining runs of this section were made in build/dev with a copy of the instant bench that brackets at +-80 ps and halves seven times (1.25 ps), with the corner's model files and the signoff header, each on one thread, on extracted netlists edited as the table says.
+
+| Extracted netlist of commit b9fdb6c, at tt (ps) | sampler 0 rising minus falling | instant of samplers 90 to 270 |
+|---|---|---|
+| as extracted | -25.0 | +8.3 to +9.0 |
+| coupling of q and qb to on, op, x1 and x2 moved to vss | -17.5 | -0.4 |
+| every capacitor on on and op removed | 0.0 | -21.0 |
+| every capacitor on on and op moved to vss | -18.8 | -0.4 to +0.2 |
+| every capacitor on on and op scaled by 0.6 | -10.0 | -6.7 to -7.3 |
+| every capacitor on x1 and x2 removed | -25.0 | +4.6 |
+
+Most of the lean comes from the load on on and op (15.6 fF of drawn wiring against the 1.5 fF estimated), and a smaller part from their coupling to q and qb. After a decision one of the two nodes has fallen to 0 V, and its 0.6 um precharge pfet recharges it at about 3.3 V/ns. In the waveform of sampler 0 at tt, op had reached only 1.57 V when ck0_o rose again, so the next evaluation starts unbalanced towards the last decision.
+
+Two redrawings followed. Placing every pair's tracks at mirrored positions did not change the load (15.6 fF, edge_worst_ps 17.9 at tt). Taking the gates round the side of their devices into the channels between the rows, centring the cross-coupled pair on the sampler's axis and keeping the latch's q and qb away from on and op brought on and op to 12.4 to 12.6 fF and their coupling to q and qb from 2.0 to 0.3 fF, but sampler 0's split stayed at -25 ps. The replica's output gained wiring in that drawing (43 fF against 22.5 fF), which the capacitor sizes below take into account.
+
+At ss the extracted bank does not decide within the bench's window. With the capacitors of attempt 1 below, `signoff run` found an edge that was not bracketed by +-100 ps at ss, with sampler 0 splitting by -166 ps and clk_to_q_ps at 619.8, over the 500 ps of the receive-side contract. Scaling the extracted wiring of on and op by 0.3 and of every ckX_o by 0.5 in the netlist of attempt 1 still left edge_worst_ps at 42.8 ps and clk_to_q_ps at 523 ps at ss (build/dev run). A tighter drawing of the same sampler therefore does not bring ss inside the row. The precharge and latch devices would have to be sized for drawn loads, which changes the sampler beyond the data path and has not been done.
+
+The capacitors that set the data path's delay were retuned three times on the final drawing. Each attempt was run with the build/dev copy of the bench described above.
+
+| Attempt | Why | tt | ss | ff |
+|---|---|---|---|---|
+| 1. replica 3.5 um, delay 5.25 um | the drawn wiring of dp_r (43 fF) and dp_m (17 fF) taken off the schematic's 72 fF and 5.95 um | edge 15.3, instant worst 11.6 | not bracketed, sampler 0 split -138.7 | edge 11.5, instant worst 7.7 |
+| 2. replica 3.5 um, delay 5.4 um (the design) | attempt 1 put samplers 90 to 270 outside the 10 ps of dq_slice's sampling_instant at tt, so the data delay was lengthened | edge 17.8, instant worst 9.1 | not bracketed, sampler 0 split -137.5 | edge 12.7, instant worst 9.6 |
+| 3. replica 4.2 um, delay 5.25 um | a longer delay taken on the replica's load instead, to see whether it moves ff less | edge 21.5, instant worst 9.0 | not bracketed, sampler 0 split -133.7 | edge 16.5, instant worst 12.7 |
+
+The figures are edge_worst_ps and instant_worst_ps in ps, and the build/dev bench brackets at +-80 ps. The signoff run of attempt 1 (`signoff run signoff/sampler_bank.toml -j 2` at commit c867867, where phase_dist was still a listed cell, so that signoff reported the row as bank_instant/schematic although the extracted bank was simulated) gave edge_worst_ps 15.06 and instant_worst_ps 11.89 at tt and found an edge that was not bracketed by +-100 ps at ss. Attempt 1 has the lowest edge_worst_ps at tt and ff, but samplers 90 to 270 sample 11.9 ps late at tt, which misses dq_slice's sampling_instant row. Attempt 2 keeps instant_worst_ps inside 10 ps at tt and ff and is the design, with 9.16 and 9.78 ps in its signoff run. Attempt 3 moved sampler 0's instant by 6.3 ps at tt and 5.0 ps at ff, no better than the data buffer's capacitor, and lost ff. No capacitor size brings edge_worst_ps inside 10 ps at tt, because sampler 0's rising and falling flip points lie 25 ps apart there, and at ss no size gives a bracketed edge. The row bank_instant is therefore out of reach with the present sampler and stands in signoff/pending. clk_to_q_ps at ss was 622 to 623 ps in all three attempts.
