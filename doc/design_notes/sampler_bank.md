@@ -300,7 +300,7 @@ Most of the lean comes from the load on on and op (15.6 fF of drawn wiring again
 
 Two redrawings followed. Placing every pair's tracks at mirrored positions did not change the load (15.6 fF, edge_worst_ps 17.9 at tt). Taking the gates round the side of their devices into the channels between the rows, centring the cross-coupled pair on the sampler's axis and keeping the latch's q and qb away from on and op brought on and op to 12.4 to 12.6 fF and their coupling to q and qb from 2.0 to 0.3 fF, but sampler 0's split stayed at -25 ps. The replica's output gained wiring in that drawing (43 fF against 22.5 fF), which the capacitor sizes below take into account.
 
-At ss the extracted bank does not decide within the bench's window. With the capacitors of attempt 1 below, `signoff run` found an edge that was not bracketed by +-100 ps at ss, with sampler 0 splitting by -166 ps and clk_to_q_ps at 619.8, over the 500 ps of the receive-side contract. Scaling the extracted wiring of on and op by 0.3 and of every ckX_o by 0.5 in the netlist of attempt 1 still left edge_worst_ps at 42.8 ps and clk_to_q_ps at 523 ps at ss (build/dev run). A tighter drawing of the same sampler therefore does not bring ss inside the row. The precharge and latch devices would have to be sized for drawn loads, which changes the sampler beyond the data path and has not been done.
+At ss the extracted bank does not decide within the bench's window. With the capacitors of attempt 1 below, `signoff run` found an edge that was not bracketed by +-100 ps at ss, with sampler 0 splitting by -166 ps and clk_to_q_ps at 619.8, over the 500 ps of the receive-side contract. Scaling the extracted wiring of on and op by 0.3 and of every ckX_o by 0.5 in the netlist of attempt 1 still left edge_worst_ps at 42.8 ps and clk_to_q_ps at 523 ps at ss (build/dev run). A tighter drawing of the same sampler therefore does not bring ss inside the row. The precharge and latch devices would have to be sized for drawn loads, which changes the sampler beyond the data path and has not been done. As a check of that direction, the netlist of the design was run with the 0.6 um precharge pfets of on and op widened to 1.2 um (build/dev runs, not adopted). Sampler 0's split at tt fell from -25 to -12.5 ps and edge_worst_ps to 12.2 ps, while ss was still not bracketed and clk_to_q_ps stayed at 592 ps, so the latch would have to be faster as well.
 
 The capacitors that set the data path's delay were retuned three times on the final drawing. Each attempt was run with the build/dev copy of the bench described above.
 
