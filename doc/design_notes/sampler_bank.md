@@ -311,3 +311,27 @@ The capacitors that set the data path's delay were retuned three times on the fi
 | 3. replica 4.2 um, delay 5.25 um | a longer delay taken on the replica's load instead, to see whether it moves ff less | edge 21.5, instant worst 9.0 | not bracketed, sampler 0 split -133.7 | edge 16.5, instant worst 12.7 |
 
 The figures are edge_worst_ps and instant_worst_ps in ps, and the build/dev bench brackets at +-80 ps. The signoff run of attempt 1 (`signoff run signoff/sampler_bank.toml -j 2` at commit c867867, where phase_dist was still a listed cell, so that signoff reported the row as bank_instant/schematic although the extracted bank was simulated) gave edge_worst_ps 15.06 and instant_worst_ps 11.89 at tt and found an edge that was not bracketed by +-100 ps at ss. Attempt 1 has the lowest edge_worst_ps at tt and ff, but samplers 90 to 270 sample 11.9 ps late at tt, which misses dq_slice's sampling_instant row. Attempt 2 keeps instant_worst_ps inside 10 ps at tt and ff and is the design, with 9.16 and 9.78 ps in its signoff run. Attempt 3 moved sampler 0's instant by 6.3 ps at tt and 5.0 ps at ff, no better than the data buffer's capacitor, and lost ff. No capacitor size brings edge_worst_ps inside 10 ps at tt, because sampler 0's rising and falling flip points lie 25 ps apart there, and at ss no size gives a bracketed edge. The row bank_instant is therefore out of reach with the present sampler and stands in signoff/pending. clk_to_q_ps at ss was 622 to 623 ps in all three attempts.
+
+### Wiring loads of the drawn sampler
+
+The loads on on, op, q, qb and ckX_o come from the way the slice is wired, not from its devices. Every source, drain and gate of a slice reaches one of 22 shared metal2 tracks between the nmos and the pmos row through a metal1 stub or a riser round its device, and metal3 links join a net's tracks in the two channels. on and op each carry seven such connections (the drains of the cross-coupled nfet, cross-coupled pfet and precharge pfet, and the gates of the other side's cross-coupled pair and of the latch's input nfet and pfet), two tracks about 5 to 7 um long and a metal3 link of about 10 um, so the wiring sets the load wherever the devices are placed along the row. The fix is to draw the StrongARM core and its latch as a compact group of their own, with on, op, q and qb as short local wires (pl and pc sharing the drain diffusion of their output, the latch's series nfets sharing qn_mid and qb_mid), and to keep the channels for the phase buffer, tail and input pair. That drawing has not been made, so both rows stay in signoff/pending.
+
+The runs below were made in build/dev with the copy of the instant bench described above, at ss unless stated, on the extracted netlist of the present drawing with the edits given. Capacitor scaling applies to every extracted capacitor with a terminal on the named nets, so a row with scaled wiring stands for a drawing with that much less wiring. Each run brackets at +-80 ps and halves once or twice, so its instants and splits are known only to the resolution given, and it serves to tell whether every edge is bracketed and whether a sampler keeps memory.
+
+| Change to the extracted netlist (build/dev runs at ss) | Every edge bracketed | Sampler 0 rising minus falling (ps) | Resolution (ps) | clk_to_q_ps |
+|---|---|---|---|---|
+| precharge of on and op 1.5 um, of x1 and x2 0.8 um | no | -80 | 80 | 601.8 |
+| devices placed again in the channels, q and qb tracks apart (its own extraction, see below) | no | -80 | 80 | 617.3 |
+| the same with precharge 2 and 1 um, cross-coupled pfets 2 um and nfets 4 um | no | -80 | 80 | 583.2 |
+| the same with the latch at 4 um | no | -80 | 80 | 512.1 |
+| the same with precharge 1.2 and 0.6 um, cross-coupled pfets 2 um and nfets 3 um, latch 3 um | no | -80 | 80 | 570.6 |
+| wiring of q and qb scaled by 0.3 | no | -80 | 80 | 566.2 |
+| wiring of on and op scaled by 0.25 | yes | 0 | 80 | 549.4 |
+| on and op by 0.6, q and qb by 0.6, ckX_o by 0.8, precharge 2 and 0.8 um | yes | -80 | 80 | 513.6 |
+| on and op by 0.4, q and qb by 0.5, ckX_o by 0.7 | yes | -40 | 40 | 476.3 |
+| the same with precharge 1 and 0.6 um | yes | 0 | 40 | 484.3 |
+| on and op by 0.25, q and qb by 0.3, ckX_o by 0.5 | yes | 0 | 80 | 432.9 |
+
+Sizing alone does not bring sampler 0 inside the bracket at ss. A larger precharge pfet or cross-coupled pair adds its own drain and gate to the nodes it is meant to speed up, and a 4 um latch only shortens clk_to_q. The load on on and op decides whether the sampler keeps its last decision, and q, qb and ckX_o decide clk_to_q. With about 5 fF on on and op, 8 fF on q and 20 fF on ckX_o (scale factors 0.4, 0.5 and 0.7) and 1 um precharge pfets on on and op, every edge is bracketed with no memory at 40 ps resolution and clk_to_q_ps is 484 ps. The same netlist run at tt and ff (three halvings, 20 ps resolution) shows no memory either, with clk_to_q_ps 371 and 285 ps, and every sampler flips 20 to 40 ps early at both. That is the target for the compact drawing, together with a smaller data delay capacitor to centre the instants.
+
+The placement run above is the only redrawn slice that was simulated. The latch's input devices were moved next to the cross-coupled pair and the tail units outside the input pair, and the q and qb tracks were moved apart in both channels with a supply track between them. on and op fell only from 12.5 to 12.0 fF and the coupling of q to qb from 6.2 to 3.5 fF, while ckX_o rose from 28.3 to 30.6 fF because the tail gates moved out. Spacing the on and op tracks one track apart raised them to 13.6 and 13.3 fF, because the links and stubs grew with the channel. Neither drawing was kept.
