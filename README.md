@@ -66,8 +66,10 @@ output nodes), so their aperture moves less over corners and the MIM-loaded data
 
 The sampler bank is drawn in Magic Tcl (layout/sampler_bank.tcl, doc/plots/sampler_bank_layout.png), and every dq_slice
 bench now simulates its extracted netlist. On the extracted bank the samplers keep part of their last decision,
-because the precharge devices do not recharge the drawn wiring of the StrongARM's output nodes within half a
-period. The bank's row bank_instant is not met, and at ss no sampler is bracketed within 100 ps (sampler_bank note).
+because the StrongARM's output nodes carry 12.4 to 12.6 fF of drawn wiring against the 1.5 fF estimated. The bank's
+row bank_instant is not met, and at ss no sampler is bracketed within 100 ps. Larger precharge, cross-coupled and
+latch devices did not bracket ss on the extracted netlist, so the StrongARM core and its latch have to be drawn
+compactly, to about 5 fF on each output node (sampler_bank note).
 
 The crossed corners (slow and cold, fast and hot at 1.71 V, passives against the transistors) are run by
 `make crossed` outside CI and recorded in doc/crossed_corners.md. The transmit blocks, the DLL stage and the
