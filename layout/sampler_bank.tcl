@@ -249,7 +249,7 @@ set slice_width 19.6
 set axis 12.7
 
 proc slice {} {
-    global slice_width axis
+    global slice_width axis top track core
     set nmos [list \
         {1.15 1 1 ck vss vss right} \
         {2.95 1.2 0.15 ph ck_m vss right} \
@@ -259,51 +259,193 @@ proc slice {} {
         {2.95 4 0.15 ck_m ck vdd right} \
         {4.25 4 0.15 ck_m vdd ck right}]
 
-    # the cross-coupled pair sits on the axis, the latch at the ends
-    foreach {j w gate left right where} {
-        0 2 op  x1     on     left
-        1 4 ck  tail   vss    left
-        2 4 inp x1     tail   below
-        3 2 on  qn_mid vss    right
-        4 2 qb  q      qn_mid left
-    } {
-        lappend nmos [list [expr {$axis - 0.65 - 1.3 * $j}] $w 0.15 $gate $left $right $where]
-    }
-    foreach {j w gate left right where} {
-        0 2 on  op     x2     right
-        1 4 ck  vss    tail   right
-        2 4 inn tail   x2     below
-        3 2 op  vss    qb_mid left
-        4 2 q   qb_mid qb     right
-    } {
-        lappend nmos [list [expr {$axis + 0.65 + 1.3 * $j}] $w 0.15 $gate $left $right $where]
-    }
-    foreach {j w gate left right} {
-        0 1    op vdd on
-        1 0.6  ck vdd on
-        2 0.42 ck x1  vdd
-        3 2    on vdd q
-        4 2    qb q   vdd
-    } {
-        lappend pmos [list [expr {$axis - 0.65 - 1.3 * $j}] $w 0.15 $gate $left $right left]
-    }
-    foreach {j w gate left right} {
-        0 1    on op  vdd
-        1 0.6  ck op  vdd
-        2 0.42 ck vdd x2
-        3 2    op qb  vdd
-        4 2    q  vdd qb
-    } {
-        lappend pmos [list [expr {$axis + 0.65 + 1.3 * $j}] $w 0.15 $gate $left $right right]
+    # input pair on the axis, tail units beside it
+    foreach {side gate drain} {-1 inp x1 1 inn x2} {
+        set x [expr {$axis + $side * 0.65}]
+        set riser [expr {$side < 0 ? "left" : "right"}]
+        if {$side < 0} {
+            lappend nmos [list $x 4 0.15 $gate $drain tail below]
+            lappend nmos [list [expr {$axis - 1.95}] 4 0.15 ck vss tail left]
+        } else {
+            lappend nmos [list $x 4 0.15 $gate tail $drain below]
+            lappend nmos [list [expr {$axis + 1.95}] 4 0.15 ck tail vss right]
+        }
     }
 
     block $slice_width $nmos $pmos \
         {inp - inn} \
-        {x1 on op x2 - tail vss qn_mid q/ck_m qb/ph qb_mid ck} \
-        {ck - q/ph qb/ck_m - vdd - x1 on op x2} \
+        {x1/x2 tail vss ck_m ph ck} \
+        {ck ph ck_m vdd} \
         [list ph 0.6 top ck_m 2.95 "" ck $axis top \
-            q [expr {$axis - 4.8}] top on [expr {$axis - 1.6}] "" x1 [expr {$axis - 3.2}] "" \
-            x2 [expr {$axis + 3.2}] "" op [expr {$axis + 1.6}] "" qb [expr {$axis + 4.8}] ""]
+            x1 [expr {$axis - 2.4}] top x2 [expr {$axis + 2.4}] top]
+
+    set base [expr {$top + 1.0}]
+    core $base
+    via2 $axis $core(track,ck)
+    via2 [expr {$axis - 2.4}] $core(track,x1)
+    via2 [expr {$axis + 2.4}] $core(track,x2)
+    via2 $core(q) $core(track,q)
+    vwire metal3 $core(q) [expr {$core(track,q) - 0.19}] $core(top)
+    foreach {x net} [list 0.6 ph $axis ck [expr {$axis - 2.4}] x1 [expr {$axis + 2.4}] x2] {
+        set end [expr {$net in {x1 x2} ? $core(track,x1) : $core(top)}]
+        vwire metal3 $x [expr {$base - 1.2}] [expr {$end + 0.19}]
+    }
+    set top $core(top)
+}
+
+# strongarm core and latch
+# Every node of the core is wired inside the core. Drains reach the gap between
+# the rows on metal1, gates are contacted in the gap on a poly jog to the midpoint
+# beside the device, and each net has one short metal2 track in the gap.
+proc core {base} {
+    global slice_width axis core
+    set width $slice_width
+    set ptap $base
+    set nbottom [expr {$ptap + 0.81}]
+    set ntop [expr {$nbottom + 2}]
+    set order {x1 q on ck op qb}
+    set i 0
+    foreach net $order {
+        set y [expr {$ntop + 0.55 + 0.56 * $i}]
+        set core(track,$net) $y
+        incr i
+    }
+    set core(track,x2) $core(track,x1)
+    set pbottom [expr {$core(track,qb) + 0.55}]
+    set ntap [expr {$pbottom + 2.4}]
+    set core(top) [expr {$ntap + 0.9}]
+    set core(vss) [expr {$ptap + 0.205}]
+    set core(vdd) [expr {$ntap + 0.205}]
+    set core(ntop) $ntop
+    set core(pbottom) $pbottom
+    set core(q) [expr {$axis - 5.6}]
+
+    # substrate and well ties
+    rect psubdiff 0 $ptap $width [expr {$ptap + 0.41}]
+    rect locali 0 [expr {$ptap + 0.04}] $width [expr {$ptap + 0.37}]
+    rect metal1 0 [expr {$ptap + 0.045}] $width [expr {$ptap + 0.365}]
+    rect nwell 0 [expr {$pbottom - 0.4}] $width [expr {$core(top) - 0.1}]
+    rect nsubdiff 0.25 $ntap [expr {$width - 0.25}] [expr {$ntap + 0.41}]
+    rect locali 0 [expr {$ntap + 0.04}] $width [expr {$ntap + 0.37}]
+    rect metal1 0 [expr {$ntap + 0.045}] $width [expr {$ntap + 0.365}]
+    for {set x 0.4} {$x < $width - 0.3} {set x [expr {$x + 0.65}]} {
+        square psubdiffcont $x [expr {$ptap + 0.205}] 0.085
+        square nsubdiffcont $x [expr {$ntap + 0.205}] 0.085
+    }
+    foreach x {0.4 19.2} {
+        foreach y [list $core(vss) $core(vdd)] {
+            square mcon $x $y 0.085
+            via1 $x $y
+        }
+    }
+
+    # devices of the left half, the right half mirrors them with its nets swapped
+    # position, row, width, gate, inner and outer column
+    set devices {
+        0 n 2    op  x1     on
+        2 n 2    on  vss    qn_mid
+        3 n 2    qb  qn_mid q
+        0 p 1    op  vdd    on
+        1 p 1    ck  on     vdd
+        2 p 2    on  vdd    q
+        3 p 2    qb  q      vdd
+        4 p 0.42 ck  vdd    x1
+    }
+    array set swap {on op op on x1 x2 x2 x1 q qb qb q qn_mid qb_mid vss vss vdd vdd ck ck}
+    array unset pins
+    set pins(ck) $axis
+    set pins(x1) [expr {$axis - 2.4}]
+    set pins(x2) [expr {$axis + 2.4}]
+    set pins(q) $core(q)
+    foreach side {-1 1} {
+        foreach {k row w gate inner outer} $devices {
+            if {$side > 0} {
+                foreach name {gate inner outer} { set $name $swap([set $name]) }
+            }
+            set x [expr {$axis + $side * (0.65 + 1.3 * $k)}]
+            if {$row eq "n"} {
+                set cell [kitcell n/$w sky130::sky130_fd_pr__nfet_01v8 \
+                    w $w l 0.15 nf 1 m 1 guard 0 viasrc 100 viadrn 100 topc 0 botc 0]
+                place $cell $x [expr {$ntop - $w / 2.0}]
+                set edge $ntop
+                set tie $core(vss)
+                set supply vss
+            } else {
+                set cell [kitcell p/$w sky130::sky130_fd_pr__pfet_01v8 \
+                    w $w l 0.15 nf 1 m 1 guard 0 viasrc 100 viadrn 100 topc 0 botc 0]
+                place $cell $x [expr {$pbottom + $w / 2.0}]
+                set edge $pbottom
+                set tie $core(vdd)
+                set supply vdd
+            }
+            set far [expr {$row eq "n" ? $nbottom : $pbottom + $w}]
+            foreach net [list $inner $outer] offset {-0.22 0.22} {
+                set xs [expr {$x + $side * $offset}]
+                if {$net eq $supply} {
+                    rect metal1 [expr {$xs - 0.13}] [expr {min($far, $tie)}] [expr {$xs + 0.13}] [expr {max($far, $tie)}]
+                    square mcon $xs $tie 0.085
+                } elseif {[info exists core(track,$net)]} {
+                    lappend pins($net) $xs
+                    lappend drops($net) [list $xs $edge]
+                } else {
+                    lappend bridges($row,$net) $xs [expr {$far + ($edge - $far) / 2.0}]
+                }
+            }
+            lappend gates($x,$gate) $row
+        }
+    }
+    core_wire pins drops bridges gates
+}
+
+proc core_wire {pins_name drops_name bridges_name gates_name} {
+    global axis core
+    upvar $pins_name pins $drops_name drops $bridges_name bridges $gates_name gates
+
+    # drains to their tracks
+    foreach net [array names drops] {
+        foreach drop $drops($net) {
+            lassign $drop x edge
+            set y $core(track,$net)
+            rect metal1 [expr {$x - 0.13}] [expr {min($edge, $y - 0.16)}] \
+                [expr {$x + 0.13}] [expr {max($edge, $y + 0.16)}]
+            via1 $x $y
+        }
+    }
+
+    # drains shared inside a row
+    foreach key [array names bridges] {
+        set xs {}
+        set ys {}
+        foreach {x y} $bridges($key) { lappend xs $x; lappend ys $y }
+        set y [lindex $ys 0]
+        rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$y - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$y + 0.15}]
+    }
+
+    # gates, contacted on a jog away from the axis
+    foreach key [array names gates] {
+        lassign [split $key ,] x net
+        set rows $gates($key)
+        set y $core(track,$net)
+        set side [expr {$x < $axis ? -1 : 1}]
+        set mid [expr {$x + $side * 0.65}]
+        set low [expr {"n" in $rows ? $core(ntop) : $y - 0.075}]
+        set high [expr {"p" in $rows ? $core(pbottom) : $y + 0.075}]
+        rect poly [expr {$x - 0.075}] $low [expr {$x + 0.075}] $high
+        rect poly [expr {min($x, $mid) - 0.075}] [expr {$y - 0.075}] [expr {max($x, $mid) + 0.075}] [expr {$y + 0.075}]
+        square poly $mid $y 0.165
+        square polycont $mid $y 0.085
+        rect locali [expr {$mid - 0.165}] [expr {$y - 0.085}] [expr {$mid + 0.165}] [expr {$y + 0.085}]
+        square mcon $mid $y 0.085
+        via1 $mid $y
+        lappend pins($net) $mid
+    }
+
+    # tracks
+    foreach net [array names pins] {
+        set xs $pins($net)
+        hwire metal2 $core(track,$net) [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    }
 }
 
 # data path
@@ -403,7 +545,7 @@ foreach {x mirror phase} [list [expr {-2 * $slice_width}] 0 0 0 1 90 0 0 180 [ex
     frame $x $bank_y $mirror
     slice
     pin ph$phase $number metal3 0.6 $top input signal
-    pin q$phase [expr {$number + 4}] metal3 [expr {$axis - 4.8}] $top output signal
+    pin q$phase [expr {$number + 4}] metal3 $core(q) $top output signal
     pin ck${phase}_o [expr {$number + 8}] metal3 $axis $top output signal
     incr number
 }
@@ -411,6 +553,8 @@ set input_p [expr {$bank_y + $track(B,inp)}]
 set input_n [expr {$bank_y + $track(B,inn)}]
 set bank_vss [expr {$bank_y + $track(L,vss)}]
 set bank_vdd [expr {$bank_y + $track(H,vdd)}]
+set core_vss [expr {$bank_y + $core(vss)}]
+set core_vdd [expr {$bank_y + $core(vdd)}]
 frame 0 0 0
 
 # dp_b tree, fed at each pair's centre
@@ -438,19 +582,19 @@ foreach x [list [expr {-$slice_width}] $slice_width] {
 
 # supply rail and end straps
 hwire metal2 $rail [expr {-$strap_vss - 0.2}] [expr {$strap_vss + 0.2}]
-foreach y [list $data_vss $bank_vss] {
+foreach y [list $data_vss $bank_vss $core_vss] {
     hwire metal2 $y [expr {-$strap_vss - 0.2}] [expr {$strap_vss + 0.2}]
 }
-foreach y [list $data_vdd $bank_vdd] {
+foreach y [list $data_vdd $bank_vdd $core_vdd] {
     hwire metal2 $y [expr {-$strap_vdd - 0.2}] [expr {$strap_vdd + 0.2}]
 }
 foreach side {-1 1} {
     set x [expr {$side * $strap_vss}]
-    vwire metal3 $x [expr {$rail - 0.19}] [expr {$bank_vss + 0.19}]
-    foreach y [list $rail $data_vss $bank_vss] { via2 $x $y }
+    vwire metal3 $x [expr {$rail - 0.19}] [expr {$core_vss + 0.19}]
+    foreach y [list $rail $data_vss $bank_vss $core_vss] { via2 $x $y }
     set x [expr {$side * $strap_vdd}]
-    vwire metal3 $x [expr {$data_vdd - 0.19}] [expr {$bank_vdd + 0.19}]
-    foreach y [list $data_vdd $bank_vdd] { via2 $x $y }
+    vwire metal3 $x [expr {$data_vdd - 0.19}] [expr {$core_vdd + 0.19}]
+    foreach y [list $data_vdd $bank_vdd $core_vdd] { via2 $x $y }
 }
 pin vdd 15 metal3 $strap_vdd [expr {$bank_vdd - 1.0}] inout power
 pin vss 16 metal3 $strap_vss [expr {$bank_vss - 1.0}] inout ground
