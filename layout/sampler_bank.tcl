@@ -249,7 +249,7 @@ set slice_width 19.6
 set axis 12.7
 
 proc slice {} {
-    global slice_width axis top track core
+    global slice_width axis top core
     set nmos [list \
         {1.15 1 1 ck vss vss right} \
         {2.95 1.2 0.15 ph ck_m vss right} \
@@ -260,17 +260,11 @@ proc slice {} {
         {4.25 4 0.15 ck_m vdd ck right}]
 
     # input pair on the axis, tail units beside it
-    foreach {side gate drain} {-1 inp x1 1 inn x2} {
-        set x [expr {$axis + $side * 0.65}]
-        set riser [expr {$side < 0 ? "left" : "right"}]
-        if {$side < 0} {
-            lappend nmos [list $x 4 0.15 $gate $drain tail below]
-            lappend nmos [list [expr {$axis - 1.95}] 4 0.15 ck vss tail left]
-        } else {
-            lappend nmos [list $x 4 0.15 $gate tail $drain below]
-            lappend nmos [list [expr {$axis + 1.95}] 4 0.15 ck tail vss right]
-        }
-    }
+    lappend nmos \
+        [list [expr {$axis - 1.95}] 4 0.15 ck vss tail left] \
+        [list [expr {$axis - 0.65}] 4 0.15 inp x1 tail below] \
+        [list [expr {$axis + 0.65}] 4 0.15 inn tail x2 below] \
+        [list [expr {$axis + 1.95}] 4 0.15 ck tail vss right]
 
     block $slice_width $nmos $pmos \
         {inp - inn} \
@@ -279,24 +273,24 @@ proc slice {} {
         [list ph 0.6 top ck_m 2.95 "" ck $axis top \
             x1 [expr {$axis - 2.4}] top x2 [expr {$axis + 2.4}] top]
 
+    # core above the rows, joined to them on metal3
     set base [expr {$top + 1.0}]
     core $base
-    via2 $axis $core(track,ck)
-    via2 [expr {$axis - 2.4}] $core(track,x1)
-    via2 [expr {$axis + 2.4}] $core(track,x2)
-    via2 $core(q) $core(track,q)
-    vwire metal3 $core(q) [expr {$core(track,q) - 0.19}] $core(top)
-    foreach {x net} [list 0.6 ph $axis ck [expr {$axis - 2.4}] x1 [expr {$axis + 2.4}] x2] {
-        set end [expr {$net in {x1 x2} ? $core(track,x1) : $core(top)}]
-        vwire metal3 $x [expr {$base - 1.2}] [expr {$end + 0.19}]
+    foreach {x net} [list $axis ck [expr {$axis - 2.4}] x1 [expr {$axis + 2.4}] x2 $core(q) q] {
+        via2 $x $core(track,$net)
+    }
+    foreach {x low high} [list 0.6 $top $core(top) $axis $top $core(top) \
+        [expr {$axis - 2.4}] $top $core(track,x1) [expr {$axis + 2.4}] $top $core(track,x1) \
+        $core(q) $core(track,q) $core(top)] {
+        vwire metal3 $x [expr {$low - 0.19}] [expr {$high + 0.19}]
     }
     set top $core(top)
 }
 
 # strongarm core and latch
-# Every node of the core is wired inside the core. Drains reach the gap between
-# the rows on metal1, gates are contacted in the gap on a poly jog to the midpoint
-# beside the device, and each net has one short metal2 track in the gap.
+# The core keeps its nodes off the slice's channels. Drains reach the gap between its
+# rows on metal1, each gate is contacted there on a poly jog beside its device, and
+# every net has one short metal2 track in the gap.
 proc core {base} {
     global slice_width axis core
     set width $slice_width
@@ -332,15 +326,15 @@ proc core {base} {
         square psubdiffcont $x [expr {$ptap + 0.205}] 0.085
         square nsubdiffcont $x [expr {$ntap + 0.205}] 0.085
     }
-    foreach x {0.4 19.2} {
+    foreach x [list 0.4 [expr {$width - 0.4}]] {
         foreach y [list $core(vss) $core(vdd)] {
             square mcon $x $y 0.085
             via1 $x $y
         }
     }
 
-    # devices of the left half, the right half mirrors them with its nets swapped
-    # position, row, width, gate, inner and outer column
+    # left half as position, row, width, gate, inner and outer column
+    # The right half mirrors it with the nets of each pair swapped.
     set devices {
         0 n 2    op  x1     on
         2 n 2    on  vss    qn_mid
@@ -352,7 +346,6 @@ proc core {base} {
         4 p 0.42 ck  vdd    x1
     }
     array set swap {on op op on x1 x2 x2 x1 q qb qb q qn_mid qb_mid vss vss vdd vdd ck ck}
-    array unset pins
     set pins(ck) $axis
     set pins(x1) [expr {$axis - 2.4}]
     set pins(x2) [expr {$axis + 2.4}]
@@ -394,12 +387,6 @@ proc core {base} {
             lappend gates($x,$gate) $row
         }
     }
-    core_wire pins drops bridges gates
-}
-
-proc core_wire {pins_name drops_name bridges_name gates_name} {
-    global axis core
-    upvar $pins_name pins $drops_name drops $bridges_name bridges $gates_name gates
 
     # drains to their tracks
     foreach net [array names drops] {
@@ -415,9 +402,7 @@ proc core_wire {pins_name drops_name bridges_name gates_name} {
     # drains shared inside a row
     foreach key [array names bridges] {
         set xs {}
-        set ys {}
-        foreach {x y} $bridges($key) { lappend xs $x; lappend ys $y }
-        set y [lindex $ys 0]
+        foreach {x y} $bridges($key) { lappend xs $x }
         rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$y - 0.15}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$y + 0.15}]
     }
@@ -499,7 +484,7 @@ proc data_path {} {
     # replica load and data delay capacitors
     # Each capacitor hangs 1.6 um below the lowest metal3 above it, clear of the
     # 1.34 um that capm.11 asks of unrelated metal3.
-    foreach {net x w} {m 3.0 5.4 r 13.0 3.5} {
+    foreach {net x w} {m 3.0 4.0 r 13.0 3.5} {
         set origin [expr {$x + 1.8}]
         mim $w $origin [expr {-1.65 - $w / 2.0}]
         via3 $x -0.05
