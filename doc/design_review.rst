@@ -256,6 +256,6 @@ and the part stands in signoff/pending.
      - The replica's load is a kit MIM capacitor (xcload, 3.5 by 3.5 um, top plate on the replica's
        output) in the schematic and the layout, which with the drawn wiring of that node (43 fF) stands
        for the 72 fF. Every cw capacitor is gone from spice/sampler_bank.spice, and the data buffer's
-       MIM capacitor is 5.4 um for the drawn wiring of its node.
+       MIM capacitor is 4.0 um for the drawn wiring and the compact StrongARM core.
      - lvs of signoff/sampler_bank.toml and its fault sampler_bank_short_plate_drop;
-       benches/sampler_instant.sp on the extracted bank (instant_worst_ps 9.16 and 9.78 ps at tt and ff, no value at ss; bank_instant not met, signoff/pending)
+       benches/sampler_instant.sp on the extracted bank (instant_worst_ps 7.25, 9.94 and 12.90 ps at tt, ss and ff, signoff run of commit 720b0b2; bank_instant met at tt only, signoff/pending)

@@ -65,11 +65,12 @@ output nodes), so their aperture moves less over corners and the MIM-loaded data
 (sampler_bank note). The stretch rows margin and wake_drift are missed for the same budget. The OpenROAD flow is not built yet.
 
 The sampler bank is drawn in Magic Tcl (layout/sampler_bank.tcl, doc/plots/sampler_bank_layout.png), and every dq_slice
-bench now simulates its extracted netlist. On the extracted bank the samplers keep part of their last decision,
-because the StrongARM's output nodes carry 12.4 to 12.6 fF of drawn wiring against the 1.5 fF estimated. The bank's
-row bank_instant is not met, and at ss no sampler is bracketed within 100 ps. Larger precharge, cross-coupled and
-latch devices did not bracket ss on the extracted netlist, so the StrongARM core and its latch have to be drawn
-compactly, to about 5 fF on each output node (sampler_bank note).
+bench now simulates its extracted netlist. Each sampler's StrongARM core and latch are drawn as a compact group,
+which brings the output nodes to 5 fF of wiring, q to 6 fF and each ckX_o to 20 fF (extracted layout, signoff run of
+signoff/sampler_bank.toml at commit 720b0b2). Every edge is bracketed at every corner and clk_to_q_ps is 342, 444 and
+262 ps at tt, ss and ff. With a 4.0 um data delay capacitor the row bank_instant is met at tt (8.81 ps) and missed at
+ss and ff (10.33 and 13.49 ps), and sampling_instant is missed at ff (12.9 ps), because that capacitor moves ss about
+twice as far as ff (sampler_bank note).
 
 The crossed corners (slow and cold, fast and hot at 1.71 V, passives against the transistors) are run by
 `make crossed` outside CI and recorded in doc/crossed_corners.md. The transmit blocks, the DLL stage and the

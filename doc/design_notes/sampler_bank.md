@@ -20,9 +20,9 @@ The phase buffer is an inverter of 1.2/2.8 um followed by one of 3.5/8 um, all a
 
 sampler_bank_drep is the phase_dist driver (1.2/2.8 um into 7/16 um, two fingers). Its output carries the data buffer's input, a gate of 4.8/21.7 um and a kit MIM capacitor of 3.5 by 3.5 um (26.8 fF at tt). Together with the drawn wiring of the replica's output (43 fF, see Layout) the capacitor stands for the trunk's 60 fF and the 2 fF wire of six phase inputs. The gate is sized so that the replica's delay matches the distribution's taps within 1.3 ps at every corner (dist_residual_ps in phase_dist.md). d_p and d_n therefore each present one phase input (7.0 fF) to the DQ receiver.
 
-The data buffer's second stage is a copy of the phase buffer's. Its first stage is 6/8.3 um at l=0.15, five phase inputs wide. The pfet is weak for its size, so the stage's output rises late and dp_b and dn_b cross high (1.34 V at ss, 1.43 V at tt, 1.58 V at ff), where the samplers' input pair has a large overdrive and resolves fastest. The inner node carries a kit MIM capacitor of 5.4 by 5.4 um (61.9 fF at tt), which with the node's drawn wiring takes the place of the 5.95 um capacitor of the schematic design. The samplers decide some 37 ps (ss), 25 ps (tt) and 14 ps (ff) after their clock crosses mid-supply (the aperture, taken at the sampler's pins), and the MIM load delays the data by that much. The MIM capacitor, which is high at ss and low at ff, follows the aperture over the corners, while gate load did not (see Design failures).
+The data buffer's second stage is a copy of the phase buffer's. Its first stage is 6/8.3 um at l=0.15, five phase inputs wide. The pfet is weak for its size, so the stage's output rises late and dp_b and dn_b cross high (1.34 V at ss, 1.43 V at tt, 1.58 V at ff), where the samplers' input pair has a large overdrive and resolves fastest. The inner node carries a kit MIM capacitor of 4.0 by 4.0 um, which with the node's drawn wiring takes the place of the 5.95 um capacitor of the schematic design. The samplers decide some 37 ps (ss), 25 ps (tt) and 14 ps (ff) after their clock crosses mid-supply (the aperture, taken at the sampler's pins), and the MIM load delays the data by that much. The MIM capacitor, which is high at ss and low at ff, follows the aperture over the corners, while gate load did not (see Design failures).
 
-Each sampler has an 8/0.15 um tail, a 4/0.15 um input pair, a cross-coupled pair of 2/0.15 um nfets and 1/0.15 um pfets, and precharge of 0.6 um on both outputs and 0.42 um on both internal nodes. The input pair is at minimum length, because its offset is divided by the gain of the data path in front of it (see Offset). The StrongARM outputs drive the bottom nfet of each latch NAND, so the load on each output does not depend on the stored state.
+Each sampler has an 8/0.15 um tail, a 4/0.15 um input pair, a cross-coupled pair of 2/0.15 um nfets and 1/0.15 um pfets, and precharge of 1 um on both outputs and 0.42 um on both internal nodes. The input pair is at minimum length, because its offset is divided by the gain of the data path in front of it (see Offset). The StrongARM outputs drive the bottom nfet of each latch NAND, so the load on each output does not depend on the stored state.
 
 | Instance | Device | Size (um) | Reason |
 |---|---|---|---|
@@ -30,10 +30,10 @@ Each sampler has an 8/0.15 um tail, a 4/0.15 um input pair, a cross-coupled pair
 | xin1, xin2 | nfet_01v8 | 4/0.15 | input pair |
 | xnl1, xnl2 | nfet_01v8 | 2/0.15 | cross-coupled nfets |
 | xpl1, xpl2 | pfet_01v8 | 1/0.15 | cross-coupled pfets, light output nodes |
-| xpc1, xpc2 | pfet_01v8 | 0.6/0.15 | precharge of the outputs |
+| xpc1, xpc2 | pfet_01v8 | 1/0.15 | precharge of the outputs, recovers the fallen output within a half period with its drawn wiring |
 | xpc3, xpc4 | pfet_01v8 | 0.42/0.15 | precharge of the internal nodes |
 | data buffer xn1, xp1 | nfet_01v8, pfet_01v8 | 6/0.15, 8.3/0.15 | low trip point, high crossing |
-| xcp, xcn | cap_mim_m3_1 | 5.4 by 5.4 | data delay equal to the aperture |
+| xcp, xcn | cap_mim_m3_1 | 4.0 by 4.0 | data delay equal to the aperture |
 | drep xcload | cap_mim_m3_1 | 3.5 by 3.5 | trunk load of the replica, with the drawn wiring |
 | drep xldn, xldp | nfet_01v8, pfet_01v8 | 4.8/0.15, 21.7/0.15 | trunk load with the data buffer's input |
 
@@ -138,49 +138,53 @@ The bank is drawn by layout/sampler_bank.tcl, which Magic runs in batch (`make l
 
 ### Floorplan
 
-Four sampler slices stand in a row along the top of the block, ph0, ph90, ph180 and ph270 from left to right. Each slice holds one phase buffer, the dummy clock load and one sampler with its latch. The two data paths (sampler_bank_drep and the data buffer) sit under the middle of the row, mirrored about the bank's centre line, with d_p on the left. The four MIM capacitors hang below them, and a vss rail runs under the capacitors. Supply straps in metal3 at both ends join the rail, the data paths' supply tracks and the samplers' supply tracks. The phase inputs, the buffered phases and the decisions leave each slice at its top edge on metal3, d_p and d_n are labelled on metal3 inside the data paths, and vdd and vss on the right-hand straps.
+Four sampler slices stand in a row along the top of the block, ph0, ph90, ph180 and ph270 from left to right. Each slice holds one phase buffer, the dummy clock load and one sampler with its latch. The two data paths (sampler_bank_drep and the data buffer) sit under the middle of the row, mirrored about the bank's centre line, with d_p on the left. The four MIM capacitors hang below them, and a vss rail runs under the capacitors. Supply straps in metal3 at both ends join the rail, the data paths' supply tracks, the samplers' supply tracks and the ties of the sampler cores. The phase inputs, the buffered phases and the decisions leave each slice at its top edge on metal3, d_p and d_n are labelled on metal3 inside the data paths, and vdd and vss on the right-hand straps.
 
 Each slice and each data path is one nmos row and one pmos row. Every device is a single finger, and a wide device is split into parallel units of at most 4 um (the tails and the phase buffer's pfet into two units of 4 um, the drep's pfets into four units of 4 um and seven of 3.1 um, the data buffer's first stage into two units each). Sources and drains reach metal2 tracks through metal1 stubs, in two channels between the rows: the lower one serves the nmos row and the upper one the pmos row. Gates are taken round the side of their device to the same channels, except the input pair's, which go down to the dp_b and dn_b buses under the nmos row. Metal3 links join a net's tracks in the two channels. Substrate and well ties run the full width of every row, between each row and its channel.
 
+The rows of a slice hold the phase buffer, the dummy clock load, the two tail units and the input pair, which sits on the slice's axis. The sampler's core (the cross-coupled pair, the four precharge pfets and the SR latch) is drawn above them as a group of its own, with an nmos row, a pmos row and full-width ties under and over them. Its nodes never reach the slice's channels. Each drain of the core is taken on metal1 into the 3.9 um gap between the core's rows, and each gate is contacted in that gap on a poly jog beside its device. Every core net (on, op, q, qb, x1, x2 and ck) has one metal2 track in the gap that spans only its own contacts, qn_mid and qb_mid are metal1 bridges inside the nmos row, and an nfet and a pfet with the same gate net are stacked on one poly line. x1 and x2 reach the input pair's drains, and ck the phase buffer's output, on metal3 links, which also carry ph, q and ckX_o to the slice's top edge.
+
 ### Matching
 
-The slices are placed normal, mirrored, normal, mirrored, so the two slices of each pair are mirror images about the pair's centre and the two pairs are mirror images about the bank's centre. Each sampler is clocked by the phase buffer in its own slice, so every clock path has the same wiring. dp_b and dn_b each run from their data path to the bank's centre line, along a trunk under the samplers to the centre of each pair and into a bus that serves both slices of the pair, so every sampler sees the same length of data wiring. The dp_b tree is drawn in metal2 and metal3, and the dn_b tree in metal4 so that it can cross the dp_b risers. Inside a slice the sampler is mirror-symmetric about its own axis: the cross-coupled pair sits on the axis, the input pair and the tails beside it and the latch at the ends. The tracks of each pair of nets (on and op, x1 and x2, q and qb) are stacked as mirror images of each other and cover mirrored spans.
+The slices are placed normal, mirrored, normal, mirrored, so the two slices of each pair are mirror images about the pair's centre and the two pairs are mirror images about the bank's centre. Each sampler is clocked by the phase buffer in its own slice, so every clock path has the same wiring. dp_b and dn_b each run from their data path to the bank's centre line, along a trunk under the samplers to the centre of each pair and into a bus that serves both slices of the pair, so every sampler sees the same length of data wiring. The dp_b tree is drawn in metal2 and metal3, and the dn_b tree in metal4 so that it can cross the dp_b risers. Inside a slice the sampler is mirror-symmetric about its own axis. In the core the cross-coupled pair sits on the axis, with the output precharge, the latch and the precharge of x1 and x2 further out. x1 and x2 share one track height. on and op, and q and qb, cross the axis to the other side's gates, so each of these nets has a track of its own at a different height in the gap, and on carries 0.23 fF more than op (table below).
 
 ### Replica load
 
-The replica's trunk load is a kit MIM capacitor of 3.5 by 3.5 um on each data path, with its top plate on dp_r or dn_r and its bottom plate on vss, and it appears in the schematic as xcload. The drawn wiring of dp_r already carries 43 fF, most of it on the gate risers of the 4.8/21.7 um load and its coupling to the load's own output, so the capacitor makes up the rest of the 72 fF that the schematic design gave the trunk and its six phase-input wires. The data delay capacitor on dp_m and dn_m was first cut from 5.95 to 5.25 um for the 17 fF of drawn wiring on that node, and then set to 5.4 um so that the instants of the extracted bank stay inside 10 ps at tt and ff (attempt 2 under Design failures).
+The replica's trunk load is a kit MIM capacitor of 3.5 by 3.5 um on each data path, with its top plate on dp_r or dn_r and its bottom plate on vss, and it appears in the schematic as xcload. The drawn wiring of dp_r already carries 43 fF, most of it on the gate risers of the 4.8/21.7 um load and its coupling to the load's own output, so the capacitor makes up the rest of the 72 fF that the schematic design gave the trunk and its six phase-input wires. The data delay capacitor on dp_m and dn_m was first cut from 5.95 to 5.25 um for the 17 fF of drawn wiring on that node, and then set to 5.4 um so that the instants of the extracted bank stay inside 10 ps at tt and ff (attempt 2 under Design failures). With the compact core the samplers decide sooner, and the capacitor is now 4.0 um (Compact core under Design failures).
 
 ### Area and extracted capacitance
 
-The block is 82.4 by 59.7 um (sampler_bank.area_um2 = 4916.8 from the signoff run below), and the extraction holds 664.1 fF of wiring capacitance in all (sampler_bank.wiring_fF).
+The block is 82.4 by 63.4 um (sampler_bank.area_um2 = 5224.2 from the signoff run below), and the extraction holds 563.4 fF of wiring capacitance in all (sampler_bank.wiring_fF).
 
 | Net (fF, extracted layout, every capacitor on the net) | Value |
 |---|---|
-| ph0, ph270 | 6.82 |
-| ph90, ph180 | 7.15 |
-| ck0_o, ck90_o, ck180_o, ck270_o | 28.28, 28.26, 28.26, 28.28 |
+| ph0, ph270 | 6.45 |
+| ph90, ph180 | 6.74 |
+| ck0_o, ck90_o, ck180_o, ck270_o | 20.18, 20.16, 20.16, 20.18 |
 | d_p, d_n | 4.66 |
-| dp_r, dn_r (replica output, MIM not included) | 43.24 |
-| dp_m, dn_m (data buffer's inner node, MIM not included) | 17.55 |
-| dp_b, dn_b | 15.61, 14.23 |
-| q0 to q270 | 16.67 |
-| on, op of every sampler | 12.4 to 12.6 |
+| dp_r, dn_r (replica output, MIM not included) | 43.23 |
+| dp_m, dn_m (data buffer's inner node, MIM not included) | 16.12 |
+| dp_b, dn_b | 15.22, 15.24 |
+| q0 to q270 | 6.24 |
+| qb of every sampler | 4.72 |
+| on, op of every sampler | 5.17, 4.94 |
+| x1, x2 of every sampler | 6.06, 5.96 |
 
-The figures are summed from build/signoff/sampler_bank/netlists/sampler_bank.spice of the run `signoff run signoff/sampler_bank.toml -j 1 -v` at commit 6dd8a74, coupling capacitors included at their full value. The inner slices' phase inputs carry 0.33 fF more than the outer ones', because their ph links face each other across the centre line. dp_b carries 1.4 fF more than dn_b, because its trunk is in metal2 and dn_b's in metal4. The estimated loads of the schematic design were 2 fF on each phX, 6 fF on each ckX_o, 12 fF on dp_b and dn_b, 3 fF on each qX and 1.5 fF on on and op.
+The figures are summed from build/signoff/sampler_bank/netlists/sampler_bank.spice of the run `signoff run signoff/sampler_bank.toml -j 2 -v` at commit 720b0b2, coupling capacitors included at their full value. The inner slices' phase inputs carry 0.29 fF more than the outer ones', because their ph links face each other across the centre line. q carries 1.5 fF more than qb, because its metal3 link to the slice's top edge starts in the core's gap. The estimated loads of the schematic design were 2 fF on each phX, 6 fF on each ckX_o, 12 fF on dp_b and dn_b, 3 fF on each qX and 1.5 fF on on and op.
 
 ### Sampling instant on the extracted layout
 
-| Figure (ps, extracted layout, `signoff run signoff/sampler_bank.toml -j 1 -v` at commit 6dd8a74) | tt | ss | ff |
+| Figure (ps, extracted layout, `signoff run signoff/sampler_bank.toml -j 2 -v` at commit 720b0b2) | tt | ss | ff |
 |---|---|---|---|
-| instant_0 | -5.1 | no value | -9.8 |
-| instant_90, instant_180, instant_270 | +9.2, +8.4, +9.0 | no value | -6.3, -6.3, -6.5 |
-| instant_worst_ps (dq_slice's sampling_instant, limit 10) | 9.16 | no value | 9.78 |
-| edge_worst_ps (bank_instant, limit 10) | 17.40 | no value | 13.49 |
-| rising minus falling, sampler 0 | -24.6 | -162.1 | -7.4 |
-| rising minus falling, samplers 90, 180, 270 | +3.5 to +5.5 | +37.5 to +69.9 | -0.4 to 0 |
-| bank phase port to qX, worst of five edges (clk_to_q_ps) | 458.2 | 620.2 | 353.1 |
+| instant_0 | -7.2 | +1.7 | -12.9 |
+| instant_90, instant_180, instant_270 | -5.9, -5.5, -5.9 | +9.9, +9.9, +9.9 | -12.5, -12.5, -12.7 |
+| instant_worst_ps (dq_slice's sampling_instant, limit 10) | 7.25 | 9.94 | 12.90 |
+| edge_worst_ps (bank_instant, limit 10) | 8.81 | 10.33 | 13.49 |
+| rising minus falling, sampler 0 | -3.1 | -15.6 | -1.2 |
+| rising minus falling, samplers 90, 180, 270 | -1.2 to -0.4 | +0.8 | -0.4 to 0 |
+| bank phase port to qX, worst of five edges (clk_to_q_ps) | 341.6 | 443.8 | 262.0 |
 
-At ss an edge was not bracketed by +-100 ps, so the bench prints nan for every instant and neither row has a value there. bank_instant is missed at every corner and stands in signoff/pending (see Design failures). instant_worst_ps is inside 10 ps at tt and ff. `signoff sim signoff/dq_slice.toml instant --corner tt`, whose deck in build/signoff/dq_instant_tt includes the extracted sampler_bank, gave the same 9.16 ps for dq_slice's sampling_instant, and `signoff sim signoff/dq_slice.toml sampler --corner tt --samples 0` gave offset_mv 3.29 mV on the extracted bank (limit 40). The mismatch samples of the offset were not run. clk_to_q_ps is 458 ps at tt against 258 ps on the schematic, and 620 ps at ss, over the 500 ps of the receive-side contract. With the drawn wiring the bank's supply energy per period with the data held rises to 1.97 pJ at tt (1.21 pJ on the schematic), and d_p and d_n each present 11.1 fF (cin_data_ff) in place of 7.0 fF.
+bank_instant is met at tt and missed at ss and ff, and instant_worst_ps is inside 10 ps at tt and ss and 2.9 ps outside at ff, so both rows stand in signoff/pending (see Compact core under Design failures). Every edge is bracketed at every corner, and clk_to_q_ps is inside the 500 ps of the receive-side contract. Sampler 0 still splits by -15.6 ps at ss, where its rising flip point follows a low run and a previous decision of 0. `signoff sim signoff/dq_slice.toml instant` on the same layout gave the same instant_worst_ps for dq_slice's sampling_instant (7.25, 9.94 and 12.90 ps at tt, ss and ff). signoff reports that row as judged on the schematic, because phase_dist enters the deck as its schematic, while the deck includes the extracted sampler_bank. `signoff sim signoff/dq_slice.toml sampler --corner tt --samples 0` gave offset_mv 3.24 mV on the extracted bank (limit 40). The mismatch samples of the offset were not run. With the drawn wiring the bank's supply energy per period with the data held is 1.73 pJ at tt (1.21 pJ on the schematic), and d_p and d_n each present 11.1 fF (cin_data_ff) in place of 7.0 fF.
 
 The bench's deck holds kit devices of its own (the phase inputs of the other eight banks), and phase_dist reaches it as its schematic through the configuration's [spice] include, so signoff notes that the deck has kit devices in no layout. phase_dist is not listed as a cell there, because a listed cell without a layout leaves the row judged on the schematic.
 
@@ -314,7 +318,7 @@ The figures are edge_worst_ps and instant_worst_ps in ps, and the build/dev benc
 
 ### Wiring loads of the drawn sampler
 
-The loads on on, op, q, qb and ckX_o come from the way the slice is wired, not from its devices. Every source, drain and gate of a slice reaches one of 22 shared metal2 tracks between the nmos and the pmos row through a metal1 stub or a riser round its device, and metal3 links join a net's tracks in the two channels. on and op each carry seven such connections (the drains of the cross-coupled nfet, cross-coupled pfet and precharge pfet, and the gates of the other side's cross-coupled pair and of the latch's input nfet and pfet), two tracks about 5 to 7 um long and a metal3 link of about 10 um, so the wiring sets the load wherever the devices are placed along the row. The fix is to draw the StrongARM core and its latch as a compact group of their own, with on, op, q and qb as short local wires (pl and pc sharing the drain diffusion of their output, the latch's series nfets sharing qn_mid and qb_mid), and to keep the channels for the phase buffer, tail and input pair. That drawing has not been made, so both rows stay in signoff/pending.
+The loads on on, op, q, qb and ckX_o come from the way the slice is wired, not from its devices. Every source, drain and gate of a slice reaches one of 22 shared metal2 tracks between the nmos and the pmos row through a metal1 stub or a riser round its device, and metal3 links join a net's tracks in the two channels. on and op each carry seven such connections (the drains of the cross-coupled nfet, cross-coupled pfet and precharge pfet, and the gates of the other side's cross-coupled pair and of the latch's input nfet and pfet), two tracks about 5 to 7 um long and a metal3 link of about 10 um, so the wiring sets the load wherever the devices are placed along the row. The fix is to draw the StrongARM core and its latch as a compact group of their own, with on, op, q and qb as short local wires (pl and pc sharing the drain diffusion of their output, the latch's series nfets sharing qn_mid and qb_mid), and to keep the channels for the phase buffer, tail and input pair. That drawing was made afterwards (Compact core below).
 
 The runs below were made in build/dev with the copy of the instant bench described above, at ss unless stated, on the extracted netlist of the present drawing with the edits given. Capacitor scaling applies to every extracted capacitor with a terminal on the named nets, so a row with scaled wiring stands for a drawing with that much less wiring. Each run brackets at +-80 ps and halves once or twice, so its instants and splits are known only to the resolution given, and it serves to tell whether every edge is bracketed and whether a sampler keeps memory.
 
@@ -335,3 +339,18 @@ The runs below were made in build/dev with the copy of the instant bench describ
 Sizing alone does not bring sampler 0 inside the bracket at ss. A larger precharge pfet or cross-coupled pair adds its own drain and gate to the nodes it is meant to speed up, and a 4 um latch only shortens clk_to_q. The load on on and op decides whether the sampler keeps its last decision, and q, qb and ckX_o decide clk_to_q. With about 5 fF on on and op, 8 fF on q and 20 fF on ckX_o (scale factors 0.4, 0.5 and 0.7) and 1 um precharge pfets on on and op, every edge is bracketed with no memory at 40 ps resolution and clk_to_q_ps is 484 ps. The same netlist run at tt and ff (three halvings, 20 ps resolution) shows no memory either, with clk_to_q_ps 371 and 285 ps, and every sampler flips 20 to 40 ps early at both. That is the target for the compact drawing, together with a smaller data delay capacitor to centre the instants.
 
 The placement run above is the only redrawn slice that was simulated. The latch's input devices were moved next to the cross-coupled pair and the tail units outside the input pair, and the q and qb tracks were moved apart in both channels with a supply track between them. on and op fell only from 12.5 to 12.0 fF and the coupling of q to qb from 6.2 to 3.5 fF, while ckX_o rose from 28.3 to 30.6 fF because the tail gates moved out. Spacing the on and op tracks one track apart raised them to 13.6 and 13.3 fF, because the links and stubs grew with the channel. Neither drawing was kept.
+
+### Compact core
+
+The core was then drawn as a group of its own above each slice's rows (Floorplan, commit 8b27c73), and the output precharge pfets were widened to 1 um. The loads below are summed from `signoff extract signoff/sampler_bank.toml` at each commit, with coupling at its full value.
+
+| Net (fF, extracted layout) | channel drawing, commit 73199a7 | compact core, commit 720b0b2 |
+|---|---|---|
+| on, op | 12.57, 12.40 | 5.17, 4.94 |
+| q, qb | 16.67, 15.25 | 6.24, 4.72 |
+| x1, x2 | 6.44, 6.73 | 6.06, 5.96 |
+| ckX_o | 28.26 to 28.28 | 20.16 to 20.18 |
+
+With the 5.4 um delay capacitor, `signoff run signoff/sampler_bank.toml -j 2 -v` at commit 8b27c73 bracketed every edge at ss, which no earlier drawing had done. Sampler 0's rising flip point lay 1.95 ps (tt), 14.1 ps (ss) and 0.78 ps (ff) before its falling one, and clk_to_q_ps was 341.5, 444.5 and 262.0 ps, inside the 500 ps of the receive-side contract. Every sampler now decided early (samplers 90 to 270 at -29.1, -22.5 and -28.1 ps at tt, ss and ff, instant_worst_ps 30.1, 30.3 and 28.3 ps), because the capacitor had been sized for the slower channel drawing.
+
+The delay capacitor was then cut to 4.0 um (commit 86ca7e3). That moved samplers 90 to 270 by +23.2 ps at tt, +32.4 ps at ss and +15.6 ps at ff (signoff run of commit 720b0b2 against that of commit 8b27c73), about 23 ps per um of capacitor side at ss and 11 ps at ff. The capacitor therefore moves ss twice as far as ff, while the early offsets of ss and ff differed by only 6 ps, so the best balance of the two is about 12 ps either way near 3.9 um, and no size of the capacitor alone keeps all three corners inside 10 ps. 4.0 um keeps tt and ss inside instant_worst_ps's 10 ps and leaves ff outside, and a smaller capacitor moves ss out. The figures are in Sampling instant on the extracted layout.
