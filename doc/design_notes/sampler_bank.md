@@ -353,4 +353,4 @@ The core was then drawn as a group of its own above each slice's rows (Floorplan
 
 With the 5.4 um delay capacitor, `signoff run signoff/sampler_bank.toml -j 2 -v` at commit 8b27c73 bracketed every edge at ss, which no earlier drawing had done. Sampler 0's rising flip point lay 1.95 ps (tt), 14.1 ps (ss) and 0.78 ps (ff) before its falling one, and clk_to_q_ps was 341.5, 444.5 and 262.0 ps, inside the 500 ps of the receive-side contract. Every sampler now decided early (samplers 90 to 270 at -29.1, -22.5 and -28.1 ps at tt, ss and ff, instant_worst_ps 30.1, 30.3 and 28.3 ps), because the capacitor had been sized for the slower channel drawing.
 
-The delay capacitor was then cut to 4.0 um (commit 86ca7e3). That moved samplers 90 to 270 by +23.2 ps at tt, +32.4 ps at ss and +15.6 ps at ff (signoff run of commit 720b0b2 against that of commit 8b27c73), about 23 ps per um of capacitor side at ss and 11 ps at ff. The capacitor therefore moves ss twice as far as ff, while the early offsets of ss and ff differed by only 6 ps, so the best balance of the two is about 12 ps either way near 3.9 um, and no size of the capacitor alone keeps all three corners inside 10 ps. 4.0 um keeps tt and ss inside instant_worst_ps's 10 ps and leaves ff outside, and a smaller capacitor moves ss out. The figures are in Sampling instant on the extracted layout.
+The delay capacitor was then cut to 4.0 um (commit 86ca7e3). That moved samplers 90 to 270 by +23.2 ps at tt, +32.4 ps at ss and +15.6 ps at ff (signoff run of commit 720b0b2 against that of commit 8b27c73), about 23 ps per um of capacitor side at ss and 11 ps at ff. The capacitor therefore moves ss twice as far as ff, while the early offsets of ss and ff differed by only 6 ps, so a straight line through the two runs puts the best balance of the two at about 12 ps either way near 3.9 um (not run), and no size of the capacitor alone keeps all three corners inside 10 ps. 4.0 um keeps tt and ss inside instant_worst_ps's 10 ps and leaves ff outside, and a smaller capacitor moves ss out. The figures are in Sampling instant on the extracted layout.
