@@ -250,6 +250,19 @@ not built yet.
        ss and tt, because the fast models at -40 °C need twice the Newton iterations per time point,
        a quarter of them on the unloaded outputs of the lane's dummy loads (lane note).
      - lane run times in doc/design_notes/lane.md; CI time in the README
+   * - R29
+     - sampler_bank's data replica (sampler_bank_drep) drives cwout, 72 fF of estimated wire load that
+       stands for the phase trunk's 60 fF and 2 fF for each of six phase inputs. Extraction drops
+       estimated wire loads, and with that node at 6 fF the samplers sample about 35 ps later at tt.
+     - blocks sampling_instant and bank_instant on the drawn bank
+     - In the drawn bank (commit e82467d, not yet in the tree) the replica's load is a kit MIM
+       capacitor (xcload, 3.5 by 3.5 um) that with the drawn wiring of that node (43 fF) stands for
+       the 72 fF, and every cw capacitor is gone from its schematic. The tree keeps the schematic with
+       its estimated loads until the drawn bank holds every instant row (sampler_bank note, Drawn
+       layout).
+     - lvs of signoff/sampler_bank.toml on the drawing and its fault sampler_bank_short_plate_drop;
+       benches/sampler_instant.sp on the extraction (instant_worst_ps 7.25, 9.94 and 12.90 ps at tt,
+       ss and ff, signoff run of commit 720b0b2); not met at ff, so not yet in the tree
    * - R30
      - benches/rx_skew.sp holds DLL stage 1 at the trained code, so its error against T/4 (the held
        error and half the detector offset) is inside skew_90 and skew_270, and the budget added
@@ -273,8 +286,8 @@ not built yet.
        layout/sampler_bank.tcl in place of the bank's schematic once the bank is drawn (the samples
        then run on its extraction, made by `make extract`). The model bench recomputes the digest
        before it runs anything and stops on a missing, garbled or differing one, naming the files and
-       `make skew`. The present record has no digest, so the model bench stops at every corner until
-       `make skew` is run again.
+       `make skew`. The record was run again at commit b738c8e on the schematic and carries the
+       digest.
      - tests/test_skew.py (matching digest, changed file, no digest, garbled digest, drawn bank, the
        model bench stopping before any run)
    * - R32

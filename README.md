@@ -20,7 +20,7 @@ absorbed by the picker.
 
 ## Results
 
-Every figure below comes from ngspice on the schematic (no block is drawn yet), with junction areas and
+Every figure below comes from ngspice on the schematic (no drawn block is in the tree yet), with junction areas and
 estimated wire loads, or from the model where the table says so. The lane carries 128 bits of PRBS7 in two
 64-bit bursts through the pads and the channel, with a 3/8 UI DQ-late step between them, and compares every
 bit. 128 bits prove no error rate. All transmit chains run from one ck800 with a 5 ps duty-cycle error and
@@ -62,7 +62,7 @@ model: its timing budget takes 58 to 65 ps on the late side against the 39.06 ps
 more on the receiver in the rx_sbd note. The sampling instant stays inside 10 ps with the byte's phase
 distribution since the samplers were made faster (a stronger tail, a minimum-length input pair and lighter
 output nodes), so their aperture moves less over corners and the MIM-loaded data replica can centre it
-(sampler_bank note). The stretch rows margin and wake_drift are missed for the same budget. The OpenROAD flow and the sampler bank's layout are not built yet.
+(sampler_bank note). The stretch rows margin and wake_drift are missed for the same budget. The OpenROAD flow is not built yet. The sampler bank has been drawn in Magic Tcl (commit e82467d, DRC clean and matching in LVS), but on its extraction the sampling instant is 7.25, 9.94 and 12.90 ps at tt, ss and ff against 10 ps, so it is not yet put back into the lane (sampler_bank note, Drawn layout).
 
 The budget in the table above added the DLL residual and the detector's offset on top of the receive skew, which already holds them, and charged the duty-cycle error 1.5 d on both sides. It now counts each term once, with 0.5 d late, 1.5 d early and the ck800 period jitter (9.9 ps) on the early side. One model run at tt on the schematic (`signoff sim signoff/dq_slice.toml model --corner tt`, commit f0ba784) gave a late side of 48.4 ps and an early side of 105.6 ps, steps_ok 11 and margin_ui -0.106 (model note, Budget with each term once). ss and ff were not run. That run read the mismatch record with the present tree's digest added for the run only. The record itself was run on an earlier receive skew bench and carries no digest, so the model bench stops at every corner until `make skew` is run again.
 

@@ -217,12 +217,12 @@ Every bench in benches/ is kept. At each corner the model bench runs drv_impedan
 | vref_gen alone, 60 seeds at each corner, DC | VREF error sigma 0.163 to 0.168%, largest 0.376% |
 | receive skew from the pads (benches/rx_skew.sp), 2 samples at tt | skew_90_fall moved by 13 ps in the first sample |
 | receive skew from the pads, 2 samples at ss in the model run | three sigma of 32.43 ps (Timing budget) |
-| receive skew from the pads, 16 samples at tt, ss and ff (`make skew`, commit 05e7f10) | largest sigma of the A samplers 6.10, 9.02 and 5.62 ps |
+| receive skew from the pads, 16 samples at tt, ss and ff (`make skew`, commit b738c8e) | largest sigma of the A samplers 6.91, 8.56 and 8.10 ps |
 | sampler data replica, DC sweep of 32 pairs with tt_mc1 and tt_mc2 | trip-point mismatch sigma 4.7 mV |
 | dll_pd, tt_mc1 and tt_mc2 on the earlier centring bench | -1.9 and -3.8 ps |
 | tx_ser4, tx_drv, tx_clkdiv, tt_mc1 and tt_mc2 | as in each design note (tx_clkdiv before its ck200 change) |
 
-No mismatch run was made at ss or ff except on vref_gen and the receive skew, and none on dll_stage, phase_dist, tx_mux2, tx_predrv, pad or rx_deser4 on their own. The receive skew's 16 samples at each corner were run by `make skew` at commit 05e7f10, before benches/rx_skew.sp and benches/dll_curve.sp last changed. That record carries no digest of the files it was run on, so the model bench stops at every corner until `make skew` is run again (model design note, Receive skew spread). rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need. sampler_bank has no layout yet, so its schematic is simulated everywhere.
+No mismatch run was made at ss or ff except on vref_gen and the receive skew, and none on dll_stage, phase_dist, tx_mux2, tx_predrv, pad or rx_deser4 on their own. The receive skew's 16 samples at each corner were run by `make skew` at commit b738c8e on the schematic, and the record carries the digest of the decks and netlists they ran on, which the model bench checks (model design note, Receive skew spread). rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need. sampler_bank has no layout yet, so its schematic is simulated everywhere.
 
 ## Clocking and strobe rules
 
