@@ -32,9 +32,9 @@ sampler banks through phase_dist.
 |---|---|---|---|---|---|
 | PRBS7 bit errors, 128 bits compared | 0 | 0 | 0 | 0 | lane |
 | far-pad eye height (V) | ≥ 0.9 at ss | 1.799 | 1.707 | 1.890 | lane |
-| far-pad eye width (UI) | ≥ 0.75 at ss | 0.972 | 0.979 | 0.968 | lane |
+| far-pad eye width (UI) | ≥ 0.75 at ss | 0.972 | 0.979 | 0.967 | lane |
 | energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 6.30 | 5.78 | 6.86 | lane |
-| model against transistors, eye height / width (%) | ≤ 20 | 0.04 / 1.7 | 0.05 / 1.3 | 0.00 / 2.6 | lane |
+| model against transistors, eye height / width (%) | ≤ 20 | 0.04 / 1.7 | 0.06 / 1.3 | 0.00 / 2.7 | lane |
 | driver pull-up / pull-down at mid-swing (Ω) | 30 to 70 | 47.7 / 47.6 | 55.6 / 60.3 | 40.5 / 34.7 | model |
 | DLL stage, code 0 (ps) | ≤ 290 at ss | 184.7 | 241.0 | 145.0 | model |
 | DLL stage, code 31 (ps) | ≥ 340 at ff | 452.3 | 524.0 | 380.4 | model |
@@ -44,27 +44,28 @@ sampler banks through phase_dist.
 | the same, worst of 16 fixed-seed mismatch samples (mV) | ≤ 40 | 10.92 | | | sampler |
 | word clocks from reset to trained (model, real RTL) | ≤ 2000 | 182 | 119 | 245 | model |
 | steps read with no preamble, of 15 (model, real RTL) | 15 | 11 | 9 | 11 | model |
-| timing budget at ±7/16 UI, late / early side (ps, model) | 39.06 | 57.8 / 101.7 | 57.9 / 127.1 | 64.8 / 85.6 | model |
-| margin at the worst picked phase (UI, model, stretch) | ≥ 0.05 | -0.100 | -0.141 | -0.074 | model |
+| timing budget at ±7/16 UI, late / early side (ps, model) | 39.06 | 50.8 / 108.0 | 43.5 / 138.0 | 63.0 / 92.6 | model |
+| margin at the worst picked phase (UI, model, stretch) | ≥ 0.05 | -0.110 | -0.158 | -0.086 | model |
 | wake-up after 50 °C with no retraining (model, stretch) | 1 | 0 | 0 | 0 | model |
 | sampling instant against its strobe crossing, worst of four (ps) | ≤ 10 (own row) | 2.36 | 3.70 | 4.51 | instant |
 | logic bench failures / cases / unknown outputs after reset | 0 / ≥ 7 / 0 | 0 / 30 / 0 | | | logic |
 
-Every row comes from one `.ci/run` on a fresh clone of this tree (commit 44713ac) with an empty HOME: the
+Every row comes from one `.ci/run` on a fresh clone of this tree (commit b738c8e) with an empty HOME: the
 model and lane benches at each corner, the sampler bench at each corner and its 16 mismatch samples at tt,
 the instant bench and the logic bench. Empty cells were not run.
 
 The DLL codes held by training were 15, 8 and 22 at tt, ss and ff. Sample A decides every bit that the lane reads (pick code 1).
 The steps row is not met and stands in signoff/pending with its reason. It is out of reach on the
-model: its timing budget takes 58 to 65 ps on the late side against the 39.06 ps that sample A allows at
-±7/16 UI, mostly receive mismatch (18 ps at three sigma of 16 samples at tt), the crossed supplies (18 to
-22 ps), the duty cycle and supply bounce. Three attempts are recorded in the model note and three
+model: its timing budget takes 44 to 63 ps on the late side and 93 to 138 ps on the early side against
+the 39.06 ps that sample A allows at ±7/16 UI. The late side is mostly receive mismatch (21 to 26 ps at
+three sigma of 16 samples) and the crossed supplies (20 to 25 ps), the early side the crossed supplies (34
+to 58 ps), the receive skew and the ck800 period jitter. Three attempts are recorded in the model note and three
 more on the receiver in the rx_sbd note. The sampling instant stays inside 10 ps with the byte's phase
 distribution since the samplers were made faster (a stronger tail, a minimum-length input pair and lighter
 output nodes), so their aperture moves less over corners and the MIM-loaded data replica can centre it
 (sampler_bank note). The stretch rows margin and wake_drift are missed for the same budget. The OpenROAD flow is not built yet. The sampler bank has been drawn in Magic Tcl (commit e82467d, DRC clean and matching in LVS), but on its extraction the sampling instant is 7.25, 9.94 and 12.90 ps at tt, ss and ff against 10 ps, so it is not yet put back into the lane (sampler_bank note, Drawn layout).
 
-The budget in the table above added the DLL residual and the detector's offset on top of the receive skew, which already holds them, and charged the duty-cycle error 1.5 d on both sides. It now counts each term once, with 0.5 d late, 1.5 d early and the ck800 period jitter (9.9 ps) on the early side. One model run at tt on the schematic (`signoff sim signoff/dq_slice.toml model --corner tt`, commit f0ba784) gave a late side of 48.4 ps and an early side of 105.6 ps, steps_ok 11 and margin_ui -0.106 (model note, Budget with each term once). ss and ff were not run. That run read the mismatch record with the present tree's digest added for the run only. The record itself was run on an earlier receive skew bench and carries no digest, so the model bench stops at every corner until `make skew` is run again.
+The budget counts each term once (design review R30): the receive skew already holds stage 1's held error and half the detector offset, the distribution term is the near-to-far tap spread, the duty-cycle error costs 0.5 d late and 1.5 d early, and the early side carries the ck800 period jitter (9.9 ps). Before, in the CI run of 44713ac, the sides were 57.8 / 101.7, 57.9 / 127.1 and 64.8 / 85.6 ps at tt, ss and ff. The receive mismatch comes from `make skew`, whose 16 samples a corner were run again at commit b738c8e and whose record carries the digest of every file they ran on, which the model bench checks.
 
 The crossed corners (slow and cold, fast and hot at 1.71 V, passives against the transistors) are run by
 `make crossed` outside CI and recorded in doc/crossed_corners.md. The transmit blocks, the DLL stage and the
@@ -103,6 +104,9 @@ loop bench shows the detector deciding normally, and is taken if training holds 
 | CI run of 44713ac, transient wall (s) | 680 | 657 | 1015 |
 | CI run of 44713ac, whole lane bench, wall (min) | 14.6 | 14.1 | 22.2 |
 | CI run of 05e7f10, CPU seconds per compared bit | 6.3 | 5.9 | 15.0 |
+| CI run of b738c8e, CPU seconds per compared bit | 4.6 | 4.1 | 10.4 |
+| CI run of b738c8e, transient wall (s) | 556 | 510 | 613 |
+| CI run of b738c8e, whole lane bench, wall (min) | 12.1 | 11.4 | 21.1 |
 
 The single-bench runs are `signoff sim signoff/dq_slice.toml lane --corner C` on the schematic, listed with
 their conditions in the lane note. The first lane's deck took 1170, 1161 and 1710 s a corner on its own
@@ -112,12 +116,15 @@ outside it: there the fast models at -40 °C need twice the Newton iterations pe
 block benches at ff do not show. The outputs of the 45 dummy loads, which drive nothing and swing in a few
 picoseconds, take a quarter of the iterations there; the rest of the excess was not traced (lane note).
 
-CI took 1859 s (31 minutes) on 8 cores for commit 44713ac, against 2303 s for f75cc0d: 2 minutes of tests,
-24 minutes for the dq_slice rows, whose slowest benches were the lane and the model at ff (22 and 20
-minutes; the model's receive skew bench alone took 15 to 16 minutes a corner beside the others), and 4.5
-minutes for the three faults. Every row's value was the same as in the CI run of 3ce6723 before it. In CI up to 15 ngspice runs share the 8 cores before training, so each lane
-transient there took longer than in the single-bench runs. The sampler_bank configuration runs beside
-dq_slice. CI's aim of 30 minutes is not met.
+CI took 1589 s (26.5 minutes) on 8 cores for commit b738c8e, with an empty HOME on a fresh clone: 2 minutes
+of tests, 21 minutes for the dq_slice rows, whose slowest bench was the lane at ff (21 minutes, the model
+benches 15 to 16 minutes a corner beside it), and 3 minutes for the three faults. Up to two ngspice runs
+of the sampler bank's layout work shared the machine during part of that run. Each lane transient ends
+about 1.5 ns earlier than before, because the runs now stop a frame span after the latest measured first
+load (lane note). The CI runs of 44713ac and ddbdda0 took 1859 and 2036 s, with the same errors and energies and eyes within 0.001 UI.
+In CI up to 15 ngspice runs share the 8 cores before training, so each lane transient there takes longer than
+in the single-bench runs. The sampler_bank configuration runs beside dq_slice. CI is inside its aim of
+30 minutes in this run.
 
 ## Use
 

@@ -51,24 +51,25 @@ The timing budget is taken at sample A after a step of ±7/16 UI, where A sits 3
 |---|---|---|---|
 | isi_xtalk | crossing spread from ISI and both aggressors, by peak distortion on the far-pad pulse responses | 2.57 | 2.55 |
 | rx_skew | worst nominal skew of the 90° and 270° samplers against the pads (benches/rx_skew.sp), with DLL stage 1 at the trained code and the bank on the far tap, so it holds the held phase error, half of pd_offset_ps and the far tap against the data replica | -8.57 | 14.58 |
-| rx_mismatch | three sigma of that skew over 16 mismatch samples | 18.31 | 18.31 |
+| rx_mismatch | three sigma of that skew over 16 mismatch samples | 20.72 | 20.72 |
 | distribution | how much a nearer phase_dist tap leads (late side) or lags (early side) the far tap | 0.30 | 0.00 |
 | crossed | crossed_ps on the late side, crossed_early_ps on the early side | 25.45 | 44.92 |
 | duty | 0.5 d on the late side and 1.5 d on the early side of an odd bit, with d the 5 ps duty-cycle error of ck800, because dll_pd locks twice the stage at T/2 + d | 2.50 | 7.50 |
 | bounce | bounce_ps | 6.31 | 6.31 |
 | random | 7 × √2 × rj_fs, one side of 14 σ at 1e-12 of the DQ receiver and one strobe receiver in quadrature | 1.53 | 1.53 |
 | period_jitter | 7 σ of the difference of two ck800 edges at 1 ps rms each, because the edge that ends bit i leaves one ck800 edge after the one that placed A(i) | 0.00 | 9.90 |
-| total | | 48.39 | 105.61 |
+| total | | 50.81 | 108.02 |
 
 The DQ edge that starts bit i and the strobe edge that places A(i) leave on the same ck800 edge, so the late side carries no ck800 jitter. The strobe receivers' noise is taken equal to the DQ receiver's rj_fs, because they are the same circuit behind the same pads, and receive_noise is run on the DQ receiver only. margin_ui is 39.06 ps less the larger of the two sides, divided by 625 ps. It assumes the random jitter above at 1e-12 and nothing else random, so any error rate read from it is an estimate.
 
-These figures come from the model, built on schematic block benches, in one `signoff sim signoff/dq_slice.toml model --corner tt` run at commit f0ba784. Its rx_mismatch is the spread that `make skew` recorded at commit 05e7f10, on benches/rx_skew.sp and benches/dll_curve.sp as they stood before their last change, with the digest of the present tree given to the record for that run only. The model bench stops at every corner until `make skew` is run again (model design note, Receive skew spread). ss and ff have not been run with each term counted once, and their results below come from the CI run of commit 05e7f10, whose budget added the DLL residual and the detector's offset on top of the receive skew and took 1.5 d on both sides (late sides 57.86 and 64.90 ps, early sides 127.09 and 85.66 ps). The model design note lists every term of both budgets at tt.
+These figures come from the model, built on schematic block benches, in the CI run of commit b738c8e. Its rx_mismatch is the spread that `make skew` recorded at the same commit, whose digest the model bench checked. The sides at every corner are in the table below. The CI run of commit 05e7f10, whose budget added the DLL residual and the detector's offset on top of the receive skew and took 1.5 d on both sides, gave late sides of 57.85, 57.86 and 64.90 ps and early sides of 101.72, 127.09 and 85.66 ps. The model design note lists every term of both budgets at tt.
 
-| Result, model | tt, f0ba784 | ss, CI run of 05e7f10 | ff, CI run of 05e7f10 | Specification |
+| Result, model, CI run of b738c8e | tt | ss | ff | Specification |
 |---|---|---|---|---|
 | train_clocks | 182 (code 15) | 119 (code 8) | 245 (code 22) | at most 2000 |
+| late / early side (ps) | 50.81 / 108.02 | 43.53 / 137.99 | 63.01 / 92.56 | 39.06 each |
 | steps_ok | 11 of 15 | 9 of 15 | 11 of 15 | 15 |
-| margin_ui | -0.106 UI | -0.141 UI | -0.075 UI | at least 0.05 UI (stretch) |
+| margin_ui | -0.110 UI | -0.158 UI | -0.086 UI | at least 0.05 UI (stretch) |
 | wake_drift_ok | 0 | 0 | 0 | 1 (stretch) |
 
 The steps row is out of reach on the model. Both sides exceed the 39.06 ps that sample A allows at ±7/16 UI at every corner. Three changes were measured in the model at ss, one at a time, in the earlier run with two mismatch samples.
@@ -222,7 +223,7 @@ Every bench in benches/ is kept. At each corner the model bench runs drv_impedan
 | dll_pd, tt_mc1 and tt_mc2 on the earlier centring bench | -1.9 and -3.8 ps |
 | tx_ser4, tx_drv, tx_clkdiv, tt_mc1 and tt_mc2 | as in each design note (tx_clkdiv before its ck200 change) |
 
-No mismatch run was made at ss or ff except on vref_gen and the receive skew, and none on dll_stage, phase_dist, tx_mux2, tx_predrv, pad or rx_deser4 on their own. The receive skew's 16 samples at each corner were run by `make skew` at commit b738c8e on the schematic, and the record carries the digest of the decks and netlists they ran on, which the model bench checks (model design note, Receive skew spread). rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need. sampler_bank has no layout yet, so its schematic is simulated everywhere.
+No mismatch run was made at ss or ff except on vref_gen and the receive skew, and none on dll_stage, phase_dist, tx_mux2, tx_predrv, pad or rx_deser4 on their own. The receive skew's 16 samples at each corner were run by `make skew` at commit b738c8e on the schematic, and the record carries the digest of the decks and netlists they ran on, which the model bench checks (model design note, Receive skew spread). rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need. The drawn sampler bank is not in the tree yet (sampler_bank note, Drawn layout), so its schematic is simulated everywhere.
 
 ## Clocking and strobe rules
 

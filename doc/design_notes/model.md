@@ -203,3 +203,15 @@ The figures before are those of the CI run of commit 05e7f10 at tt, whose late a
 | wake_drift_ok | 0 | 0 (77 °C, stage 1 5.05 ps longer, 11 steps) |
 
 The late side fell by 9.5 ps and is now 9.3 ps over the 39.06 ps that sample A allows. The early side grew by 3.9 ps, because the period jitter (9.9 ps) and the new scoring of the crossed supplies outweigh the two terms that left it, so margin_ui is slightly worse. ss and ff were not run with this budget.
+
+With the mismatch record run again on the present benches (`make skew`, commit b738c8e), the CI run of the same commit gave these sides. Only rx_mismatch moved at tt (20.72 ps against 18.31 ps).
+
+| CI run of b738c8e | tt | ss | ff |
+|---|---|---|---|
+| late side (ps) | 50.81 | 43.53 | 63.01 |
+| early side (ps) | 108.02 | 137.99 | 92.56 |
+| rx_mismatch (ps) | 20.72 | 25.67 | 24.30 |
+| crossed, late / early (ps) | 25.45 / 44.92 | 19.97 / 57.73 | 22.33 / 33.92 |
+| steps_ok | 11 | 9 | 11 |
+| margin_ui | −0.110 | −0.158 | −0.086 |
+| wake_drift_ok | 0 | 0 | 0 |
