@@ -124,7 +124,9 @@ about 1.5 ns earlier than before, because the runs now stop a frame span after t
 load (lane note). The CI runs of 44713ac and ddbdda0 took 1859 and 2036 s, with the same errors and energies and eyes within 0.001 UI.
 In CI up to 15 ngspice runs share the 8 cores before training, so each lane transient there takes longer than
 in the single-bench runs. The sampler_bank configuration runs beside dq_slice. CI is inside its aim of
-30 minutes in this run.
+30 minutes in this run. A second run on a fresh clone of fdf74ab, whose later commits change only documents and
+the pending list's reasons, gave every row the same value and took 1978 s (33 minutes) with two ngspice runs of
+the layout work beside it for its whole length, so the aim has little margin on a shared machine.
 
 ## Use
 
