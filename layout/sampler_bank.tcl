@@ -83,13 +83,13 @@ proc place {cell x y} {
 
 # nmos gates contact below the device and pmos gates above it, so that both rows
 # keep their sources and drains on the side of the channels between them
-proc mosfet {type w l x bottom} {
+proc mosfet {type w l x bottom {flavor ""}} {
     if {$type eq "nfet"} {
         set cell [kitcell $type/$w/$l sky130::sky130_fd_pr__nfet_01v8 \
             w $w l $l nf 1 m 1 guard 0 viasrc 100 viadrn 100 viagate 100 topc 0 botc 1]
         set y [expr {$bottom + $w / 2.0 - 0.155}]
     } else {
-        set cell [kitcell $type/$w/$l sky130::sky130_fd_pr__pfet_01v8 \
+        set cell [kitcell $type$flavor/$w/$l sky130::sky130_fd_pr__pfet_01v8$flavor \
             w $w l $l nf 1 m 1 guard 0 viasrc 100 viadrn 100 viagate 100 topc 1 botc 0]
         set y [expr {$bottom + $w / 2.0 + 0.18}]
     }
@@ -199,8 +199,8 @@ proc block {width nmos pmos below lower upper jumpers} {
 # or straight down to the channel under the row for an nmos marked "below".
 proc route {type device bottom channel supply tie} {
     global track pins
-    lassign $device x w l gate left right where
-    mosfet $type $w $l $x $bottom
+    lassign $device x w l gate left right where flavor
+    mosfet $type $w $l $x $bottom $flavor
     set half [expr {max(0.145, $l / 2.0 - 0.02)}]
     set side [expr {$where eq "left" ? -1 : 1}]
     set riser [expr {$x + $side * ($l / 2.0 + 0.575)}]
@@ -257,7 +257,7 @@ proc slice {} {
     set pmos [list \
         {1.65 2.8 0.15 ph ck_m vdd right} \
         {2.95 4 0.15 ck_m ck vdd right} \
-        {4.25 4 0.15 ck_m vdd ck right}]
+        {4.25 4 0.15 ck_m vdd ck right _hvt}]
 
     # input pair on the axis, tail units beside it
     lappend nmos \
@@ -449,6 +449,7 @@ proc data_path {} {
         3.5 rmid vss  r
         3.5 rmid r    vss
         1.2 d    vss  rmid
+        3   r    vss  m
     } {
         lappend nmos [list [expr {0.9 + 1.3 * $k}] $w 0.15 $gate $left $right right]
         incr k
@@ -484,7 +485,7 @@ proc data_path {} {
     # replica load and data delay capacitors
     # Each capacitor hangs 1.6 um below the lowest metal3 above it, clear of the
     # 1.34 um that capm.11 asks of unrelated metal3.
-    foreach {net x w} {m 3.0 4.0 r 13.0 3.5} {
+    foreach {net x w} {m 3.0 4.6 r 13.0 3.5} {
         set origin [expr {$x + 1.8}]
         mim $w $origin [expr {-1.65 - $w / 2.0}]
         via3 $x -0.05

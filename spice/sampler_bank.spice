@@ -17,8 +17,8 @@ xbufn dn_r dn_m dn_b vdd vss sampler_bank_dbuf
 * The samplers decide some 14 to 37 ps after their clock crosses, which a bare replica
 * leaves in. The data replica is slowed by that much with a mim load at its inner node,
 * because mim tracks the aperture over corners far better than gate load.
-xcp dp_m vss sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
-xcn dn_m vss sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
+xcp dp_m vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcn dn_m vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
 * samplers
 xsa0 ck0_o dp_b dn_b q0 vdd vss sampler_bank_sa
@@ -40,7 +40,10 @@ xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.9
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * about fanout 4 into the clock net
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* One pullup unit is hvt. It slows the rising clock more when cold (ff) than when hot (ss),
+* which the data delay's mim cannot do, so the instant stays centred at both corners.
+xp2h out mid vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends sampler_bank_buf
 
 .subckt sampler_bank_drep in out vdd vss
@@ -62,8 +65,9 @@ xcload out vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 .subckt sampler_bank_dbuf in mid out vdd vss
 * The first stage has a weak pfet, so its trip point is low and dp_b and dn_b cross high,
 * where the samplers resolve fastest. It is five phase inputs wide, which keeps its mismatch
-* small beside that of the drep's first stage.
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* small beside that of the drep's first stage. The strong nfet raises the crossing further,
+* which shortens the aperture at ss.
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=8.3 l=0.15 ad=2.407 as=2.407 pd=17.18 ps=17.18
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
