@@ -485,7 +485,7 @@ proc data_path {} {
     # replica load and data delay capacitors
     # Each capacitor hangs 1.6 um below the lowest metal3 above it, clear of the
     # 1.34 um that capm.11 asks of unrelated metal3.
-    foreach {net x w} {m 3.0 4.6 r 13.0 3.5} {
+    foreach {net x w} {m 3.0 4.2 r 13.0 3.5} {
         set origin [expr {$x + 1.8}]
         mim $w $origin [expr {-1.65 - $w / 2.0}]
         via3 $x -0.05

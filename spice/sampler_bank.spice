@@ -17,8 +17,8 @@ xbufn dn_r dn_m dn_b vdd vss sampler_bank_dbuf
 * The samplers decide some 14 to 37 ps after their clock crosses, which a bare replica
 * leaves in. The data replica is slowed by that much with a mim load at its inner node,
 * because mim tracks the aperture over corners far better than gate load.
-xcp dp_m vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xcn dn_m vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcp dp_m vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+xcn dn_m vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 
 * samplers
 xsa0 ck0_o dp_b dn_b q0 vdd vss sampler_bank_sa
