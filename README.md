@@ -67,14 +67,15 @@ output nodes), so their aperture moves less over corners and the MIM-loaded data
 The sampler bank is drawn in Magic Tcl (layout/sampler_bank.tcl, doc/plots/sampler_bank_layout.png), and every dq_slice
 bench now simulates its extracted netlist. Each sampler's StrongARM core and latch are drawn as a compact group,
 which brings the output nodes to 5 fF of wiring, q to 6 fF and each ckX_o to 20 fF (extracted layout, signoff run of
-signoff/sampler_bank.toml at commit 720b0b2). Every edge is bracketed at every corner and clk_to_q_ps is 342, 444 and
-262 ps at tt, ss and ff. With a 4.0 um data delay capacitor the row bank_instant is met at tt (8.81 ps) and missed at
-ss and ff (10.33 and 13.49 ps), and sampling_instant is missed at ff (12.9 ps), because that capacitor moves ss about
-twice as far as ff (sampler_bank note).
+signoff/sampler_bank.toml at commit 720b0b2). The data delay capacitor moves ss about twice as far as ff, so one
+pullup unit of each phase buffer is an hvt device, whose delay grows more when cold (ff) than when hot (ss). With it,
+a 9 um first-stage nfet and a 4.2 um capacitor in the data buffer, bank_instant is 8.77, 8.81 and 5.24 ps at tt, ss
+and ff (extracted layout, signoff run of signoff/sampler_bank.toml at commit b753467) and dq_slice's sampling_instant
+7.79, 8.03 and 4.85 ps (signoff sim of signoff/dq_slice.toml instant on the same layout), both inside 10 ps. Every edge is bracketed at every corner and clk_to_q_ps is 350, 452 and 276 ps.
 
 The crossed corners (slow and cold, fast and hot at 1.71 V, passives against the transistors) are run by
 `make crossed` outside CI and recorded in doc/crossed_corners.md. The transmit blocks, the DLL stage and the
-deserialiser meet their targets there. The sampler bank's instant misses its 10 ps at every crossing (-31 ps
+deserialiser meet their targets there. The sampler bank's instant, last run there before the hvt unit was added, misses its 10 ps at every crossing (-31 ps
 at ss and -40 °C to +24 ps at ss with low passives), because the data replica does not follow temperature,
 the detector's offset misses 5 ps at ss and -40 °C and at ff with high passives, and VREF misses its 5 mV and
 1 µs criteria at every crossing.

@@ -1,6 +1,6 @@
 # sampler_bank
 
-The bank holds four StrongARM samplers, one for each strobe phase. Each is followed by a NAND SR latch, so its output qX is a static CMOS level. Each phase input passes through a two-inverter phase buffer whose output clocks sampler X and leaves the block as ckX_o, with the same polarity as phX. The phases reach the bank through phase_dist, which drives the nine banks of the byte. The data d_p and d_n reach all four samplers through a copy of the phase_dist driver with the trunk's load (sampler_bank_drep) and then a data buffer whose second stage is a copy of the phase buffer's, so both delays cancel. A MIM load inside the data buffer delays the data by the samplers' aperture, and each sampler decides close to the crossing of its phase at the distribution's input.
+The bank holds four StrongARM samplers, one for each strobe phase. Each is followed by a NAND SR latch, so its output qX is a static CMOS level. Each phase input passes through a two-inverter phase buffer whose output clocks sampler X and leaves the block as ckX_o, with the same polarity as phX. The phases reach the bank through phase_dist, which drives the nine banks of the byte. The data d_p and d_n reach all four samplers through a copy of the phase_dist driver with the trunk's load (sampler_bank_drep) and then a data buffer whose second stage has the phase buffer's sizes, so both delays nearly cancel. A MIM load inside the data buffer delays the data by the samplers' aperture, an hvt pullup unit in each phase buffer delays the clock by the part of the aperture's spread that the MIM does not follow, and each sampler decides close to the crossing of its phase at the distribution's input.
 
 Sampler X decides at the rising edge of ckX_o, and qX is high when d_p is above d_n. The decision holds in the latch until the next rising edge. While ph180 and ph270 are parked high, their samplers stay in the evaluate phase with the last decision regenerated, draw no static current, and their latches hold.
 
@@ -16,24 +16,25 @@ Sampler X decides at the rising edge of ckX_o, and qX is high when d_p is above 
 
 ## Circuit
 
-The phase buffer is an inverter of 1.2/2.8 um followed by one of 3.5/8 um, all at l=0.15. Its clock net carries the sampler's tail and precharge gates, a 1 um by 1 um dummy gate, the drawn wiring and the rx_deser4 outside the block.
+The phase buffer is an inverter of 1.2/2.8 um followed by one of 3.5/8 um, all at l=0.15. The 8 um pullup is two units of 4 um, and one of them is a pfet_01v8_hvt. Its delay grows more at ff (-40 °C) than at ss (105 °C), because the hvt threshold rises when cold, which is the reverse of the data path's MIM. Its clock net carries the sampler's tail and precharge gates, a 1 um by 1 um dummy gate, the drawn wiring and the rx_deser4 outside the block.
 
 sampler_bank_drep is the phase_dist driver (1.2/2.8 um into 7/16 um, two fingers). Its output carries the data buffer's input, a gate of 4.8/21.7 um and a kit MIM capacitor of 3.5 by 3.5 um (26.8 fF at tt). Together with the drawn wiring of the replica's output (43 fF, see Layout) the capacitor stands for the trunk's 60 fF and the 2 fF wire of six phase inputs. The gate is sized so that the replica's delay matches the distribution's taps within 1.3 ps at every corner (dist_residual_ps in phase_dist.md). d_p and d_n therefore each present one phase input (7.0 fF) to the DQ receiver.
 
-The data buffer's second stage is a copy of the phase buffer's. Its first stage is 6/8.3 um at l=0.15, five phase inputs wide. The pfet is weak for its size, so the stage's output rises late and dp_b and dn_b cross high (1.34 V at ss, 1.43 V at tt, 1.58 V at ff), where the samplers' input pair has a large overdrive and resolves fastest. The inner node carries a kit MIM capacitor of 4.0 by 4.0 um, which with the node's drawn wiring takes the place of the 5.95 um capacitor of the schematic design. The samplers decide some 37 ps (ss), 25 ps (tt) and 14 ps (ff) after their clock crosses mid-supply (the aperture, taken at the sampler's pins), and the MIM load delays the data by that much. The MIM capacitor, which is high at ss and low at ff, follows the aperture over the corners, while gate load did not (see Design failures).
+The data buffer's second stage has the phase buffer's sizes, with both pullup units at the standard threshold. Its first stage is 9/8.3 um at l=0.15. The pfet is weak for its size and the nfet strong, so the stage's output rises late and falls early, and dp_b and dn_b cross high, where the samplers' input pair has a large overdrive and resolves fastest. On the extracted layout of commit 720b0b2 (6 um nfet) the crossing was 1.31 V at ss and 1.58 V at ff, and 1.44 V and 1.67 V with an 8 um nfet (build/dev4 probe runs). The higher crossing shortens the aperture at ss and hardly at ff. The inner node carries a kit MIM capacitor of 4.2 by 4.2 um, which with the node's drawn wiring takes the place of the 5.95 um capacitor of the schematic design. The samplers decide some 37 ps (ss), 25 ps (tt) and 14 ps (ff) after their clock crosses mid-supply (the aperture, taken at the sampler's pins, schematic), and the MIM load delays the data by about that much. The MIM capacitor, which is high at ss and low at ff, follows most of the aperture's spread over the corners, while gate load did not (see Design failures).
 
 Each sampler has an 8/0.15 um tail, a 4/0.15 um input pair, a cross-coupled pair of 2/0.15 um nfets and 1/0.15 um pfets, and precharge of 1 um on both outputs and 0.42 um on both internal nodes. The input pair is at minimum length, because its offset is divided by the gain of the data path in front of it (see Offset). The StrongARM outputs drive the bottom nfet of each latch NAND, so the load on each output does not depend on the stored state.
 
 | Instance | Device | Size (um) | Reason |
 |---|---|---|---|
+| phase buffer xp2, xp2h | pfet_01v8, pfet_01v8_hvt | 4/0.15 each | clock delay that grows when cold |
 | xtail | nfet_01v8 | 8/0.15 | tail current, short aperture |
 | xin1, xin2 | nfet_01v8 | 4/0.15 | input pair |
 | xnl1, xnl2 | nfet_01v8 | 2/0.15 | cross-coupled nfets |
 | xpl1, xpl2 | pfet_01v8 | 1/0.15 | cross-coupled pfets, light output nodes |
 | xpc1, xpc2 | pfet_01v8 | 1/0.15 | precharge of the outputs, recovers the fallen output within a half period with its drawn wiring |
 | xpc3, xpc4 | pfet_01v8 | 0.42/0.15 | precharge of the internal nodes |
-| data buffer xn1, xp1 | nfet_01v8, pfet_01v8 | 6/0.15, 8.3/0.15 | low trip point, high crossing |
-| xcp, xcn | cap_mim_m3_1 | 4.0 by 4.0 | data delay equal to the aperture |
+| data buffer xn1, xp1 | nfet_01v8, pfet_01v8 | 9/0.15, 8.3/0.15 | low trip point, high crossing |
+| xcp, xcn | cap_mim_m3_1 | 4.2 by 4.2 | data delay equal to the aperture |
 | drep xcload | cap_mim_m3_1 | 3.5 by 3.5 | trunk load of the replica, with the drawn wiring |
 | drep xldn, xldp | nfet_01v8, pfet_01v8 | 4.8/0.15, 21.7/0.15 | trunk load with the data buffer's input |
 
@@ -132,7 +133,7 @@ For rail-to-rail data the data path's trip point moves the d_p and d_n switching
 
 ## Layout
 
-The bank is drawn by layout/sampler_bank.tcl, which Magic runs in batch (`make layout`) to write build/layout/sampler_bank.gds. Every transistor and capacitor is a cell of the PDK's Magic device generators, and the script places them and draws the wiring as explicit rectangles and vias. The figures in Timing, Sampling instant, Energy and Offset above were taken on the schematic with its estimated wire loads (cw capacitors, 72 fF on the replica and a 5.95 um MIM), before the bank was drawn.
+The bank is drawn by layout/sampler_bank.tcl, which Magic runs in batch (`make layout`) to write build/layout/sampler_bank.gds. Every transistor and capacitor is a cell of the PDK's Magic device generators, and the script places them and draws the wiring as explicit rectangles and vias. The figures in Timing, Sampling instant, Energy and Offset above were taken on the schematic with its estimated wire loads (cw capacitors, 72 fF on the replica and a 5.95 um MIM), before the bank was drawn. They were also taken before the phase buffer's hvt unit and the 9 um first-stage nfet were added, and the schematic has not been run again since.
 
 ![layout](../plots/sampler_bank_layout.png)
 
@@ -140,7 +141,7 @@ The bank is drawn by layout/sampler_bank.tcl, which Magic runs in batch (`make l
 
 Four sampler slices stand in a row along the top of the block, ph0, ph90, ph180 and ph270 from left to right. Each slice holds one phase buffer, the dummy clock load and one sampler with its latch. The two data paths (sampler_bank_drep and the data buffer) sit under the middle of the row, mirrored about the bank's centre line, with d_p on the left. The four MIM capacitors hang below them, and a vss rail runs under the capacitors. Supply straps in metal3 at both ends join the rail, the data paths' supply tracks, the samplers' supply tracks and the ties of the sampler cores. The phase inputs, the buffered phases and the decisions leave each slice at its top edge on metal3, d_p and d_n are labelled on metal3 inside the data paths, and vdd and vss on the right-hand straps.
 
-Each slice and each data path is one nmos row and one pmos row. Every device is a single finger, and a wide device is split into parallel units of at most 4 um (the tails and the phase buffer's pfet into two units of 4 um, the drep's pfets into four units of 4 um and seven of 3.1 um, the data buffer's first stage into two units each). Sources and drains reach metal2 tracks through metal1 stubs, in two channels between the rows: the lower one serves the nmos row and the upper one the pmos row. Gates are taken round the side of their device to the same channels, except the input pair's, which go down to the dp_b and dn_b buses under the nmos row. Metal3 links join a net's tracks in the two channels. Substrate and well ties run the full width of every row, between each row and its channel.
+Each slice and each data path is one nmos row and one pmos row. Every device is a single finger, and a wide device is split into parallel units of at most 4 um (the tails and the phase buffer's pfet into two units of 4 um, the outer one hvt, the drep's pfets into four units of 4 um and seven of 3.1 um, the data buffer's first-stage pfet into two units and its nfet into three units of 3 um, the third at the far end of the nmos row). Sources and drains reach metal2 tracks through metal1 stubs, in two channels between the rows: the lower one serves the nmos row and the upper one the pmos row. Gates are taken round the side of their device to the same channels, except the input pair's, which go down to the dp_b and dn_b buses under the nmos row. Metal3 links join a net's tracks in the two channels. Substrate and well ties run the full width of every row, between each row and its channel.
 
 The rows of a slice hold the phase buffer, the dummy clock load, the two tail units and the input pair, which sits on the slice's axis. The sampler's core (the cross-coupled pair, the four precharge pfets and the SR latch) is drawn above them as a group of its own, with an nmos row, a pmos row and full-width ties under and over them. Its nodes never reach the slice's channels. Each drain of the core is taken on metal1 into the 3.9 um gap between the core's rows, and each gate is contacted in that gap on a poly jog beside its device. Every core net (on, op, q, qb, x1, x2 and ck) has one metal2 track in the gap that spans only its own contacts, qn_mid and qb_mid are metal1 bridges inside the nmos row, and an nfet and a pfet with the same gate net are stacked on one poly line. x1 and x2 reach the input pair's drains, and ck the phase buffer's output, on metal3 links, which also carry ph, q and ckX_o to the slice's top edge.
 
@@ -150,11 +151,11 @@ The slices are placed normal, mirrored, normal, mirrored, so the two slices of e
 
 ### Replica load
 
-The replica's trunk load is a kit MIM capacitor of 3.5 by 3.5 um on each data path, with its top plate on dp_r or dn_r and its bottom plate on vss, and it appears in the schematic as xcload. The drawn wiring of dp_r already carries 43 fF, most of it on the gate risers of the 4.8/21.7 um load and its coupling to the load's own output, so the capacitor makes up the rest of the 72 fF that the schematic design gave the trunk and its six phase-input wires. The data delay capacitor on dp_m and dn_m was first cut from 5.95 to 5.25 um for the 17 fF of drawn wiring on that node, and then set to 5.4 um so that the instants of the extracted bank stay inside 10 ps at tt and ff (attempt 2 under Design failures). With the compact core the samplers decide sooner, and the capacitor is now 4.0 um (Compact core under Design failures).
+The replica's trunk load is a kit MIM capacitor of 3.5 by 3.5 um on each data path, with its top plate on dp_r or dn_r and its bottom plate on vss, and it appears in the schematic as xcload. The drawn wiring of dp_r already carries 43 fF, most of it on the gate risers of the 4.8/21.7 um load and its coupling to the load's own output, so the capacitor makes up the rest of the 72 fF that the schematic design gave the trunk and its six phase-input wires. The data delay capacitor on dp_m and dn_m was first cut from 5.95 to 5.25 um for the 17 fF of drawn wiring on that node, and then set to 5.4 um so that the instants of the extracted bank stay inside 10 ps at tt and ff (attempt 2 under Design failures). With the compact core the samplers decide sooner, and the capacitor was cut to 4.0 um (Compact core under Design failures). With the hvt pullup unit and the 9 um first-stage nfet it is 4.2 um (Centring ss and ff under Design failures).
 
 ### Area and extracted capacitance
 
-The block is 82.4 by 63.4 um (sampler_bank.area_um2 = 5224.2 from the signoff run below), and the extraction holds 563.4 fF of wiring capacitance in all (sampler_bank.wiring_fF).
+The block is 82.4 by 63.4 um (sampler_bank.area_um2 = 5224.2), and the extraction holds 571.5 fF of wiring capacitance in all (sampler_bank.wiring_fF, signoff run at commit b753467). The per-net figures below were taken at commit 720b0b2, before the third first-stage nfet unit was added, when the total was 563.4 fF.
 
 | Net (fF, extracted layout, every capacitor on the net) | Value |
 |---|---|
@@ -174,17 +175,17 @@ The figures are summed from build/signoff/sampler_bank/netlists/sampler_bank.spi
 
 ### Sampling instant on the extracted layout
 
-| Figure (ps, extracted layout, `signoff run signoff/sampler_bank.toml -j 2 -v` at commit 720b0b2) | tt | ss | ff |
+| Figure (ps, extracted layout, `signoff run signoff/sampler_bank.toml -j 2 -v` at commit b753467) | tt | ss | ff |
 |---|---|---|---|
-| instant_0 | -7.2 | +1.7 | -12.9 |
-| instant_90, instant_180, instant_270 | -5.9, -5.5, -5.9 | +9.9, +9.9, +9.9 | -12.5, -12.5, -12.7 |
-| instant_worst_ps (dq_slice's sampling_instant, limit 10) | 7.25 | 9.94 | 12.90 |
-| edge_worst_ps (bank_instant, limit 10) | 8.81 | 10.33 | 13.49 |
-| rising minus falling, sampler 0 | -3.1 | -15.6 | -1.2 |
-| rising minus falling, samplers 90, 180, 270 | -1.2 to -0.4 | +0.8 | -0.4 to 0 |
-| bank phase port to qX, worst of five edges (clk_to_q_ps) | 341.6 | 443.8 | 262.0 |
+| instant_0 | -7.8 | +0.2 | -4.9 |
+| instant_90, instant_180, instant_270 | -7.0, -6.6, -7.0 | +7.6, +8.0, +7.6 | -4.5, -4.5, -4.5 |
+| instant_worst_ps (dq_slice's sampling_instant, limit 10) | 7.79 | 8.03 | 4.85 |
+| edge_worst_ps (bank_instant, limit 10) | 8.77 | 8.81 | 5.24 |
+| rising minus falling, sampler 0 | -2.0 | -13.3 | -0.8 |
+| rising minus falling, samplers 90, 180, 270 | -0.4 | +1.6 to +2.3 | 0 |
+| bank phase port to qX, worst of five edges (clk_to_q_ps) | 349.6 | 452.1 | 276.4 |
 
-bank_instant is met at tt and missed at ss and ff, and instant_worst_ps is inside 10 ps at tt and ss and 2.9 ps outside at ff, so both rows stand in signoff/pending (see Compact core under Design failures). Every edge is bracketed at every corner, and clk_to_q_ps is inside the 500 ps of the receive-side contract. Sampler 0 still splits by -15.6 ps at ss, where its rising flip point follows a low run and a previous decision of 0. `signoff sim signoff/dq_slice.toml instant` on the same layout gave the same instant_worst_ps for dq_slice's sampling_instant (7.25, 9.94 and 12.90 ps at tt, ss and ff). signoff reports that row as judged on the schematic, because phase_dist enters the deck as its schematic, while the deck includes the extracted sampler_bank. `signoff sim signoff/dq_slice.toml sampler --corner tt --samples 0` gave offset_mv 3.24 mV on the extracted bank (limit 40). The mismatch samples of the offset were not run. With the drawn wiring the bank's supply energy per period with the data held is 1.73 pJ at tt (1.21 pJ on the schematic), and d_p and d_n each present 11.1 fF (cin_data_ff) in place of 7.0 fF.
+Both rows are met at the three corners on the extracted layout. Every edge is bracketed at every corner, and clk_to_q_ps is inside the 500 ps of the receive-side contract. Sampler 0 still splits by -13.3 ps at ss, where its rising flip point follows a low run and a previous decision of 0, and that split sets edge_worst_ps at ss. With the 4.0 um capacitor, the 6 um first-stage nfet and no hvt unit (commit 720b0b2) the same run gave instant_worst_ps 7.25, 9.94 and 12.90 ps and edge_worst_ps 8.81, 10.33 and 13.49 ps. `signoff sim signoff/dq_slice.toml instant` on the same layout, one corner a run, gave the same instant_worst_ps for dq_slice's sampling_instant (7.79, 8.03 and 4.85 ps at tt, ss and ff). signoff reports dq_slice's row as judged on the schematic, because phase_dist enters the deck as its schematic, while the deck includes the extracted sampler_bank. The offset (`signoff sim signoff/dq_slice.toml sampler --corner tt --samples 0`) gave offset_mv 3.24 mV on the extracted bank of commit 720b0b2 (limit 40), and its run on this design had not finished when this note was written. The mismatch samples of the offset were not run. With the drawn wiring the bank's supply energy per period with the data held is 1.73 pJ at tt (1.21 pJ on the schematic), and d_p and d_n each present 11.4 fF (cin_data_ff) in place of 7.0 fF.
 
 The bench's deck holds kit devices of its own (the phase inputs of the other eight banks), and phase_dist reaches it as its schematic through the configuration's [spice] include, so signoff notes that the deck has kit devices in no layout. phase_dist is not listed as a cell there, because a listed cell without a layout leaves the row judged on the schematic.
 
@@ -354,3 +355,42 @@ The core was then drawn as a group of its own above each slice's rows (Floorplan
 With the 5.4 um delay capacitor, `signoff run signoff/sampler_bank.toml -j 2 -v` at commit 8b27c73 bracketed every edge at ss, which no earlier drawing had done. Sampler 0's rising flip point lay 1.95 ps (tt), 14.1 ps (ss) and 0.78 ps (ff) before its falling one, and clk_to_q_ps was 341.5, 444.5 and 262.0 ps, inside the 500 ps of the receive-side contract. Every sampler now decided early (samplers 90 to 270 at -29.1, -22.5 and -28.1 ps at tt, ss and ff, instant_worst_ps 30.1, 30.3 and 28.3 ps), because the capacitor had been sized for the slower channel drawing.
 
 The delay capacitor was then cut to 4.0 um (commit 86ca7e3). That moved samplers 90 to 270 by +23.2 ps at tt, +32.4 ps at ss and +15.6 ps at ff (signoff run of commit 720b0b2 against that of commit 8b27c73), about 23 ps per um of capacitor side at ss and 11 ps at ff. The capacitor therefore moves ss twice as far as ff, while the early offsets of ss and ff differed by only 6 ps, so a straight line through the two runs puts the best balance of the two at about 12 ps either way near 3.9 um (not run), and no size of the capacitor alone keeps all three corners inside 10 ps. 4.0 um keeps tt and ss inside instant_worst_ps's 10 ps and leaves ff outside, and a smaller capacitor moves ss out. The figures are in Sampling instant on the extracted layout.
+
+### Centring ss and ff
+
+With the 4.0 um capacitor, ss sampled late and ff early (instant_worst_ps 9.94 and 12.90 ps), and no capacitor size alone could centre both. The data path needed a change that delays the data more at ss, or less at ff, than the MIM does. The runs below were made in build/dev4 on the extracted netlist of commit 720b0b2 (6 um first-stage nfet, 4.0 um capacitor), edited as the tables say, each on one thread with the corner's model files and the signoff header. A probe deck runs the instant bench once with the DQ edges on the strobe crossings and prints the data path delay (the d_p and d_n crossing to the dp_b and dn_b crossing) and the voltage of the dp_b and dn_b crossing. The coarse bench is the instant bench with a +-40 ps bracket and five halvings (2.5 ps). The first row of the probe table gives the delay itself and the others its change, and tt was not run in either table.
+
+| Change to the extracted netlist (build/dev4 probe runs) | data path delay, ss / ff (ps) | dp_b and dn_b crossing, ss / ff (V) |
+|---|---|---|
+| as extracted, 4.0 um capacitor | 434.6 / 272.1 | 1.31 / 1.58 |
+| capacitor 3.5 um | -8.5 / -4.3 | 1.30 / 1.57 |
+| capacitor 3.0 um and an nfet gate of 4/1 um on dp_m and dn_m | +7.4 / +6.8 | 1.29 / 1.56 |
+| first-stage pfet hvt (pfet_01v8_hvt) | +23.2 / +41.2 | 1.50 / 1.86 |
+| the same with a 3.0 um capacitor | +3.8 / +28.0 | 1.47 / 1.84 |
+| first-stage pfet 6.6 um | +11.8 / +7.4 | 1.44 / 1.67 |
+| first-stage nfet 8 um | -4.0 / -3.1 | 1.44 / 1.67 |
+| first-stage nfet lvt (nfet_01v8_lvt) | -6.4 / -4.7 | 1.41 / 1.66 |
+| second-stage nfet 2.5 um | +6.0 / +3.3 | 1.40 / 1.63 |
+| second-stage nfet 3 um, pfet 9 um | +1.2 / +0.4 | 1.40 / 1.66 |
+| second-stage pfet 10 um | -2.2 / -2.4 | 1.41 / 1.67 |
+
+Every change to the data path delays ss and ff in nearly the same ratio as the MIM or a lower one. Gate load beside a smaller MIM adds as much delay at ff as at ss, so it moves the two corners further apart, and the hvt pfet adds more delay at ff (-40 °C) than at ss (105 °C), because its threshold rises when cold. pfet_01v8_lvt has no model bin at l = 0.15 and was not run. What the table does not show is the aperture: a higher crossing shortens the aperture at ss far more than at ff.
+
+| Change (build/dev4 coarse bench, 2.5 ps) | ss: samplers 90 to 270, sampler 0, its split, edge_worst_ps | ff: samplers 90 to 270, sampler 0, edge_worst_ps |
+|---|---|---|
+| first-stage nfet 8 um | +7.9, +0.4, -12.5, 9.1 | -10.9, -12.1, 13.4 |
+| first-stage nfet 9 um | +5.4 to +6.6, -0.9, -10.0, 6.6 | -10.9, -12.1, 13.4 |
+| first-stage nfet 12 um | +2.9, -3.4, -10.0, 8.4 | -13.4, -14.6, 15.9 |
+| one of the two 4 um pullup units of each phase buffer hvt | +21.6, +12.9, -17.5, 21.6 | +1.6, +1.6, 1.6 |
+| nfet 9 um, hvt pullup unit, capacitor 4.5 um | +7.9, +0.4, -12.5, 9.1 | -2.1 (-0.9 at 180), -2.1, 3.4 |
+
+A stronger first-stage nfet raises the crossing and moves ss early by 4 to 7 ps while ff stays, and it also shrinks sampler 0's split at ss from -15.6 to -10 ps. The hvt pullup unit in the phase buffer is the one element tried that moves ff more than ss (about +14 ps at ff against +12 ps at ss, coarse bench against the signoff run of commit 720b0b2), the reverse of the MIM, so with it a larger capacitor pulls ss back while ff keeps most of its gain. The design takes both changes, drawn as a third 3 um unit of the data buffer's first-stage nfet at the end of the data path's nmos row and an hvt outer pullup unit in every slice.
+
+The two changes were then drawn, and each drawing was run with `signoff run signoff/sampler_bank.toml -j 2 -v` (DRC clean and LVS matching in both).
+
+| Drawn attempt (extracted layout, signoff runs) | tt | ss | ff |
+|---|---|---|---|
+| 9 um first-stage nfet, hvt pullup unit, 4.6 um capacitor (commit df8183a): instant_worst_ps, edge_worst_ps | 13.45, 14.23 | 8.19, 14.63 | 8.76, 9.15 |
+| the same with a 4.2 um capacitor (commit b753467, the design): instant_worst_ps, edge_worst_ps | 7.79, 8.77 | 8.03, 8.81 | 4.85, 5.24 |
+
+The drawing of commit df8183a sampled 8.7 ps earlier at ss and 6.3 ps earlier at ff than the coarse bench of the edited netlist with a 4.5 um capacitor, of which the extra 0.1 um accounts for about 2 ps at ss and 1 ps at ff, and tt, which had not been screened, sampled 12.5 to 13.5 ps early. The extraction's wiring rose from 563.4 to 572.2 fF, because the third nfet unit stands at the far end of the row and the r and m tracks now run to it, and the edited netlist did not carry that wiring. The capacitor was then cut to 4.2 um, taking the sensitivity of the 4.0 and 5.4 um runs (about 17, 23 and 11 ps per um at tt, ss and ff) and a coarse bench of the new extraction at ff with 4.25 um, which moved ff by only +2.6 ps. The 4.2 um capacitor put every corner inside both rows, with edge_worst_ps 8.77, 8.81 and 5.24 ps at tt, ss and ff. The crossed corners, the pad-referred skew and the offset's mismatch samples were not run with this design.
