@@ -185,7 +185,7 @@ The figures are summed from build/signoff/sampler_bank/netlists/sampler_bank.spi
 | rising minus falling, samplers 90, 180, 270 | -0.4 | +1.6 to +2.3 | 0 |
 | bank phase port to qX, worst of five edges (clk_to_q_ps) | 349.6 | 452.1 | 276.4 |
 
-Both rows are met at the three corners on the extracted layout. Every edge is bracketed at every corner, and clk_to_q_ps is inside the 500 ps of the receive-side contract. Sampler 0 still splits by -13.3 ps at ss, where its rising flip point follows a low run and a previous decision of 0, and that split sets edge_worst_ps at ss. With the 4.0 um capacitor, the 6 um first-stage nfet and no hvt unit (commit 720b0b2) the same run gave instant_worst_ps 7.25, 9.94 and 12.90 ps and edge_worst_ps 8.81, 10.33 and 13.49 ps. `signoff sim signoff/dq_slice.toml instant` on the same layout, one corner a run, gave the same instant_worst_ps for dq_slice's sampling_instant (7.79, 8.03 and 4.85 ps at tt, ss and ff). signoff reports dq_slice's row as judged on the schematic, because phase_dist enters the deck as its schematic, while the deck includes the extracted sampler_bank. The offset (`signoff sim signoff/dq_slice.toml sampler --corner tt --samples 0`) gave offset_mv 3.24 mV on the extracted bank of commit 720b0b2 (limit 40), and its run on this design had not finished when this note was written. The mismatch samples of the offset were not run. With the drawn wiring the bank's supply energy per period with the data held is 1.73 pJ at tt (1.21 pJ on the schematic), and d_p and d_n each present 11.4 fF (cin_data_ff) in place of 7.0 fF.
+Both rows are met at the three corners on the extracted layout. Every edge is bracketed at every corner, and clk_to_q_ps is inside the 500 ps of the receive-side contract. Sampler 0 still splits by -13.3 ps at ss, where its rising flip point follows a low run and a previous decision of 0, and that split sets edge_worst_ps at ss. With the 4.0 um capacitor, the 6 um first-stage nfet and no hvt unit (commit 720b0b2) the same run gave instant_worst_ps 7.25, 9.94 and 12.90 ps and edge_worst_ps 8.81, 10.33 and 13.49 ps. `signoff sim signoff/dq_slice.toml instant` on the same layout, one corner a run, gave the same instant_worst_ps for dq_slice's sampling_instant (7.79, 8.03 and 4.85 ps at tt, ss and ff). signoff reports dq_slice's row as judged on the schematic, because phase_dist enters the deck as its schematic, while the deck includes the extracted sampler_bank. `signoff sim signoff/dq_slice.toml sampler --corner tt --samples 0` gave offset_mv 3.26 mV on the same layout (limit 40), against 3.24 mV at commit 720b0b2. The mismatch samples of the offset were not run. With the drawn wiring the bank's supply energy per period with the data held is 1.73 pJ at tt (1.21 pJ on the schematic), and d_p and d_n each present 11.4 fF (cin_data_ff) in place of 7.0 fF.
 
 The bench's deck holds kit devices of its own (the phase inputs of the other eight banks), and phase_dist reaches it as its schematic through the configuration's [spice] include, so signoff notes that the deck has kit devices in no layout. phase_dist is not listed as a cell there, because a listed cell without a layout leaves the row judged on the schematic.
 
