@@ -255,14 +255,14 @@ not built yet.
        stands for the phase trunk's 60 fF and 2 fF for each of six phase inputs. Extraction drops
        estimated wire loads, and with that node at 6 fF the samplers sample about 35 ps later at tt.
      - blocks sampling_instant and bank_instant on the drawn bank
-     - In the drawn bank (commit e82467d, not yet in the tree) the replica's load is a kit MIM
+     - In the drawn bank (commit ba0e5f4, not yet in the tree) the replica's load is a kit MIM
        capacitor (xcload, 3.5 by 3.5 um) that with the drawn wiring of that node (43 fF) stands for
        the 72 fF, and every cw capacitor is gone from its schematic. The tree keeps the schematic with
        its estimated loads until the drawn bank holds every instant row (sampler_bank note, Drawn
        layout).
      - lvs of signoff/sampler_bank.toml on the drawing and its fault sampler_bank_short_plate_drop;
-       benches/sampler_instant.sp on the extraction (instant_worst_ps 7.25, 9.94 and 12.90 ps at tt,
-       ss and ff, signoff run of commit 720b0b2); not met at ff, so not yet in the tree
+       benches/sampler_instant.sp on the extraction (edge_worst_ps 8.77, 8.81 and 5.24 ps at tt, ss
+       and ff, signoff run of commit b753467); the lane on the extraction has not been run
    * - R30
      - benches/rx_skew.sp holds DLL stage 1 at the trained code, so its error against T/4 (the held
        error and half the detector offset) is inside skew_90 and skew_270, and the budget added

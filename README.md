@@ -63,7 +63,7 @@ to 58 ps), the receive skew and the ck800 period jitter. Three attempts are reco
 more on the receiver in the rx_sbd note. The sampling instant stays inside 10 ps with the byte's phase
 distribution since the samplers were made faster (a stronger tail, a minimum-length input pair and lighter
 output nodes), so their aperture moves less over corners and the MIM-loaded data replica can centre it
-(sampler_bank note). The stretch rows margin and wake_drift are missed for the same budget. The OpenROAD flow is not built yet. The sampler bank has been drawn in Magic Tcl (commit e82467d, DRC clean and matching in LVS), but on its extraction the sampling instant is 7.25, 9.94 and 12.90 ps at tt, ss and ff against 10 ps, so it is not yet put back into the lane (sampler_bank note, Drawn layout).
+(sampler_bank note). The stretch rows margin and wake_drift are missed for the same budget. The OpenROAD flow is not built yet. The sampler bank has been drawn in Magic Tcl (commit ba0e5f4, DRC clean and matching in LVS), and on its extraction the bank's instant (bank_instant) is 8.77, 8.81 and 5.24 ps and the sampling instant 7.79, 8.03 and 4.85 ps at tt, ss and ff. It is not yet put back into the lane, because the receive skew record and the lane and model benches have not been run on its extraction (sampler_bank note, Drawn layout).
 
 The budget counts each term once (design review R30): the receive skew already holds stage 1's held error and half the detector offset, the distribution term is the near-to-far tap spread, the duty-cycle error costs 0.5 d late and 1.5 d early, and the early side carries the ck800 period jitter (9.9 ps). Before, in the CI run of 44713ac, the sides were 57.8 / 101.7, 57.9 / 127.1 and 64.8 / 85.6 ps at tt, ss and ff. The receive mismatch comes from `make skew`, whose 16 samples a corner were run again at commit b738c8e and whose record carries the digest of every file they ran on, which the model bench checks.
 

@@ -131,19 +131,20 @@ For rail-to-rail data the data path's trip point moves the d_p and d_n switching
 
 ## Drawn layout
 
-The bank has been drawn in Magic Tcl and checked, but it is not yet put back into the tree. Every figure above, the lane and every other bench still use the schematic with its estimated wire loads. The script (layout/sampler_bank.tcl), its plot script, the layout fault and the schematic that matches it stand at commit e82467d, which is kept in the history of this tree (`git show e82467d:layout/sampler_bank.tcl`). On that drawing `signoff run signoff/sampler_bank.toml` passes drc in the kit's KLayout deck and in Magic's full rules, matches in lvs (120 devices, 16 ports), extracts, and catches its planted fault (metal4 drop to the data path's MIM plates) in lvs. It is held back because dq_slice's sampling_instant, met on the schematic at 2.36, 3.70 and 4.51 ps, misses at ff on the extraction.
+The bank has been drawn in Magic Tcl and checked, but it is not yet put back into the tree. Every figure above, the lane and every other bench still use the schematic with its estimated wire loads. The script (layout/sampler_bank.tcl), its plot script, the layout fault and the schematic that matches it stand at commit ba0e5f4, which is kept in the history of this tree (`git show ba0e5f4:layout/sampler_bank.tcl`), with the runs of each drawing in that commit's copy of this note. On that drawing `signoff run signoff/sampler_bank.toml` passes drc in the kit's KLayout deck and in Magic's full rules, matches in lvs (124 devices, 16 ports), extracts, catches its planted fault (metal4 drop to the data path's MIM plates) in lvs, and meets bank_instant at tt, ss and ff. dq_slice's sampling_instant is met on the same extraction. Putting the bank back into the lane still needs `make skew` on the extraction (the model bench stops until the record's digest matches) and the lane and model benches on it at every corner, which have not been run.
 
-| Figure (extracted layout, `signoff run signoff/sampler_bank.toml` at commit 720b0b2) | tt | ss | ff |
+| Figure (extracted layout) | tt | ss | ff |
 |---|---|---|---|
-| instant_worst_ps (dq_slice's sampling_instant, limit 10) | 7.25 | 9.94 | 12.90 |
-| edge_worst_ps (bank_instant, limit 10) | 8.81 | 10.33 | 13.49 |
-| clk_to_q_ps | 341.6 | 443.8 | 262.0 |
+| edge_worst_ps (bank_instant, limit 10), `signoff run signoff/sampler_bank.toml` at commit b753467 | 8.77 | 8.81 | 5.24 |
+| instant_worst_ps (dq_slice's sampling_instant, limit 10), `signoff sim signoff/dq_slice.toml instant` at b753467 | 7.79 | 8.03 | 4.85 |
+| clk_to_q_ps, the same signoff run | 349.6 | 452.1 | 276.4 |
+| offset_mv, `signoff sim signoff/dq_slice.toml sampler --corner tt --samples 0` | 3.26 | | |
 
-The drawn schematic differs from the one in this tree in four places. Every cw capacitor is gone, the replica's trunk load is a 3.5 by 3.5 um MIM capacitor (xcload) that with the 43 fF of drawn wiring on that node stands for the 72 fF estimate (design review R29), the data delay capacitors are 4.0 um, and the output precharge pfets are 1 um. The block is 82.4 by 63.4 um (5224 um²) with 563 fF of extracted wiring. Its extracted loads are 5.2 and 4.9 fF on on and op, 6.2 fF on q, 20.2 fF on each ckX_o and 4.7 fF on d_p and d_n.
+The drawn schematic differs from the one in this tree in these places. Every cw capacitor is gone, the replica's trunk load is a 3.5 by 3.5 um MIM capacitor (xcload) that with the 43 fF of drawn wiring on that node stands for the 72 fF estimate (design review R29), the data delay capacitors are 4.2 um, the output precharge pfets are 1 um, one of the two pullup units of each phase buffer is an hvt pfet, and the data buffer's first-stage nfet is 9 um. The block is 82.4 by 63.4 um (5224 um²) with 563 fF of extracted wiring at commit 720b0b2, before the third data buffer nfet unit added about 9 fF. Its extracted loads are 5.2 and 4.9 fF on on and op, 6.2 fF on q, 20.2 fF on each ckX_o and 4.7 fF on d_p and d_n.
 
 The first drawing took every source, drain and gate to shared metal2 channel tracks. That put 12.4 to 12.6 fF of wiring on on and op (1.5 fF estimated), 16.7 fF on q and 28.3 fF on ckX_o. The 0.6 um precharge pfets could not restore on and op within half a period, so each sampler leaned towards its last decision (sampler 0's rising and falling flip points 25 ps apart at tt), clk_to_q reached 620 ps at ss, and no edge was bracketed within 100 ps at ss. Three data path capacitor sizes and wider precharge devices did not bring ss back. The fix was a compact core, drawn as its own group above each slice with every core net on one short track, and 1 um precharge pfets on on and op. That brackets every edge at every corner.
 
-What remains is the spread over corners. The samplers of the compact core decide 22 to 30 ps early with a 5.4 um delay capacitor, and cutting it to 4.0 um moved them by 23.2, 32.4 and 15.6 ps at tt, ss and ff. The MIM's delay moves ss twice as far as ff, so no size of it alone keeps tt, ss and ff inside 10 ps (about 12 ps either way at 3.9 um by a straight line through the two runs, not run). The next step is a data delay that follows the samplers' aperture over corners more closely than the MIM alone, for example part of the load as gate capacitance, or less of sampler 0's 15.6 ps split at ss.
+The compact core's samplers decided 22 to 30 ps early with a 5.4 um delay capacitor, and cutting it to 4.0 um moved them by 23.2, 32.4 and 15.6 ps at tt, ss and ff. The MIM's delay moves ss twice as far as ff, so no size of it alone kept tt, ss and ff inside 10 ps (12.90 ps at ff with 4.0 um). Every change on the data path alone moved ss and ff in about that ratio. An hvt pfet as one of the two pullup units of each phase buffer slows the clock more at ff (cold) than at ss (hot), and a stronger data buffer nfet raises the data crossing, which shortens the aperture at ss. With both and a 4.2 um capacitor the instants are centred at every corner (table above). Sampler 0 still splits by 13.3 ps between its rising and falling flip points at ss.
 
 ## Design failures
 
