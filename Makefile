@@ -4,7 +4,10 @@ BUILD := build
 
 export TMPDIR ?= /tmp
 
-.PHONY: all lane lane-cold model crossed sweep skew extract check test rtl pending clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: all lane lane-cold model crossed sweep skew extract check test rtl layout layout-plot pending clean
 
 all: rtl
 
@@ -20,7 +23,7 @@ model:
 	signoff sim signoff/dq_slice.toml model --corner tt
 
 # every block's short bench at the crossed corners, outside CI
-crossed:
+crossed: $(if $(wildcard layout/sampler_bank.tcl),extract)
 	$(PYTHON) model/crossed.py
 
 # 16 mismatch samples of the receive skew at tt, ss and ff, outside CI; writes model/skew_mismatch.txt
@@ -29,10 +32,22 @@ skew: $(if $(wildcard layout/sampler_bank.tcl),extract)
 	$(PYTHON) model/skew.py
 
 # the drawn sampler bank, flat in the schematic's port order, into build/extracted/sampler_bank.spice
-extract:
+extract: layout
 	signoff extract signoff/sampler_bank.toml sampler_bank
 	@test -f $(BUILD)/extracted/sampler_bank.spice || \
 	    { echo "signoff extract wrote no $(BUILD)/extracted/sampler_bank.spice" >&2; exit 1; }
+
+# sampler bank layout, written under build/
+layout: $(BUILD)/layout/sampler_bank.gds
+
+$(BUILD)/layout/sampler_bank.gds: layout/sampler_bank.tcl
+	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler_bank.tcl < /dev/null > $(BUILD)/layout.log 2>&1
+	@grep "^sampler_bank:" $(BUILD)/layout.log
+	@test -s $@
+
+layout-plot: $(BUILD)/layout/sampler_bank.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/sampler_bank_layout.png
 
 # 10^4 random first bursts per step and corner, outside CI; writes doc/sweep.md
 sweep:
@@ -48,7 +63,7 @@ test: rtl
 	$(PYTHON) -m pytest -q tests tb
 
 # the configurations run side by side, and each one's output is printed whole when all have ended
-check: test
+check: test layout
 	@rm -rf $(BUILD)/check && mkdir -p $(BUILD)/check
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

@@ -163,9 +163,10 @@ not built yet.
        aperture to 14 to 37 ps, and the data replica was resized to centre it (sampler_bank note).
      - benches/sampler_instant.sp with the byte's loads (sampling_instant 2.4, 3.7 and 4.5 ps and
        bank_instant 2.6, 3.7 and 4.9 ps on the schematic at tt, ss and ff, signoff sim runs of the
-       sampler_bank note; bank_instant waits for the drawn bank in signoff/pending);
-       benches/dist_residual.sp (0.5 to 1.2 ps);
-       benches/dll_curve.sp with the real next stages; the lane
+       sampler_bank note; on the extracted bank of the tree 8.77, 8.81 and 5.24 ps, sampler_bank
+       note, Sampling instant on the extracted layout);
+       benches/dist_residual.sp (0.5 to 1.2 ps on the schematic; 39 to 73 ps on the extracted bank,
+       row R29); benches/dll_curve.sp with the real next stages; the lane
    * - R20
      - The samplers see rail-to-rail data from rx_sbd, so the offset that decides a bit is rx_sbd's,
        referred to the DQ pad. Its pairs at 3/0.15 um (n) and 4/0.35 um (p) gave about 11 mV sigma
@@ -255,14 +256,16 @@ not built yet.
        stands for the phase trunk's 60 fF and 2 fF for each of six phase inputs. Extraction drops
        estimated wire loads, and with that node at 6 fF the samplers sample about 35 ps later at tt.
      - blocks sampling_instant and bank_instant on the drawn bank
-     - In the drawn bank (commit ba0e5f4, not yet in the tree) the replica's load is a kit MIM
-       capacitor (xcload, 3.5 by 3.5 um) that with the drawn wiring of that node (43 fF) stands for
-       the 72 fF, and every cw capacitor is gone from its schematic. The tree keeps the schematic with
-       its estimated loads until the drawn bank holds every instant row (sampler_bank note, Drawn
-       layout).
-     - lvs of signoff/sampler_bank.toml on the drawing and its fault sampler_bank_short_plate_drop;
-       benches/sampler_instant.sp on the extraction (edge_worst_ps 8.77, 8.81 and 5.24 ps at tt, ss
-       and ff, signoff run of commit b753467); the lane on the extraction has not been run
+     - The replica's load is a kit MIM capacitor (xcload, 3.5 by 3.5 um) that with the drawn wiring
+       of that node (43 fF) stands for the 72 fF, every cw capacitor is gone from the schematic, which
+       is the LVS reference, and every dq_slice bench simulates the extracted bank. On the extraction
+       the replica is 39 to 73 ps slower than the far tap, from the drawn coupling of dp_r to nodes
+       that swing against it, and the data buffer's MIM was sized on the extraction, so the bank's
+       instant is centred while the replica alone does not match (sampler_bank note, The data
+       replica on the extraction).
+     - lvs of signoff/sampler_bank.toml and its fault sampler_bank_short_plate_drop;
+       benches/sampler_instant.sp on the extraction (bank_instant and sampling_instant); the lane and
+       the model on the extraction in CI (README)
    * - R30
      - benches/rx_skew.sp holds DLL stage 1 at the trained code, so its error against T/4 (the held
        error and half the detector offset) is inside skew_90 and skew_270, and the budget added
@@ -286,8 +289,8 @@ not built yet.
        layout/sampler_bank.tcl in place of the bank's schematic once the bank is drawn (the samples
        then run on its extraction, made by `make extract`). The model bench recomputes the digest
        before it runs anything and stops on a missing, garbled or differing one, naming the files and
-       `make skew`. The record was run again at commit b738c8e on the schematic and carries the
-       digest.
+       `make skew`. The record was run again at commit b738c8e on the schematic, and at commit
+       6f6f53f on the extracted bank, whose record the tree holds with its digest.
      - tests/test_skew.py (matching digest, changed file, no digest, garbled digest, drawn bank, the
        model bench stopping before any run)
    * - R32

@@ -14,6 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import dll  # noqa: E402
+import skew  # noqa: E402
 import spice_run  # noqa: E402
 from spice_run import ROOT, SimulationError  # noqa: E402
 
@@ -188,20 +189,27 @@ def header_text(crossing, kit):
     return "\n".join(lines) + "\n"
 
 
-def cells():
+def schematics():
+    """(name, schematic) of every listed cell of the configuration."""
     config = tomllib.loads(CONFIG.read_text())
     library = config.get("library", {})
     pattern = library.get("schematic", "spice/{cell}.spice")
-    paths = [ROOT / pattern.format(cell=cell) for cell in library.get("cells", [])]
+    names = library.get("cells", [])
+    paths = [ROOT / pattern.format(cell=cell) for cell in names]
     missing = [str(path) for path in paths if not path.is_file()]
     if not paths or missing:
         raise SimulationError("missing cell netlists: " + (", ".join(missing) or "no [library] cells"))
-    return paths
+    return list(zip(names, paths))
+
+
+def cells():
+    """(schematic, netlist simulated) of every listed cell: a drawn cell runs from its extraction."""
+    return [(schematic, skew.cell_netlist(cell, ROOT)) for cell, schematic in schematics()]
 
 
 def deck_without_cells(bench, cell_paths):
     """The bench's body with its own includes of the listed cells dropped, as signoff does."""
-    listed = {path.resolve() for path in cell_paths}
+    listed = {path.resolve() for pair in cell_paths for path in pair}
     kept = []
     for line in spice_run.deck_body(bench).splitlines():
         match = spice_run.INCLUDE.match(line)
@@ -225,7 +233,7 @@ def run_one(bench, crossing, kit, cell_paths):
         header = run_dir / "header.spice"
         header.write_text(header_text(crossing, kit))
         netlist = run_dir / "cells.spice"
-        netlist.write_text("".join(f".include {path}\n" for path in cell_paths))
+        netlist.write_text("".join(f".include {used}\n" for _, used in cell_paths))
         (run_dir / ".spiceinit").write_text(SPICE_INIT)
         deck = run_dir / "run.sp"
         deck.write_text(f"{deck_path.stem} at {crossing.name}\n.include {header}\n.include {netlist}\n"
@@ -260,8 +268,8 @@ def write_table(results):
              "The locked corners pair slow transistors with a hot die at low supply and fast ones with a cold "
              "die at high supply, and move the resistors and capacitors with the transistors. The "
              "specification's ranges (1.8 V ±5%, -40 to 105 °C) also allow the crossings below. Each block's "
-             "short bench is run once at each of them on the schematic, outside CI, with one ngspice thread a "
-             "run. The model header is built in the form that signoff writes for a corner, with the process, "
+             "short bench is run once at each of them on the schematic, and on the extraction of a drawn block "
+             "(the sampler bank), outside CI, with one ngspice thread a run. The model header is built in the form that signoff writes for a corner, with the process, "
              "passives, supply and temperature of the crossing, because `signoff sim --at` sets the supply and "
              "the temperature but not the resistor and capacitor corners.", "",
              "| Crossing | Transistors | vdd (V) | Temperature (°C) | Resistors and capacitors |",

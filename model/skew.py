@@ -274,7 +274,7 @@ def record(corners=CORNERS, samples=SAMPLES, path=RECORD):
               crossed.Crossing("ss", "ss", 1.71, 105, "high", "slow"),
               crossed.Crossing("ff", "ff", 1.89, -40, "low", "fast"))
     kit = crossed.pdk()
-    cells = [cell_netlist(path.stem) if path.stem in DRAWN else path for path in crossed.cells()]
+    cells = [used for _, used in crossed.cells()]
     run_on = digests()
     build = ROOT / "build" / "skew"
     init = build / "spice"

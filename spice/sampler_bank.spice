@@ -17,8 +17,8 @@ xbufn dn_r dn_m dn_b vdd vss sampler_bank_dbuf
 * The samplers decide some 14 to 37 ps after their clock crosses, which a bare replica
 * leaves in. The data replica is slowed by that much with a mim load at its inner node,
 * because mim tracks the aperture over corners far better than gate load.
-xcp dp_m vss sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
-xcn dn_m vss sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
+xcp dp_m vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+xcn dn_m vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 
 * samplers
 xsa0 ck0_o dp_b dn_b q0 vdd vss sampler_bank_sa
@@ -32,24 +32,6 @@ xld90 vss ck90_o vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xld180 vss ck180_o vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld270 vss ck270_o vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-cwph0 ph0 vss 2f
-cwph90 ph90 vss 2f
-cwph180 ph180 vss 2f
-cwph270 ph270 vss 2f
-cwdp d_p vss 2f
-cwdn d_n vss 2f
-cwck0 ck0_o vss 6f
-cwck90 ck90_o vss 6f
-cwck180 ck180_o vss 6f
-cwck270 ck270_o vss 6f
-cwdpb dp_b vss 12f
-cwdnb dn_b vss 12f
-cwq0 q0 vss 3f
-cwq90 q90 vss 3f
-cwq180 q180 vss 3f
-cwq270 q270 vss 3f
-
 .ends sampler_bank
 
 .subckt sampler_bank_buf in mid out vdd vss
@@ -58,8 +40,10 @@ xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.9
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * about fanout 4 into the clock net
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cwmid mid vss 1f
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* One pullup unit is hvt. It slows the rising clock more when cold (ff) than when hot (ss),
+* which the data delay's mim cannot do, so the instant stays centred at both corners.
+xp2h out mid vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends sampler_bank_buf
 
 .subckt sampler_bank_drep in out vdd vss
@@ -68,25 +52,25 @@ xna mid in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.9
 xpa mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xnb out mid vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 xpb out mid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-cwmid mid vss 2f
 
 * trunk load
 * this gate and the data buffer's input together match the nine phase inputs on the trunk
 xldn ldo out vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xldp ldo out vdd vdd sky130_fd_pr__pfet_01v8 w=21.7 l=0.15 ad=6.293 as=6.293 pd=43.98 ps=43.98
-* the trunk's 60 fF lumped, with the 2 fF wire of each of six phase inputs
-cwout out vss 72f
+* the trunk's 60 fF with the 2 fF wire of each of six phase inputs, as a mim so that it
+* survives extraction
+xcload out vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 .ends sampler_bank_drep
 
 .subckt sampler_bank_dbuf in mid out vdd vss
 * The first stage has a weak pfet, so its trip point is low and dp_b and dn_b cross high,
 * where the samplers resolve fastest. It is five phase inputs wide, which keeps its mismatch
-* small beside that of the drep's first stage.
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* small beside that of the drep's first stage. The strong nfet raises the crossing further,
+* which shortens the aperture at ss.
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=8.3 l=0.15 ad=2.407 as=2.407 pd=17.18 ps=17.18
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cwmid mid vss 1f
 .ends sampler_bank_dbuf
 
 .subckt sampler_bank_sa ck inp inn q vdd vss
@@ -106,8 +90,10 @@ xpl1 on op vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xpl2 op on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * precharge
-xpc1 on ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xpc2 op ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* The output precharge is 1 um so that the node that fell recovers before the next
+* evaluation. At 0.6 um the drawn outputs kept part of the last decision.
+xpc1 on ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc2 op ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc3 x1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpc4 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -123,7 +109,4 @@ xnb2 qb_mid op vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xpb1 qb op vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-cwon on vss 1.5f
-cwop op vss 1.5f
-cwqb qb vss 1f
 .ends sampler_bank_sa

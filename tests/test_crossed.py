@@ -186,3 +186,41 @@ def test_unmet_list_is_read_in_both_directions(tmp_path):
     assert unmet_in_table(text) == {"crossed:dll_pd:ss_cold", "crossed:tx_chain:ff_hot"}
     assert crossed_rows("crossed:dll_pd:ss_cold   offset -33.4 ps\ndq_slice:spec:steps  x\n") == {
         "crossed:dll_pd:ss_cold": "offset -33.4 ps"}
+
+
+def drawn_tree(tmp_path, extracted):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "dq_slice.toml").write_text(
+        '[library]\ncells = ["sampler_bank", "phase_dist"]\nschematic = "spice/{cell}.spice"\n')
+    (tmp_path / "spice").mkdir()
+    for cell in ("sampler_bank", "phase_dist"):
+        (tmp_path / "spice" / f"{cell}.spice").write_text(f".subckt {cell} a\n.ends\n")
+    (tmp_path / "layout").mkdir()
+    (tmp_path / "layout" / "sampler_bank.tcl").write_text("# drawn\n")
+    if extracted:
+        path = tmp_path / "build" / "extracted" / "sampler_bank.spice"
+        path.parent.mkdir(parents=True)
+        path.write_text(".subckt sampler_bank a\n.ends\n")
+
+
+def test_drawn_cell_runs_from_its_extraction(tmp_path, monkeypatch):
+    drawn_tree(tmp_path, extracted=True)
+    monkeypatch.setattr(crossed, "ROOT", tmp_path)
+    monkeypatch.setattr(crossed, "CONFIG", tmp_path / "signoff" / "dq_slice.toml")
+    used = {schematic.name: netlist for schematic, netlist in crossed.cells()}
+    assert used["sampler_bank.spice"] == tmp_path / "build" / "extracted" / "sampler_bank.spice"
+    assert used["phase_dist.spice"] == tmp_path / "spice" / "phase_dist.spice"
+    deck = tmp_path / "bench.sp"
+    deck.write_text(f"bench\n.include {tmp_path}/spice/sampler_bank.spice\n"
+                    f".include {tmp_path}/spice/phase_dist.spice\nr1 a 0 1\n.end\n")
+    body = crossed.deck_without_cells(deck, crossed.cells())
+    assert "sampler_bank.spice" not in body and "phase_dist.spice" not in body
+    assert "r1 a 0 1" in body
+
+
+def test_drawn_cell_without_its_extraction_fails(tmp_path, monkeypatch):
+    drawn_tree(tmp_path, extracted=False)
+    monkeypatch.setattr(crossed, "ROOT", tmp_path)
+    monkeypatch.setattr(crossed, "CONFIG", tmp_path / "signoff" / "dq_slice.toml")
+    with pytest.raises(crossed.SimulationError, match="make extract"):
+        crossed.cells()

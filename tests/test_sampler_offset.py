@@ -34,7 +34,8 @@ def shifted_deck(folder, offset_mv):
     header = folder / "header.spice"
     header.write_text(crossed.header_text(TYPICAL, crossed.pdk()))
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".include {path}\n" for path in crossed.cells()))
+    # schematics: the known-offset check needs no drawn wiring, and runs before the layout is built
+    netlist.write_text("".join(f".include {path}\n" for _, path in crossed.schematics()))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck = spice_run.write_wrapper(folder / "sampler_offset.sp", "sampler_offset with a known offset at VREF",
                                    header, netlist, BENCH)

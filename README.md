@@ -135,10 +135,13 @@ These commands cover normal work:
 | Command | What it does |
 |---|---|
 | `make lane` | runs the transistor lane at the typical corner (`signoff sim signoff/dq_slice.toml lane --corner tt`) |
-| `make check` | builds the logic, runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
-| `make crossed` | runs every block's short bench at the crossed corners outside CI and writes doc/crossed_corners.md |
+| `make check` | builds the logic and the sampler bank's layout, runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make layout` | runs layout/sampler_bank.tcl in Magic and writes build/layout/sampler_bank.gds |
+| `make extract` | extracts that layout with its capacitance into build/extracted/sampler_bank.spice (`signoff extract`), for the runs outside signoff |
+| `make layout-plot` | draws doc/plots/sampler_bank_layout.png from that layout with KLayout's Python module |
+| `make crossed` | runs every block's short bench at the crossed corners outside CI (the sampler bank on its extraction) and writes doc/crossed_corners.md |
 | `make lane-cold` | runs the transistor lane at ss, 1.71 V and -40 °C outside CI and writes doc/lane_cold.md, whatever the outcome |
-| `make skew` | runs 16 mismatch samples of the receive skew bench at tt, ss and ff outside CI and writes model/skew_mismatch.txt with a sha256 of every file the runs depend on, which the model reads and checks (on the extracted sampler bank once layout/sampler_bank.tcl draws it, through `make extract`) |
+| `make skew` | runs 16 mismatch samples of the receive skew bench at tt, ss and ff outside CI and writes model/skew_mismatch.txt with a sha256 of every file the runs depend on, which the model reads and checks (on the extracted sampler bank, through `make extract`) |
 | `make sweep` | reads 10^4 random first bursts per step through the model and the RTL outside CI and writes doc/sweep.md (the present one from the model logs of the CI run of commit 05e7f10) |
 
 `make check` is also what `.ci/run` calls after installing the Python packages of requirements.txt.
@@ -146,7 +149,7 @@ These commands cover normal work:
 ## Tools
 
 The project needs ngspice 45, Icarus Verilog, Python 3 with numpy, scipy, scikit-rf, matplotlib, cocotb and
-pytest, the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff run`
+pytest, Magic, Netgen, KLayout with its Python module (the one $PYTHON_EXE runs), the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff run`
 judges every row of the specification in signoff/dq_slice.limits.toml against the project's benches at the
 typical, slow and fast corners, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending, which holds every unmet row and every part of
@@ -157,6 +160,7 @@ the specification that is not built yet, each with its reason.
 | Folder | Contents |
 |---|---|
 | spice/ | the thirteen leaf blocks, one a file, and the lane's upper levels (lane_tx, lane_rx) |
+| layout/ | the sampler bank's Magic Tcl script and the script that plots its layout |
 | benches/ | plain ngspice decks: the block benches, the sampler offset, receive skew, detector, loop, crossed-supply and bounce benches, and the lane |
 | channel/ | the interposer channel subcircuit and the script that generates it |
 | model/ | the model (peak distortion, timing budget, training, steps, drift, sweep), the bench script of the model and lane benches, the crossed-corner runs, and their measurements |

@@ -42,6 +42,8 @@ The figures come from benches/dist_residual.sp on the schematic. The phase and t
 
 The farthest bank is 0.3 ps behind the nearest, because the trunk's resistance is small against the driver's. Most of the residual is the falling edge, where the replica's lumped load is 0.5 to 1.2 ps faster than the farthest tap. The replica figures are those of the bank with its present data buffer and drep gate (build/dev_inst2 runs). With the previous ones the residual was 1.43, 1.25 and 1.12 ps. Each corner of the bench takes about 7 s.
 
+These figures are those of the bank's schematic design with its estimated wire loads. The drawn bank, which every dq_slice bench now simulates from its extraction, puts its replica 53.3 / 57.6 ps behind the farthest tap at tt, 73.4 / 71.8 ps at ss and 39.1 / 46.9 ps at ff (rising / falling), from the drawn coupling of its output to nodes that swing against it. The bank's data buffer was sized on the extraction, so its sampling instant stays centred (sampler_bank note, The data replica on the extraction). The distribution itself is unchanged.
+
 The tap edges are 60, 73 and 90 ps from 20% to 80% at ff, tt and ss. A four-stage driver (1.2/2.8, 3/7, 8/18 and 2 x 10/23 um) gave 24 to 35 ps edges. It moved the bank's sampling instant by +3.1 ps at ss and +5.5 ps at ff, and the difference between the two corners stayed near 29 ps (see sampler_bank.md), so the two-stage driver was kept.
 
 ### Kit resistors in the trunk

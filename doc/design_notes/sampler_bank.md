@@ -1,6 +1,6 @@
 # sampler_bank
 
-The bank holds four StrongARM samplers, one for each strobe phase. Each is followed by a NAND SR latch, so its output qX is a static CMOS level. Each phase input passes through a two-inverter phase buffer whose output clocks sampler X and leaves the block as ckX_o, with the same polarity as phX. The phases reach the bank through phase_dist, which drives the nine banks of the byte. The data d_p and d_n reach all four samplers through a copy of the phase_dist driver with the trunk's load (sampler_bank_drep) and then a data buffer whose second stage is a copy of the phase buffer's, so both delays cancel. A MIM load inside the data buffer delays the data by the samplers' aperture, and each sampler decides close to the crossing of its phase at the distribution's input.
+The bank holds four StrongARM samplers, one for each strobe phase. Each is followed by a NAND SR latch, so its output qX is a static CMOS level. Each phase input passes through a two-inverter phase buffer whose output clocks sampler X and leaves the block as ckX_o, with the same polarity as phX. The phases reach the bank through phase_dist, which drives the nine banks of the byte. The data d_p and d_n reach all four samplers through a copy of the phase_dist driver with the trunk's load (sampler_bank_drep) and then a data buffer whose second stage has the phase buffer's sizes, so both delays nearly cancel. A MIM load inside the data buffer delays the data by the samplers' aperture, an hvt pullup unit in each phase buffer delays the clock by the part of the aperture's spread that the MIM does not follow, and each sampler decides close to the crossing of its phase at the distribution's input.
 
 Sampler X decides at the rising edge of ckX_o, and qX is high when d_p is above d_n. The decision holds in the latch until the next rising edge. While ph180 and ph270 are parked high, their samplers stay in the evaluate phase with the last decision regenerated, draw no static current, and their latches hold.
 
@@ -16,24 +16,26 @@ Sampler X decides at the rising edge of ckX_o, and qX is high when d_p is above 
 
 ## Circuit
 
-The phase buffer is an inverter of 1.2/2.8 um followed by one of 3.5/8 um, all at l=0.15. Its clock net carries the sampler's tail and precharge gates, a 1 um by 1 um dummy gate, 6 fF of wire and the rx_deser4 outside the block.
+The phase buffer is an inverter of 1.2/2.8 um followed by one of 3.5/8 um, all at l=0.15. The 8 um pullup is two units of 4 um, and one of them is a pfet_01v8_hvt. Its delay grows more at ff (-40 °C) than at ss (105 °C), because the hvt threshold rises when cold, which is the reverse of the data path's MIM. Its clock net carries the sampler's tail and precharge gates, a 1 um by 1 um dummy gate, the drawn wiring and the rx_deser4 outside the block.
 
-sampler_bank_drep is the phase_dist driver (1.2/2.8 um into 7/16 um, two fingers). Its output carries the data buffer's input, a gate of 4.8/21.7 um and 72 fF for the trunk and the wire of six phase inputs. The gate is sized so that the replica's delay matches the distribution's taps within 1.3 ps at every corner (dist_residual_ps in phase_dist.md). d_p and d_n therefore each present one phase input (7.0 fF) to the DQ receiver.
+sampler_bank_drep is the phase_dist driver (1.2/2.8 um into 7/16 um, two fingers). Its output carries the data buffer's input, a gate of 4.8/21.7 um and a kit MIM capacitor of 3.5 by 3.5 um (26.8 fF at tt). Together with the drawn wiring of the replica's output (43 fF, see Layout) the capacitor stands for the trunk's 60 fF and the 2 fF wire of six phase inputs. The gate is sized so that the replica's delay matches the distribution's taps within 1.3 ps at every corner (dist_residual_ps in phase_dist.md). d_p and d_n therefore each present one phase input (7.0 fF) to the DQ receiver.
 
-The data buffer's second stage is a copy of the phase buffer's. Its first stage is 6/8.3 um at l=0.15, five phase inputs wide. The pfet is weak for its size, so the stage's output rises late and dp_b and dn_b cross high (1.34 V at ss, 1.43 V at tt, 1.58 V at ff), where the samplers' input pair has a large overdrive and resolves fastest. The inner node carries a kit MIM capacitor of 5.95 by 5.95 um. The samplers decide some 37 ps (ss), 25 ps (tt) and 14 ps (ff) after their clock crosses mid-supply (the aperture, taken at the sampler's pins), and the MIM load delays the data by that much. The MIM capacitor, which is high at ss and low at ff, follows the aperture over the corners, while gate load did not (see Design failures).
+The data buffer's second stage has the phase buffer's sizes, with both pullup units at the standard threshold. Its first stage is 9/8.3 um at l=0.15. The pfet is weak for its size and the nfet strong, so the stage's output rises late and falls early, and dp_b and dn_b cross high, where the samplers' input pair has a large overdrive and resolves fastest. On the extracted layout of commit 720b0b2 (6 um nfet) the crossing was 1.31 V at ss and 1.58 V at ff, and 1.44 V and 1.67 V with an 8 um nfet (build/dev4 probe runs). The higher crossing shortens the aperture at ss and hardly at ff. The inner node carries a kit MIM capacitor of 4.2 by 4.2 um, which with the node's drawn wiring takes the place of the 5.95 um capacitor of the schematic design. The samplers decide some 37 ps (ss), 25 ps (tt) and 14 ps (ff) after their clock crosses mid-supply (the aperture, taken at the sampler's pins, schematic), and the MIM load delays the data by about that much. The MIM capacitor, which is high at ss and low at ff, follows most of the aperture's spread over the corners, while gate load did not (see Design failures).
 
-Each sampler has an 8/0.15 um tail, a 4/0.15 um input pair, a cross-coupled pair of 2/0.15 um nfets and 1/0.15 um pfets, and precharge of 0.6 um on both outputs and 0.42 um on both internal nodes. The input pair is at minimum length, because its offset is divided by the gain of the data path in front of it (see Offset). The StrongARM outputs drive the bottom nfet of each latch NAND, so the load on each output does not depend on the stored state.
+Each sampler has an 8/0.15 um tail, a 4/0.15 um input pair, a cross-coupled pair of 2/0.15 um nfets and 1/0.15 um pfets, and precharge of 1 um on both outputs and 0.42 um on both internal nodes. The input pair is at minimum length, because its offset is divided by the gain of the data path in front of it (see Offset). The StrongARM outputs drive the bottom nfet of each latch NAND, so the load on each output does not depend on the stored state.
 
 | Instance | Device | Size (um) | Reason |
 |---|---|---|---|
+| phase buffer xp2, xp2h | pfet_01v8, pfet_01v8_hvt | 4/0.15 each | clock delay that grows when cold |
 | xtail | nfet_01v8 | 8/0.15 | tail current, short aperture |
 | xin1, xin2 | nfet_01v8 | 4/0.15 | input pair |
 | xnl1, xnl2 | nfet_01v8 | 2/0.15 | cross-coupled nfets |
 | xpl1, xpl2 | pfet_01v8 | 1/0.15 | cross-coupled pfets, light output nodes |
-| xpc1, xpc2 | pfet_01v8 | 0.6/0.15 | precharge of the outputs |
+| xpc1, xpc2 | pfet_01v8 | 1/0.15 | precharge of the outputs, recovers the fallen output within a half period with its drawn wiring |
 | xpc3, xpc4 | pfet_01v8 | 0.42/0.15 | precharge of the internal nodes |
-| data buffer xn1, xp1 | nfet_01v8, pfet_01v8 | 6/0.15, 8.3/0.15 | low trip point, high crossing |
-| xcp, xcn | cap_mim_m3_1 | 5.95 by 5.95 | data delay equal to the aperture |
+| data buffer xn1, xp1 | nfet_01v8, pfet_01v8 | 9/0.15, 8.3/0.15 | low trip point, high crossing |
+| xcp, xcn | cap_mim_m3_1 | 4.2 by 4.2 | data delay equal to the aperture |
+| drep xcload | cap_mim_m3_1 | 3.5 by 3.5 | trunk load of the replica, with the drawn wiring |
 | drep xldn, xldp | nfet_01v8, pfet_01v8 | 4.8/0.15, 21.7/0.15 | trunk load with the data buffer's input |
 
 ## Timing
@@ -84,6 +86,18 @@ model/skew.py runs it as receive_skew(header, netlist, run_dir, vdd, samples=16,
 
 From the pads the samplers now sample 10 to 28 ps late, although the instant at the bank's ports is centred within 5 ps. The instant bench drives d_p and d_n with 75 ps ramps, while rx_sbd's outputs are slower, and the data buffer's first stage now trips low, so the pad-referred skew carries the receiver's edges into the data path. This was not traced further. The model takes the nominal skew from its own run at each corner.
 
+The drawn bank's record was made by `make skew` at commit 6f6f53f on the extraction of layout/sampler_bank.tcl (the rest of the decks on their schematics, 16 samples a corner, the three corners side by side with three samples at a time, 30 minutes), and model/skew_mismatch.txt holds its sigmas with the digest of the script and every netlist. Its nominal runs gave:
+
+| Nominal skew (ps, extracted bank, `make skew` at 6f6f53f) | ss | tt | ff |
+|---|---|---|---|
+| skew_0_rise / fall | +12.5 / +3.7 | +1.6 / +8.8 | +3.2 / +16.6 |
+| skew_90_rise / fall | +17.9 / +8.4 | 0.0 / +6.4 | -5.8 / +6.7 |
+| skew_180_rise / fall | +14.0 / +4.2 | +2.3 / +8.7 | +3.6 / +16.5 |
+| skew_270_rise / fall | +17.9 / +8.3 | +0.1 / +6.4 | -5.7 / +6.7 |
+| largest sigma of the eight | 9.6 | 7.0 | 6.2 |
+
+Against the schematic table above, the extracted bank samples the pads 7 to 12 ps earlier at tt and ss and 3 to 4 ps earlier at ff. The cause was not traced: at the bank's own ports the extraction moved the instant by -5 ps at tt, +4 ps at ss and 0 at ff (Sampling instant on the extracted layout), so the pad-referred skew does not follow the port instant alone. The largest sigma is within 1.9 ps of the schematic's record of commit b738c8e (8.6, 6.9 and 8.1 ps at ss, tt and ff).
+
 The skew figures below were taken with the previous sampler and data buffer.
 
 | Nominal skew (ps, schematic, build/dev runs) | ss | tt | ff |
@@ -105,8 +119,8 @@ receive_skew was run through once at tt with two mismatch samples, which took 16
 |---|---|
 | phase input capacitance, each phX (charge on a full edge over vdd) | 7.0 fF |
 | data input capacitance, d_p or d_n (the input of sampler_bank_drep) | 7.0 fF |
-| load assumed on each ckX_o (rx_deser4 clock input) | 10 fF, plus 6 fF of wire inside the block |
-| load assumed on each qX (rx_deser4 d input) | 5 fF, plus 3 fF of wire inside the block |
+| load assumed on each ckX_o (rx_deser4 clock input) | 10 fF, plus the drawn wiring inside the block |
+| load assumed on each qX (rx_deser4 d input) | 5 fF, plus the drawn wiring inside the block |
 
 The input capacitances come from the signoff run of the instant bench (cin_phase_ff and cin_data_ff, 6.94 to 7.01 fF over the three corners). A phase_dist input and a dll_pd input have the devices of one phase input.
 
@@ -129,22 +143,69 @@ The nominal row was run as `signoff sim signoff/dq_slice.toml sampler --corner t
 
 For rail-to-rail data the data path's trip point moves the d_p and d_n switching points by equal and opposite amounts, so the sampling instant is not affected.
 
-## Drawn layout
+## Layout
 
-The bank has been drawn in Magic Tcl and checked, but it is not yet put back into the tree. Every figure above, the lane and every other bench still use the schematic with its estimated wire loads. The script (layout/sampler_bank.tcl), its plot script, the layout fault and the schematic that matches it stand at commit ba0e5f4, which is kept in the history of this tree (`git show ba0e5f4:layout/sampler_bank.tcl`), with the runs of each drawing in that commit's copy of this note. On that drawing `signoff run signoff/sampler_bank.toml` passes drc in the kit's KLayout deck and in Magic's full rules, matches in lvs (124 devices, 16 ports), extracts, catches its planted fault (metal4 drop to the data path's MIM plates) in lvs, and meets bank_instant at tt, ss and ff. dq_slice's sampling_instant is met on the same extraction. Putting the bank back into the lane still needs `make skew` on the extraction (the model bench stops until the record's digest matches) and the lane and model benches on it at every corner, which have not been run.
+The bank is drawn by layout/sampler_bank.tcl, which Magic runs in batch (`make layout`) to write build/layout/sampler_bank.gds. Every transistor and capacitor is a cell of the PDK's Magic device generators, and the script places them and draws the wiring as explicit rectangles and vias. The figures in Timing, Sampling instant, Energy and Offset above were taken on the schematic with its estimated wire loads (cw capacitors, 72 fF on the replica and a 5.95 um MIM), before the bank was drawn. They were also taken before the phase buffer's hvt unit and the 9 um first-stage nfet were added, and the schematic has not been run again since. The schematic in spice/sampler_bank.spice is now the LVS reference of the drawing, with no estimated wire loads, and every dq_slice bench (the lane, the model with its receive skew, the sampler offset and the instant bench) simulates the bank's extracted netlist, which signoff extracts from build/layout/sampler_bank.gds with capacitance (parasitics = "c"). The figures of the drawn bank are in the sections below, each with its run.
 
-| Figure (extracted layout) | tt | ss | ff |
+![layout](../plots/sampler_bank_layout.png)
+
+### Floorplan
+
+Four sampler slices stand in a row along the top of the block, ph0, ph90, ph180 and ph270 from left to right. Each slice holds one phase buffer, the dummy clock load and one sampler with its latch. The two data paths (sampler_bank_drep and the data buffer) sit under the middle of the row, mirrored about the bank's centre line, with d_p on the left. The four MIM capacitors hang below them, and a vss rail runs under the capacitors. Supply straps in metal3 at both ends join the rail, the data paths' supply tracks, the samplers' supply tracks and the ties of the sampler cores. The phase inputs, the buffered phases and the decisions leave each slice at its top edge on metal3, d_p and d_n are labelled on metal3 inside the data paths, and vdd and vss on the right-hand straps.
+
+Each slice and each data path is one nmos row and one pmos row. Every device is a single finger, and a wide device is split into parallel units of at most 4 um (the tails and the phase buffer's pfet into two units of 4 um, the outer one hvt, the drep's pfets into four units of 4 um and seven of 3.1 um, the data buffer's first-stage pfet into two units and its nfet into three units of 3 um, the third at the far end of the nmos row). Sources and drains reach metal2 tracks through metal1 stubs, in two channels between the rows: the lower one serves the nmos row and the upper one the pmos row. Gates are taken round the side of their device to the same channels, except the input pair's, which go down to the dp_b and dn_b buses under the nmos row. Metal3 links join a net's tracks in the two channels. Substrate and well ties run the full width of every row, between each row and its channel.
+
+The rows of a slice hold the phase buffer, the dummy clock load, the two tail units and the input pair, which sits on the slice's axis. The sampler's core (the cross-coupled pair, the four precharge pfets and the SR latch) is drawn above them as a group of its own, with an nmos row, a pmos row and full-width ties under and over them. Its nodes never reach the slice's channels. Each drain of the core is taken on metal1 into the 3.9 um gap between the core's rows, and each gate is contacted in that gap on a poly jog beside its device. Every core net (on, op, q, qb, x1, x2 and ck) has one metal2 track in the gap that spans only its own contacts, qn_mid and qb_mid are metal1 bridges inside the nmos row, and an nfet and a pfet with the same gate net are stacked on one poly line. x1 and x2 reach the input pair's drains, and ck the phase buffer's output, on metal3 links, which also carry ph, q and ckX_o to the slice's top edge.
+
+### Matching
+
+The slices are placed normal, mirrored, normal, mirrored, so the two slices of each pair are mirror images about the pair's centre and the two pairs are mirror images about the bank's centre. Each sampler is clocked by the phase buffer in its own slice, so every clock path has the same wiring. dp_b and dn_b each run from their data path to the bank's centre line, along a trunk under the samplers to the centre of each pair and into a bus that serves both slices of the pair, so every sampler sees the same length of data wiring. The dp_b tree is drawn in metal2 and metal3, and the dn_b tree in metal4 so that it can cross the dp_b risers. Inside a slice the sampler is mirror-symmetric about its own axis. In the core the cross-coupled pair sits on the axis, with the output precharge, the latch and the precharge of x1 and x2 further out. x1 and x2 share one track height. on and op, and q and qb, cross the axis to the other side's gates, so each of these nets has a track of its own at a different height in the gap, and on carries 0.23 fF more than op (table below).
+
+### Replica load
+
+The replica's trunk load is a kit MIM capacitor of 3.5 by 3.5 um on each data path, with its top plate on dp_r or dn_r and its bottom plate on vss, and it appears in the schematic as xcload. The drawn wiring of dp_r already carries 43 fF, most of it on the gate risers of the 4.8/21.7 um load and its coupling to the load's own output, so the capacitor makes up the rest of the 72 fF that the schematic design gave the trunk and its six phase-input wires. The data delay capacitor on dp_m and dn_m was first cut from 5.95 to 5.25 um for the 17 fF of drawn wiring on that node, and then set to 5.4 um so that the instants of the extracted bank stay inside 10 ps at tt and ff (attempt 2 under Design failures). With the compact core the samplers decide sooner, and the capacitor was cut to 4.0 um (Compact core under Design failures). With the hvt pullup unit and the 9 um first-stage nfet it is 4.2 um (Centring ss and ff under Design failures). The drawn coupling of dp_r to the nodes that swing against it turned out to weigh far more than its capacitance to the rails, so the replica on the extraction is slower than the far tap (The data replica on the extraction, below).
+
+### Area and extracted capacitance
+
+The block is 82.4 by 63.4 um (sampler_bank.area_um2 = 5224.2), and the extraction holds 571.5 fF of wiring capacitance in all (sampler_bank.wiring_fF, signoff run at commit b753467, the drawing of this tree).
+
+| Net (fF, extracted layout, every capacitor on the net) | Value |
+|---|---|
+| ph0, ph270 | 6.45 |
+| ph90, ph180 | 6.74 |
+| ck0_o, ck90_o, ck180_o, ck270_o | 20.18, 20.16, 20.16, 20.18 |
+| d_p, d_n | 4.95 |
+| dp_r, dn_r (replica output, MIM not included) | 44.99 |
+| dp_m, dn_m (data buffer's inner node, MIM not included) | 19.54 |
+| dp_b, dn_b | 15.22, 15.24 |
+| q0 to q270 | 6.24 |
+| qb of every sampler | 4.72 |
+| on, op of every sampler | 5.17, 4.94 |
+| x1, x2 of every sampler | 6.06, 5.96 |
+
+The figures are summed from build/extracted/sampler_bank.spice, written by `make extract` (`signoff extract signoff/sampler_bank.toml sampler_bank`) from the drawing of this tree, coupling capacitors included at their full value. Against the drawing of commit 720b0b2 the third first-stage nfet unit added 0.29 fF on d_p and d_n, 1.76 fF on dp_r and dn_r and 3.42 fF on dp_m and dn_m, and no other net of the table moved. The inner slices' phase inputs carry 0.29 fF more than the outer ones', because their ph links face each other across the centre line. q carries 1.5 fF more than qb, because its metal3 link to the slice's top edge starts in the core's gap. The estimated loads of the schematic design were 2 fF on each phX, 6 fF on each ckX_o, 12 fF on dp_b and dn_b, 3 fF on each qX and 1.5 fF on on and op.
+
+### Sampling instant on the extracted layout
+
+| Figure (ps, extracted layout, `signoff run signoff/sampler_bank.toml -j 2 -v` at commit b753467) | tt | ss | ff |
 |---|---|---|---|
-| edge_worst_ps (bank_instant, limit 10), `signoff run signoff/sampler_bank.toml` at commit b753467 | 8.77 | 8.81 | 5.24 |
-| instant_worst_ps (dq_slice's sampling_instant, limit 10), `signoff sim signoff/dq_slice.toml instant` at b753467 | 7.79 | 8.03 | 4.85 |
-| clk_to_q_ps, the same signoff run | 349.6 | 452.1 | 276.4 |
-| offset_mv, `signoff sim signoff/dq_slice.toml sampler --corner tt --samples 0` | 3.26 | | |
+| instant_0 | -7.8 | +0.2 | -4.9 |
+| instant_90, instant_180, instant_270 | -7.0, -6.6, -7.0 | +7.6, +8.0, +7.6 | -4.5, -4.5, -4.5 |
+| instant_worst_ps (dq_slice's sampling_instant, limit 10) | 7.79 | 8.03 | 4.85 |
+| edge_worst_ps (bank_instant, limit 10) | 8.77 | 8.81 | 5.24 |
+| rising minus falling, sampler 0 | -2.0 | -13.3 | -0.8 |
+| rising minus falling, samplers 90, 180, 270 | -0.4 | +1.6 to +2.3 | 0 |
+| bank phase port to qX, worst of five edges (clk_to_q_ps) | 349.6 | 452.1 | 276.4 |
 
-The drawn schematic differs from the one in this tree in these places. Every cw capacitor is gone, the replica's trunk load is a 3.5 by 3.5 um MIM capacitor (xcload) that with the 43 fF of drawn wiring on that node stands for the 72 fF estimate (design review R29), the data delay capacitors are 4.2 um, the output precharge pfets are 1 um, one of the two pullup units of each phase buffer is an hvt pfet, and the data buffer's first-stage nfet is 9 um. The block is 82.4 by 63.4 um (5224 um²) with 563 fF of extracted wiring at commit 720b0b2, before the third data buffer nfet unit added about 9 fF. Its extracted loads are 5.2 and 4.9 fF on on and op, 6.2 fF on q, 20.2 fF on each ckX_o and 4.7 fF on d_p and d_n.
+Both rows are met at the three corners on the extracted layout. Every edge is bracketed at every corner, and clk_to_q_ps is inside the 500 ps of the receive-side contract. Sampler 0 still splits by -13.3 ps at ss, where its rising flip point follows a low run and a previous decision of 0, and that split sets edge_worst_ps at ss. With the 4.0 um capacitor, the 6 um first-stage nfet and no hvt unit (commit 720b0b2) the same run gave instant_worst_ps 7.25, 9.94 and 12.90 ps and edge_worst_ps 8.81, 10.33 and 13.49 ps. `signoff sim signoff/dq_slice.toml instant` on the same layout, one corner a run, gave the same instant_worst_ps for dq_slice's sampling_instant (7.79, 8.03 and 4.85 ps at tt, ss and ff). signoff reports dq_slice's row as judged on the schematic, because phase_dist enters the deck as its schematic, while the deck includes the extracted sampler_bank. `signoff sim signoff/dq_slice.toml sampler --corner tt --samples 0` gave offset_mv 3.26 mV on the same layout (limit 40), against 3.24 mV at commit 720b0b2. The mismatch samples of the offset were not run. With the drawn wiring the bank's supply energy per period with the data held is 1.73 pJ at tt (1.21 pJ on the schematic), and d_p and d_n each present 11.4 fF (cin_data_ff) in place of 7.0 fF.
 
-The first drawing took every source, drain and gate to shared metal2 channel tracks. That put 12.4 to 12.6 fF of wiring on on and op (1.5 fF estimated), 16.7 fF on q and 28.3 fF on ckX_o. The 0.6 um precharge pfets could not restore on and op within half a period, so each sampler leaned towards its last decision (sampler 0's rising and falling flip points 25 ps apart at tt), clk_to_q reached 620 ps at ss, and no edge was bracketed within 100 ps at ss. Three data path capacitor sizes and wider precharge devices did not bring ss back. The fix was a compact core, drawn as its own group above each slice with every core net on one short track, and 1 um precharge pfets on on and op. That brackets every edge at every corner.
+The bench's deck holds kit devices of its own (the phase inputs of the other eight banks), and phase_dist reaches it as its schematic through the configuration's [spice] include, so signoff notes that the deck has kit devices in no layout. phase_dist is not listed as a cell there, because a listed cell without a layout leaves the row judged on the schematic.
 
-The compact core's samplers decided 22 to 30 ps early with a 5.4 um delay capacitor, and cutting it to 4.0 um moved them by 23.2, 32.4 and 15.6 ps at tt, ss and ff. The MIM's delay moves ss twice as far as ff, so no size of it alone kept tt, ss and ff inside 10 ps (12.90 ps at ff with 4.0 um). Every change on the data path alone moved ss and ff in about that ratio. An hvt pfet as one of the two pullup units of each phase buffer slows the clock more at ff (cold) than at ss (hot), and a stronger data buffer nfet raises the data crossing, which shortens the aperture at ss. With both and a 4.2 um capacitor the instants are centred at every corner (table above). Sampler 0 still splits by 13.3 ps between its rising and falling flip points at ss.
+### The data replica on the extraction
+
+On the extracted bank the data replica alone no longer matches the distribution's far tap. benches/dist_residual.sp on the extraction (a dev configuration of the same cells, `signoff sim ... dist --corner tt,ss,ff -j 3`, the bench of the model's distribution_residual) put the replica's output 53.3 / 57.6 ps behind the far tap at tt (rising / falling), 73.4 / 71.8 ps at ss and 39.1 / 46.9 ps at ff, where the schematic design matched within 1.3 ps. The model bench at tt prints it as dist_residual_ps = 57.9. On the extraction dp_r couples 7.2 fF to the replica's inner node mid, 9.2 fF to the trunk load's output ldo and 4.2 fF to dp_m, all three swinging against it, and the inner node of the replica's weak first stage carries that coupling too. Taking the replica's 3.5 um MIM away moved the replica by only 11.7, 16.7 and 8.1 ps at tt, ss and ff (the same dev runs), so the excess is the drawn coupling and not the capacitor.
+
+The data buffer's MIM was sized on the extraction (Centring ss and ff below), so it absorbed the replica's excess: the replica and the data buffer together delay the data by the distribution, the phase buffer and the aperture, and bank_instant and sampling_instant are met at tt, ss and ff. The split between the two is not the designed one. A replica that matches the far tap on its own would need its tracks apart from mid, ldo and dp_m, and then about 55 ps more on the data buffer's MIM, which moves ss about twice as far as ff, the centring problem that the hvt unit solved. That redrawing has not been made. The model's budget does not use dist_residual_ps (design review R30: the far tap against the replica is inside the receive skew bench, which runs on the extraction), so the budget and the lane carry the drawn bank as it is. `make crossed` on the extracted bank (doc/crossed_corners.md, 0.4 ps) gave instant_worst_ps 40.8 ps at ss, 1.71 V and -40 °C (data late), 16.2 ps at ff, 1.71 V and 105 °C (data early), 15.4 ps at ff with high passives (data late) and 26.0 ps at ss with low passives (data early), against 31.0, 11.5, 15.8 and 23.8 ps on the schematic before the bank was drawn. The move at ss and -40 °C was not traced. All four stand in signoff/pending as before.
 
 ## Design failures
 
@@ -242,3 +303,112 @@ The design was also run at the crossed corners with the same 1.25 ps copy of the
 | rising minus falling, sampler 0 | -6.3 | -1.3 |
 
 Neither crossed corner is inside 10 ps, and ss at -40 °C is 9 ps further out than with the previous bank (the crossed corners carry no row of their own). At ss, from 105 °C to -40 °C the clock path gets 14.1 ps faster and the aperture 6.2 ps shorter, while the data path gets 10 ps slower, because the weak pfet of the data buffer is slow when cold. A data delay that grows with temperature is still what these corners need. `make crossed` (doc/crossed_corners.md, 0.4 ps) gave instant_worst_ps 31.0 ps at ss and -40 °C, 11.5 ps at ff and 105 °C with 1.71 V, 15.8 ps at ff with high passives and 23.8 ps at ss with low passives, so the capacitor corner against the transistors moves the instant as much as temperature does. The first `make crossed` run with this bank stopped at both ff crossings with ngspice's 'Pclm is not positive' on one bin of the kit's nfet in sampler_bank_drep, because model/crossed.py started ngspice without ng_nomodcheck. It now writes the start-up file that signoff writes, and the figures above come from that run.
+
+### Extracted layout
+
+The first drawn bank (commit b9fdb6c) routed every gate to a channel of its own below its row, and kept the schematic's capacitors (5.84 um on the replica and 5.95 um on the data buffer). `signoff sim signoff/sampler_bank.toml instant --corner tt` on its extracted netlist gave edge_worst_ps 18.3 and instant_worst_ps 8.8, with sampler 0's rising flip point 25.8 ps earlier than its falling one and clk_to_q_ps 430.8 (258 on the schematic). The other samplers split by 1.6 to 2.0 ps, and all three sampled 8.6 to 8.8 ps late.
+
+Sampler 0's rising test edge is the only one that arrives while the sampler's last decision equals the old bit. A sampler that leans towards its last decision therefore moves that flip point early and moves both flip points of the other samplers late, by the same amount. The data path was ruled out: a probe of the same extracted netlist delays every one of the eight DQ edges by 354.1 to 354.6 ps from the d_p and d_n crossing to the dp_b and dn_b crossing. The remaining runs of this section were made in build/dev with a copy of the instant bench that brackets at +-80 ps and halves seven times (1.25 ps), with the corner's model files and the signoff header, each on one thread, on extracted netlists edited as the table says.
+
+| Extracted netlist of commit b9fdb6c, at tt (ps) | sampler 0 rising minus falling | instant of samplers 90 to 270 |
+|---|---|---|
+| as extracted | -25.0 | +8.3 to +9.0 |
+| coupling of q and qb to on, op, x1 and x2 moved to vss | -17.5 | -0.4 |
+| every capacitor on on and op removed | 0.0 | -21.0 |
+| every capacitor on on and op moved to vss | -18.8 | -0.4 to +0.2 |
+| every capacitor on on and op scaled by 0.6 | -10.0 | -6.7 to -7.3 |
+| every capacitor on x1 and x2 removed | -25.0 | +4.6 |
+
+Most of the lean comes from the load on on and op (15.6 fF of drawn wiring against the 1.5 fF estimated), and a smaller part from their coupling to q and qb. After a decision one of the two nodes has fallen to 0 V, and its 0.6 um precharge pfet recharges it at about 3.3 V/ns. In the waveform of sampler 0 at tt, op had reached only 1.57 V when ck0_o rose again, so the next evaluation starts unbalanced towards the last decision.
+
+Two redrawings followed. Placing every pair's tracks at mirrored positions did not change the load (15.6 fF, edge_worst_ps 17.9 at tt). Taking the gates round the side of their devices into the channels between the rows, centring the cross-coupled pair on the sampler's axis and keeping the latch's q and qb away from on and op brought on and op to 12.4 to 12.6 fF and their coupling to q and qb from 2.0 to 0.3 fF, but sampler 0's split stayed at -25 ps. The replica's output gained wiring in that drawing (43 fF against 22.5 fF), which the capacitor sizes below take into account.
+
+At ss the extracted bank does not decide within the bench's window. With the capacitors of attempt 1 below, `signoff run` found an edge that was not bracketed by +-100 ps at ss, with sampler 0 splitting by -166 ps and clk_to_q_ps at 619.8, over the 500 ps of the receive-side contract. Scaling the extracted wiring of on and op by 0.3 and of every ckX_o by 0.5 in the netlist of attempt 1 still left edge_worst_ps at 42.8 ps and clk_to_q_ps at 523 ps at ss (build/dev run). A tighter drawing of the same sampler therefore does not bring ss inside the row. The precharge and latch devices would have to be sized for drawn loads, which changes the sampler beyond the data path and has not been done. As a check of that direction, the netlist of the design was run with the 0.6 um precharge pfets of on and op widened to 1.2 um (build/dev runs, not adopted). Sampler 0's split at tt fell from -25 to -12.5 ps and edge_worst_ps to 12.2 ps, while ss was still not bracketed and clk_to_q_ps stayed at 592 ps, so the latch would have to be faster as well.
+
+The capacitors that set the data path's delay were retuned three times on the final drawing. Each attempt was run with the build/dev copy of the bench described above.
+
+| Attempt | Why | tt | ss | ff |
+|---|---|---|---|---|
+| 1. replica 3.5 um, delay 5.25 um | the drawn wiring of dp_r (43 fF) and dp_m (17 fF) taken off the schematic's 72 fF and 5.95 um | edge 15.3, instant worst 11.6 | not bracketed, sampler 0 split -138.7 | edge 11.5, instant worst 7.7 |
+| 2. replica 3.5 um, delay 5.4 um (the design) | attempt 1 put samplers 90 to 270 outside the 10 ps of dq_slice's sampling_instant at tt, so the data delay was lengthened | edge 17.8, instant worst 9.1 | not bracketed, sampler 0 split -137.5 | edge 12.7, instant worst 9.6 |
+| 3. replica 4.2 um, delay 5.25 um | a longer delay taken on the replica's load instead, to see whether it moves ff less | edge 21.5, instant worst 9.0 | not bracketed, sampler 0 split -133.7 | edge 16.5, instant worst 12.7 |
+
+The figures are edge_worst_ps and instant_worst_ps in ps, and the build/dev bench brackets at +-80 ps. The signoff run of attempt 1 (`signoff run signoff/sampler_bank.toml -j 2` at commit c867867, where phase_dist was still a listed cell, so that signoff reported the row as bank_instant/schematic although the extracted bank was simulated) gave edge_worst_ps 15.06 and instant_worst_ps 11.89 at tt and found an edge that was not bracketed by +-100 ps at ss. Attempt 1 has the lowest edge_worst_ps at tt and ff, but samplers 90 to 270 sample 11.9 ps late at tt, which misses dq_slice's sampling_instant row. Attempt 2 keeps instant_worst_ps inside 10 ps at tt and ff and is the design, with 9.16 and 9.78 ps in its signoff run. Attempt 3 moved sampler 0's instant by 6.3 ps at tt and 5.0 ps at ff, no better than the data buffer's capacitor, and lost ff. No capacitor size brings edge_worst_ps inside 10 ps at tt, because sampler 0's rising and falling flip points lie 25 ps apart there, and at ss no size gives a bracketed edge. The row bank_instant is therefore out of reach with the present sampler and stands in signoff/pending. clk_to_q_ps at ss was 622 to 623 ps in all three attempts.
+
+### Wiring loads of the drawn sampler
+
+The loads on on, op, q, qb and ckX_o come from the way the slice is wired, not from its devices. Every source, drain and gate of a slice reaches one of 22 shared metal2 tracks between the nmos and the pmos row through a metal1 stub or a riser round its device, and metal3 links join a net's tracks in the two channels. on and op each carry seven such connections (the drains of the cross-coupled nfet, cross-coupled pfet and precharge pfet, and the gates of the other side's cross-coupled pair and of the latch's input nfet and pfet), two tracks about 5 to 7 um long and a metal3 link of about 10 um, so the wiring sets the load wherever the devices are placed along the row. The fix is to draw the StrongARM core and its latch as a compact group of their own, with on, op, q and qb as short local wires (pl and pc sharing the drain diffusion of their output, the latch's series nfets sharing qn_mid and qb_mid), and to keep the channels for the phase buffer, tail and input pair. That drawing was made afterwards (Compact core below).
+
+The runs below were made in build/dev with the copy of the instant bench described above, at ss unless stated, on the extracted netlist of the present drawing with the edits given. Capacitor scaling applies to every extracted capacitor with a terminal on the named nets, so a row with scaled wiring stands for a drawing with that much less wiring. Each run brackets at +-80 ps and halves once or twice, so its instants and splits are known only to the resolution given, and it serves to tell whether every edge is bracketed and whether a sampler keeps memory.
+
+| Change to the extracted netlist (build/dev runs at ss) | Every edge bracketed | Sampler 0 rising minus falling (ps) | Resolution (ps) | clk_to_q_ps |
+|---|---|---|---|---|
+| precharge of on and op 1.5 um, of x1 and x2 0.8 um | no | -80 | 80 | 601.8 |
+| devices placed again in the channels, q and qb tracks apart (its own extraction, see below) | no | -80 | 80 | 617.3 |
+| the same with precharge 2 and 1 um, cross-coupled pfets 2 um and nfets 4 um | no | -80 | 80 | 583.2 |
+| the same with the latch at 4 um | no | -80 | 80 | 512.1 |
+| the same with precharge 1.2 and 0.6 um, cross-coupled pfets 2 um and nfets 3 um, latch 3 um | no | -80 | 80 | 570.6 |
+| wiring of q and qb scaled by 0.3 | no | -80 | 80 | 566.2 |
+| wiring of on and op scaled by 0.25 | yes | 0 | 80 | 549.4 |
+| on and op by 0.6, q and qb by 0.6, ckX_o by 0.8, precharge 2 and 0.8 um | yes | -80 | 80 | 513.6 |
+| on and op by 0.4, q and qb by 0.5, ckX_o by 0.7 | yes | -40 | 40 | 476.3 |
+| the same with precharge 1 and 0.6 um | yes | 0 | 40 | 484.3 |
+| on and op by 0.25, q and qb by 0.3, ckX_o by 0.5 | yes | 0 | 80 | 432.9 |
+
+Sizing alone does not bring sampler 0 inside the bracket at ss. A larger precharge pfet or cross-coupled pair adds its own drain and gate to the nodes it is meant to speed up, and a 4 um latch only shortens clk_to_q. The load on on and op decides whether the sampler keeps its last decision, and q, qb and ckX_o decide clk_to_q. With about 5 fF on on and op, 8 fF on q and 20 fF on ckX_o (scale factors 0.4, 0.5 and 0.7) and 1 um precharge pfets on on and op, every edge is bracketed with no memory at 40 ps resolution and clk_to_q_ps is 484 ps. The same netlist run at tt and ff (three halvings, 20 ps resolution) shows no memory either, with clk_to_q_ps 371 and 285 ps, and every sampler flips 20 to 40 ps early at both. That is the target for the compact drawing, together with a smaller data delay capacitor to centre the instants.
+
+The placement run above is the only redrawn slice that was simulated. The latch's input devices were moved next to the cross-coupled pair and the tail units outside the input pair, and the q and qb tracks were moved apart in both channels with a supply track between them. on and op fell only from 12.5 to 12.0 fF and the coupling of q to qb from 6.2 to 3.5 fF, while ckX_o rose from 28.3 to 30.6 fF because the tail gates moved out. Spacing the on and op tracks one track apart raised them to 13.6 and 13.3 fF, because the links and stubs grew with the channel. Neither drawing was kept.
+
+### Compact core
+
+The core was then drawn as a group of its own above each slice's rows (Floorplan, commit 8b27c73), and the output precharge pfets were widened to 1 um. The loads below are summed from `signoff extract signoff/sampler_bank.toml` at each commit, with coupling at its full value.
+
+| Net (fF, extracted layout) | channel drawing, commit 73199a7 | compact core, commit 720b0b2 |
+|---|---|---|
+| on, op | 12.57, 12.40 | 5.17, 4.94 |
+| q, qb | 16.67, 15.25 | 6.24, 4.72 |
+| x1, x2 | 6.44, 6.73 | 6.06, 5.96 |
+| ckX_o | 28.26 to 28.28 | 20.16 to 20.18 |
+
+With the 5.4 um delay capacitor, `signoff run signoff/sampler_bank.toml -j 2 -v` at commit 8b27c73 bracketed every edge at ss, which no earlier drawing had done. Sampler 0's rising flip point lay 1.95 ps (tt), 14.1 ps (ss) and 0.78 ps (ff) before its falling one, and clk_to_q_ps was 341.5, 444.5 and 262.0 ps, inside the 500 ps of the receive-side contract. Every sampler now decided early (samplers 90 to 270 at -29.1, -22.5 and -28.1 ps at tt, ss and ff, instant_worst_ps 30.1, 30.3 and 28.3 ps), because the capacitor had been sized for the slower channel drawing.
+
+The delay capacitor was then cut to 4.0 um (commit 86ca7e3). That moved samplers 90 to 270 by +23.2 ps at tt, +32.4 ps at ss and +15.6 ps at ff (signoff run of commit 720b0b2 against that of commit 8b27c73), about 23 ps per um of capacitor side at ss and 11 ps at ff. The capacitor therefore moves ss twice as far as ff, while the early offsets of ss and ff differed by only 6 ps, so a straight line through the two runs puts the best balance of the two at about 12 ps either way near 3.9 um (not run), and no size of the capacitor alone keeps all three corners inside 10 ps. 4.0 um keeps tt and ss inside instant_worst_ps's 10 ps and leaves ff outside, and a smaller capacitor moves ss out. The figures are in Sampling instant on the extracted layout.
+
+### Centring ss and ff
+
+With the 4.0 um capacitor, ss sampled late and ff early (instant_worst_ps 9.94 and 12.90 ps), and no capacitor size alone could centre both. The data path needed a change that delays the data more at ss, or less at ff, than the MIM does. The runs below were made in build/dev4 on the extracted netlist of commit 720b0b2 (6 um first-stage nfet, 4.0 um capacitor), edited as the tables say, each on one thread with the corner's model files and the signoff header. A probe deck runs the instant bench once with the DQ edges on the strobe crossings and prints the data path delay (the d_p and d_n crossing to the dp_b and dn_b crossing) and the voltage of the dp_b and dn_b crossing. The coarse bench is the instant bench with a +-40 ps bracket and five halvings (2.5 ps). The first row of the probe table gives the delay itself and the others its change, and tt was not run in either table.
+
+| Change to the extracted netlist (build/dev4 probe runs) | data path delay, ss / ff (ps) | dp_b and dn_b crossing, ss / ff (V) |
+|---|---|---|
+| as extracted, 4.0 um capacitor | 434.6 / 272.1 | 1.31 / 1.58 |
+| capacitor 3.5 um | -8.5 / -4.3 | 1.30 / 1.57 |
+| capacitor 3.0 um and an nfet gate of 4/1 um on dp_m and dn_m | +7.4 / +6.8 | 1.29 / 1.56 |
+| first-stage pfet hvt (pfet_01v8_hvt) | +23.2 / +41.2 | 1.50 / 1.86 |
+| the same with a 3.0 um capacitor | +3.8 / +28.0 | 1.47 / 1.84 |
+| first-stage pfet 6.6 um | +11.8 / +7.4 | 1.44 / 1.67 |
+| first-stage nfet 8 um | -4.0 / -3.1 | 1.44 / 1.67 |
+| first-stage nfet lvt (nfet_01v8_lvt) | -6.4 / -4.7 | 1.41 / 1.66 |
+| second-stage nfet 2.5 um | +6.0 / +3.3 | 1.40 / 1.63 |
+| second-stage nfet 3 um, pfet 9 um | +1.2 / +0.4 | 1.40 / 1.66 |
+| second-stage pfet 10 um | -2.2 / -2.4 | 1.41 / 1.67 |
+
+Every change to the data path delays ss and ff in nearly the same ratio as the MIM or a lower one. Gate load beside a smaller MIM adds as much delay at ff as at ss, so it moves the two corners further apart, and the hvt pfet adds more delay at ff (-40 °C) than at ss (105 °C), because its threshold rises when cold. pfet_01v8_lvt has no model bin at l = 0.15 and was not run. What the table does not show is the aperture: a higher crossing shortens the aperture at ss far more than at ff.
+
+| Change (build/dev4 coarse bench, 2.5 ps) | ss: samplers 90 to 270, sampler 0, its split, edge_worst_ps | ff: samplers 90 to 270, sampler 0, edge_worst_ps |
+|---|---|---|
+| first-stage nfet 8 um | +7.9, +0.4, -12.5, 9.1 | -10.9, -12.1, 13.4 |
+| first-stage nfet 9 um | +5.4 to +6.6, -0.9, -10.0, 6.6 | -10.9, -12.1, 13.4 |
+| first-stage nfet 12 um | +2.9, -3.4, -10.0, 8.4 | -13.4, -14.6, 15.9 |
+| one of the two 4 um pullup units of each phase buffer hvt | +21.6, +12.9, -17.5, 21.6 | +1.6, +1.6, 1.6 |
+| nfet 9 um, hvt pullup unit, capacitor 4.5 um | +7.9, +0.4, -12.5, 9.1 | -2.1 (-0.9 at 180), -2.1, 3.4 |
+
+A stronger first-stage nfet raises the crossing and moves ss early by 4 to 7 ps while ff stays, and it also shrinks sampler 0's split at ss from -15.6 to -10 ps. The hvt pullup unit in the phase buffer is the one element tried that moves ff more than ss (about +14 ps at ff against +12 ps at ss, coarse bench against the signoff run of commit 720b0b2), the reverse of the MIM, so with it a larger capacitor pulls ss back while ff keeps most of its gain. The design takes both changes, drawn as a third 3 um unit of the data buffer's first-stage nfet at the end of the data path's nmos row and an hvt outer pullup unit in every slice.
+
+The two changes were then drawn, and each drawing was run with `signoff run signoff/sampler_bank.toml -j 2 -v` (DRC clean and LVS matching in both).
+
+| Drawn attempt (extracted layout, signoff runs) | tt | ss | ff |
+|---|---|---|---|
+| 9 um first-stage nfet, hvt pullup unit, 4.6 um capacitor (commit df8183a): instant_worst_ps, edge_worst_ps | 13.45, 14.23 | 8.19, 14.63 | 8.76, 9.15 |
+| the same with a 4.2 um capacitor (commit b753467, the design): instant_worst_ps, edge_worst_ps | 7.79, 8.77 | 8.03, 8.81 | 4.85, 5.24 |
+
+The drawing of commit df8183a sampled 8.7 ps earlier at ss and 6.3 ps earlier at ff than the coarse bench of the edited netlist with a 4.5 um capacitor, of which the extra 0.1 um accounts for about 2 ps at ss and 1 ps at ff, and tt, which had not been screened, sampled 12.5 to 13.5 ps early. The extraction's wiring rose from 563.4 to 572.2 fF, because the third nfet unit stands at the far end of the row and the r and m tracks now run to it, and the edited netlist did not carry that wiring. The capacitor was then cut to 4.2 um, taking the sensitivity of the 4.0 and 5.4 um runs (about 17, 23 and 11 ps per um at tt, ss and ff) and a coarse bench of the new extraction at ff with 4.25 um, which moved ff by only +2.6 ps. The 4.2 um capacitor put every corner inside both rows, with edge_worst_ps 8.77, 8.81 and 5.24 ps at tt, ss and ff. The crossed corners, the pad-referred skew and the offset's mismatch samples were not run with this design.
