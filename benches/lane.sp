@@ -136,8 +136,10 @@ else
 * The run pauses once every deserialiser must have loaded its first frame, and goes on until the
 * latest of them has loaded the burst and its last frame has been read, so that the stop follows
 * the receive latency of the corner.
+* Each burst starts from the parked state (the .ic file that model/slice.py writes from it) with
+* uic, so the serialisers' stored bits above hold whatever the operating point search would do.
   stop when time > $&lane_probe
-  tran $&lane_step $&lane_stop 0 $&lane_max_step
+  tran $&lane_step $&lane_stop 0 $&lane_max_step uic
   meas tran lane_load0 when v(wck0)=$&lane_half rise=1 from=$&lane_gate_open
   meas tran lane_load90 when v(wck90)=$&lane_half rise=1 from=$&lane_gate_open
   meas tran lane_load180 when v(wck180)=$&lane_half rise=1 from=$&lane_gate_open

@@ -373,10 +373,28 @@ def words_file(parts, folders, run_dir, vdd):
     return path
 
 
-def nodeset_lines(text, source):
-    """.nodeset lines from ngspice's wrnodev output (`.ic v(node) = value`), nodes only.
+# a node the bench's own .ic sets: v(name)= on an .ic line or its continuation lines
+IC_NODE = re.compile(r"v\(([^()\s]+)\)\s*=")
 
-    Device-internal nodes (names with '#') are left to the solver. Any other line fails.
+
+def forced_nodes(deck_text):
+    """Nodes that the bench's own .ic lines set, continuation lines included."""
+    nodes, inside = set(), False
+    for line in deck_text.splitlines():
+        if line.lower().startswith(".ic"):
+            inside = True
+        elif not line.startswith("+"):
+            inside = False
+        if inside:
+            nodes.update(IC_NODE.findall(line))
+    return nodes
+
+
+def ic_lines(text, source, forced=frozenset()):
+    """.ic lines from ngspice's wrnodev output (`.ic v(node) = value`), nodes only.
+
+    Device-internal nodes (names with '#') are left to the solver, and the nodes in `forced`
+    to the bench's own .ic lines. Any other line fails.
     """
     lines, count = [], 0
     for number, line in enumerate(text.splitlines(), start=1):
@@ -388,8 +406,8 @@ def nodeset_lines(text, source):
         name, value = match.group(1), float(match.group(2))
         if not np.isfinite(value):
             raise SimulationError(f"{source}: node {name} is {value}")
-        if "#" not in name:
-            lines.append(f".nodeset v({name})={value:.6g}")
+        if "#" not in name and name not in forced:
+            lines.append(f".ic v({name})={value:.6g}")
             count += 1
     if count == 0:
         raise SimulationError(f"{source}: no node voltage")
@@ -397,14 +415,17 @@ def nodeset_lines(text, source):
 
 
 def parked_state(header, netlist, run_dir):
-    """The lane's parked operating point, found once and written as a starting guess.
+    """The lane's parked operating point, found once, written as the bursts' initial state.
 
     Both bursts' runs start from the same parked sources. Started from zero, the operating
-    point search fails its direct Newton iteration and gmin stepping, and at ff source stepping
-    too, before the transient search finds it, minutes of each run. Here it is found once, with
-    any DLL codes (training has not ended yet), and each burst's run starts its own search at
-    this guess and converges in tens of iterations at its own codes. Returns the .nodeset file
-    and the CPU seconds of the run.
+    point search fails its direct Newton iteration and gmin stepping, at ff source stepping
+    too, and then ngspice's transient search finds a state in which the bench's .ic lines no
+    longer hold: the transmit serialisers keep whatever their dynamic nodes reached and shift
+    it out in the lead-in. Here the state is found once, with any DLL codes (training has not
+    ended yet), and each burst's run starts from it with uic, with the bench's own .ic lines
+    (the serialisers' stored bits) in place of the parked values of those nodes, so that no
+    burst depends on an operating point search. Returns the .ic file and the CPU seconds of
+    the run.
     """
     folder = run_dir / "lane_parked"
     folder.mkdir(exist_ok=True)
@@ -417,13 +438,16 @@ def parked_state(header, netlist, run_dir):
     voltages = folder / "lane_parked.ic"
     if not voltages.is_file():
         raise SimulationError(f"lane parked state: no {voltages}")
+    forced = forced_nodes(LANE_BENCH.read_text())
+    if not forced:
+        raise SimulationError(f"{LANE_BENCH.name} sets no stored bit of the transmit serialisers")
     path = run_dir / "lane_parked.spice"
-    path.write_text(nodeset_lines(voltages.read_text(), voltages))
+    path.write_text(ic_lines(voltages.read_text(), voltages, forced))
     return path, cpu
 
 
 def run_parts(header, netlist, run_dir, codes, parts, parked):
-    """Each burst's own ngspice run, side by side, in a folder of its own, from the parked guess.
+    """Each burst's own ngspice run, side by side, in a folder of its own, from the parked state.
 
     Returns the folders, the CPU seconds of the runs and where each run stopped.
     """

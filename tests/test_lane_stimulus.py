@@ -259,10 +259,15 @@ WRNODEV_TEXT = """* Intermediate Transient Solution
 """
 
 
-def test_nodeset_lines_carry_each_node_and_leave_internal_nodes_out():
-    assert lane.nodeset_lines(WRNODEV_TEXT, "t") == (".nodeset v(dq_far)=1.86661\n"
-                                                     ".nodeset v(xrx.vref)=0.942\n"
-                                                     ".nodeset v(dqs_t_far)=-0.0212\n")
+def test_ic_lines_carry_each_node_and_leave_internal_nodes_out():
+    assert lane.ic_lines(WRNODEV_TEXT, "t") == (".ic v(dq_far)=1.86661\n"
+                                                ".ic v(xrx.vref)=0.942\n"
+                                                ".ic v(dqs_t_far)=-0.0212\n")
+
+
+def test_ic_lines_leave_the_nodes_the_bench_sets_to_its_own_lines():
+    assert lane.ic_lines(WRNODEV_TEXT, "t", {"xrx.vref"}) == (".ic v(dq_far)=1.86661\n"
+                                                              ".ic v(dqs_t_far)=-0.0212\n")
 
 
 @pytest.mark.parametrize("text", [
@@ -272,6 +277,28 @@ def test_nodeset_lines_carry_each_node_and_leave_internal_nodes_out():
     "* Intermediate Transient Solution\n",
     "",
 ])
-def test_nodeset_lines_fail_on_a_garbled_or_empty_state(text):
+def test_ic_lines_fail_on_a_garbled_or_empty_state(text):
     with pytest.raises(lane.SimulationError):
-        lane.nodeset_lines(text, "t")
+        lane.ic_lines(text, "t")
+
+
+def test_forced_nodes_read_ic_lines_and_their_continuations_only():
+    deck = ("title\n.nodeset v(vref)={vdd/2}\n.ic v(a.z)=0 v(a.y)={vdd}\n+ v(b.y)=0\n"
+            "r1 a 0 1\n+ m=1\n.IC v(c)=1\n")
+    assert lane.forced_nodes(deck) == {"a.z", "a.y", "b.y", "c"}
+
+
+def test_the_lane_bench_forces_every_stored_bit_of_the_three_serialiser_pairs():
+    forced = lane.forced_nodes(lane.LANE_BENCH.read_text())
+    for chain in ("xtx_dq", "xtx_t", "xtx_c"):
+        for bit in range(4):
+            assert f"{chain}.xser_o.xbit{bit}.z" in forced
+            assert f"{chain}.xser_e.xbit{bit}.y" in forced
+
+
+def test_each_burst_starts_from_its_initial_state_and_the_parked_run_searches_its_own():
+    text = lane.LANE_BENCH.read_text()
+    burst = [line.split() for line in text.splitlines() if line.strip().startswith("tran $&lane_step")]
+    parked = [line.split() for line in text.splitlines() if line.strip().startswith("tran 1p 2p")]
+    assert len(burst) == 1 and burst[0][-1] == "uic"
+    assert len(parked) == 1 and "uic" not in parked[0]

@@ -236,7 +236,7 @@ The trials ran the first 20 ps of burst 0's deck of that CI run (plain `ngspice 
 | 10 Gohm and the nodeset of the transmit chains, the receive side or the rest, alone or two of them | | direct Newton fails (runs stopped in gmin stepping) |
 | direct Newton with 400 iterations (`itl1=400`), with and without 10 Gohm | | direct Newton fails (runs stopped in gmin stepping) |
 
-So the point is found once and handed to both runs as a starting guess. The deck puts 10 Gohm from every node to ground (0.19 nA at vdd, which moves a 2 fF dynamic node by 0.06 mV in half a ck800 period), and slice.py starts a parked-state run of the same deck beside the block benches, before training has chosen any code: the whole run's sources at time zero, DLL codes 16 and 16, a 2 ps transient and `wrnodev`. Its node voltages (device-internal nodes left out) become `.nodeset` lines that both bursts' runs include, and each run's own search then converges in tens of iterations at its trained codes. The two parts' sources at time zero are the parked run's (a test checks it), and a wrnodev file with a line that is not a node voltage, a value that is not a number or no node fails the bench.
+So the point is found once and handed to both runs as a starting guess. The deck puts 10 Gohm from every node to ground (0.19 nA at vdd, which moves a 2 fF dynamic node by 0.06 mV in half a ck800 period), and slice.py starts a parked-state run of the same deck beside the block benches, before training has chosen any code: the whole run's sources at time zero, DLL codes 16 and 16, a 2 ps transient and `wrnodev`. Its node voltages (device-internal nodes left out) became `.nodeset` lines that both bursts' runs included, and each run's own search then converged in tens of iterations at its trained codes. Since the sampler bank was drawn they are `.ic` lines from which each burst starts with `uic` (Stale bits at ff on the extracted sampler bank, below). The two parts' sources at time zero are the parked run's (a test checks it), and a wrnodev file with a line that is not a node voltage, a value that is not a number or no node fails the bench.
 
 The 10 Gohm shunt also makes the lead-in's DQ level depend on leakage, because the DQ chain's tx_ser4 shifts out whatever its dynamic nodes held after reset: in a trial at tt DQ toggled seven times before the first preamble and the DQ supply's charge over the run rose 20%. The deck now sets the DQ chain's stored bits to zero with `.ic`, as it does for the strobe chains, so DQ stays low in the lead-in at every corner. The earlier deck parked DQ low at tt and ss and high at ff, as its operating-point search happened to leave it.
 
@@ -266,6 +266,14 @@ The lane's training benches (the detector's centring and the receive jitter) nee
 Run at ff beside the model bench at ff (`signoff sim ... lane --corner ff` and `... model --corner ff`, schematic, both started together), the lane bench took 14:22 of wall time, of which 2.4 minutes before the two bursts' runs (9.2 minutes in the CI run of db1871e), with the same figures as before (0 errors, 1.8896 V, 0.968 UI, 6.8616 pJ). The bursts' runs took 715 s side by side and 11.7 CPU seconds a bit with the parked run's 129 s, which ran beside three other ngspice runs.
 
 Of the lane's nodes, 47 are touched only by transistor drains: the outputs of the 45 dummy loads of lane_rx (bufload, stageload and bankload, which stand for the input stage of a buffer, a DLL stage or another bank) and the output of the load gate in each of the sampler bank's two data replicas. With no load of their own they swing in a few picoseconds. On the first 15 ns of burst 0 at ff (plain runs with the shunt and the nodeset, beside CI), 5 fF on each dummy output took 7,121 iterations for 1,072 points, 6.6 a point against 8.8, and 5 fF more on the two replica outputs 6.5 a point. Giving every dummy the load of the stage it stands for, in the lane and in the block benches alike, is the next change for the lane's time at ff; it moves the phase nets' loading, so the DLL curve, the instant and the lane have to be run again with it, and it was not made here.
+
+## Stale bits at ff on the extracted sampler bank
+
+The first CI run with the extracted sampler bank (commit f844433) stopped the lane bench at ff: the 270° deserialiser loaded its first frame at 8.98 ns, before the fourth strobe cycle of burst 0 at 9.38 ns, and the 90° and 180° ones a cycle early as well (10.54, 9.61, 9.91 and 8.98 ns for 0°, 90°, 180° and 270°, against 10.86, 11.17, 11.48 and 11.79 ns at tt). A plain ngspice run of that burst deck to 11.5 ns, saving the strobe pads and the phases, showed DQ, DQS_t and DQS_c toggling together at the near pads from 1.57 to 4.71 ns: the three transmit chains shifted out stale bits until their first load, in phase, although the deck's `.ic` gives the two strobe chains opposite stored bits. Their edges reached the deserialisers after the read gate opened at 4.1 ns, and each divide-by-four counted a different number of them.
+
+The cause is the operating point. With the extracted bank the parked-state run at ff fails dynamic gmin, true gmin and source stepping, and ngspice's transient search then finds a state in which the `.ic` lines do not hold (the parked file had 0.67 V and 0.22 V on stored-bit nodes that `.ic` sets to 0 and 1.89 V, where the tt file holds them). Each burst's run, started from that guess, failed the same searches. With the schematic bank, old or new, the parked run at ff completed source stepping, and so did the extracted bank with its wiring capacitors taken out (plain runs of the parked deck), so the search was on an edge that the drawn wiring tipped. Fixed ngspice source and gmin step counts (`srcsteps=40`, `gminsteps=40`), a `.nodeset` of the four bank outputs and a `.nodeset` of every stored bit did not bring it back.
+
+The fix takes the bursts off the search altogether: slice.py writes the parked state as `.ic` lines, leaving out device-internal nodes and the stored bits that the bench's own `.ic` lines set, and each burst's transient starts from it with `uic`. The parked run still searches its own point, and each burst settles from the parked codes to its trained codes in the lead-in, before the gate opens. In plain runs of the CI run's burst-0 decks to 11.8 ns with this start, the deserialisers first loaded at 10.54, 10.86, 11.16 and 11.48 ns at ff and at 10.86, 11.17, 11.48 and 11.80 ns at tt (10.86, 11.17, 11.48 and 11.79 ns in the CI run), and the pads were quiet from 0.34 ns at ff. Tests check that the bench's burst transient uses `uic` and its parked one does not, that every stored bit of the three serialiser pairs is forced by the bench, and that those nodes are left out of the parked `.ic` file.
 
 ## First-load window and stop from the measured receive latency
 
