@@ -71,7 +71,8 @@ def record(status, minutes, text, revision):
              "The lane bench runs the transistor lane of the DQ slice with slow transistors at 1.71 V and -40 °C, "
              "with high resistors and capacitors, the ss_cold crossing of doc/crossed_corners.md. "
              "`signoff sim --at temp=-40` keeps the supply and the passives of the ss corner and sets the "
-             "temperature only. This corner is not run in CI. The run is on the schematic. As at the locked "
+             "temperature only. This corner is not run in CI. The run is on the schematic of every block but "
+             "the sampler bank, which is simulated from its extracted layout, as in signoff/dq_slice.toml. As at the locked "
              "corners, the lane carries 128 bits of PRBS7 in two bursts, the second after a 3/8 UI DQ-late "
              "step.", "",
              "| Item | Value |", "|---|---|",

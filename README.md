@@ -20,80 +20,107 @@ absorbed by the picker.
 
 ## Results
 
-Every figure below comes from ngspice on the schematic (no drawn block is in the tree yet), with junction areas and
-estimated wire loads, or from the model where the table says so. The lane carries 128 bits of PRBS7 in two
-64-bit bursts through the pads and the channel, with a 3/8 UI DQ-late step between them, and compares every
-bit. 128 bits prove no error rate. All transmit chains run from one ck800 with a 5 ps duty-cycle error and
-1 ps rms of seeded jitter, the aggressors switch on the DQ edges at each corner's measured launch delay, the
-transmitters and the receive side have supplies of their own, and each phase net carries the byte's nine
-sampler banks through phase_dist.
+Every figure below comes from ngspice on the schematic, with junction areas and estimated wire loads, except
+the sampler bank, which is drawn (layout/sampler_bank.tcl) and simulated everywhere from its extracted layout
+with the capacitance of its wiring, or from the model where the table says so. The lane carries 128 bits of
+PRBS7 in two 64-bit bursts through the pads and the channel, with a 3/8 UI DQ-late step between them, and
+compares every bit. 128 bits prove no error rate. All transmit chains run from one ck800 with a 5 ps
+duty-cycle error and 1 ps rms of seeded jitter, the aggressors switch on the DQ edges at each corner's
+measured launch delay, the transmitters and the receive side have supplies of their own, and each phase net
+carries the byte's nine sampler banks through phase_dist.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, 128 bits compared | 0 | 0 | 0 | 0 | lane |
 | far-pad eye height (V) | ≥ 0.9 at ss | 1.799 | 1.707 | 1.890 | lane |
 | far-pad eye width (UI) | ≥ 0.75 at ss | 0.972 | 0.979 | 0.967 | lane |
-| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 6.30 | 5.78 | 6.86 | lane |
-| model against transistors, eye height / width (%) | ≤ 20 | 0.04 / 1.7 | 0.06 / 1.3 | 0.00 / 2.7 | lane |
+| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 6.77 | 6.20 | 7.37 | lane |
+| model against transistors, eye height / width (%) | ≤ 20 | 0.04 / 1.7 | 0.05 / 1.2 | 0.00 / 2.7 | lane |
 | driver pull-up / pull-down at mid-swing (Ω) | 30 to 70 | 47.7 / 47.6 | 55.6 / 60.3 | 40.5 / 34.7 | model |
 | DLL stage, code 0 (ps) | ≤ 290 at ss | 184.7 | 241.0 | 145.0 | model |
 | DLL stage, code 31 (ps) | ≥ 340 at ff | 452.3 | 524.0 | 380.4 | model |
 | DLL largest step (ps) | ≤ 25 at ss | 9.0 | 10.3 | 8.3 | model |
 | DLL steps that do not rise | 0 | 0 | 0 | 0 | model |
-| sampler offset at the DQ pad against VREF, either direction (mV) | ≤ 40 | 3.28 | 4.94 | 4.86 | sampler |
-| the same, worst of 16 fixed-seed mismatch samples (mV) | ≤ 40 | 10.92 | | | sampler |
+| sampler offset at the DQ pad against VREF, either direction (mV) | ≤ 40 | 3.26 | 4.96 | 4.93 | sampler |
+| the same, worst of 16 fixed-seed mismatch samples (mV) | ≤ 40 | 10.97 | | | sampler |
 | word clocks from reset to trained (model, real RTL) | ≤ 2000 | 182 | 119 | 245 | model |
 | steps read with no preamble, of 15 (model, real RTL) | 15 | 11 | 9 | 11 | model |
-| timing budget at ±7/16 UI, late / early side (ps, model) | 39.06 | 50.8 / 108.0 | 43.5 / 138.0 | 63.0 / 92.6 | model |
-| margin at the worst picked phase (UI, model, stretch) | ≥ 0.05 | -0.110 | -0.158 | -0.086 | model |
+| timing budget at ±7/16 UI, late / early side (ps, model) | 39.06 | 61.8 / 99.0 | 54.5 / 130.9 | 61.6 / 83.3 | model |
+| margin at the worst picked phase (UI, model, stretch) | ≥ 0.05 | -0.096 | -0.147 | -0.071 | model |
 | wake-up after 50 °C with no retraining (model, stretch) | 1 | 0 | 0 | 0 | model |
-| sampling instant against its strobe crossing, worst of four (ps) | ≤ 10 (own row) | 2.36 | 3.70 | 4.51 | instant |
+| sampling instant against its strobe crossing, worst of four (ps) | ≤ 10 (own row) | 7.79 | 8.22 | 4.85 | instant |
+| sampler bank alone, worst single flip point, bank_instant (ps) | ≤ 10 | 8.77 | 9.20 | 5.24 | sampler_bank instant |
+| sampler bank layout: DRC errors (KLayout deck and Magic) / LVS | 0 / match | 0 / match (124 devices) | | | sampler_bank |
 | logic bench failures / cases / unknown outputs after reset | 0 / ≥ 7 / 0 | 0 / 30 / 0 | | | logic |
 
-Every row comes from one `.ci/run` on a fresh clone of this tree (commit b738c8e) with an empty HOME: the
+Every row comes from one `.ci/run` on a fresh clone of this tree (commit 7435e37) with an empty HOME: the
 model and lane benches at each corner, the sampler bench at each corner and its 16 mismatch samples at tt,
-the instant bench and the logic bench. Empty cells were not run.
+the instant bench, the logic bench, and signoff/sampler_bank.toml (DRC, LVS, extraction and the instant bench
+on the extracted bank alone). Empty cells were not run. In that run's logs the lane, model, sampler and
+instant benches include build/signoff/dq_slice/netlists/sampler_bank.spice, the bank as extracted by Magic.
 
 The DLL codes held by training were 15, 8 and 22 at tt, ss and ff. Sample A decides every bit that the lane reads (pick code 1).
 The steps row is not met and stands in signoff/pending with its reason. It is out of reach on the
-model: its timing budget takes 44 to 63 ps on the late side and 93 to 138 ps on the early side against
-the 39.06 ps that sample A allows at ±7/16 UI. The late side is mostly receive mismatch (21 to 26 ps at
+model: its timing budget takes 54 to 62 ps on the late side and 83 to 131 ps on the early side against
+the 39.06 ps that sample A allows at ±7/16 UI. The late side is mostly receive mismatch (19 to 29 ps at
 three sigma of 16 samples) and the crossed supplies (20 to 25 ps), the early side the crossed supplies (34
 to 58 ps), the receive skew and the ck800 period jitter. Three attempts are recorded in the model note and three
-more on the receiver in the rx_sbd note. The sampling instant stays inside 10 ps with the byte's phase
-distribution since the samplers were made faster (a stronger tail, a minimum-length input pair and lighter
-output nodes), so their aperture moves less over corners and the MIM-loaded data replica can centre it
-(sampler_bank note). The stretch rows margin and wake_drift are missed for the same budget. The OpenROAD flow is not built yet. The sampler bank has been drawn in Magic Tcl (commit ba0e5f4, DRC clean and matching in LVS), and on its extraction the bank's instant (bank_instant) is 8.77, 8.81 and 5.24 ps and the sampling instant 7.79, 8.03 and 4.85 ps at tt, ss and ff. It is not yet put back into the lane, because the receive skew record and the lane and model benches have not been run on its extraction (sampler_bank note, Drawn layout).
+more on the receiver in the rx_sbd note. The stretch rows margin and wake_drift are missed for the same
+budget. The OpenROAD flow is not built yet.
 
-The budget counts each term once (design review R30): the receive skew already holds stage 1's held error and half the detector offset, the distribution term is the near-to-far tap spread, the duty-cycle error costs 0.5 d late and 1.5 d early, and the early side carries the ck800 period jitter (9.9 ps). Before, in the CI run of 44713ac, the sides were 57.8 / 101.7, 57.9 / 127.1 and 64.8 / 85.6 ps at tt, ss and ff. The receive mismatch comes from `make skew`, whose 16 samples a corner were run again at commit b738c8e and whose record carries the digest of every file they ran on, which the model bench checks.
+The sampler bank is drawn in Magic Tcl (doc/plots/sampler_bank_layout.png, drawn by `make layout-plot` from
+the layout of this tree). It is 82.4 by 63.4 um, with four mirrored sampler slices in a row, the two data
+paths mirrored about the centre line below them, equal clock wiring to every sampler and one data tree to
+all four. From `make extract` on this tree (extracted layout, every capacitor on the net summed) each phase
+input carries 6.45 fF (ph0, ph270) or 6.74 fF (ph90, ph180), each buffered phase ckX_o 20.2 fF, d_p and d_n
+4.95 fF, the data replica's output 45.0 fF besides its 3.5 um MIM load, and the samplers' data inputs
+dp_b and dn_b 15.2 fF (sampler_bank note, Area and extracted capacitance). On the extracted bank the
+samplers decide 350, 452 and 276 ps after their phase port (clk_to_q) and d_p and d_n each present
+11.4 fF at tt (sampler_bank instant bench of the same CI run). Against the schematic design the drawn
+bank samples the pads 7 to 12 ps earlier at tt and ss, which moved the budget's late side up by 11 ps at
+tt and its early side down by 9 ps. Its data replica alone is 39 to 73 ps slower than the distribution's
+far tap, from the drawn coupling of its output, and the data buffer's MIM was sized on the extraction so
+that the bank's instant stays centred (sampler_bank note, The data replica on the extraction).
+
+The budget counts each term once (design review R30): the receive skew already holds stage 1's held error
+and half the detector offset, the distribution term is the near-to-far tap spread, the duty-cycle error
+costs 0.5 d late and 1.5 d early, and the early side carries the ck800 period jitter (9.9 ps). The receive
+mismatch comes from `make skew`, whose 16 samples a corner were run at commit 6f6f53f on the extracted bank
+and whose record carries the digest of every file they ran on (the bank's Magic script in place of its
+schematic), which the model bench checks. On the schematic, in the CI run of b738c8e, the sides were
+50.8 / 108.0, 43.5 / 138.0 and 63.0 / 92.6 ps at tt, ss and ff.
 
 The crossed corners (slow and cold, fast and hot at 1.71 V, passives against the transistors) are run by
-`make crossed` outside CI and recorded in doc/crossed_corners.md. The transmit blocks, the DLL stage and the
-deserialiser meet their targets there. The sampler bank's instant misses its 10 ps at every crossing (-31 ps
-at ss and -40 °C to +24 ps at ss with low passives), because the data replica does not follow temperature,
-the detector's offset misses 5 ps at ss and -40 °C and at ff with high passives, and VREF misses its 5 mV and
-1 µs criteria at every crossing. At ss and -40 °C rx_sbd's rising and falling delays differ by
-241.6 ps against 30 ps. Every miss stands in signoff/pending under a crossed: key, which `make check` prints.
-`make lane-cold` runs the lane at ss, 1.71 V and -40 °C outside CI and records it in doc/lane_cold.md. There
-it read all 128 bits right, because its bursts carry no DQ-early step, and every deserialiser lost its
-postamble frame to the read gate's fixed closing time (lane note).
+`make crossed` outside CI and recorded in doc/crossed_corners.md, the sampler bank on its extraction. The
+transmit blocks, the DLL stage and the deserialiser meet their targets there. The sampler bank's instant
+misses its 10 ps at every crossing (40.8 ps at ss and -40 °C, data late, to 26.0 ps at ss with low
+passives, data early), because the data replica does not follow temperature, the detector's offset misses
+5 ps at ss and -40 °C and at ff with high passives, and VREF misses its 5 mV and 1 µs criteria at every
+crossing. At ss and -40 °C rx_sbd's rising and falling delays differ by 241.6 ps against 30 ps. Every miss
+stands in signoff/pending under a crossed: key, which `make check` prints. `make lane-cold` runs the lane at
+ss, 1.71 V and -40 °C outside CI and records it in doc/lane_cold.md. There, on the schematic bank before it
+was drawn, it read all 128 bits right, because its bursts carry no DQ-early step, and every deserialiser lost
+its postamble frame to the read gate's fixed closing time (lane note). It has not been run on the extracted
+bank.
 
 The far-pad eyes at tt and ss are in doc/plots/eye_tt.png and doc/plots/eye_ss.png (lane runs of the lane
-note), and the channel's loss and crosstalk in doc/plots/channel_loss.png (channel model).
+note, schematic bank), and the channel's loss and crosstalk in doc/plots/channel_loss.png (channel model).
 
 ## Run time
 
-The lane's two bursts run as two ngspice processes side by side, each from the parked operating point,
-which a third run of the same deck finds once beside the block benches (before training) and hands to both
-as a starting guess: without it each process spent 2 to 7 minutes in gmin, source and transient stepping
-before its first time step. Every node has 10 Gohm to ground so that the dynamic nodes of the serialisers
-and deserialisers have a DC path. The channel is a lossless line per conductor between lumped lossy ends,
-the solver is KLU, every source corner lies on a UI/32 grid, the idle time is trimmed, rx_deser4 has 206
-transistors, and the truncation and charge tolerances are looser (checked against runs at the defaults in
-the lane note). The DLL curve, the detector's centring and the DLL loop bench take 5 ps largest steps, and
-the receive jitter bench sweeps its bias in 10 mV points. In the lane the training benches run beside the
-DLL curve, and in the model the receive skew bench, the longest, starts at the curve's held code once the
-loop bench shows the detector deciding normally, and is taken if training holds that code.
+The lane's two bursts run as two ngspice processes side by side, each starting with `uic` from the parked
+state, which a third run of the same deck finds once beside the block benches (before training): without it
+each process spent 2 to 7 minutes in gmin, source and transient stepping before its first time step, and at
+ff on the extracted bank that search ended in a state where the transmit serialisers shifted out stale bits
+(lane note, Stale bits at ff on the extracted sampler bank). Every node has 10 Gohm to ground so that the
+dynamic nodes of the serialisers and deserialisers have a DC path. The channel is a lossless line per
+conductor between lumped lossy ends, the solver is KLU, every source corner lies on a UI/32 grid, the idle
+time is trimmed, rx_deser4 has 206 transistors, and the truncation and charge tolerances are looser (checked
+against runs at the defaults in the lane note). The DLL curve, the detector's centring and the DLL loop bench
+take 5 ps largest steps, and the receive jitter bench sweeps its bias in 10 mV points. In the lane the
+training benches run beside the DLL curve, and in the model the receive skew bench, the longest, starts at
+the curve's held code once the loop bench shows the detector deciding normally, and is taken if training
+holds that code.
 
 | Lane | tt | ss | ff |
 |---|---|---|---|
@@ -107,6 +134,9 @@ loop bench shows the detector deciding normally, and is taken if training holds 
 | CI run of b738c8e, CPU seconds per compared bit | 4.6 | 4.1 | 10.4 |
 | CI run of b738c8e, transient wall (s) | 556 | 510 | 613 |
 | CI run of b738c8e, whole lane bench, wall (min) | 12.1 | 11.4 | 21.1 |
+| CI run of 7435e37 (extracted bank, `uic` start), CPU seconds per compared bit | 4.9 | 5.1 | 10.8 |
+| CI run of 7435e37, transient wall (s) | 527 | 470 | 530 |
+| CI run of 7435e37, whole lane bench, wall (min) | 11.5 | 12.0 | 20.9 |
 
 The single-bench runs are `signoff sim signoff/dq_slice.toml lane --corner C` on the schematic, listed with
 their conditions in the lane note. The first lane's deck took 1170, 1161 and 1710 s a corner on its own
@@ -116,17 +146,16 @@ outside it: there the fast models at -40 °C need twice the Newton iterations pe
 block benches at ff do not show. The outputs of the 45 dummy loads, which drive nothing and swing in a few
 picoseconds, take a quarter of the iterations there; the rest of the excess was not traced (lane note).
 
-CI took 1589 s (26.5 minutes) on 8 cores for commit b738c8e, with an empty HOME on a fresh clone: 2 minutes
-of tests, 21 minutes for the dq_slice rows, whose slowest bench was the lane at ff (21 minutes, the model
-benches 15 to 16 minutes a corner beside it), and 3 minutes for the three faults. Up to two ngspice runs
-of the sampler bank's layout work shared the machine during part of that run. Each lane transient ends
-about 1.5 ns earlier than before, because the runs now stop a frame span after the latest measured first
-load (lane note). The CI runs of 44713ac and ddbdda0 took 1859 and 2036 s, with the same errors and energies and eyes within 0.001 UI.
-In CI up to 15 ngspice runs share the 8 cores before training, so each lane transient there takes longer than
-in the single-bench runs. The sampler_bank configuration runs beside dq_slice. CI is inside its aim of
-30 minutes in this run. A second run on a fresh clone of fdf74ab, whose later commits change only documents and
-the pending list's reasons, gave every row the same value and took 1978 s (33 minutes) with two ngspice runs of
-the layout work beside it for its whole length, so the aim has little margin on a shared machine.
+CI took 1622 s (27.0 minutes) on 8 cores for commit 7435e37, with an empty HOME on a fresh clone and
+nothing else running on the machine: 2.3 minutes of tests and the layout, 21 minutes for the dq_slice rows,
+whose slowest bench was the lane at ff (20.9 minutes, of which 6.7 minutes in its parked-state run and
+8.8 minutes in the two bursts' runs side by side, with the model benches 15.8 to 17.2 minutes a corner
+beside it), and 3.8 minutes for its three faults. signoff/sampler_bank.toml ran beside it (DRC, LVS,
+extraction, the instant bench at three corners in 688 s and its fault). CI is inside its aim of 30 minutes in
+this run, with 3 minutes to spare. The run before it, of commit f844433 (the drawn bank with the bursts
+still searching their own operating point), stopped the lane at ff on a deserialiser that loaded a cycle
+early and took 1928 s. On the schematic, the CI run of b738c8e took 1589 s. In CI up to 15 ngspice runs share
+the 8 cores before training, so each lane transient there takes longer than in the single-bench runs.
 
 ## Use
 

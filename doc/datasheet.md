@@ -50,26 +50,26 @@ The timing budget is taken at sample A after a step of ±7/16 UI, where A sits 3
 | Term | Carries | Late side, tt (ps) | Early side, tt (ps) |
 |---|---|---|---|
 | isi_xtalk | crossing spread from ISI and both aggressors, by peak distortion on the far-pad pulse responses | 2.57 | 2.55 |
-| rx_skew | worst nominal skew of the 90° and 270° samplers against the pads (benches/rx_skew.sp), with DLL stage 1 at the trained code and the bank on the far tap, so it holds the held phase error, half of pd_offset_ps and the far tap against the data replica | -8.57 | 14.58 |
-| rx_mismatch | three sigma of that skew over 16 mismatch samples | 20.72 | 20.72 |
-| distribution | how much a nearer phase_dist tap leads (late side) or lags (early side) the far tap | 0.30 | 0.00 |
+| rx_skew | worst nominal skew of the 90° and 270° samplers against the pads (benches/rx_skew.sp), with DLL stage 1 at the trained code and the extracted bank on the far tap, so it holds the held phase error, half of pd_offset_ps and the far tap against the data replica | 1.98 | 5.20 |
+| rx_mismatch | three sigma of that skew over 16 mismatch samples | 21.09 | 21.09 |
+| distribution | how much a nearer phase_dist tap leads (late side) or lags (early side) the far tap | 0.34 | 0.00 |
 | crossed | crossed_ps on the late side, crossed_early_ps on the early side | 25.45 | 44.92 |
 | duty | 0.5 d on the late side and 1.5 d on the early side of an odd bit, with d the 5 ps duty-cycle error of ck800, because dll_pd locks twice the stage at T/2 + d | 2.50 | 7.50 |
 | bounce | bounce_ps | 6.31 | 6.31 |
 | random | 7 × √2 × rj_fs, one side of 14 σ at 1e-12 of the DQ receiver and one strobe receiver in quadrature | 1.53 | 1.53 |
 | period_jitter | 7 σ of the difference of two ck800 edges at 1 ps rms each, because the edge that ends bit i leaves one ck800 edge after the one that placed A(i) | 0.00 | 9.90 |
-| total | | 50.81 | 108.02 |
+| total | | 61.76 | 99.01 |
 
 The DQ edge that starts bit i and the strobe edge that places A(i) leave on the same ck800 edge, so the late side carries no ck800 jitter. The strobe receivers' noise is taken equal to the DQ receiver's rj_fs, because they are the same circuit behind the same pads, and receive_noise is run on the DQ receiver only. margin_ui is 39.06 ps less the larger of the two sides, divided by 625 ps. It assumes the random jitter above at 1e-12 and nothing else random, so any error rate read from it is an estimate.
 
-These figures come from the model, built on schematic block benches, in the CI run of commit b738c8e. Its rx_mismatch is the spread that `make skew` recorded at the same commit, whose digest the model bench checked. The sides at every corner are in the table below. The CI run of commit 05e7f10, whose budget added the DLL residual and the detector's offset on top of the receive skew and took 1.5 d on both sides, gave late sides of 57.85, 57.86 and 64.90 ps and early sides of 101.72, 127.09 and 85.66 ps. The model design note lists every term of both budgets at tt.
+These figures come from the model, built on block benches of the schematic with the sampler bank's extracted layout, in the CI run of commit 7435e37. Its rx_mismatch is the spread that `make skew` recorded at commit 6f6f53f on the extracted bank, whose digest the model bench checked. On the schematic bank, in the CI run of commit b738c8e, the sides were 50.81 / 108.02, 43.53 / 137.99 and 63.01 / 92.56 ps at tt, ss and ff: the drawn bank samples the pads about 10 ps earlier at tt, which moves rx_skew from -8.57 to +1.98 ps on the late side and from 14.58 to 5.20 ps on the early side. The sides at every corner are in the table below. The CI run of commit 05e7f10, whose budget added the DLL residual and the detector's offset on top of the receive skew and took 1.5 d on both sides, gave late sides of 57.85, 57.86 and 64.90 ps and early sides of 101.72, 127.09 and 85.66 ps. The model design note lists every term of both budgets at tt.
 
-| Result, model, CI run of b738c8e | tt | ss | ff | Specification |
+| Result, model, CI run of 7435e37 | tt | ss | ff | Specification |
 |---|---|---|---|---|
 | train_clocks | 182 (code 15) | 119 (code 8) | 245 (code 22) | at most 2000 |
-| late / early side (ps) | 50.81 / 108.02 | 43.53 / 137.99 | 63.01 / 92.56 | 39.06 each |
+| late / early side (ps) | 61.76 / 99.01 | 54.50 / 130.93 | 61.62 / 83.33 | 39.06 each |
 | steps_ok | 11 of 15 | 9 of 15 | 11 of 15 | 15 |
-| margin_ui | -0.110 UI | -0.158 UI | -0.086 UI | at least 0.05 UI (stretch) |
+| margin_ui | -0.096 UI | -0.147 UI | -0.071 UI | at least 0.05 UI (stretch) |
 | wake_drift_ok | 0 | 0 | 0 | 1 (stretch) |
 
 The steps row is out of reach on the model. Both sides exceed the 39.06 ps that sample A allows at ±7/16 UI at every corner. Three changes were measured in the model at ss, one at a time, in the earlier run with two mismatch samples.
@@ -171,7 +171,7 @@ With prbs_write set, every written word carries the next word of each pin's gene
 
 ## Analog blocks
 
-Every block is a hand-written SPICE subcircuit in spice/, listed here with its ports in subcircuit order. The DQ chain, vref_gen, the DQ receiver, sampler_bank and the four rx_deser4 run on vdd_dq. The strobe chains, the strobe receivers, both dll_stage, dll_pd and the four phase_dist run on vdd_dqs. Every figure below comes from a schematic simulation in ngspice with junction areas and estimated wire loads, and none comes from an extracted layout.
+Every block is a hand-written SPICE subcircuit in spice/, listed here with its ports in subcircuit order. The DQ chain, vref_gen, the DQ receiver, sampler_bank and the four rx_deser4 run on vdd_dq. The strobe chains, the strobe receivers, both dll_stage, dll_pd and the four phase_dist run on vdd_dqs. Every figure below comes from a schematic simulation in ngspice with junction areas and estimated wire loads, except those marked as from sampler_bank's extracted layout, which is the bank that every dq_slice bench simulates.
 
 | Block | Function | Ports | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|---|
@@ -188,42 +188,49 @@ Every block is a hand-written SPICE subcircuit in spice/, listed here with its p
 | rx_sbd | self-biased complementary differential receiver against VREF, low-Vt pairs (n 6/0.3 um, p 8/0.5 um) with tails biased from the load's common mode, three-inverter chains with a half-strength cross-coupled pair | inp inn out outb vdd vss | delay to the out−outb crossing, rising and falling input (ps) | 234.6, 225.9 | 293.0, 303.7 | 183.5, 166.2 | benches/rx_threshold.sp (`signoff sim signoff/dq_slice.toml rx_threshold --corner C`), schematic |
 | | | | falling minus rising at the out−outb crossing (ps) | -8.7 | +10.7 | -17.3 | the same run |
 | | | | hysteresis, both outputs (mV) | 5.5 | 8.4 | 8.7 | the same run |
-| | | | offset at the samplers, offset_mv (mV) | 3.18 | 4.95 | 4.85 | benches/sampler_offset.sp (`signoff sim signoff/dq_slice.toml sampler --corner C -j 1 --samples 0`), schematic |
-| | | | offset_mv, worst of 16 mismatch samples (mV) | 10.89 | not run | not run | benches/sampler_offset.sp (`signoff sim signoff/dq_slice.toml sampler --corner tt -j 1 --samples 16`), schematic |
+| | | | offset at the samplers, offset_mv (mV) | 3.26 | 4.96 | 4.93 | benches/sampler_offset.sp (bench sampler of signoff/dq_slice.toml), CI run of 7435e37, extracted sampler_bank, schematic otherwise |
+| | | | offset_mv, worst of 16 mismatch samples (mV) | 10.97 | not run | not run | the same bench with 16 samples at tt, the same run |
 | dll_stage | current-starved delay with a 5-bit MOS load bank | in_t in_c code0 code1 code2 code3 code4 out_t out_c vdd vss | dll_min_ps, dll_max_ps, dll_step_ps | 184.6, 452.3, 9.0 | 240.9, 524.0, 10.3 | 144.9, 380.3, 8.2 | benches/dll_curve.sp (the model bench's curve) with the real next stages, build/dev runs (dll_stage design note), schematic |
 | dll_pd | StrongARM phase detector with SR latch, clocked by ck180 through a copy of the sampler phase buffer, transmission-gate trim on the stage 2 inputs | d_t d_c ck early vdd vss | pd_offset_ps, skew of stage 2's rising edge against ck at which early flips (ps) | -6.8 | -4.9 | -10.4 | benches/dll_pd_centre.sp, build/dev_pd runs (dll_pd design note), schematic |
 | | | | loop_early_minus2, loop_late_plus2 | 1, 1 | 1, 1 | 1, 1 | benches/dll_loop.sp at the held code, build/dev runs (dll_pd design note), schematic |
 | phase_dist | two-inverter driver of one strobe phase onto a met3 trunk with a tap for each of the nine sampler banks | in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss | in to the farthest tap, rising and falling (ps) | 147.6, 158.9 | 185.7, 190.9 | 119.1, 134.1 | benches/dist_residual.sp, build/dev runs (phase_dist design note), schematic |
 | | | | dist_residual_ps, largest distance of a tap's delay from the data replica's (ps) | 0.86 | 1.24 | 0.54 | the same run |
-| sampler_bank | four StrongARM samplers with SR latches, phase buffers, and a data replica (a copy of the phase_dist driver with the trunk's load, then a MIM-loaded buffer) on d_p and d_n | d_p d_n ph0 ph90 ph180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss | sampling instant against the strobe crossing at the phase_dist input, worst of samplers 90, 180 and 270 (ps) | -2.2 | +3.7 | -4.1 | benches/sampler_instant.sp with the byte's loads (signoff run of signoff/sampler_bank.toml, sampler_bank design note), schematic |
-| | | | instant_worst_ps, worst of the four samplers (ps) | 2.4 | 3.7 | 4.5 | the same run |
-| | | | edge_worst_ps, worst single flip point (ps) | 2.6 | 3.7 | 4.9 | the same run |
-| | | | phase port to qX, worst of five edges (ps) | 258 | 339 | 196 | the same run |
+| | | | the same against the extracted bank's replica (ps) | 57.9 | 73.9 | 47.2 | model bench of the CI run of 7435e37 (dist_residual_ps), extracted sampler_bank |
+| sampler_bank | four StrongARM samplers with SR latches, phase buffers (one hvt pullup unit each), and a data replica (a copy of the phase_dist driver with a MIM trunk load, then a MIM-loaded buffer) on d_p and d_n, drawn in Magic (82.4 by 63.4 um) | d_p d_n ph0 ph90 ph180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss | sampling instant against the strobe crossing at the phase_dist input, samplers 0, 90, 180, 270 (ps) | -7.8, -7.0, -6.6, -7.0 | +0.4, +7.8, +8.2, +7.8 | -4.9, -4.7, -4.5, -4.7 | benches/sampler_instant.sp with the byte's loads, signoff run of signoff/sampler_bank.toml in the CI run of 7435e37, extracted layout |
+| | | | instant_worst_ps, worst of the four samplers (ps) | 7.79 | 8.22 | 4.85 | the same run |
+| | | | edge_worst_ps, worst single flip point (ps) | 8.77 | 9.20 | 5.24 | the same run |
+| | | | phase port to qX, worst of five edges (ps) | 350 | 452 | 276 | the same run |
+| | | | d_p or d_n input capacitance, cin_data_ff (fF) | 11.4 | 11.1 | 11.6 | the same run |
+| | | | supply energy per strobe period, data held / four DQ edges (pJ) | 1.72 / 4.03 | 1.58 / 3.65 | 1.88 / 4.55 | the same run |
+| | | | wiring capacitance, each phX / each ckX_o / d_p, d_n / dp_b, dn_b (fF) | 6.45 to 6.74 / 20.2 / 4.95 / 15.2 | | | build/extracted/sampler_bank.spice of `make extract` on this tree, every capacitor on the net summed (sampler_bank note), extracted layout |
 | rx_deser4 | 1:4 TSPC deserialiser with its own divide-by-4 and a static latch register | d ck gate q0 q1 q2 q3 wck vdd vss | ck falling edge to q0..q3 (ps) | 385 to 414 | 496 to 537 | 306 to 323 | rx_deser4 design note, benches/rx_deser4.sp (signoff sim deser), schematic transient |
 
 rx_sbd's offset is given at the samplers, because the samplers see its rail-to-rail outputs and the offset that decides a bit is the receiver's, referred to the DQ pad against VREF. The four samplers agree within the 0.5 mV resolution of the search. The rows sampler_offset_corners and sampler_offset_mismatch hold offset_mv to 40 mV, and the runs above meet both.
 
 A negative pd_offset_ps means that the loop holds twice the stage delay that much short of T/2. loop_early_minus2 and loop_late_plus2 are 1 when dll_pd, driven through two rx_sbd and both stages by a toggling strobe, reports early at six edges at the held code minus 2 and late at six edges at plus 2.
 
-Each strobe phase (ck0, ph90, ck180 and ph270) has its own phase_dist, whose input has the devices of one sampler_bank phase input. The driver sits at the middle of the byte, and its trunk runs 150 um each way in 0.8 um met3. tap0 is the driver output, the odd taps lie at 37.5, 75, 112.5 and 150 um on one side and the even taps at the same distances on the other. Each 37.5 um segment is the kit's met3 resistor (sky130_fd_pr__res_generic_m3, 2.23 Ω at tt) with an estimated 7.5 fF split between its ends (60 fF in all), and the nine phase inputs add 63 fF. The farthest tap is 0.3 ps behind the nearest. The data replica in sampler_bank carries the same delay on d_p and d_n, so the instant is measured against the crossing at the distribution's input.
+Each strobe phase (ck0, ph90, ck180 and ph270) has its own phase_dist, whose input has the devices of one sampler_bank phase input. The driver sits at the middle of the byte, and its trunk runs 150 um each way in 0.8 um met3. tap0 is the driver output, the odd taps lie at 37.5, 75, 112.5 and 150 um on one side and the even taps at the same distances on the other. Each 37.5 um segment is the kit's met3 resistor (sky130_fd_pr__res_generic_m3, 2.23 Ω at tt) with an estimated 7.5 fF split between its ends (60 fF in all), and the nine phase inputs add 63 fF. The farthest tap is 0.3 ps behind the nearest. The data replica in sampler_bank carries the same delay on d_p and d_n in the schematic design, so the instant is measured against the crossing at the distribution's input. The drawn replica is slower, and the bank's data buffer takes that in.
 
-The sampling instant is the mean of a sampler's rising-edge and falling-edge flip points, and a positive value means that the sampler samples after its strobe crossing. The rows sampling_instant (instant_worst_ps, 10 ps) and bank_instant of signoff/sampler_bank.toml (edge_worst_ps, 10 ps) are met on the schematic at tt, ss and ff. The samplers decide 37, 25 and 14 ps after their clock crosses at ss, tt and ff, and the MIM-loaded data replica carries that delay. At the crossed corners the instant is -27.5 ps at ss, -40 °C and 1.71 V and +11.9 ps at ff, 105 °C and 1.71 V (build/dev_inst2 runs at 1.25 ps resolution, sampler_bank design note, schematic), so temperature still moves the instant more than the process corner does. Sampler 0's rising flip point, which follows a low run, is at most 3.1 ps (ss) earlier than its falling one. bank_instant stands in signoff/pending until the bank is drawn.
+The sampling instant is the mean of a sampler's rising-edge and falling-edge flip points, and a positive value means that the sampler samples after its strobe crossing. The rows sampling_instant of signoff/dq_slice.toml (instant_worst_ps, 10 ps) and bank_instant of signoff/sampler_bank.toml (edge_worst_ps, 10 ps) are met on the extracted layout at tt, ss and ff (CI run of 7435e37). The samplers decide 37, 25 and 14 ps after their clock crosses at ss, tt and ff (schematic), and the MIM-loaded data path carries that delay together with the distribution's. On the extraction the replica alone lies 47 to 74 ps behind the taps (dist_residual_ps in the table above) and the data buffer's MIM was sized to take that in, so the bank's instant is centred while the split between the replica and the buffer is not the designed one (sampler_bank note, The data replica on the extraction). At the crossed corners the extracted bank's instant is -40.8 ps at ss, -40 °C and 1.71 V and +16.2 ps at ff, 105 °C and 1.71 V (`make crossed`, doc/crossed_corners.md), so temperature still moves the instant more than the process corner does. All four crossings stand in signoff/pending.
+
+sampler_bank is the one drawn block. layout/sampler_bank.tcl places the kit's devices from Magic's device generators, wires them with explicit paths and vias and writes build/layout/sampler_bank.gds (`make layout`); doc/plots/sampler_bank_layout.png is drawn from it with KLayout (`make layout-plot`). The four slices (phase buffer, dummy clock load, sampler and latch) stand in a row, normal, mirrored, normal, mirrored, with equal clock wiring to each sampler, and the two data paths sit mirrored about the centre line below them with one data tree to all four samplers. In the CI run of 7435e37 signoff/sampler_bank.toml passed DRC in the kit's KLayout deck and in Magic's full rules (no error), LVS against spice/sampler_bank.spice (124 devices, 16 ports), the capacitance extraction, bank_instant at tt, ss and ff, and its planted fault (a missing metal4 drop to the data path's MIM plates, tests/faults/sampler_bank_short_plate_drop.patch), which LVS catches. Density and antenna rules were not run.
 
 Every bench in benches/ is kept. At each corner the model bench runs drv_impedance, dll_curve, dll_loop, dll_pd_centre, dist_residual, pad_load, drv_edge, receive_noise, rx_skew, crossed_supply, bounce and dll_held, and the lane bench adds lane_launch and lane. rx_threshold, sampler_offset (bench sampler) and sampler_instant (bench instant) run as deck benches, and sampler_instant is also the bench of signoff/sampler_bank.toml. `make crossed` runs the short bench of each block at the crossed corners (doc/crossed_corners.md). The figures of tx_ser4, tx_mux2, tx_predrv and pad come from the design notes' own testbenches, which are not kept, so signoff does not rerun them. The rx_deser4 delays were read from the waveforms of its kept bench, which does not print them.
 
 | Mismatch run | Result |
 |---|---|
-| rx_sbd with sampler_bank, sampler bench, 16 samples at tt | offset_mv from 2.75 to 10.89 mV |
+| rx_sbd with the extracted sampler_bank, sampler bench, 16 samples at tt (CI run of 7435e37) | offset_mv from 2.71 to 10.97 mV |
 | rx_sbd alone, threshold bench, 16 samples at tt | trip points within +10.5 and -9.6 mV, sigma 3.5 mV |
 | vref_gen alone, 60 seeds at each corner, DC | VREF error sigma 0.163 to 0.168%, largest 0.376% |
 | receive skew from the pads (benches/rx_skew.sp), 2 samples at tt | skew_90_fall moved by 13 ps in the first sample |
 | receive skew from the pads, 2 samples at ss in the model run | three sigma of 32.43 ps (Timing budget) |
-| receive skew from the pads, 16 samples at tt, ss and ff (`make skew`, commit b738c8e) | largest sigma of the A samplers 6.91, 8.56 and 8.10 ps |
+| receive skew from the pads, 16 samples at tt, ss and ff (`make skew`, commit b738c8e, schematic bank) | largest sigma of the eight skews 6.91, 8.56 and 8.10 ps |
+| the same on the extracted bank (`make skew`, commit 6f6f53f), the record the model reads | largest sigma of the eight skews 7.03, 9.59 and 6.20 ps |
 | sampler data replica, DC sweep of 32 pairs with tt_mc1 and tt_mc2 | trip-point mismatch sigma 4.7 mV |
 | dll_pd, tt_mc1 and tt_mc2 on the earlier centring bench | -1.9 and -3.8 ps |
 | tx_ser4, tx_drv, tx_clkdiv, tt_mc1 and tt_mc2 | as in each design note (tx_clkdiv before its ck200 change) |
 
-No mismatch run was made at ss or ff except on vref_gen and the receive skew, and none on dll_stage, phase_dist, tx_mux2, tx_predrv, pad or rx_deser4 on their own. The receive skew's 16 samples at each corner were run by `make skew` at commit b738c8e on the schematic, and the record carries the digest of the decks and netlists they ran on, which the model bench checks (model design note, Receive skew spread). rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need. The drawn sampler bank is not in the tree yet (sampler_bank note, Drawn layout), so its schematic is simulated everywhere.
+No mismatch run was made at ss or ff except on vref_gen and the receive skew, and none on dll_stage, phase_dist, tx_mux2, tx_predrv, pad or rx_deser4 on their own. The receive skew's 16 samples at each corner were run by `make skew` at commit 6f6f53f on the extracted sampler bank, and the record carries the digest of the decks, the netlists and the bank's Magic script they ran on, which the model bench checks (model design note, Receive skew spread). rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need.
 
 ## Clocking and strobe rules
 

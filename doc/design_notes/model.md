@@ -216,3 +216,22 @@ With the mismatch record run again on the present benches (`make skew`, commit b
 | steps_ok | 11 | 9 | 11 |
 | margin_ui | −0.110 | −0.158 | −0.086 |
 | wake_drift_ok | 0 | 0 | 0 |
+
+## On the drawn sampler bank
+
+The model bench now runs its receive skew, distribution and instant benches on the sampler bank's extracted layout, and reads the mismatch record that `make skew` wrote on it at commit 6f6f53f. The CI run of commit 7435e37 gave these figures (model, block benches on the schematic with the extracted bank).
+
+| CI run of 7435e37 | tt | ss | ff |
+|---|---|---|---|
+| late side (ps) | 61.76 | 54.50 | 61.62 |
+| early side (ps) | 99.01 | 130.93 | 83.33 |
+| rx_skew, late / early (ps) | 1.98 / 5.20 | -7.59 / 16.73 | 8.95 / 4.39 |
+| rx_mismatch (ps) | 21.09 | 28.77 | 18.59 |
+| crossed, late / early (ps) | 25.45 / 44.92 | 19.97 / 57.73 | 22.33 / 33.92 |
+| dist_residual_ps, printed, not in the budget (ps) | 57.9 | 73.9 | 47.2 |
+| train_clocks | 182 | 119 | 245 |
+| steps_ok | 11 | 9 | 11 |
+| margin_ui | -0.096 | -0.147 | -0.071 |
+| wake_drift_ok | 0 | 0 | 0 |
+
+Against the schematic bank (CI run of b738c8e) the late side grew by 11.0 ps at tt and the early side shrank by 9.0 ps, because the drawn bank samples the pads about 10 ps earlier (rx_skew moved from -8.57 to +1.98 ps late and from 14.58 to 5.20 ps early). At ss the late side grew by 11.0 ps and the early side shrank by 7.1 ps, and at ff the late side fell by 1.4 ps and the early side by 9.2 ps. margin_ui, set by the larger side, improved at every corner, and steps_ok did not move. dist_residual_ps is the drawn replica's distance from the taps (sampler_bank note, The data replica on the extraction), which the budget does not use since R30.

@@ -187,19 +187,25 @@ The figures are summed from build/extracted/sampler_bank.spice, written by `make
 
 ### Sampling instant on the extracted layout
 
-| Figure (ps, extracted layout, `signoff run signoff/sampler_bank.toml -j 2 -v` at commit b753467) | tt | ss | ff |
+| Figure (ps, extracted layout, signoff run of signoff/sampler_bank.toml in the CI run of commit 7435e37) | tt | ss | ff |
 |---|---|---|---|
-| instant_0 | -7.8 | +0.2 | -4.9 |
-| instant_90, instant_180, instant_270 | -7.0, -6.6, -7.0 | +7.6, +8.0, +7.6 | -4.5, -4.5, -4.5 |
-| instant_worst_ps (dq_slice's sampling_instant, limit 10) | 7.79 | 8.03 | 4.85 |
-| edge_worst_ps (bank_instant, limit 10) | 8.77 | 8.81 | 5.24 |
-| rising minus falling, sampler 0 | -2.0 | -13.3 | -0.8 |
-| rising minus falling, samplers 90, 180, 270 | -0.4 | +1.6 to +2.3 | 0 |
-| bank phase port to qX, worst of five edges (clk_to_q_ps) | 349.6 | 452.1 | 276.4 |
+| instant_0 | -7.8 | +0.4 | -4.9 |
+| instant_90, instant_180, instant_270 | -7.0, -6.6, -7.0 | +7.8, +8.2, +7.8 | -4.7, -4.5, -4.7 |
+| instant_worst_ps (dq_slice's sampling_instant, limit 10) | 7.79 | 8.22 | 4.85 |
+| edge_worst_ps (bank_instant, limit 10) | 8.77 | 9.20 | 5.24 |
+| rising minus falling, sampler 0 | -2.0 | -13.7 | -0.8 |
+| rising minus falling, samplers 90, 180, 270 | -0.4 | +2.0 | -0.4 to 0 |
+| bank phase port to qX, worst of five edges (clk_to_q_ps) | 349.6 | 452.1 | 276.3 |
 
-Both rows are met at the three corners on the extracted layout. Every edge is bracketed at every corner, and clk_to_q_ps is inside the 500 ps of the receive-side contract. Sampler 0 still splits by -13.3 ps at ss, where its rising flip point follows a low run and a previous decision of 0, and that split sets edge_worst_ps at ss. With the 4.0 um capacitor, the 6 um first-stage nfet and no hvt unit (commit 720b0b2) the same run gave instant_worst_ps 7.25, 9.94 and 12.90 ps and edge_worst_ps 8.81, 10.33 and 13.49 ps. `signoff sim signoff/dq_slice.toml instant` on the same layout, one corner a run, gave the same instant_worst_ps for dq_slice's sampling_instant (7.79, 8.03 and 4.85 ps at tt, ss and ff). signoff reports dq_slice's row as judged on the schematic, because phase_dist enters the deck as its schematic, while the deck includes the extracted sampler_bank. `signoff sim signoff/dq_slice.toml sampler --corner tt --samples 0` gave offset_mv 3.26 mV on the same layout (limit 40), against 3.24 mV at commit 720b0b2. The mismatch samples of the offset were not run. With the drawn wiring the bank's supply energy per period with the data held is 1.73 pJ at tt (1.21 pJ on the schematic), and d_p and d_n each present 11.4 fF (cin_data_ff) in place of 7.0 fF.
+The signoff run at commit b753467, before phase_dist's trunk became the kit's metal resistor (design review R37), gave 7.79, 8.03 and 4.85 ps for instant_worst_ps and 8.77, 8.81 and 5.24 ps for edge_worst_ps. The CI run's dq_slice sampling_instant on the same extraction is 7.79, 8.22 and 4.85 ps.
+
+Both rows are met at the three corners on the extracted layout. Every edge is bracketed at every corner, and clk_to_q_ps is inside the 500 ps of the receive-side contract. Sampler 0 still splits by -13.7 ps at ss, where its rising flip point follows a low run and a previous decision of 0, and that split sets edge_worst_ps at ss. With the 4.0 um capacitor, the 6 um first-stage nfet and no hvt unit (commit 720b0b2) the same run gave instant_worst_ps 7.25, 9.94 and 12.90 ps and edge_worst_ps 8.81, 10.33 and 13.49 ps. `signoff sim signoff/dq_slice.toml instant` on the same layout, one corner a run, gave the same instant_worst_ps for dq_slice's sampling_instant (7.79, 8.03 and 4.85 ps at tt, ss and ff). signoff reports dq_slice's row as judged on the schematic, because phase_dist enters the deck as its schematic, while the deck includes the extracted sampler_bank. `signoff sim signoff/dq_slice.toml sampler --corner tt --samples 0` gave offset_mv 3.26 mV on the same layout (limit 40), against 3.24 mV at commit 720b0b2. The mismatch samples of the offset were not run. With the drawn wiring the bank's supply energy per period with the data held is 1.73 pJ at tt (1.21 pJ on the schematic), and d_p and d_n each present 11.4 fF (cin_data_ff) in place of 7.0 fF.
 
 The bench's deck holds kit devices of its own (the phase inputs of the other eight banks), and phase_dist reaches it as its schematic through the configuration's [spice] include, so signoff notes that the deck has kit devices in no layout. phase_dist is not listed as a cell there, because a listed cell without a layout leaves the row judged on the schematic.
+
+### In the lane and the model
+
+Every dq_slice bench runs on the extraction. In the CI run of commit 7435e37 the lane read all 128 bits right at tt, ss and ff, with far-pad eyes of 1.799, 1.707 and 1.890 V and 0.972, 0.979 and 0.967 UI (as on the schematic to 0.001) and 6.77, 6.20 and 7.37 pJ a bit against 6.30, 5.78 and 6.86 pJ on the schematic bank: the drawn wiring takes the bank's supply energy per period with the data held from 1.21 to 1.72 pJ at tt. The sampler offset is 3.26, 4.96 and 4.93 mV, and 10.97 mV at worst over 16 mismatch samples at tt. The model's budget sides are 61.8 / 99.0, 54.5 / 130.9 and 61.6 / 83.3 ps at tt, ss and ff (model note, On the drawn sampler bank), and steps_ok stays at 11, 9 and 11. The first CI run on the extraction stopped the lane at ff on a deserialiser that loaded a cycle early, which was the lane's start and not the bank (lane note, Stale bits at ff on the extracted sampler bank).
 
 ### The data replica on the extraction
 
@@ -333,7 +339,7 @@ The capacitors that set the data path's delay were retuned three times on the fi
 | 2. replica 3.5 um, delay 5.4 um (the design) | attempt 1 put samplers 90 to 270 outside the 10 ps of dq_slice's sampling_instant at tt, so the data delay was lengthened | edge 17.8, instant worst 9.1 | not bracketed, sampler 0 split -137.5 | edge 12.7, instant worst 9.6 |
 | 3. replica 4.2 um, delay 5.25 um | a longer delay taken on the replica's load instead, to see whether it moves ff less | edge 21.5, instant worst 9.0 | not bracketed, sampler 0 split -133.7 | edge 16.5, instant worst 12.7 |
 
-The figures are edge_worst_ps and instant_worst_ps in ps, and the build/dev bench brackets at +-80 ps. The signoff run of attempt 1 (`signoff run signoff/sampler_bank.toml -j 2` at commit c867867, where phase_dist was still a listed cell, so that signoff reported the row as bank_instant/schematic although the extracted bank was simulated) gave edge_worst_ps 15.06 and instant_worst_ps 11.89 at tt and found an edge that was not bracketed by +-100 ps at ss. Attempt 1 has the lowest edge_worst_ps at tt and ff, but samplers 90 to 270 sample 11.9 ps late at tt, which misses dq_slice's sampling_instant row. Attempt 2 keeps instant_worst_ps inside 10 ps at tt and ff and is the design, with 9.16 and 9.78 ps in its signoff run. Attempt 3 moved sampler 0's instant by 6.3 ps at tt and 5.0 ps at ff, no better than the data buffer's capacitor, and lost ff. No capacitor size brings edge_worst_ps inside 10 ps at tt, because sampler 0's rising and falling flip points lie 25 ps apart there, and at ss no size gives a bracketed edge. The row bank_instant is therefore out of reach with the present sampler and stands in signoff/pending. clk_to_q_ps at ss was 622 to 623 ps in all three attempts.
+The figures are edge_worst_ps and instant_worst_ps in ps, and the build/dev bench brackets at +-80 ps. The signoff run of attempt 1 (`signoff run signoff/sampler_bank.toml -j 2` at commit c867867, where phase_dist was still a listed cell, so that signoff reported the row as bank_instant/schematic although the extracted bank was simulated) gave edge_worst_ps 15.06 and instant_worst_ps 11.89 at tt and found an edge that was not bracketed by +-100 ps at ss. Attempt 1 has the lowest edge_worst_ps at tt and ff, but samplers 90 to 270 sample 11.9 ps late at tt, which misses dq_slice's sampling_instant row. Attempt 2 keeps instant_worst_ps inside 10 ps at tt and ff and is the design, with 9.16 and 9.78 ps in its signoff run. Attempt 3 moved sampler 0's instant by 6.3 ps at tt and 5.0 ps at ff, no better than the data buffer's capacitor, and lost ff. No capacitor size brings edge_worst_ps inside 10 ps at tt, because sampler 0's rising and falling flip points lie 25 ps apart there, and at ss no size gives a bracketed edge. The row bank_instant was therefore out of reach with that sampler and stood in signoff/pending until the compact core below. clk_to_q_ps at ss was 622 to 623 ps in all three attempts.
 
 ### Wiring loads of the drawn sampler
 
