@@ -98,10 +98,10 @@ passives, data early), because the data replica does not follow temperature, the
 5 ps at ss and -40 °C and at ff with high passives, and VREF misses its 5 mV and 1 µs criteria at every
 crossing. At ss and -40 °C rx_sbd's rising and falling delays differ by 241.6 ps against 30 ps. Every miss
 stands in signoff/pending under a crossed: key, which `make check` prints. `make lane-cold` runs the lane at
-ss, 1.71 V and -40 °C outside CI and records it in doc/lane_cold.md. There, on the schematic bank before it
-was drawn, it read all 128 bits right, because its bursts carry no DQ-early step, and every deserialiser lost
-its postamble frame to the read gate's fixed closing time (lane note). It has not been run on the extracted
-bank.
+ss, 1.71 V and -40 °C outside CI and records it in doc/lane_cold.md. There, run at commit 83d5a7c on the
+extracted bank, it read all 128 bits right, because its bursts carry no DQ-early step, with a far-pad eye of
+1.708 V and 0.969 UI and 5.91 pJ a bit, and every deserialiser lost its postamble frame to the read gate's
+fixed closing time (lane note). On the schematic bank (commit d9afdc7) it also read all 128 bits right.
 
 The far-pad eyes at tt and ss are in doc/plots/eye_tt.png and doc/plots/eye_ss.png (lane runs of the lane
 note, schematic bank), and the channel's loss and crosstalk in doc/plots/channel_loss.png (channel model).

@@ -287,7 +287,7 @@ At tt, ss and ff the stimulus is the same as before up to the old stop, with one
 
 ## The lane at ss and -40 °C
 
-`make lane-cold` runs the lane at ss, 1.71 V and -40 °C with high resistors and capacitors, the ss_cold crossing of doc/crossed_corners.md, and writes doc/lane_cold.md whatever the outcome. The corner is not run in CI. Run on the schematic after the change above (commit d9afdc7), the lane read all 128 bits right, with a far-pad eye of 1.708 V and 0.969 UI, 5.51 pJ a bit and DLL codes 7 and 7. The two bursts' runs took 267 s side by side and both stopped at 59.80 ns, and the whole bench took 5.7 minutes.
+`make lane-cold` runs the lane at ss, 1.71 V and -40 °C with high resistors and capacitors, the ss_cold crossing of doc/crossed_corners.md, and writes doc/lane_cold.md whatever the outcome. The corner is not run in CI. Run on the schematic after the change above (commit d9afdc7), the lane read all 128 bits right, with a far-pad eye of 1.708 V and 0.969 UI, 5.51 pJ a bit and DLL codes 7 and 7. The two bursts' runs took 267 s side by side and both stopped at 59.80 ns, and the whole bench took 5.7 minutes. Run again at commit 83d5a7c on the extracted sampler bank, with the bursts starting from the parked state with `uic`, it read all 128 bits right with 1.708 V and 0.969 UI, 5.91 pJ a bit, DLL codes 7 and 7 and a receive latency of 3290 ps in both bursts, and every deserialiser again loaded 9 frames (doc/lane_cold.md).
 
 | Figure, ss and -40 °C | Burst 0 | Burst 1 |
 |---|---|---|
