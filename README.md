@@ -152,7 +152,8 @@ whose slowest bench was the lane at ff (20.9 minutes, of which 6.7 minutes in it
 8.8 minutes in the two bursts' runs side by side, with the model benches 15.8 to 17.2 minutes a corner
 beside it), and 3.8 minutes for its three faults. signoff/sampler_bank.toml ran beside it (DRC, LVS,
 extraction, the instant bench at three corners in 688 s and its fault). CI is inside its aim of 30 minutes in
-this run, with 3 minutes to spare. The run before it, of commit f844433 (the drawn bank with the bursts
+this run, with 3 minutes to spare. A second run on a fresh clone of 826773c, whose later commits change only
+documents, the pending list's reasons and the lane-cold record, gave every row the same value in 1614 s. The run before it, of commit f844433 (the drawn bank with the bursts
 still searching their own operating point), stopped the lane at ff on a deserialiser that loaded a cycle
 early and took 1928 s. On the schematic, the CI run of b738c8e took 1589 s. In CI up to 15 ngspice runs share
 the 8 cores before training, so each lane transient there takes longer than in the single-bench runs.
