@@ -379,13 +379,9 @@ IC_NODE = re.compile(r"v\(([^()\s]+)\)\s*=")
 
 def forced_nodes(deck_text):
     """Nodes that the bench's own .ic lines set, continuation lines included."""
-    nodes, inside = set(), False
-    for line in deck_text.splitlines():
+    nodes = set()
+    for line in re.sub(r"\n\+", " ", deck_text).splitlines():
         if line.lower().startswith(".ic"):
-            inside = True
-        elif not line.startswith("+"):
-            inside = False
-        if inside:
             nodes.update(IC_NODE.findall(line))
     return nodes
 
