@@ -65,6 +65,14 @@ module train_tb #(
     end
   end
 
+  // code trace, one line a clock while training runs
+  int trace_file = 0;
+  int cycles = 0;
+
+  always @(negedge clk)
+    if (trace_file != 0 && rst_n && busy)
+      $fwrite(trace_file, "%0d %0d %0d %0d\n", cycles, code1, code2, pd_early);
+
   `include "curve_reader.svh"
 
   function automatic string status_name(input logic [2:0] value);
@@ -82,7 +90,7 @@ module train_tb #(
 
   initial begin
     string curve_path;
-    int    cycles;
+    string trace_path;
 
     if (!$value$plusargs("curve=%s", curve_path))
       $fatal(1, "no curve file given (+curve=PATH)");
@@ -103,6 +111,12 @@ module train_tb #(
     if (sigma_ps < 0.0)
       $fatal(1, "+pd_sigma_ps must not be negative");
     sigma_centi = $rtoi(sigma_ps * 100.0 + 0.5);
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace_file = $fopen(trace_path, "w");
+      if (trace_file == 0)
+        $fatal(1, "cannot write the trace file '%s'", trace_path);
+      $fwrite(trace_file, "# clock code1 code2 pd_early\n");
+    end
 
     #(CLK_HALF);
     rst_n = 1'b0;
@@ -117,6 +131,8 @@ module train_tb #(
     if (busy)
       $fatal(1, "training still busy after %0d clocks", MAX_CLOCKS);
     #1;
+    if (trace_file != 0)
+      $fclose(trace_file);
 
     $display("training ended: %s", status_name(status));
     $display("train_clocks = %0d", clocks);
