@@ -1,0 +1,51 @@
+# Run time
+
+The lane's two bursts run as two ngspice processes side by side, each starting with `uic` from the parked
+state, which a third run of the same deck finds once beside the block benches (before training): without it
+each process spent 2 to 7 minutes in gmin, source and transient stepping before its first time step, and at
+ff on the extracted bank that search ended in a state where the transmit serialisers shifted out stale bits
+(lane note, Stale bits at ff on the extracted sampler bank). Every node has 10 Gohm to ground so that the
+dynamic nodes of the serialisers and deserialisers have a DC path. The channel is a lossless line per
+conductor between lumped lossy ends, the solver is KLU, every source corner lies on a UI/32 grid, the idle
+time is trimmed, rx_deser4 has 206 transistors, and the truncation and charge tolerances are looser (checked
+against runs at the defaults in the lane note). The DLL curve, the detector's centring and the DLL loop bench
+take 5 ps largest steps, and the receive jitter bench sweeps its bias in 10 mV points. In the lane the
+training benches run beside the DLL curve, and in the model the receive skew bench, the longest, starts at
+the curve's held code once the loop bench shows the detector deciding normally, and is taken if training
+holds that code.
+
+| Lane | tt | ss | ff |
+|---|---|---|---|
+| single-bench runs, CPU seconds per compared bit (parked run included) | 5.7 | 4.6 | 10.3 |
+| single-bench runs, transient wall, two runs side by side (s) | 387 | 307 | 646 |
+| single-bench runs, whole lane bench, wall (min) | 8.7 | 9.5 | 15.4 |
+| CI run of 44713ac, CPU seconds per compared bit | 6.2 | 5.4 | 12.7 |
+| CI run of 44713ac, transient wall (s) | 680 | 657 | 1015 |
+| CI run of 44713ac, whole lane bench, wall (min) | 14.6 | 14.1 | 22.2 |
+| CI run of 05e7f10, CPU seconds per compared bit | 6.3 | 5.9 | 15.0 |
+| CI run of b738c8e, CPU seconds per compared bit | 4.6 | 4.1 | 10.4 |
+| CI run of b738c8e, transient wall (s) | 556 | 510 | 613 |
+| CI run of b738c8e, whole lane bench, wall (min) | 12.1 | 11.4 | 21.1 |
+| CI run of 7435e37 (extracted bank, `uic` start), CPU seconds per compared bit | 4.9 | 5.1 | 10.8 |
+| CI run of 7435e37, transient wall (s) | 527 | 470 | 530 |
+| CI run of 7435e37, whole lane bench, wall (min) | 11.5 | 12.0 | 20.9 |
+
+The single-bench runs are `signoff sim signoff/dq_slice.toml lane --corner C` on the schematic, listed with
+their conditions in the lane note. The first lane's deck took 1170, 1161 and 1710 s a corner on its own
+machine, and under signoff here it had not finished at tt after 40 minutes. At tt and ss the transient now
+takes 6.5 and 5.1 minutes side by side, inside the aim of about 7 minutes a corner, and at ff 10.8 minutes,
+outside it: there the fast models at -40 °C need twice the Newton iterations per time point of tt, which the
+block benches at ff do not show. The outputs of the 45 dummy loads, which drive nothing and swing in a few
+picoseconds, take a quarter of the iterations there; the rest of the excess was not traced (lane note).
+
+CI took 1622 s (27.0 minutes) on 8 cores for commit 7435e37, with an empty HOME on a fresh clone and
+nothing else running on the machine: 2.3 minutes of tests and the layout, 21 minutes for the dq_slice rows,
+whose slowest bench was the lane at ff (20.9 minutes, of which 6.7 minutes in its parked-state run and
+8.8 minutes in the two bursts' runs side by side, with the model benches 15.8 to 17.2 minutes a corner
+beside it), and 3.8 minutes for its three faults. signoff/sampler_bank.toml ran beside it (DRC, LVS,
+extraction, the instant bench at three corners in 688 s and its fault). CI is inside its aim of 30 minutes in
+this run, with 3 minutes to spare. A second run on a fresh clone of 826773c, whose later commits change only
+documents, the pending list's reasons and the lane-cold record, gave every row the same value in 1614 s. The run before it, of commit f844433 (the drawn bank with the bursts
+still searching their own operating point), stopped the lane at ff on a deserialiser that loaded a cycle
+early and took 1928 s. On the schematic, the CI run of b738c8e took 1589 s. In CI up to 15 ngspice runs share
+the 8 cores before training, so each lane transient there takes longer than in the single-bench runs.
