@@ -14,6 +14,35 @@ Every block is simulated at the three corners below.
 
 One UI is 625 ps and one strobe period (T) is 1.25 ns.
 
+## Results
+
+Each row of the specification is judged by `signoff run signoff/dq_slice.toml` at the three corners, and the drawn sampler bank also by signoff/sampler_bank.toml. The figures below come from the CI run of commit 8010375 (a fresh clone with an empty HOME). "Extracted" means that the run simulated the sampler bank from its extracted layout and every other block from its schematic, "model" that the figure comes from the model built on those block benches, and "RTL" that it comes from the logic in Icarus.
+
+| Row | Specification | tt | ss | ff | Bench | Source |
+|---|---|---|---|---|---|---|
+| prbs_tt, prbs_corners: PRBS7 bit errors, 128 bits compared in two bursts with a 3/8 UI step | 0 | 0 | 0 | 0 | lane | extracted |
+| eye_height_ss: far-pad eye height (V) | ≥ 0.9 at ss | 1.799 | 1.707 | 1.890 | lane | extracted |
+| eye_width_ss: far-pad eye width (UI) | ≥ 0.75 at ss | 0.972 | 0.979 | 0.967 | lane | extracted |
+| energy: energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 6.77 | 6.20 | 7.37 | lane | extracted |
+| model_eye: model against transistors, eye height / width (%) | ≤ 20 | 0.04 / 1.7 | 0.05 / 1.2 | 0.00 / 2.7 | lane | model and extracted |
+| driver_impedance: pull-up / pull-down at mid-swing (Ω) | 30 to 70 | 47.7 / 47.6 | 55.6 / 60.3 | 40.5 / 34.7 | model (drv_impedance) | schematic |
+| dll_min_ss: DLL stage at code 0 (ps) | ≤ 290 at ss | 184.7 | 241.0 | 145.0 | model (dll_curve) | schematic |
+| dll_max_ff: DLL stage at code 31 (ps) | ≥ 340 at ff | 452.3 | 524.0 | 380.4 | model (dll_curve) | schematic |
+| dll_step_ss: largest step (ps) | ≤ 25 at ss | 9.0 | 10.3 | 8.3 | model (dll_curve) | schematic |
+| dll_monotonic: steps that do not rise | 0 | 0 | 0 | 0 | model (dll_curve) | schematic |
+| sampler_offset_corners: offset at the DQ pad against VREF (mV) | ≤ 40 | 3.26 | 4.96 | 4.93 | sampler | extracted |
+| sampler_offset_mismatch: worst of 16 fixed-seed mismatch samples (mV) | ≤ 40 | 10.97 | not run | not run | sampler | extracted |
+| training: word clocks from reset to trained | ≤ 2000 | 182 | 119 | 245 | model | model and RTL |
+| steps: first bursts read with no preamble, of 15 steps | 15 | 11 | 9 | 11 | model | model and RTL, unmet |
+| sampling_instant: worst sampler against its strobe crossing (ps) | ≤ 10 | 7.79 | 8.22 | 4.85 | instant | extracted |
+| bank_instant (signoff/sampler_bank.toml): worst single flip point (ps) | ≤ 10 | 8.77 | 9.20 | 5.24 | instant | extracted |
+| sampler bank DRC errors / LVS | 0 / match | 0 / match, 124 devices | | | sampler_bank | layout |
+| logic_bench, logic_cases, logic_reset: failures / cases / unknown outputs | 0 / ≥ 7 / 0 | 0 / 30 / 0 | | | logic | RTL |
+| margin (stretch): margin at the worst picked phase (UI) | ≥ 0.05 | -0.096 | -0.147 | -0.071 | model | model, estimate |
+| wake_drift (stretch): first burst after a 50 °C drift with no retraining | 1 | 0 | 0 | 0 | model | model |
+
+The steps row is out of reach on the model (Timing budget) and stands in signoff/pending with its three recorded attempts. The stretch rows are printed and gate nothing. margin_ui assumes Gaussian random jitter at an estimated 1e-12 (7 σ a side), made of the DQ receiver's rj_fs (0.155, 0.184 and 0.130 ps rms at tt, ss and ff) and an equal strobe receiver in quadrature, and on the early side the ck800 period jitter of 1 ps rms an edge. The ck800 duty-cycle error of 5 ps, the receive mismatch at three sigma of 16 samples, ISI, crosstalk, bounce and the crossed supplies are taken at their worst. wake_drift_ok is judged with the same terms after a 50 °C drift. No error rate was measured: the lane compares 128 bits a corner, and ngspice's devices are silent in transient.
+
 ## Operating conditions
 
 The memory die and the controller have separate supplies, each within 1.8 V ±5%. The transmit package below is the design's own assumption for a byte's share of the microbumps and the interposer's power grid up to the next decoupling. A package with less series resistance or less decoupling must be checked again with the bounce bench, because the push on the data edges grows quickly as the rails' ringing is less damped.
@@ -358,18 +387,22 @@ tb/reset_tb.sv drives ck800 (and clk from it), rx_ck200 and rst_n, and clk200 co
 
 ## Changes from the published burst-mode form
 
-The picker follows the clock phase aligner of *Experimental Study of Burst-Mode Reception in a 1300 km Deployed Fiber Link* (B. J. Shastri et al.), Section II.C, with its phase-step and preamble results in Section III.
+The picker follows the clock phase aligner of *Experimental Study of Burst-Mode Reception in a 1300 km Deployed Fiber Link* (B. J. Shastri et al.). Its receiver and the aligner are described in Section II.C, the packet format in Section II.A, and the phase-step and preamble results in Section III (Fig. 5 and 6). The table lists what changed in this slice and why.
 
 | Item | Published form | This slice | Reason |
 |---|---|---|---|
-| Line rate | 1.25 Gb/s, sampled at 2.5 Gb/s | 1.6 Gb/s, four samples per strobe period | pin rate of the specification |
-| Link | optical burst-mode packets over a 1300 km deployed fibre loop | memory reads over a 4 mm interposer trace, single-ended and unterminated | HBM2-style memory interface |
-| Clock | recovered from the data by a commercial oversampling CDR | forwarded 800 MHz strobe, with 90° and 270° phases from a two-stage DLL trained to a half period | the strobe arrives with the data, so frequency needs no recovery |
-| Sampling | two samples per bit on alternate edges of the 2x clock, split into odd and even paths | A at 90° or 270° and B at 0° or 180°, from four StrongARM samplers | a half-rate strobe gives four phases per period |
-| Selection | a byte synchroniser on each path searches for the delimiter, and the path that finds it is kept | rules on the data edges inside each word, A by default and the framed B once A is shown in the edge spread | a read burst carries no delimiter |
+| Data rate and process | 1.25 Gb/s, sampled at 2.5 Gb/s by a commercial multirate CDR, with a 1:16 deserialiser and the aligner in FPGA logic (Section II.C) | 1.6 Gb/s per pin on SKY130 at 1.8 V, the receive path in transistors and the picker in synthesisable SystemVerilog | pin rate and process of the specification, on the controller die |
+| Link | optical packets over a 1300 km deployed fibre loop | memory reads over a 4 mm interposer trace, single-ended and unterminated | HBM2-style memory interface |
+| Where the phase comes from | a clock recovered from the data by the oversampling CDR | a forwarded 800 MHz strobe, with 0° and 180° from the strobe receivers and 90° and 270° from a two-stage DLL trained to a half period | the strobe arrives with the data, so frequency needs no recovery and the DLL is trained once, not per burst |
+| Samples per bit | two, on alternate rising edges of the 2x clock, split into odd and even paths | two, A at 90° or 270° and B at 0° or 180°, from four StrongARM samplers, one every 0.5 UI | a half-rate strobe gives four phases per strobe period |
+| Selection | a byte synchroniser on each path looks for the delimiter, and the path that finds it is kept for the packet | A by default, and the framed B once an edge is seen inside A's spread, decided per bit from the word's own samples (Phase picker) | a read burst carries no delimiter |
 | Granularity | one path per packet | framing per burst and a pick code per bit | the controller sees which sample decided each bit |
-| Preamble | none with the aligner (49 bits needed for every step without it), but a 36-bit delimiter in every packet | no preamble or delimiter bits in the data | required by the specification |
-| Framing | byte synchronisation on the delimiter, end of packet on a comma pattern | word framing from the first strobe edge inside the read gate, end of burst from the postamble and the gate | the strobe carries the framing |
-| Step range | any step up to ±2π rad (±1 UI), worst case at ±π/2 rad | strictly inside ±0.5 UI, held from -7/16 to +7/16 UI | without a delimiter a whole-UI step cannot be told from data |
-| Look-ahead | the delimiter is found before the payload | one sample of the next word, from the postamble for the last word | each word is decided on its own samples |
-| Implementation | FPGA logic behind a commercial CDR and deserialiser | SKY130 transistors for the receive path, synthesisable SystemVerilog for the picker | on-die controller slice |
+| Delimiter and preamble | 0 to 48 preamble bits, a 36-bit delimiter and 48 comma bits in every packet (Section II.A). Zero preamble bits with the aligner on, and at least 49 for every step with the CDR alone (Section III, Fig. 5) | no delimiter, preamble or comma bits in the data. The strobe toggles for four cycles before and after the data, inside the read gate | zero preamble bits are required by the specification, and the strobe's own preamble carries no data |
+| Framing | byte synchronisation on the delimiter, end of packet on the comma pattern | word framing from the first strobe edge inside the read gate, end of burst from the postamble and the gate | the strobe carries the framing |
+| Which steps are absorbed | any step between packets, up to ±2π rad (±1 UI), with the worst case at ±π/2 rad for the aligner (Section III) | a DQ-to-strobe step strictly inside ±0.5 UI, held for every step from -7/16 to +7/16 UI in 1/16 UI steps, with the edge spread inside 39.06 ps a side | without a delimiter, a whole-UI step cannot be told from data |
+| The band beyond 7/16 UI | not a separate case: the delimiter resolves every step | from 7/16 to 1/2 UI not held. At ±15/32 UI two first bursts give the same samples as a different word at step 0, and they stay in the tests as expected failures | the samples of the first word alone cannot tell these bursts apart |
+| Look-ahead | the delimiter is found before the payload | one sample of the next word, and for the last word the postamble's B(15) | each word is decided on its own samples |
+
+### PRBS7 convention
+
+The generators and checkers (rtl/prbs7.sv) run x^7 + x^6 + 1. The state is a 7-bit shift register in which bit 6 holds the oldest bit and bit 0 the newest. Each new bit is state bit 6 XOR state bit 5, and it is shifted in at bit 0. The seed is the state at reset and on COMMAND.prbs_restart, and its bits are not sent. The first bit sent is seed bit 6 XOR seed bit 5, and it is bit 0 of the first word, which is the first bit on the pad. Pin p starts from the seed 0x7f XOR (0x13 p mod 128) (Registers).
