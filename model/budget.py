@@ -209,4 +209,42 @@ def table(late, early):
         rows[f"early_{name}_ps"] = early[name]
     rows["late_spread_ps"] = total(late)
     rows["early_spread_ps"] = total(early)
+    # the Gaussian noise and jitter that margin_ui assumes at 1e-12, one sigma a side
+    rows["late_sigma_ps"] = side_jitter(late)[1]
+    rows["early_sigma_ps"] = side_jitter(early)[1]
     return rows
+
+
+def side_jitter(side):
+    """Deterministic part and Gaussian sigma of one side, both in ps.
+
+    The random and period-jitter terms are RANDOM_SIGMA sigma each; every other term is taken at its worst.
+    """
+    for name in TERMS:
+        value = side.get(name)
+        if value is None or not math.isfinite(value) or value < 0:
+            raise BudgetError(f"side has no finite non-negative '{name}' term")
+    sigma = math.hypot(side["random"], side["period_jitter"]) / RANDOM_SIGMA
+    if sigma <= 0:
+        raise BudgetError("a side needs some random jitter for an error-rate estimate")
+    return total(side) - side["random"] - side["period_jitter"], sigma
+
+
+def bathtub(late, early, positions_ps, transition_density=0.5):
+    """Estimated error rate of a sample at each position after the bit's mean starting crossing.
+
+    The bit's starting edge eats into it by the late side and its ending edge by the early side, each as a
+    worst-case part plus a Gaussian tail.
+    """
+    if not 0 < transition_density <= 1:
+        raise BudgetError("transition density must lie in (0, 1]")
+    late_dj, late_sigma = side_jitter(late)
+    early_dj, early_sigma = side_jitter(early)
+    rates = []
+    for position in positions_ps:
+        if not math.isfinite(position):
+            raise BudgetError("sample position is not finite")
+        start = 0.5 * math.erfc((position - late_dj) / (math.sqrt(2) * late_sigma))
+        end = 0.5 * math.erfc((UI_PS - position - early_dj) / (math.sqrt(2) * early_sigma))
+        rates.append(min(0.5, transition_density * (start + end)))
+    return rates

@@ -145,7 +145,10 @@ def test_table_prints_both_sides():
     assert rows["late_spread_ps"] == pytest.approx(budget.total(late))
     assert rows["early_spread_ps"] == pytest.approx(budget.total(early))
     assert rows["late_duty_ps"] == 2.0 and rows["early_duty_ps"] == 6.0 and rows["early_isi_xtalk_ps"] == 2.0
-    assert len(rows) == 2 * len(budget.TERMS) + 2
+    assert rows["late_sigma_ps"] == pytest.approx(late["random"] / 7)
+    assert rows["early_sigma_ps"] == pytest.approx(math.hypot(early["random"], early["period_jitter"]) / 7)
+    assert rows["early_sigma_ps"] > rows["late_sigma_ps"]
+    assert len(rows) == 2 * len(budget.TERMS) + 4
 
 
 # missing or garbled figures
@@ -264,3 +267,63 @@ def test_a_started_bench_gets_no_second_folder(monkeypatch, tmp_path):
         budget.measured_terms("h", "n", tmp_path, 1.8, only=("receive_skew",), skew_code=3, started=started)
     assert (tmp_path / "early" / "receive_skew").is_dir()
     assert not (tmp_path / "receive_skew").exists()
+
+
+# error-rate estimate across the bit
+
+def sides(late_dj=10.0, early_dj=20.0, late_sigma=1.0, early_sigma=1.0):
+    zero = {name: 0.0 for name in budget.TERMS}
+    late = dict(zero, crossed=late_dj, random=budget.RANDOM_SIGMA * late_sigma)
+    early = dict(zero, crossed=early_dj, random=budget.RANDOM_SIGMA * early_sigma)
+    return late, early
+
+
+def test_bathtub_known_answer_at_seven_sigma():
+    late, early = sides()
+    rate = budget.bathtub(late, early, [10.0 + 7.034], transition_density=1.0)[0]
+    assert rate == pytest.approx(1.0e-12, rel=0.05)
+
+
+def test_bathtub_takes_the_late_side_at_the_start_and_the_early_side_at_the_end():
+    late, early = sides(late_dj=10.0, early_dj=40.0)
+    start, end = budget.bathtub(late, early, [20.0, budget.UI_PS - 20.0])
+    assert start < 1e-20 and end == 0.5
+    start, end = budget.bathtub(early, late, [20.0, budget.UI_PS - 20.0])
+    assert start == 0.5 and end < 1e-20
+
+
+def test_bathtub_period_jitter_widens_the_tail():
+    late, early = sides()
+    early["period_jitter"] = budget.RANDOM_SIGMA * 2.0
+    plain = budget.bathtub(late, sides()[1], [budget.UI_PS - 20.0 - 7.0])[0]
+    jittered = budget.bathtub(late, early, [budget.UI_PS - 20.0 - 7.0])[0]
+    assert jittered > 1e3 * plain
+
+
+def test_bathtub_deterministic_part_leaves_the_gaussian_terms_out():
+    late, _ = sides(late_dj=10.0, late_sigma=2.0)
+    late["period_jitter"] = 3.0
+    worst, sigma = budget.side_jitter(late)
+    assert worst == pytest.approx(10.0)
+    assert sigma == pytest.approx(math.hypot(14.0, 3.0) / 7.0)
+
+
+@pytest.mark.parametrize("name", ["random", "crossed"])
+def test_bathtub_missing_or_nan_term_fails(name):
+    late, early = sides()
+    del late[name]
+    with pytest.raises(budget.BudgetError):
+        budget.bathtub(late, early, [300.0])
+    late, early = sides()
+    early[name] = float("nan")
+    with pytest.raises(budget.BudgetError):
+        budget.bathtub(late, early, [300.0])
+
+
+def test_bathtub_without_random_jitter_or_with_a_bad_position_fails():
+    late, early = sides()
+    late["random"] = 0.0
+    with pytest.raises(budget.BudgetError):
+        budget.bathtub(late, early, [300.0])
+    with pytest.raises(budget.BudgetError):
+        budget.bathtub(*sides(), [float("nan")])
