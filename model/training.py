@@ -47,8 +47,9 @@ def detector_model(loop):
 
 
 def train(curve, run_dir, pd_offset_ps, pd_sigma_ps, seed=SEED, name="train", sense="normal", stuck="none",
-          must_lock=True):
-    """Train from reset on the curve; returns the parsed figures."""
+          must_lock=True, trace=None):
+    """Train from reset on the curve; returns the parsed figures. With trace, the testbench writes the
+    codes of every clock there."""
     for value in (pd_offset_ps, pd_sigma_ps):
         if not math.isfinite(value):
             raise TrainingError("detector offset and noise must be finite")
@@ -58,12 +59,34 @@ def train(curve, run_dir, pd_offset_ps, pd_sigma_ps, seed=SEED, name="train", se
     dll.write_table(curve, table)
     plusargs = [f"+curve={table}", f"+pd_offset_ps={pd_offset_ps:.3f}", f"+pd_sigma_ps={pd_sigma_ps:.3f}",
                 f"+seed={seed}", f"+stuck={stuck}", f"+sense={sense}"]
+    if trace is not None:
+        plusargs.append(f"+trace={Path(trace).resolve()}")
     output = spice_run.run_icarus([TESTBENCH] + sorted(RTL.glob("*.sv")), "train_tb", run_dir, plusargs, name)
     result = parse(output)
     if must_lock and result["train_locked"] != 1:
         raise SimulationError(f"training did not lock on this corner's curve, status "
                               f"{result['train_status']} (see {name}.log)")
     return result
+
+
+def read_trace(path, clocks):
+    """Clock, code1, code2 and the detector's decision of every clock of a training trace, shape (clocks, 4)."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            row = [int(word) for word in words]
+        except ValueError:
+            raise TrainingError(f"trace line {number} is garbled: {line!r}") from None
+        if len(row) != 4 or row[0] != len(rows) or not (0 <= row[1] < dll.CODES and 0 <= row[2] < dll.CODES) \
+                or row[3] not in (0, 1):
+            raise TrainingError(f"trace line {number} is garbled: {line!r}")
+        rows.append(row)
+    if len(rows) != clocks:
+        raise TrainingError(f"trace holds {len(rows)} clocks, training took {clocks}")
+    return rows
 
 
 def held_error_ps(curve, code1, code2, pd_offset_ps, signed=False):

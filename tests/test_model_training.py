@@ -104,3 +104,34 @@ def test_inverted_or_stuck_detector_never_locks(tmp_path):
                                 stuck=stuck, must_lock=False)
         assert result["train_locked"] == 0
         assert result["train_clocks"] <= 2000
+
+
+def test_trace_follows_the_search_to_the_held_code(tmp_path):
+    trace = tmp_path / "trace.txt"
+    result = training.train(linear_curve(), tmp_path, 0.0, 0.0, trace=trace)
+    rows = training.read_trace(trace, result["train_clocks"])
+    assert rows[0][1:3] == [0, 0]
+    assert max(row[1] for row in rows) >= result["dll_code1"]
+    # the search steps up one code at a time until it reaches the held code
+    codes = [row[2] for row in rows]
+    search = codes[:codes.index(result["dll_code2"]) + 1]
+    assert all(later - earlier in (0, 1) for earlier, later in zip(search, search[1:]))
+    early = [row[3] for row in rows if row[2] == 0]
+    assert early and all(early)
+
+
+@pytest.mark.parametrize("text", [
+    "# clock code1 code2 pd_early\n0 0 0 1\n1 0 0 1\n",
+    "0 0 0 1\n2 0 0 1\n1 0 0 1\n",
+    "0 0 0 1\n1 0 x 1\n2 0 0 1\n",
+    "0 0 0 1\n1 0 32 1\n2 0 0 1\n",
+    "0 0 0 1\n1 0 0 2\n2 0 0 1\n",
+    "0 0 0 1\n1 0 0\n2 0 0 1\n",
+])
+def test_trace_reader_rejects_short_or_garbled_traces(tmp_path, text):
+    path = tmp_path / "trace.txt"
+    path.write_text(text)
+    with pytest.raises(training.TrainingError):
+        training.read_trace(path, 3)
+    with pytest.raises(OSError):
+        training.read_trace(tmp_path / "none.txt", 3)
