@@ -222,8 +222,10 @@ def side_jitter(side):
     """
     for name in TERMS:
         value = side.get(name)
-        if value is None or not math.isfinite(value) or value < 0:
-            raise BudgetError(f"side has no finite non-negative '{name}' term")
+        if value is None or not math.isfinite(value):
+            raise BudgetError(f"side has no finite '{name}' term")
+    if side["random"] < 0 or side["period_jitter"] < 0:
+        raise BudgetError("random and period-jitter terms must not be negative")
     sigma = math.hypot(side["random"], side["period_jitter"]) / RANDOM_SIGMA
     if sigma <= 0:
         raise BudgetError("a side needs some random jitter for an error-rate estimate")

@@ -303,8 +303,9 @@ def test_bathtub_period_jitter_widens_the_tail():
 def test_bathtub_deterministic_part_leaves_the_gaussian_terms_out():
     late, _ = sides(late_dj=10.0, late_sigma=2.0)
     late["period_jitter"] = 3.0
+    late["rx_skew"] = -4.0
     worst, sigma = budget.side_jitter(late)
-    assert worst == pytest.approx(10.0)
+    assert worst == pytest.approx(6.0)
     assert sigma == pytest.approx(math.hypot(14.0, 3.0) / 7.0)
 
 
@@ -323,6 +324,10 @@ def test_bathtub_missing_or_nan_term_fails(name):
 def test_bathtub_without_random_jitter_or_with_a_bad_position_fails():
     late, early = sides()
     late["random"] = 0.0
+    with pytest.raises(budget.BudgetError):
+        budget.bathtub(late, early, [300.0])
+    late, early = sides()
+    early["period_jitter"] = -1.0
     with pytest.raises(budget.BudgetError):
         budget.bathtub(late, early, [300.0])
     with pytest.raises(budget.BudgetError):
