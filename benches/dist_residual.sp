@@ -1,4 +1,5 @@
 dist_residual: phase distribution delay to the nearest and farthest bank against the bank's data replica
+.include ../spice/loads.spice
 
 .param tper=1.25n t0=0.5n tedge=75p
 
@@ -17,11 +18,6 @@ rdn dn_s d_n 150
 xdist ph tap0 l1 l2 l3 l4 l5 l6 l7 tap8 vdd vss phase_dist
 xbank d_p d_n tap8 vss vss vss q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss sampler_bank
 
-.subckt bank_phase_load in vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-cwin in vss 2f
-.ends bank_phase_load
 xl0 tap0 vdd vss bank_phase_load
 xl1 l1 vdd vss bank_phase_load
 xl2 l2 vdd vss bank_phase_load

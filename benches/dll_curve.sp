@@ -1,4 +1,5 @@
 * dll_stage delay curve, two stages in series over all 32 codes
+.include ../spice/loads.spice
 
 .param code=0
 
@@ -37,18 +38,6 @@ xld_c d_c vdd_load 0 stage_input_load
 * the strobe receivers also drive the distribution of ck0 and ck180, shown by its input stage
 xld_ck0 ck0 vdd_load 0 bank_phase_load
 xld_ck180 ck180 vdd_load 0 bank_phase_load
-
-.subckt bank_phase_load in vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-cwin in vss 2f
-.ends bank_phase_load
-
-.subckt stage_input_load in vdd vss
-* input pair of a dll_stage path, same gate area in one finger
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends stage_input_load
 
 * each line reads: dll_curve code stage1_rise stage1_fall stage2_rise stage2_fall (ps, true path)
 .control

@@ -1,4 +1,5 @@
 dll_loop: detector decisions two codes either side of the held code, strobe toggling through the receivers
+.include ../spice/loads.spice
 
 .param held=14
 .csparam held={held}
@@ -30,17 +31,6 @@ xrx_c dqs_c vref ck180 ck180b vdd 0 rx_sbd
 xstage1 ck0 ck180 code0 code1 code2 code3 code4 ph90 ph270 vdd 0 dll_stage
 xstage2 ph90 ph270 code0 code1 code2 code3 code4 s2_t s2_c vdd 0 dll_stage
 xpd s2_t s2_c ck180 early vdd 0 dll_pd
-
-.subckt bank_phase_load in vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-cwin in vss 2f
-.ends bank_phase_load
-
-.subckt stage_input_load in vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends stage_input_load
 
 * distribution inputs on the four phases
 xdist0 ck0 vdd_load 0 bank_phase_load

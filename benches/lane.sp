@@ -1,6 +1,7 @@
 lane: one DQ and the differential strobe through the interposer, PRBS7 in two bursts
 .include ../spice/lane_tx.spice
 .include ../spice/lane_rx.spice
+.include ../spice/loads.spice
 .include ../channel/interposer_4mm.spice
 
 * supplies, each measured on its own

@@ -1,4 +1,5 @@
 rx_skew: each sampler's decision point against the strobe crossing at the pads, both DQ edges
+.include ../spice/loads.spice
 
 .param held=14
 .param tper=1.25n t0=0.5n tedge=80p
@@ -77,26 +78,7 @@ xdist270 ph270 l270_0 l270_1 l270_2 l270_3 l270_4 l270_5 l270_6 l270_7 bph270 vd
 
 xbank dq_o dq_ob bph0 bph90 bph180 bph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd 0 sampler_bank
 
-.subckt bank_phase_load in vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-cwin in vss 2f
-.ends bank_phase_load
-
-.subckt stage_input_load in vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends stage_input_load
-
 * rx_deser4 clock and data inputs
-.subckt deser_input_load ck d vdd vss
-xnck ckb ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpck ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xnd db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd db d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwck ck vss 4f
-cwd d vss 2f
-.ends deser_input_load
 xdes0 ck0_o q0 vdd_load 0 deser_input_load
 xdes90 ck90_o q90 vdd_load 0 deser_input_load
 xdes180 ck180_o q180 vdd_load 0 deser_input_load

@@ -1,4 +1,5 @@
 sampler_instant: sampling instant of each sampler against its strobe crossing
+.include ../spice/loads.spice
 
 .param tper=1.25n t0=0.5n tedge=75p
 .param tau0r=0 tau0f=0 tau90r=0 tau90f=0 tau180r=0 tau180f=0 tau270r=0 tau270f=0
@@ -51,11 +52,6 @@ xdist270 ph270 l270_0 l270_1 l270_2 l270_3 l270_4 l270_5 l270_6 l270_7 bph270 vd
 xbank d_p d_n bph0 bph90 bph180 bph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss sampler_bank
 
 * phase inputs of the other eight banks
-.subckt bank_phase_load in vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-cwin in vss 2f
-.ends bank_phase_load
 xl0_0 l0_0 vdd_dist vss bank_phase_load
 xl0_1 l0_1 vdd_dist vss bank_phase_load
 xl0_2 l0_2 vdd_dist vss bank_phase_load

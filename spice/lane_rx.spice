@@ -47,52 +47,52 @@ xdes270 q270 ck270_o gate w270_0 w270_1 w270_2 w270_3 wck270 vdd_dq vss rx_deser
 * Stage 2 carries what stage 1 carries: a stage input and one distribution-sized input.
 * The dummies run from vdd_load to keep them out of the slice's supplies.
 xld_dq_o1 dq_o vdd_load vss lane_rx_bufload
-xld_dq_o2 dq_o vdd_load vss lane_rx_stageload
+xld_dq_o2 dq_o vdd_load vss stage_input_load
 xld_dq_ob1 dq_ob vdd_load vss lane_rx_bufload
-xld_dq_ob2 dq_ob vdd_load vss lane_rx_stageload
+xld_dq_ob2 dq_ob vdd_load vss stage_input_load
 xld_ck0 ck0 vdd_load vss lane_rx_bufload
 xld_ck0b1 ck0b vdd_load vss lane_rx_bufload
 xld_ck0b2 ck0b vdd_load vss lane_rx_bufload
-xld_ck0b3 ck0b vdd_load vss lane_rx_stageload
+xld_ck0b3 ck0b vdd_load vss stage_input_load
 xld_ck180b1 ck180b vdd_load vss lane_rx_bufload
 xld_ck180b2 ck180b vdd_load vss lane_rx_bufload
-xld_ck180b3 ck180b vdd_load vss lane_rx_stageload
-xld_s2_t s2_t vdd_load vss lane_rx_stageload
-xld_s2_c s2_c vdd_load vss lane_rx_stageload
+xld_ck180b3 ck180b vdd_load vss stage_input_load
+xld_s2_t s2_t vdd_load vss stage_input_load
+xld_s2_c s2_c vdd_load vss stage_input_load
 
 * the other eight banks of the byte on each trunk
-xld_b0_0 dl0_0 vdd_load vss lane_rx_bankload
-xld_b0_1 dl0_1 vdd_load vss lane_rx_bankload
-xld_b0_2 dl0_2 vdd_load vss lane_rx_bankload
-xld_b0_3 dl0_3 vdd_load vss lane_rx_bankload
-xld_b0_4 dl0_4 vdd_load vss lane_rx_bankload
-xld_b0_5 dl0_5 vdd_load vss lane_rx_bankload
-xld_b0_6 dl0_6 vdd_load vss lane_rx_bankload
-xld_b0_7 dl0_7 vdd_load vss lane_rx_bankload
-xld_b90_0 dl90_0 vdd_load vss lane_rx_bankload
-xld_b90_1 dl90_1 vdd_load vss lane_rx_bankload
-xld_b90_2 dl90_2 vdd_load vss lane_rx_bankload
-xld_b90_3 dl90_3 vdd_load vss lane_rx_bankload
-xld_b90_4 dl90_4 vdd_load vss lane_rx_bankload
-xld_b90_5 dl90_5 vdd_load vss lane_rx_bankload
-xld_b90_6 dl90_6 vdd_load vss lane_rx_bankload
-xld_b90_7 dl90_7 vdd_load vss lane_rx_bankload
-xld_b180_0 dl180_0 vdd_load vss lane_rx_bankload
-xld_b180_1 dl180_1 vdd_load vss lane_rx_bankload
-xld_b180_2 dl180_2 vdd_load vss lane_rx_bankload
-xld_b180_3 dl180_3 vdd_load vss lane_rx_bankload
-xld_b180_4 dl180_4 vdd_load vss lane_rx_bankload
-xld_b180_5 dl180_5 vdd_load vss lane_rx_bankload
-xld_b180_6 dl180_6 vdd_load vss lane_rx_bankload
-xld_b180_7 dl180_7 vdd_load vss lane_rx_bankload
-xld_b270_0 dl270_0 vdd_load vss lane_rx_bankload
-xld_b270_1 dl270_1 vdd_load vss lane_rx_bankload
-xld_b270_2 dl270_2 vdd_load vss lane_rx_bankload
-xld_b270_3 dl270_3 vdd_load vss lane_rx_bankload
-xld_b270_4 dl270_4 vdd_load vss lane_rx_bankload
-xld_b270_5 dl270_5 vdd_load vss lane_rx_bankload
-xld_b270_6 dl270_6 vdd_load vss lane_rx_bankload
-xld_b270_7 dl270_7 vdd_load vss lane_rx_bankload
+xld_b0_0 dl0_0 vdd_load vss bank_phase_load
+xld_b0_1 dl0_1 vdd_load vss bank_phase_load
+xld_b0_2 dl0_2 vdd_load vss bank_phase_load
+xld_b0_3 dl0_3 vdd_load vss bank_phase_load
+xld_b0_4 dl0_4 vdd_load vss bank_phase_load
+xld_b0_5 dl0_5 vdd_load vss bank_phase_load
+xld_b0_6 dl0_6 vdd_load vss bank_phase_load
+xld_b0_7 dl0_7 vdd_load vss bank_phase_load
+xld_b90_0 dl90_0 vdd_load vss bank_phase_load
+xld_b90_1 dl90_1 vdd_load vss bank_phase_load
+xld_b90_2 dl90_2 vdd_load vss bank_phase_load
+xld_b90_3 dl90_3 vdd_load vss bank_phase_load
+xld_b90_4 dl90_4 vdd_load vss bank_phase_load
+xld_b90_5 dl90_5 vdd_load vss bank_phase_load
+xld_b90_6 dl90_6 vdd_load vss bank_phase_load
+xld_b90_7 dl90_7 vdd_load vss bank_phase_load
+xld_b180_0 dl180_0 vdd_load vss bank_phase_load
+xld_b180_1 dl180_1 vdd_load vss bank_phase_load
+xld_b180_2 dl180_2 vdd_load vss bank_phase_load
+xld_b180_3 dl180_3 vdd_load vss bank_phase_load
+xld_b180_4 dl180_4 vdd_load vss bank_phase_load
+xld_b180_5 dl180_5 vdd_load vss bank_phase_load
+xld_b180_6 dl180_6 vdd_load vss bank_phase_load
+xld_b180_7 dl180_7 vdd_load vss bank_phase_load
+xld_b270_0 dl270_0 vdd_load vss bank_phase_load
+xld_b270_1 dl270_1 vdd_load vss bank_phase_load
+xld_b270_2 dl270_2 vdd_load vss bank_phase_load
+xld_b270_3 dl270_3 vdd_load vss bank_phase_load
+xld_b270_4 dl270_4 vdd_load vss bank_phase_load
+xld_b270_5 dl270_5 vdd_load vss bank_phase_load
+xld_b270_6 dl270_6 vdd_load vss bank_phase_load
+xld_b270_7 dl270_7 vdd_load vss bank_phase_load
 
 .ends lane_rx
 
@@ -101,16 +101,3 @@ xld_b270_7 dl270_7 vdd_load vss lane_rx_bankload
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 .ends lane_rx_bufload
-
-.subckt lane_rx_stageload in vdd vss
-* input pair of a dll_stage path, same gate area in one finger
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends lane_rx_stageload
-
-.subckt lane_rx_bankload in vdd vss
-* phase input of another sampler bank on the trunk
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-cwin in vss 2f
-.ends lane_rx_bankload
