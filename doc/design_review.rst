@@ -192,7 +192,7 @@ not built yet.
        stated duty-cycle error and seeded jitter, and the aggressors from a lag measured at the corner
        (benches/lane_launch.sp). The crossed supplies and the bounce of nine drivers through a stated
        package have short benches whose figures enter the model's budget.
-     - lane at tt, ss, ff; crossed and bounce benches through model/supplies.py in the model bench
+     - lane at tt, ss, ff; crossed and bounce benches through sim/supplies.py in the model bench
    * - R23
      - dll_pd's centring figures come from a bench that is not in the project, and the lane reads
        nothing from the detector, so a detector with the wrong sense or a large offset passes.

@@ -3,12 +3,9 @@
 import re
 from pathlib import Path
 
-import budget
-import pda
-import spice_run
-import steps
-import training
-from spice_run import ROOT, SimulationError
+from model import budget, pda, steps, training
+from sim import spice_run
+from sim.spice_run import ROOT, SimulationError
 
 UI = 625e-12
 DRV_BENCH = ROOT / "benches" / "drv_impedance.sp"

@@ -5,7 +5,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from conditions import CK800_DUTY_ERROR, CK800_JITTER_RMS
+from model.conditions import CK800_DUTY_ERROR, CK800_JITTER_RMS
 
 UI_PS = 625.0
 # sample A sits this far from the mean crossing at a step of 7/16 UI
@@ -26,14 +26,14 @@ EDGES = ("rise", "fall")
 
 # terms measured by other benches: module, function, figures it must return
 SOURCES = {
-    "receive_jitter": ("receiver", "receive_jitter", ("rj_fs",)),
-    "receive_skew": ("skew", "receive_skew_at_corner",
+    "receive_jitter": ("model.receiver", "receive_jitter", ("rj_fs",)),
+    "receive_skew": ("sim.skew", "receive_skew_at_corner",
                      tuple(f"skew_{p}_{e}_{kind}" for p in PHASES for e in EDGES for kind in ("ps", "sigma_ps"))),
-    "detector_offset": ("placement", "detector_offset", ("pd_offset_ps",)),
-    "distribution_residual": ("placement", "distribution_residual",
+    "detector_offset": ("model.placement", "detector_offset", ("pd_offset_ps",)),
+    "distribution_residual": ("model.placement", "distribution_residual",
                               ("dist_residual_ps", "dist_tap_late_ps", "dist_tap_early_ps")),
-    "crossed_supply": ("supplies", "crossed_supply", ("crossed_ps",)),
-    "supply_bounce": ("supplies", "supply_bounce", ("bounce_mv", "bounce_ps")),
+    "crossed_supply": ("sim.supplies", "crossed_supply", ("crossed_ps",)),
+    "supply_bounce": ("sim.supplies", "supply_bounce", ("bounce_mv", "bounce_ps")),
 }
 
 # figures kept where a bench gives them
@@ -65,10 +65,10 @@ def _calls(run_dir, only, skew_code, skip=()):
         try:
             module = importlib.import_module(module_name)
         except ImportError as error:
-            raise BudgetError(f"{name}: model/{module_name}.py cannot be imported ({error})") from None
+            raise BudgetError(f"{name}: {module_name} cannot be imported ({error})") from None
         function = getattr(module, function_name, None)
         if function is None:
-            raise BudgetError(f"{name}: model/{module_name}.py has no {function_name}")
+            raise BudgetError(f"{name}: {module_name} has no {function_name}")
         folder = Path(run_dir) / name
         folder.mkdir(parents=True, exist_ok=True)
         extra = {"code": skew_code} if name == "receive_skew" and skew_code is not None else {}

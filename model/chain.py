@@ -7,10 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import measure  # noqa: E402
-from measure import MeasurementError  # noqa: E402
+from model import measure
+from model.measure import MeasurementError
 
 WAVES = "tx_chain_waves.txt"
 INPUTS = [f"v({side}{i})" for i in range(4) for side in ("de", "do")]

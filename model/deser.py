@@ -7,11 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import divider  # noqa: E402
-import measure  # noqa: E402
-from measure import MeasurementError  # noqa: E402
+from model import divider, measure
+from model.measure import MeasurementError
 
 WAVES = "rx_deser4_waves.txt"
 NAMES = ["v(ck)", "v(gate)", "v(d)", "v(wck)", "v(vdd)"] + [f"v(q{i})" for i in range(4)]

@@ -7,10 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import measure  # noqa: E402
-from measure import MeasurementError  # noqa: E402
+from model import measure
+from model.measure import MeasurementError
 
 WAVES = "tx_clkdiv_waves.txt"
 NAMES = ("v(ck)", "v(rst_n)", "v(ck200)", "v(ld)", "v(vdd)", "v(q_e)", "v(q_o)")

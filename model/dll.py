@@ -87,7 +87,7 @@ def held_code(curve, half_period_ps=625.0):
 
 def main(argv):
     if len(argv) != 3:
-        raise SystemExit("usage: dll.py BENCH_LOG TABLE")
+        raise SystemExit("usage: python3 -m model.dll BENCH_LOG TABLE")
     with open(argv[1]) as log:
         curve = read_curve(log.read())
     write_table(curve, argv[2])

@@ -2,21 +2,16 @@
 
 import math
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import skrf
 from scipy.optimize import brentq
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "channel"))
-
-import conditions  # noqa: E402
-import decks  # noqa: E402
-import sparams  # noqa: E402
-import measure  # noqa: E402
-import spice_run  # noqa: E402
-from spice_run import ROOT, SimulationError  # noqa: E402
+from channel import decks, sparams
+from model import conditions, measure
+from sim import spice_run
+from sim.spice_run import ROOT, SimulationError
 
 EDGE_BENCH = ROOT / "benches" / "drv_edge.sp"
 PAD_BENCH = ROOT / "benches" / "pad_load.sp"

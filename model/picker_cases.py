@@ -3,13 +3,9 @@
 import bisect
 import math
 import random
-import sys
 from fractions import Fraction
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-
-from prbs import burst_bits  # noqa: E402
+from model.prbs import burst_bits
 
 UI_PS = 625.0
 WORD_BITS = 16

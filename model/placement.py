@@ -3,8 +3,8 @@
 import math
 from pathlib import Path
 
-import spice_run
-from spice_run import ROOT, SimulationError
+from sim import spice_run
+from sim.spice_run import ROOT, SimulationError
 
 DIST_BENCH = ROOT / "benches" / "dist_residual.sp"
 PD_BENCH = ROOT / "benches" / "dll_pd_centre.sp"

@@ -2,14 +2,11 @@
 
 import math
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import spice_run  # noqa: E402
+from sim import spice_run
 
 ROOT = Path(__file__).resolve().parents[1]
 NOISE_BENCH = ROOT / "benches" / "receive_noise.sp"

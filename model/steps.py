@@ -1,15 +1,11 @@
 """First bursts after each DQ-to-strobe step, built at the corner's spread and read by the RTL."""
 
-import sys
 from pathlib import Path
 
-import spice_run
-from spice_run import ROOT, SimulationError
-
-sys.path.insert(0, str(ROOT / "tb"))
-
-import logic_bench  # noqa: E402
-import picker_cases as cases  # noqa: E402
+from model import picker_cases as cases
+from model import reference
+from sim import logic_bench, spice_run
+from sim.spice_run import ROOT, SimulationError
 
 RX_SOURCES = logic_bench.LANE_RX_SOURCES
 # idle bits either side of a burst, enough for its preamble and postamble frames
@@ -59,7 +55,7 @@ def burst(bits, step, shifts, idle_before, idle_after):
     def sample_b(i):
         return b[i + PAD_BITS + 1]
 
-    return logic_bench.burst_frames(len(bits) // cases.WORD_BITS, sample_a, sample_b)
+    return reference.burst_frames(len(bits) // cases.WORD_BITS, sample_a, sample_b)
 
 
 def gate_bursts(step, spread, duty):
@@ -115,7 +111,7 @@ def read_step(step, spread, duty, run_dir, image):
     label = cases.step_label(step).replace("/", "_").replace("+", "p").replace("-", "m")
     words = run_dir / f"steps_{label}_words.txt"
     picks = run_dir / f"steps_{label}_picks.txt"
-    words.write_text(logic_bench.words_text([frames for _, _, frames in bursts]))
+    words.write_text(reference.words_text([frames for _, _, frames in bursts]))
     output = run_vvp(image, run_dir, [f"+words={words}", f"+picks={picks}"], f"steps_{label}")
     spice_run.require(spice_run.parse_figures(output), ("errors", "bits"), "lane_rx_tb")
     read = read_picks(picks, len(bursts))

@@ -3,9 +3,9 @@
 import math
 from pathlib import Path
 
-import dll
-import spice_run
-from spice_run import ROOT, SimulationError
+from model import dll
+from sim import spice_run
+from sim.spice_run import ROOT, SimulationError
 
 RTL = ROOT / "rtl"
 TESTBENCH = ROOT / "tb" / "train_tb.sv"

@@ -1,4 +1,4 @@
-"""PRBS7 reference, deserialiser frames and the logic bench."""
+"""The logic bench: training, reset and the dq_slice cases on the RTL, through Icarus and cocotb."""
 
 import json
 import math
@@ -6,80 +6,13 @@ import os
 import subprocess
 import sys
 import time
-from fractions import Fraction
 from pathlib import Path
+
+from model.reference import expected_training
 
 REPO = Path(__file__).resolve().parent.parent
 RTL = REPO / "rtl"
 TB = REPO / "tb"
-
-
-def prbs7_bits(count, start=0):
-    """Bits start .. start+count-1 of x^7 + x^6 + 1 from the all-ones seed."""
-    state = 0x7F
-    bits = []
-    for index in range(start + count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        if index >= start:
-            bits.append(new)
-    return bits
-
-
-def step_samples(bits, step_ui=0, idle=0):
-    """Sample functions A(i) and B(i) for DQ delayed by step_ui against the strobe.
-
-    A(i) is taken at i + 1/2 UI and B(i) at i + 1 UI. A sample that lands exactly on
-    an edge reads the later bit. Outside the burst DQ sits at the idle level.
-    """
-    step = Fraction(step_ui)
-
-    def value(time):
-        index = math.floor(time - step)
-        return bits[index] if 0 <= index < len(bits) else idle
-
-    def sample_a(i):
-        return value(Fraction(2 * i + 1, 2))
-
-    def sample_b(i):
-        return value(Fraction(i + 1))
-
-    return sample_a, sample_b
-
-
-def burst_frames(words, sample_a, sample_b):
-    """Frames q0, q90, q180, q270 (lists of four bits, earliest first) of one burst."""
-    frames = []
-    for f in range(2 * words + 2):
-        base = 8 * f
-        frames.append((
-            [sample_b(base - 9 + 2 * j) for j in range(4)],
-            [sample_a(base - 8 + 2 * j) for j in range(4)],
-            [sample_b(base - 8 + 2 * j) for j in range(4)],
-            [sample_a(base - 7 + 2 * j) for j in range(4)],
-        ))
-    return frames
-
-
-def words_text(bursts):
-    """Words file text from a list of bursts, each a list of frames."""
-    lines = ["# burst frame q0 q90 q180 q270"]
-    for number, frames in enumerate(bursts, start=1):
-        for index, frame in enumerate(frames):
-            fields = ["".join(str(bit) for bit in q) for q in frame]
-            lines.append(f"{number} {index} " + " ".join(fields))
-    return "\n".join(lines) + "\n"
-
-
-def prbs_words_text(burst_count=2, words=4, step_ui=0):
-    """Words file of PRBS7 bursts that continue the sequence from burst to burst."""
-    bits_per_burst = 16 * words
-    bursts = []
-    for number in range(burst_count):
-        bits = prbs7_bits(bits_per_burst, start=number * bits_per_burst)
-        sample_a, sample_b = step_samples(bits, step_ui)
-        bursts.append(burst_frames(words, sample_a, sample_b))
-    return words_text(bursts)
 
 
 def run_cocotb(toplevel, sources, test_module, build_dir, parameters=None):
@@ -136,7 +69,6 @@ def run_harness(image, *plusargs):
 
 # the logic bench
 
-HALF_PERIOD_PS = 625.0
 TRAINING_LIMIT = 2000
 TRAINING_TIMEOUT = 1000
 STATUS = {"busy": 0, "locked": 1, "no strobe": 2, "late at code 0": 3, "early at code 31": 4,
@@ -146,7 +78,6 @@ CURVES = REPO / "tests" / "cases"
 TRAIN_SOURCES = [TB / "train_tb.sv"] + sorted(RTL.glob("*.sv"))
 RESET_SOURCES = [TB / "reset_tb.sv", TB / "tx_clkdiv_model.sv"] + sorted(RTL.glob("*.sv"))
 SLICE_SOURCES = [TB / "slice_harness.sv", TB / "tx_clkdiv_model.sv"] + sorted(RTL.glob("*.sv"))
-DBI_PINS = 8
 
 
 class BenchError(RuntimeError):
@@ -183,23 +114,6 @@ def write_curve_table(curve, path, note):
     lines = [f"# {note}", "# code stage1_ps stage2_ps"]
     lines += [f"{code} {curve[code][0]:.2f} {curve[code][1]:.2f}" for code in range(32)]
     Path(path).write_text("\n".join(lines) + "\n")
-
-
-def expected_training(curve):
-    """Status and held code of a noise-free training run on a curve."""
-    def early(code1, code2):
-        return curve[code1][0] + curve[code2][1] < HALF_PERIOD_PS
-
-    late = next((code for code in range(32) if not early(code, code)), None)
-    if late is None:
-        return "early at code 31", 31
-    if late == 0:
-        return "late at code 0", 0
-    held = late if early(late - 1, late) else late - 1
-    low, high = max(held - 2, 0), min(held + 2, 31)
-    if not early(low, low) or early(high, high):
-        return "no settle", held
-    return "locked", held
 
 
 def parse_train(output):
@@ -322,52 +236,6 @@ def reset_test(image):
     return total
 
 
-# DBI-AC reference for one byte of eight lanes
-
-def dbi_encode(bit_times, previous=0, pins=DBI_PINS):
-    """Sent bit times and DBI flags: a bit time is inverted when more than half its lanes would toggle."""
-    mask = (1 << pins) - 1
-    sent, flags = [], []
-    for value in bit_times:
-        if not 0 <= value <= mask:
-            raise ValueError(f"bit time {value!r} does not fit {pins} lanes")
-        invert = bin(value ^ previous).count("1") > pins // 2
-        previous = value ^ mask if invert else value
-        sent.append(previous)
-        flags.append(int(invert))
-    return sent, flags
-
-
-def toggles(sent, previous=0):
-    counts = []
-    for value in sent:
-        counts.append(bin(value ^ previous).count("1"))
-        previous = value
-    return counts
-
-
-def words_to_bit_times(words, pins=DBI_PINS):
-    """Bit times of wdata words, where pin p holds bits 16p to 16p + 15, bit 0 first."""
-    times = []
-    for word in words:
-        for i in range(16):
-            times.append(sum(((word >> (16 * p + i)) & 1) << p for p in range(pins)))
-    return times
-
-
-def bit_times_to_words(times, pins=DBI_PINS):
-    if len(times) % 16:
-        raise ValueError("bit times must fill whole words")
-    words = []
-    for start in range(0, len(times), 16):
-        word = 0
-        for i, value in enumerate(times[start:start + 16]):
-            for p in range(pins):
-                word |= ((value >> p) & 1) << (16 * p + i)
-        words.append(word)
-    return words
-
-
 def log(message):
     print(message, file=sys.stderr, flush=True)
 
@@ -386,20 +254,13 @@ def slice_cases(work):
     results_path = Path(work) / "slice_results.json"
     if results_path.exists():
         results_path.unlink()
-    script = (
-        "import sys; sys.path.insert(0, {tb!r});"
-        "from cocotb_tools.runner import get_runner;"
-        "runner = get_runner('icarus');"
-        "runner.build(sources={sources!r}, hdl_toplevel='slice_harness', build_dir={build!r},"
-        " build_args=['-g2012'], timescale=('1ps', '1ps'), always=True);"
-        "runner.test(test_module='slice_cases', hdl_toplevel='slice_harness', build_dir={build!r},"
-        " test_dir={build!r}, timescale=('1ps', '1ps'))"
-    ).format(tb=str(TB), sources=[str(source) for source in SLICE_SOURCES], build=str(Path(work) / "slice"))
-    environment = {**os.environ, "SLICE_RESULTS": str(results_path),
-                   "SLICE_CURVE": str(CURVES / "dll_curve_tt.txt"), "PYTHONPATH": str(TB)}
+    # the harness runs in a process of its own from the project's root, because cocotb hands the
+    # runner's module path to the simulator and tb.slice_cases must be found there
+    command = [sys.executable, "-m", "sim.logic_bench", "slice", str(Path(work).resolve())]
+    command += [str(source) for source in SLICE_SOURCES]
+    environment = {**os.environ, "SLICE_RESULTS": str(results_path), "SLICE_CURVE": str(CURVES / "dll_curve_tt.txt")}
     with open(Path(work) / "slice_cases.log", "w") as output:
-        run = subprocess.run([sys.executable, "-c", script], cwd=work, env=environment,
-                             stdout=output, stderr=subprocess.STDOUT, timeout=900)
+        run = subprocess.run(command, cwd=REPO, env=environment, stdout=output, stderr=subprocess.STDOUT, timeout=900)
     if not results_path.is_file():
         raise BenchError(f"the dq_slice cases wrote no results (exit {run.returncode}, see {work}/slice_cases.log)")
     recorded = json.loads(results_path.read_text())
@@ -412,7 +273,23 @@ def slice_cases(work):
     return results
 
 
-def main():
+def run_slice_harness(work, sources):
+    """Build slice_harness and run the cocotb module tb.slice_cases on it."""
+    from cocotb_tools.runner import get_runner
+
+    build = str(Path(work) / "slice")
+    runner = get_runner("icarus")
+    runner.build(sources=list(sources), hdl_toplevel="slice_harness", build_dir=build, build_args=["-g2012"],
+                 timescale=("1ps", "1ps"), always=True)
+    runner.test(test_module="tb.slice_cases", hdl_toplevel="slice_harness", build_dir=build, test_dir=build,
+                timescale=("1ps", "1ps"))
+
+
+def main(argv):
+    if argv[1:2] == ["slice"]:
+        run_slice_harness(argv[2], argv[3:])
+        return 0
+
     started = time.time()
     work = Path(os.environ.get("SIGNOFF_DIR") or REPO / "build" / "logic_bench").resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -438,4 +315,4 @@ def main():
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    raise SystemExit(main(sys.argv))

@@ -9,12 +9,10 @@ from pathlib import Path
 import matplotlib
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import matplotlib.pyplot as plt
+import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import decks  # noqa: E402
-import sparams  # noqa: E402
+from channel import decks, sparams
 
 ROOT = Path(__file__).resolve().parents[1]
 F_STEP = 10e6

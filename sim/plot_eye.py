@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Far-pad eye of a lane run: python3 model/plot_eye.py RUN_DIR CORNER VDD OUT.png"""
+"""Far-pad eye of a lane run: python3 -m sim.plot_eye RUN_DIR CORNER VDD OUT.png"""
 
 import sys
 from pathlib import Path
@@ -7,13 +7,11 @@ from pathlib import Path
 import matplotlib
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import matplotlib.pyplot as plt
+import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import measure  # noqa: E402
-import slice as lane  # noqa: E402
+from model import measure
+from sim import slice as lane
 
 
 def main(argv):

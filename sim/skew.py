@@ -10,9 +10,9 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import dll
-import spice_run
-from spice_run import ROOT, SimulationError, set_params
+from model import dll
+from sim import spice_run
+from sim.spice_run import ROOT, SimulationError, set_params
 
 SKEW_BENCH = ROOT / "benches" / "rx_skew.sp"
 DLL_BENCH = ROOT / "benches" / "dll_curve.sp"
@@ -303,7 +303,7 @@ def receive_skew_at_corner(header, netlist, run_dir, vdd, code=None):
 
 def record(corners=CORNERS, samples=SAMPLES, path=RECORD):
     """Run the 16 mismatch samples at every corner and write the record the model reads."""
-    import crossed
+    from sim import crossed
 
     locked = (crossed.Crossing("tt", "tt", 1.8, 27, "nom", "typical"),
               crossed.Crossing("ss", "ss", 1.71, 105, "high", "slow"),

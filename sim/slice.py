@@ -10,19 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import analysis  # noqa: E402
-import budget  # noqa: E402
-import conditions  # noqa: E402
-import dll  # noqa: E402
-import measure  # noqa: E402
-import pda  # noqa: E402
-import placement  # noqa: E402
-import prbs  # noqa: E402
-import skew  # noqa: E402
-import spice_run  # noqa: E402
-from spice_run import ROOT, SimulationError  # noqa: E402
+from model import analysis, budget, conditions, dll, measure, pda, placement, prbs
+from sim import skew, spice_run
+from sim.spice_run import ROOT, SimulationError
 
 DRV_BENCH = ROOT / "benches" / "drv_impedance.sp"
 DLL_BENCH = ROOT / "benches" / "dll_curve.sp"
@@ -550,7 +540,7 @@ def lane_figures(header, netlist, run_dir, codes, vdd, parked):
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("model", "lane"):
-        log("usage: slice.py model|lane")
+        log("usage: python3 -m sim.slice model|lane")
         return 2
     try:
         header, netlist, run_dir = spice_run.environment()

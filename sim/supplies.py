@@ -7,13 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import measure  # noqa: E402
-import spice_run  # noqa: E402
-from conditions import SUPPLY_TOLERANCE  # noqa: E402
-from measure import MeasurementError  # noqa: E402
-from spice_run import ROOT, SimulationError  # noqa: E402
+from model import measure
+from model.conditions import SUPPLY_TOLERANCE
+from model.measure import MeasurementError
+from sim import spice_run
+from sim.spice_run import ROOT, SimulationError
 
 CROSSED_BENCH = ROOT / "benches" / "crossed_supply.sp"
 BOUNCE_BENCH = ROOT / "benches" / "bounce.sp"
@@ -220,7 +218,7 @@ def main(argv):
     """Command bench: `crossed` (VREF from the strobe pair), `crossed rails` or `bounce`."""
     usage = argv[1:] in (["crossed"], ["crossed", "strobe"], ["crossed", "rails"], ["bounce"])
     if not usage:
-        print("usage: supplies.py crossed [strobe|rails] | bounce", file=sys.stderr)
+        print("usage: python3 -m sim.supplies crossed [strobe|rails] | bounce", file=sys.stderr)
         return 2
     try:
         header, netlist, run_dir = spice_run.environment()

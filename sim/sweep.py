@@ -7,11 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import spice_run  # noqa: E402
-import steps  # noqa: E402
-from spice_run import ROOT, SimulationError  # noqa: E402
+from model import steps
+from sim import spice_run
+from sim.spice_run import ROOT, SimulationError
 
 cases = steps.cases
 CONFIG = "signoff/dq_slice.toml"
@@ -143,7 +141,7 @@ def main(argv):
     for corner in args.corners:
         spreads[corner] = corner_figures(corner, logs.get(corner))
         results[corner] = sweep(corner, *spreads[corner], args.bursts, work)
-    command = "python3 model/sweep.py " + " ".join(argv[1:]) if argv[1:] else "make sweep"
+    command = "python3 -m sim.sweep " + " ".join(argv[1:]) if argv[1:] else "make sweep"
     Path(args.out).write_text(report(results, spreads, args.bursts, command.strip(), commit))
     return 0
 

@@ -3,19 +3,16 @@
 import json
 import os
 import random
-import sys
 from fractions import Fraction
 from pathlib import Path
 
 import cocotb
 from cocotb.triggers import ClockCycles, Edge, FallingEdge, ReadOnly, RisingEdge, Timer, with_timeout
 
-from logic_bench import (HALF_PERIOD_PS, REPO, SLICE_CASES, TRAINING_LIMIT, bit_times_to_words, burst_frames,
-                         dbi_encode, expected_training, read_curve_table, step_samples, toggles)
-
-sys.path.insert(0, str(REPO / "model"))
-
-from prbs import prbs7  # noqa: E402
+from model.prbs import prbs7
+from model.reference import (HALF_PERIOD_PS, bit_times_to_words, burst_frames, dbi_encode, expected_training,
+                             step_samples, toggles)
+from sim.logic_bench import SLICE_CASES, TRAINING_LIMIT, read_curve_table
 
 PINS = 9
 DBI = 8

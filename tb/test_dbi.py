@@ -5,7 +5,8 @@ import pytest
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
 
-from logic_bench import RTL, bit_times_to_words, dbi_encode, run_cocotb, toggles, words_to_bit_times
+from model.reference import bit_times_to_words, dbi_encode, toggles, words_to_bit_times
+from sim.logic_bench import RTL, run_cocotb
 
 # exactly four toggles is kept, five and eight are inverted, and after an
 # inverted bit time the count runs against what was sent

@@ -2,7 +2,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
-from logic_bench import RTL, run_cocotb
+from sim.logic_bench import RTL, run_cocotb
 
 HALF_PERIOD_PS = 625.0
 TICKS = 4 + 5

@@ -1,7 +1,7 @@
 import pytest
 
-from logic_bench import (DLL_TRAIN_SOURCES, LANE_RX_SOURCES, compile_harness, prbs7_bits,
-                         prbs_words_text, run_harness, step_samples, burst_frames, words_text)
+from model.reference import burst_frames, prbs7_bits, prbs_words_text, step_samples, words_text
+from sim.logic_bench import DLL_TRAIN_SOURCES, LANE_RX_SOURCES, compile_harness, run_harness
 
 
 @pytest.fixture(scope="module")

@@ -5,9 +5,9 @@ import sys
 
 import pytest
 
-from logic_bench import (RESET_SOURCES, RTL, SLICE_CASES, STATUS, TB, TRAINING_LIMIT, TRAINING_TIMEOUT,
-                         BenchError, check_failed, check_locked, compile_harness, parse_unknown, read_curve_table,
-                         reset_test, slice_cases, write_curve_table)
+from sim.logic_bench import (RESET_SOURCES, RTL, SLICE_CASES, STATUS, TB, TRAINING_LIMIT, TRAINING_TIMEOUT,
+                             BenchError, check_failed, check_locked, compile_harness, parse_unknown,
+                             read_curve_table, reset_test, slice_cases, write_curve_table)
 
 
 def linear_curve():
@@ -121,7 +121,7 @@ def test_slice_synthesises_with_yosys(tmp_path):
 
 
 def test_slice_cases_without_results_fail(tmp_path, monkeypatch):
-    import logic_bench
+    from sim import logic_bench
 
     monkeypatch.setattr(logic_bench, "SLICE_SOURCES", logic_bench.SLICE_SOURCES + [tmp_path / "absent.sv"])
     with pytest.raises(BenchError):
@@ -131,7 +131,7 @@ def test_slice_cases_without_results_fail(tmp_path, monkeypatch):
 def test_bench_that_cannot_run_exits_non_zero(tmp_path):
     # without Icarus on the path nothing can be compiled
     environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "PATH": "/nonexistent"}
-    run = subprocess.run([sys.executable, str(TB / "logic_bench.py")], env=environment, capture_output=True,
-                         text=True, timeout=120)
+    run = subprocess.run([sys.executable, "-m", "sim.logic_bench"], cwd=TB.parent, env=environment,
+                         capture_output=True, text=True, timeout=120)
     assert run.returncode != 0
     assert "failures =" not in run.stdout and "cases =" not in run.stdout

@@ -2,7 +2,6 @@ import json
 import os
 import shutil
 import subprocess
-import sys
 from fractions import Fraction
 from pathlib import Path
 
@@ -11,11 +10,10 @@ import pytest
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
+from model import picker_cases as pc
+
 TB = Path(__file__).resolve().parent
 ROOT = TB.parent
-sys.path.insert(0, str(TB))
-
-import picker_cases as pc  # noqa: E402
 
 RTL = ROOT / "rtl" / "phase_picker.sv"
 LATENCY = 1

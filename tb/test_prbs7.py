@@ -2,7 +2,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
-from logic_bench import RTL, prbs7_bits, run_cocotb
+from model.reference import prbs7_bits
+from sim.logic_bench import RTL, run_cocotb
 
 WIDTH = 16
 FIRST_20 = "00000010000011000010"

@@ -4,7 +4,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
 
-from logic_bench import RTL, burst_frames, run_cocotb
+from model.reference import burst_frames
+from sim.logic_bench import RTL, run_cocotb
 
 CLK_PS = 10000
 FRAME_PS = 5000

@@ -2,8 +2,9 @@ import subprocess
 
 import pytest
 
-from logic_bench import (STATUS, TRAIN_SOURCES, TRAINING_TIMEOUT, BenchError, compile_harness, expected_training,
-                         parse_train, run_train, write_curve_table)
+from model.reference import expected_training
+from sim.logic_bench import (STATUS, TRAINING_TIMEOUT, TRAIN_SOURCES, BenchError, compile_harness,
+                             parse_train, run_train, write_curve_table)
 
 
 def linear(code):

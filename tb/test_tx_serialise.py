@@ -4,7 +4,7 @@ import random
 import cocotb
 from cocotb.triggers import ClockCycles, Edge, ReadOnly, RisingEdge, Timer
 
-from logic_bench import RTL, TB, run_cocotb
+from sim.logic_bench import RTL, TB, run_cocotb
 
 PINS = 9
 CK800_PS = 1250

@@ -1,12 +1,6 @@
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-
-import analysis  # noqa: E402
+from model import analysis
 
 HEADER = "* corner\n.option seed=1\n.temp {}\n.param vdd=1.8\n"
 

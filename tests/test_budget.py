@@ -1,14 +1,10 @@
 import math
 import sys
 import types
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-
-import budget  # noqa: E402
+from model import budget
 
 ISI = {"early": 2.0, "single": 3.0, "run": 5.0}
 SQRT2 = math.sqrt(2)
@@ -180,33 +176,33 @@ def install(monkeypatch, name, **functions):
 
 
 def test_measured_terms_call_the_benches(monkeypatch, tmp_path):
-    install(monkeypatch, "receiver", receive_jitter=lambda *args: {"rj_fs": 300.0, "other": 1.0})
+    install(monkeypatch, "model.receiver", receive_jitter=lambda *args: {"rj_fs": 300.0, "other": 1.0})
     result = budget.measured_terms("h", "n", tmp_path, 1.8, only=("receive_jitter",))
     assert result == {"rj_fs": 300.0}
 
 
 def test_crossed_supply_keeps_its_earliest_edge(monkeypatch, tmp_path):
-    install(monkeypatch, "supplies", crossed_supply=lambda *args: {"crossed_ps": 2.0, "crossed_early_ps": -7.0})
+    install(monkeypatch, "sim.supplies", crossed_supply=lambda *args: {"crossed_ps": 2.0, "crossed_early_ps": -7.0})
     assert budget.measured_terms("h", "n", tmp_path, 1.8, only=("crossed_supply",)) == {"crossed_ps": 2.0,
                                                                                   "crossed_early_ps": -7.0}
-    install(monkeypatch, "supplies", crossed_supply=lambda *args: {"crossed_ps": 2.0})
+    install(monkeypatch, "sim.supplies", crossed_supply=lambda *args: {"crossed_ps": 2.0})
     assert budget.measured_terms("h", "n", tmp_path, 1.8, only=("crossed_supply",)) == {"crossed_ps": 2.0}
 
 
 def test_missing_module_function_or_figure_fails(monkeypatch, tmp_path):
-    monkeypatch.setitem(sys.modules, "supplies", None)
+    monkeypatch.setitem(sys.modules, "sim.supplies", None)
     with pytest.raises(budget.BudgetError, match="supplies"):
         budget.measured_terms("h", "n", tmp_path, 1.8, only=("crossed_supply",))
 
-    install(monkeypatch, "supplies", supply_bounce=lambda *args: {"bounce_mv": 1.0, "bounce_ps": 0.1})
+    install(monkeypatch, "sim.supplies", supply_bounce=lambda *args: {"bounce_mv": 1.0, "bounce_ps": 0.1})
     with pytest.raises(budget.BudgetError, match="crossed_supply"):
         budget.measured_terms("h", "n", tmp_path, 1.8, only=("crossed_supply",))
 
-    install(monkeypatch, "supplies", supply_bounce=lambda *args: {"bounce_mv": 1.0})
+    install(monkeypatch, "sim.supplies", supply_bounce=lambda *args: {"bounce_mv": 1.0})
     with pytest.raises(budget.BudgetError, match="bounce_ps"):
         budget.measured_terms("h", "n", tmp_path, 1.8, only=("supply_bounce",))
 
-    install(monkeypatch, "supplies", supply_bounce=lambda *args: None)
+    install(monkeypatch, "sim.supplies", supply_bounce=lambda *args: None)
     with pytest.raises(budget.BudgetError):
         budget.measured_terms("h", "n", tmp_path, 1.8, only=("supply_bounce",))
 
@@ -218,7 +214,7 @@ def test_skew_is_asked_at_the_trained_code(monkeypatch, tmp_path):
         asked.update(code=code, folder=run_dir)
         return figures()
 
-    install(monkeypatch, "skew", receive_skew_at_corner=receive_skew_at_corner)
+    install(monkeypatch, "sim.skew", receive_skew_at_corner=receive_skew_at_corner)
     budget.measured_terms("h", "n", tmp_path, 1.8, only=("receive_skew",), skew_code=9)
     assert asked == {"code": 9, "folder": tmp_path / "receive_skew"}
     budget.measured_terms("h", "n", tmp_path, 1.8, only=("receive_skew",))
@@ -233,8 +229,8 @@ def test_started_benches_are_taken_and_not_run_again(monkeypatch, tmp_path):
         calls.append((code, run_dir))
         return figures()
 
-    install(monkeypatch, "skew", receive_skew_at_corner=receive_skew_at_corner)
-    install(monkeypatch, "supplies", supply_bounce=lambda *args: {"bounce_mv": 1.0, "bounce_ps": 0.1})
+    install(monkeypatch, "sim.skew", receive_skew_at_corner=receive_skew_at_corner)
+    install(monkeypatch, "sim.supplies", supply_bounce=lambda *args: {"bounce_mv": 1.0, "bounce_ps": 0.1})
     with ThreadPoolExecutor(max_workers=1) as pool:
         started = budget.start_terms(pool, "h", "n", tmp_path / "early", 1.8, ("receive_skew",), skew_code=9)
         result = budget.measured_terms("h", "n", tmp_path, 1.8, only=("receive_skew", "supply_bounce"),
@@ -246,8 +242,8 @@ def test_started_benches_are_taken_and_not_run_again(monkeypatch, tmp_path):
 
 def test_a_started_bench_that_fails_or_was_not_asked_for_fails(monkeypatch, tmp_path):
     from concurrent.futures import ThreadPoolExecutor
-    install(monkeypatch, "receiver", receive_jitter=lambda *args: {"other": 1.0})
-    install(monkeypatch, "supplies", supply_bounce=lambda *args: {"bounce_mv": 1.0, "bounce_ps": 0.1})
+    install(monkeypatch, "model.receiver", receive_jitter=lambda *args: {"other": 1.0})
+    install(monkeypatch, "sim.supplies", supply_bounce=lambda *args: {"bounce_mv": 1.0, "bounce_ps": 0.1})
     with ThreadPoolExecutor(max_workers=1) as pool:
         started = budget.start_terms(pool, "h", "n", tmp_path, 1.8, ("receive_jitter",))
         with pytest.raises(budget.BudgetError, match="rj_fs"):
@@ -258,7 +254,7 @@ def test_a_started_bench_that_fails_or_was_not_asked_for_fails(monkeypatch, tmp_
 
 def test_a_started_bench_gets_no_second_folder(monkeypatch, tmp_path):
     from concurrent.futures import ThreadPoolExecutor
-    install(monkeypatch, "skew", receive_skew_at_corner=lambda *args, **kwargs: figures())
+    install(monkeypatch, "sim.skew", receive_skew_at_corner=lambda *args, **kwargs: figures())
     with ThreadPoolExecutor(max_workers=1) as pool:
         started = budget.start_terms(pool, "h", "n", tmp_path / "early", 1.8, ("receive_skew",), skew_code=3)
         budget.measured_terms("h", "n", tmp_path, 1.8, only=("receive_skew",), skew_code=3, started=started)

@@ -5,11 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+from model import chain
+from model.measure import MeasurementError
 
-import chain  # noqa: E402
-from measure import MeasurementError  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 T = 1.25e-9
 UI = T / 2
@@ -98,7 +97,7 @@ def test_a_run_too_short_for_a_word_fails():
 
 
 def test_script_fails_without_waves(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "chain.py"), str(tmp_path)],
+    result = subprocess.run([sys.executable, "-m", "model.chain", str(tmp_path)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "chain_errors" not in result.stdout

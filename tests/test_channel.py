@@ -1,17 +1,13 @@
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 import skrf
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "channel"))
+from channel import decks, gen_channel, sparams
 
-import decks  # noqa: E402
-import gen_channel  # noqa: E402
-import sparams  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 CHANNEL = ROOT / "channel" / "interposer_4mm.spice"
 

@@ -1,13 +1,11 @@
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+from sim import crossed
 
-import crossed  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 BY_NAME = {crossing.name: crossing for crossing in crossed.CROSSINGS}
 

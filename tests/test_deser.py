@@ -5,11 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+from model import deser
+from model.measure import MeasurementError
 
-import deser  # noqa: E402
-from measure import MeasurementError  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 T = 1.25e-9
 VDD = 1.8
@@ -89,7 +88,7 @@ def test_gate_never_opening_fails():
 
 def test_script_fails_on_a_missing_column(tmp_path):
     (tmp_path / deser.WAVES).write_text("time v(ck)\n0 0\n1e-9 1.8\n2e-9 0\n")
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "deser.py"), str(tmp_path)],
+    result = subprocess.run([sys.executable, "-m", "model.deser", str(tmp_path)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "deser_frame_errors" not in result.stdout

@@ -5,11 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+from model import divider
+from model.measure import MeasurementError
 
-import divider  # noqa: E402
-from measure import MeasurementError  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 T = 1.25e-9
 VDD = 1.8
@@ -142,7 +141,7 @@ def test_serial_word_without_bits_fails():
 
 
 def test_script_fails_on_a_missing_file(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "divider.py"), str(tmp_path)],
+    result = subprocess.run([sys.executable, "-m", "model.divider", str(tmp_path)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
@@ -150,6 +149,6 @@ def test_script_fails_on_a_missing_file(tmp_path):
 
 def test_script_fails_on_a_garbled_file(tmp_path):
     (tmp_path / divider.WAVES).write_text("time v(ck)\n0 0\n1e-9 garbled\n")
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "divider.py"), str(tmp_path)],
+    result = subprocess.run([sys.executable, "-m", "model.divider", str(tmp_path)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode != 0

@@ -1,13 +1,9 @@
-import importlib.util
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-spec = importlib.util.spec_from_file_location("dll", Path(__file__).resolve().parents[1] / "model" / "dll.py")
-dll = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(dll)
+from model import dll
 
 
 def bench_text(curve, noise=True):

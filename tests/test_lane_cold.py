@@ -1,10 +1,4 @@
-import sys
-from pathlib import Path
-
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-
-import lane_cold  # noqa: E402
+from sim import lane_cold
 
 LINE = ("lane ss temp=-40.0: errors=7, bits=128, eye_h_v=1.7068, eye_w_ui=0.97904, energy_pj=5.7824\n"
         "Not a sign-off. Schematic of tx_clkdiv; runs in build/signoff/dq_slice.sim.lane/spec\n")

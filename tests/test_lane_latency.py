@@ -1,14 +1,12 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+from sim import slice as lane
+from sim import spice_run
 
-import slice as lane  # noqa: E402
-import spice_run  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 T = lane.T
 VDD = 1.71

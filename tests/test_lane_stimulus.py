@@ -1,14 +1,10 @@
 import re
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-
-import conditions  # noqa: E402
-import slice as lane  # noqa: E402
+from model import conditions
+from sim import slice as lane
 
 LAG = 17 * lane.GRID
 

@@ -1,13 +1,9 @@
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-
-import measure  # noqa: E402
-from measure import MeasurementError  # noqa: E402
+from model import measure
+from model.measure import MeasurementError
 
 UI = 625e-12
 VDD = 1.8

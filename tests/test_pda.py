@@ -1,14 +1,8 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 import skrf
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-
-import pda  # noqa: E402
+from model import pda
 
 UI = 625e-12
 DT = 1.25e-12

@@ -1,12 +1,8 @@
-import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-
-import placement  # noqa: E402
-from spice_run import SimulationError, parse_figures  # noqa: E402
+from model import placement
+from sim.spice_run import SimulationError, parse_figures
 
 
 def dist_log(near=(150.0, 160.0), far=(151.0, 161.0), replica=(150.5, 160.5)):

@@ -1,11 +1,7 @@
-import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-
-from prbs import burst_bits, prbs7  # noqa: E402
+from model.prbs import burst_bits, prbs7
 
 
 def test_first_bits_from_all_ones():

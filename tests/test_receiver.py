@@ -1,16 +1,10 @@
-import importlib.util
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-MODEL = Path(__file__).resolve().parents[1] / "model"
-sys.path.insert(0, str(MODEL))
-spec = importlib.util.spec_from_file_location("receiver", MODEL / "receiver.py")
-receiver = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(receiver)
+from model import receiver
+
 spice_run = receiver.spice_run
 
 

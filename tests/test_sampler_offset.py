@@ -1,17 +1,13 @@
 import math
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+from sim import crossed, spice_run, supplies
+from sim.spice_run import SimulationError
 
-import crossed  # noqa: E402
-import spice_run  # noqa: E402
-import supplies  # noqa: E402
-from spice_run import SimulationError  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 BENCH = ROOT / "benches" / "sampler_offset.sp"
 TYPICAL = crossed.Crossing("tt", "tt", 1.8, 27, "nom", "typical corner")

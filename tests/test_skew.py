@@ -1,12 +1,9 @@
 import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-
-import skew  # noqa: E402
-from spice_run import SimulationError  # noqa: E402
+from sim import skew
+from sim.spice_run import SimulationError
 
 HEADER = """.param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
@@ -172,6 +169,19 @@ def test_sources_are_the_decks_and_the_netlists_they_reach(root):
                                          "spice/inner_cell.spice", "spice/rx_sbd.spice", "spice/sampler_bank.spice"]
 
 
+def test_an_included_file_is_recorded_with_the_cells_it_holds(root):
+    (root / "spice" / "loads.spice").write_text(".subckt deck_load a\nxc a b inner_cell\n.ends\n")
+    (root / "benches" / "dll_curve.sp").write_text("dll_curve\n.include ../spice/loads.spice\nxl a deck_load\n")
+    assert skew.record_sources(root) == ["benches/dll_curve.sp", "benches/rx_skew.sp", "spice/inner_cell.spice",
+                                         "spice/loads.spice", "spice/rx_sbd.spice", "spice/sampler_bank.spice"]
+
+
+def test_a_missing_include_stops(root):
+    (root / "benches" / "rx_skew.sp").write_text(SKEW_DECK + ".include ../spice/absent.spice\n")
+    with pytest.raises(SimulationError, match="absent"):
+        skew.record_sources(root)
+
+
 def test_a_drawn_bank_is_recorded_by_its_layout_source(tmp_path):
     root = tree(tmp_path / "drawn", drawn=True)
     sources = skew.record_sources(root)
@@ -180,8 +190,8 @@ def test_a_drawn_bank_is_recorded_by_its_layout_source(tmp_path):
 
 def test_the_project_records_its_own_decks_and_cells():
     sources = skew.record_sources()
-    for name in ("benches/rx_skew.sp", "benches/dll_curve.sp", "spice/rx_sbd.spice", "spice/phase_dist.spice",
-                 "spice/dll_stage.spice", "spice/vref_gen.spice", "spice/pad.spice"):
+    for name in ("benches/rx_skew.sp", "benches/dll_curve.sp", "spice/loads.spice", "spice/rx_sbd.spice",
+                 "spice/phase_dist.spice", "spice/dll_stage.spice", "spice/vref_gen.spice", "spice/pad.spice"):
         assert name in sources
     drawn = (skew.ROOT / skew.DRAWN["sampler_bank"]).is_file()
     assert ("layout/sampler_bank.tcl" if drawn else "spice/sampler_bank.spice") in sources
@@ -252,8 +262,8 @@ def test_a_drawn_bank_needs_its_extraction(tmp_path):
 
 
 def test_the_model_bench_stops_on_a_stale_record_before_any_run(monkeypatch, tmp_path, root, capsys):
-    import slice as bench
-    import spice_run
+    from sim import slice as bench
+    from sim import spice_run
 
     stale = write_record(tmp_path / "stale.txt", root=root)
     (root / "spice" / "rx_sbd.spice").write_text("* resized\n")

@@ -1,11 +1,7 @@
-import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-
-from spice_run import SPICE_FAILURES  # noqa: E402
+from sim.spice_run import SPICE_FAILURES
 
 RECOVERED = ("Warning: True gmin stepping failed\nNote: Starting source stepping\n"
              "Warning: singular matrix:  check node xvref.xrkup2.x0.t1\n\nNote: Source stepping completed\n")

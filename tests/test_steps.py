@@ -1,13 +1,11 @@
-import sys
 from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+from model import steps
 
-import steps  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 cases = steps.cases
 

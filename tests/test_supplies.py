@@ -1,15 +1,11 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-
-import spice_run  # noqa: E402
-import supplies  # noqa: E402
-from measure import MeasurementError  # noqa: E402
-from spice_run import SimulationError  # noqa: E402
+from model.measure import MeasurementError
+from sim import spice_run, supplies
+from sim.spice_run import SimulationError
 
 UI = 625e-12
 EDGE = 30e-12

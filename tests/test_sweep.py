@@ -1,13 +1,11 @@
-import sys
 from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+from sim import sweep
 
-import sweep  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 INSIDE = dict(sweep.cases.SPREADS["budget"])
 LOG = ("gate_early_ps = 30\ngate_single_ps = 31.5\ngate_run_ps = 32\ngate_duty_late_ps = 2.5\n"

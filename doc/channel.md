@@ -67,7 +67,7 @@ The lumped inductance keeps twice the neighbour mutual, so the coupling factor b
 
 ## Results
 
-All figures come from ngspice runs of the committed subcircuit. The loss, coupling and crosstalk rows are printed by `python3 channel/plot_channel.py`, which also writes `doc/plots/channel_loss.png` (victim S21, NEXT and FEXT to 5 GHz). The S-parameters are taken from an ac sweep (10 MHz steps) with every port behind 50 Ω.
+All figures come from ngspice runs of the committed subcircuit. The loss, coupling and crosstalk rows are printed by `python3 -m sim.plot_channel`, which also writes `doc/plots/channel_loss.png` (victim S21, NEXT and FEXT to 5 GHz). The S-parameters are taken from an ac sweep (10 MHz steps) with every port behind 50 Ω.
 
 | Figure | Value |
 |---|---|

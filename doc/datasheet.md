@@ -33,12 +33,12 @@ These conditions give the following terms on the schematic. A positive move is l
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| latest DQ edge move against the strobe receivers, supplies crossed, crossed_ps (ps) | 25.4 | not run | not run | benches/crossed_supply.sp through crossed_supply of model/supplies.py (`signoff sim signoff/dq_slice.toml crossed --corner tt`), DQ scored at the out−outb crossing of its receiver |
+| latest DQ edge move against the strobe receivers, supplies crossed, crossed_ps (ps) | 25.4 | not run | not run | benches/crossed_supply.sp through crossed_supply of sim/supplies.py (`signoff sim signoff/dq_slice.toml crossed --corner tt`), DQ scored at the out−outb crossing of its receiver |
 | earliest DQ edge move, supplies crossed, crossed_early_ps (ps) | -44.9 | not run | not run | the same run |
 | VREF less the receiving die's VDD/2 at the DQ edges, transmitter high / low (mV) | +87.3 / -86.5 | not run | not run | the same run |
-| crossed_ps, DQ scored at its receiver's out alone (ps) | 22.5 | 20.6 | 19.0 | the same bench through crossed_supply, called with a header from header_text of model/crossed.py at the corner's process, supply, temperature and passives |
+| crossed_ps, DQ scored at its receiver's out alone (ps) | 22.5 | 20.6 | 19.0 | the same bench through crossed_supply, called with a header from header_text of sim/crossed.py at the corner's process, supply, temperature and passives |
 | crossed_early_ps, DQ scored at out alone (ps) | -43.4 | -47.8 | -35.4 | the same run |
-| peak transmit rail bounce at the die, bounce_mv (mV) | 113.5 | 81.1 | 153.8 | benches/bounce.sp through supply_bounce of model/supplies.py (signoff sim bounce) |
+| peak transmit rail bounce at the die, bounce_mv (mV) | 113.5 | 81.1 | 153.8 | benches/bounce.sp through supply_bounce of sim/supplies.py (signoff sim bounce) |
 | latest push of a far-pad DQ edge by bounce, bounce_ps (ps) | 5.8 | 3.8 | 5.8 | the same run |
 
 The samplers decide on the out−outb crossing of the DQ receiver, so crossed_ps and crossed_early_ps are scored there, against the rising crossing of the strobe receiver's out that each phase buffer sees. The crossed-supply moves are all in the falling DQ edges, because the strobe receivers switch on rising crossings against the same VREF. With the supplies crossed, VREF follows the transmitting die and sits about 87 mV from the receiving die's VDD/2, and rx_sbd's falling-minus-rising delay moves with that difference (rx_sbd design note, Skew against VREF and supply). At tt with the transmitter at 1.89 V, the DQ receiver's falling edge stays within 3 ps while the strobe receivers' rising edges come about 42 ps later (ck0 at 3553.9 ps against 3512.2 ps). The crossed figures above are those of the present rx_sbd sizing, and ss and ff have not been run with the out−outb scoring.
@@ -319,7 +319,7 @@ The specification asks for a correct first burst after any step strictly inside 
 
 ## Logic bench
 
-The logic bench (tb/logic_bench.py, bench logic of signoff/dq_slice.toml) runs the RTL in Icarus and prints failures, cases and unknown_outputs. It runs no corner. Its DLL curves are the dll_curve runs of the model bench at tt, ss and ff (schematic), which tb/make_dll_curves.py copies into tests/cases/. The curves there were copied before dll_stage carried the byte's distribution loads (stage 2 at code 0 is 198.5 ps at tt in them, against 184.6 ps now), and the logic bench has not been run on the present curves. The training cases run tb/train_tb.sv, the top level that the model also runs, and the other cases run the whole dq_slice under cocotb in tb/slice_harness.sv, with models of tx_clkdiv, the tx_ser4 loads, the rx_deser4 frames and the detector.
+The logic bench (sim/logic_bench.py, bench logic of signoff/dq_slice.toml) runs the RTL in Icarus and prints failures, cases and unknown_outputs. It runs no corner. Its DLL curves are the dll_curve runs of the model bench at tt, ss and ff (schematic), which sim/make_dll_curves.py copies into tests/cases/. The curves there were copied before dll_stage carried the byte's distribution loads (stage 2 at code 0 is 198.5 ps at tt in them, against 184.6 ps now), and the logic bench has not been run on the present curves. The training cases run tb/train_tb.sv, the top level that the model also runs, and the other cases run the whole dq_slice under cocotb in tb/slice_harness.sv, with models of tx_clkdiv, the tx_ser4 loads, the rx_deser4 frames and the detector.
 
 | Case | Check |
 |---|---|
@@ -335,7 +335,7 @@ The logic bench (tb/logic_bench.py, bench logic of signoff/dq_slice.toml) runs t
 | prbs7 planted error | one bit of DQ3 flipped on the way back counts as exactly one error, on DQ3 |
 | registers | every register against the logic, pslverr on unmapped addresses, training again from COMMAND |
 
-A failed calibration must also never report lock and must end within 1000 clocks. The read bursts are sampled by the nominal two-sample model of tb/logic_bench.py, with every edge at its place after the step. The edge displacements of the timing budget are covered by the picker's gate set (Phase picker document) and not by these cases.
+A failed calibration must also never report lock and must end within 1000 clocks. The read bursts are sampled by the nominal two-sample model of model/reference.py, with every edge at its place after the step. The edge displacements of the timing budget are covered by the picker's gate set (Phase picker document) and not by these cases.
 
 | Result, `signoff sim signoff/dq_slice.toml logic` (RTL) | Value |
 |---|---|

@@ -88,7 +88,7 @@ The first-word cases check that rule 3 is never tested at B(-1) of a first word.
 
 ## Gate set
 
-A step counts as good when every first burst below is read without error. Every burst is built by the sampling model in tb/picker_cases.py and read by the RTL in cocotb.
+A step counts as good when every first burst below is read without error. Every burst is built by the sampling model in model/picker_cases.py and read by the RTL in cocotb.
 
 | Pattern class | Bits |
 |---|---|

@@ -2,7 +2,7 @@
 
 ## Crosstalk over budget at 3 µm spacing
 
-The first cross-section placed the lines 3 µm apart (equal to their width) over 2 µm of polyimide. The crosstalk bench of `channel/plot_channel.py` (both aggressors switching 1.71 V through 48 Ω with 80 ps edges, victim held through 48 Ω, 200 fF on every port, far ends open) gave 0.191 V of far-end crosstalk on the victim, against 0.12 V allowed. The cause was a coupling coefficient of about 0.19 between neighbours, both capacitive and inductive. The spacing was widened. With 5 µm the same bench gave 0.111 V, which left little margin for the unmodelled coupling through the shared return, so 6 µm was taken, giving 0.087 V.
+The first cross-section placed the lines 3 µm apart (equal to their width) over 2 µm of polyimide. The crosstalk bench of `python3 -m sim.plot_channel` (both aggressors switching 1.71 V through 48 Ω with 80 ps edges, victim held through 48 Ω, 200 fF on every port, far ends open) gave 0.191 V of far-end crosstalk on the victim, against 0.12 V allowed. The cause was a coupling coefficient of about 0.19 between neighbours, both capacitive and inductive. The spacing was widened. With 5 µm the same bench gave 0.111 V, which left little margin for the unmodelled coupling through the shared return, so 6 µm was taken, giving 0.087 V.
 
 ## Plane return inductance at low frequency
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-The model is a peak-distortion analysis of the DQ channel with a timing budget at the A sampler, and it drives the real RTL for training, the fifteen steps and wake-up after drift. It runs inside the model bench (model/slice.py model) at every corner, after the driver impedance and DLL curve benches, and takes every parameter from block benches run at that corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. All of its figures are from the model, built on block benches of the schematic, in which the sampler bank is its extracted layout since the bank was drawn (the runs named below say which).
+The model is a peak-distortion analysis of the DQ channel with a timing budget at the A sampler, and it drives the real RTL for training, the fifteen steps and wake-up after drift. It runs inside the model bench (`python3 -m sim.slice model`) at every corner, after the driver impedance and DLL curve benches, and takes every parameter from block benches run at that corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. All of its figures are from the model, built on block benches of the schematic, in which the sampler bank is its extracted layout since the bank was drawn (the runs named below say which).
 
 | File | Contents |
 |---|---|
@@ -11,7 +11,7 @@ The model is a peak-distortion analysis of the DQ channel with a timing budget a
 | model/training.py | the training testbench on the corner's DLL curve, held phase error |
 | model/steps.py | the gate set of first bursts at the corner's spread, read by lane_rx_tb |
 | model/analysis.py | the model bench's sequence, and wake-up after a 50 °C drift |
-| model/sweep.py | `make sweep`, random first bursts at every step and corner |
+| sim/sweep.py | `make sweep`, random first bursts at every step and corner |
 
 ## Far pad
 
@@ -59,12 +59,12 @@ The budget is taken at the A sampler at a step of ±7/16 UI, where A sits 39.06 
 | Term | Late side | Early side | Source |
 |---|---|---|---|
 | isi_xtalk | model_isi_run_ps | model_isi_early_ps | pulse responses above |
-| rx_skew | largest −skew_{p}_{e}_ps over p = 90, 270 and both edges | largest +skew_{p}_{e}_ps | receive_skew, pads to sampler decision (model/skew.py) |
+| rx_skew | largest −skew_{p}_{e}_ps over p = 90, 270 and both edges | largest +skew_{p}_{e}_ps | receive_skew, pads to sampler decision (sim/skew.py) |
 | rx_mismatch | 3 × largest skew_{p}_{e}_sigma_ps, 16 samples | same | receive_skew (nominal at the corner, spread recorded by `make skew`) |
 | distribution | dist_tap_late_ps, the most that a nearer tap leads the far tap | dist_tap_early_ps, the most that it lags | distribution_residual (model/placement.py) |
-| crossed | abs(crossed_ps), the latest edge | abs(crossed_early_ps), the earliest edge | crossed_supply (model/supplies.py) |
+| crossed | abs(crossed_ps), the latest edge | abs(crossed_early_ps), the earliest edge | crossed_supply (sim/supplies.py) |
 | duty | 0.5 d, d = CK800_DUTY_ERROR | 1.5 d | model/conditions.py |
-| bounce | abs(bounce_ps) | same | supply_bounce (model/supplies.py) |
+| bounce | abs(bounce_ps) | same | supply_bounce (sim/supplies.py) |
 | random | 7 × √2 × rj_fs, one side of 14 σ at 1e-12 | same | receive_jitter, .noise of the receive path (model/receiver.py) |
 | period_jitter | 0 | 7 × √2 × CK800_JITTER_RMS | model/conditions.py |
 
@@ -82,7 +82,7 @@ margin_ui is (39.06 ps − the larger of late_spread_ps and early_spread_ps) / 6
 
 Training runs tb/train_tb.sv on the RTL with the corner's DLL curve (code, stage 1 and stage 2 delays), the detector offset from detector_offset, and Gaussian detector noise of rj_fs rms from a fixed seed (11). It prints train_clocks and the held codes.
 
-The steps gate is the fixed gate set of tb/picker_cases.py (PRBS7, 0011 pairs, long runs, isolated bits, both idle levels, the eight edge profiles, and each burst again after a one-word burst on the other level), built with these displacements:
+The steps gate is the fixed gate set of model/picker_cases.py (PRBS7, 0011 pairs, long runs, isolated bits, both idle levels, the eight edge profiles, and each burst again after a one-word burst on the other level), built with these displacements:
 
 | Gate spread | Value |
 |---|---|
@@ -102,7 +102,7 @@ In the lane bench the model's far-pad wave is rebuilt for the lane's own stimulu
 
 ## Results
 
-The figures below are from the model, on schematic block benches. The slow corner was run as the model bench's own sequence (`main` of model/slice.py with `model`) on signoff's ss header and netlist, with two changes that the run needed: the receive skew took 2 mismatch samples instead of 16 to fit the run in the time available, and three benches of the placement and skew measurements were run from corrected copies (dll_loop.sp and rx_skew.sp gave vref_gen its former three ports, and dll_pd_centre.sp read a low early level of −30 µV as a missing measure). The mismatch term therefore rests on 2 samples. The tt and ff corners of the whole model bench were not run.
+The figures below are from the model, on schematic block benches. The slow corner was run as the model bench's own sequence (`main` of sim/slice.py with `model`) on signoff's ss header and netlist, with two changes that the run needed: the receive skew took 2 mismatch samples instead of 16 to fit the run in the time available, and three benches of the placement and skew measurements were run from corrected copies (dll_loop.sp and rx_skew.sp gave vref_gen its former three ports, and dll_pd_centre.sp read a low early level of −30 µV as a missing measure). The mismatch term therefore rests on 2 samples. The tt and ff corners of the whole model bench were not run.
 
 | Figure, ss | Value |
 |---|---|
@@ -134,7 +134,7 @@ The figures below are from the model, on schematic block benches. The slow corne
 
 The gate set misread first bursts at −7/16, −3/8, −5/16, +5/16, +3/8 and +7/16 UI, so steps_ok is 9. The early side is led by the crossed supplies (falling DQ edges 47.7 ps early with the transmitter at 1.71 V and the receiver at 1.89 V), the receive skew and its mismatch.
 
-The agreement rows were checked once, at tt. The lane deck at tt with DLL codes 14 and 14, run by lane_figures of model/slice.py before the VREF change, gave a far-pad eye of 1.798 V and 0.986 UI on 128 bits, and the model for the same bits and aggressor sources gave 1.796 V and 1.000 UI, so agree_h_pct was 0.11 and agree_w_pct 1.36. The worst-case eye of the model at tt was 1.799 V and 0.991 UI. The lane was not run at ss or ff.
+The agreement rows were checked once, at tt. The lane deck at tt with DLL codes 14 and 14, run by lane_figures of sim/slice.py before the VREF change, gave a far-pad eye of 1.798 V and 0.986 UI on 128 bits, and the model for the same bits and aggressor sources gave 1.796 V and 1.000 UI, so agree_h_pct was 0.11 and agree_w_pct 1.36. The worst-case eye of the model at tt was 1.799 V and 0.991 UI. The lane was not run at ss or ff.
 
 ## Steps out of reach at the slow corner
 
@@ -159,7 +159,7 @@ The link's equations were singular at DC in a unit test whose undriven lines wer
 
 ## Receive skew spread
 
-One mismatch sample of benches/rx_skew.sp takes three to eight minutes on one thread, so 16 samples at every corner would take about 40 minutes a corner in CI. The model bench therefore runs the nominal skew at the corner and the held code, and reads the standard deviation of each skew over 16 fixed-seed kit mismatch samples (seeds 1 to 16) from model/skew_mismatch.txt, which `make skew` writes. The samples run at a 10 ps largest time step, which moved the nominal flip points by at most 2 ps against the 2 ps step of the nominal run at tt. The record ends with a sha256 digest of every file that its runs depend on: benches/rx_skew.sp, benches/dll_curve.sp (which gives the held code), and the spice/ netlist of every cell that the two decks instantiate. Once layout/sampler_bank.tcl draws the sampler bank, `make skew` first runs `make extract`, which writes build/extracted/sampler_bank.spice with `signoff extract signoff/sampler_bank.toml`, and the samples run on that flat netlist. The digest then covers layout/sampler_bank.tcl in place of spice/sampler_bank.spice. A drawn bank with no extraction stops `make skew`. The model bench computes the same digest from the tree before it runs anything, and it stops with the files that changed, the files missing from the record and the command to rerun (`make skew`). A record with no digest or a garbled one, or a corner missing from it, also stops the model bench.
+One mismatch sample of benches/rx_skew.sp takes three to eight minutes on one thread, so 16 samples at every corner would take about 40 minutes a corner in CI. The model bench therefore runs the nominal skew at the corner and the held code, and reads the standard deviation of each skew over 16 fixed-seed kit mismatch samples (seeds 1 to 16) from model/skew_mismatch.txt, which `make skew` writes. The samples run at a 10 ps largest time step, which moved the nominal flip points by at most 2 ps against the 2 ps step of the nominal run at tt. The record ends with a sha256 digest of every file that its runs depend on: benches/rx_skew.sp, benches/dll_curve.sp (which gives the held code), the project files that they include (spice/loads.spice, the dummy loads), and the spice/ netlist of every cell that the decks and those files instantiate. An include that is missing stops the record and the model bench alike. Once layout/sampler_bank.tcl draws the sampler bank, `make skew` first runs `make extract`, which writes build/extracted/sampler_bank.spice with `signoff extract signoff/sampler_bank.toml`, and the samples run on that flat netlist. The digest then covers layout/sampler_bank.tcl in place of spice/sampler_bank.spice. A drawn bank with no extraction stops `make skew`. The model bench computes the same digest from the tree before it runs anything, and it stops with the files that changed, the files missing from the record and the command to rerun (`make skew`). A record with no digest or a garbled one, or a corner missing from it, also stops the model bench.
 
 The present record was written by `make skew` at commit 6f6f53f on the extraction of the drawn sampler bank (the other cells on their schematics), with the three corners side by side and three samples at a time each, in 30 minutes of wall time, and it carries the digest of layout/sampler_bank.tcl in place of the bank's schematic. The record before it was written at commit b738c8e on the schematic, after the 10 Gohm shunt of benches/rx_skew.sp, the 5 ps largest step of benches/dll_curve.sp and phase_dist's kit metal resistors, and it carried their digest. The three corners ran side by side with two samples at a time each and took 25 minutes of wall time. The record written at commit 05e7f10 before it had no digest and had been run on the earlier decks.
 
@@ -171,7 +171,7 @@ The nominal skew is the model bench's longest run (9 to 15 minutes at ff in CI).
 | `make skew`, schematic, commit b738c8e | 6.9 | 8.6 | 8.1 |
 | `make skew`, extracted sampler bank, commit 6f6f53f | 7.0 | 9.6 | 6.2 |
 
-The first `make skew` run at ff stopped on "singular matrix" at the operating point of a mismatch sample, inside the keeper string of vref_gen, although ngspice went on to find the operating point by source stepping. model/spice_run.py counted every singular-matrix message as a failed run. It now counts only runs that end in an error, an aborted analysis or a time step too small (tests/test_spice_run.py), and the benches that hold vref_gen start its keeper string near its level with .nodeset.
+The first `make skew` run at ff stopped on "singular matrix" at the operating point of a mismatch sample, inside the keeper string of vref_gen, although ngspice went on to find the operating point by source stepping. sim/spice_run.py counted every singular-matrix message as a failed run. It now counts only runs that end in an error, an aborted analysis or a time step too small (tests/test_spice_run.py), and the benches that hold vref_gen start its keeper string near its level with .nodeset.
 
 The model bench at tt (`signoff sim signoff/dq_slice.toml model --corner tt`, schematic, with the recorded spread) took 12.5 minutes of wall time and gave train_clocks = 182 (codes 14 and 14), steps_ok = 11 (misreads at -7/16, -3/8, +3/8 and +7/16 UI), a late side of 75.5 ps and an early side of 93.6 ps, margin_ui = -0.087 and wake_drift_ok = 0.
 

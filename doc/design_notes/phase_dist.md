@@ -55,7 +55,7 @@ The eight segments were plain 2.2 ohm resistors before they became the kit's met
 | 2.2 ohm segments | 0.864 | 1.237 | 0.544 | 1.204 | 0.548 | 0.545 | 1.237 |
 | kit met3 segments | 0.866 | 1.321 | 0.486 | 1.200 | 0.547 | 0.542 | 1.237 |
 
-At ss the nearest tap moved 0.09 ps earlier and the farthest 0.08 ps later, and the residual grew by 0.08 ps. At ff the nearest tap moved 0.06 ps later and the farthest 0.06 ps earlier, and the residual shrank by 0.06 ps. The farthest tap is now 0.47 ps behind the nearest at ss and 0.19 ps at ff. The replica's delays and every delay at tt and at the crossings moved by less than 0.01 ps. These runs are plain ngspice runs of benches/dist_residual.sp, each with the model header that model/crossed.py writes for a corner and the cell netlists of signoff/dq_slice.toml. The bench then takes about 7 s a corner on its own, where `signoff sim signoff/dq_slice.toml model --corner C` runs it only inside the whole model bench. With the 2.2 ohm segments these headers gave the delays of the Results table at tt, ss and ff to 0.01 ps.
+At ss the nearest tap moved 0.09 ps earlier and the farthest 0.08 ps later, and the residual grew by 0.08 ps. At ff the nearest tap moved 0.06 ps later and the farthest 0.06 ps earlier, and the residual shrank by 0.06 ps. The farthest tap is now 0.47 ps behind the nearest at ss and 0.19 ps at ff. The replica's delays and every delay at tt and at the crossings moved by less than 0.01 ps. These runs are plain ngspice runs of benches/dist_residual.sp, each with the model header that sim/crossed.py writes for a corner and the cell netlists of signoff/dq_slice.toml. The bench then takes about 7 s a corner on its own, where `signoff sim signoff/dq_slice.toml model --corner C` runs it only inside the whole model bench. With the 2.2 ohm segments these headers gave the delays of the Results table at tt, ss and ff to 0.01 ps.
 
 model/placement.py reads the bench as distribution_residual(header, netlist, run_dir, vdd) and returns dist_residual_ps, the largest distance of the nearest or farthest tap's delay from the replica's for the same edge.
 

@@ -123,7 +123,7 @@ The rise and fall balance still moves with temperature. With the widened pairs a
 
 ## Skew against VREF and supply
 
-With the dies' supplies crossed, VREF follows the transmitting die and sits about 87 mV from this block's own vdd/2 (vref_txhigh_mv = +87.3 mV and vref_txlow_mv = −86.5 mV in `signoff sim signoff/dq_slice.toml crossed --corner tt`, schematic), and rx_sbd's falling-minus-rising delay moves with that difference. The table gives the present design's figures. The rx_threshold rows come from `signoff sim signoff/dq_slice.toml rx_threshold --corner C`. The sampler rows come from `signoff sim signoff/dq_slice.toml sampler --corner C -j 1 --samples 0`. crossed_ps and crossed_early_ps scored at out alone come from model/supplies.py's crossed_supply, called directly with a header from model/crossed.py's header_text at the locked corner's process, supply, temperature and passives. The bench now scores each DQ edge at the out−outb crossing, where the samplers decide, and that scoring was run at tt only (`signoff sim signoff/dq_slice.toml crossed --corner tt`). All are schematic runs.
+With the dies' supplies crossed, VREF follows the transmitting die and sits about 87 mV from this block's own vdd/2 (vref_txhigh_mv = +87.3 mV and vref_txlow_mv = −86.5 mV in `signoff sim signoff/dq_slice.toml crossed --corner tt`, schematic), and rx_sbd's falling-minus-rising delay moves with that difference. The table gives the present design's figures. The rx_threshold rows come from `signoff sim signoff/dq_slice.toml rx_threshold --corner C`. The sampler rows come from `signoff sim signoff/dq_slice.toml sampler --corner C -j 1 --samples 0`. crossed_ps and crossed_early_ps scored at out alone come from sim/supplies.py's crossed_supply, called directly with a header from sim/crossed.py's header_text at the locked corner's process, supply, temperature and passives. The bench now scores each DQ edge at the out−outb crossing, where the samplers decide, and that scoring was run at tt only (`signoff sim signoff/dq_slice.toml crossed --corner tt`). All are schematic runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

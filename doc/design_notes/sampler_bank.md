@@ -72,7 +72,7 @@ Sampler 0's rising test edge follows a low run of more than one period, and samp
 
 benches/rx_skew.sp runs from the pads. DQ, DQS_t and DQS_c are full-swing sources with 80 ps edges through 50 ohm into three pad blocks with their tx_predrv and tx_drv disabled, then three rx_sbd against vref_gen, DLL stage 1 at the held code, four phase_dist and the bank on the far taps. Every receiver output carries one phase input of its own path, one more phase input and one stage input, so that the three receivers see equal loads. The DQ pattern and the bisection are those of the instant bench. For sampler p and DQ edge e the bench prints skew_{p}_{e}_ps, the DQ pad crossing (at vdd/2) at which the decision flips, less the DQS_t and DQS_c pad crossing of that period plus p/360 of the period. A positive skew means the sampler samples the pad late.
 
-model/skew.py runs it as receive_skew(header, netlist, run_dir, vdd, samples=16, code=None). It takes the held code from the corner's dll_curve unless the code is given, runs the nominal search at ±100 ps, then each mismatch sample (the corner's header with MC_MM_SWITCH=1 and seeds 1 to 16) at ±30 ps about the nominal flip points, or at ±100 ps if that bracket fails. It returns the nominal skew_{p}_{e}_ps, their sample standard deviations skew_{p}_{e}_sigma_ps, skew_samples and skew_code. rx_sbd is the version of this branch.
+sim/skew.py runs it as receive_skew(header, netlist, run_dir, vdd, samples=16, code=None). It takes the held code from the corner's dll_curve unless the code is given, runs the nominal search at ±100 ps, then each mismatch sample (the corner's header with MC_MM_SWITCH=1 and seeds 1 to 16) at ±30 ps about the nominal flip points, or at ±100 ps if that bracket fails. It returns the nominal skew_{p}_{e}_ps, their sample standard deviations skew_{p}_{e}_sigma_ps, skew_samples and skew_code. rx_sbd is the version of this branch.
 
 `make skew` was run again with the present sampler and data buffer (schematic, 16 samples a corner, each run at the samples' 10 ps largest step). Its nominal runs gave the skews below, and model/skew_mismatch.txt holds the new sigmas, which moved by at most 0.5 ps from the previous bank's.
 
@@ -308,7 +308,7 @@ The design was also run at the crossed corners with the same 1.25 ps copy of the
 | edge_worst_ps | 34.4 | 11.9 |
 | rising minus falling, sampler 0 | -6.3 | -1.3 |
 
-Neither crossed corner is inside 10 ps, and ss at -40 °C is 9 ps further out than with the previous bank (the crossed corners carry no row of their own). At ss, from 105 °C to -40 °C the clock path gets 14.1 ps faster and the aperture 6.2 ps shorter, while the data path gets 10 ps slower, because the weak pfet of the data buffer is slow when cold. A data delay that grows with temperature is still what these corners need. `make crossed` (doc/crossed_corners.md, 0.4 ps) gave instant_worst_ps 31.0 ps at ss and -40 °C, 11.5 ps at ff and 105 °C with 1.71 V, 15.8 ps at ff with high passives and 23.8 ps at ss with low passives, so the capacitor corner against the transistors moves the instant as much as temperature does. The first `make crossed` run with this bank stopped at both ff crossings with ngspice's 'Pclm is not positive' on one bin of the kit's nfet in sampler_bank_drep, because model/crossed.py started ngspice without ng_nomodcheck. It now writes the start-up file that signoff writes, and the figures above come from that run.
+Neither crossed corner is inside 10 ps, and ss at -40 °C is 9 ps further out than with the previous bank (the crossed corners carry no row of their own). At ss, from 105 °C to -40 °C the clock path gets 14.1 ps faster and the aperture 6.2 ps shorter, while the data path gets 10 ps slower, because the weak pfet of the data buffer is slow when cold. A data delay that grows with temperature is still what these corners need. `make crossed` (doc/crossed_corners.md, 0.4 ps) gave instant_worst_ps 31.0 ps at ss and -40 °C, 11.5 ps at ff and 105 °C with 1.71 V, 15.8 ps at ff with high passives and 23.8 ps at ss with low passives, so the capacitor corner against the transistors moves the instant as much as temperature does. The first `make crossed` run with this bank stopped at both ff crossings with ngspice's 'Pclm is not positive' on one bin of the kit's nfet in sampler_bank_drep, because sim/crossed.py started ngspice without ng_nomodcheck. It now writes the start-up file that signoff writes, and the figures above come from that run.
 
 ### Extracted layout
 

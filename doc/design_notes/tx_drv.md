@@ -114,7 +114,7 @@ The package is the design's own assumption for the byte's share of the transmit 
 | transmit ground, series inductance and resistance | 50 pH, 0.1 Ω |
 | on-die decoupling between the transmit rails | 360 pF, MIM on m3 and m4 stacked over 300 × 300 um |
 
-model/supplies.py reads the rails at the die from 1 ns, before the first data edge, and reports the largest departure of either rail from its level there (bounce_mv). It takes the victim's far-pad crossings at half the corner's supply against those of the quiet copy, and bounce_ps is the latest push of any edge. These are signoff sim runs of the schematic (`signoff sim signoff/dq_slice.toml bounce --corner tt`):
+sim/supplies.py reads the rails at the die from 1 ns, before the first data edge, and reports the largest departure of either rail from its level there (bounce_mv). It takes the victim's far-pad crossings at half the corner's supply against those of the quiet copy, and bounce_ps is the latest push of any edge. These are signoff sim runs of the schematic (`signoff sim signoff/dq_slice.toml bounce --corner tt`):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -48,7 +48,7 @@ The DQ pad carries no such load, so DQ arrives that much earlier against the str
 
 ## Levels and ripple
 
-In the crossed bench (below, run through model/supplies.py, schematic) VREF starts from the parked strobe. With the transmitting die at 1.89 V and the receiving die at 1.71 V, the transmitted midpoint is 945 mV, and with the supplies the other way round it is 855 mV. The keeper and the strobe current pull VREF toward the receiving die's midpoint by the amounts below. Against the receiving die's own VDD/2, VREF therefore sits about 87 mV off in either crossing. The crossed bench at tt prints vref_txhigh_mv = +87.3 mV and vref_txlow_mv = −86.5 mV, the mean of VREF at the DQ receiver's out−outb crossings less half the receiving die's supply (`signoff sim signoff/dq_slice.toml crossed --corner tt`, schematic). ss and ff were not run with that figure. The ripple is the peak-to-peak of VREF from 2.5 to 7 ns, while the strobe toggles, with both dies at the corner's supply. For comparison, the same run with vref_gen fed from the receiving die's rails gave 0.55, 0.45 and 0.64 mV.
+In the crossed bench (below, run through sim/supplies.py, schematic) VREF starts from the parked strobe. With the transmitting die at 1.89 V and the receiving die at 1.71 V, the transmitted midpoint is 945 mV, and with the supplies the other way round it is 855 mV. The keeper and the strobe current pull VREF toward the receiving die's midpoint by the amounts below. Against the receiving die's own VDD/2, VREF therefore sits about 87 mV off in either crossing. The crossed bench at tt prints vref_txhigh_mv = +87.3 mV and vref_txlow_mv = −86.5 mV, the mean of VREF at the DQ receiver's out−outb crossings less half the receiving die's supply (`signoff sim signoff/dq_slice.toml crossed --corner tt`, schematic). ss and ff were not run with that figure. The ripple is the peak-to-peak of VREF from 2.5 to 7 ns, while the strobe toggles, with both dies at the corner's supply. For comparison, the same run with vref_gen fed from the receiving die's rails gave 0.55, 0.45 and 0.64 mV.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -86,7 +86,7 @@ Three sigma (0.5%, about 4.5 mV) is the part of the receive offset that comes fr
 
 benches/crossed_supply.sp runs the transmitting die's tx_predrv, tx_drv and pad for DQ, DQS_t and DQS_c on one supply, through channel/interposer_4mm.spice, into the receiving die's pads (drivers disabled), rx_sbd for each and vref_gen on another supply. Each receiver output is loaded with a phase buffer's first inverter and a dll_stage input pair. DQ carries 0 0 0 1 0 0 1 1 0, edge-aligned with the strobe, which toggles after one parked cycle. The run starts from the DC operating point with the strobe parked, so VREF starts at its parked value, as for the first burst after idle.
 
-model/supplies.py runs it three times in one ngspice call: both dies at the corner's supply, the transmitter at 1.89 V with the receiver at 1.71 V (txhigh), and the reverse (txlow). For each crossing of the DQ receiver's out and outb, where the samplers decide, it takes the nearest rising crossing of the two strobe receivers' out at half the receiver's supply, which is what each phase buffer sees, and reports how far that distance moves against the run at the corner's supply. Positive is late. crossed_ps is the latest move of any edge, and crossed_early_ps the earliest.
+sim/supplies.py runs it three times in one ngspice call: both dies at the corner's supply, the transmitter at 1.89 V with the receiver at 1.71 V (txhigh), and the reverse (txlow). For each crossing of the DQ receiver's out and outb, where the samplers decide, it takes the nearest rising crossing of the two strobe receivers' out at half the receiver's supply, which is what each phase buffer sees, and reports how far that distance moves against the run at the corner's supply. Positive is late. crossed_ps is the latest move of any edge, and crossed_early_ps the earliest.
 
 The table below was scored at the DQ receiver's out alone, with an earlier rx_sbd. The bench was run with VREF from the strobe pair (bench crossed) and with vref_gen fed from the receiving die's rails (bench crossed_rails), which is the former divider. Both are signoff sim runs of the schematic, for example `signoff sim signoff/dq_slice.toml crossed --corner ss`.
 
