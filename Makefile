@@ -7,32 +7,45 @@ export TMPDIR ?= /tmp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all lane lane-cold model crossed sweep skew extract check test rtl layout layout-plot pending clean
+TOOLS := ngspice iverilog vvp magic netgen klayout signoff
+SETUP := $(BUILD)/setup.stamp
+
+.PHONY: all setup lane lane-cold model crossed sweep skew extract check test rtl layout layout-plot pending clean
 
 all: rtl
 
+# tools and Python packages, checked and installed once
+setup: $(SETUP)
+
+# the cache is left off because HOME may be empty
+$(SETUP): requirements.txt
+	@missing=""; for tool in $(TOOLS); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then echo "missing tools:$$missing (see Tools in README.md)" >&2; exit 1; fi
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore -r requirements.txt
+	@mkdir -p $(BUILD) && touch $@
+
 # lane at the typical corner
-lane:
+lane: setup layout
 	signoff sim signoff/dq_slice.toml lane --corner tt
 
 # lane at ss, 1.71 V and -40 C, outside CI; writes doc/lane_cold.md whatever the outcome
-lane-cold:
-	$(PYTHON) model/lane_cold.py
+lane-cold: setup layout
+	$(PYTHON) -m sim.lane_cold
 
-model:
+model: setup layout
 	signoff sim signoff/dq_slice.toml model --corner tt
 
 # every block's short bench at the crossed corners, outside CI
-crossed: $(if $(wildcard layout/sampler_bank.tcl),extract)
-	$(PYTHON) model/crossed.py
+crossed: setup $(if $(wildcard layout/sampler_bank.tcl),extract)
+	$(PYTHON) -m sim.crossed
 
 # 16 mismatch samples of the receive skew at tt, ss and ff, outside CI; writes model/skew_mismatch.txt
 # on the extracted sampler bank once layout/sampler_bank.tcl draws it
-skew: $(if $(wildcard layout/sampler_bank.tcl),extract)
-	$(PYTHON) model/skew.py
+skew: setup $(if $(wildcard layout/sampler_bank.tcl),extract)
+	$(PYTHON) -m sim.skew
 
 # the drawn sampler bank, flat in the schematic's port order, into build/extracted/sampler_bank.spice
-extract: layout
+extract: setup layout
 	signoff extract signoff/sampler_bank.toml sampler_bank
 	@test -f $(BUILD)/extracted/sampler_bank.spice || \
 	    { echo "signoff extract wrote no $(BUILD)/extracted/sampler_bank.spice" >&2; exit 1; }
@@ -40,7 +53,7 @@ extract: layout
 # sampler bank layout, written under build/
 layout: $(BUILD)/layout/sampler_bank.gds
 
-$(BUILD)/layout/sampler_bank.gds: layout/sampler_bank.tcl
+$(BUILD)/layout/sampler_bank.gds: layout/sampler_bank.tcl | $(SETUP)
 	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler_bank.tcl < /dev/null > $(BUILD)/layout.log 2>&1
 	@grep "^sampler_bank:" $(BUILD)/layout.log
@@ -50,20 +63,20 @@ layout-plot: $(BUILD)/layout/sampler_bank.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/sampler_bank_layout.png
 
 # 10^4 random first bursts per step and corner, outside CI; writes doc/sweep.md
-sweep:
-	$(PYTHON) model/sweep.py
+sweep: setup
+	$(PYTHON) -m sim.sweep
 
 rtl: $(BUILD)/rtl/slice.vvp
 
-$(BUILD)/rtl/slice.vvp: $(wildcard rtl/*.sv)
+$(BUILD)/rtl/slice.vvp: $(wildcard rtl/*.sv) | $(SETUP)
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-test: rtl
+test: setup rtl
 	$(PYTHON) -m pytest -q tests tb
 
 # the configurations run side by side, and each one's output is printed whole when all have ended
-check: test layout
+check: setup test layout
 	@rm -rf $(BUILD)/check && mkdir -p $(BUILD)/check
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

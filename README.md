@@ -160,12 +160,18 @@ the 8 cores before training, so each lane transient there takes longer than in t
 
 ## Use
 
-These commands cover normal work:
+On a fresh machine with the tools below, `make lane` and `make check` are the only commands needed. Each
+target first runs `make setup`, which checks that ngspice, iverilog, vvp, magic, netgen, klayout and signoff
+are on the path, stops with the names of any that are missing, and installs the Python packages pinned in
+requirements.txt. It runs once and leaves build/setup.stamp, and it runs again when requirements.txt changes.
+It works with an empty HOME.
 
 | Command | What it does |
 |---|---|
 | `make lane` | runs the transistor lane at the typical corner (`signoff sim signoff/dq_slice.toml lane --corner tt`) |
 | `make check` | builds the logic and the sampler bank's layout, runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make model` | runs the model bench at the typical corner (`signoff sim signoff/dq_slice.toml model --corner tt`) |
+| `make setup` | checks the tools and installs the pinned Python packages, once |
 | `make layout` | runs layout/sampler_bank.tcl in Magic and writes build/layout/sampler_bank.gds |
 | `make extract` | extracts that layout with its capacitance into build/extracted/sampler_bank.spice (`signoff extract`), for the runs outside signoff |
 | `make layout-plot` | draws doc/plots/sampler_bank_layout.png from that layout with KLayout's Python module |
@@ -174,12 +180,15 @@ These commands cover normal work:
 | `make skew` | runs 16 mismatch samples of the receive skew bench at tt, ss and ff outside CI and writes model/skew_mismatch.txt with a sha256 of every file the runs depend on, which the model reads and checks (on the extracted sampler bank, through `make extract`) |
 | `make sweep` | reads 10^4 random first bursts per step through the model and the RTL outside CI and writes doc/sweep.md (the present one from the model logs of the CI run of commit 05e7f10) |
 
-`make check` is also what `.ci/run` calls after installing the Python packages of requirements.txt.
+`.ci/run` installs make and patch with apt where they are missing and calls `make check`. The bench scripts
+are Python modules and run from the project's root, as signoff runs them (`python3 -m sim.slice model`,
+`python3 -m sim.slice lane`, `python3 -m sim.supplies crossed`, `python3 -m sim.logic_bench`). pytest finds
+the packages through pyproject.toml.
 
 ## Tools
 
-The project needs ngspice 45, Icarus Verilog, Python 3 with numpy, scipy, scikit-rf, matplotlib, cocotb and
-pytest, Magic, Netgen, KLayout with its Python module (the one $PYTHON_EXE runs), the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff run`
+The project needs ngspice 45, Icarus Verilog, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, cocotb and
+pytest at the versions pinned in requirements.txt (`make setup` installs them), Magic, Netgen, KLayout with its Python module (the one $PYTHON_EXE runs), the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff run`
 judges every row of the specification in signoff/dq_slice.limits.toml against the project's benches at the
 typical, slow and fast corners, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending, which holds every unmet row and every part of
@@ -189,12 +198,13 @@ the specification that is not built yet, each with its reason.
 
 | Folder | Contents |
 |---|---|
-| spice/ | the thirteen leaf blocks, one a file, and the lane's upper levels (lane_tx, lane_rx) |
+| spice/ | the thirteen leaf blocks, one a file, the lane's upper levels (lane_tx, lane_rx), and the dummy loads that the benches and the lane share (loads.spice) |
 | layout/ | the sampler bank's Magic Tcl script and the script that plots its layout |
 | benches/ | plain ngspice decks: the block benches, the sampler offset, receive skew, detector, loop, crossed-supply and bounce benches, and the lane |
-| channel/ | the interposer channel subcircuit and the script that generates it |
-| model/ | the model (peak distortion, timing budget, training, steps, drift, sweep), the bench script of the model and lane benches, the crossed-corner runs, and their measurements |
+| channel/ | the interposer channel subcircuit, the script that generates it, and its decks and S-parameter reader |
+| model/ | the model (peak distortion, timing budget, training, steps, drift, placement, receiver jitter, DLL curve), the measurements of the block benches, PRBS7, the phase picker's sampling model and first bursts, the reference of the logic, and the receive skew record |
+| sim/ | the bench runners: the model and lane benches, the crossed corners, the receive skew record, the supply benches, the sweep, the lane at ss and -40 °C, the logic bench, the DLL curves for tests/cases/, and the eye and channel plots |
 | rtl/, tb/ | SystemVerilog logic, its Icarus harnesses and cocotb tests |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tests of the measurements and the channel; cases/, fixtures/, faults/ |
+| tests/ | tests of the model, the measurements, the bench runners and the channel, the DLL curves the logic bench reads (cases/) and the planted faults (faults/) |
 | doc/ | datasheet, design review, phase picker, channel, design notes, plots |
