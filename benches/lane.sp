@@ -137,7 +137,7 @@ else
 * The run pauses once every deserialiser must have loaded its first frame, and goes on until the
 * latest of them has loaded the burst and its last frame has been read, so that the stop follows
 * the receive latency of the corner.
-* Each burst starts from the parked state (the .ic file that model/slice.py writes from it) with
+* Each burst starts from the parked state (the .ic file that sim/slice.py writes from it) with
 * uic, so the serialisers' stored bits above hold whatever the operating point search would do.
   stop when time > $&lane_probe
   tran $&lane_step $&lane_stop 0 $&lane_max_step uic
