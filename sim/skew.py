@@ -39,7 +39,7 @@ DRAWN = {"sampler_bank": "layout/sampler_bank.tcl"}
 EXTRACTED = "build/extracted/{cell}.spice"
 EXTRACT_COMMAND = "make extract"
 DIGEST = re.compile(r"^[0-9a-f]{64}$")
-# ngspice runs at a time over all corners, none for no bound (SKEW_PROCESSES)
+# ngspice runs at a time over all corners, set from SKEW_PROCESSES; None leaves them unbounded
 PROCESSES = None
 
 MISMATCH_SWITCH = re.compile(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)0\s*$", re.MULTILINE)

@@ -161,7 +161,7 @@ The link's equations were singular at DC in a unit test whose undriven lines wer
 
 One mismatch sample of benches/rx_skew.sp takes three to eight minutes on one thread, so 16 samples at every corner would take about 40 minutes a corner in CI. The model bench therefore runs the nominal skew at the corner and the held code, and reads the standard deviation of each skew over 16 fixed-seed kit mismatch samples (seeds 1 to 16) from model/skew_mismatch.txt, which `make skew` writes. The samples run at a 10 ps largest time step, which moved the nominal flip points by at most 2 ps against the 2 ps step of the nominal run at tt. The record ends with a sha256 digest of every file that its runs depend on: benches/rx_skew.sp, benches/dll_curve.sp (which gives the held code), the project files that they include (spice/loads.spice, the dummy loads), and the spice/ netlist of every cell that the decks and those files instantiate. An include that is missing stops the record and the model bench alike. Once layout/sampler_bank.tcl draws the sampler bank, `make skew` first runs `make extract`, which writes build/extracted/sampler_bank.spice with `signoff extract signoff/sampler_bank.toml`, and the samples run on that flat netlist. The digest then covers layout/sampler_bank.tcl in place of spice/sampler_bank.spice. A drawn bank with no extraction stops `make skew`. The model bench computes the same digest from the tree before it runs anything, and it stops with the files that changed, the files missing from the record and the command to rerun (`make skew`). A record with no digest or a garbled one, or a corner missing from it, also stops the model bench.
 
-The present record was written by `make skew` at commit 6f6f53f on the extraction of the drawn sampler bank (the other cells on their schematics), with the three corners side by side and three samples at a time each, in 30 minutes of wall time, and it carries the digest of layout/sampler_bank.tcl in place of the bank's schematic. The record before it was written at commit b738c8e on the schematic, after the 10 Gohm shunt of benches/rx_skew.sp, the 5 ps largest step of benches/dll_curve.sp and phase_dist's kit metal resistors, and it carried their digest. The three corners ran side by side with two samples at a time each and took 25 minutes of wall time. The record written at commit 05e7f10 before it had no digest and had been run on the earlier decks.
+The present record was written by `make skew` after the dummy loads of benches/rx_skew.sp and benches/dll_curve.sp moved into spice/loads.spice (commit 7d24137, on the extraction of the drawn sampler bank, the other cells on their schematics). The three corners ran side by side with at most two ngspice runs at a time (SKEW_PROCESSES=2) in 65 minutes of wall time. Every sigma and sample count equals that of the record of commit 6f6f53f to the last digit, the nominal skews it printed round to the sampler_bank note's table of that commit, and only the digests changed, now with spice/loads.spice among them. The record of commit 6f6f53f was run with the three corners side by side and three samples at a time each, in 30 minutes of wall time, and it carried the digest of layout/sampler_bank.tcl in place of the bank's schematic. The record before it was written at commit b738c8e on the schematic, after the 10 Gohm shunt of benches/rx_skew.sp, the 5 ps largest step of benches/dll_curve.sp and phase_dist's kit metal resistors, and it carried their digest. The three corners ran side by side with two samples at a time each and took 25 minutes of wall time. The record written at commit 05e7f10 before it had no digest and had been run on the earlier decks.
 
 The nominal skew is the model bench's longest run (9 to 15 minutes at ff in CI). Training held the curve's held code at every corner so far (15, 8 and 22), so once the loop bench shows the detector deciding normally, the skew bench starts at that code in a folder of its own (early/receive_skew) while the far-pad and training benches run, and its figures are taken if training holds the same code; otherwise the bench runs again at the trained code, and the log says so. A detector that decides wrongly starts none. The model bench at ff with this (`signoff sim signoff/dq_slice.toml model --corner ff`, schematic, beside the lane bench at ff) took 12:25 of wall time against 26.8 minutes in the CI run of db1871e, with the same figures (train_clocks 245, steps_ok 11, late side 64.84 ps, rj_fs 129.56 fs). The skew bench now puts 10 Gohm from every node to ground, so that each run's operating point needs only dynamic gmin stepping: on the CI run's nominal ff deck it took 557 s against 624 s with the same eight skews to the last digit, and at tt 419 s in both with the same skews. The recorded mismatch spread was run without the shunt.
 
