@@ -225,12 +225,12 @@ Every bench in benches/ is kept. At each corner the model bench runs drv_impedan
 | receive skew from the pads (benches/rx_skew.sp), 2 samples at tt | skew_90_fall moved by 13 ps in the first sample |
 | receive skew from the pads, 2 samples at ss in the model run | three sigma of 32.43 ps (Timing budget) |
 | receive skew from the pads, 16 samples at tt, ss and ff (`make skew`, commit b738c8e, schematic bank) | largest sigma of the eight skews 6.91, 8.56 and 8.10 ps |
-| the same on the extracted bank (`make skew`, commit 6f6f53f), the record the model reads | largest sigma of the eight skews 7.03, 9.59 and 6.20 ps |
+| the same on the extracted bank (`make skew`, commit 6f6f53f, and again at 7d24137 with the same sigmas), the record the model reads | largest sigma of the eight skews 7.03, 9.59 and 6.20 ps |
 | sampler data replica, DC sweep of 32 pairs with tt_mc1 and tt_mc2 | trip-point mismatch sigma 4.7 mV |
 | dll_pd, tt_mc1 and tt_mc2 on the earlier centring bench | -1.9 and -3.8 ps |
 | tx_ser4, tx_drv, tx_clkdiv, tt_mc1 and tt_mc2 | as in each design note (tx_clkdiv before its ck200 change) |
 
-No mismatch run was made at ss or ff except on vref_gen and the receive skew, and none on dll_stage, phase_dist, tx_mux2, tx_predrv, pad or rx_deser4 on their own. The receive skew's 16 samples at each corner were run by `make skew` at commit 6f6f53f on the extracted sampler bank, and the record carries the digest of the decks, the netlists and the bank's Magic script they ran on, which the model bench checks (model design note, Receive skew spread). rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need.
+No mismatch run was made at ss or ff except on vref_gen and the receive skew, and none on dll_stage, phase_dist, tx_mux2, tx_predrv, pad or rx_deser4 on their own. The receive skew's 16 samples at each corner were run by `make skew` at commit 6f6f53f on the extracted sampler bank, and the record carries the digest of the decks, the netlists and the bank's Magic script they ran on, which the model bench checks (model design note, Receive skew spread). They were run again at commit 7d24137, after the decks' dummy loads moved into spice/loads.spice, and gave the same sigmas to the last digit. rx_deser4's instances on ck180 and ck270, whose clocks park high, never load the postamble frame and keep the last data frame, which the picker does not need.
 
 ## Clocking and strobe rules
 
