@@ -6,12 +6,13 @@ import os
 import re
 import statistics
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import dll
-import spice_run
-from spice_run import ROOT, SimulationError, set_params
+from model import dll
+from sim import spice_run
+from sim.spice_run import ROOT, SimulationError, set_params
 
 SKEW_BENCH = ROOT / "benches" / "rx_skew.sp"
 DLL_BENCH = ROOT / "benches" / "dll_curve.sp"
@@ -38,6 +39,8 @@ DRAWN = {"sampler_bank": "layout/sampler_bank.tcl"}
 EXTRACTED = "build/extracted/{cell}.spice"
 EXTRACT_COMMAND = "make extract"
 DIGEST = re.compile(r"^[0-9a-f]{64}$")
+# ngspice runs at a time over all corners, set from SKEW_PROCESSES; None leaves them unbounded
+PROCESSES = None
 
 MISMATCH_SWITCH = re.compile(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)0\s*$", re.MULTILINE)
 SEED = re.compile(r"^(\.option\s+seed\s*=\s*)\d+", re.MULTILINE)
@@ -70,6 +73,13 @@ def spread(nominal, samples):
     return result
 
 
+def _ngspice(deck, run_dir):
+    if PROCESSES is None:
+        return spice_run.run_ngspice(deck, run_dir)
+    with PROCESSES:
+        return spice_run.run_ngspice(deck, run_dir)
+
+
 def _run(run_dir, header_text, netlist, code, search, centres, step=NOMINAL_STEP):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -79,7 +89,7 @@ def _run(run_dir, header_text, netlist, code, search, centres, step=NOMINAL_STEP
     values = {"held": code, "span": search[0], "steps": search[1], "tmax": step}
     values.update({f"centre{k}": centre for k, centre in enumerate(centres)})
     deck.write_text(set_params(deck.read_text(), values, "rx_skew"))
-    output = spice_run.run_ngspice(deck, run_dir)
+    output = _ngspice(deck, run_dir)
     figures = spice_run.parse_figures(output)
     if "rx_skew_error" in output:
         return None
@@ -100,7 +110,7 @@ def _sample(run_dir, header_text, netlist, code, centres, seed):
 def held_code_at_corner(header, netlist, run_dir):
     deck = spice_run.write_wrapper(Path(run_dir) / "dll_curve.sp", "dll_curve for rx_skew", header, netlist,
                                    DLL_BENCH)
-    curve = dll.read_curve(spice_run.run_ngspice(deck, run_dir))
+    curve = dll.read_curve(_ngspice(deck, run_dir))
     code = dll.held_code(curve)
     if code is None:
         raise SimulationError("dll curve never reaches the half period, no held code")
@@ -156,9 +166,29 @@ def cell_netlist(cell, root=ROOT):
     return root / "spice" / f"{cell}.spice"
 
 
+def included(path, root):
+    """Project files that a deck or netlist includes, relative to root; a missing one stops."""
+    path = Path(path)
+    names = []
+    for line in path.read_text().splitlines():
+        match = spice_run.INCLUDE.match(line)
+        if not match:
+            continue
+        target = (path.parent / match.group(3)).resolve()
+        try:
+            name = target.relative_to(Path(root).resolve()).as_posix()
+        except ValueError:
+            continue
+        if not target.is_file():
+            raise SimulationError(f"{path.name}: missing include {name}")
+        names.append(name)
+    return names
+
+
 def record_sources(root=ROOT):
-    """Files the recorded spread depends on, relative to root: both decks, the netlists of the
-    cells they hold, and for a drawn cell its layout source in place of its schematic."""
+    """Files the recorded spread depends on, relative to root: both decks, the project files they
+    include, the netlists of the cells they hold, and for a drawn cell its layout source in place
+    of its schematic."""
     root = Path(root)
     decks = [SKEW_BENCH.relative_to(ROOT), DLL_BENCH.relative_to(ROOT)]
     sources = set()
@@ -171,7 +201,12 @@ def record_sources(root=ROOT):
         pending.append(path)
     seen = set()
     while pending:
-        for cell in sorted(instantiated(pending.pop().read_text()) - seen):
+        path = pending.pop()
+        for name in included(path, root):
+            if name not in sources:
+                sources.add(name)
+                pending.append(root / name)
+        for cell in sorted(instantiated(path.read_text()) - seen):
             seen.add(cell)
             if cell in DRAWN and (root / DRAWN[cell]).is_file():
                 sources.add(DRAWN[cell])
@@ -268,7 +303,7 @@ def receive_skew_at_corner(header, netlist, run_dir, vdd, code=None):
 
 def record(corners=CORNERS, samples=SAMPLES, path=RECORD):
     """Run the 16 mismatch samples at every corner and write the record the model reads."""
-    import crossed
+    from sim import crossed
 
     locked = (crossed.Crossing("tt", "tt", 1.8, 27, "nom", "typical"),
               crossed.Crossing("ss", "ss", 1.71, 105, "high", "slow"),
@@ -283,7 +318,7 @@ def record(corners=CORNERS, samples=SAMPLES, path=RECORD):
     os.environ["SPICE_USERINIT_DIR"] = str(init)
     drawn = [cell for cell in DRAWN if (ROOT / DRAWN[cell]).is_file()]
     source = f"extracted {', '.join(drawn)}, schematic otherwise" if drawn else "schematic"
-    lines = [f"# generated by `{RECORD_COMMAND}` (python3 model/skew.py): receive skew of every sampler",
+    lines = [f"# generated by `{RECORD_COMMAND}` (python3 -m sim.skew): receive skew of every sampler",
              f"# over {samples} kit mismatch samples (seeds 1 to {samples}) at the held DLL code, {source};",
              "# corner figure value, sigma in ps, then the sha256 of every file the runs depend on"]
 
@@ -316,6 +351,8 @@ def record(corners=CORNERS, samples=SAMPLES, path=RECORD):
 
 if __name__ == "__main__":
     WORKERS = int(os.environ.get("SKEW_WORKERS", WORKERS))
+    if os.environ.get("SKEW_PROCESSES"):
+        PROCESSES = threading.BoundedSemaphore(int(os.environ["SKEW_PROCESSES"]))
     chosen = tuple(sys.argv[1:]) or CORNERS
     unknown = [corner for corner in chosen if corner not in CORNERS]
     if unknown:
