@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 TOOLS := ngspice iverilog vvp magic netgen klayout signoff
 SETUP := $(BUILD)/setup.stamp
 
-.PHONY: all setup lane lane-cold model crossed sweep skew extract check test rtl layout layout-plot pending clean
+.PHONY: all setup lane lane-cold model crossed sweep skew extract check test rtl layout layout-plot plots pending clean
 
 all: rtl
 
@@ -61,6 +61,17 @@ $(BUILD)/layout/sampler_bank.gds: layout/sampler_bank.tcl | $(SETUP)
 
 layout-plot: $(BUILD)/layout/sampler_bank.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/sampler_bank_layout.png
+
+# the plots of doc/plots from a finished signoff run of dq_slice, named in each title by LABEL
+# (make plots LABEL="CI run of 1234abc" RUN=path/to/build/signoff/dq_slice/spec)
+RUN ?= $(BUILD)/signoff/dq_slice/spec
+plots: setup
+	@test -n "$(LABEL)" || { echo "plots: give LABEL, the run that made RUN" >&2; exit 1; }
+	$(PYTHON) -m sim.plot_eye $(RUN)/lane/tt tt 1.8 "$(LABEL), extracted bank" doc/plots/eye_tt.png
+	$(PYTHON) -m sim.plot_eye $(RUN)/lane/ss ss 1.71 "$(LABEL), extracted bank" doc/plots/eye_ss.png
+	$(PYTHON) -m sim.plot_bathtub $(RUN)/model "model, $(LABEL)" doc/plots/bathtub.png
+	$(PYTHON) -m sim.plot_training $(RUN)/model "RTL on the model, $(LABEL)" doc/plots/training.png
+	$(PYTHON) -m sim.plot_channel > /dev/null
 
 # 10^4 random first bursts per step and corner, outside CI; writes doc/sweep.md
 sweep: setup

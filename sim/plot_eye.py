@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Far-pad eye of a lane run: python3 -m sim.plot_eye RUN_DIR CORNER VDD OUT.png"""
+"""Far-pad eye of a lane run: python3 -m sim.plot_eye RUN_DIR CORNER VDD LABEL OUT.png"""
 
 import sys
 from pathlib import Path
@@ -15,10 +15,10 @@ from sim import slice as lane
 
 
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) != 6:
         print(__doc__, file=sys.stderr)
         return 2
-    run_dir, corner, vdd, out = Path(argv[1]), argv[2], float(argv[3]), Path(argv[4])
+    run_dir, corner, vdd, label, out = Path(argv[1]), argv[2], float(argv[3]), argv[4], Path(argv[5])
     pad = measure.read_wrdata(run_dir / "lane_pad.txt", ["v(dq_far)"])
     starts, bits = lane.Timeline().data_bits()
     time, value = pad["time"], pad["v(dq_far)"]
@@ -40,8 +40,8 @@ def main(argv):
     axes.axhline(vdd / 2, color="grey", lw=0.6, ls="--")
     axes.set_xlabel("time from the eye centre (ps)")
     axes.set_ylabel("far DQ pad (V)")
-    axes.set_title(f"far-pad eye, {corner}, {bits.size} bits, schematic: "
-                   f"{height:.2f} V, {width:.2f} UI", fontsize=9)
+    axes.set_title(f"far-pad eye, {corner}, {bits.size} bits: {height:.2f} V, {width:.2f} UI\n{label}",
+                   fontsize=9)
     figure.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out)

@@ -103,6 +103,7 @@ It works with an empty HOME.
 | `make crossed` | runs every block's short bench at the crossed corners outside CI (the sampler bank on its extraction) and writes doc/crossed_corners.md |
 | `make lane-cold` | runs the transistor lane at ss, 1.71 V and -40 °C outside CI and writes doc/lane_cold.md, whatever the outcome |
 | `make skew` | runs 16 mismatch samples of the receive skew bench at tt, ss and ff outside CI and writes model/skew_mismatch.txt with a sha256 of every file the runs depend on, which the model reads and checks (on the extracted sampler bank, through `make extract`) |
+| `make plots` | redraws the eyes at tt and ss, the bathtub and the training trace of doc/plots from a finished signoff run of dq_slice, and the channel's loss (`make plots LABEL="CI run of C" RUN=FOLDER`, FOLDER holding that run's lane and model folders) |
 | `make sweep` | reads 10^4 random first bursts per step through the model and the RTL outside CI and writes doc/sweep.md (the present one from the model logs of the CI run of commit 05e7f10) |
 
 `.ci/run` installs make and patch with apt where they are missing and calls `make check`. The bench scripts
@@ -113,11 +114,7 @@ the packages through pyproject.toml.
 ## Tools
 
 The project needs ngspice 45, Icarus Verilog, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, cocotb and
-pytest at the versions pinned in requirements.txt (`make setup` installs them), Magic, Netgen, KLayout with its Python module (the one $PYTHON_EXE runs), the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff run`
-judges every row of the specification in signoff/dq_slice.limits.toml against the project's benches at the
-typical, slow and fast corners, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in signoff/pending, which holds every unmet row and every part of
-the specification that is not built yet, each with its reason.
+pytest at the versions pinned in requirements.txt (`make setup` installs them), Magic, Netgen, KLayout with its Python module (the one $PYTHON_EXE runs), the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command of this machine (Sign-off).
 
 ## Repository
 
@@ -128,7 +125,7 @@ the specification that is not built yet, each with its reason.
 | benches/ | plain ngspice decks: the block benches, the sampler offset, receive skew, detector, loop, crossed-supply and bounce benches, and the lane |
 | channel/ | the interposer channel subcircuit, the script that generates it, and its decks and S-parameter reader |
 | model/ | the model (peak distortion, timing budget, training, steps, drift, placement, receiver jitter, DLL curve), the measurements of the block benches, PRBS7, the phase picker's sampling model and first bursts, the reference of the logic, and the receive skew record |
-| sim/ | the bench runners: the model and lane benches, the crossed corners, the receive skew record, the supply benches, the sweep, the lane at ss and -40 °C, the logic bench, the DLL curves for tests/cases/, and the eye and channel plots |
+| sim/ | the bench runners: the model and lane benches, the crossed corners, the receive skew record, the supply benches, the sweep, the lane at ss and -40 °C, the logic bench, the DLL curves for tests/cases/, and the plots of doc/plots |
 | rtl/, tb/ | SystemVerilog logic, its Icarus harnesses and cocotb tests |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the model, the measurements, the bench runners and the channel, the DLL curves the logic bench reads (cases/) and the planted faults (faults/) |
