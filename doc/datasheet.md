@@ -43,6 +43,30 @@ Each row of the specification is judged by `signoff run signoff/dq_slice.toml` a
 
 The steps row is out of reach on the model (Timing budget) and stands in signoff/pending with its three recorded attempts. The stretch rows are printed and gate nothing. margin_ui assumes Gaussian random jitter at an estimated 1e-12 (7 σ a side), made of the DQ receiver's rj_fs (0.155, 0.184 and 0.130 ps rms at tt, ss and ff) and an equal strobe receiver in quadrature, and on the early side the ck800 period jitter of 1 ps rms an edge. The ck800 duty-cycle error of 5 ps, the receive mismatch at three sigma of 16 samples, ISI, crosstalk, bounce and the crossed supplies are taken at their worst. wake_drift_ok is judged with the same terms after a 50 °C drift. No error rate was measured: the lane compares 128 bits a corner, and ngspice's devices are silent in transient.
 
+## Plots
+
+`make plots` draws the eyes, the bathtub and the training trace from the folders of a finished signoff run of dq_slice, and names that run in each title. The plots below come from the CI run of commit 8010375.
+
+![far-pad eye at tt](plots/eye_tt.png) ![far-pad eye at ss](plots/eye_ss.png)
+
+Far-pad eyes at tt and ss: the DQ pad at the receiving end of the lane bench, 128 bits of PRBS7 in two bursts folded on the bit clock, transistors with the extracted sampler bank (lane bench, CI run of 8010375).
+
+![timing bathtub](plots/bathtub.png)
+
+Timing bathtub at tt, ss and ff: the error rate that the model's timing budget gives for a sample placed across the bit, an estimate. The late side eats into the start of the bit and the early side into its end, each as its worst-case terms plus a Gaussian tail (the receivers' rj_fs, and on the early side the ck800 period jitter of 1 ps rms an edge), with a transition density of one half. The dotted lines are sample A at steps of ±7/16 UI (39.06 ps from either edge) and at step 0. Model, from the model bench's budget in the CI run of 8010375.
+
+![training trace](plots/training.png)
+
+Training from reset: code2 (solid) and code1 (dashed) of the logic at every word clock, from the release of reset to the held code (dot), at tt, ss and ff. The RTL (rtl/training.sv in tb/train_tb.sv) runs in Icarus on the model's DLL curve and detector offset and noise of each corner (model bench, CI run of 8010375), and the clock counts equal those that the model printed.
+
+![channel loss](plots/channel_loss.png)
+
+Channel: loss of the victim line and its near-end and far-end coupling to 5 GHz, from ngspice ac runs of the channel model with every port behind 50 Ω (`python3 -m sim.plot_channel`, channel document).
+
+![sampler bank layout](plots/sampler_bank_layout.png)
+
+Sampler bank layout, 82.4 by 63.4 um, drawn by layout/sampler_bank.tcl in Magic and plotted with KLayout (`make layout-plot`).
+
 ## Operating conditions
 
 The memory die and the controller have separate supplies, each within 1.8 V ±5%. The transmit package below is the design's own assumption for a byte's share of the microbumps and the interposer's power grid up to the next decoupling. A package with less series resistance or less decoupling must be checked again with the bounce bench, because the push on the data edges grows quickly as the rails' ringing is less damped.
