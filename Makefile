@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all lane lane-cold model crossed sweep skew extract check test rtl layout layout-plot pending clean
+.PHONY: all lane lane-cold model crossed sweep skew extract check test rtl layout layout-plot flow flow-figures pending clean
 
 all: rtl
 
@@ -59,13 +59,36 @@ $(BUILD)/rtl/slice.vvp: $(wildcard rtl/*.sv)
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# the logic through the stock OpenROAD flow in $(FLOW_HOME), under build/flow
+# a second caller waits on the lock and then finds the stamp up to date
+FLOW_CORES ?= 4
+FLOW_STAMP := $(BUILD)/flow/flow.done
+
+flow:
+	@mkdir -p $(BUILD)
+	@flock $(BUILD)/flow.lock $(MAKE) -s --no-print-directory $(FLOW_STAMP)
+
+$(FLOW_STAMP): $(wildcard rtl/*.sv) $(filter-out flow/figures.py,$(wildcard flow/*))
+	rm -rf $(BUILD)/flow && mkdir -p $(BUILD)/flow
+	@start=$$(date +%s); \
+	MAKEFLAGS= MAKELEVEL= $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	    WORK_HOME=$(CURDIR)/$(BUILD)/flow NUM_CORES=$(FLOW_CORES) finish > $(BUILD)/flow/flow.log 2>&1 \
+	    || { echo "flow failed, see $(BUILD)/flow/flow.log" >&2; exit 1; }; \
+	echo "flow wall time $$(( $$(date +%s) - start )) s on $(FLOW_CORES) cores" | tee -a $(BUILD)/flow/flow.log
+	touch $@
+
+# the flow bench of signoff/dq_slice.toml
+flow-figures: flow
+	@$(PYTHON) flow/figures.py
+
 test: rtl
 	$(PYTHON) -m pytest -q tests tb
 
 # the configurations run side by side, and each one's output is printed whole when all have ended
 check: test layout
 	@rm -rf $(BUILD)/check && mkdir -p $(BUILD)/check
-	@for config in $(CONFIGS); do \
+	@( $(MAKE) --no-print-directory flow > $(BUILD)/check/flow.log 2>&1; echo $$? > $(BUILD)/check/flow.status ) & \
+	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    ( signoff run $$config > $(BUILD)/check/$$name.log 2>&1; echo $$? > $(BUILD)/check/$$name.status ) & \
 	done; wait
@@ -75,6 +98,8 @@ check: test layout
 	    cat $(BUILD)/check/$$name.log; \
 	    [ "$$(cat $(BUILD)/check/$$name.status 2>/dev/null)" = 0 ] || failed=1; \
 	done; \
+	echo "make flow (log in $(BUILD)/check/flow.log): exit $$(cat $(BUILD)/check/flow.status 2>/dev/null)"; \
+	[ "$$(cat $(BUILD)/check/flow.status 2>/dev/null)" = 0 ] || failed=1; \
 	$(MAKE) --no-print-directory pending; \
 	[ $$failed = 0 ]
 

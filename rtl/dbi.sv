@@ -18,19 +18,35 @@ module dbi #(
   output logic [16*PINS-1:0]   decoded
 );
 
-  localparam int TOGGLE_LIMIT = PINS / 2;
+  // the toggle thresholds below are written out for the eight DQ lanes
+  if (PINS != 8) begin : g_pins_check
+    $error("dbi is written for eight lanes");
+  end
 
-  function automatic logic [3:0] popcount(input logic [PINS-1:0] bits);
-    logic [3:0] total;
-    total = '0;
-    for (int p = 0; p < PINS; p++)
-      total = total + 4'(bits[p]);
-    return total;
+  // at least k of four bits set, for k = 1 to 4
+  function automatic logic [4:1] at_least(input logic [3:0] bits);
+    at_least[1] = |bits;
+    at_least[2] = (bits[0] && bits[1]) || (bits[2] && bits[3]) ||
+                  ((bits[0] || bits[1]) && (bits[2] || bits[3]));
+    at_least[3] = (bits[0] && bits[1] && (bits[2] || bits[3])) ||
+                  (bits[2] && bits[3] && (bits[0] || bits[1]));
+    at_least[4] = &bits;
   endfunction
 
-  // DBI-AC inverts a bit time when more than half of its lanes would toggle
-  function automatic logic too_many(input logic [3:0] toggles);
-    return toggles > 4'(TOGGLE_LIMIT);
+  // DBI-AC inverts a bit time when more than four of its eight lanes would
+  // toggle (at least five), and a bit time after an inverted one when fewer
+  // than four would (at most three). The counts are compared as two halves
+  // of four, which is shallower than an adder.
+  function automatic logic [1:0] toggle_limits(input logic [7:0] toggles);
+    logic [4:0] low, high;
+    logic       five_or_more, four_or_more;
+    low          = {at_least(toggles[3:0]), 1'b1};
+    high         = {at_least(toggles[7:4]), 1'b1};
+    five_or_more = (low[1] && high[4]) || (low[2] && high[3]) ||
+                   (low[3] && high[2]) || (low[4] && high[1]);
+    four_or_more = high[4] || (low[1] && high[3]) || (low[2] && high[2]) ||
+                   (low[3] && high[1]) || low[4];
+    return {five_or_more, !four_or_more};
   endfunction
 
   // bit times across the pins, bit 0 first
@@ -53,7 +69,6 @@ module dbi #(
 
   for (genvar i = 0; i < 16; i++) begin : g_count
     logic [PINS-1:0] previous;
-    logic [3:0]      changes;
 
     if (i == 0) begin : g_first
       assign previous = last_sent;
@@ -61,49 +76,81 @@ module dbi #(
       assign previous = bytes[i-1];
     end
 
-    assign changes          = popcount(bytes[i] ^ previous);
-    assign flip_kept[i]     = too_many(changes);
-    assign flip_inverted[i] = too_many(4'(PINS) - changes);
+    assign {flip_kept[i], flip_inverted[i]} = toggle_limits(bytes[i] ^ previous);
   end
 
-  // a bit time after an inverted one toggles on the lanes that do not change
-  assign invert[0] = flip_kept[0];
+  // a bit time after an inverted one toggles on the lanes that do not change,
+  // so each bit time maps the invert bit before it to its own. The maps are
+  // composed in a prefix tree of four levels rather than a chain of sixteen
+  // muxes; level l holds, for bit time i, the map from the invert bit before
+  // bit time i - 2^l + 1 (or before bit time 0) to invert[i].
+  // kept, so that synthesis keeps the tree and does not fold it back into
+  // the shorter chain
+  (* keep *) logic [4:0][15:0] after_kept;
+  (* keep *) logic [4:0][15:0] after_inverted;
 
-  for (genvar i = 1; i < 16; i++) begin : g_chain
-    assign invert[i] = invert[i-1] ? flip_inverted[i] : flip_kept[i];
-  end
+  assign after_kept[0]     = flip_kept;
+  assign after_inverted[0] = flip_inverted;
 
-  logic [16*PINS-1:0] encoded;
-
-  for (genvar i = 0; i < 16; i++) begin : g_apply
-    for (genvar p = 0; p < PINS; p++) begin : g_pin
-      assign encoded[16*p + i] = bytes[i][p] ^ invert[i];
+  for (genvar level = 0; level < 4; level++) begin : g_prefix
+    for (genvar i = 0; i < 16; i++) begin : g_time
+      if (i < (1 << level)) begin : g_done
+        assign after_kept[level+1][i]     = after_kept[level][i];
+        assign after_inverted[level+1][i] = after_inverted[level][i];
+      end else begin : g_compose
+        localparam int EARLIER = i - (1 << level);
+        assign after_kept[level+1][i] = after_kept[level][EARLIER] ?
+                                        after_inverted[level][i] : after_kept[level][i];
+        assign after_inverted[level+1][i] = after_inverted[level][EARLIER] ?
+                                            after_inverted[level][i] : after_kept[level][i];
+      end
     end
   end
 
+  // the bus before bit time 0 is last_sent as it was sent
+  assign invert = after_kept[4];
+
   // encode register
+  // the word and the last bit time are held as received, with the invert bits
+  // and whether they apply, and the inversion is applied after the register,
+  // where the write word has its multicycle path to the 16:8 stage
+  logic [16*PINS-1:0] held_data;
+  logic [PINS-1:0]    last_raw;
+  logic               last_inverted;
+  logic               encoded;
+
+  assign last_sent = last_raw ^ {PINS{last_inverted}};
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      out_valid <= 1'b0;
-      out_data  <= '0;
-      out_dbi   <= '0;
-      last_sent <= '0;
+      out_valid     <= 1'b0;
+      held_data     <= '0;
+      out_dbi       <= '0;
+      encoded       <= 1'b0;
+      last_raw      <= '0;
+      last_inverted <= 1'b0;
     end else begin
       out_valid <= in_valid;
       if (!in_valid) begin
-        out_data  <= '0;
-        out_dbi   <= '0;
-        last_sent <= '0;
-      end else if (encode) begin
-        out_data  <= encoded;
-        out_dbi   <= invert;
-        last_sent <= bytes[15] ^ {PINS{invert[15]}};
+        held_data     <= '0;
+        out_dbi       <= '0;
+        encoded       <= 1'b0;
+        last_raw      <= '0;
+        last_inverted <= 1'b0;
       end else begin
-        out_data  <= in_data;
-        out_dbi   <= in_dbi;
-        last_sent <= bytes[15];
+        held_data     <= in_data;
+        out_dbi       <= encode ? invert : in_dbi;
+        encoded       <= encode;
+        last_raw      <= bytes[15];
+        last_inverted <= encode && invert[15];
       end
     end
+
+  for (genvar i = 0; i < 16; i++) begin : g_apply
+    for (genvar p = 0; p < PINS; p++) begin : g_pin
+      assign out_data[16*p + i] = held_data[16*p + i] ^ (encoded && out_dbi[i]);
+    end
+  end
 
   // decode
   for (genvar p = 0; p < PINS; p++) begin : g_decode

@@ -163,9 +163,10 @@ module dq_slice (
     .decoded   (rdata)
   );
 
+  // the serialiser takes rst_n itself and synchronises it to ck800
   tx_serialise #(.PINS(PINS)) serialiser (
     .clk,
-    .rst_n      (reset_n),
+    .rst_n,
     .word_valid (encoded_valid),
     .words      ({encoded_dbi, encoded_words}),
     .ck800,

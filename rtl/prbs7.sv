@@ -29,17 +29,23 @@ module prbs7 #(
     return {bits, shift};
   endfunction
 
-  function automatic logic [19:0] add_saturate(input logic [19:0] count, input logic [19:0] step);
-    logic [20:0] sum;
-    sum = {1'b0, count} + {1'b0, step};
-    return sum[20] ? COUNT_MAX : sum[19:0];
+  // the upper twelve bits take only the carry of the lower eight, so the add
+  // never ripples through all twenty bits in one clock
+  function automatic logic [19:0] add_saturate(input logic [19:0] count, input logic [4:0] step);
+    logic [8:0]  low;
+    logic [11:0] high;
+    low  = {1'b0, count[7:0]} + 9'(step);
+    high = count[19:8] + 12'd1;
+    if (low[8] && count[19:8] == '1)
+      return COUNT_MAX;
+    return {low[8] ? high : count[19:8], low[7:0]};
   endfunction
 
-  function automatic logic [19:0] popcount(input logic [WIDTH-1:0] bits);
-    logic [19:0] total;
+  function automatic logic [4:0] popcount(input logic [WIDTH-1:0] bits);
+    logic [4:0] total;
     total = '0;
     for (int i = 0; i < WIDTH; i++)
-      total = total + 20'(bits[i]);
+      total = total + 5'(bits[i]);
     return total;
   endfunction
 
@@ -66,19 +72,37 @@ module prbs7 #(
   assign check_next = run_lfsr(check_state);
   assign expected   = check_next[WIDTH+6:7];
 
+  // word mismatches are counted a clock before they are added
+  logic [4:0] word_errors;
+  logic       word_counted;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      check_state <= SEED;
+      check_state  <= SEED;
+      word_errors  <= '0;
+      word_counted <= 1'b0;
+    end else if (restart) begin
+      check_state  <= SEED;
+      word_errors  <= '0;
+      word_counted <= 1'b0;
+    end else begin
+      word_counted <= check_valid;
+      if (check_valid) begin
+        check_state <= check_next[6:0];
+        word_errors <= popcount(check_data ^ expected);
+      end
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
       error_count <= '0;
       bit_count   <= '0;
     end else if (restart) begin
-      check_state <= SEED;
       error_count <= '0;
       bit_count   <= '0;
-    end else if (check_valid) begin
-      check_state <= check_next[6:0];
-      error_count <= add_saturate(error_count, popcount(check_data ^ expected));
-      bit_count   <= add_saturate(bit_count, 20'(WIDTH));
+    end else if (word_counted) begin
+      error_count <= add_saturate(error_count, word_errors);
+      bit_count   <= add_saturate(bit_count, 5'(WIDTH));
     end
 
 endmodule

@@ -57,25 +57,29 @@ module rx_deserialise (
     else
       started <= 1'b1;
 
+  // started is read only by preamble_seen, so the half-period path from the
+  // rising edge is one flop to one flop. started stays set while
+  // preamble_seen is, so preamble_seen simply follows it.
+  always_ff @(negedge rx_ck200 or negedge clear_n)
+    if (!clear_n)
+      preamble_seen <= 1'b0;
+    else
+      preamble_seen <= started;
+
   always_ff @(negedge rx_ck200 or negedge clear_n)
     if (!clear_n) begin
-      preamble_seen <= 1'b0;
-      half_full     <= 1'b0;
-      half_a        <= '0;
-      half_b        <= '0;
-    end else if (started) begin
-      if (!preamble_seen)
-        preamble_seen <= 1'b1;
-      else begin
-        half_full <= !half_full;
-        if (!half_full) begin
-          half_a <= frame_a;
-          half_b <= frame_b;
-        end
+      half_full <= 1'b0;
+      half_a    <= '0;
+      half_b    <= '0;
+    end else if (preamble_seen) begin
+      half_full <= !half_full;
+      if (!half_full) begin
+        half_a <= frame_a;
+        half_b <= frame_b;
       end
     end
 
-  assign write = started && preamble_seen && half_full;
+  assign write = preamble_seen && half_full;
 
   // fifo write side
   logic [31:0] fifo_words [4];

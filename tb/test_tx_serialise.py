@@ -29,6 +29,7 @@ class Bench:
         self.loads = []
         self.clk_rises = []
         self.clk200_rises = []
+        self.release_rises = []
 
     async def start(self):
         dut = self.dut
@@ -38,6 +39,7 @@ class Bench:
         cocotb.start_soon(self.load_monitor())
         cocotb.start_soon(self.edge_monitor(dut.clk, self.clk_rises))
         cocotb.start_soon(self.edge_monitor(dut.clk200, self.clk200_rises))
+        cocotb.start_soon(self.edge_monitor(dut.div_rst_n, self.release_rises))
 
     async def load_monitor(self):
         dut = self.dut
@@ -59,17 +61,19 @@ class Bench:
             await RisingEdge(signal)
             times.append(now())
 
-    async def reset(self, position):
-        """Reset, then release rst_n `position` ck800 periods after a clk edge."""
+    async def reset(self, position, offset=100):
+        """Reset, then release rst_n `position` ck800 periods and `offset` ps after a clk edge."""
         dut = self.dut
         await RisingEdge(dut.clk)
         await Timer(2000, unit="ps")
         dut.rst_n.value = 0
         await ClockCycles(dut.clk, 3)
-        await Timer(position * CK800_PS + 100, unit="ps")
+        await Timer(position * CK800_PS + offset, unit="ps")
         dut.rst_n.value = 1
-        self.loads = []
-        self.clk200_rises = []
+        # cleared in place, since the monitors hold these lists
+        self.loads.clear()
+        self.clk200_rises.clear()
+        self.release_rises.clear()
         await ClockCycles(dut.clk, 4)
 
     async def send(self, plan):
@@ -105,8 +109,17 @@ async def every_release_position(dut):
     await bench.start()
     generator = random.Random(5)
     latencies = {}
-    for position in range(8):
-        await bench.reset(position)
+    # releases just after a ck800 rising edge and just after a falling edge
+    for position, offset in [(position, offset) for offset in (100, 725) for position in range(8)]:
+        release = f"{position} + {offset} ps"
+        await bench.reset(position, offset)
+
+        # the divider leaves reset half a ck800 period after a clk rising edge
+        assert len(bench.release_rises) == 1, f"release at {release}: {bench.release_rises}"
+        rise = bench.release_rises[0]
+        since = rise - max(clk_rise for clk_rise in bench.clk_rises if clk_rise <= rise)
+        assert since == CK800_PS // 2, f"release at {release}: div_rst_n rose {since} ps after clk"
+
         words = [generator.getrandbits(16 * PINS) for _ in range(5)]
         plan = words[:3] + [None] + words[3:]
         launches = await bench.send(plan)
@@ -114,16 +127,17 @@ async def every_release_position(dut):
         # in order, each word one clk after the one before, at one latency
         times = [launch for launch, word in zip(launches, plan) if word is not None]
         found = [find_word(bench.loads, word, launch) for word, launch in zip(words, times)]
-        assert None not in found, f"release at {position}: words missing at the pads"
-        latencies[position] = [load - launch for load, launch in zip(found, times)]
+        assert None not in found, f"release at {release}: words missing at the pads"
+        latencies[release] = [load - launch for load, launch in zip(found, times)]
 
         # clk200 rises on the same ck800 edges after every clk edge
         clk200_edge = int(os.environ.get("CLK200_EDGE", "1"))
+        assert bench.clk200_rises, f"release at {release}: clk200 never rose"
         for rise in bench.clk200_rises:
             since = rise - max(clk_rise for clk_rise in bench.clk_rises if clk_rise <= rise)
             assert since in ((clk200_edge * CK800_PS + CLKDIV_DELAY_PS),
                              (clk200_edge + 4) * CK800_PS + CLKDIV_DELAY_PS), \
-                f"release at {position}: clk200 rose {since} ps after clk"
+                f"release at {release}: clk200 rose {since} ps after clk"
 
         # strobe and oe from the half before each burst to the half after it
         bursts = [(times[0], times[2]), (times[3], times[4])]
@@ -131,8 +145,8 @@ async def every_release_position(dut):
             first, last = start + LATENCY_PS - HALF_PS, end + LATENCY_PS + 2 * HALF_PS
             for load, after in zip(bench.loads, bench.loads[1:]):
                 if first <= load["time"] <= last:
-                    assert load["strobe"] == [1, 0] * 4, f"release at {position}: strobe at {load['time']}"
-                    assert after["oe_before"], f"release at {position}: oe low in the half at {load['time']}"
+                    assert load["strobe"] == [1, 0] * 4, f"release at {release}: strobe at {load['time']}"
+                    assert after["oe_before"], f"release at {release}: oe low in the half at {load['time']}"
         quiet = [load for load in bench.loads if load["time"] >= times[-1] + LATENCY_PS + 5 * HALF_PS]
         assert quiet and all(load["strobe"] == [0] * 8 and not any(map(any, load["pins"])) for load in quiet)
         assert not quiet[-1]["oe_before"]
