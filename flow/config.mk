@@ -18,10 +18,11 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 45
+export IO_CONSTRAINTS = $(FLOW_DIR)/flow.tcl
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 
-# the post-cts hook sources the sdc again with the tree built, then repairs
+# after the tree is built the hook reads the sdc again and repairs timing
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/flow.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/flow.tcl
