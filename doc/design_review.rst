@@ -6,7 +6,10 @@ The plan was then changed. Findings R1 to R8 come from the first review of the p
 second reading of the plan, and R13 to R18 from the review of the changes that R9 to R12 and the first
 lane brought (split DLL codes, the picker's rules, transmit and receive clocking). R19 to R28 come
 from the review of the first lane, and R29 to R37 from the review of the model, the crossed corners and
-the records the model reads. A row whose test belongs to a part that is not built yet says so,
+the records the model reads. R43 to R48 come from the first runs of the logic through the OpenROAD
+flow: the figures of R43 to R46 from a trial run on the logic before these repairs, with a rough SDC,
+that of R47 from the synthesised netlist of the first run with the present SDC, and R48 from the
+runs of the logic note. R48 is not mended. A row whose test belongs to a part that is not built yet says so,
 and the part stands in signoff/pending. R33 and R36 are mended by the receive timing rework, which is
 not built yet.
 
@@ -86,8 +89,8 @@ not built yet.
        edge, so clk200 rises one ck800 period after clk whatever the reset timing. The word is taken
        only at the clk200 edge five ck800 periods after clk (a multicycle path in the SDC).
      - tb/test_tx_serialise.py (rst_n released at all eight ck800 positions, one latency of 15 ns,
-       tx_clkdiv released with ck800 low); logic bench write cases. The SDC belongs to the OpenROAD
-       flow, not built (openroad_flow in signoff/pending)
+       tx_clkdiv released with ck800 low); logic bench write cases; flow/dq_slice.sdc (multicycle
+       path). The release itself was redone by R44.
    * - R11
      - A steps gate on one PRBS burst with nominal edges passes while 0011 pairs after -3/8 UI or
        crosstalk-shifted edges at step 0 fail.
@@ -130,8 +133,8 @@ not built yet.
        register's load at 4m+3.5 with only 1.875 ns less the launch delay (1 to 1.7 ns at ss).
      - degrades margin (writes)
      - Fixed: tx_clkdiv takes ck200 from a, so it rises after edge 4m+1 and falls after 4m+3, with
-       ld unchanged (after 4m+3 and 4m+4). A half now has 3.125 ns less the launch delay. The output
-       delay of the 16:8 stage in the SDC belongs to the flow, which is not built yet.
+       ld unchanged (after 4m+3 and 4m+4). A half now has 3.125 ns less the launch delay, which
+       flow/dq_slice.sdc gives the 16:8 stage's outputs.
      - benches/tx_clkdiv.sp at tt, ss and ff (ck200 after 4m+1, ld after 4m+3, 2395 to 2447 ps from
        ck200 rising to ld rising)
    * - R17
@@ -358,3 +361,60 @@ not built yet.
        3.53 Ω at ss and 1.34 Ω at ff.
      - benches/dist_residual.sp before and after at tt, ss, ff and the four crossings (0.49 to
        1.32 ps, phase_dist note)
+   * - R43
+     - The PRBS7 checkers added the popcount of a 16-bit word into saturating 20-bit error and bit
+       counts in one clock. Synthesis built ripple-carry adders, 18.3 ns at the slow corner against
+       the 10 ns clk period.
+     - blocks the flow rows
+     - The mismatch count of a word is registered first, and each count adds it into its lower eight
+       bits, whose carry increments the upper twelve. The counts saturate at 0xFFFFF as before and
+       reach the register block one clock later. The flow leaves adders to ABC instead of the
+       platform's full-adder cells.
+     - tb/test_prbs7.py (planted error, saturation); logic bench prbs7 and register cases; the flow
+   * - R44
+     - tx_serialise released tx_clkdiv from the clk flop hold into a ck800 falling-edge flop 0.625 ns
+       later, where a sky130hd flop's clock-to-output alone is 1.11 ns at slow. The clk tree's latency
+       differs between slow and fast by more than a ck800 period, so no fixed capture edge fits both.
+     - blocks writes
+     - tx_serialise samples clk at its port on ck800 falling edges and releases tx_clkdiv on the falling
+       edge 8n+0.5 that those samples give, once rst_n, synchronised to ck800, has ended. Every ck800
+       path is falling edge to falling edge with at most one gate. The clk200 flops leave reset through
+       a synchroniser of their own, and take the word at the clk200 edge after one that found clk
+       high, so the half order does not depend on when they leave reset.
+     - tb/test_tx_serialise.py (rst_n released just after a ck800 rising and a falling edge at all
+       eight positions, tx_clkdiv released 625 ps after a clk rising edge, one latency of 15 ns);
+       logic bench write cases; the flow
+   * - R45
+     - In rx_deserialise the rising-edge flop started fed the falling-edge framing and FIFO write
+       flops half a period (2.5 ns) later and missed by 2.05 ns at slow. Synthesis merged the nine
+       pins' started flops, so one drove every pin's FIFO.
+     - blocks reads
+     - preamble_seen is never set without started, so it takes started directly and write and the
+       framing use preamble_seen alone. The half-period path is one flop to one flop.
+     - tb/test_rx_deserialise.py and the logic bench, unchanged; the flow
+   * - R46
+     - The clk reset reached the asynchronous clear of div_rst_n on ck800 and missed its recovery
+       check by 1.80 ns at slow.
+     - blocks writes
+     - rst_n is synchronised to ck800 falling edges in tx_serialise, and the release of tx_clkdiv waits
+       for that synchroniser. rst_n must be low for at least one clk period.
+     - tb/test_tx_serialise.py (outputs parked in reset); reset test; the flow
+   * - R47
+     - The DBI-AC encoder decided each bit time's inversion from the one before through a chain of
+       sixteen muxes behind 8-lane popcounts, from wdata to the encode register: 13.8 ns of logic at
+       slow, against 7 ns after the input's 3 ns budget.
+     - blocks the flow rows
+     - The thresholds (at least five and at most three toggling lanes) come from two halves of four
+       lanes, the bit times' decisions are composed in a prefix tree of four levels, and the inversion
+       is applied after the register, where the word has its multicycle path to the 16:8 stage. The
+       paths still miss by 0.31 ns at slow in the run of 7972f19 (logic note).
+     - tb/test_dbi.py (random bursts against the reference); logic bench dbi cases; the flow
+   * - R48
+     - tx_clkdiv must leave reset while ck800 is low, so tx_div_rst_n, launched on a ck800 falling
+       edge, must reach it within 0.625 ns. At slow a sky130hd flop's clock-to-output is 0.7 to 0.9 ns
+       before the ck800 tree and the port buffer, and the path is two to three times slower at slow
+       than at fast, so no launch edge of the logic lands in one low phase at both corners.
+     - blocks the flow's slow slack; writes at slow
+     - tx_clkdiv takes its reset through a flop of its own on the ck800 falling edge, and the logic
+       releases it one ck800 period earlier (not built).
+     - the flow (tx_div_rst_n against the ck800 low phase); flow_slack_slow in signoff/pending

@@ -52,6 +52,8 @@ carries the byte's nine sampler banks through phase_dist.
 | sampler bank alone, worst single flip point, bank_instant (ps) | ≤ 10 | 8.77 | 9.20 | 5.24 | sampler_bank instant |
 | sampler bank layout: DRC errors (KLayout deck and Magic) / LVS | 0 / match | 0 / match (124 devices) | | | sampler_bank |
 | logic bench failures / cases / unknown outputs after reset | 0 / ≥ 7 / 0 | 0 / 30 / 0 | | | logic |
+| logic through the OpenROAD flow: detailed routing violations | 0 | 0 | | | flow |
+| the same, worst setup or hold slack at slow / fast, 5% derate (ns) | ≥ 0 | -0.991 / 0.032 | | | flow |
 
 Every row comes from one `.ci/run` on a fresh clone of this tree (commit 7435e37) with an empty HOME: the
 model and lane benches at each corner, the sampler bench at each corner and its 16 mismatch samples at tt,
@@ -66,7 +68,14 @@ the 39.06 ps that sample A allows at ±7/16 UI. The late side is mostly receive 
 three sigma of 16 samples) and the crossed supplies (20 to 25 ps), the early side the crossed supplies (34
 to 58 ps), the receive skew and the ck800 period jitter. Three attempts are recorded in the model note and three
 more on the receiver in the rx_sbd note. The stretch rows margin and wake_drift are missed for the same
-budget. The OpenROAD flow is not built yet.
+budget.
+
+The flow rows come from `signoff sim signoff/dq_slice.toml flow` on the routed and extracted logic of commit 7972f19
+(sky130hd, slow ss_100C_1v60 and fast ff_n40C_1v95), not from the CI run above. The slow slack is not met and stands in
+signoff/pending: the port tx_div_rst_n misses by 0.991 ns, because tx_clkdiv must leave reset within the half ck800 period
+after the falling edge that releases it, which no sky130hd flop meets at slow (design review R48), and the DBI encoder's
+paths from wdata miss by 0.31 ns. The logic has 21,424 instances with 3,287 flip-flops, and the flow took 64 minutes on
+4 cores of a shared machine (logic note).
 
 The sampler bank is drawn in Magic Tcl (doc/plots/sampler_bank_layout.png, drawn by `make layout-plot` from
 the layout of this tree). It is 82.4 by 63.4 um, with four mirrored sampler slices in a row, the two data
@@ -172,6 +181,7 @@ These commands cover normal work:
 | `make crossed` | runs every block's short bench at the crossed corners outside CI (the sampler bank on its extraction) and writes doc/crossed_corners.md |
 | `make lane-cold` | runs the transistor lane at ss, 1.71 V and -40 °C outside CI and writes doc/lane_cold.md, whatever the outcome |
 | `make skew` | runs 16 mismatch samples of the receive skew bench at tt, ss and ff outside CI and writes model/skew_mismatch.txt with a sha256 of every file the runs depend on, which the model reads and checks (on the extracted sampler bank, through `make extract`) |
+| `make flow` | takes the logic through the stock OpenROAD flow on sky130hd at a slow and a fast corner, in build/flow, on 4 cores; a second caller waits for a run already started and finds it up to date |
 | `make sweep` | reads 10^4 random first bursts per step through the model and the RTL outside CI and writes doc/sweep.md (the present one from the model logs of the CI run of commit 05e7f10) |
 
 `make check` is also what `.ci/run` calls after installing the Python packages of requirements.txt.
@@ -179,7 +189,7 @@ These commands cover normal work:
 ## Tools
 
 The project needs ngspice 45, Icarus Verilog, Python 3 with numpy, scipy, scikit-rf, matplotlib, cocotb and
-pytest, Magic, Netgen, KLayout with its Python module (the one $PYTHON_EXE runs), the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff run`
+pytest, Magic, Netgen, KLayout with its Python module (the one $PYTHON_EXE runs), the sky130A PDK under $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOME with its OpenROAD and a Yosys that has read_slang, and `signoff`, the sign-off command of this machine. `signoff run`
 judges every row of the specification in signoff/dq_slice.limits.toml against the project's benches at the
 typical, slow and fast corners, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending, which holds every unmet row and every part of
@@ -195,6 +205,7 @@ the specification that is not built yet, each with its reason.
 | channel/ | the interposer channel subcircuit and the script that generates it |
 | model/ | the model (peak distortion, timing budget, training, steps, drift, sweep), the bench script of the model and lane benches, the crossed-corner runs, and their measurements |
 | rtl/, tb/ | SystemVerilog logic, its Icarus harnesses and cocotb tests |
+| flow/ | the OpenROAD flow's configuration, SDC and hook script, and the reader of the flow bench's figures |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements and the channel; cases/, fixtures/, faults/ |
 | doc/ | datasheet, design review, phase picker, channel, design notes, plots |

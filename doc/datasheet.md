@@ -92,7 +92,7 @@ The logic is one top level, dq_slice (rtl/dq_slice.sv), for the eight DQ pins an
 | Port | Direction | Width | Clock | Description |
 |---|---|---|---|---|
 | clk | in | 1 | | word clock, 100 MHz |
-| rst_n | in | 1 | none | reset, active low, asserted asynchronously and released through a two-flop synchroniser on clk |
+| rst_n | in | 1 | none | reset, active low, asserted asynchronously and released through two-flop synchronisers on clk and on the ck800 falling edge, low for at least one clk period |
 | wvalid | in | 1 | clk | wdata holds a word to write |
 | wdata | in | 128 | clk | write word, pin p in bits 16p to 16p+15 |
 | read_en | in | 1 | clk | opens the read gate one clk later, ignored while training runs |
@@ -106,6 +106,8 @@ The logic is one top level, dq_slice (rtl/dq_slice.sv), for the eight DQ pins an
 | prdata | out | 32 | clk | read data, registered in the setup phase |
 | pready | out | 1 | | always high, no wait states |
 | pslverr | out | 1 | clk | high in the access phase for an address that holds no register |
+
+The inputs on clk may change until 3 ns after a rising edge of clk and must then hold until the next one, and the outputs on clk settle within 7 ns of the edge that launches them, both counted from clk at the slice's registers. The same budgets hold for code1, code2 and gate.
 
 ### Toward the analog side
 
@@ -124,6 +126,8 @@ The logic is one top level, dq_slice (rtl/dq_slice.sv), for the eight DQ pins an
 | gate | out | 1 | clk | the read gate of all 36 rx_deser4 |
 | rx_ck200 | in | 1 | | wck of the rx_deser4 on ck0_o of DQ0 |
 | rx_q0, rx_q90, rx_q180, rx_q270 | in | 36 each | rx_ck200 | q0 to q3 of the rx_deser4 on ck0_o, ck90_o, ck180_o and ck270_o of pin p in bits 4p to 4p+3 |
+
+tx_div_rst_n must reach tx_clkdiv inside the ck800 low phase that follows the falling edge that launches it (tx_clkdiv note), which the logic does not meet at the slow corner (design review R48). The half words and oe must reach the de register of tx_ser4 by the ck800 falling edge 4m+3.5, and the frames on rx_q0 to rx_q270 change at most 200 ps before rx_ck200 rises (Read bursts).
 
 Every pin's rx_deserialise takes its frames on the one rx_ck200, so the nine pickers deliver the words of a burst on the same clk. The rx_deser4 of the other pins load their frames within the skew of the phase nets of that one, far inside the two strobe periods before rx_ck200 falls.
 
@@ -247,7 +251,7 @@ No mismatch run was made at ss or ff except on vref_gen and the receive skew, an
 
 The strobe chains use the same blocks as DQ with constant data (DQS_t carries de = 1 and do = 0 in a burst, both 0 when parked, and DQS_c the complement). Strobe edges therefore leave aligned with DQ edges. After rst_n rises, ld is high for one ck period after every fourth rising edge of ck. The do register loads at ck rising edge 4m+4 and the de register at the falling edge before it, and each shifts d0 first. From edge 4m+4 the pad carries de.d0, do.d0, de.d1, do.d1, de.d2, do.d2, de.d3 and do.d3.
 
-tx_serialise releases tx_clkdiv on the ck800 falling edge half a period after the first clk edge that follows the end of reset, so the first rising edge that tx_clkdiv counts is one ck800 period after a clk edge, whatever the timing of rst_n. With clk edges on ck800 rising edge 8n, the 16:8 stage needs clk200 to rise after edges 8n+1 and 8n+5, that is after edge 4m+1 of tx_clkdiv's count. The stage takes the clk word only at 8n+5, five ck800 periods after clk launched it, and sends its low half at 8n+9 and its high half at 8n+13. Each half then has 2.5 ck800 periods (3.125 ns) to reach the de register. The path from clk to the 16:8 register is a multicycle path of two clk200 periods, and the path from tx_div_rst_n to the clk200 flops is a recovery check against the first clk200 edge, 0.75 ck800 periods later.
+tx_serialise synchronises rst_n to the falling edges of ck800 and samples clk at its port on the same edges, half a ck800 period from each clk edge, so no path from the clk tree reaches the ck800 flops. Once the reset has ended, it releases tx_clkdiv on the ck800 falling edge half a period after a clk rising edge, so the first rising edge that tx_clkdiv counts is one ck800 period after a clk edge, whatever the timing of rst_n. With clk edges on ck800 rising edge 8n, the 16:8 stage needs clk200 to rise after edges 8n+1 and 8n+5, that is after edge 4m+1 of tx_clkdiv's count. Its flops leave reset through a two-flop synchroniser on clk200, two clk200 edges after tx_clkdiv starts, and each clk200 edge samples clk at its port. The stage takes the clk word at the edge after one that found clk high, which is 8n+5, five ck800 periods after clk launched it, and sends its low half at 8n+9 and its high half at 8n+13. Each half then has 2.5 ck800 periods (3.125 ns) to reach the de register. The path from clk to the 16:8 register is a multicycle path of two clk200 periods.
 
 tx_clkdiv raises ck200 after edge 4m+1 and lowers it after 4m+3, 215 ps (tt) to 281 ps (ss) after the ck800 edge, so each half has 3.125 ns less that delay and the launch delay of the 16:8 stage.
 
