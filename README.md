@@ -52,6 +52,8 @@ carries the byte's nine sampler banks through phase_dist.
 | sampler bank alone, worst single flip point, bank_instant (ps) | ≤ 10 | 8.77 | 9.20 | 5.24 | sampler_bank instant |
 | sampler bank layout: DRC errors (KLayout deck and Magic) / LVS | 0 / match | 0 / match (124 devices) | | | sampler_bank |
 | logic bench failures / cases / unknown outputs after reset | 0 / ≥ 7 / 0 | 0 / 30 / 0 | | | logic |
+| logic through the OpenROAD flow: detailed routing violations | 0 | 0 | | | flow |
+| the same, worst setup or hold slack at slow / fast, 5% derate (ns) | ≥ 0 | -0.991 / 0.032 | | | flow |
 
 Every row comes from one `.ci/run` on a fresh clone of this tree (commit 7435e37) with an empty HOME: the
 model and lane benches at each corner, the sampler bench at each corner and its 16 mismatch samples at tt,
@@ -66,6 +68,13 @@ its timing budget takes 54 to 62 ps on the late side and 83 to 131 ps on the ear
 Timing budget). The stretch rows margin and wake_drift are missed for the same budget. The crossed corners
 are run outside CI by `make crossed` and recorded in doc/crossed_corners.md, and their misses stand in
 signoff/pending under crossed: keys.
+
+The flow rows come from `signoff sim signoff/dq_slice.toml flow` on the routed and extracted logic of commit 7972f19
+(sky130hd, slow ss_100C_1v60 and fast ff_n40C_1v95), not from the CI run above. The slow slack is not met and stands in
+signoff/pending: the port tx_div_rst_n misses by 0.991 ns, because tx_clkdiv must leave reset within the half ck800 period
+after the falling edge that releases it, which no sky130hd flop meets at slow (design review R48), and the DBI encoder's
+paths from wdata miss by 0.31 ns. The logic has 21,424 instances with 3,287 flip-flops, and the flow took 64 minutes on
+4 cores of a shared machine (logic note).
 
 ## Sign-off
 
@@ -103,6 +112,7 @@ It works with an empty HOME.
 | `make crossed` | runs every block's short bench at the crossed corners outside CI (the sampler bank on its extraction) and writes doc/crossed_corners.md |
 | `make lane-cold` | runs the transistor lane at ss, 1.71 V and -40 °C outside CI and writes doc/lane_cold.md, whatever the outcome |
 | `make skew` | runs 16 mismatch samples of the receive skew bench at tt, ss and ff outside CI and writes model/skew_mismatch.txt with a sha256 of every file the runs depend on, which the model reads and checks (on the extracted sampler bank, through `make extract`) |
+| `make flow` | takes the logic through the stock OpenROAD flow on sky130hd at a slow and a fast corner, in build/flow, on 4 cores; a second caller waits for a run already started and finds it up to date |
 | `make plots` | redraws the eyes at tt and ss, the bathtub and the training trace of doc/plots from a finished signoff run of dq_slice, and the channel's loss (`make plots LABEL="CI run of C" RUN=FOLDER`, FOLDER holding that run's lane and model folders) |
 | `make sweep` | reads 10^4 random first bursts per step through the model and the RTL outside CI and writes doc/sweep.md (the present one from the model logs of the CI run of commit 05e7f10) |
 
@@ -114,7 +124,7 @@ the packages through pyproject.toml.
 ## Tools
 
 The project needs ngspice 45, Icarus Verilog, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, cocotb and
-pytest at the versions pinned in requirements.txt (`make setup` installs them), Magic, Netgen, KLayout with its Python module (the one $PYTHON_EXE runs), the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command of this machine (Sign-off).
+pytest at the versions pinned in requirements.txt (`make setup` installs them), Magic, Netgen, KLayout with its Python module (the one $PYTHON_EXE runs), the sky130A PDK under $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOME with its OpenROAD and a Yosys that has read_slang, and `signoff`, the sign-off command of this machine (Sign-off).
 
 ## Repository
 
@@ -127,6 +137,7 @@ pytest at the versions pinned in requirements.txt (`make setup` installs them), 
 | model/ | the model (peak distortion, timing budget, training, steps, drift, placement, receiver jitter, DLL curve), the measurements of the block benches, PRBS7, the phase picker's sampling model and first bursts, the reference of the logic, and the receive skew record |
 | sim/ | the bench runners: the model and lane benches, the crossed corners, the receive skew record, the supply benches, the sweep, the lane at ss and -40 °C, the logic bench, the DLL curves for tests/cases/, and the plots of doc/plots |
 | rtl/, tb/ | SystemVerilog logic, its Icarus harnesses and cocotb tests |
+| flow/ | the OpenROAD flow's configuration, SDC and hook script, and the reader of the flow bench's figures |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the model, the measurements, the bench runners and the channel, the DLL curves the logic bench reads (cases/) and the planted faults (faults/) |
 | doc/ | datasheet, design review, phase picker, channel, design notes, plots |
