@@ -103,7 +103,7 @@ $(FLOW_STAMP): $(wildcard rtl/*.sv) $(filter-out flow/figures.py,$(wildcard flow
 
 # the flow bench of signoff/dq_slice.toml
 flow-figures: flow
-	@$(PYTHON) flow/figures.py
+	@$(PYTHON) -m flow.figures
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests tb

@@ -4,13 +4,11 @@ from pathlib import Path
 
 import pytest
 
+from flow import figures
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "flow"
 READER = ROOT / "flow" / "figures.py"
-
-sys.path.insert(0, str(ROOT / "flow"))
-
-import figures  # noqa: E402
 
 
 def run(route, report):
