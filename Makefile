@@ -85,7 +85,7 @@ $(BUILD)/rtl/slice.vvp: $(wildcard rtl/*.sv) | $(SETUP)
 
 # the logic through the stock OpenROAD flow in $(FLOW_HOME), under build/flow
 # a second caller waits on the lock and then finds the stamp up to date
-FLOW_CORES ?= 4
+FLOW_CORES ?= $(shell nproc)
 FLOW_STAMP := $(BUILD)/flow/flow.done
 
 flow:

@@ -18,8 +18,7 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
-export CORE_UTILIZATION = 45
-export IO_CONSTRAINTS = $(FLOW_DIR)/flow.tcl
+export CORE_UTILIZATION = 30
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 
 # after the tree is built the hook reads the sdc again and repairs timing

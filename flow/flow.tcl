@@ -1,16 +1,7 @@
-# hooks of the stock flow, each stage sees only its own variable: the pin
-# constraints in the floorplan, the repair after clock tree synthesis and the
-# corner report after the final report
+# hooks of the stock flow, each stage sees only its own variable: the repair
+# after clock tree synthesis and the corner report after the final report
 
-if {[info exists ::env(IO_CONSTRAINTS)]} {
-  # the DBI encoder reads every lane of a bit time, so the write word's pins
-  # share one edge
-  set write_pins {}
-  foreach port [get_ports {wvalid wdata*}] {
-    lappend write_pins [get_name $port]
-  }
-  set_io_pin_constraint -region left:* -pin_names $write_pins
-} elseif {[info exists ::env(POST_CTS_TCL)]} {
+if {[info exists ::env(POST_CTS_TCL)]} {
   # port budgets follow the tree, so the sdc is read again once it is built
   # and timing is repaired against it
   set ::clock_tree_built 1

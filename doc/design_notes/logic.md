@@ -34,7 +34,7 @@ The run of commit 7972f19 (`make flow`, 4 cores, on a machine shared with other 
 | worst slack at fast, setup / hold (ns) | 0.032 / 0.090 |
 | wall time | 3,860 s (64 min) |
 
-The worst path at slow is the port tx_div_rst_n (-0.991 ns, R48), and the DBI encoder's paths from wdata to out_dbi[13] and out_dbi[9] still miss by 0.31 ns, after the CTS hook's repair and global routing's repair. The ck800 flops keep 0.05 ns (clk_samples[5] to rose) and 0.08 ns (released to released_n) at slow. At fast the worst setup path is tx_div_rst_n again (0.032 ns) and the worst hold path read_en to read_gate (0.090 ns). Detailed routing took most of the run: 9,370 violations after its first pass and none after its seventh, then three rounds of antenna repair, each followed by detailed routing again, until no antenna violation was left. The run is far from the 25 minutes the flow was meant to take, and the rows flow_route and flow_slack_fast are met while flow_slack_slow is not (signoff/pending).
+The worst path at slow is the port tx_div_rst_n (-0.991 ns, R48), and the DBI encoder's paths from wdata to out_dbi[13] and out_dbi[9] still miss by 0.31 ns, after the CTS hook's repair and global routing's repair. The ck800 flops keep 0.05 ns (clk_samples[5] to rose) and 0.08 ns (released to released_n) at slow. At fast the worst setup path is tx_div_rst_n again (0.032 ns) and the worst hold path read_en to read_gate (0.090 ns). Detailed routing took most of the run: 9,370 violations after its first pass and none after its seventh, then three rounds of antenna repair, each followed by detailed routing again, until no antenna violation was left. The run is far from the 25 minutes the flow was meant to take (attempt 4 below, at 30% utilisation, took 2854 s on 4 cores, of which 1766 s in detailed routing with 8,549 violations after its first pass, mostly shorts on met1), and the rows flow_route and flow_slack_fast are met while flow_slack_slow is not (signoff/pending).
 
 ## Faults found by the flow
 
@@ -69,3 +69,4 @@ tx_clkdiv must leave reset while ck800 is low (tx_clkdiv note), so tx_div_rst_n,
 | 1. release from the clk flop hold into a ck800 flop (before R44) | trial run | not reported apart | -7.05 ns worst, 2,161 endpoints failing |
 | 2. ck800-domain release, rst_n synchronised to ck800, 40% utilisation | commit 8e46a6f, stopped in detailed routing | -1.049 after global routing | DBI encoder up to -0.58 ns (12 endpoints) after global routing |
 | 3. as 2, write pins on one edge, 45% utilisation | commit 7972f19, complete | -0.991 routed and extracted | DBI encoder -0.31 ns (out_dbi[13], out_dbi[9]), every other path met |
+| 4. as 2, pins placed by the flow, 30% utilisation (the committed configuration) | RTL of 7039a33, `make flow` on 4 cores, complete in 2854 s | -0.995 routed and extracted | fast corner 0.030 ns, 0 routing violations |
