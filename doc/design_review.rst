@@ -407,7 +407,8 @@ not built yet.
      - The thresholds (at least five and at most three toggling lanes) come from two halves of four
        lanes, the bit times' decisions are composed in a prefix tree of four levels, and the inversion
        is applied after the register, where the word has its multicycle path to the 16:8 stage. The
-       paths still miss by 0.31 ns at slow in the run of 7972f19 (logic note).
+       paths still miss by 0.39 ns at slow with the committed configuration (0.31 ns in the run of
+       7972f19, logic note).
      - tb/test_dbi.py (random bursts against the reference); logic bench dbi cases; the flow
    * - R48
      - tx_clkdiv must leave reset while ck800 is low, so tx_div_rst_n, launched on a ck800 falling

@@ -112,7 +112,7 @@ It works with an empty HOME.
 | `make crossed` | runs every block's short bench at the crossed corners outside CI (the sampler bank on its extraction) and writes doc/crossed_corners.md |
 | `make lane-cold` | runs the transistor lane at ss, 1.71 V and -40 °C outside CI and writes doc/lane_cold.md, whatever the outcome |
 | `make skew` | runs 16 mismatch samples of the receive skew bench at tt, ss and ff outside CI and writes model/skew_mismatch.txt with a sha256 of every file the runs depend on, which the model reads and checks (on the extracted sampler bank, through `make extract`) |
-| `make flow` | takes the logic through the stock OpenROAD flow on sky130hd at a slow and a fast corner, in build/flow, on 4 cores; a second caller waits for a run already started and finds it up to date |
+| `make flow` | takes the logic through the stock OpenROAD flow on sky130hd at a slow and a fast corner, in build/flow, on every core (FLOW_CORES=N for fewer); a second caller waits for a run already started and finds it up to date |
 | `make plots` | redraws the eyes at tt and ss, the bathtub and the training trace of doc/plots from a finished signoff run of dq_slice, and the channel's loss (`make plots LABEL="CI run of C" RUN=FOLDER`, FOLDER holding that run's lane and model folders) |
 | `make sweep` | reads 10^4 random first bursts per step through the model and the RTL outside CI and writes doc/sweep.md (the present one from the model logs of the CI run of commit 05e7f10) |
 

@@ -38,10 +38,13 @@ Each row of the specification is judged by `signoff run signoff/dq_slice.toml` a
 | bank_instant (signoff/sampler_bank.toml): worst single flip point (ps) | ≤ 10 | 8.77 | 9.20 | 5.24 | instant | extracted |
 | sampler bank DRC errors / LVS | 0 / match | 0 / match, 124 devices | | | sampler_bank | layout |
 | logic_bench, logic_cases, logic_reset: failures / cases / unknown outputs | 0 / ≥ 7 / 0 | 0 / 30 / 0 | | | logic | RTL |
+| flow_route: routing violations after the stock OpenROAD flow | 0 | 0 | | | flow | routed logic |
+| flow_slack_slow: worst setup or hold slack at slow, ss_100C_1v60, 5% derate (ns) | ≥ 0 | -0.995 | | | flow | routed and extracted logic, unmet |
+| flow_slack_fast: worst setup or hold slack at fast, ff_n40C_1v95, 5% derate (ns) | ≥ 0 | 0.030 | | | flow | routed and extracted logic |
 | margin (stretch): margin at the worst picked phase (UI) | ≥ 0.05 | -0.096 | -0.147 | -0.071 | model | model, estimate |
 | wake_drift (stretch): first burst after a 50 °C drift with no retraining | 1 | 0 | 0 | 0 | model | model |
 
-The steps row is out of reach on the model (Timing budget) and stands in signoff/pending with its three recorded attempts. The stretch rows are printed and gate nothing. margin_ui assumes Gaussian random jitter at an estimated 1e-12 (7 σ a side), made of the DQ receiver's rj_fs (0.155, 0.184 and 0.130 ps rms at tt, ss and ff) and an equal strobe receiver in quadrature, and on the early side the ck800 period jitter of 1 ps rms an edge. The ck800 duty-cycle error of 5 ps, the receive mismatch at three sigma of 16 samples, ISI, crosstalk, bounce and the crossed supplies are taken at their worst. wake_drift_ok is judged with the same terms after a 50 °C drift. No error rate was measured: the lane compares 128 bits a corner, and ngspice's devices are silent in transient.
+The flow rows sit in the tt column because the flow bench runs no corner of its own and times the slow and fast Liberty corners in one run (Logic implementation). The flow figures come from `make flow` on the RTL of 7039a33 with the committed configuration, on 4 cores. The steps row is out of reach on the model (Timing budget) and flow_slack_slow in the logic (Logic implementation), and both stand in signoff/pending with their recorded attempts. The stretch rows are printed and gate nothing. margin_ui assumes Gaussian random jitter at an estimated 1e-12 (7 σ a side), made of the DQ receiver's rj_fs (0.155, 0.184 and 0.130 ps rms at tt, ss and ff) and an equal strobe receiver in quadrature, and on the early side the ck800 period jitter of 1 ps rms an edge. The ck800 duty-cycle error of 5 ps, the receive mismatch at three sigma of 16 samples, ISI, crosstalk, bounce and the crossed supplies are taken at their worst. wake_drift_ok is judged with the same terms after a 50 °C drift. No error rate was measured: the lane compares 128 bits a corner, and ngspice's devices are silent in transient.
 
 ## Plots
 
@@ -412,6 +415,32 @@ The run takes about 6 s. The planted fault tests/faults/dbi_inverts_at_four.patc
 ### Reset test
 
 tb/reset_tb.sv drives ck800 (and clk from it), rx_ck200 and rst_n, and clk200 comes from a model of tx_clkdiv. With every other input undriven, each output bit is sampled at eight clk falling edges with rst_n low and at the two after its release, while the synchroniser still holds the logic in reset. A second run holds the inputs at zero and samples for 400 clocks after the release. An output bit that is unknown (x or z) at any sample counts once in unknown_outputs. Once the reset ends, the outputs that follow an undriven input through a flop become unknown (the DQ write words, the DQS_t and DQS_c even words and oe follow wvalid, 73 bits over 400 clocks), so the undriven run stops at the release.
+
+## Logic implementation
+
+`make flow` takes dq_slice through the stock OpenROAD flow in $FLOW_HOME on the sky130hd platform, with the configuration flow/config.mk, the constraints flow/dq_slice.sdc and one hook script, flow/flow.tcl, and writes everything under build/flow. Yosys reads the SystemVerilog with read_slang, ABC maps with a 3 ns clock period, and the platform's adder map is left out. The flow repairs timing at two Liberty corners in one run, slow (ss_100C_1v60) and fast (ff_n40C_1v95), with a hold margin of 0.05 ns. The core is placed at 30% utilisation, and the flow places the pins. After clock tree synthesis the hook reads the SDC again with the tree built and repairs timing against it, and after the final report it writes the worst setup and hold slack of each corner on the routed and extracted design (6_corner_slack.rpt). The flow's own LVS target is not used. `make flow` holds a lock, so the flow bench, which calls it again, waits for a run already started and then reads its result. `make check` starts the flow beside the signoff configurations.
+
+The flow bench (bench flow of signoff/dq_slice.toml, flow/figures.py) prints route_violations from the detailed router's DRC count in 5_2_route.json, and slack_slow_ns and slack_fast_ns as the worse of setup and hold at each corner from 6_corner_slack.rpt. A missing report, a missing corner or check, or a value that does not parse stops the bench.
+
+| Clock | Period (ns) | Constraint |
+|---|---|---|
+| clk | 10.0 | port clk |
+| ck800 | 1.25 | port ck800, in phase with clk at the ports |
+| clk200 | 5.0 | port clk200, rising 1.25 ns after a clk edge with 0.172 to 0.281 ns of source latency (tx_clkdiv at ff and ss) |
+| rx_ck200 | 5.0 | port rx_ck200, with no phase relation to clk |
+
+The SDC applies a derate of 0.95 early and 1.05 late. The controller-side ports have 3 ns of input and output delay against clk, counted from the median clk register once the tree is built. The clk word reaches the 16:8 stage on a multicycle path of two clk200 periods, the half words and oe reach tx_ser4 by the ck800 falling edge 2.5 periods after the clk200 edge, and tx_div_rst_n must arrive inside the ck800 low phase that follows its launching edge. The FIFO's pointers and the read gate cross between rx_ck200 and clk through two flops with at most one rx_ck200 period of delay, and rst_n and pd_early reach the logic only through synchronisers.
+
+| Result, `make flow` on 4 cores, RTL of 7039a33 with the committed configuration | Value |
+|---|---|
+| instances, with 7,287 tap cells and 12 antenna diodes, without fill | 23,546 |
+| flip-flops | 3,287 |
+| routing violations after detailed routing | 0 |
+| worst slack at slow, setup / hold (ns) | -0.995 / 0.359 |
+| worst slack at fast, setup / hold (ns) | 0.030 / 0.103 |
+| wall time | 2854 s, of which 1766 s in detailed routing, on a machine shared with other runs |
+
+The slow corner's setup is not met, and flow_slack_slow stands in signoff/pending. Its worst path is the port tx_div_rst_n (design review R48). tx_clkdiv must leave reset while ck800 is low, so tx_div_rst_n, launched on a ck800 falling edge, has the 0.625 ns of the low phase to arrive, and a sky130hd flop alone misses that at slow. The path's delay at slow is two to three times its delay at fast, so no launch edge serves both corners. The release can be met once tx_clkdiv takes its reset through a flop of its own on the ck800 falling edge, which is not built. The DBI encoder's paths from wdata also miss by up to 0.39 ns at slow (0.31 ns in the run of 7972f19 with the write pins on one edge, logic note). Every other path meets at both corners.
 
 ## Changes from the published burst-mode form
 
