@@ -57,4 +57,4 @@ the 8 cores before training, so each lane transient there takes longer than in t
 | commit 7972f19, 45% utilisation, write pins on one edge | 4 | 3860 | 3030 | 9,370 |
 | RTL of 7039a33, 30% utilisation, pins placed by the flow (the committed configuration) | 4 | 2854 | 1766 | 8,549 |
 
-Both runs shared the machine with other simulations. Detailed routing takes most of the time, and most of its first pass's violations are shorts on met1, which carries the cells' rails and pin access. Lowering the utilisation from 45% to 30% did not reduce them, and shortened routing by about two fifths. A run at 30% with global routing's adjustment raised on met1 and met2 was stopped before its first routing pass ended.
+Both runs shared the machine with other simulations. Detailed routing takes most of the time, and most of its first pass's violations are shorts on met1, which carries the cells' rails and pin access. Lowering the utilisation from 45% to 30% reduced them by a tenth and shortened routing by about two fifths. A run at 30% with global routing's adjustment raised on met1 and met2 was stopped before its first routing pass ended.
