@@ -86,6 +86,27 @@ is signed off. SIGNOFF OPEN means that everything that failed is listed in signo
 unmet row and every part of the specification that is not built yet, each with its reason. `make check` prints
 that list after the verdicts.
 
+## Release
+
+`signoff run signoff/sampler_bank.toml --release` was run on commit f8087a1 (the drawn bank, unchanged by the later commits), with notes left out:
+
+```
+signoff 1.6c: sampler_bank (analog, sky130); logs in build/signoff/sampler_bank
+N/A   lef          no block is handed over with a LEF
+N/A   rebuilt      no [[rebuilt]] view is listed
+PASS  lock         2 of 2 items passed, 0 s
+PASS  pex          1 of 1 items passed, 3 s
+PASS  lvs          1 of 1 items passed, 3 s
+PASS  drc          1 of 1 items passed, 9 s
+PASS  spec         2 of 2 items passed, 1104 s
+N/A   goals        no [[goal]] has a bound
+PASS  faults       1 of 1 items passed, 21 s
+figures: sampler_bank.area_um2=5224.2
+SIGNOFF PASS sampler_bank: 6 passed; not applicable: lef, rebuilt, goals
+```
+
+DQ_SLICE_RELEASE_PLACEHOLDER
+
 ## Run time
 
 CI took 1622 s (27.0 minutes) on 8 cores for commit 7435e37, with an empty HOME on a fresh clone. The
