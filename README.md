@@ -105,7 +105,11 @@ figures: sampler_bank.area_um2=5224.2
 SIGNOFF PASS sampler_bank: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-DQ_SLICE_RELEASE_PLACEHOLDER
+`signoff run signoff/dq_slice.toml --release` has not been run to its end, so its output is not given here. Two
+runs were stopped before their verdict: the first had slowed the CI run beside it until that run's model bench
+passed its 30-minute limit, and the second was stopped to leave the machine to the CI run that followed. What
+stands open is listed in signoff/pending: the steps row and flow_slack_slow, each out of reach with its
+recorded attempts and best figure, and the crossed-corner rows.
 
 ## Run time
 

@@ -58,3 +58,7 @@ the 8 cores before training, so each lane transient there takes longer than in t
 | RTL of 7039a33, 30% utilisation, pins placed by the flow (the committed configuration) | 4 | 2854 | 1766 | 8,549 |
 
 Both runs shared the machine with other simulations. Detailed routing takes most of the time, and most of its first pass's violations are shorts on met1, which carries the cells' rails and pin access. Lowering the utilisation from 45% to 30% reduced them by a tenth and shortened routing by about two fifths. A run at 30% with global routing's adjustment raised on met1 and met2 was stopped before its first routing pass ended.
+
+## CI runs with the flow
+
+The CI run of commit f8087a1 (a fresh clone with an empty HOME) started the flow on all 8 cores beside the signoff configurations, while a release run of signoff/sampler_bank.toml, and from its 30th minute a release run of signoff/dq_slice.toml, ran on the same machine. The model bench at each corner, which took 16 to 17 minutes in the CI runs before the flow, passed its 30-minute limit, and the run was stopped once that was seen, with the flow in detailed routing after 50 minutes. The lane passed at every corner in it, with the same figures as the CI run of 8010375. The model bench has a 60-minute limit since commit 8976b00, as the lane has.
