@@ -113,8 +113,10 @@ recorded attempts and best figure, and the crossed-corner rows.
 
 ## Run time
 
-CI took 1622 s (27.0 minutes) on 8 cores for commit 7435e37, with an empty HOME on a fresh clone. The
-slowest bench was the lane at ff (20.9 minutes). doc/run_time.md keeps the history of the lane's run time and
+CI took 1622 s (27.0 minutes) on 8 cores for commit 7435e37, before the OpenROAD flow was built, with an
+empty HOME on a fresh clone. The slowest bench was the lane at ff (20.9 minutes). The flow alone took 2854 s on
+4 cores of a shared machine, so CI with the flow beside the configurations is over its 30-minute aim, and no CI
+run with the flow has finished yet (the stopped run of f8087a1 is in doc/run_time.md). doc/run_time.md keeps the history of the lane's run time and
 of every CI run.
 
 ## Use
