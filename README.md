@@ -139,8 +139,9 @@ CI took 58.0 minutes and 346.5 CPU minutes on 8 cores for commit b9d1f5b, with a
 its 30-minute aim by 28 minutes. The flow had every core beside the configurations and took 2989 s and 100.6 CPU
 minutes; the spec check of signoff/dq_slice.toml took 2988 s, its slowest bench the lane at ff (37.0 CPU minutes),
 and its faults 265 s after it. The sampled CPU minutes (341) need at least 43 minutes on 8 cores even perfectly
-packed, and on a machine with 2 cores CI would need more than its two hours. doc/run_time.md keeps the history of
-the lane's run time, of every CI run and the CPU minutes of every bench.
+packed, and on a machine with 2 cores CI would need more than its two hours. The flow's CPU minutes stand in
+signoff/pending (ci:flow_cpu_minutes) against the 40 that a 2-core machine would need, with eight recorded attempts.
+doc/run_time.md keeps the history of the lane's run time, of every CI run and the CPU minutes of every bench.
 
 ## Use
 

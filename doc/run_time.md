@@ -170,7 +170,7 @@ The CPU minutes are the sum of the user and system times on the CPU lines of the
 
 In the run of af836a8 as it stood, pin access ran three times: in global routing (15.0 CPU minutes), before detailed routing's first route (13.9) and after its antenna repair (18.3, for 22 diodes), because detailed routing computes it again although global routing stores every pin's access points in the database. The first route's six passes took 57.0 CPU minutes (8,435 violations after the first pass, about half of them met1 shorts) and the reroute after the antenna repair 8.6. Global placement took 3.4, and synthesis, floorplan, clock tree and the final report 5 together.
 
-The design note of the logic (Flow run time) gives every attempt with its rows and what each change did. Kept: the placer's target density at 0.40 (112.4 against 131.0 CPU minutes, first pass 7,418 violations), met1 at 0.6 in global routing (about 5 CPU minutes more in global routing, the first route 33.5 against 49.7 CPU minutes), and the first detailed route on the access points that global routing stored (-no_pin_access, one pin access less, 11 to 14 CPU minutes; a route from the same global route gives the same violations after each pass with and without it), with the antenna repair's reroutes in flow/route.tcl, since a reroute with -no_pin_access aborts on the new diodes. Not kept: routing from met2 (37,827 violations after an hour of CPU in the first pass) and a 20% antenna margin after global routing (as many diodes after detailed routing as without it). The committed configuration takes 91.1 CPU minutes, against the goal of 40, which it does not reach.
+The design note of the logic (Flow run time) gives every attempt with its rows and what each change did. Kept: the placer's target density at 0.40 (112.4 against 131.0 CPU minutes, first pass 7,418 violations), met1 at 0.6 in global routing (about 5 CPU minutes more in global routing, the first route 33.5 against 49.7 CPU minutes), and the first detailed route on the access points that global routing stored (-no_pin_access, one pin access less, 11 to 14 CPU minutes; a route from the same global route gives the same violations after each pass with and without it), with the antenna repair's reroutes in flow/route.tcl, since a reroute with -no_pin_access aborts on the new diodes. Not kept: routing from met2 (37,827 violations after an hour of CPU in the first pass) and a 20% antenna margin after global routing (as many diodes after detailed routing as without it). The committed configuration takes 91.1 CPU minutes, against the goal of 40, which it does not reach. An analysis of a smaller logic (attempt 8, no flow run) finds that 40 CPU minutes would need less than half the logic, with the nine read FIFOs a third of its flip-flops, so the goal stands unmet in signoff/pending (ci:flow_cpu_minutes).
 
 `make check` gives the flow every core (CHECK_FLOW_CORES = FLOW_CORES), beside the configurations.
 
