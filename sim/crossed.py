@@ -222,12 +222,14 @@ def deck_without_cells(bench, cell_paths):
     return "\n".join(kept) + "\n"
 
 
-def run_one(bench, crossing, kit, cell_paths):
-    """Figures of one bench at one crossing, or the reason it has none."""
+def run_one(bench, crossing, kit, cell_paths, build=None, deck_text=None):
+    """Figures of one bench at one crossing, or the reason it has none.
+
+    deck_text, when given, replaces the bench's body (a deck assembled from the bench)."""
     deck_path = ROOT / bench.deck
     if not deck_path.is_file():
         return "not run", f"{bench.deck} is not in this tree", {}
-    run_dir = BUILD / crossing.name / deck_path.stem
+    run_dir = (build or BUILD) / crossing.name / deck_path.stem
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.iterdir():
         if old.is_file():
@@ -240,7 +242,7 @@ def run_one(bench, crossing, kit, cell_paths):
         (run_dir / ".spiceinit").write_text(SPICE_INIT)
         deck = run_dir / "run.sp"
         deck.write_text(f"{deck_path.stem} at {crossing.name}\n.include {header}\n.include {netlist}\n"
-                        + deck_without_cells(deck_path, cell_paths))
+                        + (deck_text if deck_text is not None else deck_without_cells(deck_path, cell_paths)))
         output = spice_run.run_ngspice(deck, run_dir)
         figures = bench.reader(output) if bench.reader else spice_run.parse_figures(output)
         if bench.post:
