@@ -28,7 +28,8 @@ def record(results, crossings, revision, error=""):
              "(build/extracted/sampler_bank.spice) at tt and 1.8 V with typical resistors and capacitors, "
              "at each end of the temperature range, one ngspice thread a run. The model header is the one "
              "that sim/crossed.py writes for a crossing. "
-             f"The row bank_instant of signoff/sampler_bank.limits.toml limits {name} to {maximum:g} ps.", ""]
+             f"The row bank_instant of signoff/sampler_bank.limits.toml limits {name} to {maximum:g} ps. "
+             "A positive instant means that the sampler decides after its strobe crossing.", ""]
     if error:
         lines += ["## Outcome", "", f"No run was made: {error}", ""]
         OUTPUT.write_text("\n".join(lines))
@@ -37,8 +38,14 @@ def record(results, crossings, revision, error=""):
               "| instant_worst_ps | edge_worst_ps | bank_instant |",
               "|---|---|---|---|---|---|---|---|---|"]
     met = True
+    outcome = []
     for crossing in crossings:
         verdict, reason, figures = results[crossing.name]
+        if verdict == "misses":
+            outcome.append(f"At {crossing.name} the extracted bank misses bank_instant, with {name} "
+                           f"{bank_runs.number(figures[name])} ps.")
+        elif verdict != "meets":
+            outcome.append(f"At {crossing.name} the bench has no figures ({verdict}), which counts as unmet.")
         if figures:
             shown = " | ".join(bank_runs.number(figures[key]) for key in bank_runs.INSTANT_FIGURES)
         else:
@@ -48,10 +55,11 @@ def record(results, crossings, revision, error=""):
         met = met and verdict == "meets"
     lines += ["", "## Outcome", ""]
     if met:
-        lines.append(f"The extracted bank meets bank_instant at both temperatures.")
+        lines.append("The extracted bank meets bank_instant at both temperatures.")
     else:
-        lines.append(f"The extracted bank does not meet bank_instant ({name} at most {maximum:g} ps) at every "
-                     "temperature of the specification's range at tt. A run that failed counts as unmet.")
+        lines.append(f"The extracted bank does not meet bank_instant ({name} at most {maximum:g} ps) over the "
+                     "specification's temperature range at tt.")
+        lines += [""] + outcome
     lines.append("")
     OUTPUT.write_text("\n".join(lines))
     return met

@@ -162,6 +162,8 @@ It works with an empty HOME.
 | `make layout-plot` | draws doc/plots/sampler_bank_layout.png from that layout with KLayout's Python module |
 | `make crossed` | runs every block's short bench at the crossed corners outside CI (the sampler bank on its extraction) and writes doc/crossed_corners.md |
 | `make bank-temps` | runs the instant bench on the extracted sampler bank at tt and 1.8 V at -40 °C and 105 °C outside CI and writes doc/bank_temperature.md, whatever the outcome |
+| `make bank-supply` | solves the resistance of the sampler bank's drawn vdd and vss wiring from its GDS and runs the instant bench at tt with and without it outside CI, and writes doc/bank_supply.md, whatever the outcome |
+| `make replica-lag` | runs benches/dist_residual.sp on the extracted sampler bank at tt, ss, ff and the crossed corners outside CI and writes the data replica's lag behind the far tap to doc/replica_lag.md, whatever the outcome |
 | `make lane-cold` | runs the transistor lane at ss, 1.71 V and -40 °C outside CI and writes doc/lane_cold.md, whatever the outcome |
 | `make skew` | runs 16 mismatch samples of the receive skew bench at tt, ss and ff outside CI and writes model/skew_mismatch.txt with a sha256 of every file the runs depend on, which the model reads and checks (on the extracted sampler bank, through `make extract`) |
 | `make flow` | takes the logic through the stock OpenROAD flow on sky130hd at a slow and a fast corner, in build/flow, on every core (FLOW_CORES=N for fewer, CHECK_FLOW_CORES=N for `make check`); a second caller waits for a run already started and finds it up to date |
