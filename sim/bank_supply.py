@@ -26,6 +26,10 @@ def kit_file(kit, passives):
     return kit / "continuous" / f"parameters_res_{crossed.RESCAP[passives][0]}.spice"
 
 
+def passives(crossing):
+    return "typical" if crossing.passives == "nom" else crossing.passives
+
+
 def once(pattern, text, replacement, what):
     text, count = pattern.subn(replacement, text)
     if count != 1:
@@ -95,23 +99,27 @@ def record(revision, crossing=None, values=None, source=None, wiring=None, resul
         OUTPUT.write_text("\n".join(lines))
         return False
     lines += ["## Resistance of the wiring", "",
-              f"The kit's values at {crossing.passives} resistors are read from "
+              f"The kit's values at {passives(crossing)} resistors are read from "
               f"{source.relative_to(source.parents[4])} under $PDK_ROOT: "
               f"metal1 and metal2 {values['m1']:g} and {values['m2']:g} Ω a square, metal3 and metal4 "
               f"{values['m3']:g} and {values['m4']:g} Ω a square, via1 {values['v1']:g} Ω, via2 "
               f"{values['v2']:g} Ω and via3 {values['v3']:g} Ω a cut.", "",
-              "| Net | Group | Contacts | Largest resistance (Ω) | At x, y (µm) |", "|---|---|---|---|---|"]
+              "| Net | Group | Contacts | Smallest resistance (Ω) | Largest resistance (Ω) | Largest at x, y (µm) |",
+              "|---|---|---|---|---|---|"]
     for net in wiring:
         for group in supply_grid.GROUPS:
             count = sum(1 for item in net["geometry"].groups if item == group)
             if group in net["worst"]:
-                ohm, x, y = net["worst"][group]
-                lines.append(f"| {net['geometry'].name} | {group} | {count} | {ohm:.1f} | {x:.2f}, {y:.2f} |")
+                ohm, x, y, least = net["worst"][group]
+                lines.append(f"| {net['geometry'].name} | {group} | {count} | {least:.1f} | {ohm:.1f} | "
+                             f"{x:.2f}, {y:.2f} |")
             else:
-                lines.append(f"| {net['geometry'].name} | {group} | 0 | | |")
+                lines.append(f"| {net['geometry'].name} | {group} | 0 | | | |")
+    lines += ["", "The smallest resistance of a group is that of the contacts nearest the pin, mostly the via "
+              "cuts and stubs between them and the pin."]
     lines += ["", "## Instants with the wiring", "",
               f"Both runs are at {crossing.process}, {crossing.vdd:g} V and {crossing.temp} °C with "
-              f"{crossing.passives} resistors and capacitors, one ngspice thread each. The wired run has "
+              f"{passives(crossing)} resistors and capacitors, one ngspice thread each. The wired run has "
               f"{wiring[0]['lumped']:.1f} Ω in vdd and {wiring[1]['lumped']:.1f} Ω in vss.", "",
               "| Figure | Without wiring | With wiring | Difference |", "|---|---|---|---|"]
     plain = results["plain"]
@@ -158,7 +166,7 @@ def main():
         wiring = [by_name["vdd"], by_name["vss"]]
         for item in wiring:
             print(f"{item['geometry'].name}: " + ", ".join(f"{group} {ohm:.2f} ohm at ({x:.2f}, {y:.2f})"
-                                                            for group, (ohm, x, y) in item["worst"].items()))
+                                                            for group, (ohm, x, y, _) in item["worst"].items()))
         bench = bank_runs.instant_bench()
         body = lambda cells: wired_deck(crossed.deck_without_cells(ROOT / bench.deck, cells),
                                         wiring[0]["lumped"], wiring[1]["lumped"])

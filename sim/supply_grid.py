@@ -207,15 +207,20 @@ def group_of(contact, ports, split_y):
 
 
 def worst(net, values):
-    """{group: (ohm, x um, y um)} of the contact farthest from the pins in each group."""
+    """{group: (largest ohm, x um, y um, smallest ohm)}, the first three of the contact farthest from the pins."""
     if len(net.groups) != len(net.contacts):
         raise SimulationError(f"{net.name}: {len(net.contacts)} contacts but {len(net.groups)} groups")
     found = {}
     for ohm, box, group in zip(resistances(net, values), net.contacts, net.groups):
         if group is None:
             continue
-        if group not in found or ohm > found[group][0]:
-            found[group] = (float(ohm), (box[0] + box[2]) / 2000, (box[1] + box[3]) / 2000)
+        ohm = float(ohm)
+        if group not in found:
+            found[group] = (ohm, (box[0] + box[2]) / 2000, (box[1] + box[3]) / 2000, ohm)
+        elif ohm > found[group][0]:
+            found[group] = (ohm, (box[0] + box[2]) / 2000, (box[1] + box[3]) / 2000, found[group][3])
+        else:
+            found[group] = found[group][:3] + (min(ohm, found[group][3]),)
     return found
 
 

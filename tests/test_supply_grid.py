@@ -148,10 +148,12 @@ def test_worst_contact_of_each_group_in_either_order(monkeypatch, ohms):
     assert found["samplers"][0] == 17.0
     assert found["phase buffers"][0] == 9.0
     assert found["samplers"][1] == pytest.approx(ohms.index(17.0) + 0.085)
+    assert found["samplers"][3] == 12.0
+    assert found["phase buffers"][3] == 4.0
 
 
 def test_ties_are_left_out(monkeypatch):
     net = supply_grid.NetGeometry("vdd", {}, {}, [(0, 0, 170, 170), (1000, 0, 1170, 170)], [],
                                   [None, "samplers"])
     monkeypatch.setattr(supply_grid, "resistances", lambda geometry, values: [30.0, 5.0])
-    assert supply_grid.worst(net, KIT) == {"samplers": (5.0, 1.085, 0.085)}
+    assert supply_grid.worst(net, KIT) == {"samplers": (5.0, 1.085, 0.085, 5.0)}
