@@ -12,7 +12,7 @@ EXTRACTED = ROOT / "build" / "extracted" / "sampler_bank.spice"
 INSTANT_FIGURES = ("instant_0_ps", "instant_90_ps", "instant_180_ps", "instant_270_ps",
                    "instant_worst_ps", "edge_worst_ps")
 
-# one ngspice thread a run; the machine is shared, so runs go at most two or three at a time
+# runs at once, each on one ngspice thread
 WORKERS = int(os.environ.get("BANK_WORKERS", "2"))
 
 

@@ -89,8 +89,10 @@ def record(revision, crossing=None, values=None, source=None, wiring=None, resul
              "Local interconnect in parallel with metal1 is not counted.", "",
              "benches/sampler_instant.sp is then run at the same condition twice on the extraction, "
              "as it is and with one resistor in each of the bank's vdd and vss, equal to the largest "
-             "resistance of that net. This lumps the whole bank's current through its farthest contact, so "
-             "the drop and the shift of the instants are upper bounds for the drawn wiring. The supply drop is "
+             "resistance of that net. This passes the whole bank's current through the resistance of its "
+             "farthest contact, so the drop is an upper bound for the drawn wiring at every contact. The shift "
+             "of the instants is that of the bound, since the drawn wiring drops less at the contacts nearer "
+             "the pins and the clock and data paths do not see the same drop. The supply drop is "
              "the largest v(vdd) - v(vdd_bank) and v(vss_bank) - v(vss) during the run, with the bank's "
              "own capacitance between vdd_bank and vss_bank, and bank_peak_ma is the largest current drawn "
              "from vdd.", ""]

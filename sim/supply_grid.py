@@ -232,7 +232,12 @@ def read_layout(gds, names=("vdd", "vss")):
     if not gds.is_file():
         raise SimulationError(f"missing layout: {gds}")
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise SimulationError(f"{gds.name} can't be read: {error}") from error
+    if len(layout.top_cells()) != 1:
+        raise SimulationError(f"{gds.name} has {len(layout.top_cells())} top cells")
     top = layout.top_cell()
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 

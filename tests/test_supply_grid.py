@@ -157,3 +157,64 @@ def test_ties_are_left_out(monkeypatch):
                                   [None, "samplers"])
     monkeypatch.setattr(supply_grid, "resistances", lambda geometry, values: [30.0, 5.0])
     assert supply_grid.worst(net, KIT) == {"samplers": (5.0, 1.085, 0.085, 5.0)}
+
+
+def small_layout(path, with_pin=True):
+    """A 82.4 um metal2 track fed from a metal3 strap at its left end, with one device at its right end."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("bank")
+    device = layout.create_cell("sky130_fd_pr__nfet_01v8_TEST")
+
+    def box(cell, pair, x1, y1, x2, y2):
+        cell.shapes(layout.layer(*pair)).insert(db.Box(x1, y1, x2, y2))
+
+    def label(text, x, y):
+        top.shapes(layout.layer(70, 5)).insert(db.Text(text, db.Trans(x, y)))
+
+    box(device, (68, 20), 0, 0, 300, 300)
+    box(device, (67, 44), 65, 65, 235, 235)
+    top.insert(db.CellInstArray(device.cell_index(), db.Trans(82000, 1000)))
+    box(top, (68, 44), 82075, 1075, 82225, 1225)
+    box(top, (69, 20), 0, 1000, 82400, 1300)
+    box(top, (69, 44), 75, 1075, 275, 1275)
+    box(top, (70, 20), 0, 1000, 300, 2000)
+    if with_pin:
+        label("vss", 150, 1800)
+    box(top, (70, 20), 0, -5000, 300, -4700)
+    label("d_p", 150, -4850)
+    box(top, (70, 20), 1000, 5000, 1300, 5300)
+    label("ph0", 1150, 5150)
+    box(top, (70, 20), 80000, 5000, 80300, 5300)
+    label("ck0_o", 80150, 5150)
+    layout.write(str(path))
+    return path
+
+
+def test_layout_net_is_read_and_solved(tmp_path):
+    (net,) = supply_grid.read_layout(small_layout(tmp_path / "bank.gds"), names=("vss",))
+    assert net.pins == [("m3", 150, 1800)]
+    assert net.groups == ["samplers"]
+    found = supply_grid.worst(net, KIT)
+    # strap to via2, the track to the device's via1
+    expected = 3.41 + 0.124 * (82150 - 175) / 300 + 4.5
+    assert found["samplers"][0] == pytest.approx(expected, rel=0.03)
+
+
+def test_layout_without_the_pin_label_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no net or pin vss"):
+        supply_grid.read_layout(small_layout(tmp_path / "bank.gds", with_pin=False), names=("vss",))
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(SimulationError, match="missing layout"):
+        supply_grid.read_layout(tmp_path / "none.gds")
+
+
+def test_garbled_layout_fails(tmp_path):
+    path = tmp_path / "bank.gds"
+    path.write_bytes(b"not a layout")
+    with pytest.raises(SimulationError, match="can't be read"):
+        supply_grid.read_layout(path)
