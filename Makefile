@@ -45,19 +45,21 @@ crossed: setup $(if $(wildcard layout/sampler_bank.tcl),extract)
 
 # the instant bench on the extracted bank at tt, -40 C and 105 C, outside CI; writes doc/bank_temperature.md
 # whatever the outcome
-bank-temps: setup extract
-	$(PYTHON) -m sim.bank_temperature
+# this target and the next two run their script after make extract whatever its status, so that a failed
+# extraction is recorded as well
+bank-temps: setup
+	@$(MAKE) --no-print-directory extract; $(PYTHON) -m sim.bank_temperature --extract-status $$?
 
 # the instant bench on the extracted bank at tt with and without the drawn supply wiring's resistance, from the
 # GDS, outside CI; writes doc/bank_supply.md whatever the outcome
 # the grid solve is held to one thread, as the runs are
-bank-supply: setup extract
-	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m sim.bank_supply
+bank-supply: setup
+	@$(MAKE) --no-print-directory extract; OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m sim.bank_supply --extract-status $$?
 
 # the data replica's lag behind the far phase_dist tap on the extracted bank at tt, ss, ff and the crossings,
 # outside CI; writes doc/replica_lag.md whatever the outcome
-replica-lag: setup extract
-	$(PYTHON) -m sim.replica_lag
+replica-lag: setup
+	@$(MAKE) --no-print-directory extract; $(PYTHON) -m sim.replica_lag --extract-status $$?
 
 # 16 mismatch samples of the receive skew at tt, ss and ff, outside CI; writes model/skew_mismatch.txt
 # on the extracted sampler bank once layout/sampler_bank.tcl draws it

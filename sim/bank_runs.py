@@ -1,5 +1,6 @@
 """Benches of the drawn sampler bank at single conditions, run on its extraction outside CI."""
 
+import argparse
 import os
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -14,6 +15,16 @@ INSTANT_FIGURES = ("instant_0_ps", "instant_90_ps", "instant_180_ps", "instant_2
 
 # runs at once, each on one ngspice thread
 WORKERS = int(os.environ.get("BANK_WORKERS", "2"))
+
+
+def extract_error(argv):
+    """Why no run can be made when make extract failed just before, else an empty string."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--extract-status", type=int, default=0)
+    status = parser.parse_args(argv).extract_status
+    if status:
+        return f"make extract ended with exit status {status}, so this tree has no extraction to run"
+    return ""
 
 
 def limits(path=LIMITS):

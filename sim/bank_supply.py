@@ -155,6 +155,9 @@ def record(revision, crossing=None, values=None, source=None, wiring=None, resul
 def main():
     revision = commit()
     try:
+        error = bank_runs.extract_error(sys.argv[1:])
+        if error:
+            raise SimulationError(error)
         crossing = bank_runs.corner("tt")
         kit = crossed.pdk()
         source = kit_file(kit, crossing.passives)

@@ -69,6 +69,9 @@ def main():
     revision = commit()
     crossings = []
     try:
+        error = bank_runs.extract_error(sys.argv[1:])
+        if error:
+            raise SimulationError(error)
         crossings = conditions()
         results = bank_runs.run(bank_runs.instant_bench(), crossings, BUILD)
     except SimulationError as error:

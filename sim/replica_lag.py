@@ -84,6 +84,9 @@ def main():
     revision = commit()
     crossings = []
     try:
+        error = bank_runs.extract_error(sys.argv[1:])
+        if error:
+            raise SimulationError(error)
         crossings = conditions()
         results = bank_runs.run(bench(), crossings, BUILD)
     except SimulationError as error:
