@@ -70,7 +70,10 @@ its timing budget takes 54 to 62 ps on the late side and 83 to 131 ps on the ear
 39.06 ps that sample A allows at ±7/16 UI, mostly receive mismatch and the crossed supplies (datasheet,
 Timing budget). The stretch rows margin and wake_drift are missed for the same budget. The crossed corners
 are run outside CI by `make crossed` and recorded in doc/crossed_corners.md, and their misses stand in
-signoff/pending under crossed: keys.
+signoff/pending under crossed: keys. The extracted sampler bank is also run at tt at -40 °C and 105 °C
+(`make bank-temps`, doc/bank_temperature.md) and with the resistance of its drawn supply wiring
+(`make bank-supply`, doc/bank_supply.md), and its misses there stand under temperature: and supply: keys.
+`make replica-lag` records the data replica's lag behind the far distribution tap (doc/replica_lag.md).
 
 The flow rows are read on the routed and extracted logic (sky130hd, slow ss_100C_1v60 and fast ff_n40C_1v95).
 Every flow row is met since tx_clkdiv decides its own start and the write port is registered (design review R49
