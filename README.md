@@ -181,7 +181,7 @@ the packages through pyproject.toml.
 ## Tools
 
 The project needs ngspice 45, Icarus Verilog, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, cocotb and
-pytest at the versions pinned in requirements.txt (`make setup` installs them), Magic, Netgen, KLayout with its Python module (the one $PYTHON_EXE runs), the sky130A PDK under $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOME with its OpenROAD and a Yosys that has read_slang, and `signoff`, the sign-off command of this machine (Sign-off).
+pytest at the versions pinned in requirements.txt (`make setup` installs them), Magic, Netgen, KLayout with its Python module (the one $PYTHON_EXE runs, which `make bank-supply` and tests/test_supply_grid.py import from python3 with numpy and scipy, so python3 must find it too), the sky130A PDK under $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOME with its OpenROAD and a Yosys that has read_slang, and `signoff`, the sign-off command of this machine (Sign-off).
 
 ## Repository
 
