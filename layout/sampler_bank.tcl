@@ -21,12 +21,26 @@ proc frame {x y mirror} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    global ox oy sx
+    global ox oy sx drawn
     set left [expr {$ox + $sx * $x1}]
     set right [expr {$ox + $sx * $x2}]
     if {$left > $right} { lassign [list $right $left] left right }
     box $left [expr {$oy + $y1}] $right [expr {$oy + $y2}]
     paint $layer
+    if {$layer in {metal3 metal4}} {
+        lappend drawn($layer) [list $left [expr {$oy + $y1}] $right [expr {$oy + $y2}]]
+    }
+}
+
+# true when no metal3 or metal4 drawn so far comes within the box (global um)
+proc clear {layer x1 y1 x2 y2} {
+    global drawn
+    if {![info exists drawn($layer)]} { return 1 }
+    foreach shape $drawn($layer) {
+        lassign $shape left bottom right top
+        if {$left < $x2 && $right > $x1 && $bottom < $y2 && $top > $y1} { return 0 }
+    }
+    return 1
 }
 
 proc square {layer x y half} {
@@ -183,7 +197,7 @@ proc block {width nmos pmos below lower upper jumpers} {
     # channel tracks
     foreach key [array names track] {
         lassign [split $key ,] channel net
-        if {$net in {vss vdd}} {
+        if {[string range $net 0 2] in {vss vdd}} {
             hwire metal2 $track($key) 0 $width
         } elseif {[info exists pins($key)]} {
             set low [expr {[tcl::mathfunc::min {*}$pins($key)] - 0.2}]
@@ -257,7 +271,7 @@ proc slice {} {
     set pmos [list \
         {1.65 2.8 0.15 ph ck_m vdd right} \
         {2.95 4 0.15 ck_m ck vdd right} \
-        {4.25 4 0.15 ck_m vdd ck right _hvt}]
+        {4.25 4 0.15 ck_m vdd ck right}]
 
     # input pair on the axis, tail units beside it
     lappend nmos \
@@ -343,7 +357,7 @@ proc core {base} {
         1 p 1    ck  on     vdd
         2 p 2    on  vdd    q
         3 p 2    qb  q      vdd
-        4 p 0.42 ck  vdd    x1
+        4 p 2    ck  vdd    x1
     }
     array set swap {on op op on x1 x2 x2 x1 q qb qb q qn_mid qb_mid vss vss vdd vdd ck ck}
     set pins(ck) $axis
@@ -434,65 +448,161 @@ proc core {base} {
 }
 
 # data path
-set data_width 21.2
+set data_width 15.2
+set mim_delay 7.9
+set mim_load 3.5
 
+# r runs between supply tracks in both channels, away from ldo and m, which swing
+# against it
 proc data_path {} {
-    global data_width track top
-    set nmos {}
-    set k 0
-    foreach {w gate left right} {
-        3.5 m    b    vss
-        3   r    vss  m
-        3   r    m    vss
-        2.4 r    vss  ldo
-        2.4 r    ldo  vss
-        3.5 rmid vss  r
-        3.5 rmid r    vss
-        1.2 d    vss  rmid
-        3   r    vss  m
-    } {
-        lappend nmos [list [expr {0.9 + 1.3 * $k}] $w 0.15 $gate $left $right right]
-        incr k
+    global data_width track top mim_delay mim_load rail data_y
+    set nmos {
+        {0.9 3.5 0.15 m b vss right}
+        {2.2 3 0.15 r vss m right}
+        {3.5 3 0.15 r m vss right}
+        {4.8 3 0.15 r vss m right}
+        {10.0 2.4 0.15 r vss ldo right}
+        {11.3 2.4 0.15 r ldo vss right}
     }
-    set pmos {}
-    set k 0
-    foreach {w gate left right} {
-        4    m    b    vdd
-        4    m    vdd  b
-        4.15 r    m    vdd
-        4.15 r    vdd  m
-        3.1  r    ldo  vdd
-        3.1  r    vdd  ldo
-        3.1  r    ldo  vdd
-        3.1  r    vdd  ldo
-        3.1  r    ldo  vdd
-        3.1  r    vdd  ldo
-        3.1  r    ldo  vdd
-        4    rmid vdd  r
-        4    rmid r    vdd
-        4    rmid vdd  r
-        4    rmid r    vdd
-        2.8  d    rmid vdd
-    } {
-        lappend pmos [list [expr {0.9 + 1.3 * $k}] $w 0.15 $gate $left $right right]
-        incr k
+    set pmos {
+        {0.9 4 0.15 m b vdd right}
+        {2.2 4 0.15 m vdd b right}
+        {3.5 4.15 0.15 r m vdd right}
+        {4.8 4.15 0.15 r vdd m right}
+        {6.1 3.1 0.15 r ldo vdd right}
+        {7.4 3.1 0.15 r vdd ldo right}
+        {8.7 3.1 0.15 r ldo vdd right}
+        {10.0 3.1 0.15 r vdd ldo right}
+        {11.3 3.1 0.15 r ldo vdd right}
+        {12.6 3.1 0.15 r vdd ldo right}
+        {13.9 3.1 0.15 r ldo vdd right}
     }
+    # the delay capacitor's drop moves out with its size, clear of its mirror image
+    set delay_x [expr {max(3.0, $mim_delay / 2.0 + 0.5)}]
+    set load_x 13.6
     block $data_width $nmos $pmos {} \
-        {vss b m ldo r rmid d} \
-        {d rmid r ldo m b vdd} \
-        {b 1.0 root m 3.0 -0.05 ldo 8.0 "" r 13.0 -0.05 rmid 17.0 "" d 20.0 ""}
+        {vss r vss_s b m ldo} \
+        {ldo m b vdd_s r vdd} \
+        [list b 1.0 root m $delay_x -0.05 ldo 10.65 "" r $load_x -0.05]
+
+    # shields joined to their supply at the outer end
+    foreach x [list [expr {$data_width - 0.3}]] {
+        foreach {main shield} [list $track(L,vss) $track(L,vss_s) $track(H,vdd_s) $track(H,vdd)] {
+            via2 $x $main
+            via2 $x $shield
+            vwire metal3 $x [expr {min($main, $shield) - 0.19}] [expr {max($main, $shield) + 0.19}]
+        }
+    }
+
+    replica [expr {$data_width + 1.2}] $load_x
 
     # replica load and data delay capacitors
     # Each capacitor hangs 1.6 um below the lowest metal3 above it, clear of the
     # 1.34 um that capm.11 asks of unrelated metal3.
-    foreach {net x w} {m 3.0 4.2 r 13.0 3.5} {
+    foreach {net x w} [list m $delay_x $mim_delay r $load_x $mim_load] {
         set origin [expr {$x + 1.8}]
         mim $w $origin [expr {-1.65 - $w / 2.0}]
         via3 $x -0.05
         rect metal4 [expr {$x - 0.15}] -2.0 [expr {$x + 0.15}] 0.16
-        rect metal3 [expr {$origin - 0.5}] -8.79 [expr {$origin + 0.5}] [expr {-1.75 - $w}]
-        via2 $origin -8.6
+        rect metal3 [expr {$origin - 0.5}] [expr {$rail - $data_y - 0.19}] [expr {$origin + 0.5}] [expr {-1.75 - $w}]
+        via2 $origin [expr {$rail - $data_y}]
     }
+}
+
+# diffusion stripe with its contacts, and its metal1 taken to y
+proc stripe {contact x bottom top y} {
+    rect $contact [expr {$x - 0.085}] [expr {$bottom + 0.06}] [expr {$x + 0.085}] [expr {$top - 0.06}]
+    rect locali [expr {$x - 0.085}] [expr {$bottom - 0.02}] [expr {$x + 0.085}] [expr {$top + 0.02}]
+    rect mcon [expr {$x - 0.085}] [expr {$bottom + 0.06}] [expr {$x + 0.085}] [expr {$top - 0.06}]
+    rect metal1 [expr {$x - 0.13}] [expr {min($bottom, $y)}] [expr {$x + 0.13}] [expr {max($top, $y)}]
+}
+
+proc tie {diff contact x1 x2 y} {
+    rect $diff $x1 $y $x2 [expr {$y + 0.41}]
+    rect locali $x1 [expr {$y + 0.04}] $x2 [expr {$y + 0.37}]
+    rect metal1 $x1 [expr {$y + 0.045}] $x2 [expr {$y + 0.365}]
+    for {set x [expr {$x1 + 0.25}]} {$x < $x2 - 0.2} {set x [expr {$x + 0.5}]} {
+        square $contact $x [expr {$y + 0.205}] 0.085
+        square mcon $x [expr {$y + 0.205}] 0.085
+    }
+}
+
+# replica driver, drawn as an inverter pair on common poly so that its inner node
+# rmid stays as short as the distribution's. The second stage has two fingers on one
+# drain in both devices, as phase_dist's driver has.
+proc replica {x0 link} {
+    global track data_width replica_d
+    set n_low 2.0
+    set n_high 5.5
+    set p_low 8.0
+    set p_high 16.0
+    set first [expr {$x0 + 1.6}]
+    set vss_tie 1.0
+    set vdd_tie 16.6
+
+    # wells and ties
+    rect nwell [expr {$data_width - 0.2}] [expr {$p_low - 0.4}] [expr {$first + 1.0}] [expr {$vdd_tie + 0.8}]
+    tie psubdiff psubdiffcont [expr {$x0 - 0.7}] [expr {$first + 0.8}] $vss_tie
+    tie nsubdiff nsubdiffcont [expr {$x0 - 0.7}] [expr {$first + 0.8}] $vdd_tie
+
+    # diffusion, second stage then first
+    rect ndiff [expr {$x0 - 0.145}] $n_low [expr {$x0 + 1.105}] $n_high
+    rect pdiff [expr {$x0 - 0.145}] $p_low [expr {$x0 + 1.105}] $p_high
+    rect ndiff [expr {$first - 0.145}] [expr {$n_high - 1.2}] [expr {$first + 0.625}] $n_high
+    rect pdiff [expr {$first - 0.145}] $p_low [expr {$first + 0.625}] [expr {$p_low + 2.8}]
+
+    # gates on common poly, rmid joined in the gap above the nmos
+    foreach x [list [expr {$x0 + 0.24}] [expr {$x0 + 0.72}]] {
+        rect poly [expr {$x - 0.075}] [expr {$n_low - 0.13}] [expr {$x + 0.075}] [expr {$p_high + 0.13}]
+    }
+    set bar [expr {$n_high + 0.4}]
+    rect poly [expr {$x0 + 0.075}] [expr {$bar - 0.165}] [expr {$x0 + 1.125}] [expr {$bar + 0.165}]
+    set contact [expr {$x0 + 0.96}]
+    square polycont $contact $bar 0.085
+    rect locali [expr {$contact - 0.085}] [expr {$bar - 0.165}] [expr {$contact + 0.085}] [expr {$bar + 0.165}]
+    square mcon $contact $bar 0.085
+    set gate [expr {$first + 0.24}]
+    rect poly [expr {$gate - 0.075}] [expr {$n_high - 1.33}] [expr {$gate + 0.075}] [expr {$p_low + 2.93}]
+
+    # d contacted on a jog in the gap, and labelled on metal3
+    set dy [expr {$p_low - 0.8}]
+    set dx [expr {$first - 0.2}]
+    rect poly [expr {$dx - 0.165}] [expr {$dy - 0.165}] [expr {$gate + 0.075}] [expr {$dy + 0.165}]
+    square polycont $dx $dy 0.085
+    rect locali [expr {$dx - 0.085}] [expr {$dy - 0.165}] [expr {$dx + 0.085}] [expr {$dy + 0.165}]
+    square mcon $dx $dy 0.085
+    via1 $dx $dy
+    via2 $dx $dy
+    square metal3 $dx $dy 0.25
+    set replica_d [list $dx $dy]
+
+    # rmid from the gate contact to the first stage's drains
+    set drain [expr {$first + 0.48}]
+    rect metal1 [expr {$contact - 0.145}] [expr {$bar - 0.115}] [expr {$drain + 0.13}] [expr {$bar + 0.115}]
+    stripe ndiffc $drain [expr {$n_high - 1.2}] $n_high $bar
+    stripe pdiffc $drain $p_low [expr {$p_low + 2.8}] $bar
+
+    # sources to the ties, r between the stages' drains and into the channel's r track
+    foreach x [list $x0 [expr {$x0 + 0.96}]] {
+        stripe ndiffc $x $n_low $n_high [expr {$vss_tie + 0.2}]
+        stripe pdiffc $x $p_low $p_high [expr {$vdd_tie + 0.2}]
+        square mcon $x [expr {$vss_tie + 0.205}] 0.085
+        square mcon $x [expr {$vdd_tie + 0.205}] 0.085
+    }
+    stripe ndiffc $first [expr {$n_high - 1.2}] $n_high [expr {$vss_tie + 0.2}]
+    stripe pdiffc $first $p_low [expr {$p_low + 2.8}] [expr {$vdd_tie + 0.2}]
+    set out [expr {$x0 + 0.48}]
+    stripe ndiffc $out $n_low $n_high $p_low
+    stripe pdiffc $out $p_low $p_high $n_high
+    via1 $out $track(L,r)
+    hwire metal2 $track(L,r) $link $out
+
+    # ties to the supply tracks that pass over the driver
+    set x [expr {$x0 - 0.5}]
+    rect metal1 [expr {$x - 0.13}] $vss_tie [expr {$x + 0.13}] [expr {$track(L,vss) + 0.16}]
+    via1 $x $track(L,vss)
+    rect metal1 [expr {$x - 0.13}] [expr {$track(H,vdd) - 0.16}] [expr {$x + 0.13}] [expr {$vdd_tie + 0.41}]
+    via1 $x $track(H,vdd)
 }
 
 proc pin {name number layer x y class use} {
@@ -507,16 +617,17 @@ proc pin {name number layer x y class use} {
 }
 
 # floorplan
-set data_y 9.0
 set rail 0.4
-set strap_vss [expr {2 * $slice_width + 0.8}]
-set strap_vdd [expr {2 * $slice_width + 1.8}]
+set data_y [expr {max(9.0, $rail + 3.6 + $mim_delay)}]
+set strap 2.0
+set strap_vss [expr {2 * $slice_width + 0.4 + $strap / 2.0}]
+set strap_vdd [expr {$strap_vss + $strap + 0.4}]
 
 # data paths, mirrored about the bank's centre line
 foreach {mirror name number} {1 d_p 1 0 d_n 2} {
     frame 0 $data_y $mirror
     data_path
-    pin $name $number metal3 20.0 $track(L,d) input signal
+    pin $name $number metal3 {*}$replica_d input signal
 }
 set data_vss [expr {$data_y + $track(L,vss)}]
 set data_vdd [expr {$data_y + $track(H,vdd)}]
@@ -566,27 +677,63 @@ foreach x [list [expr {-$slice_width}] $slice_width] {
     rect metal3 [expr {$x - 0.21}] [expr {$input_n - 0.21}] [expr {$x + 0.21}] [expr {$input_n + 0.4}]
 }
 
-# supply rail and end straps
-hwire metal2 $rail [expr {-$strap_vss - 0.2}] [expr {$strap_vss + 0.2}]
-foreach y [list $data_vss $bank_vss $core_vss] {
-    hwire metal2 $y [expr {-$strap_vss - 0.2}] [expr {$strap_vss + 0.2}]
+# supply tracks, straps and pins
+# Metal4 straps lie over the main supply tracks and drop to them wherever metal3 is
+# free. Metal3 straps at both ends join them, and each end carries a vdd and a vss pin.
+set vss_tracks [list $rail $data_vss $bank_vss $core_vss]
+set vdd_tracks [list $data_vdd $bank_vdd $core_vdd]
+foreach net {vss vdd} {
+    set reach [expr {[set strap_$net] + $strap / 2.0}]
+    foreach y [set ${net}_tracks] {
+        hwire metal2 $y -$reach $reach
+    }
 }
-foreach y [list $data_vdd $bank_vdd $core_vdd] {
-    hwire metal2 $y [expr {-$strap_vdd - 0.2}] [expr {$strap_vdd + 0.2}]
+set mesh_vss [list $rail $data_vss $bank_vss $core_vss]
+set mesh_vdd [list $data_vdd $bank_vdd $core_vdd]
+set drops 0
+foreach net {vss vdd} {
+    set reach [expr {[set strap_$net] + $strap / 2.0}]
+    foreach y [set mesh_$net] {
+        set low [expr {$y - $strap / 2.0}]
+        set high [expr {$y + $strap / 2.0}]
+        if {![clear metal4 -$reach [expr {$low - 0.3}] $reach [expr {$high + 0.3}]]} {
+            puts "sampler_bank: $net strap at $y meets other metal4"
+        }
+        for {set x [expr {-2 * $slice_width + 0.6}]} {$x < 2 * $slice_width - 0.5} {set x [expr {$x + 1.2}]} {
+            if {[clear metal3 [expr {$x - 0.55}] [expr {$y - 0.55}] [expr {$x + 0.55}] [expr {$y + 0.55}]]} {
+                via2 $x $y
+                via3 $x $y
+                square metal3 $x $y 0.25
+                incr drops
+            }
+        }
+        rect metal4 -$reach $low $reach $high
+    }
 }
 foreach side {-1 1} {
-    set x [expr {$side * $strap_vss}]
-    vwire metal3 $x [expr {$rail - 0.19}] [expr {$core_vss + 0.19}]
-    foreach y [list $rail $data_vss $bank_vss $core_vss] { via2 $x $y }
-    set x [expr {$side * $strap_vdd}]
-    vwire metal3 $x [expr {$data_vdd - 0.19}] [expr {$core_vdd + 0.19}]
-    foreach y [list $data_vdd $bank_vdd $core_vdd] { via2 $x $y }
+    foreach net {vss vdd} {
+        set x [expr {$side * [set strap_$net]}]
+        set tracks [set ${net}_tracks]
+        set low [expr {[tcl::mathfunc::min {*}$tracks] - $strap / 2.0}]
+        set high [expr {[tcl::mathfunc::max {*}$tracks] + $strap / 2.0}]
+        rect metal3 [expr {$x - $strap / 2.0}] $low [expr {$x + $strap / 2.0}] $high
+        foreach y $tracks {
+            foreach dx {-0.6 0 0.6} {
+                via2 [expr {$x + $dx}] $y
+                if {$y in [set mesh_$net]} { via3 [expr {$x + $dx}] $y }
+            }
+        }
+    }
 }
-pin vdd 15 metal3 $strap_vdd [expr {$bank_vdd - 1.0}] inout power
-pin vss 16 metal3 $strap_vss [expr {$bank_vss - 1.0}] inout ground
+foreach {side number} {1 15 -1 17} {
+    pin vdd $number metal3 [expr {$side * $strap_vdd}] [expr {$bank_vdd - 1.5}] inout power
+}
+foreach {side number} {1 16 -1 18} {
+    pin vss $number metal3 [expr {$side * $strap_vss}] [expr {$bank_vss - 1.5}] inout ground
+}
 
 select top cell
-puts "sampler_bank: [box size] um"
+puts "sampler_bank: [box size] um, supply straps $strap um, $drops strap drops"
 
 drc on
 drc style drc(full)

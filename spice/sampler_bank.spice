@@ -14,11 +14,10 @@ xrepn d_n dn_r vdd vss sampler_bank_drep
 xbufp dp_r dp_m dp_b vdd vss sampler_bank_dbuf
 xbufn dn_r dn_m dn_b vdd vss sampler_bank_dbuf
 
-* The samplers decide some 14 to 37 ps after their clock crosses, which a bare replica
-* leaves in. The data replica is slowed by that much with a mim load at its inner node,
-* because mim tracks the aperture over corners far better than gate load.
-xcp dp_m vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
-xcn dn_m vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+* The samplers decide tens of picoseconds after their clock crosses. This mim delays the
+* data by that aperture alone, since the replica in front carries the distribution's delay.
+xcp dp_m vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xcn dn_m vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 
 * samplers
 xsa0 ck0_o dp_b dn_b q0 vdd vss sampler_bank_sa
@@ -26,7 +25,7 @@ xsa90 ck90_o dp_b dn_b q90 vdd vss sampler_bank_sa
 xsa180 ck180_o dp_b dn_b q180 vdd vss sampler_bank_sa
 xsa270 ck270_o dp_b dn_b q270 vdd vss sampler_bank_sa
 
-* dummy gate load toward the data nets
+* gate load on each clock, part of the clock path that the data delay is centred on
 xld0 vss ck0_o vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld90 vss ck90_o vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld180 vss ck180_o vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,25 +39,21 @@ xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.9
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * about fanout 4 into the clock net
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* One pullup unit is hvt. It slows the rising clock more when cold (ff) than when hot (ss),
-* which the data delay's mim cannot do, so the instant stays centred at both corners.
-xp2h out mid vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends sampler_bank_buf
 
 .subckt sampler_bank_drep in out vdd vss
-* copy of the phase_dist driver, so the data carries the distribution delay over every corner
+* phase_dist's driver, drawn with its inner node as short as the distribution's
 xna mid in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xpa mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xnb out mid vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 xpb out mid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * trunk load
-* this gate and the data buffer's input together match the nine phase inputs on the trunk
+* with the data buffer's input and the drawn wiring, sized so that out follows the far tap
 xldn ldo out vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xldp ldo out vdd vdd sky130_fd_pr__pfet_01v8 w=21.7 l=0.15 ad=6.293 as=6.293 pd=43.98 ps=43.98
-* the trunk's 60 fF with the 2 fF wire of each of six phase inputs, as a mim so that it
-* survives extraction
+* the trunk's wire, as a mim so that it tracks the kit's capacitor corner
 xcload out vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 .ends sampler_bank_drep
 
@@ -94,8 +89,10 @@ xpl2 op on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * evaluation. At 0.6 um the drawn outputs kept part of the last decision.
 xpc1 on ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc2 op ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpc3 x1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpc4 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* x1 and x2 take 2 um, so that the last decision is gone before the next evaluation at ss.
+* at 0.42 um they still stood some 0.4 V apart there.
+xpc3 x1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc4 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nand sr latch, q high when on falls
 * The strongarm nodes drive the bottom nfet of each nand. Its channel is then inverted
