@@ -132,6 +132,7 @@ let energy_static = 0
 let energy_active = 0
 let cin_phase = 0
 let cin_data = 0
+let x_memory = 0
 
 * two bracket runs, then bisection
 let iteration = 0
@@ -250,6 +251,13 @@ while iteration < iterations
     if cq > clk_to_q
       let clk_to_q = cq
     end
+    * x1 and x2 of sampler 0 as its clock starts to rise for the first test edge, after a
+    * decision of 0. the nodes are named as in the flat extraction that signoff simulates.
+    let tenth = v(vdd)[0] / 10
+    meas tran tck_a when v(ck0_o)=$&tenth rise=1 from=$&tph_a to=3.6n
+    meas tran x1_a find v(xbank.xsa0_x1) at=$&tck_a
+    meas tran x2_a find v(xbank.xsa0_x2) at=$&tck_a
+    let x_memory = x1_a - x2_a
     meas tran qs integ i(vdd) from=1.55n to=2.8n
     meas tran qa integ i(vdd) from=2.8n to=5.3n
     meas tran qph integ i(vph0) from=2.94n to=3.25n
@@ -298,6 +306,7 @@ let energy_static_fj = energy_static * 1e15
 let energy_active_fj = energy_active * 1e15
 let cin_phase_ff = cin_phase * 1e15
 let cin_data_ff = cin_data * 1e15
+let x_memory_mv = x_memory * 1e3
 
 * an edge that was not bracketed leaves its instant unknown
 if bracket_ok = 0
@@ -325,6 +334,7 @@ echo energy_period_static_fj = $&energy_static_fj
 echo energy_period_active_fj = $&energy_active_fj
 echo cin_phase_ff = $&cin_phase_ff
 echo cin_data_ff = $&cin_data_ff
+echo x_memory_mv = $&x_memory_mv
 quit
 .endc
 .end
