@@ -1,6 +1,6 @@
 # sampler_bank
 
-The bank holds four StrongARM samplers, one for each strobe phase. Each is followed by a NAND SR latch, so its output qX is a static CMOS level. Each phase input passes through a two-inverter phase buffer whose output clocks sampler X and leaves the block as ckX_o, with the same polarity as phX. The phases reach the bank through phase_dist, which drives the nine banks of the byte. The data d_p and d_n reach all four samplers through a copy of the phase_dist driver with the trunk's load (sampler_bank_drep) and then a data buffer whose second stage has the phase buffer's sizes, so both delays nearly cancel. A MIM load inside the data buffer delays the data by the samplers' aperture, an hvt pullup unit in each phase buffer delays the clock by the part of the aperture's spread that the MIM does not follow, and each sampler decides close to the crossing of its phase at the distribution's input.
+The bank holds four StrongARM samplers, one for each strobe phase. Each is followed by a NAND SR latch, so its output qX is a static CMOS level. Each phase input passes through a two-inverter phase buffer whose output clocks sampler X and leaves the block as ckX_o, with the same polarity as phX. The phases reach the bank through phase_dist, which drives the nine banks of the byte. The data d_p and d_n reach all four samplers through a replica of the phase_dist driver with the trunk's load (sampler_bank_drep) and then a data buffer whose second stage has the phase buffer's sizes, so both delays nearly cancel. A MIM load inside the data buffer delays the data by the samplers' aperture, and each sampler decides close to the crossing of its phase at the distribution's input.
 
 Sampler X decides at the rising edge of ckX_o, and qX is high when d_p is above d_n. The decision holds in the latch until the next rising edge. While ph180 and ph270 are parked high, their samplers stay in the evaluate phase with the last decision regenerated, draw no static current, and their latches hold.
 
@@ -16,27 +16,29 @@ Sampler X decides at the rising edge of ckX_o, and qX is high when d_p is above 
 
 ## Circuit
 
-The phase buffer is an inverter of 1.2/2.8 um followed by one of 3.5/8 um, all at l=0.15. The 8 um pullup is two units of 4 um, and one of them is a pfet_01v8_hvt. Its delay grows more at ff (-40 °C) than at ss (105 °C), because the hvt threshold rises when cold, which is the reverse of the data path's MIM. Its clock net carries the sampler's tail and precharge gates, a 1 um by 1 um dummy gate, the drawn wiring and the rx_deser4 outside the block.
+The phase buffer is an inverter of 1.2/2.8 um followed by one of 3.5/8 um, all at l=0.15, and the 8 um pullup is drawn as two units of 4 um. Its clock net carries the sampler's tail and precharge gates, a 1 um by 1 um dummy gate, the drawn wiring and the rx_deser4 outside the block. An earlier drawing made one of the two pullup units a pfet_01v8_hvt, to slow the clock more when cold. On the present drawing it delays the clock by nearly the same amount hot and cold, so it was removed (Replica redraw under Design failures).
 
-sampler_bank_drep is the phase_dist driver (1.2/2.8 um into 7/16 um, two fingers). Its output carries the data buffer's input, a gate of 4.8/21.7 um and a kit MIM capacitor of 3.5 by 3.5 um (26.8 fF at tt). Together with the drawn wiring of the replica's output (43 fF, see Layout) the capacitor stands for the trunk's 60 fF and the 2 fF wire of six phase inputs. The gate is sized so that the replica's delay matches the distribution's taps within 1.3 ps at every corner (dist_residual_ps in phase_dist.md). d_p and d_n therefore each present one phase input (7.0 fF) to the DQ receiver.
+sampler_bank_drep has the phase_dist driver's devices (1.2/2.8 um into 7/16 um, the second stage in two fingers on a shared drain). It is drawn as an inverter pair on common poly, so that its inner node carries 3.2 fF of wiring against the 2 fF that phase_dist's schematic gives its own. Its output carries the data buffer's input, a gate of 4.8/21.7 um and a kit MIM capacitor of 3.5 by 3.5 um (26.8 fF at tt), which with the drawn wiring of the output (36.4 fF, see Layout) stand for the trunk and its nine phase inputs. On the extraction the replica follows the distribution's far tap within 2.4 ps at tt, ss and ff (The data replica on the extraction). d_p and d_n each present one phase input to the DQ receiver.
 
-The data buffer's second stage has the phase buffer's sizes, with both pullup units at the standard threshold. Its first stage is 9/8.3 um at l=0.15. The pfet is weak for its size and the nfet strong, so the stage's output rises late and falls early, and dp_b and dn_b cross high, where the samplers' input pair has a large overdrive and resolves fastest. On the extracted layout of commit 720b0b2 (6 um nfet) the crossing was 1.31 V at ss and 1.58 V at ff, and 1.44 V and 1.67 V with an 8 um nfet (build/dev4 probe runs). The higher crossing shortens the aperture at ss and hardly at ff. The inner node carries a kit MIM capacitor of 4.2 by 4.2 um, which with the node's drawn wiring takes the place of the 5.95 um capacitor of the schematic design. The samplers decide some 37 ps (ss), 25 ps (tt) and 14 ps (ff) after their clock crosses mid-supply (the aperture, taken at the sampler's pins, schematic), and the MIM load delays the data by about that much. The MIM capacitor, which is high at ss and low at ff, follows most of the aperture's spread over the corners, while gate load did not (see Design failures).
+The data buffer's second stage has the phase buffer's sizes, with both pullup units at the standard threshold. Its first stage is 9/8.3 um at l=0.15. The pfet is weak for its size and the nfet strong, so the stage's output rises late and falls early, and dp_b and dn_b cross high, where the samplers' input pair has a large overdrive and resolves fastest. On the extracted layout of commit 720b0b2 (6 um nfet) the crossing was 1.31 V at ss and 1.58 V at ff, and 1.44 V and 1.67 V with an 8 um nfet (build/dev4 probe runs). The higher crossing shortens the aperture at ss and hardly at ff. The inner node carries a kit MIM capacitor of 7.9 by 7.9 um, sized on the extraction with the replica matched to the distribution, so that it stands for the aperture alone. The samplers decide some 37 ps (ss), 25 ps (tt) and 14 ps (ff) after their clock crosses mid-supply (the aperture, taken at the sampler's pins, schematic), and the MIM load delays the data by about that much. The MIM capacitor, which is high at ss and low at ff, follows most of the aperture's spread over the corners, while gate load did not (see Design failures).
 
-Each sampler has an 8/0.15 um tail, a 4/0.15 um input pair, a cross-coupled pair of 2/0.15 um nfets and 1/0.15 um pfets, and precharge of 1 um on both outputs and 0.42 um on both internal nodes. The input pair is at minimum length, because its offset is divided by the gain of the data path in front of it (see Offset). The StrongARM outputs drive the bottom nfet of each latch NAND, so the load on each output does not depend on the stored state.
+Each sampler has an 8/0.15 um tail, a 4/0.15 um input pair, a cross-coupled pair of 2/0.15 um nfets and 1/0.15 um pfets, and precharge of 1 um on both outputs and 2 um on both internal nodes. The input pair is at minimum length, because its offset is divided by the gain of the data path in front of it (see Offset). The StrongARM outputs drive the bottom nfet of each latch NAND, so the load on each output does not depend on the stored state.
 
 | Instance | Device | Size (um) | Reason |
 |---|---|---|---|
-| phase buffer xp2, xp2h | pfet_01v8, pfet_01v8_hvt | 4/0.15 each | clock delay that grows when cold |
+| phase buffer xp2 | pfet_01v8 | 8/0.15, two units of 4 | about fanout 4 into the clock net |
 | xtail | nfet_01v8 | 8/0.15 | tail current, short aperture |
 | xin1, xin2 | nfet_01v8 | 4/0.15 | input pair |
 | xnl1, xnl2 | nfet_01v8 | 2/0.15 | cross-coupled nfets |
 | xpl1, xpl2 | pfet_01v8 | 1/0.15 | cross-coupled pfets, light output nodes |
 | xpc1, xpc2 | pfet_01v8 | 1/0.15 | precharge of the outputs, recovers the fallen output within a half period with its drawn wiring |
-| xpc3, xpc4 | pfet_01v8 | 0.42/0.15 | precharge of the internal nodes |
+| xpc3, xpc4 | pfet_01v8 | 2/0.15 | precharge of the internal nodes, clears the last decision before the next evaluation at ss |
 | data buffer xn1, xp1 | nfet_01v8, pfet_01v8 | 9/0.15, 8.3/0.15 | low trip point, high crossing |
-| xcp, xcn | cap_mim_m3_1 | 4.2 by 4.2 | data delay equal to the aperture |
+| xcp, xcn | cap_mim_m3_1 | 7.9 by 7.9 | data delay equal to the aperture |
+| drep xna, xpa | nfet_01v8, pfet_01v8 | 1.2/0.15, 2.8/0.15 | phase_dist's input stage |
+| drep xnb, xpb | nfet_01v8, pfet_01v8 | 2 x 3.5/0.15, 2 x 8/0.15 on a shared drain | phase_dist's trunk driver |
 | drep xcload | cap_mim_m3_1 | 3.5 by 3.5 | trunk load of the replica, with the drawn wiring |
-| drep xldn, xldp | nfet_01v8, pfet_01v8 | 4.8/0.15, 21.7/0.15 | trunk load with the data buffer's input |
+| drep xldn, xldp | nfet_01v8, pfet_01v8 | 4.8/0.15, 21.7/0.15 | trunk load with the data buffer's input, sized so that the replica follows the far tap |
 
 ## Timing
 
@@ -145,17 +147,25 @@ For rail-to-rail data the data path's trip point moves the d_p and d_n switching
 
 ## Layout
 
-The bank is drawn by layout/sampler_bank.tcl, which Magic runs in batch (`make layout`) to write build/layout/sampler_bank.gds. Every transistor and capacitor is a cell of the PDK's Magic device generators, and the script places them and draws the wiring as explicit rectangles and vias. The figures in Timing, Sampling instant, Energy and Offset above were taken on the schematic with its estimated wire loads (cw capacitors, 72 fF on the replica and a 5.95 um MIM), before the bank was drawn. They were also taken before the phase buffer's hvt unit and the 9 um first-stage nfet were added, and the schematic has not been run again since. The schematic in spice/sampler_bank.spice is now the LVS reference of the drawing, with no estimated wire loads, and every dq_slice bench (the lane, the model with its receive skew, the sampler offset and the instant bench) simulates the bank's extracted netlist, which signoff extracts from build/layout/sampler_bank.gds with capacitance (parasitics = "c"). The figures of the drawn bank are in the sections below, each with its run.
+The bank is drawn by layout/sampler_bank.tcl, which Magic runs in batch (`make layout`) to write build/layout/sampler_bank.gds. Every transistor and capacitor is a cell of the PDK's Magic device generators, except the replica's driver, whose shared-diffusion fingers are drawn as rectangles, and the script places them and draws the wiring as explicit rectangles and vias. The figures in Timing, Sampling instant, Energy and Offset above were taken on the schematic with its estimated wire loads (cw capacitors, 72 fF on the replica and a 5.95 um MIM), before the bank was drawn. They were also taken before the phase buffer's hvt unit and the 9 um first-stage nfet were added and before the replica's redraw, and the schematic has not been run again since. The schematic in spice/sampler_bank.spice is now the LVS reference of the drawing, with no estimated wire loads, and every dq_slice bench (the lane, the model with its receive skew, the sampler offset and the instant bench) simulates the bank's extracted netlist, which signoff extracts from build/layout/sampler_bank.gds with capacitance (parasitics = "c"). The figures of the drawn bank are in the sections below, each with its run.
 
 ![layout](../plots/sampler_bank_layout.png)
 
 ### Floorplan
 
-Four sampler slices stand in a row along the top of the block, ph0, ph90, ph180 and ph270 from left to right. Each slice holds one phase buffer, the dummy clock load and one sampler with its latch. The two data paths (sampler_bank_drep and the data buffer) sit under the middle of the row, mirrored about the bank's centre line, with d_p on the left. The four MIM capacitors hang below them, and a vss rail runs under the capacitors. Supply straps in metal3 at both ends join the rail, the data paths' supply tracks, the samplers' supply tracks and the ties of the sampler cores. The phase inputs, the buffered phases and the decisions leave each slice at its top edge on metal3, d_p and d_n are labelled on metal3 inside the data paths, and vdd and vss on the right-hand straps.
+Four sampler slices stand in a row along the top of the block, ph0, ph90, ph180 and ph270 from left to right. Each slice holds one phase buffer, the dummy clock load and one sampler with its latch. The two data paths sit under the middle of the row, mirrored about the bank's centre line, with d_p on the left. Each holds the data buffer and the replica's trunk load in its rows, and the replica's driver as a group of its own at the outer end. The four MIM capacitors hang below them, and a vss rail runs under the capacitors. The phase inputs, the buffered phases and the decisions leave each slice at its top edge on metal3, and d_p and d_n are labelled on metal3 over the gate contact of the replica's first stage.
 
-Each slice and each data path is one nmos row and one pmos row. Every device is a single finger, and a wide device is split into parallel units of at most 4 um (the tails and the phase buffer's pfet into two units of 4 um, the outer one hvt, the drep's pfets into four units of 4 um and seven of 3.1 um, the data buffer's first-stage pfet into two units and its nfet into three units of 3 um, the third at the far end of the nmos row). Sources and drains reach metal2 tracks through metal1 stubs, in two channels between the rows: the lower one serves the nmos row and the upper one the pmos row. Gates are taken round the side of their device to the same channels, except the input pair's, which go down to the dp_b and dn_b buses under the nmos row. Metal3 links join a net's tracks in the two channels. Substrate and well ties run the full width of every row, between each row and its channel.
+Each slice and the rows of each data path are one nmos row and one pmos row. Every device there is a single finger, and a wide device is split into parallel units of at most 4 um (the tails and the phase buffer's pfet into two units of 4 um, the trunk load's pfet into seven units of 3.1 um and its nfet into two of 2.4 um, the data buffer's first-stage pfet into two units and its nfet into three units of 3 um). Sources and drains reach metal2 tracks through metal1 stubs, in two channels between the rows: the lower one serves the nmos row and the upper one the pmos row. Gates are taken round the side of their device to the same channels, except the input pair's, which go down to the dp_b and dn_b buses under the nmos row. Metal3 links join a net's tracks in the two channels. Substrate and well ties run the full width of every row, between each row and its channel.
 
 The rows of a slice hold the phase buffer, the dummy clock load, the two tail units and the input pair, which sits on the slice's axis. The sampler's core (the cross-coupled pair, the four precharge pfets and the SR latch) is drawn above them as a group of its own, with an nmos row, a pmos row and full-width ties under and over them. Its nodes never reach the slice's channels. Each drain of the core is taken on metal1 into the 3.9 um gap between the core's rows, and each gate is contacted in that gap on a poly jog beside its device. Every core net (on, op, q, qb, x1, x2 and ck) has one metal2 track in the gap that spans only its own contacts, qn_mid and qb_mid are metal1 bridges inside the nmos row, and an nfet and a pfet with the same gate net are stacked on one poly line. x1 and x2 reach the input pair's drains, and ck the phase buffer's output, on metal3 links, which also carry ph, q and ckX_o to the slice's top edge.
+
+The replica's driver is drawn as two inverters on common poly lines, the nmos under the pmos with a 2.5 um gap between them. The second stage's two fingers (3.5 um nmos, 8 um pmos) share their drain stripe, and the two drain stripes are joined by metal1 across the gap and taken on metal2 into the r track of the data path's lower channel. The two poly lines of the second stage are joined by a poly bar in the gap and contacted once, and a metal1 run of about 1.3 um takes rmid from that contact to the first stage's drains. The first stage's gate is contacted on a jog in the gap, where d_p or d_n is labelled. The driver has its own substrate and well ties, joined to the data path's vss and vdd tracks, which pass over it.
+
+In the data path's channels r lies between two tracks of one supply in each channel (vss, r and the shield vss_s in the lower one, vdd_s, r and vdd in the upper one), so no net that swings against r runs beside it. The shields are joined to their supply at the outer end of the rows.
+
+### Supply wiring
+
+Every main supply track of the block (the rail, the data paths' vss and vdd tracks, the slices' vss and vdd tracks and the cores' ties) carries a 2 um metal4 strap over its full length, joined to the metal2 track by via2 and via3 stacks at a 1.2 um pitch wherever metal3 is free (368 stacks). At each end of the block a 2 um metal3 strap for vss and one for vdd join all tracks and straps of their net, and each end carries a vdd and a vss pin. The d_p and d_n data paths are mirror images, their supplies included. The layout's log line gives the strap width and the number of stacks. The extraction is capacitance only, so no bench in this note sees the supply drop on the straps.
 
 ### Matching
 
@@ -163,55 +173,87 @@ The slices are placed normal, mirrored, normal, mirrored, so the two slices of e
 
 ### Replica load
 
-The replica's trunk load is a kit MIM capacitor of 3.5 by 3.5 um on each data path, with its top plate on dp_r or dn_r and its bottom plate on vss, and it appears in the schematic as xcload. The drawn wiring of dp_r already carries 43 fF, most of it on the gate risers of the 4.8/21.7 um load and its coupling to the load's own output, so the capacitor makes up the rest of the 72 fF that the schematic design gave the trunk and its six phase-input wires. The data delay capacitor on dp_m and dn_m was first cut from 5.95 to 5.25 um for the 17 fF of drawn wiring on that node, and then set to 5.4 um so that the instants of the extracted bank stay inside 10 ps at tt and ff (attempt 2 under Design failures). With the compact core the samplers decide sooner, and the capacitor was cut to 4.0 um (Compact core under Design failures). With the hvt pullup unit and the 9 um first-stage nfet it is 4.2 um (Centring ss and ff under Design failures). The drawn coupling of dp_r to the nodes that swing against it turned out to weigh far more than its capacitance to the rails, so the replica on the extraction is slower than the far tap (The data replica on the extraction, below).
+The replica's trunk load is a kit MIM capacitor of 3.5 by 3.5 um on each data path, with its top plate on dp_r or dn_r and its bottom plate on vss, and it appears in the schematic as xcload. With the drawn wiring of dp_r (36.4 fF, 26.1 fF of it to the rails), the 4.8/21.7 um gate and the data buffer's input it stands for the trunk and its nine phase inputs. The coupling left on dp_r lies along the gate risers of the trunk load and the data buffer beside their own drains (6.4 fF to ldo, 3.3 fF to dp_m), as each phase input on the trunk has between its gate and its output. The replica follows the far tap within 2.4 ps at tt, ss and ff (The data replica on the extraction, below).
+
+The data delay capacitor on dp_m and dn_m stands for the samplers' aperture alone. It is 7.9 by 7.9 um, sized on the extraction of this drawing (Replica redraw under Design failures), where the previous drawing had 4.2 um because the capacitor also made up for the replica's lag.
 
 ### Area and extracted capacitance
 
-The block is 82.4 by 63.4 um (sampler_bank.area_um2 = 5224.2), and the extraction holds 571.5 fF of wiring capacitance in all (sampler_bank.wiring_fF, signoff run at commit b753467, the drawing of this tree).
+The block is 88.0 by 66.1 um (sampler_bank.area_um2 = 5817.2), and the extraction holds 606.2 fF of wiring capacitance in all (sampler_bank.wiring_fF, `signoff run signoff/sampler_bank.toml --only drawn` on the drawing of this tree). The previous drawing (commit b753467) was 82.4 by 63.4 um with 571.5 fF. The straps at both ends and the larger delay capacitor account for the growth.
 
-| Net (fF, extracted layout, every capacitor on the net) | Value |
-|---|---|
-| ph0, ph270 | 6.45 |
-| ph90, ph180 | 6.74 |
-| ck0_o, ck90_o, ck180_o, ck270_o | 20.18, 20.16, 20.16, 20.18 |
-| d_p, d_n | 4.95 |
-| dp_r, dn_r (replica output, MIM not included) | 44.99 |
-| dp_m, dn_m (data buffer's inner node, MIM not included) | 19.54 |
-| dp_b, dn_b | 15.22, 15.24 |
-| q0 to q270 | 6.24 |
-| qb of every sampler | 4.72 |
-| on, op of every sampler | 5.17, 4.94 |
-| x1, x2 of every sampler | 6.06, 5.96 |
+| Net (fF, extracted layout, every capacitor on the net) | This drawing | Previous drawing |
+|---|---|---|
+| ph0, ph270 | 7.37 | 6.45 |
+| ph90, ph180 | 7.57, 7.55 | 6.74 |
+| ck0_o, ck90_o, ck180_o, ck270_o | 21.59, 21.50, 21.56, 21.60 | 20.18, 20.16, 20.16, 20.18 |
+| d_p, d_n | 0.98, 0.97 | 4.95 |
+| rmid of the replica (xrepp_mid, xrepn_mid) | 3.22, 3.21 | 17.30 |
+| dp_r, dn_r (replica output, MIM not included) | 36.38, 36.39 | 44.99 |
+| dp_m, dn_m (data buffer's inner node, MIM not included) | 23.81, 23.82 | 19.54 |
+| dp_b, dn_b | 16.05, 15.85 | 15.22, 15.24 |
+| q0 to q270 | 6.60 | 6.24 |
+| qb of every sampler | 4.84 | 4.72 |
+| on, op of every sampler | 5.23, 5.01 | 5.17, 4.94 |
+| x1, x2 of every sampler | 7.34, 7.24 | 6.06, 5.96 |
 
-The figures are summed from build/extracted/sampler_bank.spice, written by `make extract` (`signoff extract signoff/sampler_bank.toml sampler_bank`) from the drawing of this tree, coupling capacitors included at their full value. Against the drawing of commit 720b0b2 the third first-stage nfet unit added 0.29 fF on d_p and d_n, 1.76 fF on dp_r and dn_r and 3.42 fF on dp_m and dn_m, and no other net of the table moved. The inner slices' phase inputs carry 0.29 fF more than the outer ones', because their ph links face each other across the centre line. q carries 1.5 fF more than qb, because its metal3 link to the slice's top edge starts in the core's gap. The estimated loads of the schematic design were 2 fF on each phX, 6 fF on each ckX_o, 12 fF on dp_b and dn_b, 3 fF on each qX and 1.5 fF on on and op.
+The figures are summed from build/extracted/sampler_bank.spice, written by `make extract` (`signoff extract signoff/sampler_bank.toml sampler_bank`), coupling capacitors included at their full value. rmid now couples 0.45 fF to dp_r and 0.18 fF to d_p, against 7.2 and 1.9 fF before, and dp_r couples 6.4 fF to ldo, 3.3 fF to dp_m and 0.45 fF to rmid, against 9.2, 4.2 and 7.2 fF. The metal4 straps run over the slices' ph and ckX_o links, which adds about 1 fF to each. The 2 um precharge pfets add their drains to x1 and x2 and their gates to ckX_o. d_p and d_n now reach the replica at its gate contact, so their drawn wiring is short. The inner slices' phase inputs still carry 0.2 fF more than the outer ones'. The estimated loads of the schematic design were 2 fF on each phX, 6 fF on each ckX_o, 12 fF on dp_b and dn_b, 3 fF on each qX and 1.5 fF on on and op.
 
 ### Sampling instant on the extracted layout
 
-| Figure (ps, extracted layout, signoff run of signoff/sampler_bank.toml in the CI run of commit 7435e37) | tt | ss | ff |
+| Figure (ps, extracted layout, `signoff sim signoff/sampler_bank.toml instant --corner tt,ss,ff -j 3` on the drawing of this tree) | tt | ss | ff |
 |---|---|---|---|
-| instant_0 | -7.8 | +0.4 | -4.9 |
-| instant_90, instant_180, instant_270 | -7.0, -6.6, -7.0 | +7.8, +8.2, +7.8 | -4.7, -4.5, -4.7 |
-| instant_worst_ps (dq_slice's sampling_instant, limit 10) | 7.79 | 8.22 | 4.85 |
-| edge_worst_ps (bank_instant, limit 10) | 8.77 | 9.20 | 5.24 |
+| instant_0 | -2.3 | -1.9 | -1.9 |
+| instant_90, instant_180, instant_270 | -1.7, -1.5, -1.5 | +3.9, +3.9, +3.9 | -1.7, -1.7, -1.5 |
+| instant_worst_ps (dq_slice's sampling_instant, limit 10) | 2.32 | 3.93 | 1.92 |
+| edge_worst_ps (bank_instant, limit 10) | 3.49 | 6.62 | 2.71 |
+| rising minus falling, sampler 0 | -2.3 | -9.4 | -1.6 |
+| rising minus falling, samplers 90, 180, 270 | -1.6 to -1.2 | +1.6 to +2.3 | -1.6 to -1.2 |
+| x_memory_mv | 30.5 | 29.5 | 39.2 |
+| bank phase port to qX, worst of five edges (clk_to_q_ps) | 352.9 | 460.9 | 270.2 |
+
+Both rows are met at the three corners, every edge is bracketed, and clk_to_q_ps is inside the 500 ps of the receive-side contract. Sampler 0 still splits by -9.4 ps at ss, where its rising flip point follows a low run and a previous decision of 0, and that split sets edge_worst_ps at ss. The bank's supply energy per period with the data held is 1.83 pJ at tt (energy_period_static_fj), and d_p and d_n each present 6.1 fF (cin_data_ff) and each phase input 7.0 fF (cin_phase_ff). `signoff sim signoff/dq_slice.toml instant --corner tt` on this drawing gave the same 2.32 ps for dq_slice's sampling_instant. That row at ss and ff, the offset, the lane and the receive skew were not run on this drawing.
+
+The same bench at other temperatures and at the crossings of sim/crossed.py misses the 10 ps. The tt rows are `signoff sim signoff/sampler_bank.toml instant --corner tt --at temp=-40` and `--at temp=105`, and the crossings are `python3 -m sim.crossed --only sampler_instant`, all on the extraction of this drawing.
+
+| Condition (ps, extracted layout) | instant_worst_ps | edge_worst_ps | This drawing's instants | Previous drawing, instant_worst_ps |
+|---|---|---|---|---|
+| tt, -40 °C | 14.80 | 16.36 | -14.8 to -14.0 | 20.1 |
+| tt, 105 °C | 9.98 | 10.96 | +9.4 to +10.0 | 6.3 |
+| ss_cold (ss, 1.71 V, -40 °C, high passives) | 43.11 | 50.34 | -43.1 to -36.1 | 40.8 |
+| ff_hot (ff, 1.71 V, 105 °C, low passives) | 18.77 | 19.55 | +18.0 to +18.8 | 16.2 |
+| ff_rc_high (ff, 1.89 V, -40 °C, high passives) | 21.26 | 22.24 | -21.3 to -20.7 | 15.4 |
+| ss_rc_low (ss, 1.71 V, 105 °C, low passives) | 36.55 | 37.92 | +29.9 to +36.5 | 26.0 |
+
+The instant rises with temperature by about 0.17 ps per kelvin at tt and 0.28 ps per kelvin at ss, because the data buffer's MIM stage slows when cold while the aperture hardly moves, and it follows the capacitor corner because the MIM now carries the whole aperture delay (Replica redraw under Design failures). The previous drawing's figures come from the design review's runs and doc/crossed_corners.md, which still holds them until `make crossed` is run again.
+
+The previous drawing (commit b753467, 4.2 um delay capacitor, hvt pullup unit, replica lagging the far tap) gave the figures below in the CI run of commit 7435e37.
+
+| Figure (ps, extracted layout, previous drawing) | tt | ss | ff |
+|---|---|---|---|
+| instant_worst_ps | 7.79 | 8.22 | 4.85 |
+| edge_worst_ps | 8.77 | 9.20 | 5.24 |
 | rising minus falling, sampler 0 | -2.0 | -13.7 | -0.8 |
-| rising minus falling, samplers 90, 180, 270 | -0.4 | +2.0 | -0.4 to 0 |
-| bank phase port to qX, worst of five edges (clk_to_q_ps) | 349.6 | 452.1 | 276.3 |
+| clk_to_q_ps | 349.6 | 452.1 | 276.3 |
 
-The signoff run at commit b753467, before phase_dist's trunk became the kit's metal resistor (design review R37), gave 7.79, 8.03 and 4.85 ps for instant_worst_ps and 8.77, 8.81 and 5.24 ps for edge_worst_ps. The CI run's dq_slice sampling_instant on the same extraction is 7.79, 8.22 and 4.85 ps.
-
-Both rows are met at the three corners on the extracted layout. Every edge is bracketed at every corner, and clk_to_q_ps is inside the 500 ps of the receive-side contract. Sampler 0 still splits by -13.7 ps at ss, where its rising flip point follows a low run and a previous decision of 0, and that split sets edge_worst_ps at ss. With the 4.0 um capacitor, the 6 um first-stage nfet and no hvt unit (commit 720b0b2) the same run gave instant_worst_ps 7.25, 9.94 and 12.90 ps and edge_worst_ps 8.81, 10.33 and 13.49 ps. `signoff sim signoff/dq_slice.toml instant` on the same layout, one corner a run, gave the same instant_worst_ps for dq_slice's sampling_instant (7.79, 8.03 and 4.85 ps at tt, ss and ff). signoff reports dq_slice's row as judged on the schematic, because phase_dist enters the deck as its schematic, while the deck includes the extracted sampler_bank. `signoff sim signoff/dq_slice.toml sampler --corner tt --samples 0` gave offset_mv 3.26 mV on the same layout (limit 40), against 3.24 mV at commit 720b0b2. The mismatch samples of the offset were not run. With the drawn wiring the bank's supply energy per period with the data held is 1.73 pJ at tt (1.21 pJ on the schematic), and d_p and d_n each present 11.4 fF (cin_data_ff) in place of 7.0 fF.
+Its supply energy per period with the data held was 1.73 pJ at tt, and d_p and d_n each presented 11.4 fF.
 
 The bench's deck holds kit devices of its own (the phase inputs of the other eight banks), and phase_dist reaches it as its schematic through the configuration's [spice] include, so signoff notes that the deck has kit devices in no layout. phase_dist is not listed as a cell there, because a listed cell without a layout leaves the row judged on the schematic.
 
 ### In the lane and the model
 
-Every dq_slice bench runs on the extraction. In the CI run of commit 7435e37 the lane read all 128 bits right at tt, ss and ff, with far-pad eyes of 1.799, 1.707 and 1.890 V and 0.972, 0.979 and 0.967 UI (as on the schematic to 0.001) and 6.77, 6.20 and 7.37 pJ a bit against 6.30, 5.78 and 6.86 pJ on the schematic bank: the drawn wiring takes the bank's supply energy per period with the data held from 1.21 to 1.72 pJ at tt. The sampler offset is 3.26, 4.96 and 4.93 mV, and 10.97 mV at worst over 16 mismatch samples at tt. The model's budget sides are 61.8 / 99.0, 54.5 / 130.9 and 61.6 / 83.3 ps at tt, ss and ff (model note, On the drawn sampler bank), and steps_ok stays at 11, 9 and 11. The first CI run on the extraction stopped the lane at ff on a deserialiser that loaded a cycle early, which was the lane's start and not the bank (lane note, Stale bits at ff on the extracted sampler bank).
+Every dq_slice bench runs on the extraction. The figures below are those of the previous drawing, and the lane and the model have not been run on this one. In the CI run of commit 7435e37 the lane read all 128 bits right at tt, ss and ff, with far-pad eyes of 1.799, 1.707 and 1.890 V and 0.972, 0.979 and 0.967 UI (as on the schematic to 0.001) and 6.77, 6.20 and 7.37 pJ a bit against 6.30, 5.78 and 6.86 pJ on the schematic bank: the drawn wiring takes the bank's supply energy per period with the data held from 1.21 to 1.72 pJ at tt. The sampler offset is 3.26, 4.96 and 4.93 mV, and 10.97 mV at worst over 16 mismatch samples at tt. The model's budget sides are 61.8 / 99.0, 54.5 / 130.9 and 61.6 / 83.3 ps at tt, ss and ff (model note, On the drawn sampler bank), and steps_ok stays at 11, 9 and 11. The first CI run on the extraction stopped the lane at ff on a deserialiser that loaded a cycle early, which was the lane's start and not the bank (lane note, Stale bits at ff on the extracted sampler bank).
 
 ### The data replica on the extraction
 
-On the extracted bank the data replica alone no longer matches the distribution's far tap. benches/dist_residual.sp on the extraction (a dev configuration of the same cells, `signoff sim ... dist --corner tt,ss,ff -j 3`, the bench of the model's distribution_residual) put the replica's output 53.3 / 57.6 ps behind the far tap at tt (rising / falling), 73.4 / 71.8 ps at ss and 39.1 / 46.9 ps at ff, where the schematic design matched within 1.3 ps. The model bench at tt prints it as dist_residual_ps = 57.9. On the extraction dp_r couples 7.2 fF to the replica's inner node mid, 9.2 fF to the trunk load's output ldo and 4.2 fF to dp_m, all three swinging against it, and the inner node of the replica's weak first stage carries that coupling too. Taking the replica's 3.5 um MIM away moved the replica by only 11.7, 16.7 and 8.1 ps at tt, ss and ff (the same dev runs), so the excess is the drawn coupling and not the capacitor.
+benches/dist_residual.sp puts the replica beside the distribution's far tap. It was run on the extraction with the corner headers that sim/crossed.py writes (build/dev runs of ngspice, one thread each), and the table gives the replica's lag behind the far tap, rising / falling.
 
-The data buffer's MIM was sized on the extraction (Centring ss and ff below), so it absorbed the replica's excess: the replica and the data buffer together delay the data by the distribution, the phase buffer and the aperture, and bank_instant and sampling_instant are met at tt, ss and ff. The split between the two is not the designed one. A replica that matches the far tap on its own would need its tracks apart from mid, ldo and dp_m, and then about 55 ps more on the data buffer's MIM, which moves ss about twice as far as ff, the centring problem that the hvt unit solved. That redrawing has not been made. The model's budget does not use dist_residual_ps (design review R30: the far tap against the replica is inside the receive skew bench, which runs on the extraction), so the budget and the lane carry the drawn bank as it is. `make crossed` on the extracted bank (doc/crossed_corners.md, 0.4 ps) gave instant_worst_ps 40.8 ps at ss, 1.71 V and -40 °C (data late), 16.2 ps at ff, 1.71 V and 105 °C (data early), 15.4 ps at ff with high passives (data late) and 26.0 ps at ss with low passives (data early), against 31.0, 11.5, 15.8 and 23.8 ps on the schematic before the bank was drawn. The move at ss and -40 °C was not traced. All four stand in signoff/pending as before.
+| Lag (ps, extracted layout, dist_residual.sp) | tt | ss | ff |
+|---|---|---|---|
+| previous drawing (design review R55) | 53.3 / 57.6 | 73.4 / 71.8 | 39.1 / 46.9 |
+| this drawing | -0.3 / +0.4 | +2.1 / +2.4 | -1.9 / -0.6 |
+| this drawing, far tap itself | 149.6 / 160.7 | 188.1 / 193.3 | 120.6 / 135.5 |
+
+The design review's runs of the previous drawing gave 52.9, 72.9 and 38.4 ps at tt, ss and ff, 67.2 ps at ss and -40 °C and 45.6 ps at ff, 105 °C and 1.71 V, and 5.6 ps at most with rmid set to 2 fF in the netlist. On this drawing the lag is -0.6 / +0.8 ps at tt and -40 °C, -0.1 / +0.2 ps at tt and 105 °C, +1.0 / +3.6 ps at ss_cold, -1.9 / -1.0 ps at ff_hot, +0.7 / +1.8 ps at ff_rc_high and -1.5 / -1.4 ps at ss_rc_low. The replica's MIM moves with the capacitor corner and the distribution's ideal wire capacitors do not, which gives the 2 to 4 ps between ss and ss_rc_low. The previous drawing's lag came from dp_r's coupling to rmid, ldo and dp_m and from the 17.3 fF on rmid, and its data buffer's MIM absorbed the lag. Now the replica stands for the distribution alone and the MIM for the aperture alone. The model's budget does not use dist_residual_ps (design review R30).
 
 ## Design failures
 
@@ -415,6 +457,44 @@ The two changes were then drawn, and each drawing was run with `signoff run sign
 | Drawn attempt (extracted layout, signoff runs) | tt | ss | ff |
 |---|---|---|---|
 | 9 um first-stage nfet, hvt pullup unit, 4.6 um capacitor (commit df8183a): instant_worst_ps, edge_worst_ps | 13.45, 14.23 | 8.19, 14.63 | 8.76, 9.15 |
-| the same with a 4.2 um capacitor (commit b753467, the design): instant_worst_ps, edge_worst_ps | 7.79, 8.77 | 8.03, 8.81 | 4.85, 5.24 |
+| the same with a 4.2 um capacitor (commit b753467, the design until the replica's redraw): instant_worst_ps, edge_worst_ps | 7.79, 8.77 | 8.03, 8.81 | 4.85, 5.24 |
 
-The drawing of commit df8183a sampled 8.7 ps earlier at ss and 6.3 ps earlier at ff than the coarse bench of the edited netlist with a 4.5 um capacitor, of which the extra 0.1 um accounts for about 2 ps at ss and 1 ps at ff, and tt, which had not been screened, sampled 12.5 to 13.5 ps early. The extraction's wiring rose from 563.4 to 572.2 fF, because the third nfet unit stands at the far end of the row and the r and m tracks now run to it, and the edited netlist did not carry that wiring. The capacitor was then cut to 4.2 um, taking the sensitivity of the 4.0 and 5.4 um runs (about 17, 23 and 11 ps per um at tt, ss and ff) and a coarse bench of the new extraction at ff with 4.25 um, which moved ff by only +2.6 ps. The 4.2 um capacitor put every corner inside both rows, with edge_worst_ps 8.77, 8.81 and 5.24 ps at tt, ss and ff. The crossed corners, the pad-referred skew and the offset's mismatch samples were not run with this design.
+The drawing of commit df8183a sampled 8.7 ps earlier at ss and 6.3 ps earlier at ff than the coarse bench of the edited netlist with a 4.5 um capacitor, of which the extra 0.1 um accounts for about 2 ps at ss and 1 ps at ff, and tt, which had not been screened, sampled 12.5 to 13.5 ps early. The extraction's wiring rose from 563.4 to 572.2 fF, because the third nfet unit stands at the far end of the row and the r and m tracks now run to it, and the edited netlist did not carry that wiring. The capacitor was then cut to 4.2 um, taking the sensitivity of the 4.0 and 5.4 um runs (about 17, 23 and 11 ps per um at tt, ss and ff) and a coarse bench of the new extraction at ff with 4.25 um, which moved ff by only +2.6 ps. The 4.2 um capacitor put every corner inside both rows, with edge_worst_ps 8.77, 8.81 and 5.24 ps at tt, ss and ff. The crossed corners, the pad-referred skew and the offset's mismatch samples were not run with this design. The replica's redraw (below) took the hvt unit out again and placed the three first-stage nfet units side by side.
+
+### Replica redraw
+
+The previous drawing's replica lagged the far tap by 39 to 73 ps, most of it on its inner node rmid (17.3 fF of wiring, 7.2 fF of it to dp_r and 1.9 fF to d_p, both swinging against it), and the data buffer's MIM made up for the lag. The replica was redrawn in two steps, each judged by benches/dist_residual.sp on its extraction (build/dev runs, corner headers of sim/crossed.py).
+
+| Step (lag behind the far tap, rising / falling, ps, extracted layout) | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| driver in the data path's rows next to its first stage, second stage on shared drains, r between supply tracks (rmid 7.1 fF, 0.57 fF of it to dp_r) | 12.5 / 13.4 | 19.7 / 18.2 | 7.8 / 10.2 | not run |
+| the same without the replica's MIM and with one unit fewer in each device of the trunk load | -0.6 / +0.6 | +1.5 / -0.1 | -1.6 / +1.0 | -1.0 / +6.1 |
+| driver drawn as an inverter pair on common poly (rmid 3.2 fF), trunk load as before (the design) | -0.3 / +0.4 | +2.1 / +2.4 | -1.9 / -0.6 | +1.0 / +3.6 |
+
+In the first step rmid still ran round its devices to both channels. Scaling its wiring from 7.1 to 2.1 fF in the netlist of the second row moved the replica 12 to 18 ps earlier at tt, ss, ff and ss_cold, about 3 ps per femtofarad on the weak first stage, so trimming the trunk load to make up for rmid would have left the first stage unlike the distribution's, and the falling edge at ss_cold showed it. The driver was therefore drawn as a group of its own with rmid in the gap between its rows (Floorplan).
+
+With the replica matched, the phase buffer's hvt unit removed and the internal precharge widened (below), the data delay capacitor was sized with copies of the instant bench on the extraction (build/dev, the capacitor's size edited in the netlist, one thread a run). The figures are the four samplers' instants.
+
+| Delay capacitor (ps, extracted layout) | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| 6.0 um, 1 um precharge (build/dev, 6.25 ps resolution) | +31.1 | +46.7 to +53.0 | +21.7 | +9.2 to +15.5 |
+| 7.4 um, 1 um precharge (build/dev, 6.25 ps) | +6.1 to +9.2 | +9.2 to +15.5 | +3.0 | -31.4 to -22.0 |
+| 7.9 um, 1 um precharge (build/dev, 1.25 ps) | -3.3 to -2.0 | -3.3 to +3.0 | -2.7 to -2.0 | not run |
+| 8.0 um drawn, 2 um precharge (signoff run) | -4.3 to -3.5 | -4.7 to +1.4 | -3.3 to -2.9 | not run |
+| 7.9 um drawn, 2 um precharge (signoff run, the design) | -2.3 to -1.5 | -1.9 to +3.9 | -1.9 to -1.5 | -43.1 to -36.1 |
+
+At 8.0 um edge_worst_ps at ss was 9.35 ps, and 7.9 um took it to 6.62 ps.
+
+The capacitor centres tt, ss and ff, but the instant moves with temperature and with the capacitor corner (Sampling instant on the extracted layout). A run of the instant bench's early bracket alone (build/dev, 7.9 um capacitor, 1 um precharge) took the data path apart at the corners. The replica follows the far tap within 2 ps everywhere, while the data buffer is slower than the phase buffer by 49.3 ps at ss and 94.3 ps at ss_cold, and by 49.3 ps at tt and -40 °C against 27.4 ps at tt and 105 °C. Its first stage charges the MIM through the weak pfet until the second stage's nfet turns on, a delay set by thresholds that rise when cold. The samplers' aperture, taken as the instant plus the data path's excess over the clock path, stayed near 55 ps at ss both hot and cold. Three changes were tried on the netlist.
+
+| Attempt (build/dev runs, extracted layout) | Result |
+|---|---|
+| one of the two 4 um pullup units of each phase buffer hvt again | the clock slows by 9.3 ps at ss, 11.1 ps at ss_cold, 7.1 ps at tt and -40 °C and 7.6 ps at tt and 105 °C, so the unit corrects under 2 ps of the 45 ps between ss and ss_cold, and it stays out |
+| data buffer's first-stage pfet 2 x 6 um in place of 2 x 4.15 um | the data buffer's excess over the phase buffer falls to 18.5 ps at ss and 47.4 ps at ss_cold, so the swing falls from 45 to 29 ps while the delay falls by more, and the capacitor would have to grow back |
+| delay capacitor (7.9 um) on dp_b and dn_b in place of dp_m and dn_m | the excess is 42.8 ps at ss and 60.4 ps at ss_cold, a swing of 18 ps, but the slow edges at the samplers' inputs lengthen the aperture: instants +34.5 ps at tt, over +60 ps at ss (not bracketed), +17.6 ps at ff and +51.4 ps at ss_cold, with sampler 0 splitting by -24 ps at ss |
+
+None of the three keeps the crossings and tt at -40 °C inside 10 ps, and a data delay whose temperature and capacitor corner follow the aperture has not been found. The best figures are those of the design above. Against the previous drawing the capacitor corner weighs more, because the MIM now carries the whole aperture delay where part of it was the replica's coupling.
+
+### Memory of the last decision
+
+The instant bench prints x_memory_mv, x1 minus x2 of sampler 0 as its clock reaches a tenth of the supply before the first test edge, after a decision of 0, in the early bracket run. It includes the kick of the arriving data edge through the input pair, which lifts x1 above the supply. With the 0.42 um precharge of x1 and x2 it was 364 mV at ss and 450 mV at ss_cold (one bracket run of the bench on the previous drawing's extraction, build/dev), with 1 um it was 94 and 100 mV on this drawing before the delay capacitor was sized, and with 2 um it is 29.5 mV at ss (signoff run) and 18.9 mV at ss_cold (crossed run). A 1 um pfet between x1 and x2, clocked by ck beside 1 um precharge, gave 29 mV at ss against 40 mV with 2 um precharge in the same copy of the bench (early bracket at -40 ps, build/dev), and sampler 0's split was -8.75 ps with either. The wider precharge was kept, because it leaves the core's mirrored rows as they are. Sampler 0's split at ss is -9.4 ps with 2 um against -13.7 ps on the previous drawing, so most of the split does not come from x1 and x2.
