@@ -471,7 +471,7 @@ The previous drawing's replica lagged the far tap by 39 to 73 ps, most of it on 
 | the same without the replica's MIM and with one unit fewer in each device of the trunk load | -0.6 / +0.6 | +1.5 / -0.1 | -1.6 / +1.0 | -1.0 / +6.1 |
 | driver drawn as an inverter pair on common poly (rmid 3.2 fF), trunk load as before (the design) | -0.3 / +0.4 | +2.1 / +2.4 | -1.9 / -0.6 | +1.0 / +3.6 |
 
-In the first step rmid still ran round its devices to both channels. Scaling its wiring from 7.1 to 2.1 fF in the netlist of the second row moved the replica 12 to 18 ps earlier at tt, ss, ff and ss_cold, about 3 ps per femtofarad on the weak first stage, so trimming the trunk load to make up for rmid would have left the first stage unlike the distribution's, and the falling edge at ss_cold showed it. The driver was therefore drawn as a group of its own with rmid in the gap between its rows (Floorplan).
+In the first step rmid still ran round its devices to both channels. Scaling its wiring from 7.1 to 2.1 fF in the netlist of the second row moved the replica 11 to 21 ps earlier at tt, ss, ff and ss_cold, about 3 ps per femtofarad on the weak first stage, so trimming the trunk load to make up for rmid would have left the first stage unlike the distribution's, and the falling edge at ss_cold showed it. The driver was therefore drawn as a group of its own with rmid in the gap between its rows (Floorplan).
 
 With the replica matched, the phase buffer's hvt unit removed and the internal precharge widened (below), the data delay capacitor was sized with copies of the instant bench on the extraction (build/dev, the capacitor's size edited in the netlist, one thread a run). The figures are the four samplers' instants.
 
@@ -485,7 +485,7 @@ With the replica matched, the phase buffer's hvt unit removed and the internal p
 
 At 8.0 um edge_worst_ps at ss was 9.35 ps, and 7.9 um took it to 6.62 ps.
 
-The capacitor centres tt, ss and ff, but the instant moves with temperature and with the capacitor corner (Sampling instant on the extracted layout). A run of the instant bench's early bracket alone (build/dev, 7.9 um capacitor, 1 um precharge) took the data path apart at the corners. The replica follows the far tap within 2 ps everywhere, while the data buffer is slower than the phase buffer by 49.3 ps at ss and 94.3 ps at ss_cold, and by 49.3 ps at tt and -40 °C against 27.4 ps at tt and 105 °C. Its first stage charges the MIM through the weak pfet until the second stage's nfet turns on, a delay set by thresholds that rise when cold. The samplers' aperture, taken as the instant plus the data path's excess over the clock path, stayed near 55 ps at ss both hot and cold. Three changes were tried on the netlist.
+The capacitor centres tt, ss and ff, but the instant moves with temperature and with the capacitor corner (Sampling instant on the extracted layout). A run of the instant bench's early bracket alone (build/dev, 7.9 um capacitor, 1 um precharge) took the data path apart at the corners. The replica follows the far tap within 2 ps everywhere, while the data buffer is slower than the phase buffer by 49.3 ps at ss and 94.3 ps at ss_cold, and by 49.3 ps at tt and -40 °C against 27.4 ps at tt and 105 °C. Its first stage charges the MIM through the weak pfet until the second stage's nfet turns on, a delay set by thresholds that rise when cold. The samplers' aperture, taken as the instant plus the data path's excess over the clock path, stayed at 55 to 59 ps at ss, hot and cold (runs with the 7.4 um capacitor). Three changes were tried on the netlist.
 
 | Attempt (build/dev runs, extracted layout) | Result |
 |---|---|
