@@ -13,7 +13,7 @@ runs of the logic note. R48 was not mended by the logic and went with the releas
 R54 come from the review of the drawn bank, the flow and the write path, and R59 to R63 from the review
 of the transmit start and write port change. R49, R50, R59, R60 and R62 are shared between tx_clkdiv and
 the logic, and their rows give both parts and what covers each. R55 to R58 concern the drawn sampler
-bank and are not mended yet. A row whose test belongs to a part that is not
+bank. A row whose test belongs to a part that is not
 built yet says so, and the part stands in signoff/pending. R33 and R36 are mended by the receive timing rework, which is
 not built yet.
 
@@ -484,6 +484,47 @@ not built yet.
        two edges through after the divider's start, so the word is taken at every 8n+5 and clk is never
        sampled. The datasheet says that clk's duty cycle does not matter.
      - tb/test_tx_serialise.py with clk high for 1, 2, 4, 5 and 7 ck800 periods
+   * - R55
+     - The data replica lagged phase_dist's far tap by 52.9, 72.9 and 38.4 ps at tt, ss and ff, because
+       its first stage's inner node carried 17.3 fF of drawn wiring (2 fF in the distribution), much of
+       it coupled to dp_r, which swings against it. The data MIM and an hvt pullup had been fitted to the
+       remainder at the three corners, and the crossings and tt at -40 °C missed the 10 ps instant.
+     - blocks steps
+     - The replica's driver is drawn as an inverter pair of its own with a 3.2 fF inner node, and dp_r
+       lies between supply tracks in both channels. The lag is -0.3 / +0.4, +2.1 / +2.4 and
+       -1.9 / -0.6 ps at tt, ss and ff (rising / falling), and within -1.9 to +3.6 ps at tt at both
+       temperature ends and at the four crossings. The data MIM now stands for the aperture alone
+       (7.9 um) and the hvt unit is gone. The instants still move with temperature and with the
+       capacitor corner, because the MIM stage slows when cold while the aperture does not: three
+       attempts are in the bank's note, and tt at -40 °C and the crossings stand in signoff/pending.
+     - `make replica-lag` (doc/replica_lag.md); bank_instant and sampling_instant at tt, ss and ff;
+       `make bank-temps` (doc/bank_temperature.md); `make crossed`
+   * - R56
+     - x1 and x2 of each sampler stood 89 mV apart just before the next evaluation at ss, set by the
+       last decision, through 0.42 um precharge pfets, and sampler 0 split by -13.7 ps.
+     - degrades steps
+     - xpc3 and xpc4 are 2 um. The instant bench prints x_memory_mv (x1 less x2 of sampler 0 as its
+       clock reaches 10% of the supply after a decision of 0, with the kick of the arriving data edge):
+       29.5 mV at ss, against 364 mV on the previous drawing with the bench's new probe, and 18.9 mV at
+       ss_cold. Sampler 0 splits by -9.4 ps at ss, so most of the split does not come from x1 and x2.
+     - benches/sampler_instant.sp (x_memory_mv, rise_minus_fall_0_ps) at tt, ss and ff
+   * - R57
+     - Every supply track was a 0.3 um metal2 wire with the pins on the right-hand straps only, 5 to
+       16 ohm from the pins to the tails and buffers, and no bench saw the drop.
+     - degrades steps
+     - A 2 um metal4 strap over each main supply track with via stacks to it, 2 um metal3 straps and
+       vdd and vss pins at both ends, and the d_p and d_n paths' supplies mirrored. `make bank-supply`
+       solves the drawn supply nets from the GDS with the kit's sheet and via resistances and runs the
+       instant bench with the worst pin-to-contact resistance lumped in each rail.
+     - `make bank-supply` (doc/bank_supply.md)
+   * - R58
+     - The replica's second stage was drawn as single fingers (2 x 3.5 um and 4 x 4 um) where the
+       schematic has two fingers on a shared drain, which doubled the drain area on dp_r, and three
+       comments beside the replica no longer held.
+     - minor
+     - Two fingers on a shared drain, drawn as rectangles in the replica's group, and each comment in
+       spice/sampler_bank.spice states the present reason.
+     - LVS of signoff/sampler_bank.toml; the extracted capacitance table of the bank's note
    * - R59
      - en from a clk rising-edge flop arrives 0.5 to 1.6 ns after clk plus the tree's latency, inside
        the window where the divider's release condition holds, so the start can come a period late.

@@ -72,7 +72,7 @@ Channel: loss of the victim line and its near-end and far-end coupling to 5 GHz,
 
 ![sampler bank layout](plots/sampler_bank_layout.png)
 
-Sampler bank layout, 82.4 by 63.4 um, drawn by layout/sampler_bank.tcl in Magic and plotted with KLayout (`make layout-plot`).
+Sampler bank layout, 88.0 by 66.1 um, drawn by layout/sampler_bank.tcl in Magic and plotted with KLayout (`make layout-plot`).
 
 ## Operating conditions
 
@@ -261,7 +261,7 @@ Every block is a hand-written SPICE subcircuit in spice/, listed here with its p
 | phase_dist | two-inverter driver of one strobe phase onto a met3 trunk with a tap for each of the nine sampler banks | in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss | in to the farthest tap, rising and falling (ps) | 147.6, 158.9 | 185.7, 190.9 | 119.1, 134.1 | benches/dist_residual.sp, build/dev runs (phase_dist design note), schematic |
 | | | | dist_residual_ps, largest distance of a tap's delay from the data replica's (ps) | 0.86 | 1.24 | 0.54 | the same run |
 | | | | the same against the extracted bank's replica (ps) | 57.9 | 73.9 | 47.2 | model bench of the CI run of 7435e37 (dist_residual_ps), extracted sampler_bank |
-| sampler_bank | four StrongARM samplers with SR latches, phase buffers (one hvt pullup unit each), and a data replica (a copy of the phase_dist driver with a MIM trunk load, then a MIM-loaded buffer) on d_p and d_n, drawn in Magic (82.4 by 63.4 um) | d_p d_n ph0 ph90 ph180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss | sampling instant against the strobe crossing at the phase_dist input, samplers 0, 90, 180, 270 (ps) | -7.8, -7.0, -6.6, -7.0 | +0.4, +7.8, +8.2, +7.8 | -4.9, -4.7, -4.5, -4.7 | benches/sampler_instant.sp with the byte's loads, signoff run of signoff/sampler_bank.toml in the CI run of 7435e37, extracted layout |
+| sampler_bank | four StrongARM samplers with SR latches, phase buffers, and a data replica (phase_dist's driver with a MIM trunk load, then a buffer whose MIM load stands for the samplers' aperture) on d_p and d_n, drawn in Magic (88.0 by 66.1 um) | d_p d_n ph0 ph90 ph180 ph270 q0 q90 q180 q270 ck0_o ck90_o ck180_o ck270_o vdd vss | sampling instant against the strobe crossing at the phase_dist input, samplers 0, 90, 180, 270 (ps) | -7.8, -7.0, -6.6, -7.0 | +0.4, +7.8, +8.2, +7.8 | -4.9, -4.7, -4.5, -4.7 | benches/sampler_instant.sp with the byte's loads, signoff run of signoff/sampler_bank.toml in the CI run of 7435e37, extracted layout |
 | | | | instant_worst_ps, worst of the four samplers (ps) | 7.79 | 8.22 | 4.85 | the same run |
 | | | | edge_worst_ps, worst single flip point (ps) | 8.77 | 9.20 | 5.24 | the same run |
 | | | | phase port to qX, worst of five edges (ps) | 350 | 452 | 276 | the same run |
