@@ -88,7 +88,7 @@ sim/skew.py runs it as receive_skew(header, netlist, run_dir, vdd, samples=16, c
 
 From the pads the samplers now sample 10 to 28 ps late, although the instant at the bank's ports is centred within 5 ps. The instant bench drives d_p and d_n with 75 ps ramps, while rx_sbd's outputs are slower, and the data buffer's first stage now trips low, so the pad-referred skew carries the receiver's edges into the data path. This was not traced further. The model takes the nominal skew from its own run at each corner.
 
-The drawn bank's record was made by `make skew` at commit 6f6f53f on the extraction of layout/sampler_bank.tcl (the rest of the decks on their schematics, 16 samples a corner, the three corners side by side with three samples at a time, 30 minutes), and model/skew_mismatch.txt holds its sigmas with the digest of the script and every netlist. Its nominal runs gave:
+The previous drawing's record was made by `make skew` at commit 6f6f53f on its extraction (the rest of the decks on their schematics, 16 samples a corner, the three corners side by side with three samples at a time, 30 minutes). Its nominal runs gave:
 
 | Nominal skew (ps, extracted bank, `make skew` at 6f6f53f) | ss | tt | ff |
 |---|---|---|---|
@@ -99,6 +99,18 @@ The drawn bank's record was made by `make skew` at commit 6f6f53f on the extract
 | largest sigma of the eight | 9.6 | 7.0 | 6.2 |
 
 Against the schematic table above, the extracted bank samples the pads 7 to 12 ps earlier at tt and ss and 3 to 4 ps earlier at ff. The cause was not traced: at the bank's own ports the extraction moved the instant by -5 ps at tt, +4 ps at ss and 0 at ff (Sampling instant on the extracted layout), so the pad-referred skew does not follow the port instant alone. The largest sigma is within 1.9 ps of the schematic's record of commit b738c8e (8.6, 6.9 and 8.1 ps at ss, tt and ff).
+
+`make skew` was run again on the extraction of the redrawn bank (commit 920fc10, the replica drawn as its own inverter pair, the 7.9 um data MIM and the 2 um precharge of x1 and x2; 16 samples a corner, the three corners side by side with three samples at a time, 51 minutes and 187 CPU minutes), and model/skew_mismatch.txt now holds its sigmas. Its nominal runs gave:
+
+| Nominal skew (ps, extracted redrawn bank, `make skew` at 920fc10) | ss | tt | ff |
+|---|---|---|---|
+| skew_0_rise / fall | +15.7 / +5.3 | +9.0 / +18.6 | +7.5 / +22.1 |
+| skew_90_rise / fall | +20.7 / +9.9 | +7.4 / +15.0 | -0.3 / +13.0 |
+| skew_180_rise / fall | +16.4 / +5.7 | +9.4 / +18.6 | +7.9 / +21.6 |
+| skew_270_rise / fall | +20.7 / +9.9 | +7.9 / +15.0 | -0.2 / +13.0 |
+| largest sigma of the eight | 8.7 | 6.8 | 6.6 |
+
+Against the previous drawing the pads are sampled 1.5 to 10 ps later, while at the bank's own ports the instants moved by about +5 ps at tt, -2 to -4 ps at ss and +3 ps at ff (Sampling instant on the extracted layout). The largest sigma fell by 0.9 ps at ss and 0.2 ps at tt and rose by 0.4 ps at ff. The rest of the difference was not traced.
 
 The skew figures below were taken with the previous sampler and data buffer.
 
