@@ -267,6 +267,19 @@ benches/dist_residual.sp puts the replica beside the distribution's far tap. It 
 
 The design review's runs of the previous drawing gave 52.9, 72.9 and 38.4 ps at tt, ss and ff, 67.2 ps at ss and -40 °C and 45.6 ps at ff, 105 °C and 1.71 V, and 5.6 ps at most with rmid set to 2 fF in the netlist. On this drawing the lag is -0.6 / +0.8 ps at tt and -40 °C, -0.1 / +0.2 ps at tt and 105 °C, +1.0 / +3.6 ps at ss_cold, -1.9 / -1.0 ps at ff_hot, +0.7 / +1.8 ps at ff_rc_high and -1.5 / -1.4 ps at ss_rc_low. The replica's MIM moves with the capacitor corner and the distribution's ideal wire capacitors do not, which gives the 2 to 4 ps between ss and ss_rc_low. The previous drawing's lag came from dp_r's coupling to rmid, ldo and dp_m and from the 17.3 fF on rmid, and its data buffer's MIM absorbed the lag. Now the replica stands for the distribution alone and the MIM for the aperture alone. The model's budget does not use dist_residual_ps (design review R30).
 
+`make replica-lag` (doc/replica_lag.md, on the extraction of commit d180570) gives the same lags at every condition to 0.1 ps.
+
+### Supply wiring
+
+The extraction carries capacitance only, so `make bank-supply` takes the drawn vdd and vss nets from the GDS, solves each as a grid with the kit's sheet and via resistances, and runs the instant bench at tt with the largest pin-to-contact resistance of each net in series with the bank's supply. The whole bank's current then flows through the farthest contact's resistance, so the figures bound the drawn wiring's effect.
+
+| Supply wiring (tt, extracted layout, `make bank-supply`) | vdd / vss resistance (ohm) | supply drop vdd / vss at peak current (mV) | edge_worst_ps without / with it |
+|---|---|---|---|
+| previous drawing, 0.3 um metal2 tracks, pins on the right (run of commit ec64203) | 23.5 / 21.9 | 97.7 / 89.8 at 4.17 mA | 8.8 / 18.5 |
+| this drawing, 2 um straps, pins on both sides (run of commit 8112b9e) | 9.3 / 9.6 | 44.2 / 45.7 at 4.74 mA | 3.5 / 11.3 |
+
+With the wiring every instant moves by -8.0 to -8.2 ps, and bank_instant is missed by 1.3 ps at the bound. Of every contact's resistance, 3.5 to 7.4 ohm lie in its single via1 and via2 cut and the stub next to it, so more cuts at each supply contact are the next change. The row stands in signoff/pending (supply:sampler_bank:tt).
+
 ## Design failures
 
 The first bench run (benches/sampler_instant.sp at tt, ss and ff) used an unloaded replica. The instants were +42, +63 and +26 ps, because the StrongARM aperture was not cancelled by the replica. MOS gate capacitors on the replica's inner node centred tt but left ss at +15 ps and ff at -8 ps, because inverter delay into gate load varies much less across corners than the aperture does. A kit MIM capacitor in their place brought all three corners within 10 ps.
