@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 TOOLS := ngspice iverilog vvp magic netgen klayout signoff
 SETUP := $(BUILD)/setup.stamp
 
-.PHONY: all setup lane lane-cold clkdiv-ends model crossed bank-temps bank-supply replica-lag sweep skew extract check test rtl layout layout-plot plots flow flow-figures pending clean
+.PHONY: all setup lane lane-cold clkdiv-ends model crossed crossed-train bank-temps bank-supply replica-lag sweep skew extract check test rtl layout layout-plot plots flow flow-figures pending clean
 
 all: rtl
 
@@ -42,6 +42,11 @@ model: setup layout
 # every block's short bench at the crossed corners, outside CI
 crossed: setup $(if $(wildcard layout/sampler_bank.tcl),extract)
 	$(PYTHON) -m sim.crossed
+
+# training from reset on dll_pd's decisions through the transistor strobe path, with the memory die's supply
+# crossed against this die's, outside CI; writes doc/crossed_training.md
+crossed-train: setup $(if $(wildcard layout/sampler_bank.tcl),extract)
+	$(PYTHON) -m sim.strobe_training
 
 # the instant bench on the extracted bank at tt, -40 C and 105 C, outside CI; writes doc/bank_temperature.md
 # whatever the outcome

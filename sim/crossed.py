@@ -36,6 +36,8 @@ class Crossing:
     temp: float
     passives: str
     about: str
+    # the memory die's supply where it differs from this die's
+    vtx: float = None
 
 
 CROSSINGS = (
@@ -172,8 +174,9 @@ def header_text(crossing, kit):
     parameter, rescap = RESCAP[crossing.passives]
     process = crossing.process
     continuous = kit / "continuous"
+    memory = "" if crossing.vtx is None else f", memory {crossing.vtx} V"
     lines = [f"* {crossing.name}: {process}, {crossing.vdd} V, {crossing.temp} C, "
-             f"res {crossing.passives}, cap {crossing.passives}",
+             f"res {crossing.passives}, cap {crossing.passives}{memory}",
              ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1",
              f".include {continuous}/parameters_fet_{process}.spice",
@@ -186,6 +189,8 @@ def header_text(crossing, kit):
               f".include {kit}/rescap/res_{rescap}__cap_{rescap}.spice",
               f".include {kit}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
               ".option seed=1", f".temp {crossing.temp}", f".param vdd={crossing.vdd}"]
+    if crossing.vtx is not None:
+        lines.append(f".param vtx={crossing.vtx}")
     for line in lines[6:]:
         if line.startswith(".include") and not Path(line.split()[1]).is_file():
             raise SimulationError(f"missing model file: {line.split()[1]}")

@@ -38,6 +38,7 @@ module train_tb #(
   string  sense = "normal";
   string  strobe = "on";
   int     sigma_centi;
+  bit     use_decisions = 1'b0;
 
   always @(negedge clk) begin
     real noise_ps;
@@ -48,6 +49,8 @@ module train_tb #(
       pd_early <= 1'b1;
     else if (stuck == "late")
       pd_early <= 1'b0;
+    else if (use_decisions)
+      pd_early <= decision_early(code1, code2) ^ (sense == "inverted");
     else
       pd_early <= (stage1_ps[code1] + stage2_ps[code2] + noise_ps < HALF_PERIOD + offset_ps)
                   ^ (sense == "inverted");
@@ -74,6 +77,7 @@ module train_tb #(
       $fwrite(trace_file, "%0d %0d %0d %0d\n", cycles, code1, code2, pd_early);
 
   `include "curve_reader.svh"
+  `include "decision_reader.svh"
 
   function automatic string status_name(input logic [2:0] value);
     case (value)
@@ -90,11 +94,17 @@ module train_tb #(
 
   initial begin
     string curve_path;
+    string decisions_path;
     string trace_path;
 
-    if (!$value$plusargs("curve=%s", curve_path))
-      $fatal(1, "no curve file given (+curve=PATH)");
-    read_curve(curve_path);
+    // a decision table from the transistors takes the place of the curve and the detector model
+    if ($value$plusargs("decisions=%s", decisions_path)) begin
+      read_decisions(decisions_path);
+      use_decisions = 1'b1;
+    end else if ($value$plusargs("curve=%s", curve_path))
+      read_curve(curve_path);
+    else
+      $fatal(1, "no curve or decision file given (+curve=PATH or +decisions=PATH)");
 
     void'($value$plusargs("pd_offset_ps=%f", offset_ps));
     void'($value$plusargs("pd_sigma_ps=%f", sigma_ps));
