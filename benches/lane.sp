@@ -5,9 +5,10 @@ lane: one DQ and the differential strobe through the interposer, PRBS7 in two bu
 .include ../channel/interposer_4mm.spice
 
 * supplies, each measured on its own
-* the transmitters run from the memory die, the receive side from the controller
-vdd_mem_dq vdd_mem_dq 0 {vdd}
-vdd_mem_dqs vdd_mem_dqs 0 {vdd}
+* the transmitters run from the memory die on vtx, the receive side from the controller
+.param vtx={vdd}
+vdd_mem_dq vdd_mem_dq 0 {vtx}
+vdd_mem_dqs vdd_mem_dqs 0 {vtx}
 vdd_dq vdd_dq 0 {vdd}
 vdd_dqs vdd_dqs 0 {vdd}
 vdd_load vdd_load 0 {vdd}
@@ -111,7 +112,7 @@ cl_early early 0 8f
 .options rshunt=1e10
 * starting guess for VREF and its keeper string: without it KLU reports the keeper's
 * middle nodes singular in the operating-point search (km1 at tt, km2 at ff)
-.nodeset v(xrx.vref)={vdd/2} v(xrx.xvref.km1)={3*vdd/4} v(xrx.xvref.km2)={vdd/4}
+.nodeset v(xrx.vref)={vtx/2} v(xrx.xvref.km1)={3*vdd/4} v(xrx.xvref.km2)={vdd/4}
 
 * parked strobe at power-up, DQS_t low and DQS_c high, and DQ low
 * The serialisers are dynamic, so the operating point alone leaves both legs low and VREF
@@ -120,10 +121,10 @@ cl_early early 0 8f
 * zero the same way, so that DQ stays low in the lead-in at every corner instead of shifting
 * out whatever its dynamic nodes held.
 .ic v(xtx_c.xser_o.xbit0.z)=0 v(xtx_c.xser_o.xbit1.z)=0 v(xtx_c.xser_o.xbit2.z)=0 v(xtx_c.xser_o.xbit3.z)=0
-+ v(xtx_c.xser_e.xbit0.y)={vdd} v(xtx_c.xser_e.xbit1.y)={vdd} v(xtx_c.xser_e.xbit2.y)={vdd} v(xtx_c.xser_e.xbit3.y)={vdd} v(xtx_c.xser_e.xbit3.x)=0
-.ic v(xtx_t.xser_o.xbit0.z)={vdd} v(xtx_t.xser_o.xbit1.z)={vdd} v(xtx_t.xser_o.xbit2.z)={vdd} v(xtx_t.xser_o.xbit3.z)={vdd}
++ v(xtx_c.xser_e.xbit0.y)={vtx} v(xtx_c.xser_e.xbit1.y)={vtx} v(xtx_c.xser_e.xbit2.y)={vtx} v(xtx_c.xser_e.xbit3.y)={vtx} v(xtx_c.xser_e.xbit3.x)=0
+.ic v(xtx_t.xser_o.xbit0.z)={vtx} v(xtx_t.xser_o.xbit1.z)={vtx} v(xtx_t.xser_o.xbit2.z)={vtx} v(xtx_t.xser_o.xbit3.z)={vtx}
 + v(xtx_t.xser_e.xbit0.y)=0 v(xtx_t.xser_e.xbit1.y)=0 v(xtx_t.xser_e.xbit2.y)=0 v(xtx_t.xser_e.xbit3.y)=0
-.ic v(xtx_dq.xser_o.xbit0.z)={vdd} v(xtx_dq.xser_o.xbit1.z)={vdd} v(xtx_dq.xser_o.xbit2.z)={vdd} v(xtx_dq.xser_o.xbit3.z)={vdd}
+.ic v(xtx_dq.xser_o.xbit0.z)={vtx} v(xtx_dq.xser_o.xbit1.z)={vtx} v(xtx_dq.xser_o.xbit2.z)={vtx} v(xtx_dq.xser_o.xbit3.z)={vtx}
 + v(xtx_dq.xser_e.xbit0.y)=0 v(xtx_dq.xser_e.xbit1.y)=0 v(xtx_dq.xser_e.xbit2.y)=0 v(xtx_dq.xser_e.xbit3.y)=0
 .csparam lane_half={vdd/2}
 .control

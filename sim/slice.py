@@ -226,8 +226,8 @@ class Timeline:
         return [(self.launch(first), self.launch(first + WORDS_PER_BURST)) for _, first in self.bursts]
 
 
-def pwl(events, initial, edge, name):
-    """PWL source text from (time, level) events, levels in units of vdd."""
+def pwl(events, initial, edge, name, rail="vdd"):
+    """PWL source text from (time, level) events, levels in units of the rail parameter."""
     points = [(0.0, initial)]
     level = initial
     for when, value in sorted(events):
@@ -237,21 +237,21 @@ def pwl(events, initial, edge, name):
             raise ValueError(f"{name}: events closer than one edge at {when:.4g} s")
         points += [(when, level), (when + edge, value)]
         level = value
-    body = " ".join(f"{t * 1e12:.5f}p {{{v}*vdd}}" if v else f"{t * 1e12:.5f}p 0" for t, v in points)
+    body = " ".join(f"{t * 1e12:.5f}p {{{v}*{rail}}}" if v else f"{t * 1e12:.5f}p 0" for t, v in points)
     return f"v{name} {name}_src 0 pwl({body})"
 
 
-def clock_pair(timeline, prefix, stretched):
+def clock_pair(timeline, prefix, stretched, rail="vdd"):
     events = timeline.clock_edges(stretched)
     inverse = [(t, 1 - v) for t, v in events]
-    return [pwl(events, 0, EDGE, f"{prefix}_ck"), pwl(inverse, 1, EDGE, f"{prefix}_ckb")]
+    return [pwl(events, 0, EDGE, f"{prefix}_ck", rail), pwl(inverse, 1, EDGE, f"{prefix}_ckb", rail)]
 
 
-def divider_inputs(timeline, prefix, stretched):
+def divider_inputs(timeline, prefix, stretched, rail="vdd"):
     """ck800 pair, clk on the chain's own ck800 edges, and en."""
-    return clock_pair(timeline, prefix, stretched) + [
-        pwl(timeline.clk_edges(stretched), 0, EDGE, f"{prefix}_clk"),
-        pwl([(timeline.enable(), 1)], 0, EDGE, f"{prefix}_en")]
+    return clock_pair(timeline, prefix, stretched, rail) + [
+        pwl(timeline.clk_edges(stretched), 0, EDGE, f"{prefix}_clk", rail),
+        pwl([(timeline.enable(), 1)], 0, EDGE, f"{prefix}_en", rail)]
 
 
 def dq_words(timeline):
@@ -292,7 +292,7 @@ def aggressor(timeline, seed, name):
         start = when + timeline.aggressor_lag
         if start + AGGRESSOR_EDGE < timeline.stop:
             events.append((start, bit if inside else 0))
-    return pwl(events, 0, AGGRESSOR_EDGE, name)
+    return pwl(events, 0, AGGRESSOR_EDGE, name, "vtx")
 
 
 def write_stimulus(path, codes, timeline, parked=False):
@@ -303,12 +303,13 @@ def write_stimulus(path, codes, timeline, parked=False):
              f".csparam lane_gate_open={timeline.gates()[-1][0]:.6e}",
              f".csparam lane_probe={timeline.probe(last):.6e}",
              f".csparam lane_span={FRAMES_SPAN:.6e}", f".csparam lane_floor={timeline.floor(last):.6e}"]
+    # the transmit chains and the aggressors belong to the memory die, on vtx
     for prefix, stretched in (("dq", True), ("t", False), ("c", False)):
-        lines += divider_inputs(timeline, prefix, stretched)
+        lines += divider_inputs(timeline, prefix, stretched, "vtx")
     for name, events in dq_words(timeline).items():
-        lines.append(pwl(events, 0, EDGE, name))
+        lines.append(pwl(events, 0, EDGE, name, "vtx"))
     for name, (events, initial) in strobe_words(timeline).items():
-        lines.append(pwl(events, initial, EDGE, name))
+        lines.append(pwl(events, initial, EDGE, name, "vtx"))
     gate = []
     for opens, shuts in timeline.gates():
         gate += [(opens, 1), (shuts, 0)]
@@ -463,7 +464,36 @@ def ic_lines(text, source, forced=frozenset()):
     return "\n".join(lines) + "\n"
 
 
-def parked_state(header, netlist, run_dir):
+def transmit_supply():
+    """The memory die's supply where the run sets one (signoff sim --at vtx=V), else None."""
+    text = os.environ.get("SIGNOFF_VTX", "").strip()
+    if not text:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_VTX is {text!r}, not a voltage") from None
+    if not 1.0 <= value <= 2.0:
+        raise SimulationError(f"SIGNOFF_VTX is {value:g} V, outside 1.0 to 2.0 V")
+    return value
+
+
+def lane_bench(run_dir, vtx):
+    """The lane bench, with its memory-die supply set to vtx where one is given.
+
+    signoff writes the parameter into the header, and the bench's own default that follows
+    would win there, so the default itself is replaced.
+    """
+    if vtx is None:
+        return LANE_BENCH
+    text = spice_run.deck_body(LANE_BENCH)
+    path = Path(run_dir) / "lane_vtx.sp"
+    path.write_text(LANE_BENCH.read_text().splitlines()[0] + "\n"
+                    + spice_run.set_params(text, {"vtx": vtx}, LANE_BENCH.name))
+    return path
+
+
+def parked_state(header, netlist, run_dir, bench=LANE_BENCH):
     """The lane's parked operating point, found once, written as the bursts' initial state.
 
     Both bursts' runs start from the same parked sources. Started from zero, the operating
@@ -481,7 +511,7 @@ def parked_state(header, netlist, run_dir):
     stimulus = folder / "lane_stimulus.spice"
     write_stimulus(stimulus, PARKED_CODES, Timeline(), parked=True)
     deck = spice_run.write_wrapper(folder / "lane.sp", "lane parked state at the corner", header, netlist,
-                                   LANE_BENCH, [stimulus])
+                                   bench, [stimulus])
     output, cpu = spice_run.run_ngspice_timed(deck, folder)
     spice_run.require(spice_run.parse_figures(output), ("lane_parked_done",), "lane parked state")
     voltages = folder / "lane_parked.ic"
@@ -495,7 +525,7 @@ def parked_state(header, netlist, run_dir):
     return path, cpu
 
 
-def run_parts(header, netlist, run_dir, codes, parts, parked):
+def run_parts(header, netlist, run_dir, codes, parts, parked, bench=LANE_BENCH):
     """Each burst's own ngspice run, side by side, in a folder of its own, from the parked state.
 
     Returns the folders, the CPU seconds of the runs and where each run stopped.
@@ -507,7 +537,7 @@ def run_parts(header, netlist, run_dir, codes, parts, parked):
         stimulus = folder / "lane_stimulus.spice"
         write_stimulus(stimulus, codes, timeline)
         decks.append(spice_run.write_wrapper(folder / "lane.sp", f"lane burst {part} at the corner", header,
-                                             netlist, LANE_BENCH, [stimulus, parked]))
+                                             netlist, bench, [stimulus, parked]))
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         results = list(pool.map(lambda deck: spice_run.run_ngspice_timed(deck, deck.parent), decks))
     ends = []
@@ -557,7 +587,7 @@ def join_parts(folders, parts, out_dir, end, names=WAVE_FILES):
         np.savetxt(Path(out_dir) / name, np.vstack(kept), fmt="%.10e", header=" ".join(header), comments="")
 
 
-def lane_figures(header, netlist, run_dir, codes, vdd, parked):
+def lane_figures(header, netlist, run_dir, codes, vdd, parked, bench=LANE_BENCH, vtx=None):
     """The lane's figures; `parked` is the parked state's .nodeset file and its run's CPU seconds."""
     wall = clock.time()
     lag = launch_lag(header, netlist, run_dir, Timeline(), vdd)
@@ -571,7 +601,7 @@ def lane_figures(header, netlist, run_dir, codes, vdd, parked):
     parts = [Timeline(aggressor_lag=timeline.aggressor_lag, part=part) for part in range(len(BURSTS))]
     wall = clock.time()
     nodeset, parked_cpu = parked
-    folders, cpu, ends = run_parts(header, netlist, run_dir, codes, parts, nodeset)
+    folders, cpu, ends = run_parts(header, netlist, run_dir, codes, parts, nodeset, bench)
     log(f"lane: ngspice {clock.time() - wall:.0f} s wall, {cpu:.0f} s CPU, with the parked state's "
         f"{parked_cpu:.0f} s {(cpu + parked_cpu) / (2 * DATA_BITS):.1f} s CPU per compared bit, runs stopped "
         + " and ".join(f"{end * 1e9:.2f} ns" for end in ends))
@@ -598,7 +628,8 @@ def lane_figures(header, netlist, run_dir, codes, vdd, parked):
 
     supply = measure.read_wrdata(run_dir / "lane_supply.txt", [f"i({name})" for name in SUPPLIES])
     windows = timeline.energy_windows()
-    energy = {name: measure.supply_energy(supply["time"], supply[f"i({name})"], vdd, windows)
+    rails = {name: vtx if vtx is not None and name.startswith("vdd_mem") else vdd for name in SUPPLIES}
+    energy = {name: measure.supply_energy(supply["time"], supply[f"i({name})"], rails[name], windows)
               for name in SUPPLIES}
     log("lane: energy in burst windows " + ", ".join(f"{k} {v * 1e12:.1f} pJ" for k, v in energy.items()))
     dq = energy["vdd_mem_dq"] + energy["vdd_dq"]
@@ -622,14 +653,18 @@ def main(argv):
             skew.record_at_corner()
         with ThreadPoolExecutor(max_workers=3) as pool:
             if argv[1] == "lane":
+                vtx = transmit_supply()
+                if vtx is not None:
+                    log(f"lane: memory die at {vtx:g} V, this die at {vdd:g} V")
+                bench = lane_bench(run_dir, vtx)
                 # the parked state and the training benches need no DLL curve, so they run beside it
-                parked = pool.submit(parked_state, header, netlist, run_dir)
+                parked = pool.submit(parked_state, header, netlist, run_dir, bench)
                 started = budget.start_terms(pool, header, netlist, run_dir, vdd, analysis.TRAINING_TERMS)
             figures, curve = block_figures(header, netlist, run_dir)
             if argv[1] == "lane":
                 codes = analysis.lane_training(header, netlist, run_dir, vdd, figures, curve, started)
                 log(f"lane: dll codes {codes[0]} and {codes[1]}")
-                figures.update(lane_figures(header, netlist, run_dir, codes, vdd, parked.result()))
+                figures.update(lane_figures(header, netlist, run_dir, codes, vdd, parked.result(), bench, vtx))
             if argv[1] == "model":
                 held = dll.held_code(curve)
                 if held is None:
