@@ -28,7 +28,8 @@ $(SETUP): requirements.txt
 lane: setup layout
 	signoff sim signoff/dq_slice.toml lane --corner tt
 
-# lane at ss, 1.71 V and -40 C, outside CI; writes doc/lane_cold.md whatever the outcome
+# lane at ss, 1.71 V and -40 C with the memory die at 1.71, 1.89 and 1.80 V, outside CI; writes
+# doc/lane_cold.md whatever the outcome
 lane-cold: setup layout
 	$(PYTHON) -m sim.lane_cold
 

@@ -70,7 +70,10 @@ its timing budget takes 54 to 62 ps on the late side and 83 to 131 ps on the ear
 39.06 ps that sample A allows at ±7/16 UI, mostly receive mismatch and the crossed supplies (datasheet,
 Timing budget). The stretch rows margin and wake_drift are missed for the same budget. The crossed corners
 are run outside CI by `make crossed` and recorded in doc/crossed_corners.md, and their misses stand in
-signoff/pending under crossed: keys. The extracted sampler bank is also run at tt at -40 °C and 105 °C
+signoff/pending under crossed: keys. `make crossed-train` trains the RTL from reset on dll_pd's decisions
+through the transistor strobe path, with the memory die's supply crossed against this die's
+(doc/crossed_training.md), and `make lane-cold` runs the lane at ss and -40 °C with the memory die at 1.71,
+1.89 and 1.80 V (doc/lane_cold.md). The extracted sampler bank is also run at tt at -40 °C and 105 °C
 (`make bank-temps`, doc/bank_temperature.md) and with the resistance of its drawn supply wiring
 (`make bank-supply`, doc/bank_supply.md), and its misses there stand under temperature: and supply: keys.
 `make replica-lag` records the data replica's lag behind the far distribution tap (doc/replica_lag.md).
@@ -164,10 +167,11 @@ It works with an empty HOME.
 | `make extract` | extracts that layout with its capacitance into build/extracted/sampler_bank.spice (`signoff extract`), for the runs outside signoff |
 | `make layout-plot` | draws doc/plots/sampler_bank_layout.png from that layout with KLayout's Python module |
 | `make crossed` | runs every block's short bench at the crossed corners outside CI (the sampler bank on its extraction) and writes doc/crossed_corners.md |
+| `make crossed-train` | runs benches/strobe_train.sp and the training RTL on its decisions at twelve pairs of supplies of the two dies outside CI and writes doc/crossed_training.md, whatever the outcome |
 | `make bank-temps` | runs the instant bench on the extracted sampler bank at tt and 1.8 V at -40 °C and 105 °C outside CI and writes doc/bank_temperature.md, whatever the outcome |
 | `make bank-supply` | solves the resistance of the sampler bank's drawn vdd and vss wiring from its GDS and runs the instant bench at tt with and without it outside CI, and writes doc/bank_supply.md, whatever the outcome |
 | `make replica-lag` | runs benches/dist_residual.sp on the extracted sampler bank at tt, ss, ff and the crossed corners outside CI and writes the data replica's lag behind the far tap to doc/replica_lag.md, whatever the outcome |
-| `make lane-cold` | runs the transistor lane at ss, 1.71 V and -40 °C outside CI and writes doc/lane_cold.md, whatever the outcome |
+| `make lane-cold` | runs the transistor lane at ss, 1.71 V and -40 °C with the memory die at 1.71, 1.89 and 1.80 V, one run after another, outside CI and writes doc/lane_cold.md, whatever the outcome |
 | `make skew` | runs 16 mismatch samples of the receive skew bench at tt, ss and ff outside CI and writes model/skew_mismatch.txt with a sha256 of every file the runs depend on, which the model reads and checks (on the extracted sampler bank, through `make extract`) |
 | `make flow` | takes the logic through the stock OpenROAD flow on sky130hd at a slow and a fast corner, in build/flow, on every core (FLOW_CORES=N for fewer, CHECK_FLOW_CORES=N for `make check`); a second caller waits for a run already started and finds it up to date |
 | `make plots` | redraws the eyes at tt and ss, the bathtub and the training trace of doc/plots from a finished signoff run of dq_slice, and the channel's loss (`make plots LABEL="CI run of C" RUN=FOLDER`, FOLDER holding that run's lane and model folders) |
@@ -189,10 +193,10 @@ pytest at the versions pinned in requirements.txt (`make setup` installs them), 
 |---|---|
 | spice/ | the thirteen leaf blocks, one a file, the lane's upper levels (lane_tx, lane_rx), and the dummy loads that the benches and the lane share (loads.spice) |
 | layout/ | the sampler bank's Magic Tcl script and the script that plots its layout |
-| benches/ | plain ngspice decks: the block benches, the sampler offset, receive skew, detector, loop, crossed-supply and bounce benches, and the lane |
+| benches/ | plain ngspice decks: the block benches, the sampler offset, receive skew, detector, loop, crossed-supply, strobe training and bounce benches, and the lane |
 | channel/ | the interposer channel subcircuit, the script that generates it, and its decks and S-parameter reader |
 | model/ | the model (peak distortion, timing budget, training, steps, drift, placement, receiver jitter, DLL curve), the measurements of the block benches, PRBS7, the phase picker's sampling model and first bursts, the reference of the logic, and the receive skew record |
-| sim/ | the bench runners: the model and lane benches, the crossed corners, the receive skew record, the supply benches, the sweep, the lane at ss and -40 °C, the logic bench, the DLL curves for tests/cases/, and the plots of doc/plots |
+| sim/ | the bench runners: the model and lane benches, the crossed corners, training at crossed supplies, the receive skew record, the supply benches, the sweep, the lane at ss and -40 °C, the logic bench, the DLL curves for tests/cases/, and the plots of doc/plots |
 | rtl/, tb/ | SystemVerilog logic, its Icarus harnesses and cocotb tests |
 | flow/ | the OpenROAD flow's configuration, SDC and hook scripts, and the reader of the flow bench's figures |
 | signoff/ | the configuration, the locked limits and the pending list |
