@@ -168,10 +168,11 @@ def record(runs):
              "corners, the lane carries 128 bits of PRBS7 in two bursts, the second after a 3/8 UI DQ-late "
              "step.", "",
              "The lane runs three times, with the memory die at this die's supply and at 1.89 V and 1.80 V. "
-             "`--at vtx=V` sets the memory die's supply (vdd_mem_dq, vdd_mem_dqs, the inputs of its transmit "
-             "chains and the aggressors), and this die stays at 1.71 V. The lane's training runs on the model's "
+             "`--at vtx=V` sets the memory die's supply (vdd_mem_dq, vdd_mem_dqs and the inputs of its transmit "
+             "chains), and this die stays at 1.71 V. The aggressors' sources swing to this die's supply, and "
+             "their lag comes from the launch bench at equal supplies. The lane's training runs on the model's "
              "DLL curve, which is measured with equal supplies, so the codes it holds do not follow the memory "
-             "die. The aggressors' lag also comes from the launch bench at equal supplies. doc/crossed_training.md "
+             "die. doc/crossed_training.md "
              "trains the RTL on the transistor strobe path at these supplies.", "",
              "| Memory die (V) | Exit status | Outcome | Far-pad eye (V / UI) | DLL codes |",
              "|---|---|---|---|---|"]

@@ -292,7 +292,7 @@ def aggressor(timeline, seed, name):
         start = when + timeline.aggressor_lag
         if start + AGGRESSOR_EDGE < timeline.stop:
             events.append((start, bit if inside else 0))
-    return pwl(events, 0, AGGRESSOR_EDGE, name, "vtx")
+    return pwl(events, 0, AGGRESSOR_EDGE, name)
 
 
 def write_stimulus(path, codes, timeline, parked=False):
@@ -303,7 +303,7 @@ def write_stimulus(path, codes, timeline, parked=False):
              f".csparam lane_gate_open={timeline.gates()[-1][0]:.6e}",
              f".csparam lane_probe={timeline.probe(last):.6e}",
              f".csparam lane_span={FRAMES_SPAN:.6e}", f".csparam lane_floor={timeline.floor(last):.6e}"]
-    # the transmit chains and the aggressors belong to the memory die, on vtx
+    # the transmit chains belong to the memory die, on vtx
     for prefix, stretched in (("dq", True), ("t", False), ("c", False)):
         lines += divider_inputs(timeline, prefix, stretched, "vtx")
     for name, events in dq_words(timeline).items():
