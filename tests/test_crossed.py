@@ -151,12 +151,21 @@ def unmet_in_table(text):
     return found
 
 
-def crossed_rows(text):
+# make crossed-train and make lane-cold keep their own keys under crossed:
+OTHER_RECORDS = ("crossed:training:", "crossed:lane:")
+
+
+def crossed_rows(text, prefixes=None):
     rows = {}
     for line in text.splitlines():
-        if line.startswith("crossed:"):
-            key, _, reason = line.partition(" ")
-            rows[key] = reason.strip()
+        if not line.startswith("crossed:"):
+            continue
+        if prefixes is None and line.startswith(OTHER_RECORDS):
+            continue
+        if prefixes is not None and not line.startswith(prefixes):
+            continue
+        key, _, reason = line.partition(" ")
+        rows[key] = reason.strip()
     return rows
 
 
@@ -173,6 +182,18 @@ def test_every_crossed_miss_is_pending_and_every_crossed_row_is_a_miss():
     rows = crossed_rows((ROOT / "signoff" / "pending").read_text())
     unmet = unmet_in_table(table)
     assert unmet, "the crossed table lists no miss to compare"
+    assert sorted(unmet - set(rows)) == [], "misses without a pending row"
+    assert sorted(set(rows) - unmet) == [], "pending rows without a miss"
+    assert all(rows.values()), "a pending row needs its reason"
+
+
+def test_every_training_and_lane_miss_is_pending_and_every_such_row_is_a_miss():
+    rows = crossed_rows((ROOT / "signoff" / "pending").read_text(), OTHER_RECORDS)
+    unmet = set()
+    for name in ("crossed_training.md", "lane_cold.md"):
+        section = (ROOT / "doc" / name).read_text().split("## Unmet", 1)[1]
+        unmet |= set(re.findall(r"^- .*\(`(crossed:\w+:\w+)`\)$", section, re.MULTILINE))
+    assert unmet, "the training and lane records list no miss to compare"
     assert sorted(unmet - set(rows)) == [], "misses without a pending row"
     assert sorted(set(rows) - unmet) == [], "pending rows without a miss"
     assert all(rows.values()), "a pending row needs its reason"

@@ -78,6 +78,8 @@ The edge times above and the supply current (0.51 mA for both stages at tt and c
 
 The mismatch samples (tt_mc1, tt_mc2) were not run on this block. The input edges of stage 1 are the bench source, not rx_sbd (benches/dll_loop.sp and benches/rx_skew.sp drive the stages from rx_sbd).
 
+The curve bench drives the stages with pulses of half a period. benches/strobe_train.sp drives them from the strobe receivers with the memory die on its own supply. At ss, 1.71 V and -40 °C with high resistors and capacitors and the memory die at 1.89 V, rx_sbd holds ck0 and ck180 high for only 117 to 126 ps, stage 2 passes none of these pulses, and training ends late at code 0. With the memory die at 1.80 V (261 to 272 ps) training ends early at code 31. Both stand in signoff/pending (crossed:training:ss_cold_mem189 and crossed:training:ss_cold_mem180, doc/crossed_training.md, `make crossed-train` at commit 326b37c, schematic).
+
 ## Design history
 
 A MIM load bank (1 um by 1 um units switched at the bottom plate) on two starved nodes was tried first on a single-path development bench. The MIM unit is 3.5 fF at ss and 2.0 fF at ff because its edge term moves with the corner, so the delay per code was 2.7 times larger at ss than at ff. Reaching 340 ps at ff then put the slow top codes near 900 ps, where the nodes no longer swung fully and the measurements above code 16 failed. The fix was MOS gate capacitance, whose added delay changes far less across the corners.

@@ -341,6 +341,8 @@ At tt, ss and ff the stimulus is the same as before up to the old stop, with one
 
 `make lane-cold` runs the lane at ss, 1.71 V and -40 °C with high resistors and capacitors, the ss_cold crossing of doc/crossed_corners.md, and writes doc/lane_cold.md whatever the outcome. The corner is not run in CI. Run on the schematic after the change above (commit d9afdc7), the lane read all 128 bits right, with a far-pad eye of 1.708 V and 0.969 UI, 5.51 pJ a bit and DLL codes 7 and 7. The two bursts' runs took 267 s side by side and both stopped at 59.80 ns, and the whole bench took 5.7 minutes. Run again at commit 83d5a7c on the extracted sampler bank, with the bursts starting from the parked state with `uic`, it read all 128 bits right with 1.708 V and 0.969 UI, 5.91 pJ a bit, DLL codes 7 and 7 and a receive latency of 3290 ps in both bursts, and every deserialiser again loaded 9 frames. Run again at commit 645fdd5 with the self-starting divider, it read all 128 bits right with 1.708 V and 0.961 UI, 5.98 pJ a bit, DLL codes 7 and 7, div_first_edge 1 and write_latency_periods 20, and a receive latency of 3303 and 3300 ps. Both parts stopped at 68.6 ns, and the whole bench took 9.0 minutes (doc/lane_cold.md).
 
+The lane bench also takes the memory die's supply as the parameter vtx (`--at vtx=V`), which sets vdd_mem_dq, vdd_mem_dqs and the inputs of the transmit chains and defaults to vdd. `make lane-cold` now runs the ss_cold lane with the memory die at 1.71, 1.89 and 1.80 V, one run after another. At commit 8fe5e8e the equal supplies read all 128 bits right with a far-pad eye of 1.708 V and 0.960 UI, as before. With the memory die at 1.80 V the lane read all 128 bits right with 1.799 V and 0.978 UI. With the memory die at 1.89 V no deserialiser loaded a frame in either burst and the bench ended without figures (crossed:lane:ss_cold_mem189). Each run took about 4 minutes, and all three held codes 7 and 7, which training finds on the model's curve at equal supplies. Training on the transistor strobe path fails at both crossed supplies (doc/crossed_training.md).
+
 | Figure, ss and -40 °C | Burst 0 | Burst 1 |
 |---|---|---|
 | receive latency, earliest first load less 3.5 T after the preamble launch (ps) | 3226 | 3228 |
