@@ -3,14 +3,17 @@
 * complementary input pair
 * the tails take their gate from the output common mode (cm) and so bias themselves.
 * unlike a tail fed from one drain, they stay on while inp sits at a rail.
-* lvt for headroom at 1.71 v. the pairs are long and wide because their mismatch is
-* the offset of the whole receive path, referred to the pad.
-xtailp tp cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtailn tn cm vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xpadp dn inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrefp dp inn tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpadn dn inp tn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrefn dp inn tn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* lvt for headroom at 1.71 v. vref follows the memory die, 0.855 to 0.945 v, so at ss
+* and -40 c each pair has little more than 0.1 v over threshold at one end of that range.
+* the pairs are wide to carry their tail current there, or one input state starves and
+* the strobe's high time collapses. the n tail is held weak, so that with inp high dn
+* and the tail node stay high enough to keep the reference nfet off at ff and -40 c.
+xtailp tp cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xtailn tn cm vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpadp dn inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xrefp dp inn tp vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xpadn dn inp tn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xrefn dp inn tn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * load and common-mode sense
 * about 9 kohm each at tt, so dp and dn settle in well under one UI
@@ -18,11 +21,11 @@ xloadp dp cm vss sky130_fd_pr__res_high_po_0p35 l=8
 xloadn dn cm vss sky130_fd_pr__res_high_po_0p35 l=8
 
 * first inverters
-* the lvt nfet puts the trip point at the pair's balance level (about 0.72 v at tt),
-* so the two chains switch close together
-xinv1p_a1 a1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the lvt nfet and the 4 um pfet put the trip point at the pair's common mode,
+* so the two chains switch close together and out rises and falls alike
+xinv1p_a1 a1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinv1n_a1 a1 dn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinv1p_a2 a2 dp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv1p_a2 a2 dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinv1n_a2 a2 dp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second inverters

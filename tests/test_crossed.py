@@ -191,9 +191,12 @@ def test_every_training_and_lane_miss_is_pending_and_every_such_row_is_a_miss():
     rows = crossed_rows((ROOT / "signoff" / "pending").read_text(), OTHER_RECORDS)
     unmet = set()
     for name in ("crossed_training.md", "lane_cold.md"):
-        section = (ROOT / "doc" / name).read_text().split("## Unmet", 1)[1]
-        unmet |= set(re.findall(r"^- .*\(`(crossed:\w+:\w+)`\)$", section, re.MULTILINE))
-    assert unmet, "the training and lane records list no miss to compare"
+        text = (ROOT / "doc" / name).read_text()
+        assert "## Unmet" in text, f"{name} has no Unmet section"
+        section = text.split("## Unmet", 1)[1]
+        listed = set(re.findall(r"^- .*\(`(crossed:\w+:\w+)`\)$", section, re.MULTILINE))
+        assert listed or "Every" in section.split("\n\n", 2)[1], f"{name} neither lists a miss nor says none"
+        unmet |= listed
     assert sorted(unmet - set(rows)) == [], "misses without a pending row"
     assert sorted(set(rows) - unmet) == [], "pending rows without a miss"
     assert all(rows.values()), "a pending row needs its reason"
