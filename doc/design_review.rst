@@ -572,3 +572,9 @@ not built yet.
        stays over its 30-minute aim, recorded in the README with the run that measured it and the CPU
        minutes of every bench.
      - doc/run_time.md (CI runs of d212311, 79.4 minutes, and b9d1f5b, 58.0 minutes)
+   * - R64
+     - At ss and -40 °C with this die at 1.71 V and the memory at 1.89 V, ck0 was high 126 ps
+       and training failed.
+     - blocks training
+     - Wider rx_sbd pairs and first-inverter pfets, weaker n tail.
+     - make crossed-train, make lane-cold

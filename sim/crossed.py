@@ -129,9 +129,7 @@ BENCHES = (
            apart_at_most("delay_rise_ps", "delay_fall_ps", 30)],
           ("trip_up_mv", "trip_down_mv", "delay_rise_ps", "delay_fall_ps"),
           remark="The strobe is received on its rising edges, so a split between rx_sbd's rising and falling "
-                 "delays moves every falling DQ edge against sample A by the same amount. The split grows "
-                 "as the die cools (rx_sbd note), and at ss_cold the falling edges arrive about 240 ps "
-                 "early (0.39 UI). The lane at that crossing is recorded in the lane note."),
+                 "delays moves every falling DQ edge against sample A by the same amount (rx_sbd note)."),
     Bench("vref_gen", "benches/vref_settle.sp",
           "VREF within 5 mV of VDD/2 and settled to 1 mV within 1 µs of the supply ramp",
           [within("vref_error_mv", 5), at_most("vref_settle_ns", 1000)],

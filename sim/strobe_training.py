@@ -217,11 +217,9 @@ def write_record(results, total, revision):
         lines.append("")
         for case in unmet:
             lines.append(f"- {case.name}: {results[case.name][0]} (`{pending_key(case)}`)")
-        lines += ["", "rx_sbd's rising delay grows faster than its falling delay as the die cools and its supply "
-                  "drops, and a VREF above this die's mid-supply delays the rise further. The receivers then "
-                  "hold ck0 and ck180 high for a fraction of the half period, and the current-starved "
-                  "dll_stage does not pass so short a pulse, so dll_pd sees no edge from stage 2 and decides "
-                  "the same way at every code."]
+        lines += ["", "Where the strobe receivers hold ck0 and ck180 high for only a fraction of the half period, "
+                  "the current-starved dll_stage does not pass the pulse, so dll_pd sees no edge from stage 2 "
+                  "and decides the same way at every code (rx_sbd note)."]
     else:
         lines.append("Every case trains.")
     OUTPUT.write_text("\n".join(lines) + "\n")

@@ -145,7 +145,7 @@ def stand_in_deck(tmp_path, loads):
     control = text[text.index(".csparam lane_half"):text.index(".endc") + len(".endc")]
     stimulus = tmp_path / "lane_stimulus.spice"
     lane.write_stimulus(stimulus, (14, 14), PART)
-    lines = ["lane control on ideal sources", f".param vdd={VDD}", f".include {stimulus}"]
+    lines = ["lane control on ideal sources", f".param vdd={VDD}", ".param vtx={vdd}", f".include {stimulus}"]
     for name in lane.SUPPLIES:
         lines += [f"{name} {name} 0 {VDD}", f"r{name} {name} 0 1k"]
     lines += ["vdq_far dq_far 0 0", "vgate_far gate 0 0"]

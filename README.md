@@ -32,10 +32,10 @@ carries the byte's nine sampler banks through phase_dist.
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, 128 bits compared | 0 | 0 | 0 | 0 | lane |
-| far-pad eye height (V) | ≥ 0.9 at ss | 1.799 | 1.708 | 1.890 | lane |
-| far-pad eye width (UI) | ≥ 0.75 at ss | 0.967 | 0.975 | 0.961 | lane |
-| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 6.84 | 6.26 | 7.45 | lane |
-| model against transistors, eye height / width (%) | ≤ 20 | 0.04 / 2.2 | 0.00 / 1.6 | 0.00 / 3.3 | lane |
+| far-pad eye height (V) | ≥ 0.9 at ss | 1.799 | 1.704 | 1.890 | lane |
+| far-pad eye width (UI) | ≥ 0.75 at ss | 0.967 | 0.972 | 0.959 | lane |
+| energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 7.33 | 6.68 | 8.06 | lane |
+| model against transistors, eye height / width (%) | ≤ 20 | 0.04 / 2.3 | 0.11 / 1.9 | 0.05 / 3.5 | lane |
 | write latency, clk edge that takes wdata to bit 0 at the tx_ser4 output (ck800 periods) | 20 (datasheet) | 20 | 20 | 20 | lane |
 | tx_clkdiv's first clk200 rise, ck800 edges after clk's rising edge | 1 (own row) | 1 | 1 | 1 | clkdiv |
 | clk may lead / lag ck800 at the divider's pins with that start kept (ps) | ≥ 400 (own rows) | 650 / 550 | 700 / 500 | 650 / 549 | clkdiv |
@@ -44,12 +44,12 @@ carries the byte's nine sampler banks through phase_dist.
 | DLL stage, code 31 (ps) | ≥ 340 at ff | 452.3 | 524.0 | 380.4 | model |
 | DLL largest step (ps) | ≤ 25 at ss | 9.0 | 10.3 | 8.3 | model |
 | DLL steps that do not rise | 0 | 0 | 0 | 0 | model |
-| sampler offset at the DQ pad against VREF, either direction (mV) | ≤ 40 | 3.26 | 4.96 | 4.93 | sampler |
-| the same, worst of 16 fixed-seed mismatch samples (mV) | ≤ 40 | 10.97 | | | sampler |
+| sampler offset at the DQ pad against VREF, either direction (mV) | ≤ 40 | 2.54 | 1.62 | 4.13 | sampler |
+| the same, worst of 16 fixed-seed mismatch samples (mV) | ≤ 40 | 8.06 | | | sampler |
 | word clocks from reset to trained (model, real RTL) | ≤ 2000 | 182 | 119 | 245 | model |
-| steps read with no preamble, of 15 (model, real RTL) | 15 | 11 | 9 | 11 | model |
-| timing budget at ±7/16 UI, late / early side (ps, model) | 39.06 | 61.8 / 99.0 | 54.5 / 130.9 | 61.6 / 83.3 | model |
-| margin at the worst picked phase (UI, model, stretch) | ≥ 0.05 | -0.096 | -0.147 | -0.071 | model |
+| steps read with no preamble, of 15 (model, real RTL) | 15 | 11 | 11 | 11 | model |
+| timing budget at ±7/16 UI, late / early side (ps, model) | 39.06 | 36.6 / 92.1 | 23.8 / 104.2 | 44.2 / 88.3 | model |
+| margin at the worst picked phase (UI, model, stretch) | ≥ 0.05 | -0.085 | -0.104 | -0.079 | model |
 | wake-up after 50 °C with no retraining (model, stretch) | 1 | 0 | 0 | 0 | model |
 | sampling instant against its strobe crossing, worst of four (ps) | ≤ 10 (own row) | 7.79 | 8.22 | 4.85 | instant |
 | sampler bank alone, worst single flip point, bank_instant (ps) | ≤ 10 | 8.77 | 9.20 | 5.24 | sampler_bank instant |
@@ -58,17 +58,19 @@ carries the byte's nine sampler banks through phase_dist.
 | logic through the OpenROAD flow: detailed routing violations | 0 | 0 | | | flow |
 | the same, worst setup or hold slack at slow / fast, 5% derate (ns) | ≥ 0 | 0.189 / 0.056 | | | flow |
 
-Every row comes from the release runs of commit b9d1f5b (Release below), made in the fresh clone of its
-passed CI run (empty HOME) after that run: the model and lane benches at each corner, the sampler bench at each corner and its 16 mismatch samples at tt,
-the instant and clkdiv benches, the logic bench, the flow that the CI run made, and signoff/sampler_bank.toml (DRC, LVS, extraction
-and the instant bench on the extracted bank alone). Empty cells were not run. The lane, model, sampler and instant benches run the
+The lane, model and sampler rows come from single-bench runs of commit 0b24673 (`signoff sim
+signoff/dq_slice.toml BENCH --corner C`, the sampler's 16 mismatch samples with `--samples 16` at tt), made
+after rx_sbd's input pairs were widened. Every other row comes from the release runs of commit b9d1f5b
+(Release below), made in the fresh clone of its passed CI run (empty HOME) after that run: the instant and
+clkdiv benches, the logic bench, the flow that the CI run made, and signoff/sampler_bank.toml (DRC, LVS,
+extraction and the instant bench on the extracted bank alone), none of which holds rx_sbd. Empty cells were not run. The lane, model, sampler and instant benches run the
 sampler bank as Magic extracts it. doc/datasheet.md gives every figure with its run and source, the timing
 budget term by term, the ports and registers, and the changes from the picker's published optical form.
 
 The steps row is not met and stands in signoff/pending with its reason. It is out of reach on the model:
-its timing budget takes 54 to 62 ps on the late side and 83 to 131 ps on the early side against the
-39.06 ps that sample A allows at ±7/16 UI, mostly receive mismatch and the crossed supplies (datasheet,
-Timing budget). The stretch rows margin and wake_drift are missed for the same budget. The crossed corners
+its timing budget takes 24 to 44 ps on the late side and 88 to 104 ps on the early side against the
+39.06 ps that sample A allows at ±7/16 UI, mostly the receive skew and mismatch and the crossed supplies
+(datasheet, Timing budget). The stretch rows margin and wake_drift are missed for the same budget. The crossed corners
 are run outside CI by `make crossed` and recorded in doc/crossed_corners.md, and their misses stand in
 signoff/pending under crossed: keys. `make crossed-train` trains the RTL from reset on dll_pd's decisions
 through the transistor strobe path, with the memory die's supply crossed against this die's

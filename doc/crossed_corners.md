@@ -55,14 +55,14 @@ A block does its job at a crossing when its bench meets the criterion below. A b
 | rx_deser4 | ff_hot | deser_frames = 6, deser_frame_errors = 0, deser_bit_errors = 0 | meets |
 | rx_deser4 | ff_rc_high | deser_frames = 6, deser_frame_errors = 0, deser_bit_errors = 0 | meets |
 | rx_deser4 | ss_rc_low | deser_frames = 6, deser_frame_errors = 0, deser_bit_errors = 0 | meets |
-| rx_sbd | ss_cold | trip_up_mv = 11.75, trip_down_mv = -11.7, delay_rise_ps = 649.3, delay_fall_ps = 407.7 | misses |
-| rx_sbd | ff_hot | trip_up_mv = 3.81, trip_down_mv = -3.956, delay_rise_ps = 207.8, delay_fall_ps = 211.4 | meets |
-| rx_sbd | ff_rc_high | trip_up_mv = 3.517, trip_down_mv = -3.577, delay_rise_ps = 181.3, delay_fall_ps = 158.8 | meets |
-| rx_sbd | ss_rc_low | trip_up_mv = -3.906, trip_down_mv = -4.862, delay_rise_ps = 301, delay_fall_ps = 303 | meets |
-| vref_gen | ss_cold | vref_error_mv = -7.935, vref_settle_ns = 1244 | misses |
-| vref_gen | ff_hot | vref_error_mv = -19.2, vref_settle_ns = 1396 | misses |
-| vref_gen | ff_rc_high | vref_error_mv = -7.639, vref_settle_ns = 1383 | misses |
-| vref_gen | ss_rc_low | vref_error_mv = -14.24, vref_settle_ns = 1399 | misses |
+| rx_sbd | ss_cold | trip_up_mv = 3.56, trip_down_mv = 2.013, delay_rise_ps = 268.6, delay_fall_ps = 264.9 | meets |
+| rx_sbd | ff_hot | trip_up_mv = 2.023, trip_down_mv = -1.438, delay_rise_ps = 183.2, delay_fall_ps = 192 | meets |
+| rx_sbd | ff_rc_high | trip_up_mv = 3.247, trip_down_mv = -3, delay_rise_ps = 152.9, delay_fall_ps = 131.3 | meets |
+| rx_sbd | ss_rc_low | trip_up_mv = 1.467, trip_down_mv = -0.798, delay_rise_ps = 236.9, delay_fall_ps = 254.9 | meets |
+| vref_gen | ss_cold | vref_error_mv = 0.315, vref_settle_ns = 1395 | misses |
+| vref_gen | ff_hot | vref_error_mv = -17.49, vref_settle_ns = 1400 | misses |
+| vref_gen | ff_rc_high | vref_error_mv = -3.185, vref_settle_ns = 1400 | misses |
+| vref_gen | ss_rc_low | vref_error_mv = 0.44, vref_settle_ns = 1400 | misses |
 | sampler_bank | ss_cold | instant_worst_ps = 43.11, instant_0_ps = -43.11, instant_90_ps = -36.08, instant_180_ps = -36.67, instant_270_ps = -36.08 | misses |
 | sampler_bank | ff_hot | instant_worst_ps = 18.77, instant_0_ps = 17.99, instant_90_ps = 18.38, instant_180_ps = 18.38, instant_270_ps = 18.77 | misses |
 | sampler_bank | ff_rc_high | instant_worst_ps = 21.26, instant_0_ps = -21.26, instant_90_ps = -20.68, instant_180_ps = -21.07, instant_270_ps = -20.68 | misses |
@@ -74,7 +74,6 @@ These rows do not meet their criterion:
 
 - dll_pd at ss_cold: misses
 - dll_pd at ff_rc_high: misses
-- rx_sbd at ss_cold: misses
 - vref_gen at ss_cold: misses
 - vref_gen at ff_hot: misses
 - vref_gen at ff_rc_high: misses
@@ -83,7 +82,5 @@ These rows do not meet their criterion:
 - sampler_bank at ff_hot: misses
 - sampler_bank at ff_rc_high: misses
 - sampler_bank at ss_rc_low: misses
-
-The strobe is received on its rising edges, so a split between rx_sbd's rising and falling delays moves every falling DQ edge against sample A by the same amount. The split grows as the die cools (rx_sbd note), and at ss_cold the falling edges arrive about 240 ps early (0.39 UI). The lane at that crossing is recorded in the lane note.
 
 The data replica of sampler_bank is slowed by a MIM capacitor at its inner node, while the phase buffers it stands for are loaded by gates and the samplers' aperture follows the transistors. The balance holds at the locked corners, where the capacitors move with the transistors. A negative instant means that the data reaches the samplers late. High capacitors under fast transistors make the data late and low ones under slow transistors make it early, by a similar amount at all four samplers. At ss_cold, with the capacitors high as at ss, the data is late as well, so the replica does not follow the temperature of the clock path either. The faster samplers narrowed the aperture's spread over the locked corners, and these crossings still need a data delay that grows with temperature.

@@ -16,15 +16,15 @@ One UI is 625 ps and one strobe period (T) is 1.25 ns.
 
 ## Results
 
-Each row of the specification is judged by `signoff run signoff/dq_slice.toml` at the three corners, and the drawn sampler bank also by signoff/sampler_bank.toml. The figures below come from the release runs of commit b9d1f5b (`signoff run signoff/dq_slice.toml --release` and `signoff run signoff/sampler_bank.toml --release`), made in the fresh clone of that commit's CI run once the CI run had passed; the flow rows read the flow that the CI run made in the same clone. "Extracted" means that the run simulated the sampler bank from its extracted layout and every other block from its schematic, "model" that the figure comes from the model built on those block benches, and "RTL" that it comes from the logic in Icarus.
+Each row of the specification is judged by `signoff run signoff/dq_slice.toml` at the three corners, and the drawn sampler bank also by signoff/sampler_bank.toml. The lane, model and sampler rows come from single-bench runs of commit 0b24673 (`signoff sim signoff/dq_slice.toml BENCH --corner C`, and `--samples 16` at tt for the mismatch row), made after rx_sbd's input pairs were widened. The other rows come from the release runs of commit b9d1f5b (`signoff run signoff/dq_slice.toml --release` and `signoff run signoff/sampler_bank.toml --release`), made in the fresh clone of that commit's CI run once the CI run had passed, and the flow rows read the flow that the CI run made in the same clone. None of those benches holds rx_sbd. "Extracted" means that the run simulated the sampler bank from its extracted layout and every other block from its schematic, "model" that the figure comes from the model built on those block benches, and "RTL" that it comes from the logic in Icarus.
 
 | Row | Specification | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs_corners: PRBS7 bit errors, 128 bits compared in two bursts with a 3/8 UI step | 0 | 0 | 0 | 0 | lane | extracted |
-| eye_height_ss: far-pad eye height (V) | ≥ 0.9 at ss | 1.799 | 1.708 | 1.890 | lane | extracted |
-| eye_width_ss: far-pad eye width (UI) | ≥ 0.75 at ss | 0.967 | 0.975 | 0.961 | lane | extracted |
-| energy: energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 6.84 | 6.26 | 7.45 | lane | extracted |
-| model_eye: model against transistors, eye height / width (%) | ≤ 20 | 0.04 / 2.2 | 0.00 / 1.6 | 0.00 / 3.3 | lane | model and extracted |
+| eye_height_ss: far-pad eye height (V) | ≥ 0.9 at ss | 1.799 | 1.704 | 1.890 | lane | extracted |
+| eye_width_ss: far-pad eye width (UI) | ≥ 0.75 at ss | 0.967 | 0.972 | 0.959 | lane | extracted |
+| energy: energy per data bit with an eighth of the strobe path (pJ) | ≤ 12 at tt | 7.33 | 6.68 | 8.06 | lane | extracted |
+| model_eye: model against transistors, eye height / width (%) | ≤ 20 | 0.04 / 2.3 | 0.11 / 1.9 | 0.05 / 3.5 | lane | model and extracted |
 | write latency, clk edge that takes wdata to bit 0 at the tx_ser4 output (ck800 periods) | 20 | 20 | 20 | 20 | lane (write_latency_periods) | extracted |
 | clkdiv_first_edge (own row): first clk200 rise, ck800 edges after clk's rising edge | 1 | 1 | 1 | 1 | clkdiv | schematic |
 | clkdiv_skew_early, clkdiv_skew_late (own rows): clk lead / lag against ck800 at the divider's pins with that start kept (ps) | ≥ 400 | 650 / 550 | 700 / 500 | 650 / 549 | clkdiv | schematic |
@@ -34,10 +34,10 @@ Each row of the specification is judged by `signoff run signoff/dq_slice.toml` a
 | dll_max_ff: DLL stage at code 31 (ps) | ≥ 340 at ff | 452.3 | 524.0 | 380.4 | model (dll_curve) | schematic |
 | dll_step_ss: largest step (ps) | ≤ 25 at ss | 9.0 | 10.3 | 8.3 | model (dll_curve) | schematic |
 | dll_monotonic: steps that do not rise | 0 | 0 | 0 | 0 | model (dll_curve) | schematic |
-| sampler_offset_corners: offset at the DQ pad against VREF (mV) | ≤ 40 | 3.26 | 4.96 | 4.93 | sampler | extracted |
-| sampler_offset_mismatch: worst of 16 fixed-seed mismatch samples (mV) | ≤ 40 | 10.97 | not run | not run | sampler | extracted |
+| sampler_offset_corners: offset at the DQ pad against VREF (mV) | ≤ 40 | 2.54 | 1.62 | 4.13 | sampler | extracted |
+| sampler_offset_mismatch: worst of 16 fixed-seed mismatch samples (mV) | ≤ 40 | 8.06 | not run | not run | sampler | extracted |
 | training: word clocks from reset to trained | ≤ 2000 | 182 | 119 | 245 | model | model and RTL |
-| steps: first bursts read with no preamble, of 15 steps | 15 | 11 | 9 | 11 | model | model and RTL, unmet |
+| steps: first bursts read with no preamble, of 15 steps | 15 | 11 | 11 | 11 | model | model and RTL, unmet |
 | sampling_instant: worst sampler against its strobe crossing (ps) | ≤ 10 | 7.79 | 8.22 | 4.85 | instant | extracted |
 | bank_instant (signoff/sampler_bank.toml): worst single flip point (ps) | ≤ 10 | 8.77 | 9.20 | 5.24 | instant | extracted |
 | sampler bank DRC errors / LVS | 0 / match | 0 / match, 124 devices | | | sampler_bank | layout |
@@ -45,10 +45,10 @@ Each row of the specification is judged by `signoff run signoff/dq_slice.toml` a
 | flow_route: routing violations after the stock OpenROAD flow | 0 | 0 | | | flow | routed logic |
 | flow_slack_slow: worst setup or hold slack at slow, ss_100C_1v60, 5% derate (ns) | ≥ 0 | 0.189 | | | flow | routed and extracted logic |
 | flow_slack_fast: worst setup or hold slack at fast, ff_n40C_1v95, 5% derate (ns) | ≥ 0 | 0.056 | | | flow | routed and extracted logic |
-| margin (stretch): margin at the worst picked phase (UI) | ≥ 0.05 | -0.096 | -0.147 | -0.071 | model | model, estimate |
+| margin (stretch): margin at the worst picked phase (UI) | ≥ 0.05 | -0.085 | -0.104 | -0.079 | model | model, estimate |
 | wake_drift (stretch): first burst after a 50 °C drift with no retraining | 1 | 0 | 0 | 0 | model | model |
 
-The flow rows sit in the tt column because the flow bench runs no corner of its own and times the slow and fast Liberty corners in one run (Logic implementation). The flow figures come from the flow of the CI run of b9d1f5b (Logic implementation). The steps row is out of reach on the model (Timing budget) and stands in signoff/pending with its recorded attempts. The stretch rows are printed and gate nothing. margin_ui assumes Gaussian random jitter at an estimated 1e-12 (7 σ a side), made of the DQ receiver's rj_fs (0.155, 0.184 and 0.130 ps rms at tt, ss and ff) and an equal strobe receiver in quadrature, and on the early side the ck800 period jitter of 1 ps rms an edge. The ck800 duty-cycle error of 5 ps, the receive mismatch at three sigma of 16 samples, ISI, crosstalk, bounce and the crossed supplies are taken at their worst. wake_drift_ok is judged with the same terms after a 50 °C drift. No error rate was measured: the lane compares 128 bits a corner, and ngspice's devices are silent in transient.
+The flow rows sit in the tt column because the flow bench runs no corner of its own and times the slow and fast Liberty corners in one run (Logic implementation). The flow figures come from the flow of the CI run of b9d1f5b (Logic implementation). The steps row is out of reach on the model (Timing budget) and stands in signoff/pending with its recorded attempts. The stretch rows are printed and gate nothing. margin_ui assumes Gaussian random jitter at an estimated 1e-12 (7 σ a side), made of the DQ receiver's rj_fs (0.136, 0.141 and 0.114 ps rms at tt, ss and ff, commit 0b24673) and an equal strobe receiver in quadrature, and on the early side the ck800 period jitter of 1 ps rms an edge. The ck800 duty-cycle error of 5 ps, the receive mismatch at three sigma of 16 samples, ISI, crosstalk, bounce and the crossed supplies are taken at their worst. wake_drift_ok is judged with the same terms after a 50 °C drift. No error rate was measured: the lane compares 128 bits a corner, and ngspice's devices are silent in transient.
 
 ## Plots
 
@@ -82,6 +82,7 @@ The memory die and the controller have separate supplies, each within 1.8 V ±5%
 |---|---|
 | supply of each die | 1.71 to 1.89 V, independent of the other die |
 | crossed supplies simulated | transmitter at 1.89 V with receiver at 1.71 V, and the reverse, at each corner's process and temperature |
+| training from reset on the transistor strobe path | memory die and this die each at 1.71 or 1.89 V (1.80 V for the memory die as well at ss and -40 °C), at ss and ff at -40 and 105 °C and at tt (`make crossed-train`, doc/crossed_training.md) |
 | transmit supply, series | 50 pH and 0.1 Ω |
 | transmit ground, series | 50 pH and 0.1 Ω |
 | decoupling between the transmit rails on the die, per byte | 360 pF |
@@ -93,15 +94,13 @@ These conditions give the following terms on the schematic. A positive move is l
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| latest DQ edge move against the strobe receivers, supplies crossed, crossed_ps (ps) | 25.4 | not run | not run | benches/crossed_supply.sp through crossed_supply of sim/supplies.py (`signoff sim signoff/dq_slice.toml crossed --corner tt`), DQ scored at the out−outb crossing of its receiver |
-| earliest DQ edge move, supplies crossed, crossed_early_ps (ps) | -44.9 | not run | not run | the same run |
-| VREF less the receiving die's VDD/2 at the DQ edges, transmitter high / low (mV) | +87.3 / -86.5 | not run | not run | the same run |
-| crossed_ps, DQ scored at its receiver's out alone (ps) | 22.5 | 20.6 | 19.0 | the same bench through crossed_supply, called with a header from header_text of sim/crossed.py at the corner's process, supply, temperature and passives |
-| crossed_early_ps, DQ scored at out alone (ps) | -43.4 | -47.8 | -35.4 | the same run |
+| latest DQ edge move against the strobe receivers, supplies crossed, crossed_ps (ps) | 20.1 | 17.2 | 14.4 | benches/crossed_supply.sp through crossed_supply of sim/supplies.py, DQ scored at the out−outb crossing of its receiver; tt from `signoff sim signoff/dq_slice.toml crossed --corner tt`, ss and ff from the model bench, commit 0b24673 |
+| earliest DQ edge move, supplies crossed, crossed_early_ps (ps) | -20.3 | -24.6 | -15.1 | the same runs |
+| VREF less the receiving die's VDD/2 at the DQ edges, transmitter high / low (mV) | +88.3 / -84.4 | not run | not run | the tt run |
 | peak transmit rail bounce at the die, bounce_mv (mV) | 113.5 | 81.1 | 153.8 | benches/bounce.sp through supply_bounce of sim/supplies.py (signoff sim bounce) |
 | latest push of a far-pad DQ edge by bounce, bounce_ps (ps) | 5.8 | 3.8 | 5.8 | the same run |
 
-The samplers decide on the out−outb crossing of the DQ receiver, so crossed_ps and crossed_early_ps are scored there, against the rising crossing of the strobe receiver's out that each phase buffer sees. The crossed-supply moves are all in the falling DQ edges, because the strobe receivers switch on rising crossings against the same VREF. With the supplies crossed, VREF follows the transmitting die and sits about 87 mV from the receiving die's VDD/2, and rx_sbd's falling-minus-rising delay moves with that difference (rx_sbd design note, Skew against VREF and supply). At tt with the transmitter at 1.89 V, the DQ receiver's falling edge stays within 3 ps while the strobe receivers' rising edges come about 42 ps later (ck0 at 3553.9 ps against 3512.2 ps). The crossed figures above are those of the present rx_sbd sizing, and ss and ff have not been run with the out−outb scoring.
+The samplers decide on the out−outb crossing of the DQ receiver, so crossed_ps and crossed_early_ps are scored there, against the rising crossing of the strobe receiver's out that each phase buffer sees. The crossed-supply moves are all in the falling DQ edges, because the strobe receivers switch on rising crossings against the same VREF. With the supplies crossed, VREF follows the transmitting die and sits about 87 mV from the receiving die's VDD/2, and rx_sbd's falling-minus-rising delay moves with that difference (rx_sbd design note, Skew against VREF and supply). Training from reset on dll_pd's decisions through the transistor strobe path locks within 2000 word clocks at every supply pair listed above, in 137 to 263 word clocks (`make crossed-train` at commit 0b24673, doc/crossed_training.md). With the memory die at 1.89 V the lane at ss and -40 °C still ends without figures, from a glitch in the memory die's transmit start that the lane bench shows at that supply pair (doc/lane_cold.md).
 
 ## Timing budget
 
@@ -109,27 +108,27 @@ The timing budget is taken at sample A after a step of ±7/16 UI, where A sits 3
 
 | Term | Carries | Late side, tt (ps) | Early side, tt (ps) |
 |---|---|---|---|
-| isi_xtalk | crossing spread from ISI and both aggressors, by peak distortion on the far-pad pulse responses | 2.57 | 2.55 |
-| rx_skew | worst nominal skew of the 90° and 270° samplers against the pads (benches/rx_skew.sp), with DLL stage 1 at the trained code and the extracted bank on the far tap, so it holds the held phase error, half of pd_offset_ps and the far tap against the data replica | 1.98 | 5.20 |
-| rx_mismatch | three sigma of that skew over 16 mismatch samples | 21.09 | 21.09 |
-| distribution | how much a nearer phase_dist tap leads (late side) or lags (early side) the far tap | 0.34 | 0.00 |
-| crossed | crossed_ps on the late side, crossed_early_ps on the early side | 25.45 | 44.92 |
+| isi_xtalk | crossing spread from ISI and both aggressors, by peak distortion on the far-pad pulse responses | 2.75 | 2.72 |
+| rx_skew | worst nominal skew of the 90° and 270° samplers against the pads (benches/rx_skew.sp), with DLL stage 1 at the trained code and the extracted bank on the far tap, so it holds the held phase error, half of pd_offset_ps and the far tap against the data replica | -15.49 | 25.29 |
+| rx_mismatch | three sigma of that skew over 16 mismatch samples | 18.74 | 18.74 |
+| distribution | how much a nearer phase_dist tap leads (late side) or lags (early side) the far tap | 0.35 | 0.00 |
+| crossed | crossed_ps on the late side, crossed_early_ps on the early side | 20.07 | 20.34 |
 | duty | 0.5 d on the late side and 1.5 d on the early side of an odd bit, with d the 5 ps duty-cycle error of ck800, because dll_pd locks twice the stage at T/2 + d | 2.50 | 7.50 |
 | bounce | bounce_ps | 6.31 | 6.31 |
-| random | 7 × √2 × rj_fs, one side of 14 σ at 1e-12 of the DQ receiver and one strobe receiver in quadrature | 1.53 | 1.53 |
+| random | 7 × √2 × rj_fs, one side of 14 σ at 1e-12 of the DQ receiver and one strobe receiver in quadrature | 1.35 | 1.35 |
 | period_jitter | 7 σ of the difference of two ck800 edges at 1 ps rms each, because the edge that ends bit i leaves one ck800 edge after the one that placed A(i) | 0.00 | 9.90 |
-| total | | 61.76 | 99.01 |
+| total | | 36.57 | 92.14 |
 
 The DQ edge that starts bit i and the strobe edge that places A(i) leave on the same ck800 edge, so the late side carries no ck800 jitter. The strobe receivers' noise is taken equal to the DQ receiver's rj_fs, because they are the same circuit behind the same pads, and receive_noise is run on the DQ receiver only. margin_ui is 39.06 ps less the larger of the two sides, divided by 625 ps. It assumes the random jitter above at 1e-12 and nothing else random, so any error rate read from it is an estimate.
 
-These figures come from the model, built on block benches of the schematic with the sampler bank's extracted layout, in the CI run of commit 7435e37. Its rx_mismatch is the spread that `make skew` recorded at commit 6f6f53f on the extracted bank, whose digest the model bench checked. On the schematic bank, in the CI run of commit b738c8e, the sides were 50.81 / 108.02, 43.53 / 137.99 and 63.01 / 92.56 ps at tt, ss and ff: the drawn bank samples the pads about 10 ps earlier at tt, which moves rx_skew from -8.57 to +1.98 ps on the late side and from 14.58 to 5.20 ps on the early side. The sides at every corner are in the table below. The CI run of commit 05e7f10, whose budget added the DLL residual and the detector's offset on top of the receive skew and took 1.5 d on both sides, gave late sides of 57.85, 57.86 and 64.90 ps and early sides of 101.72, 127.09 and 85.66 ps. The model design note lists every term of both budgets at tt.
+These figures come from the model, built on block benches of the schematic with the sampler bank's extracted layout, in single-bench runs of commit 0b24673 (`signoff sim signoff/dq_slice.toml model --corner C`). Its rx_mismatch is the spread that `make skew` recorded on that commit's netlists, whose digest the model bench checked. Before rx_sbd's pairs were widened, the CI run of commit 7435e37 gave 61.76 / 99.01, 54.50 / 130.93 and 61.62 / 83.33 ps at tt, ss and ff, with crossed terms of 25.45 and 44.92 ps at tt and steps_ok of 11, 9 and 11. The widened receiver takes the crossed-supply term from 44.9 to 20.3 ps on the early side at tt, and its out−outb crossing now leads out's rising edge by 10 to 22 ps, so the A samplers sample the pad later (rx_skew -15.49 ps late, 25.29 ps early at tt). The sides at every corner are in the table below. The model design note lists every term of the earlier budgets at tt.
 
-| Result, model, CI run of 7435e37 | tt | ss | ff | Specification |
+| Result, model, commit 0b24673 | tt | ss | ff | Specification |
 |---|---|---|---|---|
 | train_clocks | 182 (code 15) | 119 (code 8) | 245 (code 22) | at most 2000 |
-| late / early side (ps) | 61.76 / 99.01 | 54.50 / 130.93 | 61.62 / 83.33 | 39.06 each |
-| steps_ok | 11 of 15 | 9 of 15 | 11 of 15 | 15 |
-| margin_ui | -0.096 UI | -0.147 UI | -0.071 UI | at least 0.05 UI (stretch) |
+| late / early side (ps) | 36.57 / 92.14 | 23.76 / 104.25 | 44.18 / 88.26 | 39.06 each |
+| steps_ok | 11 of 15 | 11 of 15 | 11 of 15 | 15 |
+| margin_ui | -0.085 UI | -0.104 UI | -0.079 UI | at least 0.05 UI (stretch) |
 | wake_drift_ok | 0 | 0 | 0 | 1 (stretch) |
 
 The steps row is out of reach on the model. Both sides exceed the 39.06 ps that sample A allows at ±7/16 UI at every corner. Three changes were measured in the model at ss, one at a time, in the earlier run with two mismatch samples.
@@ -141,7 +140,7 @@ The steps row is out of reach on the model. Both sides exceed the 39.06 ps that 
 | tx_predrv output stages at twice the width | 75.22 | 136.81 | 9 |
 | VREF from the receiving die's rails | 59.66 | 106.25 | 11 |
 
-The design as built reads 11 steps at tt and ff. The best figure is steps_ok = 13 at ff, from a model run with the wider detector trim and the previous samplers (model note), and at ss 11 with a late side of 59.7 ps, from VREF on the receiving die's rails, which the design does not use. With each term counted once the late side at tt is 48.4 ps, 9.3 ps over, and the early side 105.6 ps, led by the crossed supplies (44.9 ps). The receive skew's mismatch and the crossed supplies each take a large part of the 39.06 ps alone, and with the faster samplers the A samplers sample the pad late, which eases the late side and loads the early side. The row stands in signoff/pending with that figure.
+The design as built reads 11 steps at every corner. The late side now fits at tt and ss (36.6 and 23.8 ps) and misses by 5.1 ps at ff, and the early side takes 88 to 104 ps, led by the receive skew (25 to 30 ps), the receive mismatch (19 to 22 ps) and the crossed supplies (15 to 25 ps). The best figure is steps_ok = 13 at ff, from a model run with the wider detector trim and the previous samplers (model note). The row stands in signoff/pending with that figure.
 
 ## Interfaces
 
@@ -250,11 +249,11 @@ Every block is a hand-written SPICE subcircuit in spice/, listed here with its p
 | pad | pad capacitance and kit ESD diodes | pad core vdd vss | capacitance at vdd/2 (fF) | 200.7 | 227.5 | 172.7 | pad design note, Results, schematic ac run |
 | vref_gen | common mode of the received strobe pair through two matched kit poly legs, MIM filter to vss, weak keeper | dqs_t dqs_c vref vdd vss | settling to 1 mV from power-up (ns) | 408 | 546 | 297 | benches/vref_settle.sp (signoff sim), schematic |
 | | | | VREF error, sigma of 60 mismatch seeds (%) | 0.166 | 0.163 | 0.168 | vref_gen design note, Mismatch, DC operating point, schematic |
-| rx_sbd | self-biased complementary differential receiver against VREF, low-Vt pairs (n 6/0.3 um, p 8/0.5 um) with tails biased from the load's common mode, three-inverter chains with a half-strength cross-coupled pair | inp inn out outb vdd vss | delay to the out−outb crossing, rising and falling input (ps) | 234.6, 225.9 | 293.0, 303.7 | 183.5, 166.2 | benches/rx_threshold.sp (`signoff sim signoff/dq_slice.toml rx_threshold --corner C`), schematic |
-| | | | falling minus rising at the out−outb crossing (ps) | -8.7 | +10.7 | -17.3 | the same run |
-| | | | hysteresis, both outputs (mV) | 5.5 | 8.4 | 8.7 | the same run |
-| | | | offset at the samplers, offset_mv (mV) | 3.26 | 4.96 | 4.93 | benches/sampler_offset.sp (bench sampler of signoff/dq_slice.toml), CI run of 7435e37, extracted sampler_bank, schematic otherwise |
-| | | | offset_mv, worst of 16 mismatch samples (mV) | 10.97 | not run | not run | the same bench with 16 samples at tt, the same run |
+| rx_sbd | self-biased complementary differential receiver against VREF, low-Vt pairs (n 16/0.3 um, p 28/0.5 um) with tails biased from the load's common mode, three-inverter chains with a half-strength cross-coupled pair | inp inn out outb vdd vss | delay to the out−outb crossing, rising and falling input (ps) | 177.7, 174.6 | 220.4, 243.6 | 139.5, 124.8 | benches/rx_threshold.sp (`signoff sim signoff/dq_slice.toml rx_threshold --corner C`), commit 0b24673, schematic |
+| | | | falling minus rising at the out−outb crossing (ps) | -3.2 | +23.2 | -14.7 | the same run |
+| | | | hysteresis, both outputs (mV) | 4.5 | 2.6 | 7.4 | the same run |
+| | | | offset at the samplers, offset_mv (mV) | 2.54 | 1.62 | 4.13 | benches/sampler_offset.sp (`signoff sim signoff/dq_slice.toml sampler --corner C -j 1 --samples 0`), commit 0b24673, extracted sampler_bank, schematic otherwise |
+| | | | offset_mv, worst of 16 mismatch samples (mV) | 8.06 | not run | not run | the same bench with 16 samples at tt, the same commit |
 | dll_stage | current-starved delay with a 5-bit MOS load bank | in_t in_c code0 code1 code2 code3 code4 out_t out_c vdd vss | dll_min_ps, dll_max_ps, dll_step_ps | 184.6, 452.3, 9.0 | 240.9, 524.0, 10.3 | 144.9, 380.3, 8.2 | benches/dll_curve.sp (the model bench's curve) with the real next stages, build/dev runs (dll_stage design note), schematic |
 | dll_pd | StrongARM phase detector with SR latch, clocked by ck180 through a copy of the sampler phase buffer, transmission-gate trim on the stage 2 inputs | d_t d_c ck early vdd vss | pd_offset_ps, skew of stage 2's rising edge against ck at which early flips (ps) | -6.8 | -4.9 | -10.4 | benches/dll_pd_centre.sp, build/dev_pd runs (dll_pd design note), schematic |
 | | | | loop_early_minus2, loop_late_plus2 | 1, 1 | 1, 1 | 1, 1 | benches/dll_loop.sp at the held code, build/dev runs (dll_pd design note), schematic |
@@ -284,8 +283,8 @@ Every bench in benches/ is kept. At each corner the model bench runs drv_impedan
 
 | Mismatch run | Result |
 |---|---|
-| rx_sbd with the extracted sampler_bank, sampler bench, 16 samples at tt (CI run of 7435e37) | offset_mv from 2.71 to 10.97 mV |
-| rx_sbd alone, threshold bench, 16 samples at tt | trip points within +10.5 and -9.6 mV, sigma 3.5 mV |
+| rx_sbd with the extracted sampler_bank, sampler bench, 16 samples at tt (commit 0b24673) | offset_mv from 1.48 to 8.06 mV |
+| rx_sbd alone, threshold bench, 16 samples at tt (commit 0b24673) | trip points within +7.7 and -5.7 mV, sigma of the centre 2.1 mV |
 | vref_gen alone, 60 seeds at each corner, DC | VREF error sigma 0.163 to 0.168%, largest 0.376% |
 | receive skew from the pads (benches/rx_skew.sp), 2 samples at tt | skew_90_fall moved by 13 ps in the first sample |
 | receive skew from the pads, 2 samples at ss in the model run | three sigma of 32.43 ps (Timing budget) |

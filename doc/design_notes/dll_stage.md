@@ -78,7 +78,7 @@ The edge times above and the supply current (0.51 mA for both stages at tt and c
 
 The mismatch samples (tt_mc1, tt_mc2) were not run on this block. The input edges of stage 1 are the bench source, not rx_sbd (benches/dll_loop.sp and benches/rx_skew.sp drive the stages from rx_sbd).
 
-The curve bench drives the stages with pulses of half a period. benches/strobe_train.sp drives them from the strobe receivers with the memory die on its own supply. At ss, 1.71 V and -40 °C with high resistors and capacitors and the memory die at 1.89 V, rx_sbd holds ck0 and ck180 high for only 117 to 126 ps, stage 2 passes none of these pulses, and training ends late at code 0. With the memory die at 1.80 V (261 to 272 ps) training ends early at code 31. Both stand in signoff/pending (crossed:training:ss_cold_mem189 and crossed:training:ss_cold_mem180, doc/crossed_training.md, `make crossed-train` at commit 326b37c, schematic).
+The curve bench drives the stages with pulses of half a period. benches/strobe_train.sp drives them from the strobe receivers with the memory die on its own supply. With the earlier rx_sbd sizing, at ss, 1.71 V and -40 °C with high resistors and capacitors and the memory die at 1.89 V, ck0 and ck180 were high for only 117 to 126 ps, stage 2 passed none of these pulses, and training ended late at code 0 (`make crossed-train` at commit 326b37c, schematic). With the widened receiver the pulses are 524 to 536 ps there and training locks in 164 word clocks at codes 13 and 13 (`make crossed-train` at commit 0b24673, doc/crossed_training.md).
 
 ## Design history
 

@@ -341,7 +341,7 @@ At tt, ss and ff the stimulus is the same as before up to the old stop, with one
 
 `make lane-cold` runs the lane at ss, 1.71 V and -40 °C with high resistors and capacitors, the ss_cold crossing of doc/crossed_corners.md, and writes doc/lane_cold.md whatever the outcome. The corner is not run in CI. Run on the schematic after the change above (commit d9afdc7), the lane read all 128 bits right, with a far-pad eye of 1.708 V and 0.969 UI, 5.51 pJ a bit and DLL codes 7 and 7. The two bursts' runs took 267 s side by side and both stopped at 59.80 ns, and the whole bench took 5.7 minutes. Run again at commit 83d5a7c on the extracted sampler bank, with the bursts starting from the parked state with `uic`, it read all 128 bits right with 1.708 V and 0.969 UI, 5.91 pJ a bit, DLL codes 7 and 7 and a receive latency of 3290 ps in both bursts, and every deserialiser again loaded 9 frames. Run again at commit 645fdd5 with the self-starting divider, it read all 128 bits right with 1.708 V and 0.961 UI, 5.98 pJ a bit, DLL codes 7 and 7, div_first_edge 1 and write_latency_periods 20, and a receive latency of 3303 and 3300 ps. Both parts stopped at 68.6 ns, and the whole bench took 9.0 minutes (doc/lane_cold.md).
 
-The lane bench also takes the memory die's supply as the parameter vtx (`--at vtx=V`), which sets vdd_mem_dq, vdd_mem_dqs and the inputs of the transmit chains and defaults to vdd. `make lane-cold` now runs the ss_cold lane with the memory die at 1.71, 1.89 and 1.80 V, one run after another. At commit 8fe5e8e the equal supplies read all 128 bits right with a far-pad eye of 1.708 V and 0.960 UI, as before. With the memory die at 1.80 V the lane read all 128 bits right with 1.799 V and 0.978 UI. With the memory die at 1.89 V no deserialiser loaded a frame in either burst and the bench ended without figures (crossed:lane:ss_cold_mem189). Each run took about 4 minutes, and all three held codes 7 and 7, which training finds on the model's curve at equal supplies. Training on the transistor strobe path fails at both crossed supplies (doc/crossed_training.md).
+The lane bench also takes the memory die's supply as the parameter vtx (`--at vtx=V`), which sets vdd_mem_dq, vdd_mem_dqs and the inputs of the transmit chains and defaults to vdd. `make lane-cold` runs the ss_cold lane with the memory die at 1.71, 1.89 and 1.80 V, one run after another. At commit 0b24673, with rx_sbd's widened pairs, the equal supplies read all 128 bits right with a far-pad eye of 1.707 V and 0.960 UI, and the memory die at 1.80 V all 128 with 1.797 V and 0.974 UI. With the memory die at 1.89 V no frame of deserialiser 180 lands where the bench looks for it, and the bench ends without figures (crossed:lane:ss_cold_mem189). A run of burst 0's deck with the transmit chain's nodes saved shows the cause ahead of the channel. The DQS_c chain's serialisers shift out zeros from the divider's first ck200 edge at 5.2 ns until the first load at 7.8 ns, so DQS_c sits low at the near pad from 6.2 to 9.1 ns while it should be parked high. ck180 pulses before the gate opens, VREF falls from 0.942 to 0.908 V, and deserialiser 180 loads its first frame one period late. With both dies at 1.89 V at ss and -40 °C the lane reads all 128 bits right (`signoff sim signoff/dq_slice.toml lane --corner ss --at temp=-40 --at vdd=1.89`, commit 0b24673), so the stored bits are lost only with the memory die's supply above this die's, and why is not traced yet. Each run took about 4 minutes, and all three held codes 7 and 7, which training finds on the model's curve at equal supplies. Training on the transistor strobe path locks at all three supplies (doc/crossed_training.md).
 
 | Figure, ss and -40 °C | Burst 0 | Burst 1 |
 |---|---|---|
@@ -351,6 +351,6 @@ The lane bench also takes the memory die's supply as the parameter vtx (`--at vt
 
 The 270 degree deserialiser's first load of burst 0 (13.53 ns) lies 0.72 ns past where the old window shut.
 
-The lane shows no bit error from the receiver's split. rx_sbd rises in 649.3 ps and falls in 407.7 ps at this crossing, so every falling DQ edge reaches sample A 241 ps early, about 70 ps after the A sample of the bit it ends at step 0. Burst 0 is at step 0, and burst 1 follows a 3/8 UI DQ-late step, which moves the falling edges back toward their place. The steps that fail are DQ-early steps beyond about 1/8 UI (design review R34), and the lane carries none. Every bit was read from A (pick code 1 in lane_picks.txt). The split is caught by the crossed-corner criterion of rx_sbd and stands in signoff/pending as crossed:rx_sbd:ss_cold.
+The lane showed no bit error from the earlier rx_sbd sizing's split. That receiver rose in 649.3 ps and fell in 407.7 ps at this crossing, so every falling DQ edge reached sample A 241 ps early, about 70 ps after the A sample of the bit it ended at step 0. Burst 0 is at step 0, and burst 1 follows a 3/8 UI DQ-late step, which moves the falling edges back toward their place, and every bit was read from A. The widened receiver rises in 268.6 ps and falls in 264.9 ps at this crossing (`make crossed`, doc/crossed_corners.md).
 
 At this latency all four deserialisers lose the postamble frame, where at tt, ss and ff only the 180 and 270 degree ones do (first section of this note). The read gate falls at 57.85 ns, 2.85 ns after the postamble launch, while the 0 degree deserialiser's postamble load was due on its frame grid at 57.60 ns. rx_deser4 needs the gate open until the last falling edge of its clock (rx_deser4 note), and the lane's gate shuts a fixed time after the postamble launch, so at this latency it most likely falls before the last falling edges of ck0 and ph90 reach their deserialisers. The lane does not save the phase clocks, so this was not seen directly. The picker therefore received frame 8 again in place of the postamble frame, which carries its look-ahead sample B(15) (design review R1). The 128 bits were still read right, all from A, but the bench accepts a missing last frame from any deserialiser and only logs it. The gate's closing edge does not yet follow the measured receive latency, and that is open.

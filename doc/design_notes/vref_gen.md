@@ -69,7 +69,7 @@ benches/vref_settle.sp ramps both dies' supplies from 0 to the corner's vdd in 1
 
 Training must therefore start no earlier than 0.55 µs after the strobe is first parked.
 
-These figures predate the present rx_sbd. With it, the same bench (`signoff sim signoff/dq_slice.toml vref_settle --corner tt`, schematic) gives vref_error_mv = -16.5 and vref_settle_ns = 1397. VREF is 0.884 V at 0.5 µs and 0.883 V at 1.0 and 1.5 µs, so it has settled to within about 1 mV long before the end, and the settling figure is set by that last millivolt. The strobe pads sit at 2.6 mV and 1.797 V, whose mean is 0.900 V. Without the three rx_sbd VREF still ends at 0.888 V, and vref_gen alone between ideal 0 V and 1.8 V sources gives 0.900 V in both an operating point and a transient. The cause of the offset has not been found, and the crossed-corner criterion on VREF (doc/crossed_corners.md) is missed at every crossing.
+These figures predate the present rx_sbd. With it, the same bench (`signoff sim signoff/dq_slice.toml vref_settle --corner tt`, schematic) gives vref_error_mv = -6.8 and vref_settle_ns = 1394, with VREF at 0.893 V at 1.5 µs. With the earlier rx_sbd sizing it gave -16.5 mV and 1397 ns, and VREF was 0.884 V at 0.5 µs and 0.883 V at 1.0 and 1.5 µs, so it had settled to within about 1 mV long before the end and the settling figure was set by that last millivolt. The strobe pads sit at 2.6 mV and 1.797 V, whose mean is 0.900 V. Without the three rx_sbd VREF still ends at 0.888 V, and vref_gen alone between ideal 0 V and 1.8 V sources gives 0.900 V in both an operating point and a transient. The cause of the offset has not been found, and the crossed-corner criterion on VREF (doc/crossed_corners.md) is missed at every crossing.
 
 ## Mismatch
 
