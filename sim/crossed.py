@@ -225,6 +225,26 @@ def deck_without_cells(bench, cell_paths):
     return "\n".join(kept) + "\n"
 
 
+def clear_folder(run_dir):
+    """The run folder, made if missing and emptied of an earlier run's files."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.iterdir():
+        if old.is_file():
+            old.unlink()
+
+
+def write_run(run_dir, title, crossing, kit, cell_paths, body):
+    """Deck of one run at a crossing: the crossing's header, the cells and the given body."""
+    header = run_dir / "header.spice"
+    header.write_text(header_text(crossing, kit))
+    netlist = run_dir / "cells.spice"
+    netlist.write_text("".join(f".include {used}\n" for _, used in cell_paths))
+    (run_dir / ".spiceinit").write_text(SPICE_INIT)
+    deck = run_dir / "run.sp"
+    deck.write_text(f"{title} at {crossing.name}\n.include {header}\n.include {netlist}\n" + body)
+    return deck
+
+
 def run_one(bench, crossing, kit, cell_paths, build=None, deck_text=None):
     """Figures of one bench at one crossing, or the reason it has none.
 
@@ -233,19 +253,10 @@ def run_one(bench, crossing, kit, cell_paths, build=None, deck_text=None):
     if not deck_path.is_file():
         return "not run", f"{bench.deck} is not in this tree", {}
     run_dir = (build or BUILD) / crossing.name / deck_path.stem
-    run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.iterdir():
-        if old.is_file():
-            old.unlink()
+    clear_folder(run_dir)
     try:
-        header = run_dir / "header.spice"
-        header.write_text(header_text(crossing, kit))
-        netlist = run_dir / "cells.spice"
-        netlist.write_text("".join(f".include {used}\n" for _, used in cell_paths))
-        (run_dir / ".spiceinit").write_text(SPICE_INIT)
-        deck = run_dir / "run.sp"
-        deck.write_text(f"{deck_path.stem} at {crossing.name}\n.include {header}\n.include {netlist}\n"
-                        + (deck_text if deck_text is not None else deck_without_cells(deck_path, cell_paths)))
+        body = deck_text if deck_text is not None else deck_without_cells(deck_path, cell_paths)
+        deck = write_run(run_dir, deck_path.stem, crossing, kit, cell_paths, body)
         output = spice_run.run_ngspice(deck, run_dir)
         figures = bench.reader(output) if bench.reader else spice_run.parse_figures(output)
         if bench.post:

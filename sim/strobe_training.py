@@ -125,20 +125,10 @@ def judge(trained):
 def run_case(case, kit, cell_paths, build=None):
     """Verdict, reason, figures, decisions and ngspice wall seconds of one case."""
     run_dir = (build or BUILD) / case.name
-    run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.iterdir():
-        if old.is_file():
-            old.unlink()
+    crossed.clear_folder(run_dir)
     seconds = math.nan
     try:
-        header = run_dir / "header.spice"
-        header.write_text(crossed.header_text(case, kit))
-        netlist = run_dir / "cells.spice"
-        netlist.write_text("".join(f".include {used}\n" for _, used in cell_paths))
-        (run_dir / ".spiceinit").write_text(crossed.SPICE_INIT)
-        deck = run_dir / "run.sp"
-        deck.write_text(f"{DECK.stem} at {case.name}\n.include {header}\n.include {netlist}\n"
-                        + deck_text(case, cell_paths))
+        deck = crossed.write_run(run_dir, DECK.stem, case, kit, cell_paths, deck_text(case, cell_paths))
         start = clock.time()
         output = spice_run.run_ngspice(deck, run_dir)
         seconds = clock.time() - start
