@@ -578,3 +578,8 @@ not built yet.
      - blocks training
      - Wider rx_sbd pairs and first-inverter pfets, weaker n tail.
      - make crossed-train, make lane-cold
+   * - R65
+     - No least read gap was stated; a gate shut under three clk cycles joins two bursts.
+     - datasheet
+     - Read bursts and read_en's row state the three-cycle gap.
+     - not tested

@@ -154,7 +154,7 @@ The logic is one top level, dq_slice (rtl/dq_slice.sv), for the eight DQ pins an
 | rst_n | in | 1 | none | reset, active low, asserted asynchronously and released through a two-flop synchroniser on clk |
 | wvalid | in | 1 | clk | wdata holds a word to write, registered at the port |
 | wdata | in | 128 | clk | write word, pin p in bits 16p to 16p+15, registered at the port |
-| read_en | in | 1 | clk | opens the read gate one clk later, but not before oe has been low for a clk period, ignored while training runs |
+| read_en | in | 1 | clk | opens the read gate one clk later, but not before oe has been low for a clk period, ignored while training runs; low for at least three clk cycles between two reads, else the two bursts are joined (Read bursts) |
 | rvalid | out | 1 | clk | rdata, rdbi and pick hold a new read word |
 | rdata | out | 128 | clk | read word, pin p in bits 16p to 16p+15, DBI-decoded while CONTROL.dbi_read is set |
 | rdbi | out | 16 | clk | read word of the DBI pin |
@@ -333,7 +333,7 @@ In the lane the transmit words and each tx_clkdiv's clk and en are bench sources
 1. Between bursts the strobe is parked (DQS_t low, DQS_c high) and the read gate is shut.
 2. The logic opens the gate while the strobe is still parked.
 3. The strobe toggles for four cycles of preamble, then for the data, a whole number of 16-bit words, then for four cycles of postamble.
-4. The strobe parks again, and the gate is shut after it has parked.
+4. The strobe parks again, and the gate is shut after it has parked. Between two reads the gate stays shut for at least three clk cycles (read_en low at three clk edges).
 
 DQ is edge-aligned to the strobe, so at step 0 ck0 rises at the start of even bit 2k. Each bit is sampled twice, 0.5 UI apart.
 
@@ -346,7 +346,7 @@ DQ is edge-aligned to the strobe, so at step 0 ck0 rises at the start of even bi
 
 Each sampler decides at the rising edge of its buffered phase, and its output qX settles within 0.4 T (500 ps) and holds until the next decision. Each rx_deser4 holds its divide-by-4 in reset while the gate is low. The first rising edge of its clock after the gate rises starts the count, and d is captured on the falling edge that follows each counted rising edge. Because ph180 and ph270 are high while the strobe is parked, their first falling edge after the gate rises is not captured. Frame n holds the decisions of rising edges 4n to 4n+3, with q0 the earliest, so frame 0 is the preamble and the last frame is the postamble. The static output register loads each complete frame, holds it for at least 5 ns, and keeps it after the strobe parks and after the gate falls. wck must rise within 200 ps after q0 to q3 take a new frame, and it is high for the two strobe periods after each load.
 
-dq_slice drives the gate from a flop cleared by the reset, one clk after read_en, so the asynchronous clear of the rx_ck200 domain sees an edge at reset. read_en must rise while the strobe is parked. A read's gate is held shut until oe has been low for a clk period, so that the deserialisers never frame on the slice's own write postamble. The last write word's oe falls 33 ck800 periods (41.25 ns) after the clk edge that takes it, so a read_en taken at the least spacing of Write timing opens the gate on time, and one taken earlier opens it only on the edge that the least spacing gives. The memory's read strobe must not leave its parked state before the gate has opened. rx_deserialise takes the frames on the falling edge of rx_ck200, drops the preamble frame, joins two frames into a word and writes it into a four-entry FIFO that is read on clk. The last word of a burst takes its look-ahead sample B(15) from the postamble frame in the static register of the 0° deserialiser, once the gate has been low for three clk cycles.
+dq_slice drives the gate from a flop cleared by the reset, one clk after read_en, so the asynchronous clear of the rx_ck200 domain sees an edge at reset. read_en must rise while the strobe is parked. A read's gate is held shut until oe has been low for a clk period, so that the deserialisers never frame on the slice's own write postamble. The last write word's oe falls 33 ck800 periods (41.25 ns) after the clk edge that takes it, so a read_en taken at the least spacing of Write timing opens the gate on time, and one taken earlier opens it only on the edge that the least spacing gives. The memory's read strobe must not leave its parked state before the gate has opened. rx_deserialise takes the frames on the falling edge of rx_ck200, drops the preamble frame, joins two frames into a word and writes it into a four-entry FIFO that is read on clk. The last word of a burst takes its look-ahead sample B(15) from the postamble frame in the static register of the 0° deserialiser, once the gate has been low for three clk cycles. A gate shut for one or two clk cycles joins two reads into one burst: the first read's last word takes B(15) from the second read, the second read's first word is not marked as a burst's first, and the picker keeps its framing into it, so a DQ-to-strobe step between the two reads is not absorbed.
 
 ### DLL
 
