@@ -155,17 +155,13 @@ def unmet_in_table(text):
 OTHER_RECORDS = ("crossed:training:", "crossed:lane:")
 
 
-def crossed_rows(text, prefixes=None):
+def crossed_rows(text, other_records=False):
+    """Pending rows of make crossed, or with other_records those of make crossed-train and make lane-cold."""
     rows = {}
     for line in text.splitlines():
-        if not line.startswith("crossed:"):
-            continue
-        if prefixes is None and line.startswith(OTHER_RECORDS):
-            continue
-        if prefixes is not None and not line.startswith(prefixes):
-            continue
-        key, _, reason = line.partition(" ")
-        rows[key] = reason.strip()
+        if line.startswith("crossed:") and line.startswith(OTHER_RECORDS) == other_records:
+            key, _, reason = line.partition(" ")
+            rows[key] = reason.strip()
     return rows
 
 
@@ -188,7 +184,7 @@ def test_every_crossed_miss_is_pending_and_every_crossed_row_is_a_miss():
 
 
 def test_every_training_and_lane_miss_is_pending_and_every_such_row_is_a_miss():
-    rows = crossed_rows((ROOT / "signoff" / "pending").read_text(), OTHER_RECORDS)
+    rows = crossed_rows((ROOT / "signoff" / "pending").read_text(), other_records=True)
     unmet = set()
     for name in ("crossed_training.md", "lane_cold.md"):
         text = (ROOT / "doc" / name).read_text()
