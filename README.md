@@ -85,8 +85,9 @@ Every flow row is met since tx_clkdiv decides its own start and the write port i
 and R51). The logic has 23,346 instances with 3,419 flip-flops. The placer spreads the cells to a target density of
 0.40, global routing keeps 60% of met1 free, and detailed routing starts from the pin access points that global
 routing stored. The flow took 2989 s and 100.6 CPU minutes on 8 cores in the CI run of b9d1f5b, and 91.1 CPU
-minutes in a separate run on 5 cores beside that CI run, against 131.0 for the configuration before; the goal of 40 CPU minutes is
-not reached (doc/run_time.md, and the logic's design note, Flow run time).
+minutes in a separate run on 5 cores beside that CI run, against 131.0 for the configuration before. With the same configuration and the machine to itself, the CI run of
+7f2bc2c took 1185 s and 51.2 sampled CPU minutes for the flow; the goal of 40 CPU minutes is not reached
+(doc/run_time.md, and the logic's design note, Flow run time).
 
 ## Sign-off
 
@@ -143,12 +144,14 @@ crossed` outside CI. signoff/sampler_bank.toml passes the release.
 
 ## Run time
 
-CI took 58.0 minutes and 346.5 CPU minutes on 8 cores for commit b9d1f5b, with an empty HOME on a fresh clone, over
-its 30-minute aim by 28 minutes. The flow had every core beside the configurations and took 2989 s and 100.6 CPU
-minutes; the spec check of signoff/dq_slice.toml took 2988 s, its slowest bench the lane at ff (37.0 CPU minutes),
-and its faults 265 s after it. The sampled CPU minutes (341) need at least 43 minutes on 8 cores even perfectly
-packed, and on a machine with 2 cores CI would need more than its two hours. The flow's CPU minutes stand in
-signoff/pending (ci:flow_cpu_minutes) against the 40 that a 2-core machine would need, with eight recorded attempts.
+CI took 23.4 minutes and 150.9 CPU minutes on 8 cores for commit 7f2bc2c, with an empty HOME on a fresh clone and
+nothing else running on the machine (`python3 -m sim.cpu_record`), inside its 30-minute aim. The flow had every core
+beside the configurations and took 1185 s and 51.2 sampled CPU minutes; the spec check of signoff/dq_slice.toml took
+1184 s, its slowest bench the lane at ff (14.2 minutes by its run folder's file times against its 60-minute limit, 14.7 CPU
+minutes), and its faults
+123 s after it. On a machine with 2 cores the 150.9 CPU minutes need at least 75.5 minutes even perfectly packed;
+CI was not run on 2 cores. The flow's CPU minutes stand in signoff/pending (ci:flow_cpu_minutes) against the goal of
+40, with eight recorded attempts.
 doc/run_time.md keeps the history of the lane's run time, of every CI run and the CPU minutes of every bench.
 
 ## Use

@@ -151,6 +151,38 @@ CI stays over its 30-minute aim: the 341 sampled CPU minutes need at least 43 mi
 packed, and more than two and a half hours on a machine with 2 cores, over its two-hour limit. The flow, the lane at
 ff and the sampler's mismatch samples are the longest parts to cut next.
 
+## CI run of 7f2bc2c
+
+`.ci/run` on a fresh clone of commit 7f2bc2c with an empty HOME, with nothing else running on the machine, passed in
+23.4 minutes on 8 cores and used 150.9 CPU minutes (the user and system time of all its children; 147.5 sampled by
+`python3 -m sim.cpu_record`). The flow had every core beside the configurations and took 1185 s; the spec check of
+signoff/dq_slice.toml took 1184 s and its faults 123 s after it, and signoff/sampler_bank.toml's spec check 520 s. By
+the file times of their run folders the lane took 10.1, 9.8 and 14.2 minutes at tt, ss and ff, and the model 11.6,
+11.5 and 12.6 minutes, against their 60-minute limits. The CI run of def2aee, the commit before, which differs only
+in the datasheet and design review, took 27.9 minutes and 185.5 CPU minutes (user and system time, not sampled by
+bench) with the machine to itself; the difference between the two runs was not traced.
+
+| Part of the run | CPU minutes |
+|---|---|
+| flow (`make flow` on 8 cores) | 51.2 |
+| dq_slice lane at tt / ss / ff | 8.9 / 8.4 / 14.7 |
+| dq_slice model at tt / ss / ff | 6.3 / 6.2 / 7.1 |
+| dq_slice clkdiv at tt / ss / ff | 2.5 / 2.3 / 2.8 |
+| dq_slice instant at tt / ss / ff | 2.6 / 2.5 / 2.7 |
+| dq_slice sampler, three corners and 16 mismatch samples at tt | 12.7 |
+| dq_slice logic | 0.02 |
+| dq_slice faults dll_pd_swapped_inputs / rx_sbd_reference_size / dbi_inverts_at_four | 2.64 / 1.86 / 0.03 |
+| sampler_bank instant at tt / ss / ff | 3.4 / 3.5 / 3.6 |
+| sampler_bank drc, fault and cells | 0.14 |
+| tests | 0.4 |
+| everything else | 1.0 |
+
+Against the CI run of b9d1f5b, each bench took a third to a half of its CPU minutes there and the flow about half
+(51.2 against 100.0), with the same flow configuration; that run shared the machine with a separate 5-thread flow for its first
+43 minutes, and how much of the difference that load explains was not measured. CI is inside its 30-minute aim.
+On a machine with 2 cores the 150.9 CPU minutes need at least 75.5 minutes even perfectly packed; CI was not run
+on 2 cores. The flow's 51.2 CPU minutes stay over the goal of 40 (ci:flow_cpu_minutes).
+
 ## OpenROAD flow
 
 | Run of `make flow` | Cores | Wall time (s) | Detailed routing (s) | Violations after the first routing pass | CPU (min) | Load, 1-minute mean / highest |
@@ -170,7 +202,7 @@ The CPU minutes are the sum of the user and system times on the CPU lines of the
 
 In the run of af836a8 as it stood, pin access ran three times: in global routing (15.0 CPU minutes), before detailed routing's first route (13.9) and after its antenna repair (18.3, for 22 diodes), because detailed routing computes it again although global routing stores every pin's access points in the database. The first route's six passes took 57.0 CPU minutes (8,435 violations after the first pass, about half of them met1 shorts) and the reroute after the antenna repair 8.6. Global placement took 3.4, and synthesis, floorplan, clock tree and the final report 5 together.
 
-The design note of the logic (Flow run time) gives every attempt with its rows and what each change did. Kept: the placer's target density at 0.40 (112.4 against 131.0 CPU minutes, first pass 7,418 violations), met1 at 0.6 in global routing (about 5 CPU minutes more in global routing, the first route 33.5 against 49.7 CPU minutes), and the first detailed route on the access points that global routing stored (-no_pin_access, one pin access less, 11 to 14 CPU minutes; a route from the same global route gives the same violations after each pass with and without it), with the antenna repair's reroutes in flow/route.tcl, since a reroute with -no_pin_access aborts on the new diodes. Not kept: routing from met2 (37,827 violations after an hour of CPU in the first pass) and a 20% antenna margin after global routing (as many diodes after detailed routing as without it). The committed configuration takes 91.1 CPU minutes, against the goal of 40, which it does not reach. An analysis of a smaller logic (attempt 8, no flow run) finds that 40 CPU minutes would need less than half the logic, with the nine read FIFOs a third of its flip-flops, so the goal stands unmet in signoff/pending (ci:flow_cpu_minutes).
+The design note of the logic (Flow run time) gives every attempt with its rows and what each change did. Kept: the placer's target density at 0.40 (112.4 against 131.0 CPU minutes, first pass 7,418 violations), met1 at 0.6 in global routing (about 5 CPU minutes more in global routing, the first route 33.5 against 49.7 CPU minutes), and the first detailed route on the access points that global routing stored (-no_pin_access, one pin access less, 11 to 14 CPU minutes; a route from the same global route gives the same violations after each pass with and without it), with the antenna repair's reroutes in flow/route.tcl, since a reroute with -no_pin_access aborts on the new diodes. Not kept: routing from met2 (37,827 violations after an hour of CPU in the first pass) and a 20% antenna margin after global routing (as many diodes after detailed routing as without it). The committed configuration takes 91.1 CPU minutes in that run (51.2 in the CI run of 7f2bc2c, with the machine to itself), against the goal of 40, which it does not reach. An analysis of a smaller logic (attempt 8, no flow run) finds that 40 CPU minutes would need less than half the logic, with the nine read FIFOs a third of its flip-flops, so the goal stands unmet in signoff/pending (ci:flow_cpu_minutes).
 
 `make check` gives the flow every core (CHECK_FLOW_CORES = FLOW_CORES), beside the configurations.
 

@@ -120,4 +120,4 @@ Crash with the stored access points. With -no_pin_access in DETAILED_ROUTE_ARGS 
 
 The committed configuration takes 91.1 CPU minutes against the goal of 40, which it does not reach. What remains is one pin access in global routing (12.9 CPU minutes), global routing itself (8.3), the first route with its passes (35.0, 10.7 of them in the first pass), the antenna repair's reroute for 4 diodes with its own pin access (19.3, 12.8 of them pin access), and synthesis, floorplan, placement, clock tree and the final report (11.4). Without the antenna reroute and with no pass after the first, the flow would still take about 47. A jumper-only antenna repair, which adds no cell and so would let the reroute keep the stored access points, was tried once outside the flow on the committed configuration's global route (openroad with 8 threads: the first detailed route, then `repair_antennas -jumper_only`): it inserted nothing and left the 4 violating nets, so the diodes and their pin access stay. The next attempt within the project's power is a smaller logic: the 3,419 flip-flops and 23,346 instances (7,452 of them tap cells) set the pin access and the routing passes.
 
-Attempt 8, a smaller logic, was taken as far as an analysis and no flow run. The flip-flop bits of rtl/ at commit ac64f67 were counted by register in a Yosys run (read_slang, proc, opt, memory, opt, without the flow's mapping): 3,724 bits, of which the flow's synthesis merges the sixteen copies of each picker's 2-bit code, which leaves the 3,419 of the flow. The nine read FIFOs hold 1,152 (four 32-bit words a pin: two-flop synchronisers on both pointers at equal write and read rates keep up to four words in flight); the read words outside them 857 (the half frames 144, the look-ahead words 288, the A and B words 297, the picked data 128); the write path 504 (the registered port 128 that R51 asks for, the encode register 128 with its 32 DBI bits, the serialiser's held words 144 and its even and odd bits 72); the FIFO pointers and their synchronisers 216; the error and bit counters 200 and the PRBS checkers and generators 171. If the flow's CPU time falls in proportion to the instances, 40 CPU minutes needs the logic cut to less than half, and the FIFOs alone are a third of it at the least depth that its synchronisers allow; each register named above carries a part of the read or write path or of the registers that the specification asks for, and this analysis found no part of them that a smaller design could leave out. So the flow's 40 CPU minutes stays unmet and stands in signoff/pending (ci:flow_cpu_minutes) with its best figure, 91.1 CPU minutes.
+Attempt 8, a smaller logic, was taken as far as an analysis and no flow run. The flip-flop bits of rtl/ at commit ac64f67 were counted by register in a Yosys run (read_slang, proc, opt, memory, opt, without the flow's mapping): 3,724 bits, of which the flow's synthesis merges the sixteen copies of each picker's 2-bit code, which leaves the 3,419 of the flow. The nine read FIFOs hold 1,152 (four 32-bit words a pin: two-flop synchronisers on both pointers at equal write and read rates keep up to four words in flight); the read words outside them 857 (the half frames 144, the look-ahead words 288, the A and B words 297, the picked data 128); the write path 504 (the registered port 128 that R51 asks for, the encode register 128 with its 32 DBI bits, the serialiser's held words 144 and its even and odd bits 72); the FIFO pointers and their synchronisers 216; the error and bit counters 200 and the PRBS checkers and generators 171. If the flow's CPU time falls in proportion to the instances, 40 CPU minutes needs the logic cut to less than half, and the FIFOs alone are a third of it at the least depth that its synchronisers allow; each register named above carries a part of the read or write path or of the registers that the specification asks for, and this analysis found no part of them that a smaller design could leave out. So the flow's 40 CPU minutes stays unmet and stands in signoff/pending (ci:flow_cpu_minutes). The same configuration took 51.2 sampled CPU minutes in the CI run of 7f2bc2c, with the machine to itself (doc/run_time.md), which is the row's figure now.
