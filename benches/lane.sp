@@ -31,13 +31,26 @@ rdq_do2 dq_do2_src dq_do2 {rlogic}
 rdq_do3 dq_do3_src dq_do3 {rlogic}
 xtx_dq dq_ck dq_ckb dq_clk dq_en dq_de0 dq_de1 dq_de2 dq_de3 dq_do0 dq_do1 dq_do2 dq_do3 vdd_mem_dq dq_near vdd_mem_dq 0 lane_tx
 
+* The memory parks its strobe from the first instant, DQS_t at 0 and DQS_c at its supply
+* through 48 ohm (the drivers' own impedance), with both strobe drivers off until the chains
+* have loaded their parked word. The chains alone would not park it: ld is low while a divider
+* waits for its start, so each serialiser shifts on every edge of its clock and a zero enters
+* behind d3. The stored bits last four edges, the first load comes on the fourth counted edge,
+* six ck800 edges after ck800 starts, and DQS_c would fall in the lead-in. The drivers take
+* over (dqs_oe rises) and the park lets go (dqs_park falls) on one edge, between that load and
+* the preamble's (STROBE_ON_EDGE in sim/slice.py).
+rdqs_oe dqs_oe_src dqs_oe {rlogic}
+.model park_sw sw vt={vtx/2} vh={vtx/4} ron=48 roff=1e12
+spark_t dqs_t_near 0 dqs_park_src 0 park_sw
+spark_c dqs_c_near vdd_mem_dqs dqs_park_src 0 park_sw
+
 rt_ck t_ck_src t_ck {rclk}
 rt_ckb t_ckb_src t_ckb {rclk}
 rt_clk t_clk_src t_clk {rlogic}
 rt_en t_en_src t_en {rlogic}
 rt_de t_de_src t_de {rlogic}
 rt_do t_do_src t_do {rlogic}
-xtx_t t_ck t_ckb t_clk t_en t_de t_de t_de t_de t_do t_do t_do t_do vdd_mem_dqs dqs_t_near vdd_mem_dqs 0 lane_tx
+xtx_t t_ck t_ckb t_clk t_en t_de t_de t_de t_de t_do t_do t_do t_do dqs_oe dqs_t_near vdd_mem_dqs 0 lane_tx
 
 rc_ck c_ck_src c_ck {rclk}
 rc_ckb c_ckb_src c_ckb {rclk}
@@ -45,7 +58,7 @@ rc_clk c_clk_src c_clk {rlogic}
 rc_en c_en_src c_en {rlogic}
 rc_de c_de_src c_de {rlogic}
 rc_do c_do_src c_do {rlogic}
-xtx_c c_ck c_ckb c_clk c_en c_de c_de c_de c_de c_do c_do c_do c_do vdd_mem_dqs dqs_c_near vdd_mem_dqs 0 lane_tx
+xtx_c c_ck c_ckb c_clk c_en c_de c_de c_de c_de c_do c_do c_do c_do dqs_oe dqs_c_near vdd_mem_dqs 0 lane_tx
 
 * channel, DQ in the middle of its two aggressors
 ragg1 agg1_src agg1_near 48
@@ -114,12 +127,12 @@ cl_early early 0 8f
 * middle nodes singular in the operating-point search (km1 at tt, km2 at ff)
 .nodeset v(xrx.vref)={vtx/2} v(xrx.xvref.km1)={3*vdd/4} v(xrx.xvref.km2)={vdd/4}
 
-* parked strobe at power-up, DQS_t low and DQS_c high, and DQ low
-* The serialisers are dynamic, so the operating point alone leaves both legs low and VREF
-* (from their common mode, 67 ns filter) near 0 V. These set the stored bits of both
-* tx_ser4 of each strobe chain until the first load. The DQ chain's stored bits are set to
-* zero the same way, so that DQ stays low in the lead-in at every corner instead of shifting
-* out whatever its dynamic nodes held.
+* stored bits at power-up
+* The serialisers are dynamic, and the operating point alone leaves their stored bits
+* undetermined. These set each chain's stored bits to its parked word, DQ and DQS_t low and
+* DQS_c high, so that no chain shifts out whatever its dynamic nodes held. The bits shift out
+* on the first four ck800 edges and zeros follow them until the first load: DQ stays low in the
+* lead-in at every corner, and the strobe pads are held by the park above.
 .ic v(xtx_c.xser_o.xbit0.z)=0 v(xtx_c.xser_o.xbit1.z)=0 v(xtx_c.xser_o.xbit2.z)=0 v(xtx_c.xser_o.xbit3.z)=0
 + v(xtx_c.xser_e.xbit0.y)={vtx} v(xtx_c.xser_e.xbit1.y)={vtx} v(xtx_c.xser_e.xbit2.y)={vtx} v(xtx_c.xser_e.xbit3.y)={vtx} v(xtx_c.xser_e.xbit3.x)=0
 .ic v(xtx_t.xser_o.xbit0.z)={vtx} v(xtx_t.xser_o.xbit1.z)={vtx} v(xtx_t.xser_o.xbit2.z)={vtx} v(xtx_t.xser_o.xbit3.z)={vtx}
@@ -132,7 +145,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(dq_far) v(gate) v(wck0) v(wck90) v(wck180) v(wck270) v(w0_0) v(w0_1) v(w0_2) v(w0_3) v(w90_0) v(w90_1) v(w90_2) v(w90_3) v(w180_0) v(w180_1) v(w180_2) v(w180_3) v(w270_0) v(w270_1) v(w270_2) v(w270_3) i(vdd_mem_dq) i(vdd_mem_dqs) i(vdd_dq) i(vdd_dqs) i(vdd_load)
-save v(dq_ck) v(dq_clk) v(dq_en) v(xtx_dq.ck200) v(xtx_dq.q_e) v(xtx_dq.q_o) v(t_ck) v(t_clk) v(t_en) v(xtx_t.ck200) v(c_ck) v(c_clk) v(c_en) v(xtx_c.ck200)
+save v(dq_ck) v(dq_clk) v(dq_en) v(xtx_dq.ck200) v(xtx_dq.q_e) v(xtx_dq.q_o) v(t_ck) v(t_clk) v(t_en) v(xtx_t.ck200) v(c_ck) v(c_clk) v(c_en) v(xtx_c.ck200) v(dqs_t_far) v(dqs_c_far)
 if $&lane_parked
 * the parked operating point alone, written out as node voltages
   tran 1p 2p
@@ -171,7 +184,7 @@ else
   wrdata lane_pad.txt v(dq_far)
   wrdata lane_words.txt v(gate) v(wck0) v(wck90) v(wck180) v(wck270) v(w0_0) v(w0_1) v(w0_2) v(w0_3) v(w90_0) v(w90_1) v(w90_2) v(w90_3) v(w180_0) v(w180_1) v(w180_2) v(w180_3) v(w270_0) v(w270_1) v(w270_2) v(w270_3)
   wrdata lane_supply.txt i(vdd_mem_dq) i(vdd_mem_dqs) i(vdd_dq) i(vdd_dqs) i(vdd_load)
-  wrdata lane_start.txt v(dq_ck) v(dq_clk) v(dq_en) v(xtx_dq.ck200) v(xtx_dq.q_e) v(xtx_dq.q_o) v(t_ck) v(t_clk) v(t_en) v(xtx_t.ck200) v(c_ck) v(c_clk) v(c_en) v(xtx_c.ck200)
+  wrdata lane_start.txt v(dq_ck) v(dq_clk) v(dq_en) v(xtx_dq.ck200) v(xtx_dq.q_e) v(xtx_dq.q_o) v(t_ck) v(t_clk) v(t_en) v(xtx_t.ck200) v(c_ck) v(c_clk) v(c_en) v(xtx_c.ck200) v(dqs_t_far) v(dqs_c_far)
   echo "lane_done = 1"
 end
 rusage all

@@ -90,3 +90,26 @@ def worst(values, target):
     if not values:
         raise MeasurementError("no value to take the worst of")
     return max(values, key=lambda value: (abs(value - target), value))
+
+
+def parked_margin(time, true, complement, since, until):
+    """The least DQS_c - DQS_t from `since` up to `until`.
+
+    A strobe parked as the read gate needs it (DQS_t low, DQS_c high) keeps this near the
+    swing; a strobe that leaves its parked state brings it to zero or below.
+    """
+    time, true, complement = (np.asarray(values, dtype=float) for values in (time, true, complement))
+    if time.ndim != 1 or true.shape != time.shape or complement.shape != time.shape:
+        raise MeasurementError("the strobe waves and their time axis differ in shape")
+    if time.size < 2 or not (np.all(np.isfinite(time)) and np.all(np.isfinite(true))
+                             and np.all(np.isfinite(complement))):
+        raise MeasurementError("the strobe waves are empty or not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("the strobe waves' time does not rise")
+    if not since < until:
+        raise MeasurementError(f"no span from {since:.4g} s to {until:.4g} s")
+    if time[0] > since or time[-1] < until:
+        raise MeasurementError(f"the strobe waves span {time[0]:.4g} to {time[-1]:.4g} s, "
+                               f"not {since:.4g} to {until:.4g} s")
+    inside = (time >= since) & (time <= until)
+    return float(np.min(complement[inside] - true[inside]))

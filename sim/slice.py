@@ -46,6 +46,10 @@ CLK_EDGES = 8
 WRITE_LATENCY = 20
 REGISTER_PERIODS = 8
 DIV_FIRST_EDGE = 1
+# the memory's strobe drivers take over from the park a quarter period after this ck800 rising
+# edge, two edges after its chains load the parked word (edge 4) and two before they load the
+# preamble (edge 8)
+STROBE_ON_EDGE = 6
 # each burst's preamble is the upper half before its first data word
 BURSTS = (1, 13)
 WORDS_PER_BURST = 10
@@ -167,6 +171,10 @@ class Timeline:
         The divider then takes a low clk sample with en high on the falling edge before edge 0.
         """
         return self.rise(FIRST_K) + 3 * T / 4
+
+    def strobe_on(self):
+        """The memory's strobe drivers turn on and its park lets go, once, in the lead-in."""
+        return self.rise(STROBE_ON_EDGE) + T / 4
 
     def encode_edge(self, first):
         """Edge C of a burst: the clk edge at which the encode register holds its first data word."""
@@ -310,6 +318,8 @@ def write_stimulus(path, codes, timeline, parked=False):
         lines.append(pwl(events, 0, EDGE, name, "vtx"))
     for name, (events, initial) in strobe_words(timeline).items():
         lines.append(pwl(events, initial, EDGE, name, "vtx"))
+    lines.append(pwl([(timeline.strobe_on(), 1)], 0, EDGE, "dqs_oe", "vtx"))
+    lines.append(pwl([(timeline.strobe_on(), 0)], 1, EDGE, "dqs_park", "vtx"))
     gate = []
     for opens, shuts in timeline.gates():
         gate += [(opens, 1), (shuts, 0)]
@@ -409,6 +419,30 @@ def start_figures(timeline, folder, vdd):
         + ", ".join(f"{edges[chain]} ({chain})" for chain in CHAINS)
         + f" from the clk edge, write latency {latency} ck800 periods")
     return edges, latency
+
+
+def strobe_parked(timeline, folder, rail):
+    """The least DQS_c - DQS_t at the far pads before the gate opens, from the part's own run.
+
+    The memory's read strobe must not leave its parked state before the gate has opened
+    (doc/datasheet.md, Read bursts). A run whose strobe comes within half the memory die's
+    supply `rail` of a crossing between the first ck800 edge and the gate's opening breaks
+    that condition, and the bench stops. Before the first ck800 edge no source moves and the run
+    settles from its uic start, in which the nodes that the parked state does not list start at
+    0 V; the far strobe pads dip there for about 0.3 ns.
+    """
+    wave = measure.read_wrdata(Path(folder) / START_FILE, ["v(dqs_t_far)", "v(dqs_c_far)"])
+    [(burst, _)] = timeline.bursts
+    [(opens, _)] = timeline.gates()
+    since = timeline.rise(FIRST_K)
+    margin = transmit_start.parked_margin(wave["time"], wave["v(dqs_t_far)"], wave["v(dqs_c_far)"], since,
+                                          opens)
+    log(f"lane: burst {burst} strobe parked from the first ck800 edge at {since * 1e9:.2f} ns until the gate "
+        f"opens at {opens * 1e9:.2f} ns, DQS_c above DQS_t by at least {margin:.3f} V at the far pads")
+    if margin < rail / 2:
+        raise measure.MeasurementError(f"burst {burst}: the strobe left its parked state before the gate opened, "
+                                       f"DQS_c above DQS_t by {margin:.3f} V, less than {rail / 2:.3f} V")
+    return margin
 
 
 def words_file(parts, folders, run_dir, vdd):
@@ -608,6 +642,8 @@ def lane_figures(header, netlist, run_dir, codes, vdd, parked, bench=LANE_BENCH,
     join_parts(folders, parts, run_dir, ends[0])
 
     starts = [start_figures(part, folder, vdd) for part, folder in zip(parts, folders)]
+    for part, folder in zip(parts, folders):
+        strobe_parked(part, folder, vdd if vtx is None else vtx)
     start_figure = {
         "div_first_edge": transmit_start.worst([edge for first, _ in starts for edge in first.values()],
                                                DIV_FIRST_EDGE),

@@ -148,7 +148,8 @@ def stand_in_deck(tmp_path, loads):
     lines = ["lane control on ideal sources", f".param vdd={VDD}", ".param vtx={vdd}", f".include {stimulus}"]
     for name in lane.SUPPLIES:
         lines += [f"{name} {name} 0 {VDD}", f"r{name} {name} 0 1k"]
-    lines += ["vdq_far dq_far 0 0", "vgate_far gate 0 0"]
+    lines += ["vdq_far dq_far 0 0", "vgate_far gate 0 0", "vdqs_t_far dqs_t_far 0 0",
+              f"vdqs_c_far dqs_c_far 0 {VDD}"]
     for chain in lane.CHAINS:
         lines += [f"r{chain}_{net} {chain}_{net}_src {chain}_{net} 1k" for net in ("ck", "clk", "en")]
         lines += [f"r{chain}_ck200 xtx_{chain}.ck200 0 1k"]
