@@ -583,3 +583,8 @@ not built yet.
      - datasheet
      - Read bursts and read_en's row state the three-cycle gap.
      - not tested
+   * - R66
+     - The lane bench's memory strobe left its park in the lead-in, at every memory supply.
+     - bench
+     - 48 Ω switches hold the park until the chains load it; the bench stops on a broken park.
+     - tests/test_strobe_park.py, make lane-cold

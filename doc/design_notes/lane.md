@@ -60,7 +60,7 @@ The rx_deser4 was left as it was in this step. It was made leaner later (see the
 
 ## VREF from the strobe pads at power-up
 
-With vref_gen taking VREF from the DQS pads, the first lane run at tt (signoff sim lane) stopped on the message of the next section, and the waveforms it had written showed no word clock edge on any of the four rx_deser4. The strobe chains' tx_ser4 are dynamic, so the operating point had both DQS legs low. VREF started at 34 mV, and its filter (about 10.5 kΩ and 6.4 pF, 67 ns) could not follow the strobe in time, so neither strobe receiver switched. The deck now sets the stored bits of both tx_ser4 of each strobe chain for the operating point with `.ic` (DQS_t low, DQS_c high). VREF then starts at 0.900 V at tt, with DQS_t at 3 mV and DQS_c at 1.797 V. The `.ic` lines name the bit cells' x, y and z nodes, so they must follow any change inside tx_ser4.
+With vref_gen taking VREF from the DQS pads, the first lane run at tt (signoff sim lane) stopped on the message of the next section, and the waveforms it had written showed no word clock edge on any of the four rx_deser4. The strobe chains' tx_ser4 are dynamic, so the operating point had both DQS legs low. VREF started at 34 mV, and its filter (about 10.5 kΩ and 6.4 pF, 67 ns) could not follow the strobe in time, so neither strobe receiver switched. The deck sets the stored bits of both tx_ser4 of each strobe chain for the operating point with `.ic` (DQS_t low, DQS_c high), and VREF then started at 0.900 V at tt, with DQS_t at 3 mV and DQS_c at 1.797 V. Those bits last only until the chains' first shifts, so the strobe is now held parked by switches through the lead-in (Divider start, below). The `.ic` lines name the bit cells' x, y and z nodes, so they must follow any change inside tx_ser4.
 
 ## Singular matrix at the operating point
 
@@ -95,6 +95,9 @@ Each transmit chain's tx_clkdiv takes clk and en from bench sources behind 200 �
 | clk rises, the release edge and C of the first data word | 0 | 3.75 |
 | release, inside ck800's low phase | 0.5 | 4.375 |
 | first counted edge, first ck200 rise after it | 1 | 5.0 |
+| strobe chains load their parked word | 4 | 8.75 |
+| memory's strobe drivers turn on, its park lets go | 6.25 | 11.56 |
+| read gate opens | | 12.81 |
 | preamble half leaves (C+8) | 8 | 13.75 |
 | bit 0 of the first data word leaves (C+12) | 12 | 18.75 |
 
@@ -102,14 +105,16 @@ clk is low from time zero, as after a falling edge at edge -4, and stays low in 
 
 Burst 0 takes halves 1 to 10 (preamble, eight data halves, postamble) and burst 1 halves 13 to 22, so two idle halves lie between them and hold the step at edge 50. Part 1 is the whole run from edge 48 on, a multiple of 8, so its clk edges are the whole run's, behind a lead-in of its own from edge -2 in which its three dividers start as part 0's do. The DQ chain's step then comes at part 1's edge 2, after its divider has started. Part 0 now ends in the idle gap, before burst 1's energy window opens, and the two parts are joined at part 0's end.
 
-The preamble used to leave at edge 4, 5.0 ns after time zero, and now leaves at 13.75 ns. Each part runs 8.75 ns longer: 3.75 ns for the three ck800 periods before edge 1 that the start needs, and 5 ns because the first data word must wait for C+12. The receive side is idle in that time, with the strobe parked and the gate shut, and only the three transmit chains switch. Run against the earlier lane at tt on the same machine, the two parts took 11% more Newton iterations and 13% more time points, and 38% more CPU, part of it in the larger dividers (doc/run_time.md).
+The preamble used to leave at edge 4, 5.0 ns after time zero, and now leaves at 13.75 ns. Each part runs 8.75 ns longer: 3.75 ns for the three ck800 periods before edge 1 that the start needs, and 5 ns because the first data word must wait for C+12. The receive side is idle in that time, with the strobe parked and the gate shut, and only the three transmit chains switch.
+
+The memory parks its strobe through that lead-in, as the datasheet requires of it. The strobe chains cannot park it on their own before their first load. ld is low while a divider waits for its start, so each tx_ser4 shifts on every edge of its clock and a zero enters behind d3. The bench's `.ic` lines give every stored bit its parked word (DQS_t low, DQS_c high), but those bits last four edges and the first load comes on edge 4, six ck800 edges after ck800 starts. The bench therefore holds DQS_t at 0 and DQS_c at vdd_mem_dqs through 48 Ω switches, the drivers' own impedance, with the two strobe drivers' oe low, from the operating point until a quarter period after edge 6 (STROBE_ON_EDGE in sim/slice.py). There oe rises and the switches open, between the parked word's load and the preamble's. The DQ chain needs no park, since the zeros that it shifts are its parked level. slice.py reads DQS_t and DQS_c at the far pads in each part's own lane_start.txt. It logs the least DQS_c − DQS_t from the first ck800 edge to the gate's opening, and stops the bench when that falls below half the memory die's supply. The run's first 0.3 ns are not counted, because the uic start sets the nodes that the parked state does not list to 0 V and the far strobe pads dip there. In the lane at tt (`signoff sim signoff/dq_slice.toml lane --corner tt`, tree of commit afcc43b, extracted bank) the least difference was 1.736 V in burst 0 and 1.738 V in burst 1. Run against the earlier lane at tt on the same machine, the two parts took 11% more Newton iterations and 13% more time points, and 38% more CPU, part of it in the larger dividers (doc/run_time.md).
 
 | Figure | Measured on |
 |---|---|
 | div_first_edge | ck800 rising edge that each chain's first ck200 rise follows, counted from the edge on which clk's first rise after en sits, the worst of the three chains in both parts (farthest from 1, the later on a tie) |
 | write_latency_periods | 8 periods of the logic's registers plus the ck800 periods from C to the rising edge on which bit 0 of the burst's first data word starts at the DQ chain's tx_ser4 outputs, the worst of the two parts (farthest from 20) |
 
-Both come from each part's own lane_start.txt, which holds each chain's ck, clk and en at the tx_clkdiv pins and its ck200, and the DQ chain's two tx_ser4 outputs. A clk edge must sit within 0.4 T of a ck800 rising edge. The serial stream is read from q_e a quarter period into each ck800 high phase and from q_o a quarter period into each low phase, as tx_mux2 passes them, and the burst's 64 bits must be found in it exactly once. model/transmit_start.py holds the measurements, and tests/test_transmit_start.py checks them on waveforms with known answers.
+Both come from each part's own lane_start.txt, which holds each chain's ck, clk and en at the tx_clkdiv pins and its ck200, the DQ chain's two tx_ser4 outputs, and the strobe's far pads for the park above. A clk edge must sit within 0.4 T of a ck800 rising edge. The serial stream is read from q_e a quarter period into each ck800 high phase and from q_o a quarter period into each low phase, as tx_mux2 passes them, and the burst's 64 bits must be found in it exactly once. model/transmit_start.py holds the measurements, and tests/test_transmit_start.py checks them on waveforms with known answers.
 
 ### Runs with the self-starting divider
 
@@ -341,7 +346,7 @@ At tt, ss and ff the stimulus is the same as before up to the old stop, with one
 
 `make lane-cold` runs the lane at ss, 1.71 V and -40 °C with high resistors and capacitors, the ss_cold crossing of doc/crossed_corners.md, and writes doc/lane_cold.md whatever the outcome. The corner is not run in CI. Run on the schematic after the change above (commit d9afdc7), the lane read all 128 bits right, with a far-pad eye of 1.708 V and 0.969 UI, 5.51 pJ a bit and DLL codes 7 and 7. The two bursts' runs took 267 s side by side and both stopped at 59.80 ns, and the whole bench took 5.7 minutes. Run again at commit 83d5a7c on the extracted sampler bank, with the bursts starting from the parked state with `uic`, it read all 128 bits right with 1.708 V and 0.969 UI, 5.91 pJ a bit, DLL codes 7 and 7 and a receive latency of 3290 ps in both bursts, and every deserialiser again loaded 9 frames. Run again at commit 645fdd5 with the self-starting divider, it read all 128 bits right with 1.708 V and 0.961 UI, 5.98 pJ a bit, DLL codes 7 and 7, div_first_edge 1 and write_latency_periods 20, and a receive latency of 3303 and 3300 ps. Both parts stopped at 68.6 ns, and the whole bench took 9.0 minutes (doc/lane_cold.md).
 
-The lane bench also takes the memory die's supply as the parameter vtx (`--at vtx=V`), which sets vdd_mem_dq, vdd_mem_dqs and the inputs of the transmit chains and defaults to vdd. `make lane-cold` runs the ss_cold lane with the memory die at 1.71, 1.89 and 1.80 V, one run after another. At commit 0b24673, with rx_sbd's widened pairs, the equal supplies read all 128 bits right with a far-pad eye of 1.707 V and 0.960 UI, and the memory die at 1.80 V all 128 with 1.797 V and 0.974 UI. With the memory die at 1.89 V no frame of deserialiser 180 lands where the bench looks for it, and the bench ends without figures (crossed:lane:ss_cold_mem189). A run of burst 0's deck with the transmit chain's nodes saved shows the cause ahead of the channel. The DQS_c chain's serialisers shift out zeros from the divider's first ck200 edge at 5.2 ns until the first load at 7.8 ns, so DQS_c sits low at the near pad from 6.2 to 9.1 ns while it should be parked high. ck180 pulses before the gate opens, VREF falls from 0.942 to 0.908 V, and deserialiser 180 loads its first frame one period late. With both dies at 1.89 V at ss and -40 °C the lane reads all 128 bits right (`signoff sim signoff/dq_slice.toml lane --corner ss --at temp=-40 --at vdd=1.89`, commit 0b24673), so the stored bits are lost only with the memory die's supply above this die's, and why is not traced yet. Each run took about 4 minutes, and all three held codes 7 and 7, which training finds on the model's curve at equal supplies. Training on the transistor strobe path locks at all three supplies (doc/crossed_training.md).
+The lane bench also takes the memory die's supply as the parameter vtx (`--at vtx=V`), which sets vdd_mem_dq, vdd_mem_dqs and the inputs of the transmit chains and defaults to vdd. `make lane-cold` runs the ss_cold lane with the memory die at 1.71, 1.89 and 1.80 V, one run after another. At commit afcc43b, with the memory's strobe parked until the gate opens (Divider start, above; DQS_c above DQS_t by at least 1.651, 1.825 and 1.739 V at the far pads), the equal supplies read all 128 bits right with a far-pad eye of 1.707 V and 0.960 UI. With the memory die at 1.89 V and at 1.80 V the bench ends without figures (crossed:lane:ss_cold_mem189 and crossed:lane:ss_cold_mem180). The 0° and 180° deserialisers at 1.89 V, and the 180° one at 1.80 V, load their first frame one strobe period late, because rx_deser4's enable misses its capture when the strobe receivers shorten their clocks' high phase (rx_deser4 note, Enable setup with the memory die above this die's supply). Each run took about 4 minutes, and all three held codes 7 and 7, which training finds on the model's curve at equal supplies. Training on the transistor strobe path locks at all three supplies (doc/crossed_training.md).
 
 | Figure, ss and -40 °C | Burst 0 | Burst 1 |
 |---|---|---|

@@ -93,3 +93,20 @@ With the enable taken from a rising-edge flop, the ss burst testbench never load
 With the two-stage clock ckb rose ahead of ckd. A setup sweep at ss with d moving 500 to 520 ps after the rising edge then lost rising bits in every position. Two causes were found. The TSPC stage 2 could not precharge in time through its conditional pull-up, and in the output flops the master keeper turned on while the master gate was still open. The clock went back to three stages with ckd ahead of ckb, and the precharge devices were widened from 0.84 um to 1.26 um. The same sweep with d at 560 to 580 ps then failed only q3, whose d passes two minimum gates on its way into the master, so the q3 flop got gates twice as wide at its input.
 
 The first design held a static master-slave register that was clocked on every falling edge of ck and reloaded its own value through a hold mux, with q3 taken from d at the load edge, and it used a second falling-edge flop to stretch the word clock to two periods. It had 254 transistors, and the four instances were about half of the lane's transistors. The register was replaced by latches on a fourth TSPC stage, and the word clock by the w flop with wd = enq OR (w AND NOT b), which leaves 206 transistors. The first version of the new design drove wck through two inverters, as before, and its smallest margin from the last q to wck was 33 ps at ss (deser bench), because the latch path ends on the TSPC output. Two inverters were added before the wck buffer, which gives the margins in the table.
+
+## Enable setup with the memory die above this die's supply
+
+In the lane at ss, -40 °C and high passives with this die at 1.71 V (`make lane-cold` at commit afcc43b, doc/lane_cold.md), the 180° deserialiser loads its first frame one strobe period late with the memory die at 1.80 V, and the 0° and 180° ones with it at 1.89 V, so the lane ends without figures there. This is a fault of this block's timing, and it is not mended yet (crossed:lane:ss_cold_mem180 and crossed:lane:ss_cold_mem189 in signoff/pending).
+
+The enable flop takes count 2 on the falling edge of ck, and count 2 is decoded from the counter flop a, through the end NOR. a falls 425 ps after the rising edge at this corner, so the decode has to settle inside the clock's high phase. The strobe receivers at 1.71 V compare a strobe that swings to the memory's supply against a VREF at half of it, and the high phase of ck0_o and ck180_o shortens as the memory's supply rises. Plain ngspice runs to 24 ns of the burst-0 deck of `signoff sim signoff/dq_slice.toml lane --corner ss --at temp=-40 --at vtx=1.89` on the bench of commit afcc43b, with vtx set to each supply, the parked state found again at it and the deserialisers' nodes saved, gave these figures. Each is taken at the rising edge after which a falls, and the capture is the rise of ckb after ck falls.
+
+| Memory die | Deserialiser | High phase of ck (ps) | a's fall to the capture (ps) | Capture to enq rising (ps) | First load |
+|---|---|---|---|---|---|
+| 1.71 V | 0° | 569 | 349 | 267 | on time |
+| 1.71 V | 180° | 549 | 330 | 377 | on time |
+| 1.80 V | 0° | 554 | 335 | 332 | on time |
+| 1.80 V | 180° | 537 | 316 | missed, 1494 | one period late |
+| 1.89 V | 0° | 539 | 319 | missed, 1478 | one period late |
+| 1.89 V | 180° | 522 | 303 | missed, 1489 | one period late |
+
+The enable flop slows as a's fall nears the capture, and between 330 and 316 ps it misses the count and takes it a period later. With equal supplies at this corner the 180° deserialiser keeps about 14 ps of that margin. The DLL codes do not enter: the 1.89 V run with codes 13 and 13, which training finds on dll_pd at that supply pair (doc/crossed_training.md), loaded the 0° and 180° deserialisers within 3 ps of the times with codes 7 and 7. The next attempt is an enable that does not have to settle inside the high phase of ck.
