@@ -98,12 +98,8 @@ def parked_margin(time, true, complement, since, until):
     A strobe parked as the read gate needs it (DQS_t low, DQS_c high) keeps this near the
     swing; a strobe that leaves its parked state brings it to zero or below.
     """
-    time, true, complement = (np.asarray(values, dtype=float) for values in (time, true, complement))
-    if time.ndim != 1 or true.shape != time.shape or complement.shape != time.shape:
-        raise MeasurementError("the strobe waves and their time axis differ in shape")
-    if time.size < 2 or not (np.all(np.isfinite(time)) and np.all(np.isfinite(true))
-                             and np.all(np.isfinite(complement))):
-        raise MeasurementError("the strobe waves are empty or not finite")
+    time, true = measure._check_wave(time, true)
+    _, complement = measure._check_wave(time, complement)
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("the strobe waves' time does not rise")
     if not since < until:
