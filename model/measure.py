@@ -145,6 +145,46 @@ def extract_frames(time, wck, words, level, first_load, frames, spacing, hold):
     return [[int(result[bit][n]) for bit in range(4)] for n in range(frames)], int(edges.size)
 
 
+def frames_as_taken(time, wck, deserialisers, level, gate, frames, last_after):
+    """Frames of every deserialiser as the read logic takes them on one word clock.
+
+    The logic takes all the deserialisers' words at each falling edge of wck that follows wck's
+    first rise inside gate (opens, shuts). The last frame has no falling edge, because wck stays
+    high after it until the gate shuts, so it is read last_after the last falling edge.
+    deserialisers holds each deserialiser's four outputs q0..q3. Returns the frames, indexed
+    [deserialiser][frame][bit], and the time of wck's first rise inside the gate.
+    """
+    opens, shuts = gate
+    if not opens < shuts:
+        raise MeasurementError("the gate must open before it shuts")
+    if frames < 2:
+        raise MeasurementError("a burst has at least two frames")
+    if not last_after > 0:
+        raise MeasurementError("the last frame is read after the last falling edge")
+    if not deserialisers or any(len(outputs) != 4 for outputs in deserialisers):
+        raise MeasurementError("each deserialiser has four outputs")
+    rises = rising_crossings(time, wck, level)
+    rises = rises[(rises > opens) & (rises < shuts)]
+    if rises.size == 0:
+        raise MeasurementError(f"the word clock does not rise inside the gate, {opens:.4g}..{shuts:.4g} s")
+    falls = falling_crossings(time, wck, level)
+    falls = falls[(falls > rises[0]) & (falls < shuts)]
+    if falls.size != frames - 1:
+        raise MeasurementError(f"{falls.size} falling edges of the word clock inside the gate, "
+                               f"where {frames - 1} were due")
+    read_at = np.append(falls, falls[-1] + last_after)
+    if read_at[-1] > time[-1]:
+        raise MeasurementError("the last frame is read after the end of the waveform")
+    found = []
+    for outputs in deserialisers:
+        bits = []
+        for output in outputs:
+            _, output = _check_wave(time, output)
+            bits.append(np.interp(read_at, time, output) > level)
+        found.append([[int(bits[bit][n]) for bit in range(4)] for n in range(frames)])
+    return found, float(rises[0])
+
+
 def eye(time, value, bit_starts, bits, ui, level, latency_max, step=0.1e-12):
     """Far-pad eye of known bits launched at bit_starts.
 

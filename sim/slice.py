@@ -61,9 +61,9 @@ MAX_STEP = 25e-12
 HOLD = T
 FRAME = 4 * T
 PHASES = (0, 90, 180, 270)
-# the other deserialisers load their first frame up to three quarter periods after the earliest
-# by phase, and a quarter period more for the DLL's and the receivers' skews
-LOAD_SPREAD = T
+# the 0-degree deserialiser loads the postamble frame half a frame after the last falling edge of
+# wck0, where wck0 rises and stays high until the gate shuts; every deserialiser is read a hold later
+LAST_READ = FRAME / 2 + HOLD
 EYE_LATENCY = 3.0e-9
 # energy of a burst: from the ck800 edge that launches its preamble to 2.5 ns after the postamble
 BURST_ENERGY_SPAN = WORDS_PER_BURST * 4 * T + 2.5e-9
@@ -213,18 +213,6 @@ class Timeline:
         starts, _ = self.data_bits()
         last_bit = starts[starts < self.launch(first + WORDS_PER_BURST)][-1]
         return max(last_bit + UI + EYE_LATENCY, self.launch(first) + BURST_ENERGY_SPAN) + GRID
-
-    def first_load(self, first, loads):
-        """Where frame 0 of a burst loads, from the deserialisers' measured first loads."""
-        earliest, probe = self.earliest_load(first), self.probe(first)
-        start = min(loads)
-        if start < earliest:
-            raise measure.MeasurementError(f"a deserialiser loaded at {start:.4g} s, before the fourth strobe "
-                                           f"cycle of the burst at {earliest:.4g} s")
-        late = max(loads)
-        if late > probe:
-            raise measure.MeasurementError(f"a deserialiser first loaded at {late:.4g} s, after {probe:.4g} s")
-        return start, start + LOAD_SPREAD
 
     def energy_windows(self):
         return [(self.launch(first), self.launch(first) + BURST_ENERGY_SPAN) for _, first in self.bursts]
@@ -377,25 +365,25 @@ def launch_lag(header, netlist, run_dir, timeline, vdd):
 
 
 def burst_frames(timeline, folder, vdd):
-    """Frames of each burst a part holds, read from the part's own run, keyed by burst."""
+    """Frames of each burst a part holds, read from the part's own run, keyed by burst.
+
+    The frames are read as rx_deserialise takes them, at the falling edges of wck0 inside the
+    gate. Each deserialiser's first word clock rise is logged as a figure and bounds no read: the
+    logic uses no rising edge of wck0 but the first, and no edge of the other three word clocks.
+    """
     names = [f"v(wck{p})" for p in PHASES] + [f"v(w{p}_{i})" for p in PHASES for i in range(4)]
     wave = measure.read_wrdata(Path(folder) / "lane_words.txt", names)
     found = {}
-    for (burst, first), (opens, _) in zip(timeline.bursts, timeline.gates()):
+    for (burst, first), gate in zip(timeline.bursts, timeline.gates()):
         clocks = [wave[f"v(wck{phase})"] for phase in PHASES]
-        loads = measure.first_edges(wave["time"], clocks, vdd / 2, opens)
-        window = timeline.first_load(first, loads)
-        log(f"lane: burst {burst} first loads " + ", ".join(f"{(load - window[0]) * 1e12:.0f}" for load in loads)
-            + f" ps after the earliest, receive latency {(window[0] - timeline.earliest_load(first)) * 1e12:.0f} ps")
-        frames = []
-        for phase in PHASES:
-            words = [wave[f"v(w{phase}_{i})"] for i in range(4)]
-            held, count = measure.extract_frames(wave["time"], wave[f"v(wck{phase})"], words, vdd / 2,
-                                                 window, WORDS_PER_BURST, FRAME, HOLD)
-            if count < WORDS_PER_BURST:
-                log(f"lane: burst {burst} deserialiser {phase} loaded {count} frames, "
-                    f"its last frame is read as held")
-            frames.append(held)
+        rises = measure.first_edges(wave["time"], clocks, vdd / 2, gate[0])
+        earliest = min(rises)
+        log(f"lane: burst {burst} first word clock rises " + ", ".join(
+            f"{(rise - earliest) * 1e12:.0f}" for rise in rises) + " ps after the earliest, receive latency "
+            f"{(earliest - timeline.earliest_load(first)) * 1e12:.0f} ps")
+        words = [[wave[f"v(w{phase}_{i})"] for i in range(4)] for phase in PHASES]
+        frames, _ = measure.frames_as_taken(wave["time"], wave["v(wck0)"], words, vdd / 2, gate,
+                                            WORDS_PER_BURST, LAST_READ)
         found[burst] = frames
     return found
 

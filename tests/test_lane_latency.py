@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -26,29 +27,6 @@ def test_earliest_load_and_probe_of_a_burst():
     assert whole.earliest_load(lane.BURSTS[1]) == pytest.approx(EARLIEST + gap, abs=1e-15)
 
 
-def test_window_opens_at_the_earliest_measured_load():
-    start, stop = PART.first_load(FIRST, COLD)
-    assert start == COLD[0]
-    assert stop == pytest.approx(COLD[0] + T, abs=1e-15)
-    assert all(start <= load <= stop for load in COLD)
-    assert PART.first_load(FIRST, list(reversed(COLD))) == (start, stop)
-
-
-def test_cold_loads_lie_past_the_fixed_window_of_before():
-    # the window used to shut 0.75 T and 2.5 ns after the earliest load
-    assert max(COLD) > EARLIEST + 0.75 * T + 2.5e-9
-
-
-def test_a_load_before_the_fourth_strobe_cycle_fails():
-    with pytest.raises(lane.measure.MeasurementError, match="before the fourth"):
-        PART.first_load(FIRST, [EARLIEST - 10e-12] + COLD[1:])
-
-
-def test_a_load_after_the_probe_fails():
-    with pytest.raises(lane.measure.MeasurementError, match="after"):
-        PART.first_load(FIRST, COLD[:3] + [PART.probe(FIRST) + 10e-12])
-
-
 def test_floor_covers_the_eye_and_energy_windows():
     starts, _ = PART.data_bits()
     floor = PART.floor(FIRST)
@@ -62,9 +40,18 @@ def test_sources_last_until_the_latest_stop():
     assert PART.stop > PART.floor(FIRST)
 
 
-def word_clock_wave(loads, frames, values, stop=None, step=2e-12):
-    """Word clocks rising at each load and words that change a quarter period before it."""
+def word_clock_wave(loads, frames, values, stop=None, step=2e-12, late=None, extra_fall=False):
+    """Word clocks rising at each load and words that change a quarter period before it.
+
+    A deserialiser that loads all ten frames (0 and 90 degrees) keeps its word clock high after
+    the last load until the gate shuts; the others load nine and fall two periods after the
+    ninth. late maps a deserialiser to the frames whose word clock rise comes a period late,
+    with the load and the fall on time. extra_fall drops the 0-degree word clock for 100 ps
+    after its last rise, inside the gate.
+    """
     stop = stop or PART.stop
+    late = late or {}
+    [(_, shuts)] = PART.gates()
     time = np.arange(0.0, stop, step)
     columns = {"v(gate)": np.zeros_like(time)}
     for phase, load in zip(lane.PHASES, loads):
@@ -72,9 +59,14 @@ def word_clock_wave(loads, frames, values, stop=None, step=2e-12):
         words = [np.zeros_like(time) for _ in range(4)]
         for n in range(frames[phase]):
             at = load + n * lane.FRAME
-            clock[(time >= at) & (time < at + 2 * T)] = VDD
+            rise = at + (T if n in late.get(phase, ()) else 0.0)
+            parks = n == lane.WORDS_PER_BURST - 1
+            clock[(time >= rise) & (time < (shuts + 200e-12 if parks else at + 2 * T))] = VDD
             for bit in range(4):
                 words[bit][time >= at - T / 4] = VDD * values[phase][n][bit]
+        if extra_fall and phase == 0:
+            last = load + (frames[phase] - 1) * lane.FRAME
+            clock[(time >= last + T) & (time < last + T + 100e-12)] = 0.0
         columns[f"v(wck{phase})"] = clock
         for bit in range(4):
             columns[f"v(w{phase}_{bit})"] = words[bit]
@@ -92,25 +84,54 @@ def known_frames():
     return {phase: generator.integers(0, 2, (lane.WORDS_PER_BURST, 4)).tolist() for phase in lane.PHASES}
 
 
+FRAMES = {0: 10, 90: 10, 180: 9, 270: 9}
+
+
+def held(values, phase, frames=FRAMES):
+    """What a deserialiser holds at each read: a frame it did not load is the one before."""
+    loaded = values[phase][:frames[phase]]
+    return loaded + [loaded[-1]] * (lane.WORDS_PER_BURST - len(loaded))
+
+
 @pytest.mark.parametrize("loads", [COLD, FAST])
 def test_frames_are_read_at_any_receive_latency(tmp_path, loads):
     values = known_frames()
-    frames = {0: 10, 90: 10, 180: 9, 270: 9}
-    write_words(tmp_path, *word_clock_wave(loads, frames, values))
+    write_words(tmp_path, *word_clock_wave(loads, FRAMES, values))
     found = lane.burst_frames(PART, tmp_path, VDD)
     assert list(found) == [0]
     for index, phase in enumerate(lane.PHASES):
-        expected = values[phase][:frames[phase]]
-        if frames[phase] < lane.WORDS_PER_BURST:
-            expected = expected + [expected[-1]]
-        assert found[0][index] == expected
+        assert found[0][index] == held(values, phase)
 
 
-def test_a_deserialiser_a_frame_late_fails(tmp_path):
+@pytest.mark.parametrize("late", [{180: (0,)}, {180: range(1, 10)}, {0: (0,)}, {0: range(1, 10), 180: (0,)}])
+def test_a_word_clock_rising_a_period_late_reads_the_same_frames(tmp_path, late):
+    values = known_frames()
+    write_words(tmp_path, *word_clock_wave(COLD, FRAMES, values, late=late))
+    found = lane.burst_frames(PART, tmp_path, VDD)
+    for index, phase in enumerate(lane.PHASES):
+        assert found[0][index] == held(values, phase)
+
+
+def test_a_deserialiser_a_frame_late_gives_the_frame_before(tmp_path):
+    values = known_frames()
     loads = COLD[:3] + [COLD[3] + lane.FRAME]
-    write_words(tmp_path, *word_clock_wave(loads, {0: 10, 90: 10, 180: 9, 270: 8}, known_frames()))
-    with pytest.raises(lane.measure.MeasurementError):
-        lane.burst_frames(PART, tmp_path, VDD)
+    write_words(tmp_path, *word_clock_wave(loads, {0: 10, 90: 10, 180: 9, 270: 8}, values))
+    found = lane.burst_frames(PART, tmp_path, VDD)
+    assert found[0][3] == [[0, 0, 0, 0]] + values[270][:8] + [values[270][7]]
+    assert found[0][3] != held(values, 270)
+    assert found[0][2] == held(values, 180)
+
+
+def test_the_first_rises_are_logged_from_the_earliest(tmp_path, capsys):
+    write_words(tmp_path, *word_clock_wave(COLD, FRAMES, known_frames(), late={180: (0,)}))
+    lane.burst_frames(PART, tmp_path, VDD)
+    [line] = [text for text in capsys.readouterr().err.splitlines() if "first word clock rises" in text]
+    match = re.fullmatch(r"lane: burst 0 first word clock rises (\d+), (\d+), (\d+), (\d+) ps after the earliest, "
+                         r"receive latency (\d+) ps", line)
+    assert match
+    expected = [(load - COLD[0]) * 1e12 for load in COLD] + [(COLD[0] - EARLIEST) * 1e12]
+    expected[2] += T * 1e12
+    assert [int(value) for value in match.groups()] == pytest.approx(expected, abs=3)
 
 
 def test_a_deserialiser_that_never_loads_fails(tmp_path):
@@ -119,11 +140,16 @@ def test_a_deserialiser_that_never_loads_fails(tmp_path):
         lane.burst_frames(PART, tmp_path, VDD)
 
 
+def test_an_extra_falling_edge_of_wck0_inside_the_gate_fails(tmp_path):
+    write_words(tmp_path, *word_clock_wave(FAST, FRAMES, known_frames(), extra_fall=True))
+    with pytest.raises(lane.measure.MeasurementError, match="10 falling edges"):
+        lane.burst_frames(PART, tmp_path, VDD)
+
+
 def test_a_run_that_stops_before_the_last_read_fails(tmp_path):
-    stop = COLD[3] + (lane.WORDS_PER_BURST - 2) * lane.FRAME + lane.HOLD / 2
-    time, columns = word_clock_wave(COLD, {0: 10, 90: 10, 180: 9, 270: 9}, known_frames(), stop=stop)
-    write_words(tmp_path, time, columns)
-    with pytest.raises(lane.measure.MeasurementError):
+    stop = COLD[0] + (lane.WORDS_PER_BURST - 1) * lane.FRAME + lane.HOLD / 2
+    write_words(tmp_path, *word_clock_wave(COLD, FRAMES, known_frames(), stop=stop))
+    with pytest.raises(lane.measure.MeasurementError, match="end of the waveform"):
         lane.burst_frames(PART, tmp_path, VDD)
 
 
@@ -134,7 +160,7 @@ def test_garbled_words_file_fails(tmp_path):
 
 
 def test_words_need_both_bursts(tmp_path):
-    write_words(tmp_path, *word_clock_wave(COLD, {0: 10, 90: 10, 180: 9, 270: 9}, known_frames()))
+    write_words(tmp_path, *word_clock_wave(COLD, FRAMES, known_frames()))
     with pytest.raises(lane.SimulationError, match="bursts"):
         lane.words_file([PART], [tmp_path], tmp_path, VDD)
 

@@ -178,6 +178,99 @@ def test_frames_fail_without_word_clock_or_off_grid():
         measure.extract_frames(time, wck, outputs[:3], VDD / 2, (18e-9, 21e-9), 5, SPACING, 1.25e-9)
 
 
+def word_clock(time, first, frames, gate_shuts):
+    """wck rising 150 ps after each load, high half a frame, and high from the last load until the gate shuts."""
+    wck = np.zeros_like(time)
+    for n in range(frames):
+        rise = first + n * SPACING + 150e-12
+        fall = gate_shuts + 200e-12 if n == frames - 1 else rise + SPACING / 2
+        wck[(time >= rise) & (time < fall)] = VDD
+    return wck
+
+
+def loaded(time, frames, first):
+    outputs = [np.zeros_like(time) for _ in range(4)]
+    for n, frame in enumerate(frames):
+        for bit in range(4):
+            outputs[bit][time >= first + n * SPACING] = VDD * frame[bit]
+    return outputs
+
+
+OTHER = [[1, 1, 0, 0], [0, 0, 0, 1], [1, 0, 0, 0], [0, 1, 0, 1], [1, 1, 1, 0]]
+GATE = (18e-9, 45e-9)
+LAST = 1.25e-9 + SPACING / 2
+
+
+def taken_case(step=5e-12, stop=50e-9):
+    time = np.arange(0.0, stop, step)
+    return time, word_clock(time, 20e-9, 5, GATE[1])
+
+
+def test_frames_are_taken_at_the_falling_edges_of_one_word_clock():
+    time, wck = taken_case()
+    # the second deserialiser loads 0.9 ns after the first, as the 270-degree one does
+    frames, first = measure.frames_as_taken(time, wck, [loaded(time, FRAMES, 20e-9), loaded(time, OTHER, 20.9e-9)],
+                                            VDD / 2, GATE, 5, LAST)
+    assert frames == [FRAMES, OTHER]
+    assert first == pytest.approx(20.15e-9, abs=5e-12)
+    frames, _ = measure.frames_as_taken(time, wck, [loaded(time, OTHER, 20.9e-9), loaded(time, FRAMES, 20e-9)],
+                                        VDD / 2, GATE, 5, LAST)
+    assert frames == [OTHER, FRAMES]
+
+
+def test_a_load_after_the_falling_edge_gives_the_frame_before():
+    time, wck = taken_case()
+    frames, _ = measure.frames_as_taken(time, wck, [loaded(time, OTHER, 22.8e-9)], VDD / 2, GATE, 5, LAST)
+    assert frames == [[[0, 0, 0, 0]] + OTHER[:4]]
+
+
+def test_rising_edges_a_period_late_change_nothing():
+    time, wck = taken_case()
+    late = wck.copy()
+    # the first rise and every later one 1.25 ns late, the falls on time
+    for n in range(5):
+        rise = 20.15e-9 + n * SPACING
+        late[(time >= rise) & (time < rise + 1.25e-9)] = 0.0
+    frames, first = measure.frames_as_taken(time, late, [loaded(time, FRAMES, 20e-9)], VDD / 2, GATE, 5, LAST)
+    assert frames == [FRAMES]
+    assert first == pytest.approx(21.4e-9, abs=5e-12)
+
+
+def test_a_word_clock_pulse_before_the_gate_is_not_a_frame():
+    time, wck = taken_case()
+    early = wck.copy()
+    early[(time >= 15e-9) & (time < 16e-9)] = VDD
+    frames, first = measure.frames_as_taken(time, early, [loaded(time, FRAMES, 20e-9)], VDD / 2, GATE, 5, LAST)
+    assert frames == [FRAMES]
+    assert first == pytest.approx(20.15e-9, abs=5e-12)
+
+
+def test_frames_as_taken_fail_on_a_wrong_clock_or_input():
+    time, wck = taken_case()
+    words = [loaded(time, FRAMES, 20e-9)]
+    with pytest.raises(MeasurementError, match="does not rise"):
+        measure.frames_as_taken(time, np.zeros_like(wck), words, VDD / 2, GATE, 5, LAST)
+    with pytest.raises(MeasurementError, match="4 falling edges"):
+        measure.frames_as_taken(time, wck, words, VDD / 2, GATE, 4, LAST)
+    with pytest.raises(MeasurementError, match="4 falling edges"):
+        measure.frames_as_taken(time, wck, words, VDD / 2, GATE, 6, LAST)
+    with pytest.raises(MeasurementError, match="end of the waveform"):
+        measure.frames_as_taken(time[time < 41e-9], wck[time < 41e-9], [[w[time < 41e-9] for w in words[0]]],
+                                VDD / 2, GATE, 5, LAST)
+    with pytest.raises(MeasurementError, match="four outputs"):
+        measure.frames_as_taken(time, wck, [words[0][:3]], VDD / 2, GATE, 5, LAST)
+    with pytest.raises(MeasurementError, match="four outputs"):
+        measure.frames_as_taken(time, wck, [], VDD / 2, GATE, 5, LAST)
+    with pytest.raises(MeasurementError, match="gate"):
+        measure.frames_as_taken(time, wck, words, VDD / 2, (GATE[1], GATE[0]), 5, LAST)
+    with pytest.raises(MeasurementError):
+        measure.frames_as_taken(time, wck, words, VDD / 2, GATE, 5, 0.0)
+    garbled = [w.copy() for w in words[0]]
+    garbled[2][100] = np.nan
+    with pytest.raises(MeasurementError, match="non-finite"):
+        measure.frames_as_taken(time, wck, [garbled], VDD / 2, GATE, 5, LAST)
+
+
 def test_wrdata_reader(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" time v(a) i(vdd_dq)\n 0.0 0.1 -1e-3\n 1e-9 1.7 -2e-3\n")
