@@ -145,24 +145,26 @@ def extract_frames(time, wck, words, level, first_load, frames, spacing, hold):
     return [[int(result[bit][n]) for bit in range(4)] for n in range(frames)], int(edges.size)
 
 
-def frames_as_taken(time, wck, deserialisers, level, gate, frames, last_after):
+def frames_as_taken(time, wck, deserialisers, level, gate, frames, settle):
     """Frames of every deserialiser as the read logic takes them on one word clock.
 
     The logic takes all the deserialisers' words at each falling edge of wck that follows wck's
-    first rise inside gate (opens, shuts). The last frame has no falling edge, because wck stays
-    high after it until the gate shuts, so it is read last_after the last falling edge.
-    deserialisers holds each deserialiser's four outputs q0..q3. Returns the frames, indexed
-    [deserialiser][frame][bit], and the time of wck's first rise inside the gate.
+    first rise inside gate (opens, shuts). The last frame has no falling edge: wck rises as it
+    loads and stays high until the gate shuts, and the logic reads it after that, so it is read
+    at the end of the waveform, which must come at least settle after wck's last rise inside the
+    gate. deserialisers holds each deserialiser's four outputs q0..q3. Returns the frames,
+    indexed [deserialiser][frame][bit], and the time of wck's first rise inside the gate.
     """
     opens, shuts = gate
     if not opens < shuts:
         raise MeasurementError("the gate must open before it shuts")
     if frames < 2:
         raise MeasurementError("a burst has at least two frames")
-    if not last_after > 0:
-        raise MeasurementError("the last frame is read after the last falling edge")
+    if not settle > 0:
+        raise MeasurementError("the last frame must settle after the word clock's last rise")
     if not deserialisers or any(len(outputs) != 4 for outputs in deserialisers):
         raise MeasurementError("each deserialiser has four outputs")
+    time, wck = _check_wave(time, wck)
     rises = rising_crossings(time, wck, level)
     rises = rises[(rises > opens) & (rises < shuts)]
     if rises.size == 0:
@@ -172,9 +174,10 @@ def frames_as_taken(time, wck, deserialisers, level, gate, frames, last_after):
     if falls.size != frames - 1:
         raise MeasurementError(f"{falls.size} falling edges of the word clock inside the gate, "
                                f"where {frames - 1} were due")
-    read_at = np.append(falls, falls[-1] + last_after)
-    if read_at[-1] > time[-1]:
-        raise MeasurementError("the last frame is read after the end of the waveform")
+    if time[-1] < rises[-1] + settle:
+        raise MeasurementError(f"the last frame is read at the end of the waveform, {time[-1]:.4g} s, less than "
+                               f"{settle:.4g} s after the word clock's last rise at {rises[-1]:.4g} s")
+    read_at = np.append(falls, time[-1])
     found = []
     for outputs in deserialisers:
         bits = []

@@ -61,9 +61,10 @@ MAX_STEP = 25e-12
 HOLD = T
 FRAME = 4 * T
 PHASES = (0, 90, 180, 270)
-# the 0-degree deserialiser loads the postamble frame half a frame after the last falling edge of
-# wck0, where wck0 rises and stays high until the gate shuts; every deserialiser is read a hold later
-LAST_READ = FRAME / 2 + HOLD
+# q0..q3 settle before their word clock rises (rx_deser4 note), and the 90-degree deserialiser loads
+# the postamble frame a quarter period after the 0-degree one: the run goes on this long after
+# wck0's last rise before the postamble frame is read at its end
+LAST_SETTLE = T / 4
 EYE_LATENCY = 3.0e-9
 # energy of a burst: from the ck800 edge that launches its preamble to 2.5 ns after the postamble
 BURST_ENERGY_SPAN = WORDS_PER_BURST * 4 * T + 2.5e-9
@@ -383,7 +384,7 @@ def burst_frames(timeline, folder, vdd):
             f"{(earliest - timeline.earliest_load(first)) * 1e12:.0f} ps")
         words = [[wave[f"v(w{phase}_{i})"] for i in range(4)] for phase in PHASES]
         frames, _ = measure.frames_as_taken(wave["time"], wave["v(wck0)"], words, vdd / 2, gate,
-                                            WORDS_PER_BURST, LAST_READ)
+                                            WORDS_PER_BURST, LAST_SETTLE)
         found[burst] = frames
     return found
 

@@ -40,14 +40,15 @@ def test_sources_last_until_the_latest_stop():
     assert PART.stop > PART.floor(FIRST)
 
 
-def word_clock_wave(loads, frames, values, stop=None, step=2e-12, late=None, extra_fall=False):
+def word_clock_wave(loads, frames, values, stop=None, step=2e-12, late=None, extra_fall=False, high=None):
     """Word clocks rising at each load and words that change a quarter period before it.
 
     A deserialiser that loads all ten frames (0 and 90 degrees) keeps its word clock high after
     the last load until the gate shuts; the others load nine and fall two periods after the
     ninth. late maps a deserialiser to the frames whose word clock rise comes a period late,
     with the load and the fall on time. extra_fall drops the 0-degree word clock for 100 ps
-    after its last rise, inside the gate.
+    after its last rise, inside the gate. high maps a deserialiser to its word clock's high time
+    where that is not two periods.
     """
     stop = stop or PART.stop
     late = late or {}
@@ -61,7 +62,8 @@ def word_clock_wave(loads, frames, values, stop=None, step=2e-12, late=None, ext
             at = load + n * lane.FRAME
             rise = at + (T if n in late.get(phase, ()) else 0.0)
             parks = n == lane.WORDS_PER_BURST - 1
-            clock[(time >= rise) & (time < (shuts + 200e-12 if parks else at + 2 * T))] = VDD
+            falls = shuts + 200e-12 if parks else at + (high or {}).get(phase, 2 * T)
+            clock[(time >= rise) & (time < falls)] = VDD
             for bit in range(4):
                 words[bit][time >= at - T / 4] = VDD * values[phase][n][bit]
         if extra_fall and phase == 0:
@@ -112,6 +114,14 @@ def test_a_word_clock_rising_a_period_late_reads_the_same_frames(tmp_path, late)
         assert found[0][index] == held(values, phase)
 
 
+def test_word_clocks_high_for_three_periods_read_the_same_frames(tmp_path):
+    values = known_frames()
+    write_words(tmp_path, *word_clock_wave(COLD, FRAMES, values, high={0: 3 * T, 180: 3 * T, 270: 3 * T}))
+    found = lane.burst_frames(PART, tmp_path, VDD)
+    for index, phase in enumerate(lane.PHASES):
+        assert found[0][index] == held(values, phase)
+
+
 def test_a_deserialiser_a_frame_late_gives_the_frame_before(tmp_path):
     values = known_frames()
     loads = COLD[:3] + [COLD[3] + lane.FRAME]
@@ -147,7 +157,7 @@ def test_an_extra_falling_edge_of_wck0_inside_the_gate_fails(tmp_path):
 
 
 def test_a_run_that_stops_before_the_last_read_fails(tmp_path):
-    stop = COLD[0] + (lane.WORDS_PER_BURST - 1) * lane.FRAME + lane.HOLD / 2
+    stop = COLD[0] + (lane.WORDS_PER_BURST - 1) * lane.FRAME + lane.LAST_SETTLE / 2
     write_words(tmp_path, *word_clock_wave(COLD, FRAMES, known_frames(), stop=stop))
     with pytest.raises(lane.measure.MeasurementError, match="end of the waveform"):
         lane.burst_frames(PART, tmp_path, VDD)

@@ -198,7 +198,7 @@ def loaded(time, frames, first):
 
 OTHER = [[1, 1, 0, 0], [0, 0, 0, 1], [1, 0, 0, 0], [0, 1, 0, 1], [1, 1, 1, 0]]
 GATE = (18e-9, 45e-9)
-LAST = 1.25e-9 + SPACING / 2
+SETTLE = 0.3125e-9
 
 
 def taken_case(step=5e-12, stop=50e-9):
@@ -210,18 +210,47 @@ def test_frames_are_taken_at_the_falling_edges_of_one_word_clock():
     time, wck = taken_case()
     # the second deserialiser loads 0.9 ns after the first, as the 270-degree one does
     frames, first = measure.frames_as_taken(time, wck, [loaded(time, FRAMES, 20e-9), loaded(time, OTHER, 20.9e-9)],
-                                            VDD / 2, GATE, 5, LAST)
+                                            VDD / 2, GATE, 5, SETTLE)
     assert frames == [FRAMES, OTHER]
     assert first == pytest.approx(20.15e-9, abs=5e-12)
     frames, _ = measure.frames_as_taken(time, wck, [loaded(time, OTHER, 20.9e-9), loaded(time, FRAMES, 20e-9)],
-                                        VDD / 2, GATE, 5, LAST)
+                                        VDD / 2, GATE, 5, SETTLE)
     assert frames == [OTHER, FRAMES]
 
 
 def test_a_load_after_the_falling_edge_gives_the_frame_before():
     time, wck = taken_case()
-    frames, _ = measure.frames_as_taken(time, wck, [loaded(time, OTHER, 22.8e-9)], VDD / 2, GATE, 5, LAST)
-    assert frames == [[[0, 0, 0, 0]] + OTHER[:4]]
+    frames, _ = measure.frames_as_taken(time, wck, [loaded(time, OTHER, 22.8e-9)], VDD / 2, GATE, 5, SETTLE)
+    # each falling edge reads the frame before, and the end of the run the last one loaded
+    assert frames == [[[0, 0, 0, 0]] + OTHER[:3] + [OTHER[4]]]
+
+
+def test_the_last_frame_is_read_at_the_end_after_the_gate_shuts():
+    time, wck = taken_case()
+    words = loaded(time, FRAMES, 20e-9)
+    frames, _ = measure.frames_as_taken(time, wck, [words], VDD / 2, GATE, 5, SETTLE)
+    assert frames == [FRAMES]
+    # a run that ends 0.5 ns after the last rise reads the same frame there
+    short = time < 40.65e-9
+    frames, _ = measure.frames_as_taken(time[short], wck[short], [[w[short] for w in words]], VDD / 2, GATE, 5,
+                                        SETTLE)
+    assert frames == [FRAMES]
+    # a word that changes after the last frame's load and before the end is read as it ends
+    late = [w.copy() for w in words]
+    late[1][time >= 48e-9] = VDD
+    frames, _ = measure.frames_as_taken(time, wck, [late], VDD / 2, GATE, 5, SETTLE)
+    assert frames == [FRAMES[:4] + [[0, 1, 1, 0]]]
+
+
+def test_falling_edges_a_period_late_read_the_same_frames():
+    time, wck = taken_case()
+    longer = wck.copy()
+    for n in range(4):
+        fall = 20.15e-9 + n * SPACING + SPACING / 2
+        longer[(time >= fall) & (time < fall + 1.25e-9)] = VDD
+    frames, _ = measure.frames_as_taken(time, longer, [loaded(time, FRAMES, 20e-9), loaded(time, OTHER, 20.9e-9)],
+                                        VDD / 2, GATE, 5, SETTLE)
+    assert frames == [FRAMES, OTHER]
 
 
 def test_rising_edges_a_period_late_change_nothing():
@@ -231,7 +260,7 @@ def test_rising_edges_a_period_late_change_nothing():
     for n in range(5):
         rise = 20.15e-9 + n * SPACING
         late[(time >= rise) & (time < rise + 1.25e-9)] = 0.0
-    frames, first = measure.frames_as_taken(time, late, [loaded(time, FRAMES, 20e-9)], VDD / 2, GATE, 5, LAST)
+    frames, first = measure.frames_as_taken(time, late, [loaded(time, FRAMES, 20e-9)], VDD / 2, GATE, 5, SETTLE)
     assert frames == [FRAMES]
     assert first == pytest.approx(21.4e-9, abs=5e-12)
 
@@ -240,7 +269,7 @@ def test_a_word_clock_pulse_before_the_gate_is_not_a_frame():
     time, wck = taken_case()
     early = wck.copy()
     early[(time >= 15e-9) & (time < 16e-9)] = VDD
-    frames, first = measure.frames_as_taken(time, early, [loaded(time, FRAMES, 20e-9)], VDD / 2, GATE, 5, LAST)
+    frames, first = measure.frames_as_taken(time, early, [loaded(time, FRAMES, 20e-9)], VDD / 2, GATE, 5, SETTLE)
     assert frames == [FRAMES]
     assert first == pytest.approx(20.15e-9, abs=5e-12)
 
@@ -249,26 +278,27 @@ def test_frames_as_taken_fail_on_a_wrong_clock_or_input():
     time, wck = taken_case()
     words = [loaded(time, FRAMES, 20e-9)]
     with pytest.raises(MeasurementError, match="does not rise"):
-        measure.frames_as_taken(time, np.zeros_like(wck), words, VDD / 2, GATE, 5, LAST)
+        measure.frames_as_taken(time, np.zeros_like(wck), words, VDD / 2, GATE, 5, SETTLE)
     with pytest.raises(MeasurementError, match="4 falling edges"):
-        measure.frames_as_taken(time, wck, words, VDD / 2, GATE, 4, LAST)
+        measure.frames_as_taken(time, wck, words, VDD / 2, GATE, 4, SETTLE)
     with pytest.raises(MeasurementError, match="4 falling edges"):
-        measure.frames_as_taken(time, wck, words, VDD / 2, GATE, 6, LAST)
+        measure.frames_as_taken(time, wck, words, VDD / 2, GATE, 6, SETTLE)
+    # the last rise is at 40.15 ns
+    short = time < 40.4e-9
     with pytest.raises(MeasurementError, match="end of the waveform"):
-        measure.frames_as_taken(time[time < 41e-9], wck[time < 41e-9], [[w[time < 41e-9] for w in words[0]]],
-                                VDD / 2, GATE, 5, LAST)
+        measure.frames_as_taken(time[short], wck[short], [[w[short] for w in words[0]]], VDD / 2, GATE, 5, SETTLE)
     with pytest.raises(MeasurementError, match="four outputs"):
-        measure.frames_as_taken(time, wck, [words[0][:3]], VDD / 2, GATE, 5, LAST)
+        measure.frames_as_taken(time, wck, [words[0][:3]], VDD / 2, GATE, 5, SETTLE)
     with pytest.raises(MeasurementError, match="four outputs"):
-        measure.frames_as_taken(time, wck, [], VDD / 2, GATE, 5, LAST)
+        measure.frames_as_taken(time, wck, [], VDD / 2, GATE, 5, SETTLE)
     with pytest.raises(MeasurementError, match="gate"):
-        measure.frames_as_taken(time, wck, words, VDD / 2, (GATE[1], GATE[0]), 5, LAST)
-    with pytest.raises(MeasurementError):
+        measure.frames_as_taken(time, wck, words, VDD / 2, (GATE[1], GATE[0]), 5, SETTLE)
+    with pytest.raises(MeasurementError, match="settle"):
         measure.frames_as_taken(time, wck, words, VDD / 2, GATE, 5, 0.0)
     garbled = [w.copy() for w in words[0]]
     garbled[2][100] = np.nan
     with pytest.raises(MeasurementError, match="non-finite"):
-        measure.frames_as_taken(time, wck, [garbled], VDD / 2, GATE, 5, LAST)
+        measure.frames_as_taken(time, wck, [garbled], VDD / 2, GATE, 5, SETTLE)
 
 
 def test_wrdata_reader(tmp_path):
