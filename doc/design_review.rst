@@ -588,3 +588,9 @@ not built yet.
      - bench
      - 48 Ω switches hold the park until the chains load it; the bench stops on a broken park.
      - tests/test_strobe_park.py, make lane-cold
+   * - R67
+     - The lane bench read frames on each word clock's rising edges and stopped on one a period late,
+       which the logic never uses.
+     - bench
+     - Frames are read at wck0's falling edges, the postamble at the run's end.
+     - tests/test_lane_latency.py, make lane-cold

@@ -100,7 +100,7 @@ These conditions give the following terms on the schematic. A positive move is l
 | peak transmit rail bounce at the die, bounce_mv (mV) | 113.5 | 81.1 | 153.8 | benches/bounce.sp through supply_bounce of sim/supplies.py (signoff sim bounce) |
 | latest push of a far-pad DQ edge by bounce, bounce_ps (ps) | 5.8 | 3.8 | 5.8 | the same run |
 
-The samplers decide on the out−outb crossing of the DQ receiver, so crossed_ps and crossed_early_ps are scored there, against the rising crossing of the strobe receiver's out that each phase buffer sees. The crossed-supply moves are all in the falling DQ edges, because the strobe receivers switch on rising crossings against the same VREF. With the supplies crossed, VREF follows the transmitting die and sits about 87 mV from the receiving die's VDD/2, and rx_sbd's falling-minus-rising delay moves with that difference (rx_sbd design note, Skew against VREF and supply). Training from reset on dll_pd's decisions through the transistor strobe path locks within 2000 word clocks at every supply pair listed above, in 137 to 263 word clocks (`make crossed-train` at commit 0b24673, doc/crossed_training.md). At ss and -40 °C the lane reads all 128 bits right with the memory die at this die's 1.71 V, and ends without figures with it at 1.80 or 1.89 V (`make lane-cold` at commit afcc43b, doc/lane_cold.md). The memory's strobe stays parked until the gate opens there. The strobe receivers at 1.71 V shorten the high phase of the 0° and 180° sampler clocks as the memory's supply rises, to 537 ps for the 180° clock at 1.80 V and 539 and 522 ps for the two at 1.89 V. rx_deser4's enable, decoded from its counter inside that phase, then misses its capture, and those deserialisers load their first frame a strobe period late (rx_deser4 note, signoff/pending).
+The samplers decide on the out−outb crossing of the DQ receiver, so crossed_ps and crossed_early_ps are scored there, against the rising crossing of the strobe receiver's out that each phase buffer sees. The crossed-supply moves are all in the falling DQ edges, because the strobe receivers switch on rising crossings against the same VREF. With the supplies crossed, VREF follows the transmitting die and sits about 87 mV from the receiving die's VDD/2, and rx_sbd's falling-minus-rising delay moves with that difference (rx_sbd design note, Skew against VREF and supply). Training from reset on dll_pd's decisions through the transistor strobe path locks within 2000 word clocks at every supply pair listed above, in 137 to 263 word clocks (`make crossed-train` at commit 0b24673, doc/crossed_training.md). At ss and -40 °C the lane reads all 128 bits right with the memory die at 1.71, 1.80 and 1.89 V (`make lane-cold` at commit acf10d0, doc/lane_cold.md). With the memory die above this die's supply the 0° or 180° rx_deser4 can take its enable a strobe period late. Its frame still loads in its own window, and only its word clock rises a period late (rx_deser4 note, Enable and word clock at ss and -40 °C).
 
 ## Timing budget
 

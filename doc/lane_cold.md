@@ -8,27 +8,46 @@ The lane runs three times, with the memory die at this die's supply and at 1.89 
 
 | Memory die (V) | Exit status | Outcome | Far-pad eye (V / UI) | DLL codes |
 |---|---|---|---|---|
-| 1.71 | 1 | no figures |  | 7, 7 |
+| 1.71 | 0 | all 128 bits right | 1.707 / 0.96 | 7, 7 |
+| 1.89 | 0 | all 128 bits right | 1.888 / 0.9803 | 7, 7 |
+| 1.80 | 0 | all 128 bits right | 1.797 / 0.9765 | 7, 7 |
 
 ## Memory die at 1.71 V (supplies equal)
 
 | Item | Value |
 |---|---|
 | command | `signoff sim signoff/dq_slice.toml lane --corner ss --at temp=-40 --out build/lane_cold/mem171` |
-| commit | d6bbadc |
-| exit status | 1 |
-| wall time (min) | 3.1 |
+| commit | acf10d0 |
+| exit status | 0 |
+| wall time (min) | 3.2 |
 | DLL codes, trained on the model's curve | 7 and 7 |
+
+### Figures
+
+| Figure | Value |
+|---|---|
+| drv_up_ohm | 56.06 |
+| drv_dn_ohm | 49.77 |
+| dll_min_ps | 238.9 |
+| dll_max_ps | 516.4 |
+| dll_step_ps | 9.751 |
+| dll_nonmonotonic | 0 |
+| PRBS7 bits read wrong | 0 |
+| bits compared | 128 |
+| model_lane_eye_h_v | 1.701 |
+| model_lane_eye_w_ui | 0.9893 |
+| model_lane_delay_ps | 429.8 |
+| model against transistors, eye height (%) | 0.3207 |
+| model against transistors, eye width (%) | 3.05 |
+| far-pad eye height (V) | 1.707 |
+| far-pad eye width (UI) | 0.96 |
+| energy per data bit with an eighth of the strobe path (pJ) | 6.279 |
+| ck800 edge of the first ck200 rise after the clk edge, worst chain | 1 |
+| write latency, clk edge to bit 0 at tx_ser4 (ck800 periods) | 20 |
 
 ### Outcome
 
-The bench did not end with figures. The last lines of its output:
-
-```
-row model_eye_height, not measured: 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench lane exited with 1: slice.py lane: the last frame is read after the end of the waveform; see build/lane_cold/mem171/spec/lane/ss_temp_-40.0/command.log
-row model_eye_width, not measured: 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench lane exited with 1: slice.py lane: the last frame is read after the end of the waveform; see build/lane_cold/mem171/spec/lane/ss_temp_-40.0/command.log
-Not a sign-off. Schematic of tx_clkdiv, tx_ser4, tx_mux2, tx_predrv, tx_drv and 7 more; runs in build/lane_cold/mem171/spec
-```
+The lane read all 128 bits right.
 
 ### Bench log
 
@@ -36,17 +55,127 @@ Not a sign-off. Schematic of tx_clkdiv, tx_ser4, tx_mux2, tx_predrv, tx_drv and 
 lane: dll codes 7 and 7
 lane: DQ launch 521.2 ps rising, 511.2 ps falling, aggressor 72.2 and 72.2 ps, lag 444.0 ps
 lane: launch run 5 s, aggressor lag 449.2 ps
-lane: ngspice 140 s wall, 262 s CPU, with the parked state's 29 s 2.3 s CPU per compared bit, runs stopped 67.19 ns and 67.19 ns
+lane: ngspice 144 s wall, 277 s CPU, with the parked state's 29 s 2.4 s CPU per compared bit, runs stopped 67.19 ns and 67.19 ns
 lane: burst 0 first ck200 rise after edge 1 (dq), 1 (t), 1 (c) from the clk edge, write latency 20 ck800 periods
 lane: burst 1 first ck200 rise after edge 1 (dq), 1 (t), 1 (c) from the clk edge, write latency 20 ck800 periods
 lane: burst 0 strobe parked from the first ck800 edge at 1.25 ns until the gate opens at 12.81 ns, DQS_c above DQS_t by at least 1.651 V at the far pads
 lane: burst 1 strobe parked from the first ck800 edge at 1.25 ns until the gate opens at 12.81 ns, DQS_c above DQS_t by at least 1.651 V at the far pads
 lane: burst 0 first word clock rises 0, 309, 622, 929 ps after the earliest, receive latency 1867 ps
-slice.py lane: the last frame is read after the end of the waveform
+lane: burst 1 first word clock rises 0, 308, 628, 931 ps after the earliest, receive latency 1865 ps
+lane: eye best phase 1039.7 ps after launch
+lane: energy in burst windows vdd_mem_dq 220.0 pJ, vdd_mem_dqs 1029.6 pJ, vdd_dq 401.3 pJ, vdd_dqs 430.3 pJ, vdd_load 29.6 pJ
+```
+
+## Memory die at 1.89 V
+
+| Item | Value |
+|---|---|
+| command | `signoff sim signoff/dq_slice.toml lane --corner ss --at temp=-40 --at vtx=1.89 --out build/lane_cold/mem189` |
+| commit | acf10d0 |
+| exit status | 0 |
+| wall time (min) | 3.7 |
+| DLL codes, trained on the model's curve | 7 and 7 |
+
+### Figures
+
+| Figure | Value |
+|---|---|
+| drv_up_ohm | 56.06 |
+| drv_dn_ohm | 49.77 |
+| dll_min_ps | 238.9 |
+| dll_max_ps | 516.4 |
+| dll_step_ps | 9.751 |
+| dll_nonmonotonic | 0 |
+| PRBS7 bits read wrong | 0 |
+| bits compared | 128 |
+| model_lane_eye_h_v | 1.701 |
+| model_lane_eye_w_ui | 0.9995 |
+| model_lane_delay_ps | 348 |
+| model against transistors, eye height (%) | 9.9 |
+| model against transistors, eye width (%) | 1.958 |
+| far-pad eye height (V) | 1.888 |
+| far-pad eye width (UI) | 0.9803 |
+| energy per data bit with an eighth of the strobe path (pJ) | 6.902 |
+| ck800 edge of the first ck200 rise after the clk edge, worst chain | 1 |
+| write latency, clk edge to bit 0 at tx_ser4 (ck800 periods) | 20 |
+
+### Outcome
+
+The lane read all 128 bits right.
+
+### Bench log
+
+```
+lane: memory die at 1.89 V, this die at 1.71 V
+lane: dll codes 7 and 7
+lane: DQ launch 521.2 ps rising, 511.2 ps falling, aggressor 72.2 and 72.2 ps, lag 444.0 ps
+lane: launch run 5 s, aggressor lag 449.2 ps
+lane: ngspice 175 s wall, 332 s CPU, with the parked state's 13 s 2.7 s CPU per compared bit, runs stopped 68.03 ns and 68.03 ns
+lane: burst 0 first ck200 rise after edge 1 (dq), 1 (t), 1 (c) from the clk edge, write latency 20 ck800 periods
+lane: burst 1 first ck200 rise after edge 1 (dq), 1 (t), 1 (c) from the clk edge, write latency 20 ck800 periods
+lane: burst 0 strobe parked from the first ck800 edge at 1.25 ns until the gate opens at 12.81 ns, DQS_c above DQS_t by at least 1.825 V at the far pads
+lane: burst 1 strobe parked from the first ck800 edge at 1.25 ns until the gate opens at 12.81 ns, DQS_c above DQS_t by at least 1.826 V at the far pads
+lane: burst 0 first word clock rises 933, 0, 1552, 627 ps after the earliest, receive latency 2084 ps
+lane: burst 1 first word clock rises 942, 0, 1563, 633 ps after the earliest, receive latency 2075 ps
+lane: eye best phase 1009.1 ps after launch
+lane: energy in burst windows vdd_mem_dq 270.9 pJ, vdd_mem_dqs 1268.9 pJ, vdd_dq 399.7 pJ, vdd_dqs 433.9 pJ, vdd_load 29.7 pJ
+```
+
+## Memory die at 1.80 V
+
+| Item | Value |
+|---|---|
+| command | `signoff sim signoff/dq_slice.toml lane --corner ss --at temp=-40 --at vtx=1.80 --out build/lane_cold/mem180` |
+| commit | acf10d0 |
+| exit status | 0 |
+| wall time (min) | 4.1 |
+| DLL codes, trained on the model's curve | 7 and 7 |
+
+### Figures
+
+| Figure | Value |
+|---|---|
+| drv_up_ohm | 56.06 |
+| drv_dn_ohm | 49.77 |
+| dll_min_ps | 238.9 |
+| dll_max_ps | 516.4 |
+| dll_step_ps | 9.751 |
+| dll_nonmonotonic | 0 |
+| PRBS7 bits read wrong | 0 |
+| bits compared | 128 |
+| model_lane_eye_h_v | 1.701 |
+| model_lane_eye_w_ui | 0.9994 |
+| model_lane_delay_ps | 384.1 |
+| model against transistors, eye height (%) | 5.349 |
+| model against transistors, eye width (%) | 2.343 |
+| far-pad eye height (V) | 1.797 |
+| far-pad eye width (UI) | 0.9765 |
+| energy per data bit with an eighth of the strobe path (pJ) | 6.596 |
+| ck800 edge of the first ck200 rise after the clk edge, worst chain | 1 |
+| write latency, clk edge to bit 0 at tx_ser4 (ck800 periods) | 20 |
+
+### Outcome
+
+The lane read all 128 bits right.
+
+### Bench log
+
+```
+lane: memory die at 1.8 V, this die at 1.71 V
+lane: dll codes 7 and 7
+lane: DQ launch 521.2 ps rising, 511.2 ps falling, aggressor 72.2 and 72.2 ps, lag 444.0 ps
+lane: launch run 5 s, aggressor lag 449.2 ps
+lane: ngspice 195 s wall, 359 s CPU, with the parked state's 15 s 2.9 s CPU per compared bit, runs stopped 68.07 ns and 68.07 ns
+lane: burst 0 first ck200 rise after edge 1 (dq), 1 (t), 1 (c) from the clk edge, write latency 20 ck800 periods
+lane: burst 1 first ck200 rise after edge 1 (dq), 1 (t), 1 (c) from the clk edge, write latency 20 ck800 periods
+lane: burst 0 strobe parked from the first ck800 edge at 1.25 ns until the gate opens at 12.81 ns, DQS_c above DQS_t by at least 1.740 V at the far pads
+lane: burst 1 strobe parked from the first ck800 edge at 1.25 ns until the gate opens at 12.81 ns, DQS_c above DQS_t by at least 1.739 V at the far pads
+lane: burst 0 first word clock rises 0, 306, 1865, 936 ps after the earliest, receive latency 1811 ps
+lane: burst 1 first word clock rises 0, 301, 1867, 931 ps after the earliest, receive latency 1811 ps
+lane: eye best phase 1050.3 ps after launch
+lane: energy in burst windows vdd_mem_dq 245.9 pJ, vdd_mem_dqs 1149.4 pJ, vdd_dq 400.6 pJ, vdd_dqs 432.6 pJ, vdd_load 29.6 pJ
 ```
 
 ## Unmet
 
-These runs do not read every bit right, and each stands in signoff/pending under its key:
-
-- Memory die at 1.71 V (supplies equal): no figures (`crossed:lane:ss_cold_mem171`)
+Every run reads all its bits right.

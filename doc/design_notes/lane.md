@@ -2,7 +2,7 @@
 
 ## Last frame of the 180 and 270 deserialisers
 
-The strobe parks with DQS_c high, so ck180 and ph270 end a burst on a rising edge and give no falling edge after it. The rx_deser4 on those phases therefore never loads its postamble frame, and its word clock shows nine loads in a burst of ten frames. The picker needs only the first sample of the postamble from the 0 degree deserialiser, so the bench script reads the missing frame as the register holds it (the frame before) and logs the number of loads. Every other frame must load on the 4 T grid or the run fails.
+The strobe parks with DQS_c high, so ck180 and ph270 end a burst on a rising edge and give no falling edge after it. The rx_deser4 on those phases therefore never loads its postamble frame, and its word clock shows nine loads in a burst of ten frames. The picker needs only the first sample of the postamble from the 0 degree deserialiser. The bench script reads the deserialisers as rx_deserialise takes them: all four words at each falling edge of wck0 inside the gate, and the postamble frame, which the logic takes from q0 after the gate shuts, at the end of each burst's run, which must come at least a quarter period after wck0's last rise. The 180 and 270 degree deserialisers then give the frame they hold, the one before. Each deserialiser's first word clock rise is logged, and no other edge of the word clocks is read.
 
 ## Pad block stops the transient
 
@@ -336,7 +336,7 @@ The fix takes the bursts off the search altogether: slice.py writes the parked s
 
 Tried at ss, 1.71 V and -40 °C (`signoff sim signoff/dq_slice.toml lane --corner ss --at temp=-40`, schematic), the lane bench stopped before comparing a bit. The first-load window shut 0.75 T + 2.5 ns after the earliest time a frame can load (12.81 ns for burst 0), and the 180 and 270 degree deserialisers first loaded at 13.2 and 13.5 ns. With the window widened, their last frame was due to be read after the run's fixed stop, 4.5 ns after the last launch.
 
-The window and the stop now follow the receive latency that each burst's run measures. The rx_deser4 holds its word clock low while the gate is shut, so its first rise after the gate opens is the load of frame 0. slice.py finds the four first loads in each part's own waveforms and opens the window at the earliest of them for one period (T), which covers the other three phases (up to three quarter periods later) and the skews of the DLL and the receivers. A load earlier than 3.5 T after the preamble launch, before the fourth strobe cycle can have been received, fails the bench, as does a deserialiser whose first load falls outside the window or that never loads.
+The stop now follows the receive latency that each burst's run measures. The rx_deser4 holds its word clock low while the gate is shut, so its first rise after the gate opens marks frame 0, or comes a period after it where the enable is taken late (rx_deser4 note). slice.py logs the four first rises after the earliest and the receive latency, the earliest less 3.5 T after the preamble launch, and reads the frames on wck0's falling edges (first section of this note). A deserialiser that loads a frame early or late gives wrong bits in the compare, and one whose word clock never rises stops the run.
 
 Each part's ngspice run pauses one frame (4 T) after that earliest possible load, measures the four first loads with `meas`, and goes on until the read of the last frame of the latest deserialiser (nine frames, the hold and one grid step after its first load), or until the end of the burst's eye and energy windows where that is later. It prints the stop as lane_end. The sources of a part last until the latest stop this can ask for. The two parts are joined at part 0's stop or at the opening of burst 1's energy window, whichever comes first, and each part's frames are read from its own waveforms, so no frame is read across the seam.
 
@@ -346,16 +346,13 @@ At tt, ss and ff the stimulus is the same as before up to the old stop, with one
 
 `make lane-cold` runs the lane at ss, 1.71 V and -40 °C with high resistors and capacitors, the ss_cold crossing of doc/crossed_corners.md, and writes doc/lane_cold.md whatever the outcome. The corner is not run in CI. Run on the schematic after the change above (commit d9afdc7), the lane read all 128 bits right, with a far-pad eye of 1.708 V and 0.969 UI, 5.51 pJ a bit and DLL codes 7 and 7. The two bursts' runs took 267 s side by side and both stopped at 59.80 ns, and the whole bench took 5.7 minutes. Run again at commit 83d5a7c on the extracted sampler bank, with the bursts starting from the parked state with `uic`, it read all 128 bits right with 1.708 V and 0.969 UI, 5.91 pJ a bit, DLL codes 7 and 7 and a receive latency of 3290 ps in both bursts, and every deserialiser again loaded 9 frames. Run again at commit 645fdd5 with the self-starting divider, it read all 128 bits right with 1.708 V and 0.961 UI, 5.98 pJ a bit, DLL codes 7 and 7, div_first_edge 1 and write_latency_periods 20, and a receive latency of 3303 and 3300 ps. Both parts stopped at 68.6 ns, and the whole bench took 9.0 minutes (doc/lane_cold.md).
 
-The lane bench also takes the memory die's supply as the parameter vtx (`--at vtx=V`), which sets vdd_mem_dq, vdd_mem_dqs and the inputs of the transmit chains and defaults to vdd. `make lane-cold` runs the ss_cold lane with the memory die at 1.71, 1.89 and 1.80 V, one run after another. At commit afcc43b, with the memory's strobe parked until the gate opens (Divider start, above; DQS_c above DQS_t by at least 1.651, 1.825 and 1.739 V at the far pads), the equal supplies read all 128 bits right with a far-pad eye of 1.707 V and 0.960 UI. With the memory die at 1.89 V and at 1.80 V the bench ends without figures (crossed:lane:ss_cold_mem189 and crossed:lane:ss_cold_mem180). The 0° and 180° deserialisers at 1.89 V, and the 180° one at 1.80 V, load their first frame one strobe period late, because rx_deser4's enable misses its capture when the strobe receivers shorten their clocks' high phase (rx_deser4 note, Enable setup with the memory die above this die's supply). Each run took about 4 minutes, and all three held codes 7 and 7, which training finds on the model's curve at equal supplies. Training on the transistor strobe path locks at all three supplies (doc/crossed_training.md).
+The lane bench also takes the memory die's supply as the parameter vtx (`--at vtx=V`), which sets vdd_mem_dq, vdd_mem_dqs and the inputs of the transmit chains and defaults to vdd. `make lane-cold` runs the ss_cold lane with the memory die at 1.71, 1.89 and 1.80 V, one run after another. At commit acf10d0, with the memory's strobe parked until the gate opens (Divider start, above; DQS_c above DQS_t by at least 1.651, 1.739 and 1.825 V at the far pads with the memory die at 1.71, 1.80 and 1.89 V), all three runs read all 128 bits right, with far-pad eyes of 1.707 V by 0.960 UI, 1.797 V by 0.977 UI and 1.888 V by 0.980 UI. With the memory die at 1.89 V the 0° and 180° deserialisers' word clocks first rose a period late, and at 1.80 V the 180° one's, because rx_deser4's enable misses its capture when the strobe receivers shorten their clocks' high phase. Their frames still load in their own window, and the logic reads them on wck0's falling edges (rx_deser4 note, Enable and word clock at ss and -40 °C). Each run took 3 to 4 minutes, and all three held codes 7 and 7, which training finds on the model's curve at equal supplies. Training on the transistor strobe path locks at all three supplies (doc/crossed_training.md).
 
-| Figure, ss and -40 °C | Burst 0 | Burst 1 |
-|---|---|---|
-| receive latency, earliest first load less 3.5 T after the preamble launch (ps) | 3226 | 3228 |
-| first loads of the 90, 180 and 270 degree deserialisers after the 0 degree one (ps) | 307, 622, 928 | 305, 625, 930 |
-| frames loaded by each of the four deserialisers | 9 | 9 |
-
-The 270 degree deserialiser's first load of burst 0 (13.53 ns) lies 0.72 ns past where the old window shut.
+| Figure, ss and -40 °C, commit acf10d0 | Memory die 1.71 V | 1.80 V | 1.89 V |
+|---|---|---|---|
+| receive latency, earliest first word clock rise less 3.5 T after the preamble launch, bursts 0 and 1 (ps) | 1867, 1865 | 1811, 1811 | 2084, 2075 |
+| first rises of the 0, 90, 180 and 270 degree word clocks after the earliest, burst 0 (ps) | 0, 309, 622, 929 | 0, 306, 1865, 936 | 933, 0, 1552, 627 |
 
 The lane showed no bit error from the earlier rx_sbd sizing's split. That receiver rose in 649.3 ps and fell in 407.7 ps at this crossing, so every falling DQ edge reached sample A 241 ps early, about 70 ps after the A sample of the bit it ended at step 0. Burst 0 is at step 0, and burst 1 follows a 3/8 UI DQ-late step, which moves the falling edges back toward their place, and every bit was read from A. The widened receiver rises in 268.6 ps and falls in 264.9 ps at this crossing (`make crossed`, doc/crossed_corners.md).
 
-At this latency all four deserialisers lose the postamble frame, where at tt, ss and ff only the 180 and 270 degree ones do (first section of this note). The read gate falls at 57.85 ns, 2.85 ns after the postamble launch, while the 0 degree deserialiser's postamble load was due on its frame grid at 57.60 ns. rx_deser4 needs the gate open until the last falling edge of its clock (rx_deser4 note), and the lane's gate shuts a fixed time after the postamble launch, so at this latency it most likely falls before the last falling edges of ck0 and ph90 reach their deserialisers. The lane does not save the phase clocks, so this was not seen directly. The picker therefore received frame 8 again in place of the postamble frame, which carries its look-ahead sample B(15) (design review R1). The 128 bits were still read right, all from A, but the bench accepts a missing last frame from any deserialiser and only logs it. The gate's closing edge does not yet follow the measured receive latency, and that is open.
+In the run at commit d9afdc7 the receive latency was 3226 ps, and all four deserialisers lost the postamble frame, where at tt, ss and ff only the 180 and 270 degree ones do (first section of this note). The read gate falls at 57.85 ns, 2.85 ns after the postamble launch, while the 0 degree deserialiser's postamble load was due on its frame grid at 57.60 ns. rx_deser4 needs the gate open until the last falling edge of its clock (rx_deser4 note), and the lane's gate shuts a fixed time after the postamble launch, so at this latency it most likely falls before the last falling edges of ck0 and ph90 reach their deserialisers. The lane does not save the phase clocks, so this was not seen directly. The picker therefore received frame 8 again in place of the postamble frame, which carries its look-ahead sample B(15) (design review R1). The 128 bits were still read right, all from A. At the latencies in the table above the 0 degree deserialiser loads its postamble frame at least 1.58 ns before the gate shuts. The bench reads the postamble frame at the end of each burst's run, from the register that the logic reads after the gate shuts, so a postamble frame lost to the gate is compared as the picker receives it. The gate's closing edge does not yet follow the measured receive latency, and that is open.

@@ -94,13 +94,13 @@ With the two-stage clock ckb rose ahead of ckd. A setup sweep at ss with d movin
 
 The first design held a static master-slave register that was clocked on every falling edge of ck and reloaded its own value through a hold mux, with q3 taken from d at the load edge, and it used a second falling-edge flop to stretch the word clock to two periods. It had 254 transistors, and the four instances were about half of the lane's transistors. The register was replaced by latches on a fourth TSPC stage, and the word clock by the w flop with wd = enq OR (w AND NOT b), which leaves 206 transistors. The first version of the new design drove wck through two inverters, as before, and its smallest margin from the last q to wck was 33 ps at ss (deser bench), because the latch path ends on the TSPC output. Two inverters were added before the wck buffer, which gives the margins in the table.
 
-## Enable setup with the memory die above this die's supply
+## Enable and word clock at ss and -40 °C
 
-In the lane at ss, -40 °C and high passives with this die at 1.71 V (`make lane-cold` at commit afcc43b, doc/lane_cold.md), the 180° deserialiser loads its first frame one strobe period late with the memory die at 1.80 V, and the 0° and 180° ones with it at 1.89 V, so the lane ends without figures there. This is a fault of this block's timing, and it is not mended yet (crossed:lane:ss_cold_mem180 and crossed:lane:ss_cold_mem189 in signoff/pending).
+In the lane at ss, -40 °C and high passives with this die at 1.71 V, the lane reads all 128 bits right with the memory die at 1.71, 1.80 and 1.89 V (`make lane-cold` at commit acf10d0, doc/lane_cold.md, schematic, the sampler bank on its extraction). There two decodes of this block settle inside the high phase of ck, and either can be taken at the falling edge one period later. Neither changes the frame that the logic reads.
 
-The enable flop takes count 2 on the falling edge of ck, and count 2 is decoded from the counter flop a, through the end NOR. a falls 425 ps after the rising edge at this corner, so the decode has to settle inside the clock's high phase. The strobe receivers at 1.71 V compare a strobe that swings to the memory's supply against a VREF at half of it, and the high phase of ck0_o and ck180_o shortens as the memory's supply rises. Plain ngspice runs to 24 ns of the burst-0 deck of `signoff sim signoff/dq_slice.toml lane --corner ss --at temp=-40 --at vtx=1.89` on the bench of commit afcc43b, with vtx set to each supply, the parked state found again at it and the deserialisers' nodes saved, gave these figures. Each is taken at the rising edge after which a falls, and the capture is the rise of ckb after ck falls.
+The enable flop takes count 2 on the falling edge of ck, and count 2 is decoded from the counter flop a, through the end NOR. a falls 425 ps after the rising edge at this corner. The strobe receivers at 1.71 V compare a strobe that swings to the memory's supply against a VREF at half of it, and the high phase of ck0_o and ck180_o shortens as the memory's supply rises. Plain ngspice runs to 24 ns of the burst-0 deck of `signoff sim signoff/dq_slice.toml lane --corner ss --at temp=-40 --at vtx=1.89` on the bench of commit afcc43b, with vtx set to each supply, the parked state found again at it and the deserialisers' nodes saved, gave these figures. Each is taken at the rising edge after which a falls, and the capture is the rise of ckb after ck falls.
 
-| Memory die | Deserialiser | High phase of ck (ps) | a's fall to the capture (ps) | Capture to enq rising (ps) | First load |
+| Memory die | Deserialiser | High phase of ck (ps) | a's fall to the capture (ps) | Capture to enq rising (ps) | First word clock rise |
 |---|---|---|---|---|---|
 | 1.71 V | 0° | 569 | 349 | 267 | on time |
 | 1.71 V | 180° | 549 | 330 | 377 | on time |
@@ -109,4 +109,6 @@ The enable flop takes count 2 on the falling edge of ck, and count 2 is decoded 
 | 1.89 V | 0° | 539 | 319 | missed, 1478 | one period late |
 | 1.89 V | 180° | 522 | 303 | missed, 1489 | one period late |
 
-The enable flop slows as a's fall nears the capture, and between 330 and 316 ps it misses the count and takes it a period later. With equal supplies at this corner the 180° deserialiser keeps about 14 ps of that margin. The DLL codes do not enter: the 1.89 V run with codes 13 and 13, which training finds on dll_pd at that supply pair (doc/crossed_training.md), loaded the 0° and 180° deserialisers within 3 ps of the times with codes 7 and 7. The next attempt is an enable that does not have to settle inside the high phase of ck.
+The enable flop slows as a's fall nears the capture, and between 330 and 316 ps it misses the count. end is still high at the next capture, so enq is taken a period later with a full period of setup, and it rises early in the low phase after the frame's last rising edge. The load window, ckb AND count 0 AND (enq OR w), opens later in that same low phase, before the shift path moves, so the frame loads in its own window. Only w, and so wck, rises a period late. The first rises that `make lane-cold` logged agree with the table: at 1.89 V the 0° and 180° word clocks rose a period late, and at 1.80 V the 180° one. Later frames rose on time or a period late, frame by frame. With equal supplies at this corner the 180° deserialiser keeps about 14 ps of that margin.
+
+The word clock flop takes wd = enq OR (w AND NOT b), and b rises inside the same high phase. In the same lane runs most word clocks fell three periods after their frame's load instead of two: every falling edge of wck0 and wck180 at each supply, and of wck90 and wck270 with the memory die above 1.71 V. With equal supplies wck90 fell after two periods in all but one frame of the two bursts, and wck270 after three in all but three. The nodes of b were not saved in these runs. rx_deserialise takes all four frames on the falling edges of rx_ck200 (wck0), and its one flop on the rising edge, started, takes a constant, so neither move changes what it reads. In these runs each falling edge of wck0 inside the gate came at least 1.85 ns after the last of the four word clocks rose for the same frame, and at least 1.27 ns before wck0's next rise on its frame grid. The 0° deserialiser loaded its postamble frame at least 1.58 ns before the gate shut.

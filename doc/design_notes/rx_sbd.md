@@ -109,7 +109,7 @@ With the dies' supplies crossed, VREF follows the transmitting die and sits abou
 
 At the crossed corners of doc/crossed_corners.md the threshold bench must keep both trip points within 40 mV of VREF and the rising and falling delays within 30 ps of each other, because the strobe is received on rising edges and the split moves every falling DQ edge against sample A. With the present sizing every crossing meets it (`make crossed` at commit 0b24673, doc/crossed_corners.md). At ss, 1.71 V and -40 °C the rising and falling delays are 268.6 and 264.9 ps and the trip points +3.6 and +2.0 mV, and at the other three crossings the delays lie within 22 ps of each other.
 
-With the supplies crossed the strobe receivers must still give the DLL a clock it can pass and the DQ receiver a split the picker can take. `make crossed-train` runs the strobe half of the lane and the real training logic at slow and fast process, at -40 and 105 °C, with either die at 1.71 or 1.89 V (doc/crossed_training.md). At commit 0b24673 every one of its twelve cases locks, in 137 to 263 word clocks, with ck0 high for 536 to 640 ps of the 625 ps half period. At ss and -40 °C with the memory die at 1.89 V it locks in 164 word clocks with ck0 high for 536 ps. The lane at ss and -40 °C reads all 128 bits right with the memory die at 1.71 V, and ends without figures with it at 1.80 or 1.89 V (doc/lane_cold.md). There the strobe receivers' shorter high phase leaves rx_deser4's enable too little time, and the 0° and 180° deserialisers load their first frame a strobe period late (rx_deser4 note).
+With the supplies crossed the strobe receivers must still give the DLL a clock it can pass and the DQ receiver a split the picker can take. `make crossed-train` runs the strobe half of the lane and the real training logic at slow and fast process, at -40 and 105 °C, with either die at 1.71 or 1.89 V (doc/crossed_training.md). At commit 0b24673 every one of its twelve cases locks, in 137 to 263 word clocks, with ck0 high for 536 to 640 ps of the 625 ps half period. At ss and -40 °C with the memory die at 1.89 V it locks in 164 word clocks with ck0 high for 536 ps. The lane at ss and -40 °C reads all 128 bits right with the memory die at 1.71, 1.80 and 1.89 V (doc/lane_cold.md). There the strobe receivers' shorter high phase leaves rx_deser4's enable too little time, and the 0° or 180° deserialiser takes it a period late, which moves only its word clock's rising edge (rx_deser4 note).
 
 ## Design failures
 
