@@ -134,15 +134,20 @@ def deserialiser(frames, first, missing_last=False):
     """wck rising 150 ps after each load, q0..q3 changing at the load."""
     time = np.arange(0.0, first + (len(frames) + 1) * SPACING, 5e-12)
     wck = np.zeros_like(time)
-    outputs = [np.zeros_like(time) for _ in range(4)]
     loads = len(frames) - (1 if missing_last else 0)
     for n in range(loads):
         load = first + n * SPACING
-        after = time >= load
-        for bit in range(4):
-            outputs[bit][after] = VDD * frames[n][bit]
         wck[(time >= load + 150e-12) & (time < load + 150e-12 + SPACING / 2)] = VDD
-    return time, wck, outputs
+    return time, wck, loaded(time, frames[:loads], first)
+
+
+def loaded(time, frames, first):
+    """q0..q3 changing to each frame at its load, the first at `first` and the others SPACING apart."""
+    outputs = [np.zeros_like(time) for _ in range(4)]
+    for n, frame in enumerate(frames):
+        for bit in range(4):
+            outputs[bit][time >= first + n * SPACING] = VDD * frame[bit]
+    return outputs
 
 
 FRAMES = [[0, 0, 0, 0], [1, 0, 1, 1], [0, 1, 1, 0], [1, 1, 1, 1], [0, 0, 1, 0]]
@@ -186,14 +191,6 @@ def word_clock(time, first, frames, gate_shuts):
         fall = gate_shuts + 200e-12 if n == frames - 1 else rise + SPACING / 2
         wck[(time >= rise) & (time < fall)] = VDD
     return wck
-
-
-def loaded(time, frames, first):
-    outputs = [np.zeros_like(time) for _ in range(4)]
-    for n, frame in enumerate(frames):
-        for bit in range(4):
-            outputs[bit][time >= first + n * SPACING] = VDD * frame[bit]
-    return outputs
 
 
 OTHER = [[1, 1, 0, 0], [0, 0, 0, 1], [1, 0, 0, 0], [0, 1, 0, 1], [1, 1, 1, 0]]
