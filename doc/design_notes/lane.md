@@ -2,7 +2,7 @@
 
 ## Last frame of the 180 and 270 deserialisers
 
-The strobe parks with DQS_c high, so ck180 and ph270 end a burst on a rising edge and give no falling edge after it. The rx_deser4 on those phases therefore never loads its postamble frame, and its word clock shows nine loads in a burst of ten frames. The picker needs only the first sample of the postamble from the 0 degree deserialiser. The bench script reads the deserialisers as rx_deserialise takes them: all four words at each falling edge of wck0 inside the gate, and the postamble frame, which the logic takes from q0 after the gate shuts, at the end of each burst's run, which must come at least a quarter period after wck0's last rise. The 180 and 270 degree deserialisers then give the frame they hold, the one before. Each deserialiser's first word clock rise is logged, and no other edge of the word clocks is read.
+The strobe parks with DQS_c high, so ck180 and ph270 end a burst on a rising edge and give no falling edge after it. The rx_deser4 on those phases therefore never loads its postamble frame, and its word clock shows nine loads in a burst of ten frames. The picker needs only the first sample of the postamble from the 0 degree deserialiser. The bench script reads the deserialisers as rx_deserialise takes them: all four words at each falling edge of wck0 inside the gate, and the postamble frame, which the logic takes from q0 after the gate shuts, at the end of each burst's run, which must come at least a quarter period after wck0's last rise. The 180 and 270 degree deserialisers then give the frame they hold, the one before. The postamble is not read a fixed time after wck0's last falling edge: at ss and -40 °C most word clocks fall three periods after their load instead of two (rx_deser4 note), and a read half a frame and a hold after that edge lay past the run's end. Each deserialiser's first word clock rise is logged, and no other edge of the word clocks is read.
 
 ## Pad block stops the transient
 
